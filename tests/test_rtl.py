@@ -1,5 +1,6 @@
 """Loop logic benches in Icarus and lint in Verilator."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -63,6 +64,43 @@ def test_bench(case):
     assert result.returncode == 0, f"{name} exited with {result.returncode}: {failures or result.stderr}"
     assert not failures, failures
     assert any(line.startswith(f"PASS {name}") for line in lines), f"{name} printed no PASS line"
+
+
+def unknown_outputs(lines):
+    """The count of unknown output bits that the reset test printed on its one line."""
+    found = [line for line in lines if line.startswith("unknown_outputs")]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} unknown_outputs lines, 1 expected")
+    match = re.fullmatch(r"unknown_outputs = (\d+)", found[0].strip())
+    if not match:
+        raise ValueError(f"unparsed line: {found[0]!r}")
+    return int(match.group(1))
+
+
+@pytest.mark.parametrize("clock", [0, 1], ids=["clock_stopped_in_reset", "clock_in_reset"])
+def test_reset(clock):
+    result = run_bench("tb_reset", [], {"CLOCK_IN_RESET": clock})
+    lines = result.stdout.splitlines()
+    assert unknown_outputs(lines) == 0
+    assert result.returncode == 0 and any(line.startswith("PASS tb_reset") for line in lines)
+
+
+def test_reset_counts_planted_unknowns():
+    # One X and one Z forced onto two outputs from the bench must read 2 and fail
+    result = run_bench("tb_reset", [], {"CLOCK_IN_RESET": 0, "PLANT": 1})
+    lines = result.stdout.splitlines()
+    assert unknown_outputs(lines) == 2
+    assert result.returncode != 0
+    assert not any(line.startswith("PASS") for line in lines)
+
+
+def test_unknown_outputs_line():
+    print("reading good, missing, doubled and garbled unknown_outputs lines")
+    assert unknown_outputs(["tb_reset: 0 samples", "unknown_outputs = 17"]) == 17
+    for lines in ([], ["unknown_outputs = 0", "unknown_outputs = 0"], ["unknown_outputs = x"],
+                  ["unknown_outputs = -1"], ["unknown_outputs 3"]):
+        with pytest.raises(ValueError):
+            unknown_outputs(lines)
 
 
 def test_lint():

@@ -35,11 +35,12 @@
 
     int  checks          = 0;
     int  cycle           = 0;
+    bit  clock_running   = 1'b1;
     bit  divider_running = 1'b1;
     bit  divider_model   = 1'b0;
 
     // Run the reference at 250 MHz
-    always #2000 clk_ref = ~clk_ref;
+    always #2000 if (clock_running) clk_ref = ~clk_ref;
     always @(posedge clk_ref) cycle <= cycle + 1;
 
     // Divide as if in lock unless stalled or modelled
