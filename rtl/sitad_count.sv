@@ -45,6 +45,9 @@ module sitad_count (
     assign phase = wrapped[4:0];
 
     // Scale to TDC steps and clip
+    // The scale is not set per corner or measured. Any scale of 8 or more takes
+    // one ck2 period to the clip, and a ck2 period is 20 to 44 TDC steps over
+    // the corners, so the reset value of 31 serves every corner.
     logic signed [13:0] scaled;
     assign scaled = $signed({{9{phase[4]}}, phase}) * $signed({6'd0, ck2_period});
     always_comb begin

@@ -66,6 +66,21 @@ def test_bench(case):
     assert any(line.startswith(f"PASS {name}") for line in lines), f"{name} printed no PASS line"
 
 
+@pytest.mark.parametrize("target", [(40.3, 26), (20.05, 22), (62.8, 28)], ids=lambda t: f"band{t[0]}-N{t[1]}")
+def test_phase_scale_serves_every_corner(target):
+    # A ck2 period is 20 to 44 TDC steps over the corners; each scale must give the same run
+    band, n = target
+    runs = {}
+    for scale in (20, 31, 44):
+        result = run_bench("tb_search", [MODEL], {"TARGET_BAND": band, "N": n, "FINE_PER_BAND": 38.0,
+                                                  "CK2_PERIOD": scale})
+        assert result.returncode == 0, result.stdout[-2000:]
+        runs[scale] = [line for line in result.stdout.splitlines()
+                       if line.startswith("tb_search: lock") or line.startswith("tb_search: cycle")]
+        assert any("lock at cycle" in line for line in runs[scale])
+    assert runs[20] == runs[31] == runs[44]
+
+
 def unknown_outputs(lines):
     """The count of unknown output bits that the reset test printed on its one line."""
     found = [line for line in lines if line.startswith("unknown_outputs")]

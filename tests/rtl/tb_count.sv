@@ -117,6 +117,41 @@ module tb_count;
         #10;
         check(phase == 0, "lock state offset moves the zero to M - 1");
 
+        $display("tb_count: every scale from 8 to 255 gives the phase error of 31");
+        lock_state_offset = 4'd0;
+        errors = 0;
+        for (int m = 11; m <= 14; m++) begin
+            divide_m = 4'(m);
+            for (int s = 1; s <= m; s++) begin
+                logic signed [4:0] reference;
+                state_now  = 4'(s);
+                ck2_period = 8'd31;
+                #10;
+                reference = phase_error;
+                if (reference != ((phase > 0) ? 5'sd8 : (phase < 0) ? -5'sd8 : 5'sd0)) errors++;
+                for (int scale = 8; scale <= 255; scale++) begin
+                    ck2_period = 8'(scale);
+                    #10;
+                    if (phase_error != reference) errors++;
+                end
+            end
+        end
+        check(errors == 0, $sformatf("%0d phase errors differ from the reset scale's", errors));
+
+        $display("tb_count: a scale below 8 shows through");
+        divide_m   = 4'(M);
+        ck2_period = 8'd3;
+        state_now  = 4'd1;
+        #10;
+        check(phase == 1 && phase_error == 3, $sformatf("scale 3, late by one period reads +3 (read %0d)", phase_error));
+        state_now = 4'd11;
+        #10;
+        check(phase == -2 && phase_error == -6, $sformatf("scale 3, early by two periods reads -6 (read %0d)", phase_error));
+        state_now = 4'd10;
+        #10;
+        check(phase == -3 && phase_error == -8, $sformatf("scale 3, early by three periods clips to -8 (read %0d)", phase_error));
+        ck2_period = 8'd31;
+
         $display("tb_count: power-up states 0 and 15");
         lock_state_offset = 4'd0;
         state_now = 4'd0;

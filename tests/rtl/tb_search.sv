@@ -9,6 +9,7 @@ module tb_search;
     parameter int  N             = 26;
     parameter real FINE_PER_BAND = 38.0;
     parameter int  CYCLES        = 900;
+    parameter int  CK2_PERIOD    = 31;
 
 `include "harness.svh"
 
@@ -29,6 +30,9 @@ module tb_search;
         reset_logic();
 
         // Wait out the reset synchroniser before a write
+        run_cycles(3);
+        write_register(4'd7, 8'(CK2_PERIOD));
+        $display("tb_search: integer-phase scale %0d", CK2_PERIOD);
         if (N != 26) begin
             run_cycles(3);
             write_register(4'd0, 8'(N));
