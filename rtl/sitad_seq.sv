@@ -74,6 +74,7 @@ module sitad_seq (
     localparam logic [6:0] FINE_TOP       = 7'd96;
     localparam logic [5:0] BLOCK_CYCLES   = 6'd32;
     localparam logic [15:0] OFFSET_TOP    = 16'd24576;
+    localparam logic [6:0] QUOTIENT_BITS  = 7'd6;
 
     state_t             state_q;
     logic [6:0]         timer;
@@ -82,6 +83,11 @@ module sitad_seq (
     logic [5:0]         band_first;
     logic signed [12:0] sum;
     logic signed [12:0] sum_first;
+    logic               dividing;
+    logic [20:0]        remainder;
+    logic [20:0]        divisor;
+    logic [5:0]         quotient;
+    logic               fast;
     logic [2:0]         handover_count;
     logic               acquire_tdc;
     logic [5:0]         good_count;
@@ -150,6 +156,11 @@ module sitad_seq (
     logic [5:0]         band_first_n;
     logic signed [12:0] sum_n;
     logic signed [12:0] sum_first_n;
+    logic               dividing_n;
+    logic [20:0]        remainder_n;
+    logic [20:0]        divisor_n;
+    logic [5:0]         quotient_n;
+    logic               fast_n;
     logic [2:0]         handover_count_n;
     logic               acquire_tdc_n;
     logic               lock_n;
@@ -168,17 +179,27 @@ module sitad_seq (
 
     // Working values
     logic [6:0]         elapsed;
-    logic signed [12:0] sum_now;
     logic [5:0]         trial;
     logic [5:0]         decided;
     logic [5:0]         best_band;
     logic signed [12:0] best_sum;
+    logic [20:0]        scaled_sum;
+    logic [5:0]         offset_size;
     logic               hop_possible;
     logic               going_up;
     logic [11:0]        block_total;
     logic               steady;
     logic               complete;
     logic               stall;
+
+    // Count sum and band step
+    // At the end of the final comparison the two sums differ by one band step.
+    logic signed [12:0] sum_now;
+    logic signed [12:0] band_step;
+    logic [11:0]        step_counts;
+    assign sum_now     = sum + (history_valid ? 13'(excess) : 13'sd0);
+    assign band_step   = sum_first - sum_now;
+    assign step_counts = (band_step > 13'sd0) ? band_step[11:0] : 12'd0;
 
     // Collect 32 consecutive unsaturated cycles
     // A saturated TDC hides how far the phase moves, so the window restarts,
@@ -209,6 +230,11 @@ module sitad_seq (
         band_first_n     = band_first;
         sum_n            = sum;
         sum_first_n      = sum_first;
+        dividing_n       = dividing;
+        remainder_n      = remainder;
+        divisor_n        = divisor;
+        quotient_n       = quotient;
+        fast_n           = fast;
         handover_count_n = handover_count;
         acquire_tdc_n    = acquire_tdc;
         lock_n           = lock;
@@ -238,11 +264,12 @@ module sitad_seq (
         hop_offset     = {hop_nominal, 8'd0};
 
         elapsed      = timer + 7'd1;
-        sum_now      = sum + (history_valid ? 13'(excess) : 13'sd0);
         trial        = 6'd0;
         decided      = 6'd0;
         best_band    = 6'd0;
         best_sum     = 13'sd0;
+        scaled_sum   = 21'd0;
+        offset_size  = 6'd0;
         hop_possible = 1'b0;
         going_up     = 1'b0;
         block_total  = block_sum + {5'd0, fine};
@@ -273,50 +300,82 @@ module sitad_seq (
 
             SEARCH: begin
                 timer_n = elapsed;
-                if (elapsed > SETTLE_CYCLES) sum_n = sum_now;
-                if (elapsed == SETTLE_CYCLES + window_of(step)) begin
-                    timer_n = 7'd0;
-                    sum_n   = 13'sd0;
-                    if (step < 3'd6) begin
-                        // Keep the bit when the DCO is fast
-                        trial   = sar_band | (6'd32 >> step);
-                        decided = (sum_now > 13'sd0) ? trial : sar_band;
-                        sar_band_n = decided;
-                        load      = 1'b1;
-                        fine_load = FINE_MID;
-                        if (step < 3'd5) begin
-                            band_load = decided | (6'd32 >> (step + 3'd1));
+                if (dividing) begin
+                    // Take one quotient bit a cycle
+                    quotient_n = quotient << 1;
+                    if (remainder >= divisor) begin
+                        remainder_n = remainder - divisor;
+                        quotient_n  = quotient_n | 6'd1;
+                    end
+                    divisor_n = divisor >> 1;
+                    if (elapsed == QUOTIENT_BITS) begin
+                        // Start acquisition at the code the count asks for
+                        offset_size      = (quotient_n > 6'd48) ? 6'd48 : quotient_n;
+                        load             = 1'b1;
+                        fine_load        = fast ? FINE_MID + {1'b0, offset_size} : FINE_MID - {1'b0, offset_size};
+                        dividing_n       = 1'b0;
+                        state_n          = ACQUIRE;
+                        acquire_tdc_n    = 1'b0;
+                        handover_count_n = 3'd0;
+                    end
+                end else begin
+                    if (elapsed > SETTLE_CYCLES) sum_n = sum_now;
+                    if (elapsed == SETTLE_CYCLES + window_of(step)) begin
+                        timer_n = 7'd0;
+                        sum_n   = 13'sd0;
+                        if (step < 3'd6) begin
+                            // Keep the bit when the DCO is fast
+                            trial   = sar_band | (6'd32 >> step);
+                            decided = (sum_now > 13'sd0) ? trial : sar_band;
+                            sar_band_n = decided;
+                            load      = 1'b1;
+                            fine_load = FINE_MID;
+                            if (step < 3'd5) begin
+                                band_load = decided | (6'd32 >> (step + 3'd1));
+                            end else begin
+                                band_load = (decided == 6'd63) ? 6'd62 : decided;
+                                band_first_n = band_load;
+                            end
+                            step_n = step + 3'd1;
+                        end else if (step == 3'd6) begin
+                            // Compare with the band above
+                            sum_first_n = sum_now;
+                            load        = 1'b1;
+                            band_load   = band_first + 6'd1;
+                            fine_load   = FINE_MID;
+                            step_n      = 3'd7;
                         end else begin
-                            band_load = (decided == 6'd63) ? 6'd62 : decided;
-                            band_first_n = band_load;
-                        end
-                        step_n = step + 3'd1;
-                    end else if (step == 3'd6) begin
-                        // Compare with the band above
-                        sum_first_n = sum_now;
-                        load        = 1'b1;
-                        band_load   = band_first + 6'd1;
-                        fine_load   = FINE_MID;
-                        step_n      = 3'd7;
-                    end else begin
-                        // Keep the smaller count
-                        if (magnitude(sum_first) <= magnitude(sum_now)) begin
-                            best_band = band_first;
-                            best_sum  = sum_first;
-                        end else begin
-                            best_band = band_first + 6'd1;
-                            best_sum  = sum_now;
-                        end
-                        load      = 1'b1;
-                        band_load = best_band;
-                        fine_load = FINE_MID;
-                        if ((best_band == 6'd0 && best_sum < -reach) || (best_band == 6'd63 && best_sum > reach)) begin
-                            state_n    = FAIL;
-                            cal_fail_n = 1'b1;
-                        end else begin
-                            state_n          = ACQUIRE;
-                            acquire_tdc_n    = 1'b0;
-                            handover_count_n = 3'd0;
+                            // Keep the smaller count
+                            if (magnitude(sum_first) <= magnitude(sum_now)) begin
+                                best_band = band_first;
+                                best_sum  = sum_first;
+                            end else begin
+                                best_band = band_first + 6'd1;
+                                best_sum  = sum_now;
+                            end
+                            load      = 1'b1;
+                            band_load = best_band;
+                            fine_load = FINE_MID;
+
+                            // Scale the count to fine LSB by the band step
+                            // The two sums differ by one band step, and the nominal offset
+                            // is that step in LSB, so the code must move by sum * hop / step.
+                            // The quotient is rounded and taken over the next six cycles.
+                            scaled_sum = 21'(magnitude(best_sum)) * {13'd0, hop_nominal};
+                            if ((best_band == 6'd0 && best_sum < -reach) || (best_band == 6'd63 && best_sum > reach)) begin
+                                state_n    = FAIL;
+                                cal_fail_n = 1'b1;
+                            end else if (step_counts == 12'd0) begin
+                                state_n          = ACQUIRE;
+                                acquire_tdc_n    = 1'b0;
+                                handover_count_n = 3'd0;
+                            end else begin
+                                dividing_n  = 1'b1;
+                                remainder_n = scaled_sum + 21'(step_counts >> 1);
+                                divisor_n   = {4'd0, step_counts, 5'd0};
+                                quotient_n  = 6'd0;
+                                fast_n      = (best_sum > 13'sd0);
+                            end
                         end
                     end
                 end
@@ -467,6 +526,7 @@ module sitad_seq (
             timer_n          = 7'd0;
             step_n           = 3'd0;
             sum_n            = 13'sd0;
+            dividing_n       = 1'b0;
             acquire_tdc_n    = 1'b0;
             handover_count_n = 3'd0;
             refine_phase_n   = REFINE_IDLE;
@@ -492,6 +552,11 @@ module sitad_seq (
             band_first     <= 6'd0;
             sum            <= 13'sd0;
             sum_first      <= 13'sd0;
+            dividing       <= 1'b0;
+            remainder      <= 21'd0;
+            divisor        <= 21'd0;
+            quotient       <= 6'd0;
+            fast           <= 1'b0;
             handover_count <= 3'd0;
             acquire_tdc    <= 1'b0;
             lock           <= 1'b0;
@@ -517,6 +582,11 @@ module sitad_seq (
             band_first     <= band_first_n;
             sum            <= sum_n;
             sum_first      <= sum_first_n;
+            dividing       <= dividing_n;
+            remainder      <= remainder_n;
+            divisor        <= divisor_n;
+            quotient       <= quotient_n;
+            fast           <= fast_n;
             handover_count <= handover_count_n;
             acquire_tdc    <= acquire_tdc_n;
             lock           <= lock_n;

@@ -30,16 +30,29 @@ CASES = [
     ("tb_search", [MODEL], {"TARGET_BAND": 10.5, "N": 22, "FINE_PER_BAND": 35.0}),
 ]
 
+# TDC step at each corner (ps), from the CI run in the datasheet's performance table
+TDC_STEP_PS = {"tt": 10.18, "ss": 15.22, "ff": 7.18}
+
+# Corner, targets at the band rail of its recorded curve, outcome
+REACH_CASES = [
+    ("ff", {"N": 22, "BAND": 63, "FIRST": 50, "LAST": 90, "STEP": 4, "EXPECT_LOCK": 1, "CYCLES": 900}),
+    ("ss", {"N": 28, "BAND": 0, "FIRST": 46, "LAST": 26, "STEP": -4, "EXPECT_LOCK": 1, "CYCLES": 900}),
+]
+
+
+def band_record(corner):
+    return ROOT / "doc" / "runs" / f"dco_bands_{corner}.csv"
+
 
 def case_id(case):
     name, _, parameters = case
     return "-".join([name] + [f"{key}{value}" for key, value in parameters.items()])
 
 
-def run_bench(name, extra, parameters):
+def run_bench(name, extra, parameters, plusargs=(), label=""):
     """Compile one bench with Icarus, run it and return its output."""
     BUILD.mkdir(parents=True, exist_ok=True)
-    tag = case_id((name, extra, parameters)).replace(".", "p")
+    tag = (label + case_id((name, extra, parameters))).replace(".", "p")
     image = BUILD / f"{tag}.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(BENCHES), "-s", name,
                "-o", str(image)]
@@ -49,7 +62,8 @@ def run_bench(name, extra, parameters):
     built = subprocess.run(command, capture_output=True, text=True)
     assert built.returncode == 0 and not built.stderr.strip(), built.stderr
     print(f"running {tag}")
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=BUILD)
+    result = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), capture_output=True, text=True,
+                            cwd=BUILD)
     for line in result.stdout.splitlines():
         print(line)
     return result
@@ -79,6 +93,45 @@ def test_phase_scale_serves_every_corner(target):
                        if line.startswith("tb_search: lock") or line.startswith("tb_search: cycle")]
         assert any("lock at cycle" in line for line in runs[scale])
     assert runs[20] == runs[31] == runs[44]
+
+
+def reach_id(case):
+    corner, parameters = case
+    return corner + "-" + "-".join(f"{key}{value}" for key, value in parameters.items())
+
+
+def run_reach(corner, parameters, record=None):
+    parameters = dict(parameters, TDC_STEP_PS=TDC_STEP_PS[corner])
+    plusargs = [f"+bands={record or band_record(corner)}"] if record != "" else []
+    return run_bench("tb_reach", [MODEL], parameters, plusargs, label=f"{corner}-")
+
+
+@pytest.mark.parametrize("case", REACH_CASES, ids=reach_id)
+def test_reach(case):
+    corner, parameters = case
+    result = run_reach(corner, parameters)
+    lines = result.stdout.splitlines()
+    failures = [line for line in lines if line.startswith("FAIL")]
+    assert result.returncode == 0 and not failures, failures or result.stderr
+    assert any(line.startswith("PASS tb_reach") for line in lines)
+    targets = [line for line in lines if line.startswith("tb_reach:")]
+    assert len(targets) == abs(parameters["LAST"] - parameters["FIRST"]) // abs(parameters["STEP"]) + 1
+
+
+def test_reach_refuses_bad_records(tmp_path):
+    # A missing, absent or garbled band record must stop the bench
+    rows = band_record("ff").read_text().splitlines()
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("\n".join(rows[:10] + [rows[10].replace(",", ";")] + rows[11:]) + "\n")
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(row for row in rows if not row.startswith("ff,17,0,")) + "\n")
+    parameters = {"N": 22, "BAND": 63, "FIRST": 60, "LAST": 60, "STEP": 1, "EXPECT_LOCK": 1, "CYCLES": 10}
+    for record, message in ((tmp_path / "missing.csv", "cannot open"), (garbled, "line 11"),
+                            (short, "band 17 has no fine-0 row"), ("", "a band record is given")):
+        result = run_reach("ff", parameters, record)
+        assert result.returncode != 0
+        assert any(line.startswith("FAIL") and message in line for line in result.stdout.splitlines()), \
+            result.stdout
 
 
 def unknown_outputs(lines):
