@@ -25,6 +25,15 @@ module sitad_logic (
     output logic [4:0]  tdc_err
 );
 
+    // Reset gains, nominal hop offset and drift-hop codes
+    // Kp counts 1/64 and Ki 1/4096 of a fine LSB a TDC step. They and the
+    // offset follow the measured fine LSB and TDC step.
+    localparam logic [7:0] KP_RESET          = 8'd23;
+    localparam logic [7:0] KI_RESET          = 8'd12;
+    localparam logic [7:0] HOP_NOMINAL_RESET = 8'd38;
+    localparam logic [6:0] DRIFT_HIGH        = 7'd84;
+    localparam logic [6:0] DRIFT_LOW         = 7'd12;
+
     logic rst_sync_n;
     logic hold;
 
@@ -111,7 +120,11 @@ module sitad_logic (
         .still             (still)
     );
 
-    sitad_regs u_regs (
+    sitad_regs #(
+        .KP_RESET          (KP_RESET),
+        .KI_RESET          (KI_RESET),
+        .HOP_NOMINAL_RESET (HOP_NOMINAL_RESET)
+    ) u_regs (
         .clk_ref           (clk_ref),
         .rst_n             (rst_sync_n),
         .hold              (hold),
@@ -142,7 +155,9 @@ module sitad_logic (
         .restart           (restart)
     );
 
-    sitad_seq u_seq (
+    sitad_seq #(
+        .HOP_NOMINAL_RESET (HOP_NOMINAL_RESET)
+    ) u_seq (
         .clk_ref        (clk_ref),
         .rst_n          (rst_sync_n),
         .restart        (restart),
@@ -182,7 +197,10 @@ module sitad_logic (
         .tdc_error_last (tdc_error_last)
     );
 
-    sitad_pi u_pi (
+    sitad_pi #(
+        .DRIFT_HIGH (DRIFT_HIGH),
+        .DRIFT_LOW  (DRIFT_LOW)
+    ) u_pi (
         .clk_ref        (clk_ref),
         .rst_n          (rst_sync_n),
         .hold           (hold),

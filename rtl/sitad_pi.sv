@@ -1,6 +1,9 @@
 // PI filter and bank codes
 
-module sitad_pi (
+module sitad_pi #(
+    parameter logic [6:0] DRIFT_HIGH,
+    parameter logic [6:0] DRIFT_LOW
+) (
     input  logic              clk_ref,
     input  logic              rst_n,
     input  logic              hold,
@@ -28,41 +31,44 @@ module sitad_pi (
     output logic [95:0]       fine_lines
 );
 
-    localparam logic signed [11:0] FINE_TOP   = 12'sd96;
-    localparam logic signed [11:0] DRIFT_HIGH = 12'sd84;
-    localparam logic signed [11:0] DRIFT_LOW  = 12'sd12;
+    localparam logic signed [11:0] FINE_TOP = 12'sd96;
+    localparam logic signed [11:0] UP_AT    = $signed({5'd0, DRIFT_HIGH});
+    localparam logic signed [11:0] DOWN_AT  = $signed({5'd0, DRIFT_LOW});
 
     // Hold the integrator half an LSB high, so truncation rounds
-    localparam logic signed [19:0] INTEGRAL_LOW  = 20'sd128;
-    localparam logic signed [19:0] INTEGRAL_HIGH = 20'sd24704;
+    localparam logic signed [23:0] INTEGRAL_LOW  = 24'sd2048;
+    localparam logic signed [23:0] INTEGRAL_HIGH = 24'sd395264;
 
     logic [5:0]  band_q;
     logic [6:0]  fine_q;
-    logic [14:0] integral_q;
+    logic [18:0] integral_q;
     logic [6:0]  mt_q;
     logic [95:0] fine_lines_q;
     logic        seeded;
 
-    // Scale the gains
-    logic [9:0] kp_used;
-    logic [9:0] ki_used;
+    // Scale the gains for acquisition
+    // Ki is raised 16 times against Kp's 4, which shortens the integrator's
+    // settling time Kp/Ki from about 120 cycles at the tracking gains to 30.
+    logic [9:0]  kp_used;
+    logic [11:0] ki_used;
     assign kp_used = acquire ? {kp, 2'b00} : {2'b00, kp};
-    assign ki_used = acquire ? {ki, 2'b00} : {2'b00, ki};
+    assign ki_used = acquire ? {ki, 4'b0000} : {4'b0000, ki};
 
-    // Form both terms in 1/256 LSB
-    logic signed [19:0] proportional;
-    logic signed [19:0] integral_step;
-    assign proportional  = ($signed({{15{error[4]}}, error}) * $signed({10'd0, kp_used})) <<< 4;
-    assign integral_step =  $signed({{15{error[4]}}, error}) * $signed({10'd0, ki_used});
+    // Form both terms in 1/4096 LSB
+    // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e.
+    logic signed [23:0] proportional;
+    logic signed [23:0] integral_step;
+    assign proportional  = ($signed({{19{error[4]}}, error}) * $signed({14'd0, kp_used})) <<< 6;
+    assign integral_step =  $signed({{19{error[4]}}, error}) * $signed({12'd0, ki_used});
 
-    function automatic logic signed [19:0] clamp_integral(input logic signed [19:0] value);
+    function automatic logic signed [23:0] clamp_integral(input logic signed [23:0] value);
         if (value < INTEGRAL_LOW)       return INTEGRAL_LOW;
         else if (value > INTEGRAL_HIGH) return INTEGRAL_HIGH;
         else                            return value;
     endfunction
 
-    function automatic logic signed [11:0] code_of(input logic signed [19:0] value);
-        return 12'(value >>> 8);
+    function automatic logic signed [11:0] code_of(input logic signed [23:0] value);
+        return 12'(value >>> 12);
     endfunction
 
     function automatic logic [6:0] saturate_fine(input logic signed [11:0] code);
@@ -72,7 +78,7 @@ module sitad_pi (
     endfunction
 
     // Update the integrator
-    logic signed [19:0] integral_first;
+    logic signed [23:0] integral_first;
     logic signed [11:0] code_first;
     assign integral_first = clamp_integral($signed({5'd0, integral_q}) - integral_step);
     assign code_first     = code_of(integral_first - proportional);
@@ -90,8 +96,8 @@ module sitad_pi (
             if (code_first <= 12'sd0)   down = 1'b1;
         end
         if (hop_drift) begin
-            if (code_first > DRIFT_HIGH) up   = 1'b1;
-            if (code_first < DRIFT_LOW)  down = 1'b1;
+            if (code_first > UP_AT)   up   = 1'b1;
+            if (code_first < DOWN_AT) down = 1'b1;
         end
         if (band_q == 6'd63) up   = 1'b0;
         if (band_q == 6'd0)  down = 1'b0;
@@ -102,16 +108,19 @@ module sitad_pi (
     end
 
     // Apply the offset in the same cycle
-    logic signed [19:0] integral_next;
+    // The offset counts 1/256 LSB, a sixteenth of the integrator's unit.
+    logic signed [23:0] offset_step;
+    logic signed [23:0] integral_next;
     logic [5:0]         band_next;
+    assign offset_step = $signed({4'd0, hop_offset, 4'd0});
     always_comb begin
         integral_next = integral_first;
         band_next     = band_q;
         if (up) begin
-            integral_next = clamp_integral(integral_first - $signed({4'd0, hop_offset}));
+            integral_next = clamp_integral(integral_first - offset_step);
             band_next     = band_q + 6'd1;
         end else if (down) begin
-            integral_next = clamp_integral(integral_first + $signed({4'd0, hop_offset}));
+            integral_next = clamp_integral(integral_first + offset_step);
             band_next     = band_q - 6'd1;
         end
     end
@@ -123,7 +132,7 @@ module sitad_pi (
     // Choose the next codes
     logic [5:0]  band_new;
     logic [6:0]  fine_new;
-    logic [14:0] integral_new;
+    logic [18:0] integral_new;
     always_comb begin
         band_new     = band_q;
         fine_new     = fine_q;
@@ -131,11 +140,11 @@ module sitad_pi (
         if (load) begin
             band_new     = band_load;
             fine_new     = fine_load;
-            integral_new = {fine_load, 8'h80};
+            integral_new = {fine_load, 12'h800};
         end else if (run) begin
             band_new     = band_next;
             fine_new     = fine_next;
-            integral_new = 15'(integral_next);
+            integral_new = 19'(integral_next);
         end
     end
 
@@ -153,7 +162,7 @@ module sitad_pi (
         if (!rst_n) begin
             band_q       <= 6'd32;
             fine_q       <= 7'd48;
-            integral_q   <= {7'd48, 8'h80};
+            integral_q   <= {7'd48, 12'h800};
             mt_q         <= 7'b0001111;
             fine_lines_q <= {48'd0, {48{1'b1}}};
             hopped_up    <= 1'b0;

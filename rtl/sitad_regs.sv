@@ -1,6 +1,10 @@
 // Register block
 
-module sitad_regs (
+module sitad_regs #(
+    parameter logic [7:0] KP_RESET,
+    parameter logic [7:0] KI_RESET,
+    parameter logic [7:0] HOP_NOMINAL_RESET
+) (
     input  logic              clk_ref,
     input  logic              rst_n,
     input  logic              hold,
@@ -71,11 +75,11 @@ module sitad_regs (
             control_written   <= 1'b0;
             band_written      <= 1'b0;
             fine_written      <= 1'b0;
-            kp                <= 8'h09;
-            ki                <= 8'd2;
+            kp                <= KP_RESET;
+            ki                <= KI_RESET;
             lock_window       <= 8'd2;
             ck2_period        <= 8'd31;
-            hop_nominal       <= 8'd38;
+            hop_nominal       <= HOP_NOMINAL_RESET;
             lock_state_offset <= 4'd0;
         end else if (reg_we) begin
             case (reg_addr)

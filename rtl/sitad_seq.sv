@@ -1,6 +1,8 @@
 // Sequencer, lock and drift tracking
 
-module sitad_seq (
+module sitad_seq #(
+    parameter logic [7:0] HOP_NOMINAL_RESET
+) (
     input  logic              clk_ref,
     input  logic              rst_n,
     input  logic              restart,
@@ -564,7 +566,7 @@ module sitad_seq (
             bad_count      <= 4'd0;
             still_count    <= 3'd0;
             cal_fail       <= 1'b0;
-            offset_stored  <= {8'd38, 8'd0};
+            offset_stored  <= {HOP_NOMINAL_RESET, 8'd0};
             hop_up_last    <= 1'b0;
             refine_phase   <= REFINE_IDLE;
             refine_count   <= 6'd0;

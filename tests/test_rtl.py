@@ -17,6 +17,7 @@ CASES = [
     ("tb_regs", [], {}),
     ("tb_fast_start", [], {}),
     ("tb_sign", [], {}),
+    ("tb_gains", [], {}),
     ("tb_lock", [], {}),
     ("tb_hop", [], {}),
     ("tb_count", [], {}),

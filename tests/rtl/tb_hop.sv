@@ -29,7 +29,7 @@ module tb_hop;
         watch_lock = 1'b1;
 
         $display("tb_hop: early edge pushes the code past 84");
-        set_error(-1);
+        set_error(-2);
         next_cycle();
         check(band_code == 6'd21, $sformatf("band rises to 21 in the hop cycle (read %0d)", band_code));
         check(fine_code == 7'd47, $sformatf("fine 85 lowered by 38 to 47 in the same cycle (read %0d)", fine_code));
@@ -45,8 +45,8 @@ module tb_hop;
         check(value == 8'd38, $sformatf("refined offset stays 38 with no residual (read %0d)", value));
 
         $display("tb_hop: late edges push the code below 12");
-        write_register(4'd5, 8'd64);
-        set_error(3);
+        write_register(4'd5, 8'd255);
+        set_error(6);
         for (int k = 0; k < 200 && band_code == 6'd21; k++) begin
             next_cycle();
             if (band_code == 6'd21) check(fine_code >= 7'd12, "no fine code below 12 is shown");
@@ -61,7 +61,7 @@ module tb_hop;
         set_error(0);
         write_register(4'd0, 8'd26);
         run_cycles(40);
-        set_error(-1);
+        set_error(-2);
         run_cycles(3);
         check(band_code == 6'd63 && fine_code > 7'd84, "band 63 keeps its fine code past 84");
 

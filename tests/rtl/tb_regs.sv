@@ -34,9 +34,9 @@ module tb_regs;
 
         $display("tb_regs: defaults");
         read_register(4'd4, value);
-        check(value == 8'h09, "Kp resets to 0.5625");
+        check(value == 8'd23, "Kp resets to 23/64");
         read_register(4'd5, value);
-        check(value == 8'd2, "Ki resets to 2/256");
+        check(value == 8'd12, "Ki resets to 12/4096");
         read_register(4'd6, value);
         check(value == 8'd2, "lock window resets to 2");
         read_register(4'd7, value);

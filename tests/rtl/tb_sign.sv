@@ -24,23 +24,27 @@ module tb_sign;
         run_cycles(4);
         check(state == TRACK && fine_code == 7'd50, "TRACK at fine 50");
 
-        // Kp 9/16 and Ki 2/256 from I = 50.5
+        // Kp 23/64 and Ki 12/4096 from I = 50.5
         $display("tb_sign: late edge, e = +3");
-        step_error(3, 7'd48, "late edge e = +3");
+        step_error(3, 7'd49, "late edge e = +3");
         check(fine_code < previous, "late edge lowers the fine code");
-        check(!fine[48] && fine[47], "line f49 falls, f48 stays high");
+        check(!fine[49] && fine[48], "line f50 falls, f49 stays high");
 
         $display("tb_sign: no error, integrator moved down");
         step_error(0, 7'd50, "zero error after +3");
 
         $display("tb_sign: early edge, e = -3");
-        step_error(-3, 7'd52, "early edge e = -3");
+        step_error(-3, 7'd51, "early edge e = -3");
         check(fine_code > previous, "early edge raises the fine code");
-        check(fine[51] && !fine[52], "line f52 rises, f53 stays low");
+        check(fine[50] && !fine[51], "line f51 rises, f52 stays low");
 
+        // I is back at 50.5, and each cycle of e = +8 takes 96/4096 from it
         $display("tb_sign: sustained late edge walks the integrator down");
-        set_error(8);
-        run_cycles(2);
+        step_error(8, 7'd47, "late edge e = +8");
+        run_cycles(25);
+        check(fine_code == 7'd47, $sformatf("fine 47 for 26 cycles of e = +8 (read %0d)", fine_code));
+        next_cycle();
+        check(fine_code == 7'd46, $sformatf("fine 46 on the 27th cycle of e = +8 (read %0d)", fine_code));
         previous = fine_code;
         run_cycles(64);
         check(fine_code < previous, "a held late edge keeps lowering the code");
