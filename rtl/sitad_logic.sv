@@ -70,6 +70,8 @@ module sitad_logic (
     logic              acquire;
     logic signed [4:0] error;
     logic              hop_saturated;
+    logic              slew;
+    logic              hold_integral;
     logic              hop_drift;
     logic              hop_force_up;
     logic              hop_force_down;
@@ -186,6 +188,8 @@ module sitad_logic (
         .acquire        (acquire),
         .error          (error),
         .hop_saturated  (hop_saturated),
+        .slew           (slew),
+        .hold_integral  (hold_integral),
         .hop_drift      (hop_drift),
         .hop_force_up   (hop_force_up),
         .hop_force_down (hop_force_down),
@@ -215,6 +219,8 @@ module sitad_logic (
         .kp             (kp),
         .ki             (ki),
         .hop_saturated  (hop_saturated),
+        .slew           (slew),
+        .hold_integral  (hold_integral),
         .hop_drift      (hop_drift),
         .hop_force_up   (hop_force_up),
         .hop_force_down (hop_force_down),

@@ -18,6 +18,8 @@ module sitad_pi #(
     input  logic [7:0]        kp,
     input  logic [7:0]        ki,
     input  logic              hop_saturated,
+    input  logic              slew,
+    input  logic              hold_integral,
     input  logic              hop_drift,
     input  logic              hop_force_up,
     input  logic              hop_force_down,
@@ -46,19 +48,19 @@ module sitad_pi #(
     logic [95:0] fine_lines_q;
     logic        seeded;
 
-    // Scale the gains for acquisition
+    // Scale the gains for acquisition and slewing
     // Ki is raised 16 times against Kp's 4, which shortens the integrator's
     // settling time Kp/Ki from about 120 cycles at the tracking gains to 30.
-    logic [9:0]  kp_used;
+    logic [11:0] kp_used;
     logic [11:0] ki_used;
-    assign kp_used = acquire ? {kp, 2'b00} : {2'b00, kp};
+    assign kp_used = slew ? {kp, 4'b0000} : acquire ? {2'b00, kp, 2'b00} : {4'b0000, kp};
     assign ki_used = acquire ? {ki, 4'b0000} : {4'b0000, ki};
 
     // Form both terms in 1/4096 LSB
     // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e.
     logic signed [23:0] proportional;
     logic signed [23:0] integral_step;
-    assign proportional  = ($signed({{19{error[4]}}, error}) * $signed({14'd0, kp_used})) <<< 6;
+    assign proportional  = ($signed({{19{error[4]}}, error}) * $signed({12'd0, kp_used})) <<< 6;
     assign integral_step =  $signed({{19{error[4]}}, error}) * $signed({12'd0, ki_used});
 
     function automatic logic signed [23:0] clamp_integral(input logic signed [23:0] value);
@@ -77,10 +79,11 @@ module sitad_pi #(
         else                       return code[6:0];
     endfunction
 
-    // Update the integrator
+    // Update the integrator unless held
     logic signed [23:0] integral_first;
     logic signed [11:0] code_first;
-    assign integral_first = clamp_integral($signed({5'd0, integral_q}) - integral_step);
+    assign integral_first = hold_integral ? $signed({5'd0, integral_q})
+                                          : clamp_integral($signed({5'd0, integral_q}) - integral_step);
     assign code_first     = code_of(integral_first - proportional);
 
     // Decide a hop

@@ -31,6 +31,8 @@ module sitad_seq #(
     output logic              acquire,
     output logic signed [4:0] error,
     output logic              hop_saturated,
+    output logic              slew,
+    output logic              hold_integral,
     output logic              hop_drift,
     output logic              hop_force_up,
     output logic              hop_force_down,
@@ -77,6 +79,8 @@ module sitad_seq #(
     localparam logic [5:0] BLOCK_CYCLES   = 6'd32;
     localparam logic [15:0] OFFSET_TOP    = 16'd24576;
     localparam logic [6:0] QUOTIENT_BITS  = 7'd6;
+    localparam logic [6:0] RAIL_ROOM      = 7'd24;
+    localparam logic [4:0] RAIL_CYCLES    = 5'd16;
 
     state_t             state_q;
     logic [6:0]         timer;
@@ -90,10 +94,13 @@ module sitad_seq #(
     logic [20:0]        divisor;
     logic [5:0]         quotient;
     logic               fast;
+    logic               rail_top;
+    logic               rail_bottom;
     logic [2:0]         handover_count;
     logic               acquire_tdc;
     logic [5:0]         good_count;
     logic [3:0]         bad_count;
+    logic [4:0]         rail_count;
     logic [2:0]         still_count;
     logic [15:0]        offset_stored;
     logic               hop_up_last;
@@ -163,11 +170,14 @@ module sitad_seq #(
     logic [20:0]        divisor_n;
     logic [5:0]         quotient_n;
     logic               fast_n;
+    logic               rail_top_n;
+    logic               rail_bottom_n;
     logic [2:0]         handover_count_n;
     logic               acquire_tdc_n;
     logic               lock_n;
     logic [5:0]         good_count_n;
     logic [3:0]         bad_count_n;
+    logic [4:0]         rail_count_n;
     logic [2:0]         still_count_n;
     logic               cal_fail_n;
     logic [15:0]        offset_stored_n;
@@ -187,6 +197,11 @@ module sitad_seq #(
     logic signed [12:0] best_sum;
     logic [20:0]        scaled_sum;
     logic [5:0]         offset_size;
+    logic [6:0]         preset_code;
+    logic               on_rail;
+    logic               tdc_in_range;
+    logic               near_late;
+    logic               near_early;
     logic               hop_possible;
     logic               going_up;
     logic [11:0]        block_total;
@@ -237,11 +252,14 @@ module sitad_seq #(
         divisor_n        = divisor;
         quotient_n       = quotient;
         fast_n           = fast;
+        rail_top_n       = rail_top;
+        rail_bottom_n    = rail_bottom;
         handover_count_n = handover_count;
         acquire_tdc_n    = acquire_tdc;
         lock_n           = lock;
         good_count_n     = good_count;
         bad_count_n      = bad_count;
+        rail_count_n     = 5'd0;
         still_count_n    = still_count;
         cal_fail_n       = cal_fail;
         offset_stored_n  = offset_stored;
@@ -260,6 +278,8 @@ module sitad_seq #(
         acquire        = 1'b0;
         error          = tdc_error;
         hop_saturated  = 1'b0;
+        slew           = 1'b0;
+        hold_integral  = 1'b0;
         hop_drift      = 1'b0;
         hop_force_up   = 1'b0;
         hop_force_down = 1'b0;
@@ -272,6 +292,11 @@ module sitad_seq #(
         best_sum     = 13'sd0;
         scaled_sum   = 21'd0;
         offset_size  = 6'd0;
+        preset_code  = FINE_MID;
+        on_rail      = (band == 6'd63 && fine == FINE_TOP) || (band == 6'd0 && fine == 7'd0);
+        tdc_in_range = (error_size != TDC_FULL);
+        near_late    = (tdc_error == 5'sd8) && (phase == 5'sd0 || phase == 5'sd1);
+        near_early   = (tdc_error == -5'sd8) && (phase == 5'sd0 || phase == -5'sd1);
         hop_possible = 1'b0;
         going_up     = 1'b0;
         block_total  = block_sum + {5'd0, fine};
@@ -314,7 +339,10 @@ module sitad_seq #(
                         // Start acquisition at the code the count asks for
                         offset_size      = (quotient_n > 6'd48) ? 6'd48 : quotient_n;
                         load             = 1'b1;
-                        fine_load        = fast ? FINE_MID + {1'b0, offset_size} : FINE_MID - {1'b0, offset_size};
+                        preset_code      = fast ? FINE_MID + {1'b0, offset_size} : FINE_MID - {1'b0, offset_size};
+                        fine_load        = preset_code;
+                        rail_top_n       = (band == 6'd63) && (preset_code > FINE_TOP - RAIL_ROOM);
+                        rail_bottom_n    = (band == 6'd0) && (preset_code < RAIL_ROOM);
                         dividing_n       = 1'b0;
                         state_n          = ACQUIRE;
                         acquire_tdc_n    = 1'b0;
@@ -364,6 +392,8 @@ module sitad_seq #(
                             // is that step in LSB, so the code must move by sum * hop / step.
                             // The quotient is rounded and taken over the next six cycles.
                             scaled_sum = 21'(magnitude(best_sum)) * {13'd0, hop_nominal};
+                            rail_top_n    = 1'b0;
+                            rail_bottom_n = 1'b0;
                             if ((best_band == 6'd0 && best_sum < -reach) || (best_band == 6'd63 && best_sum > reach)) begin
                                 state_n    = FAIL;
                                 cal_fail_n = 1'b1;
@@ -387,7 +417,20 @@ module sitad_seq #(
                 run           = 1'b1;
                 acquire       = 1'b1;
                 hop_saturated = 1'b1;
-                if (!acquire_tdc) begin
+                if (!acquire_tdc && (rail_top || rail_bottom)) begin
+                    // Move the phase from the side with room
+                    // Near the rail of band 0 or 63 the code has little room one way, so
+                    // the divided edge is brought in from the other side only, the long
+                    // way round if need be. The integrator holds the preset code, and the
+                    // TDC takes over once it reads inside its range.
+                    hold_integral = 1'b1;
+                    error         = rail_top ? 5'sd8 : -5'sd8;
+                    slew          = rail_top ? !near_late : !near_early;
+                    if (tdc_in_range) begin
+                        acquire_tdc_n = 1'b1;
+                        timer_n       = 7'd0;
+                    end
+                end else if (!acquire_tdc) begin
                     // Steer the integer phase first
                     error = phase_error;
                     handover_count_n = (phase_size <= 4'd1) ? handover_count + 3'd1 : 3'd0;
@@ -465,9 +508,14 @@ module sitad_seq #(
                     bad_count_n = 4'd0;
                 end
 
+                // Count cycles on the rail of band 0 or 63
+                if (on_rail) rail_count_n = (rail_count == RAIL_CYCLES) ? rail_count : rail_count + 5'd1;
+
                 // Raise and drop lock
+                // A code that only touches the rail keeps the loop closed, so lock
+                // falls only after RAIL_CYCLES cycles there in a row.
                 if (good_count_n == LOCK_CYCLES && !cal_fail) lock_n = 1'b1;
-                if (bad_count_n == UNLOCK_CYCLES || (fine == FINE_TOP && band == 6'd63) || (fine == 7'd0 && band == 6'd0)) begin
+                if (bad_count_n == UNLOCK_CYCLES || rail_count_n == RAIL_CYCLES) begin
                     lock_n       = 1'b0;
                     good_count_n = 6'd0;
                 end
@@ -524,6 +572,9 @@ module sitad_seq #(
             cal_fail_n       = 1'b0;
             good_count_n     = 6'd0;
             bad_count_n      = 4'd0;
+            rail_count_n     = 5'd0;
+            rail_top_n       = 1'b0;
+            rail_bottom_n    = 1'b0;
             still_count_n    = 3'd0;
             timer_n          = 7'd0;
             step_n           = 3'd0;
@@ -559,11 +610,14 @@ module sitad_seq #(
             divisor        <= 21'd0;
             quotient       <= 6'd0;
             fast           <= 1'b0;
+            rail_top       <= 1'b0;
+            rail_bottom    <= 1'b0;
             handover_count <= 3'd0;
             acquire_tdc    <= 1'b0;
             lock           <= 1'b0;
             good_count     <= 6'd0;
             bad_count      <= 4'd0;
+            rail_count     <= 5'd0;
             still_count    <= 3'd0;
             cal_fail       <= 1'b0;
             offset_stored  <= {HOP_NOMINAL_RESET, 8'd0};
@@ -589,11 +643,14 @@ module sitad_seq #(
             divisor        <= divisor_n;
             quotient       <= quotient_n;
             fast           <= fast_n;
+            rail_top       <= rail_top_n;
+            rail_bottom    <= rail_bottom_n;
             handover_count <= handover_count_n;
             acquire_tdc    <= acquire_tdc_n;
             lock           <= lock_n;
             good_count     <= good_count_n;
             bad_count      <= bad_count_n;
+            rail_count     <= rail_count_n;
             still_count    <= still_count_n;
             cal_fail       <= cal_fail_n;
             offset_stored  <= offset_stored_n;

@@ -38,6 +38,7 @@ TDC_STEP_PS = {"tt": 10.18, "ss": 15.22, "ff": 7.18}
 REACH_CASES = [
     ("ff", {"N": 22, "BAND": 63, "FIRST": 50, "LAST": 90, "STEP": 4, "EXPECT_LOCK": 1, "CYCLES": 900}),
     ("ss", {"N": 28, "BAND": 0, "FIRST": 46, "LAST": 26, "STEP": -4, "EXPECT_LOCK": 1, "CYCLES": 900}),
+    ("ff", {"N": 22, "BAND": 63, "FIRST": 90, "LAST": 95, "STEP": 1, "EXPECT_LOCK": 1, "CYCLES": 900}),
 ]
 
 

@@ -18,6 +18,8 @@ module tb_gains;
     logic [7:0]        kp      = 8'd23;
     logic [7:0]        ki      = 8'd12;
     logic              hop_saturated  = 1'b0;
+    logic              slew           = 1'b0;
+    logic              hold_integral  = 1'b0;
     logic              hop_drift      = 1'b0;
     logic              hop_force_up   = 1'b0;
     logic              hop_force_down = 1'b0;
@@ -103,6 +105,22 @@ module tb_gains;
         cycles_to_leave(7'd47, 100, count);
         check(count == 6 && fine == 7'd46, $sformatf("fine 46 after 7 cycles (left 47 after %0d more)", count));
         acquire = 1'b0;
+
+        // Slewing: P = 2 * 16 * 23/64 = 11.5 with the integrator held
+        $display("tb_gains: slew with the integrator held");
+        start_at(7'd50);
+        slew          = 1'b1;
+        hold_integral = 1'b1;
+        error         = 5'sd2;
+        step();
+        check(fine == 7'd39, $sformatf("fine 39 while slewing (read %0d)", fine));
+        repeat (20) step();
+        check(fine == 7'd39, $sformatf("fine stays 39 with the integrator held (read %0d)", fine));
+        slew          = 1'b0;
+        hold_integral = 1'b0;
+        error         = 5'sd0;
+        step();
+        check(fine == 7'd50, $sformatf("fine 50 once released (read %0d)", fine));
 
         $display("tb_gains: largest gains saturate the code");
         kp = 8'd255;

@@ -6,6 +6,8 @@ module tb_lock;
 
 `include "harness.svh"
 
+    int touches;
+
     // Count good edges up to lock
     task automatic expect_lock_after(input int cycles, input int value);
         set_error(value);
@@ -82,7 +84,7 @@ module tb_lock;
         run_cycles(40);
         check(lock, "lock rises again after the restart");
 
-        $display("tb_lock: saturation at band 0 drops lock");
+        $display("tb_lock: saturation at band 0 drops lock after 16 cycles on the rail");
         write_register(4'd2, 8'd0);
         write_register(4'd3, 8'd2);
         write_register(4'd0, 8'd26);
@@ -95,9 +97,29 @@ module tb_lock;
             if (fine_code != 7'd0) check(lock, "lock holds until the code saturates");
         end
         check(fine_code == 7'd0 && band_code == 6'd0, "fine saturates at band 0");
+        for (int k = 1; k < 16; k++) begin
+            next_cycle();
+            check(lock && fine_code == 7'd0, $sformatf("lock holds for %0d cycles on the rail", k));
+        end
         next_cycle();
-        check(!lock && !cal_fail, "lock falls the cycle after band 0, fine 0, without cal_fail");
+        check(!lock && !cal_fail, "lock falls on the 16th cycle on the rail, without cal_fail");
         check(state == TRACK, "saturation stays in TRACK");
+
+        $display("tb_lock: brief touches of the rail keep the lock count");
+        set_error(0);
+        write_register(4'd3, 8'd1);
+        write_register(4'd0, 8'd26);
+        check(band_code == 6'd0 && fine_code == 7'd1 && !lock, "restart at band 0, fine 1");
+        touches = 0;
+        for (int k = 1; k < 32; k++) begin
+            set_error((k % 8 < 3) ? 2 : 0);
+            next_cycle();
+            if (fine_code == 7'd0) touches++;
+            check(!lock, $sformatf("no lock after %0d good cycles", k));
+        end
+        next_cycle();
+        check(lock, $sformatf("lock after 32 good cycles with %0d of them on the rail", touches));
+        check(touches >= 9, $sformatf("the code touched the rail in runs of 3 (%0d cycles)", touches));
 
         finish_test("tb_lock");
     end
