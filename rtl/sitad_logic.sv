@@ -168,7 +168,6 @@ module sitad_logic (
         .preset_fine    (preset_fine),
         .lock_window    (lock_window),
         .hop_nominal    (hop_nominal),
-        .divide_m       (div_m),
         .tdc_error      (tdc_error),
         .excess         (excess),
         .phase          (phase),

@@ -11,7 +11,6 @@ module sitad_seq #(
     input  logic [6:0]        preset_fine,
     input  logic [7:0]        lock_window,
     input  logic [7:0]        hop_nominal,
-    input  logic [3:0]        divide_m,
     input  logic signed [4:0] tdc_error,
     input  logic signed [5:0] excess,
     input  logic signed [4:0] phase,
@@ -80,7 +79,8 @@ module sitad_seq #(
     localparam logic [15:0] OFFSET_TOP    = 16'd24576;
     localparam logic [6:0] QUOTIENT_BITS  = 7'd6;
     localparam logic [6:0] RAIL_ROOM      = 7'd24;
-    localparam logic [4:0] RAIL_CYCLES    = 5'd16;
+    localparam logic [6:0] RAIL_CYCLES    = 7'd16;
+    localparam logic [6:0] RAIL_FAIL      = 7'd64;
 
     state_t             state_q;
     logic [6:0]         timer;
@@ -100,7 +100,8 @@ module sitad_seq #(
     logic               acquire_tdc;
     logic [5:0]         good_count;
     logic [3:0]         bad_count;
-    logic [4:0]         rail_count;
+    logic [6:0]         rail_count;
+    logic               locked_once;
     logic [2:0]         still_count;
     logic [15:0]        offset_stored;
     logic               hop_up_last;
@@ -117,12 +118,6 @@ module sitad_seq #(
     logic [3:0] phase_size;
     assign error_size = tdc_error[4] ? 4'(-tdc_error) : tdc_error[3:0];
     assign phase_size = phase[4]     ? 4'(-phase)     : phase[3:0];
-
-    // Reach of the fine bank in counts over the compare window
-    // Half the bank is 48 LSB, about 1.26 band steps or 2.3% of frequency,
-    // which over 64 cycles is 1.5 M counts.
-    logic signed [12:0] reach;
-    assign reach = $signed({8'd0, {1'b0, divide_m} + {2'b00, divide_m[3:1]}});
 
     function automatic logic [12:0] magnitude(input logic signed [12:0] value);
         return (value < 13'sd0) ? 13'(-value) : 13'(value);
@@ -177,7 +172,8 @@ module sitad_seq #(
     logic               lock_n;
     logic [5:0]         good_count_n;
     logic [3:0]         bad_count_n;
-    logic [4:0]         rail_count_n;
+    logic [6:0]         rail_count_n;
+    logic               locked_once_n;
     logic [2:0]         still_count_n;
     logic               cal_fail_n;
     logic [15:0]        offset_stored_n;
@@ -259,7 +255,7 @@ module sitad_seq #(
         lock_n           = lock;
         good_count_n     = good_count;
         bad_count_n      = bad_count;
-        rail_count_n     = 5'd0;
+        locked_once_n    = locked_once;
         still_count_n    = still_count;
         cal_fail_n       = cal_fail;
         offset_stored_n  = offset_stored;
@@ -302,6 +298,11 @@ module sitad_seq #(
         block_total  = block_sum + {5'd0, fine};
         complete     = collect_complete;
         steady       = (error_size <= REFINE_ERROR) && (fine != 7'd0) && (fine != FINE_TOP);
+
+        // Count cycles on the rail of band 0 or 63
+        rail_count_n = 7'd0;
+        if (on_rail && (state_q == ACQUIRE || state_q == OFFSET || state_q == TRACK))
+            rail_count_n = (rail_count == RAIL_FAIL) ? rail_count : rail_count + 7'd1;
 
         // Watch for a stalled DCO or divider
         // A still toggle bit alone also reads a DCO near twice the target,
@@ -394,7 +395,13 @@ module sitad_seq #(
                             scaled_sum = 21'(magnitude(best_sum)) * {13'd0, hop_nominal};
                             rail_top_n    = 1'b0;
                             rail_bottom_n = 1'b0;
-                            if ((best_band == 6'd0 && best_sum < -reach) || (best_band == 6'd63 && best_sum > reach)) begin
+                            // Fail when the fine bank cannot reach for certain
+                            // Half the bank is 48 LSB, or 48 * step / hop counts. Each sum
+                            // reads within one count of the truth, so one count off the sum
+                            // and two on the step are allowed, and the rail watch below
+                            // catches the targets that this lets through.
+                            if (((best_band == 6'd0 && best_sum < 13'sd0) || (best_band == 6'd63 && best_sum > 13'sd0))
+                                && scaled_sum > {13'd0, hop_nominal} + 21'(FINE_MID) * 21'(step_counts + 12'd2)) begin
                                 state_n    = FAIL;
                                 cal_fail_n = 1'b1;
                             end else if (step_counts == 12'd0) begin
@@ -508,17 +515,15 @@ module sitad_seq #(
                     bad_count_n = 4'd0;
                 end
 
-                // Count cycles on the rail of band 0 or 63
-                if (on_rail) rail_count_n = (rail_count == RAIL_CYCLES) ? rail_count : rail_count + 5'd1;
-
                 // Raise and drop lock
                 // A code that only touches the rail keeps the loop closed, so lock
                 // falls only after RAIL_CYCLES cycles there in a row.
                 if (good_count_n == LOCK_CYCLES && !cal_fail) lock_n = 1'b1;
-                if (bad_count_n == UNLOCK_CYCLES || rail_count_n == RAIL_CYCLES) begin
+                if (bad_count_n == UNLOCK_CYCLES || rail_count_n >= RAIL_CYCLES) begin
                     lock_n       = 1'b0;
                     good_count_n = 6'd0;
                 end
+                if (lock_n) locked_once_n = 1'b1;
 
                 // Refine the offset after each hop
                 if (hopped_up || hopped_down) begin
@@ -557,6 +562,15 @@ module sitad_seq #(
             end
         endcase
 
+        // Stop on the rail before the first lock
+        if (!locked_once && rail_count_n == RAIL_FAIL) begin
+            state_n    = FAIL;
+            cal_fail_n = 1'b1;
+            lock_n     = 1'b0;
+            run        = 1'b0;
+            load       = 1'b0;
+        end
+
         // Stop on a stall
         if (stall) begin
             state_n    = FAIL;
@@ -572,7 +586,8 @@ module sitad_seq #(
             cal_fail_n       = 1'b0;
             good_count_n     = 6'd0;
             bad_count_n      = 4'd0;
-            rail_count_n     = 5'd0;
+            rail_count_n     = 7'd0;
+            locked_once_n    = 1'b0;
             rail_top_n       = 1'b0;
             rail_bottom_n    = 1'b0;
             still_count_n    = 3'd0;
@@ -617,7 +632,8 @@ module sitad_seq #(
             lock           <= 1'b0;
             good_count     <= 6'd0;
             bad_count      <= 4'd0;
-            rail_count     <= 5'd0;
+            rail_count     <= 7'd0;
+            locked_once    <= 1'b0;
             still_count    <= 3'd0;
             cal_fail       <= 1'b0;
             offset_stored  <= {HOP_NOMINAL_RESET, 8'd0};
@@ -651,6 +667,7 @@ module sitad_seq #(
             good_count     <= good_count_n;
             bad_count      <= bad_count_n;
             rail_count     <= rail_count_n;
+            locked_once    <= locked_once_n;
             still_count    <= still_count_n;
             cal_fail       <= cal_fail_n;
             offset_stored  <= offset_stored_n;

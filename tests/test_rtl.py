@@ -39,6 +39,13 @@ REACH_CASES = [
     ("ff", {"N": 22, "BAND": 63, "FIRST": 50, "LAST": 90, "STEP": 4, "EXPECT_LOCK": 1, "CYCLES": 900}),
     ("ss", {"N": 28, "BAND": 0, "FIRST": 46, "LAST": 26, "STEP": -4, "EXPECT_LOCK": 1, "CYCLES": 900}),
     ("ff", {"N": 22, "BAND": 63, "FIRST": 90, "LAST": 95, "STEP": 1, "EXPECT_LOCK": 1, "CYCLES": 900}),
+    ("ff", {"N": 22, "BAND": 63, "FIRST": 97, "LAST": 125, "STEP": 4, "EXPECT_LOCK": 0, "CYCLES": 600}),
+    ("ss", {"N": 28, "BAND": 0, "FIRST": 25, "LAST": 1, "STEP": -3, "EXPECT_LOCK": 1, "CYCLES": 900}),
+    ("ss", {"N": 28, "BAND": 0, "FIRST": -1, "LAST": -25, "STEP": -4, "EXPECT_LOCK": 0, "CYCLES": 600}),
+    ("ff", {"N": 28, "BAND": 0, "FIRST": 1, "LAST": 10, "STEP": 3, "EXPECT_LOCK": 1, "CYCLES": 900}),
+    ("ff", {"N": 28, "BAND": 0, "FIRST": -1, "LAST": -13, "STEP": -4, "EXPECT_LOCK": 0, "CYCLES": 600}),
+    ("ss", {"N": 22, "BAND": 63, "FIRST": 86, "LAST": 95, "STEP": 3, "EXPECT_LOCK": 1, "CYCLES": 900}),
+    ("ss", {"N": 22, "BAND": 63, "FIRST": 97, "LAST": 125, "STEP": 4, "EXPECT_LOCK": 0, "CYCLES": 600}),
 ]
 
 

@@ -69,6 +69,8 @@ module tb_reach;
             end else begin
                 check(lock_cycle < 0, $sformatf("fine %0d: lock never rises (rose at %0d)", needed, lock_cycle));
                 check(fail_cycle >= 0 && state == FAIL, $sformatf("fine %0d: ends in FAIL with cal_fail", needed));
+                check(fail_cycle >= 300, $sformatf("fine %0d: fails at the end of the search or later, not on a stall (at %0d)",
+                                                   needed, fail_cycle));
                 check(int'(band_code) == BAND, $sformatf("fine %0d: fails at band %0d", needed, BAND));
             end
         end
