@@ -1,6 +1,8 @@
 // Sequencer, lock and drift tracking
 
-module sitad_seq (
+module sitad_seq #(
+    parameter logic [7:0] HOP_NOMINAL_RESET
+) (
     input  logic              clk_ref,
     input  logic              rst_n,
     input  logic              restart,
@@ -9,7 +11,6 @@ module sitad_seq (
     input  logic [6:0]        preset_fine,
     input  logic [7:0]        lock_window,
     input  logic [7:0]        hop_nominal,
-    input  logic [3:0]        divide_m,
     input  logic signed [4:0] tdc_error,
     input  logic signed [5:0] excess,
     input  logic signed [4:0] phase,
@@ -29,6 +30,8 @@ module sitad_seq (
     output logic              acquire,
     output logic signed [4:0] error,
     output logic              hop_saturated,
+    output logic              slew,
+    output logic              hold_integral,
     output logic              hop_drift,
     output logic              hop_force_up,
     output logic              hop_force_down,
@@ -74,6 +77,10 @@ module sitad_seq (
     localparam logic [6:0] FINE_TOP       = 7'd96;
     localparam logic [5:0] BLOCK_CYCLES   = 6'd32;
     localparam logic [15:0] OFFSET_TOP    = 16'd24576;
+    localparam logic [6:0] QUOTIENT_BITS  = 7'd6;
+    localparam logic [6:0] RAIL_ROOM      = 7'd24;
+    localparam logic [6:0] RAIL_CYCLES    = 7'd16;
+    localparam logic [6:0] RAIL_FAIL      = 7'd64;
 
     state_t             state_q;
     logic [6:0]         timer;
@@ -82,10 +89,19 @@ module sitad_seq (
     logic [5:0]         band_first;
     logic signed [12:0] sum;
     logic signed [12:0] sum_first;
+    logic               dividing;
+    logic [20:0]        remainder;
+    logic [20:0]        divisor;
+    logic [5:0]         quotient;
+    logic               fast;
+    logic               rail_top;
+    logic               rail_bottom;
     logic [2:0]         handover_count;
     logic               acquire_tdc;
     logic [5:0]         good_count;
     logic [3:0]         bad_count;
+    logic [6:0]         rail_count;
+    logic               locked_once;
     logic [2:0]         still_count;
     logic [15:0]        offset_stored;
     logic               hop_up_last;
@@ -102,12 +118,6 @@ module sitad_seq (
     logic [3:0] phase_size;
     assign error_size = tdc_error[4] ? 4'(-tdc_error) : tdc_error[3:0];
     assign phase_size = phase[4]     ? 4'(-phase)     : phase[3:0];
-
-    // Reach of the fine bank in counts over the compare window
-    // Half the bank is 48 LSB, about 1.26 band steps or 2.3% of frequency,
-    // which over 64 cycles is 1.5 M counts.
-    logic signed [12:0] reach;
-    assign reach = $signed({8'd0, {1'b0, divide_m} + {2'b00, divide_m[3:1]}});
 
     function automatic logic [12:0] magnitude(input logic signed [12:0] value);
         return (value < 13'sd0) ? 13'(-value) : 13'(value);
@@ -150,11 +160,20 @@ module sitad_seq (
     logic [5:0]         band_first_n;
     logic signed [12:0] sum_n;
     logic signed [12:0] sum_first_n;
+    logic               dividing_n;
+    logic [20:0]        remainder_n;
+    logic [20:0]        divisor_n;
+    logic [5:0]         quotient_n;
+    logic               fast_n;
+    logic               rail_top_n;
+    logic               rail_bottom_n;
     logic [2:0]         handover_count_n;
     logic               acquire_tdc_n;
     logic               lock_n;
     logic [5:0]         good_count_n;
     logic [3:0]         bad_count_n;
+    logic [6:0]         rail_count_n;
+    logic               locked_once_n;
     logic [2:0]         still_count_n;
     logic               cal_fail_n;
     logic [15:0]        offset_stored_n;
@@ -168,17 +187,32 @@ module sitad_seq (
 
     // Working values
     logic [6:0]         elapsed;
-    logic signed [12:0] sum_now;
     logic [5:0]         trial;
     logic [5:0]         decided;
     logic [5:0]         best_band;
     logic signed [12:0] best_sum;
+    logic [20:0]        scaled_sum;
+    logic [5:0]         offset_size;
+    logic [6:0]         preset_code;
+    logic               on_rail;
+    logic               tdc_in_range;
+    logic               near_late;
+    logic               near_early;
     logic               hop_possible;
     logic               going_up;
     logic [11:0]        block_total;
     logic               steady;
     logic               complete;
     logic               stall;
+
+    // Count sum and band step
+    // At the end of the final comparison the two sums differ by one band step.
+    logic signed [12:0] sum_now;
+    logic signed [12:0] band_step;
+    logic [11:0]        step_counts;
+    assign sum_now     = sum + (history_valid ? 13'(excess) : 13'sd0);
+    assign band_step   = sum_first - sum_now;
+    assign step_counts = (band_step > 13'sd0) ? band_step[11:0] : 12'd0;
 
     // Collect 32 consecutive unsaturated cycles
     // A saturated TDC hides how far the phase moves, so the window restarts,
@@ -209,11 +243,19 @@ module sitad_seq (
         band_first_n     = band_first;
         sum_n            = sum;
         sum_first_n      = sum_first;
+        dividing_n       = dividing;
+        remainder_n      = remainder;
+        divisor_n        = divisor;
+        quotient_n       = quotient;
+        fast_n           = fast;
+        rail_top_n       = rail_top;
+        rail_bottom_n    = rail_bottom;
         handover_count_n = handover_count;
         acquire_tdc_n    = acquire_tdc;
         lock_n           = lock;
         good_count_n     = good_count;
         bad_count_n      = bad_count;
+        locked_once_n    = locked_once;
         still_count_n    = still_count;
         cal_fail_n       = cal_fail;
         offset_stored_n  = offset_stored;
@@ -232,22 +274,35 @@ module sitad_seq (
         acquire        = 1'b0;
         error          = tdc_error;
         hop_saturated  = 1'b0;
+        slew           = 1'b0;
+        hold_integral  = 1'b0;
         hop_drift      = 1'b0;
         hop_force_up   = 1'b0;
         hop_force_down = 1'b0;
         hop_offset     = {hop_nominal, 8'd0};
 
         elapsed      = timer + 7'd1;
-        sum_now      = sum + (history_valid ? 13'(excess) : 13'sd0);
         trial        = 6'd0;
         decided      = 6'd0;
         best_band    = 6'd0;
         best_sum     = 13'sd0;
+        scaled_sum   = 21'd0;
+        offset_size  = 6'd0;
+        preset_code  = FINE_MID;
+        on_rail      = (band == 6'd63 && fine == FINE_TOP) || (band == 6'd0 && fine == 7'd0);
+        tdc_in_range = (error_size != TDC_FULL);
+        near_late    = (tdc_error == 5'sd8) && (phase == 5'sd0 || phase == 5'sd1);
+        near_early   = (tdc_error == -5'sd8) && (phase == 5'sd0 || phase == -5'sd1);
         hop_possible = 1'b0;
         going_up     = 1'b0;
         block_total  = block_sum + {5'd0, fine};
         complete     = collect_complete;
         steady       = (error_size <= REFINE_ERROR) && (fine != 7'd0) && (fine != FINE_TOP);
+
+        // Count cycles on the rail of band 0 or 63
+        rail_count_n = 7'd0;
+        if (on_rail && (state_q == ACQUIRE || state_q == OFFSET || state_q == TRACK))
+            rail_count_n = (rail_count == RAIL_FAIL) ? rail_count : rail_count + 7'd1;
 
         // Watch for a stalled DCO or divider
         // A still toggle bit alone also reads a DCO near twice the target,
@@ -273,50 +328,93 @@ module sitad_seq (
 
             SEARCH: begin
                 timer_n = elapsed;
-                if (elapsed > SETTLE_CYCLES) sum_n = sum_now;
-                if (elapsed == SETTLE_CYCLES + window_of(step)) begin
-                    timer_n = 7'd0;
-                    sum_n   = 13'sd0;
-                    if (step < 3'd6) begin
-                        // Keep the bit when the DCO is fast
-                        trial   = sar_band | (6'd32 >> step);
-                        decided = (sum_now > 13'sd0) ? trial : sar_band;
-                        sar_band_n = decided;
-                        load      = 1'b1;
-                        fine_load = FINE_MID;
-                        if (step < 3'd5) begin
-                            band_load = decided | (6'd32 >> (step + 3'd1));
+                if (dividing) begin
+                    // Take one quotient bit a cycle
+                    quotient_n = quotient << 1;
+                    if (remainder >= divisor) begin
+                        remainder_n = remainder - divisor;
+                        quotient_n  = quotient_n | 6'd1;
+                    end
+                    divisor_n = divisor >> 1;
+                    if (elapsed == QUOTIENT_BITS) begin
+                        // Start acquisition at the code the count asks for
+                        offset_size      = (quotient_n > 6'd48) ? 6'd48 : quotient_n;
+                        load             = 1'b1;
+                        preset_code      = fast ? FINE_MID + {1'b0, offset_size} : FINE_MID - {1'b0, offset_size};
+                        fine_load        = preset_code;
+                        rail_top_n       = (band == 6'd63) && (preset_code > FINE_TOP - RAIL_ROOM);
+                        rail_bottom_n    = (band == 6'd0) && (preset_code < RAIL_ROOM);
+                        dividing_n       = 1'b0;
+                        state_n          = ACQUIRE;
+                        acquire_tdc_n    = 1'b0;
+                        handover_count_n = 3'd0;
+                    end
+                end else begin
+                    if (elapsed > SETTLE_CYCLES) sum_n = sum_now;
+                    if (elapsed == SETTLE_CYCLES + window_of(step)) begin
+                        timer_n = 7'd0;
+                        sum_n   = 13'sd0;
+                        if (step < 3'd6) begin
+                            // Keep the bit when the DCO is fast
+                            trial   = sar_band | (6'd32 >> step);
+                            decided = (sum_now > 13'sd0) ? trial : sar_band;
+                            sar_band_n = decided;
+                            load      = 1'b1;
+                            fine_load = FINE_MID;
+                            if (step < 3'd5) begin
+                                band_load = decided | (6'd32 >> (step + 3'd1));
+                            end else begin
+                                band_load = (decided == 6'd63) ? 6'd62 : decided;
+                                band_first_n = band_load;
+                            end
+                            step_n = step + 3'd1;
+                        end else if (step == 3'd6) begin
+                            // Compare with the band above
+                            sum_first_n = sum_now;
+                            load        = 1'b1;
+                            band_load   = band_first + 6'd1;
+                            fine_load   = FINE_MID;
+                            step_n      = 3'd7;
                         end else begin
-                            band_load = (decided == 6'd63) ? 6'd62 : decided;
-                            band_first_n = band_load;
-                        end
-                        step_n = step + 3'd1;
-                    end else if (step == 3'd6) begin
-                        // Compare with the band above
-                        sum_first_n = sum_now;
-                        load        = 1'b1;
-                        band_load   = band_first + 6'd1;
-                        fine_load   = FINE_MID;
-                        step_n      = 3'd7;
-                    end else begin
-                        // Keep the smaller count
-                        if (magnitude(sum_first) <= magnitude(sum_now)) begin
-                            best_band = band_first;
-                            best_sum  = sum_first;
-                        end else begin
-                            best_band = band_first + 6'd1;
-                            best_sum  = sum_now;
-                        end
-                        load      = 1'b1;
-                        band_load = best_band;
-                        fine_load = FINE_MID;
-                        if ((best_band == 6'd0 && best_sum < -reach) || (best_band == 6'd63 && best_sum > reach)) begin
-                            state_n    = FAIL;
-                            cal_fail_n = 1'b1;
-                        end else begin
-                            state_n          = ACQUIRE;
-                            acquire_tdc_n    = 1'b0;
-                            handover_count_n = 3'd0;
+                            // Keep the smaller count
+                            if (magnitude(sum_first) <= magnitude(sum_now)) begin
+                                best_band = band_first;
+                                best_sum  = sum_first;
+                            end else begin
+                                best_band = band_first + 6'd1;
+                                best_sum  = sum_now;
+                            end
+                            load      = 1'b1;
+                            band_load = best_band;
+                            fine_load = FINE_MID;
+
+                            // Scale the count to fine LSB by the band step
+                            // The two sums differ by one band step, and the nominal offset
+                            // is that step in LSB, so the code must move by sum * hop / step.
+                            // The quotient is rounded and taken over the next six cycles.
+                            scaled_sum = 21'(magnitude(best_sum)) * {13'd0, hop_nominal};
+                            rail_top_n    = 1'b0;
+                            rail_bottom_n = 1'b0;
+                            // Fail when the fine bank cannot reach for certain
+                            // Half the bank is 48 LSB, or 48 * step / hop counts. Each sum
+                            // reads within one count of the truth, so one count off the sum
+                            // and two on the step are allowed, and the rail watch below
+                            // catches the targets that this lets through.
+                            if (((best_band == 6'd0 && best_sum < 13'sd0) || (best_band == 6'd63 && best_sum > 13'sd0))
+                                && scaled_sum > {13'd0, hop_nominal} + 21'(FINE_MID) * 21'(step_counts + 12'd2)) begin
+                                state_n    = FAIL;
+                                cal_fail_n = 1'b1;
+                            end else if (step_counts == 12'd0) begin
+                                state_n          = ACQUIRE;
+                                acquire_tdc_n    = 1'b0;
+                                handover_count_n = 3'd0;
+                            end else begin
+                                dividing_n  = 1'b1;
+                                remainder_n = scaled_sum + 21'(step_counts >> 1);
+                                divisor_n   = {4'd0, step_counts, 5'd0};
+                                quotient_n  = 6'd0;
+                                fast_n      = (best_sum > 13'sd0);
+                            end
                         end
                     end
                 end
@@ -326,7 +424,20 @@ module sitad_seq (
                 run           = 1'b1;
                 acquire       = 1'b1;
                 hop_saturated = 1'b1;
-                if (!acquire_tdc) begin
+                if (!acquire_tdc && (rail_top || rail_bottom)) begin
+                    // Move the phase from the side with room
+                    // Near the rail of band 0 or 63 the code has little room one way, so
+                    // the divided edge is brought in from the other side only, the long
+                    // way round if need be. The integrator holds the preset code, and the
+                    // TDC takes over once it reads inside its range.
+                    hold_integral = 1'b1;
+                    error         = rail_top ? 5'sd8 : -5'sd8;
+                    slew          = rail_top ? !near_late : !near_early;
+                    if (tdc_in_range) begin
+                        acquire_tdc_n = 1'b1;
+                        timer_n       = 7'd0;
+                    end
+                end else if (!acquire_tdc) begin
                     // Steer the integer phase first
                     error = phase_error;
                     handover_count_n = (phase_size <= 4'd1) ? handover_count + 3'd1 : 3'd0;
@@ -405,11 +516,14 @@ module sitad_seq (
                 end
 
                 // Raise and drop lock
+                // A code that only touches the rail keeps the loop closed, so lock
+                // falls only after RAIL_CYCLES cycles there in a row.
                 if (good_count_n == LOCK_CYCLES && !cal_fail) lock_n = 1'b1;
-                if (bad_count_n == UNLOCK_CYCLES || (fine == FINE_TOP && band == 6'd63) || (fine == 7'd0 && band == 6'd0)) begin
+                if (bad_count_n == UNLOCK_CYCLES || rail_count_n >= RAIL_CYCLES) begin
                     lock_n       = 1'b0;
                     good_count_n = 6'd0;
                 end
+                if (lock_n) locked_once_n = 1'b1;
 
                 // Refine the offset after each hop
                 if (hopped_up || hopped_down) begin
@@ -448,6 +562,15 @@ module sitad_seq (
             end
         endcase
 
+        // Stop on the rail before the first lock
+        if (!locked_once && rail_count_n == RAIL_FAIL) begin
+            state_n    = FAIL;
+            cal_fail_n = 1'b1;
+            lock_n     = 1'b0;
+            run        = 1'b0;
+            load       = 1'b0;
+        end
+
         // Stop on a stall
         if (stall) begin
             state_n    = FAIL;
@@ -463,10 +586,15 @@ module sitad_seq (
             cal_fail_n       = 1'b0;
             good_count_n     = 6'd0;
             bad_count_n      = 4'd0;
+            rail_count_n     = 7'd0;
+            locked_once_n    = 1'b0;
+            rail_top_n       = 1'b0;
+            rail_bottom_n    = 1'b0;
             still_count_n    = 3'd0;
             timer_n          = 7'd0;
             step_n           = 3'd0;
             sum_n            = 13'sd0;
+            dividing_n       = 1'b0;
             acquire_tdc_n    = 1'b0;
             handover_count_n = 3'd0;
             refine_phase_n   = REFINE_IDLE;
@@ -492,14 +620,23 @@ module sitad_seq (
             band_first     <= 6'd0;
             sum            <= 13'sd0;
             sum_first      <= 13'sd0;
+            dividing       <= 1'b0;
+            remainder      <= 21'd0;
+            divisor        <= 21'd0;
+            quotient       <= 6'd0;
+            fast           <= 1'b0;
+            rail_top       <= 1'b0;
+            rail_bottom    <= 1'b0;
             handover_count <= 3'd0;
             acquire_tdc    <= 1'b0;
             lock           <= 1'b0;
             good_count     <= 6'd0;
             bad_count      <= 4'd0;
+            rail_count     <= 7'd0;
+            locked_once    <= 1'b0;
             still_count    <= 3'd0;
             cal_fail       <= 1'b0;
-            offset_stored  <= {8'd38, 8'd0};
+            offset_stored  <= {HOP_NOMINAL_RESET, 8'd0};
             hop_up_last    <= 1'b0;
             refine_phase   <= REFINE_IDLE;
             refine_count   <= 6'd0;
@@ -517,11 +654,20 @@ module sitad_seq (
             band_first     <= band_first_n;
             sum            <= sum_n;
             sum_first      <= sum_first_n;
+            dividing       <= dividing_n;
+            remainder      <= remainder_n;
+            divisor        <= divisor_n;
+            quotient       <= quotient_n;
+            fast           <= fast_n;
+            rail_top       <= rail_top_n;
+            rail_bottom    <= rail_bottom_n;
             handover_count <= handover_count_n;
             acquire_tdc    <= acquire_tdc_n;
             lock           <= lock_n;
             good_count     <= good_count_n;
             bad_count      <= bad_count_n;
+            rail_count     <= rail_count_n;
+            locked_once    <= locked_once_n;
             still_count    <= still_count_n;
             cal_fail       <= cal_fail_n;
             offset_stored  <= offset_stored_n;
