@@ -1,0 +1,210 @@
+"""DCO, divider and TDC from one reference edge to the next."""
+
+import math
+import random
+
+from model.blocks import BANDS, FINE_CODES, BlockError
+
+REFERENCE_HZ = 250e6
+BITS = 16
+THERMOMETER = [(1 << code) - 1 for code in range(BITS + 1)]
+CENTRE_CODE = 8
+
+
+class Noise:
+    """Seeded per-cycle sequences for the DCO phase and the TDC input, zero by default.
+
+    dco_rms is the rms timing error that the DCO adds in one reference period (white
+    frequency noise, so the phase walks); tdc_rms is added to every skew the TDC reads.
+    """
+
+    def __init__(self, seed=1, dco_rms=0.0, tdc_rms=0.0):
+        if dco_rms < 0 or tdc_rms < 0:
+            raise ValueError("noise must not be negative")
+        self.dco_rms = float(dco_rms)
+        self.tdc_rms = float(tdc_rms)
+        self.dco = random.Random(seed)
+        self.tdc = random.Random(seed + 1)
+
+
+def tdc_code(skew, step, skew_7_8, skew_8_9):
+    """TDC code for divided minus reference edge time: code 8 between the two measured
+    boundaries, one step a code outside them, clipped to 0..16."""
+    if skew <= skew_7_8:
+        return max(0, 7 - int(math.floor((skew_7_8 - skew) / step)))
+    if skew <= skew_8_9:
+        return 8
+    return min(BITS, 8 + int(math.ceil((skew - skew_8_9) / step)))
+
+
+class Plant:
+    """The analog side of the loop, advanced one reference cycle per call.
+
+    The DCO phase (in osc cycles) runs at the period of the codes in force from each
+    reference edge; ck2 rises at even phases and falls at odd ones. The counter state is
+    the count of ck2 rising edges left to the next reload, which lands on an even phase
+    and toggles tg; the divided edge follows the reload edge by the divider delay. ckr is
+    clk_ref retimed by the first ck2 falling edge whose sampling instant (the osc edge plus
+    the ck2 delay) comes after the reference edge, and it captures the state and tg left
+    by the ck2 rising edge before it. The TDC word read at the falling edge of clk_ref
+    comes from the last divided edge that settled before it, measured against the nearest
+    reference rising edge.
+    """
+
+    def __init__(self, blocks, temperature=25.0, reference_hz=REFERENCE_HZ, noise=None,
+                 reference_offsets=None):
+        self.blocks = blocks
+        self.period_ref = 1.0 / reference_hz
+        self.tables = blocks.tables()
+        self.temperature = temperature if callable(temperature) else (lambda _t, v=temperature: v)
+        self.noise = noise or Noise()
+        self.offsets = reference_offsets
+        self.errors = []
+        self.cycle_index = 0
+        self._temp = None
+        self._update(self.temperature(0.0))
+
+    # Temperature-dependent figures
+    def _update(self, temp):
+        lower, upper, weight = self.blocks.bracket(self.blocks.curves, temp)
+        self._low = self.tables[lower][1]
+        self._high = self.tables[upper][1]
+        self._weight = weight
+        tdc = self.blocks.tdc_at(temp)
+        self._step, self._s78, self._s89 = tdc["step"], tdc["skew_7_8"], tdc["skew_8_9"]
+        self._valid = tdc["valid"]
+        divider = self.blocks.divider_at(temp)
+        self._div_delay, self._ck2_delay = divider["delay"], divider["ck2_delay"]
+        self._temp = temp
+
+    def period(self, band, fine):
+        index = band * FINE_CODES + fine
+        low = self._low[index]
+        return low + self._weight * (self._high[index] - low)
+
+    def reference_time(self, k):
+        offset = self.offsets(k) if self.offsets is not None else 0.0
+        return k * self.period_ref + offset
+
+    def start(self, divided_edge, band, fine, m, toggle=0):
+        """Start at reference edge 0 with a divided edge at divided_edge seconds from it.
+
+        The DCO has run at (band, fine) before edge 0, as it does while the logic is held.
+        """
+        if not (0 <= band < BANDS and 0 <= fine < FINE_CODES and 1 <= m <= 15):
+            raise BlockError(f"start code ({band}, {fine}) or M = {m} is outside the banks")
+        self.cycle_index = 0
+        self.errors = []
+        self._update(self.temperature(0.0))
+        frequency = 1.0 / self.period(band, fine)
+        self.time = self.reference_time(0)
+        reload_time = self.time + divided_edge - self._div_delay
+        self.tg = toggle
+        self.edges = []
+        if reload_time > self.time:
+            # Start before the reload edge
+            span = frequency * (reload_time - self.time)
+            self.reload = 2.0 * math.ceil(span / 2.0)
+            self.phase = self.reload - span
+            if self.reload / 2 > 15:
+                raise BlockError(f"a divided edge {divided_edge:g} s away needs a state above 15")
+        else:
+            # Start after the reload, whose divided edge may still be due
+            self.phase = frequency * (self.time - reload_time)
+            self.reload = 2.0 * m
+            self.tg ^= 1
+            self.edges.append(reload_time + self._div_delay)
+            if self.phase >= self.reload:
+                raise BlockError(f"a divided edge {divided_edge:g} s early lies a whole "
+                                 "divided period back")
+        self.frequency = frequency
+        self.code = CENTRE_CODE
+        self.previous_ref = self.time - self.period_ref
+        self.read_last = self.previous_ref + 0.5 * self.period_ref - self._valid
+        self.capture = (int(self.reload / 2 - math.floor(self.phase / 2)) & 15, self.tg)
+
+    def cycle(self, band, fine, m):
+        """Advance from reference edge k to k + 1 at the codes and M in force from edge k.
+
+        Returns the TDC code, captured state and captured tg that the logic samples at
+        the falling edge of clk_ref after edge k.
+        """
+        k = self.cycle_index
+        now = self.time
+        following = self.reference_time(k + 1)
+        temp = self.temperature(now)
+        if abs(temp - self._temp) > 0.01:
+            self._update(temp)
+        index = band * FINE_CODES + fine
+        low = self._low[index]
+        frequency = 1.0 / (low + self._weight * (self._high[index] - low))
+        phase = self.phase
+        end = phase + frequency * (following - now)
+        if self.noise.dco_rms:
+            end += frequency * self.noise.dco.gauss(0.0, self.noise.dco_rms)
+
+        # Find the ck2 falling edge that clocks ckr, and the rising edge before it
+        sampled_from = phase - self.frequency * self._ck2_delay
+        falling = 2.0 * math.floor((sampled_from - 1.0) / 2.0) + 1.0
+        if falling <= sampled_from:
+            falling += 2.0
+        rising = falling - 1.0
+
+        # Reload on each even phase that the count reaches, with M from the lines in force
+        reload = self.reload
+        tg = self.tg
+        capture = (int((reload - rising) / 2.0) & 15, tg) if rising < reload else None
+        edges = self.edges
+        div_delay = self._div_delay
+        while reload <= end:
+            edges.append(now + (reload - phase) / frequency + div_delay)
+            tg ^= 1
+            reload += 2.0 * m
+            if capture is None and rising < reload:
+                capture = (int((reload - rising) / 2.0) & 15, tg)
+        if capture is None:
+            # ckr comes after this period only when the DCO has all but stopped
+            capture = self.capture
+        self.reload, self.tg = reload, tg
+
+        # Read the TDC word that has settled by the falling edge
+        half = 0.5 * self.period_ref
+        read_at = now + half - self._valid
+        code = self.code
+        for edge in edges:
+            if self.read_last < edge <= read_at:
+                reference = now if edge >= now - half else self.previous_ref
+                skew = edge - reference
+                if self.noise.tdc_rms:
+                    skew += self.noise.tdc.gauss(0.0, self.noise.tdc_rms)
+                code = tdc_code(skew, self._step, self._s78, self._s89)
+        self.code = code
+        self.read_last = read_at
+
+        # Keep the divided edge nearest this reference edge
+        nearest = math.nan
+        for edge in edges:
+            distance = edge - now
+            if abs(distance) < half and (nearest != nearest or abs(distance) < abs(nearest)):
+                nearest = distance
+        self.errors.append(nearest)
+        if len(edges) > 4:
+            del edges[:-4]
+
+        self.capture = capture
+        self.phase = end
+        self.frequency = frequency
+        self.previous_ref = now
+        self.time = following
+        self.cycle_index = k + 1
+        return code, capture[0], capture[1]
+
+
+
+
+def lock_capture(blocks, temperature, band, fine, m):
+    """State and tg that the model captures with the divided edge on the reference edge."""
+    plant = Plant(blocks, temperature)
+    plant.start(0.0, band, fine, m)
+    _, state, _ = plant.cycle(band, fine, m)
+    return state

@@ -1,0 +1,111 @@
+"""Edge-by-edge plant tests"""
+
+import math
+
+import pytest
+
+from model import blocks, plant
+from model.blocks import BandCurve
+from sitad import behavioural, divider
+
+REFERENCE = 4e-9
+TDC = {"step": 10e-12, "skew_7_8": -4e-12, "skew_8_9": 6e-12, "valid": 120e-12}
+DIVIDER = {"delay": 50e-12, "ck2_delay": 30e-12, "s_lock": 13}
+
+
+def flat_blocks(period_at_code):
+    """A DCO whose period is period_at_code plus 1 ps a band and 0.025 ps a fine code."""
+    curve = BandCurve(40.0, [period_at_code - 20e-12 - 0.025e-12 * 48, 1e-12])
+    return blocks.Blocks([(25.0, curve)], [(25.0, TDC)], [(25.0, DIVIDER)])
+
+
+def test_tdc_code_matches_the_behavioural_tdc():
+    print("sweeping the skew across the line against the behavioural TDC")
+    params = {"step": TDC["step"], "skew78": TDC["skew_7_8"], "skew89": TDC["skew_8_9"]}
+    for index in range(-1000, 1001):
+        skew = index * 0.1e-12 + 0.013e-12
+        assert plant.tdc_code(skew, TDC["step"], TDC["skew_7_8"], TDC["skew_8_9"]) == \
+            behavioural.tdc_code(params, skew)
+
+
+def test_on_frequency_holds_state_and_toggles():
+    print("DCO at exactly 2M times the reference: one reload a period, error steady")
+    model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0)
+    model.start(25e-12, 20, 48, 13)
+    out = [model.cycle(20, 48, 13) for _ in range(10)]
+    assert {state for _, state, _ in out} == {out[0][1]}
+    assert [tg for _, _, tg in out[1:]] == [1 - tg for _, _, tg in out[:-1]]
+    assert all(code == 10 for code, _, _ in out)
+    assert model.errors == pytest.approx([25e-12] * 10, abs=1e-16)
+
+
+@pytest.mark.parametrize("offset", [+0.2e-12, -0.2e-12])
+def test_error_drifts_by_the_period_error(offset):
+    print(f"DCO period off by {offset * 1e12:+.1f} ps: 26 periods a cycle of drift")
+    model = plant.Plant(flat_blocks(REFERENCE / 26 + offset), 25.0)
+    model.start(0.0, 20, 48, 13)
+    for _ in range(6):
+        model.cycle(20, 48, 13)
+    drift = [b - a for a, b in zip(model.errors, model.errors[1:])]
+    assert drift == pytest.approx([26 * offset] * 5, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_counter_excess_has_the_dco_sign(sign):
+    print(f"a DCO {'fast' if sign > 0 else 'slow'} by one part in 26 reads excess {sign:+d}")
+    model = plant.Plant(flat_blocks(REFERENCE / (26 + 2 * sign)), 25.0)
+    model.start(0.0, 20, 48, 13)
+    out = [model.cycle(20, 48, 13) for _ in range(8)]
+    excess = divider.count_excess([s for _, s, _ in out], [t for _, _, t in out], 13)
+    assert excess == [sign] * 7
+
+
+def test_divided_edge_on_the_reference_captures_m():
+    print("the capture with the divided edge on the reference edge")
+    assert plant.lock_capture(flat_blocks(REFERENCE / 26), 25.0, 20, 48, 13) == 13
+    assert plant.lock_capture(flat_blocks(REFERENCE / 22), 25.0, 20, 48, 11) == 11
+
+
+@pytest.mark.parametrize("late,code", [(30e-12, 11), (-30e-12, 5), (2e-12, 8), (200e-12, 16)])
+def test_tdc_word_follows_the_divided_edge(late, code):
+    print(f"divided edge {late * 1e12:+.0f} ps: code {code}")
+    model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0)
+    model.start(late, 20, 48, 13)
+    assert model.cycle(20, 48, 13)[0] == code
+
+
+def test_a_new_code_moves_the_phase_from_its_edge():
+    print("one band more from edge 2 delays the divided edges by 26 ps a cycle")
+    model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0)
+    model.start(10e-12, 20, 48, 13)
+    for band in (20, 20, 21, 21, 21):
+        model.cycle(band, 48, 13)
+    assert model.errors[2] == pytest.approx(10e-12, abs=1e-15)
+    assert model.errors[3] - model.errors[2] == pytest.approx(26e-12, rel=1e-3)
+
+
+def test_noise_is_seeded_and_zero_by_default():
+    print("noise sequences repeat with their seed")
+    def run(noise):
+        model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0, noise=noise)
+        model.start(0.0, 20, 48, 13)
+        for _ in range(20):
+            model.cycle(20, 48, 13)
+        return model.errors
+    quiet = run(None)
+    assert quiet == pytest.approx([0.0] * 20, abs=1e-16)
+    first = run(plant.Noise(7, dco_rms=1e-12, tdc_rms=1e-12))
+    assert first == run(plant.Noise(7, dco_rms=1e-12, tdc_rms=1e-12))
+    assert first != run(plant.Noise(8, dco_rms=1e-12, tdc_rms=1e-12))
+    with pytest.raises(ValueError):
+        plant.Noise(1, dco_rms=-1e-12)
+
+
+def test_start_refuses_impossible_codes():
+    print("a start outside the banks is refused")
+    model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0)
+    with pytest.raises(blocks.BlockError):
+        model.start(0.0, 64, 0, 13)
+    with pytest.raises(blocks.BlockError):
+        model.start(0.0, 20, 48, 0)
+    assert math.isfinite(model.period(20, 48))
