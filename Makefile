@@ -13,6 +13,7 @@ SHELL := /bin/bash
 all: cosim
 
 include mk/rtl.mk
+include mk/model.mk
 
 # Create the pinned Python environment
 setup: $(VENV)/.done
