@@ -85,6 +85,16 @@ def hop_errors(errors, hop_cycles, window):
     return peaks
 
 
+def peak_error(errors):
+    """Largest magnitude of the reference-to-divided error; a missing divided edge is refused."""
+    errors = list(errors)
+    if not errors:
+        raise FigureError("no cycles to read")
+    if any(not isinstance(value, float) or not math.isfinite(value) for value in errors):
+        raise FigureError("a divided edge is missing")
+    return max(abs(value) for value in errors)
+
+
 def tone(values, cycles_per_period, start=0):
     """Complex amplitude of a sinusoid of the given period (in cycles) in a sequence, fitted
     by least squares together with an offset and a slope. k counts from start."""

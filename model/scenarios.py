@@ -103,7 +103,8 @@ async def ramp(logic, blocks, run):
     peaks = figures.hop_errors(errors, at_hops, run["hop_window"])
     result.update(locked=1, drops=figures.lock_drops(locks, first),
                   locked_at_end=locks[-1], hops=len(at_hops), hop_errors_s=peaks,
-                  hop_cycles=at_hops, bands=[min(bands), max(bands)], wall_s=wall,
+                  hop_cycles=at_hops, peak_error_s=figures.peak_error(errors),
+                  bands=[min(bands), max(bands)], wall_s=wall,
                   cycles=cycles)
     return result
 

@@ -385,7 +385,7 @@ def print_model(results, corner_temp):
     note(f"slowest lock at {where}")
 
     # Ramp
-    drops, hop_count, worst_hop, walls, where = 0, 0, 0.0, [], None
+    drops, hop_count, worst_hop, walls, where, worst_any = 0, 0, 0.0, [], None, 0.0
     for result in (r for r in results if r["kind"] == "ramp"):
         unit = 1 / (result["n"] * REFERENCE_HZ)
         if not result["locked"]:
@@ -396,6 +396,7 @@ def print_model(results, corner_temp):
         hop_count += result["hops"]
         walls.append(result["wall_s"])
         peak = max(result["hop_errors_s"], default=0.0) / unit
+        worst_any = max(worst_any, result["peak_error_s"] / unit)
         note(f"{result['label']}: {result['hops']} hops, bands {result['bands'][0]} to "
              f"{result['bands'][1]}, {result['drops']} lock drops, worst hop {peak:.3f} UI")
         if peak > worst_hop:
@@ -406,7 +407,8 @@ def print_model(results, corner_temp):
         report("hop_error_ui", worst_hop)
         note(f"worst hop at {where}")
     else:
-        note("no band hop in any ramp, so hop_error_ui has nothing to read")
+        report("hop_error_ui", worst_any)
+        note("no band hop in any ramp, so hop_error_ui is the worst error of the ramps")
     if walls:
         report("ramp_wall_s", max(walls))
 

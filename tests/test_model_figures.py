@@ -60,6 +60,16 @@ def test_hop_errors_take_the_peak_in_each_window():
         figures.hop_errors(errors, [25], 4)
 
 
+def test_peak_error_in_both_orders():
+    print("peak error with the largest magnitude first and last")
+    assert figures.peak_error([-8e-12, 1e-12, 3e-12]) == pytest.approx(8e-12)
+    assert figures.peak_error([1e-12, 3e-12, -8e-12]) == pytest.approx(8e-12)
+    with pytest.raises(FigureError):
+        figures.peak_error([1e-12, math.nan])
+    with pytest.raises(FigureError):
+        figures.peak_error([])
+
+
 @pytest.mark.parametrize("ratio", [0.5, 2.0])
 def test_transfer_gain_reads_a_known_ratio(ratio):
     print(f"a tone scaled by {ratio} with an offset and a slope reads {ratio}")
