@@ -10,7 +10,8 @@ M_RESET = 13
 
 
 def block_figures(measured, start_band):
-    """The model's figures at the loop bench's own corner from its block measurements.
+    """The model's figures at the loop bench's own corner from its block measurements, and
+    the curve's worst error over the codes within a band of the start.
 
     measured holds temperature (C), dco {codes, frequencies}, tdc (a TDC bench result with
     step_ps, skew_7_8_ps, skew_8_9_ps, valid_ps) and divider (a divider measurement with
@@ -23,8 +24,13 @@ def block_figures(measured, start_band):
         tdc, divider = measured["tdc"], measured["divider"]
     except (KeyError, TypeError) as error:
         raise blocks.BlockError(f"the block measurements lack {error}") from None
-    weights = [LOCAL_WEIGHT if abs(band - start_band) <= 1 else 1.0 for band, _ in codes]
-    curve, residual = blocks.fit_band_curve(codes, frequencies, weights)
+    local = [abs(band - start_band) <= 1 for band, _ in codes]
+    if not any(local):
+        raise blocks.BlockError(f"no DCO code was measured within a band of band {start_band}")
+    weights = [LOCAL_WEIGHT if near else 1.0 for near in local]
+    curve, _ = blocks.fit_band_curve(codes, frequencies, weights)
+    residual = blocks.residual_hz(curve, [code for code, near in zip(codes, local) if near],
+                                  [value for value, near in zip(frequencies, local) if near])
     figures_ = blocks.Blocks([(temperature, curve)], [(temperature, blocks.tdc_entry(tdc))],
                              [(temperature, blocks.divider_entry(divider))])
     return figures_, residual

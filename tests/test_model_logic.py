@@ -62,6 +62,8 @@ def test_agreement_refuses_a_small_step_and_garbled_blocks(tmp_path):
     del broken["divider"]
     with pytest.raises(blocks.BlockError):
         agreement.block_figures(broken, start["band"])
+    with pytest.raises(blocks.BlockError):
+        agreement.block_figures(data, 40)
 
 
 def test_lock_from_reset_and_mode_changes(tmp_path):

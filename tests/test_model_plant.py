@@ -109,3 +109,13 @@ def test_start_refuses_impossible_codes():
     with pytest.raises(blocks.BlockError):
         model.start(0.0, 20, 48, 0)
     assert math.isfinite(model.period(20, 48))
+
+
+@pytest.mark.parametrize("late", [-3, -2, -1, 0, 1, 2, 3])
+def test_captures_give_the_logic_its_integer_phase(late):
+    print(f"divided edge {late:+d} ck2 periods late reads integer phase {late:+d}")
+    period = REFERENCE / 26
+    model = plant.Plant(flat_blocks(period), 25.0)
+    model.start(late * 2 * period + 5e-12, 20, 48, 13)
+    _, state, _ = model.cycle(20, 48, 13)
+    assert divider.integer_phase(state, DIVIDER["s_lock"], 13) == late
