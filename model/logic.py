@@ -17,8 +17,9 @@ TRACK = 4
 def register_map(path=REGISTERS):
     """Register addresses by name (N, KP, ...), read from the logic's own source."""
     text = Path(path).read_text()
-    found = {name: int(value) for name, value in
-             re.findall(r"localparam\s+logic\s*\[3:0\]\s*ADDR_(\w+)\s*=\s*4'd(\d+)\s*;", text)}
+    found = {name: int(value, 16 if base in "hH" else 10) for name, base, value in
+             re.findall(r"localparam\s+logic\s*\[3:0\]\s*ADDR_(\w+)\s*=\s*4'([dhDH])([0-9a-fA-F]+)\s*;",
+                        text)}
     for name in ("N", "KP", "KI"):
         if name not in found:
             raise ValueError(f"{path} defines no ADDR_{name}")

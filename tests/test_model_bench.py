@@ -56,3 +56,17 @@ def test_divider_deck_takes_the_loop_step_and_a_settled_div2():
     assert ".ic v(xdiv2.y)=0.7 v(ck2b)=0.7\n.options method=trap" in adapted
     with pytest.raises(BenchError):
         model_bench._adapted(deck.replace(" uic", ""), 0.7)
+
+
+def test_register_map_is_read_from_the_logic(tmp_path):
+    print("register addresses come from the logic's source, in decimal or hex")
+    from model import logic
+    found = logic.register_map()
+    assert found["N"] == 0 and found["KP"] == 4 and found["KI"] == 5
+    other = tmp_path / "regs.sv"
+    other.write_text("localparam logic [3:0] ADDR_N = 4'h0;\nlocalparam logic [3:0] ADDR_KP = 4'hA;\n"
+                     "localparam logic [3:0] ADDR_KI = 4'd5;\n")
+    assert logic.register_map(other) == {"N": 0, "KP": 10, "KI": 5}
+    other.write_text("localparam logic [3:0] ADDR_N = 4'd0;\n")
+    with pytest.raises(ValueError):
+        logic.register_map(other)
