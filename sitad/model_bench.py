@@ -5,7 +5,6 @@ import concurrent.futures
 import contextlib
 import copy
 import json
-import math
 import os
 import re
 import sys
