@@ -5,7 +5,10 @@ from pathlib import Path
 from model import blocks, figures, runner
 
 LOCAL_WEIGHT = 10.0  # codes within a band of the start dominate the curve the step uses
-LEAST_STEP = 4.5  # TDC steps; the run starts near the middle of code 13 or beyond
+# A step of six TDC steps or more, since the tracking loop corrects a few ps a cycle and over
+# the transistor run's twelve edges a smaller step hides a halved proportional gain (5.5 steps
+# read 17.5%, 6.5 steps 25.9%).
+LEAST_STEP = 6.0  # TDC steps; the run starts in the middle of code 14
 M_RESET = 13
 
 

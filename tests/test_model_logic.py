@@ -25,9 +25,9 @@ def measured(curve=CURVE):
 
 @pytest.fixture(scope="module")
 def step_responses(tmp_path_factory):
-    print("building the logic for cocotb and running a 5.5-step phase step three times")
+    print("building the logic for cocotb and running a 6.5-step phase step three times")
     data, start = measured()
-    step = 5.5 * TDC["step_ps"] * 1e-12
+    step = 6.5 * TDC["step_ps"] * 1e-12
     responses, residual = agreement.responses(data, start, step, 12,
                                               tmp_path_factory.mktemp("steps"),
                                               kp_scales=(None, 2.0, 0.5))
@@ -38,7 +38,7 @@ def step_responses(tmp_path_factory):
 def test_step_response_settles_toward_zero(step_responses):
     nominal = step_responses[0]
     print(f"nominal response in ps: {[round(e * 1e12, 1) for e in nominal]}")
-    assert nominal[0] == pytest.approx(5.5 * 10.2e-12)
+    assert nominal[0] == pytest.approx(6.5 * 10.2e-12)
     assert abs(nominal[-1]) < 0.5 * nominal[0]
     assert all(math.isfinite(value) for value in nominal)
 
@@ -57,7 +57,7 @@ def test_agreement_refuses_a_small_step_and_garbled_blocks(tmp_path):
     with pytest.raises(figures.FigureError):
         agreement.model_error(data, start, [30e-12] * 12, tmp_path)
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [60e-12] + [math.nan] * 11, tmp_path)
+        agreement.model_error(data, start, [70e-12] + [math.nan] * 11, tmp_path)
     broken = dict(data)
     del broken["divider"]
     with pytest.raises(blocks.BlockError):
