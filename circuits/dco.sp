@@ -21,34 +21,36 @@
 * the 1.35 ps of the one-fin fine cell, so the band step in fine LSB stays flat from band 0 to
 * band 63. Fewer fins lose step at band 0 and each added fin adds 11 aF off-capacitance.
 
+* Junctions follow nfin and the diffusion geometry of sitad/junction.py, shared inside stacks
+
 * Bank cells
 .subckt dco_lb0 node ctl vss
 Cunit node inner {1.556f*cscale} $ weight 1 with its inner wire load and switch
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=7 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(7),1)} $ on-state time constant equal to the fine cell
+Nsw inner ctl vss vss nmos_lvt l=20n nfin=7 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(7),1)} asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07 $ on-state time constant equal to the fine cell
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
 .ends
 
 .subckt dco_lb1 node ctl vss
 Cunit node inner {2.9825f*cscale} $ weight 2 with its inner wire load and switch
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=13 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(13),1)} $ on-state time constant equal to the fine cell
+Nsw inner ctl vss vss nmos_lvt l=20n nfin=13 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(13),1)} asej=1.1934e-14 adej=1.1934e-14 psej=4.19e-07 pdej=4.19e-07 $ on-state time constant equal to the fine cell
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
 .ends
 
 .subckt dco_lb2 node ctl vss
 Cunit node inner {5.824f*cscale} $ weight 4 with its inner wire load and switch
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} $ on-state time constant equal to the fine cell
+Nsw inner ctl vss vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07 $ on-state time constant equal to the fine cell
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
 .ends
 
 .subckt dco_mt node ctl vss
 Cunit node inner {11.51f*cscale} $ weight 8 with its inner wire load and switch
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} $ on-state time constant equal to the fine cell
+Nsw inner ctl vss vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} asej=4.4064e-14 adej=4.4064e-14 psej=1.364e-06 pdej=1.364e-06 $ on-state time constant equal to the fine cell
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
 .ends
 
 .subckt dco_fine node ctl vss
 Cunit node inner {95.9a*cscale} $ 1/38 of a band step with its inner wire load
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ one fin, sets the time constant of every cell
+Nsw inner ctl vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ one fin, sets the time constant of every cell
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
 .ends
 
@@ -59,8 +61,8 @@ Cinner inner vss {cwire*cscale*wire_scale} $ wire load
 + f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73
 + f74 f75 f76 f77 f78 f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95
 + f96
-Nn out in vss vss nmos_lvt l=40n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} $ twice minimum length for flicker noise, 48 fins swamp the wire loads
-Np out in vdd vdd pmos_lvt l=40n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} $ same fins as the nmos, duty cycle near 50%
+Nn out in vss vss nmos_lvt l=40n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} asej=4.4064e-14 adej=4.4064e-14 psej=1.364e-06 pdej=1.364e-06 $ twice minimum length for flicker noise, 48 fins swamp the wire loads
+Np out in vdd vdd pmos_lvt l=40n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} asej=4.4064e-14 adej=4.4064e-14 psej=1.364e-06 pdej=1.364e-06 $ same fins as the nmos, duty cycle near 50%
 Cfixed out vss {11.2f*cscale} $ sets band 0 at fine 0 near 11.8 GHz at tt
 
 * Coarse bank
@@ -313,6 +315,6 @@ Cwf95 f95 vss {cwire*cscale*wire_scale}
 Cwf96 f96 vss {cwire*cscale*wire_scale}
 
 * Output buffer
-Nbn osc ring3 vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} $ drives the div2 and out_buffer inputs with 5 ps edges
-Nbp osc ring3 vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} $ matches the nmos
+Nbn osc ring3 vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07 $ drives the div2 and out_buffer inputs with 5 ps edges
+Nbp osc ring3 vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07 $ matches the nmos
 .ends
