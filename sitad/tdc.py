@@ -5,20 +5,45 @@ from pathlib import Path
 
 import numpy as np
 
-from sitad import cosim_map, spice
+from sitad import cosim_map, junction, spice
 from sitad.measure import crossings as level_crossings
 
 BITS = 16
 CENTRE = 8
 EDGE_PS = 20.0
-SOURCE_OHMS = 2400.0
 LOAD_FF = cosim_map.LOGIC_INPUT_FF  # each output drives one logic input
 READ_BEFORE_NEXT_PS = 100.0
+REFERENCE_HZ = 250e6
+
+# Reference pad source, as in the loop bench: 50 Ohm with 50 ps edges into a 10 fF pad
+PAD_OHMS = 50.0
+PAD_EDGE_PS = 50.0
+PAD_FF = 10.0
+LOGIC_CLOCK_FF = cosim_map.LOGIC_INPUT_FF
+
+# ck2 and terminal count sources, and the counter's clock load on ck2
+CK2_EDGE_PS = 15.0
+CK2_OHMS = 1000.0
+TC_DELAY_PS = 40.0
+COUNTER_CLOCK_FINS = 10
+POWER_CK2_CYCLES = 13
+
+# Pair timing
+START_HOLD_PS = 150.0
+LINE_CLEAR_PS = 220.0
+MIN_SLOT_PS = 400.0
+LEAD_PS = 350.0
+LEAD_TAIL_PS = 100.0
+FIRST_EDGE_PS = 50.0
+DELAY_GUESS = {"start_ps": 15.0, "stop_ps": 35.0}
 COARSE_PS = (-12.0, -8.0, -4.0, 0.0, 4.0, 8.0, 12.0)
 COARSE_STEP_PS = 4.0
+COARSE_AROUND_PS = (-1.8, -0.6, 0.6, 1.8)
 RESOLUTION_PS = 0.8
+FILL_PS = 0.7
 MAX_SKEW_PS = 140.0
 MAX_EXTENSIONS = 3
+FILL_ROUNDS = 3
 PAIRS_PER_RUN = 40
 
 
@@ -153,47 +178,128 @@ def crossings(time, values, level, start, stop, rising=None):
 
 # Bench decks
 
-def _timing(skews):
-    """Pulse width and pair spacing that keep every pair clear of the next one."""
-    high = max(skews) if skews else 0.0
-    low = min(skews) if skews else 0.0
-    width = max(150.0, high + 150.0)
-    period = max(450.0, width + 300.0 - min(low, 0.0))
-    return width, period
+def slot_timing(skews):
+    """Start hold after stop and slot length in ps that keep every pair clear of the next.
+
+    Start falls a hold time after stop rises, so that the flops decide before the falling
+    wave reaches them. The slot then leaves time, at the slow corner, for the outputs to
+    settle before they are read and for the falling wave to pass every tap that the next
+    stop samples.
+    """
+    high = max([0.0] + list(skews))
+    low = min([0.0] + list(skews))
+    hold = START_HOLD_PS - low
+    period = 2 * math.ceil(max(MIN_SLOT_PS, hold + high + LINE_CLEAR_PS) / 2)
+    return hold, float(period)
 
 
 def _pwl(points):
     return " ".join(f"{time:.4f}p {'{vdd}' if high else '0'}" for time, high in points)
 
 
-def _pulses(edges, widths):
-    """Source points of pulses whose rising edges cross mid supply at the given times in ps."""
-    half = EDGE_PS / 2
+def _pulses(rises, falls, edge):
+    """Source points of pulses whose edges cross mid supply at the given times in ps."""
+    half = edge / 2
     points = [(0.0, 0)]
-    for edge, width in zip(edges, widths):
-        points += [(edge - half, 0), (edge + half, 1),
-                   (edge + width - half, 1), (edge + width + half, 0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - half, 0), (rise + half, 1), (fall - half, 1), (fall + half, 0)]
     return points
 
 
-def _deck(ctx, name, start_points, stop_points, end, saved, mismatch=0, wire_scale=1,
-          seed=None, maxstep_ps=1.0):
-    """Bench deck driving start and stop through the source resistance into the loaded TDC."""
+def pair_layout(skews, lead=True, delays=None):
+    """Source edge times in ps for one transient of start and stop pairs.
+
+    Stop rises on every second edge of a regular ck2, so each slot holds two ck2 periods.
+    Start is placed from the source delays of both paths so that the skew, stop minus start,
+    falls at the TDC's own pins. A lead slot carries a lone start that crosses the whole line
+    before its stop comes.
+    """
+    for skew in skews:
+        if not abs(skew) <= MAX_SKEW_PS:
+            raise TdcError(f"skew {skew} ps outside +-{MAX_SKEW_PS} ps")
+    delays = dict(DELAY_GUESS if delays is None else delays)
+    hold, period = slot_timing(skews)
+    slots = ([None] if lead else []) + list(skews)
+    if not slots:
+        raise TdcError("no pairs to place")
+    # Let the first stop follow a full ck2 period, so that the div flop is clocked once first
+    first = (LEAD_PS if lead else max([0.0] + list(skews))) + delays["start_ps"] - delays["stop_ps"]
+    origin = max(first, period / 2) + FIRST_EDGE_PS
+    stops = [origin + index * period for index in range(len(slots))]
+    pins = [stop + delays["stop_ps"] for stop in stops]
+    starts = [pin - (LEAD_PS if skew is None else skew) for pin, skew in zip(pins, slots)]
+    layout = {"origin": origin, "period": period, "ck2_period": period / 2, "hold": hold,
+              "lead": lead, "skews": slots, "ck2_edges": stops, "stop_pins": pins,
+              "start_pins": starts,
+              "start_rises": [start - delays["start_ps"] for start in starts],
+              "start_falls": [pin + hold - delays["start_ps"] for pin in pins],
+              "tc_rises": [stop - period / 2 + TC_DELAY_PS for stop in stops],
+              "tc_falls": [stop + TC_DELAY_PS for stop in stops],
+              "end": origin + len(slots) * period, "delays": delays}
+
+    # End a lone lead once its stop has crossed, since no word is read from it
+    if not skews:
+        layout["end"] = origin + LEAD_TAIL_PS
+    return layout
+
+
+def drive_deck(ctx, name, layout, saved, mismatch=0, wire_scale=1, seed=None, maxstep_ps=1.0):
+    """Deck of the TDC with its start from ref_buffer and its stop from a retime_ff, as in the core."""
     outputs = " ".join(f"q{k}" for k in range(BITS))
-    lines = [ctx.header.rstrip(), f".param mismatch={mismatch} wire_scale={wire_scale}"]
+    ck2_period = layout["ck2_period"]
+    ck2_first = layout["origin"] - ck2_period * math.floor(
+        (layout["origin"] - FIRST_EDGE_PS / 2) / ck2_period)
+    wire = "{cwire*cscale*wire_scale}"
+    lines = ["* TDC driven as in the core", ctx.header.rstrip(),
+             f".param mismatch={mismatch} wire_scale={wire_scale}"]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
-    lines += [ctx.netlist.rstrip(),
-              "vsupply vdd 0 {vdd}",
-              f"vstart startsource 0 pwl({_pwl(start_points)})",
-              f"vstop stopsource 0 pwl({_pwl(stop_points)})",
-              f"rstart startsource start {SOURCE_OHMS:g}",
-              f"rstop stopsource stop {SOURCE_OHMS:g}",
+    lines += [ctx.netlist.rstrip(), "",
+              "* supplies, the TDC's own apart from its drivers'",
+              "vsupply vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", "",
+              "* reference pad",
+              f"vref refsource 0 pwl({_pwl(_pulses(layout['start_rises'], layout['start_falls'], PAD_EDGE_PS))})",
+              f"rref refsource ref_pad {PAD_OHMS:g}",
+              f"cpad ref_pad 0 {PAD_FF:g}f", "",
+              "* clk_ref and its other loads: the ckr flop, the logic clock and the wire",
+              "xrefbuf vdrive 0 ref_pad start ref_buffer",
+              "xreckr vdrive 0 start ck2b ckr retime_ff",
+              f"clogic start 0 {LOGIC_CLOCK_FF:g}f",
+              f"cwstart start 0 {wire}", f"cwckr ckr 0 {wire}", "",
+              "* Drive ck2 from a copy of div2's own output buffer, a one-fin inverter into the",
+              "* three-fin driver, from a 15 ps edge like that of div2's one-fin dynamic node. It",
+              "* carries ck2's loads in the core: the ck2b inverter, the div flop, the clock gates",
+              "* of the counter's five flops and the wire.",
+              f"vck2 ck2source 0 pulse(0 {{vdd}} {ck2_first - CK2_EDGE_PS / 2:.4f}p "
+              f"{CK2_EDGE_PS:g}p {CK2_EDGE_PS:g}p {ck2_period / 2 - CK2_EDGE_PS:.4f}p "
+              f"{ck2_period:.4f}p)",
+              f"rck2 ck2source ck2x {CK2_OHMS:g}",
+              _device("Nyn", "ck2y ck2x 0 0", "nmos_lvt", 1),
+              _device("Nyp", "ck2y ck2x vdrive vdrive", "pmos_lvt", 1),
+              _device("Nqn", "ck2 ck2y 0 0", "nmos_lvt", 3),
+              _device("Nqp", "ck2 ck2y vdrive vdrive", "pmos_lvt", 3),
+              _device("Nbn", "ck2b ck2 0 0", "nmos_lvt", 1),
+              _device("Nbp", "ck2b ck2 vdrive vdrive", "pmos_lvt", 1),
+              _device("Ncn", "0 ck2 0 0", "nmos_lvt", COUNTER_CLOCK_FINS),
+              _device("Ncp", "vdrive ck2 vdrive vdrive", "pmos_lvt", COUNTER_CLOCK_FINS),
+              f"cwck2x ck2x 0 {wire}", f"cwck2y ck2y 0 {wire}",
+              f"cwck2 ck2 0 {wire}", f"cwck2b ck2b 0 {wire}", "",
+              "* terminal count, high for the ck2 period before each stop",
+              f"vtc tcsource 0 pwl({_pwl(_pulses(layout['tc_rises'], layout['tc_falls'], CK2_EDGE_PS))})",
+              f"rtc tcsource tc {CK2_OHMS:g}",
+              f"cwtc tc 0 {wire}", "",
+              "* divided edge",
+              "xrediv vdrive 0 tc ck2 stop retime_ff",
+              f"cwstop stop 0 {wire}", "",
               f"xtdc vdd 0 start stop {outputs} tdc"]
     lines += [f"cq{k} q{k} 0 {LOAD_FF:g}f" for k in range(BITS)]
+
+    # Start the flops' dynamic nodes where ck2 low and tc and start low leave them, since
+    # they float at DC and the operating point fails without them
+    lines += ["", f".ic v(xrediv.x)={ctx.vdd:g} v(xrediv.c)={ctx.vdd:g} v(xreckr.s1)={ctx.vdd:g}"]
     lines += [".options method=trap",
               ".control",
-              f"tran 0.5p {end:.1f}p 0 {maxstep_ps:g}p",
+              f"tran 0.5p {layout['end']:.1f}p 0 {maxstep_ps:g}p",
               "set filetype=binary",
               f"write {name}.raw " + " ".join(saved),
               ".endc",
@@ -201,33 +307,46 @@ def _deck(ctx, name, start_points, stop_points, end, saved, mismatch=0, wire_sca
     return "\n".join(lines)
 
 
-def pair_deck(ctx, skews, name, lead=True, taps=False, **options):
+def _device(name, nodes, model, nfin):
+    return (f"{name} {nodes} {model} l=20n nfin={nfin} "
+            f"delvtrand={{mismatch*agauss(0,sigma_vt/sqrt({nfin}),1)}} "
+            + junction.parameters(nfin))
+
+
+def pair_deck(ctx, skews, name, lead=True, taps=False, delays=None, **options):
     """Deck with one start edge and one stop edge per skew, optionally led by a lone start."""
-    for skew in skews:
-        if not abs(skew) <= MAX_SKEW_PS:
-            raise TdcError(f"skew {skew} ps outside +-{MAX_SKEW_PS} ps")
-    width, period = _timing(skews)
-    slots = ([None] if lead else []) + list(skews)
-    origin = 60.0 - min([0.0] + list(skews))
-    bases = [origin + index * period for index in range(len(slots))]
-    stops = [base + skew for base, skew in zip(bases, slots) if skew is not None]
-    end = origin + len(slots) * period
+    layout = pair_layout(skews, lead=lead, delays=delays)
     saved = ["v(start)", "v(stop)", "i(vsupply)"] + [f"v(q{k})" for k in range(BITS)]
     if taps:
         saved += [f"v(xtdc.tap{k})" for k in range(BITS + 1)] + ["v(xtdc.clk)"]
-    deck = _deck(ctx, name, _pulses(bases, [width] * len(bases)),
-                 _pulses(stops, [width] * len(stops)), end, saved, **options)
-    layout = {"origin": origin, "period": period, "width": width, "lead": lead, "end": end}
-    return deck, layout
+    return drive_deck(ctx, name, layout, saved, **options), layout
 
 
-def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=False, **options):
-    """Run one transient of start and stop pairs and decode every pair's word."""
+def pin_edges(time, wave, vdd, layout):
+    """Rising mid-supply crossings of start and stop at the pins, one of each per slot."""
+    window = layout["ck2_period"] / 2
+    found = {"start": [], "stop": []}
+    for net, expected in (("start", layout["start_pins"]), ("stop", layout["stop_pins"])):
+        key = f"v({net})"
+        if key not in wave:
+            raise TdcError(f"{key} was not saved")
+        for index, when in enumerate(expected):
+            edges = crossings(time, wave[key], vdd / 2, when - window, when + window, rising=True)
+            if len(edges) != 1:
+                raise TdcError(f"{len(edges)} rising {net} edges in slot {index}, one expected")
+            found[net].append(edges[0])
+    return found
+
+
+def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=False,
+              delays=None, **options):
+    """Run one transient of start and stop pairs, decode every pair's word and read where
+    each pair's edges fell at the pins."""
     skews = [float(skew) for skew in skews]
     if not skews and not lead:
         raise TdcError("no pairs to run")
     workdir = Path(workdir)
-    deck, layout = pair_deck(ctx, skews, name, lead=lead, **options)
+    deck, layout = pair_deck(ctx, skews, name, lead=lead, delays=delays, **options)
     log, cpu = spice.run(deck, workdir, name)
     wave = spice.read_raw(workdir / f"{name}.raw")
     missing = [key for key in ["time"] + [f"v(q{k})" for k in range(BITS)] if key not in wave]
@@ -237,38 +356,43 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
     if time[-1] < layout["end"] - 1.0:
         raise TdcError(f"{name}: transient stopped at {time[-1]:.1f} ps")
     vdd = ctx.vdd
+    pins = pin_edges(time, wave, vdd, layout)
     first = 1 if lead else 0
-    words, codes, valid = [], [], []
-    for index, skew in enumerate(skews):
-        base = layout["origin"] + (index + first) * layout["period"]
-        read = base + layout["period"] - READ_BEFORE_NEXT_PS
+    words, codes, valid, placed = [], [], [], []
+    for index in range(first, len(layout["skews"])):
+        start, stop = pins["start"][index], pins["stop"][index]
+        read = stop + layout["period"] - READ_BEFORE_NEXT_PS
+        if read > time[-1]:
+            raise TdcError(f"{name}: slot {index} ends before its word can be read")
         levels = [np.interp(read, time, wave[f"v(q{k})"]) for k in range(BITS)]
         bits = bits_from_levels(levels, vdd)
         words.append(bits)
         codes.append(code_of(bits, allow_bubbles=allow_bubbles))
-        edge = base + skew
-        last = edge
+        placed.append(stop - start)
+        last = stop
         for k in range(BITS):
-            found = crossings(time, wave[f"v(q{k})"], vdd / 2, edge, read)
+            found = crossings(time, wave[f"v(q{k})"], vdd / 2, stop, read)
             if found:
                 last = max(last, found[-1])
-        valid.append(last - edge)
-    result = {"skews": skews, "codes": codes, "words": words, "valid_ps": valid,
-              "cpu_s": cpu, "layout": layout}
+        valid.append(last - stop)
+    delays = {"start_ps": float(np.mean(np.subtract(pins["start"], layout["start_rises"]))),
+              "stop_ps": float(np.mean(np.subtract(pins["stop"], layout["ck2_edges"])))}
+    result = {"skews": skews, "placed": placed, "codes": codes, "words": words,
+              "valid_ps": valid, "delays": delays, "cpu_s": cpu, "layout": layout}
     if lead:
-        result["tap_ps"] = tap_times(wave, vdd, layout["origin"], layout["period"])
+        result["tap_ps"] = tap_times(wave, vdd, pins["start"][0], LEAD_PS)
     return result
 
 
-def tap_times(wave, vdd, base, period):
-    """Mid-supply crossing times of taps 0 to 16 for the lone start edge at base."""
+def tap_times(wave, vdd, base, window):
+    """Mid-supply crossing times of taps 0 to 16 for a lone start edge at base."""
     time = wave["time"] * 1e12
     times = []
     for k in range(BITS + 1):
         key = f"v(xtdc.tap{k})"
         if key not in wave:
             raise TdcError(f"{key} was not saved")
-        found = crossings(time, wave[key], vdd / 2, base - EDGE_PS, base + period,
+        found = crossings(time, wave[key], vdd / 2, base - EDGE_PS, base + window,
                           rising=(k % 2 == 0))
         if not found:
             raise TdcError(f"tap {k} did not switch after the lone start edge")
@@ -286,42 +410,78 @@ def step_of_taps(times):
     return float((times[15] - times[1]) / 14)
 
 
+def calibrate(ctx, workdir, name="tdc_lead", **options):
+    """Source delays of both paths and the line step, from one lone start and its stop."""
+    result = run_pairs(ctx, workdir, [], name=name, lead=True, taps=True, **options)
+    step = step_of_taps(result["tap_ps"])
+    delays = result["delays"]
+    print(f"tdc: step {step:.2f} ps, pad to start {delays['start_ps']:.2f} ps, "
+          f"ck2 source to stop {delays['stop_ps']:.2f} ps", flush=True)
+    return {"step_ps": step, "delays": delays, "cpu_s": result["cpu_s"],
+            "tap_ps": result["tap_ps"]}
+
+
 # Measurements
 
-def codes_for_skews(ctx, workdir, skews, name="tdc_codes", allow_bubbles=False, **options):
-    """Codes for a list of stop-minus-start skews in ps, in the order given."""
+def codes_for_skews(ctx, workdir, skews, name="tdc_codes", allow_bubbles=False, delays=None,
+                    **options):
+    """Codes for a list of stop-minus-start skews in ps, in the order given, with the skews
+    as placed at the pins."""
     skews = [float(skew) for skew in skews]
     if not skews:
         raise TdcError("no skews given")
+    cpu = 0.0
+    if delays is None:
+        lead = calibrate(ctx, workdir, name=f"{name}_lead", **options)
+        delays, cpu = lead["delays"], lead["cpu_s"]
     order = sorted(range(len(skews)), key=lambda index: skews[index])
     codes = [None] * len(skews)
     words = [None] * len(skews)
     valid = [None] * len(skews)
-    cpu = 0.0
+    placed = [None] * len(skews)
     for chunk_index in range(0, len(order), PAIRS_PER_RUN):
         chunk = order[chunk_index:chunk_index + PAIRS_PER_RUN]
         print(f"tdc: {len(chunk)} pairs from {skews[chunk[0]]:.1f} to {skews[chunk[-1]]:.1f} ps",
               flush=True)
         result = run_pairs(ctx, workdir, [skews[index] for index in chunk],
                            name=f"{name}_{chunk_index // PAIRS_PER_RUN}",
-                           allow_bubbles=allow_bubbles, **options)
+                           allow_bubbles=allow_bubbles, delays=delays, **options)
         cpu += result["cpu_s"]
-        for index, code, word, settle in zip(chunk, result["codes"], result["words"],
-                                             result["valid_ps"]):
-            codes[index] = code
-            words[index] = word
-            valid[index] = settle
-    return {"skews": skews, "codes": codes, "words": words, "valid_ps": valid, "cpu_s": cpu}
+        for position, index in enumerate(chunk):
+            codes[index] = result["codes"][position]
+            words[index] = result["words"][position]
+            valid[index] = result["valid_ps"][position]
+            placed[index] = result["placed"][position]
+    return {"skews": skews, "placed": placed, "codes": codes, "words": words,
+            "valid_ps": valid, "cpu_s": cpu}
+
+
+def _answer(answer, skews):
+    """Skews as placed and their codes from one evaluation, which may return codes alone."""
+    if isinstance(answer, tuple):
+        if len(answer) != 2:
+            raise TdcError("an evaluation returns codes, or placed skews and codes")
+        placed, codes = [float(skew) for skew in answer[0]], list(answer[1])
+    else:
+        placed, codes = list(skews), list(answer)
+    if len(codes) != len(skews) or len(placed) != len(skews):
+        raise TdcError(f"{len(codes)} codes and {len(placed)} placed skews returned for "
+                       f"{len(skews)} skews")
+    return placed, codes
 
 
 def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
-                      extensions=MAX_EXTENSIONS):
-    """Find where the code reaches 8 and 9; evaluate(skews) returns one code per skew."""
-    skews = [float(skew) for skew in coarse]
-    codes = list(evaluate(skews))
-    if len(codes) != len(skews):
-        raise TdcError(f"{len(codes)} codes returned for {len(skews)} skews")
-    print(f"tdc: coarse codes {dict(zip(skews, codes))}", flush=True)
+                      extensions=MAX_EXTENSIONS, rounds=FILL_ROUNDS, spacing=None):
+    """Find where the code reaches 8 and 9.
+
+    evaluate(skews) returns one code per skew, or the skews as they were placed and the
+    codes; the boundaries are taken from the placed skews. The brackets are filled at
+    spacing, which a placed skew may miss by a little, and again where the resolution is
+    not met.
+    """
+    spacing = resolution if spacing is None else spacing
+    skews, codes = _answer(evaluate([float(skew) for skew in coarse]), coarse)
+    print(f"tdc: coarse codes {dict(zip(np.round(skews, 2).tolist(), codes))}", flush=True)
 
     # Extend the coarse sweep until both boundaries are bracketed
     for attempt in range(extensions + 1):
@@ -332,23 +492,23 @@ def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
             extra = extension(skews, codes)
             if attempt == extensions or not extra:
                 raise
-            print(f"tdc: extending to {extra}", flush=True)
-            more = list(evaluate(sorted(extra)))
-            if len(more) != len(extra):
-                raise TdcError(f"{len(more)} codes returned for {len(extra)} skews")
-            skews += sorted(extra)
+            print(f"tdc: extending to {np.round(extra, 2).tolist()}", flush=True)
+            placed, more = _answer(evaluate(sorted(extra)), extra)
+            skews += placed
             codes += more
 
-    # Fill both brackets finer than the resolution
-    fine = sorted({round(point, 6) for low, high in brackets for point in fill(low, high, resolution)}
-                  - set(skews))
-    if fine:
+    # Fill both brackets finer than the resolution, again where a placed skew fell short
+    for _ in range(rounds):
+        wide = [(low, high) for low, high in brackets if high - low > resolution + 1e-9]
+        if not wide:
+            break
+        fine = sorted({round(point, 6) for low, high in wide
+                       for point in fill(low, high, min(spacing, resolution))} - set(skews))
         print(f"tdc: fine pairs {[round(point, 2) for point in fine]}", flush=True)
-        more = list(evaluate(fine))
-        if len(more) != len(fine):
-            raise TdcError(f"{len(more)} codes returned for {len(fine)} skews")
-        skews += fine
+        placed, more = _answer(evaluate(fine), fine)
+        skews += placed
         codes += more
+        brackets = [bracket(skews, codes, CENTRE), bracket(skews, codes, CENTRE + 1)]
     skew_7_8, error_7_8 = boundary(skews, codes, CENTRE)
     skew_8_9, error_8_9 = boundary(skews, codes, CENTRE + 1)
     if max(error_7_8, error_8_9) > resolution / 2 + 1e-9:
@@ -359,55 +519,75 @@ def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
 
 
 def measure(ctx, workdir, **options):
-    """Step, the 7-to-8 and 8-to-9 boundary skews and the offset of code 8, in ps."""
-    workdir = Path(workdir)
-    state = {"runs": 0, "cpu_s": 0.0, "valid_ps": [], "step_ps": None}
+    """Step, the 7-to-8 and 8-to-9 boundary skews and the offset of code 8, in ps.
 
-    # Run each batch of skews as one transient, the first one led by a lone start edge
+    Start comes from ref_buffer and stop from a retime_ff, and the skews are stop minus start
+    at the TDC's own pins.
+    """
+    workdir = Path(workdir)
+    print(f"tdc: corner {ctx.corner}, measuring step and boundaries", flush=True)
+    lead = calibrate(ctx, workdir, name="tdc_measure_lead", **options)
+    state = {"runs": 1, "cpu_s": lead["cpu_s"], "valid_ps": [], "delays": lead["delays"]}
+
+    # Run each batch of skews as one transient, placed from the latest source delays
     def evaluate(skews):
-        first = state["runs"] == 0
         result = run_pairs(ctx, workdir, skews, name=f"tdc_measure{state['runs']}",
-                           lead=first, taps=first, **options)
+                           delays=state["delays"], **options)
         state["runs"] += 1
         state["cpu_s"] += result["cpu_s"]
         state["valid_ps"] += result["valid_ps"]
-        if first:
-            state["step_ps"] = step_of_taps(result["tap_ps"])
-            print(f"tdc: step {state['step_ps']:.2f} ps", flush=True)
-        return result["codes"]
+        state["delays"] = result["delays"]
+        miss = max(abs(placed - skew) for placed, skew in zip(result["placed"], skews))
+        print(f"tdc: {len(skews)} pairs placed within {miss:.2f} ps, {result['cpu_s']:.1f} s CPU",
+              flush=True)
+        return result["placed"], result["codes"]
 
-    print(f"tdc: corner {ctx.corner}, measuring step and boundaries", flush=True)
-    result = search_boundaries(evaluate)
-    result.update({"corner": ctx.corner, "step_ps": state["step_ps"],
+    # Place the coarse pairs around the boundaries of a centred code 8, half a step each way
+    half = lead["step_ps"] / 2
+    coarse = [centre + offset for centre in (-half, half) for offset in COARSE_AROUND_PS]
+    result = search_boundaries(evaluate, coarse=coarse, spacing=FILL_PS)
+    result.update({"corner": ctx.corner, "step_ps": lead["step_ps"],
                    "valid_ps": max(state["valid_ps"]), "transients": state["runs"],
-                   "cpu_s": state["cpu_s"]})
+                   "start_delay_ps": lead["delays"]["start_ps"],
+                   "stop_delay_ps": lead["delays"]["stop_ps"], "cpu_s": state["cpu_s"]})
     print(f"tdc: 7-8 at {result['skew_7_8_ps']:.2f} ps, 8-9 at {result['skew_8_9_ps']:.2f} ps, "
           f"offset {result['offset_ps']:.2f} ps, {state['cpu_s']:.0f} s CPU", flush=True)
     return result
 
 
-def power(ctx, workdir, cycles=2, period_ps=4000.0, stop_width_ps=300.0, skew_ps=0.0,
-          name="tdc_power", **options):
-    """Mean supply power in uW over the last reference cycle, start and stop at 250 MHz."""
+def power(ctx, workdir, cycles=2, skew_ps=0.0, name="tdc_power", **options):
+    """Mean TDC supply power in uW over the last reference cycle, start and stop at 250 MHz.
+
+    Stop rises on one ck2 edge in thirteen, as it does for N = 26.
+    """
     if cycles < 2:
         raise TdcError("power needs at least two cycles")
-    origin = 200.0
-    starts = [origin + index * period_ps for index in range(cycles)]
-    end = origin + cycles * period_ps
-    deck = _deck(ctx, name, _pulses(starts, [period_ps / 2] * cycles),
-                 _pulses([start + skew_ps for start in starts], [stop_width_ps] * cycles),
-                 end, ["i(vsupply)"], **options)
+    layout = pair_layout([skew_ps] * cycles, lead=False, delays=options.pop("delays", None))
+    period = 1e12 / REFERENCE_HZ
+    ck2_period = period / POWER_CK2_CYCLES
+    origin = layout["origin"]
+    stops = [origin + index * period for index in range(cycles)]
+    pins = [stop + layout["delays"]["stop_ps"] for stop in stops]
+    layout.update({"period": period, "ck2_period": ck2_period, "ck2_edges": stops,
+                   "stop_pins": pins, "start_pins": [pin - skew_ps for pin in pins],
+                   "start_rises": [pin - skew_ps - layout["delays"]["start_ps"] for pin in pins],
+                   "start_falls": [pin - skew_ps + period / 2 - layout["delays"]["start_ps"]
+                                   for pin in pins],
+                   "tc_rises": [stop - ck2_period + TC_DELAY_PS for stop in stops],
+                   "tc_falls": [stop + TC_DELAY_PS for stop in stops],
+                   "end": origin + cycles * period})
+    deck = drive_deck(ctx, name, layout, ["i(vsupply)"], **options)
     log, cpu = spice.run(deck, workdir, name)
     wave = spice.read_raw(Path(workdir) / f"{name}.raw")
     if "i(vsupply)" not in wave:
         raise TdcError(f"{name}: supply current not in the raw file")
     time = wave["time"]
-    begin = (end - period_ps - EDGE_PS / 2) * 1e-12
-    stop = (end - EDGE_PS / 2) * 1e-12
-    if time[-1] < stop:
+    begin = (layout["end"] - period) * 1e-12
+    stop = layout["end"] * 1e-12
+    if time[-1] < stop * (1 - 1e-9):
         raise TdcError(f"{name}: transient stopped early")
     mask = (time >= begin) & (time <= stop)
     charge = -np.trapezoid(wave["i(vsupply)"][mask], time[mask])
     watts = charge * ctx.vdd / (time[mask][-1] - time[mask][0])
-    print(f"tdc: {watts * 1e6:.1f} uW over one {period_ps:.0f} ps cycle", flush=True)
+    print(f"tdc: {watts * 1e6:.1f} uW over one {period:.0f} ps cycle", flush=True)
     return {"power_uw": watts * 1e6, "cpu_s": cpu}

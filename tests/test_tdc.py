@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from sitad import tdc
+from sitad import junction, tdc
 
 VDD = 0.7
 
@@ -149,77 +149,214 @@ def test_step_of_taps():
         tdc.step_of_taps(times[:-1])
 
 
-def _source_edges(deck, name):
+def _source_edges(deck, name, rising=True):
+    """Mid-level times of a PWL source's rising (or falling) edges in ps."""
     line = next(line for line in deck.splitlines() if line.startswith(name))
     values = re.findall(r"([-0-9.]+)p (\{vdd\}|0)", line)
     points = [(float(time), level != "0") for time, level in values]
-    return [0.5 * (a[0] + b[0]) for a, b in zip(points, points[1:]) if not a[1] and b[1]]
+    return [0.5 * (a[0] + b[0]) for a, b in zip(points, points[1:])
+            if a[1] != b[1] and b[1] == rising]
 
 
-def test_deck_places_stop_after_start_by_the_skew():
-    context = SimpleNamespace(header="* header\n", netlist="* cells\n", vdd=VDD, corner="tt")
+def _ck2_rises(deck, end):
+    """Mid-level times in ps of the rising edges of the ck2 PULSE source."""
+    line = next(line for line in deck.splitlines() if line.startswith("vck2 "))
+    delay, rise, fall, width, period = (float(value) for value in
+                                        re.findall(r"([0-9.]+)p", line.split("pulse(")[1]))
+    first = delay + rise / 2
+    return list(np.arange(first, end, period))
+
+
+CONTEXT = SimpleNamespace(header="* header\n", netlist="* cells\n", vdd=VDD, corner="tt")
+
+
+@pytest.mark.parametrize("delays", [{"start_ps": 16.0, "stop_ps": 35.0},
+                                    {"start_ps": 40.0, "stop_ps": 12.0}])
+def test_deck_places_stop_after_start_by_the_skew(delays):
+    print(f"placing pairs with source delays {delays}")
     skews = [-20.0, 0.0, 15.5]
-    deck, layout = tdc.pair_deck(context, skews, "check", lead=True)
-    starts = _source_edges(deck, "vstart")
-    stops = _source_edges(deck, "vstop")
+    deck, layout = tdc.pair_deck(CONTEXT, skews, "check", lead=True, delays=delays)
+    starts = [edge + delays["start_ps"] for edge in _source_edges(deck, "vref")]
+    ck2 = _ck2_rises(deck, layout["end"])
+    stops = [edge + delays["stop_ps"] for edge in layout["ck2_edges"]]
     assert len(starts) == len(skews) + 1
-    assert len(stops) == len(skews)
-    assert [stop - start for start, stop in zip(starts[1:], stops)] == pytest.approx(skews)
+    assert starts[0] == pytest.approx(stops[0] - tdc.LEAD_PS)
+    assert [stop - start for start, stop in zip(starts[1:], stops[1:])] == pytest.approx(skews)
+
+    # Stop rises on every second ck2 edge, with tc high before it and low at the next edge
+    assert all(min(abs(edge - rise) for rise in ck2) < 1e-3 for edge in layout["ck2_edges"])
+    tc_up = _source_edges(deck, "vtc")
+    tc_down = _source_edges(deck, "vtc", rising=False)
+    half = layout["ck2_period"]
+    for edge, up, down in zip(layout["ck2_edges"], tc_up, tc_down):
+        assert edge - half < up < edge < down < edge + half
+    assert layout["period"] == pytest.approx(2 * half)
+
+    # Start falls a hold time after its stop, never before it
+    falls = [edge + delays["start_ps"] for edge in _source_edges(deck, "vref", rising=False)]
+    assert [fall - stop for fall, stop in zip(falls, stops)] == pytest.approx(
+        [layout["hold"]] * len(stops))
+
+
+def test_deck_drives_the_pins_through_the_core_blocks():
+    print("start from ref_buffer on the pad source, stop from a retime_ff on ck2")
+    deck, _ = tdc.pair_deck(CONTEXT, [0.0], "check", lead=False)
+    lines = deck.splitlines()
+    assert "xrefbuf vdrive 0 ref_pad start ref_buffer" in lines
+    assert "xreckr vdrive 0 start ck2b ckr retime_ff" in lines
+    assert "xrediv vdrive 0 tc ck2 stop retime_ff" in lines
+    assert "rref refsource ref_pad 50" in lines
+    assert "cpad ref_pad 0 10f" in lines
+    assert "clogic start 0 0.64f" in lines
+    assert any(line.startswith("xtdc vdd 0 start stop q0 ") for line in lines)
+    assert not any(line.startswith(("vstart", "vstop", "rstart", "rstop")) for line in lines)
+
+    # The bench's own devices follow the project's rules too
+    faults, count = junction.problems(deck)
+    assert count == 8 and faults == []
+    assert all("delvtrand={mismatch*agauss(0,sigma_vt/sqrt(" in line
+               for line in lines if line.startswith("N"))
+
+
+def test_slot_timing_and_refused_layouts():
+    assert tdc.slot_timing([-12.0, 12.0]) == (162.0, 400.0)
+    assert tdc.slot_timing([-30.0, 40.0]) == (180.0, 440.0)
     with pytest.raises(tdc.TdcError):
-        tdc.pair_deck(context, [500.0], "check")
+        tdc.pair_layout([500.0])
+    with pytest.raises(tdc.TdcError):
+        tdc.pair_layout([], lead=False)
+    for delays in ({"start_ps": 400.0, "stop_ps": 0.0}, {"start_ps": 0.0, "stop_ps": 400.0}):
+        layout = tdc.pair_layout([-30.0, 30.0], lead=False, delays=delays)
+        assert min(layout["start_rises"]) >= tdc.FIRST_EDGE_PS - 1e-9
+        assert min(layout["tc_rises"]) >= tdc.FIRST_EDGE_PS - 1e-9
 
 
-def _fake_wave(layout, skews, codes, lead=True, tap_step=10.0, settle=50.0):
+def _ramp(time, edges, ups):
+    """Logic waveform from a list of (edge, rising) with 10 ps linear edges."""
+    level = np.zeros_like(time)
+    for edge, up in zip(edges, ups):
+        step = np.clip((time - edge) / 10.0 + 0.5, 0, 1)
+        level = level + step if up else level - step
+    return np.clip(level, 0, 1) * VDD
+
+
+def _fake_wave(layout, codes, lead=True, tap_step=10.0, settle=50.0, start_late=0.0,
+               stop_late=0.0):
     time = np.arange(0.0, layout["end"] + 1.0, 0.5)
     wave = {"time": time * 1e-12}
     first = 1 if lead else 0
+    starts = [pin + start_late for pin in layout["start_pins"]]
+    stops = [pin + stop_late for pin in layout["stop_pins"]]
+    wave["v(start)"] = _ramp(time, [x for pin in starts for x in (pin, pin + 150.0)],
+                             [True, False] * len(starts))
+    wave["v(stop)"] = _ramp(time, [x for pin in stops for x in (pin, pin + 100.0)],
+                            [True, False] * len(stops))
     levels = np.zeros((tdc.BITS, time.size))
-    for index, (skew, code) in enumerate(zip(skews, codes)):
-        edge = layout["origin"] + (index + first) * layout["period"] + skew + settle
+    for index, code in enumerate(codes):
+        edge = stops[index + first] + settle
         ramp = np.clip((time - edge) / 5.0, 0, 1)
         for k in range(tdc.BITS):
             target = 1.0 if k < code else 0.0
             levels[k] = levels[k] + (target - levels[k]) * ramp * (time >= edge)
     for k in range(tdc.BITS):
         wave[f"v(q{k})"] = levels[k] * VDD
-    base = layout["origin"]
+    base = starts[0]
     for k in range(tdc.BITS + 1):
         ramp = np.clip((time - (base + 20.0 + tap_step * k)) / 6.0 + 0.5, 0, 1)
         wave[f"v(xtdc.tap{k})"] = (ramp if k % 2 == 0 else 1 - ramp) * VDD
     return wave
 
 
-def test_run_pairs_reads_codes_and_taps(monkeypatch, tmp_path):
-    print("decoding a synthetic transient")
-    context = SimpleNamespace(header="* header\n", netlist="* cells\n", vdd=VDD, corner="tt")
+def test_run_pairs_reads_codes_taps_and_placed_skews(monkeypatch, tmp_path):
+    print("decoding a synthetic transient whose start arrives 0.7 ps late")
     skews = [-12.0, -4.0, 4.0, 12.0]
     codes = [6, 7, 9, 10]
-    deck, layout = tdc.pair_deck(context, skews, "fake", lead=True, taps=True)
-    wave = _fake_wave(layout, skews, codes)
+    delays = {"start_ps": 16.0, "stop_ps": 35.0}
+    deck, layout = tdc.pair_deck(CONTEXT, skews, "fake", lead=True, taps=True, delays=delays)
+    wave = _fake_wave(layout, codes, start_late=0.7, stop_late=-2.0)
     monkeypatch.setattr(tdc.spice, "run", lambda deck, workdir, name: ("", 1.5))
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: wave)
-    result = tdc.run_pairs(context, tmp_path, skews, name="fake", lead=True, taps=True)
+    result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake", lead=True, taps=True,
+                           delays=delays)
     assert result["codes"] == codes
     assert result["cpu_s"] == 1.5
+    assert result["placed"] == pytest.approx([skew - 2.7 for skew in skews], abs=0.01)
+    assert result["delays"]["start_ps"] == pytest.approx(16.7, abs=0.01)
+    assert result["delays"]["stop_ps"] == pytest.approx(33.0, abs=0.01)
     assert tdc.step_of_taps(result["tap_ps"]) == pytest.approx(10.0, abs=0.05)
     assert max(result["valid_ps"]) == pytest.approx(52.5, abs=0.5)
 
 
-def test_run_pairs_raises_on_bubbles_and_short_runs(monkeypatch, tmp_path):
-    context = SimpleNamespace(header="* header\n", netlist="* cells\n", vdd=VDD, corner="tt")
+def test_run_pairs_raises_on_bubbles_short_runs_and_lost_edges(monkeypatch, tmp_path):
     skews = [0.0]
-    deck, layout = tdc.pair_deck(context, skews, "fake", lead=False)
-    wave = _fake_wave(layout, skews, [8], lead=False)
-    wave["v(q12)"] = np.full_like(wave["time"], VDD)
+    deck, layout = tdc.pair_deck(CONTEXT, skews, "fake", lead=False)
+    wave = _fake_wave(layout, [8], lead=False)
     monkeypatch.setattr(tdc.spice, "run", lambda deck, workdir, name: ("", 0.0))
-    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: wave)
+    bubbled = dict(wave, **{"v(q12)": np.full_like(wave["time"], VDD)})
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: bubbled)
     with pytest.raises(tdc.BubbleError):
-        tdc.run_pairs(context, tmp_path, skews, name="fake")
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
     short = {key: value[: value.size // 2] for key, value in wave.items()}
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: short)
     with pytest.raises(tdc.TdcError):
-        tdc.run_pairs(context, tmp_path, skews, name="fake")
-    missing = {key: value for key, value in wave.items() if key != "v(q3)"}
-    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: missing)
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+    for key in ("v(q3)", "v(start)", "v(stop)"):
+        missing = {name: value for name, value in wave.items() if name != key}
+        monkeypatch.setattr(tdc.spice, "read_raw", lambda path: missing)
+        with pytest.raises(tdc.TdcError):
+            tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+    flat = dict(wave, **{"v(stop)": np.zeros_like(wave["time"])})
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: flat)
     with pytest.raises(tdc.TdcError):
-        tdc.run_pairs(context, tmp_path, skews, name="fake")
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+    late = _fake_wave(layout, [8], lead=False, start_late=150.0)
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: late)
+    with pytest.raises(tdc.TdcError):
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+
+
+# Boundaries from placed skews
+
+def placed_tdc(step, offset, error):
+    """An ideal TDC whose pairs land error(skew) ps away from where they were asked."""
+    evaluate = ideal_tdc(step, offset)
+
+    def place(skews):
+        placed = [skew + error(skew) for skew in skews]
+        return placed, evaluate(placed)
+    return place
+
+
+@pytest.mark.parametrize("error", [lambda skew: 0.3, lambda skew: -0.3,
+                                   lambda skew: 0.12 * math.sin(7 * skew)])
+def test_search_takes_boundaries_from_placed_skews(error):
+    print("searching with pairs placed off their requested skews")
+    step, offset = 11.0, -1.5
+    result = tdc.search_boundaries(placed_tdc(step, offset, error),
+                                   coarse=[-7.3, -6.1, -4.9, -3.7, 3.7, 4.9, 6.1, 7.3],
+                                   spacing=tdc.FILL_PS)
+    assert result["skew_7_8_ps"] == pytest.approx(offset - step / 2, abs=0.41)
+    assert result["skew_8_9_ps"] == pytest.approx(offset + step / 2, abs=0.41)
+    assert result["resolution_ps"] <= 0.4 + 1e-9
+
+
+def test_search_fills_again_where_a_placed_skew_falls_short():
+    calls = []
+    evaluate = placed_tdc(10.0, 0.0, lambda skew: 0.35 if skew > 0 else 0.0)
+
+    def counted(skews):
+        calls.append(list(skews))
+        return evaluate(skews)
+
+    result = tdc.search_boundaries(counted, coarse=[-6.0, -4.0, 4.0, 6.0])
+    assert len(calls) >= 3
+    assert result["resolution_ps"] <= 0.4 + 1e-9
+    assert result["skew_8_9_ps"] == pytest.approx(5.0, abs=0.41)
+    with pytest.raises(tdc.TdcError):
+        tdc.search_boundaries(evaluate, coarse=[-6.0, -4.0, 4.0, 6.0], rounds=1)
+
+
+@pytest.mark.parametrize("answer", [([0.0], [8]), ([0.0, 1.0], [8, 8], [1]), ([0.0, 1.0], [8])])
+def test_search_refuses_a_garbled_answer(answer):
+    with pytest.raises(tdc.TdcError):
+        tdc.search_boundaries(lambda skews: answer, coarse=[0.0, 1.0])
