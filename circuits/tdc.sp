@@ -113,8 +113,8 @@ Cd16 tap16 vss {0.80e-15*cscale}
 * complement splitter
 Nun1 sc sb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ with Nun2 as slow as the second start inverter
 Nup1 sc sb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ with Nup2 as slow as the second start inverter
-Nun2 tapc0 sc vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ aligns tapc2 onward with the line within 0.5 ps
-Nup2 tapc0 sc vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ aligns tapc2 onward with the line within 0.5 ps
+Nun2 tapc0 sc vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(3),1)} asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ falls as start rises, aligns tapc2 onward with the line within 0.6 ps at tt
+Nup2 tapc0 sc vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ two fins keep sc light, where four lagged the line by 1.7 ps with junctions
 
 * complement line
 Nnc1 tapc1 tapc0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
