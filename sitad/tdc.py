@@ -32,18 +32,23 @@ POWER_CK2_CYCLES = 13
 START_HOLD_PS = 150.0
 LINE_CLEAR_PS = 220.0
 MIN_SLOT_PS = 400.0
+LINE_CLEAR_STEPS = 13
+OUTPUT_SETTLE_STEPS = 17
 LEAD_PS = 350.0
 LEAD_TAIL_PS = 100.0
 FIRST_EDGE_PS = 50.0
 DELAY_GUESS = {"start_ps": 15.0, "stop_ps": 35.0}
 COARSE_PS = (-12.0, -8.0, -4.0, 0.0, 4.0, 8.0, 12.0)
 COARSE_STEP_PS = 4.0
-COARSE_AROUND_PS = (-1.8, -0.6, 0.6, 1.8)
+COARSE_AROUND_PS = (-2.4, -0.8, 0.8, 2.4)
+EXTEND_STEP_PS = 2.4
+EXTEND_COUNT = 2
 RESOLUTION_PS = 0.8
 FILL_PS = 0.7
 MAX_SKEW_PS = 140.0
 MAX_EXTENSIONS = 3
 FILL_ROUNDS = 3
+FILL_MOST = 3
 PAIRS_PER_RUN = 40
 
 
@@ -178,18 +183,25 @@ def crossings(time, values, level, start, stop, rising=None):
 
 # Bench decks
 
-def slot_timing(skews):
+def slot_timing(skews, step=None):
     """Start hold after stop and slot length in ps that keep every pair clear of the next.
 
     Start falls a hold time after stop rises, so that the flops decide before the falling
-    wave reaches them. The slot then leaves time, at the slow corner, for the outputs to
-    settle before they are read and for the falling wave to pass every tap that the next
-    stop samples.
+    wave reaches them. The slot then leaves time for the outputs to settle before they are
+    read and for the falling wave to pass every tap that the next stop samples. Both scale
+    with the line step where it is known, and hold at the slow corner otherwise.
     """
     high = max([0.0] + list(skews))
     low = min([0.0] + list(skews))
     hold = START_HOLD_PS - low
-    period = 2 * math.ceil(max(MIN_SLOT_PS, hold + high + LINE_CLEAR_PS) / 2)
+    if step is None:
+        least, clear = MIN_SLOT_PS, LINE_CLEAR_PS
+    else:
+        if not step > 0:
+            raise TdcError(f"bad line step {step}")
+        least = OUTPUT_SETTLE_STEPS * step + READ_BEFORE_NEXT_PS
+        clear = LINE_CLEAR_STEPS * step
+    period = 2 * math.ceil(max(least, hold + high + clear) / 2)
     return hold, float(period)
 
 
@@ -206,7 +218,7 @@ def _pulses(rises, falls, edge):
     return points
 
 
-def pair_layout(skews, lead=True, delays=None):
+def pair_layout(skews, lead=True, delays=None, step=None):
     """Source edge times in ps for one transient of start and stop pairs.
 
     Stop rises on every second edge of a regular ck2, so each slot holds two ck2 periods.
@@ -218,7 +230,7 @@ def pair_layout(skews, lead=True, delays=None):
         if not abs(skew) <= MAX_SKEW_PS:
             raise TdcError(f"skew {skew} ps outside +-{MAX_SKEW_PS} ps")
     delays = dict(DELAY_GUESS if delays is None else delays)
-    hold, period = slot_timing(skews)
+    hold, period = slot_timing(skews, step)
     slots = ([None] if lead else []) + list(skews)
     if not slots:
         raise TdcError("no pairs to place")
@@ -313,9 +325,9 @@ def _device(name, nodes, model, nfin):
             + junction.parameters(nfin))
 
 
-def pair_deck(ctx, skews, name, lead=True, taps=False, delays=None, **options):
+def pair_deck(ctx, skews, name, lead=True, taps=False, delays=None, step=None, **options):
     """Deck with one start edge and one stop edge per skew, optionally led by a lone start."""
-    layout = pair_layout(skews, lead=lead, delays=delays)
+    layout = pair_layout(skews, lead=lead, delays=delays, step=step)
     saved = ["v(start)", "v(stop)", "i(vsupply)"] + [f"v(q{k})" for k in range(BITS)]
     if taps:
         saved += [f"v(xtdc.tap{k})" for k in range(BITS + 1)] + ["v(xtdc.clk)"]
@@ -339,14 +351,14 @@ def pin_edges(time, wave, vdd, layout):
 
 
 def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=False,
-              delays=None, **options):
+              delays=None, step=None, **options):
     """Run one transient of start and stop pairs, decode every pair's word and read where
     each pair's edges fell at the pins."""
     skews = [float(skew) for skew in skews]
     if not skews and not lead:
         raise TdcError("no pairs to run")
     workdir = Path(workdir)
-    deck, layout = pair_deck(ctx, skews, name, lead=lead, delays=delays, **options)
+    deck, layout = pair_deck(ctx, skews, name, lead=lead, delays=delays, step=step, **options)
     log, cpu = spice.run(deck, workdir, name)
     wave = spice.read_raw(workdir / f"{name}.raw")
     missing = [key for key in ["time"] + [f"v(q{k})" for k in range(BITS)] if key not in wave]
@@ -374,6 +386,8 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
             found = crossings(time, wave[f"v(q{k})"], vdd / 2, stop, read)
             if found:
                 last = max(last, found[-1])
+            if crossings(time, wave[f"v(q{k})"], vdd / 2, read, stop + layout["period"]):
+                raise TdcError(f"{name}: output q{k} of slot {index} moved after it was read")
         valid.append(last - stop)
     delays = {"start_ps": float(np.mean(np.subtract(pins["start"], layout["start_rises"]))),
               "stop_ps": float(np.mean(np.subtract(pins["stop"], layout["ck2_edges"])))}
@@ -424,7 +438,7 @@ def calibrate(ctx, workdir, name="tdc_lead", **options):
 # Measurements
 
 def codes_for_skews(ctx, workdir, skews, name="tdc_codes", allow_bubbles=False, delays=None,
-                    **options):
+                    step=None, **options):
     """Codes for a list of stop-minus-start skews in ps, in the order given, with the skews
     as placed at the pins."""
     skews = [float(skew) for skew in skews]
@@ -433,7 +447,7 @@ def codes_for_skews(ctx, workdir, skews, name="tdc_codes", allow_bubbles=False, 
     cpu = 0.0
     if delays is None:
         lead = calibrate(ctx, workdir, name=f"{name}_lead", **options)
-        delays, cpu = lead["delays"], lead["cpu_s"]
+        delays, step, cpu = lead["delays"], lead["step_ps"], lead["cpu_s"]
     order = sorted(range(len(skews)), key=lambda index: skews[index])
     codes = [None] * len(skews)
     words = [None] * len(skews)
@@ -445,7 +459,7 @@ def codes_for_skews(ctx, workdir, skews, name="tdc_codes", allow_bubbles=False, 
               flush=True)
         result = run_pairs(ctx, workdir, [skews[index] for index in chunk],
                            name=f"{name}_{chunk_index // PAIRS_PER_RUN}",
-                           allow_bubbles=allow_bubbles, delays=delays, **options)
+                           allow_bubbles=allow_bubbles, delays=delays, step=step, **options)
         cpu += result["cpu_s"]
         for position, index in enumerate(chunk):
             codes[index] = result["codes"][position]
@@ -471,13 +485,14 @@ def _answer(answer, skews):
 
 
 def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
-                      extensions=MAX_EXTENSIONS, rounds=FILL_ROUNDS, spacing=None):
+                      extensions=MAX_EXTENSIONS, rounds=FILL_ROUNDS, spacing=None,
+                      extend_step=COARSE_STEP_PS, extend_count=3):
     """Find where the code reaches 8 and 9.
 
     evaluate(skews) returns one code per skew, or the skews as they were placed and the
     codes; the boundaries are taken from the placed skews. The brackets are filled at
     spacing, which a placed skew may miss by a little, and again where the resolution is
-    not met.
+    not met. A wide bracket takes a few points a round, so that it narrows in steps.
     """
     spacing = resolution if spacing is None else spacing
     skews, codes = _answer(evaluate([float(skew) for skew in coarse]), coarse)
@@ -489,7 +504,7 @@ def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
             brackets = [bracket(skews, codes, CENTRE), bracket(skews, codes, CENTRE + 1)]
             break
         except NotBracketed:
-            extra = extension(skews, codes)
+            extra = extension(skews, codes, extend_step, extend_count)
             if attempt == extensions or not extra:
                 raise
             print(f"tdc: extending to {np.round(extra, 2).tolist()}", flush=True)
@@ -503,7 +518,9 @@ def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
         if not wide:
             break
         fine = sorted({round(point, 6) for low, high in wide
-                       for point in fill(low, high, min(spacing, resolution))} - set(skews))
+                       for point in fill(low, high, max(min(spacing, resolution),
+                                                        (high - low) / (FILL_MOST + 1)))}
+                      - set(skews))
         print(f"tdc: fine pairs {[round(point, 2) for point in fine]}", flush=True)
         placed, more = _answer(evaluate(fine), fine)
         skews += placed
@@ -532,7 +549,7 @@ def measure(ctx, workdir, **options):
     # Run each batch of skews as one transient, placed from the latest source delays
     def evaluate(skews):
         result = run_pairs(ctx, workdir, skews, name=f"tdc_measure{state['runs']}",
-                           delays=state["delays"], **options)
+                           delays=state["delays"], step=lead["step_ps"], **options)
         state["runs"] += 1
         state["cpu_s"] += result["cpu_s"]
         state["valid_ps"] += result["valid_ps"]
@@ -545,7 +562,8 @@ def measure(ctx, workdir, **options):
     # Place the coarse pairs around the boundaries of a centred code 8, half a step each way
     half = lead["step_ps"] / 2
     coarse = [centre + offset for centre in (-half, half) for offset in COARSE_AROUND_PS]
-    result = search_boundaries(evaluate, coarse=coarse, spacing=FILL_PS)
+    result = search_boundaries(evaluate, coarse=coarse, spacing=FILL_PS,
+                               extend_step=EXTEND_STEP_PS, extend_count=EXTEND_COUNT)
     result.update({"corner": ctx.corner, "step_ps": lead["step_ps"],
                    "valid_ps": max(state["valid_ps"]), "transients": state["runs"],
                    "start_delay_ps": lead["delays"]["start_ps"],

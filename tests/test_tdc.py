@@ -221,6 +221,11 @@ def test_deck_drives_the_pins_through_the_core_blocks():
 def test_slot_timing_and_refused_layouts():
     assert tdc.slot_timing([-12.0, 12.0]) == (162.0, 400.0)
     assert tdc.slot_timing([-30.0, 40.0]) == (180.0, 440.0)
+    assert tdc.slot_timing([-6.0, 6.0], step=10.0) == (156.0, 292.0)
+    assert tdc.slot_timing([-6.0, 6.0], step=20.0) == (156.0, 440.0)
+    assert tdc.slot_timing([0.0], step=5.0) == (150.0, 216.0)
+    with pytest.raises(tdc.TdcError):
+        tdc.slot_timing([0.0], step=0.0)
     with pytest.raises(tdc.TdcError):
         tdc.pair_layout([500.0])
     with pytest.raises(tdc.TdcError):
@@ -309,6 +314,12 @@ def test_run_pairs_raises_on_bubbles_short_runs_and_lost_edges(monkeypatch, tmp_
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: flat)
     with pytest.raises(tdc.TdcError):
         tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+    moved = dict(wave, **{"v(q9)": _ramp(wave["time"] * 1e12,
+                                         [layout["stop_pins"][0] + layout["period"] - 50.0],
+                                         [True])})
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: moved)
+    with pytest.raises(tdc.TdcError, match="moved after it was read"):
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
     late = _fake_wave(layout, [8], lead=False, start_late=150.0)
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: late)
     with pytest.raises(tdc.TdcError):
@@ -360,3 +371,25 @@ def test_search_fills_again_where_a_placed_skew_falls_short():
 def test_search_refuses_a_garbled_answer(answer):
     with pytest.raises(tdc.TdcError):
         tdc.search_boundaries(lambda skews: answer, coarse=[0.0, 1.0])
+
+
+def test_search_extends_by_the_given_step_to_an_off_centre_boundary():
+    print("an 8-to-9 boundary 3 ps beyond the coarse pairs is reached by the extension")
+    step, offset = 16.5, 3.0
+    calls = []
+    evaluate = ideal_tdc(step, offset)
+
+    def counted(skews):
+        calls.append(len(skews))
+        return evaluate(skews)
+
+    half = step / 2
+    coarse = [centre + around for centre in (-half, half) for around in tdc.COARSE_AROUND_PS]
+    result = tdc.search_boundaries(counted, coarse=coarse, spacing=tdc.FILL_PS,
+                                   extend_step=tdc.EXTEND_STEP_PS,
+                                   extend_count=tdc.EXTEND_COUNT)
+    assert result["skew_7_8_ps"] == pytest.approx(offset - half, abs=0.41)
+    assert result["skew_8_9_ps"] == pytest.approx(offset + half, abs=0.41)
+    assert calls[1] == tdc.EXTEND_COUNT
+    assert max(calls[2:]) <= 2 * tdc.FILL_MOST
+    assert sum(calls) <= 20
