@@ -199,7 +199,7 @@ Cr2 rep2 vss {0.80e-15*cscale}
 Cr3 rep3 vss {0.80e-15*cscale}
 Cr4 rep4 vss {0.80e-15*cscale}
 Cr5 rep5 vss {0.80e-15*cscale}
-Cr6 rep6 vss {1.27e-15*cscale}
+Cr6 rep6 vss {0.95e-15*cscale} $ centres code 8 at tt behind the core's start and stop drivers
 
 * stop buffer
 Npa1 pb rep6 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the start buffer
