@@ -5,13 +5,13 @@
 .subckt div2 vdd vss clk q qb
 
 * sample the fed-back state while clk is low
-Np1 a x vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  $ stacked pull-up, min fin toggles past 20 GHz at ss
+Np1 a x vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  $ stacked pull-up, min fin toggles past 19 GHz at ss
 Np2 s1 clk a vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  $ min fin keeps the osc load light
 Nn1 s1 x vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ min fin, no wider than the discharge path
 
 * evaluate on the rising edge
 Np3 s2 clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ precharge has half a period
-Nn2 s2 s1 b vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  $ min fin toggles past 20 GHz at ss
+Nn2 s2 s1 b vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  $ min fin toggles past 19 GHz at ss
 Nn3 b clk vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  $ min fin keeps the osc load light
 
 * hold while clk is low

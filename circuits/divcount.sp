@@ -5,13 +5,13 @@
 .subckt divcount_ff vdd vss d clk q
 
 * sample d while clk is low
-Np1 a d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  $ min fin, counts past 10 GHz at ff
+Np1 a d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  $ min fin, ck2 counts past 9 GHz at ff
 Np2 s1 clk a vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  $ min fin keeps the ck2 load light
 Nn1 s1 d vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ min fin, so a late d cannot cut the evaluation short
 
 * evaluate on the rising edge
 Np3 s2 clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08  $ precharge has half a period
-Nn2 s2 s1 b vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  $ min fin, counts past 10 GHz at ff
+Nn2 s2 s1 b vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=4.59e-16 adej=9.18e-16 psej=3.4e-08 pdej=9.5e-08  $ min fin, ck2 counts past 9 GHz at ff
 Nn3 b clk vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=4.59e-16 psej=9.5e-08 pdej=3.4e-08  $ min fin keeps the ck2 load light
 
 * hold while clk is low

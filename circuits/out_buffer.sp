@@ -13,7 +13,7 @@ Nn2 n2 n1 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sq
 Np2 n2 n1 vdd vdd pmos_lvt l=20n nfin=11 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(11),1)} asej=1.0098e-14 adej=1.0098e-14 psej=3.65e-07 pdej=3.65e-07  $ taper 2.7
 
 * drive 20 fF
-Nn3 out n2 vss vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07  $ 23.5 ps 10-90% edges into 20 fF at ss in the loop run, under the plan's 25 ps
+Nn3 out n2 vss vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} asej=2.2032e-14 adej=2.2032e-14 psej=7.16e-07 pdej=7.16e-07  $ 24.3 ps 10-90% edges into 20 fF at ss, inside the 25 ps target
 Np3 out n2 vdd vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(32),1)} asej=2.9376e-14 adej=2.9376e-14 psej=9.32e-07 pdej=9.32e-07  $ pmos weaker at ss, 32/24 balances rise and fall
 
 Cn1 n1 vss {cwire*cscale*wire_scale}

@@ -87,8 +87,8 @@ Np15 tap15 tap14 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigm
 Nn16 tap16 tap15 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
 Np16 tap16 tap15 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
 
-* stage delay loads: 0.8 fF a tap with its flop input sets the line stage near 10 ps at tt
-* (10.18 ps in the loop bench's TDC measurement)
+* stage delay loads: 0.8 fF a tap with its flop input sets the line stage near 11 ps at tt
+* (11.04 ps with junctions in the TDC bench)
 Cd1 tap1 vss {0.80e-15*cscale}
 Cd2 tap2 vss {0.80e-15*cscale}
 Cd3 tap3 vss {0.80e-15*cscale}
