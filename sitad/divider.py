@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sitad import cosim_map, spice
+from sitad import cosim_map, dco, spice
 from sitad.measure import MeasurementError, checked
 
 REFERENCE_HZ = 250e6
@@ -25,6 +25,8 @@ STOP_LOAD = 2e-15
 RAMP_END = 110e-12
 START = 300e-12
 STEP = 1e-12
+DIRECTION_STEP = 3e-12  # a count needs no finer step, and the DCO dominates the run
+DIRECTION_REFERENCE = 1e-9
 
 # Thresholds on logic waveforms, as fractions of the supply
 LOW, HIGH = 0.3, 0.7
@@ -54,7 +56,8 @@ def _pulse(high, first, frequency, edge, inverted=False):
 
 
 def chain_deck(ctx, m, t_stop, f_osc=None, osc_text=None, f_ck2=None, ref_first=None,
-               captures=True, raw="chain.raw", wire_scale=1, mismatch=0, initial_state=None):
+               captures=True, raw="chain.raw", wire_scale=1, mismatch=0, initial_state=None,
+               max_step=STEP):
     """Deck of div2, divcount, the div and ckr flops and the five captures.
 
     The chain is clocked by one of: a PULSE osc at f_osc, osc_text (a deck fragment that
@@ -142,7 +145,7 @@ def chain_deck(ctx, m, t_stop, f_osc=None, osc_text=None, f_ck2=None, ref_first=
     if captures:
         saved += ["cq0", "cq1", "cq2", "cq3", "ctg"]
     vectors = " ".join(f"v({net})" for net in saved)
-    lines += [".options method=trap", f".tran 1p {t_stop:.6e} 0 {STEP:g} uic", ".control",
+    lines += [".options method=trap", f".tran 1p {t_stop:.6e} 0 {max_step:g} uic", ".control",
               "set filetype=binary", "run", f"write {raw} {vectors} i(vdiv)", "quit", ".endc",
               ".end", ""]
     return "\n".join(lines)
@@ -520,40 +523,59 @@ def measure(ctx, workdir, f_osc, m, cycles=3, osc_text=None, name="divider"):
     return result
 
 
-def direction_check(ctx, workdir, m=13, cycles=6, logic=True):
-    """Count excess with osc two steps of N below and above 2M times 250 MHz.
+def direction_check(ctx, workdir, m=13, cycles=3, *, slow_code, fast_code, logic=True,
+                    max_step=DIRECTION_STEP):
+    """Count excess with the DCO held at a slow and at a fast code, near 2M - 2 and 2M + 2
+    times 250 MHz.
 
-    Returns the mean excess per reference period of the slow and the fast case, which must
-    be -1 and +1 within 0.5. With logic set, the same captures also go through the logic's
-    own counter module in Icarus, which must agree.
+    osc comes from the DCO with its output buffer and the chain's own divide-by-2, as in
+    the core. Returns the mean excess per reference period of the slow and the fast case,
+    which must be -1 and +1 within 0.5. With logic set, the same captures also go through
+    the logic's own counter module in Icarus, which must agree.
     """
     _check_m(m)
+    if cycles < 1:
+        raise ValueError("the check needs at least one reference period")
     workdir = Path(workdir)
     means = []
-    for sign in (-1, 1):
-        f_osc = (2 * m + 2 * sign) * REFERENCE_HZ
-        f_ck2 = f_osc / 2
-        ref_first = _settle_time(f_ck2) + 0.37e-9
-        t_stop = ref_first + cycles / REFERENCE_HZ + 0.5 / REFERENCE_HZ + 0.3e-9
+    for sign, code in ((-1, slow_code), (1, fast_code)):
+        band, fine = code
+        t_stop = DIRECTION_REFERENCE + (cycles + 0.5) / REFERENCE_HZ + 0.1e-9
         name = f"direction_{'fast' if sign > 0 else 'slow'}"
-        deck = chain_deck(ctx, m, t_stop, f_osc=f_osc, ref_first=ref_first, raw=f"{name}.raw")
-        print(f"divider: direction check at {f_osc / 1e9:.2f} GHz, M = {m}", flush=True)
+
+        # Start the counter in state M, so that the first reference edge need not wait for it
+        # to find its cycle
+        deck = chain_deck(ctx, m, t_stop, osc_text=dco.fixed_code_text(band, fine),
+                          ref_first=DIRECTION_REFERENCE, raw=f"{name}.raw", max_step=max_step,
+                          initial_state=m)
+        print(f"divider: direction check with the DCO at band {band} fine {fine}, M = {m}",
+              flush=True)
         wave, cpu = _run(ctx, workdir, name, deck)
-        sequence, _, _ = captured_sequence(wave, ctx.vdd, ref_first - 0.1e-9)
+        f_osc = osc_frequency(wave, ctx.vdd, DIRECTION_REFERENCE)
+        sequence, _, _ = captured_sequence(wave, ctx.vdd, DIRECTION_REFERENCE - 0.1e-9)
         if len(sequence) != cycles + 1:
             raise MeasurementError(f"{len(sequence)} captures, {cycles + 1} expected")
         excess = count_excess([s for s, _ in sequence], [t for _, t in sequence], m)
         mean = float(np.mean(excess))
-        print(f"divider: captured {sequence}", flush=True)
+        print(f"divider: osc at {f_osc / 1e9:.3f} GHz, captured {sequence}", flush=True)
         print(f"divider: excess {excess}, mean {mean:+.2f}, {cpu:.0f} s CPU", flush=True)
         if logic:
             read = logic_excess(sequence, m, sign, workdir, name)
             print(f"divider: logic reads the same excess {read}", flush=True)
         if np.sign(mean) != sign or abs(mean - sign) > 0.5:
-            raise MeasurementError(f"mean excess {mean:+.2f} at {f_osc / 1e9:.2f} GHz, "
+            raise MeasurementError(f"mean excess {mean:+.2f} with osc at {f_osc / 1e9:.3f} GHz, "
                                    f"{sign:+d} expected")
         means.append(mean)
     return means[0], means[1]
+
+
+def osc_frequency(wave, vdd, t_from):
+    """Mean osc frequency over its whole rising periods after t_from."""
+    osc = edges(wave["time"], _wave(wave, "osc"), vdd, True)
+    osc = osc[osc > t_from]
+    if len(osc) < 3:
+        raise MeasurementError("fewer than three osc edges to time")
+    return (len(osc) - 1) / (osc[-1] - osc[0])
 
 
 def divides(ctx, workdir, f_osc, m=13, cycles=40, name="div2_check"):

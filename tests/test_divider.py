@@ -1,5 +1,6 @@
 """Divider measurement tests"""
 
+import re
 import subprocess
 
 import numpy as np
@@ -402,3 +403,66 @@ def test_chain_deck_takes_an_oscillator_text_or_ck2_sources():
         divider.chain_deck(FakeContext(), 12, 10e-9, f_osc=6e9, f_ck2=3e9)
     with pytest.raises(ValueError):
         divider.chain_deck(FakeContext(), 10, 10e-9, f_osc=5e9)
+
+
+# Direction check from the DCO
+
+def fake_direction_runs(monkeypatch, frequencies):
+    """Stand in for ngspice with an ideal chain whose osc runs at the frequency given for
+    each run name, started where the deck puts the first reference edge."""
+    decks = {}
+
+    def run(ctx, workdir, name, deck):
+        decks[name] = deck
+        ref_first = float(re.search(r"Vref ref_source 0 pulse\(\S+ \S+ (\S+)", deck).group(1))
+        ref_first += divider.REF_EDGE / 2
+        t_stop = float(re.search(r"\.tran 1p (\S+) ", deck).group(1))
+        wave, _ = synthetic_chain(f_osc=frequencies[name], ref_first=ref_first, t_end=t_stop)
+        return wave, 2.0
+
+    monkeypatch.setattr(divider, "_run", run)
+    return decks
+
+
+def test_direction_check_runs_the_dco_at_each_code(monkeypatch, tmp_path):
+    print("direction_check: DCO codes for 6.0 and 7.0 GHz give -1 and +1")
+    decks = fake_direction_runs(monkeypatch, {"direction_slow": 6.02e9,
+                                              "direction_fast": 6.98e9})
+    slow, fast = divider.direction_check(FakeContext(), tmp_path, m=13, cycles=3,
+                                         slow_code=(24, 40), fast_code=(9, 70), logic=True)
+    assert (slow, fast) == (-1.0, 1.0)
+    for name, (band, fine) in (("direction_slow", (24, 40)), ("direction_fast", (9, 70))):
+        deck = decks[name]
+        assert f"* DCO at band {band} fine {fine}" in deck
+        assert "Xdco vdd_dco 0 " in deck and "Xout vdd_load 0 osc clk_out out_buffer" in deck
+        assert "xdiv2 vdd_div 0 osc ck2 ck2b div2" in deck
+        assert "Vosc" not in deck
+        assert re.search(r"\.tran 1p \S+ 0 3e-12 uic", deck)
+        assert ".ic v(xcount.xf0.x)=0.7 " in deck and ".ic v(xcount.xf1.x)=0.0 " in deck
+
+
+def test_direction_check_refuses_swapped_or_missing_codes(monkeypatch, tmp_path):
+    print("direction_check: a fast DCO on the slow code fails, as does a code left out")
+    fake_direction_runs(monkeypatch, {"direction_slow": 6.98e9, "direction_fast": 6.02e9})
+    with pytest.raises(divider.MeasurementError):
+        divider.direction_check(FakeContext(), tmp_path, slow_code=(9, 70),
+                                fast_code=(24, 40), logic=False)
+    fake_direction_runs(monkeypatch, {"direction_slow": 6.5e9, "direction_fast": 6.98e9})
+    with pytest.raises(divider.MeasurementError):
+        divider.direction_check(FakeContext(), tmp_path, slow_code=(15, 48),
+                                fast_code=(9, 70), logic=False)
+    with pytest.raises(TypeError):
+        divider.direction_check(FakeContext(), tmp_path, m=13, cycles=3)
+    with pytest.raises(ValueError):
+        divider.direction_check(FakeContext(), tmp_path, slow_code=(64, 0), fast_code=(9, 70))
+
+
+def test_osc_frequency_known_and_garbled():
+    print("osc_frequency: 6.5 GHz from its edges, too few edges refused")
+    wave, _ = synthetic_chain(f_osc=6.5e9, t_end=3e-9)
+    assert divider.osc_frequency(wave, VDD, 1e-9) == pytest.approx(6.5e9, rel=1e-6)
+    assert divider.osc_frequency(wave, VDD, 1e-9) != pytest.approx(3.25e9, rel=0.1)
+    with pytest.raises(divider.MeasurementError):
+        divider.osc_frequency(wave, VDD, 2.9e-9)
+    with pytest.raises(divider.MeasurementError):
+        divider.osc_frequency({"time": wave["time"]}, VDD, 1e-9)
