@@ -573,27 +573,25 @@ def measure(ctx, workdir, **options):
     return result
 
 
-def power(ctx, workdir, cycles=2, skew_ps=0.0, name="tdc_power", **options):
+def power(ctx, workdir, cycles=2, skew_ps=0.0, name="tdc_power", delays=None, **options):
     """Mean TDC supply power in uW over the last reference cycle, start and stop at 250 MHz.
 
     Stop rises on one ck2 edge in thirteen, as it does for N = 26.
     """
     if cycles < 2:
         raise TdcError("power needs at least two cycles")
-    layout = pair_layout([skew_ps] * cycles, lead=False, delays=options.pop("delays", None))
+    delays = dict(DELAY_GUESS if delays is None else delays)
     period = 1e12 / REFERENCE_HZ
     ck2_period = period / POWER_CK2_CYCLES
-    origin = layout["origin"]
+    origin = (ck2_period + FIRST_EDGE_PS
+              + max(0.0, skew_ps + delays["start_ps"] - delays["stop_ps"]))
     stops = [origin + index * period for index in range(cycles)]
-    pins = [stop + layout["delays"]["stop_ps"] for stop in stops]
-    layout.update({"period": period, "ck2_period": ck2_period, "ck2_edges": stops,
-                   "stop_pins": pins, "start_pins": [pin - skew_ps for pin in pins],
-                   "start_rises": [pin - skew_ps - layout["delays"]["start_ps"] for pin in pins],
-                   "start_falls": [pin - skew_ps + period / 2 - layout["delays"]["start_ps"]
-                                   for pin in pins],
-                   "tc_rises": [stop - ck2_period + TC_DELAY_PS for stop in stops],
-                   "tc_falls": [stop + TC_DELAY_PS for stop in stops],
-                   "end": origin + cycles * period})
+    starts = [stop + delays["stop_ps"] - skew_ps - delays["start_ps"] for stop in stops]
+    layout = {"origin": origin, "period": period, "ck2_period": ck2_period,
+              "start_rises": starts, "start_falls": [start + period / 2 for start in starts],
+              "tc_rises": [stop - ck2_period + TC_DELAY_PS for stop in stops],
+              "tc_falls": [stop + TC_DELAY_PS for stop in stops],
+              "end": origin + cycles * period}
     deck = drive_deck(ctx, name, layout, ["i(vsupply)"], **options)
     log, cpu = spice.run(deck, workdir, name)
     wave = spice.read_raw(Path(workdir) / f"{name}.raw")

@@ -393,3 +393,33 @@ def test_search_extends_by_the_given_step_to_an_off_centre_boundary():
     assert calls[1] == tdc.EXTEND_COUNT
     assert max(calls[2:]) <= 2 * tdc.FILL_MOST
     assert sum(calls) <= 20
+
+
+def test_power_reads_the_tdc_supply_over_the_last_cycle(monkeypatch, tmp_path):
+    print("power: 10 uA from 0.7 V in the last cycle is 7 uW, whatever came before")
+    decks = []
+
+    def run(deck, workdir, name):
+        decks.append(deck)
+        return "", 3.0
+
+    def read(path):
+        end = float(re.search(r"tran 0.5p ([0-9.]+)p", decks[-1]).group(1))
+        time = np.linspace(0.0, end, 20001) * 1e-12
+        current = np.where(time < (end - 4000.0) * 1e-12, -50e-6, -10e-6)
+        return {"time": time, "i(vsupply)": current}
+
+    monkeypatch.setattr(tdc.spice, "run", run)
+    monkeypatch.setattr(tdc.spice, "read_raw", read)
+    result = tdc.power(CONTEXT, tmp_path)
+    assert result["power_uw"] == pytest.approx(7.0, rel=1e-3)
+    ck2 = _ck2_rises(decks[-1], 1e5)
+    assert ck2[1] - ck2[0] == pytest.approx(4000.0 / 13, abs=1e-3)
+    assert min(_source_edges(decks[-1], "vtc") + _source_edges(decks[-1], "vref")) > 0
+    starts = _source_edges(decks[-1], "vref")
+    assert starts[1] - starts[0] == pytest.approx(4000.0)
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: {"time": np.linspace(0, 1e-8, 5)})
+    with pytest.raises(tdc.TdcError):
+        tdc.power(CONTEXT, tmp_path)
+    with pytest.raises(tdc.TdcError):
+        tdc.power(CONTEXT, tmp_path, cycles=1)
