@@ -12,8 +12,8 @@ from pathlib import Path
 # pitch 27 nm, FIN.S.1; fin width 7 nm, FIN.W.1) and Section 3.4 GATE design rules (gate pitch
 # 54 nm, GATE.S.1; gate width 20 nm, GATE.W.1; gate spacing 34 nm, GATE.S.2). A source or
 # drain is a rectangle nfin fin pitches wide along the gate. A diffusion of its own runs the
-# 34 nm to the next gate or diffusion break. A diffusion shared by two stacked devices gives
-# each of them half of it. The gate edge is left out of the perimeter because BSIM-CMG takes
+# 34 nm to the next gate or diffusion break. A diffusion shared inside a series stack gives
+# each device on it half of that length. The gate edge is left out of the perimeter because BSIM-CMG takes
 # that sidewall from TFIN and NFIN itself. The values are totals for the device, since
 # BSIM-CMG does not multiply them by NFIN.
 FIN_PITCH = 27e-9
