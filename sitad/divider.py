@@ -25,8 +25,7 @@ STOP_LOAD = 2e-15
 RAMP_END = 110e-12
 START = 300e-12
 STEP = 1e-12
-DIRECTION_STEP = 3e-12  # a count needs no finer step, and the DCO dominates the run
-DIRECTION_REFERENCE = 1e-9
+DIRECTION_STEP = 5e-12  # a count needs no finer step, and the step sets the run's CPU
 
 # Thresholds on logic waveforms, as fractions of the supply
 LOW, HIGH = 0.3, 0.7
@@ -540,19 +539,17 @@ def direction_check(ctx, workdir, m=13, cycles=3, *, slow_code, fast_code, logic
     means = []
     for sign, code in ((-1, slow_code), (1, fast_code)):
         band, fine = code
-        t_stop = DIRECTION_REFERENCE + (cycles + 0.5) / REFERENCE_HZ + 0.1e-9
+        f_ck2 = (m + sign) * REFERENCE_HZ
+        ref_first = _settle_time(f_ck2) + 0.37e-9
+        t_stop = ref_first + (cycles + 0.5) / REFERENCE_HZ + 0.1e-9
         name = f"direction_{'fast' if sign > 0 else 'slow'}"
-
-        # Start the counter in state M, so that the first reference edge need not wait for it
-        # to find its cycle
         deck = chain_deck(ctx, m, t_stop, osc_text=dco.fixed_code_text(band, fine),
-                          ref_first=DIRECTION_REFERENCE, raw=f"{name}.raw", max_step=max_step,
-                          initial_state=m)
+                          ref_first=ref_first, raw=f"{name}.raw", max_step=max_step)
         print(f"divider: direction check with the DCO at band {band} fine {fine}, M = {m}",
               flush=True)
         wave, cpu = _run(ctx, workdir, name, deck)
-        f_osc = osc_frequency(wave, ctx.vdd, DIRECTION_REFERENCE)
-        sequence, _, _ = captured_sequence(wave, ctx.vdd, DIRECTION_REFERENCE - 0.1e-9)
+        f_osc = osc_frequency(wave, ctx.vdd, ref_first)
+        sequence, _, _ = captured_sequence(wave, ctx.vdd, ref_first - 0.1e-9)
         if len(sequence) != cycles + 1:
             raise MeasurementError(f"{len(sequence)} captures, {cycles + 1} expected")
         excess = count_excess([s for s, _ in sequence], [t for _, t in sequence], m)

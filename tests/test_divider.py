@@ -437,8 +437,8 @@ def test_direction_check_runs_the_dco_at_each_code(monkeypatch, tmp_path):
         assert "Xdco vdd_dco 0 " in deck and "Xout vdd_load 0 osc clk_out out_buffer" in deck
         assert "xdiv2 vdd_div 0 osc ck2 ck2b div2" in deck
         assert "Vosc" not in deck
-        assert re.search(r"\.tran 1p \S+ 0 3e-12 uic", deck)
-        assert ".ic v(xcount.xf0.x)=0.7 " in deck and ".ic v(xcount.xf1.x)=0.0 " in deck
+        assert re.search(r"\.tran 1p \S+ 0 5e-12 uic", deck)
+        assert "Vdiv vdd_div 0 pwl(" in deck
 
 
 def test_direction_check_refuses_swapped_or_missing_codes(monkeypatch, tmp_path):
