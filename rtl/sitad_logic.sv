@@ -58,6 +58,7 @@ module sitad_logic (
     logic [7:0] ck2_period;
     logic [7:0] hop_nominal;
     logic [3:0] lock_state_offset;
+    logic       dither;
     logic       restart;
     logic [7:0] hop_measured;
 
@@ -78,6 +79,7 @@ module sitad_logic (
     logic [15:0]       hop_offset;
     logic              hopped_up;
     logic              hopped_down;
+    logic [6:0]        fine_plain;
     logic signed [4:0] tdc_error_last;
     logic [2:0]        sequence_state;
     logic              lock_flag;
@@ -154,6 +156,7 @@ module sitad_logic (
         .ck2_period        (ck2_period),
         .hop_nominal       (hop_nominal),
         .lock_state_offset (lock_state_offset),
+        .dither            (dither),
         .restart           (restart)
     );
 
@@ -176,6 +179,7 @@ module sitad_logic (
         .history_valid  (history_valid),
         .band           (band_code),
         .fine           (fine_code),
+        .fine_plain     (fine_plain),
         .hopped_up      (hopped_up),
         .hopped_down    (hopped_down),
         .load           (load),
@@ -224,8 +228,10 @@ module sitad_logic (
         .hop_force_up   (hop_force_up),
         .hop_force_down (hop_force_down),
         .hop_offset     (hop_offset),
+        .dither         (dither),
         .band           (band_code),
         .fine           (fine_code),
+        .fine_plain     (fine_plain),
         .hopped_up      (hopped_up),
         .hopped_down    (hopped_down),
         .mt             (mt),

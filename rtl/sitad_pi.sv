@@ -24,8 +24,10 @@ module sitad_pi #(
     input  logic              hop_force_up,
     input  logic              hop_force_down,
     input  logic [15:0]       hop_offset,
+    input  logic              dither,
     output logic [5:0]        band,
     output logic [6:0]        fine,
+    output logic [6:0]        fine_plain,
     output logic              hopped_up,
     output logic              hopped_down,
     output logic [6:0]        mt,
@@ -43,6 +45,8 @@ module sitad_pi #(
 
     logic [5:0]  band_q;
     logic [6:0]  fine_q;
+    logic [6:0]  fine_plain_q;
+    logic [11:0] residue_q;
     logic [18:0] integral_q;
     logic [6:0]  mt_q;
     logic [95:0] fine_lines_q;
@@ -129,25 +133,61 @@ module sitad_pi #(
     end
 
     // Saturate the new code
+    logic [6:0] fine_plain_next;
+    assign fine_plain_next = saturate_fine(code_of(integral_next - proportional));
+
+    // Dither the fraction with a first-order sigma-delta
+    // The modulator takes the value without the integrator's half-LSB bias, so
+    // the mean code equals the value, and it holds its residue on a rail so
+    // that the code there is exactly 0 or 96.
+    logic signed [23:0] value_next;
+    logic [6:0]         value_code;
+    logic               carry;
+    logic [11:0]        residue_sum;
+    logic [6:0]         fine_dithered;
+    logic [11:0]        residue_next;
+    assign value_next           = integral_next - proportional - 24'sd2048;
+    assign value_code           = 7'(code_of(value_next));
+    assign {carry, residue_sum} = {1'b0, residue_q} + {1'b0, value_next[11:0]};
+    always_comb begin
+        fine_dithered = value_code + {6'd0, carry};
+        residue_next  = residue_sum;
+        if (value_next < 24'sd0) begin
+            fine_dithered = 7'd0;
+            residue_next  = residue_q;
+        end else if (code_of(value_next) >= FINE_TOP) begin
+            fine_dithered = FINE_TOP[6:0];
+            residue_next  = residue_q;
+        end
+    end
+
     logic [6:0] fine_next;
-    assign fine_next = saturate_fine(code_of(integral_next - proportional));
+    assign fine_next = dither ? fine_dithered : fine_plain_next;
 
     // Choose the next codes
     logic [5:0]  band_new;
     logic [6:0]  fine_new;
+    logic [6:0]  fine_plain_new;
     logic [18:0] integral_new;
+    logic [11:0] residue_new;
     always_comb begin
-        band_new     = band_q;
-        fine_new     = fine_q;
-        integral_new = integral_q;
+        band_new       = band_q;
+        fine_new       = fine_q;
+        fine_plain_new = fine_plain_q;
+        integral_new   = integral_q;
+        residue_new    = residue_q;
         if (load) begin
-            band_new     = band_load;
-            fine_new     = fine_load;
-            integral_new = {fine_load, 12'h800};
+            band_new       = band_load;
+            fine_new       = fine_load;
+            fine_plain_new = fine_load;
+            integral_new   = {fine_load, 12'h800};
+            residue_new    = 12'd0;
         end else if (run) begin
-            band_new     = band_next;
-            fine_new     = fine_next;
-            integral_new = 19'(integral_next);
+            band_new       = band_next;
+            fine_new       = fine_next;
+            fine_plain_new = fine_plain_next;
+            integral_new   = 19'(integral_next);
+            residue_new    = dither ? residue_next : 12'd0;
         end
     end
 
@@ -165,7 +205,9 @@ module sitad_pi #(
         if (!rst_n) begin
             band_q       <= 6'd32;
             fine_q       <= 7'd48;
+            fine_plain_q <= 7'd48;
             integral_q   <= {7'd48, 12'h800};
+            residue_q    <= 12'd0;
             mt_q         <= 7'b0001111;
             fine_lines_q <= {48'd0, {48{1'b1}}};
             hopped_up    <= 1'b0;
@@ -174,7 +216,9 @@ module sitad_pi #(
         end else begin
             band_q       <= band_new;
             fine_q       <= fine_new;
+            fine_plain_q <= fine_plain_new;
             integral_q   <= integral_new;
+            residue_q    <= residue_new;
             mt_q         <= coarse_thermometer(band_new[5:3]);
             fine_lines_q <= fine_thermometer(fine_new);
             hopped_up    <= run && !load && up;
@@ -190,6 +234,7 @@ module sitad_pi #(
     assign loaded     = seeded && !hold;
     assign band       = loaded ? band_q       : band_initial;
     assign fine       = loaded ? fine_q       : fine_initial;
+    assign fine_plain = loaded ? fine_plain_q : fine_initial;
     assign mt         = loaded ? mt_q         : coarse_thermometer(band_initial[5:3]);
     assign lb         = band[2:0];
     assign fine_lines = loaded ? fine_lines_q : fine_thermometer(fine_initial);

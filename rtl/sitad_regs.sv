@@ -32,6 +32,7 @@ module sitad_regs #(
     output logic [7:0]        ck2_period,
     output logic [7:0]        hop_nominal,
     output logic [3:0]        lock_state_offset,
+    output logic              dither,
     output logic              restart
 );
 
@@ -47,6 +48,7 @@ module sitad_regs #(
     localparam logic [3:0] ADDR_STATE    = 4'd9;
     localparam logic [3:0] ADDR_MEASURED = 4'd10;
     localparam logic [3:0] ADDR_ERROR    = 4'd11;
+    localparam logic [3:0] ADDR_DITHER   = 4'd12;
 
     logic [4:0] n_value;
     logic       n_error;
@@ -81,6 +83,7 @@ module sitad_regs #(
             ck2_period        <= 8'd31;
             hop_nominal       <= HOP_NOMINAL_RESET;
             lock_state_offset <= 4'd0;
+            dither            <= 1'b1;
         end else if (reg_we) begin
             case (reg_addr)
                 ADDR_N: begin
@@ -105,6 +108,7 @@ module sitad_regs #(
                 ADDR_PERIOD: ck2_period        <= reg_wdata;
                 ADDR_OFFSET: hop_nominal       <= reg_wdata;
                 ADDR_STATE:  lock_state_offset <= reg_wdata[3:0];
+                ADDR_DITHER: dither            <= reg_wdata[0];
                 default: ;
             endcase
         end
@@ -134,6 +138,7 @@ module sitad_regs #(
             ADDR_STATE:    reg_rdata = {4'd0, lock_state_offset};
             ADDR_MEASURED: reg_rdata = hop_measured;
             ADDR_ERROR:    reg_rdata = 8'(tdc_error);
+            ADDR_DITHER:   reg_rdata = {7'd0, dither};
             default:       reg_rdata = 8'd0;
         endcase
     end

@@ -18,7 +18,11 @@ module sitad_seq #(
     input  logic              still,
     input  logic              history_valid,
     input  logic [5:0]        band,
+    // The offset sums read the applied code, which the phase integrates, so a
+    // dithered code keeps them exact. Rail, steadiness and hop direction read
+    // the undithered code, so the dither changes neither lock nor a hop.
     input  logic [6:0]        fine,
+    input  logic [6:0]        fine_plain,
     input  logic              hopped_up,
     input  logic              hopped_down,
     output logic              load,
@@ -289,7 +293,7 @@ module sitad_seq #(
         scaled_sum   = 21'd0;
         offset_size  = 6'd0;
         preset_code  = FINE_MID;
-        on_rail      = (band == 6'd63 && fine == FINE_TOP) || (band == 6'd0 && fine == 7'd0);
+        on_rail      = (band == 6'd63 && fine_plain == FINE_TOP) || (band == 6'd0 && fine_plain == 7'd0);
         tdc_in_range = (error_size != TDC_FULL);
         near_late    = (tdc_error == 5'sd8) && (phase == 5'sd0 || phase == 5'sd1);
         near_early   = (tdc_error == -5'sd8) && (phase == 5'sd0 || phase == -5'sd1);
@@ -297,7 +301,7 @@ module sitad_seq #(
         going_up     = 1'b0;
         block_total  = block_sum + {5'd0, fine};
         complete     = collect_complete;
-        steady       = (error_size <= REFINE_ERROR) && (fine != 7'd0) && (fine != FINE_TOP);
+        steady       = (error_size <= REFINE_ERROR) && (fine_plain != 7'd0) && (fine_plain != FINE_TOP);
 
         // Count cycles on the rail of band 0 or 63
         rail_count_n = 7'd0;
@@ -469,7 +473,7 @@ module sitad_seq #(
                 timer_n = elapsed;
                 if (elapsed == 7'd1) begin
                     // Hop one band towards mid code
-                    going_up       = (fine >= FINE_MID);
+                    going_up       = (fine_plain >= FINE_MID);
                     hop_possible   = going_up ? (band != 6'd63) : (band != 6'd0);
                     hop_up_last_n  = going_up;
                     hop_force_up   = hop_possible && going_up;

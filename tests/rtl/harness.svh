@@ -92,6 +92,15 @@
         data = reg_rdata;
     endtask
 
+    // Turn the fine-code dither off
+    // Benches that follow the PI arithmetic code by code read the plain code.
+    task automatic dither_off();
+        logic [7:0] data;
+        write_register(4'd12, 8'd0);
+        read_register(4'd12, data);
+        check(data == 8'd0, "dither register reads 0");
+    endtask
+
     // Check that no output is unknown
     // Icarus misreads $isunknown on vectors over 64 bits, so the XOR
     // reduction carries the test instead.

@@ -24,7 +24,9 @@ module tb_hop;
         cfg_preset_fine = 7'd84;
         set_error(0);
         reset_logic();
-        run_cycles(40);
+        run_cycles(2);
+        dither_off();
+        run_cycles(37);
         check(lock && band_code == 6'd20 && fine_code == 7'd84, "locked at band 20, fine 84");
         watch_lock = 1'b1;
 

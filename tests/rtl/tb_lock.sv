@@ -2,11 +2,17 @@
 
 `timescale 1ps/1ps
 
-module tb_lock;
+module tb_lock #(
+    parameter bit DITHER = 1'b1
+);
 
 `include "harness.svh"
 
     int touches;
+
+    // Read the code that the rail watch reads, which the dither leaves alone
+    logic [6:0] rail_code;
+    assign rail_code = dut.fine_plain;
 
     // Count good edges up to lock
     task automatic expect_lock_after(input int cycles, input int value);
@@ -22,7 +28,10 @@ module tb_lock;
         cfg_fast_start = 1'b1;
         set_error(3);
         reset_logic();
-        run_cycles(40);
+        run_cycles(2);
+        if (DITHER) next_cycle();
+        else        dither_off();
+        run_cycles(37);
         check(state == TRACK && !lock, "no lock while |e| = 3");
 
         $display("tb_lock: lock after exactly 32 good cycles");
@@ -92,14 +101,14 @@ module tb_lock;
         run_cycles(40);
         check(lock, "lock at band 0, fine 2");
         set_error(4);
-        for (int k = 0; k < 20 && fine_code != 7'd0; k++) begin
+        for (int k = 0; k < 20 && rail_code != 7'd0; k++) begin
             next_cycle();
-            if (fine_code != 7'd0) check(lock, "lock holds until the code saturates");
+            if (rail_code != 7'd0) check(lock, "lock holds until the code saturates");
         end
-        check(fine_code == 7'd0 && band_code == 6'd0, "fine saturates at band 0");
+        check(rail_code == 7'd0 && band_code == 6'd0, "fine saturates at band 0");
         for (int k = 1; k < 16; k++) begin
             next_cycle();
-            check(lock && fine_code == 7'd0, $sformatf("lock holds for %0d cycles on the rail", k));
+            check(lock && rail_code == 7'd0, $sformatf("lock holds for %0d cycles on the rail", k));
         end
         next_cycle();
         check(!lock && !cal_fail, "lock falls on the 16th cycle on the rail, without cal_fail");
@@ -114,7 +123,7 @@ module tb_lock;
         for (int k = 1; k < 32; k++) begin
             set_error((k % 8 < 3) ? 2 : 0);
             next_cycle();
-            if (fine_code == 7'd0) touches++;
+            if (rail_code == 7'd0) touches++;
             check(!lock, $sformatf("no lock after %0d good cycles", k));
         end
         next_cycle();

@@ -21,7 +21,9 @@ module tb_sign;
         $display("tb_sign: fast start at band 20, fine 50");
         cfg_fast_start = 1'b1;
         reset_logic();
-        run_cycles(4);
+        run_cycles(2);
+        dither_off();
+        next_cycle();
         check(state == TRACK && fine_code == 7'd50, "TRACK at fine 50");
 
         // Kp 23/64 and Ki 12/4096 from I = 50.5

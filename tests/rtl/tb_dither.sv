@@ -1,0 +1,196 @@
+// Fine-code dither test
+
+`timescale 1ps/1ps
+
+module tb_dither;
+
+    logic              clk_ref = 1'b0;
+    logic              rst_n   = 1'b0;
+    logic              hold    = 1'b0;
+    logic              load    = 1'b0;
+    logic [5:0]        band_load    = 6'd20;
+    logic [6:0]        fine_load    = 7'd50;
+    logic [5:0]        band_initial = 6'd32;
+    logic [6:0]        fine_initial = 7'd48;
+    logic              run     = 1'b0;
+    logic              acquire = 1'b0;
+    logic signed [4:0] error   = 5'sd0;
+    logic [7:0]        kp      = 8'd0;
+    logic [7:0]        ki      = 8'd16;
+    logic              hop_saturated  = 1'b0;
+    logic              slew           = 1'b0;
+    logic              hold_integral  = 1'b0;
+    logic              hop_drift      = 1'b0;
+    logic              hop_force_up   = 1'b0;
+    logic              hop_force_down = 1'b0;
+    logic [15:0]       hop_offset     = {8'd38, 8'd0};
+    logic              dither         = 1'b1;
+    logic [5:0]        band;
+    logic [6:0]        fine;
+    logic [6:0]        fine_plain;
+    logic              hopped_up;
+    logic              hopped_down;
+    logic [6:0]        mt;
+    logic [2:0]        lb;
+    logic [95:0]       fine_lines;
+
+    sitad_pi #(.DRIFT_HIGH(7'd84), .DRIFT_LOW(7'd12)) dut (.*);
+
+    int checks = 0;
+
+    always #2000 clk_ref = ~clk_ref;
+
+    task automatic check(input bit condition, input string message);
+        checks++;
+        if (!condition) begin
+            $display("FAIL %s", message);
+            $fatal(1, "testbench stopped on the first failure");
+        end
+    endtask
+
+    task automatic step();
+        @(posedge clk_ref);
+        #100;
+    endtask
+
+    // Load a code, then walk the integrator up by 16/4096 LSB a cycle
+    // With Kp 0 and e = -1 each cycle adds Ki = 16/4096, so the value is the
+    // loaded code plus ticks * 16/4096 once the integrator is held.
+    task automatic place(input logic [6:0] code, input int ticks);
+        hold_integral = 1'b0;
+        run   = 1'b0;
+        load  = 1'b1;
+        fine_load = code;
+        step();
+        load  = 1'b0;
+        run   = 1'b1;
+        error = -5'sd1;
+        repeat (ticks) step();
+        error = 5'sd0;
+        hold_integral = 1'b1;
+    endtask
+
+    // Sum the applied code and note its extremes
+    int total;
+    int lowest;
+    int highest;
+    task automatic collect(input int cycles);
+        total   = 0;
+        lowest  = 127;
+        highest = -1;
+        repeat (cycles) begin
+            step();
+            total += int'(fine);
+            if (int'(fine) < lowest)  lowest  = int'(fine);
+            if (int'(fine) > highest) highest = int'(fine);
+        end
+    endtask
+
+    // Check the mean code over 4096 cycles exactly, in 1/4096 LSB
+    // A first-order modulator on a held value repeats every 4096 cycles, so the
+    // sum is the value times 4096 whatever residue it starts from.
+    task automatic expect_mean(input int expected_total, input int low, input int high, input string what);
+        collect(4096);
+        check(total == expected_total,
+              $sformatf("%s: sum of 4096 codes %0d, expected %0d (mean %0.4f)", what, total, expected_total,
+                        real'(total) / 4096.0));
+        check(lowest == low && highest == high,
+              $sformatf("%s: codes %0d to %0d, expected %0d to %0d", what, lowest, highest, low, high));
+        $display("tb_dither: %s, mean code %0.5f over 4096 cycles, codes %0d to %0d", what,
+                 real'(total) / 4096.0, lowest, highest);
+    endtask
+
+    initial begin
+        #1;
+        step();
+        rst_n = 1'b1;
+        step();
+
+        // Known answers from held fractions
+        $display("tb_dither: held fractions");
+        place(7'd50, 80);
+        expect_mean(4096 * 50 + 1280, 50, 51, "50 + 1280/4096");
+        place(7'd50, 192);
+        expect_mean(4096 * 50 + 3072, 50, 51, "50 + 3072/4096");
+        place(7'd50, 0);
+        expect_mean(4096 * 50, 50, 50, "50 exactly");
+
+        // Short windows keep the mean within one LSB in total
+        place(7'd50, 80);
+        for (int window = 0; window < 8; window++) begin
+            collect(32);
+            check(total >= 32 * 50 + 9 && total <= 32 * 50 + 11,
+                  $sformatf("32-cycle sum %0d within one LSB of 32 * 50.3125", total));
+        end
+
+        // The proportional term is dithered with the integrator
+        $display("tb_dither: held integrator, Kp 23/64 and e = -3");
+        place(7'd50, 0);
+        kp    = 8'd23;
+        error = -5'sd3;
+        expect_mean(4096 * 51 + 320, 51, 52, "50 + 69/64");
+        error = 5'sd0;
+        kp    = 8'd0;
+
+        // Dither off gives the plain rounded code
+        $display("tb_dither: dither off");
+        dither = 1'b0;
+        place(7'd50, 80);
+        expect_mean(4096 * 50, 50, 50, "plain 50 + 1280/4096");
+        place(7'd50, 192);
+        expect_mean(4096 * 51, 51, 51, "plain 50 + 3072/4096");
+        dither = 1'b1;
+        step();
+        check(fine == 7'd50 || fine == 7'd51, $sformatf("dither back on gives 50 or 51 (read %0d)", fine));
+        collect(4095);
+        check(lowest == 50 && highest == 51, "dither back on moves between 50 and 51");
+
+        // Rails
+        $display("tb_dither: rails");
+        place(7'd95, 192);
+        expect_mean(4096 * 95 + 3072, 95, 96, "95 + 3072/4096");
+        place(7'd96, 0);
+        expect_mean(4096 * 96, 96, 96, "96 exactly");
+        place(7'd95, 400);
+        expect_mean(4096 * 96, 96, 96, "integrator clamped at the top");
+        kp    = 8'd64;
+        error = -5'sd4;
+        expect_mean(4096 * 96, 96, 96, "4 LSB past the top");
+        error = 5'sd0;
+        kp    = 8'd0;
+        place(7'd0, 64);
+        expect_mean(1024, 0, 1, "0 + 1024/4096");
+        place(7'd0, 0);
+        expect_mean(0, 0, 0, "0 exactly");
+        place(7'd0, 64);
+        kp    = 8'd64;
+        error = 5'sd2;
+        expect_mean(0, 0, 0, "2 LSB below the bottom");
+        error = 5'sd0;
+        kp    = 8'd0;
+
+        // Drift hops follow the plain code
+        $display("tb_dither: drift hops on the plain code");
+        hop_drift = 1'b1;
+        place(7'd84, 112);
+        for (int k = 0; k < 400; k++) begin
+            step();
+            check(!hopped_up && band == 6'd20, $sformatf("no hop at 84 + 1792/4096 (cycle %0d)", k));
+        end
+        collect(4096);
+        check(highest == 85 && fine_plain == 7'd84, "the dithered code shows 85 with the plain code at 84");
+        hold_integral = 1'b0;
+        error = -5'sd1;
+        for (int k = 1; k <= 16; k++) begin
+            step();
+            check(hopped_up == (k == 16), $sformatf("hop on the 16th cycle to 84.5 only (cycle %0d)", k));
+        end
+        check(band == 6'd21, $sformatf("band 21 after the hop (read %0d)", band));
+        error = 5'sd0;
+        hop_drift = 1'b0;
+
+        $display("PASS tb_dither (%0d checks)", checks);
+        $finish;
+    end
+
+endmodule
