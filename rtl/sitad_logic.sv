@@ -33,6 +33,7 @@ module sitad_logic (
     localparam logic [7:0] HOP_NOMINAL_RESET = 8'd38;
     localparam logic [6:0] DRIFT_HIGH        = 7'd84;
     localparam logic [6:0] DRIFT_LOW         = 7'd12;
+    localparam logic [7:0] BOOST_RESET       = 8'd64;
 
     logic rst_sync_n;
     logic hold;
@@ -59,6 +60,7 @@ module sitad_logic (
     logic [7:0] hop_nominal;
     logic [3:0] lock_state_offset;
     logic       dither;
+    logic [7:0] hop_boost;
     logic       restart;
     logic [7:0] hop_measured;
 
@@ -127,7 +129,8 @@ module sitad_logic (
     sitad_regs #(
         .KP_RESET          (KP_RESET),
         .KI_RESET          (KI_RESET),
-        .HOP_NOMINAL_RESET (HOP_NOMINAL_RESET)
+        .HOP_NOMINAL_RESET (HOP_NOMINAL_RESET),
+        .BOOST_RESET       (BOOST_RESET)
     ) u_regs (
         .clk_ref           (clk_ref),
         .rst_n             (rst_sync_n),
@@ -157,6 +160,7 @@ module sitad_logic (
         .hop_nominal       (hop_nominal),
         .lock_state_offset (lock_state_offset),
         .dither            (dither),
+        .hop_boost         (hop_boost),
         .restart           (restart)
     );
 
@@ -171,6 +175,7 @@ module sitad_logic (
         .preset_fine    (preset_fine),
         .lock_window    (lock_window),
         .hop_nominal    (hop_nominal),
+        .hop_boost      (hop_boost),
         .tdc_error      (tdc_error),
         .excess         (excess),
         .phase          (phase),

@@ -3,7 +3,8 @@
 module sitad_regs #(
     parameter logic [7:0] KP_RESET,
     parameter logic [7:0] KI_RESET,
-    parameter logic [7:0] HOP_NOMINAL_RESET
+    parameter logic [7:0] HOP_NOMINAL_RESET,
+    parameter logic [7:0] BOOST_RESET
 ) (
     input  logic              clk_ref,
     input  logic              rst_n,
@@ -33,6 +34,7 @@ module sitad_regs #(
     output logic [7:0]        hop_nominal,
     output logic [3:0]        lock_state_offset,
     output logic              dither,
+    output logic [7:0]        hop_boost,
     output logic              restart
 );
 
@@ -49,6 +51,7 @@ module sitad_regs #(
     localparam logic [3:0] ADDR_MEASURED = 4'd10;
     localparam logic [3:0] ADDR_ERROR    = 4'd11;
     localparam logic [3:0] ADDR_DITHER   = 4'd12;
+    localparam logic [3:0] ADDR_BOOST    = 4'd13;
 
     logic [4:0] n_value;
     logic       n_error;
@@ -84,6 +87,7 @@ module sitad_regs #(
             hop_nominal       <= HOP_NOMINAL_RESET;
             lock_state_offset <= 4'd0;
             dither            <= 1'b1;
+            hop_boost         <= BOOST_RESET;
         end else if (reg_we) begin
             case (reg_addr)
                 ADDR_N: begin
@@ -109,6 +113,7 @@ module sitad_regs #(
                 ADDR_OFFSET: hop_nominal       <= reg_wdata;
                 ADDR_STATE:  lock_state_offset <= reg_wdata[3:0];
                 ADDR_DITHER: dither            <= reg_wdata[0];
+                ADDR_BOOST:  hop_boost         <= reg_wdata;
                 default: ;
             endcase
         end
@@ -139,6 +144,7 @@ module sitad_regs #(
             ADDR_MEASURED: reg_rdata = hop_measured;
             ADDR_ERROR:    reg_rdata = 8'(tdc_error);
             ADDR_DITHER:   reg_rdata = {7'd0, dither};
+            ADDR_BOOST:    reg_rdata = hop_boost;
             default:       reg_rdata = 8'd0;
         endcase
     end

@@ -11,6 +11,7 @@ module sitad_seq #(
     input  logic [6:0]        preset_fine,
     input  logic [7:0]        lock_window,
     input  logic [7:0]        hop_nominal,
+    input  logic [7:0]        hop_boost,
     input  logic signed [4:0] tdc_error,
     input  logic signed [5:0] excess,
     input  logic signed [4:0] phase,
@@ -111,6 +112,7 @@ module sitad_seq #(
     logic               hop_up_last;
     refine_t            refine_phase;
     logic [5:0]         refine_count;
+    logic [7:0]         boost_count;
     logic [11:0]        block_sum;
     logic [5:0]         block_count;
     logic [11:0]        before_sum;
@@ -184,6 +186,7 @@ module sitad_seq #(
     logic               hop_up_last_n;
     refine_t            refine_phase_n;
     logic [5:0]         refine_count_n;
+    logic [7:0]         boost_count_n;
     logic [11:0]        block_sum_n;
     logic [5:0]         block_count_n;
     logic [11:0]        before_sum_n;
@@ -266,6 +269,7 @@ module sitad_seq #(
         hop_up_last_n    = hop_up_last;
         refine_phase_n   = refine_phase;
         refine_count_n   = refine_count;
+        boost_count_n    = 8'd0;
         block_sum_n      = block_sum;
         block_count_n    = block_count;
         before_sum_n     = before_sum;
@@ -507,6 +511,13 @@ module sitad_seq #(
                 hop_drift  = 1'b1;
                 hop_offset = offset_stored;
 
+                // Boost the gains after a drift hop
+                // Acquisition gains take up the stored offset's error within a few tens
+                // of cycles, before the phase walks off at the tracking Kp.
+                acquire = (boost_count != 8'd0);
+                if (hopped_up || hopped_down)  boost_count_n = hop_boost;
+                else if (boost_count != 8'd0)  boost_count_n = boost_count - 8'd1;
+
                 // Count good and bad cycles
                 if ({4'd0, error_size} <= lock_window) begin
                     good_count_n = (good_count == LOCK_CYCLES) ? good_count : good_count + 6'd1;
@@ -602,6 +613,7 @@ module sitad_seq #(
             acquire_tdc_n    = 1'b0;
             handover_count_n = 3'd0;
             refine_phase_n   = REFINE_IDLE;
+            boost_count_n    = 8'd0;
             block_sum_n      = 12'd0;
             block_count_n    = 6'd0;
             before_valid_n   = 1'b0;
@@ -644,6 +656,7 @@ module sitad_seq #(
             hop_up_last    <= 1'b0;
             refine_phase   <= REFINE_IDLE;
             refine_count   <= 6'd0;
+            boost_count    <= 8'd0;
             block_sum      <= 12'd0;
             block_count    <= 6'd0;
             before_sum     <= 12'd0;
@@ -678,6 +691,7 @@ module sitad_seq #(
             hop_up_last    <= hop_up_last_n;
             refine_phase   <= refine_phase_n;
             refine_count   <= refine_count_n;
+            boost_count    <= boost_count_n;
             block_sum      <= block_sum_n;
             block_count    <= block_count_n;
             before_sum     <= before_sum_n;

@@ -22,6 +22,7 @@ CASES = [
     ("tb_lock", [], {}),
     ("tb_lock", [], {"DITHER": 0}),
     ("tb_hop", [], {}),
+    ("tb_boost", [], {}),
     ("tb_count", [], {}),
     ("tb_calfail", [MODEL], {}),
     ("tb_search", [MODEL], {"TARGET_BAND": 40.3, "N": 26, "FINE_PER_BAND": 38.0}),

@@ -49,6 +49,8 @@ module tb_regs;
         check(value == 8'd38, "measured offset starts at the nominal one");
         read_register(4'd12, value);
         check(value == 8'd1, "fine-code dither resets on");
+        read_register(4'd13, value);
+        check(value == 8'd64, "hop boost resets to 64 cycles");
         read_register(4'd15, value);
         check(value == 8'd0, "unused address reads 0");
 
@@ -105,6 +107,9 @@ module tb_regs;
         write_register(4'd12, 8'd1);
         read_register(4'd12, value);
         check(value == 8'd1, "dither turned on again");
+        write_register(4'd13, 8'd200);
+        read_register(4'd13, value);
+        check(value == 8'd200, "hop boost written");
         write_register(4'd1, 8'd1);
         read_register(4'd1, value);
         check(value[3] == 1'b1, "fast start bit shown in status");
