@@ -33,6 +33,7 @@ module sitad_logic (
     localparam logic [7:0] HOP_NOMINAL_RESET = 8'd38;
     localparam logic [6:0] DRIFT_HIGH        = 7'd84;
     localparam logic [6:0] DRIFT_LOW         = 7'd12;
+    localparam logic [7:0] BOOST_RESET       = 8'd64;
 
     logic rst_sync_n;
     logic hold;
@@ -58,6 +59,8 @@ module sitad_logic (
     logic [7:0] ck2_period;
     logic [7:0] hop_nominal;
     logic [3:0] lock_state_offset;
+    logic       dither;
+    logic [7:0] hop_boost;
     logic       restart;
     logic [7:0] hop_measured;
 
@@ -78,6 +81,7 @@ module sitad_logic (
     logic [15:0]       hop_offset;
     logic              hopped_up;
     logic              hopped_down;
+    logic [6:0]        fine_plain;
     logic signed [4:0] tdc_error_last;
     logic [2:0]        sequence_state;
     logic              lock_flag;
@@ -125,7 +129,8 @@ module sitad_logic (
     sitad_regs #(
         .KP_RESET          (KP_RESET),
         .KI_RESET          (KI_RESET),
-        .HOP_NOMINAL_RESET (HOP_NOMINAL_RESET)
+        .HOP_NOMINAL_RESET (HOP_NOMINAL_RESET),
+        .BOOST_RESET       (BOOST_RESET)
     ) u_regs (
         .clk_ref           (clk_ref),
         .rst_n             (rst_sync_n),
@@ -154,6 +159,8 @@ module sitad_logic (
         .ck2_period        (ck2_period),
         .hop_nominal       (hop_nominal),
         .lock_state_offset (lock_state_offset),
+        .dither            (dither),
+        .hop_boost         (hop_boost),
         .restart           (restart)
     );
 
@@ -168,6 +175,7 @@ module sitad_logic (
         .preset_fine    (preset_fine),
         .lock_window    (lock_window),
         .hop_nominal    (hop_nominal),
+        .hop_boost      (hop_boost),
         .tdc_error      (tdc_error),
         .excess         (excess),
         .phase          (phase),
@@ -176,6 +184,7 @@ module sitad_logic (
         .history_valid  (history_valid),
         .band           (band_code),
         .fine           (fine_code),
+        .fine_plain     (fine_plain),
         .hopped_up      (hopped_up),
         .hopped_down    (hopped_down),
         .load           (load),
@@ -224,8 +233,10 @@ module sitad_logic (
         .hop_force_up   (hop_force_up),
         .hop_force_down (hop_force_down),
         .hop_offset     (hop_offset),
+        .dither         (dither),
         .band           (band_code),
         .fine           (fine_code),
+        .fine_plain     (fine_plain),
         .hopped_up      (hopped_up),
         .hopped_down    (hopped_down),
         .mt             (mt),

@@ -11,6 +11,7 @@ module sitad_seq #(
     input  logic [6:0]        preset_fine,
     input  logic [7:0]        lock_window,
     input  logic [7:0]        hop_nominal,
+    input  logic [7:0]        hop_boost,
     input  logic signed [4:0] tdc_error,
     input  logic signed [5:0] excess,
     input  logic signed [4:0] phase,
@@ -18,7 +19,11 @@ module sitad_seq #(
     input  logic              still,
     input  logic              history_valid,
     input  logic [5:0]        band,
+    // The offset sums read the applied code, which the phase integrates, so a
+    // dithered code keeps them exact. Rail, steadiness and hop direction read
+    // the undithered code, so the dither changes neither lock nor a hop.
     input  logic [6:0]        fine,
+    input  logic [6:0]        fine_plain,
     input  logic              hopped_up,
     input  logic              hopped_down,
     output logic              load,
@@ -107,6 +112,7 @@ module sitad_seq #(
     logic               hop_up_last;
     refine_t            refine_phase;
     logic [5:0]         refine_count;
+    logic [7:0]         boost_count;
     logic [11:0]        block_sum;
     logic [5:0]         block_count;
     logic [11:0]        before_sum;
@@ -180,6 +186,7 @@ module sitad_seq #(
     logic               hop_up_last_n;
     refine_t            refine_phase_n;
     logic [5:0]         refine_count_n;
+    logic [7:0]         boost_count_n;
     logic [11:0]        block_sum_n;
     logic [5:0]         block_count_n;
     logic [11:0]        before_sum_n;
@@ -262,6 +269,7 @@ module sitad_seq #(
         hop_up_last_n    = hop_up_last;
         refine_phase_n   = refine_phase;
         refine_count_n   = refine_count;
+        boost_count_n    = 8'd0;
         block_sum_n      = block_sum;
         block_count_n    = block_count;
         before_sum_n     = before_sum;
@@ -289,7 +297,7 @@ module sitad_seq #(
         scaled_sum   = 21'd0;
         offset_size  = 6'd0;
         preset_code  = FINE_MID;
-        on_rail      = (band == 6'd63 && fine == FINE_TOP) || (band == 6'd0 && fine == 7'd0);
+        on_rail      = (band == 6'd63 && fine_plain == FINE_TOP) || (band == 6'd0 && fine_plain == 7'd0);
         tdc_in_range = (error_size != TDC_FULL);
         near_late    = (tdc_error == 5'sd8) && (phase == 5'sd0 || phase == 5'sd1);
         near_early   = (tdc_error == -5'sd8) && (phase == 5'sd0 || phase == -5'sd1);
@@ -297,7 +305,7 @@ module sitad_seq #(
         going_up     = 1'b0;
         block_total  = block_sum + {5'd0, fine};
         complete     = collect_complete;
-        steady       = (error_size <= REFINE_ERROR) && (fine != 7'd0) && (fine != FINE_TOP);
+        steady       = (error_size <= REFINE_ERROR) && (fine_plain != 7'd0) && (fine_plain != FINE_TOP);
 
         // Count cycles on the rail of band 0 or 63
         rail_count_n = 7'd0;
@@ -469,7 +477,7 @@ module sitad_seq #(
                 timer_n = elapsed;
                 if (elapsed == 7'd1) begin
                     // Hop one band towards mid code
-                    going_up       = (fine >= FINE_MID);
+                    going_up       = (fine_plain >= FINE_MID);
                     hop_possible   = going_up ? (band != 6'd63) : (band != 6'd0);
                     hop_up_last_n  = going_up;
                     hop_force_up   = hop_possible && going_up;
@@ -502,6 +510,13 @@ module sitad_seq #(
                 run        = 1'b1;
                 hop_drift  = 1'b1;
                 hop_offset = offset_stored;
+
+                // Boost the gains after a drift hop
+                // Acquisition gains take up the stored offset's error within a few tens
+                // of cycles, before the phase walks off at the tracking Kp.
+                acquire = (boost_count != 8'd0);
+                if (hopped_up || hopped_down)  boost_count_n = hop_boost;
+                else if (boost_count != 8'd0)  boost_count_n = boost_count - 8'd1;
 
                 // Count good and bad cycles
                 if ({4'd0, error_size} <= lock_window) begin
@@ -598,6 +613,7 @@ module sitad_seq #(
             acquire_tdc_n    = 1'b0;
             handover_count_n = 3'd0;
             refine_phase_n   = REFINE_IDLE;
+            boost_count_n    = 8'd0;
             block_sum_n      = 12'd0;
             block_count_n    = 6'd0;
             before_valid_n   = 1'b0;
@@ -640,6 +656,7 @@ module sitad_seq #(
             hop_up_last    <= 1'b0;
             refine_phase   <= REFINE_IDLE;
             refine_count   <= 6'd0;
+            boost_count    <= 8'd0;
             block_sum      <= 12'd0;
             block_count    <= 6'd0;
             before_sum     <= 12'd0;
@@ -674,6 +691,7 @@ module sitad_seq #(
             hop_up_last    <= hop_up_last_n;
             refine_phase   <= refine_phase_n;
             refine_count   <= refine_count_n;
+            boost_count    <= boost_count_n;
             block_sum      <= block_sum_n;
             block_count    <= block_count_n;
             before_sum     <= before_sum_n;
