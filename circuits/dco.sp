@@ -2,66 +2,92 @@
 * The bank instance lines were first typed by a script from the chosen sizes; the file is kept
 * by hand since.
 
+* Ring size
+* A ring's phase noise falls with its power. At a figure of merit of -155 dBc/Hz, the 3.0 mW
+* that this ring draws at 6.5 GHz (tt) gives L(1 MHz) near -83.5 dBc/Hz and 1.0 to 1.5 ps rms
+* of DCO jitter from the 4 MHz loop bandwidth to 100 MHz. The ring devices were sized for that
+* power before the banks were set.
+
 * Band plan
-* A bare ring of these inverters, loaded per node with 22 fF for the banks at band 0 and with
-* 100 fF for band 63, ran at these frequencies relative to tt ('python -m sitad.dco --bare',
-* recorded in doc/runs/dco_bare_ring.txt).
+* Band 0 at fine 0 must stay above 7.4 GHz at ss and band 63 at fine 96 below 5.2 GHz at ff,
+* at wire_scale 1 and 2, so that 5.5 to 7.0 GHz stays in reach from 0 to 105 C. The band
+* records ('python -m sitad.dco', doc/runs/dco_bands_*.csv, schematic with div2 and out_buffer
+* on osc) read:
 *
-*   load    tt         ss     ff     ss 0 C  ff 105 C 0.665 V  ss cscale 0.9  ff cscale 1.1
-*   22 fF   11.99 GHz  0.650  1.438  0.724   1.135             0.751          1.264
-*   100 fF  3.49 GHz   0.618  1.553  0.684   1.215             0.744          1.298
+*   wire_scale  band 0 fine 0, ss  band 63 fine 96, ff  band step     worst step  overlap
+*   1           8.52 GHz           4.81 GHz             34.1 to 34.4  0.18 LSB    64%
+*   2           7.89 GHz           4.81 GHz             42.0 to 42.1  0.28 LSB    56%
 *
-* Band 0 at fine 0 must exceed 7.4 / 0.650 = 11.4 GHz at tt and band 63 at fine 96 must stay
-* below 5.2 / 1.553 = 3.35 GHz. The banks span 11.8 to 3.2 GHz at tt (ratio 3.7), one band
-* step is 38 fine LSB, and the 96 fine units span 2.5 band steps.
+* The band step is each corner's mean in fine LSB over tt, ss and ff, and the worst step is the
+* largest distance of one step from its corner's mean. The crossings lie inside these ends
+* (doc/runs/dco_crossings.txt). The fixed capacitor sets band 0, and the coarse unit the span.
+*
+* Banks
+* Each coarse cell is the coarse unit repeated 1, 2, 4 or 8 times, every copy with its own inner
+* net and wire load, so that every carry moves the frequency by one unit step whatever the wire
+* loads. The fixed 0.15 fF on a fine unit's inner net is comparable with the unit, so doubling
+* the wire loads shrinks the fine LSB and the band step grows from 34 to 42 fine LSB. The fine
+* unit is sized to hold it under 48, half the bank.
 *
 * Switch width
 * On fast edges a switch loses part of its cell's step in proportion to the cell's on-state
-* time constant (switch resistance times capacitor and inner parasitics). Every cell is given
-* the 1.35 ps of the one-fin fine cell, so the band step in fine LSB stays flat from band 0 to
-* band 63. Fewer fins lose step at band 0 and each added fin adds 11 aF off-capacitance.
+* time constant (switch resistance times capacitor and inner parasitics). Both units carry
+* about 0.2 fF of capacitor and inner parasitics a fin, so they share one time constant and the
+* band step in fine LSB stays flat from band 0 to band 63. The fine unit has three fins because
+* with one, doubling the wire loads raised its time constant by a quarter, and the band step at
+* ff fell by 3 fine LSB from band 0 to band 62.
 
-* Bank cells
-.subckt dco_lb0 node ctl vss
-Cunit node inner {1.556f*cscale} $ weight 1 with its inner wire load and switch
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=7 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(7),1)} $ on-state time constant equal to the fine cell
+* Coarse LSB unit
+.subckt dco_unit node ctl vss
+Cunit node inner {8.9f*cscale} $ one band step with the unit's own inner parasitics
+Nsw inner ctl vss vss nmos_lvt l=20n nfin=52 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(52),1)} asej=4.774e-14 adej=4.774e-14 psej=1.472e-06 pdej=1.472e-06 $ 52 fins give the fine unit's time constant
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
+.ends
+
+* Binary and thermometer coarse cells, built from the unit
+.subckt dco_lb0 node ctl vss
+Xu1 node ctl vss dco_unit
 .ends
 
 .subckt dco_lb1 node ctl vss
-Cunit node inner {2.9825f*cscale} $ weight 2 with its inner wire load and switch
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=13 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(13),1)} $ on-state time constant equal to the fine cell
-Cinner inner vss {cwire*cscale*wire_scale} $ wire load
+Xu1 node ctl vss dco_unit
+Xu2 node ctl vss dco_unit
 .ends
 
 .subckt dco_lb2 node ctl vss
-Cunit node inner {5.824f*cscale} $ weight 4 with its inner wire load and switch
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(24),1)} $ on-state time constant equal to the fine cell
-Cinner inner vss {cwire*cscale*wire_scale} $ wire load
+Xu1 node ctl vss dco_unit
+Xu2 node ctl vss dco_unit
+Xu3 node ctl vss dco_unit
+Xu4 node ctl vss dco_unit
 .ends
 
 .subckt dco_mt node ctl vss
-Cunit node inner {11.51f*cscale} $ weight 8 with its inner wire load and switch
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} $ on-state time constant equal to the fine cell
-Cinner inner vss {cwire*cscale*wire_scale} $ wire load
+Xu1 node ctl vss dco_unit
+Xu2 node ctl vss dco_unit
+Xu3 node ctl vss dco_unit
+Xu4 node ctl vss dco_unit
+Xu5 node ctl vss dco_unit
+Xu6 node ctl vss dco_unit
+Xu7 node ctl vss dco_unit
+Xu8 node ctl vss dco_unit
 .ends
 
+* Fine unit
 .subckt dco_fine node ctl vss
-Cunit node inner {95.9a*cscale} $ 1/38 of a band step with its inner wire load
-Nsw inner ctl vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} $ one fin, sets the time constant of every cell
+Cunit node inner {376a*cscale} $ a 34th of a band step, a 42nd with the wire loads doubled
+Nsw inner ctl vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(3),1)} asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ three fins keep the step lost on fast edges small
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
 .ends
 
 * Ring stage with its banks
-.subckt dco_stage vdd vss in out mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6
-+ f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29
-+ f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51
-+ f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73
-+ f74 f75 f76 f77 f78 f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95
-+ f96
-Nn out in vss vss nmos_lvt l=40n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} $ twice minimum length for flicker noise, 48 fins swamp the wire loads
-Np out in vdd vdd pmos_lvt l=40n nfin=48 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(48),1)} $ same fins as the nmos, duty cycle near 50%
-Cfixed out vss {11.2f*cscale} $ sets band 0 at fine 0 near 11.8 GHz at tt
+.subckt dco_stage vdd vss in out mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7
++ f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30
++ f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53
++ f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76
++ f77 f78 f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96
+Nn out in vss vss nmos_lvt l=40n nfin=256 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(256),1)} asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06 $ twice minimum length for flicker noise, 256 fins for the noise (see Ring size)
+Np out in vdd vdd pmos_lvt l=40n nfin=256 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(256),1)} asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06 $ same fins as the nmos, duty cycle near 50%
+Cfixed out vss {13f*cscale} $ sets band 0 at fine 0 near 12.4 GHz at tt
 
 * Coarse bank
 Xmt1 out mt1 vss dco_mt
@@ -175,29 +201,26 @@ Xf96 out f96 vss dco_fine
 .ends
 
 * Oscillator
-.subckt dco vdd vss mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10
-+ f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32
-+ f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54
-+ f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76
-+ f77 f78 f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96 osc
-Xstage1 vdd vss ring3 ring1 mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7 f8
-+ f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
-+ f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53
-+ f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75
-+ f76 f77 f78 f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96
-+ dco_stage
-Xstage2 vdd vss ring1 ring2 mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7 f8
-+ f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
-+ f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53
-+ f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75
-+ f76 f77 f78 f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96
-+ dco_stage
-Xstage3 vdd vss ring2 ring3 mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7 f8
-+ f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
-+ f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53
-+ f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75
-+ f76 f77 f78 f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96
-+ dco_stage
+.subckt dco vdd vss mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11
++ f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34
++ f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57
++ f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78 f79 f80
++ f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96 osc
+Xstage1 vdd vss ring3 ring1 mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7 f8 f9
++ f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32
++ f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55
++ f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78
++ f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96 dco_stage
+Xstage2 vdd vss ring1 ring2 mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7 f8 f9
++ f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32
++ f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55
++ f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78
++ f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96 dco_stage
+Xstage3 vdd vss ring2 ring3 mt1 mt2 mt3 mt4 mt5 mt6 mt7 lb0 lb1 lb2 f1 f2 f3 f4 f5 f6 f7 f8 f9
++ f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32
++ f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55
++ f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69 f70 f71 f72 f73 f74 f75 f76 f77 f78
++ f79 f80 f81 f82 f83 f84 f85 f86 f87 f88 f89 f90 f91 f92 f93 f94 f95 f96 dco_stage
 
 * Ring wire loads
 Cring1 ring1 vss {cwire*cscale*wire_scale}
@@ -313,6 +336,6 @@ Cwf95 f95 vss {cwire*cscale*wire_scale}
 Cwf96 f96 vss {cwire*cscale*wire_scale}
 
 * Output buffer
-Nbn osc ring3 vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} $ drives the div2 and out_buffer inputs with 5 ps edges
-Nbp osc ring3 vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} $ matches the nmos
+Nbn osc ring3 vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07 $ drives the div2 and out_buffer inputs with 5 ps edges
+Nbp osc ring3 vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(6),1)} asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07 $ matches the nmos
 .ends
