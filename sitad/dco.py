@@ -1,11 +1,14 @@
 """DCO code sweeps and frequency measurement."""
 
+import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from sitad import measure, spice
+from sitad.junction import junction
 from sitad.measure import MeasurementError
 from sitad.spice import CONDITIONS, condition_context
 
@@ -15,7 +18,17 @@ CONTROL_LINES = ([f"mt{i}" for i in range(1, 8)] + [f"lb{i}" for i in range(3)]
                  + [f"f{i}" for i in range(1, FINE_UNITS + 1)])
 BRIDGE_OHMS = 2.4e3
 SWEEP_CELLS = ["dco", "div2", "out_buffer"]  # the oscillator and the cells on its output
-BRIDGE_EDGE_NS = 0.015
+WIRE_SCALES = (1, 2)
+TARGET_HZ = 6.5e9
+
+# osc rises from its 0 V start at once, and the ring then takes up to three periods to settle
+STARTUP_EDGES = 4
+SETTLED_SPREAD = 1e-4  # largest relative difference between neighbouring pairs of periods
+
+
+class WindowError(MeasurementError):
+    """A run too short, or not yet settled, for its measure window."""
+
 
 @dataclass
 class Sweep:
@@ -38,31 +51,25 @@ def code_lines(band, fine):
     return lines
 
 
-def windows(count, settle_ns, measure_ns):
-    """Return the (start, stop) measure window of each code step, in seconds."""
-    period = settle_ns + measure_ns
-    return [((k * period + settle_ns) * 1e-9, (k + 1) * period * 1e-9) for k in range(count)]
+def continued(head, items, width=94):
+    """Deck lines that hold head and then items, continued with '+'."""
+    lines, line = [], head
+    for item in items:
+        if len(line) + 1 + len(item) > width:
+            lines.append(line)
+            line = "+ " + item
+        else:
+            line += " " + item
+    return lines + [line]
 
 
-def bridge_pwl(levels, step_ns):
-    """Write the PWL points of one control line that takes levels[k] in step k."""
-    points = [f"0 {{vdd*{levels[0]}}}"]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            start = k * step_ns
-            points.append(f"{start:.4f}n {{vdd*{levels[k - 1]}}}")
-            points.append(f"{start + BRIDGE_EDGE_NS:.4f}n {{vdd*{levels[k]}}}")
-    return " ".join(points)
-
-
-def sweep_deck(header, netlist, codes, settle_ns, measure_ns, wire_scale=1, raw="dco_sweep.raw",
-               max_step_ps=1.0):
-    """Write a deck that steps the DCO through codes inside one transient."""
-    step_ns = settle_ns + measure_ns
-    stop_ns = step_ns * len(codes)
-    levels = [code_lines(band, fine) for band, fine in codes]
+def code_deck(header, netlist, band, fine, stop_ns, wire_scale=1, raw="dco_code.raw",
+              max_step_ps=1.0):
+    """Write a deck that holds the DCO at one code, started from 0 V."""
+    levels = code_lines(band, fine)
     ports = " ".join(CONTROL_LINES)
-    deck = ["* DCO code sweep", header, f".param mismatch=0 wire_scale={wire_scale}", netlist]
+    deck = [f"* DCO at band {band} fine {fine}", header,
+            f".param mismatch=0 wire_scale={wire_scale}", netlist]
 
     deck += ["* Supplies", "Vdco vdd_dco 0 {vdd}", "",
              "* Oscillator", f"Xdco vdd_dco 0 {ports} osc dco", ""]
@@ -71,12 +78,14 @@ def sweep_deck(header, netlist, codes, settle_ns, measure_ns, wire_scale=1, raw=
 
     deck.append("* Control line bridges")
     for line in CONTROL_LINES:
-        pwl = bridge_pwl([code[line] for code in levels], step_ns)
         deck.append(f"R_{line} {line} drive_{line} {BRIDGE_OHMS:g}")
-        deck.append(f"V_{line} drive_{line} 0 PWL({pwl})")
+        deck.append(f"V_{line} drive_{line} 0 {{vdd*{levels[line]}}}")
     deck.append("")
 
-    # Start every node at 0 V so that each floating inner net starts at its settled level
+    # Start the ring and every inner net at 0 V, which leaves an off cell's inner net near its
+    # settled level. The control lines start at their code, because a coarse line charging
+    # 24 unit switches through its bridge would move the frequency for about 1 ns.
+    deck += continued(".ic", [f"v({line})={{vdd*{levels[line]}}}" for line in CONTROL_LINES])
     deck += [".options method=trap", f".tran 1p {stop_ns:.4f}n 0 {max_step_ps:g}p uic",
              ".control", "set filetype=binary", "run", f"write {raw} v(osc) i(vdco)", "quit",
              ".endc", ".end", ""]
@@ -109,39 +118,44 @@ def fixed_code_text(band, fine):
     return "\n".join(lines + osc_loads(with_div2=False)) + "\n"
 
 
-def window_frequencies(time, wave, spans, threshold, min_edges=3):
-    """Return the mean frequency of the rising crossings inside each span."""
-    crossings = measure.crossings(time, wave, threshold)
-    frequencies = []
-    for start, stop in spans:
-        inside = crossings[(crossings >= start) & (crossings <= stop)]
-        if len(inside) < min_edges:
-            raise MeasurementError(f"{len(inside)} rising edges in {start * 1e9:.3f} to "
-                                   f"{stop * 1e9:.3f} ns, {min_edges} needed")
-        # Whole pairs of periods only: the divide-by-2 on osc loads it differently in its two
-        # states, so the periods alternate and an odd count would bias the mean
-        pairs = (len(inside) - 1) // 2 * 2
-        if pairs < 2:
-            raise MeasurementError(f"{len(inside)} rising edges hold no pair of periods")
-        frequencies.append(pairs / (inside[pairs] - inside[0]))
-    return frequencies
+def settled_edges(time, wave, threshold, settle_s):
+    """Rising crossings of the oscillator once it has started and settle_s has passed."""
+    edges = measure.crossings(time, wave, threshold)[STARTUP_EDGES:]
+    return edges[edges >= settle_s]
 
 
-def window_powers(time, current, spans, vdd):
-    """Return the mean supply power inside each span from the source current."""
-    powers = []
-    for start, stop in spans:
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 2:
-            raise MeasurementError(f"no supply samples in {start * 1e9:.3f} ns window")
-        t, i = time[inside], current[inside]
-        energy = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
-        powers.append(-vdd * energy / (t[-1] - t[0]))
-    return powers
+def mean_power(time, current, start, stop, vdd):
+    """Mean supply power from the source current between two times."""
+    time, current = measure.checked(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"no supply samples over {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    i = np.concatenate([[np.interp(start, time, current)], current[inside],
+                        [np.interp(stop, time, current)]])
+    return float(-vdd * np.trapezoid(i, t) / (stop - start))
+
+
+def code_figures(time, wave, current, vdd, settle_s, min_edges=3):
+    """Frequency and supply power of one code over whole pairs of periods after start-up."""
+    edges = settled_edges(time, wave, vdd / 2, settle_s)
+    if len(edges) < max(min_edges, 3):
+        raise WindowError(f"{len(edges)} settled rising edges after {settle_s * 1e9:.3f} ns, "
+                          f"{max(min_edges, 3)} needed")
+
+    # Whole pairs of periods only: the divide-by-2 on osc loads it differently in its two
+    # states, so the periods alternate and an odd count would bias the mean
+    pairs = (len(edges) - 1) // 2
+    sums = edges[2:2 * pairs + 1:2] - edges[0:2 * pairs - 1:2]
+    if pairs > 1 and np.max(np.abs(np.diff(sums))) > SETTLED_SPREAD * np.mean(sums):
+        raise WindowError(f"pairs of periods still move by up to "
+                          f"{np.max(np.abs(np.diff(sums))) * 0.5e12:.3f} ps")
+    start, stop = edges[0], edges[2 * pairs]
+    return 2 * pairs / (stop - start), mean_power(time, current, start, stop, vdd)
 
 
 def load_sweep(path):
-    """Read a sweep raw file and return time, v(osc) and the DCO supply current."""
+    """Read a DCO raw file and return time, v(osc) and the DCO supply current."""
     data = spice.read_raw(path)
     current = data.get("i(vdco)", data.get("vdco#branch"))
     if "time" not in data or "v(osc)" not in data or current is None:
@@ -151,32 +165,80 @@ def load_sweep(path):
     return data["time"], data["v(osc)"], current
 
 
-def sweep_codes(ctx, codes, workdir, settle_ns=1.5, measure_ns=1.6, wire_scale=1,
-                name="dco_sweep", min_edges=3, max_step_ps=1.0):
-    """Simulate the codes in one transient and measure frequency and power of each."""
+def longer_stop(time, wave, threshold, stop_ns, settle_ns, min_edges):
+    """Stop time in ns for a second run of a code whose first run was too short."""
+    edges = measure.crossings(time, wave, threshold)
+
+    # With fewer than two edges the ring is still starting, so its period is about the run
+    period_ns = (edges[-1] - edges[-2]) * 1e9 if len(edges) >= 2 else stop_ns
+    return max(2 * stop_ns, settle_ns + 1.2 * (STARTUP_EDGES + min_edges + 1) * period_ns)
+
+
+def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=1, min_edges=3,
+             max_step_ps=1.0):
+    """Frequency, power and simulated ns of one code in its own transient.
+
+    A run too short to show min_edges settled edges is run once more, long enough for them.
+    """
+    folder = Path(folder)
+    raw = folder / "dco_code.raw"
+    stop_ns, simulated = settle_ns + measure_ns, 0.0
+    for attempt in range(2):
+        raw.unlink(missing_ok=True)
+        spice.run(code_deck(ctx.header, ctx.netlist, band, fine, stop_ns, wire_scale, raw.name,
+                            max_step_ps), folder, "dco_code")
+        simulated += stop_ns
+        time, wave, current = load_sweep(raw)
+        try:
+            frequency, power = code_figures(time, wave, current, ctx.vdd, settle_ns * 1e-9,
+                                            min_edges)
+            return frequency, power, simulated
+        except WindowError as error:
+            if attempt:
+                raise WindowError(f"band {band} fine {fine}: {error}") from None
+            stop_ns = longer_stop(time, wave, ctx.vdd / 2, stop_ns, settle_ns, min_edges)
+            print(f"dco: band {band} fine {fine}, {error}; running {stop_ns:.2f} ns", flush=True)
+
+
+def sweep_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=1,
+                name="dco_sweep", min_edges=3, max_step_ps=1.0, jobs=1, spans=None):
+    """Simulate each code in its own transient, jobs at a time, and measure its frequency
+    and power. spans, when given, holds a (settle_ns, measure_ns) pair for each code."""
     codes = [(int(band), int(fine)) for band, fine in codes]
+    spans = list(spans) if spans is not None else [(settle_ns, measure_ns)] * len(codes)
+    if len(spans) != len(codes):
+        raise ValueError(f"{len(spans)} windows for {len(codes)} codes")
     workdir = Path(workdir)
-    raw = workdir / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    deck = sweep_deck(ctx.header, ctx.netlist, codes, settle_ns, measure_ns,
-                      wire_scale=wire_scale, raw=raw.name, max_step_ps=max_step_ps)
-    print(f"dco: {len(codes)} codes at {getattr(ctx, 'condition', ctx.corner)}, "
-          f"{len(codes) * (settle_ns + measure_ns):.1f} ns", flush=True)
-    _, cpu = spice.run(deck, workdir, name)
-    time, osc, current = load_sweep(raw)
-    spans = windows(len(codes), settle_ns, measure_ns)
-    frequencies = window_frequencies(time, osc, spans, ctx.vdd / 2, min_edges)
-    powers = window_powers(time, current, spans, ctx.vdd)
-    simulated = len(codes) * (settle_ns + measure_ns)
-    print(f"dco: done, {cpu:.0f} s CPU, {cpu / simulated:.2f} s per ns", flush=True)
-    return Sweep(codes, frequencies, powers, cpu, simulated)
+    print(f"dco: {len(codes)} codes at {getattr(ctx, 'condition', ctx.corner)}, wire_scale "
+          f"{wire_scale}, {jobs} at a time", flush=True)
+
+    def one(index):
+        band, fine = codes[index]
+        result = run_code(ctx, band, fine, workdir / f"{name}_{index}", *spans[index],
+                          wire_scale=wire_scale, min_edges=min_edges, max_step_ps=max_step_ps)
+        print(f"dco: band {band} fine {fine}: {result[0] / 1e9:.4f} GHz, "
+              f"{result[1] * 1e3:.3f} mW", flush=True)
+        return result
+
+    # Count the CPU of every simulation that the workers have waited for
+    before = os.times()
+    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        results = list(pool.map(one, range(len(codes))))
+    after = os.times()
+    cpu = (after.children_user - before.children_user
+           + after.children_system - before.children_system)
+    simulated = sum(result[2] for result in results)
+    print(f"dco: done, {cpu:.0f} s CPU, {cpu / len(codes):.1f} s a code, "
+          f"{cpu / simulated:.1f} s per ns", flush=True)
+    return Sweep(codes, [result[0] for result in results], [result[1] for result in results],
+                 cpu, simulated)
 
 
-def measure_codes(ctx, codes, workdir, settle_ns=1.5, measure_ns=1.6, wire_scale=1,
-                  name="dco_sweep", min_edges=3, max_step_ps=1.0):
+def measure_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=1,
+                  name="dco_sweep", min_edges=3, max_step_ps=1.0, jobs=1):
     """Return the frequency in Hz of each (band, fine) code."""
     return sweep_codes(ctx, codes, workdir, settle_ns, measure_ns, wire_scale, name,
-                       min_edges, max_step_ps).frequencies
+                       min_edges, max_step_ps, jobs).frequencies
 
 
 def band_steps_in_lsb(periods, lsb_periods):
@@ -190,9 +252,32 @@ def band_steps_in_lsb(periods, lsb_periods):
     return np.diff(periods) / (0.5 * (lsb[1:] + lsb[:-1]))
 
 
+STEP_GUESS = 36  # band step in fine LSB, only to size the measure windows
+
+
+def estimated_periods(codes, first, last, first_period, last_period):
+    """Periods of codes, in seconds, on a straight line through two measured codes."""
+    def position(code):
+        return code[0] + code[1] / STEP_GUESS
+    span = position(last) - position(first)
+    if span <= 0:
+        raise ValueError("the second measured code must lie above the first")
+    return [first_period + (last_period - first_period) * (position(code) - position(first))
+            / span for code in codes]
+
+
+def code_span(period, settle_ns, measure_ns, min_edges):
+    """(settle_ns, measure_ns) of a code whose period is about period seconds, long enough
+    for the start-up edges and min_edges settled ones."""
+    period_ns = 1.1 * period * 1e9
+    stop = max(settle_ns, (STARTUP_EDGES + 1) * period_ns) + (min_edges + 0.5) * period_ns
+    return settle_ns, max(measure_ns, stop - settle_ns)
+
+
 def band_step_report(ctx, workdir, bands=range(BANDS), fine_low=0, fine_high=FINE_UNITS,
-                     fine_every=8, settle_ns=3.0, measure_ns=1.6, wire_scale=1,
-                     name="dco_bands"):
+                     fine_every=8, settle_ns=0.3, measure_ns=0.3, wire_scale=1,
+                     name="dco_bands", min_edges=5, jobs=1, extra_codes=((32, 48),),
+                     max_step_ps=1.0):
     """Measure every band step in fine LSB and find the worst deviation from the mean."""
     bands = list(bands)
     if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
@@ -201,9 +286,26 @@ def band_step_report(ctx, workdir, bands=range(BANDS), fine_low=0, fine_high=FIN
     if slope_bands[-1] != bands[-1]:
         slope_bands.append(bands[-1])
 
-    # Step the bands at the low fine code, then revisit some at the high one
+    # Measure the two ends first, with windows that grow as they must
+    first, last = (bands[0], fine_low), (bands[-1], fine_high)
+    ends = sweep_codes(ctx, [first, last], workdir, settle_ns, max(measure_ns, 1.2),
+                       wire_scale, f"{name}_end", min_edges, max_step_ps, jobs)
+
+    # Step the bands at the low fine code, revisit some at the high one, each with a window
+    # sized from the ends
     codes = [(band, fine_low) for band in bands] + [(band, fine_high) for band in slope_bands]
-    sweep = sweep_codes(ctx, codes, workdir, settle_ns, measure_ns, wire_scale, name)
+    codes += [code for code in extra_codes if code not in codes]
+    rest = [code for code in codes if code not in (first, last)]
+    periods = estimated_periods(rest, first, last, *[1 / f for f in ends.frequencies])
+    spans = [code_span(period, settle_ns, measure_ns, min_edges) for period in periods]
+    middle = sweep_codes(ctx, rest, workdir, settle_ns, measure_ns, wire_scale, name,
+                         min_edges, max_step_ps, jobs, spans)
+
+    measured = dict(zip(ends.codes + middle.codes,
+                        zip(ends.frequencies + middle.frequencies, ends.powers + middle.powers)))
+    sweep = Sweep(codes, [measured[code][0] for code in codes],
+                  [measured[code][1] for code in codes], ends.cpu_seconds + middle.cpu_seconds,
+                  ends.simulated_ns + middle.simulated_ns)
     report = analyse_bands(sweep.codes, sweep.frequencies, fine_low, fine_high)
     report["sweep"] = sweep
     return report
@@ -263,17 +365,127 @@ def summarise_steps(bands, steps):
     }
 
 
+def plan_figures(report, target_hz=TARGET_HZ, fine_low=0, fine_high=FINE_UNITS):
+    """The band plan's figures from a band report: the range ends, the code and fine LSB
+    for target_hz, and the power there."""
+    sweep = report["sweep"]
+    measured = dict(zip(sweep.codes, zip(sweep.frequencies, sweep.powers)))
+    bands = report["bands"]
+    first, last = (bands[0], fine_low), (bands[-1], fine_high)
+    if first not in measured or last not in measured:
+        raise MeasurementError("the sweep lacks its lowest or highest code")
+
+    # Choose the band whose code for the target sits nearest mid code
+    target = 1 / target_hz
+    middle = 0.5 * (fine_low + fine_high)
+    best = None
+    for band, frequency, lsb in zip(bands, report["frequencies_low"], report["lsb_seconds"]):
+        fine = fine_low + (target - 1 / frequency) / lsb
+        if fine_low <= fine <= fine_high and (best is None
+                                              or abs(fine - middle) < abs(best[1] - middle)):
+            best = (band, fine, lsb)
+    if best is None:
+        raise MeasurementError(f"no band reaches {target_hz / 1e9:.3f} GHz")
+    band, fine, lsb = best
+
+    # Read the power off the low fine code's curve, which is close to flat
+    low = sorted((frequency, power) for (b, x), (frequency, power) in measured.items()
+                 if x == fine_low)
+    power = np.interp(target_hz, [f for f, _ in low], [p for _, p in low])
+    figures = {"band0_hz": measured[first][0], "band63_hz": measured[last][0],
+               "mean_lsb": report["mean_lsb"], "worst_deviation_lsb": report["worst_deviation_lsb"],
+               "worst_step": report["worst_step"], "overlap_pct": report["overlap_pct"],
+               "target_band": band, "target_fine": int(round(fine)),
+               "lsb_hz": target_hz - 1 / (target + lsb), "power_w": float(power)}
+    if (32, 48) in measured:
+        figures["band32_hz"] = measured[(32, 48)][0]
+    return figures
+
+
+def plan_text(label, figures):
+    lines = [f"{label}: band 0 fine 0 {figures['band0_hz'] / 1e9:.3f} GHz, band 63 fine 96 "
+             f"{figures['band63_hz'] / 1e9:.3f} GHz",
+             f"{label}: band step {figures['mean_lsb']:.2f} fine LSB mean, worst "
+             f"{figures['worst_deviation_lsb']:+.2f} at bands {figures['worst_step']}, worst "
+             f"overlap {figures['overlap_pct']:.1f}%",
+             f"{label}: {TARGET_HZ / 1e9:.1f} GHz at band {figures['target_band']} fine "
+             f"{figures['target_fine']}, fine LSB {figures['lsb_hz'] / 1e6:.2f} MHz, DCO "
+             f"{figures['power_w'] * 1e3:.2f} mW"]
+    if "band32_hz" in figures:
+        lines[-1] += f", band 32 fine 48 {figures['band32_hz'] / 1e9:.3f} GHz"
+    return "\n".join(lines)
+
+
+def device_count(path, cell="dco"):
+    """Devices in one instance of a subcircuit, counted through its own subcircuits."""
+    joined = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    bodies, current = {}, None
+    for line in joined:
+        if line.startswith(".subckt"):
+            current = line.split()[1]
+            bodies[current] = []
+        elif line.startswith(".ends"):
+            current = None
+        elif current is not None and line[0] in "nx":
+            bodies[current].append(line.split())
+
+    def count(name, seen=()):
+        if name not in bodies:
+            raise MeasurementError(f"{path} defines no subcircuit {name}")
+        if name in seen:
+            raise MeasurementError(f"subcircuit {name} instantiates itself")
+        return sum(1 if fields[0][0] == "n" else count(fields[-1], seen + (name,))
+                   for fields in bodies[name])
+
+    return count(cell.lower())
+
+
+# Crossings
+
+CROSSINGS = [name for name in CONDITIONS if name not in ("tt", "ss", "ff")]
+CROSSING_CODES = ((0, 0), (63, FINE_UNITS))
+
+
+def crossing_table(workdir, command, jobs=1, min_edges=5):
+    """Band 0 fine 0 and band 63 fine 96 at every crossing and wire scale."""
+    lines = [f"# generated by '{command}' (schematic, no mismatch); do not edit",
+             "# condition, wire_scale: band 0 fine 0 and band 63 fine 96 in GHz"]
+    cpu = 0.0
+    for name in CROSSINGS:
+        ctx = condition_context(name, Path(workdir) / name, cells=SWEEP_CELLS)
+        for scale in WIRE_SCALES:
+            sweep = sweep_codes(ctx, CROSSING_CODES, ctx.workdir, 0.3, 1.2, scale,
+                                f"dco_wire{scale}", min_edges, jobs=jobs)
+            cpu += sweep.cpu_seconds
+            low, high = sweep.frequencies
+            lines.append(f"{name}, wire_scale {scale}: band 0 fine 0 {low / 1e9:.3f}, "
+                         f"band 63 fine 96 {high / 1e9:.3f}")
+    lines.append(f"# {cpu:.0f} s CPU")
+    return "\n".join(lines) + "\n"
+
+
 # Bare ring
 
-BARE_LOADS_F = (22e-15, 100e-15)  # the banks' load per node at band 0 and at band 63
+RING_FINS = 256  # the DCO's ring devices
+BARE_LOADS_F = (120e-15, 540e-15)  # about the banks' load per node at band 0 and at band 63
 
 
 def bare_ring_deck(header, load_f, raw="bare.raw", stop_ns=3.0):
     """Three of the DCO's ring inverters with a fixed load on each node and nothing else."""
+    area, perimeter = junction(RING_FINS, False)
+    geometry = f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
     deck = ["* Bare DCO ring", header, ".param mismatch=0 wire_scale=1", "Vdd vdd 0 {vdd}"]
     for stage, (node_in, node_out) in enumerate([("n1", "n2"), ("n2", "n3"), ("n3", "n1")]):
-        deck += [f"Nn{stage} {node_out} {node_in} 0 0 nmos_lvt l=40n nfin=48 delvtrand=0",
-                 f"Np{stage} {node_out} {node_in} vdd vdd pmos_lvt l=40n nfin=48 delvtrand=0",
+        deck += [f"Nn{stage} {node_out} {node_in} 0 0 nmos_lvt l=40n nfin={RING_FINS} "
+                 f"delvtrand=0 {geometry}",
+                 f"Np{stage} {node_out} {node_in} vdd vdd pmos_lvt l=40n nfin={RING_FINS} "
+                 f"delvtrand=0 {geometry}",
                  f"C{stage} {node_out} 0 {{({load_f:g} + cwire*wire_scale)*cscale}}"]
     deck += [".ic v(n1)=0 v(n2)={vdd} v(n3)=0", ".options method=trap",
              f".tran 0.5p {stop_ns:g}n uic", ".control", "set filetype=binary", "run",
@@ -293,15 +505,19 @@ def ring_frequency(time, wave, vdd, after):
 def bare_ring(condition, workdir, load_f):
     """Frequency of the bare ring at one corner or crossing."""
     ctx = condition_context(condition, workdir, cells=[])
-    _, _ = spice.run(bare_ring_deck(ctx.header, load_f), workdir, "bare")
+    _, _ = spice.run(bare_ring_deck(ctx.header, load_f, stop_ns=BARE_STOP_NS), workdir, "bare")
     wave = spice.read_raw(Path(workdir) / "bare.raw")
     return ring_frequency(wave["time"], wave["v(n1)"], ctx.vdd, 1e-9)
+
+
+BARE_STOP_NS = 4.0
 
 
 def bare_ring_table(workdir, command):
     """Bare-ring frequency at tt and its ratio at every other condition, one line a load."""
     lines = [f"# generated by '{command}' (schematic, no mismatch); do not edit",
-             "# load per node, frequency at tt, then the ratio to tt at each condition"]
+             f"# {RING_FINS}-fin ring inverters; load per node, frequency at tt, then the ratio "
+             "to tt at each condition"]
     for load in BARE_LOADS_F:
         values = {name: bare_ring(name, workdir, load) for name in CONDITIONS}
         ratios = " ".join(f"{name} {values[name] / values['tt']:.3f}" for name in CONDITIONS
@@ -312,10 +528,17 @@ def bare_ring_table(workdir, command):
 
 # Band sweep record
 
-def write_band_csv(path, corner, codes, frequencies, powers, command):
+def band_csv_path(corner, wire_scale, folder=None):
+    folder = Path(folder or spice.ROOT / "doc" / "runs")
+    suffix = "" if wire_scale == 1 else f"_wire{wire_scale}"
+    return folder / f"dco_bands_{corner}{suffix}.csv"
+
+
+def write_band_csv(path, corner, codes, frequencies, powers, command, wire_scale=1):
     """Write a band sweep as CSV, led by a comment naming the command that made it."""
     with open(path, "w") as handle:
-        handle.write(f"# generated by '{command}' (schematic, no mismatch); do not edit\n")
+        handle.write(f"# generated by '{command}' (schematic, no mismatch, wire_scale "
+                     f"{wire_scale}); do not edit\n")
         handle.write("corner,band,fine,frequency_hz,power_w\n")
         for (band, fine), frequency, power in zip(codes, frequencies, powers):
             handle.write(f"{corner},{band},{fine},{frequency:.6e},{power:.6e}\n")
@@ -344,6 +567,14 @@ def read_band_csv(path):
     return corners.pop(), codes, frequencies, powers
 
 
+def record_report(path):
+    """Band report and plan figures of a written record."""
+    corner, codes, frequencies, powers = read_band_csv(path)
+    report = analyse_bands(codes, frequencies)
+    report["sweep"] = Sweep(codes, frequencies, powers, 0.0, 0.0)
+    return corner, report, plan_figures(report)
+
+
 def describe(corner, report):
     return (f"dco bands {corner}: band step {report['mean_lsb']:.2f} fine LSB mean, worst "
             f"{report['worst_deviation_lsb']:+.2f} at bands {report['worst_step']}; worst "
@@ -355,34 +586,59 @@ def main(argv=None):
     import argparse
 
     parser = argparse.ArgumentParser(description="Sweep every DCO band at fine 0 and every "
-                                     "eighth band at fine 96, and record the band steps")
+                                     "eighth band at fine 96 at wire_scale 1 and 2, and record "
+                                     "the band steps")
     parser.add_argument("--corner", default="tt", choices=sorted(CONDITIONS))
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at a time (default 3)")
+    parser.add_argument("--wire-scales", type=int, nargs="+", default=list(WIRE_SCALES),
+                        metavar="SCALE", help="wire scales to sweep (default 1 2)")
     parser.add_argument("--workdir", help="run folder (default runs/dco_bands/CORNER)")
-    parser.add_argument("--out", help="CSV to write (default doc/runs/dco_bands_CORNER.csv)")
-    parser.add_argument("--report", metavar="CSV", help="analyse a written record, run nothing")
+    parser.add_argument("--out", help="folder for the records (default doc/runs)")
+    parser.add_argument("--report", metavar="CSV", nargs="+",
+                        help="analyse written records, run nothing")
     parser.add_argument("--bare", action="store_true",
                         help="run the bare ring at every condition into doc/runs/dco_bare_ring.txt")
+    parser.add_argument("--crossings", action="store_true",
+                        help="run band 0 fine 0 and band 63 fine 96 at every crossing into "
+                        "doc/runs/dco_crossings.txt")
     args = parser.parse_args(argv)
-    if args.bare:
-        out = Path(args.out or spice.ROOT / "doc" / "runs" / "dco_bare_ring.txt")
-        workdir = Path(args.workdir or spice.ROOT / "runs" / "dco_bare")
+    records = Path(args.out or spice.ROOT / "doc" / "runs")
+    if args.bare or args.crossings:
+        name = "bare_ring" if args.bare else "crossings"
+        out = records / f"dco_{name}.txt"
+        workdir = Path(args.workdir or spice.ROOT / "runs" / f"dco_{name}")
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(bare_ring_table(workdir, "python -m sitad.dco --bare"))
-        print(out.read_text(), end="")
+        text = (bare_ring_table(workdir, "python -m sitad.dco --bare") if args.bare
+                else crossing_table(workdir, "python -m sitad.dco --crossings", args.jobs))
+        out.write_text(text)
+        print(text, end="")
         return 0
     if args.report:
-        corner, codes, frequencies, _ = read_band_csv(args.report)
-        print(describe(corner, analyse_bands(codes, frequencies)))
+        for path in args.report:
+            corner, report, figures = record_report(path)
+            print(describe(corner, report))
+            print(plan_text(f"{Path(path).name}", figures))
         return 0
+
     workdir = Path(args.workdir or spice.ROOT / "runs" / "dco_bands" / args.corner)
-    out = Path(args.out or spice.ROOT / "doc" / "runs" / f"dco_bands_{args.corner}.csv")
-    ctx = condition_context(args.corner, workdir, cells=SWEEP_CELLS)
-    report = band_step_report(ctx, workdir)
-    sweep = report["sweep"]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    write_band_csv(out, args.corner, sweep.codes, sweep.frequencies, sweep.powers,
-                   f"python -m sitad.dco --corner {args.corner}")
-    print(describe(args.corner, report) + f"; {sweep.cpu_seconds:.0f} s CPU")
+    records.mkdir(parents=True, exist_ok=True)
+    devices = device_count(spice.ROOT / "circuits" / "dco.sp")
+    print(f"dco: {devices} devices")
+    command = f"python -m sitad.dco --corner {args.corner}"
+    if args.wire_scales != list(WIRE_SCALES):
+        command += " --wire-scales " + " ".join(str(scale) for scale in args.wire_scales)
+    summary = []
+    for scale in args.wire_scales:
+        ctx = condition_context(args.corner, workdir / f"wire{scale}", cells=SWEEP_CELLS)
+        report = band_step_report(ctx, ctx.workdir, wire_scale=scale, jobs=args.jobs)
+        sweep = report["sweep"]
+        write_band_csv(band_csv_path(args.corner, scale, records), args.corner, sweep.codes,
+                       sweep.frequencies, sweep.powers, command, scale)
+        label = f"{args.corner} wire_scale {scale}"
+        summary += [describe(label, report), plan_text(label, plan_figures(report)),
+                    f"{label}: {sweep.cpu_seconds:.0f} s CPU for {len(sweep.codes)} codes, "
+                    f"{sweep.cpu_seconds / len(sweep.codes):.1f} s a code"]
+    print("\n".join(summary))
     return 0
 
 

@@ -1,9 +1,14 @@
 """DCO measurement and code mapping tests."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sitad import dco, measure
+from sitad.junction import junction
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def write_raw(path, columns):
@@ -70,13 +75,74 @@ def test_code_out_of_range_raises(band, fine):
 
 # Frequency extraction
 
-def test_window_frequencies_match_known_tones():
-    print("checking three windows of known frequency")
-    tones = [11.8e9, 6.5e9, 3.2e9]
-    time, wave = chirp(tones, 2e-9)
-    spans = dco.windows(3, 0.5, 1.5)
-    measured = dco.window_frequencies(time, wave, spans, 0.35)
-    assert measured == pytest.approx(tones, rel=1e-3)
+def square(edges, stop, step=0.25e-12, vdd=0.7, high=0.4, edge=10e-12):
+    """A wave with straight 10 ps edges that cross mid supply exactly at each rising edge
+    and stays high for a share of the next period."""
+    points, levels = [0.0], [0.0]
+    for rise, following in zip(edges[:-1], edges[1:]):
+        fall = rise + high * (following - rise)
+        points += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        levels += [0.0, vdd, vdd, 0.0]
+    time = np.arange(0, stop, step)
+    return time, np.interp(time, points, levels)
+
+
+def steady_edges(startup, period, count):
+    """Rising edges of a ring that starts up with the given periods and then settles."""
+    return np.cumsum(np.concatenate([[2e-12], startup, [period] * count]))
+
+
+def test_code_figures_known_tone_and_power():
+    print("checking a 6.5 GHz tone and a 2 mA draw")
+    time, wave = chirp([6.5e9], 2e-9)
+    current = np.full_like(time, -2e-3)
+    frequency, power = dco.code_figures(time, wave, current, 0.7, 0.3e-9, min_edges=5)
+    assert frequency == pytest.approx(6.5e9, rel=1e-4)
+    assert power == pytest.approx(1.4e-3, rel=1e-9)
+
+
+def test_code_figures_skip_the_start_up():
+    print("checking that three start-up periods of 310, 150 and 195 ps are left out")
+    edges = steady_edges([310e-12, 150e-12, 195e-12], 200e-12, 12)
+    time, wave = square(edges, edges[-1] + 50e-12)
+    current = np.full_like(time, -1e-3)
+    frequency, _ = dco.code_figures(time, wave, current, 0.7, 0.0, min_edges=5)
+    assert frequency == pytest.approx(5e9, rel=1e-4)
+    assert dco.settled_edges(time, wave, 0.35, 0.0)[0] == pytest.approx(edges[4], abs=0.5e-12)
+
+
+def test_code_figures_use_whole_pairs_of_periods():
+    print("checking alternating periods of 400 and 410 ps over five periods")
+    edges = steady_edges([500e-12, 400e-12, 410e-12], 400e-12, 0)
+    edges = np.concatenate([edges, edges[-1] + np.cumsum([410e-12, 400e-12] * 2 + [410e-12])])
+    time, wave = square(edges, edges[-1] + 100e-12)
+    current = np.full_like(time, -1e-3)
+    frequency, _ = dco.code_figures(time, wave, current, 0.7, 0.0, min_edges=3)
+    assert frequency == pytest.approx(1 / 405e-12, rel=2e-4)
+
+
+def test_code_figures_refuse_a_ring_still_settling():
+    print("checking pairs of periods that still grow by 0.1%")
+    periods = 200e-12 * (1 + 0.0005 * np.arange(12))
+    edges = np.cumsum(np.concatenate([[2e-12, 300e-12, 200e-12, 200e-12], periods]))
+    time, wave = square(edges, edges[-1] + 50e-12)
+    with pytest.raises(dco.WindowError):
+        dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 0.0, min_edges=5)
+
+
+def test_code_figures_refuse_a_stopped_ring():
+    print("checking a ring that stops after 1 ns")
+    time, wave = chirp([8e9], 2e-9)
+    wave[time > 1e-9] = 0.7
+    with pytest.raises(dco.WindowError):
+        dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 1.0e-9)
+
+
+def test_code_figures_need_the_settle_time():
+    print("checking that no edge before settle_s counts")
+    time, wave = chirp([5e9], 2e-9)
+    with pytest.raises(dco.WindowError):
+        dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 1.5e-9, min_edges=5)
 
 
 def test_rising_crossings_ignore_falling_edges():
@@ -88,20 +154,39 @@ def test_rising_crossings_ignore_falling_edges():
     assert np.diff(crossings) == pytest.approx([200e-12] * (len(crossings) - 1), rel=1e-6)
 
 
-def test_window_without_edges_raises():
-    print("checking a window where the oscillator stopped")
-    time, wave = chirp([8e9], 2e-9)
-    wave[time > 1e-9] = 0.7
-    spans = [(0.2e-9, 0.9e-9), (1.1e-9, 2e-9)]
-    with pytest.raises(dco.MeasurementError):
-        dco.window_frequencies(time, wave, spans, 0.35)
-
-
-def test_window_powers_from_constant_current():
-    print("checking power of a constant 1 mA draw")
+def test_mean_power_between_samples():
+    print("checking the mean of a current ramp between two times off the sample grid")
     time = np.linspace(0, 2e-9, 201)
-    current = np.full_like(time, -1e-3)
-    assert dco.window_powers(time, current, [(0.5e-9, 1.5e-9)], 0.7) == pytest.approx([0.7e-3])
+    current = -1e-3 * time / 1e-9
+    # a ramp from 0.255 to 1.555 mA has a mean of 0.905 mA
+    assert dco.mean_power(time, current, 0.255e-9, 1.555e-9, 0.7) == pytest.approx(0.6335e-3,
+                                                                                   rel=1e-6)
+    with pytest.raises(dco.MeasurementError):
+        dco.mean_power(time, current, 1.5e-9, 2.5e-9, 0.7)
+
+
+def test_longer_stop_from_the_last_period():
+    print("checking the second run's length from a 500 ps period")
+    edges = steady_edges([700e-12], 500e-12, 2)
+    time, wave = square(edges, 2e-9)
+    stop = dco.longer_stop(time, wave, 0.35, 2.0, 0.3, 5)
+    assert stop == pytest.approx(0.3 + 1.2 * 10 * 0.5, rel=1e-3)
+    # a ring with no edge yet is taken to be as slow as the run was long
+    assert dco.longer_stop(time, np.zeros_like(time), 0.35, 2.0, 0.3, 5) == pytest.approx(24.3)
+
+
+def test_windows_from_the_measured_ends():
+    print("checking estimated periods and windows")
+    codes = [(0, 0), (63, 96), (32, 48), (1, 0)]
+    periods = dco.estimated_periods(codes, (0, 0), (63, 96), 80e-12, 320e-12)
+    top = 63 + 96 / dco.STEP_GUESS
+    assert periods[0] == pytest.approx(80e-12) and periods[1] == pytest.approx(320e-12)
+    assert periods[2] == pytest.approx(80e-12 + 240e-12 * (32 + 48 / dco.STEP_GUESS) / top)
+    assert periods[3] < periods[2]
+    settle, window = dco.code_span(200e-12, 0.3, 0.3, 5)
+    assert settle == 0.3
+    assert window == pytest.approx(0.22 * (dco.STARTUP_EDGES + 1) + 0.22 * 5.5 - 0.3)
+    assert dco.code_span(10e-12, 0.3, 0.4, 5) == (0.3, 0.4)
 
 
 # Raw files
@@ -113,8 +198,9 @@ def test_load_sweep_reads_written_raw(tmp_path):
     path = tmp_path / "sweep.raw"
     write_raw(path, {"time": time, "v(osc)": wave, "i(vdco)": current})
     read_time, read_wave, read_current = dco.load_sweep(path)
-    frequencies = dco.window_frequencies(read_time, read_wave, dco.windows(2, 0.5, 1.5), 0.35)
-    assert frequencies == pytest.approx([7e9, 5e9], rel=1e-3)
+    frequency, power = dco.code_figures(read_time, read_wave, read_current, 0.7, 2.2e-9)
+    assert frequency == pytest.approx(5e9, rel=1e-3)
+    assert power == pytest.approx(1.4e-4)
     assert read_current == pytest.approx(current)
 
 
@@ -177,37 +263,45 @@ def test_summary_picks_the_worst_step(worst_index, excess):
 
 # Deck writer
 
-def test_sweep_deck_drives_every_line_once():
-    print("checking the sweep deck text")
-    codes = [(0, 0), (9, 48), (63, 96)]
-    deck = dco.sweep_deck("* header\n", "* netlist\n", codes, 0.5, 1.5)
-    assert deck.count("PWL(") == 106
+def test_code_deck_holds_one_code_from_zero():
+    print("checking the deck of band 9 fine 3")
+    deck = dco.code_deck("* header\n", "* netlist\n", 9, 3, 1.5)
+    assert deck.count("R_") == 106 and "PWL" not in deck
     assert "R_mt1 mt1 drive_mt1 2400" in deck
-    assert ".tran 1p 6.0000n 0 1p uic" in deck
-    assert "write dco_sweep.raw v(osc) i(vdco)" in deck
-    mt2 = next(line for line in deck.splitlines() if line.startswith("V_mt2 "))
-    assert "4.0000n {vdd*0}" in mt2 and "4.0150n {vdd*1}" in mt2
-    assert "2.0000n" not in mt2
+    assert "V_mt1 drive_mt1 0 {vdd*1}" in deck and "V_mt2 drive_mt2 0 {vdd*0}" in deck
+    assert "V_lb0 drive_lb0 0 {vdd*1}" in deck and "V_lb1 drive_lb1 0 {vdd*0}" in deck
+    assert "V_f3 drive_f3 0 {vdd*1}" in deck and "V_f4 drive_f4 0 {vdd*0}" in deck
+    assert ".tran 1p 1.5000n 0 1p uic" in deck
+    assert "write dco_code.raw v(osc) i(vdco)" in deck
+    initial = " ".join(line.lstrip("+") for line in deck.splitlines()
+                       if line.startswith((".ic", "+ v(")))
+    assert initial.count("v(") == 106
+    assert "v(mt1)={vdd*1}" in initial and "v(mt2)={vdd*0}" in initial
+    assert "v(osc)" not in initial and "ring" not in initial
 
 
-def test_bridge_pwl_holds_between_changes():
-    print("checking bridge edges")
-    assert dco.bridge_pwl([1, 1, 0], 2.0) == "0 {vdd*1} 4.0000n {vdd*1} 4.0150n {vdd*0}"
-
-
-def test_sweep_deck_takes_the_loop_time_step():
-    print("checking the sweep deck's time-step limit")
-    deck = dco.sweep_deck("* header\n", "* netlist\n", [(0, 0)], 0.5, 1.5, max_step_ps=3.0)
+def test_code_deck_takes_the_loop_time_step():
+    print("checking the deck's time-step limit")
+    deck = dco.code_deck("* header\n", "* netlist\n", 0, 0, 2.0, max_step_ps=3.0)
     assert ".tran 1p 2.0000n 0 3p uic" in deck
+
+
+def test_continued_lines_keep_every_item():
+    print("checking continued deck lines")
+    lines = dco.continued(".ic", [f"v(n{k})=0" for k in range(40)], width=30)
+    assert all(len(line) <= 30 for line in lines)
+    assert lines[0].startswith(".ic ") and all(line.startswith("+ ") for line in lines[1:])
+    assert " ".join(lines).count("v(n") == 40
 
 
 def test_band_csv_names_its_generator(tmp_path):
     print("checking the band sweep record")
     path = tmp_path / "bands.csv"
     dco.write_band_csv(path, "tt", [(0, 0), (63, 96)], [11.7e9, 3.2e9], [5.6e-4, 4.1e-4],
-                       "python -m sitad.dco --corner tt")
+                       "python -m sitad.dco --corner tt", wire_scale=2)
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# generated by 'python -m sitad.dco --corner tt'")
+    assert "wire_scale 2" in lines[0]
     assert lines[1] == "corner,band,fine,frequency_hz,power_w"
     assert lines[3] == "tt,63,96,3.200000e+09,4.100000e-04"
 
@@ -272,9 +366,9 @@ def test_band_csv_reads_back_and_rejects_garbled_lines(tmp_path):
 
 # Bare ring and the sweep's loads
 
-def test_sweep_deck_loads_osc_like_the_core():
+def test_code_deck_loads_osc_like_the_core():
     print("checking that osc carries the real divide-by-2 and output buffer")
-    deck = dco.sweep_deck("* header\n", "* netlist\n", [(0, 0)], 0.5, 1.5)
+    deck = dco.code_deck("* header\n", "* netlist\n", 0, 0, 1.5)
     assert "Xdiv2 vdd_load 0 osc ck2 ck2b div2" in deck
     assert "Xout vdd_load 0 osc clk_out out_buffer" in deck
     assert "Cload clk_out 0 20f" in deck
@@ -283,10 +377,11 @@ def test_sweep_deck_loads_osc_like_the_core():
 
 def test_bare_ring_deck_holds_three_ring_inverters():
     print("checking the bare ring deck")
-    deck = dco.bare_ring_deck("* header", 22e-15)
-    assert deck.count("nmos_lvt l=40n nfin=48") == 3
-    assert deck.count("pmos_lvt l=40n nfin=48") == 3
-    assert deck.count("{(2.2e-14 + cwire*wire_scale)*cscale}") == 3
+    deck = dco.bare_ring_deck("* header", 120e-15)
+    assert deck.count("nmos_lvt l=40n nfin=256") == 3
+    assert deck.count("pmos_lvt l=40n nfin=256") == 3
+    assert deck.count("asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06") == 6
+    assert deck.count("{(1.2e-13 + cwire*wire_scale)*cscale}") == 3
 
 
 def test_ring_frequency_known_answer_and_start_up():
@@ -311,15 +406,133 @@ def test_fixed_code_text_holds_the_code_and_the_output_load():
     assert "div2" not in text and "Cwosc" not in text
 
 
-def test_window_frequencies_use_whole_pairs_of_periods():
-    print("checking alternating periods of 400 and 410 ps over three periods")
-    periods = [400e-12, 410e-12] * 6
-    edges = np.concatenate([[0.1e-9], 0.1e-9 + np.cumsum(periods)])
-    time = np.arange(0, edges[-1] + 0.2e-9, 0.25e-12)
-    wave = np.zeros_like(time)
-    for rise in edges:
-        wave[(time >= rise) & (time < rise + 100e-12)] = 0.7
-    # a window holding four edges, three periods, must read the mean of a pair
-    spans = [(edges[0] - 5e-12, edges[3] + 5e-12), (edges[1] - 5e-12, edges[4] + 5e-12)]
-    measured = dco.window_frequencies(time, wave, spans, 0.35)
-    assert measured == pytest.approx([1 / 405e-12] * 2, rel=2e-4)
+# Band plan figures
+
+def plan_report(codes, freqs, powers=None):
+    report = dco.analyse_bands(codes, freqs)
+    powers = powers or [3e-3] * len(codes)
+    report["sweep"] = dco.Sweep(codes, freqs, powers, 0.0, 0.0)
+    return report
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_plan_figures_find_the_code_nearest_mid_code(order):
+    print("checking the code for a target that band 10 reaches at fine 40")
+    lsb, t0 = 0.1e-12, 80e-12
+    codes, freqs = synthetic_sweep([38.0] * 63, lsb=lsb, t0=t0, order=order)
+    # band 10 at fine 40; band 9 would need fine 78 and band 11 fine 2
+    target = t0 + (10 * 38 + 40) * lsb
+    figures = dco.plan_figures(plan_report(codes, freqs), target_hz=1 / target)
+    assert (figures["target_band"], figures["target_fine"]) == (10, 40)
+    assert figures["lsb_hz"] == pytest.approx(1 / target - 1 / (target + lsb), rel=1e-6)
+    assert figures["band0_hz"] == pytest.approx(1 / t0)
+    assert figures["band63_hz"] == pytest.approx(1 / (t0 + (63 * 38 + 96) * lsb))
+    assert figures["mean_lsb"] == pytest.approx(38.0)
+
+
+def test_plan_figures_read_power_at_the_target():
+    print("checking power read off the fine-0 curve")
+    codes, freqs = synthetic_sweep([38.0] * 63)
+    powers = [1e-3 + 1e-13 * f for f in freqs]
+    target = 1 / (80e-12 + 20 * 38 * 0.1e-12)
+    figures = dco.plan_figures(plan_report(codes, freqs, powers), target_hz=target)
+    assert figures["power_w"] == pytest.approx(1e-3 + 1e-13 * target, rel=1e-3)
+
+
+def test_plan_figures_refuse_an_unreachable_target():
+    codes, freqs = synthetic_sweep([38.0] * 63)
+    with pytest.raises(dco.MeasurementError):
+        dco.plan_figures(plan_report(codes, freqs), target_hz=20e9)
+
+
+# Netlist
+
+SMALL_NETLIST = """* two levels
+.subckt leaf a b
+Nfirst a b 0 0 nmos_lvt l=20n nfin=1
+Cload a 0 1f
+.ends
+.subckt pair a b
+Xone a b leaf
+Xtwo a b
++ leaf
+.ends
+.subckt top a b
+Xpair a b pair
+Nlast a
++ b 0 0 nmos_lvt l=20n nfin=1 $ a comment naming Xpair
+.ends
+"""
+
+
+def test_device_count_follows_the_hierarchy(tmp_path):
+    print("checking a three-level netlist")
+    path = tmp_path / "small.sp"
+    path.write_text(SMALL_NETLIST)
+    assert dco.device_count(path, "top") == 3
+    assert dco.device_count(path, "pair") == 2
+    with pytest.raises(dco.MeasurementError):
+        dco.device_count(path, "absent")
+
+
+def test_dco_netlist_counts_its_banks():
+    print("checking the DCO's device count: three stages of ring, 63 coarse units and 96 fine")
+    assert dco.device_count(ROOT / "circuits" / "dco.sp") == 3 * (2 + 63 + 96) + 2
+
+
+def subckt_bodies(path):
+    bodies, name = {}, None
+    for line in path.read_text().splitlines():
+        if line.startswith(".subckt"):
+            name = line.split()[1]
+            bodies[name] = []
+        elif line.startswith(".ends"):
+            name = None
+        elif name and line and not line.startswith("*"):
+            bodies[name].append(line)
+    return bodies
+
+
+def test_coarse_cells_repeat_one_unit():
+    print("checking that each coarse cell is the unit repeated 1, 2, 4 and 8 times")
+    bodies = subckt_bodies(ROOT / "circuits" / "dco.sp")
+    for cell, count in (("dco_lb0", 1), ("dco_lb1", 2), ("dco_lb2", 4), ("dco_mt", 8)):
+        assert bodies[cell] == [f"Xu{k} node ctl vss dco_unit" for k in range(1, count + 1)]
+    unit = bodies["dco_unit"]
+    assert sum(line.startswith("N") for line in unit) == 1
+    assert any(line.startswith("Cinner inner vss {cwire*cscale*wire_scale}") for line in unit)
+    assert " m=" not in (ROOT / "circuits" / "dco.sp").read_text()
+
+
+def test_dco_devices_carry_their_own_junctions():
+    print("checking the junction geometry of every DCO device")
+    devices = [line for line in (ROOT / "circuits" / "dco.sp").read_text().splitlines()
+               if line.startswith("N")]
+    assert len(devices) == 6
+    for line in devices:
+        fields = dict(item.split("=", 1) for item in line.split("$")[0].split() if "=" in item)
+        nfin = int(fields["nfin"])
+        area, perimeter = junction(nfin, False)
+        for key, value in (("asej", area), ("adej", area), ("psej", perimeter),
+                           ("pdej", perimeter)):
+            assert float(fields[key]) == pytest.approx(value, rel=1e-3), line
+        assert f"sqrt({nfin})" in fields["delvtrand"]
+
+
+def test_bare_ring_matches_the_ring_devices():
+    print("checking that the bare ring uses the DCO's ring devices")
+    stage = subckt_bodies(ROOT / "circuits" / "dco.sp")["dco_stage"]
+    ring = [line for line in stage if line.startswith(("Nn ", "Np "))]
+    assert len(ring) == 2
+    assert all(f"l=40n nfin={dco.RING_FINS} " in line for line in ring)
+
+
+def test_junction_known_answers():
+    print("checking a 7-fin device with its own diffusions and a shared one-fin diffusion")
+    area, perimeter = junction(7, False)
+    assert area == pytest.approx(6.426e-15) and perimeter == pytest.approx(2.57e-7)
+    area, perimeter = junction(1, True)
+    assert area == pytest.approx(4.59e-16) and perimeter == pytest.approx(3.4e-8)
+    for bad in (0, 2.5, True):
+        with pytest.raises(ValueError):
+            junction(bad, False)
