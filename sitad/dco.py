@@ -23,7 +23,12 @@ TARGET_HZ = 6.5e9
 
 # osc rises from its 0 V start at once, and the ring then takes up to three periods to settle
 STARTUP_EDGES = 4
-SETTLED_SPREAD = 1e-4  # largest relative difference between neighbouring pairs of periods
+
+# Neighbouring pairs of periods may differ by this share of a period, which leaves room for
+# the leakage drift at hot corners, and by this share of the time step, which leaves room for
+# the edge placement of a coarse step (0.08 ps at 3 ps near 11 GHz)
+SETTLED_SPREAD = 3e-4
+SETTLED_STEPS = 0.1
 
 
 class WindowError(MeasurementError):
@@ -82,9 +87,11 @@ def code_deck(header, netlist, band, fine, stop_ns, wire_scale=1, raw="dco_code.
         deck.append(f"V_{line} drive_{line} 0 {{vdd*{levels[line]}}}")
     deck.append("")
 
-    # Start the ring and every inner net at 0 V, which leaves an off cell's inner net near its
-    # settled level. The control lines start at their code, because a coarse line charging
-    # 24 unit switches through its bridge would move the frequency for about 1 ns.
+    # Start the ring and every inner net at 0 V. An off cell's inner net then leaks over tens
+    # of ns to its settled level (near -0.07 V at ss), which lengthens the band 0 period by
+    # 0.2% at ss and alike for neighbouring codes. The control lines start at their code,
+    # because a coarse line charging 24 unit switches through its bridge would move the
+    # frequency for about 1 ns.
     deck += continued(".ic", [f"v({line})={{vdd*{levels[line]}}}" for line in CONTROL_LINES])
     deck += [".options method=trap", f".tran 1p {stop_ns:.4f}n 0 {max_step_ps:g}p uic",
              ".control", "set filetype=binary", "run", f"write {raw} v(osc) i(vdco)", "quit",
@@ -136,8 +143,9 @@ def mean_power(time, current, start, stop, vdd):
     return float(-vdd * np.trapezoid(i, t) / (stop - start))
 
 
-def code_figures(time, wave, current, vdd, settle_s, min_edges=3):
-    """Frequency and supply power of one code over whole pairs of periods after start-up."""
+def code_figures(time, wave, current, vdd, settle_s, min_edges=3, step_s=1e-12):
+    """Frequency and supply power of one code over whole pairs of periods after start-up,
+    from a run whose time step was at most step_s."""
     edges = settled_edges(time, wave, vdd / 2, settle_s)
     if len(edges) < max(min_edges, 3):
         raise WindowError(f"{len(edges)} settled rising edges after {settle_s * 1e9:.3f} ns, "
@@ -146,10 +154,11 @@ def code_figures(time, wave, current, vdd, settle_s, min_edges=3):
     # Whole pairs of periods only: the divide-by-2 on osc loads it differently in its two
     # states, so the periods alternate and an odd count would bias the mean
     pairs = (len(edges) - 1) // 2
-    sums = edges[2:2 * pairs + 1:2] - edges[0:2 * pairs - 1:2]
-    if pairs > 1 and np.max(np.abs(np.diff(sums))) > SETTLED_SPREAD * np.mean(sums):
-        raise WindowError(f"pairs of periods still move by up to "
-                          f"{np.max(np.abs(np.diff(sums))) * 0.5e12:.3f} ps")
+    means = (edges[2:2 * pairs + 1:2] - edges[0:2 * pairs - 1:2]) / 2
+    if pairs > 1:
+        spread = np.max(np.abs(np.diff(means)))
+        if spread > SETTLED_SPREAD * np.mean(means) + SETTLED_STEPS * step_s:
+            raise WindowError(f"pairs of periods still move by up to {spread * 1e12:.3f} ps")
     start, stop = edges[0], edges[2 * pairs]
     return 2 * pairs / (stop - start), mean_power(time, current, start, stop, vdd)
 
@@ -191,7 +200,7 @@ def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=1, min_e
         time, wave, current = load_sweep(raw)
         try:
             frequency, power = code_figures(time, wave, current, ctx.vdd, settle_ns * 1e-9,
-                                            min_edges)
+                                            min_edges, max_step_ps * 1e-12)
             return frequency, power, simulated
         except WindowError as error:
             if attempt:
@@ -473,7 +482,7 @@ def crossing_table(workdir, command, jobs=1, min_edges=5):
 # Bare ring
 
 RING_FINS = 256  # the DCO's ring devices
-BARE_LOADS_F = (120e-15, 540e-15)  # about the banks' load per node at band 0 and at band 63
+BARE_LOADS_F = (105e-15, 600e-15)  # per node, the DCO at band 0 fine 0 and band 63 fine 96 at tt
 
 
 def bare_ring_deck(header, load_f, raw="bare.raw", stop_ns=3.0):

@@ -122,12 +122,24 @@ def test_code_figures_use_whole_pairs_of_periods():
 
 
 def test_code_figures_refuse_a_ring_still_settling():
-    print("checking pairs of periods that still grow by 0.1%")
-    periods = 200e-12 * (1 + 0.0005 * np.arange(12))
+    print("checking periods that still grow by 0.1% each")
+    periods = 200e-12 * (1 + 0.001 * np.arange(12))
     edges = np.cumsum(np.concatenate([[2e-12, 300e-12, 200e-12, 200e-12], periods]))
     time, wave = square(edges, edges[-1] + 50e-12)
     with pytest.raises(dco.WindowError):
         dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 0.0, min_edges=5)
+
+
+def test_code_figures_allow_the_edge_placement_of_the_time_step():
+    print("checking periods that wander by 0.1 ps at a 3 ps and at a 0.1 ps step")
+    periods = 150e-12 + 0.1e-12 * np.array([0, 1, -1, 1, 0, -1, 1, 0, -1, 0, 1, 0])
+    edges = np.cumsum(np.concatenate([[2e-12, 220e-12, 150e-12, 150e-12], periods]))
+    time, wave = square(edges, edges[-1] + 50e-12)
+    current = np.full_like(time, -1e-3)
+    frequency, _ = dco.code_figures(time, wave, current, 0.7, 0.0, 5, step_s=3e-12)
+    assert frequency == pytest.approx(1 / 150e-12, rel=1e-3)
+    with pytest.raises(dco.WindowError):
+        dco.code_figures(time, wave, current, 0.7, 0.0, 5, step_s=0.1e-12)
 
 
 def test_code_figures_refuse_a_stopped_ring():
