@@ -19,7 +19,9 @@
 *   2           7.89 GHz           4.81 GHz             42.0 to 42.1  0.28 LSB    56%
 *
 * The band step is each corner's mean in fine LSB over tt, ss and ff, and the worst step is the
-* largest distance of one step from its corner's mean. The crossings lie inside these ends
+* largest distance of one step from its corner's mean. A bare ring of these inverters runs at
+* 0.65 of its tt frequency at ss and 1.56 at ff ('python -m sitad.dco --bare',
+* doc/runs/dco_bare_ring.txt), and the crossings lie inside the ends above
 * (doc/runs/dco_crossings.txt). The fixed capacitor sets band 0, and the coarse unit the span.
 *
 * Banks
