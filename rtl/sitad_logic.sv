@@ -26,8 +26,9 @@ module sitad_logic (
 );
 
     // Reset gains, nominal hop offset and drift-hop codes
-    // Kp counts 1/64 and Ki 1/4096 of a fine LSB a TDC step. They and the
-    // offset follow the measured fine LSB and TDC step.
+    // Kp counts 1/64 and Ki 1/4096 of a fine LSB a TDC step at N = 26, and the
+    // PI filter scales both by 26/N. They and the offset follow the measured
+    // fine LSB and TDC step.
     localparam logic [7:0] KP_RESET          = 8'd23;
     localparam logic [7:0] KI_RESET          = 8'd12;
     localparam logic [7:0] HOP_NOMINAL_RESET = 8'd38;
@@ -55,6 +56,7 @@ module sitad_logic (
     logic [6:0] preset_fine;
     logic [7:0] kp;
     logic [7:0] ki;
+    logic [6:0] gain_scale;
     logic [7:0] lock_window;
     logic [7:0] ck2_period;
     logic [7:0] hop_nominal;
@@ -155,6 +157,7 @@ module sitad_logic (
         .preset_fine       (preset_fine),
         .kp                (kp),
         .ki                (ki),
+        .gain_scale        (gain_scale),
         .lock_window       (lock_window),
         .ck2_period        (ck2_period),
         .hop_nominal       (hop_nominal),
@@ -226,6 +229,7 @@ module sitad_logic (
         .error          (error),
         .kp             (kp),
         .ki             (ki),
+        .gain_scale     (gain_scale),
         .hop_saturated  (hop_saturated),
         .slew           (slew),
         .hold_integral  (hold_integral),

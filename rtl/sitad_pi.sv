@@ -17,6 +17,7 @@ module sitad_pi #(
     input  logic signed [4:0] error,
     input  logic [7:0]        kp,
     input  logic [7:0]        ki,
+    input  logic [6:0]        gain_scale,
     input  logic              hop_saturated,
     input  logic              slew,
     input  logic              hold_integral,
@@ -40,41 +41,53 @@ module sitad_pi #(
     localparam logic signed [11:0] DOWN_AT  = $signed({5'd0, DRIFT_LOW});
 
     // Hold the integrator half an LSB high, so truncation rounds
-    localparam logic signed [23:0] INTEGRAL_LOW  = 24'sd2048;
-    localparam logic signed [23:0] INTEGRAL_HIGH = 24'sd395264;
+    // The integrator counts 1/262144 LSB, the unit of Ki times the N scale.
+    localparam int                 FRACTION      = 18;
+    localparam logic signed [31:0] HALF_LSB      = 32'sd131072;
+    localparam logic signed [31:0] INTEGRAL_LOW  = 32'sd131072;
+    localparam logic signed [31:0] INTEGRAL_HIGH = 32'sd25296896;
 
     logic [5:0]  band_q;
     logic [6:0]  fine_q;
     logic [6:0]  fine_plain_q;
-    logic [11:0] residue_q;
-    logic [18:0] integral_q;
+    logic [17:0] residue_q;
+    logic [24:0] integral_q;
     logic [6:0]  mt_q;
     logic [95:0] fine_lines_q;
     logic        seeded;
 
-    // Scale the gains for acquisition and slewing
+    // Scale the gains by 26/N
+    // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e, and gain_scale counts
+    // 1/64, so the register values hold at N = 26 and at every other N.
+    logic [14:0] kp_scaled;
+    logic [14:0] ki_scaled;
+    assign kp_scaled = 15'(kp * gain_scale);
+    assign ki_scaled = 15'(ki * gain_scale);
+
+    // Raise the gains for acquisition and slewing
     // Ki is raised 16 times against Kp's 4, which shortens the integrator's
     // settling time Kp/Ki from about 120 cycles at the tracking gains to 30.
-    logic [11:0] kp_used;
-    logic [11:0] ki_used;
-    assign kp_used = slew ? {kp, 4'b0000} : acquire ? {2'b00, kp, 2'b00} : {4'b0000, kp};
-    assign ki_used = acquire ? {ki, 4'b0000} : {4'b0000, ki};
+    logic [18:0] kp_used;
+    logic [18:0] ki_used;
+    assign kp_used = slew ? {kp_scaled, 4'b0000} : acquire ? {2'b00, kp_scaled, 2'b00} : {4'b0000, kp_scaled};
+    assign ki_used = acquire ? {ki_scaled, 4'b0000} : {4'b0000, ki_scaled};
 
-    // Form both terms in 1/4096 LSB
-    // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e.
-    logic signed [23:0] proportional;
-    logic signed [23:0] integral_step;
-    assign proportional  = ($signed({{19{error[4]}}, error}) * $signed({12'd0, kp_used})) <<< 6;
-    assign integral_step =  $signed({{19{error[4]}}, error}) * $signed({12'd0, ki_used});
+    // Form both terms in 1/262144 LSB
+    logic signed [31:0] error_wide;
+    logic signed [31:0] proportional;
+    logic signed [31:0] integral_step;
+    assign error_wide    = $signed({{27{error[4]}}, error});
+    assign proportional  = (error_wide * $signed({13'd0, kp_used})) <<< 6;
+    assign integral_step =  error_wide * $signed({13'd0, ki_used});
 
-    function automatic logic signed [23:0] clamp_integral(input logic signed [23:0] value);
+    function automatic logic signed [31:0] clamp_integral(input logic signed [31:0] value);
         if (value < INTEGRAL_LOW)       return INTEGRAL_LOW;
         else if (value > INTEGRAL_HIGH) return INTEGRAL_HIGH;
         else                            return value;
     endfunction
 
-    function automatic logic signed [11:0] code_of(input logic signed [23:0] value);
-        return 12'(value >>> 12);
+    function automatic logic signed [11:0] code_of(input logic signed [31:0] value);
+        return 12'(value >>> FRACTION);
     endfunction
 
     function automatic logic [6:0] saturate_fine(input logic signed [11:0] code);
@@ -84,10 +97,10 @@ module sitad_pi #(
     endfunction
 
     // Update the integrator unless held
-    logic signed [23:0] integral_first;
+    logic signed [31:0] integral_first;
     logic signed [11:0] code_first;
-    assign integral_first = hold_integral ? $signed({5'd0, integral_q})
-                                          : clamp_integral($signed({5'd0, integral_q}) - integral_step);
+    assign integral_first = hold_integral ? $signed({7'd0, integral_q})
+                                          : clamp_integral($signed({7'd0, integral_q}) - integral_step);
     assign code_first     = code_of(integral_first - proportional);
 
     // Decide a hop
@@ -115,11 +128,11 @@ module sitad_pi #(
     end
 
     // Apply the offset in the same cycle
-    // The offset counts 1/256 LSB, a sixteenth of the integrator's unit.
-    logic signed [23:0] offset_step;
-    logic signed [23:0] integral_next;
+    // The offset counts 1/256 LSB.
+    logic signed [31:0] offset_step;
+    logic signed [31:0] integral_next;
     logic [5:0]         band_next;
-    assign offset_step = $signed({4'd0, hop_offset, 4'd0});
+    assign offset_step = $signed({6'd0, hop_offset, 10'd0});
     always_comb begin
         integral_next = integral_first;
         band_next     = band_q;
@@ -140,19 +153,19 @@ module sitad_pi #(
     // The modulator takes the value without the integrator's half-LSB bias, so
     // the mean code equals the value, and it holds its residue on a rail so
     // that the code there is exactly 0 or 96.
-    logic signed [23:0] value_next;
+    logic signed [31:0] value_next;
     logic [6:0]         value_code;
     logic               carry;
-    logic [11:0]        residue_sum;
+    logic [17:0]        residue_sum;
     logic [6:0]         fine_dithered;
-    logic [11:0]        residue_next;
-    assign value_next           = integral_next - proportional - 24'sd2048;
+    logic [17:0]        residue_next;
+    assign value_next           = integral_next - proportional - HALF_LSB;
     assign value_code           = 7'(code_of(value_next));
-    assign {carry, residue_sum} = {1'b0, residue_q} + {1'b0, value_next[11:0]};
+    assign {carry, residue_sum} = {1'b0, residue_q} + {1'b0, value_next[17:0]};
     always_comb begin
         fine_dithered = value_code + {6'd0, carry};
         residue_next  = residue_sum;
-        if (value_next < 24'sd0) begin
+        if (value_next < 32'sd0) begin
             fine_dithered = 7'd0;
             residue_next  = residue_q;
         end else if (code_of(value_next) >= FINE_TOP) begin
@@ -168,8 +181,8 @@ module sitad_pi #(
     logic [5:0]  band_new;
     logic [6:0]  fine_new;
     logic [6:0]  fine_plain_new;
-    logic [18:0] integral_new;
-    logic [11:0] residue_new;
+    logic [24:0] integral_new;
+    logic [17:0] residue_new;
     always_comb begin
         band_new       = band_q;
         fine_new       = fine_q;
@@ -180,14 +193,14 @@ module sitad_pi #(
             band_new       = band_load;
             fine_new       = fine_load;
             fine_plain_new = fine_load;
-            integral_new   = {fine_load, 12'h800};
-            residue_new    = 12'd0;
+            integral_new   = {fine_load, 18'h20000};
+            residue_new    = 18'd0;
         end else if (run) begin
             band_new       = band_next;
             fine_new       = fine_next;
             fine_plain_new = fine_plain_next;
-            integral_new   = 19'(integral_next);
-            residue_new    = dither ? residue_next : 12'd0;
+            integral_new   = 25'(integral_next);
+            residue_new    = dither ? residue_next : 18'd0;
         end
     end
 
@@ -206,8 +219,8 @@ module sitad_pi #(
             band_q       <= 6'd32;
             fine_q       <= 7'd48;
             fine_plain_q <= 7'd48;
-            integral_q   <= {7'd48, 12'h800};
-            residue_q    <= 12'd0;
+            integral_q   <= {7'd48, 18'h20000};
+            residue_q    <= 18'd0;
             mt_q         <= 7'b0001111;
             fine_lines_q <= {48'd0, {48{1'b1}}};
             hopped_up    <= 1'b0;

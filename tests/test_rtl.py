@@ -18,6 +18,7 @@ CASES = [
     ("tb_fast_start", [], {}),
     ("tb_sign", [], {}),
     ("tb_gains", [], {}),
+    ("tb_gain_scale", [], {}),
     ("tb_dither", [], {}),
     ("tb_lock", [], {}),
     ("tb_lock", [], {"DITHER": 0}),

@@ -17,6 +17,7 @@ module tb_gains;
     logic signed [4:0] error   = 5'sd0;
     logic [7:0]        kp      = 8'd23;
     logic [7:0]        ki      = 8'd12;
+    logic [6:0]        gain_scale = 7'd64;
     logic              hop_saturated  = 1'b0;
     logic              slew           = 1'b0;
     logic              hold_integral  = 1'b0;
@@ -155,6 +156,84 @@ module tb_gains;
         step();
         check(band == 6'd19 && fine == 7'd50, $sformatf("band 19, fine 50 after a hop down by 38.5 (read %0d, %0d)", band, fine));
         check(hopped_down, "hop down flagged");
+        hop_offset = {8'd38, 8'd0};
+        hop_drift  = 1'b0;
+
+        // N = 22: P = 8 * 23/64 * 76/64 = 3.414, I falls 8 * 12/4096 * 76/64 = 0.0278 a cycle
+        $display("tb_gains: tracking gains scaled by 76/64 (N = 22), e = +8 from fine 50");
+        gain_scale = 7'd76;
+        start_at(7'd50);
+        error = 5'sd8;
+        step();
+        check(fine == 7'd47, $sformatf("fine 47 after one cycle (read %0d)", fine));
+        cycles_to_leave(7'd47, 100, count);
+        check(count == 3 && fine == 7'd46, $sformatf("fine 46 after 4 cycles (left 47 after %0d more)", count));
+
+        $display("tb_gains: tracking gains scaled by 76/64 (N = 22), e = -8 from fine 50");
+        start_at(7'd50);
+        error = -5'sd8;
+        step();
+        check(fine == 7'd53, $sformatf("fine 53 after one cycle (read %0d)", fine));
+        cycles_to_leave(7'd53, 100, count);
+        check(count == 3 && fine == 7'd54, $sformatf("fine 54 after 4 cycles (left 53 after %0d more)", count));
+
+        // N = 22 acquisition: P = 3.414, I falls 2 * 16 * 12/4096 * 76/64 = 0.111 a cycle
+        $display("tb_gains: acquisition gains scaled by 76/64 (N = 22), e = +2 from fine 50");
+        acquire = 1'b1;
+        start_at(7'd50);
+        error = 5'sd2;
+        step();
+        check(fine == 7'd46, $sformatf("fine 46 after one cycle (read %0d)", fine));
+        cycles_to_leave(7'd46, 100, count);
+        check(count == 9 && fine == 7'd45, $sformatf("fine 45 after 10 cycles (left 46 after %0d more)", count));
+        acquire = 1'b0;
+
+        // N = 28: P = 8 * 23/64 * 59/64 = 2.650, I falls 8 * 12/4096 * 59/64 = 0.0216 a cycle
+        $display("tb_gains: tracking gains scaled by 59/64 (N = 28), e = +8 from fine 50");
+        gain_scale = 7'd59;
+        start_at(7'd50);
+        error = 5'sd8;
+        step();
+        check(fine == 7'd47, $sformatf("fine 47 after one cycle (read %0d)", fine));
+        cycles_to_leave(7'd47, 100, count);
+        check(count == 39 && fine == 7'd46, $sformatf("fine 46 after 40 cycles (left 47 after %0d more)", count));
+
+        $display("tb_gains: tracking gains scaled by 59/64 (N = 28), e = -8 from fine 50");
+        start_at(7'd50);
+        error = -5'sd8;
+        step();
+        check(fine == 7'd53, $sformatf("fine 53 after one cycle (read %0d)", fine));
+        cycles_to_leave(7'd53, 100, count);
+        check(count == 39 && fine == 7'd54, $sformatf("fine 54 after 40 cycles (left 53 after %0d more)", count));
+
+        // N = 28 acquisition: P = 2.650, I falls 2 * 16 * 12/4096 * 59/64 = 0.0864 a cycle
+        $display("tb_gains: acquisition gains scaled by 59/64 (N = 28), e = +2 from fine 50");
+        acquire = 1'b1;
+        start_at(7'd50);
+        error = 5'sd2;
+        step();
+        check(fine == 7'd47, $sformatf("fine 47 after one cycle (read %0d)", fine));
+        cycles_to_leave(7'd47, 100, count);
+        check(count == 9 && fine == 7'd46, $sformatf("fine 46 after 10 cycles (left 47 after %0d more)", count));
+        acquire = 1'b0;
+
+        // Check the widest product: slew at the largest Kp and scale
+        $display("tb_gains: largest slew gain at 76/64 saturates without wrapping");
+        gain_scale    = 7'd76;
+        kp            = 8'd255;
+        slew          = 1'b1;
+        hold_integral = 1'b1;
+        start_at(7'd50);
+        error = 5'sd8;
+        step();
+        check(fine == 7'd0, $sformatf("fine 0 at the bottom rail (read %0d)", fine));
+        error = -5'sd8;
+        step();
+        check(fine == 7'd96, $sformatf("fine 96 at the top rail (read %0d)", fine));
+        slew          = 1'b0;
+        hold_integral = 1'b0;
+        kp            = 8'd23;
+        gain_scale    = 7'd64;
 
         $display("PASS tb_gains (%0d checks)", checks);
         $finish;
