@@ -28,9 +28,11 @@ module sitad_logic (
     // Reset gains, nominal hop offset and drift-hop codes
     // Kp counts 1/64 and Ki 1/4096 of a fine LSB a TDC step at N = 26, and the
     // PI filter scales both by 26/N. They and the offset follow the measured
-    // fine LSB and TDC step.
-    localparam logic [7:0] KP_RESET          = 8'd23;
-    localparam logic [7:0] KI_RESET          = 8'd12;
+    // fine LSB and TDC step. With a 4.52 MHz fine LSB and an 11.0 ps TDC step at
+    // 6.5 GHz and tt, Kp 20 and Ki 10 close the loop at 4 MHz with the PI zero
+    // a decade under the 3.2 MHz crossover.
+    localparam logic [7:0] KP_RESET          = 8'd20;
+    localparam logic [7:0] KI_RESET          = 8'd10;
     localparam logic [7:0] HOP_NOMINAL_RESET = 8'd38;
     localparam logic [6:0] DRIFT_HIGH        = 7'd84;
     localparam logic [6:0] DRIFT_LOW         = 7'd12;

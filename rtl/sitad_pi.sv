@@ -66,7 +66,7 @@ module sitad_pi #(
 
     // Raise the gains for acquisition and slewing
     // Ki is raised 16 times against Kp's 4, which shortens the integrator's
-    // settling time Kp/Ki from about 120 cycles at the tracking gains to 30.
+    // settling time Kp/Ki from 128 cycles at the reset gains to 32.
     logic [18:0] kp_used;
     logic [18:0] ki_used;
     assign kp_used = slew ? {kp_scaled, 4'b0000} : acquire ? {2'b00, kp_scaled, 2'b00} : {4'b0000, kp_scaled};

@@ -87,7 +87,7 @@ module tb_boost;
         write_register(4'd13, 8'd5);
         write_register(4'd5, 8'd255);
         hop_with(5, 400);
-        write_register(4'd5, 8'd12);
+        write_register(4'd5, 8'd10);
         check(band_code == 6'd20, $sformatf("band back to 20 (read %0d)", band_code));
         run_cycles(100);
         check(boosted == 5 && first_boosted == 1,
@@ -97,7 +97,7 @@ module tb_boost;
         write_register(4'd13, 8'd0);
         write_register(4'd5, 8'd255);
         hop_with(-2, 400);
-        write_register(4'd5, 8'd12);
+        write_register(4'd5, 8'd10);
         check(band_code == 6'd21, $sformatf("band 21 again (read %0d)", band_code));
         run_cycles(100);
         check(boosted == 0, $sformatf("no boost with the count at 0 (%0d)", boosted));

@@ -8,7 +8,7 @@ module tb_gain_scale;
 
     // Hold one error from fine 50 and follow the code
     // The codes follow from the PI arithmetic with Kp 23/64 and Ki 12/4096
-    // scaled by 76, 64 and 59 /64 at N = 22, 26 and 28.
+    // scaled by 76, 69, 64 and 59 /64 at N = 22, 24, 26 and 28.
     task automatic expect_walk(input int value, input logic [6:0] first, input int stay,
                                input logic [6:0] second, input string what);
         int waited;
@@ -58,6 +58,8 @@ module tb_gain_scale;
         reset_logic();
         run_cycles(2);
         dither_off();
+        write_register(4'd4, 8'd23);
+        write_register(4'd5, 8'd12);
 
         select_n(8'd26);
         expect_walk(8, 7'd47, 26, 7'd46, "N = 26, e = +8");

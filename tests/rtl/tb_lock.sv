@@ -101,7 +101,7 @@ module tb_lock #(
         run_cycles(40);
         check(lock, "lock at band 0, fine 2");
         set_error(4);
-        for (int k = 0; k < 20 && rail_code != 7'd0; k++) begin
+        for (int k = 0; k < 40 && rail_code != 7'd0; k++) begin
             next_cycle();
             if (rail_code != 7'd0) check(lock, "lock holds until the code saturates");
         end

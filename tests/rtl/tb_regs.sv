@@ -34,9 +34,9 @@ module tb_regs;
 
         $display("tb_regs: defaults");
         read_register(4'd4, value);
-        check(value == 8'd23, "Kp resets to 23/64");
+        check(value == 8'd20, "Kp resets to 20/64");
         read_register(4'd5, value);
-        check(value == 8'd12, "Ki resets to 12/4096");
+        check(value == 8'd10, "Ki resets to 10/4096");
         read_register(4'd6, value);
         check(value == 8'd2, "lock window resets to 2");
         read_register(4'd7, value);

@@ -26,7 +26,7 @@ module tb_sign;
         next_cycle();
         check(state == TRACK && fine_code == 7'd50, "TRACK at fine 50");
 
-        // Kp 23/64 and Ki 12/4096 from I = 50.5
+        // Kp 20/64 and Ki 10/4096 from I = 50.5
         $display("tb_sign: late edge, e = +3");
         step_error(3, 7'd49, "late edge e = +3");
         check(fine_code < previous, "late edge lowers the fine code");
@@ -40,13 +40,13 @@ module tb_sign;
         check(fine_code > previous, "early edge raises the fine code");
         check(fine[50] && !fine[51], "line f51 rises, f52 stays low");
 
-        // I is back at 50.5, and each cycle of e = +8 takes 96/4096 from it
+        // I is back at 50.5, and each cycle of e = +8 takes 80/4096 from it
         $display("tb_sign: sustained late edge walks the integrator down");
         step_error(8, 7'd47, "late edge e = +8");
-        run_cycles(25);
-        check(fine_code == 7'd47, $sformatf("fine 47 for 26 cycles of e = +8 (read %0d)", fine_code));
+        run_cycles(50);
+        check(fine_code == 7'd47, $sformatf("fine 47 for 51 cycles of e = +8 (read %0d)", fine_code));
         next_cycle();
-        check(fine_code == 7'd46, $sformatf("fine 46 on the 27th cycle of e = +8 (read %0d)", fine_code));
+        check(fine_code == 7'd46, $sformatf("fine 46 on the 52nd cycle of e = +8 (read %0d)", fine_code));
         previous = fine_code;
         run_cycles(64);
         check(fine_code < previous, "a held late edge keeps lowering the code");
