@@ -33,7 +33,7 @@ module sitad_logic (
     // a decade under the 3.2 MHz crossover.
     localparam logic [7:0] KP_RESET          = 8'd20;
     localparam logic [7:0] KI_RESET          = 8'd10;
-    localparam logic [7:0] HOP_NOMINAL_RESET = 8'd38;
+    localparam logic [7:0] HOP_NOMINAL_RESET = 8'd34;
     localparam logic [6:0] DRIFT_HIGH        = 7'd84;
     localparam logic [6:0] DRIFT_LOW         = 7'd12;
     localparam logic [7:0] BOOST_RESET       = 8'd64;

@@ -34,17 +34,17 @@ module tb_hop;
         set_error(-2);
         next_cycle();
         check(band_code == 6'd21, $sformatf("band rises to 21 in the hop cycle (read %0d)", band_code));
-        check(fine_code == 7'd47, $sformatf("fine 85 lowered by 38 to 47 in the same cycle (read %0d)", fine_code));
+        check(fine_code == 7'd51, $sformatf("fine 85 lowered by 34 to 51 in the same cycle (read %0d)", fine_code));
         check(mt == 7'b0000011 && lb == 3'd5, "coarse lines show band 21");
-        check(fine[46] && !fine[47], "fine lines show code 47");
+        check(fine[50] && !fine[51], "fine lines show code 51");
         check(lock, "lock holds in the hop cycle");
 
         $display("tb_hop: settle and refine with zero error");
         set_error(0);
         run_cycles(80);
-        check(band_code == 6'd21 && fine_code == 7'd46, $sformatf("integrator holds at 46.5 after the hop (read %0d)", fine_code));
+        check(band_code == 6'd21 && fine_code == 7'd50, $sformatf("integrator holds at 50.5 after the hop (read %0d)", fine_code));
         read_register(4'd10, value);
-        check(value == 8'd38, $sformatf("refined offset stays 38 with no residual (read %0d)", value));
+        check(value == 8'd34, $sformatf("refined offset stays 34 with no residual (read %0d)", value));
 
         $display("tb_hop: late edges push the code below 12");
         write_register(4'd5, 8'd255);
@@ -54,7 +54,7 @@ module tb_hop;
             if (band_code == 6'd21) check(fine_code >= 7'd12, "no fine code below 12 is shown");
         end
         check(band_code == 6'd20, $sformatf("band falls back to 20 (read %0d)", band_code));
-        check(fine_code >= 7'd40 && fine_code <= 7'd50, $sformatf("fine raised by the offset (read %0d)", fine_code));
+        check(fine_code >= 7'd36 && fine_code <= 7'd46, $sformatf("fine raised by the offset (read %0d)", fine_code));
 
         $display("tb_hop: no hop above band 63");
         watch_lock = 1'b0;
