@@ -83,17 +83,18 @@ module loop_model #(
             for (int k = 0; k < line.len(); k++) if (line[k] == ",") line[k] = " ";
             fields = $sscanf(line, "%s %d %d %f %f", corner, band_code, fine_code, hz, power);
             if (fields != 5 || $isunknown(band_code) || $isunknown(fine_code) || band_code < 0 || band_code > 63
-                || !(fine_code == 0 || fine_code == 96) || !(hz > 1.0e9 && hz < 1.0e11))
+                || fine_code < 0 || fine_code > 96 || !(hz > 1.0e9 && hz < 1.0e11))
                 refuse($sformatf("line %0d of %s unparsed", line_number, path));
             if (curve_corner == "") curve_corner = corner;
             if (corner != curve_corner) refuse($sformatf("line %0d holds corner %s after %s", line_number, corner, curve_corner));
             if (fine_code == 0) begin
                 zero_period[band_code] = 1.0 / hz;
                 zero_seen[band_code]   = 1'b1;
-            end else begin
+            end else if (fine_code == 96) begin
                 bank_hz[band_code]   = hz;
                 bank_seen[band_code] = 1'b1;
             end
+            // Rows at other fine codes are read and not used
         end
         $fclose(file);
         for (int k = 0; k < 64; k++) if (!zero_seen[k]) refuse($sformatf("band %0d has no fine-0 row", k));

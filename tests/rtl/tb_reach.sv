@@ -61,7 +61,7 @@ module tb_reach;
         for (int needed = FIRST; (STEP > 0) ? needed <= LAST : needed >= LAST; needed += STEP) begin
             run_target(needed);
             if (EXPECT_LOCK) begin
-                check(fail_cycle < 0, $sformatf("fine %0d: no calibration failure", needed));
+                check(fail_cycle < 0, $sformatf("fine %0d: lock expected, calibration failed at cycle %0d", needed, fail_cycle));
                 check(lock_cycle >= 0 && lock_cycle <= 750, $sformatf("fine %0d: lock within 750 cycles (at %0d)", needed, lock_cycle));
                 check(lock_drops == 0, $sformatf("fine %0d: lock holds once raised (%0d cycles low)", needed, lock_drops));
                 check(int'(band_code) == BAND, $sformatf("fine %0d: locked at band %0d", needed, BAND));
