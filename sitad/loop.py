@@ -3,8 +3,9 @@
 import argparse
 import contextlib
 import json
-import os
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,7 +38,8 @@ SETTLING_LATE = 40e-12
 POWER_UP = 100e-12
 SETTLED_AFTER = 1e-9
 TRANSISTOR_START_CODE = 10  # the transistor run starts with the TDC reading e = +2
-MAX_STEP_PS = 3.0  # one time-step limit for the transistor loop and the DCO runs that fit it
+DCO_START = 150e-12
+MAX_STEP_PS = 3.0  # one time-step limit for the loop runs and the DCO and divider runs that fit them
 
 
 class LoopError(RuntimeError):
@@ -90,13 +92,122 @@ def measure_dco(ctx, workdir):
             "frequency_hz": 1 / behavioural.dco_period(params, band, fine)}
 
 
+def edge_points(start, duration, points, rising, vdd):
+    """PWL points of one ck2 edge of the measured shape, starting at start."""
+    levels = behavioural.SHAPE_LEVELS[1:-1]
+    ramp = [(0.0, 0.0)] + list(zip(points, levels)) + [(1.0, 1.0)]
+    if rising:
+        return [(start + u * duration, level * vdd) for u, level in ramp]
+    return [(start + (1 - u) * duration, level * vdd) for u, level in reversed(ramp)]
+
+
+def flop_bench(ctx, workdir, timing):
+    """The retiming flop as the settling run places it: its d-pin capacitance and its delay.
+
+    Two flops with d ramped and the clock held low or high give the input capacitance that
+    the behavioural ckr flop puts on clk_ref, averaged over both levels. A third, clocked by
+    two ck2 edges of the measured shape, loads div with the transistor TDC's stop input as
+    the core does, and gives the delay from ck2 to the divided edge. Every node starts at
+    0 V under a supply ramp, as in the loop, because the flops' dynamic nodes float at DC.
+    """
+    workdir = Path(workdir)
+    vdd = ctx.vdd
+    ramp_at, ramp = 150e-12, 20e-12
+    rise, fall = timing["ck2_rise_edge"] * 1e-12, timing["ck2_fall_edge"] * 1e-12
+    first = 250e-12
+    second = first + 2 * timing["osc_period"] * 1e-12
+    stop = second + 80e-12
+    clock = ([(0.0, 0.0)] + edge_points(first, rise, timing["ck2_rise_shape"], True, vdd)
+             + edge_points(first + 0.5 * (second - first), fall, timing["ck2_fall_shape"],
+                           False, vdd)
+             + edge_points(second, rise, timing["ck2_rise_shape"], True, vdd))
+    level_at = second - 0.5 * (second - first) + 40e-12
+    pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in clock)
+    outputs = " ".join(f"q{k}" for k in range(16))
+    deck = f"""* retiming flop input and delay
+{ctx.header}
+.param wire_scale=1 mismatch=0
+{ctx.netlist}
+vsupply vdd 0 PWL(0 0 {POWER_UP:g} {{vdd}})
+vlow dlow 0 PWL(0 0 {ramp_at:g} 0 {ramp_at + ramp:g} {{vdd}})
+vhigh dhigh 0 PWL(0 0 {ramp_at:g} 0 {ramp_at + ramp:g} {{vdd}})
+xlow vdd 0 dlow 0 qlow retime_ff
+xhigh vdd 0 dhigh vdd qhigh retime_ff
+vclock ck2 0 PWL({pwl})
+vterm tc 0 PWL(0 0 {level_at:.6e} 0 {level_at + ramp:.6e} {{vdd}})
+xflop vdd 0 tc ck2 div retime_ff
+xtdc vdd 0 0 div {outputs} tdc
+{"".join(f"c{name} {name} 0 {{cwire*cscale*wire_scale}}{chr(10)}" for name in ("div", "ck2", "tc"))}
+{"".join(f"cq{k} q{k} 0 {cosim_map.LOGIC_INPUT_FF:g}f{chr(10)}" for k in range(16))}
+.options method=trap
+.control
+tran 0.1p {stop:.6e} 0 1p uic
+set filetype=binary
+write flop.raw i(vlow) i(vhigh) v(ck2) v(div)
+.endc
+.end
+"""
+    _, cpu = spice.run(deck, workdir, "flop")
+    wave = spice.read_raw(workdir / "flop.raw")
+    farads = []
+    for name in ("vlow", "vhigh"):
+        key = f"i({name})"
+        if key not in wave:
+            raise LoopError(f"the flop run lacks {key}")
+        t, current = measure.checked(wave["time"], wave[key])
+        inside = (t >= ramp_at - 10e-12) & (t <= first - 10e-12)
+        farads.append(-np.trapezoid(current[inside], t[inside]) / vdd)
+    farad = float(np.mean(farads))
+    if not 0 < farad < 5e-15:
+        raise LoopError(f"flop input capacitance {farad * 1e15:.3f} fF is not credible")
+    clocks = measure.crossings(wave["time"], wave["v(ck2)"], vdd / 2)
+    divs = measure.crossings(wave["time"], wave["v(div)"], vdd / 2)
+    divs = divs[divs > clocks[-1]]
+    if len(clocks) != 2 or len(divs) != 1:
+        raise LoopError(f"the flop run shows {len(clocks)} clock and {len(divs)} divided edges")
+    delay = float(divs[0] - clocks[-1]) * 1e12
+    if not 0 < delay < 100:
+        raise LoopError(f"flop delay {delay:.1f} ps is not credible")
+    say(f"retiming flop: d input {farad * 1e15:.3f} fF (clk low {farads[0] * 1e15:.3f}, "
+        f"high {farads[1] * 1e15:.3f}), ck2 to div {delay:.2f} ps into the TDC's stop, "
+        f"{cpu:.1f} s CPU")
+    return {"ckr_farad": farad, "flop_ps": delay, "cpu_s": cpu}
+
+
+def measure_divider(ctx, workdir, fit):
+    """Edge timing of the transistor chain run from the DCO at the preset code."""
+    workdir = Path(workdir)
+    period = 1 / fit["frequency_hz"]
+    t_stop = SETTLED_AFTER + (2 * M + 8) * period + 0.3e-9
+    deck = divider.chain_deck(ctx, M, t_stop, osc_text=dco.fixed_code_text(fit["band"], fit["fine"]),
+                              ref_first=SETTLED_AFTER + 0.1e-9, raw="chain.raw")
+
+    # Run the chain at the loop's own time-step limit, as the DCO fit does, so that the
+    # settling run's dividers are fitted to the same discretised circuit
+    deck, count = re.subn(r"^(\.tran \S+ \S+ 0 )\S+( uic)$", rf"\g<1>{MAX_STEP_PS:g}p\2", deck,
+                          flags=re.M)
+    if count != 1:
+        raise LoopError("the chain deck has no single .tran line to set its step")
+    say(f"divider: chain from the DCO at band {fit['band']} fine {fit['fine']}, "
+        f"{t_stop * 1e9:.1f} ns")
+    _, cpu = spice.run(deck, workdir, "chain")
+    wave = spice.read_raw(workdir / "chain.raw")
+    timing = behavioural.chain_timing(wave, ctx.vdd, SETTLED_AFTER)
+    after_reload = divider.edges(wave["time"], wave["v(div)"], ctx.vdd, True)
+    counted = divider.counter_states(wave, ctx.vdd, M, after_reload[after_reload > SETTLED_AFTER][0])
+    s_lock = behavioural.lock_state(wave, ctx.vdd, SETTLED_AFTER, timing)
+    say(f"divider: delay {timing['delay']:.1f} ps, ck2 {timing['ck2_rise']:.1f} ps up and "
+        f"{timing['ck2_fall']:.1f} ps down, tc {timing['tc_rise']:.1f} and "
+        f"{timing['tc_fall']:.1f} ps, flop {timing['flop']:.1f} ps, s_lock {s_lock}, "
+        f"{len(counted[1])} counts, {cpu:.0f} s CPU")
+    return {"timing": timing, "delay_ps": timing["delay"], "s_lock": s_lock, "cpu_s": cpu}
+
+
 def measure_blocks(ctx, workdir):
     result = {"dco": measure_dco(ctx, workdir / "dco")}
     result["tdc"] = tdc.measure(ctx, workdir / "tdc", maxstep_ps=MAX_STEP_PS)
-    # The divider runs from the DCO itself at the preset code, with the output buffer on osc
-    fit = result["dco"]
-    result["divider"] = divider.measure(ctx, workdir / "divider", fit["frequency_hz"], M,
-                                        osc_text=dco.fixed_code_text(fit["band"], fit["fine"]))
+    result["divider"] = measure_divider(ctx, workdir / "divider", result["dco"])
+    result["flop"] = flop_bench(ctx, workdir / "divider", result["divider"]["timing"])
     result["direction"] = divider.direction_check(ctx, workdir / "direction", m=M, cycles=3)
     return result
 
@@ -131,100 +242,82 @@ def _lines(names, width=90):
 BANK = ([f"mt{k}" for k in range(1, 8)] + [f"lb{k}" for k in range(3)]
         + [f"f{k}" for k in range(1, 97)])
 TAPS = [f"tq{k}" for k in range(16)]
+CAPTURES = [f"cq{k}" for k in range(4)] + ["ctg"]
 
 
-def core_ports():
+def core_ports(clk_out=True):
     names = ["vdd_dco", "vdd_div", "vdd_tdc", "vdd_buf", "0", "ref_pad", "clk_ref"] + BANK
-    names += [f"m{k}" for k in range(4)] + TAPS + [f"cq{k}" for k in range(4)]
-    return _lines(names + ["ctg", "clk_out"])
+    names += [f"m{k}" for k in range(4)] + TAPS + CAPTURES
+    return _lines(names + (["clk_out"] if clk_out else []))
 
 
-def mixed_core(kinds, params):
-    """A core with each of dco, divider and tdc on transistors or behavioural.
+def swap_core():
+    """A core with only the oscillator behavioural, for swapping the divider to transistors.
 
-    Used to swap one block at a time from the behavioural loop to the transistor loop.
+    The ring's events drive osc through a ramp and the output buffer through the ring's
+    output resistance, as in the transistor core.
     """
     ports = (["vdd_dco", "vdd_div", "vdd_tdc", "vdd_buf", "vss", "ref_pad", "clk_ref"] + BANK
-             + [f"m{k}" for k in range(4)] + TAPS + [f"cq{k}" for k in range(4)]
-             + ["ctg", "clk_out"])
-    text = [f"* Core with {', '.join(f'{block} {kind}' for block, kind in kinds.items())}",
-            ".subckt pll_core_mixed", _lines(ports), "",
-            "xrefbuf vdd_buf vss ref_pad clk_ref ref_buffer"]
-    local = ["osc", "div"]
-
-    # Place the oscillator
-    if kinds["dco"] == "transistor":
-        text += ["xdco vdd_dco vss", _lines(BANK + ["osc"]), "+ dco",
-                 "xout vdd_buf vss osc clk_out out_buffer"]
-    else:
-        dco_params = " ".join(f"{key}={params[f'dco_{key}']:.10g}"
-                              for key in ("t0", "tb", "tx", "txx", "tbx", "b0", "x0"))
-        text += ["xdco vdd_dco vss", _lines(BANK + ["osc"]), "+ dco_behav",
-                 f"+ {dco_params} edge={params['dco_edge']:.10g} start={params['dco_start']:.10g}",
-                 "rosc osc oscb {1k*rscale}",
-                 "xout vdd_buf vss oscb clk_out out_buffer"]
-        local.append("oscb")
-
-    # Place the divider chain
-    if kinds["divider"] == "transistor":
-        text += ["xdiv2 vdd_div vss osc ck2 ck2b div2",
-                 "xcount vdd_div vss ck2 m0 m1 m2 m3 tc q0 q1 q2 q3 tg divcount",
-                 "xrediv vdd_div vss tc ck2 div retime_ff",
-                 "xreckr vdd_div vss clk_ref ck2b ckr retime_ff"]
-        text += [f"xcap{k} vdd_div vss q{k} ckr cq{k} retime_ff" for k in range(4)]
-        text += ["xcaptg vdd_div vss tg ckr ctg retime_ff"]
-        local += ["ck2", "ck2b", "tc", "q0", "q1", "q2", "q3", "tg", "ckr"]
-    else:
-        keys = ("ck2_delay", "div_delay", "ckr_delay", "capture_delay", "count_delay", "edge",
-                "state", "ck2", "tg", "cref")
-        text += ["xdivider vdd_div vss osc clk_ref m0 m1 m2 m3 div cq0 cq1 cq2 cq3 ctg "
-                 "divider_behav",
-                 "+ " + " ".join(f"{key}={params[f'divider_{key}']:.10g}" for key in keys)
-                 + f" osc_edge={params['dco_edge']:.10g}"]
-
-    # Place the TDC
-    if kinds["tdc"] == "transistor":
-        text += ["xtdc vdd_tdc vss clk_ref div", _lines(TAPS), "+ tdc"]
-    else:
-        keys = ("step", "skew78", "skew89", "outdelay", "edge", "cstart", "cstop")
-        text += ["xtdc vdd_tdc vss clk_ref div", _lines(TAPS), "+ tdc_behav",
-                 "+ " + " ".join(f"{key}={params[f'tdc_{key}']:.10g}" for key in keys)]
-
+             + [f"m{k}" for k in range(4)] + TAPS + CAPTURES + ["clk_out"])
+    text = ["* Core with the DCO behavioural", ".subckt pll_core_swap", _lines(ports),
+            "+ params: dco_t0=153.8p dco_tb=2.8p dco_tx=0.074p dco_txx=0 dco_tbx=0 dco_b0=32",
+            "+ dco_x0=48 dco_band=32 dco_fine=48 dco_start=100p dco_edge=10p", "",
+            "xrefbuf vdd_buf vss ref_pad clk_ref ref_buffer",
+            "xdco vdd_dco vss", _lines(BANK + ["oscd"]), "+ dco_behav",
+            "+ t0={dco_t0} tb={dco_tb} tx={dco_tx} txx={dco_txx} tbx={dco_tbx} b0={dco_b0}",
+            "+ x0={dco_x0} band={dco_band} fine={dco_fine} start={dco_start}",
+            "aosc [oscd] [osc] swap_ramp",
+            ".model swap_ramp dac_bridge(out_low=0 out_high={vdd} t_rise={dco_edge} "
+            "t_fall={dco_edge} input_load=0)",
+            "rosc osc oscb {1k*rscale}",
+            "xout vdd_buf vss oscb clk_out out_buffer",
+            "xdiv2 vdd_div vss osc ck2 ck2b div2",
+            "xcount vdd_div vss ck2 m0 m1 m2 m3 tc q0 q1 q2 q3 tg divcount",
+            "xrediv vdd_div vss tc ck2 div retime_ff",
+            "xreckr vdd_div vss clk_ref ck2b ckr retime_ff"]
+    text += [f"xcap{k} vdd_div vss q{k} ckr cq{k} retime_ff" for k in range(4)]
+    text += ["xcaptg vdd_div vss tg ckr ctg retime_ff",
+             "xtdc vdd_tdc vss clk_ref div", _lines(TAPS), "+ tdc"]
+    local = ["osc", "oscb", "ck2", "ck2b", "tc", "q0", "q1", "q2", "q3", "tg", "div", "ckr",
+             "clk_ref"] + TAPS + CAPTURES
     text += [f"Cw{net} {net} vss {{cwire*cscale*wire_scale}}" for net in local]
-    text += [".ends pll_core_mixed", ""]
+    text += [".ends pll_core_swap", ""]
     return "\n".join(text)
 
 
-SAVED = (["clk_ref", "xcore.div", "clk_out", "lg_lock", "lg_calfail", "ctg"]
-         + [f"tq{k}" for k in range(16)] + [f"cq{k}" for k in range(4)]
-         + [f"lg_fc{k}" for k in range(7)] + [f"lg_bc{k}" for k in range(6)]
+SAVED = (["clk_ref", "xcore.div", "xcore.ck2", "xcore.tc", "lg_lock", "lg_calfail"] + TAPS
+         + CAPTURES + [f"lg_fc{k}" for k in range(7)] + [f"lg_bc{k}" for k in range(6)]
          + [f"lg_st{k}" for k in range(3)])
+
+
+def core_text(kind, params):
+    """Netlist and instance of the core of one kind: transistor, settling or swap."""
+    if kind == "transistor":
+        return (f'.include "{ROOT / "circuits" / "pll_core.sp"}"\n',
+                f"xcore\n{core_ports()}\n+ pll_core")
+    if kind == "settling":
+        return (behavioural.netlist(),
+                f"xcore\n{core_ports(clk_out=False)}\n+ pll_core_settling\n"
+                + behavioural.param_text(params))
+    if kind == "swap":
+        return (behavioural.netlist(["dco"]) + swap_core(),
+                f"xcore\n{core_ports()}\n+ pll_core_swap\n" + behavioural.param_text(params))
+    raise ValueError(f"no core of kind {kind}")
 
 
 def loop_deck(ctx, kind, band, fine, reference_delay, stop, reset_at, raw, core_params=None,
               extra_saves=(), max_step=MAX_STEP_PS * 1e-12):
-    """One closed-loop deck, transistor or behavioural core, with the logic in d_cosim."""
+    """One closed-loop deck of a transistor, settling or swap core, with the logic in d_cosim."""
     library = cosim.require_library()
-    if kind == "transistor":
-        core = f'.include "{ROOT / "circuits" / "pll_core.sp"}"\n'
-        instance = f"xcore\n{core_ports()}\n+ pll_core"
-    elif isinstance(kind, dict):
-        core = behavioural.netlist(["dco", "divider", "tdc"]) + mixed_core(kind, core_params)
-        instance = f"xcore\n{core_ports()}\n+ pll_core_mixed"
-    elif kind == "behavioural":
-        core = behavioural.netlist()
-        instance = (f"xcore\n{core_ports()}\n+ pll_core_behav\n"
-                    + behavioural.param_text(core_params))
-    else:
-        raise ValueError(f"no core of kind {kind}")
-    saves = " ".join(f"v({name})" for name in list(SAVED) + list(extra_saves))
+    netlist, instance = core_text(kind, core_params)
+    saves = " ".join(f"v({name})" for name in list(SAVED) + list(extra_saves)
+                     + ([] if kind == "settling" else ["clk_out"]))
     currents = " ".join(f"i({name})" for name in SUPPLIES)
-    title = kind if isinstance(kind, str) else "mixed"
-    return f"""* SITAD closed loop, {title} core
+    return f"""* SITAD closed loop, {kind} core
 {ctx.header}
 .param wire_scale=1 mismatch=0
 {ctx.netlist}
-{core}
+{netlist}
 * supplies, split by block group, ramped over 100 ps from a start at 0 V
 vdco vdd_dco 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 vdiv vdd_div 0 PWL(0 0 {POWER_UP:g} {{vdd}})
@@ -240,18 +333,194 @@ cpad ref_pad 0 {PAD_FARAD:g}
 vreset rst_n 0 PWL(0 0 {reset_at:.6e} 0 {reset_at + 20e-12:.6e} {{vdd}})
 
 {instance}
-cload clk_out 0 {LOAD_FARAD:g}
+{"" if kind == "settling" else f"cload clk_out 0 {LOAD_FARAD:g}"}
 
 {cosim_map.instance(logic_nodes(band, fine), library)}
 .options method=trap
 .control
 save {saves} {currents}
-tran 1p {stop:.6e} 0 {max_step:.3g}{" uic" if kind != "behavioural" else ""}
+tran 1p {stop:.6e} 0 {max_step:.3g} uic
 set filetype=binary
 write {raw} {saves} {currents}
 .endc
 .end
 """
+
+
+# Settling deck check
+
+SETTLING_CORE = "pll_core_settling"
+MAY_BE_BEHAVIOURAL = {"dco_behav", "divider_behav"}
+# Transistor blocks of the settling core and the nets their ports must meet, in port order
+ON_TRANSISTORS = {
+    "ref_buffer": {"in": "ref_pad", "out": "clk_ref"},
+    "tdc": {"start": "clk_ref", "stop": "div"},
+    "retime_ff": {"d": "tc", "clk": "ck2", "q": "div"},
+}
+
+
+def deck_cards(text, seen=None):
+    """Logical lines of a deck in lower case, its .include files read in, continuation lines
+    joined and comments dropped."""
+    seen = set() if seen is None else seen
+    cards, control = [], False
+    for raw in text.splitlines():
+        word = raw.strip().split(" ")[0].lower()
+        if word in (".control", ".endc"):
+            control = word == ".control"
+            continue
+        if control or raw.lstrip().startswith("*"):
+            continue
+        line = raw.split("$")[0].rstrip()
+        if not line.strip():
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise LoopError("a deck begins with a continuation line")
+            cards[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        if words[0].lower() == ".include":
+            path = Path(" ".join(words[1:]).strip("'\""))
+            if not path.is_file():
+                raise LoopError(f"the deck includes {path}, which does not exist")
+            if path.suffix == ".pm":
+                continue
+            if path.resolve() in seen:
+                raise LoopError(f"{path} is included twice")
+            seen.add(path.resolve())
+            cards += deck_cards(path.read_text(), seen)
+            continue
+        cards.append(line.strip().lower())
+    return cards
+
+
+def _instance(card):
+    """Name, nodes and subcircuit of an X card."""
+    words = card.split()
+    named = [k for k, word in enumerate(words) if "=" in word or word == "params:"]
+    end = named[0] if named else len(words)
+    if end < 3:
+        raise LoopError(f"cannot read the instance {card[:60]}")
+    return words[0], words[1:end - 1], words[end - 1]
+
+
+def _subcircuits(cards):
+    """Definitions by name, each with its ports and cards, and the top-level cards."""
+    found, top, current = {}, [], None
+    for card in cards:
+        words = card.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise LoopError(f"subcircuit {words[1]} opens inside {current}")
+            current = words[1]
+            if current in found:
+                raise LoopError(f"subcircuit {current} is defined twice")
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                ports.append(word)
+            found[current] = {"ports": ports, "cards": []}
+        elif words[0] == ".ends":
+            if current is None:
+                raise LoopError("an .ends closes no subcircuit")
+            current = None
+        elif current is not None:
+            found[current]["cards"].append(card)
+        else:
+            top.append(card)
+    if current is not None:
+        raise LoopError(f"subcircuit {current} never ends")
+    return found, top
+
+
+def _transistor_errors(name, subcircuits, path=()):
+    """Why a subcircuit is not built of the kit's devices, capacitors and resistors alone."""
+    if name not in subcircuits:
+        return [f"{name} is not defined"]
+    errors, devices = [], 0
+    for card in subcircuits[name]["cards"]:
+        kind = card[0]
+        if kind == "n":
+            devices += 1
+        elif kind == "x":
+            inner = _instance(card)[2]
+            if inner in path or inner == name:
+                return [f"{name} instantiates itself"]
+            errors += _transistor_errors(inner, subcircuits, path + (name,))
+            devices += 1
+        elif kind not in "cr" and not card.startswith((".param", ".model")):
+            errors.append(f"{name} holds the element {card.split()[0]}, which is not a device, "
+                          "capacitor or resistor")
+    if devices == 0:
+        errors.append(f"{name} holds no transistor")
+    return errors
+
+
+def settling_deck_errors(text):
+    """Every way in which a settling deck breaks the two-run form's settling run.
+
+    Only the DCO, div2, divcount and the ckr and capture flops that read the counter may be
+    behavioural. The reference buffer, the TDC and the retiming flop that makes the divided
+    edge must be the kit's transistors, wired as in the core, and nothing else may drive the
+    divided edge. An empty list means the deck keeps to the form.
+    """
+    try:
+        subcircuits, top = _subcircuits(deck_cards(text))
+    except LoopError as error:
+        return [str(error)]
+    errors = []
+    cores = [card for card in top if card[0] == "x" and _instance(card)[2] == SETTLING_CORE]
+    if len(cores) != 1:
+        return [f"the deck places {len(cores)} instances of {SETTLING_CORE}, one needed"]
+    if SETTLING_CORE not in subcircuits:
+        return [f"{SETTLING_CORE} is not defined"]
+
+    # Sort the core's elements
+    found = {}
+    for card in subcircuits[SETTLING_CORE]["cards"]:
+        if card[0] == "x":
+            name, nodes, block = _instance(card)
+            found.setdefault(block, []).append((name, nodes))
+        elif card[0] != "c" and not card.startswith(".param"):
+            errors.append(f"the core holds the element {card.split()[0]}, a block of its own")
+    for block in sorted(set(found) - set(ON_TRANSISTORS) - MAY_BE_BEHAVIOURAL):
+        errors.append(f"the core places {block}, which is neither a transistor block of the "
+                      "settling run nor the behavioural oscillator or dividers")
+    for block in sorted(MAY_BE_BEHAVIOURAL & set(found)):
+        if len(found[block]) != 1:
+            errors.append(f"the core places {block} {len(found[block])} times")
+
+    # Check each transistor block, its wiring and its make
+    for block, wiring in ON_TRANSISTORS.items():
+        places = found.get(block, [])
+        if len(places) != 1:
+            errors.append(f"the core places {block} {len(places)} times, once needed")
+            continue
+        _, nodes = places[0]
+        ports = subcircuits.get(block, {"ports": []})["ports"]
+        if len(ports) != len(nodes):
+            errors.append(f"{block} has {len(ports)} ports but is placed with {len(nodes)} nodes")
+            continue
+        joined = dict(zip(ports, nodes))
+        for port, net in wiring.items():
+            if joined.get(port) != net:
+                errors.append(f"{block} port {port} meets {joined.get(port)}, not {net}")
+        errors += _transistor_errors(block, subcircuits)
+
+    # Check that the flop alone drives the divided edge
+    for block, places in found.items():
+        for name, nodes in places:
+            if "div" in nodes and block not in ("retime_ff", "tdc"):
+                errors.append(f"{name} ({block}) meets the divided edge")
+    return errors
+
+
+def check_settling_deck(text):
+    errors = settling_deck_errors(text)
+    if errors:
+        raise LoopError("the settling deck breaks the two-run form: " + "; ".join(errors))
 
 
 # Waveform readings
@@ -327,6 +596,8 @@ def run_loop(ctx, workdir, kind, band, fine, cycles, late, core_params=None, nam
     pre_stop = 2.4 * PERIOD
     deck = loop_deck(ctx, kind, band, fine, pre_delay, pre_stop, pre_stop + 1e-9,
                      f"{name}_pre.raw", core_params)
+    if kind == "settling":
+        check_settling_deck(deck)
     say(f"{name}: pre-run of {pre_stop * 1e9:.1f} ns with reset held")
     _, pre_cpu = spice.run(deck, workdir, f"{name}_pre")
     pre = spice.read_raw(workdir / f"{name}_pre.raw")
@@ -334,8 +605,9 @@ def run_loop(ctx, workdir, kind, band, fine, cycles, late, core_params=None, nam
     delay = reference_delay_for(pre, ctx.vdd, late)
 
     stop = delay + (cycles - 1) * PERIOD + 2.5e-9
-    deck = loop_deck(ctx, kind, band, fine, delay, stop, 0.1e-9, f"{name}.raw", core_params,
-                     extra_saves=("xcore.ck2",) if kind == "transistor" else ())
+    deck = loop_deck(ctx, kind, band, fine, delay, stop, 0.1e-9, f"{name}.raw", core_params)
+    if kind == "settling":
+        check_settling_deck(deck)
     say(f"{name}: {cycles} reference cycles, {stop * 1e9:.1f} ns")
     log, cpu = spice.run(deck, workdir, name)
     wave = spice.read_raw(workdir / f"{name}.raw")
@@ -434,25 +706,13 @@ def first_track_index(rows):
 
 # Bench
 
-def fitted_params(fit, tdc_result, div):
-    """Behavioural block parameters from this corner's block measurements.
-
-    The model's outputs take the measured settling time of the TDC outputs after stop, or the
-    shortest delay the model can hold when that is shorter; the logic reads them a reference
-    edge later either way.
-    """
-    least = behavioural.tdc_least_outdelay(tdc_result["step_ps"], tdc_result["skew_7_8_ps"])
-    outdelay = max(tdc_result["valid_ps"], least)
-    if outdelay > tdc_result["valid_ps"]:
-        note(f"TDC model output delay {outdelay:.1f} ps, the least it holds; measured "
-             f"{tdc_result['valid_ps']:.1f} ps")
-    return behavioural.core_params(
-        fit["params"],
-        behavioural.divider_params(div["ck2_delay_ps"], div["delay_ps"], div["ckr_delay_ps"],
-                                   div.get("capture_delay_ps", 25.0),
-                                   div.get("count_delay_ps", 30.0), M),
-        behavioural.tdc_params(tdc_result["step_ps"], tdc_result["skew_7_8_ps"],
-                               tdc_result["skew_8_9_ps"], outdelay))
+def settling_params(blocks):
+    """pll_core_settling parameters from this corner's block measurements."""
+    fit = blocks["dco"]
+    ring = behavioural.ring_params(fit["params"], fit["band"], fit["fine"], DCO_START)
+    divider_set = behavioural.divider_params(blocks["divider"]["timing"], M,
+                                             cref_ff=blocks["flop"]["ckr_farad"] * 1e15)
+    return behavioural.core_params(ring, divider_set), ring
 
 
 def transistor_start_error(tdc_result, code):
@@ -470,9 +730,9 @@ def two_run(ctx, workdir):
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
     slow, fast = blocks["direction"]
 
-    # Settling run on behavioural blocks fitted at this corner
-    params = fitted_params(fit, tdc_result, div)
-    wave, settle_cost = run_loop(ctx, workdir / "settling", "behavioural", fit["band"],
+    # Settling run on the behavioural oscillator and dividers fitted at this corner
+    params, _ = settling_params(blocks)
+    wave, settle_cost = run_loop(ctx, workdir / "settling", "settling", fit["band"],
                                  fit["fine"], SETTLING_CYCLES, SETTLING_LATE, params, "settling")
     rows = cycles_of(wave, ctx.vdd)
     save_cycles(rows, workdir / "settling" / "cycles.json")
@@ -499,8 +759,10 @@ def two_run(ctx, workdir):
     full_minutes = step_cpu * tr_cost["points"] / tr_cost["stop"] * (
         FULL_CYCLES * PERIOD + 3e-9) / 60
 
-    note("two-run form: settling run on behavioural dco, tdc and divider fitted at this "
-         "corner, then ten cycles on transistors started in lock")
+    note("two-run form: the settling run has the DCO, div2, divcount and the ckr and capture "
+         "flops behavioural, fitted at this corner, with ref_buffer, the TDC and the divided-edge "
+         "flop on transistors and no output buffer; then ten cycles on transistors started in "
+         "lock")
     note("locked: settling run lock and settling, transistor run count, sign and window")
     report("locked", locked)
     note("settling run")
@@ -532,6 +794,8 @@ def two_run(ctx, workdir):
     report("tdc_skew_7_8_ps", tdc_result["skew_7_8_ps"])
     report("tdc_skew_8_9_ps", tdc_result["skew_8_9_ps"])
     report("divider_delay_ps", div["delay_ps"])
+    report("flop_delay_ps", blocks["flop"]["flop_ps"])
+    report("ckr_input_ff", blocks["flop"]["ckr_farad"] * 1e15)
     report("s_lock", div["s_lock"])
     report("count_excess_slow", slow)
     report("count_excess_fast", fast)
@@ -570,21 +834,22 @@ def full_run(ctx, workdir):
 
 
 def swap_runs(ctx, workdir, cycles=SWAP_CYCLES):
-    """Swap the behavioural blocks for transistors one at a time, keeping the loop locked."""
+    """The settling run, then the same with the divider chain swapped to transistors."""
     blocks = measure_blocks(ctx, workdir)
-    fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
-    params = fitted_params(fit, tdc_result, div)
-    steps = [{"dco": "behavioural", "divider": "behavioural", "tdc": "transistor"},
-             {"dco": "behavioural", "divider": "transistor", "tdc": "transistor"}]
-    for index, kinds in enumerate(steps, 1):
+    fit, tdc_result = blocks["dco"], blocks["tdc"]
+    band, fine = fit["band"], fit["fine"]
+    params, _ = settling_params(blocks)
+    swap = {key: value for key, value in params.items() if key.startswith("dco_")}
+    swap["dco_edge"] = 10e-12
+    for index, (kind, core) in enumerate((("settling", params), ("swap", swap)), 1):
         name = f"swap{index}"
-        wave, cost = run_loop(ctx, workdir / name, kinds, fit["band"], fit["fine"], cycles,
-                              SETTLING_LATE, params, name)
+        wave, cost = run_loop(ctx, workdir / name, kind, band, fine, cycles, SETTLING_LATE, core,
+                              name)
         rows = cycles_of(wave, ctx.vdd)
         save_cycles(rows, workdir / name / "cycles.json")
         figures = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
-        transistor = "+".join(block for block, kind in kinds.items() if kind == "transistor")
-        note(f"swap {index}: {transistor} on transistors, the rest behavioural")
+        behavioural_blocks = "dco, div2, divcount, ckr and captures" if kind == "settling" else "dco"
+        note(f"swap {index}: {behavioural_blocks} behavioural, the rest on transistors")
         report(f"swap{index}_locked", figures["locked"])
         report(f"swap{index}_lock_cycle",
                figures["lock_cycle"] if figures["lock_cycle"] is not None else -1)
@@ -605,7 +870,7 @@ def run(argv=None):
     parser.add_argument("--full", action="store_true",
                         help=f"run all {FULL_CYCLES} cycles on transistors")
     parser.add_argument("--swap", action="store_true",
-                        help="swap the blocks to transistors one at a time")
+                        help="swap the divider chain to transistors after the settling run")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args(argv)
     ctx = spice.Context(args.corner, workdir=args.workdir)

@@ -2,7 +2,16 @@
 
 import pytest
 
-from sitad import loop
+from sitad import behavioural as bh
+from sitad import loop, spice
+
+FIT = {"t0": 153.8e-12, "tb": 3.47e-12, "tx": 0.092e-12, "txx": -0.00001e-12,
+       "tbx": 0.0003e-12, "b0": 19, "x0": 48}
+TIMING = {"ck2_rise": 29.7, "ck2_fall": 22.6, "ck2_rise_edge": 22.8, "ck2_fall_edge": 20.9,
+          "ck2_rise_shape": [0.03, 0.07, 0.12, 0.17, 0.27, 0.4, 0.49, 0.65, 0.81],
+          "ck2_fall_shape": [0.26, 0.41, 0.51, 0.57, 0.68, 0.79, 0.84, 0.91, 0.96],
+          "tc_rise": 53.1, "tc_fall": 45.5, "tc_rise_edge": 13.1, "tc_fall_edge": 9.3,
+          "count": 24.3, "ckr": 46.0, "capture": 16.8, "capture_edge": 9.1, "osc_period": 153.8}
 
 
 def test_transistor_start_sits_mid_code():
@@ -17,3 +26,97 @@ def test_transistor_start_sits_mid_code():
         loop.transistor_start_error(tdc, 8)
     with pytest.raises(KeyError):
         loop.transistor_start_error({"step_ps": 10.0}, 10)
+
+
+def test_edge_points_follow_the_shape_both_ways():
+    print("drawing ck2 edges from their shape")
+    rising = loop.edge_points(1e-9, 20e-12, TIMING["ck2_rise_shape"], True, 0.7)
+    assert rising[0] == (1e-9, 0.0) and rising[-1] == (pytest.approx(1.02e-9), 0.7)
+    assert rising[5] == (pytest.approx(1e-9 + 0.27 * 20e-12), pytest.approx(0.35))
+    falling = loop.edge_points(1e-9, 20e-12, TIMING["ck2_fall_shape"], False, 0.7)
+    assert falling[0] == (pytest.approx(1e-9), 0.7) and falling[-1][1] == 0.0
+    assert [t for t, _ in falling] == sorted(t for t, _ in falling)
+    assert falling[5] == (pytest.approx(1e-9 + (1 - 0.68) * 20e-12), pytest.approx(0.35))
+
+
+# Settling deck
+
+@pytest.fixture(scope="module")
+def settling_deck():
+    ctx = spice.Context("tt", workdir=spice.ROOT / "runs" / "loop" / "tests")
+    ring = bh.ring_params(FIT, 19, 39, loop.DCO_START)
+    params = bh.core_params(ring, bh.divider_params(TIMING, loop.M, cref_ff=0.1))
+    return ctx, loop.loop_deck(ctx, "settling", 19, 39, 0.6e-9, 50e-9, 0.1e-9, "settling.raw",
+                               params)
+
+
+def with_core(deck, old, new):
+    """The deck with its settling core's text changed, inlined after the includes."""
+    core_path = spice.ROOT / "circuits" / "behavioural" / "pll_core.sp"
+    core = core_path.read_text()
+    assert old in core, old
+    include = f'.include "{core_path}"\n'
+    assert include in deck
+    return deck.replace(include, core.replace(old, new) + "\n")
+
+
+def test_settling_deck_of_the_bench_keeps_to_the_two_run_form(settling_deck):
+    print("checking the bench's own settling deck")
+    _, deck = settling_deck
+    assert loop.settling_deck_errors(deck) == []
+    loop.check_settling_deck(deck)
+
+
+BEHAVIOURAL_TDC = """.subckt tdc_model vdd vss start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+aread [start stop] [ds dp] tdc_model_bridge
+.model tdc_model_bridge adc_bridge(in_low=0.35 in_high=0.35)
+.ends
+"""
+
+
+@pytest.mark.parametrize("what, old, new, extra", [
+    ("a behavioural TDC", "+ tdc\n", "+ tdc_model\n", BEHAVIOURAL_TDC),
+    ("a TDC of the same name with a bridge", "", "", BEHAVIOURAL_TDC.replace("tdc_model", "tdc")),
+    ("a behavioural reference buffer", "xrefbuf vdd_buf vss ref_pad clk_ref ref_buffer",
+     "Bref clk_ref vss V = vdd*(v(ref_pad) > vdd/2)", ""),
+    ("the divided edge from the behavioural divider",
+     "xrediv vdd_div vss tc ck2 div retime_ff", "Rdiv tc div 1", ""),
+    ("a divided-edge flop of gates",
+     "xrediv vdd_div vss tc ck2 div retime_ff", "xrediv vdd_div vss tc ck2 div flop_model",
+     ".subckt flop_model vdd vss d clk q\naff d clk NULL NULL q NULL ff\n"
+     ".model ff d_dff\n.ends\n"),
+    ("swapped TDC inputs", "xtdc vdd_tdc vss clk_ref div", "xtdc vdd_tdc vss div clk_ref", ""),
+    ("a flop clocked by tc", "xrediv vdd_div vss tc ck2 div retime_ff",
+     "xrediv vdd_div vss ck2 tc div retime_ff", ""),
+    ("a source in the core", "* Square the reference", "Vextra extra vss 0\n* Square the reference",
+     ""),
+])
+def test_settling_deck_check_refuses_other_behavioural_blocks(settling_deck, what, old, new,
+                                                              extra):
+    print(f"checking a settling deck with {what}")
+    _, deck = settling_deck
+    changed = with_core(deck, old, new) if old else deck
+    changed = changed.replace("\nxcore\n", f"\n{extra}xcore\n", 1)
+    errors = loop.settling_deck_errors(changed)
+    print(errors)
+    assert errors
+    with pytest.raises(loop.LoopError):
+        loop.check_settling_deck(changed)
+
+
+def test_settling_deck_check_refuses_a_transistor_deck(settling_deck):
+    print("checking a transistor deck as a settling deck")
+    ctx, _ = settling_deck
+    deck = loop.loop_deck(ctx, "transistor", 19, 39, 0.6e-9, 50e-9, 0.1e-9, "t.raw")
+    assert loop.settling_deck_errors(deck)
+
+
+def test_settling_deck_check_reads_the_blocks_the_deck_includes(settling_deck):
+    print("checking a settling deck whose tdc file is a model")
+    _, deck = settling_deck
+    include = f'.include "{spice.ROOT / "circuits" / "tdc.sp"}"\n'
+    assert include in deck
+    changed = deck.replace(include, BEHAVIOURAL_TDC.replace("tdc_model", "tdc"))
+    errors = loop.settling_deck_errors(changed)
+    print(errors)
+    assert any("aread" in error for error in errors)
