@@ -6,7 +6,9 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -30,16 +32,24 @@ PAD_FARAD = 10e-15
 LOAD_FARAD = 20e-15
 
 # Run lengths, in reference cycles from the first reference edge
+SETTLING_AFTER_LOCK = 10
+SETTLING_MARGIN = 2
 SETTLING_CYCLES = 80
 TRANSISTOR_CYCLES = 10
 FULL_CYCLES = 80
 SWAP_CYCLES = 50
 SETTLING_LATE = 40e-12
-POWER_UP = 100e-12
-SETTLED_AFTER = 1e-9
 TRANSISTOR_START_CODE = 10  # the transistor run starts with the TDC reading e = +2
+POWER_UP = 100e-12
+PRE_PULSE = 0.3e-9
+SETTLED_AFTER = 1e-9
+READ_AFTER = 1.0e-9  # the TDC word and the codes are read this long after a reference edge
+TAIL = 1.5e-9
 DCO_START = 150e-12
-MAX_STEP_PS = 3.0  # one time-step limit for the loop runs and the DCO and divider runs that fit them
+# One time-step limit for every loop run and for the DCO and divider runs that fit the settling
+# run. A 5 ps limit on the settling run moved its static phase error by 0.16 ps at tt but saved
+# no CPU, because each step then needs more Newton iterations, and 7 ps stopped the run.
+MAX_STEP_PS = 3.0
 
 
 class LoopError(RuntimeError):
@@ -204,11 +214,21 @@ def measure_divider(ctx, workdir, fit):
 
 
 def measure_blocks(ctx, workdir):
+    costs = {}
+    start = cpu_now()
     result = {"dco": measure_dco(ctx, workdir / "dco")}
+    costs["dco"] = cpu_since(start)
+    start = cpu_now()
     result["tdc"] = tdc.measure(ctx, workdir / "tdc", maxstep_ps=MAX_STEP_PS)
+    costs["tdc"] = cpu_since(start)
+    start = cpu_now()
     result["divider"] = measure_divider(ctx, workdir / "divider", result["dco"])
     result["flop"] = flop_bench(ctx, workdir / "divider", result["divider"]["timing"])
+    costs["divider"] = cpu_since(start)
+    start = cpu_now()
     result["direction"] = divider.direction_check(ctx, workdir / "direction", m=M, cycles=3)
+    costs["direction"] = cpu_since(start)
+    result["cpu"] = costs
     return result
 
 
@@ -305,14 +325,46 @@ def core_text(kind, params):
     raise ValueError(f"no core of kind {kind}")
 
 
-def loop_deck(ctx, kind, band, fine, reference_delay, stop, reset_at, raw, core_params=None,
-              extra_saves=(), max_step=MAX_STEP_PS * 1e-12):
-    """One closed-loop deck of a transistor, settling or swap core, with the logic in d_cosim."""
+def loop_deck(ctx, kind, band, fine, plan, raw, core_params=None):
+    """One closed-loop deck with the logic in d_cosim, which places its own reference.
+
+    The run starts with reset held and one reference pulse, which times the reference
+    buffer. It stops on the first terminal count after SETTLED_AFTER, places the reference
+    source so that its buffered edge leads the coming divided edge by plan["late"], releases
+    reset and resumes. A settling run then stops plan["after_lock"] cycles after lock rises,
+    or at plan["cycles"]; any other run stops after plan["cycles"] reference edges.
+    """
     library = cosim.require_library()
     netlist, instance = core_text(kind, core_params)
-    saves = " ".join(f"v({name})" for name in list(SAVED) + list(extra_saves)
-                     + ([] if kind == "settling" else ["clk_out"]))
+    vdd = ctx.vdd
+    half = vdd / 2
+    period = plan["osc_period"]
+    saves = list(SAVED) + ([] if kind == "settling" else ["clk_out"])
     currents = " ".join(f"i({name})" for name in SUPPLIES)
+    vectors = " ".join(f"v({name})" for name in saves)
+    span = 2 * M * period
+    limit = SETTLED_AFTER + 2 * span + plan["cycles"] * PERIOD + TAIL
+    lock_rule = ""
+    if plan.get("after_lock") is not None:
+        lock_rule = f"""
+* stop once lock has held for its window
+stop when v(lg_lock) > {half:g}
+resume
+let points = length(time)
+let locked = v(lg_lock)[points - 1]
+if locked > {half:g}
+  let lockrise = time[points - 1]
+  let finish = lockrise + {plan["after_lock"] * PERIOD + TAIL:.6e}
+  echo "lock: $&lockrise"
+  delete all
+  stop when time > $&finish
+  resume
+end"""
+    else:
+        lock_rule = f"""
+let finish = delay + {(plan["cycles"] - 1) * PERIOD + TAIL:.6e}
+stop when time > $&finish
+resume"""
     return f"""* SITAD closed loop, {kind} core
 {ctx.header}
 .param wire_scale=1 mismatch=0
@@ -324,13 +376,13 @@ vdiv vdd_div 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 vtdc vdd_tdc 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 vbuf vdd_buf 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 
-* reference through its source impedance
-vref refsource 0 PULSE(0 {{vdd}} {reference_delay:.6e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {PERIOD / 2 - SOURCE_EDGE:.6e} {PERIOD:.6e})
+* reference through its source impedance, one pulse until the control section places it
+vref refsource 0 PULSE(0 {{vdd}} {PRE_PULSE:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} 0.5n 1)
 rref refsource ref_pad {SOURCE_OHM}
 cpad ref_pad 0 {PAD_FARAD:g}
 
-* reset, released before the first reference edge
-vreset rst_n 0 PWL(0 0 {reset_at:.6e} 0 {reset_at + 20e-12:.6e} {{vdd}})
+* reset, held until the control section releases it
+vreset rst_n 0 PWL(0 0 1 0)
 
 {instance}
 {"" if kind == "settling" else f"cload clk_out 0 {LOAD_FARAD:g}"}
@@ -338,10 +390,33 @@ vreset rst_n 0 PWL(0 0 {reset_at:.6e} 0 {reset_at + 20e-12:.6e} {{vdd}})
 {cosim_map.instance(logic_nodes(band, fine), library)}
 .options method=trap
 .control
-save {saves} {currents}
-tran 1p {stop:.6e} 0 {max_step:.3g} uic
+save {vectors} {currents}
+stop when time > {SETTLED_AFTER:g} when v(xcore.tc) > {half:g}
+tran 1p {limit:.6e} 0 {MAX_STEP_PS:g}p uic
+
+* place the reference on the coming divided edge
+meas tran counted when v(xcore.tc)={half:g} rise=last
+meas tran clocked when v(xcore.ck2)={half:g} rise=last
+meas tran buffered when v(clk_ref)={half:g} rise=1
+let now = time[length(time) - 1]
+if clocked > counted
+  let divided = clocked + {plan["flop"]:.6e}
+else
+  let divided = clocked + {2 * period + plan["flop"]:.6e}
+end
+let delay = divided - {plan["late"]:.6e} - (buffered - {PRE_PULSE + SOURCE_EDGE / 2:.6e}) - {SOURCE_EDGE / 2:.6e}
+if delay < now + 100p
+  let delay = delay + {span:.6e}
+end
+let release = now + 20p
+let rise = release + 20p
+echo "placement: now $&now divided $&divided buffered $&buffered delay $&delay"
+alter vref pulse = [ 0 {vdd:g} $&delay {SOURCE_EDGE:g} {SOURCE_EDGE:g} {PERIOD / 2 - SOURCE_EDGE:.6e} {PERIOD:.6e} ]
+alter vreset pwl = [ 0 0 $&release 0 $&rise {vdd:g} ]
+delete all
+{lock_rule}
 set filetype=binary
-write {raw} {saves} {currents}
+write {raw} {vectors} {currents}
 .endc
 .end
 """
@@ -523,6 +598,71 @@ def check_settling_deck(text):
         raise LoopError("the settling deck breaks the two-run form: " + "; ".join(errors))
 
 
+# Runs
+
+def start_deck(deck, workdir, name):
+    """Start ngspice on one deck in its own folder, as spice.run does, without waiting."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    osdi = spice.pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (workdir / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    (workdir / f"{name}.sp").write_text(deck)
+    log = open(workdir / f"{name}.log", "w")
+    proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
+                            stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    return {"proc": proc, "log": log, "workdir": workdir, "name": name, "begun": time.time()}
+
+
+def finish_deck(job):
+    """Wait for one started deck; return its log, CPU seconds and wall seconds.
+
+    The CPU time is that of this ngspice alone, so runs that overlap are counted apart.
+    """
+    _, status, usage = os.wait4(job["proc"].pid, 0)
+    job["proc"].returncode = os.waitstatus_to_exitcode(status)
+    wall = time.time() - job["begun"]
+    job["log"].close()
+    path = job["workdir"] / f"{job['name']}.log"
+    text = path.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if spice.FATAL.search(line)]
+    if job["proc"].returncode != 0 or bad:
+        raise spice.SimulationError(f"ngspice failed on {job['workdir'] / job['name']}.sp "
+                                    f"(exit {job['proc'].returncode}): " + "; ".join(bad[:5]))
+    return text, usage.ru_utime + usage.ru_stime, wall
+
+
+def run_side_by_side(jobs):
+    """Run (deck, workdir, name) jobs, two at a time; return (log, cpu, wall) of each."""
+    results = [None] * len(jobs)
+    pending = list(enumerate(jobs))
+    running = []
+    try:
+        while pending or running:
+            while pending and len(running) < 2:
+                index, (deck, workdir, name) = pending.pop(0)
+                running.append((index, start_deck(deck, workdir, name)))
+            index, job = running.pop(0)
+            results[index] = finish_deck(job)
+    finally:
+        for _, job in running:
+            job["proc"].kill()
+            job["proc"].wait()
+            job["log"].close()
+    return results
+
+
+def placement(log):
+    """Times that the control section printed when it placed the reference, in seconds."""
+    match = re.search(r"placement: now (\S+) divided (\S+) buffered (\S+) delay (\S+)", log)
+    if not match:
+        raise LoopError("the run never placed its reference")
+    values = [float(value) for value in match.groups()]
+    result = dict(zip(("stop", "divided", "buffered", "delay"), values))
+    lock = re.search(r"lock: (\S+)", log)
+    result["lock"] = float(lock.group(1)) if lock else None
+    return result
+
+
 # Waveform readings
 
 def bus(wave, names, when, vdd):
@@ -537,17 +677,17 @@ def signed(value, bits):
     return value - (1 << bits) if value & (1 << (bits - 1)) else value
 
 
-def cycles_of(wave, vdd, first_edge=0):
-    """Per reference edge: edge time, phase error, TDC code, fine code, band, state, captures."""
+def cycles_of(wave, vdd, first_reference):
+    """Per reference edge from first_reference on: edge time, phase error, TDC code, codes."""
     t = wave["time"]
     refs = measure.crossings(t, wave["v(clk_ref)"], vdd / 2)
     divs = measure.crossings(t, wave["v(xcore.div)"], vdd / 2)
-    refs = refs[refs < t[-1] - 2.2e-9][first_edge:]
+    refs = refs[(refs >= first_reference) & (refs < t[-1] - READ_AFTER - 0.2e-9)]
     if len(refs) == 0:
         raise LoopError("no reference edge in the run")
     rows = []
     for edge in refs:
-        after = edge + 1.0e-9
+        after = edge + READ_AFTER
         nearest = divs[np.argmin(np.abs(divs - edge))] if len(divs) else math.nan
         error = nearest - edge if abs(nearest - edge) < PERIOD / 2 else math.nan
         ones = sum(int(np.interp(after, t, wave[f"v(tq{k})"]) > vdd / 2) for k in range(16))
@@ -573,55 +713,33 @@ def save_cycles(rows, path):
     Path(path).write_text(json.dumps(clean, indent=1))
 
 
-def reference_delay_for(pre, vdd, late):
-    """Source delay that puts a reference edge late seconds ahead of a divided edge."""
-    t = pre["time"]
-    divs = measure.crossings(t, pre["v(xcore.div)"], vdd / 2)
-    divs = divs[divs > SETTLED_AFTER]
-    refs = measure.crossings(t, pre["v(clk_ref)"], vdd / 2)
-    if len(divs) < 2 or len(refs) < 1:
-        raise LoopError(f"pre-run shows {len(divs)} divided and {len(refs)} reference edges")
-    buffer_delay = refs[0] - (pre["source_delay"] + SOURCE_EDGE / 2)
-    target = divs[1] - late - buffer_delay - SOURCE_EDGE / 2
-    delay = target - math.floor((target - 0.3e-9) / PERIOD) * PERIOD
-    say(f"divided edges at {divs[0] * 1e9:.4f} and {divs[1] * 1e9:.4f} ns, reference buffer "
-        f"{buffer_delay * 1e12:.1f} ps, source delay {delay * 1e9:.4f} ns")
-    return delay
+def run_plan(osc_period, flop_ps, late, cycles, after_lock=None):
+    """What loop_deck needs to place the reference and end the run."""
+    if late < 0 or not 0 < osc_period < 1e-9 or not 0 < flop_ps < 200:
+        raise LoopError(f"cannot place a reference {late * 1e12:.1f} ps late with an osc period "
+                        f"of {osc_period * 1e12:.1f} ps and a {flop_ps:.1f} ps flop")
+    return {"osc_period": osc_period, "flop": flop_ps * 1e-12, "late": late, "cycles": cycles,
+            "after_lock": after_lock}
 
 
-def run_loop(ctx, workdir, kind, band, fine, cycles, late, core_params=None, name="loop"):
-    """Pre-run with reset held to find the divided edges, then the closed loop."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    pre_delay = 0.3e-9
-    pre_stop = 2.4 * PERIOD
-    deck = loop_deck(ctx, kind, band, fine, pre_delay, pre_stop, pre_stop + 1e-9,
-                     f"{name}_pre.raw", core_params)
-    if kind == "settling":
-        check_settling_deck(deck)
-    say(f"{name}: pre-run of {pre_stop * 1e9:.1f} ns with reset held")
-    _, pre_cpu = spice.run(deck, workdir, f"{name}_pre")
-    pre = spice.read_raw(workdir / f"{name}_pre.raw")
-    pre["source_delay"] = pre_delay
-    delay = reference_delay_for(pre, ctx.vdd, late)
-
-    stop = delay + (cycles - 1) * PERIOD + 2.5e-9
-    deck = loop_deck(ctx, kind, band, fine, delay, stop, 0.1e-9, f"{name}.raw", core_params)
-    if kind == "settling":
-        check_settling_deck(deck)
-    say(f"{name}: {cycles} reference cycles, {stop * 1e9:.1f} ns")
-    log, cpu = spice.run(deck, workdir, name)
+def read_run(ctx, workdir, name, log, cpu, wall):
+    """Waveforms, per-cycle rows and costs of a finished loop run."""
     wave = spice.read_raw(workdir / f"{name}.raw")
+    placed = placement(log)
+    rows = cycles_of(wave, ctx.vdd, placed["delay"])
+    save_cycles(rows, workdir / "cycles.json")
     points = len(wave["time"])
-    say(f"{name}: {cpu:.0f} s CPU for {points} time points")
-    return wave, {"cpu": cpu + pre_cpu, "run_cpu": cpu, "points": points, "stop": stop}
+    say(f"{name}: {cpu:.0f} s CPU, {wall:.0f} s wall for {points} time points, "
+        f"{len(rows)} reference cycles")
+    return wave, rows, {"cpu": cpu, "wall": wall, "points": points, "stop": wave["time"][-1],
+                        "placement": placed}
 
 
 # Figures
 
 def settling_figures(rows, wave, vdd, step):
     errors = np.array([row["error"] for row in rows])
-    track = [k for k, row in enumerate(rows) if row["state"] == TRACK]
-    if not track:
+    if not any(row["state"] == TRACK for row in rows):
         raise LoopError("the logic never entered TRACK")
     cycle, fell = measure.lock_rise(wave["time"], wave["v(lg_lock)"],
                                     [row["edge"] for row in rows], vdd)
@@ -725,44 +843,57 @@ def transistor_start_error(tdc_result, code):
 
 
 def two_run(ctx, workdir):
-    start_cpu = cpu_now()
+    start_cpu, start_wall = cpu_now(), time.time()
     blocks = measure_blocks(ctx, workdir)
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
     slow, fast = blocks["direction"]
+    band, fine = fit["band"], fit["fine"]
 
-    # Settling run on the behavioural oscillator and dividers fitted at this corner
-    params, _ = settling_params(blocks)
-    wave, settle_cost = run_loop(ctx, workdir / "settling", "settling", fit["band"],
-                                 fit["fine"], SETTLING_CYCLES, SETTLING_LATE, params, "settling")
-    rows = cycles_of(wave, ctx.vdd)
-    save_cycles(rows, workdir / "settling" / "cycles.json")
+    # Settling run on the behavioural oscillator and dividers, beside the transistor run
+    params, ring = settling_params(blocks)
+    settling_dir, transistor_dir = workdir / "settling", workdir / "transistor"
+    settling_plan = run_plan(behavioural.ring_period(ring, band, fine), blocks["flop"]["flop_ps"],
+                             SETTLING_LATE, SETTLING_CYCLES,
+                             after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN)
+    settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
+    check_settling_deck(settling_deck)
+
+    # Start the transistor run from the same preset code in the middle of TDC code 10, so that
+    # its first TRACK cycle reads e = +2 and shows the sign of the correction whatever the
+    # corner's TDC step
+    late = transistor_start_error(tdc_result, TRANSISTOR_START_CODE)
+    transistor_plan = run_plan(float(behavioural.dco_period(fit["params"], band, fine)),
+                               blocks["flop"]["flop_ps"], late, TRANSISTOR_CYCLES + 2)
+    transistor_deck = loop_deck(ctx, "transistor", band, fine, transistor_plan, "transistor.raw")
+    say(f"settling and transistor runs side by side from band {band} fine {fine}")
+    results = run_side_by_side([(settling_deck, settling_dir, "settling"),
+                                (transistor_deck, transistor_dir, "transistor")])
+
+    # Read the settling run
+    wave, rows, settle_cost = read_run(ctx, settling_dir, "settling", *results[0])
     settle = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
     final = rows[-1]
     say(f"settling run: lock at cycle {settle['lock_cycle']}, last band {final['band']} "
         f"fine {final['fine']}, static phase error {settle['static_phase_error'] * 1e12:.2f} ps")
+    say(f"settling run: phase errors {[round(float(e) * 1e12, 1) for e in settle['errors']]}")
 
-    # Ten cycles on transistors, started in lock
-    # Start the transistor run in the middle of TDC code 10, so that its first TRACK cycle
-    # reads e = +2 and shows the sign of the correction whatever the corner's TDC step
-    late = transistor_start_error(tdc_result, TRANSISTOR_START_CODE)
-    wave, tr_cost = run_loop(ctx, workdir / "transistor", "transistor", final["band"],
-                             final["fine"], TRANSISTOR_CYCLES + 2, late, name="transistor")
-    rows = cycles_of(wave, ctx.vdd)
-    save_cycles(rows, workdir / "transistor" / "cycles.json")
+    # Read the transistor run
+    wave, rows, tr_cost = read_run(ctx, transistor_dir, "transistor", *results[1])
     first = first_track_index(rows)
     tr = transistor_figures(rows, wave, ctx.vdd, first)
     say(f"transistor run: excess {tr['excess']}, ck2 per period {tr['per_period']}, "
         f"TDC errors {[row['e'] for row in rows]}, fine {[row['fine'] for row in rows]}")
+    say(f"transistor run: phase errors {[round(float(row['error']) * 1e12, 1) for row in rows]}")
 
     locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["in_window"]
-    step_cpu = tr_cost["run_cpu"] / tr_cost["points"]
+    step_cpu = tr_cost["cpu"] / tr_cost["points"]
     full_minutes = step_cpu * tr_cost["points"] / tr_cost["stop"] * (
         FULL_CYCLES * PERIOD + 3e-9) / 60
 
     note("two-run form: the settling run has the DCO, div2, divcount and the ckr and capture "
          "flops behavioural, fitted at this corner, with ref_buffer, the TDC and the divided-edge "
-         "flop on transistors and no output buffer; then ten cycles on transistors started in "
-         "lock")
+         "flop on transistors and no output buffer; the transistor run has every block on "
+         "transistors for ten cycles started in lock, the two side by side")
     note("locked: settling run lock and settling, transistor run count, sign and window")
     report("locked", locked)
     note("settling run")
@@ -770,8 +901,10 @@ def two_run(ctx, workdir):
     report("settled", settle["settled"])
     report("static_phase_error_ps", abs(settle["static_phase_error"]) * 1e12)
     report("static_phase_error_signed_ps", settle["static_phase_error"] * 1e12)
-    report("settling_cycles", SETTLING_CYCLES)
+    report("settling_start_error_ps", start_error(settle["errors"]))
+    report("settling_cycles", len(settle["errors"]))
     report("settling_cpu_s", settle_cost["cpu"])
+    report("settling_wall_s", settle_cost["wall"])
     note("transistor run")
     report("ref_spur_dbc", tr["spur"])
     report("power_mw", tr["power"] * 1e3)
@@ -781,35 +914,48 @@ def two_run(ctx, workdir):
     report("correction_sign_ok", tr["sign_ok"])
     report("in_lock_window", tr["in_window"])
     report("transistor_phase_error_ps", tr["phase_error"] * 1e12)
-    report("transistor_cycles", TRANSISTOR_CYCLES)
+    report("transistor_cycles", len(rows) - first)
     report("transistor_cpu_s", tr_cost["cpu"])
+    report("transistor_wall_s", tr_cost["wall"])
     report("transistor_step_ms", step_cpu * 1e3)
     report("full_run_estimate_min", full_minutes)
     note("block measurements")
-    report("preset_band", fit["band"])
-    report("preset_fine", fit["fine"])
+    report("preset_band", band)
+    report("preset_fine", fine)
     report("fine_lsb_mhz", fit["lsb_hz"] / 1e6)
     report("band_step_lsb", fit["band_step_lsb"])
+    report("dco_fit_residual_khz", fit["residual_hz"] / 1e3)
     report("tdc_step_ps", tdc_result["step_ps"])
     report("tdc_skew_7_8_ps", tdc_result["skew_7_8_ps"])
     report("tdc_skew_8_9_ps", tdc_result["skew_8_9_ps"])
     report("divider_delay_ps", div["delay_ps"])
-    report("flop_delay_ps", blocks["flop"]["flop_ps"])
-    report("ckr_input_ff", blocks["flop"]["ckr_farad"] * 1e15)
     report("s_lock", div["s_lock"])
     report("count_excess_slow", slow)
     report("count_excess_fast", fast)
+    for name, value in blocks["cpu"].items():
+        report(f"{name}_cpu_s", value)
+    report("wall_s", time.time() - start_wall)
     report("cpu_s", cpu_since(start_cpu))
 
 
+def start_error(errors):
+    """The first phase error of a run in ps; a run whose first cycle has none fails."""
+    if math.isnan(errors[0]):
+        raise LoopError("the first cycle of a run has no divided edge near its reference")
+    return float(errors[0]) * 1e12
+
+
 def full_run(ctx, workdir):
-    start_cpu = cpu_now()
+    start_cpu, start_wall = cpu_now(), time.time()
     fit = measure_dco(ctx, workdir / "dco")
     tdc_result = tdc.measure(ctx, workdir / "tdc", maxstep_ps=MAX_STEP_PS)
-    wave, cost = run_loop(ctx, workdir / "full", "transistor", fit["band"], fit["fine"],
-                          FULL_CYCLES, SETTLING_LATE, name="full")
-    rows = cycles_of(wave, ctx.vdd)
-    save_cycles(rows, workdir / "full" / "cycles.json")
+    div = measure_divider(ctx, workdir / "divider", fit)
+    flop = flop_bench(ctx, workdir / "divider", div["timing"])
+    plan = run_plan(float(behavioural.dco_period(fit["params"], fit["band"], fit["fine"])),
+                    flop["flop_ps"], SETTLING_LATE, FULL_CYCLES)
+    deck = loop_deck(ctx, "transistor", fit["band"], fit["fine"], plan, "full.raw")
+    (result,) = run_side_by_side([(deck, workdir / "full", "full")])
+    wave, rows, cost = read_run(ctx, workdir / "full", "full", *result)
     settle = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
     tail = rows[-16:]
     start, stop = tail[0]["edge"], tail[-1]["edge"]
@@ -827,7 +973,8 @@ def full_run(ctx, workdir):
     report("ref_spur_dbc", measure.spur_dbc(out, REFERENCE_HZ))
     report("power_mw", sum(parts.values()) * 1e3)
     report("full_cycles", FULL_CYCLES)
-    report("transistor_step_ms", cost["run_cpu"] / cost["points"] * 1e3)
+    report("transistor_step_ms", cost["cpu"] / cost["points"] * 1e3)
+    report("wall_s", time.time() - start_wall)
     report("cpu_s", cpu_since(start_cpu))
     say(f"phase errors {[round(row['error'] * 1e12, 1) for row in rows]}")
     say(f"fine codes {[row['fine'] for row in rows]}")
@@ -836,17 +983,21 @@ def full_run(ctx, workdir):
 def swap_runs(ctx, workdir, cycles=SWAP_CYCLES):
     """The settling run, then the same with the divider chain swapped to transistors."""
     blocks = measure_blocks(ctx, workdir)
-    fit, tdc_result = blocks["dco"], blocks["tdc"]
+    fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
     band, fine = fit["band"], fit["fine"]
-    params, _ = settling_params(blocks)
+    params, ring = settling_params(blocks)
     swap = {key: value for key, value in params.items() if key.startswith("dco_")}
     swap["dco_edge"] = 10e-12
-    for index, (kind, core) in enumerate((("settling", params), ("swap", swap)), 1):
-        name = f"swap{index}"
-        wave, cost = run_loop(ctx, workdir / name, kind, band, fine, cycles, SETTLING_LATE, core,
-                              name)
-        rows = cycles_of(wave, ctx.vdd)
-        save_cycles(rows, workdir / name / "cycles.json")
+    period = behavioural.ring_period(ring, band, fine)
+    runs = [("swap1", "settling", params), ("swap2", "swap", swap)]
+    jobs = []
+    for name, kind, core in runs:
+        plan = run_plan(period, blocks["flop"]["flop_ps"], SETTLING_LATE, cycles)
+        jobs.append((loop_deck(ctx, kind, band, fine, plan, f"{name}.raw", core),
+                     workdir / name, name))
+    results = run_side_by_side(jobs)
+    for index, ((name, kind, *_), result) in enumerate(zip(runs, results), 1):
+        wave, rows, cost = read_run(ctx, workdir / name, name, *result)
         figures = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
         behavioural_blocks = "dco, div2, divcount, ckr and captures" if kind == "settling" else "dco"
         note(f"swap {index}: {behavioural_blocks} behavioural, the rest on transistors")

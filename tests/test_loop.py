@@ -1,10 +1,13 @@
 """Loop bench helper tests."""
 
+import re
+
 import pytest
 
 from sitad import behavioural as bh
 from sitad import loop, spice
 
+PS = 1e-12
 FIT = {"t0": 153.8e-12, "tb": 3.47e-12, "tx": 0.092e-12, "txx": -0.00001e-12,
        "tbx": 0.0003e-12, "b0": 19, "x0": 48}
 TIMING = {"ck2_rise": 29.7, "ck2_fall": 22.6, "ck2_rise_edge": 22.8, "ck2_fall_edge": 20.9,
@@ -28,6 +31,20 @@ def test_transistor_start_sits_mid_code():
         loop.transistor_start_error({"step_ps": 10.0}, 10)
 
 
+# Placement
+
+def test_placement_reads_the_control_section_and_fails_without_it():
+    print("reading a run's placement")
+    log = ("stop\nplacement: now 3.69E-09 divided 3.97E-09 buffered 3.4E-10 delay 3.89E-09\n"
+           "lock: 1.5e-07\n")
+    placed = loop.placement(log)
+    assert placed["delay"] == pytest.approx(3.89e-9)
+    assert placed["lock"] == pytest.approx(1.5e-7)
+    assert loop.placement(log.replace("lock: 1.5e-07\n", ""))["lock"] is None
+    with pytest.raises(loop.LoopError):
+        loop.placement("no placement here")
+
+
 def test_edge_points_follow_the_shape_both_ways():
     print("drawing ck2 edges from their shape")
     rising = loop.edge_points(1e-9, 20e-12, TIMING["ck2_rise_shape"], True, 0.7)
@@ -46,8 +63,10 @@ def settling_deck():
     ctx = spice.Context("tt", workdir=spice.ROOT / "runs" / "loop" / "tests")
     ring = bh.ring_params(FIT, 19, 39, loop.DCO_START)
     params = bh.core_params(ring, bh.divider_params(TIMING, loop.M, cref_ff=0.1))
-    return ctx, loop.loop_deck(ctx, "settling", 19, 39, 0.6e-9, 50e-9, 0.1e-9, "settling.raw",
-                               params)
+    plan = loop.run_plan(bh.ring_period(ring, 19, 39), 15.3, loop.SETTLING_LATE,
+                         loop.SETTLING_CYCLES,
+                         after_lock=loop.SETTLING_AFTER_LOCK + loop.SETTLING_MARGIN)
+    return ctx, loop.loop_deck(ctx, "settling", 19, 39, plan, "settling.raw", params)
 
 
 def with_core(deck, old, new):
@@ -107,8 +126,48 @@ def test_settling_deck_check_refuses_other_behavioural_blocks(settling_deck, wha
 def test_settling_deck_check_refuses_a_transistor_deck(settling_deck):
     print("checking a transistor deck as a settling deck")
     ctx, _ = settling_deck
-    deck = loop.loop_deck(ctx, "transistor", 19, 39, 0.6e-9, 50e-9, 0.1e-9, "t.raw")
-    assert loop.settling_deck_errors(deck)
+    plan = loop.run_plan(bh.dco_period(FIT, 19, 39), 15.3, 50e-12, 12)
+    assert loop.settling_deck_errors(loop.loop_deck(ctx, "transistor", 19, 39, plan, "t.raw"))
+
+
+def test_settling_deck_places_its_reference_and_stops_after_lock(settling_deck):
+    print("reading the settling deck's control section")
+    _, deck = settling_deck
+    control = deck[deck.index(".control"):]
+    assert re.search(r"^tran 1p \S+ 0 3p uic$", control, re.M)
+    assert "stop when v(lg_lock) > 0.35" in control
+    assert "alter vref pulse" in control and "alter vreset pwl" in control
+    assert control.index("alter vref") < control.index("resume")
+
+
+# Runs side by side
+
+DECK = """* two nodes
+v1 a 0 PULSE(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 1p {stop}
+{extra}
+.endc
+.end
+"""
+
+
+def test_runs_side_by_side_count_their_own_cpu(tmp_path):
+    print("running two decks side by side")
+    jobs = [(DECK.format(stop="20n", extra=""), tmp_path / "a", "a"),
+            (DECK.format(stop="2u", extra=""), tmp_path / "b", "b")]
+    (log_a, cpu_a, wall_a), (log_b, cpu_b, wall_b) = loop.run_side_by_side(jobs)
+    assert cpu_b > cpu_a >= 0 and wall_a > 0 and wall_b > 0
+    assert "No. of Data Rows" in log_b
+
+
+def test_runs_side_by_side_fail_on_an_ngspice_error(tmp_path):
+    print("running a deck that ngspice refuses")
+    jobs = [(DECK.format(stop="20n", extra="meas tran x when v(b)=5 rise=1"), tmp_path, "bad")]
+    with pytest.raises(spice.SimulationError):
+        loop.run_side_by_side(jobs)
 
 
 def test_settling_deck_check_reads_the_blocks_the_deck_includes(settling_deck):
