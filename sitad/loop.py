@@ -24,6 +24,8 @@ TARGET_HZ = N * REFERENCE_HZ
 MID_FINE = 48
 TRACK = 4
 SUPPLIES = ("vdco", "vdiv", "vtdc", "vbuf")
+LOCK_FALLS_AT = 7  # |e| that counts towards a fall of lock
+WINDOW = 2  # |e| that counts towards lock
 
 # The reference source: a clock generator's 50 Ohm with 50 ps edges into a 10 fF pad
 SOURCE_OHM = 50
@@ -39,7 +41,7 @@ TRANSISTOR_CYCLES = 10
 FULL_CYCLES = 80
 SWAP_CYCLES = 50
 SETTLING_LATE = 40e-12
-TRANSISTOR_START_CODE = 10  # the transistor run starts with the TDC reading e = +2
+TRANSISTOR_START_CODE = 13  # the transistor run starts with the TDC reading e = +5
 POWER_UP = 100e-12
 PRE_PULSE = 0.3e-9
 SETTLED_AFTER = 1e-9
@@ -752,8 +754,32 @@ def settling_figures(rows, wave, vdd, step):
             "static_phase_error": float(np.mean(tail)), "errors": errors}
 
 
-def transistor_figures(rows, wave, vdd, first_track, window=2):
-    """Count, correction sign, power and spur of the transistor run."""
+def correction_sign(rows, first_track):
+    """Whether the first TRACK cycle with |e| of 2 or more moves the fine code against e."""
+    for before, after in zip(rows[first_track:], rows[first_track + 1:]):
+        if before["state"] == TRACK and after["state"] == TRACK and abs(before["e"]) >= 2:
+            say(f"transistor run: e = {before['e']:+d} moved fine {before['fine']} to "
+                f"{after['fine']}")
+            return (after["fine"] - before["fine"]) * before["e"] < 0
+    raise LoopError("no TDC error of 2 or more in TRACK, so the correction sign is not shown")
+
+
+def step_settles(errors, window=WINDOW, last=3, falls_at=LOCK_FALLS_AT):
+    """Whether a phase step is pulled in: every TRACK cycle stays inside the range where lock
+    does not fall, and the last cycles read inside the lock window.
+
+    The start is a step of several TDC codes, so the early cycles lie outside the lock window
+    by design; the check is that the loop brings the error back into it within the run.
+    """
+    errors = [int(e) for e in errors]
+    if len(errors) < last + 1:
+        raise LoopError(f"{len(errors)} TRACK cycles cannot show the step settle")
+    inside = all(abs(e) < falls_at for e in errors)
+    return inside and all(abs(e) <= window for e in errors[-last:])
+
+
+def transistor_figures(rows, wave, vdd, first_track):
+    """Count, correction sign, step response, power and spur of the transistor run."""
     track = rows[first_track:]
     if len(track) < 4:
         raise LoopError(f"only {len(track)} TRACK cycles in the transistor run")
@@ -773,17 +799,8 @@ def transistor_figures(rows, wave, vdd, first_track, window=2):
         raise LoopError(f"{len(divs)} divided edges over {len(track)} TRACK cycles")
     count_ok = all(x == 0 for x in excess) and all(c == M for c in per_period)
 
-    # Check the first visible correction
-    sign_ok = None
-    for before, after in zip(rows[first_track - 1:], rows[first_track:]):
-        if before["state"] == TRACK and after["state"] == TRACK and abs(before["e"]) >= 2:
-            sign_ok = (after["fine"] - before["fine"]) * before["e"] < 0
-            say(f"transistor run: e = {before['e']:+d} moved fine {before['fine']} to "
-                f"{after['fine']}")
-            break
-    if sign_ok is None:
-        raise LoopError("no TDC error of 2 or more in TRACK, so the correction sign is not shown")
-    in_window = all(abs(row["e"]) <= window for row in track)
+    sign_ok = correction_sign(rows, first_track)
+    settles = step_settles([row["e"] for row in track])
 
     # Read power and spur over the TRACK cycles
     start, stop = track[0]["edge"], track[-1]["edge"]
@@ -791,7 +808,7 @@ def transistor_figures(rows, wave, vdd, first_track, window=2):
              for name in SUPPLIES}
     out = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2)
     out = out[(out >= start) & (out <= stop)]
-    return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "in_window": int(in_window),
+    return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "settles": int(settles),
             "excess": excess, "per_period": per_period, "power": sum(parts.values()),
             "parts": parts, "spur": measure.spur_dbc(out, REFERENCE_HZ),
             "phase_error": float(np.nanmean([row["error"] for row in track]))}
@@ -858,9 +875,8 @@ def two_run(ctx, workdir):
     settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
     check_settling_deck(settling_deck)
 
-    # Start the transistor run from the same preset code in the middle of TDC code 10, so that
-    # its first TRACK cycle reads e = +2 and shows the sign of the correction whatever the
-    # corner's TDC step
+    # Start the transistor run from the same preset code in the middle of a TDC code above 8,
+    # a step of several TDC codes whose response the model can follow
     late = transistor_start_error(tdc_result, TRANSISTOR_START_CODE)
     transistor_plan = run_plan(float(behavioural.dco_period(fit["params"], band, fine)),
                                blocks["flop"]["flop_ps"], late, TRANSISTOR_CYCLES + 2)
@@ -881,11 +897,12 @@ def two_run(ctx, workdir):
     wave, rows, tr_cost = read_run(ctx, transistor_dir, "transistor", *results[1])
     first = first_track_index(rows)
     tr = transistor_figures(rows, wave, ctx.vdd, first)
+    step = start_error([row["error"] for row in rows[first:]])
     say(f"transistor run: excess {tr['excess']}, ck2 per period {tr['per_period']}, "
         f"TDC errors {[row['e'] for row in rows]}, fine {[row['fine'] for row in rows]}")
     say(f"transistor run: phase errors {[round(float(row['error']) * 1e12, 1) for row in rows]}")
 
-    locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["in_window"]
+    locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["settles"]
     step_cpu = tr_cost["cpu"] / tr_cost["points"]
     full_minutes = step_cpu * tr_cost["points"] / tr_cost["stop"] * (
         FULL_CYCLES * PERIOD + 3e-9) / 60
@@ -893,8 +910,8 @@ def two_run(ctx, workdir):
     note("two-run form: the settling run has the DCO, div2, divcount and the ckr and capture "
          "flops behavioural, fitted at this corner, with ref_buffer, the TDC and the divided-edge "
          "flop on transistors and no output buffer; the transistor run has every block on "
-         "transistors for ten cycles started in lock, the two side by side")
-    note("locked: settling run lock and settling, transistor run count, sign and window")
+         "transistors for ten cycles from a phase step, the two side by side")
+    note("locked: settling run lock and settling, transistor run count, sign and step settling")
     report("locked", locked)
     note("settling run")
     report("lock_cycle", settle["lock_cycle"] if settle["lock_cycle"] is not None else -1)
@@ -912,7 +929,10 @@ def two_run(ctx, workdir):
         report(f"power_{name[1:]}_mw", value * 1e3)
     report("count_ok", tr["count_ok"])
     report("correction_sign_ok", tr["sign_ok"])
-    report("in_lock_window", tr["in_window"])
+    note("step_settles: |e| below 7 in every TRACK cycle and at most 2 in the last three")
+    report("step_settles", tr["settles"])
+    report("transistor_step_ps", step)
+    report("transistor_step_codes", step / tdc_result["step_ps"])
     report("transistor_phase_error_ps", tr["phase_error"] * 1e12)
     report("transistor_cycles", len(rows) - first)
     report("transistor_cpu_s", tr_cost["cpu"])

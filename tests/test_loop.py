@@ -1,5 +1,6 @@
 """Loop bench helper tests."""
 
+import math
 import re
 
 import pytest
@@ -18,10 +19,11 @@ TIMING = {"ck2_rise": 29.7, "ck2_fall": 22.6, "ck2_rise_edge": 22.8, "ck2_fall_e
 
 
 def test_transistor_start_sits_mid_code():
-    print("checking the start lateness for codes 9 and 10 of a 10 ps TDC")
+    print("checking the start lateness for codes 9, 10 and 13 of a 10 ps TDC")
     tdc = {"step_ps": 10.0, "skew_8_9_ps": 5.0}
     assert loop.transistor_start_error(tdc, 10) == pytest.approx(20e-12)
     assert loop.transistor_start_error(tdc, 9) == pytest.approx(10e-12)
+    assert loop.transistor_start_error(tdc, loop.TRANSISTOR_START_CODE) == pytest.approx(50e-12)
     # a slower TDC moves the start out with its step
     assert loop.transistor_start_error({"step_ps": 15.2, "skew_8_9_ps": 9.2}, 10) == \
         pytest.approx(32.0e-12)
@@ -29,6 +31,42 @@ def test_transistor_start_sits_mid_code():
         loop.transistor_start_error(tdc, 8)
     with pytest.raises(KeyError):
         loop.transistor_start_error({"step_ps": 10.0}, 10)
+
+
+def test_transistor_start_is_a_step_of_five_codes_inside_the_lock_range():
+    print("checking the start code against the lock detector")
+    assert 5 <= loop.TRANSISTOR_START_CODE - 8 < loop.LOCK_FALLS_AT
+
+
+# Step response
+
+def test_step_settles_known_answers():
+    print("judging step responses")
+    assert loop.step_settles([5, 5, 4, 4, 3, 3, 2, 2, 1, 2])
+    assert not loop.step_settles([5, 5, 4, 4, 3, 3, 2, 2, 3, 2])
+    assert not loop.step_settles([7, 5, 4, 4, 3, 3, 2, 2, 1, 2])
+    assert not loop.step_settles([2, 2, 1, 2, 3, 3, 4, 4, 5, 5])
+    assert loop.step_settles([-5, -5, -4, -3, -2, -2, -1, 0, -1, -2])
+    with pytest.raises(loop.LoopError):
+        loop.step_settles([5, 4, 3])
+
+
+def rows_of(errors_ps, codes, fines, states):
+    return [{"edge": k * loop.PERIOD, "error": e * PS, "e": c, "fine": f, "state": s}
+            for k, (e, c, f, s) in enumerate(zip(errors_ps, codes, fines, states))]
+
+
+def test_correction_sign_reads_the_first_large_error():
+    print("reading the sign of the first correction")
+    states = [0, 0] + [loop.TRACK] * 5
+    rows = rows_of([51, 51, 50, 44, 38, 33, 29], [0, 0, 5, 4, 4, 3, 3],
+                   [40, 40, 40, 37, 37, 36, 36], states)
+    assert loop.correction_sign(rows, 2)
+    rows[3]["fine"] = 43
+    assert not loop.correction_sign(rows, 2)
+    rows = rows_of([1, 1, 1, 1, 1], [0, 0, 1, 1, 0], [40] * 5, [0, 0] + [loop.TRACK] * 3)
+    with pytest.raises(loop.LoopError):
+        loop.correction_sign(rows, 2)
 
 
 # Placement
