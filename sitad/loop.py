@@ -859,6 +859,44 @@ def transistor_start_error(tdc_result, code):
     return (tdc_result["skew_8_9_ps"] + (code - 9 + 0.5) * step) * 1e-12
 
 
+def block_record(blocks):
+    """The block figures that the loop's model takes, as plain numbers."""
+    fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
+    return {
+        "dco": {"period": dict(fit["params"]), "band": fit["band"], "fine": fit["fine"],
+                "frequency_hz": fit["frequency_hz"], "fine_lsb_hz": fit["lsb_hz"],
+                "band_step_lsb": fit["band_step_lsb"], "fit_residual_hz": fit["residual_hz"]},
+        "tdc": {"step_ps": tdc_result["step_ps"], "skew_7_8_ps": tdc_result["skew_7_8_ps"],
+                "skew_8_9_ps": tdc_result["skew_8_9_ps"], "offset_ps": tdc_result["offset_ps"]},
+        "divider": {"m": M, "delay_ps": div["delay_ps"], "s_lock": div["s_lock"],
+                    "timing_ps": dict(div["timing"])},
+    }
+
+
+def step_record(blocks, rows, first_track, band, fine, late):
+    """The transistor run's phase-step response with its start and the block figures.
+
+    errors_ps holds the divided-minus-reference error of every TRACK cycle, late positive,
+    and the step is the first of them; codes holds the TDC error e and fine the fine code
+    read in the same cycles. placed_ps is the lateness the run was placed with.
+    """
+    step = blocks["tdc"]["step_ps"]
+    track = rows[first_track:]
+    errors = [None if math.isnan(row["error"]) else row["error"] * 1e12 for row in track]
+    if errors[0] is None:
+        raise LoopError("the first TRACK cycle has no divided edge near its reference")
+    return {
+        "start": {"band": band, "fine": fine, "step_ps": errors[0],
+                  "step_codes": errors[0] / step, "placed_ps": late * 1e12,
+                  "code": TRANSISTOR_START_CODE},
+        "errors_ps": errors,
+        "codes": [row["e"] for row in track],
+        "fine": [row["fine"] for row in track],
+        "period_s": PERIOD,
+        "blocks": block_record(blocks),
+    }
+
+
 def two_run(ctx, workdir):
     start_cpu, start_wall = cpu_now(), time.time()
     blocks = measure_blocks(ctx, workdir)
@@ -897,10 +935,11 @@ def two_run(ctx, workdir):
     wave, rows, tr_cost = read_run(ctx, transistor_dir, "transistor", *results[1])
     first = first_track_index(rows)
     tr = transistor_figures(rows, wave, ctx.vdd, first)
-    step = start_error([row["error"] for row in rows[first:]])
+    record = step_record(blocks, rows, first, band, fine, late)
+    (transistor_dir / "step_response.json").write_text(json.dumps(record, indent=1))
     say(f"transistor run: excess {tr['excess']}, ck2 per period {tr['per_period']}, "
         f"TDC errors {[row['e'] for row in rows]}, fine {[row['fine'] for row in rows]}")
-    say(f"transistor run: phase errors {[round(float(row['error']) * 1e12, 1) for row in rows]}")
+    say(f"transistor run: phase errors {[round(e, 1) for e in record['errors_ps'] if e is not None]}")
 
     locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["settles"]
     step_cpu = tr_cost["cpu"] / tr_cost["points"]
@@ -931,8 +970,8 @@ def two_run(ctx, workdir):
     report("correction_sign_ok", tr["sign_ok"])
     note("step_settles: |e| below 7 in every TRACK cycle and at most 2 in the last three")
     report("step_settles", tr["settles"])
-    report("transistor_step_ps", step)
-    report("transistor_step_codes", step / tdc_result["step_ps"])
+    report("transistor_step_ps", record["start"]["step_ps"])
+    report("transistor_step_codes", record["start"]["step_codes"])
     report("transistor_phase_error_ps", tr["phase_error"] * 1e12)
     report("transistor_cycles", len(rows) - first)
     report("transistor_cpu_s", tr_cost["cpu"])

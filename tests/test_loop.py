@@ -1,5 +1,6 @@
 """Loop bench helper tests."""
 
+import json
 import math
 import re
 
@@ -67,6 +68,31 @@ def test_correction_sign_reads_the_first_large_error():
     rows = rows_of([1, 1, 1, 1, 1], [0, 0, 1, 1, 0], [40] * 5, [0, 0] + [loop.TRACK] * 3)
     with pytest.raises(loop.LoopError):
         loop.correction_sign(rows, 2)
+
+
+def test_step_record_carries_start_errors_and_blocks():
+    print("writing the step record for the model")
+    blocks = {"dco": {"params": FIT, "band": 19, "fine": 39, "frequency_hz": 6.5e9,
+                      "lsb_hz": 3.9e6, "band_step_lsb": 37.7, "residual_hz": 3e5},
+              "tdc": {"step_ps": 10.2, "skew_7_8_ps": -5.2, "skew_8_9_ps": 5.2,
+                      "offset_ps": 0.0},
+              "divider": {"delay_ps": 51.7, "s_lock": 13, "timing": {"ck2_rise": 29.7}}}
+    rows = rows_of([51, 51, 50, 44], [0, 0, 5, 4], [39, 39, 39, 36],
+                   [0, 0, loop.TRACK, loop.TRACK])
+    rows[0]["error"] = math.nan
+    record = loop.step_record(blocks, rows, 2, 19, 39, 51e-12)
+    assert record["start"] == {"band": 19, "fine": 39, "step_ps": pytest.approx(50.0),
+                               "step_codes": pytest.approx(50 / 10.2),
+                               "placed_ps": pytest.approx(51.0),
+                               "code": loop.TRANSISTOR_START_CODE}
+    assert record["errors_ps"] == pytest.approx([50, 44])
+    assert record["codes"] == [5, 4] and record["fine"] == [39, 36]
+    assert record["blocks"]["tdc"]["step_ps"] == 10.2
+    assert record["blocks"]["dco"]["period"]["tb"] == FIT["tb"]
+    json.dumps(record)
+    rows[2]["error"] = math.nan
+    with pytest.raises(loop.LoopError):
+        loop.step_record(blocks, rows, 2, 19, 39, 51e-12)
 
 
 # Placement
