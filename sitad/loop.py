@@ -53,6 +53,9 @@ DCO_START = 150e-12
 # no CPU, because each step then needs more Newton iterations, and 7 ps stopped the run.
 MAX_STEP_PS = 3.0
 
+# The direction check runs the counter two steps of N either side of 2M times the reference
+DIRECTION_HZ = ((2 * M - 2) * REFERENCE_HZ, (2 * M + 2) * REFERENCE_HZ)
+
 
 class LoopError(RuntimeError):
     pass
@@ -101,7 +104,33 @@ def measure_dco(ctx, workdir):
         f"band step {step / lsb:.1f} LSB, fit residual {residual / 1e3:.0f} kHz")
     return {"params": params, "band": band, "fine": fine, "lsb_hz": lsb,
             "band_step_lsb": step / lsb, "residual_hz": residual,
-            "frequency_hz": 1 / behavioural.dco_period(params, band, fine)}
+            "frequency_hz": 1 / behavioural.dco_period(params, band, fine),
+            "coarse": {"bands": bands, "fine": MID_FINE, "frequencies_hz": list(freqs)}}
+
+
+def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ):
+    """DCO codes (slow_code, fast_code) nearest the direction check's two frequencies.
+
+    The period is close to linear in band, so the band for each target is interpolated in
+    period between the swept bands and rounded; the fine code is the sweep's own.
+    """
+    bands = [behavioural._integer("band", band, 0, 63) for band in bands]
+    fine = behavioural._integer("fine", fine, 0, 96)
+    frequencies = [behavioural._number("frequency", f) for f in frequencies]
+    if len(bands) != len(frequencies) or len(bands) < 2:
+        raise ValueError(f"{len(bands)} bands against {len(frequencies)} frequencies")
+    order = np.argsort(bands)
+    bands = np.asarray(bands)[order]
+    periods = 1 / np.asarray(frequencies)[order]
+    if np.any(np.diff(bands) <= 0) or np.any(np.diff(periods) <= 0):
+        raise ValueError("the period must grow with the band over distinct bands")
+    codes = []
+    for target in targets:
+        if not periods[0] <= 1 / target <= periods[-1]:
+            raise ValueError(f"{target / 1e9:.3f} GHz lies outside the sweep, "
+                             f"{1e-9 / periods[-1]:.3f} to {1e-9 / periods[0]:.3f} GHz")
+        codes.append((int(round(np.interp(1 / target, periods, bands))), fine))
+    return {"slow_code": codes[0], "fast_code": codes[1]}
 
 
 def edge_points(start, duration, points, rising, vdd):
@@ -902,6 +931,8 @@ def two_run(ctx, workdir):
     blocks = measure_blocks(ctx, workdir)
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
     slow, fast = blocks["direction"]
+    codes = direction_codes(fit["coarse"]["bands"], fit["coarse"]["frequencies_hz"],
+                            fit["coarse"]["fine"])
     band, fine = fit["band"], fit["fine"]
 
     # Settling run on the behavioural oscillator and dividers, beside the transistor run
@@ -991,6 +1022,8 @@ def two_run(ctx, workdir):
     report("s_lock", div["s_lock"])
     report("count_excess_slow", slow)
     report("count_excess_fast", fast)
+    note(f"direction codes from the coarse sweep: slow {codes['slow_code']}, "
+         f"fast {codes['fast_code']}")
     for name, value in blocks["cpu"].items():
         report(f"{name}_cpu_s", value)
     report("wall_s", time.time() - start_wall)

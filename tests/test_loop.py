@@ -39,6 +39,44 @@ def test_transistor_start_is_a_step_of_five_codes_inside_the_lock_range():
     assert 5 <= loop.TRANSISTOR_START_CODE - 8 < loop.LOCK_FALLS_AT
 
 
+# Direction codes
+
+BANDS = [0, 16, 32, 48, 63]
+
+
+def linear_sweep(slope=3.6e-12, start=85e-12):
+    return [1 / (start + slope * band) for band in BANDS]
+
+
+def test_direction_codes_interpolate_the_period_in_band():
+    print("picking the direction codes from a linear sweep")
+    codes = loop.direction_codes(BANDS, linear_sweep(), 48)
+    # 6.0 GHz is 166.67 ps, band 22.69; 7.0 GHz is 142.86 ps, band 16.07
+    assert codes == {"slow_code": (23, 48), "fast_code": (16, 48)}
+    assert codes["slow_code"][0] > codes["fast_code"][0]
+
+
+def test_direction_codes_do_not_depend_on_the_sweep_order():
+    print("picking the direction codes from a reversed sweep")
+    forward = loop.direction_codes(BANDS, linear_sweep(), 48)
+    backward = loop.direction_codes(BANDS[::-1], linear_sweep()[::-1], 48)
+    assert forward == backward
+
+
+@pytest.mark.parametrize("bands, freqs, fine", [
+    (BANDS, linear_sweep(slope=0.5e-12), 48),           # 6.0 GHz lies beyond band 63
+    (BANDS, linear_sweep()[::-1], 48),                  # frequency rises with the band
+    (BANDS[:4], linear_sweep(), 48),                    # lengths differ
+    (BANDS, linear_sweep()[:4] + [float("nan")], 48),   # garbled frequency
+    (BANDS, linear_sweep(), 97),                        # no such fine code
+    ([0, 16, 16, 48, 63], linear_sweep(), 48),          # a band twice
+])
+def test_direction_codes_refuse_garbled_sweeps(bands, freqs, fine):
+    print("picking the direction codes from a garbled sweep")
+    with pytest.raises(ValueError):
+        loop.direction_codes(bands, freqs, fine)
+
+
 # Step response
 
 def test_step_settles_known_answers():
