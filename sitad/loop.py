@@ -48,10 +48,7 @@ SETTLED_AFTER = 1e-9
 READ_AFTER = 1.0e-9  # the TDC word and the codes are read this long after a reference edge
 TAIL = 1.5e-9
 DCO_START = 150e-12
-# One time-step limit for every loop run and for the DCO and divider runs that fit the settling
-# run. A 5 ps limit on the settling run moved its static phase error by 0.16 ps at tt but saved
-# no CPU, because each step then needs more Newton iterations, and 7 ps stopped the run.
-MAX_STEP_PS = 3.0
+MAX_STEP_PS = 3.0  # one time-step limit for the transistor loop and the DCO runs that fit it
 
 # The direction check runs the counter two steps of N either side of 2M times the reference
 DIRECTION_HZ = ((2 * M - 2) * REFERENCE_HZ, (2 * M + 2) * REFERENCE_HZ)
@@ -375,7 +372,6 @@ def loop_deck(ctx, kind, band, fine, plan, raw, core_params=None):
     vectors = " ".join(f"v({name})" for name in saves)
     span = 2 * M * period
     limit = SETTLED_AFTER + 2 * span + plan["cycles"] * PERIOD + TAIL
-    lock_rule = ""
     if plan.get("after_lock") is not None:
         lock_rule = f"""
 * stop once lock has held for its window
@@ -839,8 +835,7 @@ def transistor_figures(rows, wave, vdd, first_track):
     out = out[(out >= start) & (out <= stop)]
     return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "settles": int(settles),
             "excess": excess, "per_period": per_period, "power": sum(parts.values()),
-            "parts": parts, "spur": measure.spur_dbc(out, REFERENCE_HZ),
-            "phase_error": float(np.nanmean([row["error"] for row in track]))}
+            "parts": parts, "spur": measure.spur_dbc(out, REFERENCE_HZ)}
 
 
 def cpu_now():
@@ -970,7 +965,7 @@ def two_run(ctx, workdir):
     (transistor_dir / "step_response.json").write_text(json.dumps(record, indent=1))
     say(f"transistor run: excess {tr['excess']}, ck2 per period {tr['per_period']}, "
         f"TDC errors {[row['e'] for row in rows]}, fine {[row['fine'] for row in rows]}")
-    say(f"transistor run: phase errors {[round(e, 1) for e in record['errors_ps'] if e is not None]}")
+    say(f"transistor run: phase errors {[round(float(e), 1) for e in record['errors_ps'] if e is not None]}")
 
     locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["settles"]
     step_cpu = tr_cost["cpu"] / tr_cost["points"]
@@ -1003,7 +998,6 @@ def two_run(ctx, workdir):
     report("step_settles", tr["settles"])
     report("transistor_step_ps", record["start"]["step_ps"])
     report("transistor_step_codes", record["start"]["step_codes"])
-    report("transistor_phase_error_ps", tr["phase_error"] * 1e12)
     report("transistor_cycles", len(rows) - first)
     report("transistor_cpu_s", tr_cost["cpu"])
     report("transistor_wall_s", tr_cost["wall"])
