@@ -48,10 +48,10 @@ SETTLED_AFTER = 1e-9
 READ_AFTER = 1.0e-9  # the TDC word and the codes are read this long after a reference edge
 TAIL = 1.5e-9
 DCO_START = 150e-12
-MAX_STEP_PS = 3.0  # one time-step limit for the transistor loop and the DCO runs that fit it
-# The settling run takes a looser limit. Against 3 ps it moved the static phase error at tt
-# by 0.24 ps and saved 28% of the CPU; a 7 ps limit stopped the run at "timestep too small".
-SETTLING_STEP_PS = 5.0
+# One time-step limit for every loop run and for the DCO and divider runs that fit the settling
+# run. A 5 ps limit saved 28% of the settling run's CPU at tt and moved its static phase error
+# by 0.24 ps, but at ff a 5 ps and a 4 ps limit both stopped the run at "timestep too small".
+MAX_STEP_PS = 3.0
 
 # The direction check runs the counter two steps of N either side of 2M times the reference
 DIRECTION_HZ = ((2 * M - 2) * REFERENCE_HZ, (2 * M + 2) * REFERENCE_HZ)
@@ -422,7 +422,7 @@ vreset rst_n 0 PWL(0 0 1 0)
 .control
 save {vectors} {currents}
 stop when time > {SETTLED_AFTER:g} when v(xcore.tc) > {half:g}
-tran 1p {limit:.6e} 0 {plan["step"]:.3g} uic
+tran 1p {limit:.6e} 0 {MAX_STEP_PS:g}p uic
 
 * place the reference on the coming divided edge
 meas tran counted when v(xcore.tc)={half:g} rise=last
@@ -743,13 +743,13 @@ def save_cycles(rows, path):
     Path(path).write_text(json.dumps(clean, indent=1))
 
 
-def run_plan(osc_period, flop_ps, late, cycles, after_lock=None, step_ps=MAX_STEP_PS):
+def run_plan(osc_period, flop_ps, late, cycles, after_lock=None):
     """What loop_deck needs to place the reference and end the run."""
     if late < 0 or not 0 < osc_period < 1e-9 or not 0 < flop_ps < 200:
         raise LoopError(f"cannot place a reference {late * 1e12:.1f} ps late with an osc period "
                         f"of {osc_period * 1e12:.1f} ps and a {flop_ps:.1f} ps flop")
     return {"osc_period": osc_period, "flop": flop_ps * 1e-12, "late": late, "cycles": cycles,
-            "after_lock": after_lock, "step": step_ps * 1e-12}
+            "after_lock": after_lock}
 
 
 def read_run(ctx, workdir, name, log, cpu, wall):
@@ -938,8 +938,7 @@ def two_run(ctx, workdir):
     settling_dir, transistor_dir = workdir / "settling", workdir / "transistor"
     settling_plan = run_plan(behavioural.ring_period(ring, band, fine), blocks["flop"]["flop_ps"],
                              SETTLING_LATE, SETTLING_CYCLES,
-                             after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN,
-                             step_ps=SETTLING_STEP_PS)
+                             after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN)
     settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
     check_settling_deck(settling_deck)
 
@@ -1082,8 +1081,7 @@ def swap_runs(ctx, workdir, cycles=SWAP_CYCLES):
     runs = [("swap1", "settling", params), ("swap2", "swap", swap)]
     jobs = []
     for name, kind, core in runs:
-        plan = run_plan(period, blocks["flop"]["flop_ps"], SETTLING_LATE, cycles,
-                        step_ps=SETTLING_STEP_PS if kind == "settling" else MAX_STEP_PS)
+        plan = run_plan(period, blocks["flop"]["flop_ps"], SETTLING_LATE, cycles)
         jobs.append((loop_deck(ctx, kind, band, fine, plan, f"{name}.raw", core),
                      workdir / name, name))
     results = run_side_by_side(jobs)

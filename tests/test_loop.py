@@ -167,8 +167,7 @@ def settling_deck():
     params = bh.core_params(ring, bh.divider_params(TIMING, loop.M, cref_ff=0.1))
     plan = loop.run_plan(bh.ring_period(ring, 19, 39), 15.3, loop.SETTLING_LATE,
                          loop.SETTLING_CYCLES,
-                         after_lock=loop.SETTLING_AFTER_LOCK + loop.SETTLING_MARGIN,
-                         step_ps=loop.SETTLING_STEP_PS)
+                         after_lock=loop.SETTLING_AFTER_LOCK + loop.SETTLING_MARGIN)
     return ctx, loop.loop_deck(ctx, "settling", 19, 39, plan, "settling.raw", params)
 
 
@@ -237,7 +236,7 @@ def test_settling_deck_places_its_reference_and_stops_after_lock(settling_deck):
     print("reading the settling deck's control section")
     _, deck = settling_deck
     control = deck[deck.index(".control"):]
-    assert re.search(r"^tran 1p \S+ 0 5e-12 uic$", control, re.M)
+    assert re.search(r"^tran 1p \S+ 0 3p uic$", control, re.M)
     assert "stop when v(lg_lock) > 0.35" in control
     assert "alter vref pulse" in control and "alter vreset pwl" in control
     assert control.index("alter vref") < control.index("resume")
