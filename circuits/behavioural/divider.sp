@@ -111,12 +111,13 @@ Actg tgd ckrd NULL NULL ct NULL divider_capture
 * Shape ck2 as the transistor div2 drives it
 * A ramp from 0 to 1 V runs through the measured edge, level against the ramp, so the flop
 * that makes the divided edge sees the slow approach to the rail as well as the mid-rail
-* time. A step picks the rising or the falling shape; both meet at the ramp's ends.
+* time. A step picks the rising or the falling shape; both meet at the ramp's ends, so the
+* step's own 1 ps edge, the shortest a bridge keeps, moves the foot of an edge by a few mV.
 Ack2a [ck2d] [ck2u] divider_ck2_ramp
 .model divider_ck2_ramp dac_bridge(out_low=0 out_high=1 t_rise={ck2_rise_edge}
 + t_fall={ck2_fall_edge} input_load=0)
 Ack2s [ck2d] [ck2s] divider_ck2_step
-.model divider_ck2_step dac_bridge(out_low=0 out_high=1 t_rise=1f t_fall=1f input_load=0)
+.model divider_ck2_step dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p input_load=0)
 Bck2 ck2 vss V = vdd*(v(ck2s) > 0.5
 + ? pwl(v(ck2u), 0, 0, {ck2_rise_u1}, 0.05, {ck2_rise_u2}, 0.1, {ck2_rise_u3}, 0.2,
 + {ck2_rise_u4}, 0.3, {ck2_rise_u5}, 0.5, {ck2_rise_u6}, 0.7, {ck2_rise_u7}, 0.8,
