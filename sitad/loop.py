@@ -703,10 +703,6 @@ def bus(wave, names, when, vdd):
     return value
 
 
-def signed(value, bits):
-    return value - (1 << bits) if value & (1 << (bits - 1)) else value
-
-
 def cycles_of(wave, vdd, first_reference):
     """Per reference edge from first_reference on: edge time, phase error, TDC code, codes."""
     t = wave["time"]
