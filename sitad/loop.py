@@ -3,9 +3,12 @@
 import argparse
 import contextlib
 import json
-import os
 import math
+import os
+import re
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +24,8 @@ TARGET_HZ = N * REFERENCE_HZ
 MID_FINE = 48
 TRACK = 4
 SUPPLIES = ("vdco", "vdiv", "vtdc", "vbuf")
+LOCK_FALLS_AT = 7  # |e| that counts towards a fall of lock
+WINDOW = 2  # |e| that counts towards lock
 
 # The reference source: a clock generator's 50 Ohm with 50 ps edges into a 10 fF pad
 SOURCE_OHM = 50
@@ -29,15 +34,27 @@ PAD_FARAD = 10e-15
 LOAD_FARAD = 20e-15
 
 # Run lengths, in reference cycles from the first reference edge
+SETTLING_AFTER_LOCK = 10
+SETTLING_MARGIN = 2
 SETTLING_CYCLES = 80
 TRANSISTOR_CYCLES = 10
 FULL_CYCLES = 80
 SWAP_CYCLES = 50
 SETTLING_LATE = 40e-12
+TRANSISTOR_START_CODE = 13  # the transistor run starts with the TDC reading e = +5
 POWER_UP = 100e-12
+PRE_PULSE = 0.3e-9
 SETTLED_AFTER = 1e-9
-TRANSISTOR_START_CODE = 10  # the transistor run starts with the TDC reading e = +2
-MAX_STEP_PS = 3.0  # one time-step limit for the transistor loop and the DCO runs that fit it
+READ_AFTER = 1.0e-9  # the TDC word and the codes are read this long after a reference edge
+TAIL = 1.5e-9
+DCO_START = 150e-12
+# One time-step limit for every loop run and for the DCO and divider runs that fit the settling
+# run. A 5 ps limit saved 28% of the settling run's CPU at tt and moved its static phase error
+# by 0.24 ps, but at ff a 5 ps and a 4 ps limit both stopped the run at "timestep too small".
+MAX_STEP_PS = 3.0
+
+# The direction check runs the counter two steps of N either side of 2M times the reference
+DIRECTION_HZ = ((2 * M - 2) * REFERENCE_HZ, (2 * M + 2) * REFERENCE_HZ)
 
 
 class LoopError(RuntimeError):
@@ -87,17 +104,162 @@ def measure_dco(ctx, workdir):
         f"band step {step / lsb:.1f} LSB, fit residual {residual / 1e3:.0f} kHz")
     return {"params": params, "band": band, "fine": fine, "lsb_hz": lsb,
             "band_step_lsb": step / lsb, "residual_hz": residual,
-            "frequency_hz": 1 / behavioural.dco_period(params, band, fine)}
+            "frequency_hz": 1 / behavioural.dco_period(params, band, fine),
+            "coarse": {"bands": bands, "fine": MID_FINE, "frequencies_hz": list(freqs)}}
+
+
+def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ):
+    """DCO codes (slow_code, fast_code) nearest the direction check's two frequencies.
+
+    The period is close to linear in band, so the band for each target is interpolated in
+    period between the swept bands and rounded; the fine code is the sweep's own.
+    """
+    bands = [behavioural._integer("band", band, 0, 63) for band in bands]
+    fine = behavioural._integer("fine", fine, 0, 96)
+    frequencies = [behavioural._number("frequency", f) for f in frequencies]
+    if len(bands) != len(frequencies) or len(bands) < 2:
+        raise ValueError(f"{len(bands)} bands against {len(frequencies)} frequencies")
+    order = np.argsort(bands)
+    bands = np.asarray(bands)[order]
+    periods = 1 / np.asarray(frequencies)[order]
+    if np.any(np.diff(bands) <= 0) or np.any(np.diff(periods) <= 0):
+        raise ValueError("the period must grow with the band over distinct bands")
+    codes = []
+    for target in targets:
+        if not periods[0] <= 1 / target <= periods[-1]:
+            raise ValueError(f"{target / 1e9:.3f} GHz lies outside the sweep, "
+                             f"{1e-9 / periods[-1]:.3f} to {1e-9 / periods[0]:.3f} GHz")
+        codes.append((int(round(np.interp(1 / target, periods, bands))), fine))
+    return {"slow_code": codes[0], "fast_code": codes[1]}
+
+
+def edge_points(start, duration, points, rising, vdd):
+    """PWL points of one ck2 edge of the measured shape, starting at start."""
+    levels = behavioural.SHAPE_LEVELS[1:-1]
+    ramp = [(0.0, 0.0)] + list(zip(points, levels)) + [(1.0, 1.0)]
+    if rising:
+        return [(start + u * duration, level * vdd) for u, level in ramp]
+    return [(start + (1 - u) * duration, level * vdd) for u, level in reversed(ramp)]
+
+
+def flop_bench(ctx, workdir, timing):
+    """The retiming flop as the settling run places it: its d-pin capacitance and its delay.
+
+    Two flops with d ramped and the clock held low or high give the input capacitance that
+    the behavioural ckr flop puts on clk_ref, averaged over both levels. A third, clocked by
+    two ck2 edges of the measured shape, loads div with the transistor TDC's stop input as
+    the core does, and gives the delay from ck2 to the divided edge. Every node starts at
+    0 V under a supply ramp, as in the loop, because the flops' dynamic nodes float at DC.
+    """
+    workdir = Path(workdir)
+    vdd = ctx.vdd
+    ramp_at, ramp = 150e-12, 20e-12
+    rise, fall = timing["ck2_rise_edge"] * 1e-12, timing["ck2_fall_edge"] * 1e-12
+    first = 250e-12
+    second = first + 2 * timing["osc_period"] * 1e-12
+    stop = second + 80e-12
+    clock = ([(0.0, 0.0)] + edge_points(first, rise, timing["ck2_rise_shape"], True, vdd)
+             + edge_points(first + 0.5 * (second - first), fall, timing["ck2_fall_shape"],
+                           False, vdd)
+             + edge_points(second, rise, timing["ck2_rise_shape"], True, vdd))
+    level_at = second - 0.5 * (second - first) + 40e-12
+    pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in clock)
+    outputs = " ".join(f"q{k}" for k in range(16))
+    deck = f"""* retiming flop input and delay
+{ctx.header}
+.param wire_scale=1 mismatch=0
+{ctx.netlist}
+vsupply vdd 0 PWL(0 0 {POWER_UP:g} {{vdd}})
+vlow dlow 0 PWL(0 0 {ramp_at:g} 0 {ramp_at + ramp:g} {{vdd}})
+vhigh dhigh 0 PWL(0 0 {ramp_at:g} 0 {ramp_at + ramp:g} {{vdd}})
+xlow vdd 0 dlow 0 qlow retime_ff
+xhigh vdd 0 dhigh vdd qhigh retime_ff
+vclock ck2 0 PWL({pwl})
+vterm tc 0 PWL(0 0 {level_at:.6e} 0 {level_at + ramp:.6e} {{vdd}})
+xflop vdd 0 tc ck2 div retime_ff
+xtdc vdd 0 0 div {outputs} tdc
+{"".join(f"c{name} {name} 0 {{cwire*cscale*wire_scale}}{chr(10)}" for name in ("div", "ck2", "tc"))}
+{"".join(f"cq{k} q{k} 0 {cosim_map.LOGIC_INPUT_FF:g}f{chr(10)}" for k in range(16))}
+.options method=trap
+.control
+tran 0.1p {stop:.6e} 0 1p uic
+set filetype=binary
+write flop.raw i(vlow) i(vhigh) v(ck2) v(div)
+.endc
+.end
+"""
+    _, cpu = spice.run(deck, workdir, "flop")
+    wave = spice.read_raw(workdir / "flop.raw")
+    farads = []
+    for name in ("vlow", "vhigh"):
+        key = f"i({name})"
+        if key not in wave:
+            raise LoopError(f"the flop run lacks {key}")
+        t, current = measure.checked(wave["time"], wave[key])
+        inside = (t >= ramp_at - 10e-12) & (t <= first - 10e-12)
+        farads.append(-np.trapezoid(current[inside], t[inside]) / vdd)
+    farad = float(np.mean(farads))
+    if not 0 < farad < 5e-15:
+        raise LoopError(f"flop input capacitance {farad * 1e15:.3f} fF is not credible")
+    clocks = measure.crossings(wave["time"], wave["v(ck2)"], vdd / 2)
+    divs = measure.crossings(wave["time"], wave["v(div)"], vdd / 2)
+    divs = divs[divs > clocks[-1]]
+    if len(clocks) != 2 or len(divs) != 1:
+        raise LoopError(f"the flop run shows {len(clocks)} clock and {len(divs)} divided edges")
+    delay = float(divs[0] - clocks[-1]) * 1e12
+    if not 0 < delay < 100:
+        raise LoopError(f"flop delay {delay:.1f} ps is not credible")
+    say(f"retiming flop: d input {farad * 1e15:.3f} fF (clk low {farads[0] * 1e15:.3f}, "
+        f"high {farads[1] * 1e15:.3f}), ck2 to div {delay:.2f} ps into the TDC's stop, "
+        f"{cpu:.1f} s CPU")
+    return {"ckr_farad": farad, "flop_ps": delay, "cpu_s": cpu}
+
+
+def measure_divider(ctx, workdir, fit):
+    """Edge timing of the transistor chain run from the DCO at the preset code."""
+    workdir = Path(workdir)
+    period = 1 / fit["frequency_hz"]
+    t_stop = SETTLED_AFTER + (2 * M + 8) * period + 0.3e-9
+    deck = divider.chain_deck(ctx, M, t_stop, osc_text=dco.fixed_code_text(fit["band"], fit["fine"]),
+                              ref_first=SETTLED_AFTER + 0.1e-9, raw="chain.raw")
+
+    # Run the chain at the loop's own time-step limit, as the DCO fit does, so that the
+    # settling run's dividers are fitted to the same discretised circuit
+    deck, count = re.subn(r"^(\.tran \S+ \S+ 0 )\S+( uic)$", rf"\g<1>{MAX_STEP_PS:g}p\2", deck,
+                          flags=re.M)
+    if count != 1:
+        raise LoopError("the chain deck has no single .tran line to set its step")
+    say(f"divider: chain from the DCO at band {fit['band']} fine {fit['fine']}, "
+        f"{t_stop * 1e9:.1f} ns")
+    _, cpu = spice.run(deck, workdir, "chain")
+    wave = spice.read_raw(workdir / "chain.raw")
+    timing = behavioural.chain_timing(wave, ctx.vdd, SETTLED_AFTER)
+    after_reload = divider.edges(wave["time"], wave["v(div)"], ctx.vdd, True)
+    counted = divider.counter_states(wave, ctx.vdd, M, after_reload[after_reload > SETTLED_AFTER][0])
+    s_lock = behavioural.lock_state(wave, ctx.vdd, SETTLED_AFTER, timing)
+    say(f"divider: delay {timing['delay']:.1f} ps, ck2 {timing['ck2_rise']:.1f} ps up and "
+        f"{timing['ck2_fall']:.1f} ps down, tc {timing['tc_rise']:.1f} and "
+        f"{timing['tc_fall']:.1f} ps, flop {timing['flop']:.1f} ps, s_lock {s_lock}, "
+        f"{len(counted[1])} counts, {cpu:.0f} s CPU")
+    return {"timing": timing, "delay_ps": timing["delay"], "s_lock": s_lock, "cpu_s": cpu}
 
 
 def measure_blocks(ctx, workdir):
+    costs = {}
+    start = cpu_now()
     result = {"dco": measure_dco(ctx, workdir / "dco")}
+    costs["dco"] = cpu_since(start)
+    start = cpu_now()
     result["tdc"] = tdc.measure(ctx, workdir / "tdc", maxstep_ps=MAX_STEP_PS)
-    # The divider runs from the DCO itself at the preset code, with the output buffer on osc
-    fit = result["dco"]
-    result["divider"] = divider.measure(ctx, workdir / "divider", fit["frequency_hz"], M,
-                                        osc_text=dco.fixed_code_text(fit["band"], fit["fine"]))
+    costs["tdc"] = cpu_since(start)
+    start = cpu_now()
+    result["divider"] = measure_divider(ctx, workdir / "divider", result["dco"])
+    result["flop"] = flop_bench(ctx, workdir / "divider", result["divider"]["timing"])
+    costs["divider"] = cpu_since(start)
+    start = cpu_now()
     result["direction"] = divider.direction_check(ctx, workdir / "direction", m=M, cycles=3)
+    costs["direction"] = cpu_since(start)
+    result["cpu"] = costs
     return result
 
 
@@ -131,127 +293,404 @@ def _lines(names, width=90):
 BANK = ([f"mt{k}" for k in range(1, 8)] + [f"lb{k}" for k in range(3)]
         + [f"f{k}" for k in range(1, 97)])
 TAPS = [f"tq{k}" for k in range(16)]
+CAPTURES = [f"cq{k}" for k in range(4)] + ["ctg"]
 
 
-def core_ports():
+def core_ports(clk_out=True):
     names = ["vdd_dco", "vdd_div", "vdd_tdc", "vdd_buf", "0", "ref_pad", "clk_ref"] + BANK
-    names += [f"m{k}" for k in range(4)] + TAPS + [f"cq{k}" for k in range(4)]
-    return _lines(names + ["ctg", "clk_out"])
+    names += [f"m{k}" for k in range(4)] + TAPS + CAPTURES
+    return _lines(names + (["clk_out"] if clk_out else []))
 
 
-def mixed_core(kinds, params):
-    """A core with each of dco, divider and tdc on transistors or behavioural.
+def swap_core():
+    """A core with only the oscillator behavioural, for swapping the divider to transistors.
 
-    Used to swap one block at a time from the behavioural loop to the transistor loop.
+    The ring's events drive osc through a ramp and the output buffer through the ring's
+    output resistance, as in the transistor core.
     """
     ports = (["vdd_dco", "vdd_div", "vdd_tdc", "vdd_buf", "vss", "ref_pad", "clk_ref"] + BANK
-             + [f"m{k}" for k in range(4)] + TAPS + [f"cq{k}" for k in range(4)]
-             + ["ctg", "clk_out"])
-    text = [f"* Core with {', '.join(f'{block} {kind}' for block, kind in kinds.items())}",
-            ".subckt pll_core_mixed", _lines(ports), "",
-            "xrefbuf vdd_buf vss ref_pad clk_ref ref_buffer"]
-    local = ["osc", "div"]
-
-    # Place the oscillator
-    if kinds["dco"] == "transistor":
-        text += ["xdco vdd_dco vss", _lines(BANK + ["osc"]), "+ dco",
-                 "xout vdd_buf vss osc clk_out out_buffer"]
-    else:
-        dco_params = " ".join(f"{key}={params[f'dco_{key}']:.10g}"
-                              for key in ("t0", "tb", "tx", "txx", "tbx", "b0", "x0"))
-        text += ["xdco vdd_dco vss", _lines(BANK + ["osc"]), "+ dco_behav",
-                 f"+ {dco_params} edge={params['dco_edge']:.10g} start={params['dco_start']:.10g}",
-                 "rosc osc oscb {1k*rscale}",
-                 "xout vdd_buf vss oscb clk_out out_buffer"]
-        local.append("oscb")
-
-    # Place the divider chain
-    if kinds["divider"] == "transistor":
-        text += ["xdiv2 vdd_div vss osc ck2 ck2b div2",
-                 "xcount vdd_div vss ck2 m0 m1 m2 m3 tc q0 q1 q2 q3 tg divcount",
-                 "xrediv vdd_div vss tc ck2 div retime_ff",
-                 "xreckr vdd_div vss clk_ref ck2b ckr retime_ff"]
-        text += [f"xcap{k} vdd_div vss q{k} ckr cq{k} retime_ff" for k in range(4)]
-        text += ["xcaptg vdd_div vss tg ckr ctg retime_ff"]
-        local += ["ck2", "ck2b", "tc", "q0", "q1", "q2", "q3", "tg", "ckr"]
-    else:
-        keys = ("ck2_delay", "div_delay", "ckr_delay", "capture_delay", "count_delay", "edge",
-                "state", "ck2", "tg", "cref")
-        text += ["xdivider vdd_div vss osc clk_ref m0 m1 m2 m3 div cq0 cq1 cq2 cq3 ctg "
-                 "divider_behav",
-                 "+ " + " ".join(f"{key}={params[f'divider_{key}']:.10g}" for key in keys)
-                 + f" osc_edge={params['dco_edge']:.10g}"]
-
-    # Place the TDC
-    if kinds["tdc"] == "transistor":
-        text += ["xtdc vdd_tdc vss clk_ref div", _lines(TAPS), "+ tdc"]
-    else:
-        keys = ("step", "skew78", "skew89", "outdelay", "edge", "cstart", "cstop")
-        text += ["xtdc vdd_tdc vss clk_ref div", _lines(TAPS), "+ tdc_behav",
-                 "+ " + " ".join(f"{key}={params[f'tdc_{key}']:.10g}" for key in keys)]
-
+             + [f"m{k}" for k in range(4)] + TAPS + CAPTURES + ["clk_out"])
+    text = ["* Core with the DCO behavioural", ".subckt pll_core_swap", _lines(ports),
+            "+ params: dco_t0=153.8p dco_tb=2.8p dco_tx=0.074p dco_txx=0 dco_tbx=0 dco_b0=32",
+            "+ dco_x0=48 dco_band=32 dco_fine=48 dco_start=100p dco_edge=10p", "",
+            "xrefbuf vdd_buf vss ref_pad clk_ref ref_buffer",
+            "xdco vdd_dco vss", _lines(BANK + ["oscd"]), "+ dco_behav",
+            "+ t0={dco_t0} tb={dco_tb} tx={dco_tx} txx={dco_txx} tbx={dco_tbx} b0={dco_b0}",
+            "+ x0={dco_x0} band={dco_band} fine={dco_fine} start={dco_start}",
+            "aosc [oscd] [osc] swap_ramp",
+            ".model swap_ramp dac_bridge(out_low=0 out_high={vdd} t_rise={dco_edge} "
+            "t_fall={dco_edge} input_load=0)",
+            "rosc osc oscb {1k*rscale}",
+            "xout vdd_buf vss oscb clk_out out_buffer",
+            "xdiv2 vdd_div vss osc ck2 ck2b div2",
+            "xcount vdd_div vss ck2 m0 m1 m2 m3 tc q0 q1 q2 q3 tg divcount",
+            "xrediv vdd_div vss tc ck2 div retime_ff",
+            "xreckr vdd_div vss clk_ref ck2b ckr retime_ff"]
+    text += [f"xcap{k} vdd_div vss q{k} ckr cq{k} retime_ff" for k in range(4)]
+    text += ["xcaptg vdd_div vss tg ckr ctg retime_ff",
+             "xtdc vdd_tdc vss clk_ref div", _lines(TAPS), "+ tdc"]
+    local = ["osc", "oscb", "ck2", "ck2b", "tc", "q0", "q1", "q2", "q3", "tg", "div", "ckr",
+             "clk_ref"] + TAPS + CAPTURES
     text += [f"Cw{net} {net} vss {{cwire*cscale*wire_scale}}" for net in local]
-    text += [".ends pll_core_mixed", ""]
+    text += [".ends pll_core_swap", ""]
     return "\n".join(text)
 
 
-SAVED = (["clk_ref", "xcore.div", "clk_out", "lg_lock", "lg_calfail", "ctg"]
-         + [f"tq{k}" for k in range(16)] + [f"cq{k}" for k in range(4)]
-         + [f"lg_fc{k}" for k in range(7)] + [f"lg_bc{k}" for k in range(6)]
+SAVED = (["clk_ref", "xcore.div", "xcore.ck2", "xcore.tc", "lg_lock", "lg_calfail"] + TAPS
+         + CAPTURES + [f"lg_fc{k}" for k in range(7)] + [f"lg_bc{k}" for k in range(6)]
          + [f"lg_st{k}" for k in range(3)])
 
 
-def loop_deck(ctx, kind, band, fine, reference_delay, stop, reset_at, raw, core_params=None,
-              extra_saves=(), max_step=MAX_STEP_PS * 1e-12):
-    """One closed-loop deck, transistor or behavioural core, with the logic in d_cosim."""
-    library = cosim.require_library()
+def core_text(kind, params):
+    """Netlist and instance of the core of one kind: transistor, settling or swap."""
     if kind == "transistor":
-        core = f'.include "{ROOT / "circuits" / "pll_core.sp"}"\n'
-        instance = f"xcore\n{core_ports()}\n+ pll_core"
-    elif isinstance(kind, dict):
-        core = behavioural.netlist(["dco", "divider", "tdc"]) + mixed_core(kind, core_params)
-        instance = f"xcore\n{core_ports()}\n+ pll_core_mixed"
-    elif kind == "behavioural":
-        core = behavioural.netlist()
-        instance = (f"xcore\n{core_ports()}\n+ pll_core_behav\n"
-                    + behavioural.param_text(core_params))
-    else:
-        raise ValueError(f"no core of kind {kind}")
-    saves = " ".join(f"v({name})" for name in list(SAVED) + list(extra_saves))
+        return (f'.include "{ROOT / "circuits" / "pll_core.sp"}"\n',
+                f"xcore\n{core_ports()}\n+ pll_core")
+    if kind == "settling":
+        return (behavioural.netlist(),
+                f"xcore\n{core_ports(clk_out=False)}\n+ pll_core_settling\n"
+                + behavioural.param_text(params))
+    if kind == "swap":
+        return (behavioural.netlist(["dco"]) + swap_core(),
+                f"xcore\n{core_ports()}\n+ pll_core_swap\n" + behavioural.param_text(params))
+    raise ValueError(f"no core of kind {kind}")
+
+
+def loop_deck(ctx, kind, band, fine, plan, raw, core_params=None):
+    """One closed-loop deck with the logic in d_cosim, which places its own reference.
+
+    The run starts with reset held and one reference pulse, which times the reference
+    buffer. It stops on the first terminal count after SETTLED_AFTER, places the reference
+    source so that its buffered edge leads the coming divided edge by plan["late"], releases
+    reset and resumes. A settling run then stops plan["after_lock"] cycles after lock rises,
+    or at plan["cycles"]; any other run stops after plan["cycles"] reference edges.
+    """
+    library = cosim.require_library()
+    netlist, instance = core_text(kind, core_params)
+    vdd = ctx.vdd
+    half = vdd / 2
+    period = plan["osc_period"]
+    saves = list(SAVED) + ([] if kind == "settling" else ["clk_out"])
     currents = " ".join(f"i({name})" for name in SUPPLIES)
-    title = kind if isinstance(kind, str) else "mixed"
-    return f"""* SITAD closed loop, {title} core
+    vectors = " ".join(f"v({name})" for name in saves)
+    span = 2 * M * period
+    limit = SETTLED_AFTER + 2 * span + plan["cycles"] * PERIOD + TAIL
+    if plan.get("after_lock") is not None:
+        lock_rule = f"""
+* stop once lock has held for its window
+stop when v(lg_lock) > {half:g}
+resume
+let points = length(time)
+let locked = v(lg_lock)[points - 1]
+if locked > {half:g}
+  let lockrise = time[points - 1]
+  let finish = lockrise + {plan["after_lock"] * PERIOD + TAIL:.6e}
+  echo "lock: $&lockrise"
+  delete all
+  stop when time > $&finish
+  resume
+end"""
+    else:
+        lock_rule = f"""
+let finish = delay + {(plan["cycles"] - 1) * PERIOD + TAIL:.6e}
+stop when time > $&finish
+resume"""
+    return f"""* SITAD closed loop, {kind} core
 {ctx.header}
 .param wire_scale=1 mismatch=0
 {ctx.netlist}
-{core}
+{netlist}
 * supplies, split by block group, ramped over 100 ps from a start at 0 V
 vdco vdd_dco 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 vdiv vdd_div 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 vtdc vdd_tdc 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 vbuf vdd_buf 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 
-* reference through its source impedance
-vref refsource 0 PULSE(0 {{vdd}} {reference_delay:.6e} {SOURCE_EDGE:g} {SOURCE_EDGE:g} {PERIOD / 2 - SOURCE_EDGE:.6e} {PERIOD:.6e})
+* reference through its source impedance, one pulse until the control section places it
+vref refsource 0 PULSE(0 {{vdd}} {PRE_PULSE:g} {SOURCE_EDGE:g} {SOURCE_EDGE:g} 0.5n 1)
 rref refsource ref_pad {SOURCE_OHM}
 cpad ref_pad 0 {PAD_FARAD:g}
 
-* reset, released before the first reference edge
-vreset rst_n 0 PWL(0 0 {reset_at:.6e} 0 {reset_at + 20e-12:.6e} {{vdd}})
+* reset, held until the control section releases it
+vreset rst_n 0 PWL(0 0 1 0)
 
 {instance}
-cload clk_out 0 {LOAD_FARAD:g}
+{"" if kind == "settling" else f"cload clk_out 0 {LOAD_FARAD:g}"}
 
 {cosim_map.instance(logic_nodes(band, fine), library)}
 .options method=trap
 .control
-save {saves} {currents}
-tran 1p {stop:.6e} 0 {max_step:.3g}{" uic" if kind != "behavioural" else ""}
+save {vectors} {currents}
+stop when time > {SETTLED_AFTER:g} when v(xcore.tc) > {half:g}
+tran 1p {limit:.6e} 0 {MAX_STEP_PS:g}p uic
+
+* place the reference on the coming divided edge
+meas tran counted when v(xcore.tc)={half:g} rise=last
+meas tran clocked when v(xcore.ck2)={half:g} rise=last
+meas tran buffered when v(clk_ref)={half:g} rise=1
+let now = time[length(time) - 1]
+if clocked > counted
+  let divided = clocked + {plan["flop"]:.6e}
+else
+  let divided = clocked + {2 * period + plan["flop"]:.6e}
+end
+let delay = divided - {plan["late"]:.6e} - (buffered - {PRE_PULSE + SOURCE_EDGE / 2:.6e}) - {SOURCE_EDGE / 2:.6e}
+if delay < now + 100p
+  let delay = delay + {span:.6e}
+end
+let release = now + 20p
+let rise = release + 20p
+echo "placement: now $&now divided $&divided buffered $&buffered delay $&delay"
+alter vref pulse = [ 0 {vdd:g} $&delay {SOURCE_EDGE:g} {SOURCE_EDGE:g} {PERIOD / 2 - SOURCE_EDGE:.6e} {PERIOD:.6e} ]
+alter vreset pwl = [ 0 0 $&release 0 $&rise {vdd:g} ]
+delete all
+{lock_rule}
 set filetype=binary
-write {raw} {saves} {currents}
+write {raw} {vectors} {currents}
 .endc
 .end
 """
+
+
+# Settling deck check
+
+SETTLING_CORE = "pll_core_settling"
+MAY_BE_BEHAVIOURAL = {"dco_behav", "divider_behav"}
+# Transistor blocks of the settling core and the nets their ports must meet, in port order
+ON_TRANSISTORS = {
+    "ref_buffer": {"in": "ref_pad", "out": "clk_ref"},
+    "tdc": {"start": "clk_ref", "stop": "div"},
+    "retime_ff": {"d": "tc", "clk": "ck2", "q": "div"},
+}
+
+
+def deck_cards(text, seen=None):
+    """Logical lines of a deck in lower case, its .include files read in, continuation lines
+    joined and comments dropped."""
+    seen = set() if seen is None else seen
+    cards, control = [], False
+    for raw in text.splitlines():
+        word = raw.strip().split(" ")[0].lower()
+        if word in (".control", ".endc"):
+            control = word == ".control"
+            continue
+        if control or raw.lstrip().startswith("*"):
+            continue
+        line = raw.split("$")[0].rstrip()
+        if not line.strip():
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise LoopError("a deck begins with a continuation line")
+            cards[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        if words[0].lower() == ".include":
+            path = Path(" ".join(words[1:]).strip("'\""))
+            if not path.is_file():
+                raise LoopError(f"the deck includes {path}, which does not exist")
+            if path.suffix == ".pm":
+                continue
+            if path.resolve() in seen:
+                raise LoopError(f"{path} is included twice")
+            seen.add(path.resolve())
+            cards += deck_cards(path.read_text(), seen)
+            continue
+        cards.append(line.strip().lower())
+    return cards
+
+
+def _instance(card):
+    """Name, nodes and subcircuit of an X card."""
+    words = card.split()
+    named = [k for k, word in enumerate(words) if "=" in word or word == "params:"]
+    end = named[0] if named else len(words)
+    if end < 3:
+        raise LoopError(f"cannot read the instance {card[:60]}")
+    return words[0], words[1:end - 1], words[end - 1]
+
+
+def _subcircuits(cards):
+    """Definitions by name, each with its ports and cards, and the top-level cards."""
+    found, top, current = {}, [], None
+    for card in cards:
+        words = card.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise LoopError(f"subcircuit {words[1]} opens inside {current}")
+            current = words[1]
+            if current in found:
+                raise LoopError(f"subcircuit {current} is defined twice")
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                ports.append(word)
+            found[current] = {"ports": ports, "cards": []}
+        elif words[0] == ".ends":
+            if current is None:
+                raise LoopError("an .ends closes no subcircuit")
+            current = None
+        elif current is not None:
+            found[current]["cards"].append(card)
+        else:
+            top.append(card)
+    if current is not None:
+        raise LoopError(f"subcircuit {current} never ends")
+    return found, top
+
+
+def _transistor_errors(name, subcircuits, path=()):
+    """Why a subcircuit is not built of the kit's devices, capacitors and resistors alone."""
+    if name not in subcircuits:
+        return [f"{name} is not defined"]
+    errors, devices = [], 0
+    for card in subcircuits[name]["cards"]:
+        kind = card[0]
+        if kind == "n":
+            devices += 1
+        elif kind == "x":
+            inner = _instance(card)[2]
+            if inner in path or inner == name:
+                return [f"{name} instantiates itself"]
+            errors += _transistor_errors(inner, subcircuits, path + (name,))
+            devices += 1
+        elif kind not in "cr" and not card.startswith((".param", ".model")):
+            errors.append(f"{name} holds the element {card.split()[0]}, which is not a device, "
+                          "capacitor or resistor")
+    if devices == 0:
+        errors.append(f"{name} holds no transistor")
+    return errors
+
+
+def settling_deck_errors(text):
+    """Every way in which a settling deck breaks the two-run form's settling run.
+
+    Only the DCO, div2, divcount and the ckr and capture flops that read the counter may be
+    behavioural. The reference buffer, the TDC and the retiming flop that makes the divided
+    edge must be the kit's transistors, wired as in the core, and nothing else may drive the
+    divided edge. An empty list means the deck keeps to the form.
+    """
+    try:
+        subcircuits, top = _subcircuits(deck_cards(text))
+    except LoopError as error:
+        return [str(error)]
+    errors = []
+    cores = [card for card in top if card[0] == "x" and _instance(card)[2] == SETTLING_CORE]
+    if len(cores) != 1:
+        return [f"the deck places {len(cores)} instances of {SETTLING_CORE}, one needed"]
+    if SETTLING_CORE not in subcircuits:
+        return [f"{SETTLING_CORE} is not defined"]
+
+    # Sort the core's elements
+    found = {}
+    for card in subcircuits[SETTLING_CORE]["cards"]:
+        if card[0] == "x":
+            name, nodes, block = _instance(card)
+            found.setdefault(block, []).append((name, nodes))
+        elif card[0] != "c" and not card.startswith(".param"):
+            errors.append(f"the core holds the element {card.split()[0]}, a block of its own")
+    for block in sorted(set(found) - set(ON_TRANSISTORS) - MAY_BE_BEHAVIOURAL):
+        errors.append(f"the core places {block}, which is neither a transistor block of the "
+                      "settling run nor the behavioural oscillator or dividers")
+    for block in sorted(MAY_BE_BEHAVIOURAL & set(found)):
+        if len(found[block]) != 1:
+            errors.append(f"the core places {block} {len(found[block])} times")
+
+    # Check each transistor block, its wiring and its make
+    for block, wiring in ON_TRANSISTORS.items():
+        places = found.get(block, [])
+        if len(places) != 1:
+            errors.append(f"the core places {block} {len(places)} times, once needed")
+            continue
+        _, nodes = places[0]
+        ports = subcircuits.get(block, {"ports": []})["ports"]
+        if len(ports) != len(nodes):
+            errors.append(f"{block} has {len(ports)} ports but is placed with {len(nodes)} nodes")
+            continue
+        joined = dict(zip(ports, nodes))
+        for port, net in wiring.items():
+            if joined.get(port) != net:
+                errors.append(f"{block} port {port} meets {joined.get(port)}, not {net}")
+        errors += _transistor_errors(block, subcircuits)
+
+    # Check that the flop alone drives the divided edge
+    for block, places in found.items():
+        for name, nodes in places:
+            if "div" in nodes and block not in ("retime_ff", "tdc"):
+                errors.append(f"{name} ({block}) meets the divided edge")
+    return errors
+
+
+def check_settling_deck(text):
+    errors = settling_deck_errors(text)
+    if errors:
+        raise LoopError("the settling deck breaks the two-run form: " + "; ".join(errors))
+
+
+# Runs
+
+def start_deck(deck, workdir, name):
+    """Start ngspice on one deck in its own folder, as spice.run does, without waiting."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    osdi = spice.pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (workdir / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    (workdir / f"{name}.sp").write_text(deck)
+    log = open(workdir / f"{name}.log", "w")
+    proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
+                            stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    return {"proc": proc, "log": log, "workdir": workdir, "name": name, "begun": time.time()}
+
+
+def finish_deck(job):
+    """Wait for one started deck; return its log, CPU seconds and wall seconds.
+
+    The CPU time is that of this ngspice alone, so runs that overlap are counted apart.
+    """
+    _, status, usage = os.wait4(job["proc"].pid, 0)
+    job["proc"].returncode = os.waitstatus_to_exitcode(status)
+    wall = time.time() - job["begun"]
+    job["log"].close()
+    path = job["workdir"] / f"{job['name']}.log"
+    text = path.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if spice.FATAL.search(line)]
+    if job["proc"].returncode != 0 or bad:
+        raise spice.SimulationError(f"ngspice failed on {job['workdir'] / job['name']}.sp "
+                                    f"(exit {job['proc'].returncode}): " + "; ".join(bad[:5]))
+    return text, usage.ru_utime + usage.ru_stime, wall
+
+
+def run_side_by_side(jobs):
+    """Run (deck, workdir, name) jobs, two at a time; return (log, cpu, wall) of each."""
+    results = [None] * len(jobs)
+    pending = list(enumerate(jobs))
+    running = []
+    try:
+        while pending or running:
+            while pending and len(running) < 2:
+                index, (deck, workdir, name) = pending.pop(0)
+                running.append((index, start_deck(deck, workdir, name)))
+            index, job = running.pop(0)
+            results[index] = finish_deck(job)
+    finally:
+        for _, job in running:
+            job["proc"].kill()
+            job["proc"].wait()
+            job["log"].close()
+    return results
+
+
+def placement(log):
+    """Times that the control section printed when it placed the reference, in seconds."""
+    match = re.search(r"placement: now (\S+) divided (\S+) buffered (\S+) delay (\S+)", log)
+    if not match:
+        raise LoopError("the run never placed its reference")
+    values = [float(value) for value in match.groups()]
+    result = dict(zip(("stop", "divided", "buffered", "delay"), values))
+    lock = re.search(r"lock: (\S+)", log)
+    result["lock"] = float(lock.group(1)) if lock else None
+    return result
 
 
 # Waveform readings
@@ -264,21 +703,17 @@ def bus(wave, names, when, vdd):
     return value
 
 
-def signed(value, bits):
-    return value - (1 << bits) if value & (1 << (bits - 1)) else value
-
-
-def cycles_of(wave, vdd, first_edge=0):
-    """Per reference edge: edge time, phase error, TDC code, fine code, band, state, captures."""
+def cycles_of(wave, vdd, first_reference):
+    """Per reference edge from first_reference on: edge time, phase error, TDC code, codes."""
     t = wave["time"]
     refs = measure.crossings(t, wave["v(clk_ref)"], vdd / 2)
     divs = measure.crossings(t, wave["v(xcore.div)"], vdd / 2)
-    refs = refs[refs < t[-1] - 2.2e-9][first_edge:]
+    refs = refs[(refs >= first_reference) & (refs < t[-1] - READ_AFTER - 0.2e-9)]
     if len(refs) == 0:
         raise LoopError("no reference edge in the run")
     rows = []
     for edge in refs:
-        after = edge + 1.0e-9
+        after = edge + READ_AFTER
         nearest = divs[np.argmin(np.abs(divs - edge))] if len(divs) else math.nan
         error = nearest - edge if abs(nearest - edge) < PERIOD / 2 else math.nan
         ones = sum(int(np.interp(after, t, wave[f"v(tq{k})"]) > vdd / 2) for k in range(16))
@@ -304,52 +739,33 @@ def save_cycles(rows, path):
     Path(path).write_text(json.dumps(clean, indent=1))
 
 
-def reference_delay_for(pre, vdd, late):
-    """Source delay that puts a reference edge late seconds ahead of a divided edge."""
-    t = pre["time"]
-    divs = measure.crossings(t, pre["v(xcore.div)"], vdd / 2)
-    divs = divs[divs > SETTLED_AFTER]
-    refs = measure.crossings(t, pre["v(clk_ref)"], vdd / 2)
-    if len(divs) < 2 or len(refs) < 1:
-        raise LoopError(f"pre-run shows {len(divs)} divided and {len(refs)} reference edges")
-    buffer_delay = refs[0] - (pre["source_delay"] + SOURCE_EDGE / 2)
-    target = divs[1] - late - buffer_delay - SOURCE_EDGE / 2
-    delay = target - math.floor((target - 0.3e-9) / PERIOD) * PERIOD
-    say(f"divided edges at {divs[0] * 1e9:.4f} and {divs[1] * 1e9:.4f} ns, reference buffer "
-        f"{buffer_delay * 1e12:.1f} ps, source delay {delay * 1e9:.4f} ns")
-    return delay
+def run_plan(osc_period, flop_ps, late, cycles, after_lock=None):
+    """What loop_deck needs to place the reference and end the run."""
+    if late < 0 or not 0 < osc_period < 1e-9 or not 0 < flop_ps < 200:
+        raise LoopError(f"cannot place a reference {late * 1e12:.1f} ps late with an osc period "
+                        f"of {osc_period * 1e12:.1f} ps and a {flop_ps:.1f} ps flop")
+    return {"osc_period": osc_period, "flop": flop_ps * 1e-12, "late": late, "cycles": cycles,
+            "after_lock": after_lock}
 
 
-def run_loop(ctx, workdir, kind, band, fine, cycles, late, core_params=None, name="loop"):
-    """Pre-run with reset held to find the divided edges, then the closed loop."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    pre_delay = 0.3e-9
-    pre_stop = 2.4 * PERIOD
-    deck = loop_deck(ctx, kind, band, fine, pre_delay, pre_stop, pre_stop + 1e-9,
-                     f"{name}_pre.raw", core_params)
-    say(f"{name}: pre-run of {pre_stop * 1e9:.1f} ns with reset held")
-    _, pre_cpu = spice.run(deck, workdir, f"{name}_pre")
-    pre = spice.read_raw(workdir / f"{name}_pre.raw")
-    pre["source_delay"] = pre_delay
-    delay = reference_delay_for(pre, ctx.vdd, late)
-
-    stop = delay + (cycles - 1) * PERIOD + 2.5e-9
-    deck = loop_deck(ctx, kind, band, fine, delay, stop, 0.1e-9, f"{name}.raw", core_params,
-                     extra_saves=("xcore.ck2",) if kind == "transistor" else ())
-    say(f"{name}: {cycles} reference cycles, {stop * 1e9:.1f} ns")
-    log, cpu = spice.run(deck, workdir, name)
+def read_run(ctx, workdir, name, log, cpu, wall):
+    """Waveforms, per-cycle rows and costs of a finished loop run."""
     wave = spice.read_raw(workdir / f"{name}.raw")
+    placed = placement(log)
+    rows = cycles_of(wave, ctx.vdd, placed["delay"])
+    save_cycles(rows, workdir / "cycles.json")
     points = len(wave["time"])
-    say(f"{name}: {cpu:.0f} s CPU for {points} time points")
-    return wave, {"cpu": cpu + pre_cpu, "run_cpu": cpu, "points": points, "stop": stop}
+    say(f"{name}: {cpu:.0f} s CPU, {wall:.0f} s wall for {points} time points, "
+        f"{len(rows)} reference cycles")
+    return wave, rows, {"cpu": cpu, "wall": wall, "points": points, "stop": wave["time"][-1],
+                        "placement": placed}
 
 
 # Figures
 
 def settling_figures(rows, wave, vdd, step):
     errors = np.array([row["error"] for row in rows])
-    track = [k for k, row in enumerate(rows) if row["state"] == TRACK]
-    if not track:
+    if not any(row["state"] == TRACK for row in rows):
         raise LoopError("the logic never entered TRACK")
     cycle, fell = measure.lock_rise(wave["time"], wave["v(lg_lock)"],
                                     [row["edge"] for row in rows], vdd)
@@ -362,8 +778,32 @@ def settling_figures(rows, wave, vdd, step):
             "static_phase_error": float(np.mean(tail)), "errors": errors}
 
 
-def transistor_figures(rows, wave, vdd, first_track, window=2):
-    """Count, correction sign, power and spur of the transistor run."""
+def correction_sign(rows, first_track):
+    """Whether the first TRACK cycle with |e| of 2 or more moves the fine code against e."""
+    for before, after in zip(rows[first_track:], rows[first_track + 1:]):
+        if before["state"] == TRACK and after["state"] == TRACK and abs(before["e"]) >= 2:
+            say(f"transistor run: e = {before['e']:+d} moved fine {before['fine']} to "
+                f"{after['fine']}")
+            return (after["fine"] - before["fine"]) * before["e"] < 0
+    raise LoopError("no TDC error of 2 or more in TRACK, so the correction sign is not shown")
+
+
+def step_settles(errors, window=WINDOW, last=3, falls_at=LOCK_FALLS_AT):
+    """Whether a phase step is pulled in: every TRACK cycle stays inside the range where lock
+    does not fall, and the last cycles read inside the lock window.
+
+    The start is a step of several TDC codes, so the early cycles lie outside the lock window
+    by design; the check is that the loop brings the error back into it within the run.
+    """
+    errors = [int(e) for e in errors]
+    if len(errors) < last + 1:
+        raise LoopError(f"{len(errors)} TRACK cycles cannot show the step settle")
+    inside = all(abs(e) < falls_at for e in errors)
+    return inside and all(abs(e) <= window for e in errors[-last:])
+
+
+def transistor_figures(rows, wave, vdd, first_track):
+    """Count, correction sign, step response, power and spur of the transistor run."""
     track = rows[first_track:]
     if len(track) < 4:
         raise LoopError(f"only {len(track)} TRACK cycles in the transistor run")
@@ -383,17 +823,8 @@ def transistor_figures(rows, wave, vdd, first_track, window=2):
         raise LoopError(f"{len(divs)} divided edges over {len(track)} TRACK cycles")
     count_ok = all(x == 0 for x in excess) and all(c == M for c in per_period)
 
-    # Check the first visible correction
-    sign_ok = None
-    for before, after in zip(rows[first_track - 1:], rows[first_track:]):
-        if before["state"] == TRACK and after["state"] == TRACK and abs(before["e"]) >= 2:
-            sign_ok = (after["fine"] - before["fine"]) * before["e"] < 0
-            say(f"transistor run: e = {before['e']:+d} moved fine {before['fine']} to "
-                f"{after['fine']}")
-            break
-    if sign_ok is None:
-        raise LoopError("no TDC error of 2 or more in TRACK, so the correction sign is not shown")
-    in_window = all(abs(row["e"]) <= window for row in track)
+    sign_ok = correction_sign(rows, first_track)
+    settles = step_settles([row["e"] for row in track])
 
     # Read power and spur over the TRACK cycles
     start, stop = track[0]["edge"], track[-1]["edge"]
@@ -401,10 +832,9 @@ def transistor_figures(rows, wave, vdd, first_track, window=2):
              for name in SUPPLIES}
     out = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2)
     out = out[(out >= start) & (out <= stop)]
-    return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "in_window": int(in_window),
+    return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "settles": int(settles),
             "excess": excess, "per_period": per_period, "power": sum(parts.values()),
-            "parts": parts, "spur": measure.spur_dbc(out, REFERENCE_HZ),
-            "phase_error": float(np.nanmean([row["error"] for row in track]))}
+            "parts": parts, "spur": measure.spur_dbc(out, REFERENCE_HZ)}
 
 
 def cpu_now():
@@ -434,25 +864,13 @@ def first_track_index(rows):
 
 # Bench
 
-def fitted_params(fit, tdc_result, div):
-    """Behavioural block parameters from this corner's block measurements.
-
-    The model's outputs take the measured settling time of the TDC outputs after stop, or the
-    shortest delay the model can hold when that is shorter; the logic reads them a reference
-    edge later either way.
-    """
-    least = behavioural.tdc_least_outdelay(tdc_result["step_ps"], tdc_result["skew_7_8_ps"])
-    outdelay = max(tdc_result["valid_ps"], least)
-    if outdelay > tdc_result["valid_ps"]:
-        note(f"TDC model output delay {outdelay:.1f} ps, the least it holds; measured "
-             f"{tdc_result['valid_ps']:.1f} ps")
-    return behavioural.core_params(
-        fit["params"],
-        behavioural.divider_params(div["ck2_delay_ps"], div["delay_ps"], div["ckr_delay_ps"],
-                                   div.get("capture_delay_ps", 25.0),
-                                   div.get("count_delay_ps", 30.0), M),
-        behavioural.tdc_params(tdc_result["step_ps"], tdc_result["skew_7_8_ps"],
-                               tdc_result["skew_8_9_ps"], outdelay))
+def settling_params(blocks):
+    """pll_core_settling parameters from this corner's block measurements."""
+    fit = blocks["dco"]
+    ring = behavioural.ring_params(fit["params"], fit["band"], fit["fine"], DCO_START)
+    divider_set = behavioural.divider_params(blocks["divider"]["timing"], M,
+                                             cref_ff=blocks["flop"]["ckr_farad"] * 1e15)
+    return behavioural.core_params(ring, divider_set), ring
 
 
 def transistor_start_error(tdc_result, code):
@@ -464,52 +882,110 @@ def transistor_start_error(tdc_result, code):
     return (tdc_result["skew_8_9_ps"] + (code - 9 + 0.5) * step) * 1e-12
 
 
+def block_record(blocks):
+    """The block figures that the loop's model takes, as plain numbers."""
+    fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
+    return {
+        "dco": {"period": dict(fit["params"]), "band": fit["band"], "fine": fit["fine"],
+                "frequency_hz": fit["frequency_hz"], "fine_lsb_hz": fit["lsb_hz"],
+                "band_step_lsb": fit["band_step_lsb"], "fit_residual_hz": fit["residual_hz"]},
+        "tdc": {"step_ps": tdc_result["step_ps"], "skew_7_8_ps": tdc_result["skew_7_8_ps"],
+                "skew_8_9_ps": tdc_result["skew_8_9_ps"], "offset_ps": tdc_result["offset_ps"]},
+        "divider": {"m": M, "delay_ps": div["delay_ps"], "s_lock": div["s_lock"],
+                    "timing_ps": dict(div["timing"])},
+    }
+
+
+def step_record(blocks, rows, first_track, band, fine, late):
+    """The transistor run's phase-step response with its start and the block figures.
+
+    errors_ps holds the divided-minus-reference error of every TRACK cycle, late positive,
+    and the step is the first of them; codes holds the TDC error e and fine the fine code
+    read in the same cycles. placed_ps is the lateness the run was placed with.
+    """
+    step = blocks["tdc"]["step_ps"]
+    track = rows[first_track:]
+    errors = [None if math.isnan(row["error"]) else row["error"] * 1e12 for row in track]
+    if errors[0] is None:
+        raise LoopError("the first TRACK cycle has no divided edge near its reference")
+    return {
+        "start": {"band": band, "fine": fine, "step_ps": errors[0],
+                  "step_codes": errors[0] / step, "placed_ps": late * 1e12,
+                  "code": TRANSISTOR_START_CODE},
+        "errors_ps": errors,
+        "codes": [row["e"] for row in track],
+        "fine": [row["fine"] for row in track],
+        "period_s": PERIOD,
+        "blocks": block_record(blocks),
+    }
+
+
 def two_run(ctx, workdir):
-    start_cpu = cpu_now()
+    start_cpu, start_wall = cpu_now(), time.time()
     blocks = measure_blocks(ctx, workdir)
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
     slow, fast = blocks["direction"]
+    codes = direction_codes(fit["coarse"]["bands"], fit["coarse"]["frequencies_hz"],
+                            fit["coarse"]["fine"])
+    band, fine = fit["band"], fit["fine"]
 
-    # Settling run on behavioural blocks fitted at this corner
-    params = fitted_params(fit, tdc_result, div)
-    wave, settle_cost = run_loop(ctx, workdir / "settling", "behavioural", fit["band"],
-                                 fit["fine"], SETTLING_CYCLES, SETTLING_LATE, params, "settling")
-    rows = cycles_of(wave, ctx.vdd)
-    save_cycles(rows, workdir / "settling" / "cycles.json")
+    # Settling run on the behavioural oscillator and dividers, beside the transistor run
+    params, ring = settling_params(blocks)
+    settling_dir, transistor_dir = workdir / "settling", workdir / "transistor"
+    settling_plan = run_plan(behavioural.ring_period(ring, band, fine), blocks["flop"]["flop_ps"],
+                             SETTLING_LATE, SETTLING_CYCLES,
+                             after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN)
+    settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
+    check_settling_deck(settling_deck)
+
+    # Start the transistor run from the same preset code in the middle of a TDC code above 8,
+    # a step of several TDC codes whose response the model can follow
+    late = transistor_start_error(tdc_result, TRANSISTOR_START_CODE)
+    transistor_plan = run_plan(float(behavioural.dco_period(fit["params"], band, fine)),
+                               blocks["flop"]["flop_ps"], late, TRANSISTOR_CYCLES + 2)
+    transistor_deck = loop_deck(ctx, "transistor", band, fine, transistor_plan, "transistor.raw")
+    say(f"settling and transistor runs side by side from band {band} fine {fine}")
+    results = run_side_by_side([(settling_deck, settling_dir, "settling"),
+                                (transistor_deck, transistor_dir, "transistor")])
+
+    # Read the settling run
+    wave, rows, settle_cost = read_run(ctx, settling_dir, "settling", *results[0])
     settle = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
     final = rows[-1]
     say(f"settling run: lock at cycle {settle['lock_cycle']}, last band {final['band']} "
         f"fine {final['fine']}, static phase error {settle['static_phase_error'] * 1e12:.2f} ps")
+    say(f"settling run: phase errors {[round(float(e) * 1e12, 1) for e in settle['errors']]}")
 
-    # Ten cycles on transistors, started in lock
-    # Start the transistor run in the middle of TDC code 10, so that its first TRACK cycle
-    # reads e = +2 and shows the sign of the correction whatever the corner's TDC step
-    late = transistor_start_error(tdc_result, TRANSISTOR_START_CODE)
-    wave, tr_cost = run_loop(ctx, workdir / "transistor", "transistor", final["band"],
-                             final["fine"], TRANSISTOR_CYCLES + 2, late, name="transistor")
-    rows = cycles_of(wave, ctx.vdd)
-    save_cycles(rows, workdir / "transistor" / "cycles.json")
+    # Read the transistor run
+    wave, rows, tr_cost = read_run(ctx, transistor_dir, "transistor", *results[1])
     first = first_track_index(rows)
     tr = transistor_figures(rows, wave, ctx.vdd, first)
+    record = step_record(blocks, rows, first, band, fine, late)
+    (transistor_dir / "step_response.json").write_text(json.dumps(record, indent=1))
     say(f"transistor run: excess {tr['excess']}, ck2 per period {tr['per_period']}, "
         f"TDC errors {[row['e'] for row in rows]}, fine {[row['fine'] for row in rows]}")
+    say(f"transistor run: phase errors {[round(float(e), 1) for e in record['errors_ps'] if e is not None]}")
 
-    locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["in_window"]
-    step_cpu = tr_cost["run_cpu"] / tr_cost["points"]
+    locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["settles"]
+    step_cpu = tr_cost["cpu"] / tr_cost["points"]
     full_minutes = step_cpu * tr_cost["points"] / tr_cost["stop"] * (
         FULL_CYCLES * PERIOD + 3e-9) / 60
 
-    note("two-run form: settling run on behavioural dco, tdc and divider fitted at this "
-         "corner, then ten cycles on transistors started in lock")
-    note("locked: settling run lock and settling, transistor run count, sign and window")
+    note("two-run form: the settling run has the DCO, div2, divcount and the ckr and capture "
+         "flops behavioural, fitted at this corner, with ref_buffer, the TDC and the divided-edge "
+         "flop on transistors and no output buffer; the transistor run has every block on "
+         "transistors for ten cycles from a phase step, the two side by side")
+    note("locked: settling run lock and settling, transistor run count, sign and step settling")
     report("locked", locked)
     note("settling run")
     report("lock_cycle", settle["lock_cycle"] if settle["lock_cycle"] is not None else -1)
     report("settled", settle["settled"])
     report("static_phase_error_ps", abs(settle["static_phase_error"]) * 1e12)
     report("static_phase_error_signed_ps", settle["static_phase_error"] * 1e12)
-    report("settling_cycles", SETTLING_CYCLES)
+    report("settling_start_error_ps", start_error(settle["errors"]))
+    report("settling_cycles", len(settle["errors"]))
     report("settling_cpu_s", settle_cost["cpu"])
+    report("settling_wall_s", settle_cost["wall"])
     note("transistor run")
     report("ref_spur_dbc", tr["spur"])
     report("power_mw", tr["power"] * 1e3)
@@ -517,17 +993,21 @@ def two_run(ctx, workdir):
         report(f"power_{name[1:]}_mw", value * 1e3)
     report("count_ok", tr["count_ok"])
     report("correction_sign_ok", tr["sign_ok"])
-    report("in_lock_window", tr["in_window"])
-    report("transistor_phase_error_ps", tr["phase_error"] * 1e12)
-    report("transistor_cycles", TRANSISTOR_CYCLES)
+    note("step_settles: |e| below 7 in every TRACK cycle and at most 2 in the last three")
+    report("step_settles", tr["settles"])
+    report("transistor_step_ps", record["start"]["step_ps"])
+    report("transistor_step_codes", record["start"]["step_codes"])
+    report("transistor_cycles", len(rows) - first)
     report("transistor_cpu_s", tr_cost["cpu"])
+    report("transistor_wall_s", tr_cost["wall"])
     report("transistor_step_ms", step_cpu * 1e3)
     report("full_run_estimate_min", full_minutes)
     note("block measurements")
-    report("preset_band", fit["band"])
-    report("preset_fine", fit["fine"])
+    report("preset_band", band)
+    report("preset_fine", fine)
     report("fine_lsb_mhz", fit["lsb_hz"] / 1e6)
     report("band_step_lsb", fit["band_step_lsb"])
+    report("dco_fit_residual_khz", fit["residual_hz"] / 1e3)
     report("tdc_step_ps", tdc_result["step_ps"])
     report("tdc_skew_7_8_ps", tdc_result["skew_7_8_ps"])
     report("tdc_skew_8_9_ps", tdc_result["skew_8_9_ps"])
@@ -535,17 +1015,32 @@ def two_run(ctx, workdir):
     report("s_lock", div["s_lock"])
     report("count_excess_slow", slow)
     report("count_excess_fast", fast)
+    note(f"direction codes from the coarse sweep: slow {codes['slow_code']}, "
+         f"fast {codes['fast_code']}")
+    for name, value in blocks["cpu"].items():
+        report(f"{name}_cpu_s", value)
+    report("wall_s", time.time() - start_wall)
     report("cpu_s", cpu_since(start_cpu))
 
 
+def start_error(errors):
+    """The first phase error of a run in ps; a run whose first cycle has none fails."""
+    if math.isnan(errors[0]):
+        raise LoopError("the first cycle of a run has no divided edge near its reference")
+    return float(errors[0]) * 1e12
+
+
 def full_run(ctx, workdir):
-    start_cpu = cpu_now()
+    start_cpu, start_wall = cpu_now(), time.time()
     fit = measure_dco(ctx, workdir / "dco")
     tdc_result = tdc.measure(ctx, workdir / "tdc", maxstep_ps=MAX_STEP_PS)
-    wave, cost = run_loop(ctx, workdir / "full", "transistor", fit["band"], fit["fine"],
-                          FULL_CYCLES, SETTLING_LATE, name="full")
-    rows = cycles_of(wave, ctx.vdd)
-    save_cycles(rows, workdir / "full" / "cycles.json")
+    div = measure_divider(ctx, workdir / "divider", fit)
+    flop = flop_bench(ctx, workdir / "divider", div["timing"])
+    plan = run_plan(float(behavioural.dco_period(fit["params"], fit["band"], fit["fine"])),
+                    flop["flop_ps"], SETTLING_LATE, FULL_CYCLES)
+    deck = loop_deck(ctx, "transistor", fit["band"], fit["fine"], plan, "full.raw")
+    (result,) = run_side_by_side([(deck, workdir / "full", "full")])
+    wave, rows, cost = read_run(ctx, workdir / "full", "full", *result)
     settle = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
     tail = rows[-16:]
     start, stop = tail[0]["edge"], tail[-1]["edge"]
@@ -563,28 +1058,34 @@ def full_run(ctx, workdir):
     report("ref_spur_dbc", measure.spur_dbc(out, REFERENCE_HZ))
     report("power_mw", sum(parts.values()) * 1e3)
     report("full_cycles", FULL_CYCLES)
-    report("transistor_step_ms", cost["run_cpu"] / cost["points"] * 1e3)
+    report("transistor_step_ms", cost["cpu"] / cost["points"] * 1e3)
+    report("wall_s", time.time() - start_wall)
     report("cpu_s", cpu_since(start_cpu))
     say(f"phase errors {[round(row['error'] * 1e12, 1) for row in rows]}")
     say(f"fine codes {[row['fine'] for row in rows]}")
 
 
 def swap_runs(ctx, workdir, cycles=SWAP_CYCLES):
-    """Swap the behavioural blocks for transistors one at a time, keeping the loop locked."""
+    """The settling run, then the same with the divider chain swapped to transistors."""
     blocks = measure_blocks(ctx, workdir)
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
-    params = fitted_params(fit, tdc_result, div)
-    steps = [{"dco": "behavioural", "divider": "behavioural", "tdc": "transistor"},
-             {"dco": "behavioural", "divider": "transistor", "tdc": "transistor"}]
-    for index, kinds in enumerate(steps, 1):
-        name = f"swap{index}"
-        wave, cost = run_loop(ctx, workdir / name, kinds, fit["band"], fit["fine"], cycles,
-                              SETTLING_LATE, params, name)
-        rows = cycles_of(wave, ctx.vdd)
-        save_cycles(rows, workdir / name / "cycles.json")
+    band, fine = fit["band"], fit["fine"]
+    params, ring = settling_params(blocks)
+    swap = {key: value for key, value in params.items() if key.startswith("dco_")}
+    swap["dco_edge"] = 10e-12
+    period = behavioural.ring_period(ring, band, fine)
+    runs = [("swap1", "settling", params), ("swap2", "swap", swap)]
+    jobs = []
+    for name, kind, core in runs:
+        plan = run_plan(period, blocks["flop"]["flop_ps"], SETTLING_LATE, cycles)
+        jobs.append((loop_deck(ctx, kind, band, fine, plan, f"{name}.raw", core),
+                     workdir / name, name))
+    results = run_side_by_side(jobs)
+    for index, ((name, kind, *_), result) in enumerate(zip(runs, results), 1):
+        wave, rows, cost = read_run(ctx, workdir / name, name, *result)
         figures = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
-        transistor = "+".join(block for block, kind in kinds.items() if kind == "transistor")
-        note(f"swap {index}: {transistor} on transistors, the rest behavioural")
+        behavioural_blocks = "dco, div2, divcount, ckr and captures" if kind == "settling" else "dco"
+        note(f"swap {index}: {behavioural_blocks} behavioural, the rest on transistors")
         report(f"swap{index}_locked", figures["locked"])
         report(f"swap{index}_lock_cycle",
                figures["lock_cycle"] if figures["lock_cycle"] is not None else -1)
@@ -605,7 +1106,7 @@ def run(argv=None):
     parser.add_argument("--full", action="store_true",
                         help=f"run all {FULL_CYCLES} cycles on transistors")
     parser.add_argument("--swap", action="store_true",
-                        help="swap the blocks to transistors one at a time")
+                        help="swap the divider chain to transistors after the settling run")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args(argv)
     ctx = spice.Context(args.corner, workdir=args.workdir)

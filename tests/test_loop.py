@@ -1,15 +1,30 @@
 """Loop bench helper tests."""
 
+import json
+import math
+import re
+
 import pytest
 
-from sitad import loop
+from sitad import behavioural as bh
+from sitad import loop, spice
+
+PS = 1e-12
+FIT = {"t0": 153.8e-12, "tb": 3.47e-12, "tx": 0.092e-12, "txx": -0.00001e-12,
+       "tbx": 0.0003e-12, "b0": 19, "x0": 48}
+TIMING = {"ck2_rise": 29.7, "ck2_fall": 22.6, "ck2_rise_edge": 22.8, "ck2_fall_edge": 20.9,
+          "ck2_rise_shape": [0.03, 0.07, 0.12, 0.17, 0.27, 0.4, 0.49, 0.65, 0.81],
+          "ck2_fall_shape": [0.26, 0.41, 0.51, 0.57, 0.68, 0.79, 0.84, 0.91, 0.96],
+          "tc_rise": 53.1, "tc_fall": 45.5, "tc_rise_edge": 13.1, "tc_fall_edge": 9.3,
+          "count": 24.3, "ckr": 46.0, "capture": 16.8, "capture_edge": 9.1, "osc_period": 153.8}
 
 
 def test_transistor_start_sits_mid_code():
-    print("checking the start lateness for codes 9 and 10 of a 10 ps TDC")
+    print("checking the start lateness for codes 9, 10 and 13 of a 10 ps TDC")
     tdc = {"step_ps": 10.0, "skew_8_9_ps": 5.0}
     assert loop.transistor_start_error(tdc, 10) == pytest.approx(20e-12)
     assert loop.transistor_start_error(tdc, 9) == pytest.approx(10e-12)
+    assert loop.transistor_start_error(tdc, loop.TRANSISTOR_START_CODE) == pytest.approx(50e-12)
     # a slower TDC moves the start out with its step
     assert loop.transistor_start_error({"step_ps": 15.2, "skew_8_9_ps": 9.2}, 10) == \
         pytest.approx(32.0e-12)
@@ -17,3 +32,252 @@ def test_transistor_start_sits_mid_code():
         loop.transistor_start_error(tdc, 8)
     with pytest.raises(KeyError):
         loop.transistor_start_error({"step_ps": 10.0}, 10)
+
+
+def test_transistor_start_is_a_step_of_five_codes_inside_the_lock_range():
+    print("checking the start code against the lock detector")
+    assert 5 <= loop.TRANSISTOR_START_CODE - 8 < loop.LOCK_FALLS_AT
+
+
+# Direction codes
+
+BANDS = [0, 16, 32, 48, 63]
+
+
+def linear_sweep(slope=3.6e-12, start=85e-12):
+    return [1 / (start + slope * band) for band in BANDS]
+
+
+def test_direction_codes_interpolate_the_period_in_band():
+    print("picking the direction codes from a linear sweep")
+    codes = loop.direction_codes(BANDS, linear_sweep(), 48)
+    # 6.0 GHz is 166.67 ps, band 22.69; 7.0 GHz is 142.86 ps, band 16.07
+    assert codes == {"slow_code": (23, 48), "fast_code": (16, 48)}
+    assert codes["slow_code"][0] > codes["fast_code"][0]
+
+
+def test_direction_codes_do_not_depend_on_the_sweep_order():
+    print("picking the direction codes from a reversed sweep")
+    forward = loop.direction_codes(BANDS, linear_sweep(), 48)
+    backward = loop.direction_codes(BANDS[::-1], linear_sweep()[::-1], 48)
+    assert forward == backward
+
+
+@pytest.mark.parametrize("bands, freqs, fine", [
+    (BANDS, linear_sweep(slope=0.5e-12), 48),           # 6.0 GHz lies beyond band 63
+    (BANDS, linear_sweep()[::-1], 48),                  # frequency rises with the band
+    (BANDS[:4], linear_sweep(), 48),                    # lengths differ
+    (BANDS, linear_sweep()[:4] + [float("nan")], 48),   # garbled frequency
+    (BANDS, linear_sweep(), 97),                        # no such fine code
+    ([0, 16, 16, 48, 63], linear_sweep(), 48),          # a band twice
+])
+def test_direction_codes_refuse_garbled_sweeps(bands, freqs, fine):
+    print("picking the direction codes from a garbled sweep")
+    with pytest.raises(ValueError):
+        loop.direction_codes(bands, freqs, fine)
+
+
+# Step response
+
+def test_step_settles_known_answers():
+    print("judging step responses")
+    assert loop.step_settles([5, 5, 4, 4, 3, 3, 2, 2, 1, 2])
+    assert not loop.step_settles([5, 5, 4, 4, 3, 3, 2, 2, 3, 2])
+    assert not loop.step_settles([7, 5, 4, 4, 3, 3, 2, 2, 1, 2])
+    assert not loop.step_settles([2, 2, 1, 2, 3, 3, 4, 4, 5, 5])
+    assert loop.step_settles([-5, -5, -4, -3, -2, -2, -1, 0, -1, -2])
+    with pytest.raises(loop.LoopError):
+        loop.step_settles([5, 4, 3])
+
+
+def rows_of(errors_ps, codes, fines, states):
+    return [{"edge": k * loop.PERIOD, "error": e * PS, "e": c, "fine": f, "state": s}
+            for k, (e, c, f, s) in enumerate(zip(errors_ps, codes, fines, states))]
+
+
+def test_correction_sign_reads_the_first_large_error():
+    print("reading the sign of the first correction")
+    states = [0, 0] + [loop.TRACK] * 5
+    rows = rows_of([51, 51, 50, 44, 38, 33, 29], [0, 0, 5, 4, 4, 3, 3],
+                   [40, 40, 40, 37, 37, 36, 36], states)
+    assert loop.correction_sign(rows, 2)
+    rows[3]["fine"] = 43
+    assert not loop.correction_sign(rows, 2)
+    rows = rows_of([1, 1, 1, 1, 1], [0, 0, 1, 1, 0], [40] * 5, [0, 0] + [loop.TRACK] * 3)
+    with pytest.raises(loop.LoopError):
+        loop.correction_sign(rows, 2)
+
+
+def test_step_record_carries_start_errors_and_blocks():
+    print("writing the step record for the model")
+    blocks = {"dco": {"params": FIT, "band": 19, "fine": 39, "frequency_hz": 6.5e9,
+                      "lsb_hz": 3.9e6, "band_step_lsb": 37.7, "residual_hz": 3e5},
+              "tdc": {"step_ps": 10.2, "skew_7_8_ps": -5.2, "skew_8_9_ps": 5.2,
+                      "offset_ps": 0.0},
+              "divider": {"delay_ps": 51.7, "s_lock": 13, "timing": {"ck2_rise": 29.7}}}
+    rows = rows_of([51, 51, 50, 44], [0, 0, 5, 4], [39, 39, 39, 36],
+                   [0, 0, loop.TRACK, loop.TRACK])
+    rows[0]["error"] = math.nan
+    record = loop.step_record(blocks, rows, 2, 19, 39, 51e-12)
+    assert record["start"] == {"band": 19, "fine": 39, "step_ps": pytest.approx(50.0),
+                               "step_codes": pytest.approx(50 / 10.2),
+                               "placed_ps": pytest.approx(51.0),
+                               "code": loop.TRANSISTOR_START_CODE}
+    assert record["errors_ps"] == pytest.approx([50, 44])
+    assert record["codes"] == [5, 4] and record["fine"] == [39, 36]
+    assert record["blocks"]["tdc"]["step_ps"] == 10.2
+    assert record["blocks"]["dco"]["period"]["tb"] == FIT["tb"]
+    json.dumps(record)
+    rows[2]["error"] = math.nan
+    with pytest.raises(loop.LoopError):
+        loop.step_record(blocks, rows, 2, 19, 39, 51e-12)
+
+
+# Placement
+
+def test_placement_reads_the_control_section_and_fails_without_it():
+    print("reading a run's placement")
+    log = ("stop\nplacement: now 3.69E-09 divided 3.97E-09 buffered 3.4E-10 delay 3.89E-09\n"
+           "lock: 1.5e-07\n")
+    placed = loop.placement(log)
+    assert placed["delay"] == pytest.approx(3.89e-9)
+    assert placed["lock"] == pytest.approx(1.5e-7)
+    assert loop.placement(log.replace("lock: 1.5e-07\n", ""))["lock"] is None
+    with pytest.raises(loop.LoopError):
+        loop.placement("no placement here")
+
+
+def test_edge_points_follow_the_shape_both_ways():
+    print("drawing ck2 edges from their shape")
+    rising = loop.edge_points(1e-9, 20e-12, TIMING["ck2_rise_shape"], True, 0.7)
+    assert rising[0] == (1e-9, 0.0) and rising[-1] == (pytest.approx(1.02e-9), 0.7)
+    assert rising[5] == (pytest.approx(1e-9 + 0.27 * 20e-12), pytest.approx(0.35))
+    falling = loop.edge_points(1e-9, 20e-12, TIMING["ck2_fall_shape"], False, 0.7)
+    assert falling[0] == (pytest.approx(1e-9), 0.7) and falling[-1][1] == 0.0
+    assert [t for t, _ in falling] == sorted(t for t, _ in falling)
+    assert falling[5] == (pytest.approx(1e-9 + (1 - 0.68) * 20e-12), pytest.approx(0.35))
+
+
+# Settling deck
+
+@pytest.fixture(scope="module")
+def settling_deck():
+    ctx = spice.Context("tt", workdir=spice.ROOT / "runs" / "loop" / "tests")
+    ring = bh.ring_params(FIT, 19, 39, loop.DCO_START)
+    params = bh.core_params(ring, bh.divider_params(TIMING, loop.M, cref_ff=0.1))
+    plan = loop.run_plan(bh.ring_period(ring, 19, 39), 15.3, loop.SETTLING_LATE,
+                         loop.SETTLING_CYCLES,
+                         after_lock=loop.SETTLING_AFTER_LOCK + loop.SETTLING_MARGIN)
+    return ctx, loop.loop_deck(ctx, "settling", 19, 39, plan, "settling.raw", params)
+
+
+def with_core(deck, old, new):
+    """The deck with its settling core's text changed, inlined after the includes."""
+    core_path = spice.ROOT / "circuits" / "behavioural" / "pll_core.sp"
+    core = core_path.read_text()
+    assert old in core, old
+    include = f'.include "{core_path}"\n'
+    assert include in deck
+    return deck.replace(include, core.replace(old, new) + "\n")
+
+
+def test_settling_deck_of_the_bench_keeps_to_the_two_run_form(settling_deck):
+    print("checking the bench's own settling deck")
+    _, deck = settling_deck
+    assert loop.settling_deck_errors(deck) == []
+    loop.check_settling_deck(deck)
+
+
+BEHAVIOURAL_TDC = """.subckt tdc_model vdd vss start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+aread [start stop] [ds dp] tdc_model_bridge
+.model tdc_model_bridge adc_bridge(in_low=0.35 in_high=0.35)
+.ends
+"""
+
+
+@pytest.mark.parametrize("what, old, new, extra", [
+    ("a behavioural TDC", "+ tdc\n", "+ tdc_model\n", BEHAVIOURAL_TDC),
+    ("a TDC of the same name with a bridge", "", "", BEHAVIOURAL_TDC.replace("tdc_model", "tdc")),
+    ("a behavioural reference buffer", "xrefbuf vdd_buf vss ref_pad clk_ref ref_buffer",
+     "Bref clk_ref vss V = vdd*(v(ref_pad) > vdd/2)", ""),
+    ("the divided edge from the behavioural divider",
+     "xrediv vdd_div vss tc ck2 div retime_ff", "Rdiv tc div 1", ""),
+    ("a divided-edge flop of gates",
+     "xrediv vdd_div vss tc ck2 div retime_ff", "xrediv vdd_div vss tc ck2 div flop_model",
+     ".subckt flop_model vdd vss d clk q\naff d clk NULL NULL q NULL ff\n"
+     ".model ff d_dff\n.ends\n"),
+    ("swapped TDC inputs", "xtdc vdd_tdc vss clk_ref div", "xtdc vdd_tdc vss div clk_ref", ""),
+    ("a flop clocked by tc", "xrediv vdd_div vss tc ck2 div retime_ff",
+     "xrediv vdd_div vss ck2 tc div retime_ff", ""),
+    ("a source in the core", "* Square the reference", "Vextra extra vss 0\n* Square the reference",
+     ""),
+])
+def test_settling_deck_check_refuses_other_behavioural_blocks(settling_deck, what, old, new,
+                                                              extra):
+    print(f"checking a settling deck with {what}")
+    _, deck = settling_deck
+    changed = with_core(deck, old, new) if old else deck
+    changed = changed.replace("\nxcore\n", f"\n{extra}xcore\n", 1)
+    errors = loop.settling_deck_errors(changed)
+    print(errors)
+    assert errors
+    with pytest.raises(loop.LoopError):
+        loop.check_settling_deck(changed)
+
+
+def test_settling_deck_check_refuses_a_transistor_deck(settling_deck):
+    print("checking a transistor deck as a settling deck")
+    ctx, _ = settling_deck
+    plan = loop.run_plan(bh.dco_period(FIT, 19, 39), 15.3, 50e-12, 12)
+    assert loop.settling_deck_errors(loop.loop_deck(ctx, "transistor", 19, 39, plan, "t.raw"))
+
+
+def test_settling_deck_places_its_reference_and_stops_after_lock(settling_deck):
+    print("reading the settling deck's control section")
+    _, deck = settling_deck
+    control = deck[deck.index(".control"):]
+    assert re.search(r"^tran 1p \S+ 0 3p uic$", control, re.M)
+    assert "stop when v(lg_lock) > 0.35" in control
+    assert "alter vref pulse" in control and "alter vreset pwl" in control
+    assert control.index("alter vref") < control.index("resume")
+
+
+# Runs side by side
+
+DECK = """* two nodes
+v1 a 0 PULSE(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 1p {stop}
+{extra}
+.endc
+.end
+"""
+
+
+def test_runs_side_by_side_count_their_own_cpu(tmp_path):
+    print("running two decks side by side")
+    jobs = [(DECK.format(stop="20n", extra=""), tmp_path / "a", "a"),
+            (DECK.format(stop="2u", extra=""), tmp_path / "b", "b")]
+    (log_a, cpu_a, wall_a), (log_b, cpu_b, wall_b) = loop.run_side_by_side(jobs)
+    assert cpu_b > cpu_a >= 0 and wall_a > 0 and wall_b > 0
+    assert "No. of Data Rows" in log_b
+
+
+def test_runs_side_by_side_fail_on_an_ngspice_error(tmp_path):
+    print("running a deck that ngspice refuses")
+    jobs = [(DECK.format(stop="20n", extra="meas tran x when v(b)=5 rise=1"), tmp_path, "bad")]
+    with pytest.raises(spice.SimulationError):
+        loop.run_side_by_side(jobs)
+
+
+def test_settling_deck_check_reads_the_blocks_the_deck_includes(settling_deck):
+    print("checking a settling deck whose tdc file is a model")
+    _, deck = settling_deck
+    include = f'.include "{spice.ROOT / "circuits" / "tdc.sp"}"\n'
+    assert include in deck
+    changed = deck.replace(include, BEHAVIOURAL_TDC.replace("tdc_model", "tdc"))
+    errors = loop.settling_deck_errors(changed)
+    print(errors)
+    assert any("aread" in error for error in errors)
