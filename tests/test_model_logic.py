@@ -7,9 +7,11 @@ import pytest
 from model import agreement, blocks, figures, runner
 from model.blocks import BandCurve
 
-TDC = {"step_ps": 10.2, "skew_7_8_ps": -5.2, "skew_8_9_ps": 5.2, "valid_ps": 127.0}
-DIVIDER = {"delay_ps": 51.7, "ck2_delay_ps": 29.7, "s_lock": 13}
-CURVE = BandCurve(38.0, [85e-12, 3.5e-12, 2e-15])
+# Block figures near those of the schematic at tt: a 34.3-LSB band step and a 4.5 MHz fine LSB
+# at 6.5 GHz, an 11.0 ps TDC step and its code-8 boundaries, and the divider's delays
+TDC = {"step_ps": 11.0, "skew_7_8_ps": -6.0, "skew_8_9_ps": 5.6, "valid_ps": 141.0}
+DIVIDER = {"delay_ps": 61.0, "ck2_delay_ps": 36.0, "s_lock": 13}
+CURVE = BandCurve(34.3, [80.7e-12, 3.633e-12, 1.1e-15])
 
 
 def measured(curve=CURVE):
@@ -38,7 +40,7 @@ def step_responses(tmp_path_factory):
 def test_step_response_settles_toward_zero(step_responses):
     nominal = step_responses[0]
     print(f"nominal response in ps: {[round(e * 1e12, 1) for e in nominal]}")
-    assert nominal[0] == pytest.approx(6.5 * 10.2e-12)
+    assert nominal[0] == pytest.approx(6.5 * 11.0e-12)
     assert abs(nominal[-1]) < 0.5 * nominal[0]
     assert all(math.isfinite(value) for value in nominal)
 
