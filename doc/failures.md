@@ -4,92 +4,127 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 ## Plan
 
-**Counter direction left open.** The plan's counter reloads M at its terminal count, which is a down-counter, while its logic read the captured states as an up-counter's. Read that way, a slow DCO reads as fast and the band search runs to band 63. This was found by reading the plan, not by a simulation of the plan. The divider counts M down to 1 and toggles tg at the reload, the logic's excess and phase formulas are written for that sequence, and the loop bench passes captured transistor states through the logic's own count module with the DCO slow and fast (design review R12).
+**Counter direction left open.** The counter reloads M at its terminal count, a down-counter, while the logic first read the captured states as an up-counter's, so a slow DCO read as fast and the search ran to band 63. This was found by reading the plan. The logic's excess and phase formulas are now written for the down-count (design review R12).
 
-**OFFSET hop beyond the fine bank.** With the planned 63-unit fine bank spanning 1.6 band steps, a hop of one band from a settled code near mid code needed a fine code outside the bank, so no offset could be measured for about 40% of starts. This was also found by reading the plan. The fine bank has 96 units at the same LSB, about 2.5 band steps, with the drift hops at codes 84 and 12 (design review R13).
+**OFFSET hop beyond the fine bank.** A 63-unit fine bank spanned 1.6 band steps, so a one-band hop from near mid code left the bank for about 40% of starts. The bank has 96 units, about 2.5 band steps (R13).
 
 ## Logic
 
-**Hop offset read from an unsettled integrator.** With a behavioural DCO of exactly 38 fine LSB a band, OFFSET stored 34 LSB. The integrator still lagged the needed code by about 9 LSB when the hop came (its time constant with acquisition gains is about 70 cycles), and the proportional path carried the difference. The offset is now the difference of the mean applied fine code over 32 cycles before and after the hop. That mean is exact whenever the phase ends a window where it began, settled integrator or not, and the benches now read 38, 35 and 28 LSB for bands of 38, 35 and 28 LSB.
+**Hop offset read from an unsettled integrator.** With a band of exactly 38 LSB, OFFSET stored 34 LSB, because the integrator still lagged by about 9 LSB at the hop. The offset is the difference of the mean applied code over 32 cycles before and after the hop, which is exact whenever the phase ends a window where it began.
 
-**Averaging window over a saturated TDC.** The window at the end of ACQUIRE still held a phase transient with e at -8 for some targets (bands 20.5 and 31.5 at N = 22), which biased the offset by 1 to 2 LSB. Each window is now 32 consecutive unsaturated cycles, ends no earlier than 64 cycles into its stage, and gives up after 127 cycles, keeping the nominal offset.
+**Averaging window over a saturated TDC.** A phase transient with e at -8 inside the ACQUIRE window biased the offset by 1 to 2 LSB. Each window is now 32 consecutive unsaturated cycles.
 
-**False stall at twice the target.** A stall rule on the toggle bit alone failed the calibration within 27 cycles when band 32 ran at 1.76 times the target (N = 22 with the target below band 63), because most reference periods then hold two divided edges and leave tg still. A cycle now counts as still only when the captured state also stands still, which a stopped ck2 or a locked divider with a dead toggle bit both show.
+**False stall at twice the target.** A stall rule on the toggle bit alone failed the calibration when band 32 ran at 1.76 times the target, where most periods hold two divided edges. A cycle counts as still only when the captured state also stands.
 
-**Unknown outputs while reset is held from time zero.** In Icarus, flops whose reset is already low at time zero see no edge, so every output read X until the first clock edge. The outputs are now masked with the pin reset, and the code lines take the initial codes from the tie-offs through a static path.
+**No reset in the co-simulated logic.** Verilator is two-state, so a reset held low from time zero gave no falling edge, and the divider ratio lines read M = 0 for 3.6 ns. The library is built with --x-initial-edge.
 
-**No reset in the co-simulated logic.** In the first closed loop the divider ratio lines fell to M = 0 for 3.6 ns after the reset pin rose, and the counter slipped three ck2 cycles. Verilator is two-state and its inputs start at 0, so a reset held low from time zero gives no falling edge, and flops with an asynchronous reset kept Verilator's initial zeros until the first clock. The library is now built with --x-initial-edge, which lets the first evaluation trigger the reset edges as Icarus does.
+**Outputs unknown after a reset without a clock.** With reset held from time zero and the clock stopped, 138 of 141 output bits read X after release in Icarus, because no flop saw a reset edge. The synchroniser copies the pin through a combinational block, which runs at time zero and turns the level into an edge.
+
+**Acquisition from mid code at the band ends.** On the fast-corner records, targets needing fine 86 to 90 at band 63 locked only after 933 to 1323 cycles while the integrator walked up from 48. ACQUIRE starts at the code that the search's last count asks for.
+
+**Integrator too slow at the 4 MHz gains.** With acquisition at four times both gains, the integrator settled in about 120 cycles and two cases locked at cycles 775 and 778. Acquisition uses sixteen times Ki.
+
+**Slewing beside the rail.** Targets needing fine 90 to 95 at band 63 had 1 to 6 LSB of room, the phase slewed for hundreds of cycles, and each touch of code 96 restarted the lock count. The edge is brought in from the side with room, and lock falls only after 16 cycles on the rail (R19).
+
+**Rail backstop on unsteered targets.** The first backstop failed targets needing fine 84 and 85, which sat 73 to 111 cycles on the rail before they locked. The rail steering starts 24 LSB from the rail.
+
+**Fixed calibration-failure reach.** On the fast-corner records, targets beyond band 63 stayed in TRACK with no flag, and on the slow-corner records reachable targets at band 0 were flagged. The reach follows the measured band step, with the rail backstop behind it (R18).
+
+**Hop error over its limit after the gain change.** With Kp at 23/64 the model read 0.258 UI at ss and N = 28. The undithered fine code changes only after the phase has moved up to 1/Kp TDC steps, and a ramp sweeps the integrator's fraction through its worst values, so an exact offset brought it only to 0.242 UI. A first-order sigma-delta dither of the fine code gave 0.085 UI, and acquisition gains for 64 cycles after each hop 0.074 UI.
+
+**Bandwidth reading without dither.** Undithered, the model's bandwidth read 2.07 to 4.05 MHz over N at ff and moved by up to 2.9 MHz with the tone amplitude. With the dither it agrees with a linear loop within a few percent.
+
+**Loop bandwidth grew with N.** With fixed gains the bandwidth follows the fine LSB in Hz, which grows as the square of the frequency, so it spread from 3.9 to 5.1 MHz over N at tt and reached 5.6 MHz at ss. The logic scales Kp and Ki by 26/N, and the reset gains are 20/64 and 10/4096.
 
 ## Behavioural blocks
 
-- The first behavioural DCO summed its 106 control lines in B-sources, and the first TDC built
-  its comparators and outputs from B-sources. Each B-source cost about 1.7 us a Newton
-  iteration, which put 80 reference cycles near 160 s. The lines are now summed by linear
-  controlled sources, the rails come from the corner's vdd, the inputs are read by bridges at
-  fixed thresholds, and the comparator offsets are voltage sources, so the DCO and divider
-  keep one B-source between them.
-- The first TDC took the new code as the old one only after its stop timer had emptied, so
-  every output fell back to the old code for a few ps after stop fell. The old code is now
-  taken while stop is still high, once the output ramp has ended.
-- The TDC then took stop at the top of its ramp, as the divider takes osc. The dac_bridge
-  posts no breakpoint at the end of its ramp, because its analog call at the event time sees
-  the old input for the whole step, so the outputs came up to a time step late (4.6 ps at a
-  5 ps step). The outputs are now ramped by the stop timer itself.
-- The 80-cycle run with transistor buffers stopped at 205 ns with "Timestep too small". A
-  code change had ended 0.6 ps before an osc ramp was due, the square model started that ramp
-  in the past, and osc stepped by a few mV at a time point, which the transistor output buffer
-  could not follow. The core now feeds the output buffer through 1 kOhm, the ring's output
-  resistance, and the divider still reads the ideal osc.
+**B-sources in the first behavioural blocks.** Each B-source cost about 1.7 us a Newton iteration, which put 80 reference cycles near 160 s. Control lines are summed by linear controlled sources and inputs are read by bridges.
+
+**Behavioural TDC outputs.** The first behavioural TDC let its outputs fall back to the old code after stop fell, and then posted them up to a time step late. This model is gone since the settling run has the transistor TDC.
+
+**Timestep too small on a code change.** A code change that ended 0.6 ps before an osc ramp made osc step by a few mV, which the transistor output buffer could not follow. The behavioural core fed the buffer through the ring's output resistance.
+
+**Digital delays below 1 ps.** XSPICE raises a digital delay under 1 ps to 1 ps, so a behavioural ring with one stage per fine unit would have added 96 ps to a 77 ps half period. The fine stage picks one of 97 buffers.
 
 ## TDC
 
-**Flops comparing adjacent taps skipped every odd code.** Each sense amplifier first compared tap k with tap k+1. Where a falling tap meets the next rising one, both inputs cross near 0.1 V, below the threshold of the NMOS input pair, so those flops decided only when the following tap had risen. Codes at typical moved in steps of 2. The comparison was changed so that no flop sees a crossing near a rail.
+**Flops comparing adjacent taps skipped every odd code.** Where a falling tap meets a rising one both inputs cross near 0.1 V, below the input pair's threshold. The comparison was changed so that no flop sees a crossing near a rail.
 
-**A shared reference at the inverter trip point gave bubbles.** With every flop comparing its tap against one self-biased inverter at about 0.33 V, the reference side of the input pair carried little current, decisions took over 40 ps, and the low output floated at 0.3 V once the tap crossed over during the decision. Flops on falling taps sampled more than a stage late. A shorting device between the input-pair drains now holds the decision, and the reference was dropped.
+**A shared reference gave bubbles.** With every flop comparing its tap against one self-biased inverter, decisions took over 40 ps and flops on falling taps sampled a stage late. A shorting device between the input-pair drains holds the decision, and the reference was dropped.
 
-**A local complement inverter on each tap sampled rising and falling taps 5 ps apart.** The fast complement rose into the winning input of the flops on falling taps sooner than the slow tap did for the flops on rising taps, so bin 8 measured 15.2 ps against a 10.2 ps step. Slowing the complement with load made it worse (16.8 ps at 0.2 fF). A complement line from a splitter now runs beside the delay line, so every flop compares a rising and a falling signal of equal slope at mid supply. Bin 8 is now 10.4 ps.
+**Local complement inverters sampled rising and falling taps apart.** Bin 8 read 15.2 ps against a 10.2 ps step. A complement line from a splitter runs beside the delay line.
 
-**A replica of eight stages put code 10 at zero skew.** The flop samples well after its clock edge crosses mid supply (about 12 ps in the final flop), which the plan's seven and a half stages did not include. The replica now has six stages, and the load on its last stage (1.27 fF against 0.80 fF) centres code 8 at typical.
+**A replica of eight stages put code 10 at zero skew.** The flop samples about 12 ps after its clock crosses mid supply. The replica has six stages and a heavier last stage.
+
+**Complement line lagged with junctions.** Junction capacitance on the 4-fin splitter stage made the complement line trail the delay line by 1.4 to 2.0 ps at tt, and bins alternated between 9.1 and 12.7 ps on an 11.0 ps step. A 3-fin nmos and a 2-fin pmos bring it within 0.6 ps.
+
+**Code 8 moved with junctions and the core's drivers.** Driven by ramps, code 8 ran from -7.6 to +5.2 ps at tt, and through ref_buffer and the divided-edge flop from -8.2 to +4.7 ps. A last replica load of 0.95 fF gives -6.0 to +5.6 ps. The boundaries of the final circuits measured both ways, in ps:
+
+| Drivers | tt | ss | ff |
+|---|---|---|---|
+| 20 ps ramps through 2.4 kOhm | -5.20, +6.00 | -6.80, +11.60 | -4.40, +2.80 |
+| ref_buffer from the pad, retime_ff from ck2 | -6.00, +5.63 | -7.07, +10.42 | -4.30, +2.89 |
+
+**First bench pair late.** The first stop edge came on the divided-edge flop's first ck2 edge, with tc due before time zero, and landed 5 ps late. The first stop follows a full ck2 period.
+
+**Operating point of the driver flops.** Gmin stepping failed on the floating nodes of the flops that drive the TDC bench, and source stepping left one at 0.42 V. Those nodes start where the low inputs leave them.
 
 ## Divider
 
-**Operating point of the dynamic nodes.** The first chain deck stopped before time zero. The dynamic nodes of div2 and the counter flops float at DC, and gmin stepping, source stepping and the transient operating point all failed. The chain deck now starts every node at 0 V (uic) and ramps the divider supply over 100 ps, so the power-up state is settled and repeats from run to run, which the reference alignment in measure() relies on.
+**Operating point of the dynamic nodes.** Gmin stepping, source stepping and the transient operating point all failed on div2's floating nodes. The chain deck starts every node at 0 V and ramps the supply over 100 ps.
 
-**Oversized first div2.** The first div2 had 2-fin cores and a 4-fin ck2 driver. It still divided at 36 GHz at ff with 105 C and 0.665 V, three times what the band search needs, while it put 8 fins on osc. Every core device is now one fin and the ck2 driver three, which divides up to 24 GHz at ss and puts 4 fins on osc.
+**Oversized first div2.** The first div2 divided at 36 GHz while it put 8 fins on osc. Its core devices have one fin and its ck2 driver three.
 
-**Divided edge lost at the end of the window.** analyse_chain counted the div edges up to the last ck2 rising edge, so a reload on that edge gave one div edge fewer than reloads and a false divider failure, which could have lowered the counter's maximum clock. The synthetic-waveform test caught it, and the count now runs one ck2 period past the last edge.
+**Divided edge lost at the end of the window.** A reload on the last ck2 edge gave one divided edge fewer than reloads and a false failure. The count runs one ck2 period past the last edge.
 
+**Counter clocked before it settled.** Started in state M with the supply on, the counter took div2's power-up edge before its next-state logic had settled, and the first capture read the wrong state. The direction check ramps the supply.
+
+**Runt ck2 edge from a cold DCO.** With osc from a DCO started at 0 V, div2's output drove a runt ck2 edge that clocked the counter out of its preset state. The model bench starts div2 in its settled state.
+
+**Divider delay into a 2 fF stand-in.** Into the real TDC stop input the ck2-to-div delay is 15.2 ps at tt, against 22.0 ps into the 2 fF that the chain bench loads div with, so the first in-run reference placement was 7 ps off. The loop bench times the flop into the TDC itself.
 
 ## DCO
 
-**Coarse switches sized from their zero-bias resistance.** The first coarse switches had 4 fins for lb0 and 32 for mt, sized so that their resistance at zero drain voltage (5.2 kOhm a fin) times the cell capacitor was under 2 ps. On the fast edges near band 0 the node current drives the switch out of its linear region, and lb0 gave 35.8 fine LSB at band 0 against 37.5 at band 48 (16 LSB at one fin). A sweep of lb0 from 1 to 8 fins showed the step flat across the bands from 8 fins for each 1.35 fF of weight.
+**Coarse switches sized from their zero-bias resistance.** On fast edges the node current drives a switch out of its linear region, and lb0 gave 35.8 fine LSB at band 0 against 37.5 at band 48. Switches are sized from the step they lose on fast edges.
 
-**Coarse cells with a faster time constant than the fine cell.** With 8 to 10 fins for each unit of weight, the band step still fell by 0.5 LSB from band 0 to band 63, and the steps into lb2 reached +1.03 LSB from the mean at ss. The step lost on fast edges follows each cell's on-state time constant, the switch resistance times the capacitor and inner parasitics. That was 1.35 ps in the one-fin fine cell but 0.85 to 1.0 ps in the coarse cells. Every coarse cell now has the fine cell's time constant (7, 13, 24 and 48 fins), and the steps stay within 0.1 LSB of a straight line over all bands at tt and ff.
+**Coarse cells faster than the fine cell.** The step lost on fast edges follows each cell's on-state time constant, so cells with a shorter one than the fine cell drifted by up to 1 LSB over the bands. Every cell has the fine cell's time constant.
 
-**Start-up from an initial condition on one node.** The first sweep started the ring with one node held at 0 V, so the next node started at the supply. Its off cells' inner nets then swung down to -0.3 V, their switches conducted backwards, and the band 0 period crept by 0.5 ps (5 fine LSB) over 3 ns. The sweep now starts every node at 0 V (uic), which leaves each floating inner net at its settled level, and the ring settles within 0.2 ns.
+**One-fin fine switch at doubled wire loads.** The 0.15 fF wire on a fine unit's inner net adds a quarter to its time constant but a few percent to the coarse unit's, so at ff and wire_scale 2 the band step fell from 47.2 to 44.1 LSB across the bands. Two fins left a 1.07 LSB spread and three fins 0.56 LSB. The fine unit has 3 fins and the coarse unit 52, each about 0.2 fF of capacitance a fin.
 
-**Band steps read too soon after a switch turned off.** The inner net of a cell that turns off drifts to its settled level over a few ns, and the period moves by up to 0.03 ps (0.3 fine LSB) meanwhile. With 1 ns of settling the carries scattered by 0.3 LSB from run to run. The band step bench now settles 3 ns per code, and the steps fit a smooth model within 0.03 LSB rms.
+**Start-up from one node held low.** Starting the ring with one node at 0 V drove off cells' inner nets to -0.3 V and the period crept by 5 LSB. Every node starts at 0 V.
 
-**Measure windows too short at ss.** The first sweep at ss stopped with three rising edges in a 1.2 ns window at 2.5 GHz. The windows are now 1.6 ns and need three edges.
+**Start-up edges in a run per code.** The ring's first periods at band 32 at tt were 154, 150 and 195 ps before it settled at 198.7 ps, and a window from the third edge read a step of 39.2 LSB against 34.2. The first four edges are dropped and neighbouring pairs of periods must agree.
+
+**Bank lines charging from 0 V.** A coarse line charging 24 unit switches through its bridge moved the period by 1.8 LSB over the first ns. The lines start at their code.
+
+**Leakage drift at 105 °C.** From a 0 V start, off cells leak and the band 0 period grew by 0.10 to 0.18 ps over 10 ns. The settling check allows 3e-4 of a period plus a tenth of the time step.
+
+**No edge in the first window of the slowest code.** At ss a 0.6 ns run of band 63 at fine 96 showed no settled edge. The range ends start with 1.5 ns.
+
+**Odd counts of periods.** div2 loads osc differently in its two states, so the periods alternate by about 0.45 ps at ss, and a window of three periods read a band 0.15 ps off. Windows measure whole pairs of periods.
 
 ## Closed loop
 
-**Transistor DCO slower than the fit of its sweep.** The first two-run loop at tt fitted the DCO from sweeps at a 1 ps time-step limit and ran the transistor loop at 3 ps. The ring ran about 0.1% slower under the coarser step, so the phase error started in lock drifted to +3 TDC steps within ten cycles and the lock window was missed. The DCO sweeps that feed the loop now run at the loop's own 3 ps limit, so the settling run is fitted to the same discretised circuit as the transistor run.
+**Transistor DCO slower than its fit.** A DCO fitted at a 1 ps time step ran 0.1% faster than the transistor loop at 3 ps, and the phase drifted out of the lock window in ten cycles. Every DCO run that feeds the loop uses the loop's own 3 ps limit.
 
-**TDC model too fast at ss.** The settling run's TDC model took a fixed output delay of 100 ps. At ss, with a 15.2 ps step, the model samples its comparators 119 ps after stop, so it refused the delay. The model now takes the measured settling time of the transistor TDC's outputs, or the shortest delay it can hold where that is shorter.
+**Divider count read between reference edges.** In lock a ck2 edge sits within a few ps of each reference edge, so counts between reference edges read 12, 13 or 14. The bench counts ck2 edges between divided edges.
 
-**Divider count read between reference edges.** The loop bench first checked the transistor divider by counting ck2 rising edges between reference edges. In lock a ck2 rising edge sat within 4 ps of each reference edge at tt (from -4.1 to +1.1 ps over the first eight), so as the phase wandered that edge fell on either side and the count read 12, 13, 14 at tt, ss and ff while the logic's captured state read 13 every cycle. The bench now counts ck2 edges between divided edges, which checks the division by M itself; the same runs then showed 13 in every period at all three corners.
+**Settling run with a looser time step.** A 5 ps limit stopped at ff with "timestep too small" inside the TDC, 4 ps stopped after 24 ns with singular-matrix warnings on the TDC's dummy load, and 10 ps stopped at power-up. The settling run keeps the transistor run's 3 ps limit.
+
+**CPU time depends on the machine's load.** The same settling deck took 569, 859 and 896 s of CPU in three runs. Runs are compared side by side under equal load.
 
 ## Benches, found by reading them again
 
-**DCO sweep loaded with stand-ins.** The DCO code sweep loaded osc with two inverters of 6 fins each, written as the size of a kit inverter, while pll_core loads it with the divide-by-2's clock gates (4 fins) and the output buffer's input (7 fins) driving 20 fF. The sweep now instantiates div2 and out_buffer with its 20 fF, so the loop bench's DCO fit and the band records see the load the core has.
+**DCO sweep loaded with stand-ins.** The sweep loaded osc with two 6-fin inverters where the core has div2 and the output buffer. It instantiates both.
 
-**Divider delay measured from an ideal source.** The loop bench measured the divider delay that the settling run's model takes with osc driven by a pulse source through 1 kOhm, not by the DCO. It now runs the divider from the DCO held at the preset code, with the output buffer on osc. The direction check still drives osc from a pulse source at 6.0 and 7.0 GHz, which the DCO does not sit at for M = 13.
+**Nets without wire load.** The bank control lines and the nets from the blocks to the logic carried no wire load. They do now.
 
-**Nets without wire load.** The 106 bank control lines and the nets from the blocks to the logic (clk_ref, the TDC outputs, the counter captures and the toggle capture) carried no wire load, because they are ports of the dco and pll_core subcircuits. The dco now loads each control line and pll_core loads the others.
+**Transistor run too close to code 8.** At ss a start 20 ps late sat inside code 9, so no cycle showed the correction sign. The run starts from a step of several codes measured from the TDC bench's boundaries.
 
-**Transistor run started too close to code 8 at ss.** The transistor run started 20 ps later than the settling run's static phase error. At ss that put the divided edge 13.4 ps late, inside TDC code 9 of a 15.2 ps step, so no cycle read e = +2 and the bench stopped, as it must, because the sign of the correction was not shown. The run now starts in the middle of code 10 from the TDC bench's own 8-to-9 boundary and step (20.5 ps at tt, 32 ps at ss, 13.6 ps at ff).
+**Repeated time points.** ngspice writes several points at one time at a breakpoint, which the waveform check refused. It keeps repeated points and still refuses a time that falls.
 
-**Band sweep stopped on a repeated time point.** Once the DCO sweep read its edges through the project's one crossing function, the sweeps at tt and ss stopped on "time is not strictly increasing": ngspice had written three points at the same time at a code step's breakpoint. The waveform check now keeps repeated time points and still refuses a time that falls or never advances.
+## Model
 
-**Odd counts of periods in the DCO windows.** With the real divide-by-2 on osc, the DCO's periods alternate by about 0.45 ps at ss (423.18, 423.63, 423.18 ps at band 51), because div2 loads osc differently in its two states. A window that held three periods then read its band 0.15 ps long or short depending on where it started, and the band sweep at ss showed a step 1.0 fine LSB off the mean at bands 51 to 52, against 0.25 LSB before; the loop bench's DCO fit residual rose from 0.2 to 1.2 MHz at tt. The windows now measure whole pairs of periods, and the fit residual at tt came back to 0.33 MHz. The band records in doc/runs were made before this change, and are not rerun.
+**Quadratic DCO period.** A period quadratic in band and fine code left 11 MHz residuals in a smooth pattern, because the ring's period is not linear in its load. A quartic in band plus fine over the band step fits within about 1 MHz at tt.
+
+**Noisy jitter transfer.** Tones measured over two periods read +-0.5 dB of ripple from the TDC and fine-code limit cycles. Each tone runs at least 1,200 cycles and four periods.
