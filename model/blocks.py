@@ -83,31 +83,41 @@ class BandCurve:
         return {"kind": self.kind, "ratio": self.ratio, "coefficients": self.coefficients}
 
 
-class ScaledCurve:
-    """Another temperature's curve as offset + gain times the corner's period."""
+class MappedCurve:
+    """Another temperature's curve as a polynomial of the corner's period, in units of unit
+    seconds."""
 
-    kind = "scaled"
+    kind = "mapped"
 
-    def __init__(self, base, offset, gain):
+    def __init__(self, base, coefficients, unit=1e-9):
         self.base = base
-        self.offset = _finite("offset", offset)
-        self.gain = _finite("gain", gain)
+        self.coefficients = [_finite("coefficient", value) for value in coefficients]
+        self.unit = _finite("unit", unit)
+        if self.unit <= 0 or not self.coefficients:
+            raise BlockError("a mapped curve needs a positive unit and a coefficient")
 
     def period(self, band, fine):
-        return self.offset + self.gain * self.base.period(band, fine)
+        x = self.base.period(band, fine) / self.unit
+        total = 0.0
+        for coefficient in reversed(self.coefficients):
+            total = total * x + coefficient
+        return total * self.unit
 
     def to_dict(self):
-        return {"kind": self.kind, "offset": self.offset, "gain": self.gain,
+        return {"kind": self.kind, "coefficients": self.coefficients, "unit": self.unit,
                 "base": self.base.to_dict()}
 
 
 def curve_from_dict(data):
     if not isinstance(data, dict) or "kind" not in data:
         raise BlockError(f"not a band curve: {data!r}")
-    if data["kind"] == "polynomial":
-        return BandCurve(data["ratio"], data["coefficients"])
-    if data["kind"] == "scaled":
-        return ScaledCurve(curve_from_dict(data["base"]), data["offset"], data["gain"])
+    try:
+        if data["kind"] == "polynomial":
+            return BandCurve(data["ratio"], data["coefficients"])
+        if data["kind"] == "mapped":
+            return MappedCurve(curve_from_dict(data["base"]), data["coefficients"], data["unit"])
+    except (KeyError, TypeError) as error:
+        raise BlockError(f"garbled {data['kind']} curve: {error}") from None
     raise BlockError(f"unknown band curve kind {data['kind']!r}")
 
 
@@ -115,6 +125,19 @@ def residual_hz(curve, codes, frequencies):
     """Worst frequency error of a curve over measured codes."""
     return max(abs(value - 1 / curve.period(band, fine))
                for (band, fine), value in zip(codes, frequencies))
+
+
+def residual_lsb(curve, codes, frequencies):
+    """Worst period error of a curve over measured codes, in the curve's own fine LSB at
+    each code."""
+    codes, frequencies = _codes(codes, frequencies)
+    worst = 0.0
+    for (band, fine), value in zip(codes, frequencies):
+        lsb = curve.period(band, fine + 0.5) - curve.period(band, fine - 0.5)
+        if not lsb > 0:
+            raise BlockError(f"no positive fine LSB at band {band} fine {fine}")
+        worst = max(worst, abs(1 / value - curve.period(band, fine)) / lsb)
+    return worst
 
 
 def check_monotonic(curve):
@@ -185,17 +208,16 @@ def fit_band_curve(codes, frequencies, weights=None, degree=DEGREE):
     return curve, residual_hz(curve, codes, frequencies)
 
 
-def fit_scaled(base, codes, frequencies):
-    """Fit offset + gain times base's period to a few codes at another temperature."""
+def fit_mapped(base, codes, frequencies, degree=3, unit=1e-9):
+    """Fit a polynomial of base's period to codes at another temperature, by least squares
+    on the period, with at least one code more than it has coefficients."""
     codes, frequencies = _codes(codes, frequencies)
-    if len(codes) < 3:
-        raise BlockError("a temperature's curve needs three or more codes")
-    rows = [[value * value, value * value * base.period(band, fine)]
-            for (band, fine), value in zip(codes, frequencies)]
-    offset, gain = _solve(rows, [value for value in frequencies])
-    if gain <= 0:
-        raise BlockError(f"the period at this temperature falls as the corner's rises ({gain:g})")
-    curve = ScaledCurve(base, offset, gain)
+    if len(codes) < degree + 2:
+        raise BlockError(f"{len(codes)} codes leave no residual for a degree-{degree} mapping")
+    rows = [[(base.period(band, fine) / unit) ** power for power in range(degree + 1)]
+            for band, fine in codes]
+    coefficients = _solve(rows, [1 / value / unit for value in frequencies])
+    curve = MappedCurve(base, coefficients, unit)
     check_monotonic(curve)
     return curve, residual_hz(curve, codes, frequencies)
 

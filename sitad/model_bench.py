@@ -11,10 +11,12 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from model import blocks as model_blocks
 from model import figures, runner
 from model.plant import REFERENCE_HZ, lock_capture
-from sitad import dco, divider, spice, tdc
+from sitad import dco, divider, measure, spice, tdc
 from sitad.measure import MeasurementError
 
 N_VALUES = (22, 24, 26, 28)
@@ -24,20 +26,54 @@ MAX_STEP_PS = 3.0  # the transistor loop's own time-step limit
 TARGET_HZ = 6.5e9
 M_TARGET = 13
 
-# DCO codes: the carries are read inside two chains at fine 48 in which each code only
-# switches cells on, because a cell switched off leaves its inner net drifting for ns
-CARRY_FINE = 48
-CARRY_BANDS = (7, 15, 23, 31, 39, 47, 55)
-HIGH_CHAIN = [(band, CARRY_FINE) for band in (7, 15, 23, 31, 39, 47, 55, 63)]
-LOW_CHAIN = [(0, 0), (0, CARRY_FINE)] + [(band, CARRY_FINE) for band in (8, 16, 24, 32, 40, 48, 56)]
-SLOWEST = (63, 96)
+# DCO codes, each in its own transient from 0 V as in the band records. The carries are read
+# at fine 0, where the band records read every step.
 FASTEST = (0, 0)
-TEMPERATURE_CHAIN = [(0, 0), (0, CARRY_FINE), (32, CARRY_FINE), (63, 96)]
-SETTLE_NS = 0.3
-SLOWEST_SETTLE_NS = 0.5
-SLOWEST_WINDOW_NS = 1.8
-PERIODS_A_WINDOW = 3.3  # three edges and a pair of periods at the slowest code
-LEAST_WINDOW_NS = 0.8
+SLOWEST = (63, 96)
+FINE_END = (0, 96)
+CARRY_FINE = 0
+CARRY_BANDS = (7, 15, 23, 31, 39, 47, 55)
+CARRY_CODES = [(band + offset, CARRY_FINE) for band in CARRY_BANDS for offset in (0, 1)]
+CORNER_CODES = [FASTEST, SLOWEST, FINE_END] + CARRY_CODES
+TEMPERATURE_CODES = [FASTEST, (16, 0), (32, 0), (48, 0), SLOWEST]
+
+# DCO windows. Edge 0 is osc rising from its 0 V start, edge 1 closes a start-up period near
+# 1.5 periods long, and edge 2 a short one. The window is the last three periods of a run sized
+# to end just after them, read as two overlapping pairs, so that the alternation that div2
+# gives the periods cancels in each pair and the pairs differ by the change over two periods.
+# Some codes cross mid supply twice in the long start-up period, and their window then starts
+# an edge later, at the same time.
+STARTUP_EDGES = 2
+WINDOW_EDGES = 4
+RUN_PERIODS = 5.9
+
+# The two pairs may differ by a ten-thousandth of their mean, a quarter of a fine LSB at the
+# slowest code at ss. The threshold is the bench's own, because the leakage drift that the band
+# records allow for at hot corners moves neighbouring codes alike and leaves the carries.
+SETTLED_SPREAD = 1e-4
+PROBE_PERIOD = 80e-12  # band 0 at fine 0 at tt, the first guess at every corner
+PROBE_LENGTH = 1.2  # band 0 at 105 C runs up to a tenth slower than at 25 C
+SLOWEST_RATIO = 4.7  # the slowest code's period over the fastest's, rounded up
+LONGER_RUN = 1.5
+
+# At the loop's 3 ps limit a fast code's pairs of periods move by up to 1e-4 from one to the
+# next as the time grid slides past the edges. A seventieth of the period keeps that near
+# 3e-5, so fast codes take it below the loop's own limit. At ff the error grows with the step
+# itself (pairs moved by 0.4 fine LSB at 2.6 ps and by 0.02 at 1.2 ps), so the step also
+# stays under 22 fine LSB of period: 1.5 ps at ff, 2.4 ps at tt. The LSB comes from the two
+# end codes, and before the slowest code is run from the fastest's period, which holds more
+# than 640 fine LSB at every corner. Every temperature follows the same rule, because a
+# different step moves the period by a different share and the mapping between temperatures
+# would take that up.
+POINTS_A_PERIOD = 70
+STEP_LSBS = 22
+FASTEST_PERIOD_LSBS = 900
+STEP_TOLERANCE = 1.1
+
+# Fits. Degree 4 leaves 0.3 fine LSB of the ring's curvature at ss, and degree 6 a few
+# hundredths. A cubic of the corner's period carries the curve to another temperature.
+CURVE_DEGREE = 6
+MAPPING_DEGREE = 3
 
 # Divider: the counter starts four ck2 edges from its reload, so that the analysis sees the
 # state before the reload edge after the DCO has started
@@ -97,42 +133,184 @@ def label(temperature):
 
 # DCO
 
-def windows_for(slowest_period, periods=PERIODS_A_WINDOW):
-    return max(LEAST_WINDOW_NS, periods * slowest_period * 1e9)
+def cubic_crossings(time, wave, level):
+    """Rising crossings of level, each on the cubic through the four samples around it.
+
+    A straight line between samples a few ps apart misplaces the 5 ps edges of osc by up to
+    30 fs, a fifth of a fine LSB.
+    """
+    time, wave = measure.checked(time, wave)
+    below = wave < level
+    found = []
+    for index in np.nonzero(below[:-1] & ~below[1:])[0]:
+        t0, t1 = time[index], time[index + 1]
+        if t1 == t0:
+            found.append(t0)
+            continue
+        points = [index, index + 1]
+        if index > 0 and time[index - 1] < t0:
+            points.insert(0, index - 1)
+        if index + 2 < len(time) and time[index + 2] > t1:
+            points.append(index + 2)
+        nodes = (time[points] - t0) / (t1 - t0)
+        values = wave[points] - level
+
+        def value(x):
+            total = 0.0
+            for j, (node, sample) in enumerate(zip(nodes, values)):
+                others = np.delete(nodes, j)
+                total += sample * np.prod((x - others) / (node - others))
+            return total
+
+        low, high = 0.0, 1.0
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            if value(middle) < 0:
+                low = middle
+            else:
+                high = middle
+        found.append(t0 + 0.5 * (low + high) * (t1 - t0))
+    return np.array(found)
 
 
-def check_chain(codes):
-    """Every code of a chain must only add switched-on lines to the one before it."""
-    for before, after in zip(codes, codes[1:]):
-        on_before = {line for line, level in dco.code_lines(*before).items() if level}
-        on_after = {line for line, level in dco.code_lines(*after).items() if level}
-        if not on_before <= on_after:
-            raise BenchError(f"code {after} switches off lines of {before}")
+def window_frequency(time, wave, vdd):
+    """Frequency over the last two overlapping pairs of periods, and how far the two pairs
+    differ as a share of their mean.
+
+    Every start-up edge must precede the window, and the pairs must agree within
+    SETTLED_SPREAD.
+    """
+    edges = cubic_crossings(time, wave, vdd / 2)
+    needed = STARTUP_EDGES + WINDOW_EDGES
+    if len(edges) < needed:
+        raise dco.WindowError(f"{len(edges)} rising edges, {needed} needed")
+    window = edges[-WINDOW_EDGES:]
+    pairs = window[2:] - window[:-2]
+    spread = abs(pairs[1] - pairs[0]) / pairs.mean()
+    if spread > SETTLED_SPREAD:
+        raise dco.WindowError(f"the last two pairs of periods differ by "
+                              f"{abs(pairs[1] - pairs[0]) * 1e12:.3f} ps")
+    return 2 / pairs.mean(), spread
 
 
-def sweep(ctx, codes, workdir, name, settle_ns, measure_ns):
-    check_chain(codes)
-    frequencies = dco.measure_codes(ctx, codes, workdir, settle_ns=settle_ns,
-                                    measure_ns=measure_ns, name=name, max_step_ps=MAX_STEP_PS)
-    return dict(zip(codes, (float(value) for value in frequencies)))
+def code_step_s(period, lsb=None):
+    step = min(MAX_STEP_PS * 1e-12, period / POINTS_A_PERIOD)
+    return step if lsb is None else min(step, STEP_LSBS * lsb)
 
 
-def dco_figures(measured):
+def run_code(ctx, code, folder, period, lsb=None, periods=RUN_PERIODS):
+    """Frequency, settled spread and time step of one code run from 0 V.
+
+    period, the expected period, sizes the run, and with lsb, the expected period step of
+    one fine LSB, sets its time step. A run that ends before its window, whose window has
+    not settled, or whose step was set from a period too long, is run once more.
+    """
+    folder = Path(folder)
+    raw = folder / "code.raw"
+    for attempt in range(2):
+        step = code_step_s(period, lsb)
+        raw.unlink(missing_ok=True)
+        deck = dco.code_deck(ctx.header, ctx.netlist, *code, periods * period * 1e9,
+                             raw=raw.name, max_step_ps=float(f"{step * 1e12:.3g}"))
+        spice.run(deck, folder, "code")
+        time_s, wave, _ = dco.load_sweep(raw)
+        try:
+            frequency, spread = window_frequency(time_s, wave, ctx.vdd)
+        except dco.WindowError as error:
+            if attempt:
+                raise dco.WindowError(f"band {code[0]} fine {code[1]} at {ctx.temp:g} C: "
+                                      f"{error}") from None
+
+            # Size the next run from the last period, which the start-up no longer holds,
+            # and run longer where the window came too soon
+            edges = measure.crossings(time_s, wave, ctx.vdd / 2)
+            if len(edges) > STARTUP_EDGES:
+                period = float(edges[-1] - edges[-2])
+            if len(edges) >= STARTUP_EDGES + WINDOW_EDGES or len(edges) <= STARTUP_EDGES:
+                periods *= LONGER_RUN
+            say(f"band {code[0]} fine {code[1]} at {ctx.temp:g} C: {error}; running "
+                f"{periods * period * 1e9:.2f} ns")
+            continue
+        if attempt or step <= STEP_TOLERANCE * code_step_s(1 / frequency, lsb):
+            return {"frequency": frequency, "spread": spread, "step_s": step}
+        period = 1 / frequency
+        say(f"band {code[0]} fine {code[1]} at {ctx.temp:g} C: {step * 1e12:.2f} ps steps "
+            f"for a {period * 1e12:.1f} ps period; running it again")
+
+
+class CodeRuns:
+    """The DCO codes of one temperature, run two at a time in a shared pool."""
+
+    def __init__(self, ctx, pool, workdir):
+        self.ctx, self.pool, self.workdir = ctx, pool, Path(workdir)
+        self.futures = {}
+        self.lsb = None
+
+    def submit(self, code, period, periods=RUN_PERIODS):
+        band, fine = code
+        self.futures[code] = self.pool.submit(run_code, self.ctx, code,
+                                              self.workdir / f"band{band}_fine{fine}", period,
+                                              self.lsb, periods)
+
+    def result(self, code):
+        return self.futures[code].result()
+
+    def submit_slowest(self):
+        """The slowest code, sized from the fastest."""
+        fast = 1 / self.result(FASTEST)["frequency"]
+        self.lsb = fast / FASTEST_PERIOD_LSBS
+        self.submit(SLOWEST, SLOWEST_RATIO * fast)
+
+    def submit_between(self, codes):
+        """Every other code, with its period on a line through the two measured ends and
+        the fine LSB from the span between them."""
+        fast, slow = (1 / self.result(code)["frequency"] for code in (FASTEST, SLOWEST))
+        self.lsb = (slow - fast) / (SLOWEST[0] * dco.STEP_GUESS + SLOWEST[1])
+        rest = [code for code in codes if code not in self.futures]
+        for code, period in zip(rest, dco.estimated_periods(rest, FASTEST, SLOWEST, fast, slow)):
+            self.submit(code, period)
+
+    def results(self):
+        return {code: future.result() for code, future in self.futures.items()}
+
+
+def local_lsb(curve, band, fine):
+    return curve.period(band, fine + 0.5) - curve.period(band, fine - 0.5)
+
+
+def dco_figures(runs):
     """Range, overlap, band steps and the fitted curve from the corner's DCO runs."""
-    codes = list(measured)
-    curve, residual = model_blocks.fit_band_curve(codes, [measured[code] for code in codes])
-    carries = {band: (1 / measured[(band, CARRY_FINE)], 1 / measured[(band + 1, CARRY_FINE)])
-               for band in CARRY_BANDS}
+    missing = [code for code in CORNER_CODES if code not in runs]
+    if missing:
+        raise BenchError(f"the DCO runs lack codes {missing}")
+    codes = list(runs)
+    frequencies = [runs[code]["frequency"] for code in codes]
+
+    # Fit the periods themselves, whose fine LSB changes little over the bank
+    curve, residual = model_blocks.fit_band_curve(codes, frequencies,
+                                                  weights=[1 / f ** 2 for f in frequencies],
+                                                  degree=CURVE_DEGREE)
+    carries = {band: (1 / runs[(band, CARRY_FINE)]["frequency"],
+                      1 / runs[(band + 1, CARRY_FINE)]["frequency"]) for band in CARRY_BANDS}
     steps = model_blocks.band_steps(curve, carries, CARRY_FINE)
     deviation, worst, mean = model_blocks.step_deviation(steps)
     span = dco.FINE_UNITS
     band, fine = nearest_code(curve.period, TARGET_HZ)
     lsb_hz = 1 / curve.period(band, fine - 0.5) - 1 / curve.period(band, fine + 0.5)
-    return {"curve": curve, "residual_hz": residual, "steps": steps, "deviation": deviation,
+    return {"curve": curve, "residual_hz": residual,
+            "residual_lsb": model_blocks.residual_lsb(curve, codes, frequencies),
+            "spread_lsb": spread_lsb(curve, runs), "steps": steps, "deviation": deviation,
             "worst_band": worst, "mean_step": mean,
             "overlap_pct": 100 * (span - max(steps)) / span,
-            "low_hz": measured[SLOWEST], "high_hz": measured[FASTEST],
+            "low_hz": runs[SLOWEST]["frequency"], "high_hz": runs[FASTEST]["frequency"],
             "target_code": (band, fine), "lsb_hz": lsb_hz}
+
+
+def spread_lsb(curve, runs):
+    """Worst settled spread of the runs, as the change of the mean period from one pair to
+    the next in the local fine LSB."""
+    return max(result["spread"] / result["frequency"] / local_lsb(curve, *code)
+               for code, result in runs.items())
 
 
 def nearest_code(period, frequency):
@@ -225,51 +403,66 @@ def measure_divider(ctx, workdir, band, fine, m=M_TARGET):
 
 # Block measurements
 
+def measure_dco(ctx, workdir, contexts, pool):
+    """Every DCO code at every temperature, with nothing else in the pool, so that the CPU
+    of the DCO's own simulations can be told apart."""
+    corner_temp = ctx.temp
+    began, wall = cpu_now(), time.perf_counter()
+    runs = {temp: CodeRuns(contexts[temp], pool, workdir / f"dco_{label(temp)}")
+            for temp in contexts}
+
+    # Run the fastest code first, then the slowest from it, then the rest between them
+    for temp in contexts:
+        runs[temp].submit(FASTEST, PROBE_PERIOD, PROBE_LENGTH * RUN_PERIODS)
+    for temp in contexts:
+        runs[temp].submit_slowest()
+    for temp in contexts:
+        runs[temp].submit_between(CORNER_CODES if temp == corner_temp else TEMPERATURE_CODES)
+    results = {temp: runs[temp].results() for temp in contexts}
+    count = sum(len(data) for data in results.values())
+    cpu = cpu_now() - began
+    say(f"DCO: {count} codes, {cpu:.0f} s CPU, {time.perf_counter() - wall:.0f} s wall")
+
+    # Fit the corner, and each other temperature as a mapping of its curve
+    dco_result = dco_figures(results[corner_temp])
+    curves = [(corner_temp, dco_result["curve"])]
+    residuals = {corner_temp: (dco_result["residual_hz"], dco_result["residual_lsb"])}
+    spreads = [dco_result["spread_lsb"]]
+    for temp, data in results.items():
+        if temp == corner_temp:
+            continue
+        codes = list(data)
+        frequencies = [data[code]["frequency"] for code in codes]
+        curve, residual = model_blocks.fit_mapped(dco_result["curve"], codes, frequencies,
+                                                  MAPPING_DEGREE)
+        curves.append((temp, curve))
+        residuals[temp] = (residual, model_blocks.residual_lsb(curve, codes, frequencies))
+        spreads.append(spread_lsb(curve, data))
+    steps = sorted(result["step_s"] for data in results.values() for result in data.values())
+    return {"dco": dco_result, "curves": sorted(curves, key=lambda entry: entry[0]),
+            "residuals": residuals, "spread_lsb": max(spreads), "dco_cpu_s": cpu,
+            "dco_codes": count, "dco_steps_s": (steps[0], steps[-1])}
+
+
 def measure_blocks(ctx, workdir):
     """Every block at the corner and at both temperature ends, two simulations at a time."""
-    corner_temp = ctx.temp
-    extra = [temp for temp in TEMPERATURES if abs(temp - corner_temp) > 0.5]
-    contexts = {temp: at_temperature(ctx, temp) for temp in set(TEMPERATURES) | {corner_temp}}
+    temps = sorted(set(TEMPERATURES) | {ctx.temp})
+    contexts = {temp: at_temperature(ctx, temp) for temp in temps}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        slowest = pool.submit(sweep, ctx, [SLOWEST], workdir / "dco", "slowest",
-                              SLOWEST_SETTLE_NS, SLOWEST_WINDOW_NS)
-        tdcs = {TEMPERATURES[0]: pool.submit(tdc.measure, contexts[TEMPERATURES[0]],
-                                             workdir / f"tdc_{label(TEMPERATURES[0])}",
-                                             maxstep_ps=MAX_STEP_PS)}
-        measured = dict(slowest.result())
-        window = windows_for(1 / measured[SLOWEST])
-        say(f"slowest code {measured[SLOWEST] / 1e9:.4f} GHz, windows {window:.2f} ns")
-        chains = [pool.submit(sweep, ctx, HIGH_CHAIN, workdir / "dco", "high", SETTLE_NS, window),
-                  pool.submit(sweep, ctx, LOW_CHAIN, workdir / "dco", "low", SETTLE_NS, window)]
-        others = {temp: pool.submit(sweep, contexts[temp], TEMPERATURE_CHAIN,
-                                    workdir / f"dco_{label(temp)}", "temperature", SETTLE_NS,
-                                    windows_for(1 / measured[SLOWEST], PERIODS_A_WINDOW + 0.6))
-                  for temp in extra}
-        for temp in TEMPERATURES[1:]:
-            tdcs[temp] = pool.submit(tdc.measure, contexts[temp], workdir / f"tdc_{label(temp)}",
-                                     maxstep_ps=MAX_STEP_PS)
-        for chain in chains:
-            measured.update(chain.result())
-        dco_result = dco_figures(measured)
-        curves = [(corner_temp, dco_result["curve"])]
-        residuals = {corner_temp: dco_result["residual_hz"]}
-        for temp, future in others.items():
-            data = future.result()
-            curve, residual = model_blocks.fit_scaled(dco_result["curve"], list(data),
-                                                      list(data.values()))
-            curves.append((temp, curve))
-            residuals[temp] = residual
+        measurements = measure_dco(ctx, workdir, contexts, pool)
 
-        # Run the divider from the DCO at the code for 6.5 GHz at each end
-        codes = {temp: nearest_code(curve.period, TARGET_HZ) for temp, curve in curves
-                 if temp in TEMPERATURES}
+        # Run the TDC, and the divider from the DCO at the code for 6.5 GHz, at each end
+        codes = {temp: nearest_code(curve.period, TARGET_HZ)
+                 for temp, curve in measurements["curves"] if temp in TEMPERATURES}
+        tdcs = {temp: pool.submit(tdc.measure, contexts[temp], workdir / f"tdc_{label(temp)}",
+                                  maxstep_ps=MAX_STEP_PS) for temp in TEMPERATURES}
         dividers = {temp: pool.submit(measure_divider, contexts[temp],
                                       workdir / f"divider_{label(temp)}", *codes[temp])
                     for temp in TEMPERATURES}
-        tdc_results = {temp: future.result() for temp, future in tdcs.items()}
-        divider_results = {temp: future.result() for temp, future in dividers.items()}
-    return {"dco": dco_result, "curves": curves, "residuals": residuals, "measured": measured,
-            "tdc": tdc_results, "divider": divider_results, "divider_codes": codes}
+        measurements.update(tdc={temp: future.result() for temp, future in tdcs.items()},
+                            divider={temp: future.result() for temp, future in dividers.items()},
+                            divider_codes=codes)
+    return measurements
 
 
 def model_blocks_of(measurements):
@@ -331,25 +524,36 @@ def run_model(block_figures, corner_temp, tdc_step, workdir):
 
 def print_blocks(measurements, corner_temp):
     result = measurements["dco"]
-    note(f"DCO on transistors at {corner_temp:g} C with div2 and out_buffer on osc, "
-         f"{MAX_STEP_PS:g} ps time-step limit (schematic)")
+    low_step, high_step = (step * 1e12 for step in measurements["dco_steps_s"])
+    note(f"DCO on transistors with div2 and out_buffer on osc, each code from 0 V, time step "
+         f"{low_step:.2f} to {high_step:.2f} ps (schematic)")
     report("dco_low_ghz", result["low_hz"] / 1e9)
     report("dco_high_ghz", result["high_hz"] / 1e9)
     report("dco_overlap_pct", result["overlap_pct"])
     report("dco_step_deviation_lsb", abs(result["deviation"]))
     note(f"worst band step {result['worst_band']} to {result['worst_band'] + 1}, "
-         f"{result['deviation']:+.3f} LSB from the mean; carries {CARRY_BANDS} measured, "
-         "the other steps from the fitted curve")
+         f"{result['deviation']:+.3f} LSB from the mean; carries {CARRY_BANDS} measured at "
+         f"fine {CARRY_FINE}, the other steps from the fitted curve")
     report("dco_band_step_lsb", result["mean_step"])
-    report("dco_fit_residual_mhz", result["residual_hz"] / 1e6)
     band, fine = result["target_code"]
     note(f"6.5 GHz at band {band} fine {fine}")
     report("dco_fine_lsb_mhz", result["lsb_hz"] / 1e6)
     for band_low in CARRY_BANDS:
         report(f"dco_carry_{band_low}_{band_low + 1}_lsb", result["steps"][band_low])
-    for temp, residual in measurements["residuals"].items():
+    note(f"fit residuals: worst over the measured codes, in MHz and in the local fine LSB; "
+         f"{len(CORNER_CODES)} codes at {corner_temp:g} C, {len(TEMPERATURE_CODES)} at each "
+         "other temperature")
+    hertz, lsb = measurements["residuals"][corner_temp]
+    report("dco_fit_residual_mhz", hertz / 1e6)
+    report("dco_fit_residual_lsb", lsb)
+    for temp, (hertz, lsb) in measurements["residuals"].items():
         if temp != corner_temp:
-            report(f"dco_fit_residual_{label(temp)}_mhz", residual / 1e6)
+            report(f"dco_fit_residual_{label(temp)}_mhz", hertz / 1e6)
+            report(f"dco_fit_residual_{label(temp)}_lsb", lsb)
+    note("settled spread: the worst change of the mean period from one pair of a window to "
+         "the next, in the local fine LSB")
+    report("dco_settled_spread_lsb", measurements["spread_lsb"])
+    report("dco_cpu_s", measurements["dco_cpu_s"])
     note("TDC and divider at both temperature ends (schematic); the model interpolates")
     for temp in TEMPERATURES:
         result = measurements["tdc"][temp]

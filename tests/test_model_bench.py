@@ -1,9 +1,14 @@
 """Model bench helper tests"""
 
+import concurrent.futures
+import math
+
+import numpy as np
 import pytest
 
 from model.blocks import BandCurve
-from sitad import model_bench, spice
+from sitad import dco, model_bench, spice
+from sitad.measure import MeasurementError
 from sitad.model_bench import BenchError
 
 
@@ -22,16 +27,6 @@ def test_temperature_moves_only_the_temp_line():
         model_bench.at_temperature(ctx, 0.0)
 
 
-def test_chains_only_switch_cells_on():
-    print("the bench's DCO chains only switch cells on; a carry step switches some off")
-    for chain in (model_bench.HIGH_CHAIN, model_bench.LOW_CHAIN, model_bench.TEMPERATURE_CHAIN):
-        model_bench.check_chain(chain)
-    with pytest.raises(BenchError):
-        model_bench.check_chain([(7, 48), (8, 48)])
-    with pytest.raises(BenchError):
-        model_bench.check_chain([(8, 48), (8, 47)])
-
-
 def test_nearest_code_for_a_known_curve():
     print("6.5 GHz on a linear curve lies at band 18, fine 63 or its equal near mid code")
     curve = BandCurve(38.0, [85e-12, 3.5e-12])
@@ -40,12 +35,6 @@ def test_nearest_code_for_a_known_curve():
     assert band in (18, 19) and abs(fine - 48) <= 25
     with pytest.raises(BenchError):
         model_bench.nearest_code(curve.period, 20e9)
-
-
-def test_windows_hold_three_edges_of_the_slowest_code():
-    print("measure windows from the slowest period")
-    assert model_bench.windows_for(300e-12) == pytest.approx(0.99)
-    assert model_bench.windows_for(100e-12) == model_bench.LEAST_WINDOW_NS
 
 
 def test_divider_deck_takes_the_loop_step_and_a_settled_div2():
@@ -70,3 +59,265 @@ def test_register_map_is_read_from_the_logic(tmp_path):
     other.write_text("localparam logic [3:0] ADDR_N = 4'd0;\n")
     with pytest.raises(ValueError):
         logic.register_map(other)
+
+
+# DCO windows
+
+def bent_wave(frequency, stop, steps=(3.0e-12, 1.7e-12), vdd=0.7, bend=0.5):
+    """A wave that rises through mid supply exactly at k / frequency, with curvature there.
+
+    Its phase is 2 pi f t + bend (cos(2 pi f t) - 1), which is 2 pi k at t = k / f and bends
+    at every crossing, so that a straight line between samples misplaces the crossing.
+    """
+    count = int(stop / sum(steps)) + 1
+    time = np.concatenate([[0.0], np.cumsum(np.tile(steps, count))])
+    time = time[time <= stop]
+    angle = 2 * math.pi * frequency * time
+    return time, 0.5 * vdd * (1 + np.sin(angle + bend * (np.cos(angle) - 1)))
+
+
+def test_cubic_crossings_known_answer():
+    print("a 5 GHz wave sampled at 3 and 1.7 ps rises through mid supply every 200 ps")
+    time, wave = bent_wave(5e9, 2.05e-9)
+    edges = model_bench.cubic_crossings(time, wave, 0.35)
+    assert len(edges) == 10
+    assert np.abs(edges - 200e-12 * np.arange(1, 11)).max() < 2e-15
+    straight = dco.measure.crossings(time, wave, 0.35)
+    assert np.abs(straight - edges).max() > 10e-15
+
+
+def test_cubic_crossings_skip_falling_edges_and_keep_repeated_points():
+    print("falling crossings are left out; a repeated time point does not upset the cubic")
+    time, wave = bent_wave(5e9, 1.05e-9)
+    index = np.searchsorted(time, 600e-12)
+    time = np.insert(time, index, time[index])
+    wave = np.insert(wave, index, wave[index])
+    edges = model_bench.cubic_crossings(time, wave, 0.35)
+    assert len(edges) == 5
+    assert np.abs(edges - 200e-12 * np.arange(1, 6)).max() < 2e-15
+    falling = model_bench.cubic_crossings(time, 0.7 - wave, 0.35)
+    assert len(falling) == 5
+    assert np.abs(falling[:, None] - edges[None, :]).min() > 50e-12
+
+
+def test_cubic_crossings_refuse_garbled_waves():
+    print("a NaN sample or a falling time is refused")
+    time, wave = bent_wave(5e9, 1e-9)
+    wave[40] = math.nan
+    with pytest.raises(MeasurementError):
+        model_bench.cubic_crossings(time, wave, 0.35)
+    time, wave = bent_wave(5e9, 1e-9)
+    time[40] = time[38]
+    with pytest.raises(MeasurementError):
+        model_bench.cubic_crossings(time, wave, 0.35)
+
+
+def ring(periods, step=0.25e-12, vdd=0.7, edge=10e-12):
+    """Straight-edged wave whose rising edges cross mid supply after the given periods."""
+    edges = np.cumsum(np.concatenate([[2e-12], periods]))
+    points, levels = [0.0], [0.0]
+    for rise, following in zip(edges[:-1], edges[1:]):
+        fall = rise + 0.45 * (following - rise)
+        points += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        levels += [0.0, vdd, vdd, 0.0]
+    time = np.arange(0, edges[-1] + 50e-12, step)
+    return time, np.interp(time, points, levels)
+
+
+def test_window_reads_the_last_periods_of_a_settled_ring():
+    print("start-up periods of 310, 150 and 195 ps, then 400 and 410 ps in turn: 1/405 ps")
+    time, wave = ring([310e-12, 150e-12, 195e-12] + [400e-12, 410e-12] * 4)
+    frequency, spread = model_bench.window_frequency(time, wave, 0.7)
+    assert frequency == pytest.approx(1 / 405e-12, rel=1e-6)
+    assert spread < 1e-6
+
+
+def test_window_refuses_a_ring_still_settling_either_way():
+    print("periods that grow or shrink by 0.015% a period are refused, by 0.004% are not")
+    for sign in (1, -1):
+        periods = 400e-12 * (1 + sign * 1.5e-4 * np.arange(8))
+        time, wave = ring([310e-12, 150e-12, 195e-12] + list(periods))
+        with pytest.raises(dco.WindowError):
+            model_bench.window_frequency(time, wave, 0.7)
+        periods = 400e-12 * (1 + sign * 4e-5 * np.arange(8))
+        time, wave = ring([310e-12, 150e-12, 195e-12] + list(periods))
+        frequency, spread = model_bench.window_frequency(time, wave, 0.7)
+        assert frequency == pytest.approx(1 / periods[5], rel=1e-6)
+        assert spread == pytest.approx(4e-5, rel=0.01)
+
+
+def test_window_needs_its_start_up_and_its_periods():
+    print("five edges are too few; a ring that stops is refused")
+    time, wave = ring([310e-12, 150e-12, 400e-12, 400e-12, 400e-12])
+    with pytest.raises(dco.WindowError):
+        model_bench.window_frequency(time, wave, 0.7)
+    time, wave = ring([310e-12, 150e-12, 195e-12] + [400e-12] * 8)
+    wave[time > 1.8e-9] = 0.7
+    with pytest.raises(dco.WindowError):
+        model_bench.window_frequency(time, wave, 0.7)
+
+
+def test_time_step_follows_the_period_below_the_loop_limit():
+    print("a 140 ps period takes 2 ps steps, a 300 ps period the loop's 3 ps, and an LSB of "
+          "0.06 ps holds either to 1.32 ps")
+    assert model_bench.code_step_s(140e-12) == pytest.approx(2e-12)
+    assert model_bench.code_step_s(300e-12) == pytest.approx(3e-12)
+    assert model_bench.code_step_s(300e-12, 0.2e-12) == pytest.approx(3e-12)
+    for period in (140e-12, 300e-12):
+        assert model_bench.code_step_s(period, 0.06e-12) == pytest.approx(1.32e-12)
+
+
+def write_raw(path, columns):
+    """Write columns as an ngspice binary raw file of one real plot."""
+    names = list(columns)
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(columns[names[0]])}",
+              "Variables:"] + [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    data = np.column_stack([columns[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header + ["Binary:"]) + "\n").encode() + data.tobytes())
+
+
+def fake_spice(monkeypatch, waves):
+    """Stand in for ngspice: each run writes the next wave and records its deck."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        time, wave = waves[len(decks) - 1]
+        write_raw(folder / "code.raw", {"time": time, "v(osc)": wave,
+                                        "i(vdco)": np.full_like(time, -1e-3)})
+        return "", 1.0
+    monkeypatch.setattr(model_bench.spice, "run", run)
+    return decks
+
+
+def test_run_code_runs_a_short_run_again_from_its_last_period(tmp_path, monkeypatch):
+    print("a run that ends after five edges is run again, sized from its last period")
+    ctx = spice.Context("tt", workdir=tmp_path / "ctx")
+    short = ring([310e-12, 150e-12, 400e-12, 410e-12, 400e-12])
+    settled = ring([310e-12, 150e-12, 195e-12] + [400e-12, 410e-12] * 3)
+    decks = fake_spice(monkeypatch, [short, settled])
+    result = model_bench.run_code(ctx, (40, 0), tmp_path, 300e-12)
+    assert result["frequency"] == pytest.approx(1 / 405e-12, rel=1e-6)
+    assert len(decks) == 2
+    stop = float(decks[1].split(".tran 1p ")[1].split("n")[0])
+    assert stop == pytest.approx(model_bench.RUN_PERIODS * 0.410, rel=1e-3)
+
+
+def test_run_code_runs_a_fast_code_again_at_its_own_step(tmp_path, monkeypatch):
+    print("a 70 ps ring run at 3 ps steps is run again at 1 ps")
+    ctx = spice.Context("tt", workdir=tmp_path / "ctx")
+    fast = ring([90e-12, 65e-12, 68e-12] + [70e-12] * 6)
+    decks = fake_spice(monkeypatch, [fast, fast])
+    result = model_bench.run_code(ctx, (0, 0), tmp_path, 250e-12)
+    assert result["frequency"] == pytest.approx(1 / 70e-12, rel=1e-6)
+    assert " 3p uic" in decks[0] and " 1p uic" in decks[1]
+    assert result["step_s"] == pytest.approx(1e-12)
+
+
+def test_run_code_fails_a_ring_that_never_settles(tmp_path, monkeypatch):
+    print("a ring still drifting after a longer run fails its code")
+    ctx = spice.Context("tt", workdir=tmp_path / "ctx")
+    drifting = ring([310e-12, 150e-12, 195e-12] + list(400e-12 * (1 + 3e-4 * np.arange(12))))
+    fake_spice(monkeypatch, [drifting, drifting])
+    with pytest.raises(dco.WindowError):
+        model_bench.run_code(ctx, (40, 0), tmp_path, 400e-12)
+
+
+# DCO figures
+
+def runs_of(curve, shift=None, spread=1e-6):
+    """Runs of every corner code on a curve, with the codes from shift[0] up lengthened by
+    shift[1] fine LSB."""
+    runs = {}
+    for band, fine in model_bench.CORNER_CODES:
+        period = curve.period(band, fine)
+        if shift and band >= shift[0]:
+            period += shift[1] * (curve.period(band, fine + 0.5) - curve.period(band, fine - 0.5))
+        runs[(band, fine)] = {"frequency": 1 / period, "spread": spread, "step_s": 3e-12}
+    return runs
+
+
+SMOOTH = BandCurve(34.2, [117e-12, 6.0e-12, 0.012e-12, 2e-16])
+
+
+def test_dco_figures_of_a_smooth_curve():
+    print("a smooth curve of 34.2 LSB a band reads every carry as 34.2 and no deviation")
+    figures = model_bench.dco_figures(runs_of(SMOOTH))
+    assert figures["mean_step"] == pytest.approx(34.2, abs=0.01)
+    assert abs(figures["deviation"]) < 0.01
+    assert all(figures["steps"][band] == pytest.approx(34.2, abs=0.01)
+               for band in model_bench.CARRY_BANDS)
+    assert figures["residual_lsb"] < 0.01
+    assert figures["overlap_pct"] == pytest.approx(100 * (96 - 34.2) / 96, abs=0.02)
+    assert figures["low_hz"] == pytest.approx(1 / SMOOTH.period(63, 96))
+    assert figures["high_hz"] == pytest.approx(1 / SMOOTH.period(0, 0))
+
+
+@pytest.mark.parametrize("carry", [7, 55])
+def test_dco_figures_find_a_long_carry_at_either_end(carry):
+    print(f"a carry {carry} to {carry + 1} two LSB long is the worst step")
+    figures = model_bench.dco_figures(runs_of(SMOOTH, shift=(carry + 1, 2.0)))
+    assert figures["worst_band"] == carry
+    assert figures["steps"][carry] == pytest.approx(36.2, abs=0.15)
+    assert 1.6 < figures["deviation"] < 2.0
+
+
+def test_dco_figures_refuse_a_missing_code():
+    print("runs without the carry 31 to 32 are refused")
+    runs = runs_of(SMOOTH)
+    del runs[(32, 0)]
+    with pytest.raises(BenchError):
+        model_bench.dco_figures(runs)
+
+
+def test_spread_in_lsb_known_answer():
+    print("a spread of 1e-4 at 200 ps over a 0.2 ps LSB is 0.1 LSB")
+    curve = BandCurve(40.0, [100e-12, 8e-12])
+    code = (12, 40)
+    runs = {code: {"frequency": 1 / 200e-12, "spread": 1e-4}}
+    assert model_bench.spread_lsb(curve, runs) == pytest.approx(0.1)
+
+
+def test_bench_codes_cover_every_carry_and_the_ends():
+    print("every carry pair, both ends and a fine code at each temperature")
+    for band in model_bench.CARRY_BANDS:
+        assert (band, 0) in model_bench.CORNER_CODES and (band + 1, 0) in model_bench.CORNER_CODES
+    for codes in (model_bench.CORNER_CODES, model_bench.TEMPERATURE_CODES):
+        assert model_bench.FASTEST in codes and model_bench.SLOWEST in codes
+    assert len(model_bench.TEMPERATURE_CODES) >= model_bench.MAPPING_DEGREE + 2
+
+
+class DonePool:
+    """A pool that runs each job at once."""
+
+    def submit(self, function, *args):
+        future = concurrent.futures.Future()
+        future.set_result(function(*args))
+        return future
+
+
+def test_code_runs_size_each_code_from_the_ends(tmp_path, monkeypatch):
+    print("ends of 60 and 208 ps give a fine LSB of 0.0626 ps and codes on a line between")
+    calls = []
+
+    def run_code(ctx, code, folder, period, lsb, periods):
+        calls.append((code, period, lsb, periods))
+        measured = {model_bench.FASTEST: 60e-12, model_bench.SLOWEST: 208e-12}
+        return {"frequency": 1 / measured.get(code, period), "spread": 0.0, "step_s": 1e-12}
+    monkeypatch.setattr(model_bench, "run_code", run_code)
+    runs = model_bench.CodeRuns(None, DonePool(), tmp_path)
+    runs.submit(model_bench.FASTEST, model_bench.PROBE_PERIOD, 7.0)
+    runs.submit_slowest()
+    runs.submit_between(model_bench.TEMPERATURE_CODES)
+    by_code = {code: (period, lsb) for code, period, lsb, _ in calls}
+    lengths = {code: periods for code, _, _, periods in calls}
+    assert by_code[model_bench.FASTEST][1] is None
+    assert lengths[model_bench.FASTEST] == 7.0 and lengths[(32, 0)] == model_bench.RUN_PERIODS
+    assert by_code[model_bench.SLOWEST] == (pytest.approx(4.7 * 60e-12),
+                                            pytest.approx(60e-12 / 900))
+    period, lsb = by_code[(32, 0)]
+    assert lsb == pytest.approx(148e-12 / (63 * 36 + 96))
+    assert period == pytest.approx(60e-12 + 148e-12 * 32 / (63 + 96 / 36))
+    assert set(runs.results()) == set(model_bench.TEMPERATURE_CODES)
+

@@ -53,19 +53,6 @@ def test_fit_refuses_garbled_input():
         blocks.fit_band_curve([(64, 0)] + CODES[1:], values)
 
 
-def test_scaled_curve_recovers_offset_and_gain():
-    print("fitting another temperature as offset plus gain")
-    base = synthetic()
-    truth = blocks.ScaledCurve(base, 2e-12, 1.07)
-    codes = [(0, 0), (0, 48), (32, 48), (63, 96)]
-    curve, residual = blocks.fit_scaled(base, codes, sample(truth, codes))
-    assert curve.offset == pytest.approx(2e-12, rel=1e-6)
-    assert curve.gain == pytest.approx(1.07, rel=1e-9)
-    assert residual < 1.0
-    with pytest.raises(BlockError):
-        blocks.fit_scaled(base, codes[:2], sample(truth, codes[:2]))
-
-
 def test_non_monotonic_curve_is_refused():
     print("a period that falls with the band is refused")
     with pytest.raises(BlockError):
@@ -105,7 +92,7 @@ DIVIDER = {"delay": 50e-12, "ck2_delay": 30e-12, "s_lock": 13}
 def test_blocks_interpolate_in_temperature():
     print("interpolating block figures between 0 and 105 C")
     base = synthetic()
-    hot = blocks.ScaledCurve(base, 0.0, 1.1)
+    hot = blocks.MappedCurve(base, [0.0, 1.1])
     figures = blocks.Blocks([(0.0, base), (105.0, hot)],
                             [(0.0, TDC), (105.0, dict(TDC, step=12e-12))],
                             [(0.0, DIVIDER), (105.0, dict(DIVIDER, delay=60e-12))])
@@ -133,3 +120,44 @@ def test_blocks_refuse_garbled_figures():
         blocks.tdc_entry({"step_ps": 10.0})
     with pytest.raises(BlockError):
         blocks.divider_entry({"delay_ps": 50.0, "ck2_delay_ps": 30.0})
+
+
+def test_mapped_curve_recovers_a_cubic_of_the_corner_period():
+    print("fitting another temperature as a cubic of the corner's period")
+    base = synthetic()
+    truth = blocks.MappedCurve(base, [0.01, 0.93, -0.08, 0.05])
+    codes = [(0, 0), (16, 0), (32, 0), (48, 0), (63, 96)]
+    curve, residual = blocks.fit_mapped(base, codes, sample(truth, codes))
+    assert curve.coefficients == pytest.approx([0.01, 0.93, -0.08, 0.05], rel=1e-6, abs=1e-9)
+    assert residual < 1.0
+    for band, fine in ((5, 17), (40, 90)):
+        assert curve.period(band, fine) == pytest.approx(truth.period(band, fine), rel=1e-9)
+    copy = blocks.curve_from_dict(curve.to_dict())
+    assert copy.period(20, 30) == pytest.approx(curve.period(20, 30))
+
+
+def test_mapped_fit_needs_a_code_beyond_its_coefficients():
+    print("four codes leave no residual for a cubic and are refused")
+    base = synthetic()
+    codes = [(0, 0), (16, 0), (48, 0), (63, 96)]
+    with pytest.raises(BlockError):
+        blocks.fit_mapped(base, codes, sample(base, codes))
+    with pytest.raises(BlockError):
+        blocks.MappedCurve(base, [], 1e-9)
+    with pytest.raises(BlockError):
+        blocks.curve_from_dict({"kind": "mapped", "coefficients": [0.0, 1.0]})
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_residual_in_lsb_known_answer(where):
+    print(f"a code 0.3 LSB long at position {where} reads 0.3 LSB")
+    curve = synthetic()
+    codes = [(0, 0), (20, 48), (63, 96)]
+    periods = [curve.period(*code) for code in codes]
+    band, fine = codes[where]
+    periods[where] += 0.3 * (curve.period(band, fine + 0.5) - curve.period(band, fine - 0.5))
+    frequencies = [1 / period for period in periods]
+    assert blocks.residual_lsb(curve, codes, frequencies) == pytest.approx(0.3, rel=1e-6)
+    frequencies[1] = math.nan
+    with pytest.raises(BlockError):
+        blocks.residual_lsb(curve, codes, frequencies)
