@@ -263,6 +263,18 @@ def test_dco_figures_find_a_long_carry_at_either_end(carry):
     assert 1.6 < figures["deviation"] < 2.0
 
 
+def test_dco_figures_read_a_doubled_carry_far_out():
+    print("a thermometer cell of nine units makes every carry about two band steps")
+    runs = runs_of(SMOOTH)
+    for band, fine in model_bench.CORNER_CODES:
+        extra = sum(band >= 8 * cell for cell in range(1, 8))
+        lsb = SMOOTH.period(band, fine + 0.5) - SMOOTH.period(band, fine - 0.5)
+        runs[(band, fine)]["frequency"] = 1 / (SMOOTH.period(band, fine) + extra * 34.2 * lsb)
+    figures = model_bench.dco_figures(runs)
+    assert abs(figures["deviation"]) > 20
+    assert all(figures["steps"][band] > 60 for band in model_bench.CARRY_BANDS)
+
+
 def test_dco_figures_refuse_a_missing_code():
     print("runs without the carry 31 to 32 are refused")
     runs = runs_of(SMOOTH)
