@@ -53,8 +53,12 @@ DCO_START = 150e-12
 # by 0.24 ps, but at ff a 5 ps and a 4 ps limit both stopped the run at "timestep too small".
 MAX_STEP_PS = 3.0
 
-# The direction check runs the counter two steps of N either side of 2M times the reference
+# The direction check runs the counter two steps of N either side of 2M times the reference.
+# Its codes put the DCO within 8 MHz of each target (6.000 to 6.008 and 7.001 to 7.002 GHz at
+# tt, ss and ff), so a period's count slips by one at most once in 60 periods. Two periods
+# then show the direction as surely as three, and a slip reads 0.5 off the mean.
 DIRECTION_HZ = ((2 * M - 2) * REFERENCE_HZ, (2 * M + 2) * REFERENCE_HZ)
+DIRECTION_CYCLES = 2
 
 
 class LoopError(RuntimeError):
@@ -108,15 +112,19 @@ def measure_dco(ctx, workdir):
             "coarse": {"bands": bands, "fine": MID_FINE, "frequencies_hz": list(freqs)}}
 
 
-def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ):
+def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ, band_step_lsb=None):
     """DCO codes (slow_code, fast_code) nearest the direction check's two frequencies.
 
-    The period is close to linear in band, so the band for each target is interpolated in
-    period between the swept bands and rounded; the fine code is the sweep's own.
+    The period is close to linear in band, so the position of each target is interpolated
+    in period between the swept bands and rounded to a band at the sweep's fine code. With
+    band_step_lsb, the fraction of a band left over moves the fine code, so the DCO lands
+    within a few fine LSB of the target rather than up to half a band away.
     """
     bands = [behavioural._integer("band", band, 0, 63) for band in bands]
     fine = behavioural._integer("fine", fine, 0, 96)
     frequencies = [behavioural._number("frequency", f) for f in frequencies]
+    if band_step_lsb is not None and not behavioural._number("band step", band_step_lsb) > 0:
+        raise ValueError(f"a band step of {band_step_lsb} fine LSB is not positive")
     if len(bands) != len(frequencies) or len(bands) < 2:
         raise ValueError(f"{len(bands)} bands against {len(frequencies)} frequencies")
     order = np.argsort(bands)
@@ -129,7 +137,14 @@ def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ):
         if not periods[0] <= 1 / target <= periods[-1]:
             raise ValueError(f"{target / 1e9:.3f} GHz lies outside the sweep, "
                              f"{1e-9 / periods[-1]:.3f} to {1e-9 / periods[0]:.3f} GHz")
-        codes.append((int(round(np.interp(1 / target, periods, bands))), fine))
+        position = float(np.interp(1 / target, periods, bands))
+        band = int(round(position))
+        code = fine
+        if band_step_lsb is not None:
+            code = int(round(fine + (position - band) * band_step_lsb))
+            if not 0 <= code <= 96:
+                raise ValueError(f"{target / 1e9:.3f} GHz needs fine code {code} at band {band}")
+        codes.append((band, code))
     return {"slow_code": codes[0], "fast_code": codes[1]}
 
 
@@ -257,7 +272,13 @@ def measure_blocks(ctx, workdir):
     result["flop"] = flop_bench(ctx, workdir / "divider", result["divider"]["timing"])
     costs["divider"] = cpu_since(start)
     start = cpu_now()
-    result["direction"] = divider.direction_check(ctx, workdir / "direction", m=M, cycles=3)
+    fit = result["dco"]
+    codes = direction_codes(fit["coarse"]["bands"], fit["coarse"]["frequencies_hz"],
+                            fit["coarse"]["fine"], band_step_lsb=fit["band_step_lsb"])
+    result["direction_codes"] = codes
+    result["direction"] = divider.direction_check(ctx, workdir / "direction", m=M,
+                                                  cycles=DIRECTION_CYCLES,
+                                                  max_step=MAX_STEP_PS * 1e-12, **codes)
     costs["direction"] = cpu_since(start)
     result["cpu"] = costs
     return result
@@ -925,8 +946,7 @@ def two_run(ctx, workdir):
     blocks = measure_blocks(ctx, workdir)
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
     slow, fast = blocks["direction"]
-    codes = direction_codes(fit["coarse"]["bands"], fit["coarse"]["frequencies_hz"],
-                            fit["coarse"]["fine"])
+    codes = blocks["direction_codes"]
     band, fine = fit["band"], fit["fine"]
 
     # Settling run on the behavioural oscillator and dividers, beside the transistor run

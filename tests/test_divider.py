@@ -441,6 +441,23 @@ def test_direction_check_runs_the_dco_at_each_code(monkeypatch, tmp_path):
         assert "Vdiv vdd_div 0 pwl(" in deck
 
 
+def test_direction_check_over_two_periods_at_the_loop_step(monkeypatch, tmp_path):
+    print("direction_check: two periods at a 3 ps limit read -1 and +1, a slip reads -0.5")
+    decks = fake_direction_runs(monkeypatch, {"direction_slow": 6.001e9,
+                                              "direction_fast": 7.002e9})
+    slow, fast = divider.direction_check(FakeContext(), tmp_path, m=13, cycles=2,
+                                         slow_code=(22, 49), fast_code=(16, 34),
+                                         logic=False, max_step=3e-12)
+    assert (slow, fast) == (-1.0, 1.0)
+    for deck in decks.values():
+        assert re.search(r"\.tran 1p \S+ 0 3e-12 uic", deck)
+    fake_direction_runs(monkeypatch, {"direction_slow": 6.25e9, "direction_fast": 7.002e9})
+    slow, _ = divider.direction_check(FakeContext(), tmp_path, m=13, cycles=2,
+                                      slow_code=(22, 49), fast_code=(16, 34), logic=False,
+                                      max_step=3e-12)
+    assert slow == -0.5
+
+
 def test_direction_check_refuses_swapped_or_missing_codes(monkeypatch, tmp_path):
     print("direction_check: a fast DCO on the slow code fails, as does a code left out")
     fake_direction_runs(monkeypatch, {"direction_slow": 6.98e9, "direction_fast": 6.02e9})

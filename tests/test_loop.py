@@ -56,11 +56,37 @@ def test_direction_codes_interpolate_the_period_in_band():
     assert codes["slow_code"][0] > codes["fast_code"][0]
 
 
+def test_direction_codes_split_the_band_with_the_fine_code():
+    print("picking the direction codes with the fine code taking the part of a band")
+    step = 36.0
+
+    def period(band, fine):
+        return 85e-12 + 3.6e-12 * (band + (fine - 48) / step)
+
+    codes = loop.direction_codes(BANDS, [1 / period(band, 48) for band in BANDS], 48,
+                                 band_step_lsb=step)
+    # 6.0 GHz sits at band 22.69, so band 23 less 0.31 of a band, 11 LSB; 7.0 GHz at 16.07
+    assert codes == {"slow_code": (23, 37), "fast_code": (16, 51)}
+    # Half a fine LSB is 0.05 ps of a 143 to 167 ps period
+    for name, target in zip(("slow_code", "fast_code"), loop.DIRECTION_HZ):
+        assert 1 / period(*codes[name]) == pytest.approx(target, rel=3.6e-4)
+    rounded = loop.direction_codes(BANDS, [1 / period(band, 48) for band in BANDS], 48)
+    assert 1 / period(*rounded["slow_code"]) == pytest.approx(6.0e9 * 0.9933, rel=1e-3)
+    with pytest.raises(ValueError):
+        loop.direction_codes(BANDS, linear_sweep(), 48, band_step_lsb=0.0)
+    with pytest.raises(ValueError):
+        loop.direction_codes(BANDS, linear_sweep(), 48, band_step_lsb=float("nan"))
+    with pytest.raises(ValueError):
+        loop.direction_codes(BANDS, linear_sweep(), 2, band_step_lsb=36.0)
+
+
 def test_direction_codes_do_not_depend_on_the_sweep_order():
     print("picking the direction codes from a reversed sweep")
     forward = loop.direction_codes(BANDS, linear_sweep(), 48)
     backward = loop.direction_codes(BANDS[::-1], linear_sweep()[::-1], 48)
     assert forward == backward
+    assert loop.direction_codes(BANDS, linear_sweep(), 48, band_step_lsb=36.0) == \
+        loop.direction_codes(BANDS[::-1], linear_sweep()[::-1], 48, band_step_lsb=36.0)
 
 
 @pytest.mark.parametrize("bands, freqs, fine", [
