@@ -6,7 +6,7 @@ import pytest
 
 from model import blocks, plant
 from model.blocks import BandCurve
-from sitad import behavioural, divider
+from sitad import divider
 
 REFERENCE = 4e-9
 TDC = {"step": 10e-12, "skew_7_8": -4e-12, "skew_8_9": 6e-12, "valid": 120e-12}
@@ -19,13 +19,27 @@ def flat_blocks(period_at_code):
     return blocks.Blocks([(25.0, curve)], [(25.0, TDC)], [(25.0, DIVIDER)])
 
 
-def test_tdc_code_matches_the_behavioural_tdc():
-    print("sweeping the skew across the line against the behavioural TDC")
-    params = {"step": TDC["step"], "skew78": TDC["skew_7_8"], "skew89": TDC["skew_8_9"]}
-    for index in range(-1000, 1001):
-        skew = index * 0.1e-12 + 0.013e-12
-        assert plant.tdc_code(skew, TDC["step"], TDC["skew_7_8"], TDC["skew_8_9"]) == \
-            behavioural.tdc_code(params, skew)
+@pytest.mark.parametrize("skew_ps, code", [
+    (1.0, 8), (-3.9, 8), (6.0, 8),                # code 8 runs from -4 to +6 ps
+    (6.1, 9), (16.0, 9), (16.1, 10), (70.0, 15),  # one code each 10 ps later
+    (-4.1, 7), (-13.9, 7), (-14.1, 6), (-70.0, 1),
+    (90.0, 16), (500.0, 16), (-80.0, 0), (-500.0, 0),
+])
+def test_tdc_code_known_answers(skew_ps, code):
+    print(f"divided edge {skew_ps:+.1f} ps from the reference reads code {code}")
+    assert plant.tdc_code(skew_ps * 1e-12, TDC["step"], TDC["skew_7_8"], TDC["skew_8_9"]) == code
+
+
+def test_tdc_code_in_the_middle_of_every_bin():
+    print("sweeping the middle of each code's bin across the line")
+    for code in range(17):
+        if code > 8:
+            skew = TDC["skew_8_9"] + (code - 8.5) * TDC["step"]
+        elif code < 8:
+            skew = TDC["skew_7_8"] - (7.5 - code) * TDC["step"]
+        else:
+            skew = 0.5 * (TDC["skew_7_8"] + TDC["skew_8_9"])
+        assert plant.tdc_code(skew, TDC["step"], TDC["skew_7_8"], TDC["skew_8_9"]) == code
 
 
 def test_on_frequency_holds_state_and_toggles():
