@@ -5,10 +5,11 @@ from pathlib import Path
 from model import blocks, figures, runner
 
 LOCAL_WEIGHT = 10.0  # codes within a band of the start dominate the curve the step uses
-# A step of six TDC steps or more, since the tracking loop corrects a few ps a cycle and over
-# the transistor run's twelve edges a smaller step hides a halved proportional gain (5.5 steps
-# read 17.5%, 6.5 steps 25.9%).
-LEAST_STEP = 6.0  # TDC steps; the run starts in the middle of code 14
+# A step of six TDC steps or more, since the tracking loop corrects a few ps a cycle and a
+# small step hides a wrong proportional gain. Over the transistor run's 16 edges, on block
+# figures near the tt schematic, a halved gain reads 23.1% from 5.5 steps, 25.4% from 6 and
+# 27.3% from 6.5 against the nominal model (over 12 edges, 17.5% from 5.5 steps).
+LEAST_STEP = 6.0  # TDC steps
 M_RESET = 13
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import agreement
 from sitad import behavioural, cosim, cosim_map, dco, divider, measure, spice, tdc
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,15 +34,20 @@ SOURCE_EDGE = 50e-12
 PAD_FARAD = 10e-15
 LOAD_FARAD = 20e-15
 
-# Run lengths, in reference cycles from the first reference edge
+# Run lengths, in reference cycles from the first reference edge, which follows reset release
 SETTLING_AFTER_LOCK = 10
 SETTLING_MARGIN = 2
 SETTLING_CYCLES = 80
-TRANSISTOR_CYCLES = 10
 FULL_CYCLES = 80
 SWAP_CYCLES = 50
 SETTLING_LATE = 40e-12
-TRANSISTOR_START_CODE = 13  # the transistor run starts with the TDC reading e = +5
+
+# The transistor run is a phase step for the model comparison. Its first three edges show no
+# response (reset synchroniser, fast start into TRACK, one cycle of logic delay), and over 16
+# edges from a step of six TDC steps or more the model reads a halved or doubled proportional
+# gain well over the 20% limit. Code 14 (e = +6) stays inside the lock detector's range.
+TRANSISTOR_EDGES = 16
+TRANSISTOR_START_CODE = 14
 POWER_UP = 100e-12
 PRE_PULSE = 0.3e-9
 SETTLED_AFTER = 1e-9
@@ -106,10 +112,15 @@ def measure_dco(ctx, workdir):
             - 1 / behavioural.dco_period(params, band + 0.5, fine))
     say(f"dco: preset band {band} fine {fine}, fine LSB {lsb / 1e6:.2f} MHz, "
         f"band step {step / lsb:.1f} LSB, fit residual {residual / 1e3:.0f} kHz")
+
+    # Keep every measured code once, the grid's window where both sweeps ran a code
+    measured = dict(zip(coarse, freqs))
+    measured.update(zip(codes, grid))
     return {"params": params, "band": band, "fine": fine, "lsb_hz": lsb,
             "band_step_lsb": step / lsb, "residual_hz": residual,
             "frequency_hz": 1 / behavioural.dco_period(params, band, fine),
-            "coarse": {"bands": bands, "fine": MID_FINE, "frequencies_hz": list(freqs)}}
+            "coarse": {"bands": bands, "fine": MID_FINE, "frequencies_hz": list(freqs)},
+            "measured": {"codes": list(measured), "frequencies_hz": list(measured.values())}}
 
 
 def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ, band_step_lsb=None):
@@ -894,13 +905,23 @@ def settling_params(blocks):
     return behavioural.core_params(ring, divider_set), ring
 
 
-def transistor_start_error(tdc_result, code):
-    """Divided-edge lateness in seconds at the middle of a TDC code above 8, from the TDC
-    bench's 8-to-9 boundary and step."""
+def start_lateness(tdc_result, code, least=0.0):
+    """Divided-edge lateness in seconds that a run starts from, from the TDC bench's 8-to-9
+    boundary and step: the middle of the part of a TDC code above 8 that lies at least `least`
+    TDC steps late.
+
+    Code 14 begins about 5.5 steps late, so its middle can fall under the model comparison's
+    least step. A code with less than a fifth of a step above `least` is refused.
+    """
     if code < 9:
         raise LoopError(f"code {code} does not lie above code 8")
     step = tdc_result["step_ps"]
-    return (tdc_result["skew_8_9_ps"] + (code - 9 + 0.5) * step) * 1e-12
+    high = tdc_result["skew_8_9_ps"] + (code - 8) * step
+    low = max(high - step, least * step)
+    if high - low < 0.2 * step:
+        raise LoopError(f"code {code} ends {high:.1f} ps late, under a fifth of a step past "
+                        f"{least} TDC steps ({least * step:.1f} ps)")
+    return 0.5 * (low + high) * 1e-12
 
 
 def block_record(blocks):
@@ -920,25 +941,49 @@ def block_record(blocks):
 def step_record(blocks, rows, first_track, band, fine, late):
     """The transistor run's phase-step response with its start and the block figures.
 
-    errors_ps holds the divided-minus-reference error of every TRACK cycle, late positive,
-    and the step is the first of them; codes holds the TDC error e and fine the fine code
-    read in the same cycles. placed_ps is the lateness the run was placed with.
+    errors_ps holds the divided-minus-reference error at every reference edge from reset
+    release, late positive, and the step is the first of them; codes holds the TDC error e,
+    fine the fine code and states the sequencer state read at the same edges, and
+    first_track the first edge in TRACK. placed_ps is the lateness the run was placed with.
     """
     step = blocks["tdc"]["step_ps"]
-    track = rows[first_track:]
-    errors = [None if math.isnan(row["error"]) else row["error"] * 1e12 for row in track]
-    if errors[0] is None:
-        raise LoopError("the first TRACK cycle has no divided edge near its reference")
+    errors = [None if math.isnan(row["error"]) else row["error"] * 1e12 for row in rows]
+    if not errors or errors[0] is None:
+        raise LoopError("the first reference edge has no divided edge near it")
     return {
         "start": {"band": band, "fine": fine, "step_ps": errors[0],
                   "step_codes": errors[0] / step, "placed_ps": late * 1e12,
                   "code": TRANSISTOR_START_CODE},
         "errors_ps": errors,
-        "codes": [row["e"] for row in track],
-        "fine": [row["fine"] for row in track],
+        "codes": [row["e"] for row in rows],
+        "fine": [row["fine"] for row in rows],
+        "states": [row["state"] for row in rows],
+        "first_track": first_track,
         "period_s": PERIOD,
         "blocks": block_record(blocks),
     }
+
+
+def model_measurements(ctx, blocks):
+    """The loop bench's block measurements in the form the model comparison takes."""
+    fit, div = blocks["dco"], blocks["divider"]
+    return {"temperature": ctx.temp,
+            "dco": {"codes": [list(code) for code in fit["measured"]["codes"]],
+                    "frequencies": list(fit["measured"]["frequencies_hz"])},
+            "tdc": blocks["tdc"],
+            "divider": {"delay_ps": div["delay_ps"], "ck2_delay_ps": div["timing"]["ck2_rise"],
+                        "s_lock": div["s_lock"]}}
+
+
+def compare_with_model(ctx, blocks, record, workdir):
+    """model_error_pct of the model started as the transistor run was, over its edges."""
+    edges = record["errors_ps"][:TRANSISTOR_EDGES]
+    if len(edges) < TRANSISTOR_EDGES:
+        raise LoopError(f"the transistor run holds {len(edges)} reference edges, "
+                        f"{TRANSISTOR_EDGES} needed")
+    errors = [math.nan if value is None else value * 1e-12 for value in edges]
+    start = {"band": record["start"]["band"], "fine": record["start"]["fine"], "n": N}
+    return agreement.model_error(model_measurements(ctx, blocks), start, errors, workdir)
 
 
 def two_run(ctx, workdir):
@@ -958,11 +1003,10 @@ def two_run(ctx, workdir):
     settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
     check_settling_deck(settling_deck)
 
-    # Start the transistor run from the same preset code in the middle of a TDC code above 8,
-    # a step of several TDC codes whose response the model can follow
-    late = transistor_start_error(tdc_result, TRANSISTOR_START_CODE)
+    # Start the transistor run from the same preset code, a step of several TDC codes
+    late = start_lateness(tdc_result, TRANSISTOR_START_CODE, agreement.LEAST_STEP)
     transistor_plan = run_plan(float(behavioural.dco_period(fit["params"], band, fine)),
-                               blocks["flop"]["flop_ps"], late, TRANSISTOR_CYCLES + 2)
+                               blocks["flop"]["flop_ps"], late, TRANSISTOR_EDGES)
     transistor_deck = loop_deck(ctx, "transistor", band, fine, transistor_plan, "transistor.raw")
     say(f"settling and transistor runs side by side from band {band} fine {fine}")
     results = run_side_by_side([(settling_deck, settling_dir, "settling"),
@@ -986,6 +1030,17 @@ def two_run(ctx, workdir):
         f"TDC errors {[row['e'] for row in rows]}, fine {[row['fine'] for row in rows]}")
     say(f"transistor run: phase errors {[round(float(e), 1) for e in record['errors_ps'] if e is not None]}")
 
+    # Compare the model with the transistor run
+    model_cpu = cpu_now()
+    model = compare_with_model(ctx, blocks, record, transistor_dir / "model")
+    model_cpu = cpu_since(model_cpu)
+    record["model"] = {"errors_ps": [value * 1e12 for value in model["model_errors_s"]],
+                       "model_error_pct": model["model_error_pct"],
+                       "worst_cycle": model["worst_cycle"]}
+    (transistor_dir / "step_response.json").write_text(json.dumps(record, indent=1))
+    say(f"model: phase errors {[round(e, 1) for e in record['model']['errors_ps']]}, "
+        f"{model_cpu:.0f} s CPU")
+
     locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["settles"]
     step_cpu = tr_cost["cpu"] / tr_cost["points"]
     full_minutes = step_cpu * tr_cost["points"] / tr_cost["stop"] * (
@@ -994,7 +1049,8 @@ def two_run(ctx, workdir):
     note("two-run form: the settling run has the DCO, div2, divcount and the ckr and capture "
          "flops behavioural, fitted at this corner, with ref_buffer, the TDC and the divided-edge "
          "flop on transistors and no output buffer; the transistor run has every block on "
-         "transistors for ten cycles from a phase step, the two side by side")
+         f"transistors for {TRANSISTOR_EDGES} reference edges from reset release and a phase "
+         "step, the two side by side")
     note("locked: settling run lock and settling, transistor run count, sign and step settling")
     report("locked", locked)
     note("settling run")
@@ -1022,6 +1078,12 @@ def two_run(ctx, workdir):
     report("transistor_wall_s", tr_cost["wall"])
     report("transistor_step_ms", step_cpu * 1e3)
     report("full_run_estimate_min", full_minutes)
+    note(f"model agreement: the model on this corner's block measurements, started as the "
+         f"transistor run was, over its {TRANSISTOR_EDGES} edges")
+    report("model_error_pct", model["model_error_pct"])
+    report("model_worst_cycle", model["worst_cycle"])
+    report("model_fit_residual_khz", model["dco_fit_residual_hz"] / 1e3)
+    report("model_cpu_s", model_cpu)
     note("block measurements")
     report("preset_band", band)
     report("preset_fine", fine)

@@ -6,6 +6,7 @@ import re
 
 import pytest
 
+from model import agreement
 from sitad import behavioural as bh
 from sitad import loop, spice
 
@@ -22,21 +23,43 @@ TIMING = {"ck2_rise": 29.7, "ck2_fall": 22.6, "ck2_rise_edge": 22.8, "ck2_fall_e
 def test_transistor_start_sits_mid_code():
     print("checking the start lateness for codes 9, 10 and 13 of a 10 ps TDC")
     tdc = {"step_ps": 10.0, "skew_8_9_ps": 5.0}
-    assert loop.transistor_start_error(tdc, 10) == pytest.approx(20e-12)
-    assert loop.transistor_start_error(tdc, 9) == pytest.approx(10e-12)
-    assert loop.transistor_start_error(tdc, loop.TRANSISTOR_START_CODE) == pytest.approx(50e-12)
+    assert loop.start_lateness(tdc, 10) == pytest.approx(20e-12)
+    assert loop.start_lateness(tdc, 9) == pytest.approx(10e-12)
+    assert loop.start_lateness(tdc, 13) == pytest.approx(50e-12)
     # a slower TDC moves the start out with its step
-    assert loop.transistor_start_error({"step_ps": 15.2, "skew_8_9_ps": 9.2}, 10) == \
+    assert loop.start_lateness({"step_ps": 15.2, "skew_8_9_ps": 9.2}, 10) == \
         pytest.approx(32.0e-12)
     with pytest.raises(loop.LoopError):
-        loop.transistor_start_error(tdc, 8)
+        loop.start_lateness(tdc, 8)
     with pytest.raises(KeyError):
-        loop.transistor_start_error({"step_ps": 10.0}, 10)
+        loop.start_lateness({"step_ps": 10.0}, 10)
 
 
-def test_transistor_start_is_a_step_of_five_codes_inside_the_lock_range():
-    print("checking the start code against the lock detector")
-    assert 5 <= loop.TRANSISTOR_START_CODE - 8 < loop.LOCK_FALLS_AT
+@pytest.mark.parametrize("skew, late", [
+    (5.0, 62.5),    # code 14 spans 55 to 65 ps; the part from 60 ps is used
+    (3.0, 61.5),    # 53 to 63 ps, so 60 to 63 ps
+    (8.0, 64.0),    # 58 to 68 ps, so 60 to 68 ps
+    (12.0, 67.0),   # 62 to 72 ps lies wholly past 60 ps
+])
+def test_transistor_start_is_at_least_six_steps_late(skew, late):
+    print(f"checking the code 14 start of a 10 ps TDC with its 8-to-9 boundary at {skew} ps")
+    tdc = {"step_ps": 10.0, "skew_8_9_ps": skew}
+    start = loop.start_lateness(tdc, loop.TRANSISTOR_START_CODE, agreement.LEAST_STEP)
+    assert start == pytest.approx(late * 1e-12) and start >= 6 * 10e-12
+
+
+def test_transistor_start_refuses_a_code_ending_near_six_steps():
+    print("checking that code 14 ending 1 ps past six steps is refused")
+    with pytest.raises(loop.LoopError):
+        loop.start_lateness({"step_ps": 10.0, "skew_8_9_ps": 1.0}, 14, agreement.LEAST_STEP)
+    with pytest.raises(loop.LoopError):
+        loop.start_lateness({"step_ps": 10.0, "skew_8_9_ps": 5.0}, 13, agreement.LEAST_STEP)
+
+
+def test_transistor_start_is_a_step_of_six_codes_inside_the_lock_range():
+    print("checking the start code against the lock detector and the model comparison")
+    assert loop.TRANSISTOR_START_CODE - 8 == 6 < loop.LOCK_FALLS_AT
+    assert loop.TRANSISTOR_EDGES == 16
 
 
 # Direction codes
@@ -134,29 +157,58 @@ def test_correction_sign_reads_the_first_large_error():
         loop.correction_sign(rows, 2)
 
 
+BLOCKS = {"dco": {"params": FIT, "band": 19, "fine": 39, "frequency_hz": 6.5e9,
+                  "lsb_hz": 3.9e6, "band_step_lsb": 37.7, "residual_hz": 3e5,
+                  "measured": {"codes": [(0, 48), (19, 39)], "frequencies_hz": [9e9, 6.5e9]}},
+          "tdc": {"step_ps": 10.2, "skew_7_8_ps": -5.2, "skew_8_9_ps": 5.2, "offset_ps": 0.0,
+                  "valid_ps": 127.0},
+          "divider": {"delay_ps": 51.7, "s_lock": 13, "timing": {"ck2_rise": 29.7}}}
+
+
 def test_step_record_carries_start_errors_and_blocks():
     print("writing the step record for the model")
-    blocks = {"dco": {"params": FIT, "band": 19, "fine": 39, "frequency_hz": 6.5e9,
-                      "lsb_hz": 3.9e6, "band_step_lsb": 37.7, "residual_hz": 3e5},
-              "tdc": {"step_ps": 10.2, "skew_7_8_ps": -5.2, "skew_8_9_ps": 5.2,
-                      "offset_ps": 0.0},
-              "divider": {"delay_ps": 51.7, "s_lock": 13, "timing": {"ck2_rise": 29.7}}}
-    rows = rows_of([51, 51, 50, 44], [0, 0, 5, 4], [39, 39, 39, 36],
+    rows = rows_of([66, 66, 65, 59], [6, 6, 6, 5], [39, 39, 39, 36],
                    [0, 0, loop.TRACK, loop.TRACK])
-    rows[0]["error"] = math.nan
-    record = loop.step_record(blocks, rows, 2, 19, 39, 51e-12)
-    assert record["start"] == {"band": 19, "fine": 39, "step_ps": pytest.approx(50.0),
-                               "step_codes": pytest.approx(50 / 10.2),
-                               "placed_ps": pytest.approx(51.0),
+    rows[3]["error"] = math.nan
+    record = loop.step_record(BLOCKS, rows, 2, 19, 39, 67e-12)
+    assert record["start"] == {"band": 19, "fine": 39, "step_ps": pytest.approx(66.0),
+                               "step_codes": pytest.approx(66 / 10.2),
+                               "placed_ps": pytest.approx(67.0),
                                "code": loop.TRANSISTOR_START_CODE}
-    assert record["errors_ps"] == pytest.approx([50, 44])
-    assert record["codes"] == [5, 4] and record["fine"] == [39, 36]
+    assert record["errors_ps"][:3] == pytest.approx([66, 66, 65]) and record["errors_ps"][3] is None
+    assert record["codes"] == [6, 6, 6, 5] and record["fine"] == [39, 39, 39, 36]
+    assert record["states"] == [0, 0, loop.TRACK, loop.TRACK] and record["first_track"] == 2
     assert record["blocks"]["tdc"]["step_ps"] == 10.2
     assert record["blocks"]["dco"]["period"]["tb"] == FIT["tb"]
     json.dumps(record)
-    rows[2]["error"] = math.nan
+    rows[0]["error"] = math.nan
     with pytest.raises(loop.LoopError):
-        loop.step_record(blocks, rows, 2, 19, 39, 51e-12)
+        loop.step_record(BLOCKS, rows, 2, 19, 39, 67e-12)
+    with pytest.raises(loop.LoopError):
+        loop.step_record(BLOCKS, [], 0, 19, 39, 67e-12)
+
+
+class Context:
+    temp = 25.0
+
+
+def test_model_measurements_take_the_bench_figures():
+    print("handing the block measurements to the model comparison")
+    measured = loop.model_measurements(Context(), BLOCKS)
+    assert measured["temperature"] == 25.0
+    assert measured["dco"] == {"codes": [[0, 48], [19, 39]], "frequencies": [9e9, 6.5e9]}
+    assert measured["tdc"]["valid_ps"] == 127.0
+    assert measured["divider"] == {"delay_ps": 51.7, "ck2_delay_ps": 29.7, "s_lock": 13}
+
+
+def test_model_comparison_refuses_a_short_or_broken_run(tmp_path):
+    print("comparing runs with too few edges or a missing divided edge")
+    record = {"start": {"band": 19, "fine": 39}, "errors_ps": [66.0] * 15}
+    with pytest.raises(loop.LoopError):
+        loop.compare_with_model(Context(), BLOCKS, record, tmp_path)
+    record["errors_ps"] = [None] + [66.0] * 15
+    with pytest.raises(ValueError):
+        loop.compare_with_model(Context(), BLOCKS, record, tmp_path)
 
 
 # Placement

@@ -6,6 +6,7 @@ import pytest
 
 from model import agreement, blocks, figures, runner
 from model.blocks import BandCurve
+from sitad import loop
 
 # Block figures near those of the schematic at tt: a 34.3-LSB band step and a 4.5 MHz fine LSB
 # at 6.5 GHz, an 11.0 ps TDC step and its code-8 boundaries, and the divider's delays
@@ -25,12 +26,16 @@ def measured(curve=CURVE):
         {"band": band, "fine": fine, "n": 26}
 
 
+# The loop bench's own start and run length: 68.8 ps late (6.25 TDC steps) for 16 edges
+STEP = loop.start_lateness(TDC, loop.TRANSISTOR_START_CODE, agreement.LEAST_STEP)
+
+
 @pytest.fixture(scope="module")
 def step_responses(tmp_path_factory):
-    print("building the logic for cocotb and running a 6.5-step phase step three times")
+    print(f"building the logic for cocotb and running a {STEP * 1e12:.1f} ps phase step for "
+          f"{loop.TRANSISTOR_EDGES} edges three times")
     data, start = measured()
-    step = 6.5 * TDC["step_ps"] * 1e-12
-    responses, residual = agreement.responses(data, start, step, 12,
+    responses, residual = agreement.responses(data, start, STEP, loop.TRANSISTOR_EDGES,
                                               tmp_path_factory.mktemp("steps"),
                                               kp_scales=(None, 2.0, 0.5))
     assert residual < 1e3
@@ -40,7 +45,8 @@ def step_responses(tmp_path_factory):
 def test_step_response_settles_toward_zero(step_responses):
     nominal = step_responses[0]
     print(f"nominal response in ps: {[round(e * 1e12, 1) for e in nominal]}")
-    assert nominal[0] == pytest.approx(6.5 * 11.0e-12)
+    assert STEP == pytest.approx(68.8e-12, abs=0.05e-12)
+    assert len(nominal) == 16 and nominal[0] == pytest.approx(STEP)
     assert abs(nominal[-1]) < 0.5 * nominal[0]
     assert all(math.isfinite(value) for value in nominal)
 
@@ -57,9 +63,11 @@ def test_agreement_refuses_a_small_step_and_garbled_blocks(tmp_path):
     print("a step of 3 TDC steps and block figures without the TDC are refused")
     data, start = measured()
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [30e-12] * 12, tmp_path)
+        agreement.model_error(data, start, [30e-12] * 16, tmp_path)
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [70e-12] + [math.nan] * 11, tmp_path)
+        agreement.model_error(data, start, [65.9e-12] * 16, tmp_path)
+    with pytest.raises(figures.FigureError):
+        agreement.model_error(data, start, [70e-12] + [math.nan] * 15, tmp_path)
     broken = dict(data)
     del broken["divider"]
     with pytest.raises(blocks.BlockError):
