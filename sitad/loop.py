@@ -77,12 +77,36 @@ def say(text):
 
 # Block measurements
 
+def coarse_spans(known, codes, settle_ns, measure_ns, min_edges):
+    """Windows (settle_ns, measure_ns) for codes at the fine code of two measured bands,
+    from the period on the line through them, so that no slow code needs a second run.
+
+    known holds (band, frequency) for the two measured bands.
+    """
+    (low, low_hz), (high, high_hz) = known
+    low_hz, high_hz = (behavioural._number("frequency", value) for value in (low_hz, high_hz))
+    if not high > low or not 0 < high_hz < low_hz:
+        raise ValueError(f"band {high} at {high_hz / 1e9:.3f} GHz does not lie above band {low} "
+                         f"at {low_hz / 1e9:.3f} GHz")
+    slope = (1 / high_hz - 1 / low_hz) / (high - low)
+    return [dco.code_span(1 / low_hz + slope * (band - low), settle_ns, measure_ns, min_edges)
+            for band, _ in codes]
+
+
 def measure_dco(ctx, workdir):
     """Find the preset band and fine code for 6.5 GHz and fit the period around them."""
-    coarse = [(band, MID_FINE) for band in (0, 16, 32, 48, 63)]
-    freqs = dco.measure_codes(ctx, coarse, workdir, settle_ns=0.3, measure_ns=1.6,
-                              name="dco_coarse", min_edges=3,
-                              max_step_ps=MAX_STEP_PS)
+    options = {"settle_ns": 0.3, "measure_ns": 1.6, "min_edges": 3, "max_step_ps": MAX_STEP_PS}
+    fast = [(band, MID_FINE) for band in (0, 16)]
+    slow = [(band, MID_FINE) for band in (32, 48, 63)]
+    first = dco.measure_codes(ctx, fast, workdir, name="dco_coarse_fast", **options)
+
+    # Size the slow bands' windows from the fast ones, since a window too short for a slow
+    # band is run again at twice its length
+    spans = coarse_spans(list(zip([band for band, _ in fast], first)), slow,
+                         options["settle_ns"], options["measure_ns"], options["min_edges"])
+    rest = dco.sweep_codes(ctx, slow, workdir, name="dco_coarse_slow", spans=spans,
+                           **options).frequencies
+    coarse, freqs = fast + slow, list(first) + list(rest)
     bands = [band for band, _ in coarse]
     periods = 1 / np.asarray(freqs)
     if not (periods[0] < 1 / TARGET_HZ < periods[-1]):

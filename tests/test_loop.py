@@ -8,7 +8,7 @@ import pytest
 
 from model import agreement
 from sitad import behavioural as bh
-from sitad import loop, spice
+from sitad import dco, loop, spice
 
 PS = 1e-12
 FIT = {"t0": 153.8e-12, "tb": 3.47e-12, "tx": 0.092e-12, "txx": -0.00001e-12,
@@ -60,6 +60,30 @@ def test_transistor_start_is_a_step_of_six_codes_inside_the_lock_range():
     print("checking the start code against the lock detector and the model comparison")
     assert loop.TRANSISTOR_START_CODE - 8 == 6 < loop.LOCK_FALLS_AT
     assert loop.TRANSISTOR_EDGES == 16
+
+
+# Coarse DCO windows
+
+def test_coarse_spans_follow_the_period_line():
+    print("sizing the slow bands' windows from bands 0 and 16")
+    known = [(0, 1 / 100e-12), (16, 1 / 148e-12)]
+    spans = loop.coarse_spans(known, [(32, 48), (63, 48)], 0.3, 1.6, 3)
+    # 3 ps a band: 196 ps at band 32 and 289 ps at band 63
+    assert spans == [pytest.approx(dco.code_span(196e-12, 0.3, 1.6, 3)),
+                     pytest.approx(dco.code_span(289e-12, 0.3, 1.6, 3))]
+    assert spans[1][1] > 2.0 and spans[1][1] > spans[0][1]
+
+
+@pytest.mark.parametrize("known", [
+    [(16, 1 / 148e-12), (0, 1 / 100e-12)],          # bands in the wrong order
+    [(0, 1 / 148e-12), (16, 1 / 100e-12)],          # frequency rising with the band
+    [(0, float("nan")), (16, 1 / 148e-12)],         # garbled frequency
+    [(0, 1 / 100e-12), (0, 1 / 148e-12)],           # one band twice
+])
+def test_coarse_spans_refuse_garbled_bands(known):
+    print("sizing windows from garbled bands")
+    with pytest.raises(ValueError):
+        loop.coarse_spans(known, [(32, 48)], 0.3, 1.6, 3)
 
 
 # Direction codes
