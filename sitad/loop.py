@@ -40,7 +40,13 @@ SETTLING_MARGIN = 2
 SETTLING_CYCLES = 80
 FULL_CYCLES = 80
 SWAP_CYCLES = 50
-SETTLING_LATE = 40e-12
+FULL_LATE = 40e-12
+
+# The settling run starts early in code 10, the last TDC code inside the lock window, so that
+# lock counts its 32 cycles from the first TRACK cycle. From 40 ps (code 12 at tt) the loop
+# spent eight to ten cycles pulling in before the count began. A quarter of a step into the
+# code leaves most of a step for the preset code's own drift before the first correction.
+SETTLING_START_CODE = 8 + WINDOW
 
 # The transistor run is a phase step for the model comparison. Its first three edges show no
 # response (reset synchroniser, fast start into TRACK, one cycle of logic delay), and over 16
@@ -948,6 +954,18 @@ def start_lateness(tdc_result, code, least=0.0):
     return 0.5 * (low + high) * 1e-12
 
 
+def settling_lateness(tdc_result, code=SETTLING_START_CODE):
+    """Divided-edge lateness in seconds that the settling run starts from: a quarter of a TDC
+    step into code, from the TDC bench's 8-to-9 boundary and step."""
+    if not 9 <= code <= 8 + WINDOW:
+        raise LoopError(f"code {code} is not a late code inside the lock window")
+    step = behavioural._number("TDC step", tdc_result["step_ps"])
+    if not step > 0:
+        raise LoopError(f"a TDC step of {step} ps is not positive")
+    skew = behavioural._number("8-to-9 boundary", tdc_result["skew_8_9_ps"])
+    return (skew + (code - 9 + 0.25) * step) * 1e-12
+
+
 def block_record(blocks):
     """The block figures that the loop's model takes, as plain numbers."""
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
@@ -1022,7 +1040,7 @@ def two_run(ctx, workdir):
     params, ring = settling_params(blocks)
     settling_dir, transistor_dir = workdir / "settling", workdir / "transistor"
     settling_plan = run_plan(behavioural.ring_period(ring, band, fine), blocks["flop"]["flop_ps"],
-                             SETTLING_LATE, SETTLING_CYCLES,
+                             settling_lateness(tdc_result), SETTLING_CYCLES,
                              after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN)
     settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
     check_settling_deck(settling_deck)
@@ -1143,7 +1161,7 @@ def full_run(ctx, workdir):
     div = measure_divider(ctx, workdir / "divider", fit)
     flop = flop_bench(ctx, workdir / "divider", div["timing"])
     plan = run_plan(float(behavioural.dco_period(fit["params"], fit["band"], fit["fine"])),
-                    flop["flop_ps"], SETTLING_LATE, FULL_CYCLES)
+                    flop["flop_ps"], FULL_LATE, FULL_CYCLES)
     deck = loop_deck(ctx, "transistor", fit["band"], fit["fine"], plan, "full.raw")
     (result,) = run_side_by_side([(deck, workdir / "full", "full")])
     wave, rows, cost = read_run(ctx, workdir / "full", "full", *result)
@@ -1183,7 +1201,8 @@ def swap_runs(ctx, workdir, cycles=SWAP_CYCLES):
     runs = [("swap1", "settling", params), ("swap2", "swap", swap)]
     jobs = []
     for name, kind, core in runs:
-        plan = run_plan(period, blocks["flop"]["flop_ps"], SETTLING_LATE, cycles)
+        plan = run_plan(period, blocks["flop"]["flop_ps"], settling_lateness(tdc_result),
+                        cycles)
         jobs.append((loop_deck(ctx, kind, band, fine, plan, f"{name}.raw", core),
                      workdir / name, name))
     results = run_side_by_side(jobs)

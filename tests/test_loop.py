@@ -62,6 +62,47 @@ def test_transistor_start_is_a_step_of_six_codes_inside_the_lock_range():
     assert loop.TRANSISTOR_EDGES == 16
 
 
+def test_settling_start_sits_a_quarter_step_into_its_code():
+    print("checking the settling start for codes 9 and 10 of a 10 ps and a 15.2 ps TDC")
+    assert loop.settling_lateness({"step_ps": 10.0, "skew_8_9_ps": 5.0}) == pytest.approx(17.5e-12)
+    assert loop.settling_lateness({"step_ps": 10.0, "skew_8_9_ps": 5.0}, 9) == \
+        pytest.approx(7.5e-12)
+    assert loop.settling_lateness({"step_ps": 15.2, "skew_8_9_ps": 9.2}) == \
+        pytest.approx(28.2e-12)
+    # a negative boundary moves the start early by as much
+    assert loop.settling_lateness({"step_ps": 10.0, "skew_8_9_ps": -2.0}) == \
+        pytest.approx(10.5e-12)
+
+
+def test_settling_start_is_a_phase_error_inside_the_lock_window():
+    print("checking the settling start code against the lock window")
+    assert loop.SETTLING_START_CODE - 8 == loop.WINDOW == 2
+    tdc = {"step_ps": 11.0, "skew_8_9_ps": 5.6}
+    late = loop.settling_lateness(tdc) * 1e12
+    assert 5.6 + 11.0 < late < 5.6 + 2 * 11.0
+
+
+@pytest.mark.parametrize("tdc, code", [
+    ({"step_ps": 10.0, "skew_8_9_ps": 5.0}, 8),
+    ({"step_ps": 10.0, "skew_8_9_ps": 5.0}, 11),
+    ({"step_ps": 0.0, "skew_8_9_ps": 5.0}, 10),
+    ({"step_ps": -10.0, "skew_8_9_ps": 5.0}, 10),
+])
+def test_settling_start_refuses_codes_outside_the_window_and_bad_steps(tdc, code):
+    print(f"checking that code {code} with {tdc} is refused")
+    with pytest.raises(loop.LoopError):
+        loop.settling_lateness(tdc, code)
+
+
+@pytest.mark.parametrize("tdc", [{"step_ps": 10.0}, {"skew_8_9_ps": 5.0},
+                                 {"step_ps": "10", "skew_8_9_ps": 5.0},
+                                 {"step_ps": 10.0, "skew_8_9_ps": float("nan")}])
+def test_settling_start_refuses_a_garbled_tdc_record(tdc):
+    print(f"checking that {tdc} is refused")
+    with pytest.raises((KeyError, ValueError)):
+        loop.settling_lateness(tdc)
+
+
 # Coarse DCO windows
 
 def test_coarse_spans_follow_the_period_line():
@@ -267,7 +308,8 @@ def settling_deck():
     ctx = spice.Context("tt", workdir=spice.ROOT / "runs" / "loop" / "tests")
     ring = bh.ring_params(FIT, 19, 39, loop.DCO_START)
     params = bh.core_params(ring, bh.divider_params(TIMING, loop.M, cref_ff=0.1))
-    plan = loop.run_plan(bh.ring_period(ring, 19, 39), 15.3, loop.SETTLING_LATE,
+    late = loop.settling_lateness({"step_ps": 11.0, "skew_8_9_ps": 5.6})
+    plan = loop.run_plan(bh.ring_period(ring, 19, 39), 15.3, late,
                          loop.SETTLING_CYCLES,
                          after_lock=loop.SETTLING_AFTER_LOCK + loop.SETTLING_MARGIN)
     return ctx, loop.loop_deck(ctx, "settling", 19, 39, plan, "settling.raw", params)
