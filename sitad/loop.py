@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import agreement
 from sitad import behavioural, cosim, cosim_map, dco, divider, measure, spice, tdc
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,15 +34,26 @@ SOURCE_EDGE = 50e-12
 PAD_FARAD = 10e-15
 LOAD_FARAD = 20e-15
 
-# Run lengths, in reference cycles from the first reference edge
+# Run lengths, in reference cycles from the first reference edge, which follows reset release
 SETTLING_AFTER_LOCK = 10
 SETTLING_MARGIN = 2
 SETTLING_CYCLES = 80
-TRANSISTOR_CYCLES = 10
 FULL_CYCLES = 80
 SWAP_CYCLES = 50
-SETTLING_LATE = 40e-12
-TRANSISTOR_START_CODE = 13  # the transistor run starts with the TDC reading e = +5
+FULL_LATE = 40e-12
+
+# The settling run starts early in code 10, the last TDC code inside the lock window, so that
+# lock counts its 32 cycles from the first TRACK cycle. From 40 ps (code 12 at tt) the loop
+# spent eight to ten cycles pulling in before the count began. A quarter of a step into the
+# code leaves most of a step for the preset code's own drift before the first correction.
+SETTLING_START_CODE = 8 + WINDOW
+
+# The transistor run is a phase step for the model comparison. Its first three edges show no
+# response (reset synchroniser, fast start into TRACK, one cycle of logic delay), and over 16
+# edges from a step of six TDC steps or more the model reads a halved or doubled proportional
+# gain well over the 20% limit. Code 14 (e = +6) stays inside the lock detector's range.
+TRANSISTOR_EDGES = 16
+TRANSISTOR_START_CODE = 14
 POWER_UP = 100e-12
 PRE_PULSE = 0.3e-9
 SETTLED_AFTER = 1e-9
@@ -53,8 +65,12 @@ DCO_START = 150e-12
 # by 0.24 ps, but at ff a 5 ps and a 4 ps limit both stopped the run at "timestep too small".
 MAX_STEP_PS = 3.0
 
-# The direction check runs the counter two steps of N either side of 2M times the reference
+# The direction check runs the counter two steps of N either side of 2M times the reference.
+# Its codes put the DCO within 8 MHz of each target (6.000 to 6.008 and 7.001 to 7.002 GHz at
+# tt, ss and ff), so a period's count slips by one at most once in 60 periods. Two periods
+# then show the direction as surely as three, and a slip reads 0.5 off the mean.
 DIRECTION_HZ = ((2 * M - 2) * REFERENCE_HZ, (2 * M + 2) * REFERENCE_HZ)
+DIRECTION_CYCLES = 2
 
 
 class LoopError(RuntimeError):
@@ -67,12 +83,36 @@ def say(text):
 
 # Block measurements
 
+def coarse_spans(known, codes, settle_ns, measure_ns, min_edges):
+    """Windows (settle_ns, measure_ns) for codes at the fine code of two measured bands,
+    from the period on the line through them, so that no slow code needs a second run.
+
+    known holds (band, frequency) for the two measured bands.
+    """
+    (low, low_hz), (high, high_hz) = known
+    low_hz, high_hz = (behavioural._number("frequency", value) for value in (low_hz, high_hz))
+    if not high > low or not 0 < high_hz < low_hz:
+        raise ValueError(f"band {high} at {high_hz / 1e9:.3f} GHz does not lie above band {low} "
+                         f"at {low_hz / 1e9:.3f} GHz")
+    slope = (1 / high_hz - 1 / low_hz) / (high - low)
+    return [dco.code_span(1 / low_hz + slope * (band - low), settle_ns, measure_ns, min_edges)
+            for band, _ in codes]
+
+
 def measure_dco(ctx, workdir):
     """Find the preset band and fine code for 6.5 GHz and fit the period around them."""
-    coarse = [(band, MID_FINE) for band in (0, 16, 32, 48, 63)]
-    freqs = dco.measure_codes(ctx, coarse, workdir, settle_ns=0.3, measure_ns=1.6,
-                              name="dco_coarse", min_edges=3,
-                              max_step_ps=MAX_STEP_PS)
+    options = {"settle_ns": 0.3, "measure_ns": 1.6, "min_edges": 3, "max_step_ps": MAX_STEP_PS}
+    fast = [(band, MID_FINE) for band in (0, 16)]
+    slow = [(band, MID_FINE) for band in (32, 48, 63)]
+    first = dco.measure_codes(ctx, fast, workdir, name="dco_coarse_fast", **options)
+
+    # Size the slow bands' windows from the fast ones, since a window too short for a slow
+    # band is run again at twice its length
+    spans = coarse_spans(list(zip([band for band, _ in fast], first)), slow,
+                         options["settle_ns"], options["measure_ns"], options["min_edges"])
+    rest = dco.sweep_codes(ctx, slow, workdir, name="dco_coarse_slow", spans=spans,
+                           **options).frequencies
+    coarse, freqs = fast + slow, list(first) + list(rest)
     bands = [band for band, _ in coarse]
     periods = 1 / np.asarray(freqs)
     if not (periods[0] < 1 / TARGET_HZ < periods[-1]):
@@ -102,21 +142,30 @@ def measure_dco(ctx, workdir):
             - 1 / behavioural.dco_period(params, band + 0.5, fine))
     say(f"dco: preset band {band} fine {fine}, fine LSB {lsb / 1e6:.2f} MHz, "
         f"band step {step / lsb:.1f} LSB, fit residual {residual / 1e3:.0f} kHz")
+
+    # Keep every measured code once, the grid's window where both sweeps ran a code
+    measured = dict(zip(coarse, freqs))
+    measured.update(zip(codes, grid))
     return {"params": params, "band": band, "fine": fine, "lsb_hz": lsb,
             "band_step_lsb": step / lsb, "residual_hz": residual,
             "frequency_hz": 1 / behavioural.dco_period(params, band, fine),
-            "coarse": {"bands": bands, "fine": MID_FINE, "frequencies_hz": list(freqs)}}
+            "coarse": {"bands": bands, "fine": MID_FINE, "frequencies_hz": list(freqs)},
+            "measured": {"codes": list(measured), "frequencies_hz": list(measured.values())}}
 
 
-def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ):
+def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ, band_step_lsb=None):
     """DCO codes (slow_code, fast_code) nearest the direction check's two frequencies.
 
-    The period is close to linear in band, so the band for each target is interpolated in
-    period between the swept bands and rounded; the fine code is the sweep's own.
+    The period is close to linear in band, so the position of each target is interpolated
+    in period between the swept bands and rounded to a band at the sweep's fine code. With
+    band_step_lsb, the fraction of a band left over moves the fine code, so the DCO lands
+    within a few fine LSB of the target rather than up to half a band away.
     """
     bands = [behavioural._integer("band", band, 0, 63) for band in bands]
     fine = behavioural._integer("fine", fine, 0, 96)
     frequencies = [behavioural._number("frequency", f) for f in frequencies]
+    if band_step_lsb is not None and not behavioural._number("band step", band_step_lsb) > 0:
+        raise ValueError(f"a band step of {band_step_lsb} fine LSB is not positive")
     if len(bands) != len(frequencies) or len(bands) < 2:
         raise ValueError(f"{len(bands)} bands against {len(frequencies)} frequencies")
     order = np.argsort(bands)
@@ -129,7 +178,14 @@ def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ):
         if not periods[0] <= 1 / target <= periods[-1]:
             raise ValueError(f"{target / 1e9:.3f} GHz lies outside the sweep, "
                              f"{1e-9 / periods[-1]:.3f} to {1e-9 / periods[0]:.3f} GHz")
-        codes.append((int(round(np.interp(1 / target, periods, bands))), fine))
+        position = float(np.interp(1 / target, periods, bands))
+        band = int(round(position))
+        code = fine
+        if band_step_lsb is not None:
+            code = int(round(fine + (position - band) * band_step_lsb))
+            if not 0 <= code <= 96:
+                raise ValueError(f"{target / 1e9:.3f} GHz needs fine code {code} at band {band}")
+        codes.append((band, code))
     return {"slow_code": codes[0], "fast_code": codes[1]}
 
 
@@ -257,7 +313,13 @@ def measure_blocks(ctx, workdir):
     result["flop"] = flop_bench(ctx, workdir / "divider", result["divider"]["timing"])
     costs["divider"] = cpu_since(start)
     start = cpu_now()
-    result["direction"] = divider.direction_check(ctx, workdir / "direction", m=M, cycles=3)
+    fit = result["dco"]
+    codes = direction_codes(fit["coarse"]["bands"], fit["coarse"]["frequencies_hz"],
+                            fit["coarse"]["fine"], band_step_lsb=fit["band_step_lsb"])
+    result["direction_codes"] = codes
+    result["direction"] = divider.direction_check(ctx, workdir / "direction", m=M,
+                                                  cycles=DIRECTION_CYCLES,
+                                                  max_step=MAX_STEP_PS * 1e-12, **codes)
     costs["direction"] = cpu_since(start)
     result["cpu"] = costs
     return result
@@ -873,13 +935,35 @@ def settling_params(blocks):
     return behavioural.core_params(ring, divider_set), ring
 
 
-def transistor_start_error(tdc_result, code):
-    """Divided-edge lateness in seconds at the middle of a TDC code above 8, from the TDC
-    bench's 8-to-9 boundary and step."""
+def start_lateness(tdc_result, code, least=0.0):
+    """Divided-edge lateness in seconds that a run starts from, from the TDC bench's 8-to-9
+    boundary and step: the middle of the part of a TDC code above 8 that lies at least `least`
+    TDC steps late.
+
+    Code 14 begins about 5.5 steps late, so its middle can fall under the model comparison's
+    least step. A code with less than a fifth of a step above `least` is refused.
+    """
     if code < 9:
         raise LoopError(f"code {code} does not lie above code 8")
     step = tdc_result["step_ps"]
-    return (tdc_result["skew_8_9_ps"] + (code - 9 + 0.5) * step) * 1e-12
+    high = tdc_result["skew_8_9_ps"] + (code - 8) * step
+    low = max(high - step, least * step)
+    if high - low < 0.2 * step:
+        raise LoopError(f"code {code} ends {high:.1f} ps late, under a fifth of a step past "
+                        f"{least} TDC steps ({least * step:.1f} ps)")
+    return 0.5 * (low + high) * 1e-12
+
+
+def settling_lateness(tdc_result, code=SETTLING_START_CODE):
+    """Divided-edge lateness in seconds that the settling run starts from: a quarter of a TDC
+    step into code, from the TDC bench's 8-to-9 boundary and step."""
+    if not 9 <= code <= 8 + WINDOW:
+        raise LoopError(f"code {code} is not a late code inside the lock window")
+    step = behavioural._number("TDC step", tdc_result["step_ps"])
+    if not step > 0:
+        raise LoopError(f"a TDC step of {step} ps is not positive")
+    skew = behavioural._number("8-to-9 boundary", tdc_result["skew_8_9_ps"])
+    return (skew + (code - 9 + 0.25) * step) * 1e-12
 
 
 def block_record(blocks):
@@ -899,25 +983,49 @@ def block_record(blocks):
 def step_record(blocks, rows, first_track, band, fine, late):
     """The transistor run's phase-step response with its start and the block figures.
 
-    errors_ps holds the divided-minus-reference error of every TRACK cycle, late positive,
-    and the step is the first of them; codes holds the TDC error e and fine the fine code
-    read in the same cycles. placed_ps is the lateness the run was placed with.
+    errors_ps holds the divided-minus-reference error at every reference edge from reset
+    release, late positive, and the step is the first of them; codes holds the TDC error e,
+    fine the fine code and states the sequencer state read at the same edges, and
+    first_track the first edge in TRACK. placed_ps is the lateness the run was placed with.
     """
     step = blocks["tdc"]["step_ps"]
-    track = rows[first_track:]
-    errors = [None if math.isnan(row["error"]) else row["error"] * 1e12 for row in track]
-    if errors[0] is None:
-        raise LoopError("the first TRACK cycle has no divided edge near its reference")
+    errors = [None if math.isnan(row["error"]) else row["error"] * 1e12 for row in rows]
+    if not errors or errors[0] is None:
+        raise LoopError("the first reference edge has no divided edge near it")
     return {
         "start": {"band": band, "fine": fine, "step_ps": errors[0],
                   "step_codes": errors[0] / step, "placed_ps": late * 1e12,
                   "code": TRANSISTOR_START_CODE},
         "errors_ps": errors,
-        "codes": [row["e"] for row in track],
-        "fine": [row["fine"] for row in track],
+        "codes": [row["e"] for row in rows],
+        "fine": [row["fine"] for row in rows],
+        "states": [row["state"] for row in rows],
+        "first_track": first_track,
         "period_s": PERIOD,
         "blocks": block_record(blocks),
     }
+
+
+def model_measurements(ctx, blocks):
+    """The loop bench's block measurements in the form the model comparison takes."""
+    fit, div = blocks["dco"], blocks["divider"]
+    return {"temperature": ctx.temp,
+            "dco": {"codes": [list(code) for code in fit["measured"]["codes"]],
+                    "frequencies": list(fit["measured"]["frequencies_hz"])},
+            "tdc": blocks["tdc"],
+            "divider": {"delay_ps": div["delay_ps"], "ck2_delay_ps": div["timing"]["ck2_rise"],
+                        "s_lock": div["s_lock"]}}
+
+
+def compare_with_model(ctx, blocks, record, workdir):
+    """model_error_pct of the model started as the transistor run was, over its edges."""
+    edges = record["errors_ps"][:TRANSISTOR_EDGES]
+    if len(edges) < TRANSISTOR_EDGES:
+        raise LoopError(f"the transistor run holds {len(edges)} reference edges, "
+                        f"{TRANSISTOR_EDGES} needed")
+    errors = [math.nan if value is None else value * 1e-12 for value in edges]
+    start = {"band": record["start"]["band"], "fine": record["start"]["fine"], "n": N}
+    return agreement.model_error(model_measurements(ctx, blocks), start, errors, workdir)
 
 
 def two_run(ctx, workdir):
@@ -925,24 +1033,22 @@ def two_run(ctx, workdir):
     blocks = measure_blocks(ctx, workdir)
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
     slow, fast = blocks["direction"]
-    codes = direction_codes(fit["coarse"]["bands"], fit["coarse"]["frequencies_hz"],
-                            fit["coarse"]["fine"])
+    codes = blocks["direction_codes"]
     band, fine = fit["band"], fit["fine"]
 
     # Settling run on the behavioural oscillator and dividers, beside the transistor run
     params, ring = settling_params(blocks)
     settling_dir, transistor_dir = workdir / "settling", workdir / "transistor"
     settling_plan = run_plan(behavioural.ring_period(ring, band, fine), blocks["flop"]["flop_ps"],
-                             SETTLING_LATE, SETTLING_CYCLES,
+                             settling_lateness(tdc_result), SETTLING_CYCLES,
                              after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN)
     settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
     check_settling_deck(settling_deck)
 
-    # Start the transistor run from the same preset code in the middle of a TDC code above 8,
-    # a step of several TDC codes whose response the model can follow
-    late = transistor_start_error(tdc_result, TRANSISTOR_START_CODE)
+    # Start the transistor run from the same preset code, a step of several TDC codes
+    late = start_lateness(tdc_result, TRANSISTOR_START_CODE, agreement.LEAST_STEP)
     transistor_plan = run_plan(float(behavioural.dco_period(fit["params"], band, fine)),
-                               blocks["flop"]["flop_ps"], late, TRANSISTOR_CYCLES + 2)
+                               blocks["flop"]["flop_ps"], late, TRANSISTOR_EDGES)
     transistor_deck = loop_deck(ctx, "transistor", band, fine, transistor_plan, "transistor.raw")
     say(f"settling and transistor runs side by side from band {band} fine {fine}")
     results = run_side_by_side([(settling_deck, settling_dir, "settling"),
@@ -966,6 +1072,17 @@ def two_run(ctx, workdir):
         f"TDC errors {[row['e'] for row in rows]}, fine {[row['fine'] for row in rows]}")
     say(f"transistor run: phase errors {[round(float(e), 1) for e in record['errors_ps'] if e is not None]}")
 
+    # Compare the model with the transistor run
+    model_cpu = cpu_now()
+    model = compare_with_model(ctx, blocks, record, transistor_dir / "model")
+    model_cpu = cpu_since(model_cpu)
+    record["model"] = {"errors_ps": [value * 1e12 for value in model["model_errors_s"]],
+                       "model_error_pct": model["model_error_pct"],
+                       "worst_cycle": model["worst_cycle"]}
+    (transistor_dir / "step_response.json").write_text(json.dumps(record, indent=1))
+    say(f"model: phase errors {[round(e, 1) for e in record['model']['errors_ps']]}, "
+        f"{model_cpu:.0f} s CPU")
+
     locked = settle["locked"] and tr["count_ok"] and tr["sign_ok"] and tr["settles"]
     step_cpu = tr_cost["cpu"] / tr_cost["points"]
     full_minutes = step_cpu * tr_cost["points"] / tr_cost["stop"] * (
@@ -974,7 +1091,8 @@ def two_run(ctx, workdir):
     note("two-run form: the settling run has the DCO, div2, divcount and the ckr and capture "
          "flops behavioural, fitted at this corner, with ref_buffer, the TDC and the divided-edge "
          "flop on transistors and no output buffer; the transistor run has every block on "
-         "transistors for ten cycles from a phase step, the two side by side")
+         f"transistors for {TRANSISTOR_EDGES} reference edges from reset release and a phase "
+         "step, the two side by side")
     note("locked: settling run lock and settling, transistor run count, sign and step settling")
     report("locked", locked)
     note("settling run")
@@ -1002,6 +1120,12 @@ def two_run(ctx, workdir):
     report("transistor_wall_s", tr_cost["wall"])
     report("transistor_step_ms", step_cpu * 1e3)
     report("full_run_estimate_min", full_minutes)
+    note(f"model agreement: the model on this corner's block measurements, started as the "
+         f"transistor run was, over its {TRANSISTOR_EDGES} edges")
+    report("model_error_pct", model["model_error_pct"])
+    report("model_worst_cycle", model["worst_cycle"])
+    report("model_fit_residual_khz", model["dco_fit_residual_hz"] / 1e3)
+    report("model_cpu_s", model_cpu)
     note("block measurements")
     report("preset_band", band)
     report("preset_fine", fine)
@@ -1037,7 +1161,7 @@ def full_run(ctx, workdir):
     div = measure_divider(ctx, workdir / "divider", fit)
     flop = flop_bench(ctx, workdir / "divider", div["timing"])
     plan = run_plan(float(behavioural.dco_period(fit["params"], fit["band"], fit["fine"])),
-                    flop["flop_ps"], SETTLING_LATE, FULL_CYCLES)
+                    flop["flop_ps"], FULL_LATE, FULL_CYCLES)
     deck = loop_deck(ctx, "transistor", fit["band"], fit["fine"], plan, "full.raw")
     (result,) = run_side_by_side([(deck, workdir / "full", "full")])
     wave, rows, cost = read_run(ctx, workdir / "full", "full", *result)
@@ -1077,7 +1201,8 @@ def swap_runs(ctx, workdir, cycles=SWAP_CYCLES):
     runs = [("swap1", "settling", params), ("swap2", "swap", swap)]
     jobs = []
     for name, kind, core in runs:
-        plan = run_plan(period, blocks["flop"]["flop_ps"], SETTLING_LATE, cycles)
+        plan = run_plan(period, blocks["flop"]["flop_ps"], settling_lateness(tdc_result),
+                        cycles)
         jobs.append((loop_deck(ctx, kind, band, fine, plan, f"{name}.raw", core),
                      workdir / name, name))
     results = run_side_by_side(jobs)
