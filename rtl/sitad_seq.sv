@@ -613,7 +613,6 @@ module sitad_seq #(
             acquire_tdc_n    = 1'b0;
             handover_count_n = 3'd0;
             refine_phase_n   = REFINE_IDLE;
-            boost_count_n    = 8'd0;
             block_sum_n      = 12'd0;
             block_count_n    = 6'd0;
             before_valid_n   = 1'b0;
@@ -622,6 +621,11 @@ module sitad_seq #(
             run              = 1'b0;
             band_load        = band_initial;
             fine_load        = fine_initial;
+
+            // Boost the gains after a fast start
+            // The preset fine code is whole, so up to half an LSB of frequency error is left
+            // for the integrator, which takes about 128 cycles at the tracking gains.
+            boost_count_n = fast_start ? hop_boost : 8'd0;
             if (fast_start) state_n = TRACK;
             else            state_n = START;
         end

@@ -101,6 +101,21 @@
         check(data == 8'd0, "dither register reads 0");
     endtask
 
+    // Restart in TRACK at the tracking gains
+    // A fast start runs register 13's count of cycles at the acquisition gains, so benches
+    // that follow the tracking arithmetic restart with the count at zero and then put the
+    // register back for later hops.
+    task automatic boost_off();
+        logic [7:0] boost;
+        logic [7:0] n_value;
+        read_register(4'd13, boost);
+        read_register(4'd0, n_value);
+        write_register(4'd13, 8'd0);
+        write_register(4'd0, n_value);
+        write_register(4'd13, boost);
+        check(!dut.acquire, "tracking gains after a restart without the boost");
+    endtask
+
     // Check that no output is unknown
     // Icarus misreads $isunknown on vectors over 64 bits, so the XOR
     // reduction carries the test instead.

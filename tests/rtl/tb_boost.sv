@@ -62,6 +62,7 @@ module tb_boost;
         reset_logic();
         run_cycles(2);
         dither_off();
+        boost_off();
         run_cycles(37);
         check(lock && band_code == 6'd20, "locked at band 20");
         check(!dut.acquire, "tracking gains while locked");

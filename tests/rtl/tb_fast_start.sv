@@ -48,8 +48,12 @@ module tb_fast_start;
         end
         check(state == TRACK, "state is TRACK without a search");
 
+        $display("tb_fast_start: acquisition gains for the boost count after release");
+        check(dut.acquire, "acquisition gains in the first TRACK cycles");
+        run_cycles(64);
+        check(!dut.acquire, "tracking gains once the boost count has run out");
+
         $display("tb_fast_start: lock from the preset codes");
-        run_cycles(40);
         check(lock, "lock rises in TRACK from the preset codes");
         check_codes(6'd20, 7'd50, "after lock with no error");
 

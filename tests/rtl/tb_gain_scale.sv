@@ -58,6 +58,10 @@ module tb_gain_scale;
         reset_logic();
         run_cycles(2);
         dither_off();
+        boost_off();
+
+        // Keep every restart below at the tracking gains
+        write_register(4'd13, 8'd0);
         write_register(4'd4, 8'd23);
         write_register(4'd5, 8'd12);
 

@@ -26,6 +26,7 @@ module tb_hop;
         reset_logic();
         run_cycles(2);
         dither_off();
+        boost_off();
         run_cycles(37);
         check(lock && band_code == 6'd20 && fine_code == 7'd84, "locked at band 20, fine 84");
         watch_lock = 1'b1;

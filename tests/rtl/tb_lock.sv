@@ -31,6 +31,7 @@ module tb_lock #(
         run_cycles(2);
         if (DITHER) next_cycle();
         else        dither_off();
+        boost_off();
         run_cycles(37);
         check(state == TRACK && !lock, "no lock while |e| = 3");
 
@@ -94,6 +95,9 @@ module tb_lock #(
         check(lock, "lock rises again after the restart");
 
         $display("tb_lock: saturation at band 0 drops lock after 16 cycles on the rail");
+
+        // Keep the restarts below at the tracking gains
+        write_register(4'd13, 8'd0);
         write_register(4'd2, 8'd0);
         write_register(4'd3, 8'd2);
         write_register(4'd0, 8'd26);

@@ -23,6 +23,7 @@ module tb_sign;
         reset_logic();
         run_cycles(2);
         dither_off();
+        boost_off();
         next_cycle();
         check(state == TRACK && fine_code == 7'd50, "TRACK at fine 50");
 
