@@ -5,11 +5,11 @@ from pathlib import Path
 from model import blocks, figures, runner
 
 LOCAL_WEIGHT = 10.0  # codes within a band of the start dominate the curve the step uses
-# A step of six TDC steps or more, since the tracking loop corrects a few ps a cycle and a
-# small step hides a wrong proportional gain. Over the transistor run's 16 edges, on block
-# figures near the tt schematic, a halved gain reads 23.1% from 5.5 steps, 25.4% from 6 and
-# 27.3% from 6.5 against the nominal model (over 12 edges, 17.5% from 5.5 steps).
-LEAST_STEP = 6.0  # TDC steps
+# A step of five TDC steps or more, since a small step hides a wrong proportional gain in
+# the TDC's quantization. From 5.25 steps, on block figures near the tt schematic, a halved
+# gain reads 38.8% and a doubled one 68.0% against the nominal model at the fast start's
+# boosted gains, over 10 to 16 edges alike.
+LEAST_STEP = 5.0  # TDC steps
 M_RESET = 13
 
 

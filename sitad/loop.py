@@ -49,11 +49,12 @@ FULL_LATE = 40e-12
 SETTLING_START_CODE = 8 + WINDOW
 
 # The transistor run is a phase step for the model comparison. Its first three edges show no
-# response (reset synchroniser, fast start into TRACK, one cycle of logic delay), and over 16
-# edges from a step of six TDC steps or more the model reads a halved or doubled proportional
-# gain well over the 20% limit. Code 14 (e = +6) stays inside the lock detector's range.
-TRANSISTOR_EDGES = 16
-TRANSISTOR_START_CODE = 14
+# response (reset synchroniser, fast start into TRACK, one cycle of logic delay), and the fast
+# start's boosted gains pull the step in within about eight more. Code 13 (e = +5) leaves two
+# codes below the lock detector's range for the preset code's own drift before the first
+# correction, which carried a start in code 14 into code 15 at tt and ss.
+TRANSISTOR_EDGES = 12
+TRANSISTOR_START_CODE = 13
 POWER_UP = 100e-12
 PRE_PULSE = 0.3e-9
 SETTLED_AFTER = 1e-9

@@ -36,30 +36,30 @@ def test_transistor_start_sits_mid_code():
 
 
 @pytest.mark.parametrize("skew, late", [
-    (5.0, 62.5),    # code 14 spans 55 to 65 ps; the part from 60 ps is used
-    (3.0, 61.5),    # 53 to 63 ps, so 60 to 63 ps
-    (8.0, 64.0),    # 58 to 68 ps, so 60 to 68 ps
-    (12.0, 67.0),   # 62 to 72 ps lies wholly past 60 ps
+    (5.0, 52.5),    # code 13 spans 45 to 55 ps; the part from 50 ps is used
+    (3.0, 51.5),    # 43 to 53 ps, so 50 to 53 ps
+    (8.0, 54.0),    # 48 to 58 ps, so 50 to 58 ps
+    (12.0, 57.0),   # 52 to 62 ps lies wholly past 50 ps
 ])
-def test_transistor_start_is_at_least_six_steps_late(skew, late):
-    print(f"checking the code 14 start of a 10 ps TDC with its 8-to-9 boundary at {skew} ps")
+def test_transistor_start_is_at_least_five_steps_late(skew, late):
+    print(f"checking the code 13 start of a 10 ps TDC with its 8-to-9 boundary at {skew} ps")
     tdc = {"step_ps": 10.0, "skew_8_9_ps": skew}
     start = loop.start_lateness(tdc, loop.TRANSISTOR_START_CODE, agreement.LEAST_STEP)
-    assert start == pytest.approx(late * 1e-12) and start >= 6 * 10e-12
+    assert start == pytest.approx(late * 1e-12) and start >= 5 * 10e-12
 
 
-def test_transistor_start_refuses_a_code_ending_near_six_steps():
-    print("checking that code 14 ending 1 ps past six steps is refused")
+def test_transistor_start_refuses_a_code_ending_near_five_steps():
+    print("checking that code 13 ending 1 ps past five steps, and code 12, are refused")
     with pytest.raises(loop.LoopError):
-        loop.start_lateness({"step_ps": 10.0, "skew_8_9_ps": 1.0}, 14, agreement.LEAST_STEP)
+        loop.start_lateness({"step_ps": 10.0, "skew_8_9_ps": 1.0}, 13, agreement.LEAST_STEP)
     with pytest.raises(loop.LoopError):
-        loop.start_lateness({"step_ps": 10.0, "skew_8_9_ps": 5.0}, 13, agreement.LEAST_STEP)
+        loop.start_lateness({"step_ps": 10.0, "skew_8_9_ps": 5.0}, 12, agreement.LEAST_STEP)
 
 
-def test_transistor_start_is_a_step_of_six_codes_inside_the_lock_range():
+def test_transistor_start_is_a_step_of_five_codes_inside_the_lock_range():
     print("checking the start code against the lock detector and the model comparison")
-    assert loop.TRANSISTOR_START_CODE - 8 == 6 < loop.LOCK_FALLS_AT
-    assert loop.TRANSISTOR_EDGES == 16
+    assert loop.TRANSISTOR_START_CODE - 8 == 5 < loop.LOCK_FALLS_AT - 1
+    assert loop.TRANSISTOR_EDGES == 12
 
 
 def test_settling_start_sits_a_quarter_step_into_its_code():
@@ -268,10 +268,10 @@ def test_model_measurements_take_the_bench_figures():
 
 def test_model_comparison_refuses_a_short_or_broken_run(tmp_path):
     print("comparing runs with too few edges or a missing divided edge")
-    record = {"start": {"band": 19, "fine": 39}, "errors_ps": [66.0] * 15}
+    record = {"start": {"band": 19, "fine": 39}, "errors_ps": [66.0] * (loop.TRANSISTOR_EDGES - 1)}
     with pytest.raises(loop.LoopError):
         loop.compare_with_model(Context(), BLOCKS, record, tmp_path)
-    record["errors_ps"] = [None] + [66.0] * 15
+    record["errors_ps"] = [None] + [66.0] * (loop.TRANSISTOR_EDGES - 1)
     with pytest.raises(ValueError):
         loop.compare_with_model(Context(), BLOCKS, record, tmp_path)
 

@@ -26,7 +26,7 @@ def measured(curve=CURVE):
         {"band": band, "fine": fine, "n": 26}
 
 
-# The loop bench's own start and run length: 68.8 ps late (6.25 TDC steps) for 16 edges
+# The loop bench's own start and run length: 57.8 ps late (5.25 TDC steps) for 12 edges
 STEP = loop.start_lateness(TDC, loop.TRANSISTOR_START_CODE, agreement.LEAST_STEP)
 
 
@@ -45,8 +45,8 @@ def step_responses(tmp_path_factory):
 def test_step_response_settles_toward_zero(step_responses):
     nominal = step_responses[0]
     print(f"nominal response in ps: {[round(e * 1e12, 1) for e in nominal]}")
-    assert STEP == pytest.approx(68.8e-12, abs=0.05e-12)
-    assert len(nominal) == 16 and nominal[0] == pytest.approx(STEP)
+    assert STEP == pytest.approx(57.8e-12, abs=0.05e-12)
+    assert len(nominal) == 12 and nominal[0] == pytest.approx(STEP)
     assert abs(nominal[-1]) < 0.5 * nominal[0]
     assert all(math.isfinite(value) for value in nominal)
 
@@ -60,14 +60,14 @@ def test_proportional_gain_moves_the_agreement_figure(step_responses, index, sca
 
 
 def test_agreement_refuses_a_small_step_and_garbled_blocks(tmp_path):
-    print("a step of 3 TDC steps and block figures without the TDC are refused")
+    print("steps of 3 and 4.99 TDC steps, a garbled run and block figures without the TDC are refused")
     data, start = measured()
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [30e-12] * 16, tmp_path)
+        agreement.model_error(data, start, [30e-12] * 12, tmp_path)
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [65.9e-12] * 16, tmp_path)
+        agreement.model_error(data, start, [54.9e-12] * 12, tmp_path)
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [70e-12] + [math.nan] * 15, tmp_path)
+        agreement.model_error(data, start, [60e-12] + [math.nan] * 11, tmp_path)
     broken = dict(data)
     del broken["divider"]
     with pytest.raises(blocks.BlockError):
