@@ -76,13 +76,18 @@ def settled(errors, step, window=2, last=10):
     return bool(np.all(np.abs(tail) <= (window + 0.5) * step) and drift < step)
 
 
-def spur_dbc(edges, offset):
+def spur_dbc(edges, offset, updates=None):
     """Phase-modulation sideband at offset from the carrier, from the carrier's rising edges.
 
-    The timing error of each edge against a slow quadratic trend is fitted with a sinusoid at
-    the offset frequency; a peak phase deviation beta gives each sideband at
-    20 log10(beta / 2). The quadratic takes out a settling loop's slow wander, which is not a
-    spur. Amplitude modulation is not seen here, because the output buffer limits it.
+    The timing error of each edge against a trend is fitted with a sinusoid at the offset
+    frequency; a peak phase deviation beta gives each sideband at 20 log10(beta / 2). Without
+    updates the trend is a slow quadratic, which takes out a settling loop's slow wander. With
+    updates (the reference edges at which the loop changes its codes) the trend is continuous
+    and piecewise linear with a knot one fixed delay after each update, the delay scanned over
+    a reference period for the least residual. A loop that changes its frequency once a cycle
+    has exactly that phase, and no such trend holds a sinusoid at the update rate, so the
+    frequency steps of a settling loop are not read as a spur. Amplitude modulation is not
+    seen here, because the output buffer limits it.
     """
     edges = np.asarray(edges, dtype=float)
     if len(edges) < 16 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
@@ -95,15 +100,53 @@ def spur_dbc(edges, offset):
     carrier = 1.0 / period
     angle = 2 * math.pi * offset * (edges - edges[0])
     error = edges - (edges[0] + count * period)
-    scaled = count / count[-1]
-    basis = np.column_stack([np.ones_like(edges), scaled, scaled ** 2,
-                             np.cos(angle), np.sin(angle)])
-    solution, *_ = np.linalg.lstsq(basis, error, rcond=None)
-    amplitude = math.hypot(solution[3], solution[4])
+    tone = np.column_stack([np.cos(angle), np.sin(angle)])
+
+    # Fit the tone with each trend
+    if updates is None:
+        scaled = count / count[-1]
+        trends = [np.column_stack([np.ones_like(edges), scaled, scaled ** 2])]
+    else:
+        updates = np.asarray(updates, dtype=float)
+        if len(updates) < 2 or not np.all(np.isfinite(updates)) or np.any(np.diff(updates) <= 0):
+            raise MeasurementError("updates must be two or more increasing times")
+        # Scan the delay coarsely, then finely around the best
+        cycle = 1.0 / offset
+        coarse = [cycle * step / SPUR_DELAYS for step in range(SPUR_DELAYS)]
+        centre = min(coarse, key=lambda delay: tone_fit(piecewise_linear(edges, updates + delay),
+                                                        tone, error)[0])
+        fine = centre + cycle / SPUR_DELAYS * np.linspace(-1, 1, 2 * SPUR_DELAYS + 1)
+        trends = [piecewise_linear(edges, updates + delay) for delay in fine]
+    misfit, solution = min((tone_fit(trend, tone, error) for trend in trends),
+                           key=lambda fit: fit[0])
+    amplitude = math.hypot(*solution)
     beta = 2 * math.pi * carrier * amplitude
     if beta <= 0:
         return -300.0
     return 20 * math.log10(beta / 2)
+
+
+SPUR_DELAYS = 40  # update delays tried over one reference period, then as many around the best
+
+
+def tone_fit(trend, tone, error):
+    """Squared misfit and tone coefficients of a least-squares fit of trend and tone."""
+    basis = np.column_stack([trend, tone])
+    solution, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    return float(np.sum((basis @ solution - error) ** 2)), solution[-2:]
+
+
+def piecewise_linear(times, knots):
+    """Columns of hat functions on the knots inside the times, with the ends as knots, so that
+    any continuous function linear between knots is a sum of them."""
+    inner = [k for k in np.sort(knots) if times[0] < k < times[-1]]
+    points = np.concatenate([[times[0]], inner, [times[-1]]])
+    columns = []
+    for index in range(len(points)):
+        value = np.zeros(len(points))
+        value[index] = 1.0
+        columns.append(np.interp(times, points, value))
+    return np.column_stack(columns)
 
 
 def lock_rise(t, lock, ref_edges, vdd):

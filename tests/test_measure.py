@@ -114,6 +114,48 @@ def test_spur_ignores_a_settling_wander():
         20 * math.log10(0.002), abs=1.0)
 
 
+def settling_edges(beta, delay=0.37e-9):
+    """Carrier edges of a loop that steps its frequency once a reference cycle, a delay after
+    each reference edge, pulling in from 88 ps as a boosted loop does, with a spur of beta."""
+    carrier, cycle = 6.5e9, 4e-9
+    updates = cycle * np.arange(12)
+    lateness = 1e-12 * np.array([87.6, 88.0, 89.6, 92.3, 63.2, 30.0, 10.0, -4.5, -10.5, -6.7,
+                                 -2.9, 1.1])
+    ideal = np.arange(int(11 * cycle * carrier)) / carrier
+    tone = beta / (2 * math.pi * carrier) * np.sin(2 * math.pi * 250e6 * ideal + 0.4)
+
+    # Place each edge where its own time's lateness puts it
+    edges = ideal.copy()
+    for _ in range(20):
+        edges = ideal + np.interp(edges, updates + delay, lateness) + tone
+    track = ideal >= updates[3]
+    return edges[track], updates
+
+
+def test_spur_reads_no_tone_in_a_settling_loop():
+    print("a loop stepping its frequency each cycle with no spur, read with its update times")
+    edges, updates = settling_edges(0.0)
+    assert measure.spur_dbc(edges, 250e6, updates) < -80
+    # the quadratic trend alone reads the steps as a tone
+    assert measure.spur_dbc(edges, 250e6) > -50
+
+
+@pytest.mark.parametrize("dbc", [-60.0, -45.0])
+def test_spur_reads_a_known_tone_on_a_settling_loop(dbc):
+    print(f"a {dbc} dBc spur on a loop stepping its frequency each cycle")
+    edges, updates = settling_edges(2 * 10 ** (dbc / 20))
+    assert measure.spur_dbc(edges, 250e6, updates) == pytest.approx(dbc, abs=0.5)
+    later, _ = settling_edges(2 * 10 ** (dbc / 20), delay=1.9e-9)
+    assert measure.spur_dbc(later, 250e6, updates) == pytest.approx(dbc, abs=0.5)
+
+
+def test_spur_refuses_garbled_update_times():
+    edges, updates = settling_edges(0.01)
+    for bad in (updates[::-1], updates[:1], np.where(updates > 8e-9, np.nan, updates)):
+        with pytest.raises(measure.MeasurementError):
+            measure.spur_dbc(edges, 250e6, bad)
+
+
 def test_spur_from_a_waveform_through_crossings():
     beta = 0.01
     t = np.linspace(0, 40e-9, 400001)
