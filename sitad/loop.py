@@ -50,10 +50,10 @@ SETTLING_START_CODE = 8 + WINDOW
 
 # The transistor run is a phase step for the model comparison. Its first three edges show no
 # response (reset synchroniser, fast start into TRACK, one cycle of logic delay), and the fast
-# start's boosted gains pull the step in within about eight more. Code 13 (e = +5) leaves two
+# start's boosted gains pull the step in within about five more. Code 13 (e = +5) leaves two
 # codes below the lock detector's range for the preset code's own drift before the first
 # correction, which carried a start in code 14 into code 15 at tt and ss.
-TRANSISTOR_EDGES = 12
+TRANSISTOR_EDGES = 10
 TRANSISTOR_START_CODE = 13
 POWER_UP = 100e-12
 PRE_PULSE = 0.3e-9
@@ -895,9 +895,10 @@ def transistor_figures(rows, wave, vdd, first_track):
              for name in SUPPLIES}
     out = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2)
     out = out[(out >= start) & (out <= stop)]
+    updates = [row["edge"] for row in track]
     return {"count_ok": int(count_ok), "sign_ok": int(sign_ok), "settles": int(settles),
             "excess": excess, "per_period": per_period, "power": sum(parts.values()),
-            "parts": parts, "spur": measure.spur_dbc(out, REFERENCE_HZ)}
+            "parts": parts, "spur": measure.spur_dbc(out, REFERENCE_HZ, updates)}
 
 
 def cpu_now():
@@ -1180,7 +1181,7 @@ def full_run(ctx, workdir):
     report("settled", settle["settled"])
     report("static_phase_error_ps", abs(settle["static_phase_error"]) * 1e12)
     report("static_phase_error_signed_ps", settle["static_phase_error"] * 1e12)
-    report("ref_spur_dbc", measure.spur_dbc(out, REFERENCE_HZ))
+    report("ref_spur_dbc", measure.spur_dbc(out, REFERENCE_HZ, [row["edge"] for row in tail]))
     report("power_mw", sum(parts.values()) * 1e3)
     report("full_cycles", FULL_CYCLES)
     report("transistor_step_ms", cost["cpu"] / cost["points"] * 1e3)

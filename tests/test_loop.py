@@ -59,7 +59,7 @@ def test_transistor_start_refuses_a_code_ending_near_five_steps():
 def test_transistor_start_is_a_step_of_five_codes_inside_the_lock_range():
     print("checking the start code against the lock detector and the model comparison")
     assert loop.TRANSISTOR_START_CODE - 8 == 5 < loop.LOCK_FALLS_AT - 1
-    assert loop.TRANSISTOR_EDGES == 12
+    assert loop.TRANSISTOR_EDGES == 10
 
 
 def test_settling_start_sits_a_quarter_step_into_its_code():

@@ -26,7 +26,7 @@ def measured(curve=CURVE):
         {"band": band, "fine": fine, "n": 26}
 
 
-# The loop bench's own start and run length: 57.8 ps late (5.25 TDC steps) for 12 edges
+# The loop bench's own start and run length: 57.8 ps late (5.25 TDC steps) for 10 edges
 STEP = loop.start_lateness(TDC, loop.TRANSISTOR_START_CODE, agreement.LEAST_STEP)
 
 
@@ -46,7 +46,7 @@ def test_step_response_settles_toward_zero(step_responses):
     nominal = step_responses[0]
     print(f"nominal response in ps: {[round(e * 1e12, 1) for e in nominal]}")
     assert STEP == pytest.approx(57.8e-12, abs=0.05e-12)
-    assert len(nominal) == 12 and nominal[0] == pytest.approx(STEP)
+    assert len(nominal) == loop.TRANSISTOR_EDGES and nominal[0] == pytest.approx(STEP)
     assert abs(nominal[-1]) < 0.5 * nominal[0]
     assert all(math.isfinite(value) for value in nominal)
 
@@ -63,11 +63,11 @@ def test_agreement_refuses_a_small_step_and_garbled_blocks(tmp_path):
     print("steps of 3 and 4.99 TDC steps, a garbled run and block figures without the TDC are refused")
     data, start = measured()
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [30e-12] * 12, tmp_path)
+        agreement.model_error(data, start, [30e-12] * loop.TRANSISTOR_EDGES, tmp_path)
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [54.9e-12] * 12, tmp_path)
+        agreement.model_error(data, start, [54.9e-12] * loop.TRANSISTOR_EDGES, tmp_path)
     with pytest.raises(figures.FigureError):
-        agreement.model_error(data, start, [60e-12] + [math.nan] * 11, tmp_path)
+        agreement.model_error(data, start, [60e-12] + [math.nan] * (loop.TRANSISTOR_EDGES - 1), tmp_path)
     broken = dict(data)
     del broken["divider"]
     with pytest.raises(blocks.BlockError):
