@@ -111,6 +111,15 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Settling run with a looser time step.** A 5 ps limit stopped at ff with "timestep too small" inside the TDC, 4 ps stopped after 24 ns with singular-matrix warnings on the TDC's dummy load, and 10 ps stopped at power-up. The settling run keeps the transistor run's 3 ps limit.
 
+**Transistor step run too short to settle.** From code 14 at the tracking gains, the preset code's own drift carried the start into code 15 (e = +7) before the first correction at tt and ss, and the last edges of a 16-edge run still read e = +4, so the step check failed. A fast start now runs the acquisition gains for the boost count, and the run starts in code 13 and lasts 12 edges.
+
+**Static phase error read while the integrator settled.** The preset fine code is whole, so up to half an LSB of frequency error is left for the integrator, about 128 cycles at the tracking gains. At lock plus ten cycles the proportional path held that error as 23.8 ps at ss, where an LSB is 7.55 MHz. The boosted gains after a fast start take it up in about 32 cycles.
+
+**DCO slows after a start from 0 V.** Off cells' inner nets leak for tens of ns after a start, and the ring at the preset code slowed by 9.5 MHz (0.15%) over 24 ns at ss and by 2.8 MHz at tt, while the block measurements read each code in its first 2 ns. The model at the tracking gains read 48.7% against the transistor run at ss (18.1% at tt, 6.1% at ff). With the boosted gains after a fast start the same frequency error leaves about a quarter of the phase difference. The three attempts at the model_agreement row, each on the loop bench at tt, ss and ff:
+(1) a 12-edge run at the tracking gains, where the unit test read a halved Kp at only 19.5%, so it could not show a wrong gain; (2) 16 edges from code 14 at the tracking gains, 18.1%, 48.7% and 6.1%; (3) 12 edges from code 13 with the boosted gains after a fast start, 12.2%, 23.5% and 2.9%. The row stays open at ss. The fix lies in the coarse unit, whose inner net floats when its switch is off and needs a defined off-state bias, with the DCO records run again.
+
+**Quadratic trend read a settling loop as a spur.** With the boosted gains the transistor run's fine code moved by 6 LSB a cycle, and the spur, fitted against a quadratic trend, read -39.2, -34.7 and -44.1 dBc at tt, ss and ff. The same estimator read -43 dBc on a synthetic pull-in with no spur at all. The trend now steps the frequency at each reference edge, as the loop does, and the same waveforms read -77.0, -71.4 and -85.9 dBc.
+
 **CPU time depends on the machine's load.** The same settling deck took 569, 859 and 896 s of CPU in three runs. Runs are compared side by side under equal load.
 
 ## Benches, found by reading them again
@@ -126,5 +135,9 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 ## Model
 
 **Quadratic DCO period.** A period quadratic in band and fine code left 11 MHz residuals in a smooth pattern, because the ring's period is not linear in its load. A quartic in band plus fine over the band step fits within about 1 MHz at tt.
+
+**Cold-start DCO codes in the model bench.** The bench read its carries from chains of codes at fine 48 in one transient and the slowest code 0.5 ns after a start from 0 V, where the ring at 2 GHz at ss had not settled, so it read a 32.2 MHz fit residual and 3.36 LSB of band-step deviation. Each code now runs alone and its window must settle to 1e-4 of a pair of periods, and ss reads 0.30 MHz and 0.046 LSB.
+
+**Coarse time step at ff.** At a 3 ps limit the ff carries read a deviation of 0.27 LSB. The limit is held under 22 fine LSB of period (about 1.5 ps at ff), and the deviation reads 0.03 LSB.
 
 **Noisy jitter transfer.** Tones measured over two periods read +-0.5 dB of ripple from the TDC and fine-code limit cycles. Each tone runs at least 1,200 cycles and four periods.
