@@ -4,6 +4,8 @@ Design review
 The architecture plan was read before any design work by reviewers who had only the
 specification, the plan and the locked limits, and who worked concrete cases through it. A
 second reading of the plan added two cases (R12 and R13). The plan was fixed for every finding.
+The first closed loop was then read as a whole, netlists, benches, measurements and logic, and
+its faults were shown by runs of the blocks and the logic (R14 to R27).
 This table keeps each finding with its failing case, its severity, the fix, and the test or run
 that covers it. "Run" means the test or run exists and was run for this table; "to come" means
 the part that covers it is not built yet and is listed in signoff/pending.
@@ -24,8 +26,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - high
      - One convention: I = I - Ki e and fine = sat(I - Kp e), so a late edge lowers the fine
        code and raises the frequency.
-     - tests/rtl/tb_sign.sv (e = +3 lowers the code by 2, e = -3 raises it); loop bench
-       figure correction_sign_ok on the transistor run
+     - tests/rtl/tb_sign.sv (a late edge lowers the fine code, an early one raises it); loop
+       bench figure correction_sign_ok on the transistor run
      - run
    * - R2 integer phase zero
      - ACQUIRE nulled s(k) - s(k0), which holds the divided edge wherever acquisition found it,
@@ -33,17 +35,16 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - high
      - Steer p = wrap(s(k) - s_lock) with s_lock the captured state when the divided edge sits
        on the reference, scaled to TDC steps, and hand over to the TDC within one count.
-     - tests/rtl/tb_count.sv and tb_search.sv (hand-over and lock from search); model lock
-       time from 16 starting phases
-     - logic run, model to come
+     - tests/rtl/tb_count.sv and tb_search.sv (hand-over and lock from search); model bench
+       lock_time_us from reset over N = 22 to 28 and eight starting phases each
+     - logic and model run
    * - R3 loop run length
      - With a 64-cycle lock window the earliest lock came at cycle 70 to 73, so a 60-cycle run
        read unlocked by construction. At ff a 60 ps step is already 8 codes.
      - high
-     - A 32-cycle lock window, preset straight into TRACK, a 40 ps step, 80 cycles, and the CPU
-       time of one transistor step measured before the run length is fixed.
-     - loop bench figures lock_cycle, settling_cycles, transistor_step_ms and
-       full_run_estimate_min
+     - A 32-cycle lock window, preset straight into TRACK, a 40 ps step, and a settling run
+       that ends a few cycles after lock and its ten-cycle window.
+     - loop bench figures lock_cycle and settling_cycles at every corner
      - run
    * - R4 band plan spread
      - N = 22 at ff. With the capacitor spread the ring runs at 0.65 to 1.47 times typical, so
@@ -51,19 +52,19 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - high
      - Bare-ring spread measured at the corners and crossings first, banks sized from it for a
        typical ratio near 3.2, divider to count band 32 at ff.
-     - bare-ring runs recorded in circuits/dco.sp; `make dco-bands` at tt, ss and ff (band 63
-       at fine 96 reaches 4.97 GHz at ff, band 0 at fine 0 reaches 7.79 GHz at ss); the sweep
-       at the crossings in the model bench
-     - bare ring and corner sweeps run, crossings to come
+     - bare ring (doc/runs/dco_bare_ring.txt); `make dco-bands` at tt, ss and ff and at the
+       four crossings, wire_scale 1 and 2 (band 63 at fine 96 reaches 4.81 GHz at ff, band 0 at
+       fine 0 reaches 7.89 GHz at ss with wire_scale 2); model bench range rows at every corner
+     - run
    * - R5 search end code
      - N = 22 at ff. Six binary steps end on the band just above the target, so 12 to 18% of
        searches need a fine code above the bank and OFFSET stores an offset up to 10 LSB short.
      - high
      - Compare band c with c + 1 over 64 cycles each and keep the smaller error, hop on a
        saturated fine code in ACQUIRE, and take no offset while saturated or with abs(e) > 2.
-     - tests/rtl/tb_search.sv (targets near band edges); model sweep of the target across a
-       band
-     - logic run, model to come
+     - tests/rtl/tb_search.sv (targets near band edges); model bench lock_time_us over the
+       targets of four N at each corner; a sweep of the target across a band in the logic bench
+     - logic and model run, sweep to come
    * - R6 OFFSET hop step
      - N = 26 at typical. An uncompensated one-band hop is 78 MHz; with e clipped at 8 the
        integrator needs over 200 cycles and lock comes after about 5 us.
@@ -71,8 +72,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - Apply the nominal offset in the hop's cycle and store it corrected by the measured
        residual.
      - tests/rtl/tb_search.sv (measured offset equals the band step for steps of 28, 35 and
-       38 LSB); model lock time
-     - logic run, model to come
+       38 LSB); model bench lock_time_us
+     - logic and model run
    * - R7 offset per boundary
      - Each coarse cell's inner net carries its own wire load and switch capacitance, so the
        step at a carry differs by about 2 fine LSB, which gives up to 0.42 UI at a hop at ss,
@@ -80,9 +81,10 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - high
      - Size each coarse cell so its step equals its weight within 1 fine LSB, refine the offset
        after every hop, budget the hop at ss and N = 28.
-     - DCO band-step report (sitad/dco.py band_step_report); tests/rtl/tb_hop.sv; model ramps
-       with forced offset errors
-     - block run, model to come
+     - DCO band-step report (sitad/dco.py band_step_report); model bench
+       dco_step_deviation_lsb with the carries measured directly; tests/rtl/tb_hop.sv; model
+       bench ramps (hop_error_ui); model ramps with forced offset errors in the logic bench
+     - block, logic and model run, forced offsets to come
    * - R8 TDC stop path
      - The stop edge clocks 16 flops through a buffer that the start path lacked, so bin 8
        covered 0 to one step and the static phase error reached 25 to 38 ps.
@@ -105,18 +107,18 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - A full band sweep and a 750-device run of 80 cycles came to 40 to 78 minutes a corner
        at an assumed 2 to 4 us per device evaluation.
      - medium
-     - Measure only the preset band and its neighbours, step codes inside one transient, set
-       every bench's minutes and plan the two-run form.
-     - loop bench figures transistor_step_ms (31.1 to 33.3 ms of CPU over tt, ss and ff,
-       about 900 devices) and full_run_estimate_min (56 to 63 minutes), so the bench uses
-       the two-run form at every corner and prints its CPU time
+     - Measure only the preset band and its neighbours, set every bench's minutes and use the
+       two-run form (a settling run and a short transistor run).
+     - loop bench figures cpu_s and wall_s at every corner (see R23)
      - run
    * - R11 jitter peaking
      - Kp 0.65 with Ki 1/64 peaked the jitter transfer at 1.2 to 1.4 dB.
      - medium
-     - Ki of 1/128 (register reset value 2 in units of 1/256).
-     - model peaking at every corner and N
-     - to come
+     - Ki of 1/128 at first; since the loop bandwidth was set to 4 MHz (R25), Kp is 20/64 and
+       Ki 10/4096 at N = 26, which keeps the integrator's zero about a decade below the
+       crossover.
+     - model bench figure peaking_db at every corner and N (stretch row peaking_stretch)
+     - model run
    * - R12 counter direction
      - The plan's counter reloads M on its terminal count, a down-counter, while the logic read
        s(k) - s(k-1) as excess and s_lock - s(k) as lateness, which needs an up-counter. At
@@ -137,5 +139,137 @@ the part that covers it is not built yet and is listed in signoff/pending.
        codes 84 and 12, so a hop from any settled code lands inside the bank.
      - DCO band-step report; loop bench figure band_step_lsb, held at most 48 by the
        project's row hop_inside_fine_bank at every corner; tests/rtl/tb_hop.sv and
-       tb_search.sv; model lock time over starting codes
-     - block and logic run, model to come
+       tb_search.sv; model bench lock_time_us
+     - block, logic and model run
+   * - R14 settling run models the TDC
+     - The settling run used a behavioural TDC whose code-8 boundaries were two voltage offsets and
+       XSPICE retiming flops, so the static phase error, labelled schematic, came from a model.
+       With the TDC on transistors the block-swap record read -6.7 ps against -4.3 ps.
+     - high
+     - Only the oscillator and the dividers are behavioural in the settling run (dco, div2,
+       divcount, the ckr and capture flops). ref_buffer, the TDC and the retime_ff that makes the
+       divided edge are transistors, and static_phase_error_ps is read from that run.
+     - tests/test_loop.py refuses a settling deck with any other block behavioural; loop bench
+       figure static_phase_error_ps at every corner
+     - run
+   * - R15 junction areas
+     - No device gave ASEJ, ADEJ, PSEJ or PDEJ, which the kit's BSIM-CMG cards leave at zero, so no
+       junction capacitance was simulated. With an estimated junction a fin, band 0 at fine 0 at
+       ss fell from 7.79 GHz to 6.4 to 7.0 GHz.
+     - high
+     - Every device states its junctions from nfin and one diffusion geometry taken from the
+       ASAP7 PDK Design Rule Manual, with stacked nodes sharing their diffusion
+       (sitad/junction.py), and the DCO was re-centred with them.
+     - tests/test_junctions.py; the range and overlap rows at every corner
+     - run
+   * - R16 ideal drivers in block benches
+     - The TDC bench drove start and stop with matched 20 ps ramps through 2.4 kOhm, and the
+       direction check drove osc from a pulse source without the output buffer.
+     - medium
+     - The TDC bench drives start through ref_buffer from the pad source with its real loads and
+       stop through a retime_ff clocked as in the core. The direction check runs osc from the
+       DCO at a fixed code with its real loads.
+     - TDC bench and direction check in the loop bench; the boundaries both ways are recorded in
+       doc/failures.md
+     - run
+   * - R17 DCO noise
+     - The DCO drew 0.56 mW. At a ring figure of merit of -155 dBc/Hz its jitter share outside a
+       4 MHz loop is 2.4 to 3.4 ps, before flicker, TDC and fine-code quantization.
+     - high
+     - The ring and its banks were scaled together for a share of at most 1.5 ps by the same
+       estimate, and the band plan re-centred after the scaling.
+     - DCO power in the loop bench (2.99 mW at tt); the jitter estimate with its phase noise
+       by source
+     - block run, jitter estimate to come
+   * - R18 calibration-failure reach
+     - The search declared failure at band 0 or 63 on a fixed 1.5 M counts. At ff, N = 22,
+       targets needing fine 98 to 125 at band 63 stayed in TRACK with neither flag; at ss,
+       N = 28, targets needing fine 10 to 24 at band 0, which the bank reaches, were flagged.
+     - high
+     - The reach is half the fine bank in counts, from the band step that the final comparison
+       of bands c and c + 1 measured and the nominal hop offset. Before the first lock, 64
+       cycles on the rail at band 0 or 63 also end in the failure state.
+     - tests/rtl/tb_reach.sv (targets beyond and just inside the bank at both ends, on the slow
+       and fast band records), tests/rtl/tb_calfail.sv
+     - logic run
+   * - R19 lock near the rail
+     - At ff, N = 22, a target needing fine 90 at band 63 locked at cycle 1281 and fine 93 to 95
+       never locked, because each touch of code 96 reset the lock count.
+     - medium
+     - Lock falls on the rail only after 16 consecutive cycles there. ACQUIRE starts from the
+       fine code that the last count asks for and brings the edge in from the side with room
+       near a rail.
+     - tests/rtl/tb_reach.sv (fine 90 to 95 at band 63 lock within 750 cycles),
+       tests/rtl/tb_lock.sv
+     - logic run
+   * - R20 unknown outputs after reset
+     - With reset released before the first clock edge, or the clock stopped during reset, every
+       output read X in Icarus.
+     - low
+     - The reset synchroniser turns the pin's level into an edge at time zero, so every flop
+       resets without a clock, and the outputs are masked with the pin.
+     - tests/rtl/tb_reset.sv (reset from time zero with and without a clock edge, unknown
+       outputs counted; a forced X and Z read 2 and fail)
+     - logic run
+   * - R21 hop budget at ss and N = 28
+     - With adjacent band steps 2 LSB apart the hop error reached 0.29 to 0.35 UI at ss, N = 28,
+       and the TDC limit cycle alone is about 0.15 UI there.
+     - medium
+     - Unit-cell coarse banks hold the worst band-step deviation within 1 fine LSB at every
+       corner (R24).
+     - model bench figures hop_error_ui and dco_step_deviation_lsb at every corner
+     - model run
+   * - R22 integer-phase scale
+     - Register 7 holds 31 TDC steps a ck2 period, while the TDC step gives about 20 at ss and 43
+       at ff.
+     - low
+     - The scaled phase is clipped to 8 TDC steps, so every scale of 8 or more maps one ck2
+       count to the whole TDC range. The reset value serves every corner and is not programmed
+       per corner.
+     - tests/rtl/tb_count.sv (every scale from 8 to 255 acts as the reset value; searches at 20,
+       31 and 44 identical); model bench lock_time_us with the register at its reset value
+     - logic and model run
+   * - R23 CI time
+     - The settling run with the TDC on transistors, a model bench with full band sweeps and
+       faults that rerun benches came to about 18,000 s of CPU, over 120 minutes on 2 cores.
+     - high
+     - CI prints its CPU total and fails past 11,000 s. Each bench prints its wall and CPU
+       seconds, the settling run stops at lock plus its ten-cycle window with a margin, and the
+       DCO is characterised at a few codes with a fitted curve whose residual is printed.
+     - .ci/run; figures cpu_s and wall_s of every bench
+     - CI_STATUS
+   * - R24 wire-sensitive bank weights
+     - Each cell's inner net carried a fixed 0.15 fF, so at tt with wire_scale 2 the band steps
+       spread from 56 to 72 fine LSB and the overlap fell to 25.0%.
+     - high
+     - Every coarse cell is the coarse unit cell repeated 1, 2, 4 or 8 times with its own inner
+       net, and the fine bank is sized so that the band step at wire_scale 2 stays within half
+       of it.
+     - DCO band records at wire_scale 1 and 2; project row hop_inside_fine_bank
+     - run
+   * - R25 loop bandwidth
+     - With the built fine LSB and TDC step and Kp of 0.5625, the closed-loop bandwidth was about
+       6.3 MHz at tt, against the specification's 4 MHz.
+     - medium
+     - Kp and Ki are set from the measured fine LSB and TDC step for 4 MHz at tt and 6.5 GHz, with
+       Kp in 1/64 and Ki in 1/4096 so they can be set closely.
+     - model bench figure bandwidth_mhz at every corner and N, held between 3 and 5 MHz by the
+       project row loop_bandwidth
+     - model run
+   * - R26 stale recorded cases
+     - The logic bench reads block parameters committed in tests/cases, which keep passing on the
+       curves of a DCO that no longer exists after a change.
+     - medium
+     - Each record carries a digest of circuits/ and of its generator's arguments, a unit test
+       fails on a mismatch, and `make cases` regenerates them.
+     - the logic bench and its record test
+     - to come
+   * - R27 static phase error without mismatch
+     - The loop bench runs with mismatch off, so the start and stop path mismatch and the flop
+       offsets of the error budget are exactly zero.
+     - medium
+     - The tdc_mismatch bench prints the centre of code 8 for each seed, a project row holds the
+       worst to the static phase error limit, and a make target runs the settling run at the
+       worst seed.
+     - the tdc_mismatch bench and its row
+     - to come
