@@ -56,7 +56,7 @@ LOOP_RUN := build/signoff/sitad/spec/loop/tt/loop
 plots: setup
 	$(PY) -m sitad.plots --bands doc/runs/dco_bands_tt.csv doc/runs/dco_bands_ss.csv \
 		doc/runs/dco_bands_ff.csv \
-		--cycles $(LOOP_RUN)/settling/cycles.json "settling run at tt (behavioural blocks fitted to the schematic), signoff run" \
+		--cycles $(LOOP_RUN)/settling/cycles.json "settling run at tt (behavioural DCO and dividers, transistor TDC), signoff run" \
 		--cycles $(LOOP_RUN)/transistor/cycles.json "transistor run at tt (schematic), signoff run"
 
 signoff: setup cosim
