@@ -20,102 +20,135 @@ fine-code offset measured when the band was found.
 
 ## Results
 
-Figures at each corner, as the runs named below printed them. "Schematic" means transistors
-from the circuits/ netlists without layout parasitics; "settling run" means the loop bench's
-80-cycle run on behavioural DCO, TDC and divider fitted to the schematic at that corner (the
-specification's two-run form, chosen because the full transistor run would take 56 to 63
-minutes a corner). No figure comes from an extracted layout, and no block is drawn yet.
+The table gives every row at each corner as the last CI run printed it. "Schematic" means
+transistors from the circuits/ netlists, with junction capacitance and wire loads but without
+layout parasitics. No block is drawn, so no figure comes from an extracted layout. The benches
+behind the rows are these:
+
+- The **loop bench** (sitad/loop.py) measures the DCO, TDC and divider at its corner and then
+  runs two loop runs side by side. The settling run has the DCO, div2, divcount and the flops
+  that capture the counter behavioural, fitted to the block runs, with ref_buffer, the TDC and
+  the divided edge's retime_ff on transistors. It starts from a fast start a quarter of a TDC
+  step into code 10 and ends two cycles after lock and its ten-cycle window, and the static
+  phase error is read from it. The transistor run has every block on transistors for 10
+  reference edges from reset release and a phase step of about five TDC steps. It gives the
+  count and correction checks, the power and the spur, and the model is run from its start for
+  model_error_pct.
+- The **model bench** (sitad/model_bench.py) measures the DCO with its real loads at the
+  corner and at 0 and 105 °C (the extremes and the carries directly, the rest from a fitted
+  curve whose residual it prints), and the TDC and divider at both temperature ends. It then
+  runs the edge-by-edge model in model/ with the logic in rtl/ built by Verilator under
+  cocotb: lock from reset over N and eight starting phases, a 0 to 105 to 0 °C ramp in 1 ms at
+  every N, and the jitter transfer at every N.
 
 Runs:
-- **CI**: `.ci/run` on a clean clone, 2026-12-20, whose `signoff run signoff/sitad.toml` ran
-  the loop bench (sitad/loop.py) at tt, ss and ff and ended SIGNOFF OPEN.
-- **bands**: `make dco-bands` (`python -m sitad.dco` at each corner), 2026-12-20, every DCO
-  band at fine 0 and every eighth band at fine 96 on the DCO schematic with the real div2 and
-  output buffer on osc (doc/runs/dco_bands_*.csv). These records were made before the DCO
-  windows were set to whole pairs of periods; doc/failures.md says what that moves.
+- **CI**: `.ci/run` on a clean clone with an empty HOME, 2026-12-21, on this 8-core machine.
+  It took 43 minutes (2,592 s) of wall time and 10,325 s of CPU (the budget is 11,000 s),
+  and its `signoff run signoff/sitad.toml` ended SIGNOFF OPEN, with every failing row in
+  signoff/pending and the planted circuit slip caught.
+- **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
+  fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
+  (doc/runs/dco_*).
 
-| Row | Limit | tt | ss | ff | From | Run | Status |
-|---|---|---|---|---|---|---|---|
-| range_low | at most 5.5 GHz | 3.19 | 1.97 | 4.97 | schematic, DCO with its loads | bands | block sweep meets it; the row waits for the model bench, not built yet |
-| range_high | at least 7.0 GHz | 11.75 | 7.79 | 16.58 | schematic, DCO with its loads | bands | block sweep meets it; the row waits for the model bench, not built yet |
-| band_overlap | at least 25% | 59.7 | 59.5 | 59.9 | schematic, DCO with its loads | bands | block sweep meets it; the row waits for the model bench, not built yet |
-| lock_typical | at least 1 | 1 | | | settling run and transistor run | CI | met |
-| lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | CI | met |
-| static_phase_error | at most 20 ps | 4.29 | 7.06 | 3.01 | settling run | CI | met |
-| reference_spur | at most -35 dBc | -51.8 | -47.5 | -56.3 | schematic, transistor run of 10 cycles | CI | met |
-| power | at most 30 mW (tt) | 0.678 | (0.443) | (1.027) | schematic, transistor run | CI | met |
-| model_agreement | at most 20% | | | | | | not built yet (model) |
-| lock_time | at most 3 us | | | | | | not built yet (model) |
-| ramp_lock | at most 0 drops | | | | | | not built yet (model) |
-| hop_error | at most 0.25 UI | | | | | | not built yet (model) |
-| jitter | at most 5 ps | | | | | | not built yet (model and its noise estimate) |
-| jitter_stretch | at most 4 ps (stretch) | | | | | | not built yet (model) |
-| peaking_stretch | at most 1 dB (stretch) | | | | | | not built yet (model) |
-| tdc_dnl | at most 0.5 LSB (ss) | | | | | | not built yet (tdc_mismatch bench) |
-| logic_bench | 0 failures | | | | | | not built yet (logic bench) |
-| logic_reset | 0 unknown outputs | | | | | | not built yet (logic bench) |
-| logic_setup_slack | at least 0 ps | | | | | | not built yet (flow bench) |
-| logic_hold_slack | at least 0 ps | | | | | | not built yet (flow bench) |
-| logic_route | 0 violations | | | | | | not built yet (flow bench) |
-| counter_direction_slow (project) | -1.25 to -0.75 | -1 | -1 | -1 | schematic divider, logic's count module | CI | met |
-| counter_direction_fast (project) | 0.75 to 1.25 | +1 | +1 | +1 | schematic divider, logic's count module | CI | met |
-| hop_inside_fine_bank (project) | at most 48 LSB | 37.66 | 37.68 | 37.53 | schematic, DCO around the preset band | CI | met |
+| Row | Limit | tt | ss | ff | From | Status |
+|---|---|---|---|---|---|---|
+| range_low | at most 5.5 GHz | 3.08 | 1.90 | 4.81 | schematic DCO with its loads (model bench) | met |
+| range_high | at least 7.0 GHz | 12.38 | 8.51 | 16.88 | schematic DCO with its loads (model bench) | met |
+| band_overlap | at least 25% | 64.2 | 64.3 | 64.0 | schematic DCO with its loads (model bench) | met |
+| lock_typical | at least 1 | 1 | | | settling run and transistor run | met |
+| lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | met |
+| static_phase_error | at most 20 ps | 2.40 | 3.77 | 3.41 | settling run | met |
+| reference_spur | at most -35 dBc | -76.9 | -69.3 | -84.1 | schematic, transistor run | met |
+| power | at most 30 mW (tt) | 3.11 | (1.92) | (4.89) | schematic, transistor run | met |
+| model_agreement | at most 20% | 8.2 | 23.5 | 2.9 | model against the transistor run | missed at ss, pending |
+| lock_time | at most 3 us | 2.16 | 2.04 | 2.26 | model | met |
+| ramp_lock | at most 0 drops | 0 | 0 | 0 | model | met |
+| hop_error | at most 0.25 UI | 0.058 | 0.095 | 0.044 | model | met |
+| jitter | at most 5 ps | | | | estimate from simulated sensitivities and device noise, not built yet | pending |
+| jitter_stretch | at most 4 ps (stretch) | | | | estimate, not built yet | pending |
+| peaking_stretch | at most 1 dB (stretch) | 0.70 | 0.74 | 0.65 | model, worst over N | met |
+| tdc_dnl | at most 0.5 LSB (ss) | | | | tdc_mismatch bench, not built yet | pending |
+| logic_bench | 0 failures | | | | logic bench, not built yet | pending |
+| logic_reset | 0 unknown outputs | | | | logic bench, not built yet | pending |
+| logic_setup_slack | at least 0 ps | | | | flow bench, not built yet | pending |
+| logic_hold_slack | at least 0 ps | | | | flow bench, not built yet | pending |
+| logic_route | 0 violations | | | | flow bench, not built yet | pending |
+| counter_direction_slow (project) | -1.25 to -0.75 | -1 | -1 | -1 | schematic divider driven by the DCO, logic's count module | met |
+| counter_direction_fast (project) | 0.75 to 1.25 | +1 | +1 | +1 | schematic divider driven by the DCO, logic's count module | met |
+| hop_inside_fine_bank (project) | at most 48 LSB | 34.34 | 34.13 | 34.14 | schematic DCO around the preset band (loop bench) | met |
+| band_step_deviation (project) | at most 1 LSB | 0.042 | 0.046 | 0.034 | schematic DCO, carries measured directly (model bench) | met |
+| band_step_deviation_tt (project) | at most 1 LSB | 0.042 | | | schematic DCO, carries measured directly (model bench) | met |
+| loop_bandwidth (project) | 3 to 5 MHz | 4.02 to 4.16 | 4.40 to 4.51 | 3.47 to 3.49 | model, N = 22 to 28 | met |
 
-Power at ss and ff is shown in brackets: the row holds at tt only. Other figures of the same
-CI run: lock rose at reference cycle 38, 34 and 41 of the settling run; one transistor time step
-took 32.1, 31.1 and 33.3 ms of CPU at tt, ss and ff (about 900 devices), and the loop bench took
-1308, 1252 and 1388 s of CPU. The transistor run starts with the divided edge in the middle of
-TDC code 10 (e = +2), and its fine code moves by one LSB and back within the ten cycles; the
-spur figure includes that move. Every unmet or unbuilt row stands in signoff/pending with its
-reason.
+Every unmet or unbuilt row stands in signoff/pending with its reason. The model agreement is
+met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.15% over the
+first 24 ns after a start from 0 V while the block runs read each code in its first 2 ns.
+doc/failures.md records the three attempts.
+
+In the same CI run the loop bench took 2,326 to 2,420 s of CPU a corner, over its plan of
+1,500 s, and the model bench 670 to 718 s. The planted circuit slip fault_circuit_model
+(tests/faults/dco_mt_ninth_unit.patch, a ninth unit in every thermometer cell of the DCO) was
+caught by band_step_deviation_tt at 25.4 fine LSB in a rerun of the model bench at tt, which
+took 847 s of CPU.
+
+Other figures of the same CI run are given in doc/datasheet.md. The band records at
+wire_scale 2 keep a worst band-step deviation of 0.28 fine LSB and an overlap of 55.8% or more
+at every corner, with a band step of 42.1 fine LSB against the 48 the hop rule allows.
 
 The loop was closed on behavioural blocks first and the blocks were swapped to transistors one
-at a time (`make loop-swaps CORNER=tt`, 2026-12-20, doc/runs/loop_swaps_tt.txt): with the TDC on
-transistors lock rose at cycle 38 with a static phase error of -6.7 ps, and with the TDC and the
-divider on transistors at cycle 38 with -5.6 ps, each over 50 cycles with the DCO behavioural.
-The last swap, the DCO, is the transistor run of the CI rows above. This record was made
-before the wire loads on the bank lines and the core's ports, the real loads on osc in the DCO
-sweep and the DCO-driven divider measurement were added, and is not rerun since.
-
-doc/datasheet.md gives the block figures behind these rows, and `make plots` draws the tuning
-curves and the lock transients of the CI run at tt into doc/plots/.
+at a time (`make loop-swaps CORNER=tt`, doc/runs/loop_swaps_tt.txt). That record was made on
+the earlier DCO, before junction capacitance, and is not rerun since.
 
 ## Tools
 
 You need the machine's ngspice 45 (with the ASAP7 BSIM-CMG OSDI model), Verilator 5,
-Icarus Verilog 13, Yosys, Python 3.11 and `signoff`, the project's sign-off command. `signoff run
-signoff/sitad.toml` judges every row of the specification at the typical, slow and fast corners.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is listed in signoff/pending, with its reason.
+Icarus Verilog 13, Yosys, Python 3.11 and `signoff`, the project's sign-off command.
+requirements.txt pins the Python packages, among them cocotb 2.1, which drives the logic under
+the model. `signoff run signoff/sitad.toml` judges every row of the specification at the
+typical, slow and fast corners. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, with its reason.
 
 ## Commands
 
-Set up and run the typical-corner loop, printing its figures:
+Set up and run the typical-corner loop, printing its figures (about 30 minutes and
+2,400 s of CPU from a fresh clone):
 
 ```
 make loop CORNER=tt
 ```
 
-Set up and pass the tests (the command that `.ci/run` calls):
+Set up and pass the tests, the command that `.ci/run` calls (about 3 minutes):
 
 ```
 make check
 ```
 
 `make check` makes the Python environment from requirements.txt, builds the co-simulation
-library of the logic with `ngspice vlnggen`, and runs the unit tests in tests/. `.ci/run` then runs
-`signoff run` on every configuration in signoff/ and prints signoff/pending. Other targets are
-`make loop-full CORNER=tt` (all 80 cycles on transistors), `make loop-swaps CORNER=tt` (blocks
-swapped to transistors one at a time), `make rtl-lint`, `make rtl-synth` and `make signoff`.
+library of the logic with `ngspice vlnggen`, and runs the unit tests in tests/, the logic's
+Icarus testbenches among them. `.ci/run` then runs `signoff run` on every configuration in
+signoff/, prints signoff/pending and its own CPU total, and fails past 11,000 s of CPU.
+
+Other targets:
+
+| Target | Runs |
+|---|---|
+| `make model CORNER=tt` | the model bench at one corner outside signoff |
+| `make dco-bands` | the DCO band records at every corner and wire scale, and the crossings |
+| `make plots` | the tuning curves and the lock transients of the last signoff run at tt |
+| `make loop-full CORNER=tt` | all 80 cycles of the loop on transistors, recorded in doc/runs |
+| `make loop-swaps CORNER=tt` | the blocks swapped to transistors one at a time |
+| `make rtl-test`, `make rtl-lint`, `make rtl-synth` | the Icarus testbenches, lint and synthesis of the logic |
+| `make signoff` | `signoff run signoff/sitad.toml` |
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one ngspice subcircuit per block, and pll_core.sp, which wires them |
-| circuits/behavioural/ | behavioural DCO, TDC and divider for the settling run |
+| circuits/behavioural/ | behavioural DCO and divider for the settling run |
 | rtl/ | the logic in SystemVerilog, and the generated co-simulation wrapper |
-| sitad/ | benches and measurements in Python (the loop bench is sitad/loop.py) |
-| tests/ | unit tests, the logic's Icarus testbenches (tests/rtl), cases and fixtures |
+| model/ | the edge-by-edge model and its cocotb runner |
+| sitad/ | benches and measurements in Python (sitad/loop.py, sitad/model_bench.py, sitad/dco.py) |
+| tests/ | unit tests, the logic's Icarus testbenches (tests/rtl), planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet, the design review and the design failures |
+| doc/ | the datasheet, the design review, the design failures, run records and plots |
