@@ -117,8 +117,7 @@ def spur_dbc(edges, offset, updates=None):
                                                         tone, error)[0])
         fine = centre + cycle / SPUR_DELAYS * np.linspace(-1, 1, 2 * SPUR_DELAYS + 1)
         trends = [piecewise_linear(edges, updates + delay) for delay in fine]
-    misfit, solution = min((tone_fit(trend, tone, error) for trend in trends),
-                           key=lambda fit: fit[0])
+    _, solution = min((tone_fit(trend, tone, error) for trend in trends), key=lambda fit: fit[0])
     amplitude = math.hypot(*solution)
     beta = 2 * math.pi * carrier * amplitude
     if beta <= 0:
