@@ -57,7 +57,7 @@ Runs:
 | band_overlap | at least 25% | 64.2 | 64.3 | 64.0 | schematic DCO with its loads (model bench) | met |
 | lock_typical | at least 1 | 1 | | | settling run and transistor run | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | met |
-| static_phase_error | at most 20 ps | 2.40 | 3.77 | 3.41 | settling run | met |
+| static_phase_error | at most 20 ps | 2.40 | 3.77 | 3.41 | settling run, at the boosted gains | met |
 | reference_spur | at most -35 dBc | -76.9 | -69.3 | -84.1 | schematic, transistor run | met |
 | power | at most 30 mW (tt) | 3.11 | (1.92) | (4.89) | schematic, transistor run | met |
 | model_agreement | at most 20% | 8.2 | 23.5 | 2.9 | model against the transistor run | missed at ss, pending |
@@ -79,6 +79,11 @@ Runs:
 | band_step_deviation (project) | at most 1 LSB | 0.042 | 0.046 | 0.034 | schematic DCO, carries measured directly (model bench) | met |
 | band_step_deviation_tt (project) | at most 1 LSB | 0.042 | | | schematic DCO, carries measured directly (model bench) | met |
 | loop_bandwidth (project) | 3 to 5 MHz | 4.02 to 4.16 | 4.40 to 4.51 | 3.47 to 3.49 | model, N = 22 to 28 | met |
+
+The settling run ends at cycle 46, inside the 64 cycles of acquisition gains that follow its
+fast start, so its static phase error is read at the boosted gains. No run with the transistor
+TDC reads it at the tracking gains yet. A run past the boost would cost about 600 s of CPU a
+corner more, and signoff/pending lists it.
 
 Every unmet or unbuilt row stands in signoff/pending with its reason. The model agreement is
 met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.15% over the
@@ -110,14 +115,16 @@ off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, wi
 
 ## Commands
 
-Set up and run the typical-corner loop, printing its figures (about 30 minutes and
-2,400 s of CPU from a fresh clone):
+Set up and run the typical-corner loop, printing its figures. It was not timed on its own
+from a fresh clone. Inside the CI run the loop bench at tt took 27 minutes of wall time and
+2,420 s of CPU, and the setup that `make check` also makes comes on top:
 
 ```
 make loop CORNER=tt
 ```
 
-Set up and pass the tests, the command that `.ci/run` calls (about 3 minutes):
+Set up and pass the tests, the command that `.ci/run` calls (its tests took 127 s in the CI
+run, after the Python environment and the logic library were built):
 
 ```
 make check

@@ -112,7 +112,7 @@ of `.ci/run` on 2026-12-21 (loop bench and model bench at each corner); **bands*
 | TDC step at 0 and 105 °C (ps) | 10.78, 11.67 | 15.28, 16.47 | 7.80, 8.45 | CI (model bench) |
 | Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
 | Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
-| Static phase error (settling run, ps) | +2.40 | -3.77 | -3.41 | CI |
+| Static phase error (settling run, at the boosted gains after its fast start, ps) | +2.40 | -3.77 | -3.41 | CI |
 | Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 87.6 (5.32) | 40.4 (5.18) | CI |
 | Reference spur at 6.5 GHz (transistor run, dBc) | -76.9 | -69.3 | -84.1 | CI |
 | Power at 6.5 GHz, all blocks (transistor run, mW) | 3.114 | 1.916 | 4.891 | CI |

@@ -115,10 +115,10 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Static phase error read while the integrator settled.** The preset fine code is whole, so up to half an LSB of frequency error is left for the integrator, about 128 cycles at the tracking gains. At lock plus ten cycles the proportional path held that error as 23.8 ps at ss, where an LSB is 7.55 MHz. The boosted gains after a fast start take it up in about 32 cycles.
 
-**DCO slows after a start from 0 V.** Off cells' inner nets leak for tens of ns after a start, and the ring at the preset code slowed by 9.5 MHz (0.15%) over 24 ns at ss and by 2.8 MHz at tt, while the block measurements read each code in its first 2 ns. The model at the tracking gains read 48.7% against the transistor run at ss (18.1% at tt, 6.1% at ff). With the boosted gains after a fast start the same frequency error leaves about a quarter of the phase difference. The three attempts at the model_agreement row, each on the loop bench at tt, ss and ff:
+**DCO slows after a start from 0 V.** Off cells' inner nets leak for tens of ns after a start, and the ring at the preset code slowed by 9.5 MHz (0.15%) over 24 ns at ss and by 2.8 MHz at tt, while the block measurements read each code in its first 2 ns. The model at the tracking gains read 48.7% against the transistor run at ss (18.1% at tt, 6.1% at ff). With the boosted gains after a fast start the figure halved at ss. The three attempts at the model_agreement row, each on the loop bench at tt, ss and ff:
 (1) a 12-edge run at the tracking gains, where the unit test read a halved Kp at only 19.5%, so it could not show a wrong gain; (2) 16 edges from code 14 at the tracking gains, 18.1%, 48.7% and 6.1%; (3) 12 edges from code 13 with the boosted gains after a fast start, 12.2%, 23.5% and 2.9% (10 edges in the CI run: 8.2%, 23.5% and 2.9%). The row stays open at ss. The fix lies in the coarse unit, whose inner net floats when its switch is off and needs a defined off-state bias, with the DCO records run again.
 
-**Quadratic trend read a settling loop as a spur.** With the boosted gains the transistor run's fine code moved by 6 LSB a cycle, and the spur, fitted against a quadratic trend, read -39.2, -34.7 and -44.1 dBc at tt, ss and ff. The same estimator read -43 dBc on a synthetic pull-in with no spur at all. The trend now steps the frequency at each reference edge, as the loop does, and the same waveforms read -77.0, -71.4 and -85.9 dBc.
+**Quadratic trend read a settling loop as a spur.** With the boosted gains the transistor run's fine code moved by 6 LSB a cycle, and the spur, fitted against a quadratic trend, read -39.2, -34.7 and -44.1 dBc at tt, ss and ff. The same estimator read -43 dBc on a synthetic pull-in with no spur at all. The trend now steps the frequency at each reference edge, as the loop does, and the same waveforms (the 12-edge runs at tt, ss and ff) read -77.0, -71.4 and -85.9 dBc.
 
 **CPU time depends on the machine's load.** The same settling deck took 569, 859 and 896 s of CPU in three runs. Runs are compared side by side under equal load.
 
