@@ -67,3 +67,9 @@ pending:
 
 clean:
 	rm -rf build runs
+
+# Record the model's block figures at each corner into tests/cases/blocks_*.json, one corner
+# at a time with two simulations each
+.PHONY: cases
+cases: setup
+	for corner in tt ss ff; do $(PY) -m sitad.cases --corner $$corner || exit 1; done
