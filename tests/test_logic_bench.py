@@ -1,0 +1,285 @@
+"""Logic bench checks and reset test"""
+
+from pathlib import Path
+
+import pytest
+
+from model.blocks import BandCurve, Blocks
+from sitad import logic_bench as bench
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+TDC = {"step": 11e-12, "skew_7_8": -6e-12, "skew_8_9": 5e-12, "valid": 40e-12}
+DIVIDER = {"delay": 60e-12, "ck2_delay": 20e-12, "s_lock": 13}
+
+
+def word(lock=0, cal_fail=0, state=4, band=20, fine=48, m=13):
+    return band | (fine << 6) | (m << 13) | (lock << 17) | (cal_fail << 18) | (state << 19)
+
+
+def locking(rise, length, **fields):
+    """Statuses with lock low before index rise and high from it."""
+    return [word(lock=int(k >= rise), **fields) for k in range(length)]
+
+
+# Lock from reset
+
+def test_lock_known_answer():
+    print("lock rising at index 99 reads cycle 100 and passes; at index 750 it misses 750")
+    passed, detail = bench.check_lock(locking(99, 1000))
+    assert passed and "lock at cycle 100," in detail
+    assert bench.check_lock(locking(749, 1000))[0]
+    assert not bench.check_lock(locking(750, 1000))[0]
+
+
+def test_lock_fails_on_a_drop_cal_fail_or_no_lock():
+    print("a fall after the rise, cal_fail, lock low at the end or no lock at all fail")
+    statuses = locking(99, 1000)
+    statuses[500] = word(lock=0)
+    passed, detail = bench.check_lock(statuses)
+    assert not passed and "1 drops" in detail
+    statuses = locking(99, 1000)
+    statuses[20] = word(cal_fail=1)
+    assert not bench.check_lock(statuses)[0]
+    assert not bench.check_lock(locking(99, 1000)[:-1] + [word(lock=0)])[0]
+    assert not bench.check_lock(locking(2000, 1000))[0]
+    assert not bench.check_lock([])[0]
+
+
+def test_failure_known_answer():
+    print("no lock and the failure state with cal_fail at the end pass; anything else fails")
+    statuses = [word(state=1)] * 300 + [word(state=5, cal_fail=1)] * 100
+    passed, detail = bench.check_failure(statuses)
+    assert passed and "cal_fail from cycle 301" in detail
+    assert not bench.check_failure(statuses[:300])[0]
+    assert not bench.check_failure(statuses[:-1] + [word(state=4, cal_fail=1)])[0]
+    assert not bench.check_failure(statuses[:-1] + [word(state=5, cal_fail=0)])[0]
+    glimpse = list(statuses)
+    glimpse[50] = word(lock=1, state=4)
+    assert not bench.check_failure(glimpse)[0]
+    assert not bench.check_failure([])[0]
+
+
+# Stall, writes and reset
+
+def stalled(from_reset=False, grace=4, relock=200):
+    before = [] if from_reset else locking(100, 300)
+    stall = [word(lock=1)] * grace + [word(state=5, cal_fail=1)] * (200 - grace)
+    if from_reset:
+        stall = [word(state=0)] * 20 + [word(state=5, cal_fail=1)] * 180
+    after = [word(state=1)] * relock + [word(lock=1)] * (1000 - relock)
+    return {"statuses": before + stall + after, "stall_at": len(before),
+            "write_at": len(before) + len(stall)}
+
+
+def test_stall_known_answer():
+    print("a stall caught in 4 cycles and a relock 200 cycles after the write pass, both ways")
+    for from_reset in (False, True):
+        passed, detail = bench.check_stall(stalled(from_reset), from_reset)
+        assert passed, detail
+        assert "lock in 200 cycles" in detail
+
+
+def test_stall_fails_on_late_detection_no_failure_state_or_no_relock():
+    print("lock held past the detection delay, no failure state, or a late relock fail")
+    assert not bench.check_stall(stalled(grace=bench.STALL_GRACE + 1), False)[0]
+    result = stalled()
+    end = result["write_at"] - 1
+    result["statuses"][end] = word(state=4, cal_fail=1)
+    assert not bench.check_stall(result, False)[0]
+    assert not bench.check_stall(stalled(relock=bench.LOCK_LIMIT + 1), False)[0]
+    result = stalled()
+    result["statuses"][0:300] = [word(lock=0)] * 300
+    assert not bench.check_stall(result, False)[0]
+    assert not bench.check_stall({"statuses": [], "stall_at": None}, False)[0]
+
+
+def writes_result(n_read=26, control=0x40 | 0x14, m_after=11, relock=300):
+    statuses = locking(100, 200)
+    refused = []
+    for value in (27, 30):
+        refused.append({"value": value, "at": len(statuses), "n_read": n_read,
+                        "control_read": control})
+        statuses += [word(lock=1)] * 100
+    legal = []
+    for value, m in ((22, m_after), (28, 14)):
+        legal.append({"value": value, "at": len(statuses)})
+        statuses += [word(state=1, m=m)] * relock + [word(lock=1, m=m)] * (1000 - relock)
+    return {"statuses": statuses, "refused": refused, "legal": legal}
+
+
+def test_refused_and_legal_writes_known_answer():
+    print("refused writes read back 26 with the flag set; legal ones relock in 300 cycles")
+    result = writes_result()
+    passed, detail = bench.check_refused(result, 100)
+    assert passed, detail
+    passed, detail = bench.check_legal(result)
+    assert passed and detail.count("in 300 cycles") == 2, detail
+
+
+def test_writes_fail_on_a_changed_n_clear_flag_moved_m_or_late_relock():
+    print("N read back changed, the flag clear, M moved, lock lost or a late relock fail")
+    assert not bench.check_refused(writes_result(n_read=27), 100)[0]
+    assert not bench.check_refused(writes_result(control=0x14), 100)[0]
+    result = writes_result()
+    result["statuses"][250] = word(lock=1, m=12)
+    assert not bench.check_refused(result, 100)[0]
+    result = writes_result()
+    result["statuses"][260] = word(lock=0)
+    assert not bench.check_refused(result, 100)[0]
+    assert not bench.check_legal(writes_result(m_after=13))[0]
+    assert not bench.check_legal(writes_result(relock=bench.LOCK_LIMIT + 1))[0]
+    assert not bench.check_refused({"statuses": [], "refused": []}, 100)[0]
+    assert not bench.check_legal({"statuses": [], "legal": []})[0]
+
+
+def reset_result(held_word=None, relock=400, m=13):
+    statuses = locking(100, 300, m=11)
+    reset_at = len(statuses)
+    statuses.append(word(lock=1, m=11))
+    statuses += [held_word or word(state=0)] * 3
+    statuses += [word(state=1, m=m)] * (relock - 1) + [word(lock=1, m=m)] * 500
+    return {"statuses": statuses, "reset_at": reset_at, "release_at": reset_at + 3}
+
+
+def test_reset_known_answer():
+    print("three quiet cycles in reset and lock 400 cycles after release pass")
+    passed, detail = bench.check_reset(reset_result())
+    assert passed and "in 400 cycles" in detail, detail
+
+
+def test_reset_fails_when_not_quiet_late_or_at_the_old_n():
+    print("lock or a state in reset, a late relock or M left at 11 fail")
+    assert not bench.check_reset(reset_result(held_word=word(lock=1, state=0)))[0]
+    assert not bench.check_reset(reset_result(held_word=word(state=4)))[0]
+    assert not bench.check_reset(reset_result(relock=bench.LOCK_LIMIT + 1))[0]
+    assert not bench.check_reset(reset_result(m=11))[0]
+    assert not bench.check_reset({"statuses": [], "reset_at": None})[0]
+
+
+# Drift ramp
+
+def ramp_result(**changes):
+    result = {"lock_cycles": 500, "drops": 0, "lock_low": 0, "cal_fail": 0, "hops": 6,
+              "hop_error_ui": 0.06, "band_start": 20, "band_hot": 17, "band_cold": 20}
+    result.update(changes)
+    return result
+
+
+def test_ramp_direction_both_ways():
+    print("the band must fall when the DCO slows hot and rise when it speeds up")
+    assert bench.check_ramp(ramp_result(), True, 2)[0]
+    assert not bench.check_ramp(ramp_result(), False, 2)[0]
+    assert bench.check_ramp(ramp_result(band_hot=23), False, 2)[0]
+    assert not bench.check_ramp(ramp_result(band_hot=23), True, 2)[0]
+    assert not bench.check_ramp(ramp_result(band_hot=20), True, 2)[0]
+
+
+def test_ramp_fails_on_drops_few_hops_or_large_hops():
+    print("a drop, a cycle without lock, too few hops, cal_fail or a 0.26 UI hop fail")
+    for changes in ({"drops": 1}, {"lock_low": 3}, {"hops": 1}, {"cal_fail": 1},
+                    {"hop_error_ui": 0.26}, {"lock_cycles": 751}, {"lock_cycles": None}):
+        assert not bench.check_ramp(ramp_result(**changes), True, 2)[0], changes
+    assert bench.check_ramp(ramp_result(hops=1), True, 1)[0]
+    passed, detail = bench.check_ramp(ramp_result(), True, 2)
+    assert "6 hops, band 20 cold and 17 hot" in detail and "0.060 UI" in detail
+
+
+def test_colder_band_higher_known_answer():
+    print("a curve 2% slower at 105 C than at 0 C reads slower hot, and the swap reads faster")
+    cold, hot = BandCurve(34.0, [80e-12, 3.0e-12]), BandCurve(34.0, [81.6e-12, 3.06e-12])
+    tdc, divider = [(0.0, TDC), (105.0, TDC)], [(0.0, DIVIDER), (105.0, DIVIDER)]
+    assert bench.colder_band_higher(Blocks([(0.0, cold), (105.0, hot)], tdc, divider),
+                                    20, 48, 0.0, 105.0)
+    assert not bench.colder_band_higher(Blocks([(0.0, hot), (105.0, cold)], tdc, divider),
+                                        20, 48, 0.0, 105.0)
+
+
+# Reset test
+
+def test_unknown_outputs_line():
+    print("reading good, missing, doubled and garbled unknown_outputs lines")
+    assert bench.unknown_outputs("tb_reset: 0 samples\nunknown_outputs = 17\n") == 17
+    for text in ("", "unknown_outputs = 0\nunknown_outputs = 0\n", "unknown_outputs = x\n",
+                 "unknown_outputs = -1\n", "unknown_outputs 3\n"):
+        with pytest.raises(bench.BenchError):
+            bench.unknown_outputs(text)
+
+
+def test_reset_test_counts_planted_unknowns(tmp_path):
+    print("the reset test reads 0 on the logic, 2 with an X and a Z planted")
+    assert bench.reset_test(tmp_path, SOURCES, 1) == 0
+    assert bench.reset_test(tmp_path, SOURCES, 0, plant=True) == 2
+
+
+def test_reset_test_fails_on_a_missing_source(tmp_path):
+    print("a source left out stops the reset test")
+    with pytest.raises(bench.BenchError, match="did not compile"):
+        bench.reset_test(tmp_path, [path for path in SOURCES if path.name != "sitad_pi.sv"], 0)
+
+
+# Circuits that signoff gives
+
+def test_netlist_circuits_give_the_record_digest(tmp_path):
+    print("the cells that signoff includes give the same digest as circuits/ itself")
+    cells = ["ref_buffer", "dco", "div2", "divcount", "retime_ff", "tdc", "out_buffer"]
+    text = "* The cells of bench logic\n" + "".join(
+        f'.include "{ROOT / "circuits" / (cell + ".sp")}"\n' for cell in cells)
+    entries = bench.circuits_given(text)
+    assert len(entries) == len(list((ROOT / "circuits").rglob("*.sp")))
+    assert bench.cases.digest(entries, {"corner": "tt"}) == bench.cases.circuits_digest("tt")
+    assert dict(bench.netlist_files(text))["dco.sp"] == (ROOT / "circuits" / "dco.sp").read_bytes()
+
+
+def test_netlist_outside_circuits_missing_or_empty_fails(tmp_path):
+    print("an include outside circuits/, a missing file or no include at all fails")
+    outside = tmp_path / "dco.sp"
+    outside.write_text("* dco\n")
+    for text, message in ((f'.include "{outside}"\n', "no file of circuits"),
+                          (f'.include "{ROOT / "circuits" / "pll.sp"}"\n', "does not exist"),
+                          ("* The cells of bench logic\n", "no circuit")):
+        with pytest.raises(bench.BenchError, match=message):
+            bench.circuits_given(text)
+
+
+# Model pieces of the bench
+
+def test_ramp_profile_known_answer():
+    print("0 to 105 and back over 1 ms reads 52.5 C at a quarter and 105 C at half time")
+    from model.logic_cases import profile
+    shape = profile([0.0, 105.0, 0.0], 1e-3)
+    assert [shape(t) for t in (-1e-6, 0.25e-3, 0.5e-3, 0.75e-3, 2e-3)] == \
+        pytest.approx([0.0, 52.5, 105.0, 52.5, 0.0])
+    cooling = profile([105.0, 0.0], 0.5e-3)
+    assert [cooling(t) for t in (0.0, 0.125e-3, 0.6e-3)] == pytest.approx([105.0, 78.75, 0.0])
+    for temperatures, duration in (([25.0], 1e-3), ([0.0, 105.0], 0.0)):
+        with pytest.raises(ValueError):
+            profile(temperatures, duration)
+
+
+def test_shifted_curve_puts_the_target_at_the_code():
+    print("the scaled curves put N times 250 MHz at band 63 fine 99, past the rail")
+    from model.logic_cases import scale_for, scaled
+    blocks = Blocks([(25.0, BandCurve(34.0, [80e-12, 3.0e-12]))], [(25.0, TDC)],
+                    [(25.0, DIVIDER)])
+    scale = scale_for(blocks, 22, 63, 99, 25.0)
+    shifted = scaled(blocks, scale)
+    assert 1 / shifted.period(63, 99, 25.0) == pytest.approx(22 * 250e6)
+    assert 1 / shifted.period(63, 96, 25.0) > 22 * 250e6
+    assert shifted.period(10, 20, 25.0) == pytest.approx(scale * blocks.period(10, 20, 25.0))
+
+
+def test_stalled_plant_repeats_its_last_word():
+    print("a stalled divider hands the logic the same TDC word and capture every cycle")
+    from model.logic_cases import StallingPlant
+    blocks = Blocks([(25.0, BandCurve(34.0, [80e-12, 3.0e-12]))], [(25.0, TDC)],
+                    [(25.0, DIVIDER)])
+    plant = StallingPlant(blocks, 25.0)
+    plant.start(0.3e-9, 32, 48, 13)
+    running = [plant.cycle(32, 48, 13) for _ in range(6)]
+    assert len(set(running)) > 1
+    plant.stalled = True
+    held = [plant.cycle(32, 48, 13) for _ in range(6)]
+    assert held == [running[-1]] * 6
+    plant.stalled = False
+    assert len({plant.cycle(32, 48, 13) for _ in range(6)}) > 1
