@@ -283,3 +283,38 @@ def test_stalled_plant_repeats_its_last_word():
     assert held == [running[-1]] * 6
     plant.stalled = False
     assert len({plant.cycle(32, 48, 13) for _ in range(6)}) > 1
+
+
+# Counting
+
+def test_judge_counts_stale_records_and_runs_that_did_not_run(capsys):
+    print("a stale record, a missing record, a run with no result and a run that raised "
+          "each count once; a passing run does not")
+    blocks = Blocks([(25.0, BandCurve(34.0, [80e-12, 3.0e-12]))], [(25.0, TDC)],
+                    [(25.0, DIVIDER)])
+    current = bench.cases.circuits_digest("tt")
+    records = {"tt": {"corner": "tt", "digest": current, "blocks": blocks},
+               "ss": {"corner": "ss", "digest": current, "blocks": blocks}}
+    problems = {"ff": "blocks_ff.json is missing; run make cases"}
+
+    def single(passed):
+        return lambda result: [("", passed, "detail")]
+
+    runs = [{"name": "good", "corner": "tt", "check": single(True)},
+            {"name": "bad", "corner": "tt", "check": single(False)},
+            {"name": "silent", "corner": "tt", "check": single(True)},
+            {"name": "raised", "corner": "tt", "check": single(True)},
+            {"name": "no record", "corner": "ff", "check": single(True)}]
+    results = {"good": {}, "bad": {}, "raised": {"error": "FigureError: no edge"}}
+    assert bench.judge(runs, results, records, problems) == 6
+    lines = capsys.readouterr().out.splitlines()
+    assert "case good: pass, detail" in lines
+    assert any(line.startswith("case record ss: FAIL") and "make cases" in line for line in lines)
+    assert any(line.startswith("case raised: FAIL, did not run (FigureError") for line in lines)
+    assert any(line.startswith("case no record: FAIL") and "missing" in line for line in lines)
+
+    # Hold the records to the cells that a netlist names
+    text = "".join(f'.include "{ROOT / "circuits" / cell}.sp"\n' for cell in ("dco", "tdc"))
+    records["ss"]["digest"] = bench.cases.circuits_digest("ss")
+    assert bench.judge(runs[:1], results, records, problems, text) == 1
+    assert bench.judge(runs[:1], results, records, problems, "* no cells\n") == 3
