@@ -29,15 +29,17 @@ FINE_MID = 48
 SETTLE_CYCLES = 50
 
 # Targets at the ends of the bank, in fine LSB past the rail code of band 0 (fine 0) or band
-# 63 (fine 96): three inside must lock, two and forty beyond must fail
+# 63 (fine 96): three inside must lock, one and forty beyond must fail
 REACH_INSIDE = 3
-REACH_BEYOND = (2, 40)
+REACH_BEYOND = (1, 40)
 REACH_N = {0: 28, 63: 22}
 REACH_CORNERS = ("ss", "ff")
 
 # Stall: lock falls within four still cycles and the pipeline behind them
 STALL_CYCLES = 200
 STALL_GRACE = 8
+
+# Writes of N in lock and reset in mid-run
 REFUSED_N = (27, 30, 20, 255)
 REFUSED_HOLD = 100
 LEGAL_N = (22, 28)
