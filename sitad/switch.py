@@ -20,10 +20,11 @@ WEIGHT = 8  # thermometer cell over LSB cell
 TARGET_HZ = 6.5e9
 WORKERS = 2
 
-# Ring runs. At a 0.5 ps limit the LSB cell's step read 0.2% low against a 0.125 ps run, and
-# at 0.25 ps 0.05% low. Off cells start from 0 V and leak toward their settled level, which
-# moves the period at 105 C by up to 10 fs over the window, so the window's halves may differ
-# by a ten-thousandth; a ring still starting differs by picoseconds.
+# Ring runs. Against a 0.125 ps limit, lsb_weight read 0.24% low at 0.5 ps at tt, and 0.07%
+# low at 0.25 ps at tt and 0.09% at ff. Off cells start from 0 V and leak toward their
+# settled level, which moves the period at 105 C by up to 10 fs over the window, so the
+# window's halves may differ by a ten-thousandth. A ring still starting differs by
+# picoseconds.
 MAX_STEP_PS = 0.25
 SETTLE_PERIODS = 3
 WINDOW_PERIODS = 6
