@@ -333,6 +333,23 @@ def on_resistance(current_plus, current_minus, volts=PROBE_VOLTS):
     return 1.0 / conductance
 
 
+def read_resistances(path, labels):
+    """On-resistance of each label's pair of drain sources Vd<label>p and Vd<label>m in a
+    written operating point."""
+    currents = spice.read_raw(path)
+    resistances = {}
+    for label in labels:
+        names = []
+        for side in "pm":
+            source = f"vd{label}{side}"
+            found = [name for name in (f"i({source})", f"{source}#branch") if name in currents]
+            if not found:
+                raise MeasurementError(f"{path} lacks the current of {source}")
+            names.append(found[0])
+        resistances[label] = on_resistance(currents[names[0]][0], currents[names[1]][0])
+    return resistances
+
+
 def weight(lsb_step, msb_step, ratio=WEIGHT):
     """The LSB cell's step times the weight ratio over the thermometer cell's step."""
     if not (np.isfinite(lsb_step) and np.isfinite(msb_step)) or lsb_step <= 0 or msb_step <= 0:
@@ -419,15 +436,7 @@ def measure_all(ctx):
     raw.unlink(missing_ok=True)
     spice.run(resistance_deck(ctx, bench.found, WIDTHS), folder, "on")
     bench.runs += 1
-    currents = spice.read_raw(raw)
-    resistances = {}
-    for nfin in WIDTHS:
-        names = [f"i(vd{nfin}{label})" for label in "pm"]
-        names = [name if name in currents else f"vd{nfin}{label}#branch"
-                 for name, label in zip(names, "pm")]
-        if not all(name in currents for name in names):
-            raise MeasurementError(f"{raw} lacks the drain currents of {nfin} fins")
-        resistances[nfin] = on_resistance(currents[names[0]][0], currents[names[1]][0])
+    resistances = read_resistances(raw, WIDTHS)
 
     # Count the CPU of every simulation that the workers waited for
     end = os.times()

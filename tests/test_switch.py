@@ -147,6 +147,27 @@ def test_on_resistance_refuses_swapped_or_missing_currents():
         switch.on_resistance(math.nan, volts / 100)
 
 
+@pytest.mark.quick
+def test_known_resistors_through_ngspice(tmp_path):
+    print("checking 100 and 400 ohm resistors in an ngspice operating point")
+    ctx = spice.Context("tt", workdir=tmp_path)
+    deck = ["* Known resistors", ctx.header]
+    for ohms in (100, 400):
+        for sign, side in ((1, "p"), (-1, "m")):
+            deck += [f"Vd{ohms}{side} d{ohms}{side} 0 {sign * switch.PROBE_VOLTS:g}",
+                     f"R{ohms}{side} d{ohms}{side} 0 {ohms}"]
+    deck += [".control", "set filetype=binary", "op", "write on.raw", "quit", ".endc", ".end", ""]
+    spice.run("\n".join(deck), tmp_path, "on")
+    found = switch.read_resistances(tmp_path / "on.raw", (100, 400))
+    assert found[100] == pytest.approx(100, rel=1e-6)
+    assert found[400] == pytest.approx(400, rel=1e-6)
+    with pytest.raises(MeasurementError, match="vd52p"):
+        switch.read_resistances(tmp_path / "on.raw", (52,))
+    (tmp_path / "bad.raw").write_bytes((tmp_path / "on.raw").read_bytes()[:300])
+    with pytest.raises(ValueError):
+        switch.read_resistances(tmp_path / "bad.raw", (100,))
+
+
 # Weight
 
 def test_weight_of_eight_equal_units_is_one():
