@@ -1,6 +1,7 @@
 """TDC step, offset and codes."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -255,17 +256,31 @@ def pair_layout(skews, lead=True, delays=None, step=None):
     return layout
 
 
-def drive_deck(ctx, name, layout, saved, mismatch=0, wire_scale=1, seed=None, maxstep_ps=1.0):
-    """Deck of the TDC with its start from ref_buffer and its stop from a retime_ff, as in the core."""
+def seeded_header(header, seed):
+    """The corner header with its seed replaced, since ngspice keeps the first seed option it
+    reads and ignores any later one."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise TdcError(f"seed {seed!r} is not a positive integer")
+    lines = [line for line in header.splitlines()
+             if not re.match(r"\s*\.options?\s+seed\s*=", line, re.I)]
+    return "\n".join(lines + [f".option seed={seed}"]) + "\n"
+
+
+def drive_deck(ctx, name, layout, saved, mismatch=0, wire_scale=1, seed=None, maxstep_ps=1.0,
+               listing=False):
+    """Deck of the TDC with its start from ref_buffer and its stop from a retime_ff, as in the core.
+
+    ref_buffer, the divided edge's retime_ff and the TDC come first and in the order of the
+    settling core, so that under a seed they draw the same device offsets there as here.
+    """
     outputs = " ".join(f"q{k}" for k in range(BITS))
     ck2_period = layout["ck2_period"]
     ck2_first = layout["origin"] - ck2_period * math.floor(
         (layout["origin"] - FIRST_EDGE_PS / 2) / ck2_period)
     wire = "{cwire*cscale*wire_scale}"
-    lines = ["* TDC driven as in the core", ctx.header.rstrip(),
+    header = ctx.header if seed is None else seeded_header(ctx.header, seed)
+    lines = ["* TDC driven as in the core", header.rstrip(),
              f".param mismatch={mismatch} wire_scale={wire_scale}"]
-    if seed is not None:
-        lines.append(f".option seed={int(seed)}")
     lines += [ctx.netlist.rstrip(), "",
               "* supplies, the TDC's own apart from its drivers'",
               "vsupply vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", "",
@@ -273,8 +288,15 @@ def drive_deck(ctx, name, layout, saved, mismatch=0, wire_scale=1, seed=None, ma
               f"vref refsource 0 pwl({_pwl(_pulses(layout['start_rises'], layout['start_falls'], PAD_EDGE_PS))})",
               f"rref refsource ref_pad {PAD_OHMS:g}",
               f"cpad ref_pad 0 {PAD_FF:g}f", "",
-              "* clk_ref and its other loads: the ckr flop, the logic clock and the wire",
-              "xrefbuf vdrive 0 ref_pad start ref_buffer",
+              "* clk_ref",
+              "xrefbuf vdrive 0 ref_pad start ref_buffer", "",
+              "* divided edge",
+              "xrediv vdrive 0 tc ck2 stop retime_ff",
+              f"cwstop stop 0 {wire}", "",
+              f"xtdc vdd 0 start stop {outputs} tdc"]
+    lines += [f"cq{k} q{k} 0 {LOAD_FF:g}f" for k in range(BITS)]
+    lines += ["",
+              "* clk_ref's other loads: the ckr flop, the logic clock and the wire",
               "xreckr vdrive 0 start ck2b ckr retime_ff",
               f"clogic start 0 {LOGIC_CLOCK_FF:g}f",
               f"cwstart start 0 {wire}", f"cwckr ckr 0 {wire}", "",
@@ -299,19 +321,16 @@ def drive_deck(ctx, name, layout, saved, mismatch=0, wire_scale=1, seed=None, ma
               "* terminal count, high for the ck2 period before each stop",
               f"vtc tcsource 0 pwl({_pwl(_pulses(layout['tc_rises'], layout['tc_falls'], CK2_EDGE_PS))})",
               f"rtc tcsource tc {CK2_OHMS:g}",
-              f"cwtc tc 0 {wire}", "",
-              "* divided edge",
-              "xrediv vdrive 0 tc ck2 stop retime_ff",
-              f"cwstop stop 0 {wire}", "",
-              f"xtdc vdd 0 start stop {outputs} tdc"]
-    lines += [f"cq{k} q{k} 0 {LOAD_FF:g}f" for k in range(BITS)]
+              f"cwtc tc 0 {wire}"]
 
     # Start the flops' dynamic nodes where ck2 low and tc and start low leave them, since
     # they float at DC and the operating point fails without them
     lines += ["", f".ic v(xrediv.x)={ctx.vdd:g} v(xrediv.c)={ctx.vdd:g} v(xreckr.s1)={ctx.vdd:g}"]
     lines += [".options method=trap",
-              ".control",
-              f"tran 0.5p {layout['end']:.1f}p 0 {maxstep_ps:g}p",
+              ".control"]
+    if listing:
+        lines.append(f"listing expand > {name}.listing")
+    lines += [f"tran 0.5p {layout['end']:.1f}p 0 {maxstep_ps:g}p",
               "set filetype=binary",
               f"write {name}.raw " + " ".join(saved),
               ".endc",

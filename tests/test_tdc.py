@@ -423,3 +423,32 @@ def test_power_reads_the_tdc_supply_over_the_last_cycle(monkeypatch, tmp_path):
         tdc.power(CONTEXT, tmp_path)
     with pytest.raises(tdc.TdcError):
         tdc.power(CONTEXT, tmp_path, cycles=1)
+
+
+# Seeded decks
+
+def test_seeded_header_replaces_the_corner_seed():
+    print("ngspice keeps the first seed it reads, so the corner's own seed must go")
+    header = "* ss\n.include x.pm\n.option seed=1 \n.temp 105\n.OPTIONS SEED = 4\n"
+    seeded = tdc.seeded_header(header, 5)
+    assert seeded.lower().count("seed") == 1 and seeded.rstrip().endswith(".option seed=5")
+    assert ".temp 105" in seeded
+    for seed in (0, -1, 2.5, True, None):
+        with pytest.raises(tdc.TdcError):
+            tdc.seeded_header(header, seed)
+
+
+def test_seeded_deck_places_the_settling_core_blocks_first():
+    print("ref_buffer, the div flop and the TDC draw their offsets first, as in the settling core")
+    context = SimpleNamespace(header="* ss\n.option seed=1\n", netlist="* cells\n", vdd=VDD,
+                              corner="ss")
+    deck, _ = tdc.pair_deck(context, [0.0], "order", lead=False, mismatch=1, seed=3,
+                            listing=True)
+    lines = deck.splitlines()
+    devices = [line.split()[0] for line in lines if line[:1] in ("x", "N")]
+    assert devices[:3] == ["xrefbuf", "xrediv", "xtdc"]
+    assert ".param mismatch=1 wire_scale=1" in lines
+    assert [line for line in lines if "seed" in line] == [".option seed=3"]
+    assert "listing expand > order.listing" in lines
+    plain, _ = tdc.pair_deck(CONTEXT, [0.0], "plain", lead=False)
+    assert "seed" not in plain and "listing" not in plain
