@@ -34,6 +34,8 @@ START_HOLD_PS = 150.0
 LINE_CLEAR_PS = 220.0
 MIN_SLOT_PS = 400.0
 LINE_CLEAR_STEPS = 13
+START_PULSE_STEPS = 4
+START_GAP_STEPS = 3
 OUTPUT_SETTLE_STEPS = 17
 LEAD_PS = 350.0
 LEAD_TAIL_PS = 100.0
@@ -184,25 +186,36 @@ def crossings(time, values, level, start, stop, rising=None):
 
 # Bench decks
 
-def slot_timing(skews, step=None):
+def slot_timing(skews, step=None, tight=False):
     """Start hold after stop and slot length in ps that keep every pair clear of the next.
 
     Start falls a hold time after stop rises, so that the flops decide before the falling
     wave reaches them. The slot then leaves time for the outputs to settle before they are
     read and for the falling wave to pass every tap that the next stop samples. Both scale
     with the line step where it is known, and hold at the slow corner otherwise.
+
+    A tight slot, which needs the step, holds start for at least START_PULSE_STEPS and lets
+    the next start rise once the falling wave is START_GAP_STEPS ahead of it, so that the
+    falling wave still leaves the line before the next stop samples it.
     """
     high = max([0.0] + list(skews))
     low = min([0.0] + list(skews))
     hold = START_HOLD_PS - low
     if step is None:
+        if tight:
+            raise TdcError("a tight slot needs the line step")
         least, clear = MIN_SLOT_PS, LINE_CLEAR_PS
     else:
         if not step > 0:
             raise TdcError(f"bad line step {step}")
         least = OUTPUT_SETTLE_STEPS * step + READ_BEFORE_NEXT_PS
         clear = LINE_CLEAR_STEPS * step
-    period = 2 * math.ceil(max(least, hold + high + clear) / 2)
+    if tight:
+        hold = max(START_HOLD_PS, START_PULSE_STEPS * step - low)
+        span = max(hold + clear, hold + high + START_GAP_STEPS * step)
+    else:
+        span = hold + high + clear
+    period = 2 * math.ceil(max(least, span) / 2)
     return hold, float(period)
 
 
@@ -219,7 +232,7 @@ def _pulses(rises, falls, edge):
     return points
 
 
-def pair_layout(skews, lead=True, delays=None, step=None):
+def pair_layout(skews, lead=True, delays=None, step=None, tight=False, tail_ps=LEAD_TAIL_PS):
     """Source edge times in ps for one transient of start and stop pairs.
 
     Stop rises on every second edge of a regular ck2, so each slot holds two ck2 periods.
@@ -231,7 +244,7 @@ def pair_layout(skews, lead=True, delays=None, step=None):
         if not abs(skew) <= MAX_SKEW_PS:
             raise TdcError(f"skew {skew} ps outside +-{MAX_SKEW_PS} ps")
     delays = dict(DELAY_GUESS if delays is None else delays)
-    hold, period = slot_timing(skews, step)
+    hold, period = slot_timing(skews, step, tight=tight)
     slots = ([None] if lead else []) + list(skews)
     if not slots:
         raise TdcError("no pairs to place")
@@ -252,7 +265,7 @@ def pair_layout(skews, lead=True, delays=None, step=None):
 
     # End a lone lead once its stop has crossed, since no word is read from it
     if not skews:
-        layout["end"] = origin + LEAD_TAIL_PS
+        layout["end"] = origin + tail_ps
     return layout
 
 
@@ -344,12 +357,18 @@ def _device(name, nodes, model, nfin):
             + junction.parameters(nfin))
 
 
-def pair_deck(ctx, skews, name, lead=True, taps=False, delays=None, step=None, **options):
-    """Deck with one start edge and one stop edge per skew, optionally led by a lone start."""
-    layout = pair_layout(skews, lead=lead, delays=delays, step=step)
+def pair_deck(ctx, skews, name, lead=True, taps=False, inputs=False, delays=None, step=None,
+              tight=False, tail_ps=LEAD_TAIL_PS, **options):
+    """Deck with one start edge and one stop edge per skew, optionally led by a lone start.
+
+    taps saves the line and the flop clock, and inputs the complement line beside them.
+    """
+    layout = pair_layout(skews, lead=lead, delays=delays, step=step, tight=tight, tail_ps=tail_ps)
     saved = ["v(start)", "v(stop)", "i(vsupply)"] + [f"v(q{k})" for k in range(BITS)]
-    if taps:
+    if taps or inputs:
         saved += [f"v(xtdc.tap{k})" for k in range(BITS + 1)] + ["v(xtdc.clk)"]
+    if inputs:
+        saved += [f"v(xtdc.tapc{k})" for k in range(BITS)]
     return drive_deck(ctx, name, layout, saved, **options), layout
 
 
@@ -370,14 +389,21 @@ def pin_edges(time, wave, vdd, layout):
 
 
 def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=False,
-              delays=None, step=None, **options):
+              delays=None, step=None, inputs=False, **options):
     """Run one transient of start and stop pairs, decode every pair's word and read where
-    each pair's edges fell at the pins."""
+    each pair's edges fell at the pins.
+
+    With inputs and a lead, the lead's lone start also gives each flop's input crossing
+    after the start pin and the flop clock's delay after the stop pin.
+    """
     skews = [float(skew) for skew in skews]
     if not skews and not lead:
         raise TdcError("no pairs to run")
+    if inputs and not lead:
+        raise TdcError("input crossings are read from a lead")
     workdir = Path(workdir)
-    deck, layout = pair_deck(ctx, skews, name, lead=lead, delays=delays, step=step, **options)
+    deck, layout = pair_deck(ctx, skews, name, lead=lead, delays=delays, step=step,
+                             inputs=inputs, **options)
     log, cpu = spice.run(deck, workdir, name)
     wave = spice.read_raw(workdir / f"{name}.raw")
     missing = [key for key in ["time"] + [f"v(q{k})" for k in range(BITS)] if key not in wave]
@@ -414,6 +440,10 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
               "valid_ps": valid, "delays": delays, "cpu_s": cpu, "layout": layout}
     if lead:
         result["tap_ps"] = tap_times(wave, vdd, pins["start"][0], LEAD_PS)
+    if inputs:
+        result["input_ps"] = [when - pins["start"][0]
+                              for when in input_crossings(wave, vdd, pins["start"][0], LEAD_PS)]
+        result["clock_ps"] = clock_delay(wave, vdd, pins["stop"][0], layout["ck2_period"])
     return result
 
 
@@ -431,6 +461,42 @@ def tap_times(wave, vdd, base, window):
             raise TdcError(f"tap {k} did not switch after the lone start edge")
         times.append(found[0])
     return times
+
+
+def input_crossings(wave, vdd, base, window):
+    """Times at which each flop's rising input crosses its falling one, for a lone start at base.
+
+    Even flops take the tap on their rising input and the complement tap on the other, odd
+    flops the other way round, so the difference rises through zero for every flop.
+    """
+    time = wave["time"] * 1e12
+    times = []
+    for k in range(BITS):
+        keys = [f"v(xtdc.tap{k})", f"v(xtdc.tapc{k})"]
+        for key in keys:
+            if key not in wave:
+                raise TdcError(f"{key} was not saved")
+        difference = wave[keys[0]] - wave[keys[1]]
+        if k % 2:
+            difference = -difference
+        found = crossings(time, difference, 0.0, base - EDGE_PS, base + window, rising=True)
+        if len(found) != 1:
+            raise TdcError(f"flop {k} inputs crossed {len(found)} times after the lone start edge")
+        times.append(found[0])
+    if np.any(np.diff(times) <= 0):
+        raise TdcError("flop input crossings do not follow the line")
+    return times
+
+
+def clock_delay(wave, vdd, stop, window):
+    """Delay in ps from a stop edge at the pin to the TDC's own flop clock."""
+    time = wave["time"] * 1e12
+    if "v(xtdc.clk)" not in wave:
+        raise TdcError("v(xtdc.clk) was not saved")
+    found = crossings(time, wave["v(xtdc.clk)"], vdd / 2, stop, stop + window, rising=True)
+    if len(found) != 1:
+        raise TdcError(f"{len(found)} rising flop clock edges after the stop edge, one expected")
+    return found[0] - stop
 
 
 def step_of_taps(times):

@@ -452,3 +452,59 @@ def test_seeded_deck_places_the_settling_core_blocks_first():
     assert "listing expand > order.listing" in lines
     plain, _ = tdc.pair_deck(CONTEXT, [0.0], "plain", lead=False)
     assert "seed" not in plain and "listing" not in plain
+
+
+# Tight slots and flop inputs
+
+def test_tight_slots_keep_the_start_pulse_and_the_line_exit():
+    print("tight slots: settle, line exit and start gap, each where it binds")
+    assert tdc.slot_timing([-75.0, 77.0], step=16.5, tight=True) == (150.0, 382.0)
+    assert tdc.slot_timing([0.0, 140.0], step=10.0, tight=True) == (150.0, 320.0)
+    assert tdc.slot_timing([-140.0], step=10.0, tight=True) == (180.0, 310.0)
+    assert tdc.slot_timing([-75.0, 77.0], step=16.5)[1] > 500.0
+    with pytest.raises(tdc.TdcError):
+        tdc.slot_timing([0.0], tight=True)
+
+
+def _input_wave(base, step, skew_of=lambda k: 0.0, odd_swapped=False):
+    """Taps and complement taps whose inputs cross at base + 20 + step k + skew_of(k)."""
+    time = np.arange(0.0, base + 600.0, 0.5)
+    wave = {"time": time * 1e-12}
+    for k in range(tdc.BITS + 1):
+        cross = base + 20.0 + step * k + skew_of(k)
+        rising = np.clip((time - cross) / 8.0 + 0.5, 0, 1) * VDD
+        up, down = rising, VDD - rising
+        tap, complement = (up, down) if k % 2 == 0 else (down, up)
+        if odd_swapped and k % 2:
+            tap, complement = complement, tap
+        wave[f"v(xtdc.tap{k})"] = tap
+        if k < tdc.BITS:
+            wave[f"v(xtdc.tapc{k})"] = complement
+    return wave
+
+
+def test_input_crossings_of_both_flop_polarities():
+    wave = _input_wave(100.0, 12.0, skew_of=lambda k: 0.3 * (k % 3))
+    times = tdc.input_crossings(wave, VDD, 100.0, 400.0)
+    assert times == pytest.approx([120.0 + 12.0 * k + 0.3 * (k % 3) for k in range(tdc.BITS)],
+                                  abs=0.01)
+    with pytest.raises(tdc.TdcError):
+        tdc.input_crossings(_input_wave(100.0, 12.0, odd_swapped=True), VDD, 100.0, 400.0)
+    missing = {key: value for key, value in wave.items() if key != "v(xtdc.tapc7)"}
+    with pytest.raises(tdc.TdcError):
+        tdc.input_crossings(missing, VDD, 100.0, 400.0)
+
+
+def test_clock_delay_after_the_stop_pin():
+    time = np.arange(0.0, 600.0, 0.5)
+    wave = {"time": time * 1e-12, "v(xtdc.clk)": np.clip((time - 250.0) / 10.0 + 0.5, 0, 1) * VDD}
+    assert tdc.clock_delay(wave, VDD, 120.0, 200.0) == pytest.approx(130.0, abs=0.01)
+    with pytest.raises(tdc.TdcError):
+        tdc.clock_delay(wave, VDD, 260.0, 200.0)
+    with pytest.raises(tdc.TdcError):
+        tdc.clock_delay({"time": wave["time"]}, VDD, 120.0, 200.0)
+
+
+def test_flop_inputs_are_read_from_a_lead_only(tmp_path):
+    with pytest.raises(tdc.TdcError):
+        tdc.run_pairs(CONTEXT, tmp_path, [0.0], inputs=True)
