@@ -430,6 +430,8 @@ def loop_deck(ctx, kind, band, fine, plan, raw, core_params=None):
     """
     library = cosim.require_library()
     netlist, instance = core_text(kind, core_params)
+    seed = plan.get("seed")
+    header = ctx.header if seed is None else tdc.seeded_header(ctx.header, seed)
     vdd = ctx.vdd
     half = vdd / 2
     period = plan["osc_period"]
@@ -459,8 +461,8 @@ let finish = delay + {(plan["cycles"] - 1) * PERIOD + TAIL:.6e}
 stop when time > $&finish
 resume"""
     return f"""* SITAD closed loop, {kind} core
-{ctx.header}
-.param wire_scale=1 mismatch=0
+{header}
+.param wire_scale=1 mismatch={0 if seed is None else 1}
 {ctx.netlist}
 {netlist}
 * supplies, split by block group, ramped over 100 ps from a start at 0 V
@@ -802,13 +804,14 @@ def save_cycles(rows, path):
     Path(path).write_text(json.dumps(clean, indent=1))
 
 
-def run_plan(osc_period, flop_ps, late, cycles, after_lock=None):
-    """What loop_deck needs to place the reference and end the run."""
+def run_plan(osc_period, flop_ps, late, cycles, after_lock=None, seed=None):
+    """What loop_deck needs to place the reference and end the run, and the seed of a run
+    with mismatch on."""
     if late < 0 or not 0 < osc_period < 1e-9 or not 0 < flop_ps < 200:
         raise LoopError(f"cannot place a reference {late * 1e12:.1f} ps late with an osc period "
                         f"of {osc_period * 1e12:.1f} ps and a {flop_ps:.1f} ps flop")
     return {"osc_period": osc_period, "flop": flop_ps * 1e-12, "late": late, "cycles": cycles,
-            "after_lock": after_lock}
+            "after_lock": after_lock, "seed": seed}
 
 
 def read_run(ctx, workdir, name, log, cpu, wall):
@@ -1221,6 +1224,45 @@ def swap_runs(ctx, workdir, cycles=SWAP_CYCLES):
         say(f"{name}: phase errors {[round(float(row['error']) * 1e12, 1) for row in rows]}")
 
 
+def seed_run(ctx, workdir, seed):
+    """The settling run alone with mismatch on at one seed.
+
+    The TDC is measured at the same seed, where it draws the device offsets that it draws
+    in the settling core, so that the run starts a quarter step into its own code 10.
+    """
+    start_cpu, start_wall = cpu_now(), time.time()
+    fit = measure_dco(ctx, workdir / "dco")
+    tdc_result = tdc.measure(ctx, workdir / "tdc", maxstep_ps=MAX_STEP_PS, mismatch=1, seed=seed)
+    div = measure_divider(ctx, workdir / "divider", fit)
+    flop = flop_bench(ctx, workdir / "divider", div["timing"])
+    params, ring = settling_params({"dco": fit, "divider": div, "flop": flop})
+    band, fine = fit["band"], fit["fine"]
+    plan = run_plan(behavioural.ring_period(ring, band, fine), flop["flop_ps"],
+                    settling_lateness(tdc_result), SETTLING_CYCLES,
+                    after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN, seed=seed)
+    deck = loop_deck(ctx, "settling", band, fine, plan, "settling.raw", params)
+    check_settling_deck(deck)
+    (result,) = run_side_by_side([(deck, workdir / "settling", "settling")])
+    wave, rows, cost = read_run(ctx, workdir / "settling", "settling", *result)
+    settle = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
+    note(f"settling run at seed {seed}: ref_buffer, the TDC and the divided-edge flop on "
+         "transistors with delvtrand from sigma_vt/sqrt(nfin), the DCO and dividers behavioural "
+         "and fitted on nominal devices")
+    report("seed", seed)
+    report("locked", settle["locked"])
+    report("lock_cycle", settle["lock_cycle"] if settle["lock_cycle"] is not None else -1)
+    report("static_phase_error_ps", abs(settle["static_phase_error"]) * 1e12)
+    report("static_phase_error_signed_ps", settle["static_phase_error"] * 1e12)
+    report("tdc_skew_7_8_ps", tdc_result["skew_7_8_ps"])
+    report("tdc_skew_8_9_ps", tdc_result["skew_8_9_ps"])
+    report("tdc_code8_centre_ps", tdc_result["offset_ps"])
+    report("settling_cycles", len(settle["errors"]))
+    report("settling_cpu_s", cost["cpu"])
+    report("wall_s", time.time() - start_wall)
+    report("cpu_s", cpu_since(start_cpu))
+    say(f"phase errors {[round(float(e) * 1e12, 1) for e in settle['errors']]}")
+
+
 def main(argv=None):
     # Keep stdout for figures; the block modules report their progress there too
     with contextlib.redirect_stdout(sys.stderr):
@@ -1234,16 +1276,21 @@ def run(argv=None):
                         help=f"run all {FULL_CYCLES} cycles on transistors")
     parser.add_argument("--swap", action="store_true",
                         help="swap the divider chain to transistors after the settling run")
+    parser.add_argument("--seed", type=int,
+                        help="run the settling run alone with mismatch on at this seed")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args(argv)
     ctx = spice.Context(args.corner, workdir=args.workdir)
-    mode = "loop_full" if args.full else "loop_swap" if args.swap else "loop"
+    mode = ("loop_full" if args.full else "loop_swap" if args.swap
+            else f"loop_seed{args.seed}" if args.seed is not None else "loop")
     workdir = Path(ctx.workdir) / mode
     say(f"corner {ctx.corner}, run folder {workdir}")
     if args.full:
         full_run(ctx, workdir)
     elif args.swap:
         swap_runs(ctx, workdir)
+    elif args.seed is not None:
+        seed_run(ctx, workdir, args.seed)
     else:
         two_run(ctx, workdir)
     return 0
