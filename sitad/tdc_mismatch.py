@@ -280,7 +280,8 @@ def search(evaluate, expected, first=FIRST_CODE, last=LAST_CODE, resolution=RESO
 
 # One seed
 
-def measure_seed(ctx, workdir, seed, maxstep_ps=MAX_STEP_PS):
+def measure_seed(ctx, workdir, seed, maxstep_ps=MAX_STEP_PS, first=FIRST_CODE, last=LAST_CODE,
+                 resolution=RESOLUTION_PS):
     """Boundaries, DNL, the code-8 centre and bubbles of the TDC at one seed, untrimmed."""
     workdir = Path(workdir)
     options = {"mismatch": 1, "seed": seed, "maxstep_ps": maxstep_ps, "listing": True}
@@ -288,7 +289,7 @@ def measure_seed(ctx, workdir, seed, maxstep_ps=MAX_STEP_PS):
                          tail_ps=LEAD_TAIL_PS, **options)
     step = tdc.step_of_taps(lead["tap_ps"])
     lead.update(step_ps=step)
-    expected = predictions(lead)
+    expected = predictions(lead, first, last)
     state = {"runs": 1, "cpu_s": lead["cpu_s"], "words": [], "delays": lead["delays"],
              "draws": [draws((workdir / "lead.listing").read_text(errors="replace"))]}
     say(f"seed {seed}: step {step:.2f} ps, flop clock {lead['clock_ps']:.1f} ps after stop, "
@@ -309,8 +310,8 @@ def measure_seed(ctx, workdir, seed, maxstep_ps=MAX_STEP_PS):
             f"{result['cpu_s']:.1f} s CPU")
         return result["placed"], result["codes"]
 
-    found, skews, codes = search(evaluate, expected)
-    result = dnl(found)
+    found, skews, codes = search(evaluate, expected, first, last, resolution)
+    result = dnl(found, first, last)
     result.update(seed=seed, centre_ps=code8_centre(found), step_ps=step,
                   bubbles=bubble_words(state["words"]), pairs=len(skews),
                   transients=state["runs"], cpu_s=state["cpu_s"], draws=state["draws"],
@@ -322,23 +323,23 @@ def measure_seed(ctx, workdir, seed, maxstep_ps=MAX_STEP_PS):
     return result
 
 
-def seed_job(corner, workdir, seed, maxstep_ps):
+def seed_job(corner, workdir, seed, **options):
     ctx = spice.Context(corner, workdir=workdir)
     with contextlib.redirect_stdout(sys.stderr):
         return measure_seed(ctx, Path(ctx.workdir) / "tdc_mismatch" / f"seed{seed}", seed,
-                            maxstep_ps)
+                            **options)
 
 
 # Bench
 
-def print_figures(results):
+def print_figures(results, first=FIRST_CODE, last=LAST_CODE, resolution=RESOLUTION_PS):
     """Per-seed and worst figures of the seeds' results."""
     note(f"seeds {' '.join(str(result['seed']) for result in results)}, every device with "
          "delvtrand from sigma_vt/sqrt(nfin), untrimmed; start from ref_buffer on the pad source, "
          "stop from a retime_ff on ck2; skews are stop minus start at the TDC pins, the "
          "reference of the loop's static phase error")
-    note(f"DNL of codes {FIRST_CODE} to {LAST_CODE} against their mean width, boundaries "
-         f"bracketed to {RESOLUTION_PS} ps; a code is the count of ones, as the logic reads it")
+    note(f"DNL of codes {first} to {last} against their mean width, boundaries "
+         f"bracketed to {resolution:g} ps; a code is the count of ones, as the logic reads it")
     worst_dnl, worst_centre, bubbles = {}, {}, 0
     for result in results:
         seed = result["seed"]
@@ -377,7 +378,14 @@ def run(argv=None):
     parser.add_argument("--workdir", help="run folder outside signoff")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--maxstep", type=float, default=MAX_STEP_PS)
+    parser.add_argument("--codes", type=int, nargs=2, default=[FIRST_CODE, LAST_CODE],
+                        metavar=("FIRST", "LAST"), help="codes whose DNL is measured")
+    parser.add_argument("--resolution", type=float, default=RESOLUTION_PS,
+                        help="width in ps to which every boundary is bracketed")
     args = parser.parse_args(argv)
+    first, last = args.codes
+    if not 1 <= first <= tdc.CENTRE <= last <= tdc.BITS - 1 or not args.resolution > 0:
+        parser.error("codes must run from 1 to 15 around code 8, and the resolution be positive")
     ctx = spice.Context(args.corner, workdir=args.workdir)
     say(f"corner {ctx.corner}, seeds {args.seeds}, run folder {ctx.workdir}")
     began, wall = time.process_time(), time.perf_counter()
@@ -386,7 +394,9 @@ def run(argv=None):
     # Run two seeds at a time, each in its own process so that its CPU is its own
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(WORKERS, mp_context=context) as pool:
-        futures = [pool.submit(seed_job, args.corner, args.workdir, seed, args.maxstep)
+        futures = [pool.submit(seed_job, args.corner, args.workdir, seed,
+                               maxstep_ps=args.maxstep, first=first, last=last,
+                               resolution=args.resolution)
                    for seed in args.seeds]
         results = [future.result() for future in futures]
     used = os.times()
@@ -394,7 +404,7 @@ def run(argv=None):
                         ctx.params["sigma_vt"])
     note(f"device offsets: each seed's runs drew alike, the seeds drew apart, and each seed's "
          f"{min(check.values())} offsets spread by sigma_vt/sqrt(nfin)")
-    print_figures(results)
+    print_figures(results, first, last, args.resolution)
     report("pairs", sum(result["pairs"] for result in results))
     report("cpu_s", time.process_time() - began + (used.children_user - children.children_user)
            + (used.children_system - children.children_system))

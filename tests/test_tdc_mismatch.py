@@ -289,3 +289,11 @@ def test_settling_core_draws_the_bench_offsets_at_a_seed(tmp_path):
             if name.startswith(tuple(block.replace("n.", "n.xcore.") for block in blocks))}
     assert len(mine) > 400 and mine == core
     assert any(value != 0 for value, _ in mine.values())
+
+
+@pytest.mark.parametrize("argv", [["--codes", "9", "12"], ["--codes", "0", "12"],
+                                  ["--codes", "4", "16"], ["--resolution", "0"],
+                                  ["--seeds"]])
+def test_the_bench_refuses_a_garbled_command_line(argv):
+    with pytest.raises(SystemExit):
+        mm.run(argv)
