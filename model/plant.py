@@ -15,16 +15,37 @@ class Noise:
     """Seeded per-cycle sequences for the DCO phase and the TDC input, zero by default.
 
     dco_rms is the rms timing error that the DCO adds in one reference period (white
-    frequency noise, so the phase walks); tdc_rms is added to every skew the TDC reads.
+    frequency noise, so the phase walks); flicker is the level h of the DCO's flicker
+    frequency noise (S_y = h / f), drawn for `cycles` reference periods, past which a run
+    must not go; tdc_rms is added to every skew the TDC reads.
     """
 
-    def __init__(self, seed=1, dco_rms=0.0, tdc_rms=0.0):
-        if dco_rms < 0 or tdc_rms < 0:
+    def __init__(self, seed=1, dco_rms=0.0, tdc_rms=0.0, flicker=0.0, cycles=0):
+        if dco_rms < 0 or tdc_rms < 0 or flicker < 0:
             raise ValueError("noise must not be negative")
         self.dco_rms = float(dco_rms)
         self.tdc_rms = float(tdc_rms)
         self.dco = random.Random(seed)
         self.tdc = random.Random(seed + 1)
+        self.drift = None
+        self.drawn = 0
+        if flicker:
+            if cycles < 2:
+                raise ValueError("flicker noise needs the run's length in cycles")
+            from model.phase_noise import flicker_sequence
+
+            period = 1.0 / REFERENCE_HZ
+            self.drift = (flicker_sequence(cycles, flicker, seed + 2) * period).tolist()
+
+    def step(self):
+        """Timing error the DCO adds in the next reference period."""
+        error = self.dco.gauss(0.0, self.dco_rms) if self.dco_rms else 0.0
+        if self.drift is not None:
+            if self.drawn >= len(self.drift):
+                raise ValueError(f"the run outlasts its {len(self.drift)} cycles of flicker noise")
+            error += self.drift[self.drawn]
+            self.drawn += 1
+        return error
 
 
 def tdc_code(skew, step, skew_7_8, skew_8_9):
@@ -140,8 +161,8 @@ class Plant:
         frequency = 1.0 / (low + self._weight * (self._high[index] - low))
         phase = self.phase
         end = phase + frequency * (following - now)
-        if self.noise.dco_rms:
-            end += frequency * self.noise.dco.gauss(0.0, self.noise.dco_rms)
+        if self.noise.dco_rms or self.noise.drift is not None:
+            end += frequency * self.noise.step()
 
         # Find the ck2 falling edge that clocks ckr, and the rising edge before it
         sampled_from = phase - self.frequency * self._ck2_delay

@@ -32,7 +32,9 @@ def start_edge(blocks, temperature, phase, band=START_BAND, fine=START_FINE, m=S
 
 
 def _noise(run):
-    return Noise(run.get("seed", 1), run.get("dco_noise_s", 0.0), run.get("tdc_noise_s", 0.0))
+    cycles = run.get("limit", 0) + run.get("settle_cycles", 0) + run.get("cycles", 0)
+    return Noise(run.get("seed", 1), run.get("dco_noise_s", 0.0), run.get("tdc_noise_s", 0.0),
+                 run.get("flicker", 0.0), cycles)
 
 
 async def acquire(logic, plant, n, limit, statuses):
@@ -220,7 +222,31 @@ async def step(logic, blocks, run):
             "cal_fail": max((s >> FAIL_SHIFT) & 1 for s in statuses)}
 
 
-RUNS = {"lock": lock, "ramp": ramp, "transfer": transfer, "mode": mode, "step": step}
+async def noise(logic, blocks, run):
+    """Lock with the DCO's noise on, settle, turn the dither off if asked, and record the
+    divided edge against the reference for run['cycles'] cycles."""
+    began = time.process_time()
+    temperature = run["temperature"]
+    plant = Plant(blocks, temperature, noise=_noise(run))
+    plant.start(start_edge(blocks, temperature, 0.0), START_BAND, START_FINE, START_M)
+    await logic.reset(RESET_CYCLES)
+    statuses = []
+    seconds = await acquire(logic, plant, run["n"], run["limit"], statuses)
+    if seconds is None:
+        return {"lock_time_s": None, "errors_s": []}
+    events = {}
+    if not run.get("dither", 1):
+        events = {0: lambda d, s: d.write("DITHER", 0), 1: lambda d, s: d.idle()}
+    await logic.run(plant, run["settle_cycles"], events, statuses=statuses)
+    first = plant.cycle_index
+    await logic.run(plant, run["cycles"], statuses=statuses)
+    return {"lock_time_s": seconds, "errors_s": plant.errors[first:first + run["cycles"]],
+            "drops": figures.lock_drops(locks_of(statuses)),
+            "cpu_s": time.process_time() - began}
+
+
+RUNS = {"lock": lock, "ramp": ramp, "transfer": transfer, "mode": mode, "step": step,
+        "noise": noise}
 
 
 async def run_all(dut, job):
