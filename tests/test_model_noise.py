@@ -51,9 +51,10 @@ def test_plant_noise_draws_flicker_for_its_cycles_only():
 
 def test_noise_run_of_the_model_under_cocotb(tmp_path):
     print("the model's noise run at N = 26: quiet, with 2 ps of white DCO noise a cycle, and "
-          "with the dither off")
+          "with the dither off; the noisy run against the sampled loop")
     from model import agreement, runner
     from model.blocks import BandCurve
+    from sitad import jitter
 
     curve = BandCurve(34.3, [80.7e-12, 3.633e-12, 1.1e-15])
     codes = [(band, fine) for band in (0, 16, 17, 18, 19, 20, 32, 48, 63) for fine in (16, 48, 80)]
@@ -79,3 +80,15 @@ def test_noise_run_of_the_model_under_cocotb(tmp_path):
     assert spreads[1] > 1.5 * spreads[0]
     assert spreads[2] != spreads[1]
 
+    # Noise this strong spreads the TDC's codes, so the sampled loop holds
+    band, fine = 18, 48
+    for band_try in range(64):
+        if abs(1 / curve.period(band_try, 48) - 6.5e9) < abs(1 / curve.period(band, 48) - 6.5e9):
+            band = band_try
+    lsb = 1 / curve.period(band, fine - 0.5) - 1 / curve.period(band, fine + 0.5)
+    grid = np.linspace(250e6 / cycles, 125e6, 20000)
+    loop = jitter.loop_gain(grid, 20, 10, lsb, 6.5e9, 11e-12)
+    walk = 2 * white ** 2 / 250e6 / (4 * np.sin(np.pi * grid / 250e6) ** 2)
+    known = math.sqrt(np.trapezoid(walk * np.abs(jitter.transfers(loop)[1]) ** 2, grid))
+    print(f"sampled loop: {known * 1e12:.2f} ps rms")
+    assert spreads[1] == pytest.approx(known, rel=0.25, abs=0)
