@@ -5,6 +5,7 @@ import concurrent.futures
 import contextlib
 import copy
 import json
+import math
 import os
 import re
 import sys
@@ -16,7 +17,7 @@ import numpy as np
 from model import blocks as model_blocks
 from model import figures, runner
 from model.plant import REFERENCE_HZ, lock_capture
-from sitad import dco, divider, measure, spice, tdc
+from sitad import dco, divider, jitter, measure, spice, tdc
 from sitad.measure import MeasurementError
 
 N_VALUES = (22, 24, 26, 28)
@@ -90,6 +91,16 @@ TONES_HZ = (0.25e6, 0.5e6, 0.8e6, 1.2e6, 1.7e6, 2.4e6, 3.2e6, 4.2e6, 5.5e6, 7e6,
             12e6, 16e6, 22e6, 30e6, 45e6)
 TONE_STEPS = 3  # modulation amplitude in TDC steps
 MODE_SECOND_N, MODE_REFUSED_N = 22, 27
+
+# Jitter: model runs of 2^17 reference cycles (524 us), read in segments of 2^16 (3.8 kHz
+# bins), so that the band starts above the first bin
+NOISE_CYCLES = 1 << 17
+NOISE_SETTLE = 2000
+NOISE_SEGMENT = 1 << 16
+NOISE_SEED = 7
+NOISE_LABELS = ("noise, dither on", "noise, dither off", "quantization alone")
+DCO_SHARE_LIMIT_PS = 2.0
+FINE_SHARE_LIMIT_PS = 1.0
 
 
 class BenchError(RuntimeError):
@@ -456,13 +467,35 @@ def measure_blocks(ctx, workdir):
                  for temp, curve in measurements["curves"] if temp in TEMPERATURES}
         tdcs = {temp: pool.submit(tdc.measure, contexts[temp], workdir / f"tdc_{label(temp)}",
                                   maxstep_ps=MAX_STEP_PS) for temp in TEMPERATURES}
+        noise = pool.submit(dco_noise_runs, contexts[ctx.temp], measurements["dco"],
+                            workdir / "jitter")
         dividers = {temp: pool.submit(measure_divider, contexts[temp],
                                       workdir / f"divider_{label(temp)}", *codes[temp])
                     for temp in TEMPERATURES}
         measurements.update(tdc={temp: future.result() for temp, future in tdcs.items()},
                             divider={temp: future.result() for temp, future in dividers.items()},
-                            divider_codes=codes)
+                            divider_codes=codes, noise=noise.result())
     return measurements
+
+
+def dco_noise_runs(ctx, dco_result, folder):
+    """Impulse sensitivity and device noise of the DCO at the code for 6.5 GHz."""
+    band, fine = dco_result["target_code"]
+    period = dco_result["curve"].period(band, fine)
+    isf = jitter.run_isf(ctx, band, fine, period, folder)
+    if isf["linearity"] > jitter.LINEARITY:
+        raise BenchError(f"kicks of {jitter.CHECK_CHARGE * 1e15:g} fC, halved, stray "
+                         f"{isf['linearity']:.1%} of the peak from those of "
+                         f"{jitter.KICK_CHARGE * 1e15:g} fC")
+    if isf["residual_share"] > jitter.RESIDUAL_SHARE:
+        raise BenchError(f"the kicked edges fit the settled period to "
+                         f"{isf['residual_s'] * 1e15:.1f} fs, "
+                         f"{isf['residual_share']:.1%} of the largest shift")
+    points, noise_cpu = jitter.run_noise(ctx, band, fine, isf["biases"], isf["frequency"],
+                                         folder)
+    figures_ = jitter.dco_noise(isf, isf["bias_phases"], points)
+    return {"isf": isf, "dco": figures_, "code": (band, fine),
+            "cpu_s": isf["cpu_s"] + noise_cpu}
 
 
 def model_blocks_of(measurements):
@@ -484,7 +517,21 @@ def model_blocks_of(measurements):
 
 # Model runs
 
-def model_jobs(block_figures, corner_temp, tdc_step):
+def noise_runs(corner_temp, dco_figures):
+    """The loop at N = 26 with the DCO's white and flicker frequency noise, with the dither
+    on (its reset state) and off, and once with no DCO noise, which leaves the quantization
+    that the model has."""
+    white_rms = math.sqrt(dco_figures["white"] / REFERENCE_HZ / 2)
+    base = {"kind": "noise", "n": jitter.N_CENTRE, "temperature": corner_temp,
+            "limit": LOCK_LIMIT, "settle_cycles": NOISE_SETTLE, "cycles": NOISE_CYCLES,
+            "seed": NOISE_SEED}
+    noisy = dict(base, dco_noise_s=white_rms, flicker=dco_figures["flicker"])
+    return [dict(noisy, dither=1, label=NOISE_LABELS[0]),
+            dict(noisy, dither=0, label=NOISE_LABELS[1]),
+            dict(base, dither=1, label=NOISE_LABELS[2])]
+
+
+def model_jobs(block_figures, corner_temp, tdc_step, dco_figures=None):
     """Two jobs of about equal length: lock over N and phases, ramps, jitter transfer and
     mode changes."""
     lock_runs = [{"kind": "lock", "n": n, "phase": phase / PHASES, "temperature": corner_temp,
@@ -501,12 +548,13 @@ def model_jobs(block_figures, corner_temp, tdc_step):
              "refused_n": MODE_REFUSED_N, "temperature": corner_temp, "limit": LOCK_LIMIT,
              "hold_cycles": 400, "label": "mode changes"}]
     data = block_figures.to_dict()
-    return [{"blocks": data, "runs": ramps[:2] + lock_runs},
+    noise = noise_runs(corner_temp, dco_figures) if dco_figures is not None else []
+    return [{"blocks": data, "runs": ramps[:2] + lock_runs + noise},
             {"blocks": data, "runs": ramps[2:] + transfers + mode}]
 
 
-def run_model(block_figures, corner_temp, tdc_step, workdir):
-    jobs = model_jobs(block_figures, corner_temp, tdc_step)
+def run_model(block_figures, corner_temp, tdc_step, workdir, dco_figures=None):
+    jobs = model_jobs(block_figures, corner_temp, tdc_step, dco_figures)
     workdir.mkdir(parents=True, exist_ok=True)
     runner.build(workdir / "build.log")
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -637,6 +685,115 @@ def print_model(results, corner_temp):
         report("refused_write_n", result.get("n_after_refused") or 0)
 
 
+def model_noise(results):
+    """Band rms and timing error of each model noise run, and its CPU."""
+    found = {}
+    for result in (r for r in results if r["kind"] == "noise"):
+        if result["lock_time_s"] is None:
+            raise BenchError(f"{result['label']}: no lock before the noise run")
+        if result["drops"]:
+            raise BenchError(f"{result['label']}: lock dropped {result['drops']} times")
+        errors = np.asarray(result["errors_s"], dtype=float)
+        if errors.size != NOISE_CYCLES:
+            raise BenchError(f"{result['label']}: {errors.size} cycles, {NOISE_CYCLES} expected")
+        rms = jitter.sequence_band_rms(errors, segment=NOISE_SEGMENT)
+        found[result["label"]] = {"rms": rms, "errors": errors, "cpu_s": result["cpu_s"]}
+    if sorted(found) != sorted(NOISE_LABELS):
+        raise BenchError(f"model noise runs {sorted(found)}, {list(NOISE_LABELS)} expected")
+    return found
+
+
+def print_jitter(measurements, results, block_figures, corner_temp, workdir):
+    noise = measurements["noise"]
+    isf, dco_figures = noise["isf"], noise["dco"]
+    lsb_hz = measurements["dco"]["lsb_hz"]
+    step = block_figures.tdc_at(corner_temp)["step"]
+    gains = jitter.logic_gains()
+    grid = jitter.band_grid()
+    loop = jitter.loop_gain(grid, gains["kp"], gains["ki"], lsb_hz, TARGET_HZ, step)
+    spectra, shares = jitter.estimate(dco_figures, loop, lsb_hz, TARGET_HZ, step, grid)
+    model = model_noise(results)
+    with_dither, without, quiet = (model[name] for name in NOISE_LABELS)
+
+    # Check the sampled loop against the model's own jitter transfer at N = 26
+    match = None
+    for result in (r for r in results if r["kind"] == "transfer" and r["n"] == jitter.N_CENTRE):
+        closed, _ = jitter.transfers(jitter.loop_gain(result["frequencies"], gains["kp"],
+                                                      gains["ki"], lsb_hz, TARGET_HZ, step))
+        match = max(abs(20 * math.log10(gain / abs(value)))
+                    for gain, value in zip(result["gains"], closed))
+
+    band, fine = noise["code"]
+    note(f"jitter at 6.5 GHz (band {band} fine {fine}) from 10 kHz to 100 MHz: an estimate "
+         "from simulated sensitivities and BSIM-CMG default device noise, not a measured "
+         "jitter. The impulse sensitivity comes from charge kicks on ring1 of the schematic "
+         "DCO with div2 and out_buffer on osc, the device noise from .noise with the ring "
+         f"held at {jitter.BIAS_POINTS} points of its cycle (the kit's cards carry no noise "
+         "parameters, so the BSIM-CMG defaults apply), the loop shaping from the sampled loop "
+         f"at the logic's reset gains (Kp {gains['kp']}, Ki {gains['ki']}, N = 26). "
+         "jitter_ps is the larger of the integrated estimate and the model run, because the "
+         "integrated estimate takes the TDC step as white quantization while the model "
+         "carries the loop's wander inside the TDC's middle code")
+    report("jitter_ps", max(shares["total"], with_dither["rms"]) * 1e12)
+    report("jitter_estimate_ps", shares["total"] * 1e12)
+    report("jitter_dco_ps", shares["dco"] * 1e12)
+    report("jitter_tdc_ps", shares["tdc"] * 1e12)
+    report("jitter_fine_ps", shares["fine"] * 1e12)
+    report("jitter_fine_no_dither_ps", shares["fine_no_dither"] * 1e12)
+    report("jitter_estimate_no_dither_ps", shares["total_no_dither"] * 1e12)
+    note(f"free-running DCO, estimate: {len(isf['phases'])} kicks of "
+         f"{jitter.KICK_CHARGE * 1e15:g} fC and {len(isf['check_phases'])} of "
+         f"{jitter.CHECK_CHARGE * 1e15:g} fC in one transient at {isf['step_s'] * 1e12:.2f} ps "
+         "steps (schematic), BSIM-CMG default device noise")
+    free = jitter.dco_timing_psd([1e6], dco_figures["white"], dco_figures["flicker"])
+    report("dco_phase_noise_1mhz_dbc_hz", jitter.phase_noise_dbc([1e6], free, TARGET_HZ)[0])
+    report("dco_flicker_corner_khz", dco_figures["flicker"] / dco_figures["white"] / 1e3)
+    report("isf_rms_ps_per_fc", dco_figures["sensitivity_rms"] * 1e-3)
+    report("isf_dc_over_rms", dco_figures["sensitivity_dc"] / dco_figures["sensitivity_rms"])
+    report("isf_linearity_pct", 100 * isf["linearity"])
+    report("isf_residual_fs", isf["residual_s"] * 1e15)
+    if match is not None:
+        note("sampled loop against the model's jitter transfer at N = 26, worst tone")
+        report("jitter_loop_match_db", match)
+    note(f"model: {NOISE_CYCLES} cycles at N = 26 with seeded white and flicker frequency "
+         "noise of the DCO sized from the same spectra and the TDC and fine-code quantization "
+         "that the model has, band rms of the divided edge against the reference; the ratios "
+         "are the model's figure over the integrated estimate")
+    report("model_jitter_ps", with_dither["rms"] * 1e12)
+    report("model_jitter_ratio", with_dither["rms"] / shares["total"])
+    report("model_jitter_no_dither_ps", without["rms"] * 1e12)
+    report("model_jitter_no_dither_ratio", without["rms"] / shares["total_no_dither"])
+    note("the model with no DCO noise: the quantization alone, dither on")
+    report("model_quantization_ps", quiet["rms"] * 1e12)
+    if shares["dco"] > DCO_SHARE_LIMIT_PS * 1e-12:
+        note(f"the DCO's share exceeds {DCO_SHARE_LIMIT_PS:g} ps")
+    dither = jitter.dither_at_reset()
+    note(f"the fine-code dither is {'on' if dither else 'off'} at reset")
+    if shares["fine_no_dither"] > FINE_SHARE_LIMIT_PS * 1e-12 and not dither:
+        raise BenchError(f"the fine code's share without dither exceeds "
+                         f"{FINE_SHARE_LIMIT_PS:g} ps and the dither is off at reset")
+    cpu = noise["cpu_s"] + sum(entry["cpu_s"] for entry in model.values())
+    report("jitter_cpu_s", cpu)
+
+    # Keep the spectra for the plot
+    frequencies, psd = jitter.welch_psd(with_dither["errors"], REFERENCE_HZ, NOISE_SEGMENT)
+    inside = (frequencies >= jitter.BAND[0]) & (frequencies <= jitter.BAND[1])
+    free = jitter.dco_timing_psd(grid, dco_figures["white"], dco_figures["flicker"])
+    curves = {"free-running DCO": free, **spectra,
+              "total": spectra["dco"] + spectra["tdc"] + spectra["fine"]}
+    data = {"corner": measurements.get("corner"), "run": str(workdir), "carrier_hz": TARGET_HZ,
+            "frequencies": grid.tolist(),
+            "curves": {name: jitter.phase_noise_dbc(grid, values, TARGET_HZ).tolist()
+                       for name, values in curves.items()},
+            "model": {"frequencies": frequencies[inside].tolist(),
+                      "dbc_hz": jitter.phase_noise_dbc(frequencies[inside], psd[inside],
+                                                       TARGET_HZ).tolist()},
+            "shares_ps": {name: value * 1e12 for name, value in shares.items()},
+            "model_ps": with_dither["rms"] * 1e12,
+            "model_quantization_ps": quiet["rms"] * 1e12}
+    (workdir / "phase_noise.json").write_text(json.dumps(data, indent=1))
+
+
 def main(argv=None):
     # Keep stdout for figures; the block modules report their progress there too
     with contextlib.redirect_stdout(sys.stderr):
@@ -659,11 +816,14 @@ def run(argv=None):
     (workdir / "blocks.json").write_text(json.dumps(block_figures.to_dict(), indent=1))
     measured_cpu = cpu_now() - began
     tdc_step = block_figures.tdc_at(ctx.temp)["step"]
-    results = run_model(block_figures, ctx.temp, tdc_step, workdir / "cocotb")
+    measurements["corner"] = ctx.corner
+    results = run_model(block_figures, ctx.temp, tdc_step, workdir / "cocotb",
+                        measurements["noise"]["dco"])
     model_cpu = cpu_now() - began - measured_cpu
 
     print_blocks(measurements, ctx.temp)
     print_model(results, ctx.temp)
+    print_jitter(measurements, results, block_figures, ctx.temp, workdir)
     report("measure_cpu_s", measured_cpu)
     report("model_cpu_s", model_cpu)
     report("cpu_s", cpu_now() - began)

@@ -333,3 +333,38 @@ def test_code_runs_size_each_code_from_the_ends(tmp_path, monkeypatch):
     assert period == pytest.approx(60e-12 + 148e-12 * 32 / (63 + 96 / 36))
     assert set(runs.results()) == set(model_bench.TEMPERATURE_CODES)
 
+
+
+def test_noise_runs_are_sized_from_the_dco_spectra():
+    print("white FM of 2e-17 /Hz walks 0.2 ps a reference cycle; three runs, dither on and off")
+    runs = model_bench.noise_runs(25.0, {"white": 2e-17, "flicker": 1e-11})
+    assert [run["label"] for run in runs] == list(model_bench.NOISE_LABELS)
+    assert runs[0]["dco_noise_s"] == pytest.approx(2e-13, rel=1e-9, abs=0)
+    assert runs[0]["flicker"] == 1e-11 and runs[0]["dither"] == 1 and runs[1]["dither"] == 0
+    assert "dco_noise_s" not in runs[2] and runs[2]["dither"] == 1
+    assert all(run["cycles"] == model_bench.NOISE_CYCLES for run in runs)
+
+
+def test_model_noise_refuses_missing_or_garbled_runs():
+    print("a missing run, a short run, a lost divided edge or a dropped lock all fail")
+    rng = np.random.default_rng(1)
+
+    def result(label, errors=None, drops=0):
+        errors = rng.normal(0, 1e-12, model_bench.NOISE_CYCLES) if errors is None else errors
+        return {"kind": "noise", "label": label, "lock_time_s": 2e-6, "drops": drops,
+                "errors_s": list(errors), "cpu_s": 1.0}
+
+    good = [result(label) for label in model_bench.NOISE_LABELS]
+    found = model_bench.model_noise(good)
+    assert set(found) == set(model_bench.NOISE_LABELS)
+    assert all(0.8e-12 < entry["rms"] < 1e-12 for entry in found.values())
+    with pytest.raises(BenchError):
+        model_bench.model_noise(good[:2])
+    with pytest.raises(BenchError):
+        model_bench.model_noise(good[:2] + [result(model_bench.NOISE_LABELS[2], np.zeros(100))])
+    with pytest.raises(BenchError):
+        model_bench.model_noise(good[:2] + [result(model_bench.NOISE_LABELS[2], drops=1)])
+    lost = np.zeros(model_bench.NOISE_CYCLES)
+    lost[7] = np.nan
+    with pytest.raises(ValueError):
+        model_bench.model_noise(good[:2] + [result(model_bench.NOISE_LABELS[2], lost)])
