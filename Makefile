@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup test check loop loop-full loop-swaps dco-bands plots signoff pending clean
+.PHONY: all setup test check loop loop-full loop-swaps dco-bands plots phase-noise-plot signoff pending clean
 
 all: cosim
 
@@ -51,13 +51,20 @@ dco-bands: setup
 	for corner in tt ss ff; do $(PY) -m sitad.dco --corner $$corner || exit 1; done
 	$(PY) -m sitad.dco --crossings
 
-# Draw the datasheet plots from the band records and the last sign-off run's loop at tt
+# Draw the datasheet plots from the band records and the last sign-off run's loop and model
+# bench at tt
 LOOP_RUN := build/signoff/sitad/spec/loop/tt/loop
-plots: setup
+MODEL_RUN := build/signoff/sitad/spec/model/tt/model
+plots: setup phase-noise-plot
 	$(PY) -m sitad.plots --bands doc/runs/dco_bands_tt.csv doc/runs/dco_bands_ss.csv \
 		doc/runs/dco_bands_ff.csv \
 		--cycles $(LOOP_RUN)/settling/cycles.json "settling run at tt (behavioural DCO and dividers, transistor TDC), signoff run" \
 		--cycles $(LOOP_RUN)/transistor/cycles.json "transistor run at tt (schematic), signoff run"
+
+# Draw the phase noise by source from the last sign-off run's model bench at tt
+phase-noise-plot: setup
+	$(PY) -m sitad.plots --phase-noise $(MODEL_RUN)/phase_noise.json tt \
+		"phase noise at 6.5 GHz and tt by source, an estimate from simulated sensitivities and BSIM-CMG default device noise, model bench in $(MODEL_RUN)"
 
 signoff: setup cosim
 	signoff run signoff/sitad.toml

@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -74,17 +75,62 @@ def tuning_curves(csv_files, out):
     print(f"plots: wrote {out}")
 
 
+def phase_noise(data_file, out, title):
+    """Phase noise by source at the output, and the model run's spectrum, from a model
+    bench's phase_noise.json."""
+    data = json.loads(Path(data_file).read_text())
+    frequencies = data.get("frequencies")
+    curves = data.get("curves")
+    if not frequencies or not curves:
+        raise ValueError(f"{data_file} holds no phase noise curves")
+    labels = {"free-running DCO": "DCO, free-running", "dco": "DCO at the output",
+              "tdc": "TDC quantization", "fine": "fine code, dithered",
+              "fine_no_dither": "fine code, no dither", "total": "total (dithered)"}
+    styles = {"free-running DCO": ":", "fine_no_dither": "--", "total": "-"}
+    figure, axis = plt.subplots(figsize=(6, 4))
+    model = data.get("model")
+    if model and model.get("frequencies"):
+        axis.semilogx(model["frequencies"], model["dbc_hz"], color="0.75", lw=0.6,
+                      label=f"model run, {data['model_ps']:.2f} ps")
+    for name, values in curves.items():
+        if len(values) != len(frequencies):
+            raise ValueError(f"{data_file}: curve {name} does not match the frequencies")
+        label = labels.get(name, name)
+        if name in data.get("shares_ps", {}):
+            label += f", {data['shares_ps'][name]:.2f} ps"
+        elif name == "total":
+            label += f", {data['shares_ps']['total']:.2f} ps"
+        axis.semilogx(frequencies, values, styles.get(name, "-"),
+                      lw=1.6 if name == "total" else 1.0, label=label)
+    # Keep the dithered fine code's deep low-offset skirt from squashing the rest
+    axis.set_ylim(bottom=max(axis.get_ylim()[0], -170))
+    axis.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
+    axis.set_xlabel("offset from 6.5 GHz (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+    print(f"plots: wrote {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from run results.")
     parser.add_argument("--cycles", nargs=2, action="append", metavar=("FILE", "TITLE"),
                         default=[], help="a loop run's cycles.json and its title")
     parser.add_argument("--bands", nargs="*", default=[], help="band sweep CSV files")
+    parser.add_argument("--phase-noise", nargs=3, metavar=("FILE", "CORNER", "TITLE"),
+                        help="a model bench's phase_noise.json, its corner and the title")
     args = parser.parse_args(argv)
     PLOTS.mkdir(parents=True, exist_ok=True)
     for number, (path, title) in enumerate(args.cycles, 1):
         lock_transient(path, PLOTS / f"lock_transient_{number}.png", title)
     if args.bands:
         tuning_curves(args.bands, PLOTS / "tuning_curves.png")
+    if args.phase_noise:
+        path, corner, title = args.phase_noise
+        phase_noise(path, PLOTS / f"phase_noise_{corner}.png", title)
     return 0
 
 
