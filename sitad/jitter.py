@@ -8,15 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from sitad import dco, measure, spice
-from sitad.measure import MeasurementError
 from model import phase_noise
 from model.phase_noise import BAND, REFERENCE_HZ, sequence_band_rms, welch_psd  # noqa: F401
+from sitad import dco, spice
+from sitad.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "rtl" / "sitad_logic.sv"
 REGISTERS = ROOT / "rtl" / "sitad_regs.sv"
-BOLTZMANN = 1.380649e-23
 
 # Kicks. The ring settles within the edge after a kick (a 2 fC kick moved the next osc edge
 # within 1 fs of the later ones at tt), so kicks two periods apart leave one clean edge
