@@ -85,13 +85,14 @@ def phase_noise(data_file, out, title):
         raise ValueError(f"{data_file} holds no phase noise curves")
     labels = {"free-running DCO": "DCO, free-running", "dco": "DCO at the output",
               "tdc": "TDC quantization", "fine": "fine code, dithered",
-              "fine_no_dither": "fine code, no dither", "total": "total (dithered)"}
+              "fine_no_dither": "fine code, no dither", "total": "integrated estimate, dithered"}
     styles = {"free-running DCO": ":", "fine_no_dither": "--", "total": "-"}
     figure, axis = plt.subplots(figsize=(6, 4))
     model = data.get("model")
     if model and model.get("frequencies"):
         axis.semilogx(model["frequencies"], model["dbc_hz"], color="0.75", lw=0.6,
-                      label=f"model run, {data['model_ps']:.2f} ps")
+                      label=f"model run, {data['model_ps']:.2f} ps"
+                      + (" (sets jitter_ps)" if data["model_ps"] >= data["shares_ps"]["total"] else ""))
     for name, values in curves.items():
         if len(values) != len(frequencies):
             raise ValueError(f"{data_file}: curve {name} does not match the frequencies")
