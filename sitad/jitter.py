@@ -1,9 +1,7 @@
 """Jitter estimate"""
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -440,29 +438,6 @@ def estimate(dco_figures, loop, lsb_hz, carrier, tdc_step, frequencies):
 
 # Runs
 
-def run_deck(deck, folder, name):
-    """spice.run with the CPU of this ngspice process alone, read from its own resource
-    usage, since the pool runs others beside it."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = spice.pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
-    (folder / f"{name}.sp").write_text(deck)
-    log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT,
-                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log_path.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if spice.FATAL.search(line)]
-    if process.returncode != 0 or bad:
-        raise spice.SimulationError(f"ngspice failed on {folder / name}.sp (exit "
-                                    f"{process.returncode}): " + "; ".join(bad[:5]))
-    return text, usage.ru_utime + usage.ru_stime
-
-
 def run_isf(ctx, band, fine, period, folder):
     """The kicked transient and its reading; also the ring voltages at the bias instants."""
     folder = Path(folder)
@@ -470,7 +445,7 @@ def run_isf(ctx, band, fine, period, folder):
     step = period / POINTS_A_PERIOD
     raw = folder / "isf.raw"
     raw.unlink(missing_ok=True)
-    _, cpu = run_deck(isf_deck(ctx, band, fine, kicks, stop, step), folder, "isf")
+    _, cpu = spice.run(isf_deck(ctx, band, fine, kicks, stop, step), folder, "isf")
     wave = spice.read_raw(raw)
     names = ["time", "v(osc)"] + [f"v(xdco.ring{node})" for node in range(1, RING_NODES + 1)]
     if any(name not in wave for name in names):
@@ -492,7 +467,7 @@ def run_noise(ctx, band, fine, biases, frequency, folder):
     folder = Path(folder)
     for path in folder.glob("noise*.raw"):
         path.unlink()
-    _, cpu = run_deck(noise_deck(ctx, band, fine, biases, frequency), folder, "noise")
+    _, cpu = spice.run(noise_deck(ctx, band, fine, biases, frequency), folder, "noise")
     points = []
     for index in range(len(biases)):
         path = folder / f"noise{index}.raw"

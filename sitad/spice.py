@@ -113,8 +113,12 @@ FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|stepping failed|\bf
                    r"aborted|fatal|cannot|can't find|unknown subckt|could not find|no such)")
 
 
-def run(deck, workdir, name, timeout=None):
-    """Run one deck in workdir; return (log text, seconds of CPU). Any ngspice error raises."""
+def run(deck, workdir, name):
+    """Run one deck in workdir; return (log text, seconds of CPU). Any ngspice error raises.
+
+    The CPU is read from this ngspice process's own resource usage, because a bench's thread
+    pool may finish other simulations while this one runs.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -122,13 +126,12 @@ def run(deck, workdir, name, timeout=None):
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = workdir / f"{name}.log"
-    start = os.times()
     with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT, timeout=timeout,
-                              env={**os.environ, "OMP_NUM_THREADS": "1"})
-    end = os.times()
-    cpu = (end.children_user - start.children_user) + (end.children_system - start.children_system)
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FATAL.search(line)]
     if proc.returncode != 0 or bad:
