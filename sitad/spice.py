@@ -16,15 +16,16 @@ CELLS = ["ref_buffer", "dco", "div2", "divcount", "retime_ff", "tdc", "out_buffe
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
-# Corner crossings of the block checks (corner, temperature, supply, cscale)
+# Corners and their crossings (corner, temperature, supply, cscale, rscale); None keeps the
+# corner's own value
 CONDITIONS = {
-    "tt": ("tt", None, None, None),
-    "ss": ("ss", None, None, None),
-    "ff": ("ff", None, None, None),
-    "ss_cold": ("ss", 0, None, None),
-    "ff_hot_low": ("ff", 105, 0.665, None),
-    "ss_small_c": ("ss", None, None, 0.9),
-    "ff_large_c": ("ff", None, None, 1.1),
+    "tt": ("tt", None, None, None, None),
+    "ss": ("ss", None, None, None, None),
+    "ff": ("ff", None, None, None, None),
+    "ss_cold": ("ss", 0, None, None, None),
+    "ff_hot_low": ("ff", 105, 0.665, None, None),
+    "ss_small_c": ("ss", None, None, 0.9, 0.85),
+    "ff_large_c": ("ff", None, None, 1.1, 1.15),
 }
 
 
@@ -86,16 +87,28 @@ class Context:
         self.workdir.mkdir(parents=True, exist_ok=True)
 
 
+def with_params(header, values):
+    """The header with each named .param line set to a new value; a name it lacks raises."""
+    lines = header.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=")
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise ValueError(f"the header holds {len(found)} .param {name} lines, one expected")
+        lines[found[0]] = f".param {name}={value}"
+    return "\n".join(lines) + "\n"
+
+
 def condition_context(name, workdir, cells=None):
     """Build a Context for a corner or one of its crossings, with the given cells only."""
-    corner, temp, vdd, cscale = CONDITIONS[name]
+    corner, temp, vdd, cscale, rscale = CONDITIONS[name]
     ctx = Context(corner, workdir=workdir, temp=temp, vdd=vdd)
     if cells is not None:
         ctx.netlist = cells_netlist(cells)
-    if cscale is not None:
-        ctx.header = "".join(f".param cscale={cscale}\n" if line.startswith(".param cscale=")
-                             else line + "\n" for line in ctx.header.splitlines())
-        ctx.params["cscale"] = cscale
+    passives = {key: value for key, value in (("cscale", cscale), ("rscale", rscale))
+                if value is not None}
+    ctx.header = with_params(ctx.header, passives)
+    ctx.params.update(passives)
     ctx.condition = name
     return ctx
 
