@@ -69,8 +69,9 @@ def continued(head, items, width=94):
 
 
 def code_deck(header, netlist, band, fine, stop_ns, wire_scale=1, raw="dco_code.raw",
-              max_step_ps=1.0):
-    """Write a deck that holds the DCO at one code, started from 0 V."""
+              max_step_ps=1.0, saved=()):
+    """Write a deck that holds the DCO at one code, started from 0 V, and save v(osc), the
+    DCO's supply current and the vectors in saved."""
     levels = code_lines(band, fine)
     ports = " ".join(CONTROL_LINES)
     deck = [f"* DCO at band {band} fine {fine}", header,
@@ -94,7 +95,7 @@ def code_deck(header, netlist, band, fine, stop_ns, wire_scale=1, raw="dco_code.
     # frequency for about 1 ns.
     deck += continued(".ic", [f"v({line})={{vdd*{levels[line]}}}" for line in CONTROL_LINES])
     deck += [".options method=trap", f".tran 1p {stop_ns:.4f}n 0 {max_step_ps:g}p uic",
-             ".control", "set filetype=binary", "run", f"write {raw} v(osc) i(vdco)", "quit",
+             ".control", "set filetype=binary", "run", " ".join([f"write {raw} v(osc) i(vdco)", *saved]), "quit",
              ".endc", ".end", ""]
     return "\n".join(deck)
 
@@ -184,8 +185,9 @@ def longer_stop(time, wave, threshold, stop_ns, settle_ns, min_edges):
 
 
 def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=1, min_edges=3,
-             max_step_ps=1.0):
-    """Frequency, power and simulated ns of one code in its own transient.
+             max_step_ps=1.0, saved=()):
+    """Frequency, power and simulated ns of one code in its own transient, whose raw file
+    dco_code.raw in folder also holds the vectors in saved.
 
     A run too short to show min_edges settled edges is run once more, long enough for them.
     """
@@ -195,7 +197,7 @@ def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=1, min_e
     for attempt in range(2):
         raw.unlink(missing_ok=True)
         spice.run(code_deck(ctx.header, ctx.netlist, band, fine, stop_ns, wire_scale, raw.name,
-                            max_step_ps), folder, "dco_code")
+                            max_step_ps, saved), folder, "dco_code")
         simulated += stop_ns
         time, wave, current = load_sweep(raw)
         try:

@@ -292,6 +292,11 @@ def test_code_deck_holds_one_code_from_zero():
     assert "v(osc)" not in initial and "ring" not in initial
 
 
+def test_code_deck_saves_further_vectors():
+    deck = dco.code_deck("* header\n", "* netlist\n", 0, 0, 2.0, saved=("v(clk_out)",))
+    assert "write dco_code.raw v(osc) i(vdco) v(clk_out)" in deck
+
+
 def test_code_deck_takes_the_loop_time_step():
     print("checking the deck's time-step limit")
     deck = dco.code_deck("* header\n", "* netlist\n", 0, 0, 2.0, max_step_ps=3.0)
