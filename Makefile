@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup test check loop loop-full loop-swaps dco-bands plots signoff pending clean
+.PHONY: all setup test check loop loop-full loop-swaps dco-bands crossings plots signoff pending clean
 
 all: cosim
 
@@ -50,6 +50,11 @@ loop-swaps: setup cosim
 dco-bands: setup
 	for corner in tt ss ff; do $(PY) -m sitad.dco --corner $$corner || exit 1; done
 	$(PY) -m sitad.dco --crossings
+
+# Run every block's shortest bench at the four crossings of the corner ranges into
+# doc/runs/crossings.txt (two crossings at a time)
+crossings: setup
+	$(PY) -m sitad.crossings
 
 # Draw the datasheet plots from the band records and the last sign-off run's loop at tt
 LOOP_RUN := build/signoff/sitad/spec/loop/tt/loop
