@@ -47,6 +47,10 @@ REF_EDGE_PS = 20.0  # ref_buffer on clk_ref
 STOP_EDGE_PS = 20.0  # the div flop into the TDC's stop
 TDC_EDGE_RUN = "tdc_measure1"  # the first run of coarse pairs, whose start and stop are saved
 
+# TDC words across the line, in steps from the centre of code 8; the ends lie a step past the
+# last boundaries, so every flop reads both levels
+SWEEP_STEPS = (-8.5, -6.0, -4.0, -2.0, 2.0, 4.0, 6.0, 8.5)
+
 
 def say(text):
     print(f"crossings: {text}", flush=True)
@@ -296,11 +300,34 @@ def chain_part(name, workdir):
 
 # TDC
 
+def sweep_skews(offset_ps, step_ps, steps=SWEEP_STEPS):
+    """Stop-minus-start skews in ps at the given distances in steps from the centre of code 8."""
+    if not step_ps > 0 or not math.isfinite(offset_ps):
+        raise MeasurementError(f"no sweep from a step of {step_ps} ps and a centre of "
+                               f"{offset_ps} ps")
+    return [offset_ps + distance * step_ps for distance in steps]
+
+
+def sweep_errors(codes):
+    """What is wrong with the codes of a sweep across the line, in the sweep's order."""
+    codes = list(codes)
+    errors = []
+    if any(later < earlier for earlier, later in zip(codes, codes[1:])):
+        errors.append(f"codes {codes} fall as the skew grows")
+    if not codes or codes[0] != 0 or codes[-1] != tdc.BITS:
+        errors.append(f"codes {codes} do not reach 0 and {tdc.BITS}")
+    return errors
+
+
 def tdc_part(name, workdir):
-    """Step, code 8 boundaries and bubble-free words, with the edges of start and stop."""
+    """Step, code 8 boundaries and bubble-free words near code 8 and across the line, with
+    the edges of start and stop."""
     workdir = Path(workdir)
     ctx = spice.condition_context(name, workdir)
     result = tdc.measure(ctx, workdir)
+    delays = {"start_ps": result["start_delay_ps"], "stop_ps": result["stop_delay_ps"]}
+    sweep = tdc.codes_for_skews(ctx, workdir, sweep_skews(result["offset_ps"], result["step_ps"]),
+                                name="tdc_sweep", delays=delays, step=result["step_ps"])
     wave = spice.read_raw(workdir / f"{TDC_EDGE_RUN}.raw")
     edges = {}
     for net in ("start", "stop"):
@@ -309,8 +336,9 @@ def tdc_part(name, workdir):
             edges[f"{net}_{'rise' if rising else 'fall'}_ps"] = float(np.max(durations) * 1e12)
     return {"step_ps": result["step_ps"], "skew_7_8_ps": result["skew_7_8_ps"],
             "skew_8_9_ps": result["skew_8_9_ps"], "offset_ps": result["offset_ps"],
-            "words": len(result["points"]), "start_delay_ps": result["start_delay_ps"],
-            **edges}
+            "words": len(result["points"]) + len(sweep["codes"]),
+            "sweep_codes": sweep["codes"], "sweep_errors": sweep_errors(sweep["codes"]),
+            "start_delay_ps": result["start_delay_ps"], **edges}
 
 
 # Resistors
@@ -538,10 +566,12 @@ def flop_line(counts, chain, tdc_part_, top_hz):
 def tdc_line(part, table):
     row = table["static_phase_error"]
     figures = (f"step {part['step_ps']:.2f} ps, code 8 from {part['skew_7_8_ps']:+.2f} to "
-               f"{part['skew_8_9_ps']:+.2f} ps, centre {part['offset_ps']:+.2f} ps, "
-               f"{part['words']} words free of bubbles")
+               f"{part['skew_8_9_ps']:+.2f} ps, centre {part['offset_ps']:+.2f} ps, codes "
+               f"{part['sweep_codes']} at {', '.join(f'{x:+g}' for x in SWEEP_STEPS)} steps "
+               f"from it, {part['words']} words free of bubbles")
     return judged(figures, [(f"code 8 centre against {limit_text(row)}",
-                             meets(abs(part["offset_ps"]), row))])
+                             meets(abs(part["offset_ps"]), row))]
+                  + [(error, False) for error in part["sweep_errors"]])
 
 
 def ref_line(part):

@@ -192,6 +192,43 @@ def test_wrong_captures_are_named(sequence):
     assert crossings.capture_errors(sequence, 14, 14)
 
 
+# TDC sweep
+
+def test_sweep_skews_known_answer():
+    skews = crossings.sweep_skews(-1.0, 10.0, steps=(-8.5, 2.0, 8.5))
+    assert skews == pytest.approx([-86.0, 19.0, 84.0])
+
+
+@pytest.mark.parametrize("offset, step", [(0.0, 0.0), (0.0, -10.0), (math.nan, 10.0)])
+def test_sweep_skews_refuse_a_bad_step(offset, step):
+    with pytest.raises(MeasurementError):
+        crossings.sweep_skews(offset, step)
+
+
+def test_sweep_errors():
+    assert crossings.sweep_errors([0, 2, 4, 6, 10, 12, 14, 16]) == []
+    assert crossings.sweep_errors([0, 2, 4, 3, 10, 12, 14, 16])
+    assert crossings.sweep_errors([1, 2, 4, 6, 10, 12, 14, 16])
+    assert crossings.sweep_errors([0, 2, 4, 6, 10, 12, 14, 15])
+    assert crossings.sweep_errors([16, 14, 12, 10, 6, 4, 2, 0])
+    assert crossings.sweep_errors([])
+
+
+def tdc_part(sweep_errors=()):
+    return {"step_ps": 15.0, "skew_7_8_ps": -8.0, "skew_8_9_ps": 9.0, "offset_ps": 0.5,
+            "words": 20, "sweep_codes": [0, 2, 4, 6, 10, 12, 14, 16],
+            "sweep_errors": list(sweep_errors)}
+
+
+def test_tdc_line_pass_and_miss():
+    table = crossings.rows()
+    assert crossings.tdc_line(tdc_part(), table).endswith(": pass")
+    assert crossings.tdc_line(tdc_part(["codes fall"]), table).endswith(": miss (codes fall)")
+    late = dict(tdc_part(), offset_ps=-21.0)
+    assert "miss (code 8 centre against static_phase_error at most 20 ps)" in \
+        crossings.tdc_line(late, table)
+
+
 # Resistors
 
 DECK = """* bench
