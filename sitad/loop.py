@@ -34,9 +34,10 @@ SOURCE_EDGE = 50e-12
 PAD_FARAD = 10e-15
 LOAD_FARAD = 20e-15
 
-# Run lengths, in reference cycles from the first reference edge, which follows reset release
+# Run lengths, in reference cycles from the first reference edge, which follows reset release.
+# A settling run stops ten cycles and a tail after lock rises, so its last ten cycles, which give
+# the static phase error, all follow the rise.
 SETTLING_AFTER_LOCK = 10
-SETTLING_MARGIN = 2
 SETTLING_CYCLES = 80
 FULL_CYCLES = 80
 SWAP_CYCLES = 50
@@ -1046,7 +1047,7 @@ def two_run(ctx, workdir):
     settling_dir, transistor_dir = workdir / "settling", workdir / "transistor"
     settling_plan = run_plan(behavioural.ring_period(ring, band, fine), blocks["flop"]["flop_ps"],
                              settling_lateness(tdc_result), SETTLING_CYCLES,
-                             after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN)
+                             after_lock=SETTLING_AFTER_LOCK)
     settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
     check_settling_deck(settling_deck)
 
@@ -1239,7 +1240,7 @@ def seed_run(ctx, workdir, seed):
     band, fine = fit["band"], fit["fine"]
     plan = run_plan(behavioural.ring_period(ring, band, fine), flop["flop_ps"],
                     settling_lateness(tdc_result), SETTLING_CYCLES,
-                    after_lock=SETTLING_AFTER_LOCK + SETTLING_MARGIN, seed=seed)
+                    after_lock=SETTLING_AFTER_LOCK, seed=seed)
     deck = loop_deck(ctx, "settling", band, fine, plan, "settling.raw", params)
     check_settling_deck(deck)
     (result,) = run_side_by_side([(deck, workdir / "settling", "settling")])

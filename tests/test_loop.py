@@ -311,7 +311,7 @@ def settling_deck():
     late = loop.settling_lateness({"step_ps": 11.0, "skew_8_9_ps": 5.6})
     plan = loop.run_plan(bh.ring_period(ring, 19, 39), 15.3, late,
                          loop.SETTLING_CYCLES,
-                         after_lock=loop.SETTLING_AFTER_LOCK + loop.SETTLING_MARGIN)
+                         after_lock=loop.SETTLING_AFTER_LOCK)
     return ctx, loop.loop_deck(ctx, "settling", 19, 39, plan, "settling.raw", params)
 
 
