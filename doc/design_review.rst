@@ -43,7 +43,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
        read unlocked by construction. At ff a 60 ps step is already 8 codes.
      - high
      - A 32-cycle lock window, preset straight into TRACK, a 40 ps step, and a settling run
-       that ends a few cycles after lock and its ten-cycle window.
+       that ends ten cycles and a 1.5 ns tail after lock rises, so the ten cycles that give
+       the static phase error all follow the rise.
      - loop bench figures lock_cycle and settling_cycles at every corner
      - run
    * - R4 band plan spread
@@ -190,7 +191,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
        of bands c and c + 1 measured and the nominal hop offset. Before the first lock, 64
        cycles on the rail at band 0 or 63 also end in the failure state.
      - tests/rtl/tb_reach.sv (targets beyond and just inside the bank at both ends, on the slow
-       and fast band records), tests/rtl/tb_calfail.sv
+       and fast band records), tests/rtl/tb_calfail.sv; the logic bench's reach cases (targets 1
+       and 40 LSB beyond either end and 3 LSB inside, on the tt, ss and ff records)
      - logic run
    * - R19 lock near the rail
      - At ff, N = 22, a target needing fine 90 at band 63 locked at cycle 1281 and fine 93 to 95
@@ -200,7 +202,7 @@ the part that covers it is not built yet and is listed in signoff/pending.
        fine code that the last count asks for and brings the edge in from the side with room
        near a rail.
      - tests/rtl/tb_reach.sv (fine 90 to 95 at band 63 lock within 750 cycles),
-       tests/rtl/tb_lock.sv
+       tests/rtl/tb_lock.sv; the logic bench's lock cases within 750 cycles at every N and corner
      - logic run
    * - R20 unknown outputs after reset
      - With reset released before the first clock edge, or the clock stopped during reset, every
@@ -209,7 +211,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - The reset synchroniser turns the pin's level into an edge at time zero, so every flop
        resets without a clock, and the outputs are masked with the pin.
      - tests/rtl/tb_reset.sv (reset from time zero with and without a clock edge, unknown
-       outputs counted; a forced X and Z read 2 and fail)
+       outputs counted; a forced X and Z read 2 and fail), run again by the logic bench for the
+       row logic_reset (unknown_outputs)
      - logic run
    * - R21 hop budget at ss and N = 28
      - With adjacent band steps 2 LSB apart the hop error reached 0.29 to 0.35 UI at ss, N = 28,
@@ -263,9 +266,11 @@ the part that covers it is not built yet and is listed in signoff/pending.
        curves of a DCO that no longer exists after a change.
      - medium
      - Each record carries a digest of circuits/ and of its generator's arguments, a unit test
-       fails on a mismatch, and `make cases` regenerates them.
-     - the logic bench and its record test
-     - to come
+       fails on a mismatch, and `make cases` regenerates them. The logic bench also refuses a
+       record whose digest differs from the circuits that signoff gives it.
+     - tests/test_cases.py and the logic bench (row logic_bench); the reset hop offset of 34 LSB
+       against the tt record's band step of 34.34 LSB at the 6.5 GHz code
+     - run
    * - R27 static phase error without mismatch
      - The loop bench runs with mismatch off, so the start and stop path mismatch and the flop
        offsets of the error budget are exactly zero.
@@ -273,5 +278,7 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - The tdc_mismatch bench prints the centre of code 8 for each seed, a project row holds the
        worst to the static phase error limit, and a make target runs the settling run at the
        worst seed.
-     - the tdc_mismatch bench and its row
-     - to come
+     - tdc_mismatch bench at ss, eight seeds (row tdc_code8_centre); `make settling-seed` at the
+       worst seed (doc/runs/settling_seed4_ss.txt): the centre moved 4.31 ps and the static phase
+       error 4.27 ps, one for one
+     - run
