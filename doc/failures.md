@@ -132,6 +132,16 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Repeated time points.** ngspice writes several points at one time at a breakpoint, which the waveform check refused. It keeps repeated points and still refuses a time that falls.
 
+**Seed ignored under signoff.** The TDC bench added its own `.option seed` line after the header's, and ngspice keeps the first and only warns of the second, so every seed drew the same devices. The bench now replaces the header's seed, and the mismatch bench checks that two seeds draw different offsets and one seed the same.
+
+**Simulation CPU counted twice.** spice.run read the CPU of every child that finished during its run, so in a bench's pool of two the later of two equal runs reported 80.5 s against 39.9 s. It reads its own process's usage now, and a test runs two equal decks side by side.
+
+**Thermometer cell on one node alone.** Driven through its 2.4 kOhm bridge on one ring node, the cell's gates followed its inner nets, and its off capacitance read 13% low (8.57 against 9.91 fF). In the DCO the control line is shared by three nodes whose swings cancel. The switch bench puts each cell on all three nodes on one line.
+
+**Cells read at a fixed load.** A thermometer cell slows the ring by a quarter, and its step read 0.4% high against eight LSB steps. Every reading of the switch bench holds the ring at its bare period.
+
+**Switch bench time step.** At a 0.5 ps limit the LSB weight read 0.24% low. The bench uses 0.25 ps, which leaves 0.07 to 0.09% against a 0.125 ps run.
+
 ## Model
 
 **Quadratic DCO period.** A period quadratic in band and fine code left 11 MHz residuals in a smooth pattern, because the ring's period is not linear in its load. A quartic in band plus fine over the band step fits within about 1 MHz at tt.
@@ -141,3 +151,9 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 **Coarse time step at ff.** At a 3 ps limit the ff carries read a deviation of 0.27 LSB. The limit is held under 22 fine LSB of period (about 1.5 ps at ff), and the deviation reads 0.03 LSB.
 
 **Noisy jitter transfer.** Tones measured over two periods read +-0.5 dB of ripple from the TDC and fine-code limit cycles. Each tone runs at least 1,200 cycles and four periods.
+
+**Jitter estimate against the model.** The integrated estimate gave 1.09, 1.68 and 0.75 ps at tt, ss and ff, and the model with the same noise 2.83, 4.31 and 1.92 ps. The TDC's middle code is one step wide and the DCO's noise (0.5 to 0.7 ps at the output) is too small to spread the codes, so the loop wanders slowly across it, which the estimate's white step^2/12 misses. With no DCO noise at all the model still gives 2.21 ps at tt. jitter_ps takes the larger of the two, and the 4 ps stretch row is missed at ss.
+
+**Fine-code quantization without dither.** Without the dither the fine code's share is 2.13 ps in the estimate and 4.62 ps in the model at tt, and more at ss. The dither is on at reset, and the model bench fails if the register's reset value turns it off.
+
+**Held-ring noise runs.** Every operating point with the ring held at an instant of its cycle needed gmin stepping, which took three quarters of the noise run's CPU, and with div2 on osc it failed. The noise deck skips the operating-point iteration (`.options noopiter`), which cut the run from 42 to 12 s with the same device noise, and leaves the osc loads out, since they move no current into a held node.
