@@ -29,8 +29,8 @@ behind the rows are these:
   runs two loop runs side by side. The settling run has the DCO, div2, divcount and the flops
   that capture the counter behavioural, fitted to the block runs, with ref_buffer, the TDC and
   the divided edge's retime_ff on transistors. It starts from a fast start a quarter of a TDC
-  step into code 10 and ends two cycles after lock and its ten-cycle window, and the static
-  phase error is read from it. The transistor run has every block on transistors for 10
+  step into code 10 and ends ten cycles and a short tail after lock rises, and the static phase
+  error is read over those ten cycles. The transistor run has every block on transistors for 10
   reference edges from reset release and a phase step of about five TDC steps. It gives the
   count and correction checks, the power and the spur, and the model is run from its start for
   model_error_pct.
@@ -39,7 +39,22 @@ behind the rows are these:
   curve whose residual it prints), and the TDC and divider at both temperature ends. It then
   runs the edge-by-edge model in model/ with the logic in rtl/ built by Verilator under
   cocotb: lock from reset over N and eight starting phases, a 0 to 105 to 0 °C ramp in 1 ms at
-  every N, and the jitter transfer at every N.
+  every N, and the jitter transfer at every N. It also makes the jitter estimate (sitad/jitter.py):
+  the impulse sensitivity of the schematic ring from charge kicks in one transient, the device
+  noise from .noise with the ring held at twelve points of its cycle, the loop's shaping, and
+  a run of the model with seeded DCO noise of the same spectra.
+- The **logic bench** (sitad/logic_bench.py) runs the logic under cocotb around the model on
+  the block records in tests/cases (lock at every N and corner, targets beyond and just inside
+  the bank, a stalled divider, refused and legal writes of N, reset in mid-run and temperature
+  ramps) and the Icarus reset test, and prints the failed checks and the unknown output bits.
+  The records are the model bench's block figures at tt, ss and ff (`make cases`), each with a
+  digest of circuits/ that the bench and a unit test hold to the circuits.
+- The **tdc_mismatch bench** (sitad/tdc_mismatch.py) runs the TDC with its real drivers at
+  eight fixed seeds at ss, with each device's threshold drawn from sigma_vt / sqrt(nfin), and
+  prints the worst DNL and the worst distance of code 8's centre from zero skew.
+- The **switch bench** (sitad/switch.py) sweeps the coarse LSB cell's switch from 13 to 104
+  fins on the DCO's ring inverters at 6.5 GHz and prints its off-capacitance, on-resistance and
+  effective step, and eight LSB steps over one thermometer cell's step for the cells as built.
 
 Runs:
 - **CI**: `.ci/run` on a clean clone with an empty HOME, 2026-12-21, on this 8-core machine.
