@@ -54,136 +54,206 @@ Ndn vss tap0 vss vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_v
 Ndp vdd tap0 vdd vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(64),1)} asej=5.8752e-14 adej=5.8752e-14 psej=1.796e-06 pdej=1.796e-06 $ 16 flops of 4 precharge fins
 
 * delay line
-Nn1 tap1 tap0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np1 tap1 tap0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn2 tap2 tap1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np2 tap2 tap1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn3 tap3 tap2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np3 tap3 tap2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn4 tap4 tap3 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np4 tap4 tap3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn5 tap5 tap4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np5 tap5 tap4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn6 tap6 tap5 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np6 tap6 tap5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn7 tap7 tap6 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np7 tap7 tap6 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn8 tap8 tap7 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np8 tap8 tap7 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn9 tap9 tap8 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np9 tap9 tap8 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn10 tap10 tap9 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np10 tap10 tap9 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn11 tap11 tap10 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np11 tap11 tap10 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn12 tap12 tap11 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np12 tap12 tap11 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn13 tap13 tap12 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np13 tap13 tap12 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn14 tap14 tap13 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np14 tap14 tap13 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn15 tap15 tap14 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np15 tap15 tap14 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Nn16 tap16 tap15 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
-Np16 tap16 tap15 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 10 ps into the tap load
+Nn1 tap1 tap0 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np1 tap1 tap0 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn2 tap2 tap1 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np2 tap2 tap1 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn3 tap3 tap2 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np3 tap3 tap2 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn4 tap4 tap3 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np4 tap4 tap3 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn5 tap5 tap4 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np5 tap5 tap4 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn6 tap6 tap5 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np6 tap6 tap5 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn7 tap7 tap6 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np7 tap7 tap6 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn8 tap8 tap7 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np8 tap8 tap7 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn9 tap9 tap8 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np9 tap9 tap8 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn10 tap10 tap9 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np10 tap10 tap9 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn11 tap11 tap10 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np11 tap11 tap10 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn12 tap12 tap11 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np12 tap12 tap11 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn13 tap13 tap12 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np13 tap13 tap12 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn14 tap14 tap13 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np14 tap14 tap13 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn15 tap15 tap14 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np15 tap15 tap14 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Nn16 tap16 tap15 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
+Np16 tap16 tap15 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ eight fins halve the drift between the two lines
 
-* stage delay loads: 0.8 fF a tap with its flop input sets the line stage near 11 ps at tt
-* (11.04 ps with junctions in the TDC bench)
-Cd1 tap1 vss {0.80e-15*cscale}
-Cd2 tap2 vss {0.80e-15*cscale}
-Cd3 tap3 vss {0.80e-15*cscale}
-Cd4 tap4 vss {0.80e-15*cscale}
-Cd5 tap5 vss {0.80e-15*cscale}
-Cd6 tap6 vss {0.80e-15*cscale}
-Cd7 tap7 vss {0.80e-15*cscale}
-Cd8 tap8 vss {0.80e-15*cscale}
-Cd9 tap9 vss {0.80e-15*cscale}
-Cd10 tap10 vss {0.80e-15*cscale}
-Cd11 tap11 vss {0.80e-15*cscale}
-Cd12 tap12 vss {0.80e-15*cscale}
-Cd13 tap13 vss {0.80e-15*cscale}
-Cd14 tap14 vss {0.80e-15*cscale}
-Cd15 tap15 vss {0.80e-15*cscale}
-Cd16 tap16 vss {0.80e-15*cscale}
+* stage delay loads: 3.67 fF a tap with its flop input and couplers sets the line stage near
+* 11 ps at tt (11.04 ps with junctions in the TDC bench)
+Cd1 tap1 vss {3.67e-15*cscale}
+Cd2 tap2 vss {3.67e-15*cscale}
+Cd3 tap3 vss {3.67e-15*cscale}
+Cd4 tap4 vss {3.67e-15*cscale}
+Cd5 tap5 vss {3.67e-15*cscale}
+Cd6 tap6 vss {3.67e-15*cscale}
+Cd7 tap7 vss {3.67e-15*cscale}
+Cd8 tap8 vss {3.67e-15*cscale}
+Cd9 tap9 vss {3.67e-15*cscale}
+Cd10 tap10 vss {3.67e-15*cscale}
+Cd11 tap11 vss {3.67e-15*cscale}
+Cd12 tap12 vss {3.67e-15*cscale}
+Cd13 tap13 vss {3.67e-15*cscale}
+Cd14 tap14 vss {3.67e-15*cscale}
+Cd15 tap15 vss {3.67e-15*cscale}
+Cd16 tap16 vss {3.67e-15*cscale}
 
 * Run a complement line beside the delay line so that every flop compares a rising tap
 * with a falling one at mid supply. Against a fixed reference or a local inverter the
 * flops on rising and falling taps sampled up to 5 ps apart.
 
 * complement splitter
-Nun1 sc sb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ with Nun2 as slow as the second start inverter
-Nup1 sc sb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ with Nup2 as slow as the second start inverter
-Nun2 tapc0 sc vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(3),1)} asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ falls as start rises, aligns tapc2 onward with the line within 0.6 ps at tt
-Nup2 tapc0 sc vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ two fins keep sc light, where four lagged the line by 1.7 ps with junctions
+Nun1 sc sb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ two fins, where one lagged the line by 7 ps
+Nup1 sc sb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ two fins, where one lagged the line by 7 ps
+Nun2 tapc0 sc vss vss nmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(12),1)} asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07 $ falls as start rises, holds tapc3 onward within 0.9 ps of the line at tt
+Nup2 tapc0 sc vdd vdd pmos_lvt l=20n nfin=9 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(9),1)} asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07 $ sets sc's load and so the complement line's lag, nine fins centre it at tt
 
 * complement line
-Nnc1 tapc1 tapc0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc1 tapc1 tapc0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc2 tapc2 tapc1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc2 tapc2 tapc1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc3 tapc3 tapc2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc3 tapc3 tapc2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc4 tapc4 tapc3 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc4 tapc4 tapc3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc5 tapc5 tapc4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc5 tapc5 tapc4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc6 tapc6 tapc5 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc6 tapc6 tapc5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc7 tapc7 tapc6 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc7 tapc7 tapc6 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc8 tapc8 tapc7 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc8 tapc8 tapc7 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc9 tapc9 tapc8 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc9 tapc9 tapc8 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc10 tapc10 tapc9 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc10 tapc10 tapc9 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc11 tapc11 tapc10 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc11 tapc11 tapc10 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc12 tapc12 tapc11 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc12 tapc12 tapc11 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc13 tapc13 tapc12 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc13 tapc13 tapc12 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc14 tapc14 tapc13 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc14 tapc14 tapc13 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc15 tapc15 tapc14 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc15 tapc15 tapc14 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nnc16 tapc16 tapc15 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Npc16 tapc16 tapc15 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
+Nnc1 tapc1 tapc0 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc1 tapc1 tapc0 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc2 tapc2 tapc1 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc2 tapc2 tapc1 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc3 tapc3 tapc2 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc3 tapc3 tapc2 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc4 tapc4 tapc3 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc4 tapc4 tapc3 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc5 tapc5 tapc4 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc5 tapc5 tapc4 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc6 tapc6 tapc5 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc6 tapc6 tapc5 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc7 tapc7 tapc6 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc7 tapc7 tapc6 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc8 tapc8 tapc7 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc8 tapc8 tapc7 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc9 tapc9 tapc8 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc9 tapc9 tapc8 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc10 tapc10 tapc9 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc10 tapc10 tapc9 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc11 tapc11 tapc10 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc11 tapc11 tapc10 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc12 tapc12 tapc11 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc12 tapc12 tapc11 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc13 tapc13 tapc12 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc13 tapc13 tapc12 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc14 tapc14 tapc13 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc14 tapc14 tapc13 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc15 tapc15 tapc14 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc15 tapc15 tapc14 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Nnc16 tapc16 tapc15 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+Npc16 tapc16 tapc15 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the line stage
+
+* Tie every tap to its complement with a pair of one-fin inverters. Apart, the two lines
+* walked up to 15 ps from each other under mismatch at ss, so each flop's inputs crossed
+* far from mid supply and even and odd flops sampled apart.
+
+* couplers
+Ncn0 tapc0 tap0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp0 tapc0 tap0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln0 tap0 tapc0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp0 tap0 tapc0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn1 tapc1 tap1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp1 tapc1 tap1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln1 tap1 tapc1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp1 tap1 tapc1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn2 tapc2 tap2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp2 tapc2 tap2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln2 tap2 tapc2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp2 tap2 tapc2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn3 tapc3 tap3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp3 tapc3 tap3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln3 tap3 tapc3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp3 tap3 tapc3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn4 tapc4 tap4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp4 tapc4 tap4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln4 tap4 tapc4 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp4 tap4 tapc4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn5 tapc5 tap5 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp5 tapc5 tap5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln5 tap5 tapc5 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp5 tap5 tapc5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn6 tapc6 tap6 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp6 tapc6 tap6 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln6 tap6 tapc6 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp6 tap6 tapc6 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn7 tapc7 tap7 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp7 tapc7 tap7 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln7 tap7 tapc7 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp7 tap7 tapc7 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn8 tapc8 tap8 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp8 tapc8 tap8 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln8 tap8 tapc8 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp8 tap8 tapc8 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn9 tapc9 tap9 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp9 tapc9 tap9 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln9 tap9 tapc9 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp9 tap9 tapc9 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn10 tapc10 tap10 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp10 tapc10 tap10 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln10 tap10 tapc10 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp10 tap10 tapc10 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn11 tapc11 tap11 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp11 tapc11 tap11 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln11 tap11 tapc11 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp11 tap11 tapc11 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn12 tapc12 tap12 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp12 tapc12 tap12 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln12 tap12 tapc12 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp12 tap12 tapc12 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn13 tapc13 tap13 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp13 tapc13 tap13 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln13 tap13 tapc13 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp13 tap13 tapc13 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn14 tapc14 tap14 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp14 tapc14 tap14 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln14 tap14 tapc14 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp14 tap14 tapc14 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Ncn15 tapc15 tap15 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Ncp15 tapc15 tap15 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the complement after the line
+Nln15 tap15 tapc15 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
+Nlp15 tap15 tapc15 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, pulls the line after the complement
 
 * complement delay loads, equal to the line's so that both lines keep step
-Cdc1 tapc1 vss {0.80e-15*cscale}
-Cdc2 tapc2 vss {0.80e-15*cscale}
-Cdc3 tapc3 vss {0.80e-15*cscale}
-Cdc4 tapc4 vss {0.80e-15*cscale}
-Cdc5 tapc5 vss {0.80e-15*cscale}
-Cdc6 tapc6 vss {0.80e-15*cscale}
-Cdc7 tapc7 vss {0.80e-15*cscale}
-Cdc8 tapc8 vss {0.80e-15*cscale}
-Cdc9 tapc9 vss {0.80e-15*cscale}
-Cdc10 tapc10 vss {0.80e-15*cscale}
-Cdc11 tapc11 vss {0.80e-15*cscale}
-Cdc12 tapc12 vss {0.80e-15*cscale}
-Cdc13 tapc13 vss {0.80e-15*cscale}
-Cdc14 tapc14 vss {0.80e-15*cscale}
-Cdc15 tapc15 vss {0.80e-15*cscale}
-Cdc16 tapc16 vss {0.80e-15*cscale}
+Cdc1 tapc1 vss {3.67e-15*cscale}
+Cdc2 tapc2 vss {3.67e-15*cscale}
+Cdc3 tapc3 vss {3.67e-15*cscale}
+Cdc4 tapc4 vss {3.67e-15*cscale}
+Cdc5 tapc5 vss {3.67e-15*cscale}
+Cdc6 tapc6 vss {3.67e-15*cscale}
+Cdc7 tapc7 vss {3.67e-15*cscale}
+Cdc8 tapc8 vss {3.67e-15*cscale}
+Cdc9 tapc9 vss {3.67e-15*cscale}
+Cdc10 tapc10 vss {3.67e-15*cscale}
+Cdc11 tapc11 vss {3.67e-15*cscale}
+Cdc12 tapc12 vss {3.67e-15*cscale}
+Cdc13 tapc13 vss {3.67e-15*cscale}
+Cdc14 tapc14 vss {3.67e-15*cscale}
+Cdc15 tapc15 vss {3.67e-15*cscale}
+Cdc16 tapc16 vss {3.67e-15*cscale}
 
 * Use six replica stages, not seven and a half. The flop samples about 12 ps after its
 * clock edge crosses mid supply, and the heavier load on the last stage centres code 8.
 
 * stop replica
-Nrn1 rep1 stop vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrp1 rep1 stop vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrn2 rep2 rep1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrp2 rep2 rep1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrn3 rep3 rep2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrp3 rep3 rep2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrn4 rep4 rep3 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrp4 rep4 rep3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrn5 rep5 rep4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrp5 rep5 rep4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrn6 rep6 rep5 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
-Nrp6 rep6 rep5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the line stage
+Nrn1 rep1 stop vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrp1 rep1 stop vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrn2 rep2 rep1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrp2 rep2 rep1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrn3 rep3 rep2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrp3 rep3 rep2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrn4 rep4 rep3 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrp4 rep4 rep3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrn5 rep5 rep4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrp5 rep5 rep4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrn6 rep6 rep5 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrp6 rep6 rep5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
 
 * replica flop loads
 Nre1 vss rep1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ one flop input
@@ -199,7 +269,7 @@ Cr2 rep2 vss {0.80e-15*cscale}
 Cr3 rep3 vss {0.80e-15*cscale}
 Cr4 rep4 vss {0.80e-15*cscale}
 Cr5 rep5 vss {0.80e-15*cscale}
-Cr6 rep6 vss {0.95e-15*cscale} $ centres code 8 at tt behind the core's start and stop drivers
+Cr6 rep6 vss {1.20e-15*cscale} $ centres code 8 at tt behind the core's start and stop drivers
 
 * stop buffer
 Npa1 pb rep6 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the start buffer
@@ -210,8 +280,8 @@ Npdn vss pb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/
 Npdp vdd pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ copies the splitter input
 
 * dummy line load
-Nxn clkend clk vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the first line stage
-Nxp clkend clk vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the first line stage
+Nxn clkend clk vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the first line stage
+Nxp clkend clk vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the first line stage
 Nxe vss clk vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the first flop input
 
 * flops
