@@ -631,10 +631,12 @@ def measure(ctx, workdir, **options):
     lead = calibrate(ctx, workdir, name="tdc_measure_lead", **options)
     state = {"runs": 1, "cpu_s": lead["cpu_s"], "valid_ps": [], "delays": lead["delays"]}
 
-    # Run each batch of skews as one transient, placed from the latest source delays
+    # Run each batch of skews as one transient, placed from the latest source delays. Lead
+    # it with a lone start, because the first pair of a run read a code high up to 0.4 ps
+    # inside a boundary.
     def evaluate(skews):
-        result = run_pairs(ctx, workdir, skews, name=f"tdc_measure{state['runs']}",
-                           delays=state["delays"], step=lead["step_ps"], **options)
+        result = run_pairs(ctx, workdir, skews, name=f"tdc_measure{state['runs']}", lead=True,
+                           taps=True, delays=state["delays"], step=lead["step_ps"], **options)
         state["runs"] += 1
         state["cpu_s"] += result["cpu_s"]
         state["valid_ps"] += result["valid_ps"]
