@@ -16,17 +16,21 @@ import numpy as np
 from sitad import spice, tdc
 
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
-FIRST_CODE = 4
-LAST_CODE = 12
+LOCK_CODES = 2  # the loop holds its code within two of code 8
+
+# Measure the lock window and one code beyond each side
+FIRST_CODE = tdc.CENTRE - LOCK_CODES - 1
+LAST_CODE = tdc.CENTRE + LOCK_CODES + 1
 WORKERS = 2
-MAX_STEP_PS = 3.0  # the transistor loop's own time-step limit
+
+# Run at a 5 ps time-step limit, not the transistor loop's 3 ps. The line's stage delays
+# moved by under 0.2 ps between the two at seed 2, and the longer limit saved 30% of the CPU.
+MAX_STEP_PS = 5.0
 
 # A flop decides as if it sampled its inputs about 1.1 line steps after its clock crossed
 # mid supply, so each boundary is first looked for that far before the flop's input crossing.
-# Under mismatch at ss the figure spread from 0.8 to 1.3 steps, partly with the level at
-# which the flop's two inputs cross, so later rounds move the guesses by what was found.
+# Under mismatch at ss the boundaries then fell within about 2 ps (one sigma) of the guess.
 APERTURE_STEPS = 1.1
-FIRST_SPREAD_PS = 1.5
 RESOLUTION_PS = 1.6
 MAX_ROUNDS = 6
 LEAD_TAIL_PS = 300.0  # the flop clock follows the stop pin by about 130 ps at ss
@@ -203,63 +207,53 @@ def predictions(lead, first=FIRST_CODE, last=LAST_CODE):
             for k in range(first, last + 2)}
 
 
-def proposals(found, expected, shift, spread, resolution=RESOLUTION_PS):
+def proposals(found, expected, stepped, resolution=RESOLUTION_PS):
     """New skews for every boundary whose bracket is wider than the resolution.
 
-    A bracket up to twice the resolution is halved. A wider one, or one that is open on a
-    side, takes two skews spread about the expected boundary moved by shift. Where that
-    falls outside the bracket, the two go in from its nearer end, and where the bracket is
-    too narrow for them it is cut in thirds.
+    A bracket up to four times the resolution is cut into pieces no wider than it. An open
+    or wider one takes one skew: at the expected boundary if no skew lies near it yet, and
+    otherwise a step in from the bracket's end nearer the expected boundary. The step is the
+    resolution twice and then doubles, counted in stepped.
     """
     asks = []
     for k, (below, above) in sorted(found.items()):
         if below is not None and above is not None:
-            if above - below <= resolution + 1e-9:
+            width = above - below
+            if width <= resolution + 1e-9:
                 continue
-            if above - below <= 2 * resolution + 1e-9:
-                asks.append(0.5 * (below + above))
+            pieces = math.ceil(width / resolution - 1e-9)
+            if pieces <= 4:
+                asks += [below + width * part / pieces for part in range(1, pieces)]
                 continue
         low = -math.inf if below is None else below
         high = math.inf if above is None else above
-        centre = expected[k] + shift.get(k % 2, 0.0)
-        if centre - spread <= low:
-            centre = low + spread + resolution / 2
-        if centre + spread >= high:
-            centre = high - spread - resolution / 2
-        inside = [skew for skew in (centre - spread, centre + spread) if low < skew < high]
-        if len(inside) < 2:
-            inside = [low + (high - low) * part / 3 for part in (1, 2)]
-        asks += inside
+        target = expected[k]
+        if low + resolution / 2 < target < high - resolution / 2:
+            asks.append(target)
+            continue
+        step = resolution * 2 ** max(0, stepped.get(k, 0) - 1)
+        stepped[k] = stepped.get(k, 0) + 1
+        skew = high - step if abs(high - target) <= abs(target - low) else low + step
+        if not low < skew < high:
+            skew = 0.5 * (low + high)
+        asks.append(skew)
     return sorted(set(round(skew, 4) for skew in asks))
-
-
-def shifts(found, expected, spread):
-    """Median offset of the found boundaries from the expected ones, for even and odd k."""
-    residual = {0: [], 1: []}
-    for k, (below, above) in found.items():
-        if below is not None and above is not None and above - below <= 2 * spread + 1e-9:
-            residual[k % 2].append(0.5 * (below + above) - expected[k])
-    both = residual[0] + residual[1]
-    common = float(np.median(both)) if both else 0.0
-    return {parity: float(np.median(values)) if values else common
-            for parity, values in residual.items()}
 
 
 def search(evaluate, expected, first=FIRST_CODE, last=LAST_CODE, resolution=RESOLUTION_PS,
            rounds=MAX_ROUNDS):
     """Bracket every boundary from first to last + 1 to the resolution.
 
-    evaluate(skews) returns the skews as placed and their codes. The first round puts two
-    skews about each expected boundary; later rounds move the rest by what the found ones
-    were off, and halve brackets up to twice the resolution.
+    evaluate(skews) returns the skews as placed and their codes. The first round puts one
+    skew at each expected boundary, and later rounds step towards each boundary from the
+    side its code showed, then cut the bracket to the resolution.
     """
     skews, codes = [], []
-    shift = {0: 0.0, 1: 0.0}
-    spread = FIRST_SPREAD_PS
+    stepped = {}
     for _ in range(rounds):
         found = brackets(skews, codes, first, last) if skews else \
             {k: (None, None) for k in range(first, last + 2)}
-        asks = proposals(found, expected, shift, spread, resolution)
+        asks = proposals(found, expected, stepped, resolution)
         if not asks:
             return found, skews, codes
         placed, more = evaluate(asks)
@@ -267,9 +261,6 @@ def search(evaluate, expected, first=FIRST_CODE, last=LAST_CODE, resolution=RESO
             raise MismatchError(f"{len(more)} codes for {len(asks)} skews")
         skews += list(placed)
         codes += list(more)
-        found = brackets(skews, codes, first, last)
-        shift = shifts(found, expected, FIRST_SPREAD_PS)
-        spread = resolution / 2
     found = brackets(skews, codes, first, last)
     wide = [k for k, (below, above) in found.items()
             if below is None or above is None or above - below > resolution + 1e-9]
@@ -338,8 +329,9 @@ def print_figures(results, first=FIRST_CODE, last=LAST_CODE, resolution=RESOLUTI
          "delvtrand from sigma_vt/sqrt(nfin), untrimmed; start from ref_buffer on the pad source, "
          "stop from a retime_ff on ck2; skews are stop minus start at the TDC pins, the "
          "reference of the loop's static phase error")
-    note(f"DNL of codes {first} to {last} against their mean width, boundaries "
-         f"bracketed to {resolution:g} ps; a code is the count of ones, as the logic reads it")
+    note(f"DNL of codes {first} to {last} against their mean width, where the loop locks within "
+         f"codes {tdc.CENTRE - LOCK_CODES} to {tdc.CENTRE + LOCK_CODES}; boundaries bracketed to "
+         f"{resolution:g} ps; a code is the count of ones, as the logic reads it")
     worst_dnl, worst_centre, bubbles = {}, {}, 0
     for result in results:
         seed = result["seed"]

@@ -12,6 +12,8 @@ from sitad import behavioural as bh
 from sitad import tdc_mismatch as mm
 
 LSB = 16.0
+COUNT = mm.LAST_CODE - mm.FIRST_CODE + 1
+BOUNDARIES = range(mm.FIRST_CODE, mm.LAST_CODE + 2)
 FIT = {"t0": 153.8e-12, "tb": 3.47e-12, "tx": 0.092e-12, "txx": -0.00001e-12,
        "tbx": 0.0003e-12, "b0": 19, "x0": 48}
 TIMING = {"ck2_rise": 29.7, "ck2_fall": 22.6, "ck2_rise_edge": 22.8, "ck2_fall_edge": 20.9,
@@ -42,8 +44,8 @@ def points_around(edges, gap=0.2):
 # DNL
 
 def test_equal_bins_give_zero_dnl():
-    print("nine equal codes of 16 ps")
-    skews, codes = points_around(boundaries_of([LSB] * 9))
+    print(f"{COUNT} equal codes of 16 ps")
+    skews, codes = points_around(boundaries_of([LSB] * COUNT))
     result = mm.dnl_of_points(skews, codes)
     assert result["lsb_ps"] == pytest.approx(LSB)
     assert all(value == pytest.approx(0.0, abs=1e-9) for value in result["dnl"].values())
@@ -51,22 +53,22 @@ def test_equal_bins_give_zero_dnl():
     assert result["missing"] == []
 
 
-@pytest.mark.parametrize("code", [4, 7, 11])
+@pytest.mark.parametrize("code", [mm.FIRST_CODE, 7, mm.LAST_CODE - 1])
 def test_one_wide_bin_and_its_shrunk_neighbour(code):
     print(f"code {code} 1.5 LSB wide, code {code + 1} 0.5 LSB")
-    widths = [LSB] * 9
-    widths[code - 4] += LSB / 2
-    widths[code - 3] -= LSB / 2
+    widths = [LSB] * COUNT
+    widths[code - mm.FIRST_CODE] += LSB / 2
+    widths[code - mm.FIRST_CODE + 1] -= LSB / 2
     skews, codes = points_around(boundaries_of(widths))
     result = mm.dnl_of_points(skews, codes)
     assert result["dnl"][code] == pytest.approx(0.5)
     assert result["dnl"][code + 1] == pytest.approx(-0.5)
     others = [value for key, value in result["dnl"].items() if key not in (code, code + 1)]
-    assert others == pytest.approx([0.0] * 7, abs=1e-9)
+    assert others == pytest.approx([0.0] * (COUNT - 2), abs=1e-9)
 
 
 def test_a_wider_line_moves_the_lsb_not_the_dnl():
-    skews, codes = points_around(boundaries_of([2 * LSB] * 9))
+    skews, codes = points_around(boundaries_of([2 * LSB] * COUNT))
     result = mm.dnl_of_points(skews, codes)
     assert result["lsb_ps"] == pytest.approx(2 * LSB)
     assert max(abs(value) for value in result["dnl"].values()) < 1e-9
@@ -74,7 +76,7 @@ def test_a_wider_line_moves_the_lsb_not_the_dnl():
 
 def test_a_code_never_seen_reads_minus_one():
     print("code 9 never read: its boundaries share one bracket")
-    edges = boundaries_of([LSB] * 9)
+    edges = boundaries_of([LSB] * COUNT)
     skews, codes = points_around(edges)
     kept = [(skew, code) for skew, code in zip(skews, codes) if code != 9]
     result = mm.dnl_of_points([skew for skew, _ in kept], [code for _, code in kept])
@@ -106,10 +108,11 @@ def test_a_falling_code_raises():
 
 
 def test_an_open_or_missing_boundary_raises():
-    skews, codes = points_around(boundaries_of([LSB] * 9))
+    skews, codes = points_around(boundaries_of([LSB] * COUNT))
     found = mm.brackets(skews, codes)
+    last = mm.LAST_CODE + 1
     with pytest.raises(mm.MismatchError):
-        mm.dnl({**found, 13: (found[13][0], None)})
+        mm.dnl({**found, last: (found[last][0], None)})
     with pytest.raises(mm.MismatchError):
         mm.dnl({k: value for k, value in found.items() if k != 6})
     with pytest.raises(mm.MismatchError):
@@ -214,7 +217,7 @@ def test_search_brackets_every_boundary_of_a_mismatched_tdc(seed):
     print("searching a TDC whose boundaries sit up to 8 ps from their expected places")
     rng = np.random.default_rng(seed)
     edges = {k: (k - 8.5) * 16.5 + rng.normal(0, 1.5) for k in range(1, 17)}
-    expected = {k: edges[k] + rng.uniform(-8.0, 8.0) for k in range(4, 14)}
+    expected = {k: edges[k] + rng.uniform(-8.0, 8.0) for k in BOUNDARIES}
     calls = []
 
     def counted(skews):
@@ -222,18 +225,41 @@ def test_search_brackets_every_boundary_of_a_mismatched_tdc(seed):
         return ideal_tdc(edges)(skews)
 
     found, skews, codes = mm.search(counted, expected)
-    for k in range(4, 14):
+    for k in BOUNDARIES:
         below, above = found[k]
         assert below < edges[k] <= above
         assert above - below <= mm.RESOLUTION_PS + 1e-9
     assert len(calls) <= mm.MAX_ROUNDS and sum(calls) == len(skews)
 
 
+@pytest.mark.parametrize("side", [1, -1])
+def test_proposals_step_from_the_side_the_code_showed(side):
+    print("steps of 1.6, 1.6 and 3.2 ps away from a first skew that fell on one side")
+    stepped = {}
+    asked = []
+    found = {8: (None, 0.0)} if side == 1 else {8: (0.0, None)}
+    for _ in range(3):
+        asks = mm.proposals(found, {8: 0.0}, stepped, resolution=1.6)
+        assert len(asks) == 1
+        asked.append(asks[0])
+        found = {8: (None, asks[0])} if side == 1 else {8: (asks[0], None)}
+    assert asked == pytest.approx([-side * 1.6, -side * 3.2, -side * 6.4])
+
+
+def test_proposals_ask_the_expected_boundary_and_cut_narrow_brackets():
+    assert mm.proposals({8: (None, None)}, {8: 2.5}, {}, resolution=1.6) == [2.5]
+    assert mm.proposals({8: (-20.0, 20.0)}, {8: 2.5}, {}, resolution=1.6) == [2.5]
+    assert mm.proposals({8: (0.0, 4.5)}, {8: 9.0}, {}, resolution=1.6) == \
+        pytest.approx([1.5, 3.0])
+    assert mm.proposals({8: (0.0, 3.2)}, {8: 0.0}, {}, resolution=1.6) == pytest.approx([1.6])
+    assert mm.proposals({8: (0.0, 1.6)}, {8: 0.0}, {}, resolution=1.6) == []
+
+
 def test_search_finds_a_missing_code():
     print("code 9 only 0.5 ps wide: it reads as missing or nearly so")
     edges = {k: (k - 8.5) * 16.5 for k in range(1, 17)}
     edges[10] = edges[9] + 0.5
-    found, _, _ = mm.search(ideal_tdc(edges), {k: edges[k] for k in range(4, 14)})
+    found, _, _ = mm.search(ideal_tdc(edges), {k: edges[k] for k in BOUNDARIES})
     result = mm.dnl(found)
     assert result["dnl"][9] < -0.9
 
@@ -241,17 +267,18 @@ def test_search_finds_a_missing_code():
 def test_search_fails_when_it_cannot_bracket():
     flat = lambda skews: (list(skews), [8] * len(skews))  # noqa: E731
     with pytest.raises(mm.MismatchError):
-        mm.search(flat, {k: (k - 8.5) * 16.5 for k in range(4, 14)})
+        mm.search(flat, {k: (k - 8.5) * 16.5 for k in BOUNDARIES})
     short = lambda skews: (list(skews), [8] * (len(skews) - 1))  # noqa: E731
     with pytest.raises(mm.MismatchError):
-        mm.search(short, {k: (k - 8.5) * 16.5 for k in range(4, 14)})
+        mm.search(short, {k: (k - 8.5) * 16.5 for k in BOUNDARIES})
 
 
 def test_predictions_follow_the_flop_inputs_and_clock():
     lead = {"input_ps": [20.0 + 16.0 * k for k in range(16)], "clock_ps": 120.0, "step_ps": 16.0}
     expected = mm.predictions(lead)
     assert expected[8] == pytest.approx(20.0 + 16.0 * 7 - 120.0 - mm.APERTURE_STEPS * 16.0)
-    assert expected[13] - expected[4] == pytest.approx(9 * 16.0)
+    assert expected[mm.LAST_CODE + 1] - expected[mm.FIRST_CODE] == pytest.approx(COUNT * 16.0)
+    assert sorted(expected) == list(BOUNDARIES)
 
 
 # Seeded decks
