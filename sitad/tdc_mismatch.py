@@ -32,7 +32,7 @@ MAX_STEP_PS = 5.0
 # Under mismatch at ss the boundaries then fell within about 2 ps (one sigma) of the guess.
 APERTURE_STEPS = 1.1
 RESOLUTION_PS = 1.6
-MAX_ROUNDS = 6
+MAX_ROUNDS = 8  # a boundary 10 ps from its guess takes six at 1.6 ps
 LEAD_TAIL_PS = 300.0  # the flop clock follows the stop pin by about 130 ps at ss
 
 DRAW = re.compile(r"^\s*\d+\s*:\s*(n\S+)\s.*?\bnfin=(\d+)\s.*?\bdelvtrand=\s*(\S+)", re.I | re.M)
