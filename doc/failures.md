@@ -69,6 +69,10 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Operating point of the driver flops.** Gmin stepping failed on the floating nodes of the flops that drive the TDC bench, and source stepping left one at 0.42 V. Those nodes start where the low inputs leave them.
 
+**DNL under mismatch at ss.** The tdc_mismatch bench read 0.635 LSB at seed 6, code 9, against the 0.5 LSB limit. The complement line walked 7 to 15 ps from the main line over the 2-fin stages, so each flop's inputs crossed far from mid supply (0.13 to 0.23 V on even flops, 0.43 to 0.50 V on odd ones), and the sense amplifier's sampling instant moves about -26 ps a volt of that level. The attempts, each at ss over the eight seeds (codes 5 to 11, 5 ps step): (1) both lines at 8 fins with the loads raised for the same step, 0.597 LSB on the first six seeds, the lines still 3 to 9 ps apart; (2) the same with a pair of one-fin inverters tying each tap to its complement, 0.447 LSB, with every crossing level at 0.30 to 0.35 V; (3) the same with the last replica load re-centring code 8, 0.405 LSB at seed 2, code 6. What remains is each flop's own offset, about 1.7 ps one-sigma. The couplers add 64 devices to the TDC (now 453) and raise its power at tt from 12 to 31 uW.
+
+**First pair of a run read a code high.** After the line was retuned, tdc.measure found code 8 at -3.99 ps and code 7 at -3.64 ps at tt. The first pair of every transient read one code high up to about 0.4 ps inside a boundary, on the earlier circuit too. Each batch of pairs now starts with a lone start edge.
+
 ## Divider
 
 **Operating point of the dynamic nodes.** Gmin stepping, source stepping and the transient operating point all failed on div2's floating nodes. The chain deck starts every node at 0 V and ramps the supply over 100 ps.
