@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -697,34 +696,13 @@ def check_settling_deck(text):
 # Runs
 
 def start_deck(deck, workdir, name):
-    """Start ngspice on one deck in its own folder, as spice.run does, without waiting."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    osdi = spice.pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (workdir / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
-    (workdir / f"{name}.sp").write_text(deck)
-    log = open(workdir / f"{name}.log", "w")
-    proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
-                            stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    return {"proc": proc, "log": log, "workdir": workdir, "name": name, "begun": time.time()}
+    """Start ngspice on one deck in its own folder without waiting."""
+    return spice.start(deck, workdir, name)
 
 
 def finish_deck(job):
-    """Wait for one started deck; return its log, CPU seconds and wall seconds.
-
-    The CPU time is that of this ngspice alone, so runs that overlap are counted apart.
-    """
-    _, status, usage = os.wait4(job["proc"].pid, 0)
-    job["proc"].returncode = os.waitstatus_to_exitcode(status)
-    wall = time.time() - job["begun"]
-    job["log"].close()
-    path = job["workdir"] / f"{job['name']}.log"
-    text = path.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if spice.FATAL.search(line)]
-    if job["proc"].returncode != 0 or bad:
-        raise spice.SimulationError(f"ngspice failed on {job['workdir'] / job['name']}.sp "
-                                    f"(exit {job['proc'].returncode}): " + "; ".join(bad[:5]))
-    return text, usage.ru_utime + usage.ru_stime, wall
+    """Wait for one started deck; return its log, CPU seconds and wall seconds."""
+    return spice.finish(job)
 
 
 def run_side_by_side(jobs):

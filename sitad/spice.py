@@ -1,5 +1,6 @@
 """Running ngspice on the project's decks and reading its raw files."""
 
+import fcntl
 import os
 import re
 import subprocess
@@ -126,30 +127,78 @@ FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|stepping failed|\bf
                    r"aborted|fatal|cannot|can't find|unknown subckt|could not find|no such)")
 
 
-def run(deck, workdir, name):
-    """Run one deck in workdir; return (log text, seconds of CPU). Any ngspice error raises.
+def slot_count():
+    """Simulations that may run at once: one a core that this process may use."""
+    count = os.environ.get("SITAD_SLOT_COUNT")
+    return int(count) if count else max(1, len(os.sched_getaffinity(0)))
 
-    The CPU is read from this ngspice process's own resource usage, because a bench's thread
-    pool may finish other simulations while this one runs.
+
+def take_slot(folder=None, count=None, poll=0.2):
+    """Lock one of count slot files and return its descriptor, waiting while all are held.
+
+    Every bench of a run shares the slots in build/slots, so the simulations of all of them
+    together never outnumber the cores. The descriptor goes to the ngspice process, whose
+    exit frees the slot.
     """
+    folder = Path(folder or os.environ.get("SITAD_SLOTS") or ROOT / "build" / "slots")
+    folder.mkdir(parents=True, exist_ok=True)
+    count = count or slot_count()
+    while True:
+        for index in range(count):
+            descriptor = os.open(folder / f"slot{index}", os.O_RDWR | os.O_CREAT, 0o644)
+            try:
+                fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return descriptor
+            except BlockingIOError:
+                os.close(descriptor)
+        time.sleep(poll)
+
+
+def start(deck, workdir, name):
+    """Start ngspice on one deck in workdir once a slot is free, without waiting for it."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
-    deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(deck)
-    log_path = workdir / f"{name}.log"
-    with open(log_path, "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = log_path.read_text(errors="replace")
+    (workdir / f"{name}.sp").write_text(deck)
+    slot = take_slot()
+    try:
+        log = open(workdir / f"{name}.log", "w")
+        try:
+            proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
+                                    stderr=subprocess.STDOUT, pass_fds=(slot,),
+                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except OSError:
+            log.close()
+            raise
+    finally:
+        os.close(slot)
+    return {"proc": proc, "log": log, "workdir": workdir, "name": name, "begun": time.time()}
+
+
+def finish(job):
+    """Wait for one started deck; return its log, CPU seconds and wall seconds. Any ngspice
+    error raises.
+
+    The CPU is read from this ngspice process's own resource usage, because a bench's thread
+    pool may finish other simulations while this one runs.
+    """
+    _, status, usage = os.wait4(job["proc"].pid, 0)
+    job["proc"].returncode = os.waitstatus_to_exitcode(status)
+    wall = time.time() - job["begun"]
+    job["log"].close()
+    deck_path = job["workdir"] / f"{job['name']}.sp"
+    text = (job["workdir"] / f"{job['name']}.log").read_text(errors="replace")
     bad = [line for line in text.splitlines() if FATAL.search(line)]
-    if proc.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck_path} (exit {proc.returncode}): "
+    if job["proc"].returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck_path} (exit {job['proc'].returncode}): "
                               + "; ".join(bad[:5]))
+    return text, usage.ru_utime + usage.ru_stime, wall
+
+
+def run(deck, workdir, name):
+    """Run one deck in workdir; return (log text, seconds of CPU). Any ngspice error raises."""
+    text, cpu, _ = finish(start(deck, workdir, name))
     return text, cpu
 
 
