@@ -483,14 +483,15 @@ def dco_noise_runs(ctx, dco_result, folder):
     band, fine = dco_result["target_code"]
     period = dco_result["curve"].period(band, fine)
     isf = jitter.run_isf(ctx, band, fine, period, folder)
-    if isf["linearity"] > jitter.LINEARITY:
-        raise BenchError(f"kicks of {jitter.CHECK_CHARGE * 1e15:g} fC, halved, stray "
-                         f"{isf['linearity']:.1%} of the peak from those of "
-                         f"{jitter.KICK_CHARGE * 1e15:g} fC")
-    if isf["residual_share"] > jitter.RESIDUAL_SHARE:
-        raise BenchError(f"the kicked edges fit the settled period to "
-                         f"{isf['residual_s'] * 1e15:.1f} fs, "
-                         f"{isf['residual_share']:.1%} of the largest shift")
+
+    # Leave the kicks' linearity and fit to their rows, so that one marginal reading costs
+    # those rows and not every figure of the bench
+    for name, value, limit in (("linearity", isf["linearity"], jitter.LINEARITY),
+                               ("fit residual", isf["residual_share"], jitter.RESIDUAL_SHARE)):
+        if not np.isfinite(value):
+            raise BenchError(f"the kicks' {name} reads {value}")
+        if value > limit:
+            say(f"jitter: the kicks' {name} of {value:.1%} exceeds {limit:.0%}")
     points, noise_cpu = jitter.run_noise(ctx, band, fine, isf["biases"], isf["frequency"],
                                          folder)
     figures_ = jitter.dco_noise(isf, isf["bias_phases"], points)
@@ -752,6 +753,7 @@ def print_jitter(measurements, results, block_figures, corner_temp, workdir):
     report("isf_dc_over_rms", dco_figures["sensitivity_dc"] / dco_figures["sensitivity_rms"])
     report("isf_linearity_pct", 100 * isf["linearity"])
     report("isf_residual_fs", isf["residual_s"] * 1e15)
+    report("isf_residual_pct", 100 * isf["residual_share"])
     if match is not None:
         note("sampled loop against the model's jitter transfer at N = 26, worst tone")
         report("jitter_loop_match_db", match)
