@@ -279,6 +279,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
        worst to the static phase error limit, and a make target runs the settling run at the
        worst seed.
      - tdc_mismatch bench at ss, eight seeds (row tdc_code8_centre); `make settling-seed` at the
-       worst seed (doc/runs/settling_seed4_ss.txt): the centre moved 4.31 ps and the static phase
-       error 4.27 ps, one for one
+       worst seed, seed 6 (doc/runs/settling_seed6_ss.txt): code 8 runs from -17.1 to +2.6 ps
+       with its centre at -7.3 ps, and the loop settled at -13.3 ps, inside code 8 and within
+       the 20 ps limit. The loop settles anywhere inside code 8, so the centre alone does not
+       bound the error; code 8's far edge does (17.1 ps at this seed)
      - run
