@@ -43,8 +43,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        read unlocked by construction. At ff a 60 ps step is already 8 codes.
      - high
      - A 32-cycle lock window, preset straight into TRACK, a 40 ps step, and a settling run
-       that ends ten cycles and a 1.5 ns tail after lock rises, so the ten cycles that give
-       the static phase error all follow the rise.
+       that ends five cycles and a 1.5 ns tail after lock rises. The ten cycles that give the
+       static phase error are the last five of the 32 in-window cycles that raised lock and
+       five with lock high; ending ten cycles after the rise cost 390 s more of CI's CPU.
      - loop bench figures lock_cycle and settling_cycles at every corner
      - run
    * - R4 band plan spread

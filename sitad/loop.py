@@ -34,9 +34,10 @@ PAD_FARAD = 10e-15
 LOAD_FARAD = 20e-15
 
 # Run lengths, in reference cycles from the first reference edge, which follows reset release.
-# A settling run stops ten cycles and a tail after lock rises, so its last ten cycles, which give
-# the static phase error, all follow the rise.
-SETTLING_AFTER_LOCK = 10
+# A settling run stops five cycles and a tail after lock rises. Its last ten cycles, which give
+# the static phase error, are then the last five of the 32 in-window cycles that raised lock
+# and five with lock high; five more cycles cost 390 s of CI's CPU over the three corners.
+SETTLING_AFTER_LOCK = 5
 SETTLING_CYCLES = 80
 FULL_CYCLES = 80
 SWAP_CYCLES = 50

@@ -29,8 +29,9 @@ behind the rows are these:
   runs two loop runs side by side. The settling run has the DCO, div2, divcount and the flops
   that capture the counter behavioural, fitted to the block runs, with ref_buffer, the TDC and
   the divided edge's retime_ff on transistors. It starts from a fast start a quarter of a TDC
-  step into code 10 and ends ten cycles and a short tail after lock rises, and the static phase
-  error is read over those ten cycles. The transistor run has every block on transistors for 10
+  step into code 10 and ends five cycles and a short tail after lock rises, and the static
+  phase error is read over its last ten cycles (five before the rise, inside the 32 in-window
+  cycles that raise lock, and five after). The transistor run has every block on transistors for 10
   reference edges from reset release and a phase step of about five TDC steps. It gives the
   count and correction checks, the power and the spur, and the model is run from its start for
   model_error_pct.
