@@ -128,15 +128,9 @@ FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|stepping failed|\bf
 
 
 def slot_count():
-    """Simulations that may run at once: half the cores that this process may use, and two
-    at least.
-
-    With a simulation on every core of this machine the same deck took up to 30% more CPU
-    than with half of them busy, from the cores' shared caches and memory, and the Python
-    side of the benches needs cores of its own.
-    """
+    """Simulations that may run at once: one a core that this process may use."""
     count = os.environ.get("SITAD_SLOT_COUNT")
-    return int(count) if count else max(2, len(os.sched_getaffinity(0)) // 2)
+    return int(count) if count else max(1, len(os.sched_getaffinity(0)))
 
 
 def take_slot(folder=None, count=None, poll=0.2):
