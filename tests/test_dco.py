@@ -8,19 +8,9 @@ import pytest
 from sitad import dco, measure
 from sitad.junction import junction
 
+from raw_files import write_raw
+
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def write_raw(path, columns):
-    """Write columns as an ngspice binary raw file of one real plot."""
-    names = list(columns)
-    points = len(columns[names[0]])
-    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
-    header.append("Binary:")
-    data = np.column_stack([columns[name] for name in names]).astype("<f8")
-    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
 
 
 def chirp(frequencies, window_s, step_s=0.5e-12, vdd=0.7):

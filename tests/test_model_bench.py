@@ -11,6 +11,8 @@ from sitad import dco, model_bench, spice
 from sitad.measure import MeasurementError
 from sitad.model_bench import BenchError
 
+from raw_files import write_raw
+
 
 def test_temperature_moves_only_the_temp_line():
     print("the corner at 105 C keeps its process, supply and parameters")
@@ -165,16 +167,6 @@ def test_time_step_follows_the_period_below_the_loop_limit():
     assert model_bench.code_step_s(300e-12, 0.2e-12) == pytest.approx(3e-12)
     for period in (140e-12, 300e-12):
         assert model_bench.code_step_s(period, 0.06e-12) == pytest.approx(1.32e-12)
-
-
-def write_raw(path, columns):
-    """Write columns as an ngspice binary raw file of one real plot."""
-    names = list(columns)
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(columns[names[0]])}",
-              "Variables:"] + [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
-    data = np.column_stack([columns[name] for name in names]).astype("<f8")
-    path.write_bytes(("\n".join(header + ["Binary:"]) + "\n").encode() + data.tobytes())
 
 
 def fake_spice(monkeypatch, waves):
@@ -332,7 +324,6 @@ def test_code_runs_size_each_code_from_the_ends(tmp_path, monkeypatch):
     assert lsb == pytest.approx(148e-12 / (63 * 36 + 96))
     assert period == pytest.approx(60e-12 + 148e-12 * 32 / (63 + 96 / 36))
     assert set(runs.results()) == set(model_bench.TEMPERATURE_CODES)
-
 
 
 def test_noise_runs_are_sized_from_the_dco_spectra():

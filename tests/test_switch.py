@@ -9,20 +9,10 @@ import pytest
 from sitad import junction, spice, switch
 from sitad.measure import MeasurementError
 
+from raw_files import write_raw
+
 ROOT = Path(__file__).resolve().parent.parent
 DCO = (ROOT / "circuits" / "dco.sp").read_text()
-
-
-def write_raw(path, columns):
-    """Write columns as an ngspice binary raw file of one real plot."""
-    names = list(columns)
-    points = len(columns[names[0]])
-    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
-    header.append("Binary:")
-    data = np.column_stack([columns[name] for name in names]).astype("<f8")
-    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
 
 
 def square(period, stop, vdd=0.7, step=0.1e-12, edge=20e-12):
