@@ -59,9 +59,10 @@ behind the rows are these:
 
 Runs:
 - **CI**: `.ci/run` on a clean clone with an empty HOME, 2026-12-21, on this 8-core machine.
-  It took 43 minutes (2,592 s) of wall time and 10,325 s of CPU (the budget is 11,000 s),
-  and its `signoff run signoff/sitad.toml` ended SIGNOFF OPEN, with every failing row in
-  signoff/pending and the planted circuit slip caught.
+  Its `make check` passed and its `signoff run signoff/sitad.toml` ended SIGNOFF OPEN, with
+  every failing row in signoff/pending and all three planted faults caught. The run as a whole
+  failed, because it took 12,498 s of CPU against the budget of 11,000 s (2,484 s of wall
+  time). See the CPU paragraph below the table.
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
@@ -73,30 +74,35 @@ Runs:
 | band_overlap | at least 25% | 64.2 | 64.3 | 64.0 | schematic DCO with its loads (model bench) | met |
 | lock_typical | at least 1 | 1 | | | settling run and transistor run | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | met |
-| static_phase_error | at most 20 ps | 2.40 | 3.77 | 3.41 | settling run, at the boosted gains | met |
-| reference_spur | at most -35 dBc | -76.9 | -69.3 | -84.1 | schematic, transistor run | met |
-| power | at most 30 mW (tt) | 3.11 | (1.92) | (4.89) | schematic, transistor run | met |
-| model_agreement | at most 20% | 8.2 | 23.5 | 2.9 | model against the transistor run | missed at ss, pending |
+| static_phase_error | at most 20 ps | 3.50 | 4.73 | 3.50 | settling run, at the boosted gains | met |
+| reference_spur | at most -35 dBc | -78.7 | -69.2 | -87.8 | schematic, transistor run | met |
+| power | at most 30 mW (tt) | 3.13 | | | schematic, transistor run | met |
+| model_agreement | at most 20% | 8.2 | 23.7 | 2.1 | model against the transistor run | missed at ss, pending |
 | lock_time | at most 3 us | 2.16 | 2.04 | 2.26 | model | met |
 | ramp_lock | at most 0 drops | 0 | 0 | 0 | model | met |
-| hop_error | at most 0.25 UI | 0.058 | 0.095 | 0.044 | model | met |
-| jitter | at most 5 ps | | | | estimate from simulated sensitivities and device noise, not built yet | pending |
-| jitter_stretch | at most 4 ps (stretch) | | | | estimate, not built yet | pending |
-| peaking_stretch | at most 1 dB (stretch) | 0.70 | 0.74 | 0.65 | model, worst over N | met |
-| tdc_dnl | at most 0.5 LSB (ss) | | | | tdc_mismatch bench, not built yet | pending |
-| logic_bench | 0 failures | | | | logic bench, not built yet | pending |
-| logic_reset | 0 unknown outputs | | | | logic bench, not built yet | pending |
-| logic_setup_slack | at least 0 ps | | | | flow bench, not built yet | pending |
-| logic_hold_slack | at least 0 ps | | | | flow bench, not built yet | pending |
-| logic_route | 0 violations | | | | flow bench, not built yet | pending |
+| hop_error | at most 0.25 UI | 0.057 | 0.074 | 0.051 | model | met |
+| jitter | at most 5 ps | 2.70 | 3.79 | 2.04 | estimate from simulated sensitivities and BSIM-CMG default device noise, model | met |
+| jitter_stretch | at most 4 ps (stretch) | 2.70 | 3.79 | 2.04 | estimate, as above | met |
+| peaking_stretch | at most 1 dB (stretch) | 0.68 | 0.69 | 0.66 | model, worst over N | met |
+| tdc_dnl | at most 0.5 LSB (ss) | | 0.405 | | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
+| logic_bench | 0 failures | 0 | | | logic bench, model on the recorded blocks of tt, ss and ff | met |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus reset test of the logic bench | met |
+| logic_setup_slack | at least 0 ps | | | | flow bench, not built yet | not built, pending |
+| logic_hold_slack | at least 0 ps | | | | flow bench, not built yet | not built, pending |
+| logic_route | 0 violations | | | | flow bench, not built yet | not built, pending |
 | counter_direction_slow (project) | -1.25 to -0.75 | -1 | -1 | -1 | schematic divider driven by the DCO, logic's count module | met |
 | counter_direction_fast (project) | 0.75 to 1.25 | +1 | +1 | +1 | schematic divider driven by the DCO, logic's count module | met |
 | hop_inside_fine_bank (project) | at most 48 LSB | 34.34 | 34.13 | 34.14 | schematic DCO around the preset band (loop bench) | met |
 | band_step_deviation (project) | at most 1 LSB | 0.042 | 0.046 | 0.034 | schematic DCO, carries measured directly (model bench) | met |
-| band_step_deviation_tt (project) | at most 1 LSB | 0.042 | | | schematic DCO, carries measured directly (model bench) | met |
-| loop_bandwidth (project) | 3 to 5 MHz | 4.02 to 4.16 | 4.40 to 4.51 | 3.47 to 3.49 | model, N = 22 to 28 | met |
+| band_step_deviation_ff (project) | at most 1 LSB (ff) | | | 0.034 | as above, the planted slip's row | met |
+| loop_bandwidth (project) | 3 to 5 MHz | 4.07 to 4.14 | 4.43 to 4.62 | 3.39 to 3.46 | model, N = 22 to 28 | met |
+| lsb_weight (project) | 0.9964 to 1.0036 | 0.99949 | 0.99979 | 0.99914 | schematic coarse cells on the DCO's ring inverters (switch bench) | met |
+| lsb_weight_tt (project) | 0.9964 to 1.0036 (tt) | 0.99949 | | | as above, the planted slip's row | met |
+| tdc_code8_centre (project) | at most 20 ps (ss) | | 7.00 | | schematic TDC, eight mismatch seeds (tdc_mismatch bench) | met |
+| isf_linearity (project) | at most 10% | 2.5 | 2.3 | 7.3 | schematic DCO, kicks of two sizes (jitter estimate) | met |
+| isf_fit (project) | at most 5% | 0.52 | 1.30 | 3.29 | schematic DCO, kicked edges against the settled period | met |
 
-The settling run ends at cycle 46, inside the 64 cycles of acquisition gains that follow its
+The settling run ends at cycle 39, inside the 64 cycles of acquisition gains that follow its
 fast start, so its static phase error is read at the boosted gains. No run with the transistor
 TDC reads it at the tracking gains yet. A run past the boost would cost about 600 s of CPU a
 corner more, and signoff/pending lists it.
@@ -106,11 +112,21 @@ met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.1
 first 24 ns after a start from 0 V while the block runs read each code in its first 2 ns.
 doc/failures.md records the three attempts.
 
-In the same CI run the loop bench took 2,326 to 2,420 s of CPU a corner, over its plan of
-1,500 s, and the model bench 670 to 718 s. The planted circuit slip fault_circuit_model
-(tests/faults/dco_mt_ninth_unit.patch, a ninth unit in every thermometer cell of the DCO) was
-caught by band_step_deviation_tt at 25.4 fine LSB in a rerun of the model bench at tt, which
-took 847 s of CPU.
+In the same CI run the loop bench took 2,525 to 2,623 s of CPU a corner (the settling run
+978 to 1,011 s, the transistor run 822 to 957 s, the direction check 309 to 322 s), the model
+bench 828 to 873 s, the tdc_mismatch bench 817 s at ss, and the logic bench 90 s. The same
+simulations cost more CPU on some runs of this machine than on others: one fixed DCO deck took
+6.4 s alone at midday and 10.4 to 12.1 s later the same day with the machine half idle. The
+TDC's couplers, which the DNL under mismatch needed, added 64 devices to every TDC run, so
+the settling run grew by about a sixth. The run is over its budget, and signoff/pending lists
+the CPU budget with its figure.
+
+The planted slips were caught in the same run: fault_circuit_model
+(tests/faults/dco_mt_ninth_unit.patch, a ninth unit in every thermometer cell of the DCO) by
+band_step_deviation_ff in a rerun of the model bench at ff, fault_circuit
+(tests/faults/dco_lb0_two_units.patch, a second unit in the LSB cell) by lsb_weight_tt, and
+fault_logic (tests/faults/hop_offset_sign.patch, the hop offset applied with the wrong sign) by
+logic_bench.
 
 Other figures of the same CI run are given in doc/datasheet.md. The band records at
 wire_scale 2 keep a worst band-step deviation of 0.28 fine LSB and an overlap of 55.8% or more

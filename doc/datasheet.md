@@ -81,9 +81,10 @@ cycles instead of 128.
 ## Performance
 
 The rows of the specification, with their status, are in the README's results table. The
-figures below are the block and model figures behind them. Runs: **CI** is the sign-off run
-of `.ci/run` on 2026-12-21 (loop bench and model bench at each corner); **bands** is
-`make dco-bands` on 2026-12-21. Nothing below includes mismatch.
+figures below are the block and model figures behind them. Runs: **CI** is the last sign-off
+run of `.ci/run` on 2026-12-21 (every bench at each of its corners), whose signoff run ended
+SIGNOFF OPEN and which went over its CPU budget; **bands** is `make dco-bands` on 2026-12-21.
+Nothing below includes mismatch, except the TDC under mismatch.
 
 ### DCO (schematic)
 
@@ -107,19 +108,19 @@ of `.ci/run` on 2026-12-21 (loop bench and model bench at each corner); **bands*
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| TDC step (ps) | 11.04 | 16.47 | 7.80 | CI (loop bench) |
-| TDC code 8 boundaries (ps, stop after start) | -6.00, +5.63 | -7.07, +10.42 | -4.30, +2.89 | CI (loop bench) |
-| TDC step at 0 and 105 °C (ps) | 10.78, 11.67 | 15.28, 16.47 | 7.80, 8.45 | CI (model bench) |
+| TDC step (ps) | 11.04 | 16.50 | 7.81 | CI (loop bench) |
+| TDC code 8 boundaries (ps, stop after start) | -5.42, +5.62 | -7.10, +8.79 | -3.75, +3.84 | CI (loop bench) |
+| TDC step at 0 and 105 °C (ps) | 10.78, 11.69 | 15.24, 16.50 | 7.81, 8.47 | CI (model bench) |
 | Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
 | Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
-| Static phase error (settling run, at the boosted gains after its fast start, ps) | +2.40 | -3.77 | -3.41 | CI |
-| Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 87.6 (5.32) | 40.4 (5.18) | CI |
-| Reference spur at 6.5 GHz (transistor run, dBc) | -76.9 | -69.3 | -84.1 | CI |
-| Power at 6.5 GHz, all blocks (transistor run, mW) | 3.114 | 1.916 | 4.891 | CI |
+| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.50 | 4.73 | 3.50 | CI |
+| Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 86.9 (5.27) | 41.1 (5.26) | CI |
+| Reference spur at 6.5 GHz (transistor run, dBc) | -78.7 | -69.2 | -87.8 | CI |
+| Power at 6.5 GHz, all blocks (transistor run, mW) | 3.132 | 1.934 | 4.911 | CI |
 | of which divider (mW) | 0.020 | 0.019 | 0.022 | CI |
-| of which TDC (mW) | 0.013 | 0.012 | 0.014 | CI |
+| of which TDC (mW) | 0.031 | 0.030 | 0.034 | CI |
 | of which reference and output buffers (mW) | 0.091 | 0.080 | 0.104 | CI |
-| Model against the transistor run, worst cycle (% of the step) | 8.2 | 23.5 | 2.9 | CI |
+| Model against the transistor run, worst cycle (% of the step) | 8.2 | 23.7 | 2.1 | CI |
 
 ### Model
 
@@ -134,20 +135,125 @@ that the model bench measured at its corner and at 0 and 105 °C.
 | Lock drops on a refused write of N | 0 | 0 | 0 | CI |
 | Band hops over the 0 to 105 to 0 °C ramp, all N | 30 | 19 | 51 | CI |
 | Lock drops over the ramp | 0 | 0 | 0 | CI |
-| Peak phase error at a hop (output periods) | 0.058 | 0.095 | 0.044 | CI |
-| Loop bandwidth over N = 22 to 28 (MHz) | 4.02 to 4.16 | 4.40 to 4.51 | 3.47 to 3.49 | CI |
-| Jitter peaking, worst over N (dB) | 0.70 | 0.74 | 0.65 | CI |
+| Peak phase error at a hop (output periods) | 0.057 | 0.074 | 0.051 | CI |
+| Loop bandwidth over N = 22 to 28 (MHz) | 4.07 to 4.14 | 4.43 to 4.62 | 3.39 to 3.46 | CI |
+| Jitter peaking, worst over N (dB) | 0.68 | 0.69 | 0.66 | CI |
 
-Not yet given: jitter and phase noise (estimates from simulated sensitivities and device noise,
-once the estimate is built), TDC linearity under mismatch, and the logic's timing after place
-and route. signoff/pending lists each.
+### Jitter (estimate)
 
-The range ends hold at the four crossings of the specification's ranges (bands, wire_scale 1
-and 2): band 0 at fine 0 reaches 8.43 GHz or more and band 63 at fine 96 stays at 4.02 GHz or
-less (doc/runs/dco_crossings.txt).
+Every figure in this table is an estimate from simulated sensitivities and device noise, not a
+measured jitter. The impulse sensitivity comes from charge kicks on one node of the schematic
+ring at the code for 6.5 GHz, with div2 and the output buffer on osc, and the device noise from
+.noise with the ring held at twelve points of its cycle. The kit's model cards carry no noise
+parameters, so the BSIM-CMG defaults apply. The loop's shaping uses the logic's reset gains at
+N = 26, and the model run adds seeded white and flicker frequency noise of the DCO with the same
+spectra to the edge-by-edge loop with the logic. Integrated from 10 kHz to 100 MHz at 6.5 GHz.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| jitter_ps, the larger of the two below | 2.70 | 3.79 | 2.04 | CI (model bench) |
+| Integrated estimate, dither on | 1.09 | 1.68 | 0.75 | CI (model bench) |
+| of which DCO | 0.51 | 0.66 | 0.43 | CI (model bench) |
+| of which TDC quantization (white, step^2/12) | 0.70 | 1.11 | 0.46 | CI (model bench) |
+| of which fine-code quantization, dither on | 0.65 | 1.07 | 0.39 | CI (model bench) |
+| Fine-code quantization, dither off | 2.13 | 3.38 | 1.40 | CI (model bench) |
+| Model run with DCO noise, dither on (ratio to the estimate) | 2.70 (2.49) | 3.79 (2.26) | 2.04 (2.74) | CI (model bench) |
+| Model run with DCO noise, dither off | 4.52 | 6.76 | 3.07 | CI (model bench) |
+| Free-running DCO phase noise at 1 MHz (dBc/Hz) | -93.1 | -90.7 | -95.2 | CI (model bench) |
+| DCO flicker corner (kHz) | 666 | 410 | 769 | CI (model bench) |
+| Kick linearity, stray of the halved larger kicks (% of the peak, row at most 10) | 2.5 | 2.3 | 7.3 | CI (model bench) |
+
+jitter_ps, which the specification's row holds, is the larger of the integrated estimate and
+the model run. The two differ because the TDC's middle code is one step wide and the DCO's own
+noise is too small to spread the codes, so the loop wanders slowly across that code, which the
+estimate's white quantization misses. The fine-code dither is on at reset; without it the
+fine code's share alone exceeds 1 ps at every corner. doc/plots/phase_noise_tt.png shows the
+phase noise by source at tt.
+
+### TDC under mismatch (schematic, ss)
+
+The tdc_mismatch bench runs the TDC with ref_buffer and the divided-edge flop as its drivers at
+eight fixed seeds, each device's threshold drawn from sigma_vt / sqrt(nfin), untrimmed. It reads
+the boundaries of codes 5 to 11 to 1.6 ps at a 5 ps time step.
+
+| Figure | ss | Run |
+|---|---|---|
+| Worst DNL over seeds and codes (LSB), seed 2, code 6, read to within 0.081 LSB | 0.405 | CI |
+| Worst distance of code 8's centre from zero skew (ps), seed 6 | 7.00 | CI |
+| Bubbles in the thermometer word, every seed | 0 | CI |
+| Seeds, pairs | 1 to 8, 196 | CI |
+
+A run of seed 2 at a 3 ps step with 1.6 ps brackets read 0.488 LSB, and at 5 ps with 0.8 ps
+brackets 0.440 LSB, so the worst DNL lies near 0.44 to 0.49 LSB and its margin is small.
+
+The loop settles anywhere inside code 8, so code 8's far edge, not its centre, bounds the
+static phase error under mismatch. The settling run at seed 6 (`make settling-seed`,
+doc/runs/settling_seed6_ss.txt, schematic TDC with mismatch, behavioural DCO and dividers)
+locked at cycle 34 and settled at -13.3 ps, inside code 8 (-17.1 to +2.6 ps at that seed).
+
+### Coarse bank switch (schematic)
+
+The switch bench reads each cell on the DCO's ring inverters at 6.5 GHz, on all three nodes on
+one control line, with the rest of each node's banks lumped so that the ring holds its period.
+The chosen width is 52 fins, which matches the fine unit's time constant.
+
+| Switch fins | Off capacitance (fF) tt / ss / ff | On resistance (Ohm) tt / ss / ff | Effective step (fF) tt / ss / ff |
+|---|---|---|---|
+| 13 | 0.465 / 0.470 / 0.458 | 404 / 553 / 323 | 7.54 / 7.72 / 6.97 |
+| 26 | 0.740 / 0.742 / 0.737 | 202 / 277 / 162 | 7.75 / 8.35 / 7.00 |
+| 39 | 0.998 / 0.996 / 0.995 | 135 / 184 / 108 | 7.64 / 8.35 / 6.84 |
+| 52 | 1.241 / 1.237 / 1.237 | 101 / 138 / 81 | 7.46 / 8.23 / 6.64 |
+| 78 | 1.684 / 1.682 / 1.674 | 67 / 92 / 54 | 7.09 / 7.89 / 6.25 |
+| 104 | 2.080 / 2.084 / 2.059 | 50 / 69 / 40 | 6.72 / 7.55 / 5.88 |
+
+| Cell figure | tt | ss | ff |
+|---|---|---|---|
+| LSB cell (one unit) step (fF) | 7.463 | 8.227 | 6.638 |
+| Thermometer cell (eight units) step (fF) | 59.74 | 65.83 | 53.15 |
+| Eight LSB steps over one thermometer step | 0.99949 | 0.99979 | 0.99914 |
+| LSB step over its 8.9 fF capacitor | 0.839 | 0.840 | 0.829 |
+
+A carry misses the other band steps by step(mt) - 8 step(lb0), so the project row lsb_weight
+holds the ratio within 1 +- 1/272, one fine LSB of a 34-LSB band step. Runs: `signoff sim
+signoff/sitad.toml switch` at each corner on 2026-12-21; the same figures were printed in CI.
+
+### Logic (logic bench, model on the recorded blocks)
+
+The logic bench runs 36 checks on the model with the logic under cocotb, on the block records
+of tt, ss and ff in tests/cases, and the Icarus reset test. In its sign-off runs on 2026-12-21
+every check passed and no output bit was unknown after reset.
+
+| Case | Result |
+|---|---|
+| Lock from reset at N = 22 to 28 on each corner's records | lock at cycles 480 to 565 of the 750 allowed, no drop after |
+| Targets 3 LSB inside band 0 and band 63 | lock at cycles 424 to 441 |
+| Targets 1 and 40 LSB beyond either end of the bank | failure state with cal_fail, lock never high |
+| Stalled divider, in lock and from reset | failure state with cal_fail; a write of N relocks in 494 and 509 cycles |
+| Refused writes of N (27, 30, 20, 255) | N reads 26, M and lock kept, error flag set |
+| Legal writes of 22 and 28 in lock | relock in 495 and 530 cycles |
+| Reset in mid-run | outputs at reset values while held, relock in 499 cycles |
+| Temperature ramp (0 to 105 °C and back in 1 ms at tt, the heating half at ss, the cooling half at ff) | 8, 3 and 7 hops, no lock drop, worst hop 0.047, 0.087 and 0.032 UI |
+| Reset held from time zero, with and without a clock edge (Icarus) | no unknown output bit |
+
+### Crossings
+
+Each block's shortest bench was run once outside CI at the four crossings of the corner ranges
+(`make crossings`, doc/runs/crossings.txt, schematic, no mismatch): ss at 0 °C, ff at 105 °C
+and 0.665 V, ss devices with capacitors -10% and resistors -15%, and ff devices with
+capacitors +10% and resistors +15%. Every block met its row or design target at every
+crossing. Band 0 at fine 0 reaches 8.98 GHz or more and band 63 at fine 96 stays at 4.02 GHz or
+less, the band step at the code for 6.5 GHz lies between 34.07 and 34.42 fine LSB, the TDC step
+between 8.77 and 15.24 ps with no bubble, and the divider divides and counts at 7.7 GHz. The
+output buffer's edges reach 24.2 ps at ss with fast passives, against a 25 ps target. The IP
+holds no resistor, so the resistor spread moves no figure. These runs were made on the TDC
+before its couplers were added and were not rerun.
+
+Not yet given: the logic's timing after place and route, which signoff/pending lists.
 
 ## Plots
 
 Drawn by `make plots`: doc/plots/tuning_curves.png (bands, fine 0 and 96 at each corner),
-doc/plots/lock_transient_1.png (CI settling run at tt) and doc/plots/lock_transient_2.png (CI
-transistor run at tt).
+doc/plots/lock_transient_1.png (settling run at tt) and doc/plots/lock_transient_2.png
+(transistor run at tt), both from a CI run before the TDC's couplers were added, and
+doc/plots/phase_noise_tt.png (phase noise by source at tt, an estimate, from a `signoff sim`
+run of the model bench on 2026-12-21).

@@ -161,3 +161,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 **Fine-code quantization without dither.** Without the dither the fine code's share is 2.13 ps in the estimate and 4.62 ps in the model at tt, and more at ss. The dither is on at reset, and the model bench fails if the register's reset value turns it off.
 
 **Held-ring noise runs.** Every operating point with the ring held at an instant of its cycle needed gmin stepping, which took three quarters of the noise run's CPU, and with div2 on osc it failed. The noise deck skips the operating-point iteration (`.options noopiter`), which cut the run from 42 to 12 s with the same device noise, and leaves the osc loads out, since they move no current into a held node.
+
+## CI
+
+**CI over its CPU budget.** With the logic, switch and mismatch benches, the jitter estimate and the TDC's couplers, the clean-clone CI took 12,462 s of CPU with simulations on every core, against 11,000 s. The couplers add 64 devices to every TDC run, and the settling run grew from about 910 to about 1,150 s a corner. The settling run now stops five cycles after lock rises instead of ten (about 130 s a corner), the planted DCO slip reruns the model bench at ff, and the mismatch bench reads codes 5 to 11 at a 5 ps step. A limit of half the cores on simulations, tried to cut the CPU lost to contention, gave no less CPU on the same decks and twice the wall time, so it was dropped. The same fixed DCO deck took 6.4 s of CPU alone at midday and 10.4 to 12.1 s in the afternoon, so this machine's CPU figures move by about 40% with its host's load.
