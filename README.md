@@ -176,6 +176,10 @@ Other targets:
 | `make plots` | the tuning curves and the lock transients of the last signoff run at tt |
 | `make loop-full CORNER=tt` | all 80 cycles of the loop on transistors, recorded in doc/runs |
 | `make loop-swaps CORNER=tt` | the blocks swapped to transistors one at a time |
+| `make cases` | the model bench's block figures at tt, ss and ff into tests/cases, with the digest of circuits/ |
+| `make settling-seed SEED=6` | the settling run at ss with mismatch at one seed, recorded in doc/runs |
+| `make crossings` | every block's shortest bench at the four crossings, recorded in doc/runs/crossings.txt |
+| `make phase-noise-plot` | the phase noise by source at tt from the last model bench run |
 | `make rtl-test`, `make rtl-lint`, `make rtl-synth` | the Icarus testbenches, lint and synthesis of the logic |
 | `make signoff` | `signoff run signoff/sitad.toml` |
 
