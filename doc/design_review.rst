@@ -103,8 +103,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - A divided-edge toggle bit is captured with the state, and four cycles with both still
        drop lock and set the failure flag (tg alone fails at twice the target, where most
        periods hold two divided edges).
-     - tests/rtl/tb_lock.sv (stall drops lock and sets cal_fail); logic bench with ck2 stopped
-     - logic run, logic bench to come
+     - tests/rtl/tb_lock.sv (stall drops lock and sets cal_fail); the logic bench's stalled
+       divider cases, in lock and from reset (failure state, cal_fail, relock after a write of N)
+     - logic run
    * - R10 loop bench CPU
      - A full band sweep and a 750-device run of 80 cycles came to 40 to 78 minutes a corner
        at an assumed 2 to 4 us per device evaluation.
@@ -181,8 +182,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - The ring and its banks were scaled together for a share of at most 1.5 ps by the same
        estimate, and the band plan re-centred after the scaling.
      - DCO power in the loop bench (2.99 mW at tt); the jitter estimate with its phase noise
-       by source
-     - block run, jitter estimate to come
+       by source, whose DCO share is 0.51, 0.66 and 0.43 ps at tt, ss and ff (an estimate from
+       BSIM-CMG default device noise)
+     - block and model run
    * - R18 calibration-failure reach
      - The search declared failure at band 0 or 63 on a fixed 1.5 M counts. At ff, N = 22,
        targets needing fine 98 to 125 at band 63 stayed in TRACK with neither flag; at ss,
