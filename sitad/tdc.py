@@ -393,7 +393,7 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
     """Run one transient of start and stop pairs, decode every pair's word and read where
     each pair's edges fell at the pins.
 
-    With inputs and a lead, the lead's lone start also gives each flop's input crossing
+    With inputs and a leading pair, its lone start also gives each flop's input crossing
     after the start pin and the flop clock's delay after the stop pin.
     """
     skews = [float(skew) for skew in skews]
