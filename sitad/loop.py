@@ -14,6 +14,7 @@ import numpy as np
 
 from model import agreement
 from sitad import behavioural, cosim, cosim_map, dco, divider, measure, spice, tdc
+from sitad.bench import note, report
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 250e6
@@ -892,14 +893,6 @@ def cpu_now():
 
 def cpu_since(start):
     return cpu_now() - start
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", file=sys.__stdout__, flush=True)
-
-
-def note(text):
-    print(f"# {text}", file=sys.__stdout__, flush=True)
 
 
 def first_track_index(rows):

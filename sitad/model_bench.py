@@ -18,6 +18,7 @@ from model import blocks as model_blocks
 from model import figures, runner
 from model.plant import REFERENCE_HZ, lock_capture
 from sitad import dco, divider, jitter, measure, spice, tdc
+from sitad.bench import note, report
 from sitad.measure import MeasurementError
 
 N_VALUES = (22, 24, 26, 28)
@@ -109,14 +110,6 @@ class BenchError(RuntimeError):
 
 def say(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", file=sys.__stdout__, flush=True)
-
-
-def note(text):
-    print(f"# {text}", file=sys.__stdout__, flush=True)
 
 
 def cpu_now():

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from sitad import spice, tdc
+from sitad.bench import note, report
 
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 LOCK_CODES = 2  # the loop holds its code within two of code 8
@@ -45,14 +46,6 @@ class MismatchError(RuntimeError):
 
 def say(text):
     print(f"tdc_mismatch: {text}", file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", file=sys.__stdout__, flush=True)
-
-
-def note(text):
-    print(f"# {text}", file=sys.__stdout__, flush=True)
 
 
 # Boundaries and DNL
