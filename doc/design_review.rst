@@ -195,7 +195,7 @@ the part that covers it is not built yet and is listed in signoff/pending.
        cycles on the rail at band 0 or 63 also end in the failure state.
      - tests/rtl/tb_reach.sv (targets beyond and just inside the bank at both ends, on the slow
        and fast band records), tests/rtl/tb_calfail.sv; the logic bench's reach cases (targets 1
-       and 40 LSB beyond either end and 3 LSB inside, on the tt, ss and ff records)
+       and 40 LSB beyond either end and 3 LSB inside, on the ss and ff records)
      - logic run
    * - R19 lock near the rail
      - At ff, N = 22, a target needing fine 90 at band 63 locked at cycle 1281 and fine 93 to 95

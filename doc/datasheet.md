@@ -221,18 +221,18 @@ signoff/sitad.toml switch` at each corner on 2026-12-21; the same figures were p
 
 The logic bench runs 36 checks on the model with the logic under cocotb, on the block records
 of tt, ss and ff in tests/cases, and the Icarus reset test. In its sign-off runs on 2026-12-21
-every check passed and no output bit was unknown after reset.
+every check passed and no output bit was unknown after reset. The table gives the last CI run's figures.
 
 | Case | Result |
 |---|---|
 | Lock from reset at N = 22 to 28 on each corner's records | lock at cycles 480 to 565 of the 750 allowed, no drop after |
-| Targets 3 LSB inside band 0 and band 63 | lock at cycles 424 to 441 |
-| Targets 1 and 40 LSB beyond either end of the bank | failure state with cal_fail, lock never high |
+| Targets 3 LSB inside band 0 and band 63, on the ss and ff records | lock at cycles 424 to 441 |
+| Targets 1 and 40 LSB beyond either end of the bank, on the ss and ff records | failure state with cal_fail, lock never high |
 | Stalled divider, in lock and from reset | failure state with cal_fail; a write of N relocks in 494 and 509 cycles |
 | Refused writes of N (27, 30, 20, 255) | N reads 26, M and lock kept, error flag set |
 | Legal writes of 22 and 28 in lock | relock in 495 and 530 cycles |
 | Reset in mid-run | outputs at reset values while held, relock in 499 cycles |
-| Temperature ramp (0 to 105 °C and back in 1 ms at tt, the heating half at ss, the cooling half at ff) | 8, 3 and 7 hops, no lock drop, worst hop 0.047, 0.087 and 0.032 UI |
+| Temperature ramp (0 to 105 °C and back in 1 ms at tt, the heating half at ss, the cooling half at ff) | 8, 3 and 7 hops, no lock drop, worst hop 0.057, 0.074 and 0.027 UI |
 | Reset held from time zero, with and without a clock edge (Icarus) | no unknown output bit |
 
 ### Crossings
