@@ -63,10 +63,18 @@ SETTLED_AFTER = 1e-9
 READ_AFTER = 1.0e-9  # the TDC word and the codes are read this long after a reference edge
 TAIL = 1.5e-9
 DCO_START = 150e-12
-# One time-step limit for every loop run and for the DCO and divider runs that fit the settling
-# run. A 5 ps limit saved 28% of the settling run's CPU at tt and moved its static phase error
-# by 0.24 ps, but at ff a 5 ps and a 4 ps limit both stopped the run at "timestep too small".
+# Time-step limits. The transistor run and the DCO, TDC and divider runs that fit the settling
+# run keep 3 ps: at 5 ps the ring at ff ran 0.12% slow, near two fine LSB, and at 6 ps the
+# transistor run stopped at "timestep too small". The settling run, whose oscillator and
+# dividers are event-driven, takes 6 ps: on the runs of the last CI's decks it took 449, 482
+# and 502 s of CPU at ff, tt and ss against 910 to 1,010 s at 3 ps, locked at cycle 34 as
+# before, and its static phase error moved by 0.0, 1.1 and 0.5 ps at tt, ss and ff, where the
+# limit cycle inside code 8 swings by 5 to 10 ps. Larger limits stopped at "timestep too
+# small" (10 ps with gear, and with trtol 7) and moved the first error by 1.7 ps, so a
+# settling run that stops there is run again at 3 ps.
 MAX_STEP_PS = 3.0
+SETTLING_MAX_STEP_PS = 6.0
+TOO_SMALL = re.compile(r"(?i)timestep too small")
 
 # The direction check runs the counter two steps of N either side of 2M times the reference.
 # Its codes put the DCO within 8 MHz of each target (6.000 to 6.008 and 7.001 to 7.002 GHz at
@@ -489,7 +497,7 @@ vreset rst_n 0 PWL(0 0 1 0)
 .control
 save {vectors} {currents}
 stop when time > {SETTLED_AFTER:g} when v(xcore.tc) > {half:g}
-tran 1p {limit:.6e} 0 {MAX_STEP_PS:g}p uic
+tran 1p {limit:.6e} 0 {plan["max_step_ps"]:g}p uic
 
 * place the reference on the coming divided edge
 meas tran counted when v(xcore.tc)={half:g} rise=last
@@ -707,8 +715,12 @@ def finish_deck(job):
     return spice.finish(job)
 
 
-def run_side_by_side(jobs):
-    """Run (deck, workdir, name) jobs, two at a time; return (log, cpu, wall) of each."""
+def run_side_by_side(jobs, keep_errors=False):
+    """Run (deck, workdir, name) jobs, two at a time; return (log, cpu, wall) of each.
+
+    An ngspice error raises, or with keep_errors stands in that job's place while the other
+    jobs run on.
+    """
     results = [None] * len(jobs)
     pending = list(enumerate(jobs))
     running = []
@@ -718,13 +730,35 @@ def run_side_by_side(jobs):
                 index, (deck, workdir, name) = pending.pop(0)
                 running.append((index, start_deck(deck, workdir, name)))
             index, job = running.pop(0)
-            results[index] = finish_deck(job)
+            try:
+                results[index] = finish_deck(job)
+            except spice.SimulationError as error:
+                if not keep_errors:
+                    raise
+                results[index] = error
     finally:
         for _, job in running:
             job["proc"].kill()
             job["proc"].wait()
             job["log"].close()
     return results
+
+
+def settling_result(result, make_deck, plan, workdir):
+    """The settling run's (log, cpu, wall) and the plan it ran on.
+
+    A run that stopped at "timestep too small" at a coarser limit than MAX_STEP_PS is run
+    again at MAX_STEP_PS, from make_deck(plan); any other error raises.
+    """
+    if not isinstance(result, Exception):
+        return result, plan
+    if not TOO_SMALL.search(str(result)) or plan["max_step_ps"] <= MAX_STEP_PS:
+        raise result
+    say(f"settling run stopped at \"timestep too small\" with a {plan['max_step_ps']:g} ps "
+        f"limit; running it again at {MAX_STEP_PS:g} ps")
+    plan = dict(plan, max_step_ps=MAX_STEP_PS)
+    (again,) = run_side_by_side([(make_deck(plan), workdir, "settling")])
+    return again, plan
 
 
 def placement(log):
@@ -785,14 +819,17 @@ def save_cycles(rows, path):
     Path(path).write_text(json.dumps(clean, indent=1))
 
 
-def run_plan(osc_period, flop_ps, late, cycles, after_lock=None, seed=None):
-    """What loop_deck needs to place the reference and end the run, and the seed of a run
-    with mismatch on."""
+def run_plan(osc_period, flop_ps, late, cycles, after_lock=None, seed=None,
+             max_step_ps=MAX_STEP_PS):
+    """What loop_deck needs to place the reference and end the run, the seed of a run with
+    mismatch on, and the run's time-step limit."""
     if late < 0 or not 0 < osc_period < 1e-9 or not 0 < flop_ps < 200:
         raise LoopError(f"cannot place a reference {late * 1e12:.1f} ps late with an osc period "
                         f"of {osc_period * 1e12:.1f} ps and a {flop_ps:.1f} ps flop")
+    if not 0 < max_step_ps <= 10:
+        raise LoopError(f"a {max_step_ps} ps time-step limit is outside 0 to 10 ps")
     return {"osc_period": osc_period, "flop": flop_ps * 1e-12, "late": late, "cycles": cycles,
-            "after_lock": after_lock, "seed": seed}
+            "after_lock": after_lock, "seed": seed, "max_step_ps": float(max_step_ps)}
 
 
 def read_run(ctx, workdir, name, log, cpu, wall):
@@ -1019,9 +1056,12 @@ def two_run(ctx, workdir):
     settling_dir, transistor_dir = workdir / "settling", workdir / "transistor"
     settling_plan = run_plan(behavioural.ring_period(ring, band, fine), blocks["flop"]["flop_ps"],
                              settling_lateness(tdc_result), SETTLING_CYCLES,
-                             after_lock=SETTLING_AFTER_LOCK)
-    settling_deck = loop_deck(ctx, "settling", band, fine, settling_plan, "settling.raw", params)
-    check_settling_deck(settling_deck)
+                             after_lock=SETTLING_AFTER_LOCK, max_step_ps=SETTLING_MAX_STEP_PS)
+
+    def settling_deck_of(plan):
+        deck = loop_deck(ctx, "settling", band, fine, plan, "settling.raw", params)
+        check_settling_deck(deck)
+        return deck
 
     # Start the transistor run from the same preset code, a step of several TDC codes
     late = start_lateness(tdc_result, TRANSISTOR_START_CODE, agreement.LEAST_STEP)
@@ -1029,8 +1069,13 @@ def two_run(ctx, workdir):
                                blocks["flop"]["flop_ps"], late, TRANSISTOR_EDGES)
     transistor_deck = loop_deck(ctx, "transistor", band, fine, transistor_plan, "transistor.raw")
     say(f"settling and transistor runs side by side from band {band} fine {fine}")
-    results = run_side_by_side([(settling_deck, settling_dir, "settling"),
-                                (transistor_deck, transistor_dir, "transistor")])
+    results = run_side_by_side([(settling_deck_of(settling_plan), settling_dir, "settling"),
+                                (transistor_deck, transistor_dir, "transistor")],
+                               keep_errors=True)
+    if isinstance(results[1], Exception):
+        raise results[1]
+    results[0], settling_plan = settling_result(results[0], settling_deck_of, settling_plan,
+                                                settling_dir)
 
     # Read the settling run
     wave, rows, settle_cost = read_run(ctx, settling_dir, "settling", *results[0])
@@ -1080,6 +1125,7 @@ def two_run(ctx, workdir):
     report("static_phase_error_signed_ps", settle["static_phase_error"] * 1e12)
     report("settling_start_error_ps", start_error(settle["errors"]))
     report("settling_cycles", len(settle["errors"]))
+    report("settling_max_step_ps", settling_plan["max_step_ps"])
     report("settling_cpu_s", settle_cost["cpu"])
     report("settling_wall_s", settle_cost["wall"])
     note("transistor run")
@@ -1212,10 +1258,16 @@ def seed_run(ctx, workdir, seed):
     band, fine = fit["band"], fit["fine"]
     plan = run_plan(behavioural.ring_period(ring, band, fine), flop["flop_ps"],
                     settling_lateness(tdc_result), SETTLING_CYCLES,
-                    after_lock=SETTLING_AFTER_LOCK, seed=seed)
-    deck = loop_deck(ctx, "settling", band, fine, plan, "settling.raw", params)
-    check_settling_deck(deck)
-    (result,) = run_side_by_side([(deck, workdir / "settling", "settling")])
+                    after_lock=SETTLING_AFTER_LOCK, seed=seed, max_step_ps=SETTLING_MAX_STEP_PS)
+
+    def deck_of(plan):
+        deck = loop_deck(ctx, "settling", band, fine, plan, "settling.raw", params)
+        check_settling_deck(deck)
+        return deck
+
+    (result,) = run_side_by_side([(deck_of(plan), workdir / "settling", "settling")],
+                                 keep_errors=True)
+    result, plan = settling_result(result, deck_of, plan, workdir / "settling")
     wave, rows, cost = read_run(ctx, workdir / "settling", "settling", *result)
     settle = settling_figures(rows, wave, ctx.vdd, tdc_result["step_ps"] * 1e-12)
     note(f"settling run at seed {seed}: ref_buffer, the TDC and the divided-edge flop on "
@@ -1230,6 +1282,7 @@ def seed_run(ctx, workdir, seed):
     report("tdc_skew_8_9_ps", tdc_result["skew_8_9_ps"])
     report("tdc_code8_centre_ps", tdc_result["offset_ps"])
     report("settling_cycles", len(settle["errors"]))
+    report("settling_max_step_ps", plan["max_step_ps"])
     report("settling_cpu_s", cost["cpu"])
     report("wall_s", time.time() - start_wall)
     report("cpu_s", cpu_since(start_cpu))

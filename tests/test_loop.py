@@ -311,7 +311,8 @@ def settling_deck():
     late = loop.settling_lateness({"step_ps": 11.0, "skew_8_9_ps": 5.6})
     plan = loop.run_plan(bh.ring_period(ring, 19, 39), 15.3, late,
                          loop.SETTLING_CYCLES,
-                         after_lock=loop.SETTLING_AFTER_LOCK)
+                         after_lock=loop.SETTLING_AFTER_LOCK,
+                         max_step_ps=loop.SETTLING_MAX_STEP_PS)
     return ctx, loop.loop_deck(ctx, "settling", 19, 39, plan, "settling.raw", params)
 
 
@@ -380,7 +381,7 @@ def test_settling_deck_places_its_reference_and_stops_after_lock(settling_deck):
     print("reading the settling deck's control section")
     _, deck = settling_deck
     control = deck[deck.index(".control"):]
-    assert re.search(r"^tran 1p \S+ 0 3p uic$", control, re.M)
+    assert re.search(r"^tran 1p \S+ 0 6p uic$", control, re.M)
     assert "stop when v(lg_lock) > 0.35" in control
     assert "alter vref pulse" in control and "alter vreset pwl" in control
     assert control.index("alter vref") < control.index("resume")
@@ -414,6 +415,62 @@ def test_runs_side_by_side_fail_on_an_ngspice_error(tmp_path):
     jobs = [(DECK.format(stop="20n", extra="meas tran x when v(b)=5 rise=1"), tmp_path, "bad")]
     with pytest.raises(spice.SimulationError):
         loop.run_side_by_side(jobs)
+
+
+def test_runs_side_by_side_keep_an_error_in_its_place(tmp_path):
+    print("running a refused deck beside a good one, keeping the error")
+    jobs = [(DECK.format(stop="20n", extra="meas tran x when v(b)=5 rise=1"), tmp_path / "a", "bad"),
+            (DECK.format(stop="20n", extra=""), tmp_path / "b", "good")]
+    bad, good = loop.run_side_by_side(jobs, keep_errors=True)
+    assert isinstance(bad, spice.SimulationError)
+    assert "No. of Data Rows" in good[0]
+
+
+# Time-step limits and the settling run's second try
+
+def test_transistor_plan_keeps_three_ps_and_settling_takes_its_own():
+    print("writing a transistor deck and a settling plan")
+    plan = loop.run_plan(153.8e-12, 15.3, 40e-12, loop.TRANSISTOR_EDGES)
+    assert plan["max_step_ps"] == loop.MAX_STEP_PS == 3.0
+    assert loop.SETTLING_MAX_STEP_PS == 6.0
+    ctx = spice.Context("tt", workdir=spice.ROOT / "runs" / "loop" / "tests")
+    deck = loop.loop_deck(ctx, "transistor", 19, 39, plan, "t.raw")
+    assert re.search(r"^tran 1p \S+ 0 3p uic$", deck, re.M)
+
+
+@pytest.mark.parametrize("step", [0, -3, 12])
+def test_run_plan_refuses_a_step_limit_out_of_range(step):
+    with pytest.raises(loop.LoopError):
+        loop.run_plan(153.8e-12, 15.3, 40e-12, 10, max_step_ps=step)
+
+
+def test_settling_result_passes_a_finished_run_through():
+    plan = loop.run_plan(153.8e-12, 15.3, 40e-12, 40, max_step_ps=6)
+    result = ("log", 12.0, 13.0)
+    assert loop.settling_result(result, None, plan, None) == (result, plan)
+
+
+def test_settling_result_runs_a_stopped_run_again_at_three_ps(monkeypatch, tmp_path):
+    print("answering a timestep-too-small stop with a 3 ps run")
+    plan = loop.run_plan(153.8e-12, 15.3, 40e-12, 40, max_step_ps=6)
+    seen = []
+    monkeypatch.setattr(loop, "run_side_by_side",
+                        lambda jobs: seen.extend(jobs) or [("again", 20.0, 21.0)])
+    error = spice.SimulationError("ngspice failed on x.sp (exit 1): doAnalyses: TRAN:  "
+                                  "Timestep too small; time = 8.05e-09")
+    result, used = loop.settling_result(error, lambda p: f"deck at {p['max_step_ps']:g} ps",
+                                        plan, tmp_path)
+    assert result == ("again", 20.0, 21.0) and used["max_step_ps"] == 3.0
+    assert plan["max_step_ps"] == 6.0
+    assert seen == [("deck at 3 ps", tmp_path, "settling")]
+
+
+@pytest.mark.parametrize("message, step", [("singular matrix", 6), ("Timestep too small", 3)])
+def test_settling_result_raises_other_errors_and_a_stop_at_three_ps(monkeypatch, message, step):
+    plan = loop.run_plan(153.8e-12, 15.3, 40e-12, 40, max_step_ps=step)
+    monkeypatch.setattr(loop, "run_side_by_side", lambda jobs: pytest.fail("ran again"))
+    with pytest.raises(spice.SimulationError):
+        loop.settling_result(spice.SimulationError(message), lambda p: "deck", plan, None)
 
 
 def test_settling_deck_check_reads_the_blocks_the_deck_includes(settling_deck):

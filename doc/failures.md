@@ -113,7 +113,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Divider count read between reference edges.** In lock a ck2 edge sits within a few ps of each reference edge, so counts between reference edges read 12, 13 or 14. The bench counts ck2 edges between divided edges.
 
-**Settling run with a looser time step.** A 5 ps limit stopped at ff with "timestep too small" inside the TDC, 4 ps stopped after 24 ns with singular-matrix warnings on the TDC's dummy load, and 10 ps stopped at power-up. The settling run keeps the transistor run's 3 ps limit.
+**Settling run with a looser time step.** With the TDC before its couplers, a 5 ps limit stopped at ff with "timestep too small" inside the TDC, 4 ps stopped after 24 ns with singular-matrix warnings on the TDC's dummy load, and 10 ps stopped at power-up, so the settling run kept the transistor run's 3 ps limit. With the coupled TDC, the last CI's settling decks ran again at 6 ps at tt, ss and ff (folder runs of `ngspice -b` on those decks, one process each): 30,472 to 31,161 time points against 57,725 to 59,027, 449 to 502 s of CPU against 910 to 1,010 s, lock at cycle 34 as before, and static phase errors of 3.50, -5.84 and -3.97 ps against 3.50, -4.73 and -3.50 ps. At 10 ps the tt and ss runs passed but the first error moved by 1.7 ps at ff, and 10 ps stopped at "timestep too small" with gear integration and with trtol at 7 (`set xtrtol=7`; ngspice lowers trtol to 1 when XSPICE devices are present). The transistor run stopped there at 6 ps, and at 5 ps its ring ran 0.12% slow at ff. The settling run now takes 6 ps and runs again at 3 ps if it stops at "timestep too small"; the transistor run and every run that fits the settling run keep 3 ps.
 
 **Transistor step run too short to settle.** From code 14 at the tracking gains, the preset code's own drift carried the start into code 15 (e = +7) before the first correction at tt and ss, and the last edges of a 16-edge run still read e = +4, so the step check failed. A fast start now runs the acquisition gains for the boost count, and the run starts in code 13 and lasts 12 edges.
 
@@ -164,4 +164,4 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 ## CI
 
-**CI over its CPU budget.** With the logic, switch and mismatch benches, the jitter estimate and the TDC's couplers, the clean-clone CI took 12,462 s of CPU with simulations on every core, against 11,000 s. The couplers add 64 devices to every TDC run, and the settling run grew from about 910 to about 1,150 s a corner. The settling run now stops five cycles after lock rises instead of ten (about 130 s a corner), the planted DCO slip reruns the model bench at ff, and the mismatch bench reads codes 5 to 11 at a 5 ps step. A limit of half the cores on simulations, tried to cut the CPU lost to contention, gave no less CPU on the same decks and twice the wall time, so it was dropped. The same fixed DCO deck took 6.4 s of CPU alone at midday and 10.4 to 12.1 s in the afternoon, so this machine's CPU figures move by about 40% with its host's load.
+**CI over its CPU budget.** With the logic, switch and mismatch benches, the jitter estimate and the TDC's couplers, the clean-clone CI took 12,462 s of CPU with simulations on every core, against 11,000 s. The couplers add 64 devices to every TDC run, and the settling run grew from about 910 to about 1,150 s a corner. The settling run now stops five cycles after lock rises instead of ten (about 130 s a corner), the planted DCO slip reruns the model bench at ff, and the mismatch bench reads codes 5 to 11 at a 5 ps step. A limit of half the cores on simulations, tried to cut the CPU lost to contention, gave no less CPU on the same decks and twice the wall time, so it was dropped. The same fixed DCO deck took 6.4 s of CPU alone at midday and 10.4 to 12.1 s in the afternoon, so this machine's CPU figures move by about 40% with its host's load. The next clean-clone CI, on the same benches, took 11,814 s. Profiling the settling run with `perf` put 80% of its CPU in the BSIM-CMG evaluation and its library calls and 2.6 Newton iterations in each time point whatever the tolerances, so the time points set the cost; the settling run's 6 ps limit (above) takes about 1,450 s off the three corners.
