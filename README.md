@@ -60,9 +60,9 @@ behind the rows are these:
 Runs:
 - **CI**: `.ci/run` on a clean clone with an empty HOME, 2026-12-21, on this 8-core machine.
   Its `make check` passed and its `signoff run signoff/sitad.toml` ended SIGNOFF OPEN, with
-  every failing row in signoff/pending and all three planted faults caught. The run as a whole
-  failed, because it took 12,498 s of CPU against the budget of 11,000 s (2,484 s of wall
-  time). See the CPU paragraph below the table.
+  every failing row in signoff/pending and all three planted faults caught. It took 10,285 s
+  of CPU against the budget of 11,000 s (2,124 s of wall time). See the CPU paragraph below
+  the table.
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
@@ -74,7 +74,7 @@ Runs:
 | band_overlap | at least 25% | 64.2 | 64.3 | 64.0 | schematic DCO with its loads (model bench) | met |
 | lock_typical | at least 1 | 1 | | | settling run and transistor run | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | met |
-| static_phase_error | at most 20 ps | 3.50 | 4.73 | 3.50 | settling run, at the boosted gains | met |
+| static_phase_error | at most 20 ps | 3.50 | 5.84 | 3.97 | settling run, at the boosted gains | met |
 | reference_spur | at most -35 dBc | -78.7 | -69.2 | -87.8 | schematic, transistor run | met |
 | power | at most 30 mW (tt) | 3.13 | | | schematic, transistor run | met |
 | model_agreement | at most 20% | 8.2 | 23.7 | 2.1 | model against the transistor run | missed at ss, pending |
@@ -112,14 +112,14 @@ met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.1
 first 24 ns after a start from 0 V while the block runs read each code in its first 2 ns.
 doc/failures.md records the three attempts.
 
-In the same CI run the loop bench took 2,525 to 2,623 s of CPU a corner (the settling run
-978 to 1,011 s, the transistor run 822 to 957 s, the direction check 309 to 322 s), the model
-bench 828 to 873 s, the tdc_mismatch bench 817 s at ss, and the logic bench 90 s. The same
-simulations cost more CPU on some runs of this machine than on others: one fixed DCO deck took
-6.4 s alone at midday and 10.4 to 12.1 s later the same day with the machine half idle. The
-TDC's couplers, which the DNL under mismatch needed, added 64 devices to every TDC run, so
-the settling run grew by about a sixth. The run is over its budget, and signoff/pending lists
-the CPU budget with its figure.
+In the same CI run the loop bench took 1,912 to 2,028 s of CPU a corner (the settling run
+540 to 550 s at its 6 ps time-step limit, the transistor run 758 to 836 s, the direction check
+276 to 324 s), the model bench 751 to 803 s, the tdc_mismatch bench 707 s at ss, and the logic
+bench 85 s. The settling run took 978 to 1,011 s a corner at 3 ps in the CI run before; its
+static phase error moved within its limit cycle inside code 8, and doc/failures.md gives the
+comparison. The same simulations cost more CPU on some runs of this machine than on others:
+one fixed DCO deck took 6.4 s alone at midday and 10.4 to 12.1 s later the same day with the
+machine half idle.
 
 The planted slips were caught in the same run: fault_circuit_model
 (tests/faults/dco_mt_ninth_unit.patch, a ninth unit in every thermometer cell of the DCO) by

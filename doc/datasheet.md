@@ -113,7 +113,7 @@ Nothing below includes mismatch, except the TDC under mismatch.
 | TDC step at 0 and 105 °C (ps) | 10.78, 11.69 | 15.24, 16.50 | 7.81, 8.47 | CI (model bench) |
 | Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
 | Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
-| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.50 | 4.73 | 3.50 | CI |
+| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.50 | 5.84 | 3.97 | CI |
 | Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 86.9 (5.27) | 41.1 (5.26) | CI |
 | Reference spur at 6.5 GHz (transistor run, dBc) | -78.7 | -69.2 | -87.8 | CI |
 | Power at 6.5 GHz, all blocks (transistor run, mW) | 3.132 | 1.934 | 4.911 | CI |

@@ -164,4 +164,4 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 ## CI
 
-**CI over its CPU budget.** With the logic, switch and mismatch benches, the jitter estimate and the TDC's couplers, the clean-clone CI took 12,462 s of CPU with simulations on every core, against 11,000 s. The couplers add 64 devices to every TDC run, and the settling run grew from about 910 to about 1,150 s a corner. The settling run now stops five cycles after lock rises instead of ten (about 130 s a corner), the planted DCO slip reruns the model bench at ff, and the mismatch bench reads codes 5 to 11 at a 5 ps step. A limit of half the cores on simulations, tried to cut the CPU lost to contention, gave no less CPU on the same decks and twice the wall time, so it was dropped. The same fixed DCO deck took 6.4 s of CPU alone at midday and 10.4 to 12.1 s in the afternoon, so this machine's CPU figures move by about 40% with its host's load. The next clean-clone CI, on the same benches, took 11,814 s. Profiling the settling run with `perf` put 80% of its CPU in the BSIM-CMG evaluation and its library calls and 2.6 Newton iterations in each time point whatever the tolerances, so the time points set the cost; the settling run's 6 ps limit (above) takes about 1,450 s off the three corners.
+**CI over its CPU budget.** With the logic, switch and mismatch benches, the jitter estimate and the TDC's couplers, the clean-clone CI took 12,462 s of CPU with simulations on every core, against 11,000 s. The couplers add 64 devices to every TDC run, and the settling run grew from about 910 to about 1,150 s a corner. The settling run now stops five cycles after lock rises instead of ten (about 130 s a corner), the planted DCO slip reruns the model bench at ff, and the mismatch bench reads codes 5 to 11 at a 5 ps step. A limit of half the cores on simulations, tried to cut the CPU lost to contention, gave no less CPU on the same decks and twice the wall time, so it was dropped. The same fixed DCO deck took 6.4 s of CPU alone at midday and 10.4 to 12.1 s in the afternoon, so this machine's CPU figures move by about 40% with its host's load. The next clean-clone CI, on the same benches, took 11,814 s. Profiling the settling run with `perf` put 80% of its CPU in the BSIM-CMG evaluation and its library calls and 2.6 Newton iterations in each time point whatever the tolerances, so the time points set the cost; the settling run's 6 ps limit (above) took it to 10,285 s in the clean-clone CI that followed, with the settling run at 540 to 550 s a corner.
