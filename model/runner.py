@@ -45,7 +45,7 @@ def build(log=None):
     return runner
 
 
-def run(job, workdir, name="model"):
+def run(job, workdir, name="model", module="model.cocotb_main", extra_env=None):
     """Run one job (block figures and a list of runs) in the logic; return its results."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -56,11 +56,11 @@ def run(job, workdir, name="model"):
     runner = build()
     path = os.pathsep.join([str(ROOT)] + [entry for entry in sys.path if entry])
     began = time.perf_counter()
-    runner.test(test_module="model.cocotb_main", hdl_toplevel=TOP, build_dir=BUILD,
+    runner.test(test_module=module, hdl_toplevel=TOP, build_dir=BUILD,
                 test_dir=workdir, seed=1, results_xml=str(workdir / f"{name}_results.xml"),
                 log_file=workdir / f"{name}.log",
                 extra_env={"SITAD_MODEL_JOB": str(job_path), "SITAD_MODEL_RESULT": str(result_path),
-                           "PYTHONPATH": path})
+                           "PYTHONPATH": path, **(extra_env or {})})
     if not result_path.exists():
         log = workdir / f"{name}.log"
         tail = log.read_text(errors="replace")[-3000:] if log.exists() else "(no log)"
