@@ -1,4 +1,4 @@
-"""Start-up and mode-change sequences of the model, traced cycle by cycle."""
+"""Start-up and mode-change sequences"""
 
 import math
 import time
