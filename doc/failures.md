@@ -162,6 +162,8 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Held-ring noise runs.** Every operating point with the ring held at an instant of its cycle needed gmin stepping, which took three quarters of the noise run's CPU, and with div2 on osc it failed. The noise deck skips the operating-point iteration (`.options noopiter`), which cut the run from 42 to 12 s with the same device noise, and leaves the osc loads out, since they move no current into a held node.
 
+**Fast start from a far phase.** With cfg_fast_start set and the divided edge half a divided period from the reference edge at release, the model locked in 3.02 us at tt and N = 26 (`make model-run SEQUENCE=fast-start PHASE=0.5`), against 2.06 us for a start with the band search and 0.15 us from phase 0. TRACK sees only the TDC's range, so the integrator winds up while the clipped error pulls the phase in, the phase overshoots out of the TDC's range when the 64-cycle boost ends, and it comes back at the tracking gains. Lock also rises before the pull-in has settled, with up to 30 ps of error. Not mended: a fast start could go through ACQUIRE's integer-phase steering first, or hold the integrator while the TDC is clipped.
+
 ## CI
 
 **CI over its CPU budget.** With the logic, switch and mismatch benches, the jitter estimate and the TDC's couplers, the clean-clone CI took 12,462 s of CPU with simulations on every core, against 11,000 s. The couplers add 64 devices to every TDC run, and the settling run grew from about 910 to about 1,150 s a corner. The settling run now stops five cycles after lock rises instead of ten (about 130 s a corner), the planted DCO slip reruns the model bench at ff, and the mismatch bench reads codes 5 to 11 at a 5 ps step. A limit of half the cores on simulations, tried to cut the CPU lost to contention, gave no less CPU on the same decks and twice the wall time, so it was dropped. The same fixed DCO deck took 6.4 s of CPU alone at midday and 10.4 to 12.1 s in the afternoon, so this machine's CPU figures move by about 40% with its host's load. The next clean-clone CI, on the same benches, took 11,814 s. Profiling the settling run with `perf` put 80% of its CPU in the BSIM-CMG evaluation and its library calls and 2.6 Newton iterations in each time point whatever the tolerances, so the time points set the cost; the settling run's 6 ps limit (above) took it to 10,285 s in the clean-clone CI that followed, with the settling run at 540 to 550 s a corner.
