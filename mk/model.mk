@@ -14,7 +14,8 @@ model: setup model-logic
 
 # Run the model with the logic on a corner's block record, printing progress and drawing the
 # trace under runs/model_run (N, CORNER, SEQUENCE, and TEMP, RAMP, WRITE, HOLD, PHASE, PLOT)
-.PHONY: model-run sequence-power-up sequence-change-n sequence-refused-write sequence-cal-fail
+.PHONY: model-run sequence-power-up sequence-change-n sequence-refused-write sequence-cal-fail \
+	sequence-ramp
 N ?= 26
 SEQUENCE ?= lock
 NAME ?= make model-run
@@ -44,3 +45,11 @@ sequence-cal-fail: NAME = make sequence-cal-fail
 sequence-power-up sequence-change-n sequence-refused-write sequence-cal-fail: CORNER = tt
 sequence-power-up sequence-change-n sequence-refused-write sequence-cal-fail: HOLD = 1us
 sequence-power-up sequence-change-n sequence-refused-write sequence-cal-fail: model-run
+
+# Draw the datasheet's temperature ramp with its hops at tt: 0 to 105 to 0 C in 1 ms, N = 26
+sequence-ramp: SEQUENCE = lock
+sequence-ramp: RAMP = 0:105:0:1ms
+sequence-ramp: CORNER = tt
+sequence-ramp: PLOT = doc/plots/ramp_hops.png
+sequence-ramp: NAME = make sequence-ramp
+sequence-ramp: model-run
