@@ -168,6 +168,12 @@ def figures_of(measurements, cpu_s, corner_temp):
 def generate(corner, folder=RECORDS, workdir=None):
     from sitad import model_bench, spice
 
+    # Refuse a doubled wire load because the digest covers the circuits alone, so such a
+    # record would pass for the wire_scale 1 blocks
+    if spice.wire_scale() != 1:
+        raise RecordError(f"records hold wire_scale 1 blocks; SITAD_WIRE_SCALE is "
+                          f"{os.environ.get('SITAD_WIRE_SCALE')}")
+
     # Take the digest first, so that a circuit changed during the run makes the record stale
     code = circuits_digest(corner)
     ctx = spice.Context(corner, workdir=workdir or ROOT / "runs" / f"cases_{corner}")

@@ -68,14 +68,14 @@ def continued(head, items, width=94):
     return lines + [line]
 
 
-def code_deck(header, netlist, band, fine, stop_ns, wire_scale=1, raw="dco_code.raw",
+def code_deck(header, netlist, band, fine, stop_ns, wire_scale=None, raw="dco_code.raw",
               max_step_ps=1.0, saved=()):
     """Write a deck that holds the DCO at one code, started from 0 V, and save v(osc), the
     DCO's supply current and the vectors in saved."""
     levels = code_lines(band, fine)
     ports = " ".join(CONTROL_LINES)
     deck = [f"* DCO at band {band} fine {fine}", header,
-            f".param mismatch=0 wire_scale={wire_scale}", netlist]
+            f".param mismatch=0 wire_scale={spice.wire_scale(wire_scale)}", netlist]
 
     deck += ["* Supplies", "Vdco vdd_dco 0 {vdd}", "",
              "* Oscillator", f"Xdco vdd_dco 0 {ports} osc dco", ""]
@@ -184,7 +184,7 @@ def longer_stop(time, wave, threshold, stop_ns, settle_ns, min_edges):
     return max(2 * stop_ns, settle_ns + 1.2 * (STARTUP_EDGES + min_edges + 1) * period_ns)
 
 
-def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=1, min_edges=3,
+def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=None, min_edges=3,
              max_step_ps=1.0, saved=()):
     """Frequency, power and simulated ns of one code in its own transient, whose raw file
     dco_code.raw in folder also holds the vectors in saved.
@@ -211,7 +211,7 @@ def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=1, min_e
             print(f"dco: band {band} fine {fine}, {error}; running {stop_ns:.2f} ns", flush=True)
 
 
-def sweep_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=1,
+def sweep_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=None,
                 name="dco_sweep", min_edges=3, max_step_ps=1.0, jobs=1, spans=None):
     """Simulate each code in its own transient, jobs at a time, and measure its frequency
     and power. spans, when given, holds a (settle_ns, measure_ns) pair for each code."""
@@ -220,6 +220,7 @@ def sweep_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=1
     if len(spans) != len(codes):
         raise ValueError(f"{len(spans)} windows for {len(codes)} codes")
     workdir = Path(workdir)
+    wire_scale = spice.wire_scale(wire_scale)
     print(f"dco: {len(codes)} codes at {getattr(ctx, 'condition', ctx.corner)}, wire_scale "
           f"{wire_scale}, {jobs} at a time", flush=True)
 
@@ -245,7 +246,7 @@ def sweep_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=1
                  cpu, simulated)
 
 
-def measure_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=1,
+def measure_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=None,
                   name="dco_sweep", min_edges=3, max_step_ps=1.0, jobs=1):
     """Return the frequency in Hz of each (band, fine) code."""
     return sweep_codes(ctx, codes, workdir, settle_ns, measure_ns, wire_scale, name,
@@ -286,7 +287,7 @@ def code_span(period, settle_ns, measure_ns, min_edges):
 
 
 def band_step_report(ctx, workdir, bands=range(BANDS), fine_low=0, fine_high=FINE_UNITS,
-                     fine_every=8, settle_ns=0.3, measure_ns=0.3, wire_scale=1,
+                     fine_every=8, settle_ns=0.3, measure_ns=0.3, wire_scale=None,
                      name="dco_bands", min_edges=5, jobs=1, extra_codes=((32, 48),),
                      max_step_ps=1.0):
     """Measure every band step in fine LSB and find the worst deviation from the mean."""
@@ -491,7 +492,8 @@ def bare_ring_deck(header, load_f, raw="bare.raw", stop_ns=3.0):
     """Three of the DCO's ring inverters with a fixed load on each node and nothing else."""
     area, perimeter = junction(RING_FINS, False)
     geometry = f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
-    deck = ["* Bare DCO ring", header, ".param mismatch=0 wire_scale=1", "Vdd vdd 0 {vdd}"]
+    deck = ["* Bare DCO ring", header, f".param mismatch=0 wire_scale={spice.wire_scale()}",
+            "Vdd vdd 0 {vdd}"]
     for stage, (node_in, node_out) in enumerate([("n1", "n2"), ("n2", "n3"), ("n3", "n1")]):
         deck += [f"Nn{stage} {node_out} {node_in} 0 0 nmos_lvt l=40n nfin={RING_FINS} "
                  f"delvtrand=0 {geometry}",

@@ -55,7 +55,7 @@ def _pulse(high, first, frequency, edge, inverted=False):
 
 
 def chain_deck(ctx, m, t_stop, f_osc=None, osc_text=None, f_ck2=None, ref_first=None,
-               captures=True, raw="chain.raw", wire_scale=1, mismatch=0, initial_state=None,
+               captures=True, raw="chain.raw", wire_scale=None, mismatch=0, initial_state=None,
                max_step=STEP):
     """Deck of div2, divcount, the div and ckr flops and the five captures.
 
@@ -72,7 +72,7 @@ def chain_deck(ctx, m, t_stop, f_osc=None, osc_text=None, f_ck2=None, ref_first=
         raise ValueError("give exactly one of f_osc, osc_text and f_ck2")
     vdd = ctx.vdd
     lines = ["* Divider chain", ctx.header.rstrip("\n")]
-    for name, value in (("mismatch", mismatch), ("wire_scale", wire_scale)):
+    for name, value in (("mismatch", mismatch), ("wire_scale", spice.wire_scale(wire_scale))):
         if not re.search(rf"^\.param {name}=", ctx.header, re.M):
             lines.append(f".param {name}={value}")
     lines += [ctx.netlist.rstrip("\n"), ""]

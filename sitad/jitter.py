@@ -215,7 +215,7 @@ def noise_deck(ctx, band, fine, biases, frequency):
     """
     levels = dco.code_lines(band, fine)
     deck = [f"* DCO noise at band {band} fine {fine}", ctx.header,
-            ".param mismatch=0 wire_scale=1", ctx.netlist,
+            f".param mismatch=0 wire_scale={spice.wire_scale()}", ctx.netlist,
             "* Supplies", "Vdco vdd_dco 0 {vdd}", "",
             "* Oscillator", f"Xdco vdd_dco 0 {' '.join(dco.CONTROL_LINES)} osc dco", ""]
     deck += dco.osc_loads(with_div2=False) + [""]

@@ -234,7 +234,7 @@ def flop_bench(ctx, workdir, timing):
     outputs = " ".join(f"q{k}" for k in range(16))
     deck = f"""* retiming flop input and delay
 {ctx.header}
-.param wire_scale=1 mismatch=0
+.param wire_scale={spice.wire_scale()} mismatch=0
 {ctx.netlist}
 vsupply vdd 0 PWL(0 0 {POWER_UP:g} {{vdd}})
 vlow dlow 0 PWL(0 0 {ramp_at:g} 0 {ramp_at + ramp:g} {{vdd}})
@@ -472,7 +472,7 @@ stop when time > $&finish
 resume"""
     return f"""* SITAD closed loop, {kind} core
 {header}
-.param wire_scale=1 mismatch={0 if seed is None else 1}
+.param wire_scale={spice.wire_scale()} mismatch={0 if seed is None else 1}
 {ctx.netlist}
 {netlist}
 * supplies, split by block group, ramped over 100 ps from a start at 0 V

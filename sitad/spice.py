@@ -1,6 +1,7 @@
 """Running ngspice on the project's decks and reading its raw files."""
 
 import fcntl
+import math
 import os
 import re
 import subprocess
@@ -125,6 +126,22 @@ osdi {osdi}
 # BSIM-CMG, cleared by gmin stepping) is not an error; a failed stepping is.
 FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|stepping failed|\bfailed\b|"
                    r"aborted|fatal|cannot|can't find|unknown subckt|could not find|no such)")
+
+
+def wire_scale(given=None):
+    """The wire scale of a deck: given, or else this run's SITAD_WIRE_SCALE (1 when unset)."""
+    if given is not None:
+        return given
+    text = os.environ.get("SITAD_WIRE_SCALE")
+    if text is None:
+        return 1
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"SITAD_WIRE_SCALE={text!r} is not a positive finite number")
+    return int(value) if value.is_integer() else value
 
 
 def slot_count():

@@ -241,7 +241,7 @@ def ring_deck(ctx, found, load_f, cell=None, state=0, raw="ring.raw", stretch=1.
     nmos, pmos = ring_inverter(found)
     stop_ns = stretch * RUN_PERIODS / TARGET_HZ * 1e9
     deck = [f"* Coarse cell {cell or 'none'} at {state} on a ring node", ctx.header,
-            ".param mismatch=0 wire_scale=1", ctx.netlist]
+            f".param mismatch=0 wire_scale={spice.wire_scale()}", ctx.netlist]
     if cell and cell.startswith("switch_unit_"):
         deck.append(variant(found, int(cell.rsplit("_", 1)[1])))
     deck += ["* Supply", "Vdd vdd 0 {vdd}", "", "* Ring"]
@@ -268,7 +268,8 @@ def ring_deck(ctx, found, load_f, cell=None, state=0, raw="ring.raw", stretch=1.
 def resistance_deck(ctx, found, widths, raw="on.raw"):
     """Each switch width with its gate at vdd and its drain held either side of the source."""
     chosen = unit_switch(found)
-    deck = ["* Coarse switch on-resistance", ctx.header, ".param mismatch=0 wire_scale=1",
+    deck = ["* Coarse switch on-resistance", ctx.header,
+            f".param mismatch=0 wire_scale={spice.wire_scale()}",
             "Vgate gate 0 {vdd}"]
     for nfin in widths:
         copy = junction.tokens(variant(found, nfin).splitlines()[

@@ -279,7 +279,7 @@ def seeded_header(header, seed):
     return "\n".join(lines + [f".option seed={seed}"]) + "\n"
 
 
-def drive_deck(ctx, name, layout, saved, mismatch=0, wire_scale=1, seed=None, maxstep_ps=1.0,
+def drive_deck(ctx, name, layout, saved, mismatch=0, wire_scale=None, seed=None, maxstep_ps=1.0,
                listing=False):
     """Deck of the TDC with its start from ref_buffer and its stop from a retime_ff, as in the core.
 
@@ -293,7 +293,7 @@ def drive_deck(ctx, name, layout, saved, mismatch=0, wire_scale=1, seed=None, ma
     wire = "{cwire*cscale*wire_scale}"
     header = ctx.header if seed is None else seeded_header(ctx.header, seed)
     lines = ["* TDC driven as in the core", header.rstrip(),
-             f".param mismatch={mismatch} wire_scale={wire_scale}"]
+             f".param mismatch={mismatch} wire_scale={spice.wire_scale(wire_scale)}"]
     lines += [ctx.netlist.rstrip(), "",
               "* supplies, the TDC's own apart from its drivers'",
               "vsupply vdd 0 {vdd}", "vdrive vdrive 0 {vdd}", "",
