@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup test check loop loop-full loop-swaps settling-seed dco-bands crossings plots phase-noise-plot signoff pending clean
+.PHONY: all setup test check loop loop-full loop-swaps settling-seed dco-bands crossings plots phase-noise-plot signoff wire-report wire-doc pending clean
 
 all: cosim
 
@@ -81,6 +81,27 @@ phase-noise-plot: setup
 
 signoff: setup cosim
 	signoff run signoff/sitad.toml
+
+# Run every row again with every wire load doubled and write doc/wire_load_report.md beside
+# the last whole signoff run. signoff empties its folder on every run, so the wire_scale 1
+# figures are copied into build/wire first, and the wire_scale 2 run writes there too.
+WIRE := build/wire
+WIRE_FIRST ?= build/signoff/sitad
+WIRE_FIRST_COMMAND ?= signoff run signoff/sitad.toml
+WIRE_SLOTS ?= 4
+WIRE_COMMAND := SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j $(WIRE_SLOTS) --out $(WIRE)/scale2
+wire-report: setup cosim
+	mkdir -p $(WIRE)/scale1/spec
+	cp -p $(WIRE_FIRST)/report.json $(WIRE)/scale1/
+	cp -p $(WIRE_FIRST)/spec/values.csv $(WIRE)/scale1/spec/
+	export SITAD_SLOT_COUNT=$(WIRE_SLOTS); $(WIRE_COMMAND) || echo "wire-report: signoff exit $$?"; \
+		times > $(WIRE)/scale2_times.txt
+	$(MAKE) wire-doc
+
+# Write doc/wire_load_report.md from the two runs kept in build/wire
+wire-doc: setup
+	$(PY) -m sitad.wire_report --first $(WIRE)/scale1 --first-command "$(WIRE_FIRST_COMMAND)" \
+		--second $(WIRE)/scale2 --second-command "$(WIRE_COMMAND)"
 
 pending:
 	@cat signoff/pending

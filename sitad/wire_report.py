@@ -1,0 +1,279 @@
+"""Doubled-wire-load report"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "sitad.toml"
+OUTPUT = ROOT / "doc" / "wire_load_report.md"
+GENERATOR = "make wire-report (python -m sitad.wire_report)"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+): (.*)$")
+LIMIT_TEXT = re.compile(r"\((at least [^,()]+)?(?:, )?(at most [^()]+)?\)")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def say(text):
+    print(f"wire_report: {text}", file=sys.stderr, flush=True)
+
+
+def load_rows(config=CONFIG, root=ROOT):
+    """Every [[spec]] row of a configuration and the files it includes, the specification's
+    (the included files') first, each with its limits, unit, description and source."""
+    config = Path(config)
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    included = data.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    rows = []
+    for name in included:
+        rows += [dict(row, origin="specification") for row in _spec_rows(Path(root) / name)]
+    rows += [dict(row, origin="project") for row in data.get("spec", [])]
+    names = [row["name"] for row in rows]
+    if not rows:
+        raise ReportError(f"{config} holds no [[spec]] rows")
+    if len(set(names)) != len(names):
+        raise ReportError(f"{config} names a row twice")
+    for row in rows:
+        if "min" not in row and "max" not in row:
+            raise ReportError(f"row {row['name']} has no limit")
+    return rows
+
+
+def _spec_rows(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle).get("spec", [])
+
+
+def margin(row, value):
+    """Distance of value inside the row's nearer limit, in the row's unit; negative outside."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def source_of(row):
+    """The closing parenthesis of a row's description, which says model or schematic."""
+    found = re.search(r"\(([^()]*)\)\s*$", row.get("about", ""))
+    return found.group(1) if found else ""
+
+
+def read_run(folder):
+    """A signoff run's spec check: its items by row, worst figures, values by row and corner,
+    and the report's date."""
+    folder = Path(folder)
+    path = folder / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        figures = report["figures"]
+        verdict = report["verdict"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} is missing or garbled ({error})") from error
+    by_name = {}
+    for item in items:
+        if not isinstance(item, dict) or not {"name", "status", "text"} <= item.keys():
+            raise ReportError(f"{path} holds a garbled spec item: {item!r}")
+        if item["status"] not in ("pass", "fail"):
+            raise ReportError(f"{path}: row {item['name']} has status {item['status']!r}")
+        by_name[item["name"]] = item
+
+    # Read stretch rows from the notes, where signoff judges them apart from the binding rows
+    for note in report["checks"]["spec"].get("notes", []):
+        found = STRETCH_NOTE.match(note) if isinstance(note, str) else None
+        if found:
+            name, word, text = found.groups()
+            if word not in ("met", "missed"):
+                raise ReportError(f"{path}: stretch row {name} is {word!r}")
+            by_name[name] = {"name": name, "text": text, "stretch": True,
+                             "status": "pass" if word == "met" else "fail"}
+    date = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
+    return {"path": path, "items": by_name, "figures": figures, "verdict": verdict,
+            "values": read_values(folder / "spec" / "values.csv"), "date": date,
+            "not_run": report.get("not_run")}
+
+
+def read_values(path):
+    """Rows of values.csv as {row: [(corner, value, unit)]}; a garbled line raises."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise ReportError(f"{path} is missing ({error})") from error
+    if not lines or lines[0] != VALUES_HEADER:
+        raise ReportError(f"{path} does not begin with {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise ReportError(f"{path} line {number} has {len(line)} fields: {line}")
+        row, corner, text, unit, _ = line
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or not row or not corner:
+            raise ReportError(f"{path} line {number} is garbled: {line}")
+        values.setdefault(row, []).append((corner, value, unit))
+    return values
+
+
+def judged(row, run):
+    """One row of one run: signoff's status and, per corner, the value with the least margin."""
+    name = row["name"]
+    item = run["items"].get(name)
+    if item is None:
+        raise ReportError(f"row {name} is missing from {run['path']}")
+    status = {"pass": "met", "fail": "missed"}[item["status"]] if item.get("stretch") else \
+        item["status"]
+    status += " (stretch)" if item.get("stretch") else " (pending)" if item.get("pending") else ""
+    figure = run["figures"].get(f"spec.{name}")
+    values = run["values"].get(name, [])
+    if figure is None:
+        if item["status"] == "pass" or values:
+            raise ReportError(f"row {name} in {run['path']} has no figure but is judged")
+        return {"status": status, "corners": {}, "text": item["text"]}
+
+    # Check the report's limits and worst figure against the row and values.csv
+    stated = LIMIT_TEXT.search(item["text"])
+    if stated is None or ", ".join(part for part in stated.groups() if part) != limit_text(row):
+        raise ReportError(f"row {name} in {run['path']} states other limits than "
+                          f"'{limit_text(row)}': {item['text']}")
+    if not values:
+        raise ReportError(f"row {name} has a figure in {run['path']} and no values")
+    if any(unit != row.get("unit", "") for _, _, unit in values):
+        raise ReportError(f"row {name} in {run['path']} has values in another unit than "
+                          f"{row.get('unit', '')!r}")
+    if not any(math.isclose(value, figure, rel_tol=1e-4, abs_tol=1e-9) for _, value, _ in values):
+        raise ReportError(f"row {name}: the worst figure {figure} of {run['path']} is none of "
+                          f"its values")
+    corners = {}
+    for corner, value, _ in values:
+        if corner not in corners or margin(row, value) < margin(row, corners[corner]):
+            corners[corner] = value
+    return {"status": status, "corners": corners, "text": item["text"]}
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table_lines(rows, first, second):
+    lines = ["| Row | Source | Corner | Limit | Figure, 1 | Margin, 1 | Figure, 2 | Margin, 2 | "
+             "Margin lost | Signoff, 1 | Signoff, 2 |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        one, two = judged(row, first), judged(row, second)
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        corners = list(dict.fromkeys([*one["corners"], *two["corners"]]))
+        if not corners:
+            lines.append(f"| {row['name']} | {source_of(row)} | | {limit_text(row)}{unit} | "
+                         f"not measured | | "
+                         f"not measured | | | {one['status']} | {two['status']} |")
+            continue
+        for corner in corners:
+            cells = []
+            for run in (one, two):
+                if corner in run["corners"]:
+                    value = run["corners"][corner]
+                    cells += [number(value), number(margin(row, value))]
+                else:
+                    cells += ["not measured", ""]
+            lost = ""
+            if corner in one["corners"] and corner in two["corners"]:
+                before = margin(row, one["corners"][corner])
+                after = margin(row, two["corners"][corner])
+                if before > 0:
+                    lost = f"{100 * (before - after) / before:.0f}%"
+            lines.append(f"| {row['name']} | {source_of(row)} | {corner} | "
+                         f"{limit_text(row)}{unit} | {' | '.join(cells)} | {lost} | "
+                         f"{one['status']} | {two['status']} |")
+    return lines
+
+
+def run_line(scale, run, command):
+    return (f"| {scale} | `{command}` | {run['date']:%Y-%m-%d %H:%M} UTC | "
+            f"SIGNOFF {run['verdict']} |")
+
+
+def write(first, second, commands, rows, path=OUTPUT):
+    """Write the report from the runs at wire_scale 1 and 2."""
+    if first["not_run"] or first["verdict"] == "PARTIAL":
+        raise ReportError(f"{first['path']} is not a whole run (verdict {first['verdict']}, "
+                          f"not run: {', '.join(first['not_run'] or []) or 'nothing'})")
+    groups = {origin: [row for row in rows if row["origin"] == origin]
+              for origin in ("specification", "project")}
+    lines = [f"<!-- generated by '{GENERATOR}'; do not edit -->",
+             "# Doubled wire loads", "",
+             "No analog block of SITAD is drawn on ASAP7, so a wire load stands in for layout. "
+             "Every local net carries `cwire*cscale*wire_scale`, with cwire at 0.15 fF at every "
+             "corner. This report sets the sign-off figures at wire_scale 1 beside those of a "
+             "run with every net's wire load doubled (wire_scale 2), so you can see which rows "
+             "depend on layout parasitics and by how much.", "",
+             "## Runs", "",
+             "Both runs simulate the schematic with no mismatch, apart from the rows under "
+             "fixed-seed mismatch. No layout is extracted. The band records of the DCO keep "
+             "their own wire_scale sweep and are not part of either run.", "",
+             "| wire_scale | Command | Report written | Verdict |", "|---|---|---|---|",
+             run_line(1, first, commands[0]), run_line(2, second, commands[1]), "",
+             "The figures are read from each run's report and values table. Signoff judges "
+             "every row in both runs, and the status columns give its judgement. Margin is the "
+             "distance of a figure inside its nearer limit, in the row's unit, and is negative "
+             "outside. Where a row holds several values at one corner (the four values of N), "
+             "the one with the least margin is shown. Margin lost is the share of the "
+             "wire_scale 1 margin that the doubled wire load takes. The source of each row, "
+             "model or schematic, is the one its description gives.", ""]
+    for origin, title in (("specification", "Rows of the specification"),
+                          ("project", "Rows of the project")):
+        lines += [f"## {title}", "", *table_lines(groups[origin], first, second), ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines).rstrip("\n") + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the doubled-wire-load report")
+    parser.add_argument("--first", required=True, help="signoff output folder at wire_scale 1")
+    parser.add_argument("--first-command", required=True)
+    parser.add_argument("--second", required=True, help="signoff output folder at wire_scale 2")
+    parser.add_argument("--second-command", required=True)
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--out", default=str(OUTPUT))
+    args = parser.parse_args(argv)
+    rows = load_rows(args.config)
+    say(f"{len(rows)} rows from {args.config}")
+    first, second = read_run(args.first), read_run(args.second)
+    say(f"wire_scale 1 from {first['path']}, wire_scale 2 from {second['path']}")
+    path = write(first, second, (args.first_command, args.second_command), rows, args.out)
+    say(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ReportError as error:
+        say(f"error: {error}")
+        sys.exit(1)
