@@ -84,7 +84,8 @@ signoff: setup cosim
 
 # Run every row again with every wire load doubled and write doc/wire_load_report.md beside
 # the last whole signoff run. signoff empties its folder on every run, so the wire_scale 1
-# figures are copied into build/wire first, and the wire_scale 2 run writes there too.
+# report, values and bench logs are copied into build/wire first, and the wire_scale 2 run
+# writes there too.
 WIRE := build/wire
 WIRE_FIRST ?= build/signoff/sitad
 WIRE_FIRST_COMMAND ?= signoff run signoff/sitad.toml
@@ -94,6 +95,7 @@ wire-report: setup cosim
 	mkdir -p $(WIRE)/scale1/spec
 	cp -p $(WIRE_FIRST)/report.json $(WIRE)/scale1/
 	cp -p $(WIRE_FIRST)/spec/values.csv $(WIRE)/scale1/spec/
+	cd $(WIRE_FIRST) && cp -p --parents spec/*/*/command.log $(CURDIR)/$(WIRE)/scale1/
 	export SITAD_SLOT_COUNT=$(WIRE_SLOTS); $(WIRE_COMMAND) || echo "wire-report: signoff exit $$?"; \
 		times > $(WIRE)/scale2_times.txt
 	$(MAKE) wire-doc

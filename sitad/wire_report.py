@@ -16,6 +16,8 @@ OUTPUT = ROOT / "doc" / "wire_load_report.md"
 GENERATOR = "make wire-report (python -m sitad.wire_report)"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+): (.*)$")
+FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
+STRETCH_WORDS = {"met": "pass", "missed": "fail", "not measured": "error"}
 LIMIT_TEXT = re.compile(r"\((at least [^,()]+)?(?:, )?(at most [^()]+)?\)")
 
 
@@ -48,6 +50,20 @@ def load_rows(config=CONFIG, root=ROOT):
         if "min" not in row and "max" not in row:
             raise ReportError(f"row {row['name']} has no limit")
     return rows
+
+
+def wire_loads(config=CONFIG, root=ROOT):
+    """The wire load cwire in fF at each corner of the configuration's included files."""
+    with open(config, "rb") as handle:
+        included = tomllib.load(handle).get("include", [])
+    loads = {}
+    for name in [included] if isinstance(included, str) else included:
+        with open(Path(root) / name, "rb") as handle:
+            for corner in tomllib.load(handle).get("corner", []):
+                loads[corner["name"]] = corner["params"]["cwire"] * 1e15
+    if not loads:
+        raise ReportError(f"{config} states no corner with a wire load")
+    return loads
 
 
 def _spec_rows(path):
@@ -96,7 +112,7 @@ def read_run(folder):
     for item in items:
         if not isinstance(item, dict) or not {"name", "status", "text"} <= item.keys():
             raise ReportError(f"{path} holds a garbled spec item: {item!r}")
-        if item["status"] not in ("pass", "fail"):
+        if item["status"] not in ("pass", "fail", "error"):
             raise ReportError(f"{path}: row {item['name']} has status {item['status']!r}")
         by_name[item["name"]] = item
 
@@ -105,14 +121,46 @@ def read_run(folder):
         found = STRETCH_NOTE.match(note) if isinstance(note, str) else None
         if found:
             name, word, text = found.groups()
-            if word not in ("met", "missed"):
+            if word not in STRETCH_WORDS:
                 raise ReportError(f"{path}: stretch row {name} is {word!r}")
             by_name[name] = {"name": name, "text": text, "stretch": True,
-                             "status": "pass" if word == "met" else "fail"}
+                             "status": STRETCH_WORDS[word]}
     date = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
     return {"path": path, "items": by_name, "figures": figures, "verdict": verdict,
             "values": read_values(folder / "spec" / "values.csv"), "date": date,
-            "not_run": report.get("not_run")}
+            "not_run": report.get("not_run"), "logs": read_logs(folder / "spec")}
+
+
+def read_logs(folder):
+    """Each bench log in folder/BENCH/CORNER/command.log as its text, and whether the bench
+    ran to its end (no Python traceback in it)."""
+    logs = {}
+    for path in sorted(Path(folder).glob("*/*/command.log")):
+        text = path.read_text(errors="replace")
+        logs[path.parent.parent.name, path.parent.name] = {
+            "path": path, "text": text, "complete": "Traceback" not in text}
+    return logs
+
+
+def printed(run, row, corner):
+    """The values that a row's bench printed at a corner, or None where the bench did not run
+    to its end there; a printed value that is no finite number raises."""
+    bench, _, name = row["figure"].partition(".")
+    log = run["logs"].get((bench, corner))
+    if log is None or not log["complete"]:
+        return None
+    values = []
+    for found, text in FIGURE_LINE.findall(log["text"]):
+        if found != name:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ReportError(f"{log['path']} prints {name} = {text}")
+        values.append(value)
+    return values or None
 
 
 def read_values(path):
@@ -139,17 +187,30 @@ def read_values(path):
     return values
 
 
-def judged(row, run):
-    """One row of one run: signoff's status and, per corner, the value with the least margin."""
+def judged(row, run, corners=()):
+    """One row of one run: signoff's status and, per corner, the value with the least margin.
+
+    A row that signoff gave no value (status error) takes, at each of the given corners, the
+    values that its bench printed where the bench ran to its end.
+    """
     name = row["name"]
     item = run["items"].get(name)
     if item is None:
         raise ReportError(f"row {name} is missing from {run['path']}")
-    status = {"pass": "met", "fail": "missed"}[item["status"]] if item.get("stretch") else \
-        item["status"]
+    status = {"pass": "met", "fail": "missed", "error": "error"}[item["status"]] \
+        if item.get("stretch") else item["status"]
     status += " (stretch)" if item.get("stretch") else " (pending)" if item.get("pending") else ""
     figure = run["figures"].get(f"spec.{name}")
     values = run["values"].get(name, [])
+    if item["status"] == "error":
+        if figure is not None:
+            raise ReportError(f"row {name} in {run['path']} has a figure but no value")
+        found = {}
+        for corner in corners:
+            for value in printed(run, row, corner) or []:
+                if corner not in found or margin(row, value) < margin(row, found[corner]):
+                    found[corner] = value
+        return {"status": status, "corners": found, "text": item["text"], "from_log": True}
     if figure is None:
         if item["status"] == "pass" or values:
             raise ReportError(f"row {name} in {run['path']} has no figure but is judged")
@@ -168,11 +229,21 @@ def judged(row, run):
     if not any(math.isclose(value, figure, rel_tol=1e-4, abs_tol=1e-9) for _, value, _ in values):
         raise ReportError(f"row {name}: the worst figure {figure} of {run['path']} is none of "
                           f"its values")
-    corners = {}
+    found = {}
     for corner, value, _ in values:
-        if corner not in corners or margin(row, value) < margin(row, corners[corner]):
-            corners[corner] = value
-    return {"status": status, "corners": corners, "text": item["text"]}
+        if corner not in found or margin(row, value) < margin(row, found[corner]):
+            found[corner] = value
+
+    # Check the reading of bench logs against signoff's own values
+    for corner in found:
+        logged = printed(run, row, corner)
+        listed = sorted(value for where, value, _ in values if where == corner)
+        if logged is not None and (len(logged) != len(listed) or not all(
+                math.isclose(a, b, rel_tol=1e-4, abs_tol=1e-9)
+                for a, b in zip(sorted(logged), listed))):
+            raise ReportError(f"row {name} at {corner}: the bench log prints {sorted(logged)}, "
+                              f"signoff lists {listed}")
+    return {"status": status, "corners": found, "text": item["text"]}
 
 
 def number(value):
@@ -183,33 +254,54 @@ def table_lines(rows, first, second):
     lines = ["| Row | Source | Corner | Limit | Figure, 1 | Margin, 1 | Figure, 2 | Margin, 2 | "
              "Margin lost | Signoff, 1 | Signoff, 2 |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    reasons = {}
     for row in rows:
-        one, two = judged(row, first), judged(row, second)
+        one = judged(row, first)
+        two = judged(row, second, corners=list(one["corners"]))
+        if one.get("from_log"):
+            one = judged(row, first, corners=list(two["corners"]))
+        for scale, run in ((1, one), (2, two)):
+            if run.get("from_log"):
+                reasons.setdefault((scale, reason_of(run["text"])), []).append(row["name"])
         unit = f" {row['unit']}" if row.get("unit") else ""
         corners = list(dict.fromkeys([*one["corners"], *two["corners"]]))
         if not corners:
             lines.append(f"| {row['name']} | {source_of(row)} | | {limit_text(row)}{unit} | "
-                         f"not measured | | "
-                         f"not measured | | | {one['status']} | {two['status']} |")
+                         f"{absent(one)} | | {absent(two)} | | | {one['status']} | "
+                         f"{two['status']} |")
             continue
         for corner in corners:
             cells = []
             for run in (one, two):
                 if corner in run["corners"]:
                     value = run["corners"][corner]
-                    cells += [number(value), number(margin(row, value))]
+                    mark = " (log)" if run.get("from_log") else ""
+                    cells += [number(value) + mark, number(margin(row, value))]
                 else:
-                    cells += ["not measured", ""]
+                    cells += [absent(run), ""]
             lost = ""
             if corner in one["corners"] and corner in two["corners"]:
                 before = margin(row, one["corners"][corner])
                 after = margin(row, two["corners"][corner])
                 if before > 0:
-                    lost = f"{100 * (before - after) / before:.0f}%"
+                    lost = f"{round(100 * (before - after) / before) + 0:d}%"
             lines.append(f"| {row['name']} | {source_of(row)} | {corner} | "
                          f"{limit_text(row)}{unit} | {' | '.join(cells)} | {lost} | "
                          f"{one['status']} | {two['status']} |")
+    if reasons:
+        lines += ["", "Signoff gave these rows no value:", ""]
+        lines += [f"- at wire_scale {scale}, {', '.join(names)}: {reason}"
+                  for (scale, reason), names in reasons.items()]
     return lines
+
+
+def absent(run):
+    return "no value" if run.get("from_log") else "not measured"
+
+
+def reason_of(text):
+    """Signoff's reason for a missing value, without its pointer to the log."""
+    return re.sub(r"; see \S+$", "", text.strip()).rstrip(".") + "."
 
 
 def run_line(scale, run, command):
@@ -217,8 +309,14 @@ def run_line(scale, run, command):
             f"SIGNOFF {run['verdict']} |")
 
 
-def write(first, second, commands, rows, path=OUTPUT):
+def write(first, second, commands, rows, path=OUTPUT, loads=None):
     """Write the report from the runs at wire_scale 1 and 2."""
+    loads = wire_loads() if loads is None else loads
+    if len(set(loads.values())) == 1:
+        cwire = f"with cwire at {next(iter(loads.values())):.3g} fF at every corner"
+    else:
+        cwire = "with cwire at " + ", ".join(f"{value:.3g} fF at {name}"
+                                             for name, value in loads.items())
     if first["not_run"] or first["verdict"] == "PARTIAL":
         raise ReportError(f"{first['path']} is not a whole run (verdict {first['verdict']}, "
                           f"not run: {', '.join(first['not_run'] or []) or 'nothing'})")
@@ -227,8 +325,7 @@ def write(first, second, commands, rows, path=OUTPUT):
     lines = [f"<!-- generated by '{GENERATOR}'; do not edit -->",
              "# Doubled wire loads", "",
              "No analog block of SITAD is drawn on ASAP7, so a wire load stands in for layout. "
-             "Every local net carries `cwire*cscale*wire_scale`, with cwire at 0.15 fF at every "
-             "corner. This report sets the sign-off figures at wire_scale 1 beside those of a "
+             "Every local net carries `cwire*cscale*wire_scale`, " + cwire + ". This report sets the sign-off figures at wire_scale 1 beside those of a "
              "run with every net's wire load doubled (wire_scale 2), so you can see which rows "
              "depend on layout parasitics and by how much.", "",
              "## Runs", "",
@@ -243,7 +340,11 @@ def write(first, second, commands, rows, path=OUTPUT):
              "outside. Where a row holds several values at one corner (the four values of N), "
              "the one with the least margin is shown. Margin lost is the share of the "
              "wire_scale 1 margin that the doubled wire load takes. The source of each row, "
-             "model or schematic, is the one its description gives.", ""]
+             "model or schematic, is the one its description gives.", "",
+             "Signoff gives a row no value (error) when its bench fails at any corner. Such a "
+             "row shows, marked (log), the figures that its bench printed at the corners where "
+             "it ran to its end, and signoff's reason is listed below the table. A figure "
+             "marked (log) is not judged by signoff.", ""]
     for origin, title in (("specification", "Rows of the specification"),
                           ("project", "Rows of the project")):
         lines += [f"## {title}", "", *table_lines(groups[origin], first, second), ""]
@@ -266,7 +367,8 @@ def main(argv=None):
     say(f"{len(rows)} rows from {args.config}")
     first, second = read_run(args.first), read_run(args.second)
     say(f"wire_scale 1 from {first['path']}, wire_scale 2 from {second['path']}")
-    path = write(first, second, (args.first_command, args.second_command), rows, args.out)
+    path = write(first, second, (args.first_command, args.second_command), rows, args.out,
+                 wire_loads(args.config))
     say(f"wrote {path}")
     return 0
 

@@ -26,7 +26,7 @@ def table(text):
 def written(tmp_path, first=FIRST, second=SECOND, config=CONFIG):
     rows = wr.load_rows(config)
     path = wr.write(wr.read_run(first), wr.read_run(second), ("signoff run one", "run two"),
-                    rows, tmp_path / "report.md")
+                    rows, tmp_path / "report.md", wr.wire_loads(config))
     return path.read_text()
 
 
@@ -52,8 +52,8 @@ def test_rows_of_the_specification_come_first():
     rows = wr.load_rows(CONFIG)
     assert [row["name"] for row in rows] == ["range_high", "jitter", "jitter_stretch",
                                              "setup_slack", "hop_inside_fine_bank",
-                                             "loop_bandwidth"]
-    assert [row["origin"] for row in rows] == ["specification"] * 4 + ["project"] * 2
+                                             "loop_bandwidth", "isf_linearity"]
+    assert [row["origin"] for row in rows] == ["specification"] * 4 + ["project"] * 3
     project = wr.load_rows()
     names = [row["name"] for row in project]
     assert names[0] == "range_low" and "band_step_deviation" in names
@@ -74,6 +74,10 @@ def test_known_margins_side_by_side(tmp_path):
     assert lines["setup_slack", ""][9:] == ["fail (pending)", "fail (pending)"]
     assert lines["hop_inside_fine_bank", "tt"][1] == "schematic"
     assert "| 1 | `signoff run one` |" in text and "SIGNOFF PARTIAL" in text
+    assert "with cwire at 0.15 fF at tt, 0.2 fF at ss." in text
+    default = wr.write(wr.read_run(FIRST), wr.read_run(SECOND), ("one", "two"),
+                       wr.load_rows(CONFIG), tmp_path / "default.md").read_text()
+    assert "with cwire at 0.15 fF at every corner" in default
     assert text.index("## Rows of the specification") < text.index("| range_high")
     assert text.index("## Rows of the project") < text.index("| hop_inside_fine_bank")
 
@@ -179,3 +183,61 @@ def test_the_command_line_writes_the_report(tmp_path):
     assert wr.main(["--config", str(CONFIG), "--first", str(FIRST), "--first-command", "one",
                     "--second", str(SECOND), "--second-command", "two", "--out", str(out)]) == 0
     assert "| 2 | `two` |" in out.read_text()
+
+
+# Rows without a value
+
+def test_a_row_without_a_value_takes_the_finished_bench_logs(tmp_path):
+    print("isf_linearity has no value at wire_scale 2: ff from its log, tt's log ends in a crash")
+    text = written(tmp_path)
+    lines = table(text)
+    assert lines["isf_linearity", "ff"][4:] == ["7", "3", "13 (log)", "-3", "200%", "pass",
+                                                "error"]
+    assert lines["isf_linearity", "tt"][6:8] == ["no value", ""]
+    assert ("- at wire_scale 2, isf_linearity: 1 of 2 runs gave no value: at tt, the command of "
+            "bench model exited with 1: TdcError: outputs [7] not settled.") in text.splitlines()
+
+
+def test_logs_that_disagree_with_signoff_fail(tmp_path):
+    print("a bench log printing another value than values.csv lists")
+    folder = copied(tmp_path, FIRST, "first")
+    path = folder / "spec" / "model" / "tt" / "command.log"
+    path.write_text(path.read_text().replace("isf_linearity_pct = 2.0", "isf_linearity_pct = 4.0"))
+    with pytest.raises(wr.ReportError, match="the bench log prints"):
+        written(tmp_path, first=folder)
+
+
+def test_a_garbled_printed_value_fails(tmp_path):
+    folder = copied(tmp_path, SECOND, "second")
+    path = folder / "spec" / "model" / "ff" / "command.log"
+    path.write_text(path.read_text().replace("isf_linearity_pct = 13.0", "isf_linearity_pct = nan"))
+    with pytest.raises(wr.ReportError, match="prints isf_linearity_pct"):
+        written(tmp_path, second=folder)
+
+
+def test_a_row_without_a_value_and_a_figure_fails(tmp_path):
+    folder = copied(tmp_path, SECOND, "second")
+    path = folder / "report.json"
+    report = json.loads(path.read_text())
+    report["figures"]["spec.isf_linearity"] = 13.0
+    path.write_text(json.dumps(report))
+    with pytest.raises(wr.ReportError, match="has a figure but no value"):
+        written(tmp_path, second=folder)
+
+
+def test_an_unmeasured_stretch_row_is_an_error(tmp_path):
+    folder = copied(tmp_path, SECOND, "second")
+    path = folder / "report.json"
+    path.write_text(path.read_text().replace("stretch row jitter_stretch, missed: 5.5 ps (at most "
+                                             "4) at ss; 2 values from 2.5 to 5.5",
+                                             "stretch row jitter_stretch, not measured: 1 of 2 "
+                                             "runs gave no value"))
+    report = json.loads(path.read_text())
+    del report["figures"]["spec.jitter_stretch"]
+    path.write_text(json.dumps(report))
+    (folder / "spec" / "values.csv").write_text(
+        "".join(line for line in (folder / "spec" / "values.csv").read_text().splitlines(True)
+                if not line.startswith("jitter_stretch")))
+    lines = table(written(tmp_path, second=folder))
+    assert lines["jitter_stretch", "ss"][6:] == ["no value", "", "", "met (stretch)",
+                                                 "error (stretch)"]

@@ -1,5 +1,19 @@
 # Rows of the specification for the wire report's tests
 
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 0.70
+temp = 25
+params = {cscale = 1.0, rscale = 1.0, cwire = 0.15e-15, sigma_vt = 0.025}
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 0.665
+temp = 105
+params = {cscale = 1.1, rscale = 1.15, cwire = 0.2e-15, sigma_vt = 0.025}
+
 [[spec]]
 name = "range_high"
 figure = "model.dco_high_ghz"

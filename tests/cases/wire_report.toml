@@ -16,3 +16,10 @@ min = 3
 max = 5
 unit = "MHz"
 about = "closed-loop bandwidth at N = 22 and 28 (model)"
+
+[[spec]]
+name = "isf_linearity"
+figure = "model.isf_linearity_pct"
+max = 10
+unit = "%"
+about = "largest stray of the halved kicks (schematic, jitter estimate)"
