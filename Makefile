@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup test check loop loop-full loop-swaps settling-seed dco-bands crossings plots phase-noise-plot signoff pending clean
+.PHONY: all setup test check loop loop-full loop-swaps settling-seed dco-bands crossings plots phase-noise-plot flow flow-plot signoff pending clean
 
 all: cosim
 
@@ -78,6 +78,22 @@ plots: setup phase-noise-plot
 phase-noise-plot: setup
 	$(PY) -m sitad.plots --phase-noise $(MODEL_RUN)/phase_noise.json tt \
 		"phase noise at 6.5 GHz and tt by source, an estimate from simulated sensitivities and BSIM-CMG default device noise, model bench in $(MODEL_RUN)"
+
+# Take the logic through the stock OpenROAD flow and time it, in build/flow
+flow: setup
+	$(PY) -m sitad.flow
+
+# Draw the routed logic of the last `make flow` run with KLayout
+FLOW_RESULTS := build/flow/results/asap7/sitad_logic/base
+FLOW_LEFS := $(FLOW_HOME)/platforms/asap7/lef/asap7_tech_1x_201209.lef \
+	$(FLOW_HOME)/platforms/asap7/lef/asap7sc7p5t_28_L_1x_220121a.lef
+flow-plot:
+	test -f $(FLOW_RESULTS)/5_route.odb || { echo "no routed logic, run 'make flow' first"; false; }
+	ODB_FILE=$(FLOW_RESULTS)/5_route.odb DEF_FILE=$(FLOW_RESULTS)/5_route.def \
+		openroad -exit -no_init -no_splash flow/write_def.tcl > build/flow/write_def.log 2>&1 \
+		|| { cat build/flow/write_def.log; false; }
+	$(PYTHON_EXE) -m sitad.flow_plot $(FLOW_RESULTS)/5_route.def doc/plots/flow_routed.png \
+		$(addprefix --lef ,$(FLOW_LEFS))
 
 signoff: setup cosim
 	signoff run signoff/sitad.toml

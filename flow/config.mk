@@ -1,0 +1,41 @@
+# SITAD logic on ASAP7
+
+export PLATFORM    = asap7
+export DESIGN_NAME = sitad_logic
+export ASAP7_USE_VT = LVT
+
+export VERILOG_FILES = $(sort $(wildcard $(SITAD_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(SITAD_ROOT)/flow/sitad_logic.sdc
+
+# Synthesise at the slow corner, repair at both
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.6
+
+# Keep margin for the 5% derates of the final timing
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 20
+
+# Repair hold only
+# Setup repair at the floorplan, after the tree and after global routing cost about 1,000 s of
+# CPU and gained under 300 ps on paths that miss by 3 ns. It is left out to hold the flow
+# within CI's CPU budget. The routed block is timed at both corners afterward, so every setup
+# miss still shows in the bench.
+export REMOVE_ABC_BUFFERS = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SITAD_ROOT)/flow/post_cts.tcl
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# Keep the run short
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export SKIP_LAST_GASP = 1
+export SKIP_REPORT_METRICS = 1

@@ -1,0 +1,5 @@
+# Hold repair after the tree
+
+repair_timing_helper -hold
+detailed_placement
+check_placement -verbose
