@@ -13,7 +13,7 @@ def main(argv=None):
     parser.add_argument("def_file", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--lef", type=Path, action="append", required=True)
-    parser.add_argument("--size", type=int, default=800)
+    parser.add_argument("--size", type=int, default=500)
     args = parser.parse_args(argv)
     for path in [args.def_file, *args.lef]:
         if not path.is_file():
