@@ -164,6 +164,16 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Fast start from a far phase.** With cfg_fast_start set and the divided edge half a divided period from the reference edge at release, the model locked in 3.02 us at tt and N = 26 (`make model-run SEQUENCE=fast-start PHASE=0.5`), against 2.06 us for a start with the band search and 0.15 us from phase 0. TRACK sees only the TDC's range, so the integrator winds up while the clipped error pulls the phase in, the phase overshoots out of the TDC's range when the 64-cycle boost ends, and it comes back at the tracking gains. Lock also rises before the pull-in has settled, with up to 30 ps of error. Not mended: a fast start could go through ACQUIRE's integer-phase steering first, or hold the integrator while the TDC is clipped.
 
+**Half-period paths in the logic.** The routed logic misses setup by 4.19 ns at the slow corner and 1.10 ns at the fast one, with the 5% derates (flow run of 2026-12-21). The counter and TDC samples are taken on clk_ref's falling edge, and the path from there through the count and sequence logic, the PI filter's multiplies, clamp, hop decision and dither into the 96 bank-line registers must finish in half a period, 2 ns; it is about 5.4 ns of logic at the slow corner. The co-simulation and the model have no gate delay, so no bench before the flow could see it. The flow's setup repair spent over 700 s of CPU and gained about 300 ps. The mend is a pipeline register on the decoded error and phase at the rising edge, which gives the update a whole period but adds a reference period of loop delay that the model and the bandwidth rows must take in. It is not made.
+
+**Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,970 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. With the planted layout slip running it again, that is about 5,300 s on top of the analog benches' 10,300 s, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost.
+
+**Loop gain at doubled wire loads.** With every wire load doubled the fine LSB falls by about a fifth at every corner (4.55 to 3.65 MHz at tt, 7.55 to 5.98 at ss, 2.80 to 2.26 at ff), because the wire on each fine unit's inner net cuts the unit's step, and the band step grows from 34 to 42 fine LSB. The logic's reset gains and hop offset are set for wire_scale 1, so at ff the model's bandwidth fell to 2.65 MHz, under the 3 MHz row, and the hop error rose from 0.051 to 0.120 UI (doc/wire_load_report.md). Not mended: the logic could measure the fine LSB and the band step during the band search and set its gains and hop offset from them, or the fine unit could be made insensitive to its inner net's wire.
+
+**TDC centre at doubled wire loads.** Code 8's centre moved by -7.7 ps at tt and -4.9 ps at ff with doubled wire loads. Runs at tt with parts of the TDC's wire loads held at 1 split it: the sense-amplifier flops' inner nets alone at 1 gave -4.7 ps, the TDC's top-level nets alone at 1 gave -3.3 ps, and the start buffer and splitter nets alone at 1 gave -9.5 ps. Not mended: the flops' inner nodes and the tap and complement nets want enough device load that wire is a small share of it, with the start and stop sides balanced.
+
+**Kick linearity at ff depends on the code.** At wire_scale 1 the kick run at ff read 6.8% at band 41 fine 36 and 10.3% at band 40 fine 49, and 10.9% at band 40 fine 49 with doubled wire loads, where the code for 6.5 GHz moves to band 40. The isf_linearity row is marginal at ff whatever the wire load. Smaller kicks or a finer time step for the kick run at ff are the likely mend; neither is tried.
+
 ## CI
 
 **CI over its CPU budget.** With the logic, switch and mismatch benches, the jitter estimate and the TDC's couplers, the clean-clone CI took 12,462 s of CPU with simulations on every core, against 11,000 s. The couplers add 64 devices to every TDC run, and the settling run grew from about 910 to about 1,150 s a corner. The settling run now stops five cycles after lock rises instead of ten (about 130 s a corner), the planted DCO slip reruns the model bench at ff, and the mismatch bench reads codes 5 to 11 at a 5 ps step. A limit of half the cores on simulations, tried to cut the CPU lost to contention, gave no less CPU on the same decks and twice the wall time, so it was dropped. The same fixed DCO deck took 6.4 s of CPU alone at midday and 10.4 to 12.1 s in the afternoon, so this machine's CPU figures move by about 40% with its host's load. The next clean-clone CI, on the same benches, took 11,814 s. Profiling the settling run with `perf` put 80% of its CPU in the BSIM-CMG evaluation and its library calls and 2.6 Newton iterations in each time point whatever the tolerances, so the time points set the cost; the settling run's 6 ps limit (above) took it to 10,285 s in the clean-clone CI that followed, with the settling run at 540 to 550 s a corner.
