@@ -245,7 +245,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - .ci/run (10,285 s of CPU and 2,124 s of wall time on 8 cores, 2026-12-21, with the
        logic, switch and mismatch benches and three faults); figures cpu_s and wall_s of every
        bench (loop bench 1,912 to 2,028 s a corner with the settling run at a 6 ps time-step
-       limit, over its plan of 1,500 s; model bench 751 to 803 s; tdc_mismatch 707 s)
+       limit, over its plan of 1,500 s; model bench 751 to 803 s; tdc_mismatch 707 s). The
+       flow, planned at 900 s, took about 2,970 s of CPU for the logic's 7,368 cells, so it runs
+       by `make flow` outside CI and its rows stand in signoff/pending.
      - run
    * - R24 wire-sensitive bank weights
      - Each cell's inner net carried a fixed 0.15 fF, so at tt with wire_scale 2 the band steps
@@ -254,7 +256,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - Every coarse cell is the coarse unit cell repeated 1, 2, 4 or 8 times with its own inner
        net, and the fine bank is sized so that the band step at wire_scale 2 stays within half
        of it.
-     - DCO band records at wire_scale 1 and 2; project row hop_inside_fine_bank
+     - DCO band records at wire_scale 1 and 2; project row hop_inside_fine_bank; every row at
+       wire_scale 2 in `make wire-report` (doc/wire_load_report.md), where the band step reads
+       42 fine LSB, inside the fine bank, and the fine LSB's fall lowers the bandwidth at ff
      - run
    * - R25 loop bandwidth
      - With the built fine LSB and TDC step and Kp of 0.5625, the closed-loop bandwidth was about
