@@ -66,6 +66,11 @@ Runs:
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
+- **flow**: `make flow` (sitad/flow.py), 2026-12-21, the logic through the kit's stock
+  OpenROAD flow and timed after routing and extraction at the slow and fast Liberty corners with
+  a 5% derate. It runs outside CI, because one run takes about 2,970 s of CPU.
+- **wire**: `make wire-report`, 2026-12-21, every row again with every wire load doubled
+  (doc/wire_load_report.md).
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -87,9 +92,9 @@ Runs:
 | tdc_dnl | at most 0.5 LSB (ss) | | 0.405 | | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
 | logic_bench | 0 failures | 0 | | | logic bench, model on the recorded blocks of tt, ss and ff | met |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test of the logic bench | met |
-| logic_setup_slack | at least 0 ps | | | | flow bench, not built yet | not built, pending |
-| logic_hold_slack | at least 0 ps | | | | flow bench, not built yet | not built, pending |
-| logic_route | 0 violations | | | | flow bench, not built yet | not built, pending |
+| logic_setup_slack | at least 0 ps | -4,189 | | | routed logic, slow and fast Liberty corners (flow run, outside CI) | missed, pending |
+| logic_hold_slack | at least 0 ps | +22.4 | | | routed logic, as above (flow run, outside CI) | met outside CI, pending |
+| logic_route | 0 violations | 0 | | | detailed router and its checker (flow run, outside CI) | met outside CI, pending |
 | counter_direction_slow (project) | -1.25 to -0.75 | -1 | -1 | -1 | schematic divider driven by the DCO, logic's count module | met |
 | counter_direction_fast (project) | 0.75 to 1.25 | +1 | +1 | +1 | schematic divider driven by the DCO, logic's count module | met |
 | hop_inside_fine_bank (project) | at most 48 LSB | 34.34 | 34.13 | 34.14 | schematic DCO around the preset band (loop bench) | met |
@@ -121,6 +126,25 @@ comparison. The same simulations cost more CPU on some runs of this machine than
 one fixed DCO deck took 6.4 s alone at midday and 10.4 to 12.1 s later the same day with the
 machine half idle.
 
+The logic through the stock flow (`make flow`) is routed with no violation and meets hold,
+but it misses setup by 4.19 ns at the slow corner and 1.10 ns at the fast one. The counter
+and TDC samples are taken on the reference's falling edge, and their path through the PI filter
+to the bank-line registers must finish in half a period. A pipeline register would mend it at
+the cost of one reference period of loop delay, and is not made (doc/failures.md). The flow ran
+synthesis at the slow Liberty corner, the floorplan at 45% utilisation with taps and the power
+grid, pin and global placement, `repair_design`, detailed placement, the clock tree with hold
+repair at the slow and fast corners, global routing with its antenna check, detailed routing
+with its DRC checker, fill, OpenRCX extraction and OpenSTA at both corners with the 5% derate.
+It did not run setup repair after the clock tree (it gained about 300 ps for over 700 s of
+CPU), the finish stage and GDS merge, KLayout DRC, IR drop, the metrics reports or the flow's
+`make lvs`, which fails as installed. The routed logic holds 7,368 cells in 825 um² of cell
+area. One run takes about 2,970 s of CPU, 2,477 s of it in detailed routing, and the planted
+layout slip (tests/faults/route_one_pass.patch) would run it again, so neither is in CI.
+
+With every wire load doubled (doc/wire_load_report.md) the fine LSB falls by about a fifth at
+every corner, which lowers the model's bandwidth at ff to 2.65 MHz, under the 3 MHz row, and
+moves code 8's centre of the TDC by -5 to -8 ps. signoff/pending lists both.
+
 The planted slips were caught in the same run: fault_circuit_model
 (tests/faults/dco_mt_ninth_unit.patch, a ninth unit in every thermometer cell of the DCO) by
 band_step_deviation_ff in a rerun of the model bench at ff, fault_circuit
@@ -147,16 +171,16 @@ off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, wi
 
 ## Commands
 
-Set up and run the typical-corner loop, printing its figures. It was not timed on its own
-from a fresh clone. Inside the CI run the loop bench at tt took 27 minutes of wall time and
-2,420 s of CPU, and the setup that `make check` also makes comes on top:
+Set up and run the typical-corner loop, printing its figures. From a fresh clone it took 23
+minutes of wall time and about 2,100 s of CPU on 2026-12-21, on this 8-core machine with other
+runs beside it:
 
 ```
 make loop CORNER=tt
 ```
 
-Set up and pass the tests, the command that `.ci/run` calls (its tests took 127 s in the CI
-run, after the Python environment and the logic library were built):
+Set up and pass the tests, the command that `.ci/run` calls. From a fresh clone it took 214 s
+of wall time on 2026-12-21, the Python environment and the logic library included:
 
 ```
 make check
@@ -181,7 +205,32 @@ Other targets:
 | `make crossings` | every block's shortest bench at the four crossings, recorded in doc/runs/crossings.txt |
 | `make phase-noise-plot` | the phase noise by source at tt from the last model bench run |
 | `make rtl-test`, `make rtl-lint`, `make rtl-synth` | the Icarus testbenches, lint and synthesis of the logic |
+| `make model-run N=24 CORNER=ss SEQUENCE=lock` | one start-up or mode-change sequence on the model, printing its progress and drawing its trace (below) |
+| `make sequence-power-up`, `sequence-change-n`, `sequence-refused-write`, `sequence-cal-fail`, `sequence-ramp` | the plots of doc/startup.md and the datasheet's temperature ramp |
+| `make flow` | the logic through the stock OpenROAD flow, timed after routing (about an hour on one thread) |
+| `make flow-plot` | the routed logic of the last `make flow` as doc/plots/flow_routed.png |
+| `make wire-report` | every row again at wire_scale 2, beside the last whole signoff run, into doc/wire_load_report.md |
+| `make wire-doc` | doc/wire_load_report.md again from the two kept reports |
 | `make signoff` | `signoff run signoff/sitad.toml` |
+
+### Running the model
+
+`make model-run` runs the edge-by-edge model with the logic from rtl/ under cocotb on a
+corner's block record in tests/cases, with no bench and no simulator but Verilator. For
+example:
+
+```
+make model-run N=24 CORNER=ss RAMP=0:105:200us SEQUENCE=lock
+.venv/bin/python -m model.run --n 24 --corner ss --ramp 0:105:200us --sequence lock
+```
+
+It prints each change of state, lock, M and band as it happens and a summary every 10 us,
+then the state durations, the lock time, the hops and the peak phase error, and draws the trace
+to runs/model_run/SEQUENCE_CORNER_nN/trace.png. SEQUENCE is lock, change-n, refused-write,
+cal-fail or fast-start, and TEMP, WRITE, HOLD and PHASE are described in doc/startup.md. A run
+of a few microseconds takes about 5 s of wall time, a 1 ms ramp about 20 s, and the first run
+builds the logic in about 33 s of CPU. A bad argument (an odd N, a corner without a record, a
+garbled ramp) stops the run with one line and exit code 2.
 
 ## Layout
 
