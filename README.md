@@ -239,8 +239,9 @@ garbled ramp) stops the run with one line and exit code 2.
 | circuits/ | one ngspice subcircuit per block, and pll_core.sp, which wires them |
 | circuits/behavioural/ | behavioural DCO and divider for the settling run |
 | rtl/ | the logic in SystemVerilog, and the generated co-simulation wrapper |
+| flow/ | the stock flow's configuration, the SDC and the timing script for the logic |
 | model/ | the edge-by-edge model and its cocotb runner |
 | sitad/ | benches and measurements in Python (sitad/loop.py, sitad/model_bench.py, sitad/dco.py) |
 | tests/ | unit tests, the logic's Icarus testbenches (tests/rtl), planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet, the design review, the design failures, run records and plots |
+| doc/ | the datasheet, the start-up guide, the design review, the design failures, the wire-load report, run records and plots |
