@@ -4,7 +4,9 @@ SITAD multiplies a 250 MHz reference by N = 22, 24, 26 or 28 into a 5.5 to 7.0 G
 is a pre-layout design on the ASAP7 predictive FinFET models with low-threshold devices. Every
 figure below names the run that made it and says whether it comes from the schematic
 (transistors with junction capacitance and wire loads), the behavioural blocks fitted to the
-schematic, or the model. No figure comes from an extracted layout, because no block is drawn.
+schematic, or the model. No analog figure comes from an extracted layout, because no analog
+block is drawn. The logic is routed by the kit's stock flow, and its timing comes from that
+routed and extracted layout.
 
 ## Operating conditions
 
@@ -76,14 +78,21 @@ With cfg_fast_start tied high, the code outputs show the preset band and fine co
 held, and the logic enters TRACK two reference cycles after reset is released, at the
 acquisition gains for the boost count. Because the preset fine code is whole, up to half an LSB
 of frequency error is left to the integrator, which the boosted gains take up in about 32
-cycles instead of 128.
+cycles instead of 128. That holds when the divided edge starts within about an eighth of a
+divided period of the reference edge. From half a period the model locked in 3.02 us at tt and
+N = 26 (`make model-run SEQUENCE=fast-start PHASE=0.5`), slower than the 2.06 us of a start with
+the band search, and signoff/pending lists it.
+
+The start-up and mode-change sequences, with the duration of each state, the register map's
+access details and a plot of each sequence, are in doc/startup.md.
 
 ## Performance
 
 The rows of the specification, with their status, are in the README's results table. The
 figures below are the block and model figures behind them. Runs: **CI** is the last sign-off
 run of `.ci/run` on 2026-12-21 (every bench at each of its corners), whose signoff run ended
-SIGNOFF OPEN and which went over its CPU budget; **bands** is `make dco-bands` on 2026-12-21.
+SIGNOFF OPEN; **bands** is `make dco-bands` on 2026-12-21; **flow** is `make flow` on
+2026-12-21; **wire** is `make wire-report` on 2026-12-21.
 Nothing below includes mismatch, except the TDC under mismatch.
 
 ### DCO (schematic)
@@ -248,12 +257,45 @@ output buffer's edges reach 24.2 ps at ss with fast passives, against a 25 ps ta
 holds no resistor, so the resistor spread moves no figure. These runs were made on the TDC
 before its couplers were added and were not rerun.
 
-Not yet given: the logic's timing after place and route, which signoff/pending lists.
+### Routed logic (flow, routed and extracted)
+
+The logic went through the kit's stock OpenROAD flow on the LVT cells, and OpenSTA timed the
+routed block with OpenRCX parasitics at the slow and fast Liberty corners with a 5% derate
+early and late. The README lists the steps that ran and those that did not.
+
+| Figure | Value |
+|---|---|
+| Cells (logic, hold buffers and ties, without taps and fillers) | 7,368 |
+| Cell area | 825 um² |
+| Utilisation of the core | 45% |
+| Worst setup slack, slow and fast corner | -4,189 ps and -1,100 ps (missed) |
+| Worst hold slack, fast and slow corner | +22.4 ps and +45.7 ps |
+| Violations after detailed routing | 0 after five passes |
+| CPU of one run | about 2,970 s, detailed routing 2,477 s |
+
+The setup miss comes from half-period paths: the counter and TDC samples are taken on the
+reference's falling edge, and the PI filter's update must reach the bank-line registers in 2 ns.
+A pipeline register would mend it and add one reference period of loop delay.
+
+### Doubled wire loads (wire)
+
+With every local wire load doubled, the fine LSB falls by about a fifth at every corner and the
+band step grows from 34 to 42 fine LSB, still inside half the fine bank. The model's bandwidth at
+ff then falls to 2.65 MHz, under the 3 MHz row, and the hop error rises to 0.120 UI of 0.25.
+Code 8's centre of the TDC moves by -7.7 ps at tt and -4.9 ps at ff. doc/wire_load_report.md
+gives every row at both wire scales, and signoff/pending lists the rows that fail at wire_scale 2.
 
 ## Plots
 
-Drawn by `make plots`: doc/plots/tuning_curves.png (bands, fine 0 and 96 at each corner),
-doc/plots/lock_transient_1.png (settling run at tt) and doc/plots/lock_transient_2.png
-(transistor run at tt), both from a CI run before the TDC's couplers were added, and
-doc/plots/phase_noise_tt.png (phase noise by source at tt, an estimate, from a `signoff sim`
-run of the model bench on 2026-12-21).
+- doc/plots/tuning_curves.png: every band at fine 0 and 96 at each corner (bands, `make plots`).
+- doc/plots/lock_transient_1.png and lock_transient_2.png: the settling run and the transistor
+  run at tt of the CI run (`make plots`).
+- doc/plots/startup_power_up.png: the lock transient from reset release in the model at tt,
+  N = 26, with states, codes, lock and phase error (`make sequence-power-up`).
+- doc/plots/ramp_hops.png: a 0 to 105 to 0 °C ramp in 1 ms at tt, N = 26, with the band hops,
+  in the model (`make sequence-ramp`).
+- doc/plots/phase_noise_tt.png: the phase noise by source at tt, an estimate from simulated
+  sensitivities and device noise, from the CI run's model bench (`make phase-noise-plot`).
+- doc/plots/flow_routed.png: the routed logic of the flow run (`make flow-plot`).
+- doc/plots/startup_change_n.png, startup_refused_write.png and startup_cal_fail.png: the
+  mode-change sequences of doc/startup.md, in the model.
