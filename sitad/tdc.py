@@ -25,7 +25,6 @@ LOGIC_CLOCK_FF = cosim_map.LOGIC_INPUT_FF
 # ck2 and terminal count sources, and the counter's clock load on ck2
 CK2_EDGE_PS = 15.0
 CK2_OHMS = 1000.0
-TC_DELAY_PS = 40.0
 COUNTER_CLOCK_FINS = 10
 POWER_CK2_CYCLES = 13
 
@@ -219,6 +218,21 @@ def slot_timing(skews, step=None, tight=False):
     return hold, float(period)
 
 
+def tc_edges(stops, ck2_period):
+    """Terminal count edges in ps, high for the ck2 period before each stop's ck2 edge.
+
+    tc moves half a ck2 period after each ck2 source edge. In the core the counter moves tc
+    56 ps after ck2 at tt and 79 to 93 ps at ss, and the bench's ck2 period grows with the
+    line step, so half of it (80 ps at tt, 98 ps at ss) follows the core across corners and
+    wire loads. A fixed 40 ps broke the retiming flop's hold at ss with doubled wires.
+    """
+    if not ck2_period > 0:
+        raise TdcError(f"bad ck2 period {ck2_period}")
+    delay = ck2_period / 2
+    return {"tc_rises": [stop - ck2_period + delay for stop in stops],
+            "tc_falls": [stop + delay for stop in stops]}
+
+
 def _pwl(points):
     return " ".join(f"{time:.4f}p {'{vdd}' if high else '0'}" for time, high in points)
 
@@ -259,9 +273,8 @@ def pair_layout(skews, lead=True, delays=None, step=None, tight=False, tail_ps=L
               "start_pins": starts,
               "start_rises": [start - delays["start_ps"] for start in starts],
               "start_falls": [pin + hold - delays["start_ps"] for pin in pins],
-              "tc_rises": [stop - period / 2 + TC_DELAY_PS for stop in stops],
-              "tc_falls": [stop + TC_DELAY_PS for stop in stops],
               "end": origin + len(slots) * period, "delays": delays}
+    layout.update(tc_edges(stops, period / 2))
 
     # End a lone lead once its stop has crossed, since no word is read from it
     if not skews:
@@ -676,9 +689,8 @@ def power(ctx, workdir, cycles=2, skew_ps=0.0, name="tdc_power", delays=None, **
     starts = [stop + delays["stop_ps"] - skew_ps - delays["start_ps"] for stop in stops]
     layout = {"origin": origin, "period": period, "ck2_period": ck2_period,
               "start_rises": starts, "start_falls": [start + period / 2 for start in starts],
-              "tc_rises": [stop - ck2_period + TC_DELAY_PS for stop in stops],
-              "tc_falls": [stop + TC_DELAY_PS for stop in stops],
               "end": origin + cycles * period}
+    layout.update(tc_edges(stops, ck2_period))
     deck = drive_deck(ctx, name, layout, ["i(vsupply)"], **options)
     log, cpu = spice.run(deck, workdir, name)
     wave = spice.read_raw(Path(workdir) / f"{name}.raw")

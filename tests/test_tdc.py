@@ -236,6 +236,34 @@ def test_slot_timing_and_refused_layouts():
         assert min(layout["tc_rises"]) >= tdc.FIRST_EDGE_PS - 1e-9
 
 
+@pytest.mark.parametrize("ck2_period", [160.0, 200.0])
+def test_tc_moves_half_a_ck2_period_after_each_ck2_edge(ck2_period):
+    print(f"tc edges for stops at 1000 and 1400 ps, ck2 period {ck2_period} ps")
+    edges = tdc.tc_edges([1000.0, 1400.0], ck2_period)
+    half = ck2_period / 2
+    assert edges["tc_rises"] == pytest.approx([1000.0 - half, 1400.0 - half])
+    assert edges["tc_falls"] == pytest.approx([1000.0 + half, 1400.0 + half])
+    for value in (0.0, -160.0, float("nan")):
+        with pytest.raises(tdc.TdcError):
+            tdc.tc_edges([1000.0], value)
+
+
+@pytest.mark.parametrize("step", [7.8, 11.0, 16.5, 24.0])
+def test_tc_holds_the_retiming_flop_as_the_line_slows(step):
+    deck, layout = tdc.pair_deck(CONTEXT, [-12.0, 12.0], "check", lead=True, step=step)
+    ck2 = layout["ck2_period"]
+    print(f"step {step} ps: ck2 period {ck2:.0f} ps, tc moves {ck2 / 2:.0f} ps after ck2")
+    falls = _source_edges(deck, "vtc", rising=False)
+    rises = _source_edges(deck, "vtc")
+    assert [fall - edge for fall, edge in zip(falls, layout["ck2_edges"])] == \
+        pytest.approx([ck2 / 2] * len(falls))
+    assert [edge - rise for rise, edge in zip(rises, layout["ck2_edges"])] == \
+        pytest.approx([ck2 / 2] * len(rises))
+
+    # Slower lines give later tc, as ss does in the core
+    assert ck2 / 2 >= 4 * step
+
+
 def _ramp(time, edges, ups):
     """Logic waveform from a list of (edge, rising) with 10 ps linear edges."""
     level = np.zeros_like(time)
