@@ -108,6 +108,35 @@ def bits_from_levels(levels, vdd, margin=0.2):
     return [int(value) for value in ratio >= 0.5]
 
 
+def resolved_bits(early, late, vdd, margin=0.2):
+    """Bits of a word read at two instants, and the output that resolved only at the later one.
+
+    A flop whose stop came within its metastable window of its input crossing is still
+    deciding at the read. Its pair lies on the boundary that the flop decides, within any
+    search resolution, so its bit is taken where it has resolved by the later read. Two such
+    outputs in one word, or one still unresolved at the later read, raise.
+    """
+    try:
+        return bits_from_levels(early, vdd, margin), None
+    except TdcError:
+        ratio = np.asarray(early, dtype=float) / vdd
+        if ratio.shape != (BITS,) or not np.all(np.isfinite(ratio)) or not vdd > 0:
+            raise
+        unsettled = np.where((ratio > margin) & (ratio < 1 - margin))[0]
+        if unsettled.size != 1:
+            raise
+    output = int(unsettled[0])
+    try:
+        bits = bits_from_levels(late, vdd, margin)
+    except TdcError as error:
+        raise TdcError(f"output {output} never resolved: {error}") from None
+    early_bits = [int(value) for value in ratio >= 0.5]
+    if [bit for k, bit in enumerate(bits) if k != output] != \
+            [bit for k, bit in enumerate(early_bits) if k != output]:
+        raise TdcError(f"outputs other than {output} moved between the reads")
+    return bits, output
+
+
 def _checked_bits(bits):
     bits = list(bits)
     if len(bits) != BITS:
@@ -428,19 +457,35 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
     vdd = ctx.vdd
     pins = pin_edges(time, wave, vdd, layout)
     first = 1 if lead else 0
-    words, codes, valid, placed = [], [], [], []
+    words, codes, valid, placed, unresolved = [], [], [], [], []
     for index in range(first, len(layout["skews"])):
         start, stop = pins["start"][index], pins["stop"][index]
         read = stop + layout["period"] - READ_BEFORE_NEXT_PS
         if read > time[-1]:
             raise TdcError(f"{name}: slot {index} ends before its word can be read")
         levels = [np.interp(read, time, wave[f"v(q{k})"]) for k in range(BITS)]
-        bits = bits_from_levels(levels, vdd)
+        settled_by = min(stop + layout["period"] - 1.0, time[-1])
+        finals = [np.interp(settled_by, time, wave[f"v(q{k})"]) for k in range(BITS)]
+        try:
+            bits, late = resolved_bits(levels, finals, vdd)
+        except TdcError as error:
+            raise TdcError(f"{name}: slot {index}: {error}") from None
         words.append(bits)
         codes.append(code_of(bits, allow_bubbles=allow_bubbles))
         placed.append(stop - start)
+
+        # Mark a pair whose flop was still deciding at the read as lying on its boundary
+        if late is not None:
+            unresolved.append({"slot": index, "output": late, "placed": stop - start,
+                               "code": codes[-1]})
+            print(f"tdc: {name} slot {index} at {stop - start:.2f} ps: q{late} unresolved at "
+                  f"the read ({levels[late] / vdd:.2f} of the supply), resolved to "
+                  f"{bits[late]} by the next stop, so the pair lies on the {late}-to-{late + 1} "
+                  f"boundary; code {codes[-1]} taken", flush=True)
         last = stop
         for k in range(BITS):
+            if k == late:
+                continue
             found = crossings(time, wave[f"v(q{k})"], vdd / 2, stop, read)
             if found:
                 last = max(last, found[-1])
@@ -450,7 +495,8 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
     delays = {"start_ps": float(np.mean(np.subtract(pins["start"], layout["start_rises"]))),
               "stop_ps": float(np.mean(np.subtract(pins["stop"], layout["ck2_edges"])))}
     result = {"skews": skews, "placed": placed, "codes": codes, "words": words,
-              "valid_ps": valid, "delays": delays, "cpu_s": cpu, "layout": layout}
+              "valid_ps": valid, "delays": delays, "cpu_s": cpu, "layout": layout,
+              "unresolved": unresolved}
     if lead:
         result["tap_ps"] = tap_times(wave, vdd, pins["start"][0], LEAD_PS)
     if inputs:

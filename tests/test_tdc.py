@@ -65,6 +65,29 @@ def test_unsettled_or_missing_levels_raise(levels):
         tdc.bits_from_levels(levels, VDD)
 
 
+def test_an_output_resolving_after_the_read_is_taken_where_it_settles():
+    print("q7 at 0.25 of the supply at the read and at 0.95 later reads as code 8")
+    early = [0.69] * 7 + [0.25 * VDD] + [0.01] * 8
+    late = [0.69] * 7 + [0.95 * VDD] + [0.01] * 8
+    assert tdc.resolved_bits(early, late, VDD) == (thermometer(8), 7)
+    low = [0.69] * 7 + [0.02] + [0.01] * 8
+    assert tdc.resolved_bits(early, low, VDD) == (thermometer(7), 7)
+    assert tdc.resolved_bits(late, late, VDD) == (thermometer(8), None)
+
+
+@pytest.mark.parametrize("early, late", [
+    ([0.69] * 7 + [0.35] + [0.01] * 8, [0.69] * 7 + [0.35] + [0.01] * 8),   # never resolves
+    ([0.69] * 6 + [0.35, 0.35] + [0.01] * 8, [0.69] * 8 + [0.01] * 8),     # two at once
+    ([0.69] * 7 + [0.35] + [0.01] * 8, [0.69] * 9 + [0.01] * 7),           # q8 moved too
+    ([0.69] * 7 + [0.35] + [0.01] * 8, [0.69] * 8 + [0.01] * 7),           # short word
+    ([0.69] * 7 + [0.35] + [0.01] * 7, [0.69] * 8 + [0.01] * 8),           # short early word
+    ([0.69] * 7 + [float("nan")] + [0.01] * 8, [0.69] * 8 + [0.01] * 8),
+])
+def test_unresolved_outputs_that_do_not_settle_cleanly_raise(early, late):
+    with pytest.raises(tdc.TdcError):
+        tdc.resolved_bits(early, late, VDD)
+
+
 # Boundary search
 
 def test_monotonic_check():
@@ -351,6 +374,42 @@ def test_run_pairs_raises_on_bubbles_short_runs_and_lost_edges(monkeypatch, tmp_
     late = _fake_wave(layout, [8], lead=False, start_late=150.0)
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: late)
     with pytest.raises(tdc.TdcError):
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+
+
+def _deciding(wave, layout, output, settle_at):
+    """The wave with one output held at 0.25 of the supply through the read, then settling to
+    settle_at (a level in volts, or None to stay there)."""
+    time = wave["time"] * 1e12
+    read = layout["stop_pins"][-1] + layout["period"] - tdc.READ_BEFORE_NEXT_PS
+    held = np.where(time < layout["stop_pins"][-1] + 60.0, wave[f"v(q{output})"], 0.25 * VDD)
+    if settle_at is not None:
+        ramp = np.clip((time - read - 10.0) / 30.0, 0, 1)
+        held = held + (settle_at - held) * ramp
+    return dict(wave, **{f"v(q{output})": held})
+
+
+def test_run_pairs_marks_a_pair_whose_flop_decides_late(monkeypatch, tmp_path, capsys):
+    skews = [0.0]
+    deck, layout = tdc.pair_deck(CONTEXT, skews, "fake", lead=False)
+    wave = _fake_wave(layout, [7], lead=False)
+    monkeypatch.setattr(tdc.spice, "run", lambda deck, workdir, name: ("", 0.0))
+    for settle_at, code in ((VDD, 8), (0.0, 7)):
+        late = _deciding(wave, layout, 7, settle_at)
+        monkeypatch.setattr(tdc.spice, "read_raw", lambda path: late)
+        result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+        assert result["codes"] == [code]
+        assert result["unresolved"] == [{"slot": 0, "output": 7, "code": code,
+                                         "placed": pytest.approx(result["placed"][0])}]
+        assert result["valid_ps"][0] == pytest.approx(52.5, abs=0.5)
+        assert "q7 unresolved at the read (0.25 of the supply)" in capsys.readouterr().out
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: wave)
+    assert tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")["unresolved"] == []
+
+    # A flop left at mid supply fails
+    stuck = _deciding(wave, layout, 7, None)
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: stuck)
+    with pytest.raises(tdc.TdcError, match="never resolved"):
         tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
 
 
