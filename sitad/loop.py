@@ -54,9 +54,13 @@ SETTLING_START_CODE = 8 + WINDOW
 # response (reset synchroniser, fast start into TRACK, one cycle of logic delay), and the fast
 # start's boosted gains pull the step in within about five more. Code 13 (e = +5) leaves two
 # codes below the lock detector's range for the preset code's own drift before the first
-# correction, which carried a start in code 14 into code 15 at tt and ss.
+# correction, which carried a start in code 14 into code 15 at tt and ss. Where the 8-to-9
+# boundary sits early enough that code 13 ends within a fifth of a step of the model
+# comparison's least step, the run starts in the next code that clears it, up to the last
+# code under the lock detector's fall threshold.
 TRANSISTOR_EDGES = 10
 TRANSISTOR_START_CODE = 13
+TRANSISTOR_LAST_CODE = 8 + LOCK_FALLS_AT - 1
 POWER_UP = 100e-12
 PRE_PULSE = 0.3e-9
 SETTLED_AFTER = 1e-9
@@ -961,13 +965,28 @@ def start_lateness(tdc_result, code, least=0.0):
     """
     if code < 9:
         raise LoopError(f"code {code} does not lie above code 8")
-    step = tdc_result["step_ps"]
-    high = tdc_result["skew_8_9_ps"] + (code - 8) * step
+    step = behavioural._number("TDC step", tdc_result["step_ps"])
+    if not step > 0:
+        raise LoopError(f"a TDC step of {step} ps is not positive")
+    high = behavioural._number("8-to-9 boundary", tdc_result["skew_8_9_ps"]) + (code - 8) * step
     low = max(high - step, least * step)
     if high - low < 0.2 * step:
         raise LoopError(f"code {code} ends {high:.1f} ps late, under a fifth of a step past "
                         f"{least} TDC steps ({least * step:.1f} ps)")
     return 0.5 * (low + high) * 1e-12
+
+
+def transistor_start(tdc_result, least=agreement.LEAST_STEP):
+    """The first code from TRANSISTOR_START_CODE to TRANSISTOR_LAST_CODE whose start lateness
+    clears `least` TDC steps, and that lateness in seconds."""
+    refused = []
+    for code in range(TRANSISTOR_START_CODE, TRANSISTOR_LAST_CODE + 1):
+        try:
+            return code, start_lateness(tdc_result, code, least)
+        except LoopError as error:
+            refused.append(str(error))
+    raise LoopError(f"no code from {TRANSISTOR_START_CODE} to {TRANSISTOR_LAST_CODE} starts "
+                    f"the transistor run: {'; '.join(refused)}")
 
 
 def settling_lateness(tdc_result, code=SETTLING_START_CODE):
@@ -996,7 +1015,7 @@ def block_record(blocks):
     }
 
 
-def step_record(blocks, rows, first_track, band, fine, late):
+def step_record(blocks, rows, first_track, band, fine, late, code=TRANSISTOR_START_CODE):
     """The transistor run's phase-step response with its start and the block figures.
 
     errors_ps holds the divided-minus-reference error at every reference edge from reset
@@ -1011,7 +1030,7 @@ def step_record(blocks, rows, first_track, band, fine, late):
     return {
         "start": {"band": band, "fine": fine, "step_ps": errors[0],
                   "step_codes": errors[0] / step, "placed_ps": late * 1e12,
-                  "code": TRANSISTOR_START_CODE},
+                  "code": code},
         "errors_ps": errors,
         "codes": [row["e"] for row in rows],
         "fine": [row["fine"] for row in rows],
@@ -1065,7 +1084,11 @@ def two_run(ctx, workdir):
         return deck
 
     # Start the transistor run from the same preset code, a step of several TDC codes
-    late = start_lateness(tdc_result, TRANSISTOR_START_CODE, agreement.LEAST_STEP)
+    start_code, late = transistor_start(tdc_result)
+    say(f"transistor run: starts in TDC code {start_code}, {late * 1e12:.1f} ps late"
+        + ("" if start_code == TRANSISTOR_START_CODE else
+           f", since code {TRANSISTOR_START_CODE} ends under a fifth of a step past "
+           f"{agreement.LEAST_STEP:g} TDC steps"))
     transistor_plan = run_plan(float(behavioural.dco_period(fit["params"], band, fine)),
                                blocks["flop"]["flop_ps"], late, TRANSISTOR_EDGES)
     transistor_deck = loop_deck(ctx, "transistor", band, fine, transistor_plan, "transistor.raw")
@@ -1090,7 +1113,7 @@ def two_run(ctx, workdir):
     wave, rows, tr_cost = read_run(ctx, transistor_dir, "transistor", *results[1])
     first = first_track_index(rows)
     tr = transistor_figures(rows, wave, ctx.vdd, first)
-    record = step_record(blocks, rows, first, band, fine, late)
+    record = step_record(blocks, rows, first, band, fine, late, start_code)
     (transistor_dir / "step_response.json").write_text(json.dumps(record, indent=1))
     say(f"transistor run: excess {tr['excess']}, ck2 per period {tr['per_period']}, "
         f"TDC errors {[row['e'] for row in rows]}, fine {[row['fine'] for row in rows]}")

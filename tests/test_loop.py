@@ -56,9 +56,35 @@ def test_transistor_start_refuses_a_code_ending_near_five_steps():
         loop.start_lateness({"step_ps": 10.0, "skew_8_9_ps": 5.0}, 12, agreement.LEAST_STEP)
 
 
+@pytest.mark.parametrize("step, skew, code, late", [
+    (10.0, 5.0, 13, 52.5),     # code 13 clears five steps
+    (11.36, -1.92, 14, 61.5),  # code 13 ends 54.9 ps late, 1.9 ps short of 56.8 ps
+    (10.0, -8.0, 14, 51.0),    # code 14 ends exactly a fifth of a step past five steps
+])
+def test_transistor_start_takes_the_first_code_that_clears_five_steps(step, skew, code, late):
+    print(f"a {step} ps TDC with its 8-to-9 boundary at {skew} ps starts in code {code}")
+    taken, start = loop.transistor_start({"step_ps": step, "skew_8_9_ps": skew})
+    assert taken == code and start == pytest.approx(late * 1e-12, abs=0.05e-12)
+    assert start >= agreement.LEAST_STEP * step * 1e-12
+
+
+@pytest.mark.parametrize("tdc, error", [
+    ({"step_ps": 10.0, "skew_8_9_ps": -9.0}, loop.LoopError),   # code 14 ends 51 ps late
+    ({"step_ps": 10.0, "skew_8_9_ps": -30.0}, loop.LoopError),
+    ({"step_ps": 0.0, "skew_8_9_ps": 5.0}, loop.LoopError),
+    ({"step_ps": float("nan"), "skew_8_9_ps": 5.0}, ValueError),
+    ({"step_ps": 10.0, "skew_8_9_ps": "5"}, ValueError),
+    ({"step_ps": 10.0}, KeyError),
+])
+def test_transistor_start_refuses_a_boundary_too_early_or_garbled(tdc, error):
+    with pytest.raises(error):
+        loop.transistor_start(tdc)
+
+
 def test_transistor_start_is_a_step_of_five_codes_inside_the_lock_range():
     print("checking the start code against the lock detector and the model comparison")
     assert loop.TRANSISTOR_START_CODE - 8 == 5 < loop.LOCK_FALLS_AT - 1
+    assert loop.TRANSISTOR_LAST_CODE == 14 and loop.TRANSISTOR_LAST_CODE - 8 < loop.LOCK_FALLS_AT
     assert loop.TRANSISTOR_EDGES == 10
 
 
@@ -240,6 +266,7 @@ def test_step_record_carries_start_errors_and_blocks():
                                "step_codes": pytest.approx(66 / 10.2),
                                "placed_ps": pytest.approx(67.0),
                                "code": loop.TRANSISTOR_START_CODE}
+    assert loop.step_record(BLOCKS, rows, 2, 19, 39, 67e-12, 14)["start"]["code"] == 14
     assert record["errors_ps"][:3] == pytest.approx([66, 66, 65]) and record["errors_ps"][3] is None
     assert record["codes"] == [6, 6, 6, 5] and record["fine"] == [39, 39, 39, 36]
     assert record["states"] == [0, 0, loop.TRACK, loop.TRACK] and record["first_track"] == 2
