@@ -85,7 +85,8 @@ signoff: setup cosim
 # Run every row again with every wire load doubled and write doc/wire_load_report.md beside
 # the last whole signoff run. signoff empties its folder on every run, so the wire_scale 1
 # report, values and bench logs are copied into build/wire first, and the wire_scale 2 run
-# writes there too.
+# writes there too. Each run's commit is kept beside it, the wire_scale 1 run's read from the
+# checkout that holds it.
 WIRE := build/wire
 WIRE_FIRST ?= build/signoff/sitad
 WIRE_FIRST_COMMAND ?= signoff run signoff/sitad.toml
@@ -96,6 +97,8 @@ wire-report: setup cosim
 	cp -p $(WIRE_FIRST)/report.json $(WIRE)/scale1/
 	cp -p $(WIRE_FIRST)/spec/values.csv $(WIRE)/scale1/spec/
 	cd $(WIRE_FIRST) && cp -p --parents spec/*/*/command.log $(CURDIR)/$(WIRE)/scale1/
+	git -C $(WIRE_FIRST) rev-parse --short HEAD > $(WIRE)/scale1_commit.txt
+	git rev-parse --short HEAD > $(WIRE)/scale2_commit.txt
 	export SITAD_SLOT_COUNT=$(WIRE_SLOTS); $(WIRE_COMMAND) || echo "wire-report: signoff exit $$?"; \
 		times > $(WIRE)/scale2_times.txt
 	$(MAKE) wire-doc
@@ -103,7 +106,9 @@ wire-report: setup cosim
 # Write doc/wire_load_report.md from the two runs kept in build/wire
 wire-doc: setup
 	$(PY) -m sitad.wire_report --first $(WIRE)/scale1 --first-command "$(WIRE_FIRST_COMMAND)" \
-		--second $(WIRE)/scale2 --second-command "$(WIRE_COMMAND)"
+		--second $(WIRE)/scale2 --second-command "$(WIRE_COMMAND)" \
+		--first-commit "$$(cat $(WIRE)/scale1_commit.txt)" \
+		--second-commit "$$(cat $(WIRE)/scale2_commit.txt)"
 
 pending:
 	@cat signoff/pending

@@ -5,6 +5,7 @@ import csv
 import json
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
@@ -17,6 +18,8 @@ GENERATOR = "make wire-report (python -m sitad.wire_report)"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+): (.*)$")
 FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
+BENCH_FOLDERS = ("circuits", "model", "rtl", "signoff", "sitad")
+NOT_BENCHES = {"signoff/pending", "sitad/wire_report.py"}
 STRETCH_WORDS = {"met": "pass", "missed": "fail", "not measured": "error"}
 LIMIT_TEXT = re.compile(r"\((at least [^,()]+)?(?:, )?(at most [^()]+)?\)")
 
@@ -304,12 +307,42 @@ def reason_of(text):
     return re.sub(r"; see \S+$", "", text.strip()).rstrip(".") + "."
 
 
-def run_line(scale, run, command):
-    return (f"| {scale} | `{command}` | {run['date']:%Y-%m-%d %H:%M} UTC | "
-            f"SIGNOFF {run['verdict']} |")
+def run_line(scale, run, command, commit=None):
+    return (f"| {scale} | `{command}` | {commit or 'not recorded'} | "
+            f"{run['date']:%Y-%m-%d %H:%M} UTC | SIGNOFF {run['verdict']} |")
 
 
-def write(first, second, commands, rows, path=OUTPUT, loads=None):
+def changed_files(first, second, root=ROOT):
+    """Files of the benches and the design that differ between two commits."""
+    for commit in (first, second):
+        if not re.fullmatch(r"[0-9a-f]{7,40}", commit or ""):
+            raise ReportError(f"{commit!r} is not a commit")
+    try:
+        result = subprocess.run(["git", "diff", "--name-only", first, second, "--",
+                                 *BENCH_FOLDERS], cwd=root, capture_output=True, text=True,
+                                check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ReportError(f"git cannot compare {first} with {second}: "
+                          f"{getattr(error, 'stderr', '') or error}") from error
+    return sorted(line for line in result.stdout.splitlines()
+                  if line.strip() and line not in NOT_BENCHES)
+
+
+def commit_lines(commits, changed):
+    """Sentences on the commits of both runs and the bench files that changed between them."""
+    if not all(commits):
+        return ["The commit of a run marked not recorded is not known, so a difference "
+                "between the runs may come from the benches as well as from the wire load.", ""]
+    if commits[0] == commits[1] or not changed:
+        return ["Both runs use the same benches and design files.", ""]
+    files = ", ".join(f"`{name}`" for name in changed)
+    return [f"The wire_scale 1 run predates the wire_scale 2 run's commit. These files of the "
+            f"benches and the design changed in between: {files}. A row whose bench changed "
+            "can move by that change as well as by the wire load.", ""]
+
+
+def write(first, second, commands, rows, path=OUTPUT, loads=None, commits=(None, None),
+          changed=()):
     """Write the report from the runs at wire_scale 1 and 2."""
     loads = wire_loads() if loads is None else loads
     if len(set(loads.values())) == 1:
@@ -332,8 +365,11 @@ def write(first, second, commands, rows, path=OUTPUT, loads=None):
              "Both runs simulate the schematic with no mismatch, apart from the rows under "
              "fixed-seed mismatch. No layout is extracted. The band records of the DCO keep "
              "their own wire_scale sweep and are not part of either run.", "",
-             "| wire_scale | Command | Report written | Verdict |", "|---|---|---|---|",
-             run_line(1, first, commands[0]), run_line(2, second, commands[1]), "",
+             "| wire_scale | Command | Commit | Report written | Verdict |",
+             "|---|---|---|---|---|",
+             run_line(1, first, commands[0], commits[0]),
+             run_line(2, second, commands[1], commits[1]), "",
+             *commit_lines(commits, changed),
              "The figures are read from each run's report and values table. Signoff judges "
              "every row in both runs, and the status columns give its judgement. Margin is the "
              "distance of a figure inside its nearer limit, in the row's unit, and is negative "
@@ -360,15 +396,22 @@ def main(argv=None):
     parser.add_argument("--first-command", required=True)
     parser.add_argument("--second", required=True, help="signoff output folder at wire_scale 2")
     parser.add_argument("--second-command", required=True)
+    parser.add_argument("--first-commit", help="commit the wire_scale 1 run was made from")
+    parser.add_argument("--second-commit", help="commit the wire_scale 2 run was made from")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--out", default=str(OUTPUT))
     args = parser.parse_args(argv)
+    commits = (args.first_commit or None, args.second_commit or None)
+    changed = ()
+    if all(commits) and commits[0] != commits[1]:
+        changed = changed_files(*commits)
+        say(f"{len(changed)} bench and design files changed from {commits[0]} to {commits[1]}")
     rows = load_rows(args.config)
     say(f"{len(rows)} rows from {args.config}")
     first, second = read_run(args.first), read_run(args.second)
     say(f"wire_scale 1 from {first['path']}, wire_scale 2 from {second['path']}")
     path = write(first, second, (args.first_command, args.second_command), rows, args.out,
-                 wire_loads(args.config))
+                 wire_loads(args.config), commits, changed)
     say(f"wrote {path}")
     return 0
 

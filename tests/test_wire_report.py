@@ -182,7 +182,47 @@ def test_the_command_line_writes_the_report(tmp_path):
     out = tmp_path / "wire.md"
     assert wr.main(["--config", str(CONFIG), "--first", str(FIRST), "--first-command", "one",
                     "--second", str(SECOND), "--second-command", "two", "--out", str(out)]) == 0
-    assert "| 2 | `two` |" in out.read_text()
+    assert "| 2 | `two` | not recorded |" in out.read_text()
+
+
+def test_the_run_table_names_each_run_commit_and_the_benches_changed_between(tmp_path):
+    print("commits of both runs, and the bench files that differ between them")
+    rows = wr.load_rows(CONFIG)
+    text = wr.write(wr.read_run(FIRST), wr.read_run(SECOND), ("one", "two"), rows,
+                    tmp_path / "a.md", commits=("1234abc", "5678def"),
+                    changed=["sitad/loop.py", "sitad/tdc.py"]).read_text()
+    assert "| wire_scale | Command | Commit | Report written | Verdict |" in text
+    assert "| 1 | `one` | 1234abc |" in text and "| 2 | `two` | 5678def |" in text
+    assert "The wire_scale 1 run predates the wire_scale 2 run's commit." in text
+    assert "changed in between: `sitad/loop.py`, `sitad/tdc.py`." in text
+    same = wr.write(wr.read_run(FIRST), wr.read_run(SECOND), ("one", "two"), rows,
+                    tmp_path / "b.md", commits=("1234abc", "1234abc")).read_text()
+    assert "Both runs use the same benches and design files." in same
+    unknown = wr.write(wr.read_run(FIRST), wr.read_run(SECOND), ("one", "two"), rows,
+                       tmp_path / "c.md", commits=(None, "5678def")).read_text()
+    assert "| 1 | `one` | not recorded |" in unknown and "is not known" in unknown
+
+
+def test_changed_files_come_from_git_and_a_bad_commit_fails(monkeypatch):
+    head = wr.subprocess.run(["git", "rev-parse", "HEAD"], cwd=wr.ROOT, capture_output=True,
+                             text=True, check=True).stdout.strip()
+    print(f"comparing {head[:7]} with itself, then reading a known git answer")
+    assert wr.changed_files(head, head) == []
+    for first in ("", "HEAD", "0000000", "12ab; rm"):
+        with pytest.raises(wr.ReportError):
+            wr.changed_files(first, head)
+
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        return wr.subprocess.CompletedProcess(
+            command, 0, "sitad/tdc.py\nsignoff/pending\ncircuits/tdc.sp\nsitad/wire_report.py\n", "")
+
+    monkeypatch.setattr(wr.subprocess, "run", run)
+    assert wr.changed_files("1234abc", "5678def") == ["circuits/tdc.sp", "sitad/tdc.py"]
+    assert calls[0][:5] == ["git", "diff", "--name-only", "1234abc", "5678def"]
+    assert calls[0][6:] == list(wr.BENCH_FOLDERS)
 
 
 # Rows without a value
