@@ -108,24 +108,26 @@ def bits_from_levels(levels, vdd, margin=0.2):
     return [int(value) for value in ratio >= 0.5]
 
 
-def resolved_bits(early, late, vdd, margin=0.2):
+def resolved_bits(early, late, vdd, margin=0.2, moved=()):
     """Bits of a word read at two instants, and the output that resolved only at the later one.
 
     A flop whose stop came within its metastable window of its input crossing is still
-    deciding at the read. Its pair lies on the boundary that the flop decides, within any
-    search resolution, so its bit is taken where it has resolved by the later read. Two such
-    outputs in one word, or one still unresolved at the later read, raise.
+    deciding at the read, either inside the margin band or about to cross mid supply (listed
+    in moved). Its pair lies on the boundary that the flop decides, within any search
+    resolution, so its bit is taken where it has resolved by the later read. Two such outputs
+    in one word, or one still unresolved at the later read, raise.
     """
-    try:
+    ratio = np.asarray(early, dtype=float) / vdd
+    if ratio.shape != (BITS,) or not np.all(np.isfinite(ratio)) or not vdd > 0:
         return bits_from_levels(early, vdd, margin), None
-    except TdcError:
-        ratio = np.asarray(early, dtype=float) / vdd
-        if ratio.shape != (BITS,) or not np.all(np.isfinite(ratio)) or not vdd > 0:
-            raise
-        unsettled = np.where((ratio > margin) & (ratio < 1 - margin))[0]
-        if unsettled.size != 1:
-            raise
-    output = int(unsettled[0])
+    unsettled = np.where((ratio > margin) & (ratio < 1 - margin))[0].tolist()
+    deciding = sorted(set(unsettled) | {int(k) for k in moved})
+    if not deciding:
+        return bits_from_levels(early, vdd, margin), None
+    if len(deciding) > 1:
+        raise TdcError(f"outputs {deciding} still deciding after the read: "
+                       f"{np.round(ratio, 2).tolist()}")
+    output = deciding[0]
     try:
         bits = bits_from_levels(late, vdd, margin)
     except TdcError as error:
@@ -466,8 +468,10 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
         levels = [np.interp(read, time, wave[f"v(q{k})"]) for k in range(BITS)]
         settled_by = min(stop + layout["period"] - 1.0, time[-1])
         finals = [np.interp(settled_by, time, wave[f"v(q{k})"]) for k in range(BITS)]
+        moved = [k for k in range(BITS)
+                 if crossings(time, wave[f"v(q{k})"], vdd / 2, read, stop + layout["period"])]
         try:
-            bits, late = resolved_bits(levels, finals, vdd)
+            bits, late = resolved_bits(levels, finals, vdd, moved=moved)
         except TdcError as error:
             raise TdcError(f"{name}: slot {index}: {error}") from None
         words.append(bits)
@@ -489,8 +493,6 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
             found = crossings(time, wave[f"v(q{k})"], vdd / 2, stop, read)
             if found:
                 last = max(last, found[-1])
-            if crossings(time, wave[f"v(q{k})"], vdd / 2, read, stop + layout["period"]):
-                raise TdcError(f"{name}: output q{k} of slot {index} moved after it was read")
         valid.append(last - stop)
     delays = {"start_ps": float(np.mean(np.subtract(pins["start"], layout["start_rises"]))),
               "stop_ps": float(np.mean(np.subtract(pins["stop"], layout["ck2_edges"])))}

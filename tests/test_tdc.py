@@ -74,6 +74,12 @@ def test_an_output_resolving_after_the_read_is_taken_where_it_settles():
     assert tdc.resolved_bits(early, low, VDD) == (thermometer(7), 7)
     assert tdc.resolved_bits(late, late, VDD) == (thermometer(8), None)
 
+    # q7 read low but crossing mid supply before the next stop is deciding too
+    settled_low = [0.69] * 7 + [0.05 * VDD] + [0.01] * 8
+    assert tdc.resolved_bits(settled_low, late, VDD, moved=[7]) == (thermometer(8), 7)
+    with pytest.raises(tdc.TdcError, match="still deciding"):
+        tdc.resolved_bits(early, late, VDD, moved=[8])
+
 
 @pytest.mark.parametrize("early, late", [
     ([0.69] * 7 + [0.35] + [0.01] * 8, [0.69] * 7 + [0.35] + [0.01] * 8),   # never resolves
@@ -369,7 +375,11 @@ def test_run_pairs_raises_on_bubbles_short_runs_and_lost_edges(monkeypatch, tmp_
                                          [layout["stop_pins"][0] + layout["period"] - 50.0],
                                          [True])})
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: moved)
-    with pytest.raises(tdc.TdcError, match="moved after it was read"):
+    with pytest.raises(tdc.BubbleError, match="bubbles at \\[9\\]"):
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+    both = dict(moved, **{"v(q11)": moved["v(q9)"]})
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: both)
+    with pytest.raises(tdc.TdcError, match=r"outputs \[9, 11\] still deciding"):
         tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
     late = _fake_wave(layout, [8], lead=False, start_late=150.0)
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: late)
@@ -405,6 +415,17 @@ def test_run_pairs_marks_a_pair_whose_flop_decides_late(monkeypatch, tmp_path, c
         assert "q7 unresolved at the read (0.25 of the supply)" in capsys.readouterr().out
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: wave)
     assert tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")["unresolved"] == []
+
+    # A flop read low that crosses mid supply after the read is deciding as well
+    crossing = _deciding(wave, layout, 7, VDD)
+    time = wave["time"] * 1e12
+    read = layout["stop_pins"][-1] + layout["period"] - tdc.READ_BEFORE_NEXT_PS
+    crossing["v(q7)"] = np.where(time < read + 5.0, np.minimum(crossing["v(q7)"], 0.05 * VDD),
+                                 crossing["v(q7)"])
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: crossing)
+    result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+    assert result["codes"] == [8] and result["unresolved"][0]["output"] == 7
+    assert "q7 unresolved at the read (0.05 of the supply)" in capsys.readouterr().out
 
     # A flop left at mid supply fails
     stuck = _deciding(wave, layout, 7, None)
