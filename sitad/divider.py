@@ -202,6 +202,10 @@ def _wave(wave, net):
 def counter_states(wave, vdd, m, t_settle):
     """Counter state, tc and tg after each ck2 rising edge, read half a ck2 period later.
 
+    tc is read halfway from the falling edge to the next rising edge instead, because the
+    retiming flop takes it only at that next edge. At ss with doubled wires tc rises about
+    124 ps after ck2, at the falling edge itself.
+
     Returns the rising edge times and a list of (state, tc, tg). A state that is not settled
     at the falling edge, or a sequence that breaks the M, M-1, ..., 1 cycle, raises.
     """
@@ -218,8 +222,8 @@ def counter_states(wave, vdd, m, t_settle):
             raise MeasurementError(f"ck2 edge at {rise * 1e9:.3f} ns has no single falling edge")
         bits = [bit_at(time, _wave(wave, f"q{k}"), reads[0], vdd) for k in range(4)]
         state = sum(bit << k for k, bit in enumerate(bits))
-        readings.append((state, bit_at(time, _wave(wave, "tc"), reads[0], vdd),
-                         bit_at(time, _wave(wave, "tg"), reads[0], vdd)))
+        terminal = bit_at(time, _wave(wave, "tc"), 0.5 * (reads[0] + following), vdd)
+        readings.append((state, terminal, bit_at(time, _wave(wave, "tg"), reads[0], vdd)))
     for k, (state, tc, _) in enumerate(readings):
         if not 1 <= state <= m:
             raise MeasurementError(f"state {state} at ck2 edge {k} is outside 1..{m}")

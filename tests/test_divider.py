@@ -27,7 +27,8 @@ def trace(time, events, initial):
 def synthetic_chain(f_osc=6.5e9, m=13, start_state=5, t_end=14e-9, ref_first=2.1e-9,
                     osc_first=0.3e-9, divide=2, ck2_rise=25e-12, ck2_fall=41e-12,
                     state_delay=20e-12, div_delay=17e-12, div_fall=29e-12, ckr_delay=15e-12,
-                    capture_delay=12e-12, skip_state=None, still_tg=False, extra_div=False):
+                    capture_delay=12e-12, skip_state=None, still_tg=False, extra_div=False,
+                    tc_delay=3e-12):
     """Waveforms of an ideal chain with known delays, in the form read_raw returns."""
     time = np.arange(0, t_end, 0.5e-12)
     period = 1 / f_osc
@@ -67,7 +68,7 @@ def synthetic_chain(f_osc=6.5e9, m=13, start_state=5, t_end=14e-9, ref_first=2.1
     for bit in range(4):
         events = [(t, (s >> bit) & 1) for t, s, _ in history[1:]]
         wave[f"v(q{bit})"] = trace(time, events, (start_state >> bit) & 1)
-    wave["v(tc)"] = trace(time, [(t + 3e-12, int(s == 1)) for t, s, _ in history[1:]],
+    wave["v(tc)"] = trace(time, [(t + tc_delay, int(s == 1)) for t, s, _ in history[1:]],
                           int(start_state == 1))
     wave["v(tg)"] = trace(time, [(t, g) for t, _, g in history[1:]], 0)
 
@@ -183,6 +184,22 @@ def test_chain_rejects_an_output_that_has_not_settled():
     wave["v(q2)"][(wave["time"] > 5e-9) & (wave["time"] < 5.4e-9)] = VDD / 2
     with pytest.raises(divider.MeasurementError, match="settled"):
         divider.analyse_chain(wave, VDD, 13, 1.6e-9)
+
+
+def test_tc_is_read_before_the_edge_that_retimes_it():
+    print("counter_states: tc crossing at the ck2 falling edge reads, one past the next "
+          "quarter period does not")
+    wave, _ = synthetic_chain(tc_delay=150e-12)
+    rises, readings = divider.counter_states(wave, VDD, 13, 1.6e-9)
+    assert [state for state, _, _ in readings if state == 1] and \
+        all(tc == (state == 1) for state, tc, _ in readings)
+    late, _ = synthetic_chain(tc_delay=230e-12)
+    with pytest.raises(divider.MeasurementError, match="tc is 0 in state 1"):
+        divider.counter_states(late, VDD, 13, 1.6e-9)
+    stuck, _ = synthetic_chain(tc_delay=150e-12)
+    stuck["v(tc)"][stuck["time"] > 5e-9] = VDD / 2
+    with pytest.raises(divider.MeasurementError, match="settled"):
+        divider.counter_states(stuck, VDD, 13, 1.6e-9)
 
 
 def test_captured_sequence_reads_states_at_the_falling_reference_edge():
