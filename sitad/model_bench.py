@@ -81,6 +81,7 @@ MAPPING_DEGREE = 3
 # state before the reload edge after the DCO has started
 DIVIDER_STATE = 4
 DIVIDER_SETTLE = 0.5e-9
+COUNTER_STATES = 16
 CAPTURE_READ = 80e-12
 
 # Model runs
@@ -361,13 +362,22 @@ def measure_divider(ctx, workdir, band, fine, m=M_TARGET):
     f_ck2 = TARGET_HZ / 2
     cpu = 0.0
 
-    # Find the first divided edge after the DCO has started
+    # Find the first divided edge after the DCO has started. The DCO's slow first cycles can
+    # knock the counter out of its preset state (to 15 at ss and 0 C with doubled wires), so
+    # a run with no reload is run once more for a whole cycle of the 4-bit counter longer.
     stop = DIVIDER_SETTLE + (DIVIDER_STATE + 3) / f_ck2
-    deck = _adapted(divider.chain_deck(ctx, m, stop, osc_text=osc, initial_state=DIVIDER_STATE,
-                                       raw="find.raw"), ctx.vdd)
-    _, seconds = spice.run(deck, workdir, "find")
-    cpu += seconds
-    wave = spice.read_raw(workdir / "find.raw")
+    for attempt in range(2):
+        deck = _adapted(divider.chain_deck(ctx, m, stop, osc_text=osc,
+                                           initial_state=DIVIDER_STATE, raw="find.raw"), ctx.vdd)
+        _, seconds = spice.run(deck, workdir, "find")
+        cpu += seconds
+        wave = spice.read_raw(workdir / "find.raw")
+        _, readings = divider.counter_states(wave, ctx.vdd, m, DIVIDER_SETTLE)
+        if attempt or any(state == 1 for state, _, _ in readings[:-1]):
+            break
+        say(f"divider: no reload by {stop * 1e9:.2f} ns from preset state {DIVIDER_STATE} "
+            f"(states {[state for state, _, _ in readings]}), running a whole count longer")
+        stop += COUNTER_STATES / f_ck2
     timing = divider.analyse_chain(wave, ctx.vdd, m, DIVIDER_SETTLE)
     target = float(timing["div_edges"][0])
 

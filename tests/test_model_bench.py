@@ -359,3 +359,50 @@ def test_model_noise_refuses_missing_or_garbled_runs():
     lost[7] = np.nan
     with pytest.raises(ValueError):
         model_bench.model_noise(good[:2] + [result(model_bench.NOISE_LABELS[2], lost)])
+
+
+def test_divider_find_runs_a_whole_count_longer_without_a_reload(monkeypatch, tmp_path):
+    from test_divider import synthetic_chain
+
+    print("a counter knocked to 13 at start-up reloads only in the longer second run")
+    stops, waves = [], []
+
+    class Aligned(Exception):
+        pass
+
+    def chain_deck(ctx, m, stop, **options):
+        stops.append(stop)
+        return f".tran 1p {stop * 1e9:.4f}n 0 1p uic\n.options method=trap\n"
+
+    def read_raw(path):
+        if not waves:
+            raise Aligned
+        return waves.pop(0)
+
+    monkeypatch.setattr(model_bench.divider, "chain_deck", chain_deck)
+    monkeypatch.setattr(model_bench.spice, "run", lambda deck, folder, name: ("", 1.0))
+    monkeypatch.setattr(model_bench.spice, "read_raw", read_raw)
+    monkeypatch.setattr(model_bench.dco, "fixed_code_text", lambda band, fine: "")
+    ctx = type("Context", (), {"vdd": 0.7})()
+    short, _ = synthetic_chain(start_state=13, t_end=2.7e-9, osc_first=0.01e-9)
+    long, _ = synthetic_chain(start_state=13, t_end=7.7e-9, osc_first=0.01e-9)
+    waves += [short, long]
+    with pytest.raises(Aligned):
+        model_bench.measure_divider(ctx, tmp_path, 20, 48)
+    ck2 = 2 / model_bench.TARGET_HZ
+    assert stops[0] == pytest.approx(model_bench.DIVIDER_SETTLE + 7 * ck2)
+    assert stops[1] == pytest.approx(stops[0] + 16 * ck2) and len(stops) == 3
+
+    # A counter that reloads in neither run fails
+    stops.clear()
+    waves += [short, short]
+    with pytest.raises(MeasurementError, match="no reload"):
+        model_bench.measure_divider(ctx, tmp_path, 20, 48)
+    assert len(stops) == 2
+
+    # A reload inside the first run needs no second one, and the aligned run follows
+    stops.clear()
+    waves += [long]
+    with pytest.raises(Aligned):
+        model_bench.measure_divider(ctx, tmp_path, 20, 48)
+    assert len(stops) == 2 and stops[1] < stops[0] + 16 * ck2
