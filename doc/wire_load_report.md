@@ -7,10 +7,12 @@ No analog block of SITAD is drawn on ASAP7, so a wire load stands in for layout.
 
 Both runs simulate the schematic with no mismatch, apart from the rows under fixed-seed mismatch. No layout is extracted. The band records of the DCO keep their own wire_scale sweep and are not part of either run.
 
-| wire_scale | Command | Report written | Verdict |
-|---|---|---|---|
-| 1 | `.ci/run` | 2026-12-21 18:27 UTC | SIGNOFF OPEN |
-| 2 | `SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j 4 --out build/wire/scale2` | 2026-12-21 18:56 UTC | SIGNOFF FAIL |
+| wire_scale | Command | Commit | Report written | Verdict |
+|---|---|---|---|---|
+| 1 | `.ci/run` | 70721db | 2026-12-21 18:27 UTC | SIGNOFF OPEN |
+| 2 | `SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j 5 --out build/wire/scale2` | 6251ec5 | 2026-12-21 20:17 UTC | SIGNOFF FAIL |
+
+The wire_scale 1 run predates the wire_scale 2 run's commit. These files of the benches and the design changed in between: `model/cocotb_sequence.py`, `model/run.py`, `model/runner.py`, `model/sequences.py`, `signoff/sitad.toml`, `sitad/cases.py`, `sitad/dco.py`, `sitad/divider.py`, `sitad/jitter.py`, `sitad/loop.py`, `sitad/model_bench.py`, `sitad/spice.py`, `sitad/switch.py`, `sitad/tdc.py`. A row whose bench changed can move by that change as well as by the wire load.
 
 The figures are read from each run's report and values table. Signoff judges every row in both runs, and the status columns give its judgement. Margin is the distance of a figure inside its nearer limit, in the row's unit, and is negative outside. Where a row holds several values at one corner (the four values of N), the one with the least margin is shown. Margin lost is the share of the wire_scale 1 margin that the doubled wire load takes. The source of each row, model or schematic, is the one its description gives.
 
@@ -20,47 +22,47 @@ Signoff gives a row no value (error) when its bench fails at any corner. Such a 
 
 | Row | Source | Corner | Limit | Figure, 1 | Margin, 1 | Figure, 2 | Margin, 2 | Margin lost | Signoff, 1 | Signoff, 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | schematic | tt | at most 5.5 GHz | 3.081 | 2.419 | no value |  |  | pass | error |
-| range_low | schematic | ss | at most 5.5 GHz | 1.9 | 3.6 | no value |  |  | pass | error |
-| range_low | schematic | ff | at most 5.5 GHz | 4.805 | 0.6947 | 4.804 (log) | 0.6958 | 0% | pass | error |
-| range_high | schematic | tt | at least 7 GHz | 12.38 | 5.384 | no value |  |  | pass | error |
-| range_high | schematic | ss | at least 7 GHz | 8.512 | 1.512 | no value |  |  | pass | error |
-| range_high | schematic | ff | at least 7 GHz | 16.88 | 9.882 | 15.99 (log) | 8.991 | 9% | pass | error |
-| band_overlap | schematic | tt | at least 25 % | 64.21 | 39.21 | no value |  |  | pass | error |
-| band_overlap | schematic | ss | at least 25 % | 64.35 | 39.35 | no value |  |  | pass | error |
-| band_overlap | schematic | ff | at least 25 % | 64.04 | 39.04 | 55.71 (log) | 30.71 | 21% | pass | error |
-| lock_typical | schematic | tt | at least 1 | 1 | 0 | no value |  |  | pass | error |
-| lock_corners | schematic | tt | at least 1 | 1 | 0 | no value |  |  | pass | error |
-| lock_corners | schematic | ss | at least 1 | 1 | 0 | no value |  |  | pass | error |
-| lock_corners | schematic | ff | at least 1 | 1 | 0 | no value |  |  | pass | error |
-| static_phase_error | schematic | tt | at most 20 ps | 3.5 | 16.5 | no value |  |  | pass | error |
-| static_phase_error | schematic | ss | at most 20 ps | 5.844 | 14.16 | no value |  |  | pass | error |
-| static_phase_error | schematic | ff | at most 20 ps | 3.974 | 16.03 | no value |  |  | pass | error |
-| reference_spur | schematic | tt | at most -35 dBc | -78.73 | 43.73 | no value |  |  | pass | error |
-| reference_spur | schematic | ss | at most -35 dBc | -69.23 | 34.23 | no value |  |  | pass | error |
-| reference_spur | schematic | ff | at most -35 dBc | -87.85 | 52.85 | no value |  |  | pass | error |
-| power | schematic | tt | at most 30 mW | 3.132 | 26.87 | no value |  |  | pass | error |
-| model_agreement | model and schematic | tt | at most 20 % | 8.155 | 11.84 | no value |  |  | fail (pending) | error (pending) |
-| model_agreement | model and schematic | ss | at most 20 % | 23.66 | -3.657 | no value |  |  | fail (pending) | error (pending) |
-| model_agreement | model and schematic | ff | at most 20 % | 2.096 | 17.9 | no value |  |  | fail (pending) | error (pending) |
-| lock_time | model | tt | at most 3 us | 2.156 | 0.844 | no value |  |  | pass | error |
-| lock_time | model | ss | at most 3 us | 2.044 | 0.956 | no value |  |  | pass | error |
-| lock_time | model | ff | at most 3 us | 2.26 | 0.74 | 2.716 (log) | 0.284 | 62% | pass | error |
-| ramp_lock | model | tt | at most 0 | 0 | 0 | no value |  |  | pass | error |
-| ramp_lock | model | ss | at most 0 | 0 | 0 | no value |  |  | pass | error |
-| ramp_lock | model | ff | at most 0 | 0 | 0 | 0 (log) | 0 |  | pass | error |
-| hop_error | model | tt | at most 0.25 UI | 0.05652 | 0.1935 | no value |  |  | pass | error |
-| hop_error | model | ss | at most 0.25 UI | 0.07437 | 0.1756 | no value |  |  | pass | error |
-| hop_error | model | ff | at most 0.25 UI | 0.05135 | 0.1986 | 0.1197 (log) | 0.1303 | 34% | pass | error |
-| jitter | model | tt | at most 5 ps | 2.701 | 2.299 | no value |  |  | pass | error |
-| jitter | model | ss | at most 5 ps | 3.793 | 1.207 | no value |  |  | pass | error |
-| jitter | model | ff | at most 5 ps | 2.042 | 2.958 | 2.098 (log) | 2.902 | 2% | pass | error |
-| jitter_stretch | model | tt | at most 4 ps | 2.701 | 1.299 | no value |  |  | met (stretch) | error (stretch) |
-| jitter_stretch | model | ss | at most 4 ps | 3.793 | 0.2068 | no value |  |  | met (stretch) | error (stretch) |
-| jitter_stretch | model | ff | at most 4 ps | 2.042 | 1.958 | 2.098 (log) | 1.902 | 3% | met (stretch) | error (stretch) |
-| peaking_stretch | model | tt | at most 1 dB | 0.6825 | 0.3175 | no value |  |  | met (stretch) | error (stretch) |
-| peaking_stretch | model | ss | at most 1 dB | 0.6925 | 0.3075 | no value |  |  | met (stretch) | error (stretch) |
-| peaking_stretch | model | ff | at most 1 dB | 0.6567 | 0.3433 | 0.6946 (log) | 0.3054 | 11% | met (stretch) | error (stretch) |
+| range_low | schematic | tt | at most 5.5 GHz | 3.081 | 2.419 | 3.081 | 2.419 | 0% | pass | pass |
+| range_low | schematic | ss | at most 5.5 GHz | 1.9 | 3.6 | 1.9 | 3.6 | 0% | pass | pass |
+| range_low | schematic | ff | at most 5.5 GHz | 4.805 | 0.6947 | 4.804 | 0.6958 | 0% | pass | pass |
+| range_high | schematic | tt | at least 7 GHz | 12.38 | 5.384 | 11.6 | 4.597 | 15% | pass | pass |
+| range_high | schematic | ss | at least 7 GHz | 8.512 | 1.512 | 7.887 | 0.8866 | 41% | pass | pass |
+| range_high | schematic | ff | at least 7 GHz | 16.88 | 9.882 | 15.99 | 8.991 | 9% | pass | pass |
+| band_overlap | schematic | tt | at least 25 % | 64.21 | 39.21 | 55.83 | 30.83 | 21% | pass | pass |
+| band_overlap | schematic | ss | at least 25 % | 64.35 | 39.35 | 55.83 | 30.83 | 22% | pass | pass |
+| band_overlap | schematic | ff | at least 25 % | 64.04 | 39.04 | 55.71 | 30.71 | 21% | pass | pass |
+| lock_typical | schematic | tt | at least 1 | 1 | 0 | 1 | 0 |  | pass | pass |
+| lock_corners | schematic | tt | at least 1 | 1 | 0 | 1 | 0 |  | pass | fail |
+| lock_corners | schematic | ss | at least 1 | 1 | 0 | 0 | -1 |  | pass | fail |
+| lock_corners | schematic | ff | at least 1 | 1 | 0 | 1 | 0 |  | pass | fail |
+| static_phase_error | schematic | tt | at most 20 ps | 3.5 | 16.5 | 3.571 | 16.43 | 0% | pass | pass |
+| static_phase_error | schematic | ss | at most 20 ps | 5.844 | 14.16 | 19.25 | 0.7484 | 95% | pass | pass |
+| static_phase_error | schematic | ff | at most 20 ps | 3.974 | 16.03 | 7.801 | 12.2 | 24% | pass | pass |
+| reference_spur | schematic | tt | at most -35 dBc | -78.73 | 43.73 | -77.61 | 42.61 | 3% | pass | pass |
+| reference_spur | schematic | ss | at most -35 dBc | -69.23 | 34.23 | -77.29 | 42.29 | -24% | pass | pass |
+| reference_spur | schematic | ff | at most -35 dBc | -87.85 | 52.85 | -81.93 | 46.93 | 11% | pass | pass |
+| power | schematic | tt | at most 30 mW | 3.132 | 26.87 | 3.144 | 26.86 | 0% | pass | pass |
+| model_agreement | model and schematic | tt | at most 20 % | 8.155 | 11.84 | 10.97 | 9.033 | 24% | fail (pending) | fail (pending) |
+| model_agreement | model and schematic | ss | at most 20 % | 23.66 | -3.657 | 24.58 | -4.579 |  | fail (pending) | fail (pending) |
+| model_agreement | model and schematic | ff | at most 20 % | 2.096 | 17.9 | 3.438 | 16.56 | 7% | fail (pending) | fail (pending) |
+| lock_time | model | tt | at most 3 us | 2.156 | 0.844 | 2.512 | 0.488 | 42% | pass | pass |
+| lock_time | model | ss | at most 3 us | 2.044 | 0.956 | 2.388 | 0.612 | 36% | pass | pass |
+| lock_time | model | ff | at most 3 us | 2.26 | 0.74 | 2.692 | 0.308 | 58% | pass | pass |
+| ramp_lock | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
+| ramp_lock | model | ss | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
+| ramp_lock | model | ff | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
+| hop_error | model | tt | at most 0.25 UI | 0.05652 | 0.1935 | 0.1017 | 0.1483 | 23% | pass | pass |
+| hop_error | model | ss | at most 0.25 UI | 0.07437 | 0.1756 | 0.1481 | 0.1019 | 42% | pass | pass |
+| hop_error | model | ff | at most 0.25 UI | 0.05135 | 0.1986 | 0.1177 | 0.1323 | 33% | pass | pass |
+| jitter | model | tt | at most 5 ps | 2.701 | 2.299 | 3.032 | 1.968 | 14% | pass | pass |
+| jitter | model | ss | at most 5 ps | 3.793 | 1.207 | 4.431 | 0.5695 | 53% | pass | pass |
+| jitter | model | ff | at most 5 ps | 2.042 | 2.958 | 2.364 | 2.636 | 11% | pass | pass |
+| jitter_stretch | model | tt | at most 4 ps | 2.701 | 1.299 | 3.032 | 0.9681 | 25% | met (stretch) | missed (stretch) |
+| jitter_stretch | model | ss | at most 4 ps | 3.793 | 0.2068 | 4.431 | -0.4305 | 308% | met (stretch) | missed (stretch) |
+| jitter_stretch | model | ff | at most 4 ps | 2.042 | 1.958 | 2.364 | 1.636 | 16% | met (stretch) | missed (stretch) |
+| peaking_stretch | model | tt | at most 1 dB | 0.6825 | 0.3175 | 0.6792 | 0.3208 | -1% | met (stretch) | met (stretch) |
+| peaking_stretch | model | ss | at most 1 dB | 0.6925 | 0.3075 | 0.6863 | 0.3137 | -2% | met (stretch) | met (stretch) |
+| peaking_stretch | model | ff | at most 1 dB | 0.6567 | 0.3433 | 0.735 | 0.265 | 23% | met (stretch) | met (stretch) |
 | tdc_dnl | schematic | ss | at most 0.5 LSB | 0.4053 | 0.09471 | no value |  |  | pass | error |
 | logic_bench |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | logic_reset |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
@@ -70,37 +72,34 @@ Signoff gives a row no value (error) when its bench fails at any corner. Such a 
 
 Signoff gave these rows no value:
 
-- at wire_scale 2, range_low, range_high, band_overlap, lock_time, ramp_lock, hop_error, jitter, jitter_stretch, peaking_stretch: 2 of 3 runs gave no value: at tt, the command of bench model exited with 1: sitad.tdc.TdcError: outputs [7] not settled: [1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.2, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0].
-- at wire_scale 2, lock_typical, power: 1 of 1 runs gave no value: at tt, the command of bench loop exited with 1: LoopError: code 13 ends 54.9 ps late, under a fifth of a step past 5.0 TDC steps (56.8 ps).
-- at wire_scale 2, lock_corners, static_phase_error, reference_spur, model_agreement: 3 of 3 runs gave no value: at tt, the command of bench loop exited with 1: LoopError: code 13 ends 54.9 ps late, under a fifth of a step past 5.0 TDC steps (56.8 ps).
-- at wire_scale 2, tdc_dnl: 1 of 1 runs gave no value: at ss, the command of bench tdc_mismatch exited with 1: sitad.tdc.TdcError: 0 rising stop edges in slot 1, one expected.
+- at wire_scale 2, tdc_dnl: 1 of 1 runs gave no value: at ss, the command of bench tdc_mismatch exited with 1: MismatchError: code not monotonic in skew: 6 at -57.764 ps, 5 at -56.525 ps.
 
 ## Rows of the project
 
 | Row | Source | Corner | Limit | Figure, 1 | Margin, 1 | Figure, 2 | Margin, 2 | Margin lost | Signoff, 1 | Signoff, 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| counter_direction_slow | schematic | tt | at least -1.25, at most -0.75 | -1 | 0.25 | no value |  |  | pass | error |
-| counter_direction_slow | schematic | ss | at least -1.25, at most -0.75 | -1 | 0.25 | no value |  |  | pass | error |
-| counter_direction_slow | schematic | ff | at least -1.25, at most -0.75 | -1 | 0.25 | no value |  |  | pass | error |
-| counter_direction_fast | schematic | tt | at least 0.75, at most 1.25 | 1 | 0.25 | no value |  |  | pass | error |
-| counter_direction_fast | schematic | ss | at least 0.75, at most 1.25 | 1 | 0.25 | no value |  |  | pass | error |
-| counter_direction_fast | schematic | ff | at least 0.75, at most 1.25 | 1 | 0.25 | no value |  |  | pass | error |
-| hop_inside_fine_bank | schematic | tt | at most 48 LSB | 34.34 | 13.66 | no value |  |  | pass | error |
-| hop_inside_fine_bank | schematic | ss | at most 48 LSB | 34.13 | 13.87 | no value |  |  | pass | error |
-| hop_inside_fine_bank | schematic | ff | at most 48 LSB | 34.14 | 13.86 | no value |  |  | pass | error |
-| band_step_deviation | schematic | tt | at most 1 LSB | 0.04151 | 0.9585 | no value |  |  | pass | error |
-| band_step_deviation | schematic | ss | at most 1 LSB | 0.04558 | 0.9544 | no value |  |  | pass | error |
-| band_step_deviation | schematic | ff | at most 1 LSB | 0.03434 | 0.9657 | 0.03493 (log) | 0.9651 | 0% | pass | error |
+| counter_direction_slow | schematic | tt | at least -1.25, at most -0.75 | -1 | 0.25 | -1 | 0.25 | 0% | pass | pass |
+| counter_direction_slow | schematic | ss | at least -1.25, at most -0.75 | -1 | 0.25 | -1 | 0.25 | 0% | pass | pass |
+| counter_direction_slow | schematic | ff | at least -1.25, at most -0.75 | -1 | 0.25 | -1 | 0.25 | 0% | pass | pass |
+| counter_direction_fast | schematic | tt | at least 0.75, at most 1.25 | 1 | 0.25 | 1 | 0.25 | 0% | pass | pass |
+| counter_direction_fast | schematic | ss | at least 0.75, at most 1.25 | 1 | 0.25 | 1 | 0.25 | 0% | pass | pass |
+| counter_direction_fast | schematic | ff | at least 0.75, at most 1.25 | 1 | 0.25 | 1 | 0.25 | 0% | pass | pass |
+| hop_inside_fine_bank | schematic | tt | at most 48 LSB | 34.34 | 13.66 | 42.12 | 5.875 | 57% | pass | pass |
+| hop_inside_fine_bank | schematic | ss | at most 48 LSB | 34.13 | 13.87 | 42.31 | 5.692 | 59% | pass | pass |
+| hop_inside_fine_bank | schematic | ff | at most 48 LSB | 34.14 | 13.86 | 42.05 | 5.95 | 57% | pass | pass |
+| band_step_deviation | schematic | tt | at most 1 LSB | 0.04151 | 0.9585 | 0.03933 | 0.9607 | 0% | pass | pass |
+| band_step_deviation | schematic | ss | at most 1 LSB | 0.04558 | 0.9544 | 0.04945 | 0.9505 | 0% | pass | pass |
+| band_step_deviation | schematic | ff | at most 1 LSB | 0.03434 | 0.9657 | 0.03493 | 0.9651 | 0% | pass | pass |
 | band_step_deviation_ff | schematic | ff | at most 1 LSB | 0.03434 | 0.9657 | 0.03493 | 0.9651 | 0% | pass | pass |
-| loop_bandwidth | model | tt | at least 3, at most 5 MHz | 4.141 | 0.8594 | no value |  |  | pass | error |
-| loop_bandwidth | model | ss | at least 3, at most 5 MHz | 4.622 | 0.3784 | no value |  |  | pass | error |
-| loop_bandwidth | model | ff | at least 3, at most 5 MHz | 3.394 | 0.3943 | 2.654 (log) | -0.3458 | 188% | pass | error |
-| isf_linearity | schematic, jitter estimate | tt | at most 10 % | 2.458 | 7.542 | no value |  |  | pass | error |
-| isf_linearity | schematic, jitter estimate | ss | at most 10 % | 2.33 | 7.67 | no value |  |  | pass | error |
-| isf_linearity | schematic, jitter estimate | ff | at most 10 % | 7.27 | 2.73 | 13.35 (log) | -3.349 | 223% | pass | error |
-| isf_fit | schematic, jitter estimate | tt | at most 5 % | 0.5212 | 4.479 | no value |  |  | pass | error |
-| isf_fit | schematic, jitter estimate | ss | at most 5 % | 1.301 | 3.699 | no value |  |  | pass | error |
-| isf_fit | schematic, jitter estimate | ff | at most 5 % | 3.29 | 1.71 | 0.9221 (log) | 4.078 | -138% | pass | error |
+| loop_bandwidth | model | tt | at least 3, at most 5 MHz | 4.141 | 0.8594 | 3.06 | 0.06018 | 93% | pass | fail |
+| loop_bandwidth | model | ss | at least 3, at most 5 MHz | 4.622 | 0.3784 | 3.29 | 0.2896 | 23% | pass | fail |
+| loop_bandwidth | model | ff | at least 3, at most 5 MHz | 3.394 | 0.3943 | 2.572 | -0.4276 | 208% | pass | fail |
+| isf_linearity | schematic, jitter estimate | tt | at most 10 % | 2.458 | 7.542 | 14.74 | -4.736 | 163% | pass | fail |
+| isf_linearity | schematic, jitter estimate | ss | at most 10 % | 2.33 | 7.67 | 3.959 | 6.041 | 21% | pass | fail |
+| isf_linearity | schematic, jitter estimate | ff | at most 10 % | 7.27 | 2.73 | 13.35 | -3.349 | 223% | pass | fail |
+| isf_fit | schematic, jitter estimate | tt | at most 5 % | 0.5212 | 4.479 | 1.25 | 3.75 | 16% | pass | pass |
+| isf_fit | schematic, jitter estimate | ss | at most 5 % | 1.301 | 3.699 | 0.06875 | 4.931 | -33% | pass | pass |
+| isf_fit | schematic, jitter estimate | ff | at most 5 % | 3.29 | 1.71 | 0.9221 | 4.078 | -138% | pass | pass |
 | lsb_weight | schematic | tt | at least 0.9964, at most 1.0036 | 0.9995 | 0.003089 | 0.9995 | 0.003108 | -1% | pass | pass |
 | lsb_weight | schematic | ss | at least 0.9964, at most 1.0036 | 0.9998 | 0.003389 | 0.9998 | 0.003412 | -1% | pass | pass |
 | lsb_weight | schematic | ff | at least 0.9964, at most 1.0036 | 0.9991 | 0.002742 | 0.9991 | 0.002701 | 1% | pass | pass |
@@ -109,6 +108,4 @@ Signoff gave these rows no value:
 
 Signoff gave these rows no value:
 
-- at wire_scale 2, counter_direction_slow, counter_direction_fast, hop_inside_fine_bank: 3 of 3 runs gave no value: at tt, the command of bench loop exited with 1: LoopError: code 13 ends 54.9 ps late, under a fifth of a step past 5.0 TDC steps (56.8 ps).
-- at wire_scale 2, band_step_deviation, loop_bandwidth, isf_linearity, isf_fit: 2 of 3 runs gave no value: at tt, the command of bench model exited with 1: sitad.tdc.TdcError: outputs [7] not settled: [1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.2, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0].
-- at wire_scale 2, tdc_code8_centre: 1 of 1 runs gave no value: at ss, the command of bench tdc_mismatch exited with 1: sitad.tdc.TdcError: 0 rising stop edges in slot 1, one expected.
+- at wire_scale 2, tdc_code8_centre: 1 of 1 runs gave no value: at ss, the command of bench tdc_mismatch exited with 1: MismatchError: code not monotonic in skew: 6 at -57.764 ps, 5 at -56.525 ps.
