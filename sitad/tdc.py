@@ -25,7 +25,6 @@ LOGIC_CLOCK_FF = cosim_map.LOGIC_INPUT_FF
 # ck2 and terminal count sources, and the counter's clock load on ck2
 CK2_EDGE_PS = 15.0
 CK2_OHMS = 1000.0
-TC_DELAY_PS = 40.0
 COUNTER_CLOCK_FINS = 10
 POWER_CK2_CYCLES = 13
 
@@ -107,6 +106,37 @@ def bits_from_levels(levels, vdd, margin=0.2):
     if unsettled.size:
         raise TdcError(f"outputs {unsettled.tolist()} not settled: {np.round(ratio, 2).tolist()}")
     return [int(value) for value in ratio >= 0.5]
+
+
+def resolved_bits(early, late, vdd, margin=0.2, moved=()):
+    """Bits of a word read at two instants, and the output that resolved only at the later one.
+
+    A flop whose stop came within its metastable window of its input crossing is still
+    deciding at the read, either inside the margin band or about to cross mid supply (listed
+    in moved). Its pair lies on the boundary that the flop decides, within any search
+    resolution, so its bit is taken where it has resolved by the later read. Two such outputs
+    in one word, or one still unresolved at the later read, raise.
+    """
+    ratio = np.asarray(early, dtype=float) / vdd
+    if ratio.shape != (BITS,) or not np.all(np.isfinite(ratio)) or not vdd > 0:
+        return bits_from_levels(early, vdd, margin), None
+    unsettled = np.where((ratio > margin) & (ratio < 1 - margin))[0].tolist()
+    deciding = sorted(set(unsettled) | {int(k) for k in moved})
+    if not deciding:
+        return bits_from_levels(early, vdd, margin), None
+    if len(deciding) > 1:
+        raise TdcError(f"outputs {deciding} still deciding after the read: "
+                       f"{np.round(ratio, 2).tolist()}")
+    output = deciding[0]
+    try:
+        bits = bits_from_levels(late, vdd, margin)
+    except TdcError as error:
+        raise TdcError(f"output {output} never resolved: {error}") from None
+    early_bits = [int(value) for value in ratio >= 0.5]
+    if [bit for k, bit in enumerate(bits) if k != output] != \
+            [bit for k, bit in enumerate(early_bits) if k != output]:
+        raise TdcError(f"outputs other than {output} moved between the reads")
+    return bits, output
 
 
 def _checked_bits(bits):
@@ -219,6 +249,21 @@ def slot_timing(skews, step=None, tight=False):
     return hold, float(period)
 
 
+def tc_edges(stops, ck2_period):
+    """Terminal count edges in ps, high for the ck2 period before each stop's ck2 edge.
+
+    tc moves half a ck2 period after each ck2 source edge. In the core the counter moves tc
+    56 ps after ck2 at tt and 79 to 93 ps at ss, and the bench's ck2 period grows with the
+    line step, so half of it (80 ps at tt, 98 ps at ss) follows the core across corners and
+    wire loads. A fixed 40 ps broke the retiming flop's hold at ss with doubled wires.
+    """
+    if not ck2_period > 0:
+        raise TdcError(f"bad ck2 period {ck2_period}")
+    delay = ck2_period / 2
+    return {"tc_rises": [stop - ck2_period + delay for stop in stops],
+            "tc_falls": [stop + delay for stop in stops]}
+
+
 def _pwl(points):
     return " ".join(f"{time:.4f}p {'{vdd}' if high else '0'}" for time, high in points)
 
@@ -259,9 +304,8 @@ def pair_layout(skews, lead=True, delays=None, step=None, tight=False, tail_ps=L
               "start_pins": starts,
               "start_rises": [start - delays["start_ps"] for start in starts],
               "start_falls": [pin + hold - delays["start_ps"] for pin in pins],
-              "tc_rises": [stop - period / 2 + TC_DELAY_PS for stop in stops],
-              "tc_falls": [stop + TC_DELAY_PS for stop in stops],
               "end": origin + len(slots) * period, "delays": delays}
+    layout.update(tc_edges(stops, period / 2))
 
     # End a lone lead once its stop has crossed, since no word is read from it
     if not skews:
@@ -415,29 +459,46 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
     vdd = ctx.vdd
     pins = pin_edges(time, wave, vdd, layout)
     first = 1 if lead else 0
-    words, codes, valid, placed = [], [], [], []
+    words, codes, valid, placed, unresolved = [], [], [], [], []
     for index in range(first, len(layout["skews"])):
         start, stop = pins["start"][index], pins["stop"][index]
         read = stop + layout["period"] - READ_BEFORE_NEXT_PS
         if read > time[-1]:
             raise TdcError(f"{name}: slot {index} ends before its word can be read")
         levels = [np.interp(read, time, wave[f"v(q{k})"]) for k in range(BITS)]
-        bits = bits_from_levels(levels, vdd)
+        settled_by = min(stop + layout["period"] - 1.0, time[-1])
+        finals = [np.interp(settled_by, time, wave[f"v(q{k})"]) for k in range(BITS)]
+        moved = [k for k in range(BITS)
+                 if crossings(time, wave[f"v(q{k})"], vdd / 2, read, stop + layout["period"])]
+        try:
+            bits, late = resolved_bits(levels, finals, vdd, moved=moved)
+        except TdcError as error:
+            raise TdcError(f"{name}: slot {index}: {error}") from None
         words.append(bits)
         codes.append(code_of(bits, allow_bubbles=allow_bubbles))
         placed.append(stop - start)
+
+        # Mark a pair whose flop was still deciding at the read as lying on its boundary
+        if late is not None:
+            unresolved.append({"slot": index, "output": late, "placed": stop - start,
+                               "code": codes[-1]})
+            print(f"tdc: {name} slot {index} at {stop - start:.2f} ps: q{late} unresolved at "
+                  f"the read ({levels[late] / vdd:.2f} of the supply), resolved to "
+                  f"{bits[late]} by the next stop, so the pair lies on the {late}-to-{late + 1} "
+                  f"boundary; code {codes[-1]} taken", flush=True)
         last = stop
         for k in range(BITS):
+            if k == late:
+                continue
             found = crossings(time, wave[f"v(q{k})"], vdd / 2, stop, read)
             if found:
                 last = max(last, found[-1])
-            if crossings(time, wave[f"v(q{k})"], vdd / 2, read, stop + layout["period"]):
-                raise TdcError(f"{name}: output q{k} of slot {index} moved after it was read")
         valid.append(last - stop)
     delays = {"start_ps": float(np.mean(np.subtract(pins["start"], layout["start_rises"]))),
               "stop_ps": float(np.mean(np.subtract(pins["stop"], layout["ck2_edges"])))}
     result = {"skews": skews, "placed": placed, "codes": codes, "words": words,
-              "valid_ps": valid, "delays": delays, "cpu_s": cpu, "layout": layout}
+              "valid_ps": valid, "delays": delays, "cpu_s": cpu, "layout": layout,
+              "unresolved": unresolved}
     if lead:
         result["tap_ps"] = tap_times(wave, vdd, pins["start"][0], LEAD_PS)
     if inputs:
@@ -676,9 +737,8 @@ def power(ctx, workdir, cycles=2, skew_ps=0.0, name="tdc_power", delays=None, **
     starts = [stop + delays["stop_ps"] - skew_ps - delays["start_ps"] for stop in stops]
     layout = {"origin": origin, "period": period, "ck2_period": ck2_period,
               "start_rises": starts, "start_falls": [start + period / 2 for start in starts],
-              "tc_rises": [stop - ck2_period + TC_DELAY_PS for stop in stops],
-              "tc_falls": [stop + TC_DELAY_PS for stop in stops],
               "end": origin + cycles * period}
+    layout.update(tc_edges(stops, ck2_period))
     deck = drive_deck(ctx, name, layout, ["i(vsupply)"], **options)
     log, cpu = spice.run(deck, workdir, name)
     wave = spice.read_raw(Path(workdir) / f"{name}.raw")

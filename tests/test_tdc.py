@@ -65,6 +65,35 @@ def test_unsettled_or_missing_levels_raise(levels):
         tdc.bits_from_levels(levels, VDD)
 
 
+def test_an_output_resolving_after_the_read_is_taken_where_it_settles():
+    print("q7 at 0.25 of the supply at the read and at 0.95 later reads as code 8")
+    early = [0.69] * 7 + [0.25 * VDD] + [0.01] * 8
+    late = [0.69] * 7 + [0.95 * VDD] + [0.01] * 8
+    assert tdc.resolved_bits(early, late, VDD) == (thermometer(8), 7)
+    low = [0.69] * 7 + [0.02] + [0.01] * 8
+    assert tdc.resolved_bits(early, low, VDD) == (thermometer(7), 7)
+    assert tdc.resolved_bits(late, late, VDD) == (thermometer(8), None)
+
+    # q7 read low but crossing mid supply before the next stop is deciding too
+    settled_low = [0.69] * 7 + [0.05 * VDD] + [0.01] * 8
+    assert tdc.resolved_bits(settled_low, late, VDD, moved=[7]) == (thermometer(8), 7)
+    with pytest.raises(tdc.TdcError, match="still deciding"):
+        tdc.resolved_bits(early, late, VDD, moved=[8])
+
+
+@pytest.mark.parametrize("early, late", [
+    ([0.69] * 7 + [0.35] + [0.01] * 8, [0.69] * 7 + [0.35] + [0.01] * 8),   # never resolves
+    ([0.69] * 6 + [0.35, 0.35] + [0.01] * 8, [0.69] * 8 + [0.01] * 8),     # two at once
+    ([0.69] * 7 + [0.35] + [0.01] * 8, [0.69] * 9 + [0.01] * 7),           # q8 moved too
+    ([0.69] * 7 + [0.35] + [0.01] * 8, [0.69] * 8 + [0.01] * 7),           # short word
+    ([0.69] * 7 + [0.35] + [0.01] * 7, [0.69] * 8 + [0.01] * 8),           # short early word
+    ([0.69] * 7 + [float("nan")] + [0.01] * 8, [0.69] * 8 + [0.01] * 8),
+])
+def test_unresolved_outputs_that_do_not_settle_cleanly_raise(early, late):
+    with pytest.raises(tdc.TdcError):
+        tdc.resolved_bits(early, late, VDD)
+
+
 # Boundary search
 
 def test_monotonic_check():
@@ -236,6 +265,34 @@ def test_slot_timing_and_refused_layouts():
         assert min(layout["tc_rises"]) >= tdc.FIRST_EDGE_PS - 1e-9
 
 
+@pytest.mark.parametrize("ck2_period", [160.0, 200.0])
+def test_tc_moves_half_a_ck2_period_after_each_ck2_edge(ck2_period):
+    print(f"tc edges for stops at 1000 and 1400 ps, ck2 period {ck2_period} ps")
+    edges = tdc.tc_edges([1000.0, 1400.0], ck2_period)
+    half = ck2_period / 2
+    assert edges["tc_rises"] == pytest.approx([1000.0 - half, 1400.0 - half])
+    assert edges["tc_falls"] == pytest.approx([1000.0 + half, 1400.0 + half])
+    for value in (0.0, -160.0, float("nan")):
+        with pytest.raises(tdc.TdcError):
+            tdc.tc_edges([1000.0], value)
+
+
+@pytest.mark.parametrize("step", [7.8, 11.0, 16.5, 24.0])
+def test_tc_holds_the_retiming_flop_as_the_line_slows(step):
+    deck, layout = tdc.pair_deck(CONTEXT, [-12.0, 12.0], "check", lead=True, step=step)
+    ck2 = layout["ck2_period"]
+    print(f"step {step} ps: ck2 period {ck2:.0f} ps, tc moves {ck2 / 2:.0f} ps after ck2")
+    falls = _source_edges(deck, "vtc", rising=False)
+    rises = _source_edges(deck, "vtc")
+    assert [fall - edge for fall, edge in zip(falls, layout["ck2_edges"])] == \
+        pytest.approx([ck2 / 2] * len(falls))
+    assert [edge - rise for rise, edge in zip(rises, layout["ck2_edges"])] == \
+        pytest.approx([ck2 / 2] * len(rises))
+
+    # Slower lines give later tc, as ss does in the core
+    assert ck2 / 2 >= 4 * step
+
+
 def _ramp(time, edges, ups):
     """Logic waveform from a list of (edge, rising) with 10 ps linear edges."""
     level = np.zeros_like(time)
@@ -318,11 +375,62 @@ def test_run_pairs_raises_on_bubbles_short_runs_and_lost_edges(monkeypatch, tmp_
                                          [layout["stop_pins"][0] + layout["period"] - 50.0],
                                          [True])})
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: moved)
-    with pytest.raises(tdc.TdcError, match="moved after it was read"):
+    with pytest.raises(tdc.BubbleError, match="bubbles at \\[9\\]"):
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+    both = dict(moved, **{"v(q11)": moved["v(q9)"]})
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: both)
+    with pytest.raises(tdc.TdcError, match=r"outputs \[9, 11\] still deciding"):
         tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
     late = _fake_wave(layout, [8], lead=False, start_late=150.0)
     monkeypatch.setattr(tdc.spice, "read_raw", lambda path: late)
     with pytest.raises(tdc.TdcError):
+        tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+
+
+def _deciding(wave, layout, output, settle_at):
+    """The wave with one output held at 0.25 of the supply through the read, then settling to
+    settle_at (a level in volts, or None to stay there)."""
+    time = wave["time"] * 1e12
+    read = layout["stop_pins"][-1] + layout["period"] - tdc.READ_BEFORE_NEXT_PS
+    held = np.where(time < layout["stop_pins"][-1] + 60.0, wave[f"v(q{output})"], 0.25 * VDD)
+    if settle_at is not None:
+        ramp = np.clip((time - read - 10.0) / 30.0, 0, 1)
+        held = held + (settle_at - held) * ramp
+    return dict(wave, **{f"v(q{output})": held})
+
+
+def test_run_pairs_marks_a_pair_whose_flop_decides_late(monkeypatch, tmp_path, capsys):
+    skews = [0.0]
+    deck, layout = tdc.pair_deck(CONTEXT, skews, "fake", lead=False)
+    wave = _fake_wave(layout, [7], lead=False)
+    monkeypatch.setattr(tdc.spice, "run", lambda deck, workdir, name: ("", 0.0))
+    for settle_at, code in ((VDD, 8), (0.0, 7)):
+        late = _deciding(wave, layout, 7, settle_at)
+        monkeypatch.setattr(tdc.spice, "read_raw", lambda path: late)
+        result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+        assert result["codes"] == [code]
+        assert result["unresolved"] == [{"slot": 0, "output": 7, "code": code,
+                                         "placed": pytest.approx(result["placed"][0])}]
+        assert result["valid_ps"][0] == pytest.approx(52.5, abs=0.5)
+        assert "q7 unresolved at the read (0.25 of the supply)" in capsys.readouterr().out
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: wave)
+    assert tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")["unresolved"] == []
+
+    # A flop read low that crosses mid supply after the read is deciding as well
+    crossing = _deciding(wave, layout, 7, VDD)
+    time = wave["time"] * 1e12
+    read = layout["stop_pins"][-1] + layout["period"] - tdc.READ_BEFORE_NEXT_PS
+    crossing["v(q7)"] = np.where(time < read + 5.0, np.minimum(crossing["v(q7)"], 0.05 * VDD),
+                                 crossing["v(q7)"])
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: crossing)
+    result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+    assert result["codes"] == [8] and result["unresolved"][0]["output"] == 7
+    assert "q7 unresolved at the read (0.05 of the supply)" in capsys.readouterr().out
+
+    # A flop left at mid supply fails
+    stuck = _deciding(wave, layout, 7, None)
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: stuck)
+    with pytest.raises(tdc.TdcError, match="never resolved"):
         tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
 
 
