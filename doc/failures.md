@@ -174,6 +174,8 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Kick linearity at ff depends on the code.** At wire_scale 1 the kick run at ff read 6.8% at band 41 fine 36 and 10.3% at band 40 fine 49, and 10.9% at band 40 fine 49 with doubled wire loads, where the code for 6.5 GHz moves to band 40. The isf_linearity row is marginal at ff whatever the wire load. Smaller kicks or a finer time step for the kick run at ff are the likely mend; neither is tried.
 
+**Bench stimuli at doubled wire loads.** The first wire_scale 2 run stopped most benches. The TDC bench raised tc a fixed 40 ps after its ck2 source edge, which broke the retiming flop's hold at ss with doubled wires, so stop crept up early; tc now moves half a bench ck2 period after each ck2 edge, near the core's own 56 to 93 ps. TDC outputs settled up to 229 ps after stop next to a boundary, past the read at 220 ps; a flop still deciding at the read now marks its pair as lying on that boundary, while two such outputs, one that never settles, or another output moving still fail. The divider benches read tc at ck2's falling edge, where it rose at ss with doubled wires; they read it halfway to the next rising edge now. The model bench's first divider run at ss and 0 °C saw no reload, because the DCO's slow first cycles knocked the counter out of its preset state; it runs once more, a whole count longer. At wire_scale 1 these moved the ss TDC's 7-to-8 boundary by 0.14 ps in runs with 0.1 ps pair spacing (0.54 ps on the bench's 0.8 ps search grid).
+
 ## CI
 
 **CI over its CPU budget.** With the logic, switch and mismatch benches, the jitter estimate and the TDC's couplers, the clean-clone CI took 12,462 s of CPU with simulations on every core, against 11,000 s. The couplers add 64 devices to every TDC run, and the settling run grew from about 910 to about 1,150 s a corner. The settling run now stops five cycles after lock rises instead of ten (about 130 s a corner), the planted DCO slip reruns the model bench at ff, and the mismatch bench reads codes 5 to 11 at a 5 ps step. A limit of half the cores on simulations, tried to cut the CPU lost to contention, gave no less CPU on the same decks and twice the wall time, so it was dropped. The same fixed DCO deck took 6.4 s of CPU alone at midday and 10.4 to 12.1 s in the afternoon, so this machine's CPU figures move by about 40% with its host's load. The next clean-clone CI, on the same benches, took 11,814 s. Profiling the settling run with `perf` put 80% of its CPU in the BSIM-CMG evaluation and its library calls and 2.6 Newton iterations in each time point whatever the tolerances, so the time points set the cost; the settling run's 6 ps limit (above) took it to 10,285 s in the clean-clone CI that followed, with the settling run at 540 to 550 s a corner.
