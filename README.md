@@ -142,8 +142,12 @@ area. One run takes about 2,970 s of CPU, 2,477 s of it in detailed routing, and
 layout slip (tests/faults/route_one_pass.patch) would run it again, so neither is in CI.
 
 With every wire load doubled (doc/wire_load_report.md) the fine LSB falls by about a fifth at
-every corner, which lowers the model's bandwidth at ff to 2.65 MHz, under the 3 MHz row, and
-moves code 8's centre of the TDC by -5 to -8 ps. signoff/pending lists both.
+every corner, which lowers the model's bandwidth at ff to 2.57 MHz, under the 3 MHz row, and
+raises the hop error to 0.15 UI at ss. Code 8's centre of the TDC moves by -5 to -8 ps, the
+static phase error at ss reaches 19.25 ps of 20, and the transistor run at ss, which then starts
+in code 14, reaches e = +7 and reads unlocked. The kick linearity of the jitter estimate reads
+14.7% at tt and 13.4% at ff against 10%, and the mismatch bench stops on a first pair that reads
+out of order. signoff/pending lists each of these.
 
 The planted slips were caught in the same run: fault_circuit_model
 (tests/faults/dco_mt_ninth_unit.patch, a ninth unit in every thermometer cell of the DCO) by

@@ -281,9 +281,11 @@ A pipeline register would mend it and add one reference period of loop delay.
 
 With every local wire load doubled, the fine LSB falls by about a fifth at every corner and the
 band step grows from 34 to 42 fine LSB, still inside half the fine bank. The model's bandwidth at
-ff then falls to 2.65 MHz, under the 3 MHz row, and the hop error rises to 0.120 UI of 0.25.
-Code 8's centre of the TDC moves by -7.7 ps at tt and -4.9 ps at ff. doc/wire_load_report.md
-gives every row at both wire scales, and signoff/pending lists the rows that fail at wire_scale 2.
+ff then falls to 2.57 MHz, under the 3 MHz row (3.06 MHz at tt), the hop error rises to 0.148 UI
+of 0.25 at ss, and the jitter estimate at ss to 4.43 ps. Code 8's centre of the TDC moves by
+-7.7 ps at tt and -4.9 ps at ff, and the static phase error at ss reaches 19.25 ps of 20.
+doc/wire_load_report.md gives every row at both wire scales, and signoff/pending lists the rows
+that fail at wire_scale 2.
 
 ## Plots
 

@@ -168,7 +168,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,970 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. With the planted layout slip running it again, that is about 5,300 s on top of the analog benches' 10,300 s, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost.
 
-**Loop gain at doubled wire loads.** With every wire load doubled the fine LSB falls by about a fifth at every corner (4.55 to 3.65 MHz at tt, 7.55 to 5.98 at ss, 2.80 to 2.26 at ff), because the wire on each fine unit's inner net cuts the unit's step, and the band step grows from 34 to 42 fine LSB. The logic's reset gains and hop offset are set for wire_scale 1, so at ff the model's bandwidth fell to 2.65 MHz, under the 3 MHz row, and the hop error rose from 0.051 to 0.120 UI (doc/wire_load_report.md). Not mended: the logic could measure the fine LSB and the band step during the band search and set its gains and hop offset from them, or the fine unit could be made insensitive to its inner net's wire.
+**Loop gain at doubled wire loads.** With every wire load doubled the fine LSB falls by about a fifth at every corner (4.55 to 3.65 MHz at tt, 7.55 to 5.98 at ss, 2.80 to 2.26 at ff), because the wire on each fine unit's inner net cuts the unit's step, and the band step grows from 34 to 42 fine LSB. The logic's reset gains and hop offset are set for wire_scale 1, so at ff the model's bandwidth fell to 2.57 MHz, under the 3 MHz row, and the hop error rose from 0.051 to 0.118 UI (doc/wire_load_report.md). Not mended: the logic could measure the fine LSB and the band step during the band search and set its gains and hop offset from them, or the fine unit could be made insensitive to its inner net's wire.
 
 **TDC centre at doubled wire loads.** Code 8's centre moved by -7.7 ps at tt and -4.9 ps at ff with doubled wire loads. Runs at tt with parts of the TDC's wire loads held at 1 split it: the sense-amplifier flops' inner nets alone at 1 gave -4.7 ps, the TDC's top-level nets alone at 1 gave -3.3 ps, and the start buffer and splitter nets alone at 1 gave -9.5 ps. Not mended: the flops' inner nodes and the tap and complement nets want enough device load that wire is a small share of it, with the start and stop sides balanced.
 
