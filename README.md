@@ -66,7 +66,7 @@ Runs:
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
-- **flow**: `make flow` (sitad/flow.py), 2026-12-21, the logic through the kit's stock
+- **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt), 2026-12-21, the logic through the kit's stock
   OpenROAD flow and timed after routing and extraction at the slow and fast Liberty corners with
   a 5% derate. It runs outside CI, because one run takes about 2,970 s of CPU.
 - **wire**: `make wire-report`, 2026-12-21, every row again with every wire load doubled
