@@ -60,8 +60,8 @@ behind the rows are these:
 Runs:
 - **CI**: `.ci/run` on a clean clone with an empty HOME, 2026-12-21, on this 8-core machine.
   Its `make check` passed and its `signoff run signoff/sitad.toml` ended SIGNOFF OPEN, with
-  every failing row in signoff/pending and all three planted faults caught. It took 10,285 s
-  of CPU against the budget of 11,000 s (2,124 s of wall time). See the CPU paragraph below
+  every failing row in signoff/pending and all three planted faults caught. It took 8,616 s
+  of CPU against the budget of 11,000 s (1,864 s of wall time). See the CPU paragraph below
   the table.
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
@@ -79,17 +79,17 @@ Runs:
 | band_overlap | at least 25% | 64.2 | 64.3 | 64.0 | schematic DCO with its loads (model bench) | met |
 | lock_typical | at least 1 | 1 | | | settling run and transistor run | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | met |
-| static_phase_error | at most 20 ps | 3.50 | 5.84 | 3.97 | settling run, at the boosted gains | met |
-| reference_spur | at most -35 dBc | -78.7 | -69.2 | -87.8 | schematic, transistor run | met |
+| static_phase_error | at most 20 ps | 3.57 | 6.68 | 2.67 | settling run, at the boosted gains | met |
+| reference_spur | at most -35 dBc | -78.8 | -69.2 | -80.7 | schematic, transistor run | met |
 | power | at most 30 mW (tt) | 3.13 | | | schematic, transistor run | met |
-| model_agreement | at most 20% | 8.2 | 23.7 | 2.1 | model against the transistor run | missed at ss, pending |
+| model_agreement | at most 20% | 4.5 | 23.6 | 2.1 | model against the transistor run | missed at ss, pending |
 | lock_time | at most 3 us | 2.16 | 2.04 | 2.26 | model | met |
 | ramp_lock | at most 0 drops | 0 | 0 | 0 | model | met |
-| hop_error | at most 0.25 UI | 0.057 | 0.074 | 0.051 | model | met |
-| jitter | at most 5 ps | 2.70 | 3.79 | 2.04 | estimate from simulated sensitivities and BSIM-CMG default device noise, model | met |
-| jitter_stretch | at most 4 ps (stretch) | 2.70 | 3.79 | 2.04 | estimate, as above | met |
-| peaking_stretch | at most 1 dB (stretch) | 0.68 | 0.69 | 0.66 | model, worst over N | met |
-| tdc_dnl | at most 0.5 LSB (ss) | | 0.405 | | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
+| hop_error | at most 0.25 UI | 0.059 | 0.084 | 0.051 | model | met |
+| jitter | at most 5 ps | 2.82 | 3.96 | 2.09 | estimate from simulated sensitivities and BSIM-CMG default device noise, model | met |
+| jitter_stretch | at most 4 ps (stretch) | 2.82 | 3.96 | 2.09 | estimate, as above | met |
+| peaking_stretch | at most 1 dB (stretch) | 0.70 | 0.70 | 0.67 | model, worst over N | met |
+| tdc_dnl | at most 0.5 LSB (ss) | | 0.420 | | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
 | logic_bench | 0 failures | 0 | | | logic bench, model on the recorded blocks of tt, ss and ff | met |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test of the logic bench | met |
 | logic_setup_slack | at least 0 ps | -4,189 | | | routed logic, slow and fast Liberty corners (flow run, outside CI) | missed, pending |
@@ -100,10 +100,10 @@ Runs:
 | hop_inside_fine_bank (project) | at most 48 LSB | 34.34 | 34.13 | 34.14 | schematic DCO around the preset band (loop bench) | met |
 | band_step_deviation (project) | at most 1 LSB | 0.042 | 0.046 | 0.034 | schematic DCO, carries measured directly (model bench) | met |
 | band_step_deviation_ff (project) | at most 1 LSB (ff) | | | 0.034 | as above, the planted slip's row | met |
-| loop_bandwidth (project) | 3 to 5 MHz | 4.07 to 4.14 | 4.43 to 4.62 | 3.39 to 3.46 | model, N = 22 to 28 | met |
+| loop_bandwidth (project) | 3 to 5 MHz | 4.02 to 4.07 | 4.37 to 4.56 | 3.37 to 3.42 | model, N = 22 to 28 | met |
 | lsb_weight (project) | 0.9964 to 1.0036 | 0.99949 | 0.99979 | 0.99914 | schematic coarse cells on the DCO's ring inverters (switch bench) | met |
 | lsb_weight_tt (project) | 0.9964 to 1.0036 (tt) | 0.99949 | | | as above, the planted slip's row | met |
-| tdc_code8_centre (project) | at most 20 ps (ss) | | 7.00 | | schematic TDC, eight mismatch seeds (tdc_mismatch bench) | met |
+| tdc_code8_centre (project) | at most 20 ps (ss) | | 7.55 | | schematic TDC, eight mismatch seeds (tdc_mismatch bench) | met |
 | isf_linearity (project) | at most 10% | 2.5 | 2.3 | 7.3 | schematic DCO, kicks of two sizes (jitter estimate) | met |
 | isf_fit (project) | at most 5% | 0.52 | 1.30 | 3.29 | schematic DCO, kicked edges against the settled period | met |
 
@@ -117,14 +117,15 @@ met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.1
 first 24 ns after a start from 0 V while the block runs read each code in its first 2 ns.
 doc/failures.md records the three attempts.
 
-In the same CI run the loop bench took 1,912 to 2,028 s of CPU a corner (the settling run
-540 to 550 s at its 6 ps time-step limit, the transistor run 758 to 836 s, the direction check
-276 to 324 s), the model bench 751 to 803 s, the tdc_mismatch bench 707 s at ss, and the logic
-bench 85 s. The settling run took 978 to 1,011 s a corner at 3 ps in the CI run before; its
-static phase error moved within its limit cycle inside code 8, and doc/failures.md gives the
-comparison. The same simulations cost more CPU on some runs of this machine than on others:
-one fixed DCO deck took 6.4 s alone at midday and 10.4 to 12.1 s later the same day with the
-machine half idle.
+In the same CI run the loop bench took 1,611 to 1,761 s of CPU a corner (the settling run 484
+to 517 s at its 6 ps time-step limit, the transistor run 665 to 803 s, the direction check 184
+to 194 s over one reference period), the model bench 626 to 691 s, the tdc_mismatch bench 525 s
+at ss and the logic bench 80 s. The settling run took 978 to 1,011 s a corner at 3 ps in an earlier CI
+run; its static phase error moved within its limit cycle inside code 8, and doc/failures.md
+gives the comparison. The same simulations cost more CPU on some runs of this machine than on
+others: one fixed DCO deck took 6.4 s alone at midday and 10.4 to 12.1 s later the same day
+with the machine half idle. The CI run before this one took 10,285 s, with the direction check
+over two reference periods.
 
 The logic through the stock flow (`make flow`) is routed with no violation and meets hold,
 but it misses setup by 4.19 ns at the slow corner and 1.10 ns at the fast one. The counter

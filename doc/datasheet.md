@@ -118,18 +118,18 @@ Nothing below includes mismatch, except the TDC under mismatch.
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | TDC step (ps) | 11.04 | 16.50 | 7.81 | CI (loop bench) |
-| TDC code 8 boundaries (ps, stop after start) | -5.42, +5.62 | -7.10, +8.79 | -3.75, +3.84 | CI (loop bench) |
+| TDC code 8 boundaries (ps, stop after start) | -5.40, +5.68 | -7.64, +8.84 | -3.85, +3.87 | CI (loop bench) |
 | TDC step at 0 and 105 °C (ps) | 10.78, 11.69 | 15.24, 16.50 | 7.81, 8.47 | CI (model bench) |
 | Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
 | Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
-| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.50 | 5.84 | 3.97 | CI |
+| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.57 | 6.68 | 2.67 | CI |
 | Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 86.9 (5.27) | 41.1 (5.26) | CI |
-| Reference spur at 6.5 GHz (transistor run, dBc) | -78.7 | -69.2 | -87.8 | CI |
+| Reference spur at 6.5 GHz (transistor run, dBc) | -78.8 | -69.2 | -80.7 | CI |
 | Power at 6.5 GHz, all blocks (transistor run, mW) | 3.132 | 1.934 | 4.911 | CI |
 | of which divider (mW) | 0.020 | 0.019 | 0.022 | CI |
 | of which TDC (mW) | 0.031 | 0.030 | 0.034 | CI |
 | of which reference and output buffers (mW) | 0.091 | 0.080 | 0.104 | CI |
-| Model against the transistor run, worst cycle (% of the step) | 8.2 | 23.7 | 2.1 | CI |
+| Model against the transistor run, worst cycle (% of the step) | 4.5 | 23.6 | 2.1 | CI |
 
 ### Model
 
@@ -140,13 +140,13 @@ that the model bench measured at its corner and at 0 and 105 °C.
 |---|---|---|---|---|
 | Lock time from reset, worst over N and eight starting phases (us) | 2.16 | 2.04 | 2.26 | CI |
 | Relock after a write of N (us) | 1.98 | 1.94 | 1.95 | CI |
-| Relock after a reset in mid-run (us) | 1.92 | 1.98 | 2.01 | CI |
+| Relock after a reset in mid-run (us) | 1.92 | 1.97 | 2.01 | CI |
 | Lock drops on a refused write of N | 0 | 0 | 0 | CI |
 | Band hops over the 0 to 105 to 0 °C ramp, all N | 30 | 19 | 51 | CI |
 | Lock drops over the ramp | 0 | 0 | 0 | CI |
-| Peak phase error at a hop (output periods) | 0.057 | 0.074 | 0.051 | CI |
-| Loop bandwidth over N = 22 to 28 (MHz) | 4.07 to 4.14 | 4.43 to 4.62 | 3.39 to 3.46 | CI |
-| Jitter peaking, worst over N (dB) | 0.68 | 0.69 | 0.66 | CI |
+| Peak phase error at a hop (output periods) | 0.059 | 0.083 | 0.051 | CI |
+| Loop bandwidth over N = 22 to 28 (MHz) | 4.02 to 4.07 | 4.37 to 4.56 | 3.37 to 3.42 | CI |
+| Jitter peaking, worst over N (dB) | 0.70 | 0.70 | 0.67 | CI |
 
 ### Jitter (estimate)
 
@@ -160,14 +160,14 @@ spectra to the edge-by-edge loop with the logic. Integrated from 10 kHz to 100 M
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| jitter_ps, the larger of the two below | 2.70 | 3.79 | 2.04 | CI (model bench) |
+| jitter_ps, the larger of the two below | 2.82 | 3.96 | 2.09 | CI (model bench) |
 | Integrated estimate, dither on | 1.09 | 1.68 | 0.75 | CI (model bench) |
 | of which DCO | 0.51 | 0.66 | 0.43 | CI (model bench) |
 | of which TDC quantization (white, step^2/12) | 0.70 | 1.11 | 0.46 | CI (model bench) |
 | of which fine-code quantization, dither on | 0.65 | 1.07 | 0.39 | CI (model bench) |
 | Fine-code quantization, dither off | 2.13 | 3.38 | 1.40 | CI (model bench) |
-| Model run with DCO noise, dither on (ratio to the estimate) | 2.70 (2.49) | 3.79 (2.26) | 2.04 (2.74) | CI (model bench) |
-| Model run with DCO noise, dither off | 4.52 | 6.76 | 3.07 | CI (model bench) |
+| Model run with DCO noise, dither on (ratio to the estimate) | 2.82 (2.60) | 3.96 (2.35) | 2.09 (2.80) | CI (model bench) |
+| Model run with DCO noise, dither off | 4.63 | 7.00 | 3.10 | CI (model bench) |
 | Free-running DCO phase noise at 1 MHz (dBc/Hz) | -93.1 | -90.7 | -95.2 | CI (model bench) |
 | DCO flicker corner (kHz) | 666 | 410 | 769 | CI (model bench) |
 | Kick linearity, stray of the halved larger kicks (% of the peak, row at most 10) | 2.5 | 2.3 | 7.3 | CI (model bench) |
@@ -187,10 +187,10 @@ the boundaries of codes 5 to 11 to 1.6 ps at a 5 ps time step.
 
 | Figure | ss | Run |
 |---|---|---|
-| Worst DNL over seeds and codes (LSB), seed 2, code 6, read to within 0.081 LSB | 0.405 | CI |
-| Worst distance of code 8's centre from zero skew (ps), seed 6 | 7.00 | CI |
+| Worst DNL over seeds and codes (LSB), seed 2, code 6, read to within 0.087 LSB | 0.420 | CI |
+| Worst distance of code 8's centre from zero skew (ps), seed 6 | 7.55 | CI |
 | Bubbles in the thermometer word, every seed | 0 | CI |
-| Seeds, pairs | 1 to 8, 196 | CI |
+| Seeds, pairs | 1 to 8, 187 | CI |
 
 A run of seed 2 at a 3 ps step with 1.6 ps brackets read 0.488 LSB, and at 5 ps with 0.8 ps
 brackets 0.440 LSB, so the worst DNL lies near 0.44 to 0.49 LSB and its margin is small.
