@@ -246,7 +246,7 @@ the part that covers it is not built yet and is listed in signoff/pending.
        logic, switch and mismatch benches and three faults); figures cpu_s and wall_s of every
        bench (loop bench 1,611 to 1,761 s a corner with the settling run at a 6 ps time-step
        limit, over its plan of 1,500 s; model bench 626 to 691 s; tdc_mismatch 525 s). The
-       flow, planned at 900 s, took about 2,970 s of CPU for the logic's 7,368 cells, so it runs
+       flow, planned at 900 s, took about 2,990 s of CPU for the logic's 7,368 cells, so it runs
        by `make flow` outside CI and its rows stand in signoff/pending.
      - run
    * - R24 wire-sensitive bank weights

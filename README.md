@@ -68,7 +68,7 @@ Runs:
   (doc/runs/dco_*).
 - **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt), 2026-12-21, the logic through the kit's stock
   OpenROAD flow and timed after routing and extraction at the slow and fast Liberty corners with
-  a 5% derate. It runs outside CI, because one run takes about 2,970 s of CPU.
+  a 5% derate. It runs outside CI, because one run takes about 2,990 s of CPU.
 - **wire**: `make wire-report`, 2026-12-21, every row again with every wire load doubled
   (doc/wire_load_report.md).
 
@@ -139,7 +139,7 @@ with its DRC checker, fill, OpenRCX extraction and OpenSTA at both corners with 
 It did not run setup repair after the clock tree (it gained about 300 ps for over 700 s of
 CPU), the finish stage and GDS merge, KLayout DRC, IR drop, the metrics reports or the flow's
 `make lvs`, which fails as installed. The routed logic holds 7,368 cells in 825 um² of cell
-area. One run takes about 2,970 s of CPU, 2,477 s of it in detailed routing, and the planted
+area. One run takes about 2,990 s of CPU, 2,477 s of it in detailed routing, and the planted
 layout slip (tests/faults/route_one_pass.patch) would run it again, so neither is in CI.
 
 With every wire load doubled (doc/wire_load_report.md) the fine LSB falls by about a fifth at

@@ -271,7 +271,7 @@ early and late. The README lists the steps that ran and those that did not.
 | Worst setup slack, slow and fast corner | -4,189 ps and -1,100 ps (missed) |
 | Worst hold slack, fast and slow corner | +22.4 ps and +45.7 ps |
 | Violations after detailed routing | 0 after five passes |
-| CPU of one run | about 2,970 s, detailed routing 2,477 s |
+| CPU of one run | about 2,990 s, detailed routing 2,477 s |
 
 The setup miss comes from half-period paths: the counter and TDC samples are taken on the
 reference's falling edge, and the PI filter's update must reach the bank-line registers in 2 ns.
