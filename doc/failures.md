@@ -166,7 +166,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Half-period paths in the logic.** The routed logic misses setup by 4.19 ns at the slow corner and 1.10 ns at the fast one, with the 5% derates (flow run of 2026-12-21). The counter and TDC samples are taken on clk_ref's falling edge, and the path from there through the count and sequence logic, the PI filter's multiplies, clamp, hop decision and dither into the 96 bank-line registers must finish in half a period, 2 ns; it is about 5.4 ns of logic at the slow corner. The co-simulation and the model have no gate delay, so no bench before the flow could see it. The flow's setup repair spent over 700 s of CPU and gained about 300 ps. The mend is a pipeline register on the decoded error and phase at the rising edge, which gives the update a whole period but adds a reference period of loop delay that the model and the bandwidth rows must take in. It is not made.
 
-**Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,990 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. With the planted layout slip running it again, that is about 5,300 s on top of the analog benches' 10,300 s, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost.
+**Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,990 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. One run on top of the analog benches' 8,616 s in the last CI is already past 11,000 s, and the planted layout slip would run it again, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost.
 
 **Loop gain at doubled wire loads.** With every wire load doubled the fine LSB falls by about a fifth at every corner (4.55 to 3.65 MHz at tt, 7.55 to 5.98 at ss, 2.80 to 2.26 at ff), because the wire on each fine unit's inner net cuts the unit's step, and the band step grows from 34 to 42 fine LSB. The logic's reset gains and hop offset are set for wire_scale 1, so at ff the model's bandwidth fell to 2.57 MHz, under the 3 MHz row, and the hop error rose from 0.051 to 0.118 UI (doc/wire_load_report.md). Not mended: the logic could measure the fine LSB and the band step during the band search and set its gains and hop offset from them, or the fine unit could be made insensitive to its inner net's wire.
 
