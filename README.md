@@ -71,6 +71,11 @@ Runs:
   a 5% derate. It runs outside CI, because one run takes about 2,990 s of CPU.
 - **wire**: `make wire-report`, 2026-12-21, every row again with every wire load doubled
   (doc/wire_load_report.md).
+- **release**: `signoff run signoff/sitad.toml --release` on a clone of 1e542d4, 2026-12-21,
+  1,778 s of wall time. It ended SIGNOFF FAIL: spec passed 26 of 30 items, and the four that
+  failed are model_agreement at ss (23.6%) and the three flow rows, which have no bench in the
+  configuration. The lock check and the three faults passed. A release allows nothing open, so
+  the rows in signoff/pending count as failures there.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
