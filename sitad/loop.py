@@ -750,10 +750,12 @@ def run_side_by_side(jobs, keep_errors=False):
 
 
 def settling_result(result, make_deck, plan, workdir):
-    """The settling run's (log, cpu, wall) and the plan it ran on.
+    """The settling run's (log, cpu, wall) and the run_plan settings that it ran with.
 
-    A run that stopped at "timestep too small" at a coarser limit than MAX_STEP_PS is run
-    again at MAX_STEP_PS, from make_deck(plan); any other error raises.
+    Coarser limits stopped some runs at "timestep too small" (10 ps with gear integration, 6 ps
+    on the transistor run), where 3 ps never has, so a run that stops there at a coarser limit
+    than MAX_STEP_PS is run again at MAX_STEP_PS from make_deck(settings). Any other error
+    raises.
     """
     if not isinstance(result, Exception):
         return result, plan
