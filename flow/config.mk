@@ -26,8 +26,8 @@ export SETUP_SLACK_MARGIN = 20
 
 # Repair hold only
 # Setup repair at the floorplan and after the tree cost over 700 s of CPU before global
-# routing and gained about 300 ps on paths that miss by over 3 ns. It is left out to save
-# CI's CPU. The routed block is timed at both corners afterward, so every setup
+# routing and gained about 300 ps on paths that miss by over 3 ns. It is left out to keep
+# the run's CPU down. The routed block is timed at both corners afterward, so every setup
 # miss still shows in the bench.
 export REMOVE_ABC_BUFFERS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
