@@ -82,11 +82,10 @@ TOO_SMALL = re.compile(r"(?i)timestep too small")
 
 # The direction check runs the counter two steps of N either side of 2M times the reference.
 # Its codes put the DCO within 8 MHz of each target (6.000 to 6.008 and 7.001 to 7.002 GHz at
-# tt, ss and ff), so a period's count slips by one at most once in 60 periods. One period
-# shows the direction as surely as three, since its excess reads -1 or +1 and a slip reads
-# a whole count off, outside the rows' quarter. Each period more costs about 45 s of CPU.
+# tt, ss and ff), so a period's count slips by one at most once in 60 periods. Two periods
+# then show the direction as surely as three, and a slip reads 0.5 off the mean.
 DIRECTION_HZ = ((2 * M - 2) * REFERENCE_HZ, (2 * M + 2) * REFERENCE_HZ)
-DIRECTION_CYCLES = 1
+DIRECTION_CYCLES = 2
 
 
 class LoopError(RuntimeError):

@@ -125,12 +125,12 @@ doc/failures.md records the three attempts.
 In the same CI run the loop bench took 1,611 to 1,761 s of CPU a corner (the settling run 484
 to 517 s at its 6 ps time-step limit, the transistor run 665 to 803 s, the direction check 184
 to 194 s over one reference period), the model bench 626 to 691 s, the tdc_mismatch bench 525 s
-at ss and the logic bench 80 s. The settling run took 978 to 1,011 s a corner at 3 ps in an earlier CI
+at ss and the logic bench 80 s. The direction check reads two reference periods again since
+that run, as in the run before, where it took 276 to 324 s a corner. The settling run took 978 to 1,011 s a corner at 3 ps in an earlier CI
 run; its static phase error moved within its limit cycle inside code 8, and doc/failures.md
 gives the comparison. The same simulations cost more CPU on some runs of this machine than on
 others: one fixed DCO deck took 6.4 s alone at midday and 10.4 to 12.1 s later the same day
-with the machine half idle. The CI run before this one took 10,285 s, with the direction check
-over two reference periods.
+with the machine half idle. The CI run before this one took 10,285 s.
 
 The logic through the stock flow (`make flow`) is routed with no violation and meets hold,
 but it misses setup by 4.19 ns at the slow corner and 1.10 ns at the fast one. The counter
