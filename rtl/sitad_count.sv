@@ -48,12 +48,16 @@ module sitad_count (
     // The scale is not set per corner or measured. Any scale of 8 or more takes
     // one ck2 period to the clip, and a ck2 period is 20 to 44 TDC steps over
     // the corners, so the reset value of 31 serves every corner.
-    logic signed [13:0] scaled;
-    assign scaled = $signed({{9{phase[4]}}, phase}) * $signed({6'd0, ck2_period});
-    always_comb begin
-        if (scaled > 14'sd8)       phase_error = 5'sd8;
-        else if (scaled < -14'sd8) phase_error = -5'sd8;
-        else                       phase_error = 5'(scaled);
-    end
+    // Clipping the scale at 8 first gives the same result from a 4-bit product,
+    // which keeps the half-period path from the falling-edge samples short.
+    logic [4:0] phase_size;
+    logic [3:0] scale;
+    logic [8:0] product;
+    logic [3:0] clipped;
+    assign phase_size = phase[4] ? 5'(-phase) : 5'(phase);
+    assign scale      = (ck2_period > 8'd8) ? 4'd8 : ck2_period[3:0];
+    assign product    = phase_size * scale;
+    assign clipped    = (product > 9'd8) ? 4'd8 : product[3:0];
+    assign phase_error = phase[4] ? -$signed({1'b0, clipped}) : $signed({1'b0, clipped});
 
 endmodule
