@@ -59,26 +59,32 @@ module sitad_pi #(
     // Scale the gains by 26/N
     // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e, and gain_scale counts
     // 1/64, so the register values hold at N = 26 and at every other N.
+    // The products are registered, so a gain write takes effect one cycle later, and the
+    // multipliers stay out of the loop's path. The flops need no reset because the clock runs
+    // through reset and loads them long before the first cycle that reads them.
     logic [14:0] kp_scaled;
     logic [14:0] ki_scaled;
-    assign kp_scaled = 15'(kp * gain_scale);
-    assign ki_scaled = 15'(ki * gain_scale);
+    always_ff @(posedge clk_ref) begin
+        kp_scaled <= 15'(kp * gain_scale);
+        ki_scaled <= 15'(ki * gain_scale);
+    end
 
     // Raise the gains for acquisition and slewing
     // Ki is raised 16 times against Kp's 4, which shortens the integrator's
-    // settling time Kp/Ki from 128 cycles at the reset gains to 32.
-    logic [18:0] kp_used;
-    logic [18:0] ki_used;
-    assign kp_used = slew ? {kp_scaled, 4'b0000} : acquire ? {2'b00, kp_scaled, 2'b00} : {4'b0000, kp_scaled};
-    assign ki_used = acquire ? {ki_scaled, 4'b0000} : {4'b0000, ki_scaled};
+    // settling time Kp/Ki from 128 cycles at the reset gains to 32. The raise is
+    // a shift after the product, so the state decode runs beside the multiplier.
+    logic signed [31:0] error_times_kp;
+    logic signed [31:0] error_times_ki;
+    assign error_times_kp = $signed({{27{error[4]}}, error}) * $signed({17'd0, kp_scaled});
+    assign error_times_ki = $signed({{27{error[4]}}, error}) * $signed({17'd0, ki_scaled});
 
     // Form both terms in 1/262144 LSB
-    logic signed [31:0] error_wide;
     logic signed [31:0] proportional;
     logic signed [31:0] integral_step;
-    assign error_wide    = $signed({{27{error[4]}}, error});
-    assign proportional  = (error_wide * $signed({13'd0, kp_used})) <<< 6;
-    assign integral_step =  error_wide * $signed({13'd0, ki_used});
+    assign proportional  = slew    ? error_times_kp <<< 10
+                         : acquire ? error_times_kp <<< 8
+                         :           error_times_kp <<< 6;
+    assign integral_step = acquire ? error_times_ki <<< 4 : error_times_ki;
 
     function automatic logic signed [31:0] clamp_integral(input logic signed [31:0] value);
         if (value < INTEGRAL_LOW)       return INTEGRAL_LOW;

@@ -128,6 +128,7 @@ module tb_dither;
         $display("tb_dither: held integrator, Kp 23/64 and e = -3");
         place(7'd50, 0);
         kp    = 8'd23;
+        step();
         error = -5'sd3;
         expect_mean(4096 * 51 + 320, 51, 52, "50 + 69/64");
         error = 5'sd0;
