@@ -53,6 +53,9 @@ module sitad_logic (
     logic signed [4:0] phase_error;
     logic              still;
 
+    logic signed [4:0] phase_q;
+    logic signed [4:0] phase_error_q;
+
     logic       fast_start;
     logic [5:0] preset_band;
     logic [6:0] preset_fine;
@@ -130,6 +133,21 @@ module sitad_logic (
         .still             (still)
     );
 
+    // Register the integer phase
+    // The integer phase gets a cycle of its own, because the captures arrive up to 1.2 ns
+    // after the reference edge and its scaling and the PI filter behind it take longer than
+    // the rest of the period. The count excess goes straight to the search sums, and the
+    // TDC word straight to the PI filter.
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            phase_q       <= 5'sd0;
+            phase_error_q <= 5'sd0;
+        end else begin
+            phase_q       <= phase;
+            phase_error_q <= phase_error;
+        end
+    end
+
     sitad_regs #(
         .KP_RESET          (KP_RESET),
         .KI_RESET          (KI_RESET),
@@ -183,8 +201,8 @@ module sitad_logic (
         .hop_boost      (hop_boost),
         .tdc_error      (tdc_error),
         .excess         (excess),
-        .phase          (phase),
-        .phase_error    (phase_error),
+        .phase          (phase_q),
+        .phase_error    (phase_error_q),
         .still          (still),
         .history_valid  (history_valid),
         .band           (band_code),

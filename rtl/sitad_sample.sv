@@ -16,19 +16,12 @@ module sitad_sample (
 
     logic [15:0] tdc_word;
 
-    // Sample on the falling edge
-    // The reset word reads code 8, so the first cycle sees no error.
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            tdc_word   <= 16'h00ff;
-            state_now  <= 4'd0;
-            toggle_now <= 1'b0;
-        end else begin
-            tdc_word   <= tdc_q;
-            state_now  <= cnt_q;
-            toggle_now <= cnt_tg;
-        end
-    end
+    // Take the words as they stand
+    // The TDC word and the captures settle well before the next rising edge and hold
+    // until after it, so they feed the logic directly. Their budgets are in the SDC.
+    assign tdc_word   = tdc_q;
+    assign state_now  = cnt_q;
+    assign toggle_now = cnt_tg;
 
     // Keep the previous sample
     always_ff @(posedge clk_ref or negedge rst_n) begin
