@@ -39,3 +39,8 @@ export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export SKIP_LAST_GASP = 1
 export SKIP_REPORT_METRICS = 1
+
+# Map adders as Brent-Kung prefix trees
+# The kit's adder map chains full-adder cells, which left 32-bit carries of about 800 ps at the
+# slow corner on the PI filter's path.
+export ADDER_MAP_FILE =

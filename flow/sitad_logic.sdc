@@ -32,14 +32,14 @@ set_load 3 [get_ports {fine[*]}]
 # The TDC start, the retiming clock and the logic all take the buffered reference at this
 # pin, so the analog side's edges follow it, not the logic's clock tree.
 
-# TDC word, sampled on the falling edge
+# TDC word, taken through the PI filter at the next rising edge
 # The stop trails the start by at most the line's 16 steps (264 ps at ss, 16.5 ps a step),
 # and the word settles 225 ps after the stop at ss. In lock the stop sits at the start, so
 # the word changes no earlier than the reference edge.
 set_input_delay -clock clk_ref -max 500 $tdc_inputs
 set_input_delay -clock clk_ref -min 0 $tdc_inputs
 
-# Divider captures, sampled on the falling edge
+# Divider captures, taken at the next rising edge
 # The retiming clock follows the reference by up to one ck2 period, 1053 ps with the ring at
 # its slowest band at ss (1.90 GHz), plus the ck2 delay (49 ps) and a flop's delay.
 set_input_delay -clock clk_ref -max 1200 $capture_inputs
@@ -54,6 +54,14 @@ set_input_delay -clock clk_ref -min 0 $chip_inputs
 # reference period on every code, so every line must settle within a tenth of the period.
 set_output_delay -clock clk_ref -max [expr {$period - 400}] $bank_lines
 set_output_delay -clock clk_ref -min 0 $bank_lines
+
+# Leave the reset pin and the reset-time codes untimed
+# rst_n acts at once when it falls and is released through the logic's own synchroniser, so
+# no path from it is timed. While reset is low and before the first load, the bank lines
+# follow the preset pins through logic without a clock, so that the ring starts on defined
+# codes. The pins are held steady through reset, and every clocked path from them is timed.
+set_false_path -from [get_ports rst_n]
+set_false_path -from [get_ports {cfg_fast_start cfg_preset_band[*] cfg_preset_fine[*]}] -to $bank_lines
 
 # Ratio lines and status to the chip, a fifth of the period
 # The divider reloads from div_m at any point of the period, but the lines move only after a
