@@ -516,7 +516,14 @@ module sitad_seq #(
                 // of cycles, before the phase walks off at the tracking Kp.
                 acquire = (boost_count != 8'd0);
                 if (hopped_up || hopped_down)  boost_count_n = hop_boost;
+
                 else if (boost_count != 8'd0)  boost_count_n = boost_count - 8'd1;
+                // Hold the integrator while the boosted loop reads full scale
+                // A fast start far from phase would otherwise wind the integrator up while the
+                // clipped error pulls the phase in, and the phase would overshoot out of the
+                // TDC's range when the boost ends. The boosted Kp alone holds up to 10 fine LSB
+                // of frequency error at full scale, and the hold ends with the boost.
+                if (acquire && error_size == TDC_FULL) hold_integral = 1'b1;
 
                 // Count good and bad cycles
                 if ({4'd0, error_size} <= lock_window) begin
