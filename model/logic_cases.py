@@ -64,17 +64,32 @@ async def start(logic, plant, blocks, temperature, phase=0.0):
     logic.release()
 
 
+async def read_register(logic, plant, name, statuses):
+    """One register's value, read over four cycles with the plant running."""
+    found = {}
+    await logic.run(plant, 4, {0: lambda d, s: d.address(name),
+                               2: lambda d, s: found.update(value=d.rdata()),
+                               3: lambda d, s: d.idle()}, statuses=statuses)
+    return found["value"]
+
+
 async def acquire(logic, blocks, run):
     """Lock from reset, with N written once the registers are out of reset, for a fixed
-    count of cycles; a target code shifts the curves to put N there."""
-    scale = 1.0
+    count of cycles; a target code, or a scale, shifts the curves to put N there. With
+    read_offset the stored hop offset (MEASURED) is read after the run."""
+    scale = run.get("scale", 1.0)
     if "target" in run:
         scale = scale_for(blocks, run["n"], *run["target"], run["temperature"])
+    if scale != 1.0:
         blocks = scaled(blocks, scale)
     plant = Plant(blocks, run["temperature"])
     await start(logic, plant, blocks, run["temperature"], run.get("phase", 0.0))
     statuses = await logic.run(plant, run["cycles"], write_events(run["n"], 2))
-    return {"statuses": statuses, "scale": scale}
+    result = {"statuses": statuses, "scale": scale}
+    if run.get("read_offset"):
+        result["offset_stored"] = int(stored_offset(logic).value) / 256
+        result["offset_read"] = await read_register(logic, plant, "MEASURED", [])
+    return result
 
 
 async def lock_then(logic, plant, run, statuses):
@@ -205,6 +220,11 @@ async def ramp(logic, blocks, run):
             "band_start": bands[0], "band_end": bands[-1], "band_hot": bands[hottest],
             "band_cold": bands[coldest], "band_low": min(bands), "band_high": max(bands),
             "cycles": cycles}
+
+
+def stored_offset(logic):
+    """The sequencer's stored hop offset register, in 1/256 LSB."""
+    return logic.dut.u_logic.u_seq.offset_stored
 
 
 RUNS = {"acquire": acquire, "stall": stall, "writes": writes, "reset": reset, "ramp": ramp}

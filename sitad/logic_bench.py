@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -10,8 +11,10 @@ import sys
 import time
 from pathlib import Path
 
-from model.blocks import BlockError
+from model.blocks import BANDS, BlockError
 from model.logic import decode
+from model.plant import REFERENCE_HZ
+from model.scenarios import START_M
 from sitad import cases
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +23,7 @@ WRAPPER = ROOT / "model" / "hdl" / "sitad_model.sv"
 TOP = "sitad_model"
 
 N_VALUES = (22, 24, 26, 28)
+PERIOD_S = 1 / REFERENCE_HZ
 RESET_N = 26
 LOCK_LIMIT = 750
 HOLD_CYCLES = 250
@@ -53,6 +57,22 @@ RAMPS = {"tt": ([0.0, 105.0, 0.0], 1e-3, 26), "ss": ([0.0, 105.0], 0.5e-3, 28),
 RAMP_SETTLE = 300
 HOP_WINDOW = 64
 HOP_LIMIT_UI = 0.25
+
+# Target sweep at N = 22 on the fast-corner curves, where a search that ended a band off once
+# left the fine code on its rail: sixteen even steps from the mid code of the band below N to
+# the mid code of the next, each at two count phases half a ck2 period apart
+SWEEP_CORNER = "ff"
+SWEEP_N = 22
+SWEEP_STEPS = 16
+SWEEP_PHASES = (0.0, 0.5)
+ACQUIRE_STATE = 2
+FINE_TOP = 96
+AVERAGE_CYCLES = 32
+
+# The stored offset must lie within 1.5 LSB of the band step. At ss and N = 28 an offset 2 LSB
+# off gives a hop of about 0.21 UI, so about 2.5 LSB reach the specification's 0.25 UI, and the
+# band_step_deviation row lets a carry take one LSB.
+OFFSET_TOLERANCE = 1.5
 
 
 class BenchError(RuntimeError):
@@ -243,6 +263,71 @@ def check_ramp(result, slower_hot, legs, limit=LOCK_LIMIT, hop_limit=HOP_LIMIT_U
     passed = (lock_cycles <= limit and result["drops"] == 0 and result["lock_low"] == 0
               and result["cal_fail"] == 0 and result["hops"] >= legs and toward
               and result["hop_error_ui"] <= hop_limit)
+    return passed, detail
+
+
+def band_step_lsb(blocks, band, other, fine, temperature):
+    """Fine LSB between (band, fine) and the code of the same period in the other band,
+    read from the curve beyond the bank where need be."""
+    target = blocks.period(band, fine, temperature)
+    low, high = -float(FINE_TOP), 2.0 * FINE_TOP
+    if not blocks.period(other, low, temperature) <= target <= blocks.period(other, high,
+                                                                             temperature):
+        raise BenchError(f"band {other} holds no code of the period of band {band} "
+                         f"fine {fine:g}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if blocks.period(other, middle, temperature) < target:
+            low = middle
+        else:
+            high = middle
+    return abs(0.5 * (low + high) - fine)
+
+
+def read_sweep(result, blocks, temperature):
+    """Lock, rail cycles from the last averaging block of ACQUIRE to the end, and the stored
+    offset against the band step that the curves give between the bands of the OFFSET hop
+    at the mean lock code. problem names what could not be read."""
+    statuses = result["statuses"]
+    locked, detail = check_lock(statuses)
+    items = words(statuses)
+    rise = first(items)
+    reading = {"locked": locked, "detail": detail, "problem": None, "rails": None,
+               "error": None, "lock_cycles": None if rise is None else rise + 1}
+    acquiring = [k for k, item in enumerate(items) if item["state"] == ACQUIRE_STATE]
+    if not acquiring or len(items) < acquiring[-1] + AVERAGE_CYCLES:
+        reading["problem"] = f"no ACQUIRE and {AVERAGE_CYCLES} cycles after it"
+        return reading
+    end = acquiring[-1]
+    reading["rails"] = sum(1 for item in items[max(0, end + 1 - AVERAGE_CYCLES):]
+                           if item["fine"] in (0, FINE_TOP))
+    before, after = items[end]["band"], items[-1]["band"]
+    stored, read = result.get("offset_stored"), result.get("offset_read")
+    if before == after or stored is None or read is None:
+        reading["problem"] = "no OFFSET hop" if before == after else "no offset read"
+        return reading
+    fine = sum(item["fine"] for item in items[-AVERAGE_CYCLES:]) / AVERAGE_CYCLES
+    step = band_step_lsb(blocks, after, before, fine, temperature)
+    reading.update(stored=stored, read=read, step=step, error=stored - step,
+                   bands=(before, after))
+    return reading
+
+
+def check_sweep(reading, tolerance=OFFSET_TOLERANCE):
+    """Lock as check_lock, no fine code on a rail, and the stored offset within tolerance
+    of the band step."""
+    detail = reading["detail"]
+    if reading["rails"] is not None:
+        detail += f"; {reading['rails']} cycles on a rail"
+    if reading["problem"]:
+        return False, f"{detail}; {reading['problem']}"
+    before, after = reading["bands"]
+    rounded = math.floor(reading["stored"] + 0.5)
+    detail += (f", offset {reading['stored']:.2f} LSB (MEASURED reads {reading['read']}) against "
+               f"a band step of {reading['step']:.2f} from band {before} to {after} "
+               f"({reading['error']:+.2f})")
+    passed = (reading["locked"] and reading["rails"] == 0 and reading["read"] == rounded
+              and abs(reading["error"]) <= tolerance)
     return passed, detail
 
 
@@ -447,6 +532,83 @@ def case_runs(records):
     return runs
 
 
+def sweep_band(blocks, n, temperature):
+    """The highest band whose mid code runs at N times the reference or faster, so that N
+    lies between its mid code and the next band's."""
+    goal = 1 / (n * REFERENCE_HZ)
+    return max((band for band in range(BANDS - 1)
+                if blocks.period(band, FINE_MID, temperature) <= goal), default=0)
+
+
+def sweep_runs(records):
+    """The target sweep across one band, each run with its check."""
+    record = records.get(SWEEP_CORNER)
+    temperature = record["temperature"] if record else None
+    scales = [None] * SWEEP_STEPS
+    if record:
+        blocks = record["blocks"]
+        band = sweep_band(blocks, SWEEP_N, temperature)
+        low = blocks.period(band, FINE_MID, temperature)
+        high = blocks.period(band + 1, FINE_MID, temperature)
+        goal = 1 / (SWEEP_N * REFERENCE_HZ)
+        scales = [goal / (low + step / SWEEP_STEPS * (high - low)) for step in range(SWEEP_STEPS)]
+
+    def check(result):
+        reading = read_sweep(result, record["blocks"], temperature)
+        return [("", *check_sweep(reading))]
+
+    runs = []
+    for phase in SWEEP_PHASES:
+        for step, scale in enumerate(scales):
+            # Shift the start by the phase in ck2 counts, two osc periods each, at the M
+            # held in reset
+            run = {"kind": "acquire", "corner": SWEEP_CORNER, "n": SWEEP_N,
+                   "name": f"sweep {SWEEP_CORNER} N = {SWEEP_N} step {step}/{SWEEP_STEPS} "
+                           f"count phase {phase:g}",
+                   "temperature": temperature, "phase": phase / START_M,
+                   "cycles": LOCK_LIMIT + HOLD_CYCLES, "read_offset": True, "check": check}
+            if scale is not None:
+                run["scale"] = scale
+            runs.append(run)
+    return runs
+
+
+def sweep_figures(runs, results, records):
+    """Targets, targets locked within the limit, the worst lock time of those, the worst
+    stored-offset error and the rail cycles over the sweep."""
+    record = records.get(SWEEP_CORNER)
+    readings = []
+    for run in runs:
+        result = results.get(run["name"])
+        if record and result is not None and "error" not in result:
+            readings.append(read_sweep(result, record["blocks"], record["temperature"]))
+    locked = [reading for reading in readings if reading["locked"]]
+    errors = [abs(reading["error"]) for reading in readings if reading["error"] is not None]
+    return {"targets": len(runs), "locked": len(locked),
+            "lock_us": max((reading["lock_cycles"] for reading in locked), default=0)
+            * PERIOD_S * 1e6,
+            "offset_error_lsb": max(errors, default=None),
+            "rail_cycles": sum(reading["rails"] or 0 for reading in readings)}
+
+
+def read_runs(runs, results, problems):
+    """One line a check of each run; returns the count of failed checks, a run that did
+    not run counting as one."""
+    failed = 0
+    for run in runs:
+        result = results.get(run["name"])
+        if result is None or "error" in result:
+            reason = problems.get(run["corner"], "no result") if result is None else result["error"]
+            print(f"case {run['name']}: FAIL, did not run ({reason})", flush=True)
+            failed += 1
+            continue
+        for label, passed, detail in run["check"](result):
+            failed += not passed
+            print(f"case {run['name']}{', ' + label if label else ''}: "
+                  f"{'pass' if passed else 'FAIL'}, {detail}", flush=True)
+    return failed
+
+
 def judge(runs, results, records, problems, netlist=None):
     """One line a check; returns the count of failed checks. netlist, the text of the
     cells that signoff gives, stands in for circuits/ in the record digests."""
@@ -471,15 +633,7 @@ def judge(runs, results, records, problems, netlist=None):
             line(f"record {corner}", False, str(error))
 
     # Read every run, counting one that did not run as failed
-    for run in runs:
-        result = results.get(run["name"])
-        if result is None or "error" in result:
-            reason = problems.get(run["corner"], "no result") if result is None else result["error"]
-            line(run["name"], False, f"did not run ({reason})")
-            continue
-        for label, passed, detail in run["check"](result):
-            line(f"{run['name']}{', ' + label if label else ''}", passed, detail)
-    return failed
+    return failed + read_runs(runs, results, problems)
 
 
 def main(argv=None):
@@ -513,13 +667,15 @@ def main(argv=None):
     # Build and run the cases
     records, problems = read_records()
     runs = case_runs(records)
+    sweep = sweep_runs(records)
     ready = [{key: value for key, value in run.items() if key != "check"}
-             for run in runs if run["corner"] in records]
+             for run in runs + sweep if run["corner"] in records]
     say(f"building the logic for cocotb from {rtl}")
     built = cpu_now()
     runner = build(folder, sources)
     build_cpu = cpu_now() - built
-    say(f"{len(ready)} runs of {len(runs)} on the records of {', '.join(records) or 'no corner'}")
+    say(f"{len(ready)} runs of {len(runs) + len(sweep)} on the records of "
+        f"{', '.join(records) or 'no corner'}")
     job = {"corners": {corner: record["blocks"].to_dict() for corner, record in records.items()},
            "runs": ready}
     results = run_job(runner, folder, job, "cases") if ready else {}
@@ -528,10 +684,26 @@ def main(argv=None):
 
     netlist = os.environ.get("SIGNOFF_NETLIST")
     failed = judge(runs, results, records, problems, Path(netlist).read_text() if netlist else None)
+    sweep_failed = read_runs(sweep, results, problems)
     note("logic from rtl/ under cocotb (Verilator) against the model on the tests/cases records "
          "(schematic block figures); reset test in Icarus")
     report("failures", failed)
     report("unknown_outputs", unknown)
+
+    # Print the sweep, whose checks are counted apart
+    found = sweep_figures(sweep, results, records)
+    note(f"target sweep: N = {SWEEP_N} on the {SWEEP_CORNER} record, {SWEEP_STEPS} targets "
+         f"across one band at {len(SWEEP_PHASES)} count phases; the worst lock time of the "
+         f"targets that locked and the worst stored offset against the curves' band step")
+    report("target_sweep_failures", sweep_failed)
+    report("target_sweep_targets", found["targets"])
+    report("target_sweep_locked", found["locked"])
+    report("target_sweep_lock_us", found["lock_us"])
+    if found["offset_error_lsb"] is None:
+        note("no stored offset of the sweep could be read")
+    else:
+        report("target_sweep_offset_error_lsb", found["offset_error_lsb"])
+    report("target_sweep_rail_cycles", found["rail_cycles"])
     report("build_cpu_s", build_cpu)
     report("cpu_s", cpu_now() - began)
     report("wall_s", time.perf_counter() - wall)

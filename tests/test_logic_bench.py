@@ -195,6 +195,112 @@ def test_colder_band_higher_known_answer():
                                         20, 48, 0.0, 105.0)
 
 
+# Target sweep
+
+def linear_blocks(ratio=34.0):
+    return Blocks([(25.0, BandCurve(ratio, [80e-12, 3.0e-12]))], [(25.0, TDC)],
+                  [(25.0, DIVIDER)])
+
+
+def test_band_step_known_answer_both_ways():
+    print("a curve of 34 fine LSB a band reads a 34 LSB step up and down; 17 reads 17")
+    blocks = linear_blocks()
+    assert bench.band_step_lsb(blocks, 21, 20, 30.0, 25.0) == pytest.approx(34.0, abs=1e-6)
+    assert bench.band_step_lsb(blocks, 20, 21, 60.0, 25.0) == pytest.approx(34.0, abs=1e-6)
+    assert bench.band_step_lsb(linear_blocks(17.0), 21, 20, 30.0, 25.0) == \
+        pytest.approx(17.0, abs=1e-6)
+    with pytest.raises(bench.BenchError, match="holds no code"):
+        bench.band_step_lsb(blocks, 30, 20, 48.0, 25.0)
+
+
+def sweep_result(stored=34.4, read=34, rail_at=None, before=20, after=21, rise=520, track_fine=20):
+    """ACQUIRE at band `before` ending at cycle 400, OFFSET to band `after`, then TRACK with
+    lock from index rise, 1000 cycles in all."""
+    statuses = []
+    for k in range(1000):
+        if k <= 400:
+            statuses.append(word(state=2, band=before, fine=54))
+        elif k < 470:
+            statuses.append(word(state=3, band=after, fine=track_fine))
+        else:
+            statuses.append(word(state=4, band=after, fine=track_fine, lock=int(k >= rise)))
+    if rail_at is not None:
+        statuses[rail_at] = word(state=4, band=after, fine=96, lock=int(rail_at >= rise))
+    return {"statuses": statuses, "offset_stored": stored, "offset_read": read}
+
+
+def sweep_check(result, ratio=34.0):
+    return bench.check_sweep(bench.read_sweep(result, linear_blocks(ratio), 25.0))
+
+
+def test_sweep_known_answer():
+    print("a stored offset of 34.4 LSB against a 34 LSB band step passes, lock at cycle 521")
+    passed, detail = sweep_check(sweep_result())
+    assert passed, detail
+    assert "lock at cycle 521" in detail and "(+0.40)" in detail and "0 cycles on a rail" in detail
+    reading = bench.read_sweep(sweep_result(), linear_blocks(), 25.0)
+    assert reading["bands"] == (20, 21) and reading["lock_cycles"] == 521
+
+
+def test_sweep_fails_on_an_offset_off_either_way_or_half_the_step():
+    print("offsets 1.6 LSB high or low, a halved band step and a wrong MEASURED fail")
+    assert not sweep_check(sweep_result(stored=35.6, read=36))[0]
+    assert not sweep_check(sweep_result(stored=32.4, read=32))[0]
+    assert sweep_check(sweep_result(stored=32.6, read=33))[0]
+    assert not sweep_check(sweep_result(), ratio=17.0)[0]
+    assert not sweep_check(sweep_result(read=35))[0]
+
+
+def test_sweep_fails_on_a_rail_a_late_lock_or_a_missing_reading():
+    print("a rail cycle after the search, lock past 750 cycles, no OFFSET hop or no read fail")
+    passed, detail = sweep_check(sweep_result(rail_at=800))
+    assert not passed and "1 cycles on a rail" in detail
+    assert sweep_check(sweep_result(rail_at=300))[0]
+    assert not sweep_check(sweep_result(rail_at=380))[0]
+    assert not sweep_check(sweep_result(rise=760))[0]
+    passed, detail = sweep_check(sweep_result(after=20))
+    assert not passed and "no OFFSET hop" in detail
+    result = sweep_result()
+    del result["offset_stored"]
+    assert not sweep_check(result)[0]
+    result = sweep_result()
+    result["statuses"] = [word(state=1)] * 1000
+    passed, detail = sweep_check(result)
+    assert not passed and "no ACQUIRE" in detail
+
+
+def test_sweep_targets_span_one_band_at_two_phases():
+    print("sixteen targets from the mid code of one band towards the next, at phases 0 and 1/26")
+    blocks = linear_blocks()
+    goal = 1 / (22 * 250e6)
+    band = bench.sweep_band(blocks, 22, 25.0)
+    assert blocks.period(band, 48, 25.0) <= goal < blocks.period(band + 1, 48, 25.0)
+    records = {"ff": {"blocks": blocks, "temperature": 25.0}}
+    runs = bench.sweep_runs(records)
+    assert len(runs) == 2 * bench.SWEEP_STEPS
+    assert sorted({run["phase"] for run in runs}) == pytest.approx([0.0, 0.5 / 13])
+    first = runs[0]["scale"] * blocks.period(band, 48, 25.0)
+    assert first == pytest.approx(goal)
+    last = runs[bench.SWEEP_STEPS - 1]["scale"]
+    low, high = blocks.period(band, 48, 25.0), blocks.period(band + 1, 48, 25.0)
+    assert last * (low + 15 / 16 * (high - low)) == pytest.approx(goal)
+    assert all("scale" not in run for run in bench.sweep_runs({}))
+
+
+def test_sweep_figures_take_the_worst_either_order():
+    print("the worst lock time and offset error are found whichever run holds them")
+    blocks = linear_blocks()
+    records = {"ff": {"blocks": blocks, "temperature": 25.0}}
+    runs = [{"name": "a"}, {"name": "b"}, {"name": "c"}]
+    for order in ((sweep_result(rise=600, stored=35.2, read=35), sweep_result()),
+                  (sweep_result(), sweep_result(rise=600, stored=35.2, read=35))):
+        results = dict(zip("ab", order))
+        found = bench.sweep_figures(runs, results, records)
+        assert found["targets"] == 3 and found["locked"] == 2
+        assert found["lock_us"] == pytest.approx(601 * 4e-3)
+        assert found["offset_error_lsb"] == pytest.approx(1.2)
+
+
 # Reset test
 
 def test_unknown_outputs_line():
