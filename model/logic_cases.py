@@ -227,7 +227,65 @@ def stored_offset(logic):
     return logic.dut.u_logic.u_seq.offset_stored
 
 
-RUNS = {"acquire": acquire, "stall": stall, "writes": writes, "reset": reset, "ramp": ramp}
+async def forced_ramp(logic, blocks, run):
+    """Lock at the first temperature on curves shifted to put N at a target code, move the
+    stored hop offset by error_lsb, then ramp at the given rate until a drift hop and
+    `after` cycles past it, or to the end of the ramp.
+
+    The offset is written into the sequencer's register as a bench stimulus and read back
+    through MEASURED before the ramp starts.
+    """
+    temperatures, duration = run["temperatures"], run["duration_s"]
+    scale = scale_for(blocks, run["n"], *run["target"], temperatures[0])
+    blocks = scaled(blocks, scale)
+    shape = profile(temperatures, duration)
+    ramp_start = [float("inf")]
+    plant = Plant(blocks, lambda t: shape(t - ramp_start[0]))
+    await start(logic, plant, blocks, temperatures[0])
+    statuses = []
+    if not await lock_then(logic, plant, run, statuses):
+        return {"lock_cycles": None, "scale": scale}
+    lock_cycles = next(k for k, status in enumerate(statuses) if (status >> LOCK_SHIFT) & 1) + 1
+
+    # Force the stored offset
+    register = stored_offset(logic)
+    measured = int(register.value)
+    forced = measured + int(round(run["error_lsb"] * 256))
+    if not 0 <= forced < 1 << 16:
+        raise ValueError(f"a stored offset of {measured} moved by {run['error_lsb']} LSB "
+                         "leaves the register")
+    register.value = forced
+    read = await read_register(logic, plant, "MEASURED", statuses)
+
+    # Ramp in blocks until the first hop has run its course
+    first = len(statuses)
+    ramp_start[0] = plant.reference_time(plant.cycle_index)
+    cycles = int(round(duration / PERIOD)) + 1
+    at_hops = []
+    while len(statuses) - first < cycles:
+        await logic.run(plant, min(run["block"], cycles - (len(statuses) - first)),
+                        statuses=statuses)
+        words = [decode(status) for status in statuses[first:]]
+        at_hops = figures.hops([word["band"] for word in words],
+                               [word["state"] for word in words])
+        if at_hops and len(words) >= at_hops[0] + run["after"]:
+            break
+    words = [decode(status) for status in statuses[first:]]
+    bands = [word["band"] for word in words]
+    unit = 1 / (run["n"] * REFERENCE_HZ)
+    peaks = figures.hop_errors(plant.errors[first:], at_hops, run["hop_window"])
+    return {"lock_cycles": lock_cycles, "scale": scale, "measured_lsb": measured / 256,
+            "forced_lsb": forced / 256, "offset_read": read,
+            "hop_bands": [[bands[k - 1], bands[k]] for k in at_hops], "hop_cycles": at_hops,
+            "hop_errors_ui": [peak / unit for peak in peaks],
+            "drops": figures.lock_drops(scenarios.locks_of(statuses), first),
+            "lock_low": sum(1 for word in words if not word["lock"]),
+            "cal_fail": max(word["cal_fail"] for word in words), "cycles": len(words),
+            "band_start": bands[0]}
+
+
+RUNS = {"acquire": acquire, "stall": stall, "writes": writes, "reset": reset, "ramp": ramp,
+        "forced_ramp": forced_ramp}
 
 
 async def run_all(dut, job):

@@ -69,10 +69,23 @@ ACQUIRE_STATE = 2
 FINE_TOP = 96
 AVERAGE_CYCLES = 32
 
-# The stored offset must lie within 1.5 LSB of the band step. At ss and N = 28 an offset 2 LSB
-# off gives a hop of about 0.21 UI, so about 2.5 LSB reach the specification's 0.25 UI, and the
-# band_step_deviation row lets a carry take one LSB.
+# The stored offset must lie within 1.5 LSB of the band step. At ss and N = 28 a hop reaches
+# the specification's 0.25 UI with about 2.5 LSB of offset error (0.19 UI at 2 LSB and 0.30 UI
+# at 3 in the forced-offset ramps), and the band_step_deviation row lets a carry take one LSB.
 OFFSET_TOLERANCE = 1.5
+
+# Ramps with the stored offset forced off by whole LSB at ss and N = 28, heating at the
+# specification's rate. At 0 C the curves are shifted to put N at band 7 fine 54: the search
+# keeps band 7, OFFSET hops up to band 8 near fine 20 with the offset measured across the
+# carry, and the first drift hop comes back down across it. Error 0 is the unforced ramp.
+FORCED_CORNER = "ss"
+FORCED_N = 28
+FORCED_TARGET = (7, 54)
+FORCED_RAMP = ([0.0, 105.0], 0.5e-3)
+FORCED_ERRORS = (0, -1, 1, -2, 2, -3, 3)
+FORCED_BLOCK = 500
+FORCED_AFTER = 1000
+CARRY_EVERY = 8
 
 
 class BenchError(RuntimeError):
@@ -331,6 +344,27 @@ def check_sweep(reading, tolerance=OFFSET_TOLERANCE):
     return passed, detail
 
 
+def check_forced(result, hop_limit=HOP_LIMIT_UI, limit=LOCK_LIMIT):
+    """Lock before the ramp, the forced offset read back, a first hop across a carry, lock
+    held through the ramp and every hop within hop_limit."""
+    lock_cycles = result.get("lock_cycles")
+    if lock_cycles is None or lock_cycles > limit:
+        return False, f"no lock within {limit} cycles before the ramp"
+    expected = math.floor(result["forced_lsb"] + 0.5)
+    pairs = result["hop_bands"]
+    worst = max(result["hop_errors_ui"], default=0.0)
+    crossed = bool(pairs) and min(pairs[0]) % CARRY_EVERY == CARRY_EVERY - 1 \
+        and abs(pairs[0][0] - pairs[0][1]) == 1
+    detail = (f"offset {result['measured_lsb']:.2f} LSB forced to {result['forced_lsb']:.2f} "
+              f"(MEASURED reads {result['offset_read']}), "
+              f"{'first hop ' + ' to '.join(map(str, pairs[0])) if pairs else 'no hop'} "
+              f"in {result['cycles']} cycles, {result['drops']} drops, "
+              f"{result['lock_low']} cycles without lock, worst hop {worst:.3f} UI")
+    passed = (result["offset_read"] == expected and crossed and result["drops"] == 0
+              and result["lock_low"] == 0 and result["cal_fail"] == 0 and worst <= hop_limit)
+    return passed, detail
+
+
 def colder_band_higher(blocks, band, fine, low, high):
     """True when the DCO runs slower hot, so that the band falls as the die heats."""
     return blocks.period(band, fine, high) > blocks.period(band, fine, low)
@@ -573,6 +607,18 @@ def sweep_runs(records):
     return runs
 
 
+def forced_runs(records):
+    """The ramps with forced offset errors, each run with its check."""
+    temperatures, duration = FORCED_RAMP
+    return [{"kind": "forced_ramp", "corner": FORCED_CORNER, "n": FORCED_N,
+             "name": f"forced offset {error:+d} LSB {FORCED_CORNER} N = {FORCED_N}",
+             "target": list(FORCED_TARGET), "temperatures": list(temperatures),
+             "duration_s": duration, "limit": LOCK_LIMIT, "settle": RAMP_SETTLE,
+             "hop_window": HOP_WINDOW, "error_lsb": error, "block": FORCED_BLOCK,
+             "after": FORCED_AFTER, "check": lambda result: [("", *check_forced(result))]}
+            for error in FORCED_ERRORS]
+
+
 def sweep_figures(runs, results, records):
     """Targets, targets locked within the limit, the worst lock time of those, the worst
     stored-offset error and the rail cycles over the sweep."""
@@ -589,6 +635,21 @@ def sweep_figures(runs, results, records):
             * PERIOD_S * 1e6,
             "offset_error_lsb": max(errors, default=None),
             "rail_cycles": sum(reading["rails"] or 0 for reading in readings)}
+
+
+def forced_figures(runs, results):
+    """The worst hop error and the lock drops over the forced ramps, and the worst hop
+    error at each forced error."""
+    worst, drops, by_error = 0.0, 0, {}
+    for run in runs:
+        result = results.get(run["name"])
+        if result is None or "error" in result or result.get("lock_cycles") is None:
+            continue
+        peak = max(result["hop_errors_ui"], default=0.0)
+        worst = max(worst, peak)
+        drops += result["drops"]
+        by_error[run["error_lsb"]] = peak
+    return {"hop_error_ui": worst, "drops": drops, "by_error": by_error}
 
 
 def read_runs(runs, results, problems):
@@ -667,14 +728,14 @@ def main(argv=None):
     # Build and run the cases
     records, problems = read_records()
     runs = case_runs(records)
-    sweep = sweep_runs(records)
+    sweep, forced = sweep_runs(records), forced_runs(records)
     ready = [{key: value for key, value in run.items() if key != "check"}
-             for run in runs + sweep if run["corner"] in records]
+             for run in runs + sweep + forced if run["corner"] in records]
     say(f"building the logic for cocotb from {rtl}")
     built = cpu_now()
     runner = build(folder, sources)
     build_cpu = cpu_now() - built
-    say(f"{len(ready)} runs of {len(runs) + len(sweep)} on the records of "
+    say(f"{len(ready)} runs of {len(runs) + len(sweep) + len(forced)} on the records of "
         f"{', '.join(records) or 'no corner'}")
     job = {"corners": {corner: record["blocks"].to_dict() for corner, record in records.items()},
            "runs": ready}
@@ -685,12 +746,13 @@ def main(argv=None):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     failed = judge(runs, results, records, problems, Path(netlist).read_text() if netlist else None)
     sweep_failed = read_runs(sweep, results, problems)
+    forced_failed = read_runs(forced, results, problems)
     note("logic from rtl/ under cocotb (Verilator) against the model on the tests/cases records "
          "(schematic block figures); reset test in Icarus")
     report("failures", failed)
     report("unknown_outputs", unknown)
 
-    # Print the sweep, whose checks are counted apart
+    # Print the sweep and the forced ramps, whose checks are counted apart
     found = sweep_figures(sweep, results, records)
     note(f"target sweep: N = {SWEEP_N} on the {SWEEP_CORNER} record, {SWEEP_STEPS} targets "
          f"across one band at {len(SWEEP_PHASES)} count phases; the worst lock time of the "
@@ -704,6 +766,15 @@ def main(argv=None):
     else:
         report("target_sweep_offset_error_lsb", found["offset_error_lsb"])
     report("target_sweep_rail_cycles", found["rail_cycles"])
+    found = forced_figures(forced, results)
+    note(f"forced offsets: ramps at {FORCED_CORNER}, N = {FORCED_N}, across the carry of band "
+         f"{FORCED_TARGET[0]} to {FORCED_TARGET[0] + 1} with the stored offset moved by "
+         + ", ".join(f"{error:+d}" for error in FORCED_ERRORS) + " LSB (model)")
+    for error, peak in sorted(found["by_error"].items()):
+        note(f"forced offset {error:+d} LSB: worst hop {peak:.3f} UI")
+    report("forced_offset_failures", forced_failed)
+    report("forced_hop_error_ui", found["hop_error_ui"])
+    report("forced_lock_drops", found["drops"])
     report("build_cpu_s", build_cpu)
     report("cpu_s", cpu_now() - began)
     report("wall_s", time.perf_counter() - wall)

@@ -301,6 +301,50 @@ def test_sweep_figures_take_the_worst_either_order():
         assert found["offset_error_lsb"] == pytest.approx(1.2)
 
 
+# Forced offsets
+
+def forced_result(**changes):
+    result = {"lock_cycles": 517, "measured_lsb": 34.0625, "forced_lsb": 36.0625,
+              "offset_read": 36, "hop_bands": [[8, 7]], "hop_cycles": [9893],
+              "hop_errors_ui": [0.18], "drops": 0, "lock_low": 0, "cal_fail": 0,
+              "cycles": 10893}
+    result.update(changes)
+    return result
+
+
+def test_forced_known_answer_across_a_carry_both_ways():
+    print("a hop from 8 to 7 or 7 to 8 or 16 to 15 at 0.18 UI passes; 9 to 8 crosses no carry")
+    passed, detail = bench.check_forced(forced_result())
+    assert passed and "first hop 8 to 7" in detail and "0.180 UI" in detail
+    assert bench.check_forced(forced_result(hop_bands=[[7, 8]]))[0]
+    assert bench.check_forced(forced_result(hop_bands=[[16, 15], [15, 14]],
+                                            hop_errors_ui=[0.1, 0.1]))[0]
+    assert not bench.check_forced(forced_result(hop_bands=[[9, 8]]))[0]
+    assert not bench.check_forced(forced_result(hop_bands=[[6, 5]]))[0]
+
+
+def test_forced_fails_on_a_large_hop_a_drop_or_a_stimulus_that_did_not_take():
+    print("0.26 UI, a drop, a cycle without lock, no hop, no lock or a wrong MEASURED fail")
+    for changes in ({"hop_errors_ui": [0.26]}, {"hop_errors_ui": [0.1, 0.26],
+                                                 "hop_bands": [[8, 7], [7, 6]]},
+                    {"drops": 1}, {"lock_low": 2}, {"cal_fail": 1}, {"hop_bands": [],
+                                                                     "hop_errors_ui": []},
+                    {"lock_cycles": None}, {"lock_cycles": 751}, {"offset_read": 34}):
+        assert not bench.check_forced(forced_result(**changes))[0], changes
+
+
+def test_forced_figures_take_the_worst_either_order():
+    print("the worst hop and the drops add up whichever ramp holds them")
+    runs = [{"name": "minus", "error_lsb": -2}, {"name": "plus", "error_lsb": 2},
+            {"name": "lost", "error_lsb": 3}]
+    for low, high in ((0.12, 0.31), (0.31, 0.12)):
+        results = {"minus": forced_result(hop_errors_ui=[low], drops=1),
+                   "plus": forced_result(hop_errors_ui=[high]), "lost": {"error": "raised"}}
+        found = bench.forced_figures(runs, results)
+        assert found["hop_error_ui"] == pytest.approx(0.31) and found["drops"] == 1
+        assert found["by_error"] == {-2: low, 2: high}
+
+
 # Reset test
 
 def test_unknown_outputs_line():
