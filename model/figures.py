@@ -95,6 +95,18 @@ def peak_error(errors):
     return max(abs(value) for value in errors)
 
 
+def worst_window_mean(errors, start, span):
+    """Largest magnitude of the mean over `span` consecutive values, every window from index
+    start to the end. A missing divided edge is refused."""
+    errors = list(errors)
+    if span < 1 or not 0 <= start <= len(errors) - span:
+        raise FigureError(f"no window of {span} cycles from {start} in {len(errors)} cycles")
+    tail = errors[start:]
+    if any(not isinstance(value, float) or not math.isfinite(value) for value in tail):
+        raise FigureError("a divided edge is missing")
+    return max(abs(sum(tail[k:k + span]) / span) for k in range(len(tail) - span + 1))
+
+
 def tone(values, cycles_per_period, start=0):
     """Complex amplitude of a sinusoid of the given period (in cycles) in a sequence, fitted
     by least squares together with an offset and a slope. k counts from start."""

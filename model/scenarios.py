@@ -222,6 +222,26 @@ async def step(logic, blocks, run):
             "cal_fail": max((s >> FAIL_SHIFT) & 1 for s in statuses)}
 
 
+async def tracking(logic, blocks, run):
+    """A fast start from a preset code with the divided edge run['step_s'] from reference
+    edge 0, as the step run, for long enough to pass the boosted gains. The boost's length
+    is read from its register."""
+    temperature = run["temperature"]
+    if run["n"] != RESET_N:
+        raise ValueError("the tracking run starts at the reset value of N")
+    plant = Plant(blocks, temperature, noise=_noise(run))
+    plant.start(run["step_s"], run["band"], run["fine"], START_M)
+    await logic.reset(RESET_CYCLES, fast_start=1, band=run["band"], fine=run["fine"])
+    logic.release()
+    found = {}
+    events = {0: lambda d, s: d.address("BOOST"), 3: lambda d, s: found.update(boost=d.rdata()),
+              4: lambda d, s: d.idle()}
+    statuses = await logic.run(plant, run["cycles"], events)
+    return {"errors_s": plant.errors[:run["cycles"]], "states": states_of(statuses),
+            "locks": locks_of(statuses), "bands": [status & 63 for status in statuses],
+            "boost": found.get("boost"), "cal_fail": max((s >> FAIL_SHIFT) & 1 for s in statuses)}
+
+
 async def noise(logic, blocks, run):
     """Lock with the DCO's noise on, settle, turn the dither off if asked, and record the
     divided edge against the reference for run['cycles'] cycles."""
@@ -246,7 +266,7 @@ async def noise(logic, blocks, run):
 
 
 RUNS = {"lock": lock, "ramp": ramp, "transfer": transfer, "mode": mode, "step": step,
-        "noise": noise}
+        "noise": noise, "tracking": tracking}
 
 
 async def run_all(dut, job):

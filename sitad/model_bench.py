@@ -94,6 +94,17 @@ TONES_HZ = (0.25e6, 0.5e6, 0.8e6, 1.2e6, 1.7e6, 2.4e6, 3.2e6, 4.2e6, 5.5e6, 7e6,
 TONE_STEPS = 3  # modulation amplitude in TDC steps
 MODE_SECOND_N, MODE_REFUSED_N = 22, 27
 
+# Static phase error at the tracking gains: a fast start at the 6.5 GHz code a quarter of a
+# TDC step into code 10, as the settling run starts, run past the boosted gains. The loop
+# wanders inside code 8 over hundreds of cycles, so the figure is the worst mean over ten
+# consecutive cycles in the last 1000, which must begin 256 cycles or more after the boost
+# (twice the integrator's 128-cycle settling at the tracking gains).
+TRACKING_START_CODE = 10
+TRACKING_SETTLE = 256
+TRACKING_READ = 1000
+TRACKING_MEAN = 10
+TRACKING_CYCLES = 2000
+
 # Jitter: model runs of 2^17 reference cycles (524 us), read in segments of 2^16 (3.8 kHz
 # bins), so that the band starts above the first bin
 NOISE_CYCLES = 1 << 17
@@ -535,9 +546,47 @@ def noise_runs(corner_temp, dco_figures):
             dict(base, dither=1, label=NOISE_LABELS[2])]
 
 
-def model_jobs(block_figures, corner_temp, tdc_step, dco_figures=None):
-    """Two jobs of about equal length: lock over N and phases, ramps, jitter transfer and
-    mode changes."""
+def tracking_run(block_figures, corner_temp, code):
+    """The run for the static phase error at the tracking gains, from a preset code."""
+    tdc_figures = block_figures.tdc_at(corner_temp)
+    late = tdc_figures["skew_8_9"] + (TRACKING_START_CODE - 9 + 0.25) * tdc_figures["step"]
+    band, fine = code
+    return {"kind": "tracking", "n": 26, "temperature": corner_temp, "band": band,
+            "fine": fine, "step_s": late, "cycles": TRACKING_CYCLES,
+            "label": f"tracking from band {band} fine {fine}"}
+
+
+def tracking_error(result, settle=TRACKING_SETTLE, read=TRACKING_READ, span=TRACKING_MEAN):
+    """Static phase error of a tracking run in seconds: the worst mean over `span`
+    consecutive cycles of the last `read`. Refused unless the read begins `settle` cycles
+    or more after the boost that follows the first TRACK cycle, with lock high, no hop and
+    no calibration failure from there on."""
+    states, locks, bands = result["states"], result["locks"], result["bands"]
+    errors = result["errors_s"]
+    cycles = len(errors)
+    if not cycles or len(states) != cycles or len(locks) != cycles or len(bands) != cycles:
+        raise BenchError(f"the tracking run holds {cycles} errors, {len(states)} states, "
+                         f"{len(locks)} locks and {len(bands)} bands")
+    boost = result.get("boost")
+    if not isinstance(boost, int) or boost < 1:
+        raise BenchError(f"the tracking run read a boost of {boost!r} cycles")
+    track = next((k for k, state in enumerate(states) if state == figures.TRACK), None)
+    if track is None:
+        raise BenchError("the tracking run never reached TRACK")
+    start = cycles - read
+    if start < track + boost + settle:
+        raise BenchError(f"the read from cycle {start} begins less than {settle} cycles after "
+                         f"the boost of {boost} cycles from cycle {track}")
+    if result["cal_fail"] or not all(locks[start:]):
+        raise BenchError("cal_fail rose or lock was low in the tracking run's read")
+    if len(set(bands[track + boost:])) != 1:
+        raise BenchError("the band hopped after the boost in the tracking run")
+    return figures.worst_window_mean(errors, start, span)
+
+
+def model_jobs(block_figures, corner_temp, tdc_step, dco_figures=None, code=None):
+    """Two jobs of about equal length: lock over N and phases, ramps, jitter transfer, mode
+    changes and, with a preset code, the tracking run."""
     lock_runs = [{"kind": "lock", "n": n, "phase": phase / PHASES, "temperature": corner_temp,
                   "limit": LOCK_LIMIT, "label": f"N = {n}, phase {phase}/{PHASES}"}
                  for n in N_VALUES for phase in range(PHASES)]
@@ -553,12 +602,13 @@ def model_jobs(block_figures, corner_temp, tdc_step, dco_figures=None):
              "hold_cycles": 400, "label": "mode changes"}]
     data = block_figures.to_dict()
     noise = noise_runs(corner_temp, dco_figures) if dco_figures is not None else []
+    tracking = [tracking_run(block_figures, corner_temp, code)] if code is not None else []
     return [{"blocks": data, "runs": ramps[:2] + lock_runs + noise},
-            {"blocks": data, "runs": ramps[2:] + transfers + mode}]
+            {"blocks": data, "runs": ramps[2:] + transfers + mode + tracking}]
 
 
-def run_model(block_figures, corner_temp, tdc_step, workdir, dco_figures=None):
-    jobs = model_jobs(block_figures, corner_temp, tdc_step, dco_figures)
+def run_model(block_figures, corner_temp, tdc_step, workdir, dco_figures=None, code=None):
+    jobs = model_jobs(block_figures, corner_temp, tdc_step, dco_figures, code)
     workdir.mkdir(parents=True, exist_ok=True)
     runner.build(workdir / "build.log")
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -687,6 +737,17 @@ def print_model(results, corner_temp):
             report(name, (value if value is not None else LOCK_LIMIT / REFERENCE_HZ) * 1e6)
         report("refused_write_lock_drops", result.get("refused_drops", 1))
         report("refused_write_n", result.get("n_after_refused") or 0)
+
+    # Static phase error past the boost
+    tracking = [r for r in results if r["kind"] == "tracking"]
+    if len(tracking) != 1:
+        raise BenchError(f"{len(tracking)} tracking runs, 1 expected")
+    result = tracking[0]
+    note(f"static phase error at the tracking gains (model): {result['label']} at "
+         f"{corner_temp:g} C, N = 26, fast start a quarter of a TDC step into code "
+         f"{TRACKING_START_CODE} with a {result['boost']}-cycle boost, worst mean over "
+         f"{TRACKING_MEAN} cycles in the last {TRACKING_READ} of {len(result['errors_s'])}")
+    report("static_phase_error_tracking_ps", tracking_error(result) * 1e12)
 
 
 def model_noise(results):
@@ -823,7 +884,7 @@ def run(argv=None):
     tdc_step = block_figures.tdc_at(ctx.temp)["step"]
     measurements["corner"] = ctx.corner
     results = run_model(block_figures, ctx.temp, tdc_step, workdir / "cocotb",
-                        measurements["noise"]["dco"])
+                        measurements["noise"]["dco"], measurements["dco"]["target_code"])
     model_cpu = cpu_now() - began - measured_cpu
 
     print_blocks(measurements, ctx.temp)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from model.blocks import BandCurve
+from model.figures import FigureError
 from sitad import dco, model_bench, spice
 from sitad.measure import MeasurementError
 from sitad.model_bench import BenchError
@@ -406,3 +407,54 @@ def test_divider_find_runs_a_whole_count_longer_without_a_reload(monkeypatch, tm
     with pytest.raises(Aligned):
         model_bench.measure_divider(ctx, tmp_path, 20, 48)
     assert len(stops) == 2 and stops[1] < stops[0] + 16 * ck2
+
+
+# Static phase error at the tracking gains
+
+def tracking_result(cycles=2000, boost=64, late=3e-12, **changes):
+    result = {"errors_s": [20e-12] * 100 + [late] * (cycles - 100),
+              "states": [0, 0] + [4] * (cycles - 2), "locks": [0] * 40 + [1] * (cycles - 40),
+              "bands": [19] * cycles, "boost": boost, "cal_fail": 0}
+    result.update(changes)
+    return result
+
+
+def test_tracking_run_starts_a_quarter_step_into_code_10():
+    print("with the 8-to-9 boundary at 5 ps and an 11 ps step the run starts 18.75 ps late")
+    from model.blocks import Blocks
+    tdc = {"step": 11e-12, "skew_7_8": -6e-12, "skew_8_9": 5e-12, "valid": 40e-12}
+    divider = {"delay": 60e-12, "ck2_delay": 20e-12, "s_lock": 13}
+    blocks = Blocks([(25.0, BandCurve(34.0, [80e-12, 3.0e-12]))], [(25.0, tdc)],
+                    [(25.0, divider)])
+    run = model_bench.tracking_run(blocks, 25.0, (19, 34))
+    assert run["step_s"] == pytest.approx(18.75e-12)
+    assert (run["band"], run["fine"], run["n"]) == (19, 34, 26)
+    assert run["cycles"] - model_bench.TRACKING_READ >= 2 + 64 + model_bench.TRACKING_SETTLE
+
+
+def test_tracking_error_known_answer_either_sign():
+    print("a loop settled 3 ps late reads 3 ps, and 7 ps early over ten cycles reads 7 ps")
+    assert model_bench.tracking_error(tracking_result()) == pytest.approx(3e-12)
+    result = tracking_result()
+    result["errors_s"][1500:1510] = [-7e-12] * 10
+    assert model_bench.tracking_error(result) == pytest.approx(7e-12)
+    result = tracking_result()
+    result["errors_s"][500:510] = [-30e-12] * 10
+    assert model_bench.tracking_error(result) == pytest.approx(3e-12)
+
+
+def test_tracking_error_refuses_a_short_run_a_drop_a_hop_or_no_boost():
+    print("a read inside the boost's settling, lock low, a hop, cal_fail or no boost is refused")
+    bands = [19] * 1000 + [20] * 1000
+    locks = [0] * 40 + [1] * 1900 + [0] * 60
+    for result in (tracking_result(cycles=1300), tracking_result(boost=800),
+                   tracking_result(boost=None), tracking_result(boost=0),
+                   tracking_result(locks=locks), tracking_result(bands=bands),
+                   tracking_result(cal_fail=1), tracking_result(states=[0] * 2000),
+                   tracking_result(locks=[1] * 10)):
+        with pytest.raises(BenchError):
+            model_bench.tracking_error(result)
+    result = tracking_result()
+    result["errors_s"][1900] = math.nan
+    with pytest.raises(FigureError):
+        model_bench.tracking_error(result)

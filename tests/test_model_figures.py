@@ -138,3 +138,28 @@ def test_model_error_is_the_worst_cycle_over_the_step():
         figures.model_error_pct([math.nan] + transistor[1:], transistor)
     with pytest.raises(FigureError):
         figures.model_error_pct(transistor, [0.0] + transistor[1:])
+
+
+def test_worst_window_mean_known_answer_and_sign():
+    print("a ten-cycle stretch at -8 ps among 5 ps cycles reads 8 ps wherever it lies")
+    for at in (20, 80):
+        errors = [5e-12] * 100
+        errors[at:at + 10] = [-8e-12] * 10
+        assert figures.worst_window_mean(errors, 10, 10) == pytest.approx(8e-12)
+    assert figures.worst_window_mean([5e-12] * 100, 0, 10) == pytest.approx(5e-12)
+    errors = [5e-12] * 100
+    errors[0:10] = [-8e-12] * 10
+    assert figures.worst_window_mean(errors, 10, 10) == pytest.approx(5e-12)
+    assert figures.worst_window_mean([2e-12, -2e-12] * 50, 0, 10) == pytest.approx(0.0)
+
+
+def test_worst_window_mean_refuses_a_missing_edge_or_a_short_read():
+    print("a missing divided edge or a read shorter than its window is refused")
+    errors = [1e-12] * 50
+    errors[40] = math.nan
+    with pytest.raises(FigureError):
+        figures.worst_window_mean(errors, 0, 10)
+    assert figures.worst_window_mean(errors[:40], 0, 10) == pytest.approx(1e-12)
+    for start, span in ((45, 10), (0, 0), (-1, 10)):
+        with pytest.raises(FigureError):
+            figures.worst_window_mean([1e-12] * 50, start, span)
