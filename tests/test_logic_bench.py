@@ -468,3 +468,11 @@ def test_judge_counts_stale_records_and_runs_that_did_not_run(capsys):
     records["ss"]["digest"] = bench.cases.circuits_digest("ss")
     assert bench.judge(runs[:1], results, records, problems, text) == 1
     assert bench.judge(runs[:1], results, records, problems, "* no cells\n") == 3
+
+
+def test_split_budget_keeps_two_lsb_within():
+    runs = [{"error_lsb": error} for error in (3, 0, -2, 2, -3, 1)]
+    within, beyond = bench.split_budget(runs, budget=2)
+    assert [run["error_lsb"] for run in within] == [0, -2, 2, 1]
+    assert [run["error_lsb"] for run in beyond] == [3, -3]
+    assert bench.split_budget([], budget=2) == ([], [])
