@@ -78,10 +78,11 @@ With cfg_fast_start tied high, the code outputs show the preset band and fine co
 held, and the logic enters TRACK two reference cycles after reset is released, at the
 acquisition gains for the boost count. Because the preset fine code is whole, up to half an LSB
 of frequency error is left to the integrator, which the boosted gains take up in about 32
-cycles instead of 128. That holds when the divided edge starts within about an eighth of a
-divided period of the reference edge. From half a period the model locked in 3.02 us at tt and
-N = 26 (`make model-run SEQUENCE=fast-start PHASE=0.5`), slower than the 2.06 us of a start with
-the band search, and signoff/pending lists it.
+cycles instead of 128. While the boosted loop reads the TDC at full scale, the integrator is
+held, so a divided edge that starts far from the reference edge is pulled in by the
+proportional path alone, without winding the integrator up. From half a divided period the
+model locked in 0.53 us at tt, 0.31 us at ss and 1.56 us at ff with N = 26
+(`make model-run SEQUENCE=fast-start PHASE=0.5`), against 0.15 us from phase 0.
 
 The start-up and mode-change sequences, with the duration of each state, the register map's
 access details and a plot of each sequence, are in doc/startup.md.

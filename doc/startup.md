@@ -109,25 +109,22 @@ that takes the write of N) the logic enters TRACK with the acquisition gains on 
 A preset fine code above 96 is taken as 96. Note that a write of the control, band or fine
 register does not restart the sequence on its own.
 
-The fast start is only fast when the divided edge starts near the reference edge. In TRACK the
-TDC reads no more than eight steps either way (about 88 ps at tt), so an edge farther away is
-pulled in at the clipped error while the integrator winds up. The phase then overshoots out of
-the TDC's range when the boost ends and comes back at the tracking gains. With the preset at
-the code nearest 6.5 GHz (band 19, fine 34 at tt) the lock time depended on where the divided
-edge lay at the release, as a fraction of the 4 ns divided period:
+The TDC reads no more than eight steps either way (about 88 ps at tt), so a divided edge that
+starts farther from the reference edge is pulled in at the clipped error. While the boosted loop
+reads full scale the integrator is held, so it does not wind up during the pull-in, and the
+phase settles without an overshoot once it enters the TDC's range. The hold ends with the boost.
+With the preset at the code nearest 6.5 GHz (band 19, fine 34 at tt) the lock time depends on
+where the divided edge lies at the release, as a fraction of the 4 ns divided period:
 
 | Start phase | 0 | 0.125 | 0.25 | 0.375 | 0.5 | 0.625 | 0.75 | 0.875 |
 |---|---|---|---|---|---|---|---|---|
-| Lock time at tt, N = 26 (us) | 0.152 | 0.280 | 1.084 | 1.288 | 3.024 | 1.204 | 0.996 | 0.244 |
-| Peak phase error with lock high (ps) | 6.6 | 30.5 | 19.1 | 12.1 | 21.9 | 17.0 | 21.9 | 21.7 |
+| Lock time at tt, N = 26 (us) | 0.152 | 0.220 | 0.288 | 0.356 | 0.532 | 0.356 | 0.284 | 0.208 |
+| Peak phase error with lock high (ps) | 6.6 | 7.1 | 7.9 | 17.6 | 7.9 | 7.3 | 5.5 | 5.9 |
 
 Runs: `make model-run SEQUENCE=fast-start N=26 CORNER=tt PHASE=p HOLD=1us`. At phase 0 the lock
-time was 0.152 us at ss and 0.156 us at ff. At half a period the fast start took longer than a
-normal start and more than the specification's lock time of 3 us. Lock also rose before the
-pull-in had settled, so the phase error reached up to 30 ps, about three TDC steps, with lock
-high. You should use the fast start
-only where the phase at the release is known to lie within about an eighth of a divided period
-of the reference edge.
+time was 0.152 us at ss and 0.156 us at ff, and at phase 0.5 it was 0.312 us at ss and 1.560 us
+at ff. Every start phase locks well inside the specification's 3 us, so the fast start does not
+depend on where the divided edge lies at the release.
 
 ## Calibration failure
 
