@@ -67,9 +67,9 @@ class Plant:
     and toggles tg; the divided edge follows the reload edge by the divider delay. ckr is
     clk_ref retimed by the first ck2 falling edge whose sampling instant (the osc edge plus
     the ck2 delay) comes after the reference edge, and it captures the state and tg left
-    by the ck2 rising edge before it. The TDC word read at the falling edge of clk_ref
-    comes from the last divided edge that settled before it, measured against the nearest
-    reference rising edge.
+    by the ck2 rising edge before it. The TDC word that the logic takes at the next rising
+    edge of clk_ref comes from the last divided edge that settled before it, measured against
+    the nearest reference rising edge.
     """
 
     def __init__(self, blocks, temperature=25.0, reference_hz=REFERENCE_HZ, noise=None,
@@ -141,14 +141,14 @@ class Plant:
         self.frequency = frequency
         self.code = CENTRE_CODE
         self.previous_ref = self.time - self.period_ref
-        self.read_last = self.previous_ref + 0.5 * self.period_ref - self._valid
+        self.read_last = self.time - self._valid
         self.capture = (int(self.reload / 2 - math.floor(self.phase / 2)) & 15, self.tg)
 
     def cycle(self, band, fine, m):
         """Advance from reference edge k to k + 1 at the codes and M in force from edge k.
 
-        Returns the TDC code, captured state and captured tg that the logic samples at
-        the falling edge of clk_ref after edge k.
+        Returns the TDC code, captured state and captured tg that the logic takes at
+        edge k + 1.
         """
         k = self.cycle_index
         now = self.time
@@ -188,13 +188,20 @@ class Plant:
             capture = self.capture
         self.reload, self.tg = reload, tg
 
-        # Read the TDC word that has settled by the falling edge
+        # Read the TDC word that has settled by the next rising edge
         half = 0.5 * self.period_ref
-        read_at = now + half - self._valid
+        read_at = now + self.period_ref - self._valid
         code = self.code
         for edge in edges:
             if self.read_last < edge <= read_at:
-                reference = now if edge >= now - half else self.previous_ref
+                # The line carries the reference's own waveform, so an edge in the second
+                # half of the period reads early against the next reference edge
+                if edge >= now + half:
+                    reference = following
+                elif edge >= now - half:
+                    reference = now
+                else:
+                    reference = self.previous_ref
                 skew = edge - reference
                 if self.noise.tdc_rms:
                     skew += self.noise.tdc.gauss(0.0, self.noise.tdc_rms)

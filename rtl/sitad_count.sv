@@ -48,8 +48,8 @@ module sitad_count (
     // The scale is not set per corner or measured. Any scale of 8 or more takes
     // one ck2 period to the clip, and a ck2 period is 20 to 44 TDC steps over
     // the corners, so the reset value of 31 serves every corner.
-    // Clipping the scale at 8 first gives the same result from a 4-bit product,
-    // which keeps the half-period path from the falling-edge samples short.
+    // Clipping the scale at 8 first gives the same result from a small product,
+    // which keeps the path from the late captures short.
     logic [4:0] phase_size;
     logic [3:0] scale;
     logic [8:0] product;

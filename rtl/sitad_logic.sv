@@ -74,8 +74,8 @@ module sitad_logic (
     logic              load;
     logic [5:0]        band_load;
     logic [6:0]        fine_load;
-    logic [5:0]        band_initial;
-    logic [6:0]        fine_initial;
+    logic [5:0]        band_shown;
+    logic [6:0]        fine_shown;
     logic              run;
     logic              acquire;
     logic signed [4:0] error;
@@ -213,8 +213,6 @@ module sitad_logic (
         .load           (load),
         .band_load      (band_load),
         .fine_load      (fine_load),
-        .band_initial   (band_initial),
-        .fine_initial   (fine_initial),
         .run            (run),
         .acquire        (acquire),
         .error          (error),
@@ -232,6 +230,15 @@ module sitad_logic (
         .tdc_error_last (tdc_error_last)
     );
 
+    // Show the pins' codes until the first load
+    // The bank lines follow the tie-offs without a clock while reset holds. The preset
+    // registers are cleared by the same reset, and the first load comes in the first cycle
+    // after the release, so the registers reach the lines only through the registered codes.
+    assign band_shown = cfg_fast_start ? cfg_preset_band : 6'd32;
+    assign fine_shown = !cfg_fast_start             ? 7'd48
+                      : (cfg_preset_fine > 7'd96)   ? 7'd96
+                      :                               cfg_preset_fine;
+
     sitad_pi #(
         .DRIFT_HIGH (DRIFT_HIGH),
         .DRIFT_LOW  (DRIFT_LOW)
@@ -242,8 +249,8 @@ module sitad_logic (
         .load           (load),
         .band_load      (band_load),
         .fine_load      (fine_load),
-        .band_initial   (band_initial),
-        .fine_initial   (fine_initial),
+        .band_initial   (band_shown),
+        .fine_initial   (fine_shown),
         .run            (run),
         .acquire        (acquire),
         .error          (error),

@@ -29,8 +29,6 @@ module sitad_seq #(
     output logic              load,
     output logic [5:0]        band_load,
     output logic [6:0]        fine_load,
-    output logic [5:0]        band_initial,
-    output logic [6:0]        fine_initial,
     output logic              run,
     output logic              acquire,
     output logic signed [4:0] error,
@@ -154,6 +152,8 @@ module sitad_seq #(
 
     // Initial codes
     logic [6:0] preset_fine_limited;
+    logic [5:0] band_initial;
+    logic [6:0] fine_initial;
     assign preset_fine_limited = (preset_fine > FINE_TOP) ? FINE_TOP : preset_fine;
     assign band_initial = fast_start ? preset_band : 6'd32;
     assign fine_initial = fast_start ? preset_fine_limited : FINE_MID;
