@@ -143,6 +143,18 @@ def code8_centre(found):
     return 0.5 * sum(middles)
 
 
+def code8_edges(found):
+    """Lower and upper edges of code 8 in ps, stop minus start, at the outer ends of the
+    brackets of boundaries 8 and 9, so that every skew that reads code 8 lies between them."""
+    for k in (tdc.CENTRE, tdc.CENTRE + 1):
+        below, above = found.get(k, (None, None))
+        if below is None or above is None:
+            raise MismatchError(f"boundary {k} is not bracketed")
+        if not (math.isfinite(below) and math.isfinite(above)) or above < below:
+            raise MismatchError(f"boundary {k} has a bad bracket {below} to {above}")
+    return found[tdc.CENTRE][0], found[tdc.CENTRE + 1][1]
+
+
 def bubble_words(words):
     """The words, as text, that break the thermometer pattern."""
     return [tdc.word_text(word) for word in words if tdc.bubbles(word)]
@@ -296,13 +308,16 @@ def measure_seed(ctx, workdir, seed, maxstep_ps=MAX_STEP_PS, first=FIRST_CODE, l
 
     found, skews, codes = search(evaluate, expected, first, last, resolution)
     result = dnl(found, first, last)
-    result.update(seed=seed, centre_ps=code8_centre(found), step_ps=step,
+    result.update(seed=seed, centre_ps=code8_centre(found), edges_ps=code8_edges(found),
+                  step_ps=step,
                   bubbles=bubble_words(state["words"]), pairs=len(skews),
                   transients=state["runs"], cpu_s=state["cpu_s"], draws=state["draws"],
                   brackets=found, points=list(zip(skews, codes)))
     say(f"seed {seed}: DNL " + " ".join(f"{code}:{value:+.3f}"
                                         for code, value in result["dnl"].items())
-        + f", code 8 centre {result['centre_ps']:+.2f} ps, {len(result['bubbles'])} bubbles, "
+        + f", code 8 centre {result['centre_ps']:+.2f} ps, edges "
+        f"{result['edges_ps'][0]:+.2f} and {result['edges_ps'][1]:+.2f} ps, "
+        f"{len(result['bubbles'])} bubbles, "
         f"{len(skews)} pairs in {state['runs']} transients, {state['cpu_s']:.0f} s CPU")
     return result
 
@@ -325,17 +340,20 @@ def print_figures(results, first=FIRST_CODE, last=LAST_CODE, resolution=RESOLUTI
     note(f"DNL of codes {first} to {last} against their mean width, where the loop locks within "
          f"codes {tdc.CENTRE - LOCK_CODES} to {tdc.CENTRE + LOCK_CODES}; boundaries bracketed to "
          f"{resolution:g} ps; a code is the count of ones, as the logic reads it")
-    worst_dnl, worst_centre, bubbles = {}, {}, 0
+    worst_dnl, worst_centre, worst_edge, bubbles = {}, {}, {}, 0
     for result in results:
         seed = result["seed"]
         code, value = worst(result["dnl"])
         worst_dnl[(seed, code)] = value
         worst_centre[seed] = result["centre_ps"]
+        _, edge = worst(dict(zip(("7-8", "8-9"), result["edges_ps"])))
+        worst_edge[seed] = edge
         bubbles += len(result["bubbles"])
         note(f"seed {seed}: LSB {result['lsb_ps']:.2f} ps, worst DNL {value:+.3f} at code {code}, "
              f"missing codes {result['missing'] or 'none'}, bubbles {result['bubbles'] or 'none'}")
         report(f"seed{seed}_dnl_lsb", abs(value))
         report(f"seed{seed}_code8_centre_ps", result["centre_ps"])
+        report(f"seed{seed}_code8_edge_ps", edge)
         report(f"seed{seed}_bubbles", len(result["bubbles"]))
     (seed, code), value = worst(worst_dnl)
     resolution = next(result["resolution_lsb"][code] for result in results
@@ -348,6 +366,11 @@ def print_figures(results, first=FIRST_CODE, last=LAST_CODE, resolution=RESOLUTI
     note(f"code 8 centre farthest from zero skew at seed {seed}: {centre:+.2f} ps")
     report("code8_centre_ps", abs(centre))
     report("worst_centre_seed", seed)
+    seed, edge = worst(worst_edge)
+    note(f"code 8 edge farthest from zero skew at seed {seed}: {edge:+.2f} ps, at the outer end "
+         "of its bracket; the loop settles anywhere inside code 8")
+    report("code8_edge_ps", abs(edge))
+    report("worst_edge_seed", seed)
     report("bubbles", bubbles)
 
 

@@ -143,16 +143,34 @@ def test_code8_centre_and_its_sign():
         mm.code8_centre({8: (-8.5, -7.5), 9: (9.5, None)})
 
 
+def test_code8_edges_take_the_outer_end_of_each_bracket():
+    print("code 8 from (-8.5, -7.5) to (9.5, 10.5): edges -8.5 and +10.5 ps")
+    assert mm.code8_edges({8: (-8.5, -7.5), 9: (9.5, 10.5)}) == (-8.5, 10.5)
+    assert mm.code8_edges({8: (-10.5, -9.5), 9: (7.5, 8.5)}) == (-10.5, 8.5)
+    print("a code 8 wholly on one side of zero skew")
+    assert mm.code8_edges({8: (-20.1, -18.5), 9: (-2.6, -1.0)}) == (-20.1, -1.0)
+    assert mm.code8_edges({8: (1.0, 2.6), 9: (18.5, 20.1)}) == (1.0, 20.1)
+
+
+@pytest.mark.parametrize("found", [{8: (-8.5, -7.5)}, {8: (-8.5, -7.5), 9: (9.5, None)},
+                                   {8: (None, -7.5), 9: (9.5, 10.5)},
+                                   {8: (-8.5, -7.5), 9: (10.5, 9.5)},
+                                   {8: (-8.5, float("nan")), 9: (9.5, 10.5)}])
+def test_code8_edges_refuse_an_open_or_garbled_bracket(found):
+    with pytest.raises(mm.MismatchError):
+        mm.code8_edges(found)
+
+
 def test_bubbles_are_counted_not_repaired():
     words = [[1] * 8 + [0] * 8, [1] * 7 + [0, 1] + [0] * 7, [1] * 16]
     assert mm.bubble_words(words) == ["1111111010000000"]
 
 
-def fake_result(seed, worst_code, worst_value, centre):
+def fake_result(seed, worst_code, worst_value, centre, edges=(-8.0, 8.0)):
     values = {code: 0.1 for code in range(mm.FIRST_CODE, mm.LAST_CODE + 1)}
     values[worst_code] = worst_value
-    return {"seed": seed, "dnl": values, "centre_ps": centre, "bubbles": [], "missing": [],
-            "lsb_ps": LSB, "resolution_lsb": {code: 0.05 for code in values}}
+    return {"seed": seed, "dnl": values, "centre_ps": centre, "edges_ps": edges, "bubbles": [],
+            "missing": [], "lsb_ps": LSB, "resolution_lsb": {code: 0.05 for code in values}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -166,6 +184,25 @@ def test_figures_name_the_worst_seed_and_code(order, capfd):
     assert "worst_centre_seed = 7\n" in out
     assert "seed3_code8_centre_ps = 4\n" in out and "seed7_code8_centre_ps = -6.5\n" in out
     assert "bubbles = 0\n" in out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_name_the_far_edge_of_code8_over_the_seeds(order, capfd):
+    print("seed 3: edges -4.1 and +12.2 ps; seed 7: -17.3 and +2.5 ps; the far edge is -17.3")
+    results = [fake_result(3, 6, -0.45, 4.0, (-4.1, 12.2)),
+               fake_result(7, 10, 0.3, -7.4, (-17.3, 2.5))][::order]
+    mm.print_figures(results)
+    out = capfd.readouterr().out
+    assert "code8_edge_ps = 17.3\n" in out
+    assert "worst_edge_seed = 7\n" in out
+    assert "seed3_code8_edge_ps = 12.2\n" in out and "seed7_code8_edge_ps = -17.3\n" in out
+    assert "code8_centre_ps = 7.4\n" in out
+
+
+def test_figures_refuse_a_garbled_edge():
+    results = [fake_result(3, 6, -0.45, 4.0, (-4.1, float("nan")))]
+    with pytest.raises(mm.MismatchError):
+        mm.print_figures(results)
 
 
 # Device draws
