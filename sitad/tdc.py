@@ -508,6 +508,15 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
     return result
 
 
+def run_led(ctx, workdir, skews, name, **options):
+    """run_pairs on a batch of pairs led by a lone start.
+
+    The first pair of a transient read a code high up to 0.4 ps inside a boundary, and a
+    code out of order at wire_scale 2, so no pair comes first.
+    """
+    return run_pairs(ctx, workdir, skews, name=name, lead=True, taps=True, **options)
+
+
 def tap_times(wave, vdd, base, window):
     """Mid-supply crossing times of taps 0 to 16 for a lone start edge at base."""
     time = wave["time"] * 1e12
@@ -692,12 +701,10 @@ def measure(ctx, workdir, **options):
     lead = calibrate(ctx, workdir, name="tdc_measure_lead", **options)
     state = {"runs": 1, "cpu_s": lead["cpu_s"], "valid_ps": [], "delays": lead["delays"]}
 
-    # Run each batch of skews as one transient, placed from the latest source delays. Lead
-    # it with a lone start, because the first pair of a run read a code high up to 0.4 ps
-    # inside a boundary.
+    # Run each batch of skews as one transient, placed from the latest source delays
     def evaluate(skews):
-        result = run_pairs(ctx, workdir, skews, name=f"tdc_measure{state['runs']}", lead=True,
-                           taps=True, delays=state["delays"], step=lead["step_ps"], **options)
+        result = run_led(ctx, workdir, skews, name=f"tdc_measure{state['runs']}",
+                         delays=state["delays"], step=lead["step_ps"], **options)
         state["runs"] += 1
         state["cpu_s"] += result["cpu_s"]
         state["valid_ps"] += result["valid_ps"]

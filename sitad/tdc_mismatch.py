@@ -294,8 +294,8 @@ def measure_seed(ctx, workdir, seed, maxstep_ps=MAX_STEP_PS, first=FIRST_CODE, l
     # Run each round as one transient, placed from the latest source delays
     def evaluate(skews):
         name = f"pairs{state['runs']}"
-        result = tdc.run_pairs(ctx, workdir, skews, name=name, allow_bubbles=True,
-                               delays=state["delays"], step=step, tight=True, **options)
+        result = tdc.run_led(ctx, workdir, skews, name, allow_bubbles=True,
+                             delays=state["delays"], step=step, tight=True, **options)
         state["runs"] += 1
         state["cpu_s"] += result["cpu_s"]
         state["words"] += result["words"]

@@ -434,6 +434,13 @@ def test_run_pairs_marks_a_pair_whose_flop_decides_late(monkeypatch, tmp_path, c
         tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
 
 
+def test_led_runs_put_a_lone_start_first(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(tdc, "run_pairs", lambda *args, **options: calls.append(options))
+    tdc.run_led(CONTEXT, tmp_path, [1.0], "batch", tight=True)
+    assert calls == [{"name": "batch", "lead": True, "taps": True, "tight": True}]
+
+
 # Boundaries from placed skews
 
 def placed_tdc(step, offset, error):

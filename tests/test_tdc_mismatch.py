@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -316,6 +317,34 @@ def test_predictions_follow_the_flop_inputs_and_clock():
     assert expected[8] == pytest.approx(20.0 + 16.0 * 7 - 120.0 - mm.APERTURE_STEPS * 16.0)
     assert expected[mm.LAST_CODE + 1] - expected[mm.FIRST_CODE] == pytest.approx(COUNT * 16.0)
     assert sorted(expected) == list(BOUNDARIES)
+
+
+def test_every_batch_of_a_seed_follows_a_lone_start(monkeypatch, tmp_path):
+    print("a seed's lead and every batch of pairs on an ideal 16 ps line, run by a fake")
+    step = 16.0
+    line = {"tap_ps": [20.0 + step * k for k in range(tdc.BITS + 1)],
+            "input_ps": [20.0 + step * k for k in range(tdc.BITS)], "clock_ps": 120.0}
+    expected = mm.predictions({**line, "step_ps": step})
+    edges = {k: expected.get(k, (k - 8) * step) + 3.0 for k in range(1, tdc.BITS + 1)}
+    calls = []
+
+    def fake(ctx, workdir, skews, name="tdc_pairs", lead=False, **options):
+        calls.append((name, lead, options.get("inputs", False)))
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        (Path(workdir) / f"{name}.listing").write_text(LISTING)
+        common = {"delays": {"start_ps": 15.0, "stop_ps": 35.0}, "cpu_s": 1.0}
+        if not skews:
+            return {**line, **common}
+        codes = [sum(1 for edge in edges.values() if edge <= skew) for skew in skews]
+        return {"placed": list(skews), "codes": codes,
+                "words": [[1] * code + [0] * (tdc.BITS - code) for code in codes], **common}
+
+    monkeypatch.setattr(mm.tdc, "run_pairs", fake)
+    result = mm.measure_seed(None, tmp_path, 1)
+    assert calls[0] == ("lead", True, True)
+    assert len(calls) > 2 and all(lead and not inputs for _, lead, inputs in calls[1:])
+    assert result["edges_ps"] == pytest.approx((edges[8], edges[9]), abs=mm.RESOLUTION_PS)
+    assert result["edges_ps"][0] < edges[8] and result["edges_ps"][1] >= edges[9]
 
 
 # Seeded decks
