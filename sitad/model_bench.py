@@ -613,6 +613,7 @@ def print_blocks(measurements, corner_temp):
         report(f"tdc_step_{name}_ps", result["step_ps"])
         report(f"tdc_skew_7_8_{name}_ps", result["skew_7_8_ps"])
         report(f"tdc_skew_8_9_{name}_ps", result["skew_8_9_ps"])
+        report(f"tdc_word_settle_{name}_ps", result["word_settle_ps"])
         result = measurements["divider"][temp]
         band, fine = measurements["divider_codes"][temp]
         note(f"divider at {temp:g} C from the DCO at band {band} fine {fine} "
@@ -620,6 +621,10 @@ def print_blocks(measurements, corner_temp):
         report(f"divider_delay_{name}_ps", result["delay_ps"])
         report(f"divider_ck2_delay_{name}_ps", result["ck2_delay_ps"])
         report(f"s_lock_{name}", result["s_lock"])
+    note("TDC word: the last output to leave 0.2 to 0.8 of the supply over every pair of both "
+         "ends, from the start pin's edge, which is clk_ref at the logic")
+    report("tdc_word_settle_ps", tdc.latest_settle(
+        [measurements["tdc"][temp]["word_settle_ps"] for temp in TEMPERATURES]))
 
 
 def print_model(results, corner_temp):

@@ -139,6 +139,45 @@ def resolved_bits(early, late, vdd, margin=0.2, moved=()):
     return bits, output
 
 
+def decision_time(time, values, vdd, begin, end, margin=0.2):
+    """Last instant inside (begin, end) at which an output lies between the margins of the
+    supply, or None if it never does there.
+
+    A flop has decided once its output has left that band for good, which for a plain edge
+    is a little after mid supply and for a flop that hovered before falling back is when it
+    fell back. An output still inside the band at the end raises.
+    """
+    if not vdd > 0 or not 0 < margin < 0.5 or not end > begin:
+        raise TdcError(f"bad decision window {begin} to {end} ps at {vdd} V")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise TdcError("output levels are not finite")
+    low, high = margin * vdd, (1 - margin) * vdd
+    if low < np.interp(end, time, values) < high:
+        raise TdcError(f"output still between {margin:g} and {1 - margin:g} of the supply "
+                       f"at {end:.1f} ps")
+    found = crossings(time, values, low, begin, end) + crossings(time, values, high, begin, end)
+    if not found and low < np.interp(begin, time, values) < high:
+        raise TdcError(f"output between the margins from {begin:.1f} to {end:.1f} ps")
+    return max(found) if found else None
+
+
+def latest_settle(settles):
+    """Latest word settling time of a list with None for words that did not change."""
+    known = []
+    for settle in settles:
+        if settle is None:
+            continue
+        if isinstance(settle, bool) or not isinstance(settle, (int, float, np.floating)) \
+                or not math.isfinite(settle):
+            raise TdcError(f"settling time {settle!r} is not a finite number")
+        known.append(float(settle))
+    if not known:
+        raise TdcError("no word changed, so no settling time was read")
+    return max(known)
+
+
 def _checked_bits(bits):
     bits = list(bits)
     if len(bits) != BITS:
@@ -459,7 +498,7 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
     vdd = ctx.vdd
     pins = pin_edges(time, wave, vdd, layout)
     first = 1 if lead else 0
-    words, codes, valid, placed, unresolved = [], [], [], [], []
+    words, codes, valid, placed, unresolved, settles = [], [], [], [], [], []
     for index in range(first, len(layout["skews"])):
         start, stop = pins["start"][index], pins["stop"][index]
         read = stop + layout["period"] - READ_BEFORE_NEXT_PS
@@ -494,11 +533,21 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
             if found:
                 last = max(last, found[-1])
         valid.append(last - stop)
+
+        # Time the word from the start pin, the deciding flop included
+        end = min(stop + layout["period"], time[-1])
+        try:
+            decided = [decision_time(time, wave[f"v(q{k})"], vdd, stop, end)
+                       for k in range(BITS)]
+        except TdcError as error:
+            raise TdcError(f"{name}: slot {index}: {error}") from None
+        decided = [when for when in decided if when is not None]
+        settles.append(max(decided) - start if decided else None)
     delays = {"start_ps": float(np.mean(np.subtract(pins["start"], layout["start_rises"]))),
               "stop_ps": float(np.mean(np.subtract(pins["stop"], layout["ck2_edges"])))}
     result = {"skews": skews, "placed": placed, "codes": codes, "words": words,
-              "valid_ps": valid, "delays": delays, "cpu_s": cpu, "layout": layout,
-              "unresolved": unresolved}
+              "valid_ps": valid, "settle_ps": settles, "delays": delays, "cpu_s": cpu,
+              "layout": layout, "unresolved": unresolved}
     if lead:
         result["tap_ps"] = tap_times(wave, vdd, pins["start"][0], LEAD_PS)
     if inputs:
@@ -691,7 +740,8 @@ def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
 
 
 def measure(ctx, workdir, **options):
-    """Step, the 7-to-8 and 8-to-9 boundary skews and the offset of code 8, in ps.
+    """Step, the 7-to-8 and 8-to-9 boundary skews, the offset of code 8 and the latest
+    settling of the word after the start pin over every pair, in ps.
 
     Start comes from ref_buffer and stop from a retime_ff, and the skews are stop minus start
     at the TDC's own pins.
@@ -699,7 +749,8 @@ def measure(ctx, workdir, **options):
     workdir = Path(workdir)
     print(f"tdc: corner {ctx.corner}, measuring step and boundaries", flush=True)
     lead = calibrate(ctx, workdir, name="tdc_measure_lead", **options)
-    state = {"runs": 1, "cpu_s": lead["cpu_s"], "valid_ps": [], "delays": lead["delays"]}
+    state = {"runs": 1, "cpu_s": lead["cpu_s"], "valid_ps": [], "settle_ps": [],
+             "delays": lead["delays"]}
 
     # Run each batch of skews as one transient, placed from the latest source delays
     def evaluate(skews):
@@ -708,6 +759,7 @@ def measure(ctx, workdir, **options):
         state["runs"] += 1
         state["cpu_s"] += result["cpu_s"]
         state["valid_ps"] += result["valid_ps"]
+        state["settle_ps"] += result["settle_ps"]
         state["delays"] = result["delays"]
         miss = max(abs(placed - skew) for placed, skew in zip(result["placed"], skews))
         print(f"tdc: {len(skews)} pairs placed within {miss:.2f} ps, {result['cpu_s']:.1f} s CPU",
@@ -720,11 +772,14 @@ def measure(ctx, workdir, **options):
     result = search_boundaries(evaluate, coarse=coarse, spacing=FILL_PS,
                                extend_step=EXTEND_STEP_PS, extend_count=EXTEND_COUNT)
     result.update({"corner": ctx.corner, "step_ps": lead["step_ps"],
-                   "valid_ps": max(state["valid_ps"]), "transients": state["runs"],
+                   "valid_ps": max(state["valid_ps"]),
+                   "word_settle_ps": latest_settle(state["settle_ps"]),
+                   "transients": state["runs"],
                    "start_delay_ps": lead["delays"]["start_ps"],
                    "stop_delay_ps": lead["delays"]["stop_ps"], "cpu_s": state["cpu_s"]})
     print(f"tdc: 7-8 at {result['skew_7_8_ps']:.2f} ps, 8-9 at {result['skew_8_9_ps']:.2f} ps, "
-          f"offset {result['offset_ps']:.2f} ps, {state['cpu_s']:.0f} s CPU", flush=True)
+          f"offset {result['offset_ps']:.2f} ps, word settled {result['word_settle_ps']:.1f} ps "
+          f"after start, {state['cpu_s']:.0f} s CPU", flush=True)
     return result
 
 

@@ -434,6 +434,81 @@ def test_run_pairs_marks_a_pair_whose_flop_decides_late(monkeypatch, tmp_path, c
         tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
 
 
+# Word settling
+
+def test_decision_time_of_an_edge_and_of_a_flop_that_falls_back():
+    print("a 10 ps edge at 100 ps leaves the band at 103 ps; a hover at 0.4 ends at 180 ps")
+    time = np.arange(0.0, 300.0, 0.5)
+    rising = _ramp(time, [100.0], [True])
+    assert tdc.decision_time(time, rising, VDD, 50.0, 250.0) == pytest.approx(103.0, abs=0.01)
+    falling = VDD - rising
+    assert tdc.decision_time(time, falling, VDD, 50.0, 250.0) == pytest.approx(103.0, abs=0.01)
+    hover = np.interp(time, [0.0, 120.0, 130.0, 170.0, 190.0], [0.0, 0.0, 0.4, 0.4, 0.0]) * VDD
+    assert tdc.decision_time(time, hover, VDD, 50.0, 250.0) == pytest.approx(180.0, abs=0.01)
+    assert tdc.decision_time(time, np.zeros_like(time), VDD, 50.0, 250.0) is None
+    assert tdc.decision_time(time, rising, VDD, 150.0, 250.0) is None
+
+
+def test_decision_time_refuses_an_undecided_or_garbled_output():
+    time = np.arange(0.0, 300.0, 0.5)
+    stuck = np.interp(time, [0.0, 100.0, 110.0], [0.0, 0.0, 0.5]) * VDD
+    with pytest.raises(tdc.TdcError, match="still between"):
+        tdc.decision_time(time, stuck, VDD, 50.0, 250.0)
+    with pytest.raises(tdc.TdcError):
+        tdc.decision_time(time, np.full_like(time, np.nan), VDD, 50.0, 250.0)
+    with pytest.raises(tdc.TdcError):
+        tdc.decision_time(time, stuck, VDD, 250.0, 50.0)
+
+
+@pytest.mark.parametrize("settles", [[120.0, None, 230.5], [230.5, 120.0, None],
+                                     [None, 230.5, 120.0]])
+def test_latest_settle_in_any_order(settles):
+    assert tdc.latest_settle(settles) == 230.5
+
+
+@pytest.mark.parametrize("settles", [[], [None, None], [120.0, float("nan")], [120.0, "230"],
+                                     [True]])
+def test_latest_settle_refuses_nothing_or_garbage(settles):
+    with pytest.raises(tdc.TdcError):
+        tdc.latest_settle(settles)
+
+
+def test_run_pairs_times_the_word_from_the_start_pin(monkeypatch, tmp_path):
+    print("outputs 5 ps ramps 50 ps after stop, start 0.7 ps late and stop 2 ps early")
+    skews = [-12.0, -4.0, 4.0, 12.0]
+    delays = {"start_ps": 16.0, "stop_ps": 35.0}
+    deck, layout = tdc.pair_deck(CONTEXT, skews, "fake", lead=True, taps=True, delays=delays)
+    wave = _fake_wave(layout, [6, 7, 9, 10], start_late=0.7, stop_late=-2.0)
+    monkeypatch.setattr(tdc.spice, "run", lambda deck, workdir, name: ("", 0.0))
+    monkeypatch.setattr(tdc.spice, "read_raw", lambda path: wave)
+    result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake", lead=True, taps=True,
+                           delays=delays)
+    assert result["settle_ps"] == pytest.approx([54.0 + skew - 2.7 for skew in skews], abs=0.1)
+
+    # A pair that changes no output gives no settling time
+    wave = _fake_wave(layout, [6, 6, 9, 9], start_late=0.7, stop_late=-2.0)
+    result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake", lead=True, taps=True,
+                           delays=delays)
+    assert result["settle_ps"][1] is None and result["settle_ps"][3] is None
+
+
+def test_the_deciding_flop_sets_the_word_settling(monkeypatch, tmp_path):
+    print("q7 held at 0.25 of the supply through the read leaves the band 22 or 6 ps after "
+          "its ramp begins")
+    skews = [0.0]
+    deck, layout = tdc.pair_deck(CONTEXT, skews, "fake", lead=False)
+    wave = _fake_wave(layout, [7], lead=False)
+    monkeypatch.setattr(tdc.spice, "run", lambda deck, workdir, name: ("", 0.0))
+    read = layout["stop_pins"][-1] + layout["period"] - tdc.READ_BEFORE_NEXT_PS
+    for settle_at, after_ramp in ((VDD, 22.0), (0.0, 6.0)):
+        late = _deciding(wave, layout, 7, settle_at)
+        monkeypatch.setattr(tdc.spice, "read_raw", lambda path: late)
+        result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake")
+        start = layout["start_pins"][0]
+        assert result["settle_ps"] == pytest.approx([read + 10.0 + after_ramp - start], abs=0.1)
+        assert result["valid_ps"][0] == pytest.approx(52.5, abs=0.5)
+
+
 def test_led_runs_put_a_lone_start_first(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(tdc, "run_pairs", lambda *args, **options: calls.append(options))
