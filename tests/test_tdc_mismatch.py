@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -143,16 +144,34 @@ def test_code8_centre_and_its_sign():
         mm.code8_centre({8: (-8.5, -7.5), 9: (9.5, None)})
 
 
+def test_code8_edges_take_the_outer_end_of_each_bracket():
+    print("code 8 from (-8.5, -7.5) to (9.5, 10.5): edges -8.5 and +10.5 ps")
+    assert mm.code8_edges({8: (-8.5, -7.5), 9: (9.5, 10.5)}) == (-8.5, 10.5)
+    assert mm.code8_edges({8: (-10.5, -9.5), 9: (7.5, 8.5)}) == (-10.5, 8.5)
+    print("a code 8 wholly on one side of zero skew")
+    assert mm.code8_edges({8: (-20.1, -18.5), 9: (-2.6, -1.0)}) == (-20.1, -1.0)
+    assert mm.code8_edges({8: (1.0, 2.6), 9: (18.5, 20.1)}) == (1.0, 20.1)
+
+
+@pytest.mark.parametrize("found", [{8: (-8.5, -7.5)}, {8: (-8.5, -7.5), 9: (9.5, None)},
+                                   {8: (None, -7.5), 9: (9.5, 10.5)},
+                                   {8: (-8.5, -7.5), 9: (10.5, 9.5)},
+                                   {8: (-8.5, float("nan")), 9: (9.5, 10.5)}])
+def test_code8_edges_refuse_an_open_or_garbled_bracket(found):
+    with pytest.raises(mm.MismatchError):
+        mm.code8_edges(found)
+
+
 def test_bubbles_are_counted_not_repaired():
     words = [[1] * 8 + [0] * 8, [1] * 7 + [0, 1] + [0] * 7, [1] * 16]
     assert mm.bubble_words(words) == ["1111111010000000"]
 
 
-def fake_result(seed, worst_code, worst_value, centre):
+def fake_result(seed, worst_code, worst_value, centre, edges=(-8.0, 8.0)):
     values = {code: 0.1 for code in range(mm.FIRST_CODE, mm.LAST_CODE + 1)}
     values[worst_code] = worst_value
-    return {"seed": seed, "dnl": values, "centre_ps": centre, "bubbles": [], "missing": [],
-            "lsb_ps": LSB, "resolution_lsb": {code: 0.05 for code in values}}
+    return {"seed": seed, "dnl": values, "centre_ps": centre, "edges_ps": edges, "bubbles": [],
+            "missing": [], "lsb_ps": LSB, "resolution_lsb": {code: 0.05 for code in values}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -166,6 +185,25 @@ def test_figures_name_the_worst_seed_and_code(order, capfd):
     assert "worst_centre_seed = 7\n" in out
     assert "seed3_code8_centre_ps = 4\n" in out and "seed7_code8_centre_ps = -6.5\n" in out
     assert "bubbles = 0\n" in out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_name_the_far_edge_of_code8_over_the_seeds(order, capfd):
+    print("seed 3: edges -4.1 and +12.2 ps; seed 7: -17.3 and +2.5 ps; the far edge is -17.3")
+    results = [fake_result(3, 6, -0.45, 4.0, (-4.1, 12.2)),
+               fake_result(7, 10, 0.3, -7.4, (-17.3, 2.5))][::order]
+    mm.print_figures(results)
+    out = capfd.readouterr().out
+    assert "code8_edge_ps = 17.3\n" in out
+    assert "worst_edge_seed = 7\n" in out
+    assert "seed3_code8_edge_ps = 12.2\n" in out and "seed7_code8_edge_ps = -17.3\n" in out
+    assert "code8_centre_ps = 7.4\n" in out
+
+
+def test_figures_refuse_a_garbled_edge():
+    results = [fake_result(3, 6, -0.45, 4.0, (-4.1, float("nan")))]
+    with pytest.raises(mm.MismatchError):
+        mm.print_figures(results)
 
 
 # Device draws
@@ -279,6 +317,34 @@ def test_predictions_follow_the_flop_inputs_and_clock():
     assert expected[8] == pytest.approx(20.0 + 16.0 * 7 - 120.0 - mm.APERTURE_STEPS * 16.0)
     assert expected[mm.LAST_CODE + 1] - expected[mm.FIRST_CODE] == pytest.approx(COUNT * 16.0)
     assert sorted(expected) == list(BOUNDARIES)
+
+
+def test_every_batch_of_a_seed_follows_a_lone_start(monkeypatch, tmp_path):
+    print("a seed's lead and every batch of pairs on an ideal 16 ps line, run by a fake")
+    step = 16.0
+    line = {"tap_ps": [20.0 + step * k for k in range(tdc.BITS + 1)],
+            "input_ps": [20.0 + step * k for k in range(tdc.BITS)], "clock_ps": 120.0}
+    expected = mm.predictions({**line, "step_ps": step})
+    edges = {k: expected.get(k, (k - 8) * step) + 3.0 for k in range(1, tdc.BITS + 1)}
+    calls = []
+
+    def fake(ctx, workdir, skews, name="tdc_pairs", lead=False, **options):
+        calls.append((name, lead, options.get("inputs", False)))
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        (Path(workdir) / f"{name}.listing").write_text(LISTING)
+        common = {"delays": {"start_ps": 15.0, "stop_ps": 35.0}, "cpu_s": 1.0}
+        if not skews:
+            return {**line, **common}
+        codes = [sum(1 for edge in edges.values() if edge <= skew) for skew in skews]
+        return {"placed": list(skews), "codes": codes,
+                "words": [[1] * code + [0] * (tdc.BITS - code) for code in codes], **common}
+
+    monkeypatch.setattr(mm.tdc, "run_pairs", fake)
+    result = mm.measure_seed(None, tmp_path, 1)
+    assert calls[0] == ("lead", True, True)
+    assert len(calls) > 2 and all(lead and not inputs for _, lead, inputs in calls[1:])
+    assert result["edges_ps"] == pytest.approx((edges[8], edges[9]), abs=mm.RESOLUTION_PS)
+    assert result["edges_ps"][0] < edges[8] and result["edges_ps"][1] >= edges[9]
 
 
 # Seeded decks
