@@ -44,12 +44,13 @@ measured in `make sequence-power-up` (N = 26 at tt), where lock rose 2.06 us aft
 | 4 | TRACK | Runs the PI filter at the tracking gains, raises lock after 32 consecutive cycles with an error of at most the lock window, hops a band when the fine code passes 84 or 12 | 32 to lock | 1.93 to 2.06, then on |
 | 5 | FAIL | Holds the codes and stops the loop, with cal_fail high and lock low | until a write of N or reset | |
 
-SEARCH always takes 294 cycles and OFFSET 65. ACQUIRE ends after at least 64 and at most 127
-cycles once its average is complete, so it sets most of the spread in lock time. The table
-below gives the lock time from the release for one starting phase (the divided edge on the
-reference edge at the reset codes) at three values of N. The model bench's lock_time row takes
-the worst of eight starting phases at every N instead, and read 2.16, 2.04 and 2.26 us at tt,
-ss and ff in the last CI run.
+SEARCH always takes 294 cycles and OFFSET 65. ACQUIRE first steers the integer phase until it
+has stayed within one ck2 period for four cycles, and then averages on the TDC for at least 64
+and at most 127 cycles, so it sets most of the spread in lock time. The table below gives the
+lock time from the release, and the cycles spent in ACQUIRE, for one starting phase (the divided
+edge on the reference edge at the reset codes) at three values of N. The model bench's lock_time
+row takes the worst of eight starting phases at every N instead, and read 2.16, 2.04 and 2.26 us
+at tt, ss and ff in the last CI run.
 
 | N | tt (us) | ss (us) | ff (us) | ACQUIRE cycles, tt / ss / ff |
 |---|---|---|---|---|
