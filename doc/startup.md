@@ -176,8 +176,8 @@ read 0.
 | 13 | BOOST | 8 | 64 | read, write | Cycles of acquisition gains after each drift hop and after a fast start |
 
 The control, band and fine registers follow their tie-offs until they are first written. A
-write of Kp, Ki, the lock window or the boost count takes effect on the next cycle without a
-restart.
+write of the lock window or the boost count takes effect on the next cycle without a restart.
+A write of Kp or Ki takes effect one cycle later, because the gain products are registered.
 
 ## Running a sequence yourself
 
