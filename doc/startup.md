@@ -58,8 +58,9 @@ at tt, ss and ff in the last CI run.
 | 26 | 2.060 | 1.996 | 2.116 | 104 / 88 / 118 |
 | 28 | 2.064 | 1.956 | 2.208 | 104 / 77 / 140 |
 
-Runs: `make model-run SEQUENCE=lock N=n CORNER=c HOLD=1us`. With lock high the peak phase error
-over the following 1 us was 6.8 ps at tt, 9.3 ps at ss and 4.4 ps at ff (N = 26).
+Runs: `make model-run SEQUENCE=lock N=n CORNER=c HOLD=1us`. The lock sequence settles for 1 us
+after lock rises and then holds for HOLD, and over those 2 us the peak phase error was 6.8 ps at
+tt, 9.3 ps at ss and 4.4 ps at ff (N = 26).
 
 ![Power-up at tt, N = 26](plots/startup_power_up.png)
 
@@ -193,7 +194,7 @@ code, lock and cal_fail, and the phase error) to runs/model_run/SEQUENCE_CORNER_
 | TEMP | temperature in °C within the record's 0 to 105 °C | the record's own |
 | RAMP | temperatures and a duration for the lock sequence, for example 0:105:200us or 0:105:0:1ms | none |
 | WRITE | the N written by change-n, refused-write and cal-fail | 22 (28 when N is 22), 27, and 28 or 22 |
-| HOLD | time held after lock or after the last event | 2us |
+| HOLD | time held after lock (after a further 1 us of settling in the lock sequence) or after the last event | 2us |
 | PHASE | start phase of the fast start, a fraction of a divided period | 0 |
 | PLOT | another path to copy the trace plot to | none |
 
