@@ -44,12 +44,13 @@ measured in `make sequence-power-up` (N = 26 at tt), where lock rose 2.06 us aft
 | 4 | TRACK | Runs the PI filter at the tracking gains, raises lock after 32 consecutive cycles with an error of at most the lock window, hops a band when the fine code passes 84 or 12 | 32 to lock | 1.93 to 2.06, then on |
 | 5 | FAIL | Holds the codes and stops the loop, with cal_fail high and lock low | until a write of N or reset | |
 
-SEARCH always takes 294 cycles and OFFSET 65. ACQUIRE ends after at least 64 and at most 127
-cycles once its average is complete, so it sets most of the spread in lock time. The table
-below gives the lock time from the release for one starting phase (the divided edge on the
-reference edge at the reset codes) at three values of N. The model bench's lock_time row takes
-the worst of eight starting phases at every N instead, and read 2.16, 2.04 and 2.26 us at tt,
-ss and ff in the last CI run.
+SEARCH always takes 294 cycles and OFFSET 65. ACQUIRE first steers the integer phase until it
+has stayed within one ck2 period for four cycles, and then averages on the TDC for at least 64
+and at most 127 cycles, so it sets most of the spread in lock time. The table below gives the
+lock time from the release, and the cycles spent in ACQUIRE, for one starting phase (the divided
+edge on the reference edge at the reset codes) at three values of N. The model bench's lock_time
+row takes the worst of eight starting phases at every N instead, and read 2.16, 2.04 and 2.26 us
+at tt, ss and ff in the last CI run.
 
 | N | tt (us) | ss (us) | ff (us) | ACQUIRE cycles, tt / ss / ff |
 |---|---|---|---|---|
@@ -57,8 +58,9 @@ ss and ff in the last CI run.
 | 26 | 2.060 | 1.996 | 2.116 | 104 / 88 / 118 |
 | 28 | 2.064 | 1.956 | 2.208 | 104 / 77 / 140 |
 
-Runs: `make model-run SEQUENCE=lock N=n CORNER=c HOLD=1us`. With lock high the peak phase error
-over the following 1 us was 6.8 ps at tt, 9.3 ps at ss and 4.4 ps at ff (N = 26).
+Runs: `make model-run SEQUENCE=lock N=n CORNER=c HOLD=1us`. The lock sequence settles for 1 us
+after lock rises and then holds for HOLD, and over those 2 us the peak phase error was 6.8 ps at
+tt, 9.3 ps at ss and 4.4 ps at ff (N = 26).
 
 ![Power-up at tt, N = 26](plots/startup_power_up.png)
 
@@ -175,8 +177,8 @@ read 0.
 | 13 | BOOST | 8 | 64 | read, write | Cycles of acquisition gains after each drift hop and after a fast start |
 
 The control, band and fine registers follow their tie-offs until they are first written. A
-write of Kp, Ki, the lock window or the boost count takes effect on the next cycle without a
-restart.
+write of the lock window or the boost count takes effect on the next cycle without a restart.
+A write of Kp or Ki takes effect one cycle later, because the gain products are registered.
 
 ## Running a sequence yourself
 
@@ -192,7 +194,7 @@ code, lock and cal_fail, and the phase error) to runs/model_run/SEQUENCE_CORNER_
 | TEMP | temperature in °C within the record's 0 to 105 °C | the record's own |
 | RAMP | temperatures and a duration for the lock sequence, for example 0:105:200us or 0:105:0:1ms | none |
 | WRITE | the N written by change-n, refused-write and cal-fail | 22 (28 when N is 22), 27, and 28 or 22 |
-| HOLD | time held after lock or after the last event | 2us |
+| HOLD | time held after lock (after a further 1 us of settling in the lock sequence) or after the last event | 2us |
 | PHASE | start phase of the fast start, a fraction of a divided period | 0 |
 | PLOT | another path to copy the trace plot to | none |
 
