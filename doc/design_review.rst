@@ -5,7 +5,8 @@ The architecture plan was read before any design work by reviewers who had only 
 specification, the plan and the locked limits, and who worked concrete cases through it. A
 second reading of the plan added two cases (R12 and R13). The plan was fixed for every finding.
 The first closed loop was then read as a whole, netlists, benches, measurements and logic, and
-its faults were shown by runs of the blocks and the logic (R14 to R27).
+its faults were shown by runs of the blocks and the logic (R14 to R27). The logic's routed
+timing and the model's start-up runs added R28 to R30.
 This table keeps each finding with its failing case, its severity, the fix, and the test or run
 that covers it. "Run" means the test or run exists and was run for this table; "to come" means
 the part that covers it is not built yet and is listed in signoff/pending.
@@ -66,7 +67,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        saturated fine code in ACQUIRE, and take no offset while saturated or with abs(e) > 2.
      - tests/rtl/tb_search.sv (targets near band edges); model bench lock_time_us over the
        targets of four N at each corner; a sweep of the target across a band in the logic bench
-     - logic and model run, sweep to come
+       (row logic_target_sweep: 32 targets at N = 22 on the ff record, all locked, worst 2.25 us,
+       stored offset within 1.14 LSB of the band step, model)
+     - logic and model run
    * - R6 OFFSET hop step
      - N = 26 at typical. An uncompensated one-band hop is 78 MHz; with e clipped at 8 the
        integrator needs over 200 cycles and lock comes after about 5 us.
@@ -85,8 +88,10 @@ the part that covers it is not built yet and is listed in signoff/pending.
        after every hop, budget the hop at ss and N = 28.
      - DCO band-step report (sitad/dco.py band_step_report); model bench
        dco_step_deviation_lsb with the carries measured directly; tests/rtl/tb_hop.sv; model
-       bench ramps (hop_error_ui); model ramps with forced offset errors in the logic bench
-     - block, logic and model run, forced offsets to come
+       bench ramps (hop_error_ui); the logic bench's forced-offset ramps at ss and N = 28
+       across the carry of band 7 to 8 (row logic_forced_offsets): 0.19 and 0.20 UI at 2 LSB,
+       0.32 and 0.29 UI at 3 LSB, which are listed misses past the 2 LSB budget (model)
+     - block, logic and model run
    * - R8 TDC stop path
      - The stop edge clocks 16 flops through a buffer that the start path lacked, so bin 8
        covered 0 to one step and the static phase error reached 25 to 38 ps.
@@ -290,5 +295,39 @@ the part that covers it is not built yet and is listed in signoff/pending.
        worst seed, seed 6 (doc/runs/settling_seed6_ss.txt): code 8 runs from -17.1 to +2.6 ps
        with its centre at -7.3 ps, and the loop settled at -13.3 ps, inside code 8 and within
        the 20 ps limit. The loop settles anywhere inside code 8, so the centre alone does not
-       bound the error; code 8's far edge does (17.1 ps at this seed)
+       bound the error; code 8's far edge does, and the row tdc_code8_edge holds it (18.22 ps at
+       seed 6 in the mismatch bench at ss). The model bench reads the static phase error past
+       the boost at the tracking gains (row static_phase_error_tracking, model)
      - run
+   * - R28 half-period paths
+     - The counter and TDC words were sampled on the reference's falling edge, so the count
+       logic, the sequencer and the PI filter had 2 ns to reach the bank-line registers. The
+       routed logic missed setup by 4.19 ns at the slow corner.
+     - high
+     - The TDC word and the captures feed the logic directly and are budgeted from the
+       reference edge in the SDC (500 and 1,200 ps), so the tracking loop keeps one period of
+       delay with a whole period for the filter. The integer phase is registered and reaches
+       the filter a cycle later. The gain products are registered, the phase scale is clipped
+       before its product, and the adders are prefix trees.
+     - `make flow` (doc/runs/flow.txt), setup and hold slack at both corners with the 5%
+       derates; tests/rtl and the logic bench for the changed latencies
+     - run
+   * - R29 fast start far from phase
+     - N = 26 at tt, divided edge half a divided period from the reference at release. TRACK
+       saw only the TDC's range, the integrator wound up during the pull-in and the phase
+       overshot when the boost ended; lock came after 3.02 us.
+     - medium
+     - Hold the integrator while the boosted loop reads the TDC at full scale.
+     - `make model-run SEQUENCE=fast-start PHASE=p` at eight phases at tt and at phases 0 and
+       0.5 at ss and ff (doc/startup.md): 0.15 to 0.53 us at tt, 1.56 us at ff from phase 0.5
+     - model run
+   * - R30 TDC sign far from lock
+     - With the word read at the rising edge, the plant classed an edge in the second half of
+       the period as late against the reference edge before it, and the model never locked at
+       N = 22 at tt. The line carries the reference's own waveform, so such an edge reads early.
+     - medium
+     - The plant reads the word at the next rising edge and measures an edge in the second
+       half of the period against the next reference edge.
+     - tests/test_model_plant.py; `make model-run SEQUENCE=lock` at N = 22 to 28 at every
+       corner (1.94 to 2.21 us)
+     - model run
