@@ -162,11 +162,21 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Held-ring noise runs.** Every operating point with the ring held at an instant of its cycle needed gmin stepping, which took three quarters of the noise run's CPU, and with div2 on osc it failed. The noise deck skips the operating-point iteration (`.options noopiter`), which cut the run from 42 to 12 s with the same device noise, and leaves the osc loads out, since they move no current into a held node.
 
-**Fast start from a far phase.** With cfg_fast_start set and the divided edge half a divided period from the reference edge at release, the model locked in 3.02 us at tt and N = 26 (`make model-run SEQUENCE=fast-start PHASE=0.5`), against 2.06 us for a start with the band search and 0.15 us from phase 0. TRACK sees only the TDC's range, so the integrator winds up while the clipped error pulls the phase in, the phase overshoots out of the TDC's range when the 64-cycle boost ends, and it comes back at the tracking gains. Lock also rises before the pull-in has settled, with up to 30 ps of error. Not mended: a fast start could go through ACQUIRE's integer-phase steering first, or hold the integrator while the TDC is clipped.
+**Fast start from a far phase.** With cfg_fast_start set and the divided edge half a divided period from the reference edge at release, the model locked in 3.02 us at tt and N = 26 (`make model-run SEQUENCE=fast-start PHASE=0.5`), against 2.06 us for a start with the band search and 0.15 us from phase 0. TRACK sees only the TDC's range, so the integrator wound up while the clipped error pulled the phase in, and the phase overshot out of the TDC's range when the 64-cycle boost ended. Fix: the integrator is held while the boosted loop reads full scale, so the proportional path alone pulls the phase in. The same run now locks in 0.53 us at tt, 0.31 us at ss and 1.56 us at ff.
 
-**Half-period paths in the logic.** The routed logic misses setup by 4.19 ns at the slow corner and 1.10 ns at the fast one, with the 5% derates (flow run of 2026-12-21). The counter and TDC samples are taken on clk_ref's falling edge, and the path from there through the count and sequence logic, the PI filter's multiplies, clamp, hop decision and dither into the 96 bank-line registers must finish in half a period, 2 ns; it is about 5.4 ns of logic at the slow corner. The co-simulation and the model have no gate delay, so no bench before the flow could see it. The flow's setup repair spent over 700 s of CPU and gained about 300 ps. The mend is a pipeline register on the decoded error and phase at the rising edge, which gives the update a whole period but adds a reference period of loop delay that the model and the bandwidth rows must take in. It is not made.
+**Half-period paths in the logic.** The routed logic missed setup by 4.19 ns at the slow corner and 1.10 ns at the fast one, with the 5% derates (flow run of 2026-12-21). The counter and TDC words were sampled on clk_ref's falling edge, and the path from there through the count and sequence logic, the PI filter's multiplies, clamp, hop decision and dither into the 96 bank-line registers had to finish in half a period. The co-simulation and the model have no gate delay, so no bench before the flow could see it. A pipeline register at the rising edge would have added a reference period of loop delay, and with it the RTL benches failed on exact latencies and a search near the rail of band 0 ended in FAIL. Fix: the TDC word and the captures feed the logic directly, budgeted from the reference edge in the SDC, which keeps the loop delay; only the integer phase, from captures up to 1.2 ns late, is registered. The gain products are registered, the phase scale is clipped before its product, and the adders are Brent-Kung trees instead of the kit's chained full adders. Before routing the slow corner then read about +1,000 ps on the TDC path.
 
-**Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,990 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. One run on top of the analog benches' 8,616 s in the last CI is already past 11,000 s, and the planted layout slip would run it again, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost.
+**Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,990 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. One run on top of the analog benches' 8,616 s in the last CI is already past 11,000 s, and the planted layout slip would run it again, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost. Runs at core utilisations of 45, 35 and 25% with placement densities of 0.50, 0.40 and 0.30 all spent 12 to 13 minutes of CPU in the router's first pass and left 1,200 to 1,400 violations, so a looser floorplan does not make routing cheaper. Pin access alone takes about 4.5 minutes in global routing and again in detailed routing. The stock setup repair after the clock tree took 274 s of CPU on the retimed logic and left the bank-line outputs 158 ps short, because their path ran from the preset registers through the reset-time thermometer; that path is gone (see below), and the flow runs without setup repair.
+
+**Bank lines through the reset-time thermometer.** After the clock tree the bank-line outputs missed their 400 ps budget by 366 ps at the slow corner. The worst path ran from the preset registers through the initial-code thermometer and the output multiplexer, a path used only before the first load. Fix: before the first load the lines follow the tie-offs alone, whose paths are untimed. The preset registers are cleared by the same reset and reach the lines only through the registered codes.
+
+**TDC sign far from lock in the model.** With the TDC word read at the rising edge the plant measured an edge in the second half of the period against the reference edge before it, so the edge read late, and the model never locked at N = 22 at tt and ff or at N = 28 at ff. The TDC's line carries the reference's own waveform, so a stop after the falling edge finds the line low and reads early. The plant now measures such an edge against the next reference edge, and every N locks at every corner again (1.94 to 2.21 us).
+
+**Hop error with a stored offset 3 LSB off.** In logic bench ramps at ss and N = 28 whose first drift hop crosses the carry of band 7 to 8, the stored offset was forced off at the start. The hop reached 0.32 UI at -3 LSB and 0.29 UI at +3 LSB, against 0.25 UI, and 0.19 to 0.20 UI at 2 LSB; lock held in every ramp. Each LSB of offset error adds about 0.09 UI at ss and N = 28 even with the boosted gains, so the hop tolerates about 2.5 LSB. The 2 LSB budget (the carry's 1 LSB and 1 LSB of measurement) holds, and the 3 LSB ramps stay in the bench as listed misses. Not mended: a higher post-hop gain would need the loop's stability checked again.
+
+**First pair of a mismatch run read out of order.** At wire_scale 2 at ss the mismatch bench stopped at seed 3 on a code out of order in a transient's first pair (6 at -57.76 ps, 5 at -56.53 ps). The first pair of a transient reads high, as the TDC bench had found before. Both benches now lead every batch with a lone start through one shared function. At wire_scale 1 boundary 5 moved about 1 ps later and the worst figures by under 0.05 ps.
+
+**Code 8 at doubled wires under mismatch.** At wire_scale 2 at ss code 8 runs from -31.5 to -8.4 ps at seed 6, so tdc_code8_edge reads 31.5 ps against 20, and code 8's centre sits 7 to 20 ps early at every seed. The replica load centres code 8 at wire_scale 1 only. Not mended.
 
 **Loop gain at doubled wire loads.** With every wire load doubled the fine LSB falls by about a fifth at every corner (4.55 to 3.65 MHz at tt, 7.55 to 5.98 at ss, 2.80 to 2.26 at ff), because the wire on each fine unit's inner net cuts the unit's step, and the band step grows from 34 to 42 fine LSB. The logic's reset gains and hop offset are set for wire_scale 1, so at ff the model's bandwidth fell to 2.57 MHz, under the 3 MHz row, and the hop error rose from 0.051 to 0.118 UI (doc/wire_load_report.md). Not mended: the logic could measure the fine LSB and the band step during the band search and set its gains and hop offset from them, or the fine unit could be made insensitive to its inner net's wire.
 
