@@ -184,9 +184,10 @@ def profile(temperatures, duration):
     return temperature
 
 
-async def ramp(logic, blocks, run):
-    """Lock at the first temperature, then ramp through the others; the figures of the ramp
-    are read here, because a ramp holds too many cycles to return."""
+async def lock_before_ramp(logic, blocks, run):
+    """Lock at the ramp's first temperature on a plant whose ramp starts when
+    ramp_start[0] is set; returns the plant, ramp_start, the statuses and the cycles to lock
+    (None if lock never rose)."""
     temperatures, duration = run["temperatures"], run["duration_s"]
     shape = profile(temperatures, duration)
     ramp_start = [float("inf")]
@@ -194,8 +195,18 @@ async def ramp(logic, blocks, run):
     await start(logic, plant, blocks, temperatures[0])
     statuses = []
     if not await lock_then(logic, plant, run, statuses):
-        return {"lock_cycles": None}
+        return plant, ramp_start, statuses, None
     lock_cycles = next(k for k, status in enumerate(statuses) if (status >> LOCK_SHIFT) & 1) + 1
+    return plant, ramp_start, statuses, lock_cycles
+
+
+async def ramp(logic, blocks, run):
+    """Lock at the first temperature, then ramp through the others; the figures of the ramp
+    are read here, because a ramp holds too many cycles to return."""
+    temperatures, duration = run["temperatures"], run["duration_s"]
+    plant, ramp_start, statuses, lock_cycles = await lock_before_ramp(logic, blocks, run)
+    if lock_cycles is None:
+        return {"lock_cycles": None}
     first = len(statuses)
     ramp_start[0] = plant.reference_time(plant.cycle_index)
     cycles = int(round(duration / PERIOD)) + 1
@@ -235,17 +246,12 @@ async def forced_ramp(logic, blocks, run):
     The offset is written into the sequencer's register as a bench stimulus and read back
     through MEASURED before the ramp starts.
     """
-    temperatures, duration = run["temperatures"], run["duration_s"]
-    scale = scale_for(blocks, run["n"], *run["target"], temperatures[0])
+    duration = run["duration_s"]
+    scale = scale_for(blocks, run["n"], *run["target"], run["temperatures"][0])
     blocks = scaled(blocks, scale)
-    shape = profile(temperatures, duration)
-    ramp_start = [float("inf")]
-    plant = Plant(blocks, lambda t: shape(t - ramp_start[0]))
-    await start(logic, plant, blocks, temperatures[0])
-    statuses = []
-    if not await lock_then(logic, plant, run, statuses):
+    plant, ramp_start, statuses, lock_cycles = await lock_before_ramp(logic, blocks, run)
+    if lock_cycles is None:
         return {"lock_cycles": None, "scale": scale}
-    lock_cycles = next(k for k, status in enumerate(statuses) if (status >> LOCK_SHIFT) & 1) + 1
 
     # Force the stored offset
     register = stored_offset(logic)
