@@ -40,7 +40,9 @@ behind the rows are these:
   curve whose residual it prints), and the TDC and divider at both temperature ends. It then
   runs the edge-by-edge model in model/ with the logic in rtl/ built by Verilator under
   cocotb: lock from reset over N and eight starting phases, a 0 to 105 to 0 °C ramp in 1 ms at
-  every N, and the jitter transfer at every N. It also makes the jitter estimate (sitad/jitter.py):
+  every N, the jitter transfer at every N, and the static phase error past the boost at the
+  tracking gains. It prints when the TDC word has settled after the start edge, for the logic's
+  500 ps input budget. It also makes the jitter estimate (sitad/jitter.py):
   the impulse sensitivity of the schematic ring from charge kicks in one transient, the device
   noise from .noise with the ring held at twelve points of its cycle, the loop's shaping, and
   a run of the model with seeded DCO noise of the same spectra.
@@ -48,11 +50,14 @@ behind the rows are these:
   the block records in tests/cases (lock at every N and corner, targets beyond and just inside
   the bank, a stalled divider, refused and legal writes of N, reset in mid-run and temperature
   ramps) and the Icarus reset test, and prints the failed checks and the unknown output bits.
+  It also sweeps the target across one band at N = 22 on the ff record, and runs heating ramps
+  at ss and N = 28 across a carry with the stored hop offset forced off by 1 to 3 LSB.
   The records are the model bench's block figures at tt, ss and ff (`make cases`), each with a
   digest of circuits/ that the bench and a unit test hold to the circuits.
 - The **tdc_mismatch bench** (sitad/tdc_mismatch.py) runs the TDC with its real drivers at
   eight fixed seeds at ss, with each device's threshold drawn from sigma_vt / sqrt(nfin), and
-  prints the worst DNL and the worst distance of code 8's centre from zero skew.
+  prints the worst DNL and the worst distance of code 8's centre and of its far edge from zero
+  skew.
 - The **switch bench** (sitad/switch.py) sweeps the coarse LSB cell's switch from 13 to 104
   fins on the DCO's ring inverters at 6.5 GHz and prints its off-capacitance, on-resistance and
   effective step, and eight LSB steps over one thermometer cell's step for the cells as built.
