@@ -253,10 +253,10 @@ and 0.665 V, ss devices with capacitors -10% and resistors -15%, and ff devices 
 capacitors +10% and resistors +15%. Every block met its row or design target at every
 crossing. Band 0 at fine 0 reaches 8.98 GHz or more and band 63 at fine 96 stays at 4.02 GHz or
 less, the band step at the code for 6.5 GHz lies between 34.07 and 34.42 fine LSB, the TDC step
-between 8.77 and 15.24 ps with no bubble, and the divider divides and counts at 7.7 GHz. The
-output buffer's edges reach 24.2 ps at ss with fast passives, against a 25 ps target. The IP
-holds no resistor, so the resistor spread moves no figure. These runs were made on the TDC
-before its couplers were added and were not rerun.
+between 8.79 and 15.20 ps with no bubble and code 8's centre within 0.53 ps of zero skew, and
+the divider divides and counts at 7.7 GHz. The output buffer's edges reach 24.2 ps at ss with
+fast passives, against a 25 ps target. The IP holds no resistor, so the resistor spread moves
+no figure. The run of 2026-12-22 took 2,502 s of CPU.
 
 ### Routed logic (flow, routed and extracted)
 
