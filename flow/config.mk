@@ -20,15 +20,17 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.6
 
-# Keep margin for the 5% derates of the final timing
+# Keep margin for the 5% derates and the routed wires
+# Placement parasitics read the heavily loaded thermometer lines about 60 ps early, so setup
+# keeps a wider margin than hold.
 export HOLD_SLACK_MARGIN  = 20
-export SETUP_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 80
 
-# Repair hold only
-# Setup repair at the floorplan and after the tree cost over 700 s of CPU before global
-# routing and gained about 300 ps on paths that miss by over 3 ns. It is left out to keep
-# the run's CPU down. The routed block is timed at both corners afterward, so every setup
-# miss still shows in the bench.
+# Repair setup and hold after the tree only
+# The stock repair at the floorplan is left out for its CPU. After the tree the few paths
+# that need it are the bank-line outputs with their switch loads, which it upsizes in about
+# 20 s. The routed block is timed at both corners afterward, so every setup miss still shows
+# in the bench.
 export REMOVE_ABC_BUFFERS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SITAD_ROOT)/flow/post_cts.tcl

@@ -63,6 +63,11 @@ set_output_delay -clock clk_ref -min 0 $bank_lines
 set_false_path -from [get_ports rst_n]
 set_false_path -from [get_ports {cfg_fast_start cfg_preset_band[*] cfg_preset_fine[*]}] -to $bank_lines
 
+# Leave the first-load flag's path to the bank lines untimed
+# The flag rises on the first load, which writes the tie-offs' codes into the line registers,
+# so the lines hold their level as the multiplexer turns from the tie-offs to the registers.
+set_false_path -from [get_cells {u_pi.seeded*}] -to $bank_lines
+
 # Ratio lines and status to the chip, a fifth of the period
 # The divider reloads from div_m at any point of the period, but the lines move only after a
 # write of N, which restarts the sequence.
