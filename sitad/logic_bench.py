@@ -324,8 +324,15 @@ def read_sweep(result, blocks, temperature):
     if before == after or stored is None or read is None:
         reading["problem"] = "no OFFSET hop" if before == after else "no offset read"
         return reading
+    if abs(after - before) != 1:
+        reading["problem"] = f"the run ended in band {after}, not next to band {before}"
+        return reading
     fine = sum(item["fine"] for item in items[-AVERAGE_CYCLES:]) / AVERAGE_CYCLES
-    step = band_step_lsb(blocks, after, before, fine, temperature)
+    try:
+        step = band_step_lsb(blocks, after, before, fine, temperature)
+    except BenchError as error:
+        reading["problem"] = str(error)
+        return reading
     reading.update(stored=stored, read=read, step=step, error=stored - step,
                    bands=(before, after))
     return reading
@@ -636,8 +643,8 @@ def sweep_figures(runs, results, records):
     locked = [reading for reading in readings if reading["locked"]]
     errors = [abs(reading["error"]) for reading in readings if reading["error"] is not None]
     return {"targets": len(runs), "locked": len(locked),
-            "lock_us": max((reading["lock_cycles"] for reading in locked), default=0)
-            * PERIOD_S * 1e6,
+            "lock_us": (max(reading["lock_cycles"] for reading in locked) * PERIOD_S * 1e6
+                        if locked else None),
             "offset_error_lsb": max(errors, default=None),
             "rail_cycles": sum(reading["rails"] or 0 for reading in readings)}
 
@@ -774,7 +781,10 @@ def main(argv=None):
     report("target_sweep_failures", sweep_failed)
     report("target_sweep_targets", found["targets"])
     report("target_sweep_locked", found["locked"])
-    report("target_sweep_lock_us", found["lock_us"])
+    if found["lock_us"] is None:
+        note("no target of the sweep locked")
+    else:
+        report("target_sweep_lock_us", found["lock_us"])
     if found["offset_error_lsb"] is None:
         note("no stored offset of the sweep could be read")
     else:
@@ -789,8 +799,11 @@ def main(argv=None):
     note(f"{beyond_failed} check(s) of the {len(beyond)} ramps past the {FORCED_BUDGET_LSB} LSB "
          f"budget failed; they are listed misses, not counted in forced_offset_failures")
     report("forced_offset_failures", forced_failed)
-    report("forced_hop_error_ui", found["hop_error_ui"])
-    report("forced_lock_drops", found["drops"])
+    if found["by_error"]:
+        report("forced_hop_error_ui", found["hop_error_ui"])
+        report("forced_lock_drops", found["drops"])
+    else:
+        note("no forced ramp within the budget locked before its ramp")
     report("build_cpu_s", build_cpu)
     report("cpu_s", cpu_now() - began)
     report("wall_s", time.perf_counter() - wall)

@@ -269,6 +269,16 @@ def test_sweep_fails_on_a_rail_a_late_lock_or_a_missing_reading():
     assert not passed and "no ACQUIRE" in detail
 
 
+def test_sweep_fails_without_a_crash_on_a_run_that_ends_far_from_its_hop():
+    print("a run that ends eleven bands away, or on a band whose curve holds no code, fails")
+    passed, detail = sweep_check(sweep_result(before=63, after=52))
+    assert not passed and "not next to band 63" in detail
+    passed, detail = sweep_check(sweep_result(before=52, after=63))
+    assert not passed and "not next to band 52" in detail
+    passed, detail = sweep_check(sweep_result(track_fine=120), ratio=100.0)
+    assert not passed and "holds no code" in detail
+
+
 def test_sweep_targets_span_one_band_at_two_phases():
     print("sixteen targets from the mid code of one band towards the next, at phases 0 and 1/26")
     blocks = linear_blocks()
@@ -299,6 +309,8 @@ def test_sweep_figures_take_the_worst_either_order():
         assert found["targets"] == 3 and found["locked"] == 2
         assert found["lock_us"] == pytest.approx(601 * 4e-3)
         assert found["offset_error_lsb"] == pytest.approx(1.2)
+    found = bench.sweep_figures(runs, {"a": sweep_result(rise=900)}, records)
+    assert found["locked"] == 0 and found["lock_us"] is None
 
 
 # Forced offsets
