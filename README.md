@@ -71,16 +71,20 @@ Runs:
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
-- **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt), 2026-12-21, the logic through the kit's stock
-  OpenROAD flow and timed after routing and extraction at the slow and fast Liberty corners with
-  a 5% derate. It runs outside CI, because one run takes about 2,990 s of CPU.
+- **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt), 2026-12-22, in a fresh clone, the
+  logic through the kit's stock OpenROAD flow and timed after routing and extraction at the
+  slow and fast Liberty corners with a 5% derate. It runs outside CI, because one run takes
+  about 3,010 s of CPU.
+- **crossings**: `make crossings`, 2026-12-22, every block's shortest bench at the four
+  crossings of the corner ranges (doc/runs/crossings.txt), 2,502 s of CPU.
 - **wire**: `make wire-report`, 2026-12-21, every row again with every wire load doubled
   (doc/wire_load_report.md).
 - **release**: `signoff run signoff/sitad.toml --release` on a clone of 1e542d4, 2026-12-21,
   1,778 s of wall time. It ended SIGNOFF FAIL: spec passed 26 of 30 items, and the four that
   failed are model_agreement at ss (23.6%) and the three flow rows, which have no bench in the
   configuration. The lock check and the three faults passed. A release allows nothing open, so
-  the rows in signoff/pending count as failures there.
+  the rows in signoff/pending count as failures there. That run predates the logic's retiming
+  and the new rows, and the release run was not repeated on the final commit.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -137,20 +141,19 @@ gives the comparison. The same simulations cost more CPU on some runs of this ma
 others: one fixed DCO deck took 6.4 s alone at midday and 10.4 to 12.1 s later the same day
 with the machine half idle. The CI run before this one took 10,285 s.
 
-The logic through the stock flow (`make flow`) is routed with no violation and meets hold,
-but it misses setup by 4.19 ns at the slow corner and 1.10 ns at the fast one. The counter
-and TDC samples are taken on the reference's falling edge, and their path through the PI filter
-to the bank-line registers must finish in half a period. A pipeline register would mend it at
-the cost of one reference period of loop delay, and is not made (doc/failures.md). The flow ran
-synthesis at the slow Liberty corner, the floorplan at 45% utilisation with taps and the power
-grid, pin and global placement, `repair_design`, detailed placement, the clock tree with hold
-repair at the slow and fast corners, global routing with its antenna check, detailed routing
-with its DRC checker, fill, OpenRCX extraction and OpenSTA at both corners with the 5% derate.
-It did not run setup repair after the clock tree (it gained about 300 ps for over 700 s of
-CPU), the finish stage and GDS merge, KLayout DRC, IR drop, the metrics reports or the flow's
-`make lvs`, which fails as installed. The routed logic holds 7,368 cells in 825 um² of cell
-area. One run takes about 2,990 s of CPU, 2,477 s of it in detailed routing, and the planted
-layout slip (tests/faults/route_one_pass.patch) would run it again, so neither is in CI.
+The logic through the stock flow (`make flow`, 2026-12-22) is routed with no violation and
+meets setup and hold at both corners: +63.0 ps of setup slack at the slow corner and +191.1 ps
+at the fast one, and +22.2 ps of hold slack at the fast corner, with the 5% derates. The flow
+ran synthesis at the slow Liberty corner with Yosys's prefix adders, the floorplan at 45%
+utilisation with taps and the power grid, pin and global placement, `repair_design`, detailed
+placement, the clock tree with setup and hold repair at the slow and fast corners, global
+routing with its antenna check, detailed routing with its DRC checker, fill, OpenRCX extraction
+and OpenSTA at both corners with the 5% derate. It did not run the stock setup repair at the
+floorplan, the finish stage and GDS merge, KLayout DRC, IR drop, the metrics reports or the
+flow's `make lvs`, which fails as installed. The routed logic holds 8,020 cells in 961 um² of
+cell area. One run takes about 3,010 s of CPU, 2,467 s of it in detailed routing, and the
+planted layout slip (tests/faults/route_one_pass.patch, which left 211 violations in a scratch
+run) would run it again, so neither is in CI.
 
 With every wire load doubled (doc/wire_load_report.md) the fine LSB falls by about a fifth at
 every corner, which lowers the model's bandwidth at ff to 2.57 MHz, under the 3 MHz row, and
