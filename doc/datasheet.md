@@ -262,21 +262,26 @@ no figure. The run of 2026-12-22 took 2,502 s of CPU.
 
 The logic went through the kit's stock OpenROAD flow on the LVT cells, and OpenSTA timed the
 routed block with OpenRCX parasitics at the slow and fast Liberty corners with a 5% derate
-early and late. The README lists the steps that ran and those that did not.
+early and late (`make flow`, 2026-12-22, doc/runs/flow.txt). The README lists the steps that ran
+and those that did not.
 
 | Figure | Value |
 |---|---|
-| Cells (logic, hold buffers and ties, without taps and fillers) | 7,368 |
-| Cell area | 825 um² |
+| Cells (logic, repair buffers and ties, without taps and fillers) | 8,020 |
+| Cell area | 961 um² |
 | Utilisation of the core | 45% |
-| Worst setup slack, slow and fast corner | -4,189 ps and -1,100 ps (missed) |
-| Worst hold slack, fast and slow corner | +22.4 ps and +45.7 ps |
-| Violations after detailed routing | 0 after five passes |
-| CPU of one run | about 2,990 s, detailed routing 2,477 s |
+| Worst setup slack, slow and fast corner | +63.0 ps and +191.1 ps |
+| Worst hold slack, fast and slow corner | +22.2 ps and +44.1 ps |
+| Violations after detailed routing | 0 after four passes |
+| CPU of one run | about 3,010 s, detailed routing 2,467 s |
 
-The setup miss comes from half-period paths: the counter and TDC samples are taken on the
-reference's falling edge, and the PI filter's update must reach the bank-line registers in 2 ns.
-A pipeline register would mend it and add one reference period of loop delay.
+The logic takes the TDC word and the divider captures at the rising edge of clk_ref, through
+its own logic, so the SDC budgets them from the reference edge: the TDC word must settle within
+500 ps (the model bench's tdc_word_settle row holds it, 241.5 ps at ss) and the captures within
+1,200 ps. The bank lines must settle within 400 ps of the edge. The integer phase from the
+counter is registered and reaches the PI filter one cycle after the TDC's error. The worst
+setup path at the slow corner runs from the TDC word through the PI filter into the bank-line
+registers.
 
 ### Doubled wire loads (wire)
 
