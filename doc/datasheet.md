@@ -279,9 +279,10 @@ The logic takes the TDC word and the divider captures at the rising edge of clk_
 its own logic, so the SDC budgets them from the reference edge: the TDC word must settle within
 500 ps (the model bench's tdc_word_settle row holds it, 241.5 ps at ss) and the captures within
 1,200 ps. The bank lines must settle within 400 ps of the edge. The integer phase from the
-counter is registered and reaches the PI filter one cycle after the TDC's error. The worst
-setup path at the slow corner runs from the TDC word through the PI filter into the bank-line
-registers.
+counter is registered and reaches the PI filter one cycle after the TDC's error. At the slow
+corner the worst setup path is the band register's drive of the LSB line lb[2] with its 69 fF
+switch load (+63 ps), and the worst path into a register runs from the captures into the band
+search's divider (+197 ps).
 
 ### Doubled wire loads (wire)
 
