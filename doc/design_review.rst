@@ -309,8 +309,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        delay with a whole period for the filter. The integer phase is registered and reaches
        the filter a cycle later. The gain products are registered, the phase scale is clipped
        before its product, and the adders are prefix trees.
-     - `make flow` (doc/runs/flow.txt), setup and hold slack at both corners with the 5%
-       derates; tests/rtl and the logic bench for the changed latencies
+     - `make flow` (doc/runs/flow.txt, 2026-12-22): +63.0 ps of setup slack at the slow
+       corner, +22.2 ps of hold slack at the fast one, with the 5% derates and 0 violations;
+       tests/rtl and the logic bench for the changed latencies
      - run
    * - R29 fast start far from phase
      - N = 26 at tt, divided edge half a divided period from the reference at release. TRACK

@@ -124,6 +124,8 @@ Nothing below includes mismatch, except the TDC under mismatch.
 | Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
 | Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
 | Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.57 | 6.68 | 2.67 | CI |
+| Static phase error magnitude past the boost, at the tracking gains (model on the corner's TDC code edges, ps) | 2.33 | 7.22 | 2.31 | CI (model bench) |
+| TDC word settled after the start edge, latest over the TDC runs (ps, budget 500) | 179.2 | 241.5 | 129.4 | CI (model bench) |
 | Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 86.9 (5.27) | 41.1 (5.26) | CI |
 | Reference spur at 6.5 GHz (transistor run, dBc) | -78.8 | -69.2 | -80.7 | CI |
 | Power at 6.5 GHz, all blocks (transistor run, mW) | 3.132 | 1.934 | 4.911 | CI |
@@ -188,8 +190,9 @@ the boundaries of codes 5 to 11 to 1.6 ps at a 5 ps time step.
 
 | Figure | ss | Run |
 |---|---|---|
-| Worst DNL over seeds and codes (LSB), seed 2, code 6, read to within 0.087 LSB | 0.420 | CI |
-| Worst distance of code 8's centre from zero skew (ps), seed 6 | 7.55 | CI |
+| Worst DNL over seeds and codes (LSB), seed 2, code 6, read to within 0.087 LSB | 0.414 | CI |
+| Worst distance of code 8's centre from zero skew (ps), seed 6 | 7.52 | CI |
+| Worst distance of code 8's far edge from zero skew (ps), seed 6, outer ends of the brackets | 18.22 | CI |
 | Bubbles in the thermometer word, every seed | 0 | CI |
 | Seeds, pairs | 1 to 8, 187 | CI |
 
@@ -199,7 +202,9 @@ brackets 0.440 LSB, so the worst DNL lies near 0.44 to 0.49 LSB and its margin i
 The loop settles anywhere inside code 8, so code 8's far edge, not its centre, bounds the
 static phase error under mismatch. The settling run at seed 6 (`make settling-seed`,
 doc/runs/settling_seed6_ss.txt, schematic TDC with mismatch, behavioural DCO and dividers)
-locked at cycle 34 and settled at -13.3 ps, inside code 8 (-17.1 to +2.6 ps at that seed).
+locked at cycle 34 and settled at -13.3 ps, inside code 8 (-17.1 to +2.6 ps at that seed). That
+run and the seed-2 runs above were made before every batch of the mismatch bench was led by a
+lone start, which moved boundary 5 by about 1 ps and the worst figures by under 0.05 ps.
 
 ### Coarse bank switch (schematic)
 
@@ -243,6 +248,9 @@ every check passed and no output bit was unknown after reset. The table gives th
 | Legal writes of 22 and 28 in lock | relock in 495 and 530 cycles |
 | Reset in mid-run | outputs at reset values while held, relock in 499 cycles |
 | Temperature ramp (0 to 105 °C and back in 1 ms at tt, the heating half at ss, the cooling half at ff) | 8, 3 and 7 hops, no lock drop, worst hop 0.057, 0.074 and 0.027 UI |
+| Sweep of the target across one band at N = 22 on the ff record, 16 targets at two count phases | 32 of 32 locked, worst 2.248 us, stored offset within 1.14 LSB of the band step, no cycle on a rail |
+| Heating ramps at ss and N = 28 across the carry of band 7 to 8, stored offset forced off by 0, 1 and 2 LSB either way | worst hop 0.199 UI, no lock drop |
+| The same ramps with the offset 3 LSB off (listed misses, past the 2 LSB budget) | worst hop 0.32 UI at -3 LSB and 0.29 UI at +3 LSB, no lock drop |
 | Reset held from time zero, with and without a clock edge (Icarus) | no unknown output bit |
 
 ### Crossings
