@@ -122,9 +122,10 @@ Runs:
 | isf_fit (project) | at most 5% | 0.52 | 1.30 | 3.29 | schematic DCO, kicked edges against the settled period | met |
 
 The settling run ends at cycle 39, inside the 64 cycles of acquisition gains that follow its
-fast start, so its static phase error is read at the boosted gains. No run with the transistor
-TDC reads it at the tracking gains yet. A run past the boost would cost about 600 s of CPU a
-corner more, and signoff/pending lists it.
+fast start, so its static phase error is read at the boosted gains. The model bench reads it
+past the boost at the tracking gains, on the TDC's code edges measured at the corner
+(static_phase_error_tracking). No transistor run reads it there, because a run past the boost
+would cost about 600 s of CPU a corner more.
 
 Every unmet or unbuilt row stands in signoff/pending with its reason. The model agreement is
 met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.15% over the
