@@ -336,9 +336,9 @@ def commit_lines(commits, changed):
     if commits[0] == commits[1] or not changed:
         return ["Both runs use the same benches and design files.", ""]
     files = ", ".join(f"`{name}`" for name in changed)
-    return [f"The wire_scale 1 run predates the wire_scale 2 run's commit. These files of the "
-            f"benches and the design changed in between: {files}. A row whose bench changed "
-            "can move by that change as well as by the wire load.", ""]
+    return [f"The two runs are on different commits. These files of the benches and the design "
+            f"differ between them: {files}. A row whose bench changed can move by that change "
+            "as well as by the wire load.", ""]
 
 
 def write(first, second, commands, rows, path=OUTPUT, loads=None, commits=(None, None),

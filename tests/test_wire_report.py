@@ -193,8 +193,8 @@ def test_the_run_table_names_each_run_commit_and_the_benches_changed_between(tmp
                     changed=["sitad/loop.py", "sitad/tdc.py"]).read_text()
     assert "| wire_scale | Command | Commit | Report written | Verdict |" in text
     assert "| 1 | `one` | 1234abc |" in text and "| 2 | `two` | 5678def |" in text
-    assert "The wire_scale 1 run predates the wire_scale 2 run's commit." in text
-    assert "changed in between: `sitad/loop.py`, `sitad/tdc.py`." in text
+    assert "The two runs are on different commits." in text
+    assert "differ between them: `sitad/loop.py`, `sitad/tdc.py`." in text
     same = wr.write(wr.read_run(FIRST), wr.read_run(SECOND), ("one", "two"), rows,
                     tmp_path / "b.md", commits=("1234abc", "1234abc")).read_text()
     assert "Both runs use the same benches and design files." in same

@@ -9,10 +9,10 @@ Both runs simulate the schematic with no mismatch, apart from the rows under fix
 
 | wire_scale | Command | Commit | Report written | Verdict |
 |---|---|---|---|---|
-| 1 | `.ci/run` | 70721db | 2026-12-21 18:27 UTC | SIGNOFF OPEN |
-| 2 | `SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j 5 --out build/wire/scale2` | 6251ec5 | 2026-12-21 20:17 UTC | SIGNOFF FAIL |
+| 1 | `.ci/run` | fdd9d82 | 2026-12-22 02:02 UTC | SIGNOFF OPEN |
+| 2 | `SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j 4 --out build/wire/scale2` | 4df30ac | 2026-12-22 00:14 UTC | SIGNOFF FAIL |
 
-The wire_scale 1 run predates the wire_scale 2 run's commit. These files of the benches and the design changed in between: `model/cocotb_sequence.py`, `model/run.py`, `model/runner.py`, `model/sequences.py`, `signoff/sitad.toml`, `sitad/cases.py`, `sitad/dco.py`, `sitad/divider.py`, `sitad/jitter.py`, `sitad/loop.py`, `sitad/model_bench.py`, `sitad/spice.py`, `sitad/switch.py`, `sitad/tdc.py`. A row whose bench changed can move by that change as well as by the wire load.
+The two runs are on different commits. These files of the benches and the design differ between them: `model/logic_cases.py`, `signoff/sitad.toml`, `sitad/logic_bench.py`. A row whose bench changed can move by that change as well as by the wire load.
 
 The figures are read from each run's report and values table. Signoff judges every row in both runs, and the status columns give its judgement. Margin is the distance of a figure inside its nearer limit, in the row's unit, and is negative outside. Where a row holds several values at one corner (the four values of N), the one with the least margin is shown. Margin lost is the share of the wire_scale 1 margin that the doubled wire load takes. The source of each row, model or schematic, is the one its description gives.
 
@@ -35,44 +35,40 @@ Signoff gives a row no value (error) when its bench fails at any corner. Such a 
 | lock_corners | schematic | tt | at least 1 | 1 | 0 | 1 | 0 |  | pass | fail |
 | lock_corners | schematic | ss | at least 1 | 1 | 0 | 0 | -1 |  | pass | fail |
 | lock_corners | schematic | ff | at least 1 | 1 | 0 | 1 | 0 |  | pass | fail |
-| static_phase_error | schematic | tt | at most 20 ps | 3.5 | 16.5 | 3.571 | 16.43 | 0% | pass | pass |
-| static_phase_error | schematic | ss | at most 20 ps | 5.844 | 14.16 | 19.25 | 0.7484 | 95% | pass | pass |
-| static_phase_error | schematic | ff | at most 20 ps | 3.974 | 16.03 | 7.801 | 12.2 | 24% | pass | pass |
-| reference_spur | schematic | tt | at most -35 dBc | -78.73 | 43.73 | -77.61 | 42.61 | 3% | pass | pass |
+| static_phase_error | schematic | tt | at most 20 ps | 3.566 | 16.43 | 3.571 | 16.43 | 0% | pass | pass |
+| static_phase_error | schematic | ss | at most 20 ps | 6.684 | 13.32 | 19.25 | 0.7484 | 94% | pass | pass |
+| static_phase_error | schematic | ff | at most 20 ps | 2.675 | 17.33 | 7.801 | 12.2 | 30% | pass | pass |
+| reference_spur | schematic | tt | at most -35 dBc | -78.8 | 43.8 | -77.61 | 42.61 | 3% | pass | pass |
 | reference_spur | schematic | ss | at most -35 dBc | -69.23 | 34.23 | -77.29 | 42.29 | -24% | pass | pass |
-| reference_spur | schematic | ff | at most -35 dBc | -87.85 | 52.85 | -81.93 | 46.93 | 11% | pass | pass |
+| reference_spur | schematic | ff | at most -35 dBc | -80.67 | 45.67 | -81.93 | 46.93 | -3% | pass | pass |
 | power | schematic | tt | at most 30 mW | 3.132 | 26.87 | 3.144 | 26.86 | 0% | pass | pass |
-| model_agreement | model and schematic | tt | at most 20 % | 8.155 | 11.84 | 10.97 | 9.033 | 24% | fail (pending) | fail (pending) |
-| model_agreement | model and schematic | ss | at most 20 % | 23.66 | -3.657 | 24.58 | -4.579 |  | fail (pending) | fail (pending) |
-| model_agreement | model and schematic | ff | at most 20 % | 2.096 | 17.9 | 3.438 | 16.56 | 7% | fail (pending) | fail (pending) |
+| model_agreement | model and schematic | tt | at most 20 % | 4.503 | 15.5 | 10.97 | 9.033 | 42% | fail (pending) | fail (pending) |
+| model_agreement | model and schematic | ss | at most 20 % | 23.65 | -3.649 | 24.58 | -4.579 |  | fail (pending) | fail (pending) |
+| model_agreement | model and schematic | ff | at most 20 % | 2.064 | 17.94 | 3.438 | 16.56 | 8% | fail (pending) | fail (pending) |
 | lock_time | model | tt | at most 3 us | 2.156 | 0.844 | 2.512 | 0.488 | 42% | pass | pass |
-| lock_time | model | ss | at most 3 us | 2.044 | 0.956 | 2.388 | 0.612 | 36% | pass | pass |
-| lock_time | model | ff | at most 3 us | 2.26 | 0.74 | 2.692 | 0.308 | 58% | pass | pass |
+| lock_time | model | ss | at most 3 us | 2.072 | 0.928 | 2.392 | 0.608 | 34% | pass | pass |
+| lock_time | model | ff | at most 3 us | 2.26 | 0.74 | 2.688 | 0.312 | 58% | pass | pass |
 | ramp_lock | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | ramp_lock | model | ss | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | ramp_lock | model | ff | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
-| hop_error | model | tt | at most 0.25 UI | 0.05652 | 0.1935 | 0.1017 | 0.1483 | 23% | pass | pass |
-| hop_error | model | ss | at most 0.25 UI | 0.07437 | 0.1756 | 0.1481 | 0.1019 | 42% | pass | pass |
-| hop_error | model | ff | at most 0.25 UI | 0.05135 | 0.1986 | 0.1177 | 0.1323 | 33% | pass | pass |
-| jitter | model | tt | at most 5 ps | 2.701 | 2.299 | 3.032 | 1.968 | 14% | pass | pass |
-| jitter | model | ss | at most 5 ps | 3.793 | 1.207 | 4.431 | 0.5695 | 53% | pass | pass |
-| jitter | model | ff | at most 5 ps | 2.042 | 2.958 | 2.364 | 2.636 | 11% | pass | pass |
-| jitter_stretch | model | tt | at most 4 ps | 2.701 | 1.299 | 3.032 | 0.9681 | 25% | met (stretch) | missed (stretch) |
-| jitter_stretch | model | ss | at most 4 ps | 3.793 | 0.2068 | 4.431 | -0.4305 | 308% | met (stretch) | missed (stretch) |
-| jitter_stretch | model | ff | at most 4 ps | 2.042 | 1.958 | 2.364 | 1.636 | 16% | met (stretch) | missed (stretch) |
-| peaking_stretch | model | tt | at most 1 dB | 0.6825 | 0.3175 | 0.6792 | 0.3208 | -1% | met (stretch) | met (stretch) |
-| peaking_stretch | model | ss | at most 1 dB | 0.6925 | 0.3075 | 0.6863 | 0.3137 | -2% | met (stretch) | met (stretch) |
-| peaking_stretch | model | ff | at most 1 dB | 0.6567 | 0.3433 | 0.735 | 0.265 | 23% | met (stretch) | met (stretch) |
-| tdc_dnl | schematic | ss | at most 0.5 LSB | 0.4053 | 0.09471 | no value |  |  | pass | error |
+| hop_error | model | tt | at most 0.25 UI | 0.05852 | 0.1915 | 0.1017 | 0.1483 | 23% | pass | pass |
+| hop_error | model | ss | at most 0.25 UI | 0.08121 | 0.1688 | 0.1481 | 0.1019 | 40% | pass | pass |
+| hop_error | model | ff | at most 0.25 UI | 0.05127 | 0.1987 | 0.1177 | 0.1323 | 33% | pass | pass |
+| jitter | model | tt | at most 5 ps | 2.824 | 2.176 | 3.032 | 1.968 | 10% | pass | pass |
+| jitter | model | ss | at most 5 ps | 3.96 | 1.04 | 4.431 | 0.5695 | 45% | pass | pass |
+| jitter | model | ff | at most 5 ps | 2.086 | 2.914 | 2.364 | 2.636 | 10% | pass | pass |
+| jitter_stretch | model | tt | at most 4 ps | 2.824 | 1.176 | 3.032 | 0.9681 | 18% | met (stretch) | missed (stretch) |
+| jitter_stretch | model | ss | at most 4 ps | 3.96 | 0.04035 | 4.431 | -0.4305 | 1167% | met (stretch) | missed (stretch) |
+| jitter_stretch | model | ff | at most 4 ps | 2.086 | 1.914 | 2.364 | 1.636 | 15% | met (stretch) | missed (stretch) |
+| peaking_stretch | model | tt | at most 1 dB | 0.6981 | 0.3019 | 0.6792 | 0.3208 | -6% | met (stretch) | met (stretch) |
+| peaking_stretch | model | ss | at most 1 dB | 0.7039 | 0.2961 | 0.6863 | 0.3137 | -6% | met (stretch) | met (stretch) |
+| peaking_stretch | model | ff | at most 1 dB | 0.6682 | 0.3318 | 0.735 | 0.265 | 20% | met (stretch) | met (stretch) |
+| tdc_dnl | schematic | ss | at most 0.5 LSB | 0.4136 | 0.08642 | 0.3889 | 0.1111 | -29% | pass | pass |
 | logic_bench |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | logic_reset |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | logic_setup_slack |  | | at least 0 | not measured | | not measured | | | fail (pending) | fail (pending) |
 | logic_hold_slack |  | | at least 0 | not measured | | not measured | | | fail (pending) | fail (pending) |
 | logic_route |  | | at most 0 | not measured | | not measured | | | fail (pending) | fail (pending) |
-
-Signoff gave these rows no value:
-
-- at wire_scale 2, tdc_dnl: 1 of 1 runs gave no value: at ss, the command of bench tdc_mismatch exited with 1: MismatchError: code not monotonic in skew: 6 at -57.764 ps, 5 at -56.525 ps.
 
 ## Rows of the project
 
@@ -91,21 +87,26 @@ Signoff gave these rows no value:
 | band_step_deviation | schematic | ss | at most 1 LSB | 0.04558 | 0.9544 | 0.04945 | 0.9505 | 0% | pass | pass |
 | band_step_deviation | schematic | ff | at most 1 LSB | 0.03434 | 0.9657 | 0.03493 | 0.9651 | 0% | pass | pass |
 | band_step_deviation_ff | schematic | ff | at most 1 LSB | 0.03434 | 0.9657 | 0.03493 | 0.9651 | 0% | pass | pass |
-| loop_bandwidth | model | tt | at least 3, at most 5 MHz | 4.141 | 0.8594 | 3.06 | 0.06018 | 93% | pass | fail |
-| loop_bandwidth | model | ss | at least 3, at most 5 MHz | 4.622 | 0.3784 | 3.29 | 0.2896 | 23% | pass | fail |
-| loop_bandwidth | model | ff | at least 3, at most 5 MHz | 3.394 | 0.3943 | 2.572 | -0.4276 | 208% | pass | fail |
+| loop_bandwidth | model | tt | at least 3, at most 5 MHz | 4.066 | 0.9344 | 3.06 | 0.06018 | 94% | pass | fail |
+| loop_bandwidth | model | ss | at least 3, at most 5 MHz | 4.563 | 0.4367 | 3.25 | 0.2504 | 43% | pass | fail |
+| loop_bandwidth | model | ff | at least 3, at most 5 MHz | 3.367 | 0.3669 | 2.572 | -0.4276 | 217% | pass | fail |
 | isf_linearity | schematic, jitter estimate | tt | at most 10 % | 2.458 | 7.542 | 14.74 | -4.736 | 163% | pass | fail |
 | isf_linearity | schematic, jitter estimate | ss | at most 10 % | 2.33 | 7.67 | 3.959 | 6.041 | 21% | pass | fail |
 | isf_linearity | schematic, jitter estimate | ff | at most 10 % | 7.27 | 2.73 | 13.35 | -3.349 | 223% | pass | fail |
 | isf_fit | schematic, jitter estimate | tt | at most 5 % | 0.5212 | 4.479 | 1.25 | 3.75 | 16% | pass | pass |
 | isf_fit | schematic, jitter estimate | ss | at most 5 % | 1.301 | 3.699 | 0.06875 | 4.931 | -33% | pass | pass |
 | isf_fit | schematic, jitter estimate | ff | at most 5 % | 3.29 | 1.71 | 0.9221 | 4.078 | -138% | pass | pass |
+| logic_target_sweep | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
+| logic_forced_offsets | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
+| static_phase_error_tracking | model | tt | at most 20 ps | 2.334 | 17.67 | 11.18 | 8.82 | 50% | pass | pass |
+| static_phase_error_tracking | model | ss | at most 20 ps | 7.221 | 12.78 | 12.94 | 7.063 | 45% | pass | pass |
+| static_phase_error_tracking | model | ff | at most 20 ps | 2.31 | 17.69 | 8.467 | 11.53 | 35% | pass | pass |
+| tdc_word_settle | schematic | tt | at most 500 ps | 179.2 | 320.8 | 223 | 277 | 14% | pass | pass |
+| tdc_word_settle | schematic | ss | at most 500 ps | 241.5 | 258.5 | 262.2 | 237.8 | 8% | pass | pass |
+| tdc_word_settle | schematic | ff | at most 500 ps | 129.4 | 370.6 | 140.7 | 359.3 | 3% | pass | pass |
 | lsb_weight | schematic | tt | at least 0.9964, at most 1.0036 | 0.9995 | 0.003089 | 0.9995 | 0.003108 | -1% | pass | pass |
 | lsb_weight | schematic | ss | at least 0.9964, at most 1.0036 | 0.9998 | 0.003389 | 0.9998 | 0.003412 | -1% | pass | pass |
 | lsb_weight | schematic | ff | at least 0.9964, at most 1.0036 | 0.9991 | 0.002742 | 0.9991 | 0.002701 | 1% | pass | pass |
 | lsb_weight_tt | schematic | tt | at least 0.9964, at most 1.0036 | 0.9995 | 0.003089 | 0.9995 | 0.003108 | -1% | pass | pass |
-| tdc_code8_centre | schematic | ss | at most 20 ps | 6.998 | 13 | no value |  |  | pass | error |
-
-Signoff gave these rows no value:
-
-- at wire_scale 2, tdc_code8_centre: 1 of 1 runs gave no value: at ss, the command of bench tdc_mismatch exited with 1: MismatchError: code not monotonic in skew: 6 at -57.764 ps, 5 at -56.525 ps.
+| tdc_code8_centre | schematic | ss | at most 20 ps | 7.519 | 12.48 | 19.96 | 0.041 | 100% | pass | pass |
+| tdc_code8_edge | schematic | ss | at most 20 ps | 18.22 | 1.781 | 31.47 | -11.47 | 744% | pass | fail |
