@@ -296,7 +296,7 @@ search's divider (+197 ps).
 
 With every local wire load doubled, the fine LSB falls by about a fifth at every corner and the
 band step grows from 34 to 42 fine LSB, still inside half the fine bank. The model's bandwidth at
-ff then falls to 2.57 MHz, under the 3 MHz row (3.07 MHz at tt), the hop error rises to 0.148 UI
+ff then falls to 2.57 MHz, under the 3 MHz row (3.06 MHz at tt), the hop error rises to 0.148 UI
 of 0.25 at ss, and the jitter estimate at ss to 4.43 ps. Code 8's centre of the TDC moves by
 -7.7 ps at tt and -4.9 ps at ff, and the static phase error at ss reaches 19.25 ps of 20. Under
 mismatch at ss code 8's far edge reaches 31.5 ps from zero skew at seed 6, against 20 ps, and the
