@@ -63,11 +63,11 @@ behind the rows are these:
   effective step, and eight LSB steps over one thermometer cell's step for the cells as built.
 
 Runs:
-- **CI**: `.ci/run` on a clean clone with an empty HOME, 2026-12-21, on this 8-core machine.
-  Its `make check` passed and its `signoff run signoff/sitad.toml` ended SIGNOFF OPEN, with
-  every failing row in signoff/pending and all three planted faults caught. It took 8,616 s
-  of CPU against the budget of 11,000 s (1,864 s of wall time). See the CPU paragraph below
-  the table.
+- **CI**: `.ci/run` on a clean clone of fdd9d82 with an empty HOME, 2026-12-22, on this 8-core
+  machine. Its `make check` passed 777 tests and its `signoff run signoff/sitad.toml` ended
+  SIGNOFF OPEN, with every failing row in signoff/pending and all three planted faults caught.
+  It took 10,020 s of CPU against the budget of 11,000 s (2,113 s of wall time). See the CPU
+  paragraph below the table.
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
@@ -77,8 +77,9 @@ Runs:
   about 3,010 s of CPU.
 - **crossings**: `make crossings`, 2026-12-22, every block's shortest bench at the four
   crossings of the corner ranges (doc/runs/crossings.txt), 2,502 s of CPU.
-- **wire**: `make wire-report`, 2026-12-21, every row again with every wire load doubled
-  (doc/wire_load_report.md).
+- **wire**: the wire_scale 2 run of `make wire-report` (its signoff command, on 4df30ac,
+  2026-12-22), every row again with every wire load doubled, set beside the CI run of fdd9d82 by
+  `make wire-doc` (doc/wire_load_report.md).
 - **release**: `signoff run signoff/sitad.toml --release` on a clone of 1e542d4, 2026-12-21,
   1,778 s of wall time. It ended SIGNOFF FAIL: spec passed 26 of 30 items, and the four that
   failed are model_agreement at ss (23.6%) and the three flow rows, which have no bench in the
@@ -97,17 +98,17 @@ Runs:
 | reference_spur | at most -35 dBc | -78.8 | -69.2 | -80.7 | schematic, transistor run | met |
 | power | at most 30 mW (tt) | 3.13 | | | schematic, transistor run | met |
 | model_agreement | at most 20% | 4.5 | 23.6 | 2.1 | model against the transistor run | missed at ss, pending |
-| lock_time | at most 3 us | 2.16 | 2.04 | 2.26 | model | met |
+| lock_time | at most 3 us | 2.16 | 2.07 | 2.26 | model | met |
 | ramp_lock | at most 0 drops | 0 | 0 | 0 | model | met |
-| hop_error | at most 0.25 UI | 0.059 | 0.084 | 0.051 | model | met |
+| hop_error | at most 0.25 UI | 0.059 | 0.081 | 0.051 | model | met |
 | jitter | at most 5 ps | 2.82 | 3.96 | 2.09 | estimate from simulated sensitivities and BSIM-CMG default device noise, model | met |
 | jitter_stretch | at most 4 ps (stretch) | 2.82 | 3.96 | 2.09 | estimate, as above | met |
 | peaking_stretch | at most 1 dB (stretch) | 0.70 | 0.70 | 0.67 | model, worst over N | met |
-| tdc_dnl | at most 0.5 LSB (ss) | | 0.420 | | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
+| tdc_dnl | at most 0.5 LSB (ss) | | 0.414 | | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
 | logic_bench | 0 failures | 0 | | | logic bench, model on the recorded blocks of tt, ss and ff | met |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test of the logic bench | met |
-| logic_setup_slack | at least 0 ps | -4,189 | | | routed logic, slow and fast Liberty corners (flow run, outside CI) | missed, pending |
-| logic_hold_slack | at least 0 ps | +22.4 | | | routed logic, as above (flow run, outside CI) | met outside CI, pending |
+| logic_setup_slack | at least 0 ps | +63.0 | | | routed logic, slow and fast Liberty corners (flow run, outside CI) | met outside CI, pending |
+| logic_hold_slack | at least 0 ps | +22.2 | | | routed logic, as above (flow run, outside CI) | met outside CI, pending |
 | logic_route | 0 violations | 0 | | | detailed router and its checker (flow run, outside CI) | met outside CI, pending |
 | counter_direction_slow (project) | -1.25 to -0.75 | -1 | -1 | -1 | schematic divider driven by the DCO, logic's count module | met |
 | counter_direction_fast (project) | 0.75 to 1.25 | +1 | +1 | +1 | schematic divider driven by the DCO, logic's count module | met |
@@ -117,7 +118,12 @@ Runs:
 | loop_bandwidth (project) | 3 to 5 MHz | 4.02 to 4.07 | 4.37 to 4.56 | 3.37 to 3.42 | model, N = 22 to 28 | met |
 | lsb_weight (project) | 0.9964 to 1.0036 | 0.99949 | 0.99979 | 0.99914 | schematic coarse cells on the DCO's ring inverters (switch bench) | met |
 | lsb_weight_tt (project) | 0.9964 to 1.0036 (tt) | 0.99949 | | | as above, the planted slip's row | met |
-| tdc_code8_centre (project) | at most 20 ps (ss) | | 7.55 | | schematic TDC, eight mismatch seeds (tdc_mismatch bench) | met |
+| tdc_code8_centre (project) | at most 20 ps (ss) | | 7.52 | | schematic TDC, eight mismatch seeds (tdc_mismatch bench) | met |
+| tdc_code8_edge (project) | at most 20 ps (ss) | | 18.22 | | as above, code 8's far edge | met |
+| tdc_word_settle (project) | at most 500 ps | 179.2 | 241.5 | 129.4 | schematic TDC at 0 and 105 °C (model bench), the SDC's budget | met |
+| static_phase_error_tracking (project) | at most 20 ps | 2.33 | 7.22 | 2.31 | model past the boost, on the corner's TDC code edges | met |
+| logic_target_sweep (project) | 0 failures | 0 | | | logic bench, 32 targets across one band at N = 22, ff record | met |
+| logic_forced_offsets (project) | 0 failures | 0 | | | logic bench, ramps at ss and N = 28 with the offset up to 2 LSB off | met |
 | isf_linearity (project) | at most 10% | 2.5 | 2.3 | 7.3 | schematic DCO, kicks of two sizes (jitter estimate) | met |
 | isf_fit (project) | at most 5% | 0.52 | 1.30 | 3.29 | schematic DCO, kicked edges against the settled period | met |
 
@@ -132,15 +138,15 @@ met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.1
 first 24 ns after a start from 0 V while the block runs read each code in its first 2 ns.
 doc/failures.md records the three attempts.
 
-In the same CI run the loop bench took 1,611 to 1,761 s of CPU a corner (the settling run 484
-to 517 s at its 6 ps time-step limit, the transistor run 665 to 803 s, the direction check 184
-to 194 s over one reference period), the model bench 626 to 691 s, the tdc_mismatch bench 525 s
-at ss and the logic bench 80 s. The direction check reads two reference periods again since
-that run, as in the run before, where it took 276 to 324 s a corner. The settling run took 978 to 1,011 s a corner at 3 ps in an earlier CI
-run; its static phase error moved within its limit cycle inside code 8, and doc/failures.md
-gives the comparison. The same simulations cost more CPU on some runs of this machine than on
-others: one fixed DCO deck took 6.4 s alone at midday and 10.4 to 12.1 s later the same day
-with the machine half idle. The CI run before this one took 10,285 s.
+In the same CI run the loop bench took 1,760 to 1,883 s of CPU a corner (the settling run 444
+to 499 s at its 6 ps time-step limit, the transistor run 668 to 765 s, the direction check 263
+to 280 s over two reference periods), the model bench 784 to 824 s, the tdc_mismatch bench 785 s
+at ss, the logic bench 96 s, and the three faults' reruns 445 s of wall time. The settling run
+took 978 to 1,011 s a corner at 3 ps in an earlier CI run; its static phase error moved within
+its limit cycle inside code 8, and doc/failures.md gives the comparison. The same simulations
+cost more CPU on some runs of this machine than on others: one fixed DCO deck took 6.4 s alone
+at midday and 10.4 to 12.1 s later the same day with the machine half idle. An earlier CI run
+before the direction check read two periods again and before the new rows took 8,616 s.
 
 The logic through the stock flow (`make flow`, 2026-12-22) is routed with no violation and
 meets setup and hold at both corners: +63.0 ps of setup slack at the slow corner and +191.1 ps
@@ -161,8 +167,8 @@ every corner, which lowers the model's bandwidth at ff to 2.57 MHz, under the 3 
 raises the hop error to 0.15 UI at ss. Code 8's centre of the TDC moves by -5 to -8 ps, the
 static phase error at ss reaches 19.25 ps of 20, and the transistor run at ss, which then starts
 in code 14, reaches e = +7 and reads unlocked. The kick linearity of the jitter estimate reads
-14.7% at tt and 13.4% at ff against 10%, and the mismatch bench stops on a first pair that reads
-out of order. signoff/pending lists each of these.
+14.7% at tt and 13.3% at ff against 10%, and under mismatch at ss code 8's far edge reaches
+31.5 ps from zero skew against 20. signoff/pending lists each of these.
 
 The planted slips were caught in the same run: fault_circuit_model
 (tests/faults/dco_mt_ninth_unit.patch, a ninth unit in every thermometer cell of the DCO) by
