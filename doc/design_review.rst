@@ -247,11 +247,11 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - CI prints its CPU total and fails past 11,000 s. Each bench prints its wall and CPU
        seconds, the settling run stops at lock plus its ten-cycle window with a margin, and the
        DCO is characterised at a few codes with a fitted curve whose residual is printed.
-     - .ci/run (8,616 s of CPU and 1,864 s of wall time on 8 cores, 2026-12-21, with the
+     - .ci/run (10,020 s of CPU and 2,113 s of wall time on 8 cores, 2026-12-22, with the
        logic, switch and mismatch benches and three faults); figures cpu_s and wall_s of every
-       bench (loop bench 1,611 to 1,761 s a corner with the settling run at a 6 ps time-step
-       limit, over its plan of 1,500 s; model bench 626 to 691 s; tdc_mismatch 525 s). The
-       flow, planned at 900 s, took about 2,990 s of CPU for the logic's 7,368 cells, so it runs
+       bench (loop bench 1,760 to 1,883 s a corner with the settling run at a 6 ps time-step
+       limit, over its plan of 1,500 s; model bench 784 to 824 s; tdc_mismatch 785 s). The
+       flow, planned at 900 s, took about 3,010 s of CPU for the logic's 8,020 cells, so it runs
        by `make flow` outside CI and its rows stand in signoff/pending.
      - run
    * - R24 wire-sensitive bank weights

@@ -141,13 +141,13 @@ that the model bench measured at its corner and at 0 and 105 °C.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lock time from reset, worst over N and eight starting phases (us) | 2.16 | 2.04 | 2.26 | CI |
+| Lock time from reset, worst over N and eight starting phases (us) | 2.16 | 2.07 | 2.26 | CI |
 | Relock after a write of N (us) | 1.98 | 1.94 | 1.95 | CI |
 | Relock after a reset in mid-run (us) | 1.92 | 1.97 | 2.01 | CI |
 | Lock drops on a refused write of N | 0 | 0 | 0 | CI |
 | Band hops over the 0 to 105 to 0 °C ramp, all N | 30 | 19 | 51 | CI |
 | Lock drops over the ramp | 0 | 0 | 0 | CI |
-| Peak phase error at a hop (output periods) | 0.059 | 0.083 | 0.051 | CI |
+| Peak phase error at a hop (output periods) | 0.059 | 0.081 | 0.051 | CI |
 | Loop bandwidth over N = 22 to 28 (MHz) | 4.02 to 4.07 | 4.37 to 4.56 | 3.37 to 3.42 | CI |
 | Jitter peaking, worst over N (dB) | 0.70 | 0.70 | 0.67 | CI |
 
