@@ -166,7 +166,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Half-period paths in the logic.** The routed logic missed setup by 4.19 ns at the slow corner and 1.10 ns at the fast one, with the 5% derates (flow run of 2026-12-21). The counter and TDC words were sampled on clk_ref's falling edge, and the path from there through the count and sequence logic, the PI filter's multiplies, clamp, hop decision and dither into the 96 bank-line registers had to finish in half a period. The co-simulation and the model have no gate delay, so no bench before the flow could see it. A pipeline register at the rising edge would have added a reference period of loop delay, and with it the RTL benches failed on exact latencies and a search near the rail of band 0 ended in FAIL. Fix: the TDC word and the captures feed the logic directly, budgeted from the reference edge in the SDC, which keeps the loop delay; only the integer phase, from captures up to 1.2 ns late, is registered. The gain products are registered, the phase scale is clipped before its product, and the adders are Brent-Kung trees instead of the kit's chained full adders. Before routing the slow corner then read about +1,000 ps on the TDC path.
 
-**Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,990 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. One run on top of the analog benches' 8,616 s in the last CI is already past 11,000 s, and the planted layout slip would run it again, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost. Runs at core utilisations of 45, 35 and 25% with placement densities of 0.50, 0.40 and 0.30 all spent 12 to 13 minutes of CPU in the router's first pass and left 1,200 to 1,400 violations, so a looser floorplan does not make routing cheaper. Pin access alone takes about 4.5 minutes in global routing and again in detailed routing. The stock setup repair after the clock tree took 274 s of CPU on the retimed logic and left the bank-line outputs 158 ps short, because their path ran from the preset registers through the reset-time thermometer; that path is gone (see below), and the flow runs without setup repair.
+**Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,990 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. One run on top of the analog benches' 8,616 s in the last CI is already past 11,000 s, and the planted layout slip would run it again, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost. Runs at core utilisations of 45, 35 and 25% with placement densities of 0.50, 0.40 and 0.30 all spent 12 to 13 minutes of CPU in the router's first pass and left 1,200 to 1,400 violations, so a looser floorplan does not make routing cheaper. Pin access alone takes about 4.5 minutes in global routing and again in detailed routing. The stock setup repair after the clock tree took 274 s of CPU on the retimed logic and left the bank-line outputs 158 ps short, because their path ran from the preset registers through the reset-time thermometer; that path is gone (see below), and setup repair after the tree now only upsizes the thermometer-line outputs, in about 20 s. The flow on the retimed logic took about 3,010 s of CPU for 8,020 cells, 2,467 s of it in detailed routing.
 
 **Bank lines through the reset-time thermometer.** After the clock tree the bank-line outputs missed their 400 ps budget by 366 ps at the slow corner. The worst path ran from the preset registers through the initial-code thermometer and the output multiplexer, a path used only before the first load. Fix: before the first load the lines follow the tie-offs alone, whose paths are untimed. The preset registers are cleared by the same reset and reach the lines only through the registered codes.
 
