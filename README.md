@@ -67,7 +67,8 @@ Runs:
   machine. Its `make check` passed 777 tests and its `signoff run signoff/sitad.toml` ended
   SIGNOFF OPEN, with every failing row in signoff/pending and all three planted faults caught.
   It took 10,020 s of CPU against the budget of 11,000 s (2,113 s of wall time). See the CPU
-  paragraph below the table.
+  paragraph below the table. A second CI run on ce8cf6c, after a change to the wire report's
+  wording, printed the same verdict and figures in 9,553 s of CPU (1,955 s of wall time).
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
