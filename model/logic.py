@@ -41,8 +41,8 @@ class Logic:
     """Drives sitad_model: clk_ref from a cocotb Clock, and one read of the status word and
     one write of the sample word at 1 ps after every rising edge.
 
-    The sample word is written just after the rising edge, so it is steady at the falling
-    edge where the logic takes it, as the TDC word and the captures are in the core.
+    The sample word is written just after the rising edge, so it is steady at the next
+    rising edge where the logic takes it, as the TDC word and the captures are in the core.
     """
 
     def __init__(self, dut):

@@ -80,7 +80,7 @@ rreference reference clk_ref 2400
 vreset reset 0 PWL(0 0 {reset_ns:g}n 0 {reset_ns + 0.02:g}n {{vdd}})
 rreset reset rst_n 2400
 
-* toggle bit moving once a period, away from the falling sample edge
+* toggle bit moving once a period, away from the rising edge where the logic takes it
 vtoggle toggle 0 PULSE(0 {{vdd}} 1.5n 20p 20p 3.98n {2 * REFERENCE_PERIOD_NS:g}n)
 rtoggle toggle ctg 2400
 

@@ -295,8 +295,9 @@ def analyse_chain(wave, vdd, m, t_settle):
 def captured_sequence(wave, vdd, t_from):
     """Captured (state, tg) per reference rising edge after t_from, read at the falling edge.
 
-    The logic samples the captures on the falling edge of clk_ref, so that is where they are
-    read here. Each reference edge must be followed by one ckr edge before the falling edge.
+    The logic takes the captures at the next rising edge with a 1,200 ps budget, so reading
+    them at the falling edge, 2 ns after the reference edge, holds them to a tighter time.
+    Each reference edge must be followed by one ckr edge before the falling edge.
     """
     time = wave["time"]
     ref_up = edges(time, _wave(wave, "clk_ref"), vdd, True)

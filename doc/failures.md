@@ -172,7 +172,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Thermometer lines at the output budget.** With the half-period paths gone, the routed logic still missed setup by 222 ps at the slow corner on the thermometer and LSB lines (flow run of 2026-12-22 on the retimed logic). Their 136 and 69 fF switch loads hung on 6x output buffers, about 160 ps each, behind the first-load multiplexer, whose select fans out to all 106 lines. The select rises only on the first load, when the registers already hold the tie-offs' codes, so its path is untimed in the SDC. Setup repair after the clock tree now upsizes the output path, in about 20 s of CPU.
 
-**TDC sign far from lock in the model.** With the TDC word read at the rising edge the plant measured an edge in the second half of the period against the reference edge before it, so the edge read late, and the model never locked at N = 22 at tt and ff or at N = 28 at ff. The TDC's line carries the reference's own waveform, so a stop after the falling edge finds the line low and reads early. The plant now measures such an edge against the next reference edge, and every N locks at every corner again (1.94 to 2.21 us).
+**TDC sign far from lock in the model.** With the TDC word read at the rising edge the plant measured an edge in the second half of the period against the reference edge before it, so the edge read late, and the model never locked at N = 22 at tt and ff or at N = 28 at ff. The TDC's line carries the reference's own waveform (read from the netlist, not simulated), so a stop more than the line's 16 steps after the falling edge finds the line low and reads early. The plant now measures such an edge against the next reference edge, and every N locks at every corner again (1.94 to 2.21 us). Within 16 steps after the falling edge the line is low at its first taps and high beyond, so the real word then counts an in-range error of either sign half a period from lock; the plant does not model that window, and signoff/pending lists it.
 
 **Hop error with a stored offset 3 LSB off.** In logic bench ramps at ss and N = 28 whose first drift hop crosses the carry of band 7 to 8, the stored offset was forced off at the start. The hop reached 0.32 UI at -3 LSB and 0.29 UI at +3 LSB, against 0.25 UI, and 0.19 to 0.20 UI at 2 LSB; lock held in every ramp. Each LSB of offset error adds about 0.09 UI at ss and N = 28 even with the boosted gains, so the hop tolerates about 2.5 LSB. The 2 LSB budget (the carry's 1 LSB and 1 LSB of measurement) holds, and the 3 LSB ramps stay in the bench as listed misses. Not mended: a higher post-hop gain would need the loop's stability checked again.
 
