@@ -125,8 +125,10 @@ where the divided edge lies at the release, as a fraction of the 4 ns divided pe
 
 Runs: `make model-run SEQUENCE=fast-start N=26 CORNER=tt PHASE=p HOLD=1us`. At phase 0 the lock
 time was 0.152 us at ss and 0.156 us at ff, and at phase 0.5 it was 0.312 us at ss and 1.560 us
-at ff. Every start phase locks well inside the specification's 3 us, so the fast start does not
-depend on where the divided edge lies at the release.
+at ff. Every start phase locks well inside the specification's 3 us in the model. The model
+does not give the TDC word of a divided edge just after the reference's falling edge, where
+the real line reads an in-range error (signoff/pending), so the far phases rest on the model
+alone.
 
 ## Calibration failure
 
