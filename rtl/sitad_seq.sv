@@ -521,7 +521,7 @@ module sitad_seq #(
                 // Hold the integrator while the boosted loop reads full scale
                 // A fast start far from phase would otherwise wind the integrator up while the
                 // clipped error pulls the phase in, and the phase would overshoot out of the
-                // TDC's range when the boost ends. The boosted Kp alone holds up to 10 fine LSB
+                // TDC's range when the boost ends. At the reset gains the boosted Kp alone holds 10 fine LSB
                 // of frequency error at full scale, and the hold ends with the boost.
                 if (acquire && error_size == TDC_FULL) hold_integral = 1'b1;
 
