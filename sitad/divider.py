@@ -25,6 +25,9 @@ STOP_LOAD = 2e-15
 RAMP_END = 110e-12
 START = 300e-12
 STEP = 1e-12
+M_EDGE = 20e-12
+CAPTURE_READ = 1.2e-9  # the logic's input budget for the captures, from the reference edge
+SWITCH_MARGIN = 0.1e-9
 DIRECTION_STEP = 5e-12  # a count needs no finer step, and the step sets the run's CPU
 
 # Thresholds on logic waveforms, as fractions of the supply
@@ -54,22 +57,67 @@ def _pulse(high, first, frequency, edge, inverted=False):
             f"{period / 2 - edge:.6e} {period:.6e})")
 
 
+def _reference_pwl(high, edges):
+    """PWL text of a reference that crosses mid-level rising at each of edges.
+
+    Each pulse stays high for half a reference period, or for half the time to the next edge
+    where that comes sooner, so that the ckr flop sees every edge fall before the next.
+    """
+    edges = [float(edge) for edge in edges]
+    if not edges or edges[0] <= REF_EDGE or np.any(np.diff(edges) <= 4 * REF_EDGE):
+        raise ValueError("reference edges must be positive and increasing")
+    points = [(0.0, 0.0)]
+    for index, edge in enumerate(edges):
+        spacing = edges[index + 1] - edge if index + 1 < len(edges) else np.inf
+        width = min(0.5 / REFERENCE_HZ, spacing / 2)
+        points += [(edge - REF_EDGE / 2, 0.0), (edge + REF_EDGE / 2, high),
+                   (edge + width - REF_EDGE / 2, high), (edge + width + REF_EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def _ratio_levels(vdd, m, steps):
+    """Source text of each M bit, ramped up with the supply and moved at each step."""
+    times = [time for time, _ in steps]
+    if any(time <= RAMP_END for time in times) or np.any(np.diff(times) <= M_EDGE):
+        raise ValueError("M steps must follow the supply ramp in order")
+    for _, new in steps:
+        _check_m(new)
+    texts = []
+    for bit in range(4):
+        level = (m >> bit) & 1
+        points = [(0.0, 0), (10e-12, 0), (RAMP_END, level)]
+        for time, new in steps:
+            if (new >> bit) & 1 != level:
+                points += [(time, level), (time + M_EDGE, (new >> bit) & 1)]
+                level = (new >> bit) & 1
+        if len(points) == 3 and not level:
+            texts.append("0")
+        elif len(points) == 3:
+            texts.append(_ramp(vdd))
+        else:
+            texts.append("pwl(" + " ".join(f"{t:.6e} {vdd * v:g}" for t, v in points) + ")")
+    return texts
+
+
 def chain_deck(ctx, m, t_stop, f_osc=None, osc_text=None, f_ck2=None, ref_first=None,
                captures=True, raw="chain.raw", wire_scale=None, mismatch=0, initial_state=None,
-               max_step=STEP):
+               max_step=STEP, ref_edges=None, m_steps=()):
     """Deck of div2, divcount, the div and ckr flops and the five captures.
 
     The chain is clocked by one of: a PULSE osc at f_osc, osc_text (a deck fragment that
     drives node osc, such as the DCO with its supply and codes), or ck2 and ck2b sources at
-    f_ck2 with div2 left out. clk_ref runs at 250 MHz from ref_first on; without ref_first
-    it stays low. The divider supply ramps up from 0 V, so every node starts settled.
-    With initial_state the supply is on from the start and the counter flops start in
-    that state instead.
+    f_ck2 with div2 left out. clk_ref runs at 250 MHz from ref_first on, or rises at each of
+    ref_edges (see _reference_pwl); without either it stays low. M starts at m and moves to
+    each (time, m) of m_steps. The divider supply ramps up from 0 V, so every node starts
+    settled. With initial_state the supply is on from the start and the counter flops start
+    in that state instead.
     """
     if m not in M_VALUES:
         raise ValueError(f"M = {m} is outside {M_VALUES}")
     if sum(x is not None for x in (f_osc, osc_text, f_ck2)) != 1:
         raise ValueError("give exactly one of f_osc, osc_text and f_ck2")
+    if ref_first is not None and ref_edges is not None:
+        raise ValueError("give ref_first or ref_edges, not both")
     vdd = ctx.vdd
     lines = ["* Divider chain", ctx.header.rstrip("\n")]
     for name, value in (("mismatch", mismatch), ("wire_scale", spice.wire_scale(wire_scale))):
@@ -94,15 +142,16 @@ def chain_deck(ctx, m, t_stop, f_osc=None, osc_text=None, f_ck2=None, ref_first=
     lines.append("")
 
     lines.append("* Reference")
-    if ref_first is None:
-        lines.append("Vref ref_source 0 0")
-    else:
+    if ref_edges is not None:
+        lines.append(f"Vref ref_source 0 {_reference_pwl(vdd, ref_edges)}")
+    elif ref_first is not None:
         lines.append(f"Vref ref_source 0 {_pulse(vdd, ref_first, REFERENCE_HZ, REF_EDGE)}")
+    else:
+        lines.append("Vref ref_source 0 0")
     lines += [f"Rref ref_source clk_ref {REF_OHMS:g}", ""]
 
     lines.append("* Division ratio bridges")
-    for bit in range(4):
-        level = _ramp(vdd) if (m >> bit) & 1 else "0"
+    for bit, level in enumerate(_ratio_levels(vdd, m, m_steps)):
         lines += [f"Vm{bit} m{bit}_source 0 {level}", f"Rm{bit} m{bit}_source m{bit} {BRIDGE_OHMS:g}"]
     lines.append("")
 
@@ -292,12 +341,13 @@ def analyse_chain(wave, vdd, m, t_settle):
     }
 
 
-def captured_sequence(wave, vdd, t_from):
-    """Captured (state, tg) per reference rising edge after t_from, read at the falling edge.
+def captured_sequence(wave, vdd, t_from, read_after=None):
+    """Captured (state, tg) per reference rising edge after t_from, read at the falling edge
+    or read_after past the rising edge.
 
     The logic takes the captures at the next rising edge with a 1,200 ps budget, so reading
     them at the falling edge, 2 ns after the reference edge, holds them to a tighter time.
-    Each reference edge must be followed by one ckr edge before the falling edge.
+    Each reference edge must be followed by one ckr edge before the read.
     """
     time = wave["time"]
     ref_up = edges(time, _wave(wave, "clk_ref"), vdd, True)
@@ -307,9 +357,12 @@ def captured_sequence(wave, vdd, t_from):
     sequence, ref_times, ckr_delays = [], [], []
     for rise in ref_up:
         falls = ref_down[ref_down > rise]
-        if len(falls) == 0:
+        if read_after is not None:
+            read = rise + read_after
+        elif len(falls) == 0:
             break
-        read = falls[0]
+        else:
+            read = falls[0]
         clocks = ckr[(ckr > rise) & (ckr < read)]
         if len(clocks) != 1:
             raise MeasurementError(f"{len(clocks)} ckr edges after the reference edge at "
@@ -571,13 +624,93 @@ def direction_check(ctx, workdir, m=13, cycles=3, *, slow_code, fast_code, logic
     return means[0], means[1]
 
 
-def osc_frequency(wave, vdd, t_from):
-    """Mean osc frequency over its whole rising periods after t_from."""
+def osc_frequency(wave, vdd, t_from, t_to=np.inf):
+    """Mean osc frequency over its whole rising periods from t_from to t_to."""
     osc = edges(wave["time"], _wave(wave, "osc"), vdd, True)
-    osc = osc[osc > t_from]
+    osc = osc[(osc > t_from) & (osc < t_to)]
     if len(osc) < 3:
         raise MeasurementError("fewer than three osc edges to time")
     return (len(osc) - 1) / (osc[-1] - osc[0])
+
+
+def window(wave, t_stop):
+    """The waveform up to t_stop, for a figure that reads one part of a longer run."""
+    time = np.asarray(wave["time"])
+    if len(time) == 0 or not time[0] < t_stop <= time[-1]:
+        raise MeasurementError(f"{t_stop * 1e9:.3f} ns is outside the waveform")
+    keep = time <= t_stop
+    return {name: np.asarray(values)[keep] for name, values in wave.items()}
+
+
+# Direction check
+
+def direction_plan(m, f_osc, t_from, cycles=2):
+    """Reference edges and M steps that follow a run at M up to t_from with a fast case at
+    M - 1 and then a slow case at M + 1, each over cycles whole reference periods.
+
+    osc at f_osc near 2M times the reference gives M ck2 periods a reference period, so
+    the counter reads one count over M - 1 and one under M + 1. A step of M only acts at
+    a reload, so each case starts two ck2 periods after its step, when a reload that took
+    a larger old M has counted down into the new cycle, and the next step waits until the
+    case's last capture is taken. Returns the edges, the steps, each case's sign, M and
+    edges, and the time to stop the run.
+    """
+    _check_m(m)
+    if cycles < 1:
+        raise ValueError("the check needs at least one reference period a case")
+    f_osc = float(f_osc)
+    if not np.isfinite(f_osc) or f_osc <= 0:
+        raise ValueError(f"osc frequency {f_osc!r} is not positive")
+    ck2 = 2 / f_osc
+    edges, steps, cases = [], [], []
+    step = t_from
+    for sign, case_m in ((1, m - 1), (-1, m + 1)):
+        _check_m(case_m)
+        steps.append((step, case_m))
+        first = step + M_EDGE + 2 * ck2 + SWITCH_MARGIN
+        if edges:
+            first = max(first, edges[-1] + CAPTURE_READ + SWITCH_MARGIN)
+        case = [first + k / REFERENCE_HZ for k in range(cycles + 1)]
+        cases.append({"sign": sign, "m": case_m, "edges": case})
+        edges += case
+        step = case[-1] + ck2 + SWITCH_MARGIN
+    return {"ref_edges": edges, "m_steps": steps, "cases": cases,
+            "t_stop": edges[-1] + CAPTURE_READ + SWITCH_MARGIN}
+
+
+def direction_excess(wave, vdd, plan, workdir, logic=True, name="direction"):
+    """Mean count excess of each case of a direction plan from the captures of one run.
+
+    Each case's captures are read CAPTURE_READ after its reference edges. The mean of the
+    fast case must lie within 0.5 of +1 and the slow one's within 0.5 of -1. With logic
+    set, the same captures also go through the logic's own count module in Icarus, which
+    must agree. Returns the slow and the fast mean and each case's readings.
+    """
+    means, cases = {}, []
+    for case in plan["cases"]:
+        sign, m, planned = case["sign"], case["m"], np.asarray(case["edges"])
+        sequence, ref_times, _ = captured_sequence(wave, vdd, planned[0] - 2 * REF_EDGE,
+                                                   read_after=CAPTURE_READ)
+        sequence, ref_times = sequence[:len(planned)], ref_times[:len(planned)]
+        if len(sequence) != len(planned) or np.any(np.abs(ref_times - planned) > REF_EDGE):
+            raise MeasurementError(f"the captures at M = {m} do not follow the planned "
+                                   "reference edges")
+        excess = count_excess([s for s, _ in sequence], [t for _, t in sequence], m)
+        mean = float(np.mean(excess))
+        f_osc = osc_frequency(wave, vdd, planned[0], planned[-1])
+        kind = "fast" if sign > 0 else "slow"
+        print(f"divider: {kind} case at M = {m}, osc at {f_osc / 1e9:.4f} GHz, captured "
+              f"{sequence}, excess {excess}, mean {mean:+.2f}", flush=True)
+        if logic:
+            read = logic_excess(sequence, m, sign, workdir, f"{name}_{kind}")
+            print(f"divider: logic reads the same excess {read}", flush=True)
+        if np.sign(mean) != sign or abs(mean - sign) > 0.5:
+            raise MeasurementError(f"mean excess {mean:+.2f} at M = {m} with osc at "
+                                   f"{f_osc / 1e9:.4f} GHz, {sign:+d} expected")
+        means[kind] = mean
+        cases.append({"sign": sign, "m": m, "sequence": sequence, "excess": excess,
+                      "mean": mean, "osc_hz": f_osc})
+    return means["slow"], means["fast"], cases
 
 
 def divides(ctx, workdir, f_osc, m=13, cycles=40, name="div2_check"):

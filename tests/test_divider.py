@@ -28,8 +28,12 @@ def synthetic_chain(f_osc=6.5e9, m=13, start_state=5, t_end=14e-9, ref_first=2.1
                     osc_first=0.3e-9, divide=2, ck2_rise=25e-12, ck2_fall=41e-12,
                     state_delay=20e-12, div_delay=17e-12, div_fall=29e-12, ckr_delay=15e-12,
                     capture_delay=12e-12, skip_state=None, still_tg=False, extra_div=False,
-                    tc_delay=3e-12):
-    """Waveforms of an ideal chain with known delays, in the form read_raw returns."""
+                    tc_delay=3e-12, m_steps=(), ref_edges=None):
+    """Waveforms of an ideal chain with known delays, in the form read_raw returns.
+
+    M moves to each (time, m) of m_steps for the reloads after that time, and the reference
+    rises at ref_edges, each pulse high for half a period or half the way to the next edge.
+    """
     time = np.arange(0, t_end, 0.5e-12)
     period = 1 / f_osc
     osc_up = osc_first + period * np.arange(int(t_end / period) + 1)
@@ -48,7 +52,8 @@ def synthetic_chain(f_osc=6.5e9, m=13, start_state=5, t_end=14e-9, ref_first=2.1
     div = []
     for rise in ck2_up:
         reload = state == 1
-        state = m if reload else state - 1
+        ratio = ([m] + [value for when, value in m_steps if when <= rise])[-1]
+        state = ratio if reload else state - 1
         if skip_state is not None and state == skip_state:
             state -= 1
         if reload and not still_tg:
@@ -73,13 +78,17 @@ def synthetic_chain(f_osc=6.5e9, m=13, start_state=5, t_end=14e-9, ref_first=2.1
     wave["v(tg)"] = trace(time, [(t, g) for t, _, g in history[1:]], 0)
 
     # Reference, ckr and captures
-    ref_up = ref_first + REF * np.arange(int((t_end - ref_first) / REF) + 1)
-    ref = [(t, 1) for t in ref_up] + [(t + REF / 2, 0) for t in ref_up]
+    if ref_edges is None:
+        ref_up = ref_first + REF * np.arange(int((t_end - ref_first) / REF) + 1)
+    else:
+        ref_up = np.asarray(ref_edges)
+    widths = np.minimum(REF / 2, np.diff(np.append(ref_up, np.inf)) / 2)
+    ref = [(t, 1) for t in ref_up] + [(t + w, 0) for t, w in zip(ref_up, widths)]
     ckr, captures = [], []
-    for t in ref_up:
+    for t, width in zip(ref_up, widths):
         clock = ck2_down[ck2_down > t][0] + ckr_delay
         ckr.append((clock, 1))
-        later = ck2_down[ck2_down > t + REF / 2]
+        later = ck2_down[ck2_down > t + width]
         if len(later):
             ckr.append((later[0] + ckr_delay, 0))
         _, s, g = state_at(clock)
@@ -489,6 +498,159 @@ def test_direction_check_refuses_swapped_or_missing_codes(monkeypatch, tmp_path)
         divider.direction_check(FakeContext(), tmp_path, m=13, cycles=3)
     with pytest.raises(ValueError):
         divider.direction_check(FakeContext(), tmp_path, slow_code=(64, 0), fast_code=(9, 70))
+
+
+# Direction check in the divider's own run
+
+def direction_run(plan, f_osc=6.5e9, m=13, start_state=5, **options):
+    """An ideal chain run to the plan's stop with its M steps and reference edges."""
+    return synthetic_chain(f_osc=f_osc, m=m, start_state=start_state, t_end=plan["t_stop"],
+                           m_steps=plan["m_steps"], ref_edges=[2.1e-9] + plan["ref_edges"],
+                           **options)
+
+
+def test_direction_plan_steps_m_under_and_then_over():
+    print("direction_plan: M = 12 for two periods, then 14 for two, after the run at 13")
+    plan = divider.direction_plan(13, 6.5e9, 6.5e-9, cycles=2)
+    ck2 = 2 / 6.5e9
+    assert [case["m"] for case in plan["cases"]] == [12, 14]
+    assert [case["sign"] for case in plan["cases"]] == [1, -1]
+    assert [m for _, m in plan["m_steps"]] == [12, 14]
+    assert plan["m_steps"][0][0] == 6.5e-9
+    fast, slow = (np.array(case["edges"]) for case in plan["cases"])
+    assert len(fast) == len(slow) == 3
+    assert np.allclose(np.diff(fast), REF) and np.allclose(np.diff(slow), REF)
+
+    # Each case starts two ck2 periods after its step and steps after its last capture
+    assert fast[0] - 6.5e-9 == pytest.approx(divider.M_EDGE + 2 * ck2 + divider.SWITCH_MARGIN)
+    second = plan["m_steps"][1][0]
+    assert second - fast[-1] == pytest.approx(ck2 + divider.SWITCH_MARGIN)
+    assert slow[0] - second >= divider.M_EDGE + 2 * ck2
+    assert slow[0] - fast[-1] >= divider.CAPTURE_READ
+    assert plan["t_stop"] == pytest.approx(slow[-1] + divider.CAPTURE_READ + divider.SWITCH_MARGIN)
+    assert plan["ref_edges"] == list(fast) + list(slow)
+    assert len(divider.direction_plan(13, 6.5e9, 6.5e-9, cycles=3)["ref_edges"]) == 8
+
+
+def test_direction_plan_refuses_m_at_the_ends_and_garbled_input():
+    print("direction_plan: M = 11 or 14 has no step on one side, a bad frequency raises")
+    for m in (11, 14, 15):
+        with pytest.raises(ValueError):
+            divider.direction_plan(m, 6.5e9, 6.5e-9)
+    for f_osc in (0.0, -6.5e9, float("nan")):
+        with pytest.raises(ValueError):
+            divider.direction_plan(13, f_osc, 6.5e-9)
+    with pytest.raises(ValueError):
+        divider.direction_plan(13, 6.5e9, 6.5e-9, cycles=0)
+
+
+def test_chain_deck_steps_m_and_places_the_reference_edges():
+    print("chain_deck: M bits move at the plan's steps, the reference rises at its edges")
+    plan = divider.direction_plan(13, 6.5e9, 6.5e-9)
+    deck = divider.chain_deck(FakeContext(), 13, plan["t_stop"], osc_text="Xdco osc",
+                              ref_edges=[1.1e-9] + plan["ref_edges"], m_steps=plan["m_steps"])
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("Vm")}
+
+    # Read each bit's level before, between and after the steps
+    def level(name, when):
+        text = sources[name].split(None, 3)[3]
+        if text == "0":
+            return 0.0
+        numbers = [float(x.rstrip("p")) * (1e-12 if x.endswith("p") else 1)
+                   for x in re.findall(r"[-+0-9.e]+p?", text.split("(", 1)[1])]
+        times, values = numbers[0::2], numbers[1::2]
+        return float(np.interp(when, times, values))
+
+    first, second = (when for when, _ in plan["m_steps"])
+    for when, m in ((first - 1e-12, 13), (second - 1e-12, 12), (plan["t_stop"], 14)):
+        bits = [round(level(f"Vm{bit}", when) / VDD) for bit in range(4)]
+        assert sum(bit << k for k, bit in enumerate(bits)) == m
+    assert sources["Vm3"].split(None, 3)[3] == "pwl(0 0 10p 0 110p 0.7)"
+
+    # Cross mid-level at each reference edge, falling early only before a close edge
+    text = re.search(r"^Vref ref_source 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    times, values = np.array(text[0::2], float), np.array(text[1::2], float)
+    grid = np.arange(0, plan["t_stop"], 0.5e-12)
+    wave = np.interp(grid, times, values)
+    rises = divider.edges(grid, wave, VDD, True)
+    falls = divider.edges(grid, wave, VDD, False)
+    assert np.allclose(rises, [1.1e-9] + plan["ref_edges"], atol=1e-13)
+    gap = plan["cases"][1]["edges"][0] - plan["cases"][0]["edges"][-1]
+    assert falls[0] - rises[0] == pytest.approx(REF / 2, abs=1e-13)
+    assert falls[3] - rises[3] == pytest.approx(gap / 2, abs=1e-13)
+    with pytest.raises(ValueError):
+        divider.chain_deck(FakeContext(), 13, 10e-9, osc_text="x", ref_first=1e-9,
+                           ref_edges=[1e-9])
+    with pytest.raises(ValueError):
+        divider.chain_deck(FakeContext(), 13, 10e-9, osc_text="x", m_steps=[(50e-12, 12)])
+    with pytest.raises(ValueError):
+        divider.chain_deck(FakeContext(), 13, 10e-9, osc_text="x", m_steps=[(5e-9, 15)])
+    with pytest.raises(ValueError):
+        divider.chain_deck(FakeContext(), 13, 10e-9, osc_text="x", ref_edges=[3e-9, 2e-9])
+
+
+def test_direction_excess_reads_fast_and_then_slow(tmp_path):
+    print("direction_excess: 13 counts a period read +1 at M = 12 and -1 at M = 14")
+    plan = divider.direction_plan(13, 6.5e9, 6.5e-9)
+    for start in (1, 5, 13):
+        wave, _ = direction_run(plan, start_state=start)
+        slow, fast, cases = divider.direction_excess(wave, VDD, plan, tmp_path, logic=False)
+        assert (slow, fast) == (-1.0, 1.0)
+        assert [case["excess"] for case in cases] == [[1, 1], [-1, -1]]
+        assert cases[0]["osc_hz"] == pytest.approx(6.5e9, rel=1e-6)
+    slow, fast, _ = divider.direction_excess(wave, VDD, plan, tmp_path, logic=True)
+    assert (slow, fast) == (-1.0, 1.0)
+
+
+def test_direction_excess_follows_the_m_steps_of_the_run(tmp_path):
+    print("direction_excess: a run whose M stays at 13 or moves the other way fails")
+    plan = divider.direction_plan(13, 6.5e9, 6.5e-9)
+    steady, _ = synthetic_chain(t_end=plan["t_stop"], ref_edges=[2.1e-9] + plan["ref_edges"])
+    with pytest.raises(divider.MeasurementError):
+        divider.direction_excess(steady, VDD, plan, tmp_path, logic=False)
+    swapped = {**plan, "m_steps": [(when, 26 - m) for when, m in plan["m_steps"]]}
+    wave, _ = direction_run(swapped)
+    with pytest.raises((divider.MeasurementError, ValueError)):
+        divider.direction_excess(wave, VDD, plan, tmp_path, logic=False)
+
+
+def test_direction_excess_reads_a_slip_half_a_count_off(tmp_path):
+    print("direction_excess: an osc 1.5% slow slips one count in the fast case")
+    plan = divider.direction_plan(13, 6.5e9, 6.5e-9)
+    wave, _ = direction_run(plan, f_osc=6.4e9)
+    slow, fast, cases = divider.direction_excess(wave, VDD, plan, tmp_path, logic=False)
+    assert sorted([slow, fast]) != [-1.0, 1.0]
+    assert min(abs(slow + 1), abs(fast - 1)) == 0.0
+    assert max(abs(slow + 1), abs(fast - 1)) == 0.5
+    with pytest.raises(divider.MeasurementError):
+        wave, _ = direction_run(plan, f_osc=6.0e9)
+        divider.direction_excess(wave, VDD, plan, tmp_path, logic=False)
+
+
+def test_direction_excess_refuses_missing_captures_and_waveforms(tmp_path):
+    print("direction_excess: a run that stops early or lacks a capture fails")
+    plan = divider.direction_plan(13, 6.5e9, 6.5e-9)
+    wave, _ = direction_run(plan)
+    short = divider.window(wave, plan["cases"][1]["edges"][-1] + 0.5e-9)
+    with pytest.raises(divider.MeasurementError):
+        divider.direction_excess(short, VDD, plan, tmp_path, logic=False)
+    missing = {name: values for name, values in wave.items() if name != "v(cq2)"}
+    with pytest.raises(divider.MeasurementError):
+        divider.direction_excess(missing, VDD, plan, tmp_path, logic=False)
+    early = {**plan, "cases": [{**case, "edges": [t - 1e-9 for t in case["edges"]]}
+                               for case in plan["cases"]]}
+    with pytest.raises(divider.MeasurementError):
+        divider.direction_excess(wave, VDD, early, tmp_path, logic=False)
+
+
+def test_window_keeps_the_run_up_to_its_stop():
+    print("window: the waveform up to a time inside it, a time outside raises")
+    wave, _ = synthetic_chain(t_end=3e-9)
+    part = divider.window(wave, 2e-9)
+    assert part["time"][-1] <= 2e-9 < part["time"][-1] + 1e-12
+    assert set(part) == set(wave) and len(part["v(ck2)"]) == len(part["time"])
+    with pytest.raises(divider.MeasurementError):
+        divider.window(wave, 5e-9)
 
 
 def test_osc_frequency_known_and_garbled():
