@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sitad import cosim_map, dco, spice
+from sitad import cosim_map, spice
 from sitad.measure import MeasurementError, checked
 
 REFERENCE_HZ = 250e6
@@ -28,7 +28,6 @@ STEP = 1e-12
 M_EDGE = 20e-12
 CAPTURE_READ = 1.2e-9  # the logic's input budget for the captures, from the reference edge
 SWITCH_MARGIN = 0.1e-9
-DIRECTION_STEP = 5e-12  # a count needs no finer step, and the step sets the run's CPU
 
 # Thresholds on logic waveforms, as fractions of the supply
 LOW, HIGH = 0.3, 0.7
@@ -578,50 +577,6 @@ def measure(ctx, workdir, f_osc, m, cycles=3, osc_text=None, name="divider"):
     print(f"divider: delay {result['delay_ps']:.1f} ps, ck2 delay {result['ck2_delay_ps']:.1f} ps, "
           f"s_lock {result['s_lock']}, sequence {sequence}, {cpu:.0f} s CPU", flush=True)
     return result
-
-
-def direction_check(ctx, workdir, m=13, cycles=3, *, slow_code, fast_code, logic=True,
-                    max_step=DIRECTION_STEP):
-    """Count excess with the DCO held at a slow and at a fast code, near 2M - 2 and 2M + 2
-    times 250 MHz.
-
-    osc comes from the DCO with its output buffer and the chain's own divide-by-2, as in
-    the core. Returns the mean excess per reference period of the slow and the fast case,
-    which must be -1 and +1 within 0.5. With logic set, the same captures also go through
-    the logic's own counter module in Icarus, which must agree.
-    """
-    _check_m(m)
-    if cycles < 1:
-        raise ValueError("the check needs at least one reference period")
-    workdir = Path(workdir)
-    means = []
-    for sign, code in ((-1, slow_code), (1, fast_code)):
-        band, fine = code
-        f_ck2 = (m + sign) * REFERENCE_HZ
-        ref_first = _settle_time(f_ck2) + 0.37e-9
-        t_stop = ref_first + (cycles + 0.5) / REFERENCE_HZ + 0.1e-9
-        name = f"direction_{'fast' if sign > 0 else 'slow'}"
-        deck = chain_deck(ctx, m, t_stop, osc_text=dco.fixed_code_text(band, fine),
-                          ref_first=ref_first, raw=f"{name}.raw", max_step=max_step)
-        print(f"divider: direction check with the DCO at band {band} fine {fine}, M = {m}",
-              flush=True)
-        wave, cpu = _run(ctx, workdir, name, deck)
-        f_osc = osc_frequency(wave, ctx.vdd, ref_first)
-        sequence, _, _ = captured_sequence(wave, ctx.vdd, ref_first - 0.1e-9)
-        if len(sequence) != cycles + 1:
-            raise MeasurementError(f"{len(sequence)} captures, {cycles + 1} expected")
-        excess = count_excess([s for s, _ in sequence], [t for _, t in sequence], m)
-        mean = float(np.mean(excess))
-        print(f"divider: osc at {f_osc / 1e9:.3f} GHz, captured {sequence}", flush=True)
-        print(f"divider: excess {excess}, mean {mean:+.2f}, {cpu:.0f} s CPU", flush=True)
-        if logic:
-            read = logic_excess(sequence, m, sign, workdir, name)
-            print(f"divider: logic reads the same excess {read}", flush=True)
-        if np.sign(mean) != sign or abs(mean - sign) > 0.5:
-            raise MeasurementError(f"mean excess {mean:+.2f} with osc at {f_osc / 1e9:.3f} GHz, "
-                                   f"{sign:+d} expected")
-        means.append(mean)
-    return means[0], means[1]
 
 
 def osc_frequency(wave, vdd, t_from, t_to=np.inf):

@@ -80,11 +80,11 @@ MAX_STEP_PS = 3.0
 SETTLING_MAX_STEP_PS = 6.0
 TOO_SMALL = re.compile(r"(?i)timestep too small")
 
-# The direction check runs the counter two steps of N either side of 2M times the reference.
-# Its codes put the DCO within 8 MHz of each target (6.000 to 6.008 and 7.001 to 7.002 GHz at
-# tt, ss and ff), so a period's count slips by one at most once in 60 periods. Two periods
-# then show the direction as surely as three, and a slip reads 0.5 off the mean.
-DIRECTION_HZ = ((2 * M - 2) * REFERENCE_HZ, (2 * M + 2) * REFERENCE_HZ)
+# The direction check goes on in the divider run at the preset code, about 6.5 GHz or 13 ck2
+# periods a reference period, with M = 12 and then M = 14, so that the counter runs one count
+# fast and then one count slow against the logic's M. The osc read 6.494 to 6.501 GHz over the
+# cases at tt, ss and ff, a drift of under 0.03 of a count over two periods, and a slip at
+# either end of a case reads 0.5 off its mean.
 DIRECTION_CYCLES = 2
 
 
@@ -164,44 +164,7 @@ def measure_dco(ctx, workdir):
     return {"params": params, "band": band, "fine": fine, "lsb_hz": lsb,
             "band_step_lsb": step / lsb, "residual_hz": residual,
             "frequency_hz": 1 / behavioural.dco_period(params, band, fine),
-            "coarse": {"bands": bands, "fine": MID_FINE, "frequencies_hz": list(freqs)},
             "measured": {"codes": list(measured), "frequencies_hz": list(measured.values())}}
-
-
-def direction_codes(bands, frequencies, fine, targets=DIRECTION_HZ, band_step_lsb=None):
-    """DCO codes (slow_code, fast_code) nearest the direction check's two frequencies.
-
-    The period is close to linear in band, so the position of each target is interpolated
-    in period between the swept bands and rounded to a band at the sweep's fine code. With
-    band_step_lsb, the fraction of a band left over moves the fine code, so the DCO lands
-    within a few fine LSB of the target rather than up to half a band away.
-    """
-    bands = [behavioural._integer("band", band, 0, 63) for band in bands]
-    fine = behavioural._integer("fine", fine, 0, 96)
-    frequencies = [behavioural._number("frequency", f) for f in frequencies]
-    if band_step_lsb is not None and not behavioural._number("band step", band_step_lsb) > 0:
-        raise ValueError(f"a band step of {band_step_lsb} fine LSB is not positive")
-    if len(bands) != len(frequencies) or len(bands) < 2:
-        raise ValueError(f"{len(bands)} bands against {len(frequencies)} frequencies")
-    order = np.argsort(bands)
-    bands = np.asarray(bands)[order]
-    periods = 1 / np.asarray(frequencies)[order]
-    if np.any(np.diff(bands) <= 0) or np.any(np.diff(periods) <= 0):
-        raise ValueError("the period must grow with the band over distinct bands")
-    codes = []
-    for target in targets:
-        if not periods[0] <= 1 / target <= periods[-1]:
-            raise ValueError(f"{target / 1e9:.3f} GHz lies outside the sweep, "
-                             f"{1e-9 / periods[-1]:.3f} to {1e-9 / periods[0]:.3f} GHz")
-        position = float(np.interp(1 / target, periods, bands))
-        band = int(round(position))
-        code = fine
-        if band_step_lsb is not None:
-            code = int(round(fine + (position - band) * band_step_lsb))
-            if not 0 <= code <= 96:
-                raise ValueError(f"{target / 1e9:.3f} GHz needs fine code {code} at band {band}")
-        codes.append((band, code))
-    return {"slow_code": codes[0], "fast_code": codes[1]}
 
 
 def edge_points(start, duration, points, rising, vdd):
@@ -286,24 +249,34 @@ write flop.raw i(vlow) i(vhigh) v(ck2) v(div)
     return {"ckr_farad": farad, "flop_ps": delay, "cpu_s": cpu}
 
 
-def measure_divider(ctx, workdir, fit):
-    """Edge timing of the transistor chain run from the DCO at the preset code."""
+def measure_divider(ctx, workdir, fit, direction=True):
+    """Edge timing of the transistor chain run from the DCO at the preset code.
+
+    With direction set, the same run goes on with M one step either side of 13 for the
+    direction check (divider.direction_plan), and the timing is read before the first step.
+    """
     workdir = Path(workdir)
     period = 1 / fit["frequency_hz"]
-    t_stop = SETTLED_AFTER + (2 * M + 8) * period + 0.3e-9
-    deck = divider.chain_deck(ctx, M, t_stop, osc_text=dco.fixed_code_text(fit["band"], fit["fine"]),
-                              ref_first=SETTLED_AFTER + 0.1e-9, raw="chain.raw")
+    fitted = SETTLED_AFTER + (2 * M + 8) * period + 0.3e-9
+    plan = {"ref_edges": [], "m_steps": (), "t_stop": fitted}
+    if direction:
+        plan = divider.direction_plan(M, fit["frequency_hz"], fitted, cycles=DIRECTION_CYCLES)
 
     # Run the chain at the loop's own time-step limit, as the DCO fit does, so that the
     # settling run's dividers are fitted to the same discretised circuit
-    deck, count = re.subn(r"^(\.tran \S+ \S+ 0 )\S+( uic)$", rf"\g<1>{MAX_STEP_PS:g}p\2", deck,
-                          flags=re.M)
-    if count != 1:
-        raise LoopError("the chain deck has no single .tran line to set its step")
+    deck = divider.chain_deck(ctx, M, plan["t_stop"],
+                              osc_text=dco.fixed_code_text(fit["band"], fit["fine"]),
+                              ref_edges=[SETTLED_AFTER + 0.1e-9] + plan["ref_edges"],
+                              m_steps=plan["m_steps"], raw="chain.raw",
+                              max_step=MAX_STEP_PS * 1e-12)
+    steps = f", M = {M - 1} and then {M + 1} from {fitted * 1e9:.2f} ns" if direction else ""
     say(f"divider: chain from the DCO at band {fit['band']} fine {fit['fine']}, "
-        f"{t_stop * 1e9:.1f} ns")
+        f"{plan['t_stop'] * 1e9:.1f} ns{steps}")
     _, cpu = spice.run(deck, workdir, "chain")
-    wave = spice.read_raw(workdir / "chain.raw")
+    whole = spice.read_raw(workdir / "chain.raw")
+    wave = divider.window(whole, fitted)
+
+    # Fit the timing at M = 13
     timing = behavioural.chain_timing(wave, ctx.vdd, SETTLED_AFTER)
     after_reload = divider.edges(wave["time"], wave["v(div)"], ctx.vdd, True)
     counted = divider.counter_states(wave, ctx.vdd, M, after_reload[after_reload > SETTLED_AFTER][0])
@@ -311,8 +284,16 @@ def measure_divider(ctx, workdir, fit):
     say(f"divider: delay {timing['delay']:.1f} ps, ck2 {timing['ck2_rise']:.1f} ps up and "
         f"{timing['ck2_fall']:.1f} ps down, tc {timing['tc_rise']:.1f} and "
         f"{timing['tc_fall']:.1f} ps, flop {timing['flop']:.1f} ps, s_lock {s_lock}, "
-        f"{len(counted[1])} counts, {cpu:.0f} s CPU")
-    return {"timing": timing, "delay_ps": timing["delay"], "s_lock": s_lock, "cpu_s": cpu}
+        f"{len(counted[1])} counts")
+    result = {"timing": timing, "delay_ps": timing["delay"], "s_lock": s_lock, "cpu_s": cpu,
+              "simulated_s": float(whole["time"][-1])}
+
+    # Read the direction cases
+    if direction:
+        slow, fast, cases = divider.direction_excess(whole, ctx.vdd, plan, workdir)
+        result.update({"direction": (slow, fast), "direction_cases": cases})
+    say(f"divider: run of {result['simulated_s'] * 1e9:.2f} ns simulated, {cpu:.0f} s CPU")
+    return result
 
 
 def measure_blocks(ctx, workdir):
@@ -325,17 +306,9 @@ def measure_blocks(ctx, workdir):
     costs["tdc"] = cpu_since(start)
     start = cpu_now()
     result["divider"] = measure_divider(ctx, workdir / "divider", result["dco"])
+    result["direction"] = result["divider"]["direction"]
     result["flop"] = flop_bench(ctx, workdir / "divider", result["divider"]["timing"])
     costs["divider"] = cpu_since(start)
-    start = cpu_now()
-    fit = result["dco"]
-    codes = direction_codes(fit["coarse"]["bands"], fit["coarse"]["frequencies_hz"],
-                            fit["coarse"]["fine"], band_step_lsb=fit["band_step_lsb"])
-    result["direction_codes"] = codes
-    result["direction"] = divider.direction_check(ctx, workdir / "direction", m=M,
-                                                  cycles=DIRECTION_CYCLES,
-                                                  max_step=MAX_STEP_PS * 1e-12, **codes)
-    costs["direction"] = cpu_since(start)
     result["cpu"] = costs
     return result
 
@@ -1069,7 +1042,6 @@ def two_run(ctx, workdir):
     blocks = measure_blocks(ctx, workdir)
     fit, tdc_result, div = blocks["dco"], blocks["tdc"], blocks["divider"]
     slow, fast = blocks["direction"]
-    codes = blocks["direction_codes"]
     band, fine = fit["band"], fit["fine"]
 
     # Settling run on the behavioural oscillator and dividers, beside the transistor run
@@ -1189,8 +1161,7 @@ def two_run(ctx, workdir):
     report("s_lock", div["s_lock"])
     report("count_excess_slow", slow)
     report("count_excess_fast", fast)
-    note(f"direction codes from the coarse sweep: slow {codes['slow_code']}, "
-         f"fast {codes['fast_code']}")
+    note(f"count excess: the divider run at the preset code with M = {M - 1} and then {M + 1}")
     for name, value in blocks["cpu"].items():
         report(f"{name}_cpu_s", value)
     report("wall_s", time.time() - start_wall)
@@ -1208,7 +1179,7 @@ def full_run(ctx, workdir):
     start_cpu, start_wall = cpu_now(), time.time()
     fit = measure_dco(ctx, workdir / "dco")
     tdc_result = tdc.measure(ctx, workdir / "tdc", maxstep_ps=MAX_STEP_PS)
-    div = measure_divider(ctx, workdir / "divider", fit)
+    div = measure_divider(ctx, workdir / "divider", fit, direction=False)
     flop = flop_bench(ctx, workdir / "divider", div["timing"])
     plan = run_plan(float(behavioural.dco_period(fit["params"], fit["band"], fit["fine"])),
                     flop["flop_ps"], FULL_LATE, FULL_CYCLES)
@@ -1278,7 +1249,7 @@ def seed_run(ctx, workdir, seed):
     start_cpu, start_wall = cpu_now(), time.time()
     fit = measure_dco(ctx, workdir / "dco")
     tdc_result = tdc.measure(ctx, workdir / "tdc", maxstep_ps=MAX_STEP_PS, mismatch=1, seed=seed)
-    div = measure_divider(ctx, workdir / "divider", fit)
+    div = measure_divider(ctx, workdir / "divider", fit, direction=False)
     flop = flop_bench(ctx, workdir / "divider", div["timing"])
     params, ring = settling_params({"dco": fit, "divider": div, "flop": flop})
     band, fine = fit["band"], fit["fine"]

@@ -8,7 +8,7 @@ import pytest
 
 from model import agreement
 from sitad import behavioural as bh
-from sitad import dco, loop, spice
+from sitad import dco, divider, loop, spice
 
 PS = 1e-12
 FIT = {"t0": 153.8e-12, "tb": 3.47e-12, "tx": 0.092e-12, "txx": -0.00001e-12,
@@ -153,68 +153,78 @@ def test_coarse_spans_refuse_garbled_bands(known):
         loop.coarse_spans(known, [(32, 48)], 0.3, 1.6, 3)
 
 
-# Direction codes
+# Divider run and direction check
 
-BANDS = [0, 16, 32, 48, 63]
-
-
-def linear_sweep(slope=3.6e-12, start=85e-12):
-    return [1 / (start + slope * band) for band in BANDS]
-
-
-def test_direction_codes_interpolate_the_period_in_band():
-    print("picking the direction codes from a linear sweep")
-    codes = loop.direction_codes(BANDS, linear_sweep(), 48)
-    # 6.0 GHz is 166.67 ps, band 22.69; 7.0 GHz is 142.86 ps, band 16.07
-    assert codes == {"slow_code": (23, 48), "fast_code": (16, 48)}
-    assert codes["slow_code"][0] > codes["fast_code"][0]
+class ChainContext:
+    corner = "tt"
+    vdd = 0.7
+    header = "* tt\n.param vdd=0.7\n.param cscale=1.0\n"
+    netlist = ".include divcount.sp\n"
 
 
-def test_direction_codes_split_the_band_with_the_fine_code():
-    print("picking the direction codes with the fine code taking the part of a band")
-    step = 36.0
+def fake_chain(monkeypatch, f_osc=6.5e9):
+    """Stand in for ngspice with an ideal chain that follows the plan of the deck's stop."""
+    from test_divider import synthetic_chain
 
-    def period(band, fine):
-        return 85e-12 + 3.6e-12 * (band + (fine - 48) / step)
+    decks = []
+    fitted = loop.SETTLED_AFTER + (2 * loop.M + 8) / f_osc + 0.3e-9
+    plan = divider.direction_plan(loop.M, f_osc, fitted, cycles=loop.DIRECTION_CYCLES)
 
-    codes = loop.direction_codes(BANDS, [1 / period(band, 48) for band in BANDS], 48,
-                                 band_step_lsb=step)
-    # 6.0 GHz sits at band 22.69, so band 23 less 0.31 of a band, 11 LSB; 7.0 GHz at 16.07
-    assert codes == {"slow_code": (23, 37), "fast_code": (16, 51)}
-    # Half a fine LSB is 0.05 ps of a 143 to 167 ps period
-    for name, target in zip(("slow_code", "fast_code"), loop.DIRECTION_HZ):
-        assert 1 / period(*codes[name]) == pytest.approx(target, rel=3.6e-4)
-    rounded = loop.direction_codes(BANDS, [1 / period(band, 48) for band in BANDS], 48)
-    assert 1 / period(*rounded["slow_code"]) == pytest.approx(6.0e9 * 0.9933, rel=1e-3)
-    with pytest.raises(ValueError):
-        loop.direction_codes(BANDS, linear_sweep(), 48, band_step_lsb=0.0)
-    with pytest.raises(ValueError):
-        loop.direction_codes(BANDS, linear_sweep(), 48, band_step_lsb=float("nan"))
-    with pytest.raises(ValueError):
-        loop.direction_codes(BANDS, linear_sweep(), 2, band_step_lsb=36.0)
+    def run(deck, workdir, name):
+        decks.append(deck)
+        return "", 7.0
 
+    def read_raw(path):
+        stop = float(re.search(r"^\.tran 1p (\S+) ", decks[-1], re.M).group(1))
+        steps = plan["m_steps"] if stop > fitted + 1e-12 else ()
+        edges = [loop.SETTLED_AFTER + 0.1e-9] + (plan["ref_edges"] if steps else [])
+        wave, _ = synthetic_chain(f_osc=f_osc, t_end=stop + 1e-12, osc_first=0.01e-9,
+                                  m_steps=steps, ref_edges=edges)
+        return wave
 
-def test_direction_codes_do_not_depend_on_the_sweep_order():
-    print("picking the direction codes from a reversed sweep")
-    forward = loop.direction_codes(BANDS, linear_sweep(), 48)
-    backward = loop.direction_codes(BANDS[::-1], linear_sweep()[::-1], 48)
-    assert forward == backward
-    assert loop.direction_codes(BANDS, linear_sweep(), 48, band_step_lsb=36.0) == \
-        loop.direction_codes(BANDS[::-1], linear_sweep()[::-1], 48, band_step_lsb=36.0)
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop.spice, "read_raw", read_raw)
+    return decks, plan, fitted
 
 
-@pytest.mark.parametrize("bands, freqs, fine", [
-    (BANDS, linear_sweep(slope=0.5e-12), 48),           # 6.0 GHz lies beyond band 63
-    (BANDS, linear_sweep()[::-1], 48),                  # frequency rises with the band
-    (BANDS[:4], linear_sweep(), 48),                    # lengths differ
-    (BANDS, linear_sweep()[:4] + [float("nan")], 48),   # garbled frequency
-    (BANDS, linear_sweep(), 97),                        # no such fine code
-    ([0, 16, 16, 48, 63], linear_sweep(), 48),          # a band twice
-])
-def test_direction_codes_refuse_garbled_sweeps(bands, freqs, fine):
-    print("picking the direction codes from a garbled sweep")
-    with pytest.raises(ValueError):
-        loop.direction_codes(bands, freqs, fine)
+def test_divider_run_goes_on_to_the_direction_cases(monkeypatch, tmp_path):
+    print("divider run: timing at M = 13, then +1 at M = 12 and -1 at M = 14 in the same run")
+    decks, plan, fitted = fake_chain(monkeypatch)
+    fit = {"band": 19, "fine": 34, "frequency_hz": 6.5e9}
+    result = loop.measure_divider(ChainContext(), tmp_path, fit)
+    assert len(decks) == 1
+    assert result["direction"] == (-1.0, 1.0)
+    assert [case["m"] for case in result["direction_cases"]] == [12, 14]
+    assert result["s_lock"] == 13 and result["timing"]["flop"] == pytest.approx(17.0)
+    assert result["simulated_s"] == pytest.approx(plan["t_stop"], abs=2e-12)
+    assert result["cpu_s"] == 7.0
+
+    # One DCO at the preset code, the loop's 3 ps limit, M stepped after the fitted part
+    deck = decks[0]
+    assert deck.count("Xdco vdd_dco 0 ") == 1 and "* DCO at band 19 fine 34" in deck
+    assert re.search(r"^\.tran 1p \S+ 0 3e-12 uic$", deck, re.M)
+    assert re.search(r"^Vm0 m0_source 0 pwl\(.* {:.6e} 0\.7 {:.6e} 0\)".format(
+        fitted, fitted + divider.M_EDGE), deck, re.M)
+    assert "Vref ref_source 0 pwl(" in deck
+
+
+def test_divider_run_alone_stops_after_the_fitted_part(monkeypatch, tmp_path):
+    print("divider run without the direction check: M = 13 throughout, one reference edge")
+    decks, _, fitted = fake_chain(monkeypatch)
+    fit = {"band": 19, "fine": 34, "frequency_hz": 6.5e9}
+    result = loop.measure_divider(ChainContext(), tmp_path, fit, direction=False)
+    assert "direction" not in result and result["s_lock"] == 13
+    assert result["simulated_s"] == pytest.approx(fitted, abs=2e-12)
+    assert not re.search(r"^Vm\d .*pwl\(.*pwl", decks[0], re.M)
+    assert "Vm0 m0_source 0 pwl(0 0 10p 0 110p 0.7)" in decks[0]
+
+
+def test_divider_run_fails_when_a_case_reads_the_wrong_way(monkeypatch, tmp_path):
+    print("divider run: a DCO at 6.0 GHz leaves the fast case at 0, which fails")
+    fake_chain(monkeypatch, f_osc=6.0e9)
+    fit = {"band": 19, "fine": 34, "frequency_hz": 6.0e9}
+    with pytest.raises(divider.MeasurementError):
+        loop.measure_divider(ChainContext(), tmp_path, fit)
 
 
 # Step response
