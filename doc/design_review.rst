@@ -134,8 +134,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - high
      - The state sequence is fixed (M, M-1, ..., 1, reload at the edge after 1, tg toggling at
        the reload) and the logic's excess and phase formulas are written for it.
-     - loop bench direction check (transistor divider at 6.0 and 7.0 GHz, captures through the
-       logic's own count module in Icarus, figures count_excess_slow and count_excess_fast,
+     - loop bench direction check (transistor divider from the DCO at 6.5 GHz with M = 12 and
+       M = 14, captures through the logic's own count module in Icarus, figures
+       count_excess_fast and count_excess_slow,
        held by the project's rows counter_direction_slow and counter_direction_fast at every
        corner); tests/rtl/tb_count.sv
      - run

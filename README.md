@@ -26,15 +26,20 @@ layout parasitics. No block is drawn, so no figure comes from an extracted layou
 behind the rows are these:
 
 - The **loop bench** (sitad/loop.py) measures the DCO, TDC and divider at its corner and then
-  runs two loop runs side by side. The settling run has the DCO, div2, divcount and the flops
-  that capture the counter behavioural, fitted to the block runs, with ref_buffer, the TDC and
-  the divided edge's retime_ff on transistors. It starts from a fast start a quarter of a TDC
-  step into code 10 and ends five cycles and a short tail after lock rises, and the static
-  phase error is read over its last ten cycles (five before the rise, inside the 32 in-window
-  cycles that raise lock, and five after). The transistor run has every block on transistors for 10
+  runs two loop runs side by side. Its divider run, with the DCO at the preset code for
+  6.5 GHz (13 ck2 periods a reference period), goes on past the part that fits the dividers
+  with M = 12 for two reference periods and then M = 14 for two more. The captured states,
+  read 1.2 ns after each reference edge and passed through the logic's own count module in
+  Icarus, give the counter-direction rows, a mean excess of +1 with the DCO fast for M and -1
+  with it slow. The settling run has the DCO, div2, divcount and the flops that capture the
+  counter behavioural, fitted to the block runs, with ref_buffer, the TDC and the divided
+  edge's retime_ff on transistors. It starts from a fast start a quarter of a TDC step into
+  code 10 and ends five cycles and a short tail after lock rises, and the static phase error
+  is read over its last ten cycles (five before the rise, inside the 32 in-window cycles that
+  raise lock, and five after). The transistor run has every block on transistors for 10
   reference edges from reset release and a phase step of about five TDC steps. It gives the
-  count and correction checks, the power and the spur, and the model is run from its start for
-  model_error_pct.
+  count and correction checks, the power and the spur, and the model is run from its start
+  for model_error_pct.
 - The **model bench** (sitad/model_bench.py) measures the DCO with its real loads at the
   corner and at 0 and 105 °C (the extremes and the carries directly, the rest from a fitted
   curve whose residual it prints), and the TDC and divider at both temperature ends. It then
@@ -81,6 +86,10 @@ Runs:
 - **wire**: the wire_scale 2 run of `make wire-report` (its signoff command, on 4df30ac,
   2026-12-22), every row again with every wire load doubled, set beside the CI run of fdd9d82 by
   `make wire-doc` (doc/wire_load_report.md).
+- **direction**: the loop bench's DCO fit and divider run alone (`measure_dco` and
+  `measure_divider` in sitad/loop.py) on the code of b569b29 at tt, ss and ff, 2026-12-22,
+  and at tt the divider run and the two-run direction check of f0b2d2b beside it for the CPU
+  comparison.
 - **release**: `signoff run signoff/sitad.toml --release` on a clone of 1e542d4, 2026-12-21,
   1,778 s of wall time. It ended SIGNOFF FAIL: spec passed 26 of 30 items, and the four that
   failed are model_agreement at ss (23.6%) and the three flow rows, which have no bench in the
@@ -148,6 +157,14 @@ its limit cycle inside code 8, and doc/failures.md gives the comparison. The sam
 cost more CPU on some runs of this machine than on others: one fixed DCO deck took 6.4 s alone
 at midday and 10.4 to 12.1 s later the same day with the machine half idle. An earlier CI run
 before the direction check read two periods again and before the new rows took 8,616 s.
+
+The direction check has since moved into the divider run, and no CI run has covered that yet.
+In the direction runs at tt, side by side, the divider run took 127.0 s of CPU for 25.9 ns
+simulated, against 29.8 s for the 6.5 ns divider run and 129.8 s for the two direction runs
+of 13.4 and 13.1 ns before, so about 33 s of the check's 130 s is saved a corner here. The
+saving is bounded because each case needs two whole reference periods at the 3 ps limit, 16
+of the 19.3 ns that the check adds to the divider run. At ss and ff the divider run took 137.6
+and 126.4 s.
 
 The logic through the stock flow (`make flow`, 2026-12-22) is routed with no violation and
 meets setup and hold at both corners: +63.0 ps of setup slack at the slow corner and +191.1 ps

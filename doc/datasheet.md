@@ -122,6 +122,7 @@ Nothing below includes mismatch, except the TDC under mismatch.
 | TDC code 8 boundaries (ps, stop after start) | -5.40, +5.68 | -7.64, +8.84 | -3.85, +3.87 | CI (loop bench) |
 | TDC step at 0 and 105 °C (ps) | 10.78, 11.69 | 15.24, 16.50 | 7.81, 8.47 | CI (model bench) |
 | Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
+| Count excess read by the logic, DCO at the preset code, mean of two reference periods at M = 12 and at M = 14 | +1, -1 | +1, -1 | +1, -1 | direction |
 | Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
 | Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.57 | 6.68 | 2.67 | CI |
 | Static phase error magnitude past the boost, at the tracking gains (model on the corner's TDC code edges, ps) | 2.33 | 7.22 | 2.31 | CI (model bench) |
