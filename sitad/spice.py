@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -171,13 +172,211 @@ def take_slot(folder=None, count=None, poll=0.2):
         time.sleep(poll)
 
 
+# Counted work
+# A run's work is its time points times its BSIM-CMG devices, which sets most of its CPU and,
+# unlike seconds, does not move with the load on the host.
+
+ANALYSES = {"ac", "dc", "disto", "noise", "op", "pz", "resume", "run", "sens", "sp", "tf", "tran"}
+READING = "rusage accept"
+ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\S*)\s*$")
+ACCEPTED = re.compile(r"Accepted timepoints\s*=\s*(\S*)\s*$")
+
+
+def with_readings(deck):
+    """The deck with ngspice's count of accepted time points printed after every analysis.
+
+    .option acct prints the count once at the end of a deck without a control section, but
+    not in one, so a control section gets a rusage reading after each analysis command. reset
+    clears the count, so a reading follows each reset too.
+    """
+    lines, control, found = [], False, False
+    for line in deck.splitlines():
+        lines.append(line)
+        word = line.split()[0].lower() if line.strip() else ""
+        if word == ".control":
+            control = found = True
+        elif word == ".endc":
+            control = False
+        elif control and (word in ANALYSES or word == "reset"):
+            lines.append(READING)
+    if not found:
+        ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+        lines.insert(ends[-1] if ends else len(lines), ".option acct")
+    return "\n".join(lines) + "\n"
+
+
+def _count(text, what):
+    try:
+        value = int(text)
+    except ValueError:
+        raise SimulationError(f"the log gives {what} as {text!r}") from None
+    if value < 0:
+        raise SimulationError(f"the log gives {value} {what}")
+    return value
+
+
+def time_points(log_text):
+    """Points a run computed: the accepted time points of its transients, and the data rows
+    of every other analysis (an operating point, each frequency of a .noise).
+
+    Each analysis is followed by a reading of the accepted points, which grows from one
+    reading to the next over a transient and starts again from zero after a reset. A log with
+    no reading, with an analysis after the last reading, or with no point raises.
+    """
+    points, rows, last, readings = 0, [], 0, 0
+    for line in log_text.splitlines():
+        line = line.strip()
+        if line.startswith("No. of Data Rows"):
+            match = ROWS.match(line)
+            rows.append(_count(match.group(1) if match else line, "data rows"))
+        elif line.startswith("Accepted timepoints"):
+            match = ACCEPTED.match(line)
+            value = _count(match.group(1) if match else line, "accepted time points")
+            accepted = value - last if value >= last else value
+            points += accepted if accepted else sum(rows)
+            last, rows, readings = value, [], readings + 1
+    if readings == 0:
+        raise SimulationError("the log gives no count of accepted time points")
+    if rows:
+        raise SimulationError("an analysis ends after the last count of accepted time points")
+    if points == 0:
+        raise SimulationError("the log gives no time point")
+    return points
+
+
+def _cards(text, folder, top, seen):
+    """Logical netlist lines in lower case, includes read in, comments and control dropped."""
+    cards, control = [], False
+    lines = text.splitlines()[1 if top else 0:]
+    for raw in lines:
+        line = re.split(r"[$;]", raw)[0].strip()
+        word = line.split()[0].lower() if line else ""
+        if word in (".control", ".endc"):
+            control = word == ".control"
+            continue
+        if control or not line or line.startswith("*"):
+            continue
+        if word == ".end":
+            break
+        if line.startswith("+"):
+            if not cards:
+                raise SimulationError(f"a continuation line opens a netlist in {folder}")
+            cards[-1] += " " + line[1:].strip()
+            continue
+        if word == ".lib":
+            raise SimulationError(f"{line[:60]}: .lib is not read by the device count")
+        if word == ".include":
+            path = Path(line.split(None, 1)[1].strip().strip("'\""))
+            path = path if path.is_absolute() else folder / path
+            if not path.is_file():
+                raise SimulationError(f"the netlist includes {path}, which does not exist")
+            if path.resolve() in seen:
+                raise SimulationError(f"{path} includes itself")
+            cards += _cards(path.read_text(errors="replace"), path.parent, False,
+                            seen | {path.resolve()})
+            continue
+        cards.append(re.sub(r"\s*=\s*", "=", line.lower()))
+    return cards
+
+
+def _subcircuit_of(card):
+    words = card.split()
+    named = [index for index, word in enumerate(words) if "=" in word or word == "params:"]
+    end = named[0] if named else len(words)
+    if end < 2:
+        raise SimulationError(f"cannot read the instance {card[:60]}")
+    return words[end - 1]
+
+
+def count_devices(deck, folder):
+    """BSIM-CMG devices (N cards) of a deck once every subcircuit is expanded, its .include
+    files read from folder, where ngspice runs it."""
+    bodies, top, current = {}, [], None
+    for card in _cards(deck, Path(folder), True, frozenset()):
+        word = card.split()[0]
+        if word == ".subckt":
+            if current is not None:
+                raise SimulationError(f"subcircuit {card.split()[1]} opens inside {current}")
+            current, body = card.split()[1], []
+        elif word == ".ends":
+            if current is None:
+                raise SimulationError("an .ends closes no subcircuit")
+            if bodies.get(current, body) != body:
+                raise SimulationError(f"subcircuit {current} is defined twice, differently")
+            bodies[current], current = body, None
+        elif current is not None:
+            body.append(card)
+        else:
+            top.append(card)
+    if current is not None:
+        raise SimulationError(f"subcircuit {current} never ends")
+
+    known = {}
+
+    def count(cards, path):
+        total = 0
+        for card in cards:
+            if card[0] == "n":
+                total += 1
+            elif card[0] == "x":
+                name = _subcircuit_of(card)
+                if name not in bodies:
+                    raise SimulationError(f"no subcircuit {name} for {card.split()[0]}")
+                if name in path:
+                    raise SimulationError(f"subcircuit {name} instantiates itself")
+                if name not in known:
+                    known[name] = count(bodies[name], path + (name,))
+                total += known[name]
+        return total
+
+    return count(top, ())
+
+
+_work_lock = threading.Lock()
+_work = {"runs": 0, "points": 0, "point_devices": 0}
+
+
+def record_work(points, devices):
+    with _work_lock:
+        _work["runs"] += 1
+        _work["points"] += points
+        _work["point_devices"] += points * devices
+
+
+def work():
+    """Runs, time points, and time points times devices of this process's ngspice runs."""
+    with _work_lock:
+        return dict(_work)
+
+
+def add_work(counts):
+    """Add the work of runs made elsewhere, such as in a worker process."""
+    with _work_lock:
+        for key in _work:
+            _work[key] += counts[key]
+
+
+def counted(function, *args, **kwargs):
+    """Call function and return its result with the work of the runs it made meanwhile.
+
+    A pool's worker process starts with a copy of its parent's work, so it returns what its
+    own calls added, for the parent to add with add_work.
+    """
+    before = work()
+    result = function(*args, **kwargs)
+    after = work()
+    return result, {key: after[key] - before[key] for key in after}
+
+
 def start(deck, workdir, name):
     """Start ngspice on one deck in workdir once a slot is free, without waiting for it."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    deck = with_readings(deck)
     (workdir / f"{name}.sp").write_text(deck)
+    devices = count_devices(deck, workdir)
     slot = take_slot()
     try:
         log = open(workdir / f"{name}.log", "w")
@@ -190,12 +389,14 @@ def start(deck, workdir, name):
             raise
     finally:
         os.close(slot)
-    return {"proc": proc, "log": log, "workdir": workdir, "name": name, "begun": time.time()}
+    return {"proc": proc, "log": log, "workdir": workdir, "name": name, "begun": time.time(),
+            "devices": devices}
 
 
 def finish(job):
-    """Wait for one started deck; return its log, CPU seconds and wall seconds. Any ngspice
-    error raises.
+    """Wait for one started deck; return its log, CPU seconds and wall seconds, and add its
+    time points and devices to this process's work. Any ngspice error raises, as does a log
+    without its time points.
 
     The CPU is read from this ngspice process's own resource usage, because a bench's thread
     pool may finish other simulations while this one runs.
@@ -210,6 +411,11 @@ def finish(job):
     if job["proc"].returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck_path} (exit {job['proc'].returncode}): "
                               + "; ".join(bad[:5]))
+    try:
+        job["points"] = time_points(text)
+    except SimulationError as error:
+        raise SimulationError(f"{deck_path}: {error}") from None
+    record_work(job["points"], job["devices"])
     return text, usage.ru_utime + usage.ru_stime, wall
 
 
