@@ -302,14 +302,15 @@ async def run_all(dut, job):
     logic = Logic(dut)
     results = []
     for run in job["runs"]:
-        began = time.perf_counter()
+        began, cycles = time.perf_counter(), logic.cycles
 
         # Keep going past a run that raises, which the bench counts as failed
         try:
             result = await RUNS[run["kind"]](logic, corners[run["corner"]], run)
         except Exception as error:
             result = {"error": f"{type(error).__name__}: {error}"}
-        result.update(name=run["name"], wall_s=time.perf_counter() - began)
+        result.update(name=run["name"], wall_s=time.perf_counter() - began,
+                      reference_cycles=logic.cycles - cycles)
         results.append(result)
         dut._log.info(f"logic bench: {run['name']} done")
     return results

@@ -277,9 +277,10 @@ async def run_all(dut, job):
     logic = Logic(dut)
     results = []
     for run in job["runs"]:
-        began = time.perf_counter()
+        began, cycles = time.perf_counter(), logic.cycles
         result = await RUNS[run["kind"]](logic, blocks, run)
-        result.update(kind=run["kind"], wall_total_s=time.perf_counter() - began)
+        result.update(kind=run["kind"], wall_total_s=time.perf_counter() - began,
+                      reference_cycles=logic.cycles - cycles)
         for key in ("n", "phase", "label"):
             if key in run:
                 result[key] = run[key]

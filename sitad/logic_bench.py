@@ -16,6 +16,7 @@ from model.logic import decode
 from model.plant import REFERENCE_HZ
 from model.scenarios import START_M
 from sitad import cases
+from sitad.bench import report_cycles
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "tests" / "rtl"
@@ -804,6 +805,7 @@ def main(argv=None):
         report("forced_lock_drops", found["drops"])
     else:
         note("no forced ramp within the budget locked before its ramp")
+    report_cycles(list(results.values()))
     report("build_cpu_s", build_cpu)
     report("cpu_s", cpu_now() - began)
     report("wall_s", time.perf_counter() - wall)

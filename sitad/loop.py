@@ -14,7 +14,7 @@ import numpy as np
 
 from model import agreement
 from sitad import behavioural, cosim, cosim_map, dco, divider, measure, spice, tdc
-from sitad.bench import note, report
+from sitad.bench import note, report, report_work
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 250e6
@@ -1345,6 +1345,7 @@ def run(argv=None):
         seed_run(ctx, workdir, args.seed)
     else:
         two_run(ctx, workdir)
+    report_work()
     return 0
 
 

@@ -18,7 +18,7 @@ from model import blocks as model_blocks
 from model import figures, runner
 from model.plant import REFERENCE_HZ, lock_capture
 from sitad import dco, divider, jitter, measure, spice, tdc
-from sitad.bench import note, report
+from sitad.bench import note, report, report_cycles, report_work
 from sitad.measure import MeasurementError
 
 N_VALUES = (22, 24, 26, 28)
@@ -895,6 +895,8 @@ def run(argv=None):
     print_blocks(measurements, ctx.temp)
     print_model(results, ctx.temp)
     print_jitter(measurements, results, block_figures, ctx.temp, workdir)
+    report_work()
+    report_cycles(results)
     report("measure_cpu_s", measured_cpu)
     report("model_cpu_s", model_cpu)
     report("cpu_s", cpu_now() - began)

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from sitad import dco, junction, measure, spice
+from sitad.bench import report_work
 from sitad.measure import MeasurementError
 
 WIDTHS = (13, 26, 39, 52, 78, 104)
@@ -477,6 +478,8 @@ def main(argv=None):
     for name, value in figures(bench, values, resistances).items():
         report(name, value)
     say(f"{bench.runs} runs, {bench.cpu:.1f} s CPU")
+    report_work()
+    report("cpu_s", bench.cpu)
     return 0
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from sitad import spice, tdc
-from sitad.bench import note, report
+from sitad.bench import note, report, report_work
 
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 LOCK_CODES = 2  # the loop holds its code within two of code 8
@@ -402,11 +402,15 @@ def run(argv=None):
     # Run two seeds at a time, each in its own process so that its CPU is its own
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(WORKERS, mp_context=context) as pool:
-        futures = [pool.submit(seed_job, args.corner, args.workdir, seed,
+        futures = [pool.submit(spice.counted, seed_job, args.corner, args.workdir, seed,
                                maxstep_ps=args.maxstep, first=first, last=last,
                                resolution=args.resolution)
                    for seed in args.seeds]
-        results = [future.result() for future in futures]
+        results = []
+        for future in futures:
+            result, counts = future.result()
+            spice.add_work(counts)
+            results.append(result)
     used = os.times()
     check = check_draws({result["seed"]: result["draws"] for result in results},
                         ctx.params["sigma_vt"])
@@ -414,6 +418,7 @@ def run(argv=None):
          f"{min(check.values())} offsets spread by sigma_vt/sqrt(nfin)")
     print_figures(results, first, last, args.resolution)
     report("pairs", sum(result["pairs"] for result in results))
+    report_work()
     report("cpu_s", time.process_time() - began + (used.children_user - children.children_user)
            + (used.children_system - children.children_system))
     report("wall_s", time.perf_counter() - wall)
