@@ -18,7 +18,7 @@ from sitad.measure import MeasurementError
 COMMAND = "make crossings"
 RECORD = spice.ROOT / "doc" / "runs" / "crossings.txt"
 SIGNOFF = spice.ROOT / "signoff" / "sitad.toml"
-JOBS = 2
+JOBS = spice.worker_count(2)
 
 # DCO codes
 TARGET_HZ = 6.5e9

@@ -602,7 +602,8 @@ def main(argv=None):
                                      "eighth band at fine 96 at wire_scale 1 and 2, and record "
                                      "the band steps")
     parser.add_argument("--corner", default="tt", choices=sorted(CONDITIONS))
-    parser.add_argument("--jobs", type=int, default=3, help="simulations at a time (default 3)")
+    parser.add_argument("--jobs", type=int, default=spice.worker_count(3),
+                        help="simulations at a time (default 3, at most one a core)")
     parser.add_argument("--wire-scales", type=int, nargs="+", default=list(WIRE_SCALES),
                         metavar="SCALE", help="wire scales to sweep (default 1 2)")
     parser.add_argument("--workdir", help="run folder (default runs/dco_bands/CORNER)")

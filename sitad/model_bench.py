@@ -23,7 +23,7 @@ from sitad.measure import MeasurementError
 
 N_VALUES = (22, 24, 26, 28)
 TEMPERATURES = (0.0, 105.0)
-WORKERS = 2
+WORKERS = spice.worker_count(2)
 MAX_STEP_PS = 3.0  # the transistor loop's own time-step limit
 TARGET_HZ = 6.5e9
 M_TARGET = 13

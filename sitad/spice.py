@@ -151,6 +151,12 @@ def slot_count():
     return int(count) if count else max(1, len(os.sched_getaffinity(0)))
 
 
+def worker_count(most):
+    """Workers for a pool that starts simulations or Python work: at most one a core that
+    this process may use, and never more than most."""
+    return max(1, min(int(most), slot_count()))
+
+
 def take_slot(folder=None, count=None, poll=0.2):
     """Lock one of count slot files and return its descriptor, waiting while all are held.
 

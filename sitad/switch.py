@@ -19,7 +19,7 @@ STAGE = "dco_stage"
 CELLS = {"lb0": "dco_lb0", "mt": "dco_mt"}
 WEIGHT = 8  # thermometer cell over LSB cell
 TARGET_HZ = 6.5e9
-WORKERS = 2
+WORKERS = spice.worker_count(2)
 
 # Ring runs. Against a 0.125 ps limit, lsb_weight read 0.24% low at 0.5 ps at tt, and 0.07%
 # low at 0.25 ps at tt and 0.09% at ff. Off cells start from 0 V and leak toward their

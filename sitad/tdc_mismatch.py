@@ -22,7 +22,7 @@ LOCK_CODES = 2  # the loop holds its code within two of code 8
 # Measure the lock window and one code beyond each side
 FIRST_CODE = tdc.CENTRE - LOCK_CODES - 1
 LAST_CODE = tdc.CENTRE + LOCK_CODES + 1
-WORKERS = 2
+WORKERS = spice.worker_count(2)
 
 # Run at a 5 ps time-step limit, not the transistor loop's 3 ps. The line's stage delays
 # moved by under 0.2 ps between the two at seed 2, and the longer limit saved 30% of the CPU.

@@ -1,5 +1,7 @@
 """Counted work of ngspice runs: time points, devices and their sum"""
 
+import concurrent.futures
+import multiprocessing
 import re
 import subprocess
 
@@ -191,3 +193,31 @@ def test_a_run_counts_its_points(tmp_path, monkeypatch):
     # five frequencies and one integrated row
     assert job["points"] == saved + 1 + 5 + 1
     assert counts == {"runs": 1, "points": job["points"], "point_devices": 0}
+
+
+def _recorded(points, devices):
+    spice.record_work(points, devices)
+    return points
+
+
+def test_work_of_a_worker_process_reaches_its_parent():
+    print("recording work in two forked workers")
+    context = multiprocessing.get_context("fork")
+    spice.record_work(1, 1)
+    before = spice.work()
+    with concurrent.futures.ProcessPoolExecutor(2, mp_context=context) as pool:
+        futures = [pool.submit(spice.counted, _recorded, points, 4) for points in (30, 50)]
+        for future in futures:
+            _, counts = future.result()
+            spice.add_work(counts)
+    after = spice.work()
+    assert {key: after[key] - before[key] for key in after} == \
+        {"runs": 2, "points": 80, "point_devices": 320}
+
+
+def test_pools_follow_the_cores(monkeypatch):
+    print("sizing pools for one, two and eight cores")
+    monkeypatch.delenv("SITAD_SLOT_COUNT", raising=False)
+    for cores, expected in ((1, 1), (2, 2), (8, 3)):
+        monkeypatch.setattr(spice.os, "sched_getaffinity", lambda _, cores=cores: set(range(cores)))
+        assert spice.worker_count(3) == expected
