@@ -16,7 +16,7 @@ def note(text):
 
 def report_work(counts=None):
     """Print the work of this process's ngspice runs: the runs, their time points, and time
-    points times devices summed run by run, in units of 1e9. A bench that counted no run or
+    points times devices summed run by run, in units of 1e6. A bench that counted no run or
     no device raises, because a budget would pass its zero."""
     counts = spice.work() if counts is None else counts
     if counts["runs"] <= 0 or counts["points"] <= 0 or counts["point_devices"] <= 0:
@@ -25,7 +25,7 @@ def report_work(counts=None):
          "the BSIM-CMG devices of each run after subcircuit expansion, summed over the runs")
     report("spice_runs", counts["runs"])
     report("spice_points", counts["points"])
-    report("spice_point_devices_e9", counts["point_devices"] / 1e9)
+    report("spice_point_devices_e6", counts["point_devices"] / 1e6)
 
 
 def report_cycles(results, name="reference_cycles"):

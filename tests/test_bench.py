@@ -24,7 +24,7 @@ def test_work_prints_runs_points_and_point_devices(monkeypatch):
     monkeypatch.setattr(sys, "__stdout__", real)
     bench.report_work({"runs": 3, "points": 5000, "point_devices": 2_500_000_000})
     lines = [line for line in real.getvalue().splitlines() if not line.startswith("#")]
-    assert lines == ["spice_runs = 3", "spice_points = 5000", "spice_point_devices_e9 = 2.5"]
+    assert lines == ["spice_runs = 3", "spice_points = 5000", "spice_point_devices_e6 = 2500"]
 
 
 @pytest.mark.parametrize("counts", [{"runs": 0, "points": 0, "point_devices": 0},
