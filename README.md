@@ -148,6 +148,8 @@ its limit cycle inside code 8, and doc/failures.md gives the comparison. The sam
 cost more CPU on some runs of this machine than on others: one fixed DCO deck took 6.4 s alone
 at midday and 10.4 to 12.1 s later the same day with the machine half idle. An earlier CI run
 before the direction check read two periods again and before the new rows took 8,616 s.
+Because of that spread, `.ci/run` now prints its CPU and wall time without judging them, and
+project rows hold each bench's counted work instead (see Commands).
 
 The logic through the stock flow (`make flow`, 2026-12-22) is routed with no violation and
 meets setup and hold at both corners: +63.0 ps of setup slack at the slow corner and +191.1 ps
@@ -214,8 +216,24 @@ make check
 
 `make check` makes the Python environment from requirements.txt, builds the co-simulation
 library of the logic with `ngspice vlnggen`, and runs the unit tests in tests/, the logic's
-Icarus testbenches among them. `.ci/run` then runs `signoff run` on every configuration in
-signoff/, prints signoff/pending and its own CPU total, and fails past 11,000 s of CPU.
+Icarus testbenches among them. `.ci/run` then runs `signoff run -j` on every configuration in
+signoff/ with the cores that it may use (so `taskset -c 0,1 .ci/run` runs it on two), prints
+signoff/pending, and prints its CPU total and wall time. It does not judge the seconds, because
+the same simulations cost up to twice the CPU on a busy host.
+
+Each bench prints its work as counts instead, and project rows in signoff/sitad.toml hold
+every count to a budget:
+
+| Figure | Bench | Counts |
+|---|---|---|
+| spice_point_devices_e6 | loop, model, switch, tdc_mismatch | accepted time points of each ngspice run (the rows of an operating point or a .noise) times its BSIM-CMG devices after subcircuit expansion, summed over the bench's runs, in units of 1e6 |
+| spice_runs, spice_points | as above | the runs and their time points, printed only |
+| reference_cycles | model, logic | reference cycles that the model simulated with the logic under cocotb |
+
+Every run's deck gets a reading of ngspice's accepted time points after each analysis, and a
+run whose log lacks it fails. The budgets are the counts of a measured run with 10% headroom,
+chosen so that `.ci/run` with the flow and its four planted faults stays under 100 minutes on
+two cores.
 
 Other targets:
 
