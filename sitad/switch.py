@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from sitad import dco, junction, measure, spice
+from sitad.bench import report_work
 from sitad.measure import MeasurementError
 
 WIDTHS = (13, 26, 39, 52, 78, 104)
@@ -18,7 +19,7 @@ STAGE = "dco_stage"
 CELLS = {"lb0": "dco_lb0", "mt": "dco_mt"}
 WEIGHT = 8  # thermometer cell over LSB cell
 TARGET_HZ = 6.5e9
-WORKERS = 2
+WORKERS = spice.worker_count(2)
 
 # Ring runs. Against a 0.125 ps limit, lsb_weight read 0.24% low at 0.5 ps at tt, and 0.07%
 # low at 0.25 ps at tt and 0.09% at ff. Off cells start from 0 V and leak toward their
@@ -477,6 +478,8 @@ def main(argv=None):
     for name, value in figures(bench, values, resistances).items():
         report(name, value)
     say(f"{bench.runs} runs, {bench.cpu:.1f} s CPU")
+    report_work()
+    report("cpu_s", bench.cpu)
     return 0
 
 
