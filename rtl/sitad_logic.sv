@@ -61,7 +61,6 @@ module sitad_logic (
     logic [6:0] preset_fine;
     logic [7:0] kp;
     logic [7:0] ki;
-    logic [6:0] gain_scale;
     logic [7:0] lock_window;
     logic [7:0] ck2_period;
     logic [7:0] hop_nominal;
@@ -177,7 +176,6 @@ module sitad_logic (
         .preset_fine       (preset_fine),
         .kp                (kp),
         .ki                (ki),
-        .gain_scale        (gain_scale),
         .lock_window       (lock_window),
         .ck2_period        (ck2_period),
         .hop_nominal       (hop_nominal),
@@ -256,7 +254,7 @@ module sitad_logic (
         .error          (error),
         .kp             (kp),
         .ki             (ki),
-        .gain_scale     (gain_scale),
+        .divide_m       (div_m),
         .hop_saturated  (hop_saturated),
         .slew           (slew),
         .hold_integral  (hold_integral),

@@ -17,7 +17,7 @@ module sitad_pi #(
     input  logic signed [4:0] error,
     input  logic [7:0]        kp,
     input  logic [7:0]        ki,
-    input  logic [6:0]        gain_scale,
+    input  logic [3:0]        divide_m,
     input  logic              hop_saturated,
     input  logic              slew,
     input  logic              hold_integral,
@@ -36,16 +36,11 @@ module sitad_pi #(
     output logic [95:0]       fine_lines
 );
 
-    localparam logic signed [11:0] FINE_TOP = 12'sd96;
-    localparam logic signed [11:0] UP_AT    = $signed({5'd0, DRIFT_HIGH});
-    localparam logic signed [11:0] DOWN_AT  = $signed({5'd0, DRIFT_LOW});
-
     // Hold the integrator half an LSB high, so truncation rounds
-    // The integrator counts 1/262144 LSB, the unit of Ki times the N scale.
-    localparam int                 FRACTION      = 18;
-    localparam logic signed [31:0] HALF_LSB      = 32'sd131072;
-    localparam logic signed [31:0] INTEGRAL_LOW  = 32'sd131072;
-    localparam logic signed [31:0] INTEGRAL_HIGH = 32'sd25296896;
+    // The integrator counts 1/262144 LSB, the unit of Ki times the N scale, and
+    // lies between 0.5 and 96.5 LSB.
+    localparam logic [24:0] INTEGRAL_LOW  = 25'd131072;
+    localparam logic [24:0] INTEGRAL_HIGH = 25'd25296896;
 
     logic [5:0]  band_q;
     logic [6:0]  fine_q;
@@ -57,59 +52,106 @@ module sitad_pi #(
     logic        seeded;
 
     // Scale the gains by 26/N
-    // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e, and gain_scale counts
-    // 1/64, so the register values hold at N = 26 and at every other N.
+    // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e at N = 26, so the register values hold
+    // at every N. The scale counts 1/64 and is 76, 69, 64 and 59 at N = 22, 24, 26 and 28,
+    // which is 64 plus 12, 5, 0 and -5, so each product is one multiple of 64 and one sum.
     // The products are registered, so a gain write takes effect one cycle later, and the
     // multipliers stay out of the loop's path. The flops need no reset because the clock runs
     // through reset and loads them long before the first cycle that reads them.
+    function automatic logic [14:0] scale_gain(input logic [7:0] gain, input logic [3:0] m);
+        logic [11:0] part;
+        logic        minus;
+        part  = {2'd0, gain, 2'd0} + ((m == 4'd11) ? {1'b0, gain, 3'd0} : {4'd0, gain});
+        if (m != 4'd11 && m != 4'd12 && m != 4'd14) part = 12'd0;
+        minus = (m == 4'd14);
+        return {1'b0, gain, 6'd0} + ({3'd0, part} ^ {15{minus}}) + {14'd0, minus};
+    endfunction
+
     logic [14:0] kp_scaled;
     logic [14:0] ki_scaled;
     always_ff @(posedge clk_ref) begin
-        kp_scaled <= 15'(kp * gain_scale);
-        ki_scaled <= 15'(ki * gain_scale);
+        kp_scaled <= scale_gain(kp, divide_m);
+        ki_scaled <= scale_gain(ki, divide_m);
     end
 
-    // Raise the gains for acquisition and slewing
-    // Ki is raised 16 times against Kp's 4, which shortens the integrator's
-    // settling time Kp/Ki from 128 cycles at the reset gains to 32. The raise is
-    // a shift after the product, so the state decode runs beside the multiplier.
-    logic signed [31:0] error_times_kp;
-    logic signed [31:0] error_times_ki;
-    assign error_times_kp = $signed({{27{error[4]}}, error}) * $signed({17'd0, kp_scaled});
-    assign error_times_ki = $signed({{27{error[4]}}, error}) * $signed({17'd0, ki_scaled});
+    // Split the error into sign and size
+    // The error is the TDC's, clipped to -8..8, so a size of 8 has no lower bits.
+    logic       negative;
+    logic [3:0] size;
+    assign negative = error[4];
+    assign size     = negative ? 4'(-error) : error[3:0];
 
-    // Form both terms in 1/262144 LSB
-    logic signed [31:0] proportional;
-    logic signed [31:0] integral_step;
-    assign proportional  = slew    ? error_times_kp <<< 10
-                         : acquire ? error_times_kp <<< 8
-                         :           error_times_kp <<< 6;
-    assign integral_step = acquire ? error_times_ki <<< 4 : error_times_ki;
-
-    function automatic logic signed [31:0] clamp_integral(input logic signed [31:0] value);
-        if (value < INTEGRAL_LOW)       return INTEGRAL_LOW;
-        else if (value > INTEGRAL_HIGH) return INTEGRAL_HIGH;
-        else                            return value;
+    // Multiply a gain by the size
+    // A size of 0 to 8 is one of 0, 4 and 8 plus or minus one of 0, 1 and 2,
+    // so the product takes one adder.
+    function automatic logic [17:0] times_size(input logic [3:0] factor, input logic [14:0] gain);
+        logic [17:0] major;
+        logic [17:0] minor;
+        logic        minus;
+        case (factor)
+            4'd0, 4'd1, 4'd2: major = 18'd0;
+            4'd3, 4'd4, 4'd5: major = {1'b0, gain, 2'd0};
+            default:          major = {gain, 3'd0};
+        endcase
+        case (factor)
+            4'd1, 4'd3, 4'd5, 4'd7: minor = {3'd0, gain};
+            4'd2, 4'd6:             minor = {2'd0, gain, 1'b0};
+            default:                minor = 18'd0;
+        endcase
+        minus = (factor == 4'd3) || (factor == 4'd6) || (factor == 4'd7);
+        return major + (minor ^ {18{minus}}) + {17'd0, minus};
     endfunction
 
-    function automatic logic signed [11:0] code_of(input logic signed [31:0] value);
-        return 12'(value >>> FRACTION);
+    // Take the proportional term off a value
+    // The term is inverted and the carry set for a positive error, and added as
+    // it is for a negative one, so one adder serves both signs.
+    function automatic logic [20:0] less_proportional(input logic [18:0] base, input logic [18:0] term,
+                                                      input logic negative_error);
+        return {2'b00, base} + ({2'b00, term} ^ {21{!negative_error}}) + {20'd0, !negative_error};
     endfunction
 
-    function automatic logic [6:0] saturate_fine(input logic signed [11:0] code);
-        if (code < 12'sd0)         return 7'd0;
-        else if (code > FINE_TOP)  return FINE_TOP[6:0];
-        else                       return code[6:0];
+    function automatic logic [24:0] clamp_integral(input logic signed [26:0] value);
+        if (value < $signed({2'b00, INTEGRAL_LOW}))       return INTEGRAL_LOW;
+        else if (value > $signed({2'b00, INTEGRAL_HIGH})) return INTEGRAL_HIGH;
+        else                                              return 25'(value);
     endfunction
 
     // Update the integrator unless held
-    logic signed [31:0] integral_first;
-    logic signed [11:0] code_first;
-    assign integral_first = hold_integral ? $signed({7'd0, integral_q})
-                                          : clamp_integral($signed({7'd0, integral_q}) - integral_step);
-    assign code_first     = code_of(integral_first - proportional);
+    // Ki is raised 16 times for acquisition. The step counts 1/262144 LSB, and a
+    // held integrator takes a step of zero.
+    logic [17:0]        ki_product;
+    logic [21:0]        integral_step;
+    logic signed [26:0] integral_sum;
+    logic [24:0]        integral_first;
+    assign ki_product     = times_size(hold_integral ? 4'd0 : size, ki_scaled);
+    assign integral_step  = acquire ? {ki_product, 4'd0} : {4'd0, ki_product};
+    assign integral_sum   = $signed({2'b00, integral_q})
+                          + $signed({5'd0, integral_step} ^ {27{!negative}})
+                          + $signed({26'd0, !negative});
+    assign integral_first = clamp_integral(integral_sum);
 
-    // Decide a hop
+    // Form the proportional term in 1/4096 LSB
+    // Kp is raised 4 times for acquisition and 16 times for slewing. A term of 128 LSB or
+    // more takes every code to a rail from anywhere in the integrator's range, so it is
+    // clipped there and the sums below stay narrow.
+    logic [17:0] kp_product;
+    logic [21:0] proportional_wide;
+    logic [18:0] proportional;
+    assign kp_product        = times_size(size, kp_scaled);
+    assign proportional_wide = slew    ? {kp_product, 4'd0}
+                             : acquire ? {2'd0, kp_product, 2'd0}
+                             :           {4'd0, kp_product};
+    assign proportional      = (proportional_wide[21:19] != 3'd0) ? '1 : proportional_wide[18:0];
+
+    // Decide a hop on the code before the offset
+    // The code is the integer part of the sum, in -256..255.
+    function automatic logic signed [8:0] whole_of(input logic [20:0] sum);
+        return 9'($signed(sum) >>> 12);
+    endfunction
+
+    logic signed [8:0] code_first;
+    assign code_first = whole_of(less_proportional(integral_first[24:6], proportional, negative));
+
     logic up;
     logic down;
     always_comb begin
@@ -118,12 +160,12 @@ module sitad_pi #(
         if (hop_force_up)   up   = 1'b1;
         if (hop_force_down) down = 1'b1;
         if (hop_saturated) begin
-            if (code_first >= FINE_TOP) up   = 1'b1;
-            if (code_first <= 12'sd0)   down = 1'b1;
+            if (code_first >= 9'sd96) up   = 1'b1;
+            if (code_first <= 9'sd0)  down = 1'b1;
         end
         if (hop_drift) begin
-            if (code_first > UP_AT)   up   = 1'b1;
-            if (code_first < DOWN_AT) down = 1'b1;
+            if (code_first > $signed({2'b00, DRIFT_HIGH})) up   = 1'b1;
+            if (code_first < $signed({2'b00, DRIFT_LOW}))  down = 1'b1;
         end
         if (band_q == 6'd63) up   = 1'b0;
         if (band_q == 6'd0)  down = 1'b0;
@@ -134,48 +176,69 @@ module sitad_pi #(
     end
 
     // Apply the offset in the same cycle
-    // The offset counts 1/256 LSB.
-    logic signed [31:0] offset_step;
-    logic signed [31:0] integral_next;
+    // The offset counts 1/256 LSB, and one of 128 LSB or more takes the integrator
+    // to its limit from anywhere, so it is clipped there.
+    logic [14:0]        offset;
+    logic signed [16:0] offset_sum;
+    logic [24:0]        integral_hop;
+    logic [24:0]        integral_next;
     logic [5:0]         band_next;
-    assign offset_step = $signed({6'd0, hop_offset, 10'd0});
+    assign offset       = hop_offset[15] ? '1 : hop_offset[14:0];
+    assign offset_sum   = $signed({2'b00, integral_first[24:10]})
+                        + $signed({2'b00, offset} ^ {17{up}})
+                        + $signed({16'd0, up});
+    assign integral_hop = clamp_integral({offset_sum, integral_first[9:0]});
     always_comb begin
         integral_next = integral_first;
         band_next     = band_q;
-        if (up) begin
-            integral_next = clamp_integral(integral_first - offset_step);
-            band_next     = band_q + 6'd1;
-        end else if (down) begin
-            integral_next = clamp_integral(integral_first + offset_step);
-            band_next     = band_q - 6'd1;
-        end
+        if (up || down) integral_next = integral_hop;
+        if (up)         band_next     = band_q + 6'd1;
+        else if (down)  band_next     = band_q - 6'd1;
     end
 
-    // Saturate the new code
-    logic [6:0] fine_plain_next;
-    assign fine_plain_next = saturate_fine(code_of(integral_next - proportional));
+    // Form the new value and its plain code
+    // The value's integer part and the top bit of its fraction give both codes.
+    logic [20:0]       value_sum;
+    logic signed [8:0] whole;
+    logic              upper_half;
+    logic [6:0]        fine_plain_next;
+    assign value_sum       = less_proportional(integral_next[24:6], proportional, negative);
+    assign whole           = $signed(value_sum[20:12]);
+    assign upper_half      = value_sum[11];
+    assign fine_plain_next = (whole < 9'sd0)  ? 7'd0
+                           : (whole > 9'sd96) ? 7'd96
+                           :                    whole[6:0];
 
     // Dither the fraction with a first-order sigma-delta
     // The modulator takes the value without the integrator's half-LSB bias, so
     // the mean code equals the value, and it holds its residue on a rail so
-    // that the code there is exactly 0 or 96.
-    logic signed [31:0] value_next;
-    logic [6:0]         value_code;
-    logic               carry;
-    logic [17:0]        residue_sum;
-    logic [6:0]         fine_dithered;
-    logic [17:0]        residue_next;
-    assign value_next           = integral_next - proportional - HALF_LSB;
-    assign value_code           = 7'(code_of(value_next));
-    assign {carry, residue_sum} = {1'b0, residue_q} + {1'b0, value_next[17:0]};
+    // that the code there is exactly 0 or 96. Taking the half LSB off moves
+    // the integer part down by one when the fraction's top bit is clear.
+    logic [17:0] fraction;
+    logic        carry;
+    logic [17:0] residue_sum;
+    logic        below;
+    logic        above;
+    logic        step_down;
+    logic        step_up;
+    logic [6:0]  fine_stepped;
+    logic [6:0]  fine_dithered;
+    logic [17:0] residue_next;
+    assign fraction             = {!upper_half, value_sum[10:0], integral_next[5:0]};
+    assign {carry, residue_sum} = {1'b0, residue_q} + {1'b0, fraction};
+    assign below                = (whole < 9'sd0)  || (whole == 9'sd0  && !upper_half);
+    assign above                = (whole > 9'sd96) || (whole == 9'sd96 && upper_half);
+    assign step_down            = !upper_half && !carry;
+    assign step_up              = upper_half && carry;
+    assign fine_stepped         = whole[6:0] + {{6{step_down}}, step_down || step_up};
     always_comb begin
-        fine_dithered = value_code + {6'd0, carry};
+        fine_dithered = fine_stepped;
         residue_next  = residue_sum;
-        if (value_next < 32'sd0) begin
+        if (below) begin
             fine_dithered = 7'd0;
             residue_next  = residue_q;
-        end else if (code_of(value_next) >= FINE_TOP) begin
-            fine_dithered = FINE_TOP[6:0];
+        end else if (above) begin
+            fine_dithered = 7'd96;
             residue_next  = residue_q;
         end
     end
@@ -205,7 +268,7 @@ module sitad_pi #(
             band_new       = band_next;
             fine_new       = fine_next;
             fine_plain_new = fine_plain_next;
-            integral_new   = 25'(integral_next);
+            integral_new   = integral_next;
             residue_new    = dither ? residue_next : 18'd0;
         end
     end

@@ -29,7 +29,6 @@ module sitad_regs #(
     output logic [6:0]        preset_fine,
     output logic [7:0]        kp,
     output logic [7:0]        ki,
-    output logic [6:0]        gain_scale,
     output logic [7:0]        lock_window,
     output logic [7:0]        ck2_period,
     output logic [7:0]        hop_nominal,
@@ -127,18 +126,6 @@ module sitad_regs #(
     assign preset_band = (band_written && !hold)    ? preset_band_q : cfg_preset_band;
     assign preset_fine = (fine_written && !hold)    ? preset_fine_q : cfg_preset_fine;
     assign divide_m    = hold ? 4'd13 : n_value[4:1];
-
-    // Scale the gains by 26/N in 1/64
-    // The fine LSB in Hz grows as the square of the frequency, so the loop gain
-    // grows as N. The gain registers hold their values for N = 26.
-    always_comb begin
-        case (n_value)
-            5'd22:   gain_scale = 7'd76;
-            5'd24:   gain_scale = 7'd69;
-            5'd28:   gain_scale = 7'd59;
-            default: gain_scale = 7'd64;
-        endcase
-    end
 
     // Read port
     always_comb begin

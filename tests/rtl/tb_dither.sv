@@ -17,7 +17,7 @@ module tb_dither;
     logic signed [4:0] error   = 5'sd0;
     logic [7:0]        kp      = 8'd0;
     logic [7:0]        ki      = 8'd16;
-    logic [6:0]        gain_scale = 7'd64;
+    logic [3:0]        divide_m   = 4'd13;
     logic              hop_saturated  = 1'b0;
     logic              slew           = 1'b0;
     logic              hold_integral  = 1'b0;

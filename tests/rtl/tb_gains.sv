@@ -17,7 +17,7 @@ module tb_gains;
     logic signed [4:0] error   = 5'sd0;
     logic [7:0]        kp      = 8'd23;
     logic [7:0]        ki      = 8'd12;
-    logic [6:0]        gain_scale = 7'd64;
+    logic [3:0]        divide_m   = 4'd13;
     logic              hop_saturated  = 1'b0;
     logic              slew           = 1'b0;
     logic              hold_integral  = 1'b0;
@@ -161,7 +161,7 @@ module tb_gains;
 
         // N = 22: P = 8 * 23/64 * 76/64 = 3.414, I falls 8 * 12/4096 * 76/64 = 0.0278 a cycle
         $display("tb_gains: tracking gains scaled by 76/64 (N = 22), e = +8 from fine 50");
-        gain_scale = 7'd76;
+        divide_m   = 4'd11;
         start_at(7'd50);
         error = 5'sd8;
         step();
@@ -190,7 +190,7 @@ module tb_gains;
 
         // N = 28: P = 8 * 23/64 * 59/64 = 2.650, I falls 8 * 12/4096 * 59/64 = 0.0216 a cycle
         $display("tb_gains: tracking gains scaled by 59/64 (N = 28), e = +8 from fine 50");
-        gain_scale = 7'd59;
+        divide_m   = 4'd14;
         start_at(7'd50);
         error = 5'sd8;
         step();
@@ -219,7 +219,7 @@ module tb_gains;
 
         // Check the widest product: slew at the largest Kp and scale
         $display("tb_gains: largest slew gain at 76/64 saturates without wrapping");
-        gain_scale    = 7'd76;
+        divide_m      = 4'd11;
         kp            = 8'd255;
         slew          = 1'b1;
         hold_integral = 1'b1;
@@ -233,7 +233,7 @@ module tb_gains;
         slew          = 1'b0;
         hold_integral = 1'b0;
         kp            = 8'd23;
-        gain_scale    = 7'd64;
+        divide_m      = 4'd13;
 
         $display("PASS tb_gains (%0d checks)", checks);
         $finish;
