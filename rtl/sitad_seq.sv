@@ -61,42 +61,43 @@ module sitad_seq #(
         REFINE_COLLECT = 2'd2
     } refine_t;
 
-    localparam logic [6:0] START_CYCLES   = 7'd16;
-    localparam logic [6:0] SETTLE_CYCLES  = 7'd4;
-    localparam logic [6:0] SHORT_WINDOW   = 7'd16;
-    localparam logic [6:0] LONG_WINDOW    = 7'd32;
-    localparam logic [6:0] COMPARE_WINDOW = 7'd64;
-    localparam logic [2:0] HANDOVER       = 3'd4;
-    localparam logic [6:0] AVERAGE_END    = 7'd64;
-    localparam logic [6:0] AVERAGE_LIMIT  = 7'd127;
-    localparam logic [3:0] TDC_FULL       = 4'd8;
-    localparam logic [5:0] LOCK_CYCLES    = 6'd32;
-    localparam logic [3:0] UNLOCK_CYCLES  = 4'd8;
-    localparam logic [3:0] UNLOCK_ERROR   = 4'd7;
-    localparam logic [3:0] REFINE_ERROR   = 4'd2;
-    localparam logic [5:0] REFINE_CYCLES  = 6'd32;
-    localparam logic [2:0] STALL_CYCLES   = 3'd4;
-    localparam logic [6:0] FINE_MID       = 7'd48;
-    localparam logic [6:0] FINE_TOP       = 7'd96;
-    localparam logic [5:0] BLOCK_CYCLES   = 6'd32;
-    localparam logic [15:0] OFFSET_TOP    = 16'd24576;
-    localparam logic [6:0] QUOTIENT_BITS  = 7'd6;
-    localparam logic [6:0] RAIL_ROOM      = 7'd24;
-    localparam logic [6:0] RAIL_CYCLES    = 7'd16;
-    localparam logic [6:0] RAIL_FAIL      = 7'd64;
+    localparam logic [6:0]  START_CYCLES   = 7'd16;
+    localparam logic [6:0]  SETTLE_CYCLES  = 7'd4;
+    localparam logic [6:0]  SHORT_WINDOW   = 7'd16;
+    localparam logic [6:0]  LONG_WINDOW    = 7'd32;
+    localparam logic [6:0]  COMPARE_WINDOW = 7'd64;
+    localparam logic [2:0]  HANDOVER       = 3'd4;
+    localparam logic [6:0]  AVERAGE_END    = 7'd64;
+    localparam logic [6:0]  AVERAGE_LIMIT  = 7'd127;
+    localparam logic [3:0]  TDC_FULL       = 4'd8;
+    localparam logic [5:0]  LOCK_CYCLES    = 6'd32;
+    localparam logic [3:0]  UNLOCK_CYCLES  = 4'd8;
+    localparam logic [3:0]  UNLOCK_ERROR   = 4'd7;
+    localparam logic [3:0]  REFINE_ERROR   = 4'd2;
+    localparam logic [6:0]  REFINE_CYCLES  = 7'd32;
+    localparam logic [2:0]  STALL_CYCLES   = 3'd4;
+    localparam logic [6:0]  FINE_MID       = 7'd48;
+    localparam logic [6:0]  FINE_TOP       = 7'd96;
+    localparam logic [5:0]  BLOCK_CYCLES   = 6'd32;
+    localparam logic [12:0] OFFSET_TOP     = 13'd3072;
+    localparam logic [6:0]  QUOTIENT_BITS  = 7'd6;
+    localparam logic [6:0]  RAIL_ROOM      = 7'd24;
+    localparam logic [6:0]  RAIL_CYCLES    = 7'd16;
+    localparam logic [6:0]  RAIL_FAIL      = 7'd64;
 
+    // Count sums
+    // A count excess is at most 15 either way at M = 11 to 14, so a window of
+    // 64 cycles sums to at most 960 and two sums differ by at most 1920.
     state_t             state_q;
     logic [6:0]         timer;
     logic [2:0]         step;
-    logic [5:0]         sar_band;
-    logic [5:0]         band_first;
-    logic signed [12:0] sum;
-    logic signed [12:0] sum_first;
+    logic [11:0]        running;
+    logic [11:0]        kept;
     logic               dividing;
-    logic [20:0]        remainder;
-    logic [20:0]        divisor;
+    logic [16:0]        remainder;
     logic [5:0]         quotient;
     logic               fast;
+    logic               large_quotient;
     logic               rail_top;
     logic               rail_bottom;
     logic [2:0]         handover_count;
@@ -109,11 +110,8 @@ module sitad_seq #(
     logic [15:0]        offset_stored;
     logic               hop_up_last;
     refine_t            refine_phase;
-    logic [5:0]         refine_count;
     logic [7:0]         boost_count;
-    logic [11:0]        block_sum;
     logic [5:0]         block_count;
-    logic [11:0]        before_sum;
     logic               before_valid;
     logic               started;
 
@@ -123,31 +121,10 @@ module sitad_seq #(
     assign error_size = tdc_error[4] ? 4'(-tdc_error) : tdc_error[3:0];
     assign phase_size = phase[4]     ? 4'(-phase)     : phase[3:0];
 
-    function automatic logic [12:0] magnitude(input logic signed [12:0] value);
-        return (value < 13'sd0) ? 13'(-value) : 13'(value);
-    endfunction
-
     function automatic logic [6:0] window_of(input logic [2:0] index);
         if (index < 3'd4)       return SHORT_WINDOW;
         else if (index < 3'd6)  return LONG_WINDOW;
         else                    return COMPARE_WINDOW;
-    endfunction
-
-    function automatic logic [15:0] clamp_offset(input logic signed [17:0] value);
-        if (value < 18'sd0)                          return 16'd0;
-        else if (value > $signed({2'b00, OFFSET_TOP})) return OFFSET_TOP;
-        else                                         return 16'(value);
-    endfunction
-
-    // Offset from code sums before and after a hop
-    // The mean applied code, unlike the integrator, is exact whenever the
-    // phase ends a window where it began, even before the integrator settles.
-    function automatic logic [15:0] offset_from(input logic [11:0] sum_before, input logic [11:0] sum_after,
-                                                input logic up);
-        logic signed [12:0] difference;
-        difference = up ? $signed({1'b0, sum_before}) - $signed({1'b0, sum_after})
-                        : $signed({1'b0, sum_after}) - $signed({1'b0, sum_before});
-        return clamp_offset(18'(difference) <<< 3);
     endfunction
 
     // Initial codes
@@ -158,19 +135,127 @@ module sitad_seq #(
     assign band_initial = fast_start ? preset_band : 6'd32;
     assign fine_initial = fast_start ? preset_fine_limited : FINE_MID;
 
+    // Share two registers between the search and the code averages
+    // In START and SEARCH the running register holds the count sum and the kept
+    // register the first comparison's sum, and then the step while dividing. From
+    // ACQUIRE on they hold the block sum of applied codes and the previous block's
+    // sum. Every hand-over finds the running sum cleared and the kept sum unused.
+    logic               counting;
+    logic [11:0]        running_step;
+    logic [11:0]        running_sum;
+    logic signed [10:0] sum_first;
+    logic [10:0]        divisor;
+    logic [11:0]        before_sum;
+    assign counting     = (state_q == START) || (state_q == SEARCH);
+    assign running_step = counting ? (history_valid ? 12'(excess) : 12'd0) : {5'd0, fine};
+    assign running_sum  = running + running_step;
+    assign sum_first    = $signed(kept[10:0]);
+    assign divisor      = kept[10:0];
+    assign before_sum   = kept;
+
+    // Count sum and band step
+    // At the end of the final comparison the two sums differ by one band step.
+    logic signed [10:0] sum_now;
+    logic signed [11:0] band_step;
+    logic [10:0]        step_counts;
+    assign sum_now     = $signed(running_sum[10:0]);
+    assign band_step   = 12'(sum_first) - 12'(sum_now);
+    assign step_counts = (band_step > 12'sd0) ? band_step[10:0] : 11'd0;
+
+    // Keep the sum nearer zero
+    // Two sums of one sign compare by their difference, and two of opposite
+    // signs by their total.
+    logic signed [11:0] sum_total;
+    logic signed [11:0] sum_compared;
+    logic               first_nearer;
+    logic signed [10:0] best_sum;
+    logic [9:0]         best_size;
+    assign sum_total    = 12'(sum_first) + 12'(sum_now);
+    assign sum_compared = (sum_first[10] == sum_now[10]) ? band_step : sum_total;
+    assign first_nearer = sum_first[10] ? (sum_compared >= 12'sd0) : (sum_compared <= 12'sd0);
+    assign best_sum     = first_nearer ? sum_first : sum_now;
+    assign best_size    = best_sum[10] ? 10'(-best_sum) : best_sum[9:0];
+
+    // Scale the count to fine LSB by the band step
+    // The two sums differ by one band step, and the nominal offset is that step
+    // in LSB, so the code must move by sum * hop / step, rounded. The quotient
+    // is taken over the six cycles after the comparison, and one of 64 or more
+    // gives the largest offset at once.
+    logic [17:0]        scaled_sum;
+    logic [17:0]        dividend;
+    logic               dividend_large;
+    logic signed [18:0] reach_margin;
+    assign scaled_sum    = best_size * hop_nominal;
+    logic [16:0]        dividend_low;
+    assign dividend      = scaled_sum + {8'd0, step_counts[10:1]};
+    assign dividend_low  = dividend[16:0];
+    assign dividend_large = (dividend[17:6] >= {1'b0, step_counts});
+    assign reach_margin  = $signed({1'b0, scaled_sum}) - $signed({11'd0, hop_nominal})
+                         - $signed({3'd0, step_counts, 5'd0}) - $signed({4'd0, step_counts, 4'd0})
+                         - 19'sd97;
+
+    // Divide with the remainder moving up
+    // The remainder stays below 64 steps, so its bits from 5 up are compared
+    // with the step alone and the low bits shift up untouched.
+    logic [10:0] remainder_less;
+    logic        divisor_fits;
+    logic [16:0] remainder_next;
+    logic [5:0]  quotient_next;
+    assign remainder_less = 11'(remainder[16:5] - {1'b0, divisor});
+    assign divisor_fits   = (remainder[16:5] >= {1'b0, divisor});
+    assign remainder_next = divisor_fits ? {remainder_less[10:0], remainder[4:0], 1'b0}
+                                         : {remainder[15:0], 1'b0};
+    assign quotient_next  = {quotient[4:0], divisor_fits};
+
+    // Collect 32 consecutive unsaturated cycles
+    // A saturated TDC hides how far the phase moves, so the window restarts,
+    // and a window that fills too early is begun again.
+    logic [11:0] block_total;
+    logic [11:0] collect_sum;
+    logic [5:0]  collect_count;
+    logic        collect_complete;
+    assign block_total = running_sum;
+    always_comb begin
+        collect_sum      = 12'd0;
+        collect_count    = 6'd0;
+        collect_complete = 1'b0;
+        if (error_size != TDC_FULL) begin
+            collect_sum      = block_total;
+            collect_count    = block_count + 6'd1;
+            collect_complete = (collect_count == BLOCK_CYCLES);
+            if (collect_complete && (timer + 7'd1) < AVERAGE_END) begin
+                collect_sum   = 12'd0;
+                collect_count = 6'd0;
+            end
+        end
+    end
+
+    // Offset from code sums before and after a hop
+    // The mean applied code, unlike the integrator, is exact whenever the
+    // phase ends a window where it began, even before the integrator settles.
+    // The sums of 32 codes give the offset in 1/32 LSB, which is stored in 1/256.
+    logic [11:0]        offset_minuend;
+    logic [11:0]        offset_subtrahend;
+    logic signed [12:0] offset_difference;
+    logic [15:0]        offset_measured;
+    assign offset_minuend    = hop_up_last ? before_sum : block_total;
+    assign offset_subtrahend = hop_up_last ? block_total : before_sum;
+    assign offset_difference = $signed({1'b0, offset_minuend}) - $signed({1'b0, offset_subtrahend});
+    assign offset_measured   = (offset_difference < 13'sd0)                   ? 16'd0
+                             : (offset_difference > $signed(OFFSET_TOP))      ? {OFFSET_TOP, 3'd0}
+                             :                                                  {offset_difference[12:0], 3'd0};
+
     // Next-state signals
     state_t             state_n;
     logic [6:0]         timer_n;
     logic [2:0]         step_n;
-    logic [5:0]         sar_band_n;
-    logic [5:0]         band_first_n;
-    logic signed [12:0] sum_n;
-    logic signed [12:0] sum_first_n;
+    logic [11:0]        running_n;
+    logic [11:0]        kept_n;
     logic               dividing_n;
-    logic [20:0]        remainder_n;
-    logic [20:0]        divisor_n;
+    logic [16:0]        remainder_n;
     logic [5:0]         quotient_n;
     logic               fast_n;
+    logic               large_quotient_n;
     logic               rail_top_n;
     logic               rail_bottom_n;
     logic [2:0]         handover_count_n;
@@ -185,76 +270,39 @@ module sitad_seq #(
     logic [15:0]        offset_stored_n;
     logic               hop_up_last_n;
     refine_t            refine_phase_n;
-    logic [5:0]         refine_count_n;
     logic [7:0]         boost_count_n;
-    logic [11:0]        block_sum_n;
     logic [5:0]         block_count_n;
-    logic [11:0]        before_sum_n;
     logic               before_valid_n;
 
     // Working values
-    logic [6:0]         elapsed;
-    logic [5:0]         trial;
-    logic [5:0]         decided;
-    logic [5:0]         best_band;
-    logic signed [12:0] best_sum;
-    logic [20:0]        scaled_sum;
-    logic [5:0]         offset_size;
-    logic [6:0]         preset_code;
-    logic               on_rail;
-    logic               tdc_in_range;
-    logic               near_late;
-    logic               near_early;
-    logic               hop_possible;
-    logic               going_up;
-    logic [11:0]        block_total;
-    logic               steady;
-    logic               complete;
-    logic               stall;
-
-    // Count sum and band step
-    // At the end of the final comparison the two sums differ by one band step.
-    logic signed [12:0] sum_now;
-    logic signed [12:0] band_step;
-    logic [11:0]        step_counts;
-    assign sum_now     = sum + (history_valid ? 13'(excess) : 13'sd0);
-    assign band_step   = sum_first - sum_now;
-    assign step_counts = (band_step > 13'sd0) ? band_step[11:0] : 12'd0;
-
-    // Collect 32 consecutive unsaturated cycles
-    // A saturated TDC hides how far the phase moves, so the window restarts,
-    // and a window that fills too early is begun again.
-    logic [11:0] collect_sum;
-    logic [5:0]  collect_count;
-    logic        collect_complete;
-    always_comb begin
-        collect_sum      = 12'd0;
-        collect_count    = 6'd0;
-        collect_complete = 1'b0;
-        if (error_size != TDC_FULL) begin
-            collect_sum      = block_sum + {5'd0, fine};
-            collect_count    = block_count + 6'd1;
-            collect_complete = (collect_count == BLOCK_CYCLES);
-            if (collect_complete && (timer + 7'd1) < AVERAGE_END) begin
-                collect_sum   = 12'd0;
-                collect_count = 6'd0;
-            end
-        end
-    end
+    // The search keeps no band of its own. Each trial band, and the band under
+    // comparison, is the one loaded, so the bit under trial is the one set last.
+    logic [6:0] elapsed;
+    logic [5:0] trial_bit;
+    logic [5:0] decided;
+    logic [5:0] best_band;
+    logic [5:0] offset_size;
+    logic [6:0] preset_code;
+    logic       on_rail;
+    logic       tdc_in_range;
+    logic       near_late;
+    logic       near_early;
+    logic       hop_possible;
+    logic       going_up;
+    logic       steady;
+    logic       stall;
 
     always_comb begin
         state_n          = state_q;
         timer_n          = timer;
         step_n           = step;
-        sar_band_n       = sar_band;
-        band_first_n     = band_first;
-        sum_n            = sum;
-        sum_first_n      = sum_first;
+        running_n        = running;
+        kept_n           = kept;
         dividing_n       = dividing;
         remainder_n      = remainder;
-        divisor_n        = divisor;
         quotient_n       = quotient;
         fast_n           = fast;
+        large_quotient_n      = large_quotient;
         rail_top_n       = rail_top;
         rail_bottom_n    = rail_bottom;
         handover_count_n = handover_count;
@@ -268,11 +316,8 @@ module sitad_seq #(
         offset_stored_n  = offset_stored;
         hop_up_last_n    = hop_up_last;
         refine_phase_n   = refine_phase;
-        refine_count_n   = refine_count;
         boost_count_n    = 8'd0;
-        block_sum_n      = block_sum;
         block_count_n    = block_count;
-        before_sum_n     = before_sum;
         before_valid_n   = before_valid;
 
         load           = 1'b0;
@@ -290,11 +335,9 @@ module sitad_seq #(
         hop_offset     = {hop_nominal, 8'd0};
 
         elapsed      = timer + 7'd1;
-        trial        = 6'd0;
+        trial_bit    = 6'd32 >> step;
         decided      = 6'd0;
         best_band    = 6'd0;
-        best_sum     = 13'sd0;
-        scaled_sum   = 21'd0;
         offset_size  = 6'd0;
         preset_code  = FINE_MID;
         on_rail      = (band == 6'd63 && fine_plain == FINE_TOP) || (band == 6'd0 && fine_plain == 7'd0);
@@ -303,8 +346,6 @@ module sitad_seq #(
         near_early   = (tdc_error == -5'sd8) && (phase == 5'sd0 || phase == -5'sd1);
         hop_possible = 1'b0;
         going_up     = 1'b0;
-        block_total  = block_sum + {5'd0, fine};
-        complete     = collect_complete;
         steady       = (error_size <= REFINE_ERROR) && (fine_plain != 7'd0) && (fine_plain != FINE_TOP);
 
         // Count cycles on the rail of band 0 or 63
@@ -327,10 +368,9 @@ module sitad_seq #(
                     load       = 1'b1;
                     band_load  = 6'd32;
                     fine_load  = FINE_MID;
-                    sar_band_n = 6'd0;
                     step_n     = 3'd0;
                     timer_n    = 7'd0;
-                    sum_n      = 13'sd0;
+                    running_n  = 12'd0;
                 end
             end
 
@@ -338,15 +378,11 @@ module sitad_seq #(
                 timer_n = elapsed;
                 if (dividing) begin
                     // Take one quotient bit a cycle
-                    quotient_n = quotient << 1;
-                    if (remainder >= divisor) begin
-                        remainder_n = remainder - divisor;
-                        quotient_n  = quotient_n | 6'd1;
-                    end
-                    divisor_n = divisor >> 1;
+                    quotient_n  = quotient_next;
+                    remainder_n = remainder_next;
                     if (elapsed == QUOTIENT_BITS) begin
                         // Start acquisition at the code the count asks for
-                        offset_size      = (quotient_n > 6'd48) ? 6'd48 : quotient_n;
+                        offset_size      = (large_quotient || quotient_n > 6'd48) ? 6'd48 : quotient_n;
                         load             = 1'b1;
                         preset_code      = fast ? FINE_MID + {1'b0, offset_size} : FINE_MID - {1'b0, offset_size};
                         fine_load        = preset_code;
@@ -358,49 +394,31 @@ module sitad_seq #(
                         handover_count_n = 3'd0;
                     end
                 end else begin
-                    if (elapsed > SETTLE_CYCLES) sum_n = sum_now;
+                    if (elapsed > SETTLE_CYCLES) running_n = 12'(sum_now);
                     if (elapsed == SETTLE_CYCLES + window_of(step)) begin
                         timer_n = 7'd0;
-                        sum_n   = 13'sd0;
+                        running_n = 12'd0;
                         if (step < 3'd6) begin
                             // Keep the bit when the DCO is fast
-                            trial   = sar_band | (6'd32 >> step);
-                            decided = (sum_now > 13'sd0) ? trial : sar_band;
-                            sar_band_n = decided;
+                            decided   = (sum_now > 11'sd0) ? band : band & ~trial_bit;
                             load      = 1'b1;
                             fine_load = FINE_MID;
-                            if (step < 3'd5) begin
-                                band_load = decided | (6'd32 >> (step + 3'd1));
-                            end else begin
-                                band_load = (decided == 6'd63) ? 6'd62 : decided;
-                                band_first_n = band_load;
-                            end
+                            if (step < 3'd5) band_load = decided | (trial_bit >> 1);
+                            else             band_load = (decided == 6'd63) ? 6'd62 : decided;
                             step_n = step + 3'd1;
                         end else if (step == 3'd6) begin
                             // Compare with the band above
-                            sum_first_n = sum_now;
+                            kept_n      = 12'(sum_now);
                             load        = 1'b1;
-                            band_load   = band_first + 6'd1;
+                            band_load   = band + 6'd1;
                             fine_load   = FINE_MID;
                             step_n      = 3'd7;
                         end else begin
-                            // Keep the smaller count
-                            if (magnitude(sum_first) <= magnitude(sum_now)) begin
-                                best_band = band_first;
-                                best_sum  = sum_first;
-                            end else begin
-                                best_band = band_first + 6'd1;
-                                best_sum  = sum_now;
-                            end
-                            load      = 1'b1;
-                            band_load = best_band;
-                            fine_load = FINE_MID;
-
-                            // Scale the count to fine LSB by the band step
-                            // The two sums differ by one band step, and the nominal offset
-                            // is that step in LSB, so the code must move by sum * hop / step.
-                            // The quotient is rounded and taken over the next six cycles.
-                            scaled_sum = 21'(magnitude(best_sum)) * {13'd0, hop_nominal};
+                            // Keep the band with the smaller count
+                            best_band     = first_nearer ? band - 6'd1 : band;
+                            load          = 1'b1;
+                            band_load     = best_band;
+                            fine_load     = FINE_MID;
                             rail_top_n    = 1'b0;
                             rail_bottom_n = 1'b0;
                             // Fail when the fine bank cannot reach for certain
@@ -408,20 +426,21 @@ module sitad_seq #(
                             // reads within one count of the truth, so one count off the sum
                             // and two on the step are allowed, and the rail watch below
                             // catches the targets that this lets through.
-                            if (((best_band == 6'd0 && best_sum < 13'sd0) || (best_band == 6'd63 && best_sum > 13'sd0))
-                                && scaled_sum > {13'd0, hop_nominal} + 21'(FINE_MID) * 21'(step_counts + 12'd2)) begin
+                            if (((best_band == 6'd0 && best_sum < 11'sd0) || (best_band == 6'd63 && best_sum > 11'sd0))
+                                && reach_margin >= 19'sd0) begin
                                 state_n    = FAIL;
                                 cal_fail_n = 1'b1;
-                            end else if (step_counts == 12'd0) begin
+                            end else if (step_counts == 11'd0) begin
                                 state_n          = ACQUIRE;
                                 acquire_tdc_n    = 1'b0;
                                 handover_count_n = 3'd0;
                             end else begin
                                 dividing_n  = 1'b1;
-                                remainder_n = scaled_sum + 21'(step_counts >> 1);
-                                divisor_n   = {4'd0, step_counts, 5'd0};
+                                remainder_n = dividend_low;
+                                kept_n      = {1'b0, step_counts};
                                 quotient_n  = 6'd0;
-                                fast_n      = (best_sum > 13'sd0);
+                                fast_n      = (best_sum > 11'sd0);
+                                large_quotient_n = dividend_large;
                             end
                         end
                     end
@@ -456,16 +475,16 @@ module sitad_seq #(
                 end else begin
                     // Average the applied code once settled
                     timer_n = elapsed;
-                    block_sum_n   = collect_sum;
+                    running_n   = collect_sum;
                     block_count_n = collect_count;
-                    if (complete && elapsed >= AVERAGE_END) begin
-                        before_sum_n   = block_total;
+                    if (collect_complete && elapsed >= AVERAGE_END) begin
+                        kept_n   = block_total;
                         before_valid_n = 1'b1;
                     end
-                    if ((complete && elapsed >= AVERAGE_END) || elapsed == AVERAGE_LIMIT) begin
+                    if ((collect_complete && elapsed >= AVERAGE_END) || elapsed == AVERAGE_LIMIT) begin
                         state_n       = OFFSET;
                         timer_n       = 7'd0;
-                        block_sum_n   = 12'd0;
+                        running_n   = 12'd0;
                         block_count_n = 6'd0;
                     end
                 end
@@ -484,12 +503,12 @@ module sitad_seq #(
                     hop_force_down = hop_possible && !going_up;
                     if (!hop_possible) state_n = TRACK;
                 end else begin
-                    block_sum_n   = collect_sum;
+                    running_n   = collect_sum;
                     block_count_n = collect_count;
-                    if (complete && elapsed >= AVERAGE_END) begin
+                    if (collect_complete && elapsed >= AVERAGE_END) begin
                         // Take the offset from the two means
-                        if (before_valid) offset_stored_n = offset_from(before_sum, block_total, hop_up_last);
-                        before_sum_n   = block_total;
+                        if (before_valid) offset_stored_n = offset_measured;
+                        kept_n   = block_total;
                         before_valid_n = 1'b1;
                         state_n        = TRACK;
                     end else if (elapsed == AVERAGE_LIMIT) begin
@@ -501,7 +520,7 @@ module sitad_seq #(
                     good_count_n   = 6'd0;
                     bad_count_n    = 4'd0;
                     refine_phase_n = REFINE_IDLE;
-                    block_sum_n    = 12'd0;
+                    running_n    = 12'd0;
                     block_count_n  = 6'd0;
                 end
             end
@@ -548,32 +567,31 @@ module sitad_seq #(
                 if (lock_n) locked_once_n = 1'b1;
 
                 // Refine the offset after each hop
+                // The timer, idle in this state, counts the settling cycles.
                 if (hopped_up || hopped_down) begin
                     hop_up_last_n  = hopped_up;
                     if (before_valid) refine_phase_n = REFINE_SETTLE;
                     else              refine_phase_n = REFINE_IDLE;
-                    refine_count_n = 6'd0;
-                    block_sum_n    = 12'd0;
+                    timer_n        = 7'd0;
+                    running_n    = 12'd0;
                     block_count_n  = 6'd0;
                     before_valid_n = 1'b0;
                 end else if (refine_phase == REFINE_SETTLE) begin
-                    refine_count_n = refine_count + 6'd1;
-                    if (refine_count_n == REFINE_CYCLES) begin
+                    timer_n = elapsed;
+                    if (elapsed == REFINE_CYCLES) begin
                         refine_phase_n = REFINE_COLLECT;
-                        refine_count_n = 6'd0;
+                        timer_n        = 7'd0;
                     end
                 end else if (steady) begin
                     // Average steady cycles in blocks of 32
-                    block_sum_n   = block_total;
+                    running_n   = block_total;
                     block_count_n = block_count + 6'd1;
                     if (block_count_n == BLOCK_CYCLES) begin
-                        if (refine_phase == REFINE_COLLECT) begin
-                            offset_stored_n = offset_from(before_sum, block_total, hop_up_last);
-                        end
+                        if (refine_phase == REFINE_COLLECT) offset_stored_n = offset_measured;
                         refine_phase_n = REFINE_IDLE;
-                        before_sum_n   = block_total;
+                        kept_n   = block_total;
                         before_valid_n = 1'b1;
-                        block_sum_n    = 12'd0;
+                        running_n    = 12'd0;
                         block_count_n  = 6'd0;
                     end
                 end
@@ -615,12 +633,12 @@ module sitad_seq #(
             still_count_n    = 3'd0;
             timer_n          = 7'd0;
             step_n           = 3'd0;
-            sum_n            = 13'sd0;
+            running_n        = 12'd0;
             dividing_n       = 1'b0;
             acquire_tdc_n    = 1'b0;
             handover_count_n = 3'd0;
             refine_phase_n   = REFINE_IDLE;
-            block_sum_n      = 12'd0;
+            running_n      = 12'd0;
             block_count_n    = 6'd0;
             before_valid_n   = 1'b0;
             offset_stored_n  = {hop_nominal, 8'd0};
@@ -643,15 +661,13 @@ module sitad_seq #(
             state_q        <= START;
             timer          <= 7'd0;
             step           <= 3'd0;
-            sar_band       <= 6'd0;
-            band_first     <= 6'd0;
-            sum            <= 13'sd0;
-            sum_first      <= 13'sd0;
+            running        <= 12'd0;
+            kept           <= 12'd0;
             dividing       <= 1'b0;
-            remainder      <= 21'd0;
-            divisor        <= 21'd0;
+            remainder      <= 17'd0;
             quotient       <= 6'd0;
             fast           <= 1'b0;
+            large_quotient      <= 1'b0;
             rail_top       <= 1'b0;
             rail_bottom    <= 1'b0;
             handover_count <= 3'd0;
@@ -666,11 +682,8 @@ module sitad_seq #(
             offset_stored  <= {HOP_NOMINAL_RESET, 8'd0};
             hop_up_last    <= 1'b0;
             refine_phase   <= REFINE_IDLE;
-            refine_count   <= 6'd0;
             boost_count    <= 8'd0;
-            block_sum      <= 12'd0;
             block_count    <= 6'd0;
-            before_sum     <= 12'd0;
             before_valid   <= 1'b0;
             started        <= 1'b0;
             tdc_error_last <= 5'sd0;
@@ -678,15 +691,13 @@ module sitad_seq #(
             state_q        <= state_n;
             timer          <= timer_n;
             step           <= step_n;
-            sar_band       <= sar_band_n;
-            band_first     <= band_first_n;
-            sum            <= sum_n;
-            sum_first      <= sum_first_n;
+            running        <= running_n;
+            kept           <= kept_n;
             dividing       <= dividing_n;
             remainder      <= remainder_n;
-            divisor        <= divisor_n;
             quotient       <= quotient_n;
             fast           <= fast_n;
+            large_quotient      <= large_quotient_n;
             rail_top       <= rail_top_n;
             rail_bottom    <= rail_bottom_n;
             handover_count <= handover_count_n;
@@ -701,11 +712,8 @@ module sitad_seq #(
             offset_stored  <= offset_stored_n;
             hop_up_last    <= hop_up_last_n;
             refine_phase   <= refine_phase_n;
-            refine_count   <= refine_count_n;
             boost_count    <= boost_count_n;
-            block_sum      <= block_sum_n;
             block_count    <= block_count_n;
-            before_sum     <= before_sum_n;
             before_valid   <= before_valid_n;
             started        <= 1'b1;
             tdc_error_last <= tdc_error;
@@ -713,7 +721,7 @@ module sitad_seq #(
     end
 
     // Round the stored offset to whole LSB
-    assign hop_measured = 8'((offset_stored + 16'd128) >> 8);
+    assign hop_measured = offset_stored[15:8] + {7'd0, offset_stored[7]};
     assign state        = state_q;
 
 endmodule
