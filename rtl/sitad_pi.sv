@@ -110,10 +110,15 @@ module sitad_pi #(
         return {2'b00, base} + ({2'b00, term} ^ {21{!negative_error}}) + {20'd0, !negative_error};
     endfunction
 
-    function automatic logic [24:0] clamp_integral(input logic signed [26:0] value);
-        if (value < $signed({2'b00, INTEGRAL_LOW}))       return INTEGRAL_LOW;
-        else if (value > $signed({2'b00, INTEGRAL_HIGH})) return INTEGRAL_HIGH;
-        else                                              return 25'(value);
+    // Hold a sum inside the integrator's range
+    // A sum that took a term off can only pass the lower limit, and one that
+    // added a term only the upper limit, so each checks one.
+    function automatic logic [24:0] floor_integral(input logic signed [26:0] value);
+        return (value < $signed({2'b00, INTEGRAL_LOW})) ? INTEGRAL_LOW : 25'(value);
+    endfunction
+
+    function automatic logic [24:0] ceiling_integral(input logic signed [26:0] value);
+        return (value > $signed({2'b00, INTEGRAL_HIGH})) ? INTEGRAL_HIGH : 25'(value);
     endfunction
 
     // Update the integrator unless held
@@ -128,7 +133,7 @@ module sitad_pi #(
     assign integral_sum   = $signed({2'b00, integral_q})
                           + $signed({5'd0, integral_step} ^ {27{!negative}})
                           + $signed({26'd0, !negative});
-    assign integral_first = clamp_integral(integral_sum);
+    assign integral_first = negative ? ceiling_integral(integral_sum) : floor_integral(integral_sum);
 
     // Form the proportional term in 1/4096 LSB
     // Kp is raised 4 times for acquisition and 16 times for slewing. A term of 128 LSB or
@@ -177,23 +182,30 @@ module sitad_pi #(
 
     // Apply the offset in the same cycle
     // The offset counts 1/256 LSB, and one of 128 LSB or more takes the integrator
-    // to its limit from anywhere, so it is clipped there.
+    // to its limit from anywhere, so it is clipped there. Both sums are formed
+    // beside the hop decision, which keeps the decision off their path.
     logic [14:0]        offset;
-    logic signed [16:0] offset_sum;
-    logic [24:0]        integral_hop;
+    logic signed [16:0] offset_less;
+    logic signed [16:0] offset_more;
+    logic [24:0]        integral_up;
+    logic [24:0]        integral_down;
     logic [24:0]        integral_next;
     logic [5:0]         band_next;
-    assign offset       = hop_offset[15] ? '1 : hop_offset[14:0];
-    assign offset_sum   = $signed({2'b00, integral_first[24:10]})
-                        + $signed({2'b00, offset} ^ {17{up}})
-                        + $signed({16'd0, up});
-    assign integral_hop = clamp_integral({offset_sum, integral_first[9:0]});
+    assign offset        = hop_offset[15] ? '1 : hop_offset[14:0];
+    assign offset_less   = $signed({2'b00, integral_first[24:10]}) - $signed({2'b00, offset});
+    assign offset_more   = $signed({2'b00, integral_first[24:10]}) + $signed({2'b00, offset});
+    assign integral_up   = floor_integral({offset_less, integral_first[9:0]});
+    assign integral_down = ceiling_integral({offset_more, integral_first[9:0]});
     always_comb begin
         integral_next = integral_first;
         band_next     = band_q;
-        if (up || down) integral_next = integral_hop;
-        if (up)         band_next     = band_q + 6'd1;
-        else if (down)  band_next     = band_q - 6'd1;
+        if (up) begin
+            integral_next = integral_up;
+            band_next     = band_q + 6'd1;
+        end else if (down) begin
+            integral_next = integral_down;
+            band_next     = band_q - 6'd1;
+        end
     end
 
     // Form the new value and its plain code

@@ -181,18 +181,17 @@ module sitad_seq #(
     // in LSB, so the code must move by sum * hop / step, rounded. The quotient
     // is taken over the six cycles after the comparison, and one of 64 or more
     // gives the largest offset at once.
-    logic [17:0]        scaled_sum;
-    logic [17:0]        dividend;
-    logic               dividend_large;
-    logic signed [18:0] reach_margin;
-    assign scaled_sum    = best_size * hop_nominal;
-    logic [16:0]        dividend_low;
-    assign dividend      = scaled_sum + {8'd0, step_counts[10:1]};
-    assign dividend_low  = dividend[16:0];
+    logic [17:0] scaled_sum;
+    logic [17:0] dividend;
+    logic [16:0] dividend_low;
+    logic        dividend_large;
+    logic [17:0] reach_limit;
+    assign scaled_sum     = best_size * hop_nominal;
+    assign dividend       = scaled_sum + {8'd0, step_counts[10:1]};
+    assign dividend_low   = dividend[16:0];
     assign dividend_large = (dividend[17:6] >= {1'b0, step_counts});
-    assign reach_margin  = $signed({1'b0, scaled_sum}) - $signed({11'd0, hop_nominal})
-                         - $signed({3'd0, step_counts, 5'd0}) - $signed({4'd0, step_counts, 4'd0})
-                         - 19'sd97;
+    assign reach_limit    = {10'd0, hop_nominal} + {2'd0, step_counts, 5'd0} + {3'd0, step_counts, 4'd0}
+                          + 18'd96;
 
     // Divide with the remainder moving up
     // The remainder stays below 64 steps, so its bits from 5 up are compared
@@ -427,7 +426,7 @@ module sitad_seq #(
                             // and two on the step are allowed, and the rail watch below
                             // catches the targets that this lets through.
                             if (((best_band == 6'd0 && best_sum < 11'sd0) || (best_band == 6'd63 && best_sum > 11'sd0))
-                                && reach_margin >= 19'sd0) begin
+                                && scaled_sum > reach_limit) begin
                                 state_n    = FAIL;
                                 cal_fail_n = 1'b1;
                             end else if (step_counts == 11'd0) begin
