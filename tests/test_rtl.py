@@ -25,6 +25,7 @@ CASES = [
     ("tb_hop", [], {}),
     ("tb_boost", [], {}),
     ("tb_count", [], {}),
+    ("tb_divide", [], {}),
     ("tb_calfail", [MODEL], {}),
     ("tb_search", [MODEL], {"TARGET_BAND": 40.3, "N": 26, "FINE_PER_BAND": 38.0}),
     ("tb_search", [MODEL], {"TARGET_BAND": 40.95, "N": 28, "FINE_PER_BAND": 38.0}),
