@@ -36,6 +36,10 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Loop bandwidth grew with N.** With fixed gains the bandwidth follows the fine LSB in Hz, which grows as the square of the frequency, so it spread from 3.9 to 5.1 MHz over N at tt and reached 5.6 MHz at ss. The logic scales Kp and Ki by 26/N, and the reset gains are 20/64 and 10/4096.
 
+**Hop offset after the hop decision.** The first narrowed PI filter added the hop offset with one adder in the direction that the hop decision had chosen, so the decision, the adder and its clamp sat in series on the loop's path. After the flow's synthesis, timed before placement at the slow Liberty corner with the 5% derates, the TDC word reached the bank-line registers at 3,229 ps against 2,956 ps on the logic before the narrowing (747 ps of slack against 1,020 ps). Both offset sums are formed beside the decision again, each checked against the one limit it can pass, and the path reads 2,831 ps (1,162 ps of slack).
+
+**Logic size after the narrowing.** Sized to its ranges, with each code formed once, the logic synthesises to 5,613 gates in a plain Yosys run against 6,724 before, and the flow's synthesis maps it to 6,838 cells (6,344 besides its buffers) against 7,433 (6,958), far from the 4,500 routed cells that would bring the flow into CI. Three things hold it up. The search decides the failure state from |sum| x hop in the cycle of its last comparison, so that product cannot be spread over the six cycles of the division without moving the failure state. The bank lines need their registered thermometer and, before the first load, a second one from the tie-offs. The flow's synthesis maps for speed, with Kogge-Stone adders, and with its area script (`ABC_AREA=1` in a scratch run) the same logic maps to 6,073 cells against 7,313 before. Not mended.
+
 ## Behavioural blocks
 
 **B-sources in the first behavioural blocks.** Each B-source cost about 1.7 us a Newton iteration, which put 80 reference cycles near 160 s. Control lines are summed by linear controlled sources and inputs are read by bridges.
