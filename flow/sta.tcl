@@ -1,16 +1,18 @@
-# SITAD logic timing after routing
+# SITAD logic timing
 
-# Read both corners and the routed block
+# Read both corners and the block
 define_corners slow fast
 foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
 foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
-read_db $::env(SITAD_ROUTED_ODB)
+read_db $::env(SITAD_ODB)
 
-# Extract the routed wires
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(RCX_RULES)
-write_spef $::env(SITAD_SPEF)
-read_spef $::env(SITAD_SPEF)
+# Take the wires from the extraction after routing, or estimate them from the placement
+if {[info exists ::env(SITAD_SPEF)]} {
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $::env(RCX_RULES)
+    write_spef $::env(SITAD_SPEF)
+    read_spef $::env(SITAD_SPEF)
+}
 
 # Constrain with the propagated tree and a 5% derate
 read_sdc $::env(SITAD_SDC)
@@ -18,6 +20,10 @@ set_cmd_units -time ps -capacitance fF
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+if {![info exists ::env(SITAD_SPEF)]} {
+    source $::env(SET_RC_TCL)
+    estimate_parasitics -placement
+}
 
 # Print the worst slack of each check and corner
 foreach corner {slow fast} {

@@ -24,7 +24,9 @@ THREADS = 1
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-PLATFORM_VARIABLES = ("SLOW_LIB_FILES", "FAST_LIB_FILES", "RCX_RULES")
+PLATFORM_VARIABLES = ("SLOW_LIB_FILES", "FAST_LIB_FILES", "RCX_RULES", "SET_RC_TCL")
+STAGES = (("synthesis", "1_"), ("floorplan", "2_"), ("placement", "3_"), ("clock tree", "4_"),
+          ("global routing", "5_1_"), ("detailed routing", "5_2_"), ("fill", "5_3_"))
 
 # A slack this large means the timer found no constrained path
 NO_PATH_PS = 1e9
@@ -135,6 +137,67 @@ def parse_router_log(text):
     return int(counts[-1])
 
 
+def parse_router_passes(text):
+    """Violations and CPU seconds of each of the detailed router's passes, in order."""
+    passes = []
+    state = None
+    for line in text.splitlines():
+        match = re.search(r"Start (\d+)(?:st|nd|rd|th) [a-z ]*iteration", line)
+        if match:
+            if state is not None:
+                raise FlowError(f"pass {state[0]} of the router has no count and CPU time")
+            if int(match.group(1)) != len(passes):
+                raise FlowError(f"router pass {match.group(1)} follows {len(passes)} passes")
+            state = [len(passes), None]
+            continue
+        if state is None:
+            continue
+        if "Complete detail routing" in line:
+            break
+        match = re.search(r"Number of violations = (\d+)", line)
+        if match:
+            state[1] = int(match.group(1))
+            continue
+        match = re.search(r"cpu time = (\d+):(\d\d):(\d\d)", line)
+        if match and state[1] is not None:
+            hours, minutes, seconds = (int(group) for group in match.groups())
+            passes.append((state[1], 3600 * hours + 60 * minutes + seconds))
+            state = None
+    if state is not None:
+        raise FlowError(f"pass {state[0]} of the router has no count and CPU time")
+    if not passes:
+        raise FlowError("the router's log gives no pass")
+    return passes
+
+
+def parse_pin_access(text):
+    """CPU seconds of the detailed router's pin access."""
+    match = re.search(r"Complete pin access\.\s*\n.*?cpu time = (\d+):(\d\d):(\d\d)", text)
+    if not match:
+        raise FlowError("the router's log gives no CPU time for pin access")
+    hours, minutes, seconds = (int(group) for group in match.groups())
+    return 3600 * hours + 60 * minutes + seconds
+
+
+def parse_stage_cpu(text):
+    """CPU seconds (user and system) of one stage from the time line that closes its log."""
+    found = re.findall(r"CPU time: user ([\d.]+) sys ([\d.]+)", text)
+    if len(found) != 1:
+        raise FlowError(f"a stage log holds {len(found)} CPU time lines, not one")
+    return float(found[0][0]) + float(found[0][1])
+
+
+def stage_cpu(logs, reached):
+    """CPU seconds of each stage that the run reached, from the flow's stage logs."""
+    cpu = {}
+    for stage, prefix in STAGES[:reached]:
+        paths = sorted(Path(logs).glob(f"{prefix}*.log"))
+        if not paths:
+            raise FlowError(f"no {stage} log in {logs}")
+        cpu[stage] = sum(parse_stage_cpu(path.read_text(errors="replace")) for path in paths)
+    return cpu
+
+
 def make(flow_home, run_dir, targets, log, extra=(), env=None):
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={run_dir}",
                f"SITAD_ROOT={ROOT}", f"NUM_CORES={THREADS}", *extra, *targets]
@@ -154,8 +217,25 @@ def read_file(path, what):
     return path.read_text(errors="replace")
 
 
+def time_block(variables, odb, spef, log):
+    """Slacks, cell count and area of a block at both corners, from extracted or placement wires."""
+    env = dict(os.environ, **variables, SITAD_ODB=str(odb), SITAD_SDC=str(SDC))
+    env.pop("SITAD_SPEF", None)
+    if spef is not None:
+        env["SITAD_SPEF"] = str(spef)
+    with open(log, "w") as stream:
+        result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads",
+                                 str(THREADS), str(TIMING_SCRIPT)],
+                                stdout=stream, stderr=subprocess.STDOUT, env=env)
+    text = Path(log).read_text(errors="replace")
+    if result.returncode != 0:
+        raise FlowError(f"timing failed with exit code {result.returncode}, see {log}")
+    cells, area = parse_cells(text)
+    return {"slacks": parse_slacks(text), "cells": cells, "area": area}
+
+
 def run(run_dir):
-    """Route the logic, time it and return its figures."""
+    """Take the logic to the clock tree, time it, and route and time it again if it holds."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name OpenROAD-flow-scripts")
@@ -171,34 +251,47 @@ def run(run_dir):
     reports = run_dir / "reports" / "asap7" / DESIGN / "base"
     logs = run_dir / "logs" / "asap7" / DESIGN / "base"
 
-    # Synthesise, place, build the tree and route
-    note(f"synthesis to detailed routing in {run_dir} (openroad -threads {THREADS})")
-    make(flow_home, run_dir, ["route"], run_dir / "flow.log")
-
-    # Count the router's violations
-    violations = parse_drc_report(read_file(reports / "5_route_drc.rpt", "the router's DRC report"))
-    logged = parse_router_log(read_file(logs / "5_2_route.log", "the router's log"))
-    if logged != violations:
-        raise FlowError(f"the router's log counts {logged} violations, its report {violations}")
-
-    # Time the routed block at both corners
-    note("timing the routed block at the slow and fast corners")
+    # Synthesise, place and build the tree with its setup and hold repair
+    note(f"synthesis to the clock tree in {run_dir} (openroad -threads {THREADS})")
+    make(flow_home, run_dir, ["cts"], run_dir / "flow_cts.log")
     variables = parse_variables(make(flow_home, run_dir,
                                      [f"print-{name}" for name in PLATFORM_VARIABLES],
                                      run_dir / "variables.log"))
-    env = dict(os.environ, **variables, SITAD_ROUTED_ODB=str(results / "5_route.odb"),
-               SITAD_SDC=str(SDC), SITAD_SPEF=str(run_dir / "5_route.spef"))
-    timing_log = run_dir / "timing.log"
-    with open(timing_log, "w") as stream:
-        result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads",
-                                 str(THREADS), str(TIMING_SCRIPT)],
-                                stdout=stream, stderr=subprocess.STDOUT, env=env)
-    timing = timing_log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise FlowError(f"timing failed with exit code {result.returncode}, see {timing_log}")
-    slacks = parse_slacks(timing)
-    cells, area = parse_cells(timing)
-    return {"slacks": slacks, "violations": violations, "cells": cells, "area": area}
+
+    # Time the block after the tree with placement parasitics
+    note("timing the block after the clock tree at the slow and fast corners")
+    placed = time_block(variables, results / "4_cts.odb", None, run_dir / "timing_cts.log")
+    figures = {"placed": placed, "routed": None, "passes": None}
+    if min(placed["slacks"].values()) < 0:
+        figures["cpu"] = stage_cpu(logs, 4)
+        return figures
+
+    # Route, fill and count the router's violations
+    note("global and detailed routing")
+    make(flow_home, run_dir, ["route"], run_dir / "flow_route.log")
+    violations = parse_drc_report(read_file(reports / "5_route_drc.rpt", "the router's DRC report"))
+    route_log = read_file(logs / "5_2_route.log", "the router's log")
+    logged = parse_router_log(route_log)
+    if logged != violations:
+        raise FlowError(f"the router's log counts {logged} violations, its report {violations}")
+    figures["passes"] = parse_router_passes(route_log)
+    if figures["passes"][-1][0] != violations:
+        raise FlowError(f"the router's last pass counts {figures['passes'][-1][0]} violations, "
+                        f"its report {violations}")
+    figures["pin_access"] = parse_pin_access(route_log)
+
+    # Time the routed block at both corners from its extraction
+    note("timing the routed block at the slow and fast corners")
+    figures["routed"] = time_block(variables, results / "5_route.odb", run_dir / "5_route.spef",
+                                   run_dir / "timing_route.log")
+    figures["violations"] = violations
+    figures["cpu"] = stage_cpu(logs, len(STAGES))
+    return figures
+
+
+def print_slacks(slacks, stage):
+    for (check, corner), value in sorted(slacks.items()):
+        note(f"{check} slack at {corner} {stage}: {value:.1f} ps")
 
 
 def main(argv=None):
@@ -218,15 +311,35 @@ def main(argv=None):
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Report
-    for (check, corner), value in sorted(figures["slacks"].items()):
-        note(f"{check} slack at {corner}: {value:.1f} ps")
-    worst = worst_slacks(figures["slacks"])
+    # Report the stages' CPU and the router's passes
+    note("CPU by stage: " + ", ".join(f"{stage} {seconds:.0f} s"
+                                       for stage, seconds in figures["cpu"].items()))
+    if figures["passes"]:
+        note(f"router pin access: {figures['pin_access']} s")
+    for number, (count, seconds) in enumerate(figures["passes"] or []):
+        note(f"router pass {number}: {count} violations after {seconds} s")
+
+    # Report the slacks, before routing alone when the block stopped after the tree
+    placed = figures["placed"]
+    routed = figures["routed"]
+    print_slacks(placed["slacks"], "after the clock tree (placement parasitics)")
+    if routed is None:
+        note("setup or hold fails after the clock tree, which routing cannot mend, so the block "
+             "was not routed")
+        note("setup_slack_ps and hold_slack_ps come from the block after the clock tree with "
+             "placement parasitics, before routing")
+        note("route_violations is not printed, because nothing was routed, so its row fails")
+        final = placed
+    else:
+        print_slacks(routed["slacks"], "after routing (extracted)")
+        final = routed
+    worst = worst_slacks(final["slacks"])
     report("setup_slack_ps", worst["setup"][0])
     report("hold_slack_ps", worst["hold"][0])
-    report("route_violations", figures["violations"])
-    report("cells", figures["cells"])
-    report("area_um2", figures["area"])
+    if routed is not None:
+        report("route_violations", figures["violations"])
+    report("cells", final["cells"])
+    report("area_um2", final["area"])
     report("cpu_s", usage.ru_utime + usage.ru_stime)
     report("wall_s", wall)
     return 0
