@@ -36,6 +36,14 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SITAD_ROOT)/flow/post_cts.tcl
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# Reuse the access points of global routing in detailed routing
+# Global routing runs the router's pin access first and keeps its access points in the
+# database. Nothing moves a cell between the two stages while the incremental repair is
+# skipped, so detailed routing reads them, and its passes matched those of a run that repeats
+# the pin access (about 90 s of CPU). These arguments replace the flow's own, so they repeat
+# its report step and verbosity.
+export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
+
 # Keep the run short
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0

@@ -171,7 +171,7 @@ def parse_router_passes(text):
 
 
 def parse_pin_access(text):
-    """CPU seconds of the detailed router's pin access."""
+    """CPU seconds of the router's pin access."""
     match = re.search(r"Complete pin access\.\s*\n.*?cpu time = (\d+):(\d\d):(\d\d)", text)
     if not match:
         raise FlowError("the router's log gives no CPU time for pin access")
@@ -278,7 +278,8 @@ def run(run_dir):
     if figures["passes"][-1][0] != violations:
         raise FlowError(f"the router's last pass counts {figures['passes'][-1][0]} violations, "
                         f"its report {violations}")
-    figures["pin_access"] = parse_pin_access(route_log)
+    figures["pin_access"] = parse_pin_access(read_file(logs / "5_1_grt.log",
+                                                       "the global router's log"))
 
     # Time the routed block at both corners from its extraction
     note("timing the routed block at the slow and fast corners")
@@ -315,7 +316,7 @@ def main(argv=None):
     note("CPU by stage: " + ", ".join(f"{stage} {seconds:.0f} s"
                                        for stage, seconds in figures["cpu"].items()))
     if figures["passes"]:
-        note(f"router pin access: {figures['pin_access']} s")
+        note(f"pin access in global routing: {figures['pin_access']} s")
     for number, (count, seconds) in enumerate(figures["passes"] or []):
         note(f"router pass {number}: {count} violations after {seconds} s")
 
