@@ -294,7 +294,17 @@ module sitad_pi #(
         for (int k = 0; k < 7; k++) coarse_thermometer[k] = (code > 3'(k));
     endfunction
 
-    // Register codes and lines
+    // Register the lines
+    // The line registers take no reset. Every edge loads them from the next codes, and the
+    // outputs show them only after the first load, whose edge has loaded them too, so a
+    // reset value would never be seen. ASAP7 has no flop with a reset alone, and each reset
+    // flop takes one with set and reset and a tie cell for the unused set.
+    always_ff @(posedge clk_ref) begin
+        mt_q         <= coarse_thermometer(band_new[5:3]);
+        fine_lines_q <= fine_thermometer(fine_new);
+    end
+
+    // Register the codes
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             band_q       <= 6'd32;
@@ -302,8 +312,6 @@ module sitad_pi #(
             fine_plain_q <= 7'd48;
             integral_q   <= {7'd48, 18'h20000};
             residue_q    <= 18'd0;
-            mt_q         <= 7'b0001111;
-            fine_lines_q <= {48'd0, {48{1'b1}}};
             hopped_up    <= 1'b0;
             hopped_down  <= 1'b0;
             seeded       <= 1'b0;
@@ -313,8 +321,6 @@ module sitad_pi #(
             fine_plain_q <= fine_plain_new;
             integral_q   <= integral_new;
             residue_q    <= residue_new;
-            mt_q         <= coarse_thermometer(band_new[5:3]);
-            fine_lines_q <= fine_thermometer(fine_new);
             hopped_up    <= run && !load && up;
             hopped_down  <= run && !load && down;
             seeded       <= seeded || load;
