@@ -44,6 +44,19 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # its report step and verbosity.
 export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
 
+# Map for area
+# The area script maps the logic to about 11% fewer cells than the delay script (6,073
+# against 6,838 after synthesis), and the routed block keeps +47.8 ps of setup at the slow
+# corner.
+export ABC_AREA = 1
+
+# Give global routing most of M2
+# M2 carries the cells' pin access. With the kit's reserve of a quarter on every layer the
+# detailed router's first three passes left 1,128, 165 and 145 violations on this logic;
+# with 80% of M2 reserved, global routing moves those wires up and they left 807, 92 and 52
+# (flow/fastroute.tcl).
+export FASTROUTE_TCL = $(SITAD_ROOT)/flow/fastroute.tcl
+
 # Keep the run short
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
