@@ -6,7 +6,8 @@ specification, the plan and the locked limits, and who worked concrete cases thr
 second reading of the plan added two cases (R12 and R13). The plan was fixed for every finding.
 The first closed loop was then read as a whole, netlists, benches, measurements and logic, and
 its faults were shown by runs of the blocks and the logic (R14 to R27). The logic's routed
-timing and the model's start-up runs added R28 to R30.
+timing and the model's start-up runs added R28 to R30. A review of the model, the logic bench
+and the flow added R31 and R32, the CI's budget and the logic's size.
 This table keeps each finding with its failing case, its severity, the fix, and the test or run
 that covers it. "Run" means the test or run exists and was run for this table; "to come" means
 the part that covers it is not built yet and is listed in signoff/pending.
@@ -252,8 +253,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        logic, switch and mismatch benches and three faults); figures cpu_s and wall_s of every
        bench (loop bench 1,760 to 1,883 s a corner with the settling run at a 6 ps time-step
        limit, over its plan of 1,500 s; model bench 784 to 824 s; tdc_mismatch 785 s). The
-       flow, planned at 900 s, took about 3,010 s of CPU for the logic's 8,020 cells, so it runs
-       by `make flow` outside CI and its rows stand in signoff/pending.
+       flow, planned at 900 s, took about 3,010 s of CPU for the logic's 8,020 cells, so it ran
+       outside CI. R31 replaced the CPU gate with counted work, and R32 brought the flow and
+       its planted slip into CI.
      - run
    * - R24 wire-sensitive bank weights
      - Each cell's inner net carried a fixed 0.15 fF, so at tt with wire_scale 2 the band steps
@@ -333,3 +335,40 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - tests/test_model_plant.py; `make model-run SEQUENCE=lock` at N = 22 to 28 at every
        corner (1.94 to 2.21 us)
      - model run
+   * - R31 CI gated on seconds
+     - `.ci/run` failed when its CPU total passed 11,000 s, but the same benches took 7,819 s
+       of CPU on one day and 10,020 s the day before, and one fixed DCO deck took 6.4 s at one
+       hour and 12.1 s at another. A busy host failed an honest run and a quiet one hid growth.
+       On two cores the same CI took 85.5 minutes and 9,992 s of CPU, so 11,000 s was also too
+       loose for a 100-minute limit on two cores.
+     - medium
+     - `.ci/run` prints its CPU and wall time and does not judge them. Every ngspice run's
+       deck reads its accepted time points after each analysis, and each bench prints
+       spice_point_devices_e6 (time points times BSIM-CMG devices after expansion, summed
+       over its runs); the model and logic benches print the reference cycles that the model
+       ran; the flow prints its cells. Project rows (loop_work, model_work, model_cycles,
+       switch_work, tdc_mismatch_work, logic_cycles, flow_cells) hold each count to the
+       largest of the last CI with 10% headroom.
+     - the work rows in every CI; tests/test_spice_work.py (a log without its reading, or
+       with a garbled one, fails; devices after expansion match ngspice's own listing); the
+       README's table of each bench's counts and CPU beside the final two-core CI run
+     - run
+   * - R32 routed logic too large for CI
+     - 8,020 routed cells for about 480 flops, and one flow run cost about 3,010 s of CPU,
+       2,467 s of it in detailed routing, so the flow and its planted slip stayed outside CI
+       and the three routed-logic rows were judged nowhere in CI.
+     - high
+     - Every datapath of the PI filter and the sequencer sized to its range, each code formed
+       once (cycle-exact against the earlier logic over 150 million co-simulated cycles); the
+       line registers without reset, since ASAP7's only reset flop also has a set pin that
+       takes a tie cell; area mapping; 80% of M2 reserved in global routing; detailed routing
+       reusing the access points of global routing. The flow bench times the block after the
+       clock tree and stops there when setup or hold already fails, so fault_layout, the setup
+       repair dropped from the post-tree script, is caught before routing.
+     - the flow bench and fault_layout in CI (rows logic_setup_slack, logic_hold_slack,
+       logic_route, flow_cells); in the flow runs of 2026-12-22, 6,575 cells, about 1,500 s
+       of CPU, +47.8 ps of setup slack and +22.3 ps of hold slack, 0 violations, and the
+       planted slip caught after the tree at -127.8 ps in 164 s; tests/rtl, the logic bench
+       and the model bench for the behaviour. The 4,500-cell target is missed (row
+       logic_cells, in signoff/pending, with four attempts in doc/failures.md)
+     - run; cell target open

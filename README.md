@@ -77,10 +77,9 @@ Runs:
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
-- **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt), 2026-12-22, in a fresh clone, the
-  logic through the kit's stock OpenROAD flow and timed after routing and extraction at the
-  slow and fast Liberty corners with a 5% derate. It runs outside CI, because one run takes
-  about 3,010 s of CPU.
+- **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt) on 7e01993, 2026-12-22, the logic
+  through the kit's stock OpenROAD flow and timed after routing and extraction at the slow and
+  fast Liberty corners with a 5% derate, 1,539 s of CPU. CI runs the same bench.
 - **crossings**: `make crossings`, 2026-12-22, every block's shortest bench at the four
   crossings of the corner ranges (doc/runs/crossings.txt), 2,502 s of CPU.
 - **wire**: the wire_scale 2 run of `make wire-report` (its signoff command, on 4df30ac,
@@ -168,19 +167,22 @@ saving is bounded because each case needs two whole reference periods at the 3 p
 of the 19.3 ns that the check adds to the divider run. At ss and ff the divider run took 137.6
 and 126.4 s.
 
-The logic through the stock flow (`make flow`, 2026-12-22) is routed with no violation and
-meets setup and hold at both corners: +63.0 ps of setup slack at the slow corner and +191.1 ps
-at the fast one, and +22.2 ps of hold slack at the fast corner, with the 5% derates. The flow
-ran synthesis at the slow Liberty corner with Yosys's prefix adders, the floorplan at 45%
-utilisation with taps and the power grid, pin and global placement, `repair_design`, detailed
-placement, the clock tree with setup and hold repair at the slow and fast corners, global
-routing with its antenna check, detailed routing with its DRC checker, fill, OpenRCX extraction
-and OpenSTA at both corners with the 5% derate. It did not run the stock setup repair at the
-floorplan, the finish stage and GDS merge, KLayout DRC, IR drop, the metrics reports or the
-flow's `make lvs`, which fails as installed. The routed logic holds 8,020 cells in 961 um² of
-cell area. One run takes about 3,010 s of CPU, 2,467 s of it in detailed routing, and the
-planted layout slip (tests/faults/route_one_pass.patch, which left 211 violations in a scratch
-run) would run it again, so neither is in CI.
+The logic through the stock flow (`make flow` on 7e01993, 2026-12-22, doc/runs/flow.txt) is
+routed with no violation and meets setup and hold at both corners: +47.8 ps of setup slack at
+the slow corner and +197.8 ps at the fast one, and +22.3 ps of hold slack at the fast corner,
+with the 5% derates. The flow ran synthesis at the slow Liberty corner with Yosys's prefix
+adders and ABC's area script, the floorplan at 45% utilisation with taps and the power grid,
+pin and global placement, `repair_design`, detailed placement, the clock tree with setup and
+hold repair at the slow and fast corners, global routing with 80% of M2 reserved and its
+antenna check, detailed routing with its DRC checker, fill, OpenRCX extraction and OpenSTA at
+both corners with the 5% derate. It did not run the stock setup repair at the floorplan, the
+finish stage and GDS merge, KLayout DRC, IR drop, the metrics reports or the flow's `make lvs`,
+which fails as installed. The routed logic holds 6,575 cells in 747 um² of cell area, against
+the design review's target of 4,500 (row logic_cells, in signoff/pending). One run took 1,539 s
+of CPU, 1,163 s of it in detailed routing. The flow is the CI's flow bench, and the planted
+layout slip (fault_layout, tests/faults/layout_setup_repair_dropped.patch, the setup repair
+left out after the clock tree) is caught after the tree, before routing, at -127.8 ps of setup
+slack at the slow corner in 164 s of CPU (a patched copy, 2026-12-22).
 
 With every wire load doubled (doc/wire_load_report.md) the fine LSB falls by about a fifth at
 every corner, which lowers the model's bandwidth at ff to 2.57 MHz, under the 3 MHz row, and
@@ -246,6 +248,7 @@ every count to a budget:
 | spice_point_devices_e6 | loop, model, switch, tdc_mismatch | accepted time points of each ngspice run (the rows of an operating point or a .noise) times its BSIM-CMG devices after subcircuit expansion, summed over the bench's runs, in units of 1e6 |
 | spice_runs, spice_points | as above | the runs and their time points, printed only |
 | reference_cycles | model, logic | reference cycles that the model simulated with the logic under cocotb |
+| cells | flow | cells of the routed logic, standard and tie cells without taps and end caps |
 
 Every run's deck gets a reading of ngspice's accepted time points after each analysis, and a
 run whose log lacks it fails. The budgets are the counts of a measured run with 10% headroom,
@@ -268,7 +271,7 @@ Other targets:
 | `make rtl-test`, `make rtl-lint`, `make rtl-synth` | the Icarus testbenches, lint and synthesis of the logic |
 | `make model-run N=24 CORNER=ss SEQUENCE=lock` | one start-up or mode-change sequence on the model, printing its progress and drawing its trace (below) |
 | `make sequence-power-up`, `sequence-change-n`, `sequence-refused-write`, `sequence-cal-fail`, `sequence-ramp` | the plots of doc/startup.md and the datasheet's temperature ramp |
-| `make flow` | the logic through the stock OpenROAD flow, timed after routing (about an hour on one thread) |
+| `make flow` | the logic through the stock OpenROAD flow, timed after routing (about 26 minutes on one thread) |
 | `make flow-plot` | the routed logic of the last `make flow` as doc/plots/flow_routed.png |
 | `make wire-report` | every row again at wire_scale 2, beside the last whole signoff run, into doc/wire_load_report.md |
 | `make wire-doc` | doc/wire_load_report.md again from the two kept reports |

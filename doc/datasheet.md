@@ -93,7 +93,7 @@ The rows of the specification, with their status, are in the README's results ta
 figures below are the block and model figures behind them. Runs: **CI** is the last sign-off
 run of `.ci/run` on 2026-12-21 (every bench at each of its corners), whose signoff run ended
 SIGNOFF OPEN; **bands** is `make dco-bands` on 2026-12-21; **flow** is `make flow` on
-2026-12-21; **wire** is `make wire-report` on 2026-12-21.
+2026-12-22; **wire** is `make wire-report` on 2026-12-21.
 Nothing below includes mismatch, except the TDC under mismatch.
 
 ### DCO (schematic)
@@ -271,27 +271,29 @@ no figure. The run of 2026-12-22 took 2,502 s of CPU.
 
 The logic went through the kit's stock OpenROAD flow on the LVT cells, and OpenSTA timed the
 routed block with OpenRCX parasitics at the slow and fast Liberty corners with a 5% derate
-early and late (`make flow`, 2026-12-22, doc/runs/flow.txt). The README lists the steps that ran
-and those that did not.
+early and late (`make flow` on 7e01993, 2026-12-22, doc/runs/flow.txt; the same flow runs in
+CI as the flow bench). Synthesis maps for area, and global routing reserves 80% of M2. The
+README lists the steps that ran and those that did not.
 
 | Figure | Value |
 |---|---|
-| Cells (logic, repair buffers and ties, without taps and fillers) | 8,020 |
-| Cell area | 961 um² |
+| Cells (logic, repair buffers and ties, without taps and fillers) | 6,575 |
+| Cell area | 747 um² |
 | Utilisation of the core | 45% |
-| Worst setup slack, slow and fast corner | +63.0 ps and +191.1 ps |
-| Worst hold slack, fast and slow corner | +22.2 ps and +44.1 ps |
-| Violations after detailed routing | 0 after four passes |
-| CPU of one run | about 3,010 s, detailed routing 2,467 s |
+| Worst setup slack, slow and fast corner | +47.8 ps and +197.8 ps |
+| Worst hold slack, fast and slow corner | +22.3 ps and +44.2 ps |
+| Violations after detailed routing | 0 after six passes |
+| CPU of one run | 1,539 s, detailed routing 1,163 s |
 
 The logic takes the TDC word and the divider captures at the rising edge of clk_ref, through
 its own logic, so the SDC budgets them from the reference edge: the TDC word must settle within
 500 ps (the model bench's tdc_word_settle row holds it, 241.5 ps at ss) and the captures within
 1,200 ps. The bank lines must settle within 400 ps of the edge. The integer phase from the
 counter is registered and reaches the PI filter one cycle after the TDC's error. At the slow
-corner the worst setup path is the band register's drive of the LSB line lb[2] with its 69 fF
-switch load (+63 ps), and the worst path into a register runs from the captures into the band
-search's divider (+197 ps).
+corner the worst setup path is the coarse thermometer line mt[2] with its 136 fF switch load
+(+47.8 ps), then mt[4] (+61.7 ps) and the LSB line lb[2] with its 69 fF (+63.3 ps), and the
+worst path into a register runs into the band search's divider (+122.5 ps), read from the
+routed and extracted block of that run with OpenSTA.
 
 ### Doubled wire loads (wire)
 

@@ -38,7 +38,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Hop offset after the hop decision.** The first narrowed PI filter added the hop offset with one adder in the direction that the hop decision had chosen, so the decision, the adder and its clamp sat in series on the loop's path. After the flow's synthesis, timed before placement at the slow Liberty corner with the 5% derates, the TDC word reached the bank-line registers at 3,229 ps against 2,956 ps on the logic before the narrowing (747 ps of slack against 1,020 ps). Both offset sums are formed beside the decision again, each checked against the one limit it can pass, and the path reads 2,831 ps (1,162 ps of slack).
 
-**Logic size after the narrowing.** Sized to its ranges, with each code formed once, the logic synthesises to 5,613 gates in a plain Yosys run against 6,724 before, and the flow's synthesis maps it to 6,838 cells (6,344 besides its buffers) against 7,433 (6,958), far from the 4,500 routed cells that would bring the flow into CI. Three things hold it up. The search decides the failure state from |sum| x hop in the cycle of its last comparison, so that product cannot be spread over the six cycles of the division without moving the failure state. The bank lines need their registered thermometer and, before the first load, a second one from the tie-offs. The flow's synthesis maps for speed, with Kogge-Stone adders, and with its area script (`ABC_AREA=1` in a scratch run) the same logic maps to 6,073 cells against 7,313 before. Not mended.
+**Logic size after the narrowing.** Sized to its ranges, with each code formed once, the logic synthesises to 5,613 gates in a plain Yosys run against 6,724 before, and the flow's synthesis maps it to 6,838 cells (6,344 besides its buffers) against 7,433 (6,958), far from the 4,500 routed cells that would bring the flow into CI. Three things hold it up. The search decides the failure state from |sum| x hop in the cycle of its last comparison, so that product cannot be spread over the six cycles of the division without moving the failure state. The bank lines need their registered thermometer and, before the first load, a second one from the tie-offs. The flow's synthesis maps for speed, with Kogge-Stone adders, and with its area script (`ABC_AREA=1` in a scratch run) the same logic maps to 6,073 cells against 7,313 before. The flow now maps for area ("Routed cells", below).
 
 ## Behavioural blocks
 
@@ -171,6 +171,12 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 **Half-period paths in the logic.** The routed logic missed setup by 4.19 ns at the slow corner and 1.10 ns at the fast one, with the 5% derates (flow run of 2026-12-21). The counter and TDC words were sampled on clk_ref's falling edge, and the path from there through the count and sequence logic, the PI filter's multiplies, clamp, hop decision and dither into the 96 bank-line registers had to finish in half a period. The co-simulation and the model have no gate delay, so no bench before the flow could see it. A pipeline register at the rising edge would have added a reference period of loop delay, and with it the RTL benches failed on exact latencies and a search near the rail of band 0 ended in FAIL. Fix: the TDC word and the captures feed the logic directly, budgeted from the reference edge in the SDC, which keeps the loop delay; only the integer phase, from captures up to 1.2 ns late, is registered. The gain products are registered, the phase scale is clipped before its product, and the adders are Brent-Kung trees instead of the kit's chained full adders. Before routing the slow corner then read about +1,000 ps on the TDC path.
 
 **Flow CPU.** One run of the stock flow on the logic's 7,368 cells took about 2,990 s of CPU on one thread: synthesis 52 s, floorplan 45 s, placement 70 s, clock tree 41 s, global routing 252 s and detailed routing 2,477 s, whose first pass left 1,602 violations and whose fifth left none. One run on top of the analog benches' 8,616 s in the last CI is already past 11,000 s, and the planted layout slip would run it again, so the flow stays outside CI. A run with the stock setup repair at two threads was stopped in global routing for its cost. Runs at core utilisations of 45, 35 and 25% with placement densities of 0.50, 0.40 and 0.30 all spent 12 to 13 minutes of CPU in the router's first pass and left 1,200 to 1,400 violations, so a looser floorplan does not make routing cheaper. Pin access alone takes about 4.5 minutes in global routing and again in detailed routing. The stock setup repair after the clock tree took 274 s of CPU on the retimed logic and left the bank-line outputs 158 ps short, because their path ran from the preset registers through the reset-time thermometer; that path is gone (see below), and setup repair after the tree now only upsizes the thermometer-line outputs, in about 20 s. The flow on the retimed logic took about 3,010 s of CPU for 8,020 cells, 2,467 s of it in detailed routing.
+
+**Flow CPU after the narrowing.** The flow bench needed one run of at most 2,200 s of CPU, and the narrowed logic alone did not bring it there: with the stock settings the flow took 2,255 s (7,339 cells), 1,834 s of it in detailed routing, whose first two passes took 570 and 610 s. On the logic before the narrowing, side runs of the router alone (detailed routing reusing the access points of global routing, 948 s of router passes) compared settings: two sites of cell padding 1,169 s, one site 1,029 s, 60% utilisation 1,029 s, M5 as the top routing layer 1,054 s, the widest cells excluded 922 to 959 s, a global-routing reserve of 0.5 on every layer 770 s, 0.8 on M2 alone 798 s, and 0.8 on M2 with the kit's 0.25 elsewhere 645 s (0.6 on M2 and 0.5 on M3 693 s, 0.9 on M2 713 s, 0.8 on M2 and 0.5 elsewhere 790 s, with one site of padding 738 s). The M2 reserve is kept (flow/fastroute.tcl). On the narrowed logic it alone gave 2,196 s, and with area mapping 1,250 s; with the line registers without reset (below) it took 1,500 s, and the same logic without the M2 reserve 1,577 s, its first three passes leaving 1,128, 165 and 145 violations against 807, 92 and 52. The router's passes move by hundreds of seconds with small changes to the netlist (a last pass of 163 s for one violation), so the flow's CPU is held by its cell count (row flow_cells) and its seconds are printed. A planted slip that stopped the router after its first pass (route_one_pass.patch) left 211 violations, but cost the pin access and first pass again in every CI; it was replaced by dropping the setup repair after the tree, which the bench catches before routing in about 165 s of CPU (-127.8 ps of setup slack at the slow corner, in a patched copy of the final logic).
+
+**Routed cells.** The design review set 4,500 routed cells beside the 2,200 s, and four attempts stopped between 6,469 and 7,339. Sized to its ranges the logic routed to 7,339 cells; area mapping took the same logic to 6,833. Of its flops, 388 had an asynchronous reset, and ASAP7's one reset flop has set and reset pins, so the flow gave each a tie cell for the unused set (390 tie cells). The 103 bank-line registers are loaded at every edge and shown only after the first load, so they take no reset now: 287 reset flops, 289 tie cells, 6,575 cells. Leaving out the stock port buffers (190) gave 6,469 cells, but the routed setup slack fell from +47.8 to +38.7 ps with the ports on internal cells, and it was not kept. Area mapping leaves 867 inverters, many beside the inverted outputs of the flops, and the 96 fine lines need their registered thermometer. Not mended; the row logic_cells stands in signoff/pending.
+
+**Direction check inside the divider run.** The counter-direction check ran the transistor divider twice, 129.8 s of CPU at tt, beside the 29.8 s divider run. Run inside the divider run, with the DCO at the preset code and M stepped to 12 and then 14, it took 127.0 s together with the divider run, so about 33 s a corner was saved and not the 100 s hoped for: each case still needs two whole reference periods at the 3 ps time-step limit, 16 of the 19.3 ns that the check adds.
 
 **Bank lines through the reset-time thermometer.** After the clock tree the bank-line outputs missed their 400 ps budget by 366 ps at the slow corner. The worst path ran from the preset registers through the initial-code thermometer and the output multiplexer, a path used only before the first load. Fix: before the first load the lines follow the tie-offs alone, whose paths are untimed. The preset registers are cleared by the same reset and reach the lines only through the registered codes.
 
