@@ -434,7 +434,7 @@ def test_chain_deck_takes_an_oscillator_text_or_ck2_sources():
 # Direction check in the divider's own run
 
 def direction_run(plan, f_osc=6.5e9, m=13, start_state=5, **options):
-    """An ideal chain run to the plan's stop with its M steps and reference edges."""
+    """An ideal chain run to the run plan's stop with its M steps and reference edges."""
     return synthetic_chain(f_osc=f_osc, m=m, start_state=start_state, t_end=plan["t_stop"],
                            m_steps=plan["m_steps"], ref_edges=[2.1e-9] + plan["ref_edges"],
                            **options)
@@ -476,7 +476,7 @@ def test_direction_plan_refuses_m_at_the_ends_and_garbled_input():
 
 
 def test_chain_deck_steps_m_and_places_the_reference_edges():
-    print("chain_deck: M bits move at the plan's steps, the reference rises at its edges")
+    print("chain_deck: M bits move at the run plan's steps, the reference rises at its edges")
     plan = divider.direction_plan(13, 6.5e9, 6.5e-9)
     deck = divider.chain_deck(FakeContext(), 13, plan["t_stop"], osc_text="Xdco osc",
                               ref_edges=[1.1e-9] + plan["ref_edges"], m_steps=plan["m_steps"])

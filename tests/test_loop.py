@@ -163,7 +163,7 @@ class ChainContext:
 
 
 def fake_chain(monkeypatch, f_osc=6.5e9):
-    """Stand in for ngspice with an ideal chain that follows the plan of the deck's stop."""
+    """Stand in for ngspice with an ideal chain that follows the run plan of the deck's stop."""
     from test_divider import synthetic_chain
 
     decks = []
