@@ -351,7 +351,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        largest of the last CI with 10% headroom.
      - the work rows in every CI; tests/test_spice_work.py (a log without its reading, or
        with a garbled one, fails; devices after expansion match ngspice's own listing); the
-       README's table of each bench's counts and CPU beside the final two-core CI run
+       two-core clean-clone CI of 7e01993 (`taskset -c 0,1 .ci/run`, 2026-12-22): 78.5
+       minutes and 7,940 s of CPU with the flow and four faults, each bench's counts and CPU
+       in the README's table
      - run
    * - R32 routed logic too large for CI
      - 8,020 routed cells for about 480 flops, and one flow run cost about 3,010 s of CPU,
@@ -366,9 +368,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        clock tree and stops there when setup or hold already fails, so fault_layout, the setup
        repair dropped from the post-tree script, is caught before routing.
      - the flow bench and fault_layout in CI (rows logic_setup_slack, logic_hold_slack,
-       logic_route, flow_cells); in the flow runs of 2026-12-22, 6,575 cells, about 1,500 s
-       of CPU, +47.8 ps of setup slack and +22.3 ps of hold slack, 0 violations, and the
-       planted slip caught after the tree at -127.8 ps in 164 s; tests/rtl, the logic bench
+       logic_route, flow_cells); in the same CI, 6,575 cells, 1,431 s of CPU, +47.8 ps of
+       setup slack and +22.3 ps of hold slack, 0 violations, and the planted slip caught
+       after the tree at -127.8 ps in 173 s; tests/rtl, the logic bench
        and the model bench for the behaviour. The 4,500-cell target is missed (row
        logic_cells, in signoff/pending, with four attempts in doc/failures.md)
      - run; cell target open

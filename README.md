@@ -68,12 +68,13 @@ behind the rows are these:
   effective step, and eight LSB steps over one thermometer cell's step for the cells as built.
 
 Runs:
-- **CI**: `.ci/run` on a clean clone of fdd9d82 with an empty HOME, 2026-12-22, on this 8-core
-  machine. Its `make check` passed 777 tests and its `signoff run signoff/sitad.toml` ended
-  SIGNOFF OPEN, with every failing row in signoff/pending and all three planted faults caught.
-  It took 10,020 s of CPU against the budget of 11,000 s (2,113 s of wall time). See the CPU
-  paragraph below the table. A second CI run on ce8cf6c, after a change to the wire report's
-  wording, printed the same verdict and figures in 9,553 s of CPU (1,955 s of wall time).
+- **CI**: `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of 7e01993,
+  2026-12-22, on two cores of this 8-core machine, as on a small CI machine. Its `make check`
+  passed 814 tests and its `signoff run -j 2 signoff/sitad.toml` ended SIGNOFF OPEN: spec
+  passed 41 of 43 items, the two that failed (model_agreement at ss and logic_cells) are in
+  signoff/pending, and all four planted faults were caught. It took 78.5 minutes of wall time
+  (4,710 s) and 7,940 s of CPU, with the flow and its fault. See the table of counts and CPU
+  below the results.
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
@@ -103,8 +104,8 @@ Runs:
 | band_overlap | at least 25% | 64.2 | 64.3 | 64.0 | schematic DCO with its loads (model bench) | met |
 | lock_typical | at least 1 | 1 | | | settling run and transistor run | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | met |
-| static_phase_error | at most 20 ps | 3.57 | 6.68 | 2.67 | settling run, at the boosted gains | met |
-| reference_spur | at most -35 dBc | -78.8 | -69.2 | -80.7 | schematic, transistor run | met |
+| static_phase_error | at most 20 ps | 3.68 | 6.69 | 3.48 | settling run, at the boosted gains | met |
+| reference_spur | at most -35 dBc | -78.8 | -69.2 | -85.3 | schematic, transistor run | met |
 | power | at most 30 mW (tt) | 3.13 | | | schematic, transistor run | met |
 | model_agreement | at most 20% | 4.5 | 23.6 | 2.1 | model against the transistor run | missed at ss, pending |
 | lock_time | at most 3 us | 2.16 | 2.07 | 2.26 | model | met |
@@ -116,9 +117,9 @@ Runs:
 | tdc_dnl | at most 0.5 LSB (ss) | | 0.414 | | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
 | logic_bench | 0 failures | 0 | | | logic bench, model on the recorded blocks of tt, ss and ff | met |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test of the logic bench | met |
-| logic_setup_slack | at least 0 ps | +63.0 | | | routed logic, slow and fast Liberty corners (flow run, outside CI) | met outside CI, pending |
-| logic_hold_slack | at least 0 ps | +22.2 | | | routed logic, as above (flow run, outside CI) | met outside CI, pending |
-| logic_route | 0 violations | 0 | | | detailed router and its checker (flow run, outside CI) | met outside CI, pending |
+| logic_setup_slack | at least 0 ps | +47.8 | | | routed and extracted logic, worst of the slow and fast Liberty corners (flow bench) | met |
+| logic_hold_slack | at least 0 ps | +22.3 | | | routed and extracted logic, as above (flow bench) | met |
+| logic_route | 0 violations | 0 | | | detailed router and its checker (flow bench) | met |
 | counter_direction_slow (project) | -1.25 to -0.75 | -1 | -1 | -1 | schematic divider driven by the DCO, logic's count module | met |
 | counter_direction_fast (project) | 0.75 to 1.25 | +1 | +1 | +1 | schematic divider driven by the DCO, logic's count module | met |
 | hop_inside_fine_bank (project) | at most 48 LSB | 34.34 | 34.13 | 34.14 | schematic DCO around the preset band (loop bench) | met |
@@ -135,6 +136,14 @@ Runs:
 | logic_forced_offsets (project) | 0 failures | 0 | | | logic bench, ramps at ss and N = 28 with the offset up to 2 LSB off | met |
 | isf_linearity (project) | at most 10% | 2.5 | 2.3 | 7.3 | schematic DCO, kicks of two sizes (jitter estimate) | met |
 | isf_fit (project) | at most 5% | 0.52 | 1.30 | 3.29 | schematic DCO, kicked edges against the settled period | met |
+| logic_cells (project) | at most 4,500 cells | 6,575 | | | routed logic, the design review's target (flow bench) | missed, pending |
+| loop_work (project) | at most 48.0 | 42.87 | 43.64 | 43.39 | time points times devices, 1e6 (loop bench) | met |
+| model_work (project) | at most 17.5 | 15.79 | 15.86 | 14.66 | time points times devices, 1e6 (model bench) | met |
+| model_cycles (project) | at most 1,700,000 | 1,539,630 | 1,539,050 | 1,540,340 | reference cycles (model bench) | met |
+| switch_work (project) | at most 1.97 | 1.788 | 1.788 | 1.788 | time points times devices, 1e6 (switch bench) | met |
+| tdc_mismatch_work (project) | at most 16.5 (ss) | | 14.97 | | time points times devices, 1e6 (tdc_mismatch bench) | met |
+| logic_cycles (project) | at most 712,000 | 646,897 | | | reference cycles (logic bench) | met |
+| flow_cells (project) | at most 7,240 cells | 6,575 | | | routed cells (flow bench) | met |
 
 The settling run ends at cycle 39, inside the 64 cycles of acquisition gains that follow its
 fast start, so its static phase error is read at the boosted gains. The model bench reads it
@@ -147,25 +156,40 @@ met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.1
 first 24 ns after a start from 0 V while the block runs read each code in its first 2 ns.
 doc/failures.md records the three attempts.
 
-In the same CI run the loop bench took 1,760 to 1,883 s of CPU a corner (the settling run 444
-to 499 s at its 6 ps time-step limit, the transistor run 668 to 765 s, the direction check 263
-to 280 s over two reference periods), the model bench 784 to 824 s, the tdc_mismatch bench 785 s
-at ss, the logic bench 96 s, and the three faults' reruns 445 s of wall time. The settling run
-took 978 to 1,011 s a corner at 3 ps in an earlier CI run; its static phase error moved within
-its limit cycle inside code 8, and doc/failures.md gives the comparison. The same simulations
-cost more CPU on some runs of this machine than on others: one fixed DCO deck took 6.4 s alone
-at midday and 10.4 to 12.1 s later the same day with the machine half idle. An earlier CI run
-before the direction check read two periods again and before the new rows took 8,616 s.
-Because of that spread, `.ci/run` now prints its CPU and wall time without judging them, and
-project rows hold each bench's counted work instead (see Commands).
+In the same CI run on two cores each bench printed its work and its CPU:
 
-The direction check has since moved into the divider run, and no CI run has covered that yet.
-In the direction runs at tt, side by side, the divider run took 127.0 s of CPU for 25.9 ns
-simulated, against 29.8 s for the 6.5 ns divider run and 129.8 s for the two direction runs
-of 13.4 and 13.1 ns before, so about 33 s of the check's 130 s is saved a corner here. The
-saving is bounded because each case needs two whole reference periods at the 3 ps limit, 16
-of the 19.3 ns that the check adds to the divider run. At ss and ff the divider run took 137.6
-and 126.4 s.
+| Bench | Corner | ngspice runs | Time points | Points x devices (1e6) | Cycles or cells | CPU (s) |
+|---|---|---|---|---|---|---|
+| loop | tt | 21 | 64,508 | 42.87 | | 1,240 |
+| loop | ss | 21 | 66,214 | 43.64 | | 1,209 |
+| loop | ff | 21 | 64,983 | 43.39 | | 1,202 |
+| model | tt | 39 | 29,797 | 15.79 | 1,539,630 cycles | 439 |
+| model | ss | 36 | 29,937 | 15.86 | 1,539,050 cycles | 456 |
+| model | ff | 36 | 27,561 | 14.66 | 1,540,340 cycles | 477 |
+| switch | tt, ss, ff | 24 each | 150,206 each | 1.788 each | | 25, 24, 23 |
+| tdc_mismatch | ss | 42 | 30,735 | 14.97 | | 438 |
+| logic | none | | | | 646,897 cycles | 69 |
+| flow | none | | | | 6,575 cells | 1,431 |
+| fault_circuit_model (model) | ff | | | 15.08 | 1,540,350 cycles | 506 |
+| fault_circuit (switch) | tt | | | 1.862 | | 35 |
+| fault_logic (logic) | none | | | | 65,218 cycles | 32 |
+| fault_layout (flow to the tree) | none | | | | 6,570 cells | 173 |
+
+The benches' CPU adds to 7,780 s, and `make check` with the Python environment and the logic's
+co-simulation library makes up the rest of the 7,940 s. The loop bench's CPU went to the
+transistor run (463 to 540 s a corner), the settling run at its 6 ps time-step limit (355 to
+395 s), the divider run with the direction check (192 to 193 s), the DCO fit (97 to 118 s) and
+the TDC (31 to 39 s). signoff started the flow bench, which runs on one thread, after the
+analog benches, so it ran alone for about 22 of its 24 minutes while the second core waited
+for the faults. The 100-minute limit on two cores is about 9,000 s of CPU as counted on
+eight; the count budgets are this run's counts with 10% headroom, so a run that fills every
+budget would take about 86 minutes at this run's rate.
+
+The seconds move with the host: the same benches took 7,819 s and 10,020 s of CPU in two
+clean-clone runs on eight cores a day apart, and one fixed DCO deck took 6.4 s alone at midday
+and 10.4 to 12.1 s later the same day with the machine half idle. So `.ci/run` prints its CPU
+and wall time without judging them, and project rows hold each bench's counted work instead
+(see Commands).
 
 The logic through the stock flow (`make flow` on 7e01993, 2026-12-22, doc/runs/flow.txt) is
 routed with no violation and meets setup and hold at both corners: +47.8 ps of setup slack at
@@ -197,7 +221,9 @@ The planted slips were caught in the same run: fault_circuit_model
 band_step_deviation_ff in a rerun of the model bench at ff, fault_circuit
 (tests/faults/dco_lb0_two_units.patch, a second unit in the LSB cell) by lsb_weight_tt, and
 fault_logic (tests/faults/hop_offset_sign.patch, the hop offset applied with the wrong sign) by
-logic_bench.
+logic_bench, and fault_layout (tests/faults/layout_setup_repair_dropped.patch, the setup repair
+left out after the clock tree) by logic_setup_slack, at -127.8 ps after the tree, where the flow
+bench stops before routing.
 
 Other figures of the same CI run are given in doc/datasheet.md. The band records at
 wire_scale 2 keep a worst band-step deviation of 0.28 fine LSB and an overlap of 55.8% or more
@@ -226,8 +252,8 @@ runs beside it:
 make loop CORNER=tt
 ```
 
-Set up and pass the tests, the command that `.ci/run` calls. From a fresh clone it took 214 s
-of wall time on 2026-12-21, the Python environment and the logic library included:
+Set up and pass the tests, the command that `.ci/run` calls. From a fresh clone it took 132 s
+of wall time on 2026-12-22, the Python environment and the logic library included:
 
 ```
 make check

@@ -91,8 +91,11 @@ access details and a plot of each sequence, are in doc/startup.md.
 
 The rows of the specification, with their status, are in the README's results table. The
 figures below are the block and model figures behind them. Runs: **CI** is the last sign-off
-run of `.ci/run` on 2026-12-21 (every bench at each of its corners), whose signoff run ended
-SIGNOFF OPEN; **bands** is `make dco-bands` on 2026-12-21; **flow** is `make flow` on
+run of `.ci/run`, on a clean clone of 7e01993 on two cores on 2026-12-22 (every bench at each
+of its corners), whose signoff run ended SIGNOFF OPEN; its printed figures were compared with
+the CI figures of the DCO, TDC and loop, model and jitter tables below, and the settling run's
+static phase error and the spur at ff, which moved with the divider run that now holds the
+direction check, were updated; **bands** is `make dco-bands` on 2026-12-21; **flow** is `make flow` on
 2026-12-22; **wire** is `make wire-report` on 2026-12-21.
 Nothing below includes mismatch, except the TDC under mismatch.
 
@@ -124,11 +127,11 @@ Nothing below includes mismatch, except the TDC under mismatch.
 | Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
 | Count excess read by the logic, DCO at the preset code, mean of two reference periods at M = 12 and at M = 14 | +1, -1 | +1, -1 | +1, -1 | direction |
 | Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
-| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.57 | 6.68 | 2.67 | CI |
+| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.68 | 6.69 | 3.48 | CI |
 | Static phase error magnitude past the boost, at the tracking gains (model on the corner's TDC code edges, ps) | 2.33 | 7.22 | 2.31 | CI (model bench) |
 | TDC word settled after the start edge, latest over the TDC runs (ps, budget 500) | 179.2 | 241.5 | 129.4 | CI (model bench) |
 | Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 86.9 (5.27) | 41.1 (5.26) | CI |
-| Reference spur at 6.5 GHz (transistor run, dBc) | -78.8 | -69.2 | -80.7 | CI |
+| Reference spur at 6.5 GHz (transistor run, dBc) | -78.8 | -69.2 | -85.3 | CI |
 | Power at 6.5 GHz, all blocks (transistor run, mW) | 3.132 | 1.934 | 4.911 | CI |
 | of which divider (mW) | 0.020 | 0.019 | 0.022 | CI |
 | of which TDC (mW) | 0.031 | 0.030 | 0.034 | CI |
