@@ -351,9 +351,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        largest of the last CI with 10% headroom.
      - the work rows in every CI; tests/test_spice_work.py (a log without its reading, or
        with a garbled one, fails; devices after expansion match ngspice's own listing); the
-       two-core clean-clone CI of 7e01993 (`taskset -c 0,1 .ci/run`, 2026-12-22): 78.5
-       minutes and 7,940 s of CPU with the flow and four faults, each bench's counts and CPU
-       in the README's table
+       two-core clean-clone CIs of 7e01993 and d87a073 (`taskset -c 0,1 .ci/run`,
+       2026-12-22): 78.5 and 54.0 minutes, 7,940 s and 5,531 s of CPU with the flow and four
+       faults for the same counts, the later run's counts and CPU in the README's table
      - run
    * - R32 routed logic too large for CI
      - 8,020 routed cells for about 480 flops, and one flow run cost about 3,010 s of CPU,

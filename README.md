@@ -68,13 +68,15 @@ behind the rows are these:
   effective step, and eight LSB steps over one thermometer cell's step for the cells as built.
 
 Runs:
-- **CI**: `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of 7e01993,
+- **CI**: `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of d87a073,
   2026-12-22, on two cores of this 8-core machine, as on a small CI machine. Its `make check`
   passed 814 tests and its `signoff run -j 2 signoff/sitad.toml` ended SIGNOFF OPEN: spec
   passed 41 of 43 items, the two that failed (model_agreement at ss and logic_cells) are in
-  signoff/pending, and all four planted faults were caught. It took 78.5 minutes of wall time
-  (4,710 s) and 7,940 s of CPU, with the flow and its fault. See the table of counts and CPU
-  below the results.
+  signoff/pending, and all four planted faults were caught. It took 54.0 minutes of wall time
+  (3,241 s) and 5,531 s of CPU, with the flow and its fault. A clean-clone CI of 7e01993 the
+  same day, with the same code in every bench and the same work counts, took 78.5
+  minutes and 7,940 s on the same two cores with the host busier. See the table of counts and
+  CPU below the results.
 - **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
@@ -107,7 +109,7 @@ Runs:
 | static_phase_error | at most 20 ps | 3.68 | 6.69 | 3.48 | settling run, at the boosted gains | met |
 | reference_spur | at most -35 dBc | -78.8 | -69.2 | -85.3 | schematic, transistor run | met |
 | power | at most 30 mW (tt) | 3.13 | | | schematic, transistor run | met |
-| model_agreement | at most 20% | 4.5 | 23.6 | 2.1 | model against the transistor run | missed at ss, pending |
+| model_agreement | at most 20% | 4.5 | 23.6 | 2.2 | model against the transistor run | missed at ss, pending |
 | lock_time | at most 3 us | 2.16 | 2.07 | 2.26 | model | met |
 | ramp_lock | at most 0 drops | 0 | 0 | 0 | model | met |
 | hop_error | at most 0.25 UI | 0.059 | 0.081 | 0.051 | model | met |
@@ -160,30 +162,32 @@ In the same CI run on two cores each bench printed its work and its CPU:
 
 | Bench | Corner | ngspice runs | Time points | Points x devices (1e6) | Cycles or cells | CPU (s) |
 |---|---|---|---|---|---|---|
-| loop | tt | 21 | 64,508 | 42.87 | | 1,240 |
-| loop | ss | 21 | 66,214 | 43.64 | | 1,209 |
-| loop | ff | 21 | 64,983 | 43.39 | | 1,202 |
-| model | tt | 39 | 29,797 | 15.79 | 1,539,630 cycles | 439 |
-| model | ss | 36 | 29,937 | 15.86 | 1,539,050 cycles | 456 |
-| model | ff | 36 | 27,561 | 14.66 | 1,540,340 cycles | 477 |
-| switch | tt, ss, ff | 24 each | 150,206 each | 1.788 each | | 25, 24, 23 |
-| tdc_mismatch | ss | 42 | 30,735 | 14.97 | | 438 |
-| logic | none | | | | 646,897 cycles | 69 |
-| flow | none | | | | 6,575 cells | 1,431 |
-| fault_circuit_model (model) | ff | | | 15.08 | 1,540,350 cycles | 506 |
-| fault_circuit (switch) | tt | | | 1.862 | | 35 |
-| fault_logic (logic) | none | | | | 65,218 cycles | 32 |
-| fault_layout (flow to the tree) | none | | | | 6,570 cells | 173 |
+| loop | tt | 21 | 64,508 | 42.87 | | 899 |
+| loop | ss | 21 | 66,214 | 43.64 | | 829 |
+| loop | ff | 21 | 64,983 | 43.39 | | 927 |
+| model | tt | 39 | 29,797 | 15.79 | 1,539,630 cycles | 305 |
+| model | ss | 36 | 29,937 | 15.86 | 1,539,050 cycles | 323 |
+| model | ff | 36 | 27,561 | 14.66 | 1,540,340 cycles | 313 |
+| switch | tt, ss, ff | 24 each | 150,206 each | 1.788 each | | 22, 24, 18 |
+| tdc_mismatch | ss | 42 | 30,735 | 14.97 | | 345 |
+| logic | none | | | | 646,897 cycles | 45 |
+| flow | none | | | | 6,575 cells | 903 |
+| fault_circuit_model (model) | ff | | | 15.08 | 1,540,350 cycles | 292 |
+| fault_circuit (switch) | tt | | | 1.862 | | 18 |
+| fault_logic (logic) | none | | | | 65,218 cycles | 17 |
+| fault_layout (flow to the tree) | none | | | | 6,570 cells | 105 |
 
-The benches' CPU adds to 7,780 s, and `make check` with the Python environment and the logic's
-co-simulation library makes up the rest of the 7,940 s. The loop bench's CPU went to the
-transistor run (463 to 540 s a corner), the settling run at its 6 ps time-step limit (355 to
-395 s), the divider run with the direction check (192 to 193 s), the DCO fit (97 to 118 s) and
-the TDC (31 to 39 s). signoff started the flow bench, which runs on one thread, after the
-analog benches, so it ran alone for about 22 of its 24 minutes while the second core waited
-for the faults. The 100-minute limit on two cores is about 9,000 s of CPU as counted on
-eight; the count budgets are this run's counts with 10% headroom, so a run that fills every
-budget would take about 86 minutes at this run's rate.
+The benches' CPU adds to 5,386 s, and `make check` with the Python environment and the logic's
+co-simulation library makes up the rest of the 5,531 s. The loop bench's CPU went to the
+transistor run (345 to 425 s a corner), the settling run at its 6 ps time-step limit (208 to
+280 s), the divider run with the direction check (135 to 164 s), the DCO fit (63 to 102 s) and
+the TDC (22 to 25 s). signoff started the flow bench, which runs on one thread, after the
+analog benches, so it ran alone for about 14 of its 16 minutes while the second core waited
+for the faults. The CI of 7e01993 earlier the same day ran the same counts in 7,940 s of CPU
+(loop 1,202 to 1,240 s a corner, flow 1,431 s), which is why no row judges the seconds. The 100-minute limit on two cores is about 9,000 s of
+CPU as counted on eight; the count budgets are the two runs' counts, which are the same, with
+10% headroom, so a run that fills every budget would take about 59 minutes at this run's rate
+and about 86 minutes at the rate of 7e01993's run.
 
 The seconds move with the host: the same benches took 7,819 s and 10,020 s of CPU in two
 clean-clone runs on eight cores a day apart, and one fixed DCO deck took 6.4 s alone at midday

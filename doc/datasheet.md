@@ -91,12 +91,11 @@ access details and a plot of each sequence, are in doc/startup.md.
 
 The rows of the specification, with their status, are in the README's results table. The
 figures below are the block and model figures behind them. Runs: **CI** is the last sign-off
-run of `.ci/run`, on a clean clone of 7e01993 on two cores on 2026-12-22 (every bench at each
-of its corners), whose signoff run ended SIGNOFF OPEN; its printed figures were compared with
-the CI figures of the DCO, TDC and loop, model and jitter tables below, and the settling run's
-static phase error and the spur at ff, which moved with the divider run that now holds the
-direction check, were updated; **bands** is `make dco-bands` on 2026-12-21; **flow** is `make flow` on
-2026-12-22; **wire** is `make wire-report` on 2026-12-21.
+run of `.ci/run`, on a clean clone of d87a073 on two cores on 2026-12-22 (every bench at each
+of its corners), whose signoff run ended SIGNOFF OPEN; its printed rows were compared with the
+README's results table, and the figures below come from the CI of 7e01993 the same day, whose
+work counts were the same to the last digit; **bands** is `make dco-bands` on 2026-12-21;
+**flow** is `make flow` on 2026-12-22; **wire** is `make wire-report` on 2026-12-21.
 Nothing below includes mismatch, except the TDC under mismatch.
 
 ### DCO (schematic)
