@@ -92,12 +92,13 @@ Runs:
   `measure_divider` in sitad/loop.py) on the code of b569b29 at tt, ss and ff, 2026-12-22,
   and at tt the divider run and the two-run direction check of f0b2d2b beside it for the CPU
   comparison.
-- **release**: `signoff run signoff/sitad.toml --release` on a clone of 1e542d4, 2026-12-21,
-  1,778 s of wall time. It ended SIGNOFF FAIL: spec passed 26 of 30 items, and the four that
-  failed are model_agreement at ss (23.6%) and the three flow rows, which have no bench in the
-  configuration. The lock check and the three faults passed. A release allows nothing open, so
-  the rows in signoff/pending count as failures there. That run predates the logic's retiming
-  and the new rows, and the release run was not repeated on the final commit.
+- **release**: `signoff run -j 8 signoff/sitad.toml --release` on a clean clone of d87a073
+  after `make setup cosim`, 2026-12-22, on eight cores, 1,205 s of wall time and 5,627 s of
+  CPU. It ended SIGNOFF FAIL: spec passed 41 of 43 items, and the two that failed are
+  model_agreement at ss (23.6%) and logic_cells (6,575 cells), the two rows open in
+  signoff/pending, which a release counts as failures. The lock check and all four faults
+  passed. The commits after d87a073 change only the docs and the reason text of a pending
+  row.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
