@@ -368,7 +368,7 @@ the part that covers it is not built yet and is listed in signoff/pending.
        clock tree and stops there when setup or hold already fails, so fault_layout, the setup
        repair dropped from the post-tree script, is caught before routing.
      - the flow bench and fault_layout in CI (rows logic_setup_slack, logic_hold_slack,
-       logic_route, flow_cells); in the same CI, 6,575 cells, 1,431 s of CPU, +47.8 ps of
+       logic_route, flow_cells); in the CI of 7e01993, 6,575 cells, 1,431 s of CPU, +47.8 ps of
        setup slack and +22.3 ps of hold slack, 0 violations, and the planted slip caught
        after the tree at -127.8 ps in 173 s; tests/rtl, the logic bench
        and the model bench for the behaviour. The 4,500-cell target is missed (row
