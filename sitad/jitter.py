@@ -18,17 +18,30 @@ REGISTERS = ROOT / "rtl" / "sitad_regs.sv"
 # Kicks. The ring settles within the edge after a kick (a 2 fC kick moved the next osc edge
 # within 1 fs of the later ones at tt), so kicks two periods apart leave one clean edge
 # between them. The signs alternate, so that the steps cannot pile up into a ramp that the
-# settled period would take up.
+# settled period would take up. A quiet period after every QUIET_EVERY kicks gives two clean
+# edges in a row, which tie the fitted drift to the period along the run. Without them the
+# larger kicks at ff read 5% off the smaller ones, and a drift of one degree more or less
+# moved that by several per cent.
+#
+# A 2 fC kick moves an edge by at most 0.35 ps at tt and 0.23 ps at ff, and kicks of 1, 2 and
+# 4 fC each read within 3% of the peak of twice their charge, so 2 fC is well inside the
+# linear region. The fit leaves 2 fs rms or less, a hundredth of the smallest peak shift.
+#
+# The time grid, not the kick, set the spread at 64 points a period (2.4 ps). Kicks of no
+# charge still moved edges by up to 21 fs, and the larger kicks read 4 to 15% off, with no
+# order in kick size or step. At 128 points the reading settles to 1.5 to 3% at tt and ff and
+# both wire loads, and 160 points moved it by less than 1%.
 KICK_WIDTH = 4e-12
 KICK_CHARGE = 2e-15
 CHECK_CHARGE = 4e-15
-KICKS = 20
-CHECK_PHASES = (0, 3, 7, 10, 13, 17)  # the kicks whose phases the larger kicks repeat
+KICKS = 16
+CHECK_PHASES = (0, 4, 8, 12)  # the kicks whose phases the larger kicks repeat
 KICK_SPACING = 2
 QUIET_BEFORE = 8  # periods from the 0 V start to the first kick
 QUIET_AFTER = 4
+QUIET_EVERY = 6
 STARTUP_EDGES = 3
-POINTS_A_PERIOD = 64
+POINTS_A_PERIOD = 128
 DRIFT_DEGREE = 3  # the slow drift of the settled period as inner nets leak to their levels
 
 # The larger kicks, halved, must land on the curve of the smaller ones within this share of
@@ -65,7 +78,8 @@ def finite_array(values, name, length=None):
 
 def kick_schedule(period, charge=KICK_CHARGE, check_charge=CHECK_CHARGE):
     """Kick centres (s) and charges (C): KICKS kicks spread over one period, then the
-    larger kicks at the phases of CHECK_PHASES, signs alternating, two periods apart."""
+    larger kicks at the phases of CHECK_PHASES, signs alternating, two periods apart with
+    the quiet periods of quiet_periods."""
     if not period > 0:
         raise JitterError("the period must be positive")
     phases = [index / KICKS for index in range(KICKS)]
@@ -73,11 +87,17 @@ def kick_schedule(period, charge=KICK_CHARGE, check_charge=CHECK_CHARGE):
     sizes = [charge] * KICKS + [check_charge] * len(CHECK_PHASES)
     kicks = []
     for index, (phase, size) in enumerate(zip(phases, sizes)):
-        # Leave a period more before the larger kicks, whose phases start again from 0
-        start = (QUIET_BEFORE + KICK_SPACING * index + (index >= KICKS) + phase) * period
+        start = (QUIET_BEFORE + KICK_SPACING * index + quiet_periods(index) + phase) * period
         kicks.append((start, size * (1 if index % 2 == 0 else -1)))
-    stop = (QUIET_BEFORE + KICK_SPACING * len(kicks) + 1 + QUIET_AFTER) * period
+    stop = (QUIET_BEFORE + KICK_SPACING * len(kicks) + quiet_periods(len(kicks) - 1)
+            + QUIET_AFTER) * period
     return kicks, stop
+
+
+def quiet_periods(index):
+    """Quiet periods before kick index: one after every QUIET_EVERY smaller kicks, and one
+    before the larger kicks, whose phases start again from 0."""
+    return min(index, KICKS) // QUIET_EVERY + (index >= KICKS)
 
 
 def kick_source(kicks, node="xdco.ring1", width=KICK_WIDTH):

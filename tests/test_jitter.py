@@ -1,6 +1,7 @@
 """Jitter estimate tests"""
 
 import math
+import types
 
 import numpy as np
 import pytest
@@ -15,7 +16,7 @@ def sensitivity(phase):
     return 80.0 * np.sin(2 * np.pi * phase) + 20.0
 
 
-def synthetic_edges(kicks, scale_check=1.0, count=None):
+def synthetic_edges(kicks, scale_check=1.0, count=None, scaled=None):
     """Edges of a ring with a settled period, div2's alternation, a slow drift and the
     shift of every kick from the edge after the next one on; the edge right after a kick
     holds only part of its shift."""
@@ -26,7 +27,8 @@ def synthetic_edges(kicks, scale_check=1.0, count=None):
     shifts = []
     for number, (centre, charge) in enumerate(kicks):
         phase = (centre % PERIOD) / PERIOD
-        shift = sensitivity(phase) * charge * (scale_check if number >= jitter.KICKS else 1.0)
+        larger = number >= jitter.KICKS if scaled is None else number in scaled
+        shift = sensitivity(phase) * charge * (scale_check if larger else 1.0)
         shifts.append(shift)
         after = edges > centre
         first = np.argmax(after)
@@ -36,18 +38,45 @@ def synthetic_edges(kicks, scale_check=1.0, count=None):
 
 
 def test_kick_schedule_spreads_two_sizes_with_alternating_signs():
-    print("kicks: 20 of 2 fC over a period, 6 of 4 fC, signs alternating, never close")
+    print("kicks: 16 of 2 fC over a period, 4 of 4 fC, signs alternating, never close")
     kicks, stop = jitter.kick_schedule(PERIOD)
     centres = np.array([kick[0] for kick in kicks])
     charges = np.array([kick[1] for kick in kicks])
-    assert len(kicks) == jitter.KICKS + len(jitter.CHECK_PHASES)
+    assert len(kicks) == jitter.KICKS + len(jitter.CHECK_PHASES) == 20
     assert np.all(np.diff(centres) > 1.04 * PERIOD) and stop > centres[-1] + 3 * PERIOD
     assert np.all(np.sign(charges[1:]) == -np.sign(charges[:-1]))
     assert set(np.round(np.abs(charges) * 1e15, 6)) == {2.0, 4.0}
     phases = np.sort((centres[:jitter.KICKS] / PERIOD) % 1)
     assert np.allclose(np.diff(phases), 1 / jitter.KICKS)
+    checks = (centres[jitter.KICKS:] / PERIOD) % 1
+    assert np.allclose(checks, [index / jitter.KICKS for index in jitter.CHECK_PHASES])
     with pytest.raises(JitterError):
         jitter.kick_schedule(0.0)
+
+
+def test_kick_schedule_leaves_quiet_periods():
+    print("a quiet period after kicks 6 and 12 and before the larger kicks, none elsewhere")
+    kicks, stop = jitter.kick_schedule(PERIOD)
+    whole = np.array([round(centre / PERIOD - (centre / PERIOD) % 1) for centre, _ in kicks])
+    gaps = np.diff(whole) - jitter.KICK_SPACING
+    assert list(np.nonzero(gaps)[0] + 1) == [6, 12, 16]
+    assert np.all(gaps[np.nonzero(gaps)] == 1)
+    assert stop == pytest.approx((8 + 2 * 20 + 3 + 4) * PERIOD, rel=1e-12, abs=0)
+    assert [jitter.quiet_periods(index) for index in (0, 5, 6, 11, 12, 15, 16, 19)] == \
+        [0, 0, 1, 1, 2, 2, 3, 3]
+
+
+def test_kick_deck_runs_at_128_points_a_period():
+    print("the kick deck limits the step to a 128th of the period and carries every kick")
+    context = types.SimpleNamespace(header="* corner", netlist="* cells")
+    period = 1 / 6.5e9
+    kicks, stop = jitter.kick_schedule(period)
+    deck = jitter.isf_deck(context, 18, 33, kicks, stop, period / jitter.POINTS_A_PERIOD)
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[4] == "1.2p"
+    assert deck.count("Ikick") == 1 and "v(xdco.ring1)" in deck
+    with pytest.raises(JitterError):
+        jitter.isf_deck(context, 18, 33, kicks[:1] * 2, stop, period / jitter.POINTS_A_PERIOD)
 
 
 def test_kick_source_holds_each_charge():
@@ -91,6 +120,22 @@ def test_isf_reading_and_its_linearity_check():
     assert isf["linearity"] < 0.03
 
     edges, _ = synthetic_edges(kicks, scale_check=2.0)
+    assert jitter.read_isf(edges, kicks)["linearity"] > jitter.LINEARITY
+
+
+def test_linearity_takes_the_worst_larger_kick_in_either_order():
+    print("one larger kick off by 2, or of the wrong sign, is caught first or last")
+    kicks, _ = jitter.kick_schedule(PERIOD)
+    first, last = jitter.KICKS, len(kicks) - 1
+    for number in (first, last):
+        for scale in (2.0, -1.0):
+            edges, _ = synthetic_edges(kicks, scale_check=scale, scaled={number})
+            linearity = jitter.read_isf(edges, kicks)["linearity"]
+            print(f"  kick {number} times {scale:g}: linearity {linearity:.1%}")
+            assert linearity > jitter.LINEARITY
+
+    # A smaller kick off by 2 at a checked phase is caught too
+    edges, _ = synthetic_edges(kicks, scale_check=2.0, scaled={jitter.CHECK_PHASES[1]})
     assert jitter.read_isf(edges, kicks)["linearity"] > jitter.LINEARITY
 
 
