@@ -5,7 +5,7 @@ import time
 from model import figures, scenarios
 from model.blocks import Blocks
 from model.logic import LOCK_SHIFT, decode
-from model.plant import REFERENCE_HZ, Plant
+from model.plant import REFERENCE_DUTY, REFERENCE_HZ, Plant
 
 PERIOD = 1 / REFERENCE_HZ
 RESET_N = scenarios.RESET_N
@@ -48,6 +48,27 @@ class StallingPlant(Plant):
             return self.held
         self.held = found
         return found
+
+
+class RecordingPlant(Plant):
+    """A plant that keeps the count of every TDC word that it gives the logic."""
+
+    def start(self, *args, **kwargs):
+        super().start(*args, **kwargs)
+        self.codes = []
+
+    def cycle(self, band, fine, m):
+        found = super().cycle(band, fine, m)
+        self.codes.append(found[0])
+        return found
+
+
+def window_edge(blocks, temperature, steps, duty=REFERENCE_DUTY):
+    """Divided-edge time from reference edge 0 that lies `steps` TDC steps after the middle
+    of code 8 measured from the reference's falling edge, where the word reads 8 - steps."""
+    tdc = blocks.tdc_at(temperature)
+    centre = 0.5 * (tdc["skew_7_8"] + tdc["skew_8_9"])
+    return duty * PERIOD + centre + steps * tdc["step"]
 
 
 def write_events(n, at=0):
@@ -119,6 +140,24 @@ async def stall(logic, blocks, run):
     await logic.run(plant, run["cycles"], {0: lambda d, s: d.write("N", run["n"]),
                                            1: lambda d, s: d.idle()}, statuses=statuses)
     return {"statuses": statuses, "stall_at": stall_at, "write_at": write_at}
+
+
+async def window_start(logic, blocks, run):
+    """A fast start from a preset code with the divided edge placed in the half-period
+    window, run to lock and on for settle cycles. Returns the statuses, the TDC counts of
+    the first cycles and the divided edge against each reference edge (None where no
+    divided edge lies within half a period)."""
+    temperature = run["temperature"]
+    band, fine = run["preset"]
+    plant = RecordingPlant(blocks, temperature)
+    edge = window_edge(blocks, temperature, run["steps"])
+    plant.start(edge, band, fine, scenarios.START_M)
+    await logic.reset(scenarios.RESET_CYCLES, fast_start=1, band=band, fine=fine)
+    logic.release()
+    statuses = []
+    await lock_then(logic, plant, run, statuses)
+    return {"statuses": statuses, "start_edge_s": edge, "first_codes": plant.codes[:8],
+            "errors_s": [None if error != error else error for error in plant.errors]}
 
 
 async def writes(logic, blocks, run):
@@ -291,7 +330,7 @@ async def forced_ramp(logic, blocks, run):
 
 
 RUNS = {"acquire": acquire, "stall": stall, "writes": writes, "reset": reset, "ramp": ramp,
-        "forced_ramp": forced_ramp}
+        "forced_ramp": forced_ramp, "window_start": window_start}
 
 
 async def run_all(dut, job):

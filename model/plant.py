@@ -8,7 +8,11 @@ from model.blocks import BANDS, FINE_CODES, BlockError
 REFERENCE_HZ = 250e6
 BITS = 16
 THERMOMETER = [(1 << code) - 1 for code in range(BITS + 1)]
+FULL_WORD = (1 << BITS) - 1
 CENTRE_CODE = 8
+
+# The loop benches drive the reference pad high for half of each period
+REFERENCE_DUTY = 0.5
 
 
 class Noise:
@@ -58,6 +62,28 @@ def tdc_code(skew, step, skew_7_8, skew_8_9):
     return min(BITS, 8 + int(math.ceil((skew - skew_8_9) / step)))
 
 
+def tdc_word(skew_fall_before, skew_rise, skew_fall_after, step, skew_7_8, skew_8_9):
+    """TDC word for a divided edge against the reference's falling edge before the nearest
+    rising edge, that rising edge and the falling edge after it (divided minus reference
+    edge time each).
+
+    Every tap carries the reference's own waveform, delayed by its place on the line, and
+    bit k is high when tap k was high at the sampling instant. The taps that have seen an
+    edge are the first tdc_code(skew) of the line, whichever way the edge goes, so an edge
+    within the line's reach of a falling edge leaves the first taps low and the rest high.
+    """
+    word = FULL_WORD
+    for skew, high in ((skew_fall_before, False), (skew_rise, True), (skew_fall_after, False)):
+        seen = THERMOMETER[tdc_code(skew, step, skew_7_8, skew_8_9)]
+        word = (word | seen) if high else (word & ~seen)
+    return word
+
+
+def ones(word):
+    """The count of high bits, which is all that the logic takes from the word."""
+    return word.bit_count()
+
+
 class Plant:
     """The analog side of the loop, advanced one reference cycle per call.
 
@@ -68,14 +94,18 @@ class Plant:
     clk_ref retimed by the first ck2 falling edge whose sampling instant (the osc edge plus
     the ck2 delay) comes after the reference edge, and it captures the state and tg left
     by the ck2 rising edge before it. The TDC word that the logic takes at the next rising
-    edge of clk_ref comes from the last divided edge that settled before it, measured against
-    the nearest reference rising edge.
+    edge of clk_ref comes from the last divided edge that settled before it, read against the
+    nearest reference rising edge and the falling edges on either side of it (tdc_word);
+    the code returned is the count of its high bits, and the word itself is kept in `word`.
     """
 
     def __init__(self, blocks, temperature=25.0, reference_hz=REFERENCE_HZ, noise=None,
-                 reference_offsets=None):
+                 reference_offsets=None, duty=REFERENCE_DUTY):
+        if not 0.0 < duty < 1.0:
+            raise ValueError(f"a reference duty cycle of {duty!r} is not between 0 and 1")
         self.blocks = blocks
         self.period_ref = 1.0 / reference_hz
+        self.high_time = duty * self.period_ref
         self.tables = blocks.tables()
         self.temperature = temperature if callable(temperature) else (lambda _t, v=temperature: v)
         self.noise = noise or Noise()
@@ -140,6 +170,7 @@ class Plant:
                                  "divided period back")
         self.frequency = frequency
         self.code = CENTRE_CODE
+        self.word = THERMOMETER[CENTRE_CODE]
         self.previous_ref = self.time - self.period_ref
         self.read_last = self.time - self._valid
         self.capture = (int(self.reload / 2 - math.floor(self.phase / 2)) & 15, self.tg)
@@ -190,23 +221,24 @@ class Plant:
 
         # Read the TDC word that has settled by the next rising edge
         half = 0.5 * self.period_ref
+        high = self.high_time
         read_at = now + self.period_ref - self._valid
-        code = self.code
+        word = self.word
         for edge in edges:
             if self.read_last < edge <= read_at:
-                # The line carries the reference's own waveform, so an edge in the second
-                # half of the period reads early against the next reference edge
+                # Read against the nearest rising edge and the falling edges beside it
                 if edge >= now + half:
-                    reference = following
+                    rises = (now, following)
                 elif edge >= now - half:
-                    reference = now
+                    rises = (self.previous_ref, now)
                 else:
-                    reference = self.previous_ref
-                skew = edge - reference
+                    rises = (self.reference_time(k - 2), self.previous_ref)
                 if self.noise.tdc_rms:
-                    skew += self.noise.tdc.gauss(0.0, self.noise.tdc_rms)
-                code = tdc_code(skew, self._step, self._s78, self._s89)
-        self.code = code
+                    edge += self.noise.tdc.gauss(0.0, self.noise.tdc_rms)
+                word = tdc_word(edge - rises[0] - high, edge - rises[1],
+                                edge - rises[1] - high, self._step, self._s78, self._s89)
+        code = ones(word)
+        self.word, self.code = word, code
         self.read_last = read_at
 
         # Keep the divided edge nearest this reference edge

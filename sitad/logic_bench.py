@@ -51,6 +51,13 @@ LEGAL_N = (22, 28)
 MID_RUN_N = 22
 RESET_HELD = 3
 
+# Fast starts at N = 26 with the divided edge in the half-period window, where a stop near
+# the reference's falling edge leaves the first taps low and the rest high: 4 steps before
+# the window's centre (reads +4), on it (reads 0, a point the loop must leave) and 4 after
+# (reads -4). Lock must come with the divided edge by the rising edge, within the TDC's range.
+WINDOW_STEPS = (-4, 0, 4)
+WINDOW_RANGE_STEPS = 8
+
 # Drift at the specification's rate, 0 to 105 C and back in 1 ms: the whole ramp at tt, and to
 # spare CPU one half of it at ss (heating) and at ff (cooling)
 RAMPS = {"tt": ([0.0, 105.0, 0.0], 1e-3, 26), "ss": ([0.0, 105.0], 0.5e-3, 28),
@@ -283,6 +290,30 @@ def check_ramp(result, slower_hot, legs, limit=LOCK_LIMIT, hop_limit=HOP_LIMIT_U
               and result["cal_fail"] == 0 and result["hops"] >= legs and toward
               and result["hop_error_ui"] <= hop_limit)
     return passed, detail
+
+
+def check_window(result, steps, step_s, limit=LOCK_LIMIT, range_steps=WINDOW_RANGE_STEPS):
+    """The first word reads the window's count, 8 - steps; lock as check_lock; and from the
+    cycle that raised lock on, a divided edge within range_steps TDC steps of every
+    reference rising edge."""
+    codes = result.get("first_codes") or []
+    errors = result.get("errors_s")
+    locked, detail = check_lock(result["statuses"], limit)
+    if not step_s > 0 or errors is None:
+        return False, f"{detail}; no TDC step or no phase errors to read"
+    expected = 8 - steps
+    started = bool(codes) and codes[0] == expected
+    detail = (f"first TDC counts {codes[:4]} (window gives {expected} first), {detail}")
+    rise = first(words(result["statuses"]))
+    if rise is None:
+        return False, detail
+    after = errors[rise:]
+    if not after or any(error is None for error in after):
+        return False, f"{detail}; no divided edge near a rising edge after lock"
+    worst = max(abs(error) for error in after)
+    detail += (f", worst divided edge after lock {worst * 1e12:.1f} ps from the rising edge "
+               f"({worst / step_s:.2f} steps)")
+    return locked and started and worst <= range_steps * step_s, detail
 
 
 def band_step_lsb(blocks, band, other, fine, temperature):
@@ -562,6 +593,24 @@ def case_runs(records):
              reset_cycles=RESET_HELD),
         single(check_reset))
 
+    # Fast starts in the half-period window
+    for corner in cases.CORNERS:
+        record = records.get(corner)
+        preset, step = None, 0.0
+        if record:
+            # Leave a record with no code for N without a preset, so that its runs fail
+            try:
+                preset = list(preset_code(record["blocks"], RESET_N, record["temperature"]))
+            except RuntimeError as error:
+                say(f"no fast-start code on the {corner} record: {error}")
+            step = record["blocks"].tdc_at(record["temperature"])["step"]
+        for steps in WINDOW_STEPS:
+            add({"kind": "window_start", "corner": corner, "n": RESET_N,
+                 "name": f"half-period window {corner} {steps:+d} steps",
+                 "temperature": temperature(corner), "preset": preset, "steps": steps,
+                 "limit": LOCK_LIMIT, "settle": SETTLE_CYCLES},
+                single(lambda result, steps=steps, step=step: check_window(result, steps, step)))
+
     # Drift ramps
     for corner, (temperatures, duration, n) in RAMPS.items():
         def ramp_check(result, corner=corner, temperatures=temperatures):
@@ -577,6 +626,15 @@ def case_runs(records):
              "settle": RAMP_SETTLE, "hop_window": HOP_WINDOW},
             single(ramp_check))
     return runs
+
+
+def preset_code(blocks, n, temperature):
+    """The code for N times the reference that a fast start takes, as the model bench
+    chooses it."""
+    from sitad.model_bench import nearest_code
+
+    return nearest_code(lambda band, fine: blocks.period(band, fine, temperature),
+                        n * REFERENCE_HZ)
 
 
 def sweep_band(blocks, n, temperature):

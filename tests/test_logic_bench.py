@@ -488,3 +488,77 @@ def test_split_budget_keeps_two_lsb_within():
     assert [run["error_lsb"] for run in within] == [0, -2, 2, 1]
     assert [run["error_lsb"] for run in beyond] == [3, -3]
     assert bench.split_budget([], budget=2) == ([], [])
+
+
+# Fast starts in the half-period window
+
+def window_result(rise=99, length=150, codes=(12, 12, 13), error=10e-12):
+    return {"statuses": locking(rise, length), "first_codes": list(codes),
+            "errors_s": [2e-9] * rise + [error] * (length - rise)}
+
+
+def test_window_known_answer():
+    print("a start reading 12 at -4 steps, lock at cycle 100 and 10 ps after it passes")
+    passed, detail = bench.check_window(window_result(), -4, 11e-12)
+    assert passed, detail
+    assert "window gives 12 first" in detail and "lock at cycle 100," in detail
+    assert "10.0 ps from the rising edge" in detail
+    assert bench.check_window(window_result(codes=(4, 4)), 4, 11e-12)[0]
+    assert bench.check_window(window_result(codes=(8, 8)), 0, 11e-12)[0]
+
+
+def test_window_fails_on_a_false_lock_either_side():
+    print("lock with the divided edge half a period off, early or late, fails")
+    for error in (2e-9, -2e-9, 89e-12, -89e-12):
+        passed, detail = bench.check_window(window_result(error=error), -4, 11e-12)
+        assert not passed, detail
+    assert bench.check_window(window_result(error=-87e-12), -4, 11e-12)[0]
+
+
+def test_window_fails_on_a_start_outside_the_window_or_a_swapped_sign():
+    print("a first count of 4 where 12 is due, or saturated, fails")
+    for codes in ((4, 4), (16, 16), (0, 0), ()):
+        assert not bench.check_window(window_result(codes=codes), -4, 11e-12)[0]
+
+
+def test_window_fails_without_lock_errors_or_step():
+    print("no lock, a missing divided edge after lock, no errors or no step fail")
+    assert not bench.check_window(window_result(rise=2000), 0, 11e-12)[0]
+    result = window_result(codes=(8,))
+    result["errors_s"][120] = None
+    assert not bench.check_window(result, 0, 11e-12)[0]
+    result = window_result(codes=(8,))
+    del result["errors_s"]
+    assert not bench.check_window(result, 0, 11e-12)[0]
+    assert not bench.check_window(window_result(codes=(8,)), 0, 0.0)[0]
+
+
+def test_window_edge_reads_the_window_count_in_the_plant():
+    print("the window's start edges read 12, 8 and 4 in the plant at 4 steps apart")
+    from model.logic_cases import RecordingPlant, window_edge
+    from model.plant import ones
+    blocks = linear_blocks()
+    centre = 0.5 * (TDC["skew_7_8"] + TDC["skew_8_9"])
+    assert window_edge(blocks, 25.0, 0) == pytest.approx(2e-9 + centre)
+    assert window_edge(blocks, 25.0, 4) - window_edge(blocks, 25.0, -4) == \
+        pytest.approx(8 * TDC["step"])
+    band, fine = bench.preset_code(blocks, 26, 25.0)
+    for steps in bench.WINDOW_STEPS:
+        plant = RecordingPlant(blocks, 25.0)
+        plant.start(window_edge(blocks, 25.0, steps), band, fine, 13)
+        plant.cycle(band, fine, 13)
+        assert plant.codes == [8 - steps]
+        assert plant.word == ((1 << 16) - 1) ^ ((1 << (8 + steps)) - 1)
+        assert ones(plant.word) == 8 - steps
+
+
+def test_window_runs_at_every_corner():
+    print("three window starts at each corner, with a preset only where a record is")
+    records = {"tt": {"blocks": linear_blocks(), "temperature": 25.0}}
+    runs = [run for run in bench.case_runs(records) if run["kind"] == "window_start"]
+    assert [(run["corner"], run["steps"]) for run in runs] == \
+        [(corner, steps) for corner in ("tt", "ss", "ff") for steps in (-4, 0, 4)]
+    band, fine = bench.preset_code(linear_blocks(), 26, 25.0)
+    assert all(run["preset"] == [band, fine] for run in runs if run["corner"] == "tt")
+    assert all(run["preset"] is None for run in runs if run["corner"] != "tt")
+    assert all(run["n"] == 26 and run["limit"] == bench.LOCK_LIMIT for run in runs)

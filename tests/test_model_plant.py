@@ -133,3 +133,78 @@ def test_captures_give_the_logic_its_integer_phase(late):
     model.start(late * 2 * period + 5e-12, 20, 48, 13)
     _, state, _ = model.cycle(20, 48, 13)
     assert divider.integer_phase(state, DIVIDER["s_lock"], 13) == late
+
+
+# Half-period window: TDC with code 8 from -4 to +6 ps and 10 ps steps, so a falling edge
+# reaches the whole line from -74 to +76 ps
+@pytest.mark.parametrize("after_fall_ps, word", [
+    (1.0, 0xFF00),      # centre: half the taps have seen the fall
+    (-30.0, 0xFFE0),    # before the fall: 5 low, 11 high, reads late
+    (30.0, 0xF800),     # after the fall: 11 low, 5 high, reads early
+    (-73.9, 0xFFFE),    # just inside the window's early end
+    (-74.1, 0xFFFF),    # just outside it: late saturated
+    (75.9, 0x8000),     # just inside the window's late end
+    (76.1, 0x0000),     # just outside it: early saturated
+])
+def test_tdc_word_near_the_falling_edge(after_fall_ps, word):
+    print(f"divided edge {after_fall_ps:+.1f} ps from the falling edge reads {word:#06x}")
+    skew = after_fall_ps * 1e-12
+    tdc = (TDC["step"], TDC["skew_7_8"], TDC["skew_8_9"])
+
+    # Read against the rising edge before the fall and against the one after it
+    before = plant.tdc_word(skew + REFERENCE, skew + REFERENCE / 2, skew, *tdc)
+    after = plant.tdc_word(skew, skew - REFERENCE / 2, skew - REFERENCE, *tdc)
+    assert before == word
+    assert after == word
+    assert plant.ones(word) == bin(word).count("1")
+
+
+@pytest.mark.parametrize("after_rise_ps, word", [
+    (30.0, 0x07FF),     # thermometer, as tdc_code gives
+    (-30.0, 0x001F),
+    (200.0, 0xFFFF),    # late saturation, far from either falling edge
+    (-200.0, 0x0000),   # early saturation
+    (1000.0, 0xFFFF),   # a quarter period late
+    (-1000.0, 0x0000),  # a quarter period early
+])
+def test_tdc_word_away_from_the_falling_edges(after_rise_ps, word):
+    print(f"divided edge {after_rise_ps:+.1f} ps from the rising edge reads {word:#06x}")
+    skew = after_rise_ps * 1e-12
+    found = plant.tdc_word(skew + REFERENCE / 2, skew, skew - REFERENCE / 2, TDC["step"],
+                           TDC["skew_7_8"], TDC["skew_8_9"])
+    assert found == word
+    assert plant.ones(found) == plant.tdc_code(skew, TDC["step"], TDC["skew_7_8"],
+                                               TDC["skew_8_9"])
+
+
+@pytest.mark.parametrize("after_fall_ps, code", [
+    (1.0, 8), (-30.0, 11), (30.0, 5), (-73.9, 15), (-74.1, 16), (75.9, 1), (76.1, 0),
+])
+def test_plant_reads_the_half_period_window(after_fall_ps, code):
+    print(f"plant: divided edge {after_fall_ps:+.1f} ps from the falling edge counts {code}")
+    model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0)
+    model.start(REFERENCE / 2 + after_fall_ps * 1e-12, 20, 48, 13)
+    assert model.cycle(20, 48, 13)[0] == code
+    assert plant.ones(model.word) == code
+
+
+def test_plant_places_the_falling_edge_by_the_duty_cycle():
+    print("a 40% duty cycle moves the window 400 ps earlier")
+    model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0, duty=0.4)
+    model.start(0.4 * REFERENCE + 1e-12, 20, 48, 13)
+    assert model.cycle(20, 48, 13)[0] == 8
+    model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0, duty=0.4)
+    model.start(0.5 * REFERENCE + 1e-12, 20, 48, 13)
+    assert model.cycle(20, 48, 13)[0] == 0
+    for duty in (0.0, 1.0, -0.5):
+        with pytest.raises(ValueError):
+            plant.Plant(flat_blocks(REFERENCE / 26), 25.0, duty=duty)
+
+
+def test_plant_window_holds_its_word_until_the_next_edge():
+    print("the window's word holds while the divided edge stays on the falling edge")
+    model = plant.Plant(flat_blocks(REFERENCE / 26), 25.0)
+    model.start(REFERENCE / 2 + 1e-12, 20, 48, 13)
+    codes = [model.cycle(20, 48, 13)[0] for _ in range(5)]
+    assert codes == [8] * 5
+    assert model.word == 0xFF00
