@@ -121,6 +121,15 @@ module sitad_seq #(
     assign error_size = tdc_error[4] ? 4'(-tdc_error) : tdc_error[3:0];
     assign phase_size = phase[4]     ? 4'(-phase)     : phase[3:0];
 
+    // Trust the TDC word within one count of lock only
+    // A divided edge near the reference's falling edge leaves the first taps low and
+    // the rest high, so the word reads in range, with the wrong sense, half a period
+    // from lock. Any edge within the word's range reads an integer phase of 0 or +-1.
+    logic              phase_far;
+    logic signed [4:0] phase_full;
+    assign phase_far  = (phase_size > 4'd1);
+    assign phase_full = phase[4] ? -5'sd8 : 5'sd8;
+
     function automatic logic [6:0] window_of(input logic [2:0] index);
         if (index < 3'd4)       return SHORT_WINDOW;
         else if (index < 3'd6)  return LONG_WINDOW;
@@ -459,7 +468,9 @@ module sitad_seq #(
                     hold_integral = 1'b1;
                     error         = rail_top ? 5'sd8 : -5'sd8;
                     slew          = rail_top ? !near_late : !near_early;
-                    if (tdc_in_range) begin
+                    // Hand over near lock only, since the long way round passes the
+                    // half-period window, where the word also reads in range.
+                    if (tdc_in_range && !phase_far) begin
                         acquire_tdc_n = 1'b1;
                         timer_n       = 7'd0;
                     end
@@ -541,15 +552,20 @@ module sitad_seq #(
                 // clipped error pulls the phase in, and the phase would overshoot out of the
                 // TDC's range when the boost ends. At the reset gains the boosted Kp alone holds 10 fine LSB
                 // of frequency error at full scale, and the hold ends with the boost.
-                if (acquire && error_size == TDC_FULL) hold_integral = 1'b1;
+                if (acquire && (error_size == TDC_FULL || phase_far)) hold_integral = 1'b1;
+
+                // Steer by the count far from lock
+                if (phase_far) error = phase_full;
 
                 // Count good and bad cycles
-                if ({4'd0, error_size} <= lock_window) begin
+                // A far integer phase counts as full scale, so no word from the half-period
+                // window counts towards lock.
+                if ({4'd0, error_size} <= lock_window && !phase_far) begin
                     good_count_n = (good_count == LOCK_CYCLES) ? good_count : good_count + 6'd1;
                 end else begin
                     good_count_n = 6'd0;
                 end
-                if (error_size >= UNLOCK_ERROR) begin
+                if (error_size >= UNLOCK_ERROR || phase_far) begin
                     bad_count_n = (bad_count == UNLOCK_CYCLES) ? bad_count : bad_count + 4'd1;
                 end else begin
                     bad_count_n = 4'd0;

@@ -22,6 +22,7 @@ CASES = [
     ("tb_dither", [], {}),
     ("tb_lock", [], {}),
     ("tb_lock", [], {"DITHER": 0}),
+    ("tb_window", [], {}),
     ("tb_hop", [], {}),
     ("tb_boost", [], {}),
     ("tb_count", [], {}),
