@@ -182,7 +182,9 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Thermometer lines at the output budget.** With the half-period paths gone, the routed logic still missed setup by 222 ps at the slow corner on the thermometer and LSB lines (flow run of 2026-12-22 on the retimed logic). Their 136 and 69 fF switch loads hung on 6x output buffers, about 160 ps each, behind the first-load multiplexer, whose select fans out to all 106 lines. The select rises only on the first load, when the registers already hold the tie-offs' codes, so its path is untimed in the SDC. Setup repair after the clock tree now upsizes the output path, in about 20 s of CPU.
 
-**TDC sign far from lock in the model.** With the TDC word read at the rising edge the plant measured an edge in the second half of the period against the reference edge before it, so the edge read late, and the model never locked at N = 22 at tt and ff or at N = 28 at ff. The TDC's line carries the reference's own waveform (read from the netlist, not simulated), so a stop more than the line's 16 steps after the falling edge finds the line low and reads early. The plant now measures such an edge against the next reference edge, and every N locks at every corner again (1.94 to 2.21 us). Within 16 steps after the falling edge the line is low at its first taps and high beyond, so the real word then counts an in-range error of either sign half a period from lock; the plant does not model that window, and signoff/pending lists it.
+**TDC sign far from lock in the model.** With the TDC word read at the rising edge the plant measured an edge in the second half of the period against the reference edge before it, so the edge read late, and the model never locked at N = 22 at tt and ff or at N = 28 at ff. The TDC's line carries the reference's own waveform (read from the netlist, not simulated), so a stop more than the line's 16 steps after the falling edge finds the line low and reads early. The plant now measures such an edge against the next reference edge, and every N locks at every corner again (1.94 to 2.21 us). Within 16 steps after the falling edge the line is low at its first taps and high beyond, so the real word then counts an in-range error of either sign half a period from lock. The plant models that window now (see the next note).
+
+**False lock in the TDC's half-period window.** With the window in the plant, the word reads 16 minus the code of the stop against the falling edge for a stop within about 7 steps of that edge, and 0 at the window's centre, an unstable point. A logic bench fast start at ss with the divided edge on that centre raised lock at cycle 35 with the divided edge 1,997 ps from the rising edge, because the ss preset code is only 31 ppm off frequency and the phase stayed in the window for the 32 good cycles. Lock fell at 0.384 us and rose at the right phase at 1.576 us. The lock count and the tracking error read the TDC word alone. The sequencer now also reads the integer phase from the counter. Beyond one count from lock it steers at full scale in the phase's direction and holds the integrator during the boost, counts no cycle towards lock and every cycle towards its loss, and keeps the rail acquisition from handing over to the TDC. The nine window cases (4 steps before, on and 4 steps after the centre at each corner's record) lock at the right phase in 109 to 135 cycles at tt, 77 to 78 at ss and 403 to 421 at ff, and the model bench's rows did not move.
 
 **Hop error with a stored offset 3 LSB off.** In logic bench ramps at ss and N = 28 whose first drift hop crosses the carry of band 7 to 8, the stored offset was forced off at the start. The hop reached 0.32 UI at -3 LSB and 0.29 UI at +3 LSB, against 0.25 UI, and 0.19 to 0.20 UI at 2 LSB; lock held in every ramp. Each LSB of offset error adds about 0.09 UI at ss and N = 28 even with the boosted gains, so the hop tolerates about 2.5 LSB. The 2 LSB budget (the carry's 1 LSB and 1 LSB of measurement) holds, and the 3 LSB ramps stay in the bench as listed misses. Not mended: a higher post-hop gain would need the loop's stability checked again.
 
@@ -194,7 +196,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **TDC centre at doubled wire loads.** Code 8's centre moved by -7.7 ps at tt and -4.9 ps at ff with doubled wire loads. Runs at tt with parts of the TDC's wire loads held at 1 split it: the sense-amplifier flops' inner nets alone at 1 gave -4.7 ps, the TDC's top-level nets alone at 1 gave -3.3 ps, and the start buffer and splitter nets alone at 1 gave -9.5 ps. Not mended: the flops' inner nodes and the tap and complement nets want enough device load that wire is a small share of it, with the start and stop sides balanced.
 
-**Kick linearity at ff depends on the code.** At wire_scale 1 the kick run at ff read 6.8% at band 41 fine 36 and 10.3% at band 40 fine 49, and 10.9% at band 40 fine 49 with doubled wire loads, where the code for 6.5 GHz moves to band 40. The isf_linearity row is marginal at ff whatever the wire load. Smaller kicks or a finer time step for the kick run at ff are the likely mend; neither is tried.
+**Kick linearity set by the kick run's time step.** At wire_scale 1 the kick run at ff read 6.8% at band 41 fine 36 and 10.3% at band 40 fine 49, and with doubled wire loads 14.7% at tt and 13.3% at ff, against 10%. Runs of the kick deck alone split the cause. At 64 points a period (2.4 ps) the larger kicks read 4 to 15% off the smaller ones with no order in kick size (1, 2 and 4 fC) or in step (48 to 96 points), and kicks of no charge still moved edges by up to 21 fs, so the reading measured the time grid, not the ring. At 128 points every corner and wire load read 1.5 to 3%, and 160 points moved that by under 1%. The kick run now uses 128 points a period, with 16 kicks of 2 fC and 4 of 4 fC and a quiet period after every six kicks, so that the drift fit has two clean edges in a row along the run (without them the larger kicks at ff read 5% off) and the model bench stays inside its work budget. The model bench reads isf_linearity 2.0, 1.9 and 2.3% at tt, ss and ff, and 2.1, 2.2 and 2.5% with doubled wire loads.
 
 **Bench stimuli at doubled wire loads.** The first wire_scale 2 run stopped most benches. The TDC bench raised tc a fixed 40 ps after its ck2 source edge, which broke the retiming flop's hold at ss with doubled wires, so stop crept up early; tc now moves half a bench ck2 period after each ck2 edge, near the core's own 56 to 93 ps. TDC outputs settled up to 229 ps after stop next to a boundary, past the read at 220 ps; a flop still deciding at the read now marks its pair as lying on that boundary, while two such outputs, one that never settles, or another output moving still fail. The divider benches read tc at ck2's falling edge, where it rose at ss with doubled wires; they read it halfway to the next rising edge now. The model bench's first divider run at ss and 0 °C saw no reload, because the DCO's slow first cycles knocked the counter out of its preset state; it runs once more, a whole count longer. At wire_scale 1 these moved the ss TDC's 7-to-8 boundary by 0.14 ps in runs with 0.1 ps pair spacing (0.54 ps on the bench's 0.8 ps search grid).
 
