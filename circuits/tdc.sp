@@ -269,15 +269,15 @@ Cr2 rep2 vss {0.80e-15*cscale}
 Cr3 rep3 vss {0.80e-15*cscale}
 Cr4 rep4 vss {0.80e-15*cscale}
 Cr5 rep5 vss {0.80e-15*cscale}
-Cr6 rep6 vss {1.20e-15*cscale} $ centres code 8 at tt behind the core's start and stop drivers
+Cr6 rep6 vss {1.10e-15*cscale} $ centres code 8 at tt behind the core's start and stop drivers
 
 * stop buffer
 Npa1 pb rep6 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the start buffer
 Npa2 pb rep6 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the start buffer
 Npb1 clk pb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the start buffer
 Npb2 clk pb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the start buffer
-Npdn vss pb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ copies the splitter input
-Npdp vdd pb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ copies the splitter input
+Npdn vss pb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the splitter input, Nun1
+Npdp vdd pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the splitter input, Nup1
 
 * dummy line load
 Nxn clkend clk vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the first line stage
