@@ -6,11 +6,11 @@
 .subckt tdc_saff vdd vss clk inp inn q
 
 * strongarm core
-Ntail tail clk vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=9.18e-16 psej=1.22e-07 pdej=3.4e-08 $ decides within 20 ps of the clock edge
-Ninp xa inp tail vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07 $ 25 mV pair offset is 0.2 ps of input slope
-Ninn xb inn tail vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=9.18e-16 adej=1.836e-15 psej=3.4e-08 pdej=1.22e-07 $ matches Ninp
-Nna outn outp xa vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ same as the input pair
-Nnb outp outn xb vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ matches Nna
+Ntail tail clk vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=1.836e-15 psej=1.76e-07 pdej=3.4e-08 $ four fins keep the tail's wire a small share of its load
+Ninp xa inp tail vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=1.836e-15 adej=3.672e-15 psej=3.4e-08 pdej=1.76e-07 $ four fins, so that wire on xa, xb and tail moves the sampling instant little
+Ninn xb inn tail vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=1.836e-15 adej=3.672e-15 psej=3.4e-08 pdej=1.76e-07 $ matches Ninp
+Nna outn outp xa vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ same as the input pair
+Nnb outp outn xb vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ matches Nna
 Npa outn outp vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ only holds the high side
 Npb outp outn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(1),1)} asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ matches Npa
 
@@ -44,13 +44,13 @@ Cqb qb vss {cwire*cscale*wire_scale}
 .subckt tdc vdd vss start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 * start buffer
-Nsa1 sb start vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ same input load as the replica
-Nsa2 sb start vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ same input load as the replica
+Nsa1 sb start vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copied by the stop buffer's Npa1
+Nsa2 sb start vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copied by the stop buffer's Npa2
 Nsb1 tap0 sb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ line slope into the 16-flop dummy
 Nsb2 tap0 sb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ line slope into the 16-flop dummy
 
 * dummy clock load
-Ndn vss tap0 vss vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(32),1)} asej=2.9376e-14 adej=2.9376e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 flop tails of 2 fins
+Ndn vss tap0 vss vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(64),1)} asej=5.8752e-14 adej=5.8752e-14 psej=1.796e-06 pdej=1.796e-06 $ 16 flop tails of 4 fins
 Ndp vdd tap0 vdd vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(64),1)} asej=5.8752e-14 adej=5.8752e-14 psej=1.796e-06 pdej=1.796e-06 $ 16 flops of 4 precharge fins
 
 * delay line
@@ -240,36 +240,39 @@ Cdc16 tapc16 vss {3.67e-15*cscale}
 
 * Use six replica stages, not seven and a half. The flop samples about 12 ps after its
 * clock edge crosses mid supply, and the heavier load on the last stage centres code 8.
+* Build each stage as a full line stage and load it as a tap. A quarter-width replica
+* carried four times the line's share of wire, and code 8 moved by -7.7 ps at tt when the
+* wire loads doubled.
 
 * stop replica
-Nrn1 rep1 stop vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrp1 rep1 stop vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrn2 rep2 rep1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrp2 rep2 rep1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrn3 rep3 rep2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrp3 rep3 rep2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrn4 rep4 rep3 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrp4 rep4 rep3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrn5 rep5 rep4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrp5 rep5 rep4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrn6 rep6 rep5 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
-Nrp6 rep6 rep5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the line stage's delay at a quarter of its width
+Nrn1 rep1 stop vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrp1 rep1 stop vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrn2 rep2 rep1 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrp2 rep2 rep1 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrn3 rep3 rep2 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrp3 rep3 rep2 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrn4 rep4 rep3 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrp4 rep4 rep3 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrn5 rep5 rep4 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrp5 rep5 rep4 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrn6 rep6 rep5 vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
+Nrp6 rep6 rep5 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ a full line stage, so that wire weighs on each replica net as on a tap
 
 * replica flop loads
-Nre1 vss rep1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ one flop input
-Nre2 vss rep2 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ one flop input
-Nre3 vss rep3 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ one flop input
-Nre4 vss rep4 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ one flop input
-Nre5 vss rep5 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ one flop input
-Nre6 vss rep6 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ one flop input
+Nre1 vss rep1 vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ one flop input
+Nre2 vss rep2 vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ one flop input
+Nre3 vss rep3 vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ one flop input
+Nre4 vss rep4 vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ one flop input
+Nre5 vss rep5 vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ one flop input
+Nre6 vss rep6 vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ one flop input
 
 * replica delay loads
-Cr1 rep1 vss {0.80e-15*cscale}
-Cr2 rep2 vss {0.80e-15*cscale}
-Cr3 rep3 vss {0.80e-15*cscale}
-Cr4 rep4 vss {0.80e-15*cscale}
-Cr5 rep5 vss {0.80e-15*cscale}
-Cr6 rep6 vss {1.10e-15*cscale} $ centres code 8 at tt behind the core's start and stop drivers
+Cr1 rep1 vss {4.0e-15*cscale} $ a tap's 3.67 fF and its couplers
+Cr2 rep2 vss {4.0e-15*cscale}
+Cr3 rep3 vss {4.0e-15*cscale}
+Cr4 rep4 vss {4.0e-15*cscale}
+Cr5 rep5 vss {4.0e-15*cscale}
+Cr6 rep6 vss {6.5e-15*cscale} $ centres code 8 behind the core's start and stop drivers
 
 * stop buffer
 Npa1 pb rep6 vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ copies the start buffer
@@ -282,7 +285,7 @@ Npdp vdd pb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/
 * dummy line load
 Nxn clkend clk vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the first line stage
 Nxp clkend clk vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(8),1)} asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ copies the first line stage
-Nxe vss clk vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(2),1)} asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ the first flop input
+Nxe vss clk vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(4),1)} asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ the first flop input
 
 * flops
 Xf0 vdd vss clk tap0 tapc0 q0 tdc_saff
