@@ -1157,6 +1157,7 @@ def two_run(ctx, workdir):
     report("tdc_skew_7_8_ps", tdc_result["skew_7_8_ps"])
     report("tdc_skew_8_9_ps", tdc_result["skew_8_9_ps"])
     report("tdc_word_settle_ps", tdc_result["word_settle_ps"])
+    report("tdc_word_change_ps", tdc_result["word_change_ps"])
     report("divider_delay_ps", div["delay_ps"])
     report("s_lock", div["s_lock"])
     report("count_excess_slow", slow)

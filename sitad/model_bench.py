@@ -664,6 +664,7 @@ def print_blocks(measurements, corner_temp):
         report(f"tdc_skew_7_8_{name}_ps", result["skew_7_8_ps"])
         report(f"tdc_skew_8_9_{name}_ps", result["skew_8_9_ps"])
         report(f"tdc_word_settle_{name}_ps", result["word_settle_ps"])
+        report(f"tdc_word_change_{name}_ps", result["word_change_ps"])
         result = measurements["divider"][temp]
         band, fine = measurements["divider_codes"][temp]
         note(f"divider at {temp:g} C from the DCO at band {band} fine {fine} "
@@ -675,6 +676,10 @@ def print_blocks(measurements, corner_temp):
          "ends, from the start pin's edge, which is clk_ref at the logic")
     report("tdc_word_settle_ps", tdc.latest_settle(
         [measurements["tdc"][temp]["word_settle_ps"] for temp in TEMPERATURES]))
+    note("TDC word: the first output to leave its rail's 0.2 of the supply over every pair of "
+         "both ends, stops eight steps early included, from the start pin's edge")
+    report("tdc_word_hold_ps", tdc.earliest_change(
+        [measurements["tdc"][temp]["word_change_ps"] for temp in TEMPERATURES]))
 
 
 def print_model(results, corner_temp):

@@ -52,6 +52,7 @@ MAX_EXTENSIONS = 3
 FILL_ROUNDS = 3
 FILL_MOST = 3
 PAIRS_PER_RUN = 40
+EARLY_STEPS = (-8.0, -7.0)  # stops at the early end of the line's range, from code 8's centre
 
 
 class TdcError(RuntimeError):
@@ -176,6 +177,46 @@ def latest_settle(settles):
     if not known:
         raise TdcError("no word changed, so no settling time was read")
     return max(known)
+
+
+def first_change(time, values, vdd, begin, end, margin=0.2):
+    """First instant inside (begin, end) at which an output leaves the margin of the rail it
+    held at begin, or None if it never does there.
+
+    A glitch that enters the band and falls back counts, since the logic may see it. An
+    output inside the band at begin raises, because its change began earlier.
+    """
+    if not vdd > 0 or not 0 < margin < 0.5 or not end > begin:
+        raise TdcError(f"bad change window {begin} to {end} ps at {vdd} V")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise TdcError("output levels are not finite")
+    held = np.interp(begin, time, values)
+    low, high = margin * vdd, (1 - margin) * vdd
+    if low < held < high:
+        raise TdcError(f"output at {held / vdd:.2f} of the supply at {begin:.1f} ps, "
+                       "already changing")
+    if held <= low:
+        found = crossings(time, values, low, begin, end, rising=True)
+    else:
+        found = crossings(time, values, high, begin, end, rising=False)
+    return min(found) if found else None
+
+
+def earliest_change(changes):
+    """Earliest word change of a list with None for words that did not change."""
+    known = []
+    for change in changes:
+        if change is None:
+            continue
+        if isinstance(change, bool) or not isinstance(change, (int, float, np.floating)) \
+                or not math.isfinite(change):
+            raise TdcError(f"change time {change!r} is not a finite number")
+        known.append(float(change))
+    if not known:
+        raise TdcError("no word changed, so no earliest change was read")
+    return min(known)
 
 
 def _checked_bits(bits):
@@ -498,7 +539,7 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
     vdd = ctx.vdd
     pins = pin_edges(time, wave, vdd, layout)
     first = 1 if lead else 0
-    words, codes, valid, placed, unresolved, settles = [], [], [], [], [], []
+    words, codes, valid, placed, unresolved, settles, changes = [], [], [], [], [], [], []
     for index in range(first, len(layout["skews"])):
         start, stop = pins["start"][index], pins["stop"][index]
         read = stop + layout["period"] - READ_BEFORE_NEXT_PS
@@ -543,10 +584,19 @@ def run_pairs(ctx, workdir, skews, name="tdc_pairs", lead=False, allow_bubbles=F
             raise TdcError(f"{name}: slot {index}: {error}") from None
         decided = [when for when in decided if when is not None]
         settles.append(max(decided) - start if decided else None)
+
+        # Time the word's first change from the start pin, which may come before it
+        try:
+            moving = [first_change(time, wave[f"v(q{k})"], vdd, stop, end) for k in range(BITS)]
+        except TdcError as error:
+            raise TdcError(f"{name}: slot {index}: {error}") from None
+        moving = [when for when in moving if when is not None]
+        changes.append(min(moving) - start if moving else None)
     delays = {"start_ps": float(np.mean(np.subtract(pins["start"], layout["start_rises"]))),
               "stop_ps": float(np.mean(np.subtract(pins["stop"], layout["ck2_edges"])))}
     result = {"skews": skews, "placed": placed, "codes": codes, "words": words,
-              "valid_ps": valid, "settle_ps": settles, "delays": delays, "cpu_s": cpu,
+              "valid_ps": valid, "settle_ps": settles, "change_ps": changes, "delays": delays,
+              "cpu_s": cpu,
               "layout": layout, "unresolved": unresolved}
     if lead:
         result["tap_ps"] = tap_times(wave, vdd, pins["start"][0], LEAD_PS)
@@ -740,8 +790,8 @@ def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
 
 
 def measure(ctx, workdir, **options):
-    """Step, the 7-to-8 and 8-to-9 boundary skews, the offset of code 8 and the latest
-    settling of the word after the start pin over every pair, in ps.
+    """Step, the 7-to-8 and 8-to-9 boundary skews, the offset of code 8, and the latest
+    settling and earliest change of the word after the start pin over every pair, in ps.
 
     Start comes from ref_buffer and stop from a retime_ff, and the skews are stop minus start
     at the TDC's own pins.
@@ -750,7 +800,7 @@ def measure(ctx, workdir, **options):
     print(f"tdc: corner {ctx.corner}, measuring step and boundaries", flush=True)
     lead = calibrate(ctx, workdir, name="tdc_measure_lead", **options)
     state = {"runs": 1, "cpu_s": lead["cpu_s"], "valid_ps": [], "settle_ps": [],
-             "delays": lead["delays"]}
+             "change_ps": [], "delays": lead["delays"]}
 
     # Run each batch of skews as one transient, placed from the latest source delays
     def evaluate(skews):
@@ -760,6 +810,7 @@ def measure(ctx, workdir, **options):
         state["cpu_s"] += result["cpu_s"]
         state["valid_ps"] += result["valid_ps"]
         state["settle_ps"] += result["settle_ps"]
+        state["change_ps"] += result["change_ps"]
         state["delays"] = result["delays"]
         miss = max(abs(placed - skew) for placed, skew in zip(result["placed"], skews))
         print(f"tdc: {len(skews)} pairs placed within {miss:.2f} ps, {result['cpu_s']:.1f} s CPU",
@@ -771,15 +822,23 @@ def measure(ctx, workdir, **options):
     coarse = [centre + offset for centre in (-half, half) for offset in COARSE_AROUND_PS]
     result = search_boundaries(evaluate, coarse=coarse, spacing=FILL_PS,
                                extend_step=EXTEND_STEP_PS, extend_count=EXTEND_COUNT)
+
+    # Run stops eight and seven steps early, where the word changes soonest after the start.
+    # After the lead's code 16 the first one turns every output over, the second raises q0.
+    early = [result["offset_ps"] + steps * lead["step_ps"] for steps in EARLY_STEPS]
+    _, early_codes = evaluate(early)
+    print(f"tdc: early stops {np.round(early, 2).tolist()} read codes {early_codes}", flush=True)
     result.update({"corner": ctx.corner, "step_ps": lead["step_ps"],
                    "valid_ps": max(state["valid_ps"]),
                    "word_settle_ps": latest_settle(state["settle_ps"]),
+                   "word_change_ps": earliest_change(state["change_ps"]),
                    "transients": state["runs"],
                    "start_delay_ps": lead["delays"]["start_ps"],
                    "stop_delay_ps": lead["delays"]["stop_ps"], "cpu_s": state["cpu_s"]})
     print(f"tdc: 7-8 at {result['skew_7_8_ps']:.2f} ps, 8-9 at {result['skew_8_9_ps']:.2f} ps, "
           f"offset {result['offset_ps']:.2f} ps, word settled {result['word_settle_ps']:.1f} ps "
-          f"after start, {state['cpu_s']:.0f} s CPU", flush=True)
+          f"and first changed {result['word_change_ps']:.1f} ps after start, "
+          f"{state['cpu_s']:.0f} s CPU", flush=True)
     return result
 
 

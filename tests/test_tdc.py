@@ -473,6 +473,43 @@ def test_latest_settle_refuses_nothing_or_garbage(settles):
         tdc.latest_settle(settles)
 
 
+def test_first_change_of_an_edge_a_glitch_and_a_quiet_output():
+    print("a 10 ps edge at 100 ps leaves its rail's margin at 97 ps either way; a glitch to "
+          "0.3 at 140 ps counts; a quiet output gives None")
+    time = np.arange(0.0, 300.0, 0.5)
+    rising = _ramp(time, [100.0], [True])
+    assert tdc.first_change(time, rising, VDD, 50.0, 250.0) == pytest.approx(97.0, abs=0.01)
+    assert tdc.first_change(time, VDD - rising, VDD, 50.0, 250.0) == pytest.approx(97.0, abs=0.01)
+    glitch = np.interp(time, [0.0, 130.0, 140.0, 150.0], [0.0, 0.0, 0.3, 0.0]) * VDD
+    assert tdc.first_change(time, glitch, VDD, 50.0, 250.0) == pytest.approx(136.67, abs=0.01)
+    assert tdc.first_change(time, np.zeros_like(time), VDD, 50.0, 250.0) is None
+    assert tdc.first_change(time, rising, VDD, 150.0, 250.0) is None
+
+
+def test_first_change_refuses_an_output_already_moving_or_garbled():
+    time = np.arange(0.0, 300.0, 0.5)
+    moving = np.interp(time, [0.0, 40.0, 60.0], [0.0, 0.0, 1.0]) * VDD
+    with pytest.raises(tdc.TdcError, match="already changing"):
+        tdc.first_change(time, moving, VDD, 50.0, 250.0)
+    with pytest.raises(tdc.TdcError):
+        tdc.first_change(time, np.full_like(time, np.nan), VDD, 50.0, 250.0)
+    with pytest.raises(tdc.TdcError):
+        tdc.first_change(time, moving, VDD, 250.0, 50.0)
+
+
+@pytest.mark.parametrize("changes", [[120.0, None, -30.5], [-30.5, 120.0, None],
+                                     [None, -30.5, 120.0]])
+def test_earliest_change_in_any_order(changes):
+    assert tdc.earliest_change(changes) == -30.5
+
+
+@pytest.mark.parametrize("changes", [[], [None, None], [120.0, float("nan")], [120.0, "230"],
+                                     [True]])
+def test_earliest_change_refuses_nothing_or_garbage(changes):
+    with pytest.raises(tdc.TdcError):
+        tdc.earliest_change(changes)
+
+
 def test_run_pairs_times_the_word_from_the_start_pin(monkeypatch, tmp_path):
     print("outputs 5 ps ramps 50 ps after stop, start 0.7 ps late and stop 2 ps early")
     skews = [-12.0, -4.0, 4.0, 12.0]
@@ -484,12 +521,14 @@ def test_run_pairs_times_the_word_from_the_start_pin(monkeypatch, tmp_path):
     result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake", lead=True, taps=True,
                            delays=delays)
     assert result["settle_ps"] == pytest.approx([54.0 + skew - 2.7 for skew in skews], abs=0.1)
+    assert result["change_ps"] == pytest.approx([51.0 + skew - 2.7 for skew in skews], abs=0.1)
 
-    # A pair that changes no output gives no settling time
+    # A pair that changes no output gives no settling time and no change
     wave = _fake_wave(layout, [6, 6, 9, 9], start_late=0.7, stop_late=-2.0)
     result = tdc.run_pairs(CONTEXT, tmp_path, skews, name="fake", lead=True, taps=True,
                            delays=delays)
     assert result["settle_ps"][1] is None and result["settle_ps"][3] is None
+    assert result["change_ps"][1] is None and result["change_ps"][3] is None
 
 
 def test_the_deciding_flop_sets_the_word_settling(monkeypatch, tmp_path):
@@ -698,3 +737,36 @@ def test_clock_delay_after_the_stop_pin():
 def test_flop_inputs_are_read_from_a_lead_only(tmp_path):
     with pytest.raises(tdc.TdcError):
         tdc.run_pairs(CONTEXT, tmp_path, [0.0], inputs=True)
+
+
+# Earliest change over a measurement
+
+def test_measure_takes_the_earliest_change_with_the_early_stops(monkeypatch, tmp_path):
+    print("a TDC of 11 ps steps centred at +1.5 ps whose word changes 60 ps after stop: the "
+          "early stops at -8 and -7 steps set the earliest change, 60 - 86.5 ps")
+    step, offset, delay = 11.0, 1.5, 60.0
+    evaluate = ideal_tdc(step, offset)
+    asked = []
+    monkeypatch.setattr(tdc, "calibrate", lambda *args, **options: {
+        "step_ps": step, "delays": {"start_ps": 16.0, "stop_ps": 35.0}, "cpu_s": 0.0})
+
+    def run_led(ctx, workdir, skews, name, **options):
+        asked.append(list(skews))
+        return {"placed": list(skews), "codes": evaluate(skews), "cpu_s": 0.0,
+                "valid_ps": [50.0] * len(skews), "delays": options["delays"],
+                "settle_ps": [delay + 40.0 + skew for skew in skews],
+                "change_ps": [delay + skew for skew in skews]}
+
+    monkeypatch.setattr(tdc, "run_led", run_led)
+    result = tdc.measure(CONTEXT, tmp_path)
+    assert asked[-1] == pytest.approx([offset - 8 * step, offset - 7 * step], abs=0.45)
+    assert result["word_change_ps"] == pytest.approx(delay + asked[-1][0])
+    assert result["word_change_ps"] == pytest.approx(delay + offset - 8 * step, abs=0.45)
+    assert result["word_settle_ps"] == pytest.approx(max(delay + 40.0 + skew
+                                                         for batch in asked for skew in batch))
+
+    # A run whose pairs changed no word fails
+    monkeypatch.setattr(tdc, "run_led", lambda *args, **options: dict(
+        run_led(*args, **options), change_ps=[None] * len(args[2])))
+    with pytest.raises(tdc.TdcError, match="no word changed"):
+        tdc.measure(CONTEXT, tmp_path)
