@@ -28,10 +28,10 @@ WORKERS = spice.worker_count(2)
 # moved by under 0.2 ps between the two at seed 2, and the longer limit saved 30% of the CPU.
 MAX_STEP_PS = 5.0
 
-# A flop decides as if it sampled its inputs about 1.1 line steps after its clock crossed
-# mid supply, so each boundary is first looked for that far before the flop's input crossing.
-# Under mismatch at ss the boundaries then fell within about 2 ps (one sigma) of the guess.
-APERTURE_STEPS = 1.1
+# A flop decides as if it sampled its inputs about 0.95 line steps after its clock crossed
+# mid supply (0.88 at ss with the wire loads as drawn, 1.04 with them doubled), so each
+# boundary is first looked for that far before the flop's input crossing.
+APERTURE_STEPS = 0.95
 RESOLUTION_PS = 1.6
 MAX_ROUNDS = 8  # a boundary 10 ps from its guess takes six at 1.6 ps
 LEAD_TAIL_PS = 300.0  # the flop clock follows the stop pin by about 130 ps at ss
