@@ -374,3 +374,61 @@ the part that covers it is not built yet and is listed in signoff/pending.
        and the model bench for the behaviour. The 4,500-cell target is missed (row
        logic_cells, in signoff/pending, with four attempts in doc/failures.md)
      - run; cell target open
+   * - R35 TDC centred at wire_scale 1 only
+     - Code 8's centre moved by -7.6, -11.8 and -4.9 ps at tt, ss and ff when the wire loads
+       doubled, and under mismatch at ss code 8's far edge read 31.5 ps at seed 6 against 20.
+       The six replica stages were a quarter of a line stage wide, so wire weighed four times
+       as much on each replica net as on a tap, and the flops' 2-fin cores left wire about a
+       third of the load on their inner nets.
+     - high
+     - Each replica stage is a full 8-fin line stage loaded as a tap (4.0 fF and a 4-fin flop
+       input), and the flop's tail, input pair and cross-coupled pair have 4 fins, so the
+       start and stop sides carry wire alike and wire is a small share of each inner net. The
+       TDC keeps its 453 devices.
+     - code 8's centre read with the TDC measurement at both wire scales: moves of -1.66,
+       -2.25 and -1.35 ps at tt, ss and ff; the tdc_mismatch bench at ss at both wire scales
+       (tdc_code8_edge 13.55 and 16.65 ps, tdc_code8_centre 3.83 and 6.54 ps, DNL 0.278 and
+       0.327 LSB); doc/wire_load_report.md
+     - run
+   * - R36 jitter set by the TDC's middle code
+     - The model with no DCO noise gives 2.22, 3.44 and 1.70 ps at tt, ss and ff against a DCO
+       share of 0.51, 0.66 and 0.43 ps. The DCO's noise is far below one TDC step, so the
+       phase wanders inside the one-step middle code, and more DCO power cannot help.
+     - medium
+     - Not built. A subtractive dither on the reference edge, subtracted again from the TDC
+       word, would whiten the quantization. It changes the architecture and comes after the
+       specification stands.
+     - the model's jitter with and without the dither at every corner, to come
+     - open
+   * - R38 model's TDC without its half-period window
+     - A stop within about 7 steps of the reference's falling edge finds the first taps low
+       and the rest high, so the word reads 16 minus the code of the stop against the falling
+       edge, an in-range error half a period from lock, and 0 at the window's centre, an
+       unstable point. The plant read such an edge as saturated, and no run put it there. With
+       the window modelled, a fast start at ss on the window's centre raised lock with the
+       divided edge 1,997 ps from the reference edge.
+     - medium
+     - The plant forms the word from the reference's rising edge and both neighbouring falling
+       edges at the benches' 50% duty cycle. In the logic an integer phase beyond one count
+       from lock steers at full scale in its direction, counts no cycle towards lock and
+       every cycle towards its loss, and keeps the rail acquisition from handing over to the
+       TDC, so the count resolves the TDC's half-period ambiguity.
+     - tests/test_model_plant.py (known words at both ends of the window and outside it);
+       tests/rtl/tb_window.sv (a phase of 6 or 2 counts with the word at 0 steers at full
+       scale and never counts towards lock; a phase of 0 locks after exactly 32 cycles); the
+       logic bench's nine half-period window cases (4 steps before, on and 4 steps after the
+       centre on the tt, ss and ff records), all locked at the right phase. No transistor
+       loop run puts the stop in the window.
+     - run
+   * - R42 TDC stop buffer dummy after the splitter change
+     - Npdn and Npdp in the stop buffer copied a 1-fin splitter input after the splitter went
+       to 2 fins, and Cr6 tuned the difference out at tt only. The TDC bench also reads its
+       pairs 382 ps apart at ss, while the core sees stops 4 ns apart.
+     - low
+     - The dummy copies the 2-fin splitter input, and Cr6 only sets code 8's centre behind
+       the core's drivers. The pairs are still read at the bench's spacing: at tt, pairs
+       4 ns apart read both code-8 boundaries 0.8 to 1 ps earlier, at ten times the work of
+       every TDC measurement, which the loop and model budgets cannot carry.
+     - code 8's centre at every corner and both wire scales (see R35); the core spacing is
+       listed in signoff/pending
+     - run; core spacing open
