@@ -26,9 +26,9 @@ module sitad_logic (
 );
 
     // Reset gains, nominal hop offset and drift-hop codes
-    // Kp counts 1/64 and Ki 1/4096 of a fine LSB a TDC step at N = 26, and the
-    // PI filter scales both by 26/N. They and the offset follow the measured
-    // fine LSB and TDC step. With a 4.52 MHz fine LSB and an 11.0 ps TDC step at
+    // Kp counts 1/64 and Ki 1/4096 of a fine LSB a TDC step at N = 26 and a band
+    // step of 34 LSB, and the PI filter scales both by 26/N and by the stored band
+    // step over 34. They and the offset follow the measured fine LSB and TDC step. With a 4.52 MHz fine LSB and an 11.0 ps TDC step at
     // 6.5 GHz and tt, Kp 20 and Ki 10 close the loop at 4 MHz with the PI zero
     // a decade under the 3.2 MHz crossover.
     localparam logic [7:0] KP_RESET          = 8'd20;
@@ -69,6 +69,7 @@ module sitad_logic (
     logic [7:0] hop_boost;
     logic       restart;
     logic [7:0] hop_measured;
+    logic       normalise;
 
     logic              load;
     logic [5:0]        band_load;
@@ -85,6 +86,7 @@ module sitad_logic (
     logic              hop_force_up;
     logic              hop_force_down;
     logic [15:0]       hop_offset;
+    logic [12:0]       stored_step;
     logic              hopped_up;
     logic              hopped_down;
     logic [6:0]        fine_plain;
@@ -182,6 +184,7 @@ module sitad_logic (
         .lock_state_offset (lock_state_offset),
         .dither            (dither),
         .hop_boost         (hop_boost),
+        .normalise         (normalise),
         .restart           (restart)
     );
 
@@ -225,6 +228,7 @@ module sitad_logic (
         .lock           (lock_flag),
         .cal_fail       (fail_flag),
         .hop_measured   (hop_measured),
+        .stored_step    (stored_step),
         .tdc_error_last (tdc_error_last)
     );
 
@@ -239,7 +243,9 @@ module sitad_logic (
 
     sitad_pi #(
         .DRIFT_HIGH (DRIFT_HIGH),
-        .DRIFT_LOW  (DRIFT_LOW)
+        .DRIFT_LOW  (DRIFT_LOW),
+        .KP_RESET   (KP_RESET),
+        .KI_RESET   (KI_RESET)
     ) u_pi (
         .clk_ref        (clk_ref),
         .rst_n          (rst_sync_n),
@@ -262,6 +268,8 @@ module sitad_logic (
         .hop_force_up   (hop_force_up),
         .hop_force_down (hop_force_down),
         .hop_offset     (hop_offset),
+        .stored_step    (stored_step),
+        .normalise      (normalise),
         .dither         (dither),
         .band           (band_code),
         .fine           (fine_code),

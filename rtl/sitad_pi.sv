@@ -2,7 +2,9 @@
 
 module sitad_pi #(
     parameter logic [6:0] DRIFT_HIGH,
-    parameter logic [6:0] DRIFT_LOW
+    parameter logic [6:0] DRIFT_LOW,
+    parameter logic [7:0] KP_RESET,
+    parameter logic [7:0] KI_RESET
 ) (
     input  logic              clk_ref,
     input  logic              rst_n,
@@ -25,6 +27,8 @@ module sitad_pi #(
     input  logic              hop_force_up,
     input  logic              hop_force_down,
     input  logic [15:0]       hop_offset,
+    input  logic [12:0]       stored_step,
+    input  logic              normalise,
     input  logic              dither,
     output logic [5:0]        band,
     output logic [6:0]        fine,
@@ -51,27 +55,87 @@ module sitad_pi #(
     logic [95:0] fine_lines_q;
     logic        seeded;
 
-    // Scale the gains by 26/N
-    // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e at N = 26, so the register values hold
-    // at every N. The scale counts 1/64 and is 76, 69, 64 and 59 at N = 22, 24, 26 and 28,
-    // which is 64 plus 12, 5, 0 and -5, so each product is one multiple of 64 and one sum.
-    // The products are registered, so a gain write takes effect one cycle later, and the
-    // multipliers stay out of the loop's path. The flops need no reset because the clock runs
-    // through reset and loads them long before the first cycle that reads them.
-    function automatic logic [14:0] scale_gain(input logic [7:0] gain, input logic [3:0] m);
+    // Scale the gains by 26/N and by the band step
+    // Kp counts 1/64 LSB and Ki 1/4096 LSB a step of e at N = 26 and a band step of 34 LSB,
+    // so the register values hold at every N and wire load. The loop's gain follows the fine
+    // LSB, which the wire load moves while the band step in hertz stays, so the band step in
+    // LSB over 34 restores the gain. The N scale counts 1/64 and is 76, 69, 64 and 59 at
+    // N = 22, 24, 26 and 28, which is 64 plus 12, 5, 0 and -5, one multiple of 64 and one sum.
+    function automatic logic [14:0] scale_n(input logic [7:0] value, input logic [3:0] m);
         logic [11:0] part;
         logic        minus;
-        part  = {2'd0, gain, 2'd0} + ((m == 4'd11) ? {1'b0, gain, 3'd0} : {4'd0, gain});
+        part  = {2'd0, value, 2'd0} + ((m == 4'd11) ? {1'b0, value, 3'd0} : {4'd0, value});
         if (m != 4'd11 && m != 4'd12 && m != 4'd14) part = 12'd0;
         minus = (m == 4'd14);
-        return {1'b0, gain, 6'd0} + ({3'd0, part} ^ {15{minus}}) + {14'd0, minus};
+        return {1'b0, value, 6'd0} + ({3'd0, part} ^ {15{minus}}) + {14'd0, minus};
     endfunction
 
+    // Take the step ratio in 1/64
+    // The stored step comes in 1/32 LSB, so the ratio is the step over 17, rounded. Fifteen
+    // times the step plus a 256th of that, over 256, gives it exactly for every step up to
+    // 255 LSB. The ratio is held between 1/2 and 2, so a broken measurement can neither open
+    // the loop nor double its gain again. With the scale off it is 1.
+    localparam logic [8:0] RATIO_LOW  = 9'd32;
+    localparam logic [8:0] RATIO_HIGH = 9'd128;
+
+    function automatic logic [8:0] ratio_of(input logic [12:0] value);
+        logic [16:0] fifteen;
+        fifteen = {value, 4'd0} - {4'd0, value};
+        return 9'((fifteen + {8'd0, fifteen[16:8]} + 17'd128) >> 8);
+    endfunction
+
+    logic [8:0]  ratio_raw;
+    logic [7:0]  ratio;
+    logic [14:0] gain_factor;
+    assign ratio_raw   = ratio_of(stored_step);
+    assign ratio       = !normalise                ? 8'd64
+                       : (ratio_raw < RATIO_LOW)   ? RATIO_LOW[7:0]
+                       : (ratio_raw > RATIO_HIGH)  ? RATIO_HIGH[7:0]
+                       :                             ratio_raw[7:0];
+    assign gain_factor = scale_n(ratio, divide_m);
+
+    // Multiply each gain by the factor one bit a cycle
+    // Kp's eight bits take cycles 0 to 7 and Ki's cycles 8 to 15, lowest bit first, each adding
+    // four times the factor and halving, which leaves the product over 64 exactly. One adder
+    // serves both, and the multiplier stays out of the loop's path. A change of Kp or Ki, N or
+    // the band step reaches both products within 24 cycles, and a pass that it meets halfway
+    // gives a product between the old and the new. Reset loads the products for the reset
+    // gains at N = 26 and a 34 LSB step, so a fast start has them from its first cycle.
+    function automatic logic [15:0] half_sum(input logic [15:0] base, input logic [14:0] factor,
+                                             input logic add);
+        return 16'(({1'b0, base} + (add ? {factor, 2'd0} : 17'd0)) >> 1);
+    endfunction
+
+    logic [3:0]  product_bit;
+    logic [6:0]  gain_rest;
+    logic [15:0] partial;
+    logic [7:0]  gain_now;
+    logic        first_bit;
+    logic [15:0] partial_next;
+    logic [14:0] product;
     logic [14:0] kp_scaled;
     logic [14:0] ki_scaled;
+    assign gain_now     = product_bit[3] ? ki : kp;
+    assign first_bit    = (product_bit[2:0] == 3'd0);
+    assign partial_next = half_sum(first_bit ? 16'd0 : partial, gain_factor,
+                                   first_bit ? gain_now[0] : gain_rest[0]);
+    assign product      = partial_next[15] ? '1 : partial_next[14:0];
+
     always_ff @(posedge clk_ref) begin
-        kp_scaled <= scale_gain(kp, divide_m);
-        ki_scaled <= scale_gain(ki, divide_m);
+        partial   <= partial_next;
+        gain_rest <= first_bit ? gain_now[7:1] : {1'b0, gain_rest[6:1]};
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            product_bit <= 4'd0;
+            kp_scaled   <= {1'b0, KP_RESET, 6'd0};
+            ki_scaled   <= {1'b0, KI_RESET, 6'd0};
+        end else begin
+            product_bit <= product_bit + 4'd1;
+            if (product_bit == 4'd7)  kp_scaled <= product;
+            if (product_bit == 4'd15) ki_scaled <= product;
+        end
     end
 
     // Split the error into sign and size

@@ -35,23 +35,25 @@ module sitad_regs #(
     output logic [3:0]        lock_state_offset,
     output logic              dither,
     output logic [7:0]        hop_boost,
+    output logic              normalise,
     output logic              restart
 );
 
-    localparam logic [3:0] ADDR_N        = 4'd0;
-    localparam logic [3:0] ADDR_CONTROL  = 4'd1;
-    localparam logic [3:0] ADDR_BAND     = 4'd2;
-    localparam logic [3:0] ADDR_FINE     = 4'd3;
-    localparam logic [3:0] ADDR_KP       = 4'd4;
-    localparam logic [3:0] ADDR_KI       = 4'd5;
-    localparam logic [3:0] ADDR_WINDOW   = 4'd6;
-    localparam logic [3:0] ADDR_PERIOD   = 4'd7;
-    localparam logic [3:0] ADDR_OFFSET   = 4'd8;
-    localparam logic [3:0] ADDR_STATE    = 4'd9;
-    localparam logic [3:0] ADDR_MEASURED = 4'd10;
-    localparam logic [3:0] ADDR_ERROR    = 4'd11;
-    localparam logic [3:0] ADDR_DITHER   = 4'd12;
-    localparam logic [3:0] ADDR_BOOST    = 4'd13;
+    localparam logic [3:0] ADDR_N         = 4'd0;
+    localparam logic [3:0] ADDR_CONTROL   = 4'd1;
+    localparam logic [3:0] ADDR_BAND      = 4'd2;
+    localparam logic [3:0] ADDR_FINE      = 4'd3;
+    localparam logic [3:0] ADDR_KP        = 4'd4;
+    localparam logic [3:0] ADDR_KI        = 4'd5;
+    localparam logic [3:0] ADDR_WINDOW    = 4'd6;
+    localparam logic [3:0] ADDR_PERIOD    = 4'd7;
+    localparam logic [3:0] ADDR_OFFSET    = 4'd8;
+    localparam logic [3:0] ADDR_STATE     = 4'd9;
+    localparam logic [3:0] ADDR_MEASURED  = 4'd10;
+    localparam logic [3:0] ADDR_ERROR     = 4'd11;
+    localparam logic [3:0] ADDR_DITHER    = 4'd12;
+    localparam logic [3:0] ADDR_BOOST     = 4'd13;
+    localparam logic [3:0] ADDR_NORMALISE = 4'd14;
 
     logic [4:0] n_value;
     logic       n_error;
@@ -88,6 +90,7 @@ module sitad_regs #(
             lock_state_offset <= 4'd0;
             dither            <= 1'b1;
             hop_boost         <= BOOST_RESET;
+            normalise         <= 1'b1;
         end else if (reg_we) begin
             case (reg_addr)
                 ADDR_N: begin
@@ -114,6 +117,7 @@ module sitad_regs #(
                 ADDR_STATE:  lock_state_offset <= reg_wdata[3:0];
                 ADDR_DITHER: dither            <= reg_wdata[0];
                 ADDR_BOOST:  hop_boost         <= reg_wdata;
+                ADDR_NORMALISE: normalise     <= reg_wdata[0];
                 default: ;
             endcase
         end
@@ -145,6 +149,7 @@ module sitad_regs #(
             ADDR_ERROR:    reg_rdata = 8'(tdc_error);
             ADDR_DITHER:   reg_rdata = {7'd0, dither};
             ADDR_BOOST:    reg_rdata = hop_boost;
+            ADDR_NORMALISE: reg_rdata = {7'd0, normalise};
             default:       reg_rdata = 8'd0;
         endcase
     end

@@ -43,6 +43,7 @@ module sitad_seq #(
     output logic              lock,
     output logic              cal_fail,
     output logic [7:0]        hop_measured,
+    output logic [12:0]       stored_step,
     output logic signed [4:0] tdc_error_last
 );
 
@@ -720,7 +721,10 @@ module sitad_seq #(
     end
 
     // Round the stored offset to whole LSB
+    // The PI filter scales its gains by the stored offset in 1/32 LSB, which a fast start
+    // takes from the nominal offset register.
     assign hop_measured = offset_stored[15:8] + {7'd0, offset_stored[7]};
+    assign stored_step  = offset_stored[15:3];
     assign state        = state_q;
 
 endmodule

@@ -62,6 +62,11 @@ module tb_boost;
         reset_logic();
         run_cycles(2);
         dither_off();
+
+        // Hold the gains at their register values
+        // The bench holds the error by hand, so the offset that the logic refines after a hop
+        // is no band step, and the gains would follow it.
+        write_register(4'd14, 8'd0);
         boost_off();
         run_cycles(37);
         check(lock && band_code == 6'd20, "locked at band 20");

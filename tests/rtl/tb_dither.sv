@@ -25,6 +25,8 @@ module tb_dither;
     logic              hop_force_up   = 1'b0;
     logic              hop_force_down = 1'b0;
     logic [15:0]       hop_offset     = {8'd38, 8'd0};
+    logic [12:0]       stored_step    = 13'd1088;
+    logic              normalise      = 1'b1;
     logic              dither         = 1'b1;
     logic [5:0]        band;
     logic [6:0]        fine;
@@ -35,7 +37,7 @@ module tb_dither;
     logic [2:0]        lb;
     logic [95:0]       fine_lines;
 
-    sitad_pi #(.DRIFT_HIGH(7'd84), .DRIFT_LOW(7'd12)) dut (.*);
+    sitad_pi #(.DRIFT_HIGH(7'd84), .DRIFT_LOW(7'd12), .KP_RESET(8'd0), .KI_RESET(8'd16)) dut (.*);
 
     int checks = 0;
 
@@ -55,6 +57,8 @@ module tb_dither;
     endtask
 
     // Load a code, then walk the integrator up by 16/4096 LSB a cycle
+    // The gain products take up to 24 cycles to follow a new Kp, so the checks that use
+    // one wait that long after setting it.
     // With Kp 0 and e = -1 each cycle adds Ki = 16/4096, so the value is the
     // loaded code plus ticks * 16/4096 once the integrator is held.
     task automatic place(input logic [6:0] code, input int ticks);
@@ -128,7 +132,7 @@ module tb_dither;
         $display("tb_dither: held integrator, Kp 23/64 and e = -3");
         place(7'd50, 0);
         kp    = 8'd23;
-        step();
+        repeat (24) step();
         error = -5'sd3;
         expect_mean(4096 * 51 + 320, 51, 52, "50 + 69/64");
         error = 5'sd0;
@@ -156,6 +160,7 @@ module tb_dither;
         place(7'd95, 400);
         expect_mean(4096 * 96, 96, 96, "integrator clamped at the top");
         kp    = 8'd64;
+        repeat (24) step();
         error = -5'sd4;
         expect_mean(4096 * 96, 96, 96, "4 LSB past the top");
         error = 5'sd0;
@@ -166,10 +171,12 @@ module tb_dither;
         expect_mean(0, 0, 0, "0 exactly");
         place(7'd0, 64);
         kp    = 8'd64;
+        repeat (24) step();
         error = 5'sd2;
         expect_mean(0, 0, 0, "2 LSB below the bottom");
         error = 5'sd0;
         kp    = 8'd0;
+        repeat (24) step();
 
         // Drift hops follow the plain code
         $display("tb_dither: drift hops on the plain code");

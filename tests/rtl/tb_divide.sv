@@ -42,6 +42,7 @@ module tb_divide;
     logic              lock;
     logic              cal_fail;
     logic [7:0]        hop_measured;
+    logic [12:0]       stored_step;
     logic signed [4:0] tdc_error_last;
 
     sitad_seq #(.HOP_NOMINAL_RESET(8'd34)) dut (.*);

@@ -37,9 +37,11 @@ module tb_gain_scale;
     endtask
 
     // Write N and check the sequence restarted in TRACK
+    // The gain products take up to 24 cycles to follow N, so the walk waits for them.
     task automatic select_n(input logic [7:0] n);
         logic [7:0] data;
         write_register(4'd0, n);
+        run_cycles(24);
         read_register(4'd0, data);
         check(data == n, $sformatf("N reads %0d (read %0d)", n, data));
         check(state == TRACK, "fast start back in TRACK after the write");

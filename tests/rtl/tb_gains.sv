@@ -25,6 +25,8 @@ module tb_gains;
     logic              hop_force_up   = 1'b0;
     logic              hop_force_down = 1'b0;
     logic [15:0]       hop_offset     = {8'd38, 8'd0};
+    logic [12:0]       stored_step    = 13'd1088;
+    logic              normalise      = 1'b1;
     logic              dither         = 1'b0;
     logic [5:0]        band;
     logic [6:0]        fine;
@@ -35,7 +37,7 @@ module tb_gains;
     logic [2:0]        lb;
     logic [95:0]       fine_lines;
 
-    sitad_pi #(.DRIFT_HIGH(7'd84), .DRIFT_LOW(7'd12)) dut (.*);
+    sitad_pi #(.DRIFT_HIGH(7'd84), .DRIFT_LOW(7'd12), .KP_RESET(8'd23), .KI_RESET(8'd12)) dut (.*);
 
     int checks = 0;
 
@@ -52,6 +54,13 @@ module tb_gains;
     task automatic step();
         @(posedge clk_ref);
         #100;
+    endtask
+
+    // Wait for the gain products after a change of a gain or N
+    // The products take one bit a cycle, Kp and then Ki, and a pass that a change
+    // meets halfway is mixed, so 24 cycles cover the next whole pass of both.
+    task automatic settle_gains();
+        repeat (24) step();
     endtask
 
     // Load a code with the integrator at code + 0.5
@@ -129,6 +138,7 @@ module tb_gains;
         kp = 8'd255;
         ki = 8'd255;
         acquire = 1'b1;
+        settle_gains();
         start_at(7'd50);
         error = -5'sd8;
         step();
@@ -139,6 +149,7 @@ module tb_gains;
         acquire = 1'b0;
         kp = 8'd23;
         ki = 8'd12;
+        settle_gains();
 
         $display("tb_gains: a drift hop moves I by the offset in the same cycle");
         hop_drift = 1'b1;
@@ -162,6 +173,7 @@ module tb_gains;
         // N = 22: P = 8 * 23/64 * 76/64 = 3.414, I falls 8 * 12/4096 * 76/64 = 0.0278 a cycle
         $display("tb_gains: tracking gains scaled by 76/64 (N = 22), e = +8 from fine 50");
         divide_m   = 4'd11;
+        settle_gains();
         start_at(7'd50);
         error = 5'sd8;
         step();
@@ -191,6 +203,7 @@ module tb_gains;
         // N = 28: P = 8 * 23/64 * 59/64 = 2.650, I falls 8 * 12/4096 * 59/64 = 0.0216 a cycle
         $display("tb_gains: tracking gains scaled by 59/64 (N = 28), e = +8 from fine 50");
         divide_m   = 4'd14;
+        settle_gains();
         start_at(7'd50);
         error = 5'sd8;
         step();
@@ -223,6 +236,7 @@ module tb_gains;
         kp            = 8'd255;
         slew          = 1'b1;
         hold_integral = 1'b1;
+        settle_gains();
         start_at(7'd50);
         error = 5'sd8;
         step();
@@ -234,6 +248,7 @@ module tb_gains;
         hold_integral = 1'b0;
         kp            = 8'd23;
         divide_m      = 4'd13;
+        settle_gains();
 
         $display("PASS tb_gains (%0d checks)", checks);
         $finish;
