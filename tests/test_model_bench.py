@@ -458,3 +458,53 @@ def test_tracking_error_refuses_a_short_run_a_drop_a_hop_or_no_boost():
     result["errors_s"][1900] = math.nan
     with pytest.raises(FigureError):
         model_bench.tracking_error(result)
+
+
+def test_step_scale_follows_the_logic():
+    print("band steps of 34, 42 and 68 LSB scale the gains by 1, 79/64 and 2; the scale is held")
+    assert model_bench.step_scale(34.0) == 1.0
+    assert model_bench.step_scale(42.0) == 79 / 64
+    assert model_bench.step_scale(68.0) == 2.0
+    assert model_bench.step_scale(34.33) == 65 / 64
+    assert model_bench.step_scale(10.0) == 0.5
+    assert model_bench.step_scale(100.0) == 2.0
+    for step in (0.0, -34.0, math.nan, math.inf):
+        with pytest.raises(BenchError):
+            model_bench.step_scale(step)
+
+
+def test_transfers_run_after_a_search_and_after_a_fast_start():
+    print("every N has one transfer after a search and one after a fast start")
+    from model.blocks import Blocks
+    tdc = {"step": 11e-12, "skew_7_8": -6e-12, "skew_8_9": 5e-12, "valid": 40e-12}
+    divider = {"delay": 60e-12, "ck2_delay": 20e-12, "s_lock": 13}
+    blocks = Blocks([(25.0, BandCurve(34.0, [80e-12, 3.0e-12]))], [(25.0, tdc)],
+                    [(25.0, divider)])
+    jobs = model_bench.model_jobs(blocks, 25.0, 11e-12)
+    transfers = [run for job in jobs for run in job["runs"] if run["kind"] == "transfer"]
+    assert sorted((run["n"], bool(run.get("fast_start"))) for run in transfers) == \
+        sorted((n, fast) for n in model_bench.N_VALUES for fast in (False, True))
+
+
+def transfer_result(n, fast):
+    frequencies = list(model_bench.TONES_HZ)
+    gains = [1.0 / math.sqrt(1 + (f / 4e6) ** 4) for f in frequencies]
+    result = {"kind": "transfer", "n": n, "fast_start": int(fast), "frequencies": frequencies,
+              "gains": gains, "drops": 0, "label": f"N = {n}"}
+    if fast:
+        result.update(read_back={"BAND": 19, "FINE": 40, "MEASURED": 42}, fast_lock_time_s=2e-7)
+    return result
+
+
+def test_bandwidth_printed_after_both_starts(capfd):
+    print("a 4 MHz low-pass reads within 2% of 4 MHz eight times; a missing fast-start run is refused")
+    results = [transfer_result(n, fast) for n in model_bench.N_VALUES for fast in (False, True)]
+    results += [dict(tracking_result(), kind="tracking", label="tracking")]
+    model_bench.print_model(results, 25.0)
+    out = capfd.readouterr().out
+    bandwidths = [float(line.split()[-1]) for line in out.splitlines() if "bandwidth_mhz" in line]
+    assert len(bandwidths) == 8 and all(value == pytest.approx(4.0, rel=0.02) for value in bandwidths)
+    assert out.count("after a fast start from band 19 fine 40 with the offset register at 42 LSB") == 4
+    for dropped in (1, 2):
+        with pytest.raises(BenchError, match="fast start expected"):
+            model_bench.print_model(results[:dropped] + results[dropped + 1:], 25.0)

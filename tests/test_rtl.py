@@ -19,6 +19,8 @@ CASES = [
     ("tb_sign", [], {}),
     ("tb_gains", [], {}),
     ("tb_gain_scale", [], {}),
+    ("tb_step_gain", [MODEL], {"FINE_PER_BAND": 34.0}),
+    ("tb_step_gain", [MODEL], {"FINE_PER_BAND": 42.0}),
     ("tb_dither", [], {}),
     ("tb_lock", [], {}),
     ("tb_lock", [], {"DITHER": 0}),
