@@ -111,8 +111,44 @@ async def ramp(logic, blocks, run):
     return result
 
 
+async def fast_restart(logic, plant, run, statuses):
+    """Read the band, fine code and measured offset back from the lock in force, reset, and
+    start fast from them with the offset register filled, as the start-up guide tells the user.
+    Returns the read-back, the lock time from the write of N in seconds (or None) and the
+    index of the edge that took that write."""
+    found = {}
+    names = ("BAND", "FINE", "MEASURED")
+    events = {}
+    for k, name in enumerate(names):
+        events[2 * k] = lambda driver, status, name=name: driver.address(name)
+        events[2 * k + 1] = lambda driver, status, name=name: found.update({name: driver.rdata()})
+    await logic.run(plant, 2 * len(names), events, statuses=statuses)
+
+    # Reset with the plant running at the codes held in reset
+    await logic.reset(RESET_CYCLES)
+    for _ in range(RESET_CYCLES):
+        plant.cycle(START_BAND, START_FINE, START_M)
+    logic.release()
+
+    # Write the offset, the codes and fast start, and then N, which restarts in TRACK
+    writes = [("OFFSET", found["MEASURED"]), ("BAND", found["BAND"]), ("FINE", found["FINE"]),
+              ("CONTROL", 1), ("N", run["n"])]
+    events = {2 + k: (lambda driver, status, name=name, data=data: driver.write(name, data))
+              for k, (name, data) in enumerate(writes)}
+    events[2 + len(writes)] = lambda driver, status: driver.idle()
+    first = len(statuses)
+    await logic.run(plant, 3 + len(writes), events, statuses=statuses)
+    await logic.run(plant, run["limit"], stop_on_lock=True, statuses=statuses)
+    written = first + 2 + len(writes)
+    return found, figures.lock_time(locks_of(statuses), written, PERIOD), written
+
+
 async def transfer(logic, blocks, run):
-    """Jitter transfer: sinusoidal phase modulation of the reference, one tone at a time."""
+    """Jitter transfer: sinusoidal phase modulation of the reference, one tone at a time.
+
+    With run['fast_start'] the loop locks by a search first and then starts fast from its
+    read-back, and the tones run after the fast start.
+    """
     temperature = run["temperature"]
     amplitude = run["amplitude_s"]
     tone = {"frequency": 0.0, "first": 0}
@@ -127,10 +163,18 @@ async def transfer(logic, blocks, run):
                 START_BAND, START_FINE, START_M)
     await logic.reset(RESET_CYCLES)
     statuses = []
+    result = {"fast_start": int(bool(run.get("fast_start")))}
     seconds = await acquire(logic, plant, run["n"], run["limit"], statuses)
     if seconds is None:
-        return {"lock_time_s": None, "frequencies": [], "gains": []}
+        return dict(result, lock_time_s=None, frequencies=[], gains=[])
     await logic.run(plant, SETTLE_CYCLES, statuses=statuses)
+    watched = 0
+    if result["fast_start"]:
+        found, fast_seconds, watched = await fast_restart(logic, plant, run, statuses)
+        result.update(read_back=found, fast_lock_time_s=fast_seconds)
+        if fast_seconds is None:
+            return dict(result, lock_time_s=seconds, frequencies=[], gains=[])
+        await logic.run(plant, SETTLE_CYCLES, statuses=statuses)
 
     gains = []
     for frequency in run["frequencies"]:
@@ -147,8 +191,8 @@ async def transfer(logic, blocks, run):
                    zip(plant.errors[first:first + measured], inputs)]
         gains.append(figures.transfer_gain(inputs, outputs, cycles_per_period))
     locks = locks_of(statuses)
-    return {"lock_time_s": seconds, "frequencies": list(run["frequencies"]), "gains": gains,
-            "drops": figures.lock_drops(locks)}
+    return dict(result, lock_time_s=seconds, frequencies=list(run["frequencies"]), gains=gains,
+                drops=figures.lock_drops(locks, watched))
 
 
 async def mode(logic, blocks, run):

@@ -93,6 +93,7 @@ TONES_HZ = (0.25e6, 0.5e6, 0.8e6, 1.2e6, 1.7e6, 2.4e6, 3.2e6, 4.2e6, 5.5e6, 7e6,
             12e6, 16e6, 22e6, 30e6, 45e6)
 TONE_STEPS = 3  # modulation amplitude in TDC steps
 MODE_SECOND_N, MODE_REFUSED_N = 22, 27
+DESIGN_STEP_LSB = 34  # the band step at which the logic's gain registers hold
 
 # Static phase error at the tracking gains: a fast start at the 6.5 GHz code a quarter of a
 # TDC step into code 10, as the settling run starts, run past the boosted gains. The loop
@@ -597,6 +598,10 @@ def model_jobs(block_figures, corner_temp, tdc_step, dco_figures=None, code=None
                   "amplitude_s": TONE_STEPS * tdc_step, "frequencies": list(TONES_HZ),
                   "periods": 4, "least_cycles": 1200, "settle_cycles": 300, "limit": LOCK_LIMIT,
                   "label": f"transfer at N = {n}"} for n in N_VALUES]
+    # Read the bandwidth after a fast start too, with the offset register filled from the
+    # search's read-back, since the gains then take the band step from that register
+    transfers += [dict(run, fast_start=1, label=f"transfer after a fast start at N = {run['n']}")
+                  for run in transfers]
     mode = [{"kind": "mode", "first_n": 26, "second_n": MODE_SECOND_N,
              "refused_n": MODE_REFUSED_N, "temperature": corner_temp, "limit": LOCK_LIMIT,
              "hold_cycles": 400, "label": "mode changes"}]
@@ -722,12 +727,23 @@ def print_model(results, corner_temp):
     if walls:
         report("ramp_wall_s", max(walls))
 
-    # Print the jitter transfer once per N
-    for result in (r for r in results if r["kind"] == "transfer"):
+    # Print the jitter transfer once per N after a search and once after a fast start
+    transfers = [r for r in results if r["kind"] == "transfer"]
+    starts = sorted((r["n"], bool(r.get("fast_start"))) for r in transfers)
+    if starts != sorted((n, fast) for n in N_VALUES for fast in (False, True)):
+        raise BenchError(f"transfer runs at {starts}, one after a search and one after a fast "
+                         f"start expected at each N of {N_VALUES}")
+    for result in transfers:
         if not result["gains"]:
             raise BenchError(f"{result['label']}: no lock before the tones")
         bandwidth, peaking = figures.bandwidth_and_peaking(result["frequencies"], result["gains"])
-        note(f"jitter transfer at N = {result['n']}, {len(result['gains'])} tones of "
+        start = "after a search"
+        if result.get("fast_start"):
+            back = result["read_back"]
+            start = (f"after a fast start from band {back['BAND']} fine {back['FINE']} with the "
+                     f"offset register at {back['MEASURED']} LSB, locked "
+                     f"{result['fast_lock_time_s'] * 1e6:.3f} us after the write of N")
+        note(f"jitter transfer at N = {result['n']} {start}, {len(result['gains'])} tones of "
              f"{TONE_STEPS} TDC steps, {result['drops']} lock drops")
         report("peaking_db", peaking)
         report("bandwidth_mhz", bandwidth / 1e6)
@@ -773,12 +789,22 @@ def model_noise(results):
     return found
 
 
+def step_scale(band_step_lsb):
+    """The logic's gain scale for a stored band step in fine LSB: the step over its design
+    value of 34 LSB, rounded to 1/64 and held between 1/2 and 2, as the PI filter takes it."""
+    if not (math.isfinite(band_step_lsb) and band_step_lsb > 0):
+        raise BenchError(f"a band step of {band_step_lsb!r} LSB gives no gain scale")
+    ratio = math.floor(band_step_lsb / DESIGN_STEP_LSB * 64 + 0.5)
+    return min(128, max(32, ratio)) / 64
+
+
 def print_jitter(measurements, results, block_figures, corner_temp, workdir):
     noise = measurements["noise"]
     isf, dco_figures = noise["isf"], noise["dco"]
     lsb_hz = measurements["dco"]["lsb_hz"]
     step = block_figures.tdc_at(corner_temp)["step"]
-    gains = jitter.logic_gains()
+    gains = {name: value * step_scale(measurements["dco"]["mean_step"])
+             for name, value in jitter.logic_gains().items()}
     grid = jitter.band_grid()
     loop = jitter.loop_gain(grid, gains["kp"], gains["ki"], lsb_hz, TARGET_HZ, step)
     spectra, shares = jitter.estimate(dco_figures, loop, lsb_hz, TARGET_HZ, step, grid)
@@ -787,7 +813,8 @@ def print_jitter(measurements, results, block_figures, corner_temp, workdir):
 
     # Check the sampled loop against the model's own jitter transfer at N = 26
     match = None
-    for result in (r for r in results if r["kind"] == "transfer" and r["n"] == jitter.N_CENTRE):
+    for result in (r for r in results if r["kind"] == "transfer" and r["n"] == jitter.N_CENTRE
+                   and not r.get("fast_start")):
         closed, _ = jitter.transfers(jitter.loop_gain(result["frequencies"], gains["kp"],
                                                       gains["ki"], lsb_hz, TARGET_HZ, step))
         match = max(abs(20 * math.log10(gain / abs(value)))
@@ -800,7 +827,8 @@ def print_jitter(measurements, results, block_figures, corner_temp, workdir):
          "DCO with div2 and out_buffer on osc, the device noise from .noise with the ring "
          f"held at {jitter.BIAS_POINTS} points of its cycle (the kit's cards carry no noise "
          "parameters, so the BSIM-CMG defaults apply), the loop shaping from the sampled loop "
-         f"at the logic's reset gains (Kp {gains['kp']}, Ki {gains['ki']}, N = 26). "
+         f"at the logic's reset gains scaled by the band step over 34 LSB (Kp {gains['kp']:.2f}, "
+         f"Ki {gains['ki']:.2f}, N = 26). "
          "jitter_ps is the larger of the integrated estimate and the model run, because the "
          "integrated estimate takes the TDC step as white quantization while the model "
          "carries the loop's wander inside the TDC's middle code")
