@@ -44,16 +44,17 @@ Kp and Ki hold at N = 26. The PI filter scales both by 26/N, so the loop bandwid
 | 1 | control | cfg_fast_start | Bit 0 starts the loop in TRACK from the preset band and fine code. Reads back as {0, error flag, cal_fail, lock, fast start, state[2:0]}. |
 | 2 | preset band | cfg_preset_band | Band for a fast start |
 | 3 | preset fine | cfg_preset_fine | Fine code for a fast start |
-| 4 | Kp | 20 | Tracking proportional gain in 1/64 fine LSB a TDC step (0.3125). Acquisition uses four times this. |
-| 5 | Ki | 10 | Tracking integral gain in 1/4096 fine LSB a TDC step. Acquisition uses sixteen times this. |
+| 4 | Kp | 20 | Tracking proportional gain in 1/64 fine LSB a TDC step (0.3125) at a band step of 34 LSB. Acquisition uses four times this. |
+| 5 | Ki | 10 | Tracking integral gain in 1/4096 fine LSB a TDC step at a band step of 34 LSB. Acquisition uses sixteen times this. |
 | 6 | lock window | 2 | Largest TDC error, in steps, that counts towards lock |
 | 7 | ck2 period | 31 | One ck2 period in TDC steps, for the integer phase in ACQUIRE. The scaled phase is clipped to 8 steps, so the reset value serves every corner and is not programmed per corner. |
-| 8 | hop offset | 34 | Nominal fine-code offset of one band, used until OFFSET has measured it |
+| 8 | hop offset | 34 | Nominal fine-code offset of one band, used for the hops and the gain scale until OFFSET has measured it. Write the measured offset of an earlier lock here before a fast start. |
 | 9 | lock state offset | 0 | s_lock = M minus this |
 | 10 | measured offset | | Hop offset measured in OFFSET and refined at each hop, in fine LSB (read only) |
 | 11 | TDC error | | Last TDC error e = code - 8 (read only) |
 | 12 | dither | 1 | Bit 0 turns on the first-order sigma-delta dither of the fine code from the integrator's fraction |
 | 13 | boost | 64 | Cycles of acquisition gains after each drift hop and after a fast start |
+| 14 | normalise | 1 | Bit 0 scales Kp and Ki by the stored band step over 34 LSB, held between 1/2 and 2. Write 0 for the register gains alone. |
 
 ## Operation
 

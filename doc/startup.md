@@ -77,6 +77,14 @@ codes go back to band 32 and fine 48 (or to the preset codes, see below), and th
 sequence from START runs again. Writing the value already held restarts it too. The gains are
 scaled by 26/N inside the PI filter, so you need not change Kp or Ki with N.
 
+The gains are also scaled by the band step in fine LSB that the logic stores, over 34 LSB, the
+step at which Kp and Ki hold. The loop gain follows the fine LSB in hertz, which the wire loads
+move by about a fifth while the band step in hertz stays within 3%, so the step in LSB tells the
+logic how far the fine LSB has moved. The stored step is the OFFSET register until OFFSET
+measures it, and the measured one from then on, refined after every hop. The scale is held
+between 1/2 and 2 and reaches the gains within 24 cycles of a change. Write 0 to register 14
+to run at the register gains alone, for example during bring-up.
+
 While lock is low, clk_out keeps running, but its frequency moves through the bands of the
 search, so the clock must not be used until lock rises again.
 
@@ -105,7 +113,11 @@ the 1 us that followed. The logic bench checks the same for 27, 30, 20 and 255.
 
 If you know a code for your N, for example one read back from an earlier lock in the band and
 fine registers, you can skip the search. Tie cfg_fast_start high and cfg_preset_band and
-cfg_preset_fine to the code, or write the control, band and fine registers and then N. The bank
+cfg_preset_fine to the code, or write the control, band and fine registers and then N. A fast
+start runs no OFFSET state, so the hops and the loop gains take the band step from the OFFSET
+register. Read MEASURED back from the same earlier lock, write it to OFFSET, and then write N,
+which restarts the sequence with it. At the reset value of 34 the loop runs at the register
+gains, which at doubled wire loads leaves the bandwidth about a fifth low. The bank
 lines show the preset code while reset is held, and two cycles after the release (or on the edge
 that takes the write of N) the logic enters TRACK with the acquisition gains on for the boost count (64 cycles).
 A preset fine code above 96 is taken as 96. Note that a write of the control, band or fine
@@ -158,8 +170,7 @@ at tt, ss and ff (`make model-run SEQUENCE=cal-fail N=28 CORNER=c HOLD=1us`).
 ## Register map
 
 Writes are taken on the rising edge of clk_ref with reg_we high. Reads are combinational on
-reg_addr. While rst_n is low every read returns 0 and writes are ignored. Addresses 14 and 15
-read 0.
+reg_addr. While rst_n is low every read returns 0 and writes are ignored. Address 15 reads 0.
 
 | Address | Name | Width | Reset | Access | Meaning |
 |---|---|---|---|---|---|
@@ -167,20 +178,22 @@ read 0.
 | 1 | CONTROL | 1 written, 7 read | cfg_fast_start | read, write | Write: bit 0 fast start. Read: {0, error flag, cal_fail, lock, fast start, state[2:0]} |
 | 2 | BAND | 6 | cfg_preset_band | read, write | Write: preset band for a fast start. Read: the band in force |
 | 3 | FINE | 7 | cfg_preset_fine | read, write | Write: preset fine code for a fast start. Read: the fine code in force |
-| 4 | KP | 8 | 20 | read, write | Tracking proportional gain in 1/64 fine LSB a TDC step at N = 26 |
-| 5 | KI | 8 | 10 | read, write | Tracking integral gain in 1/4096 fine LSB a TDC step at N = 26 |
+| 4 | KP | 8 | 20 | read, write | Tracking proportional gain in 1/64 fine LSB a TDC step at N = 26 and a band step of 34 LSB |
+| 5 | KI | 8 | 10 | read, write | Tracking integral gain in 1/4096 fine LSB a TDC step at N = 26 and a band step of 34 LSB |
 | 6 | WINDOW | 8 | 2 | read, write | Largest TDC error, in steps, that counts towards lock |
 | 7 | PERIOD | 8 | 31 | read, write | One ck2 period in TDC steps for the integer phase in ACQUIRE |
-| 8 | OFFSET | 8 | 34 | read, write | Nominal hop offset in fine LSB, used by the OFFSET hop and until OFFSET has measured the real one |
+| 8 | OFFSET | 8 | 34 | read, write | Nominal hop offset in fine LSB, used by the OFFSET hop, and for the hops and the gain scale until OFFSET has measured the real one. Write MEASURED from an earlier lock here before a fast start |
 | 9 | STATE | 4 | 0 | read, write | Lock state offset, s_lock = M minus this value |
 | 10 | MEASURED | 8 | | read | Hop offset measured in OFFSET and refined after each hop, in fine LSB |
 | 11 | ERROR | 5, signed | | read | Last TDC error, code minus 8, sign-extended to 8 bits |
 | 12 | DITHER | 1 | 1 | read, write | Sigma-delta dither of the fine code on |
 | 13 | BOOST | 8 | 64 | read, write | Cycles of acquisition gains after each drift hop and after a fast start |
+| 14 | NORMALISE | 1 | 1 | read, write | Kp and Ki scaled by the stored band step over 34 LSB. Write 0 for the register gains alone |
 
 The control, band and fine registers follow their tie-offs until they are first written. A
 write of the lock window or the boost count takes effect on the next cycle without a restart.
-A write of Kp or Ki takes effect one cycle later, because the gain products are registered.
+A write of Kp, Ki, OFFSET before a restart, or NORMALISE reaches the loop within 24 cycles,
+because the gain products are formed one bit a cycle, Kp and Ki in turn.
 
 ## Running a sequence yourself
 
