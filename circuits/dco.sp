@@ -38,12 +38,37 @@
 * band step in fine LSB stays flat from band 0 to band 63. The fine unit has three fins because
 * with one, doubling the wire loads raised its time constant by a quarter, and the band step at
 * ff fell by 3 fine LSB from band 0 to band 62.
+*
+* Off-state bias
+* Two resistors on each unit, one across its capacitor and one from the inner net to vss, hold
+* the inner net while its switch is off. Left floating, the inner net leaked after every code
+* change towards a level where the ring's swing took it below vss and turned the switch on in
+* reverse each cycle, and the ring slowed by 0.15% over 20 ns at ss. The resistors divide in the
+* ratio of the capacitors (top times Cunit equals bottom times the inner parasitics, as in a
+* compensated probe), so the DC level is the one that the capacitors give the inner net: a 0 V
+* start, the block runs' condition, is already the settled state, and the swing runs from vss to
+* 0.6 (fine) or 0.85 (coarse) of the supply. Resistors cost no device evaluation, where a bias device on each of
+* the 477 inner nets would add half the DCO's devices. The values trade these effects (tt):
+*
+*   effect                            coarse unit, 300k/1.8meg   fine unit, 1meg/1.8meg
+*   top resistor against Cunit        109 times its reactance    15 times
+*   relaxation after turn-off         about 2.7 ns               about 0.4 ns
+*   current, switch on or off         vdd/2R, 1.2 or 0.17 uA     0.35 or 0.13 uA
+*   level lost to leakage at ss       about 15 mV                about 2 mV
+*
+* At 105 C the coarse unit's 52 fins leak about 1 nA each, which pulls the inner net below its
+* divided level and shortens the off unit's settling to a slower ring; this ring read 0.03% slower
+* after 8 ns than in its first 2 ns at ss, against 0.002% at tt. Smaller coarse resistors would
+* cut that, at more current. The bias adds thermal noise far below the ring devices' and moves
+* the band step by under 1% (the DCO bench's bias lines, an estimate).
 
 * Coarse LSB unit
 .subckt dco_unit node ctl vss
 Cunit node inner {8.9f*cscale} $ one band step with the unit's own inner parasitics
 Nsw inner ctl vss vss nmos_lvt l=20n nfin=52 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(52),1)} asej=4.7736e-14 adej=4.7736e-14 psej=1.472e-06 pdej=1.472e-06 $ 52 fins give the fine unit's time constant
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
+Rtop node inner {300k*rscale} $ with Rbottom, holds the inner net while off (see Off-state bias)
+Rbottom inner vss {1.8meg*rscale} $ 6 times Rtop, as Cunit is 6 times the inner parasitics
 .ends
 
 * Binary and thermometer coarse cells, built from the unit
@@ -79,6 +104,8 @@ Xu8 node ctl vss dco_unit
 Cunit node inner {376a*cscale} $ a 34th of a band step, a 42nd with the wire loads doubled
 Nsw inner ctl vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(3),1)} asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ three fins keep the step lost on fast edges small
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
+Rtop node inner {1meg*rscale} $ with Rbottom, holds the inner net while off (see Off-state bias)
+Rbottom inner vss {1.8meg*rscale} $ 1.8 times Rtop, as Cunit is 1.8 times the inner parasitics
 .ends
 
 * Ring stage with its banks

@@ -1,6 +1,7 @@
 """DCO code sweeps and frequency measurement."""
 
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -458,6 +459,120 @@ def device_count(path, cell="dco"):
     return count(cell.lower())
 
 
+# Off-state bias
+
+BIAS_UNITS = {"dco_unit": "coarse", "dco_fine": "fine"}
+BOLTZMANN = 1.380649e-23
+
+# Capacitor and inner parasitics of each unit, about 0.2 fF a fin (see the Switch width notes in
+# circuits/dco.sp), for the estimate of the bias resistor's effect only
+UNIT_CAPACITOR_F = {"coarse": 8.9e-15, "fine": 376e-18}
+UNIT_PARASITIC_F = {"coarse": 1.5e-15, "fine": 0.22e-15}
+
+# Hajimiri's rms impulse sensitivity of a three-stage ring, sqrt(2 pi^2 / (3 N^3)), and the
+# band over which the loop leaves the DCO's noise, as in the ring size notes of circuits/dco.sp
+RING_NODES = 3
+RING_ISF_RMS = (2 * np.pi ** 2 / (3 * RING_NODES ** 3)) ** 0.5
+NOISE_BAND_HZ = (4e6, 100e6)
+
+SUFFIXES = {"meg": 1e6, "k": 1e3, "": 1.0}
+
+
+def spice_value(text):
+    """A SPICE number with an optional k or meg suffix."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|k|)", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"cannot read the value '{text}'")
+    return float(match.group(1)) * SUFFIXES[match.group(2)]
+
+
+def bias_resistors(path):
+    """Nominal (top, bottom) bias resistances of the coarse and fine units, read from the DCO
+    netlist: top across the unit's capacitor, bottom from its inner net to vss."""
+    found, current = {}, None
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        name = fields[0].lower()
+        if name == ".subckt":
+            current = BIAS_UNITS.get(fields[1].lower())
+        elif name == ".ends":
+            current = None
+        elif current and name in ("rtop", "rbottom"):
+            nodes = ["node", "inner"] if name == "rtop" else ["inner", "vss"]
+            match = re.fullmatch(r"\{(.+)\*rscale\}", fields[3].lower()) if len(fields) > 3 else None
+            if not match or fields[1:3] != nodes:
+                raise MeasurementError(f"{path}: cannot read the bias resistor '{line.strip()}'")
+            found.setdefault(current, {})[name[1:]] = spice_value(match.group(1))
+    for kind in BIAS_UNITS.values():
+        if set(found.get(kind, {})) != {"top", "bottom"}:
+            raise MeasurementError(f"{path} lacks a top or bottom bias resistor in the {kind} unit")
+    return {kind: (values["top"], values["bottom"]) for kind, values in found.items()}
+
+
+def bias_figures(resistors, band, fine, frequency_hz, power_w, vdd, temp_c, rscale=1.0,
+                 cscale=1.0):
+    """Supply current, band step shift and added jitter of the bias resistors at one code.
+
+    The current is vdd/2, the ring node's mean, through the top resistor of each unit whose
+    switch is on and through both resistors of each unit whose switch is off. The band step
+    shift and the jitter are estimates from circuit values, not from a simulation: the off
+    unit's capacitance is read from its impedance with and without the resistors, and each unit
+    puts 4kT Re(Y) of white current on its ring node (1/top when on, 1/(top + bottom) when off),
+    read against the ring's switched charge through the rms impulse sensitivity of a three-stage
+    ring.
+    """
+    if not (0 <= band < BANDS and 0 <= fine <= FINE_UNITS):
+        raise ValueError(f"band {band} fine {fine} is not a DCO code")
+    if min(frequency_hz, power_w, vdd, rscale, cscale) <= 0:
+        raise ValueError("frequency, power, supply and spreads must be positive")
+    units = {"coarse": (band, BANDS - 1 - band), "fine": (fine, FINE_UNITS - fine)}
+    omega = 2 * np.pi * frequency_hz
+
+    # Conductance a ring node sees from the resistors, switches on and off
+    on_conductance = off_conductance = 0.0
+    for kind, (on, off) in units.items():
+        top, bottom = (value * rscale for value in resistors[kind])
+        on_conductance += on / top
+        off_conductance += off / (top + bottom)
+    current = RING_NODES * (on_conductance + off_conductance) * vdd / 2
+    on_current = RING_NODES * on_conductance * vdd / 2
+
+    # Step of each unit between on and off, with and without the resistors
+    def step(kind, biased):
+        unit = UNIT_CAPACITOR_F[kind] * cscale
+        parasitic = UNIT_PARASITIC_F[kind] * cscale
+        top, bottom = (value * rscale for value in resistors[kind])
+
+        def branch(capacitance, resistance):
+            admittance = 1j * omega * capacitance + (1 / resistance if biased else 0)
+            return 1 / admittance
+
+        impedance = branch(unit, top) + branch(parasitic, bottom)
+        return unit - 1 / (omega * -impedance.imag)
+
+    shift = (step("coarse", True) / step("fine", True)) / (step("coarse", False)
+                                                          / step("fine", False)) - 1
+
+    # White current noise against the switched charge of a node from the DCO's power
+    density = 4 * BOLTZMANN * (temp_c + 273.15) * (on_conductance + off_conductance)
+    charge = power_w / (RING_NODES * vdd * frequency_hz)
+    level = RING_NODES * RING_ISF_RMS ** 2 * density / (4 * charge ** 2 * (2 * np.pi) ** 2)
+    low, high = NOISE_BAND_HZ
+    jitter = (2 * level * (1 / low - 1 / high)) ** 0.5 / (2 * np.pi * frequency_hz)
+    return {"current_a": current, "on_current_a": on_current, "band_step_shift": shift,
+            "phase_noise_1mhz_dbc": 10 * np.log10(level / 1e12), "jitter_s": jitter}
+
+
+def bias_text(label, figures):
+    return (f"{label}: bias resistors draw {figures['current_a'] * 1e6:.1f} uA, "
+            f"{figures['on_current_a'] * 1e6:.1f} uA of it through units switched on; estimate "
+            f"from circuit values: band step in fine LSB {figures['band_step_shift'] * 100:+.2f}%, "
+            f"bias noise {figures['phase_noise_1mhz_dbc']:.1f} dBc/Hz at 1 MHz, "
+            f"{figures['jitter_s'] * 1e15:.1f} fs rms from 4 to 100 MHz")
+
+
 # Crossings
 
 CROSSINGS = [name for name in CONDITIONS if name not in ("tt", "ss", "ff")]
@@ -637,6 +752,7 @@ def main(argv=None):
     workdir = Path(args.workdir or spice.ROOT / "runs" / "dco_bands" / args.corner)
     records.mkdir(parents=True, exist_ok=True)
     devices = device_count(spice.ROOT / "circuits" / "dco.sp")
+    resistors = bias_resistors(spice.ROOT / "circuits" / "dco.sp")
     print(f"dco: {devices} devices")
     command = f"python -m sitad.dco --corner {args.corner}"
     if args.wire_scales != list(WIRE_SCALES):
@@ -649,7 +765,11 @@ def main(argv=None):
         write_band_csv(band_csv_path(args.corner, scale, records), args.corner, sweep.codes,
                        sweep.frequencies, sweep.powers, command, scale)
         label = f"{args.corner} wire_scale {scale}"
-        summary += [describe(label, report), plan_text(label, plan_figures(report)),
+        figures = plan_figures(report)
+        bias = bias_figures(resistors, figures["target_band"], figures["target_fine"], TARGET_HZ,
+                            figures["power_w"], ctx.vdd, ctx.temp, ctx.params.get("rscale", 1.0),
+                            ctx.params.get("cscale", 1.0))
+        summary += [describe(label, report), plan_text(label, figures), bias_text(label, bias),
                     f"{label}: {sweep.cpu_seconds:.0f} s CPU for {len(sweep.codes)} codes, "
                     f"{sweep.cpu_seconds / len(sweep.codes):.1f} s a code"]
     print("\n".join(summary))

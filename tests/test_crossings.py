@@ -283,9 +283,13 @@ def test_resistor_lines_without_decks_raise(tmp_path):
         crossings.resistor_lines(tmp_path, spice.ROOT / "circuits")
 
 
-def test_circuits_hold_no_resistor():
+def test_circuit_resistors_follow_rscale():
+    print("the circuits' only resistors are the DCO units' bias pairs, each spread by rscale")
     paths = sorted((spice.ROOT / "circuits").rglob("*.sp"))
-    assert paths and not any(crossings.resistors(path.read_text()) for path in paths)
+    assert paths and not crossings.unscaled_resistors(paths)
+    found = {path.name: crossings.resistors(path.read_text()) for path in paths}
+    assert sorted(name for name, cards in found.items() if cards) == ["dco.sp"]
+    assert sorted(name for name, _ in found["dco.sp"]) == ["Rbottom", "Rbottom", "Rtop", "Rtop"]
 
 
 # Record lines

@@ -543,3 +543,67 @@ def test_junction_known_answers():
     for bad in (0, 2.5, True):
         with pytest.raises(ValueError):
             junction(bad, False)
+
+
+# Off-state bias
+
+def test_bias_resistors_read_from_the_netlist():
+    print("the DCO netlist gives each unit a top and a bottom bias resistor")
+    resistors = dco.bias_resistors(dco.spice.ROOT / "circuits" / "dco.sp")
+    assert resistors == {"coarse": (300e3, 1.8e6), "fine": (1e6, 1.8e6)}
+
+
+def bias_netlist(tmp_path, fine_lines):
+    path = tmp_path / "dco.sp"
+    path.write_text(".subckt dco_unit node ctl vss\nRtop node inner {300k*rscale}\n"
+                    "Rbottom inner vss {1.8meg*rscale}\n.ends\n.subckt dco_fine node ctl vss\n"
+                    + fine_lines + ".ends\n")
+    return path
+
+
+def test_bias_resistors_refuse_missing_or_garbled_lines(tmp_path):
+    print("a missing bottom resistor, a value without rscale or a wrong node all fail")
+    for lines in ("Rtop node inner {1meg*rscale}\n",
+                  "Rtop node inner {1meg}\nRbottom inner vss {1.8meg*rscale}\n",
+                  "Rtop node vss {1meg*rscale}\nRbottom inner vss {1.8meg*rscale}\n",
+                  "Rtop node inner {1x*rscale}\nRbottom inner vss {1.8meg*rscale}\n"):
+        with pytest.raises(measure.MeasurementError):
+            dco.bias_resistors(bias_netlist(tmp_path, lines))
+    good = bias_netlist(tmp_path, "Rtop node inner {1meg*rscale}\nRbottom inner vss {2.7k*rscale}\n")
+    assert dco.bias_resistors(good)["fine"] == (1e6, 2.7e3)
+
+
+def test_bias_current_known_answer():
+    print("band 10 fine 20 at 0.7 V: 3 x (10/300k + 53/2.1M + 20/1M + 76/2.8M) x 0.35 V")
+    resistors = {"coarse": (300e3, 1.8e6), "fine": (1e6, 1.8e6)}
+    figures = dco.bias_figures(resistors, 10, 20, 6.5e9, 3e-3, 0.7, 25.0)
+    on = 10 / 300e3 + 20 / 1e6
+    off = 53 / 2.1e6 + 76 / 2.8e6
+    assert figures["current_a"] == pytest.approx(3 * (on + off) * 0.35, rel=1e-9)
+    assert figures["on_current_a"] == pytest.approx(3 * on * 0.35, rel=1e-9)
+
+    # Halving every resistor doubles the current and the noise power, 3 dB
+    halved = dco.bias_figures({kind: (top / 2, bottom / 2) for kind, (top, bottom)
+                               in resistors.items()}, 10, 20, 6.5e9, 3e-3, 0.7, 25.0)
+    assert halved["current_a"] == pytest.approx(2 * figures["current_a"], rel=1e-9)
+    assert halved["phase_noise_1mhz_dbc"] - figures["phase_noise_1mhz_dbc"] == \
+        pytest.approx(10 * np.log10(2), abs=1e-6)
+    assert halved["jitter_s"] == pytest.approx(2 ** 0.5 * figures["jitter_s"], rel=1e-9)
+
+
+def test_bias_step_shift_vanishes_with_large_resistors_and_grows_with_small():
+    print("resistors of 1e12 ohm leave the band step alone; a small fine top resistor moves it")
+    large = {"coarse": (1e12, 6e12), "fine": (1e12, 1.8e12)}
+    assert abs(dco.bias_figures(large, 19, 35, 6.5e9, 3e-3, 0.7, 25.0)["band_step_shift"]) < 1e-9
+    small = {"coarse": (300e3, 1.8e6), "fine": (100e3, 180e3)}
+    normal = {"coarse": (300e3, 1.8e6), "fine": (1e6, 1.8e6)}
+    shift = dco.bias_figures(small, 19, 35, 6.5e9, 3e-3, 0.7, 25.0)["band_step_shift"]
+    assert shift > 10 * dco.bias_figures(normal, 19, 35, 6.5e9, 3e-3, 0.7, 25.0)["band_step_shift"] > 0
+
+
+def test_bias_figures_refuse_bad_codes_and_values():
+    print("a band past 63, a fine code past 96 or a zero power are refused")
+    resistors = {"coarse": (300e3, 1.8e6), "fine": (1e6, 1.8e6)}
+    for band, fine, power in ((64, 0, 3e-3), (0, 97, 3e-3), (0, 0, 0.0)):
+        with pytest.raises(ValueError):
+            dco.bias_figures(resistors, band, fine, 6.5e9, power, 0.7, 25.0)
