@@ -216,8 +216,9 @@ def dco_part(name, workdir):
         settle, span = (SETTLE_NS, FIRST_MEASURE_NS) if period is None else \
             dco.code_span(period, SETTLE_NS, SETTLE_NS, MIN_EDGES)
         folder = workdir / f"dco_{code[0]}_{code[1]}"
-        frequency, power, _ = dco.run_code(ctx, *code, folder, settle, span,
-                                           min_edges=MIN_EDGES, saved=("v(clk_out)",))
+        reading = dco.run_code(ctx, *code, folder, settle, span, min_edges=MIN_EDGES,
+                               saved=("v(clk_out)",), period=period)
+        frequency, power = reading.frequency, reading.power
         wave = spice.read_raw(folder / "dco_code.raw")
         time, osc = wave["time"], saved(wave, "v(osc)")
         try:

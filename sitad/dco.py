@@ -22,14 +22,27 @@ SWEEP_CELLS = ["dco", "div2", "out_buffer"]  # the oscillator and the cells on i
 WIRE_SCALES = (1, 2)
 TARGET_HZ = 6.5e9
 
-# osc rises from its 0 V start at once, and the ring then takes up to three periods to settle
-STARTUP_EDGES = 4
+# DCO code reading, one method for every bench. Edge 0 is osc rising from its 0 V start and
+# edge 1 closes a start-up period near 1.5 periods long, so the window opens at edge 2 or at
+# the caller's settle time, whichever is later. The window is read as overlapping pairs of
+# periods, so that the alternation that div2 gives the periods cancels in each pair, and
+# neighbouring pairs differ by the change over two periods.
+STARTUP_EDGES = 2
 
-# Neighbouring pairs of periods may differ by this share of a period, which leaves room for
-# the leakage drift at hot corners, and by this share of the time step, which leaves room for
-# the edge placement of a coarse step (0.08 ps at 3 ps near 11 GHz)
-SETTLED_SPREAD = 3e-4
-SETTLED_STEPS = 0.1
+# Neighbouring pairs may differ by a ten-thousandth of their mean: a quarter of a fine LSB at the
+# slowest code at ss, a seventh at 6.5 GHz. The cubic crossings place an edge to about 3e-5 of a
+# period at the step rule below, and with the bank's inner nets biased no leakage drift is left
+# to allow for, so the threshold carries no time-step term.
+SETTLED_SPREAD = 1e-4
+
+# Time step: at most the bench's own limit and a seventieth of the period, and at most 22 fine
+# LSB of period where the LSB is known. At 3 ps a fast code's pairs moved by 1e-4 as the time
+# grid slid past its edges, and at ff the period error grew with the step itself (pairs moved by
+# 0.4 fine LSB at 2.6 ps and by 0.02 at 1.2 ps). A run whose step proves too coarse for the
+# period it shows is run again at the step that period asks for.
+POINTS_A_PERIOD = 70
+STEP_LSBS = 22
+STEP_TOLERANCE = 1.1
 
 
 class WindowError(MeasurementError):
@@ -127,10 +140,56 @@ def fixed_code_text(band, fine):
     return "\n".join(lines + osc_loads(with_div2=False)) + "\n"
 
 
+def cubic_crossings(time, wave, level):
+    """Rising crossings of level, each on the cubic through the four samples around it.
+
+    A straight line between samples a few ps apart misplaces the 5 ps edges of osc by up to
+    30 fs, a fifth of a fine LSB.
+    """
+    time, wave = measure.checked(time, wave)
+    below = wave < level
+    found = []
+    for index in np.nonzero(below[:-1] & ~below[1:])[0]:
+        t0, t1 = time[index], time[index + 1]
+        if t1 == t0:
+            found.append(t0)
+            continue
+        points = [index, index + 1]
+        if index > 0 and time[index - 1] < t0:
+            points.insert(0, index - 1)
+        if index + 2 < len(time) and time[index + 2] > t1:
+            points.append(index + 2)
+        nodes = (time[points] - t0) / (t1 - t0)
+        values = wave[points] - level
+
+        def value(x):
+            total = 0.0
+            for j, (node, sample) in enumerate(zip(nodes, values)):
+                others = np.delete(nodes, j)
+                total += sample * np.prod((x - others) / (node - others))
+            return total
+
+        low, high = 0.0, 1.0
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            if value(middle) < 0:
+                low = middle
+            else:
+                high = middle
+        found.append(t0 + 0.5 * (low + high) * (t1 - t0))
+    return np.array(found)
+
+
 def settled_edges(time, wave, threshold, settle_s):
     """Rising crossings of the oscillator once it has started and settle_s has passed."""
-    edges = measure.crossings(time, wave, threshold)[STARTUP_EDGES:]
+    edges = cubic_crossings(time, wave, threshold)[STARTUP_EDGES:]
     return edges[edges >= settle_s]
+
+
+def code_step_s(period, max_step_s, lsb=None):
+    """Time step of a code run whose period is about period seconds."""
+    step = min(max_step_s, period / POINTS_A_PERIOD)
+    return step if lsb is None else min(step, STEP_LSBS * lsb)
 
 
 def mean_power(time, current, start, stop, vdd):
@@ -145,24 +204,28 @@ def mean_power(time, current, start, stop, vdd):
     return float(-vdd * np.trapezoid(i, t) / (stop - start))
 
 
-def code_figures(time, wave, current, vdd, settle_s, min_edges=3, step_s=1e-12):
-    """Frequency and supply power of one code over whole pairs of periods after start-up,
-    from a run whose time step was at most step_s."""
-    edges = settled_edges(time, wave, vdd / 2, settle_s)
-    if len(edges) < max(min_edges, 3):
-        raise WindowError(f"{len(edges)} settled rising edges after {settle_s * 1e9:.3f} ns, "
-                          f"{max(min_edges, 3)} needed")
+def code_figures(time, wave, current, vdd, settle_s, min_edges=4, last_edges=None):
+    """Frequency, supply power and settled spread of one code.
 
-    # Whole pairs of periods only: the divide-by-2 on osc loads it differently in its two
-    # states, so the periods alternate and an odd count would bias the mean
-    pairs = (len(edges) - 1) // 2
-    means = (edges[2:2 * pairs + 1:2] - edges[0:2 * pairs - 1:2]) / 2
-    if pairs > 1:
-        spread = np.max(np.abs(np.diff(means)))
-        if spread > SETTLED_SPREAD * np.mean(means) + SETTLED_STEPS * step_s:
-            raise WindowError(f"pairs of periods still move by up to {spread * 1e12:.3f} ps")
-    start, stop = edges[0], edges[2 * pairs]
-    return 2 * pairs / (stop - start), mean_power(time, current, start, stop, vdd)
+    The window holds the settled edges, or the last last_edges of them, and at least four.
+    The frequency is the mean over its overlapping pairs of periods, the power is read over
+    whole pairs, and the spread is the largest change between neighbouring pairs as a share
+    of their mean, which must stay within SETTLED_SPREAD.
+    """
+    edges = settled_edges(time, wave, vdd / 2, settle_s)
+    if last_edges is not None:
+        edges = edges[-last_edges:]
+    needed = max(min_edges, 4)
+    if len(edges) < needed:
+        raise WindowError(f"{len(edges)} settled rising edges after {settle_s * 1e9:.3f} ns, "
+                          f"{needed} needed")
+    pairs = edges[2:] - edges[:-2]
+    change = np.max(np.abs(np.diff(pairs)))
+    spread = float(change / pairs.mean())
+    if spread > SETTLED_SPREAD:
+        raise WindowError(f"pairs of periods still move by up to {change * 1e12:.3f} ps")
+    whole = 2 * ((len(edges) - 1) // 2)
+    return 2 / pairs.mean(), mean_power(time, current, edges[0], edges[whole], vdd), spread
 
 
 def load_sweep(path):
@@ -185,41 +248,71 @@ def longer_stop(time, wave, threshold, stop_ns, settle_ns, min_edges):
     return max(2 * stop_ns, settle_ns + 1.2 * (STARTUP_EDGES + min_edges + 1) * period_ns)
 
 
-def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=None, min_edges=3,
-             max_step_ps=1.0, saved=()):
-    """Frequency, power and simulated ns of one code in its own transient, whose raw file
-    dco_code.raw in folder also holds the vectors in saved.
+@dataclass
+class CodeRun:
+    frequency: float
+    power: float
+    spread: float
+    step_s: float
+    simulated_ns: float
 
-    A run too short to show min_edges settled edges is run once more, long enough for them.
+
+def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=None, min_edges=4,
+             max_step_ps=1.0, saved=(), period=None, lsb=None, last_edges=None):
+    """Read one code in its own transient from 0 V, whose raw file dco_code.raw in folder also
+    holds the vectors in saved.
+
+    period, the expected period in seconds, and lsb, the expected period step of one fine LSB,
+    set the time step with max_step_ps. A run too short or not settled for its window, or run
+    at a step too coarse for the period that it shows, is run once more.
     """
     folder = Path(folder)
     raw = folder / "dco_code.raw"
     stop_ns, simulated = settle_ns + measure_ns, 0.0
+    max_step_s = max_step_ps * 1e-12
+    step = code_step_s(period, max_step_s, lsb) if period else max_step_s
     for attempt in range(2):
         raw.unlink(missing_ok=True)
+        step_ps = float(f"{step * 1e12:.3g}")
         spice.run(code_deck(ctx.header, ctx.netlist, band, fine, stop_ns, wire_scale, raw.name,
-                            max_step_ps, saved), folder, "dco_code")
+                            step_ps, saved), folder, "dco_code")
         simulated += stop_ns
         time, wave, current = load_sweep(raw)
         try:
-            frequency, power = code_figures(time, wave, current, ctx.vdd, settle_ns * 1e-9,
-                                            min_edges, max_step_ps * 1e-12)
-            return frequency, power, simulated
+            frequency, power, spread = code_figures(time, wave, current, ctx.vdd,
+                                                    settle_ns * 1e-9, min_edges, last_edges)
         except WindowError as error:
             if attempt:
-                raise WindowError(f"band {band} fine {fine}: {error}") from None
+                raise WindowError(f"band {band} fine {fine} at {ctx.temp:g} C: {error}") from None
+            # Run longer, and at the step that the last period asks for, since a step too
+            # coarse moves the pairs as the time grid slides past the edges
             stop_ns = longer_stop(time, wave, ctx.vdd / 2, stop_ns, settle_ns, min_edges)
-            print(f"dco: band {band} fine {fine}, {error}; running {stop_ns:.2f} ns", flush=True)
+            edges = measure.crossings(time, wave, ctx.vdd / 2)
+            if len(edges) > STARTUP_EDGES + 1:
+                step = code_step_s(edges[-1] - edges[-2], max_step_s, lsb)
+            print(f"dco: band {band} fine {fine}, {error}; running {stop_ns:.2f} ns at "
+                  f"{step * 1e12:.3g} ps steps", flush=True)
+            continue
+        wanted = code_step_s(1 / frequency, max_step_s, lsb)
+        if attempt or step_ps * 1e-12 <= STEP_TOLERANCE * wanted:
+            return CodeRun(frequency, power, spread, step_ps * 1e-12, simulated)
+        step = wanted
+        print(f"dco: band {band} fine {fine}, {step_ps:g} ps steps for a "
+              f"{1e12 / frequency:.1f} ps period; running it again", flush=True)
 
 
 def sweep_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=None,
-                name="dco_sweep", min_edges=3, max_step_ps=1.0, jobs=1, spans=None):
+                name="dco_sweep", min_edges=4, max_step_ps=1.0, jobs=1, spans=None,
+                periods=None):
     """Simulate each code in its own transient, jobs at a time, and measure its frequency
-    and power. spans, when given, holds a (settle_ns, measure_ns) pair for each code."""
+    and power. spans, when given, holds a (settle_ns, measure_ns) pair for each code, and
+    periods an expected period in seconds for each code, which sets its time step."""
     codes = [(int(band), int(fine)) for band, fine in codes]
     spans = list(spans) if spans is not None else [(settle_ns, measure_ns)] * len(codes)
-    if len(spans) != len(codes):
-        raise ValueError(f"{len(spans)} windows for {len(codes)} codes")
+    periods = list(periods) if periods is not None else [None] * len(codes)
+    if len(spans) != len(codes) or len(periods) != len(codes):
+        raise ValueError(f"{len(spans)} windows and {len(periods)} periods for {len(codes)} "
+                         "codes")
     workdir = Path(workdir)
     wire_scale = spice.wire_scale(wire_scale)
     print(f"dco: {len(codes)} codes at {getattr(ctx, 'condition', ctx.corner)}, wire_scale "
@@ -228,9 +321,10 @@ def sweep_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=N
     def one(index):
         band, fine = codes[index]
         result = run_code(ctx, band, fine, workdir / f"{name}_{index}", *spans[index],
-                          wire_scale=wire_scale, min_edges=min_edges, max_step_ps=max_step_ps)
-        print(f"dco: band {band} fine {fine}: {result[0] / 1e9:.4f} GHz, "
-              f"{result[1] * 1e3:.3f} mW", flush=True)
+                          wire_scale=wire_scale, min_edges=min_edges, max_step_ps=max_step_ps,
+                          period=periods[index])
+        print(f"dco: band {band} fine {fine}: {result.frequency / 1e9:.4f} GHz, "
+              f"{result.power * 1e3:.3f} mW", flush=True)
         return result
 
     # Count the CPU of every simulation that the workers have waited for
@@ -240,18 +334,18 @@ def sweep_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=N
     after = os.times()
     cpu = (after.children_user - before.children_user
            + after.children_system - before.children_system)
-    simulated = sum(result[2] for result in results)
+    simulated = sum(result.simulated_ns for result in results)
     print(f"dco: done, {cpu:.0f} s CPU, {cpu / len(codes):.1f} s a code, "
           f"{cpu / simulated:.1f} s per ns", flush=True)
-    return Sweep(codes, [result[0] for result in results], [result[1] for result in results],
-                 cpu, simulated)
+    return Sweep(codes, [result.frequency for result in results],
+                 [result.power for result in results], cpu, simulated)
 
 
 def measure_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.6, wire_scale=None,
-                  name="dco_sweep", min_edges=3, max_step_ps=1.0, jobs=1):
+                  name="dco_sweep", min_edges=4, max_step_ps=1.0, jobs=1, periods=None):
     """Return the frequency in Hz of each (band, fine) code."""
     return sweep_codes(ctx, codes, workdir, settle_ns, measure_ns, wire_scale, name,
-                       min_edges, max_step_ps, jobs).frequencies
+                       min_edges, max_step_ps, jobs, periods=periods).frequencies
 
 
 def band_steps_in_lsb(periods, lsb_periods):
@@ -312,7 +406,7 @@ def band_step_report(ctx, workdir, bands=range(BANDS), fine_low=0, fine_high=FIN
     periods = estimated_periods(rest, first, last, *[1 / f for f in ends.frequencies])
     spans = [code_span(period, settle_ns, measure_ns, min_edges) for period in periods]
     middle = sweep_codes(ctx, rest, workdir, settle_ns, measure_ns, wire_scale, name,
-                         min_edges, max_step_ps, jobs, spans)
+                         min_edges, max_step_ps, jobs, spans, periods)
 
     measured = dict(zip(ends.codes + middle.codes,
                         zip(ends.frequencies + middle.frequencies, ends.powers + middle.powers)))

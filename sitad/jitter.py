@@ -450,9 +450,7 @@ def run_isf(ctx, band, fine, period, folder):
     names = ["time", "v(osc)"] + [f"v(xdco.ring{node})" for node in range(1, RING_NODES + 1)]
     if any(name not in wave for name in names):
         raise MeasurementError(f"{raw} lacks one of {names}")
-    from sitad.model_bench import cubic_crossings
-
-    edges = cubic_crossings(wave["time"], wave["v(osc)"], ctx.vdd / 2)
+    edges = dco.cubic_crossings(wave["time"], wave["v(osc)"], ctx.vdd / 2)
     isf = read_isf(edges, kicks)
     instants, phases = bias_instants(edges, kicks[0][0] - KICK_WIDTH)
     settled = (instants[1] - instants[0]) * len(instants)

@@ -116,7 +116,7 @@ def coarse_spans(known, codes, settle_ns, measure_ns, min_edges):
 
 def measure_dco(ctx, workdir):
     """Find the preset band and fine code for 6.5 GHz and fit the period around them."""
-    options = {"settle_ns": 0.3, "measure_ns": 1.6, "min_edges": 3, "max_step_ps": MAX_STEP_PS}
+    options = {"settle_ns": 0.3, "measure_ns": 1.6, "min_edges": 4, "max_step_ps": MAX_STEP_PS}
     fast = [(band, MID_FINE) for band in (0, 16)]
     slow = [(band, MID_FINE) for band in (32, 48, 63)]
     first = dco.measure_codes(ctx, fast, workdir, name="dco_coarse_fast", **options)
@@ -139,7 +139,8 @@ def measure_dco(ctx, workdir):
     # Fit the period on the band and its neighbours at three fine codes
     codes = [(band, fine) for band in (centre - 1, centre, centre + 1) for fine in (16, 48, 80)]
     grid = dco.measure_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.0,
-                             name="dco_grid", max_step_ps=MAX_STEP_PS)
+                             name="dco_grid", max_step_ps=MAX_STEP_PS,
+                             periods=[1 / TARGET_HZ] * len(codes))
     params, residual = behavioural.dco_fit(codes, grid)
 
     # Pick the band whose code for 6.5 GHz sits nearest mid code

@@ -17,7 +17,7 @@ import numpy as np
 from model import blocks as model_blocks
 from model import figures, runner
 from model.plant import REFERENCE_HZ, lock_capture
-from sitad import dco, divider, jitter, measure, spice, tdc
+from sitad import dco, divider, jitter, spice, tdc
 from sitad.bench import note, report, report_cycles, report_work
 from sitad.measure import MeasurementError
 
@@ -39,38 +39,19 @@ CARRY_CODES = [(band + offset, CARRY_FINE) for band in CARRY_BANDS for offset in
 CORNER_CODES = [FASTEST, SLOWEST, FINE_END] + CARRY_CODES
 TEMPERATURE_CODES = [FASTEST, (16, 0), (32, 0), (48, 0), SLOWEST]
 
-# DCO windows. Edge 0 is osc rising from its 0 V start, edge 1 closes a start-up period near
-# 1.5 periods long, and edge 2 a short one. The window is the last three periods of a run sized
-# to end just after them, read as two overlapping pairs, so that the alternation that div2
-# gives the periods cancels in each pair and the pairs differ by the change over two periods.
-# Some codes cross mid supply twice in the long start-up period, and their window then starts
-# an edge later, at the same time.
-STARTUP_EDGES = 2
+# DCO windows, read by the DCO's own method (sitad/dco.py): the last four settled edges of a run
+# sized to end just after them, two overlapping pairs of periods
 WINDOW_EDGES = 4
 RUN_PERIODS = 5.9
-
-# The two pairs may differ by a ten-thousandth of their mean, a quarter of a fine LSB at the
-# slowest code at ss. The threshold is the bench's own, because the leakage drift that the band
-# records allow for at hot corners moves neighbouring codes alike and leaves the carries.
-SETTLED_SPREAD = 1e-4
 PROBE_PERIOD = 80e-12  # band 0 at fine 0 at tt, the first guess at every corner
 PROBE_LENGTH = 1.2  # band 0 at 105 C runs up to a tenth slower than at 25 C
 SLOWEST_RATIO = 4.7  # the slowest code's period over the fastest's, rounded up
-LONGER_RUN = 1.5
 
-# At the loop's 3 ps limit a fast code's pairs of periods move by up to 1e-4 from one to the
-# next as the time grid slides past the edges. A seventieth of the period keeps that near
-# 3e-5, so fast codes take it below the loop's own limit. At ff the error grows with the step
-# itself (pairs moved by 0.4 fine LSB at 2.6 ps and by 0.02 at 1.2 ps), so the step also
-# stays under 22 fine LSB of period: 1.5 ps at ff, 2.4 ps at tt. The LSB comes from the two
-# end codes, and before the slowest code is run from the fastest's period, which holds more
-# than 640 fine LSB at every corner. Every temperature follows the same rule, because a
-# different step moves the period by a different share and the mapping between temperatures
-# would take that up.
-POINTS_A_PERIOD = 70
-STEP_LSBS = 22
+# The slowest code is run from the fastest's period, whose fine LSB it takes as a first guess,
+# since that period holds more than 640 fine LSB at every corner. Every temperature follows the
+# DCO's one time-step rule, because a different step moves the period by a different share and
+# the mapping between temperatures would take that up.
 FASTEST_PERIOD_LSBS = 900
-STEP_TOLERANCE = 1.1
 
 # Fits. Degree 4 leaves 0.3 fine LSB of the ring's curvature at ss, and degree 6 a few
 # hundredths. A cubic of the corner's period carries the curve to another temperature.
@@ -149,109 +130,13 @@ def label(temperature):
 
 # DCO
 
-def cubic_crossings(time, wave, level):
-    """Rising crossings of level, each on the cubic through the four samples around it.
-
-    A straight line between samples a few ps apart misplaces the 5 ps edges of osc by up to
-    30 fs, a fifth of a fine LSB.
-    """
-    time, wave = measure.checked(time, wave)
-    below = wave < level
-    found = []
-    for index in np.nonzero(below[:-1] & ~below[1:])[0]:
-        t0, t1 = time[index], time[index + 1]
-        if t1 == t0:
-            found.append(t0)
-            continue
-        points = [index, index + 1]
-        if index > 0 and time[index - 1] < t0:
-            points.insert(0, index - 1)
-        if index + 2 < len(time) and time[index + 2] > t1:
-            points.append(index + 2)
-        nodes = (time[points] - t0) / (t1 - t0)
-        values = wave[points] - level
-
-        def value(x):
-            total = 0.0
-            for j, (node, sample) in enumerate(zip(nodes, values)):
-                others = np.delete(nodes, j)
-                total += sample * np.prod((x - others) / (node - others))
-            return total
-
-        low, high = 0.0, 1.0
-        for _ in range(50):
-            middle = 0.5 * (low + high)
-            if value(middle) < 0:
-                low = middle
-            else:
-                high = middle
-        found.append(t0 + 0.5 * (low + high) * (t1 - t0))
-    return np.array(found)
-
-
-def window_frequency(time, wave, vdd):
-    """Frequency over the last two overlapping pairs of periods, and how far the two pairs
-    differ as a share of their mean.
-
-    Every start-up edge must precede the window, and the pairs must agree within
-    SETTLED_SPREAD.
-    """
-    edges = cubic_crossings(time, wave, vdd / 2)
-    needed = STARTUP_EDGES + WINDOW_EDGES
-    if len(edges) < needed:
-        raise dco.WindowError(f"{len(edges)} rising edges, {needed} needed")
-    window = edges[-WINDOW_EDGES:]
-    pairs = window[2:] - window[:-2]
-    spread = abs(pairs[1] - pairs[0]) / pairs.mean()
-    if spread > SETTLED_SPREAD:
-        raise dco.WindowError(f"the last two pairs of periods differ by "
-                              f"{abs(pairs[1] - pairs[0]) * 1e12:.3f} ps")
-    return 2 / pairs.mean(), spread
-
-
-def code_step_s(period, lsb=None):
-    step = min(MAX_STEP_PS * 1e-12, period / POINTS_A_PERIOD)
-    return step if lsb is None else min(step, STEP_LSBS * lsb)
-
-
-def run_code(ctx, code, folder, period, lsb=None, periods=RUN_PERIODS):
-    """Frequency, settled spread and time step of one code run from 0 V.
-
-    period, the expected period, sizes the run, and with lsb, the expected period step of
-    one fine LSB, sets its time step. A run that ends before its window, whose window has
-    not settled, or whose step was set from a period too long, is run once more.
-    """
-    folder = Path(folder)
-    raw = folder / "code.raw"
-    for attempt in range(2):
-        step = code_step_s(period, lsb)
-        raw.unlink(missing_ok=True)
-        deck = dco.code_deck(ctx.header, ctx.netlist, *code, periods * period * 1e9,
-                             raw=raw.name, max_step_ps=float(f"{step * 1e12:.3g}"))
-        spice.run(deck, folder, "code")
-        time_s, wave, _ = dco.load_sweep(raw)
-        try:
-            frequency, spread = window_frequency(time_s, wave, ctx.vdd)
-        except dco.WindowError as error:
-            if attempt:
-                raise dco.WindowError(f"band {code[0]} fine {code[1]} at {ctx.temp:g} C: "
-                                      f"{error}") from None
-
-            # Size the next run from the last period, which the start-up no longer holds,
-            # and run longer where the window came too soon
-            edges = measure.crossings(time_s, wave, ctx.vdd / 2)
-            if len(edges) > STARTUP_EDGES:
-                period = float(edges[-1] - edges[-2])
-            if len(edges) >= STARTUP_EDGES + WINDOW_EDGES or len(edges) <= STARTUP_EDGES:
-                periods *= LONGER_RUN
-            say(f"band {code[0]} fine {code[1]} at {ctx.temp:g} C: {error}; running "
-                f"{periods * period * 1e9:.2f} ns")
-            continue
-        if attempt or step <= STEP_TOLERANCE * code_step_s(1 / frequency, lsb):
-            return {"frequency": frequency, "spread": spread, "step_s": step}
-        period = 1 / frequency
-        say(f"band {code[0]} fine {code[1]} at {ctx.temp:g} C: {step * 1e12:.2f} ps steps "
-            f"for a {period * 1e12:.1f} ps period; running it again")
+def read_code(ctx, code, folder, period, lsb=None, periods=RUN_PERIODS):
+    """Frequency, settled spread and time step of one code run from 0 V for about periods
+    of its expected period."""
+    run = dco.run_code(ctx, *code, folder, 0.0, periods * period * 1e9,
+                       min_edges=WINDOW_EDGES, max_step_ps=MAX_STEP_PS, period=period, lsb=lsb,
+                       last_edges=WINDOW_EDGES)
+    return {"frequency": run.frequency, "spread": run.spread, "step_s": run.step_s}
 
 
 class CodeRuns:
@@ -264,7 +149,7 @@ class CodeRuns:
 
     def submit(self, code, period, periods=RUN_PERIODS):
         band, fine = code
-        self.futures[code] = self.pool.submit(run_code, self.ctx, code,
+        self.futures[code] = self.pool.submit(read_code, self.ctx, code,
                                               self.workdir / f"band{band}_fine{fine}", period,
                                               self.lsb, periods)
 

@@ -86,50 +86,71 @@ def test_code_figures_known_tone_and_power():
     print("checking a 6.5 GHz tone and a 2 mA draw")
     time, wave = chirp([6.5e9], 2e-9)
     current = np.full_like(time, -2e-3)
-    frequency, power = dco.code_figures(time, wave, current, 0.7, 0.3e-9, min_edges=5)
-    assert frequency == pytest.approx(6.5e9, rel=1e-4)
+    frequency, power, spread = dco.code_figures(time, wave, current, 0.7, 0.3e-9, min_edges=5)
+    assert frequency == pytest.approx(6.5e9, rel=1e-5)
     assert power == pytest.approx(1.4e-3, rel=1e-9)
+    assert spread < 1e-5
+
+
+def test_code_figures_catch_a_period_off_by_two():
+    print("a 3.25 GHz tone does not read as 6.5 GHz, and a 13 GHz one neither")
+    for tone in (3.25e9, 13e9):
+        time, wave = chirp([tone], 3e-9)
+        frequency, _, _ = dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 0.3e-9)
+        assert frequency == pytest.approx(tone, rel=1e-5)
+        assert abs(frequency / 6.5e9 - 1) > 0.4
 
 
 def test_code_figures_skip_the_start_up():
-    print("checking that three start-up periods of 310, 150 and 195 ps are left out")
-    edges = steady_edges([310e-12, 150e-12, 195e-12], 200e-12, 12)
+    print("checking that the 0 V start and a start-up period of 310 ps are left out")
+    edges = steady_edges([310e-12], 200e-12, 12)
     time, wave = square(edges, edges[-1] + 50e-12)
     current = np.full_like(time, -1e-3)
-    frequency, _ = dco.code_figures(time, wave, current, 0.7, 0.0, min_edges=5)
-    assert frequency == pytest.approx(5e9, rel=1e-4)
-    assert dco.settled_edges(time, wave, 0.35, 0.0)[0] == pytest.approx(edges[4], abs=0.5e-12)
+    frequency, _, _ = dco.code_figures(time, wave, current, 0.7, 0.0, min_edges=5)
+    assert frequency == pytest.approx(5e9, rel=1e-6)
+    assert dco.settled_edges(time, wave, 0.35, 0.0)[0] == pytest.approx(edges[2], abs=0.1e-12)
 
 
-def test_code_figures_use_whole_pairs_of_periods():
-    print("checking alternating periods of 400 and 410 ps over five periods")
-    edges = steady_edges([500e-12, 400e-12, 410e-12], 400e-12, 0)
-    edges = np.concatenate([edges, edges[-1] + np.cumsum([410e-12, 400e-12] * 2 + [410e-12])])
+def test_code_figures_use_overlapping_pairs_of_periods():
+    print("checking alternating periods of 400 and 410 ps: 1/405 ps, no spread")
+    edges = steady_edges([500e-12], 400e-12, 0)
+    edges = np.concatenate([edges, edges[-1] + np.cumsum([410e-12, 400e-12] * 3)])
     time, wave = square(edges, edges[-1] + 100e-12)
     current = np.full_like(time, -1e-3)
-    frequency, _ = dco.code_figures(time, wave, current, 0.7, 0.0, min_edges=3)
-    assert frequency == pytest.approx(1 / 405e-12, rel=2e-4)
+    frequency, _, spread = dco.code_figures(time, wave, current, 0.7, 0.0)
+    assert frequency == pytest.approx(1 / 405e-12, rel=1e-6)
+    assert spread < 1e-6
 
 
-def test_code_figures_refuse_a_ring_still_settling():
-    print("checking periods that still grow by 0.1% each")
-    periods = 200e-12 * (1 + 0.001 * np.arange(12))
-    edges = np.cumsum(np.concatenate([[2e-12, 300e-12, 200e-12, 200e-12], periods]))
-    time, wave = square(edges, edges[-1] + 50e-12)
-    with pytest.raises(dco.WindowError):
-        dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 0.0, min_edges=5)
-
-
-def test_code_figures_allow_the_edge_placement_of_the_time_step():
-    print("checking periods that wander by 0.1 ps at a 3 ps and at a 0.1 ps step")
-    periods = 150e-12 + 0.1e-12 * np.array([0, 1, -1, 1, 0, -1, 1, 0, -1, 0, 1, 0])
-    edges = np.cumsum(np.concatenate([[2e-12, 220e-12, 150e-12, 150e-12], periods]))
-    time, wave = square(edges, edges[-1] + 50e-12)
+def test_code_figures_read_only_the_last_edges_when_asked():
+    print("a ring at 400 ps that moves to 300 ps reads 300 ps from its last four edges")
+    edges = steady_edges([500e-12], 400e-12, 4)
+    edges = np.concatenate([edges, edges[-1] + np.cumsum([300e-12] * 4)])
+    time, wave = square(edges, edges[-1] + 100e-12)
     current = np.full_like(time, -1e-3)
-    frequency, _ = dco.code_figures(time, wave, current, 0.7, 0.0, 5, step_s=3e-12)
-    assert frequency == pytest.approx(1 / 150e-12, rel=1e-3)
+    frequency, _, _ = dco.code_figures(time, wave, current, 0.7, 0.0, last_edges=4)
+    assert frequency == pytest.approx(1 / 300e-12, rel=1e-6)
     with pytest.raises(dco.WindowError):
-        dco.code_figures(time, wave, current, 0.7, 0.0, 5, step_s=0.1e-12)
+        dco.code_figures(time, wave, current, 0.7, 0.0)
+
+
+def test_code_figures_refuse_a_ring_still_settling_either_way():
+    print("periods that grow or shrink by 0.015% a period are refused, by 0.004% are not")
+    for sign in (1, -1):
+        for share, settled in ((1.5e-4, False), (4e-5, True)):
+            periods = 400e-12 * (1 + sign * share * np.arange(8))
+            edges = steady_edges([310e-12], 400e-12, 0)
+            edges = np.concatenate([edges, edges[-1] + np.cumsum(periods)])
+            time, wave = square(edges, edges[-1] + 50e-12)
+            current = np.full_like(time, -1e-3)
+            if not settled:
+                with pytest.raises(dco.WindowError):
+                    dco.code_figures(time, wave, current, 0.7, 0.0)
+                continue
+            frequency, _, spread = dco.code_figures(time, wave, current, 0.7, 0.0)
+            assert spread == pytest.approx(2 * share / (2 + share * 7), rel=0.05)
+            window = periods[1:-1]  # square() draws no edge at its last time
+            assert frequency == pytest.approx(2 / np.mean(window[1:] + window[:-1]), rel=1e-6)
 
 
 def test_code_figures_refuse_a_stopped_ring():
@@ -140,11 +161,139 @@ def test_code_figures_refuse_a_stopped_ring():
         dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 1.0e-9)
 
 
-def test_code_figures_need_the_settle_time():
-    print("checking that no edge before settle_s counts")
+def test_code_figures_need_the_settle_time_and_four_edges():
+    print("checking that no edge before settle_s counts, and that three edges are too few")
     time, wave = chirp([5e9], 2e-9)
     with pytest.raises(dco.WindowError):
         dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 1.5e-9, min_edges=5)
+    edges = steady_edges([310e-12], 400e-12, 3)
+    time, wave = square(edges, edges[-1] + 50e-12)
+    with pytest.raises(dco.WindowError):
+        dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 0.0, min_edges=3)
+
+
+def test_code_figures_refuse_garbled_waves():
+    print("a NaN sample or a falling time is refused")
+    time, wave = chirp([5e9], 2e-9)
+    wave[400] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 0.3e-9)
+    time, wave = chirp([5e9], 2e-9)
+    time[400] = time[398]
+    with pytest.raises(measure.MeasurementError):
+        dco.code_figures(time, wave, np.full_like(time, -1e-3), 0.7, 0.3e-9)
+
+
+def bent_wave(frequency, stop, steps=(3.0e-12, 1.7e-12), vdd=0.7, bend=0.5):
+    """A wave that rises through mid supply exactly at k / frequency, with curvature there.
+
+    Its phase is 2 pi f t + bend (cos(2 pi f t) - 1), which is 2 pi k at t = k / f and bends
+    at every crossing, so that a straight line between samples misplaces the crossing.
+    """
+    count = int(stop / sum(steps)) + 1
+    time = np.concatenate([[0.0], np.cumsum(np.tile(steps, count))])
+    time = time[time <= stop]
+    angle = 2 * np.pi * frequency * time
+    return time, 0.5 * vdd * (1 + np.sin(angle + bend * (np.cos(angle) - 1)))
+
+
+def test_cubic_crossings_known_answer():
+    print("a 5 GHz wave sampled at 3 and 1.7 ps rises through mid supply every 200 ps")
+    time, wave = bent_wave(5e9, 2.05e-9)
+    edges = dco.cubic_crossings(time, wave, 0.35)
+    assert len(edges) == 10
+    assert np.abs(edges - 200e-12 * np.arange(1, 11)).max() < 2e-15
+    straight = measure.crossings(time, wave, 0.35)
+    assert np.abs(straight - edges).max() > 10e-15
+
+
+def test_cubic_crossings_skip_falling_edges_and_keep_repeated_points():
+    print("falling crossings are left out; a repeated time point does not upset the cubic")
+    time, wave = bent_wave(5e9, 1.05e-9)
+    index = np.searchsorted(time, 600e-12)
+    time = np.insert(time, index, time[index])
+    wave = np.insert(wave, index, wave[index])
+    edges = dco.cubic_crossings(time, wave, 0.35)
+    assert len(edges) == 5
+    assert np.abs(edges - 200e-12 * np.arange(1, 6)).max() < 2e-15
+    falling = dco.cubic_crossings(time, 0.7 - wave, 0.35)
+    assert len(falling) == 5
+    assert np.abs(falling[:, None] - edges[None, :]).min() > 50e-12
+
+
+def test_time_step_follows_the_period_below_the_limit():
+    print("a 140 ps period takes 2 ps steps, a 300 ps period the 3 ps limit, and an LSB of "
+          "0.06 ps holds either to 1.32 ps")
+    assert dco.code_step_s(140e-12, 3e-12) == pytest.approx(2e-12)
+    assert dco.code_step_s(300e-12, 3e-12) == pytest.approx(3e-12)
+    assert dco.code_step_s(300e-12, 3e-12, 0.2e-12) == pytest.approx(3e-12)
+    for period in (140e-12, 300e-12):
+        assert dco.code_step_s(period, 3e-12, 0.06e-12) == pytest.approx(1.32e-12)
+
+
+class FakeContext:
+    header, netlist, vdd, temp = "* header", "* netlist", 0.7, 25.0
+
+
+def fake_spice(monkeypatch, waves):
+    """Stand in for ngspice: each run writes the next wave and records its deck."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        time, wave = waves[len(decks) - 1]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write_raw(Path(folder) / "dco_code.raw", {"time": time, "v(osc)": wave,
+                                                  "i(vdco)": np.full_like(time, -1e-3)})
+        return "", 1.0
+    monkeypatch.setattr(dco.spice, "run", run)
+    return decks
+
+
+def ring_wave(periods, step=0.25e-12):
+    edges = np.cumsum(np.concatenate([[2e-12], periods]))
+    return square(edges, edges[-1] + 50e-12, step=step, high=0.45)
+
+
+def test_run_code_runs_a_short_run_again_longer(tmp_path, monkeypatch):
+    print("a run that ends after five edges is run again, sized from its last period")
+    short = ring_wave([310e-12, 400e-12, 410e-12, 400e-12])
+    settled = ring_wave([310e-12] + [400e-12, 410e-12] * 3)
+    decks = fake_spice(monkeypatch, [short, settled])
+    run = dco.run_code(FakeContext(), 40, 0, tmp_path, 0.0, 1.5, period=300e-12,
+                       max_step_ps=3.0, last_edges=4)
+    assert run.frequency == pytest.approx(1 / 405e-12, rel=1e-6)
+    assert len(decks) == 2
+    assert run.simulated_ns == pytest.approx(1.5 + 1.2 * (dco.STARTUP_EDGES + 5) * 0.41, rel=1e-3)
+
+
+def test_run_code_runs_a_fast_code_again_at_its_own_step(tmp_path, monkeypatch):
+    print("a 70 ps ring run at 3 ps steps is run again at 1 ps")
+    fast = ring_wave([90e-12] + [70e-12] * 8)
+    decks = fake_spice(monkeypatch, [fast, fast])
+    run = dco.run_code(FakeContext(), 0, 0, tmp_path, 0.0, 0.7, period=250e-12, max_step_ps=3.0)
+    assert run.frequency == pytest.approx(1 / 70e-12, rel=1e-6)
+    assert " 3p uic" in decks[0] and " 1p uic" in decks[1]
+    assert run.step_s == pytest.approx(1e-12)
+
+
+def test_run_code_runs_an_unsettled_fast_code_again_at_its_own_step(tmp_path, monkeypatch):
+    print("a 70 ps ring whose pairs wander at 3 ps steps is run again longer at 1 ps")
+    wandering = ring_wave([90e-12] + list(70e-12 + 0.05e-12 * (-1) ** np.arange(8) *
+                                          (np.arange(8) % 3)))
+    settled = ring_wave([90e-12] + [70e-12] * 12)
+    decks = fake_spice(monkeypatch, [wandering, settled])
+    run = dco.run_code(FakeContext(), 0, 0, tmp_path, 0.0, 0.7, max_step_ps=3.0)
+    assert run.frequency == pytest.approx(1 / 70e-12, rel=1e-6)
+    assert " 3p uic" in decks[0] and " 1p uic" in decks[1]
+
+
+def test_run_code_fails_a_ring_that_never_settles(tmp_path, monkeypatch):
+    print("a ring still drifting after a longer run fails its code")
+    drifting = ring_wave([310e-12] + list(400e-12 * (1 + 3e-4 * np.arange(12))))
+    fake_spice(monkeypatch, [drifting, drifting])
+    with pytest.raises(dco.WindowError):
+        dco.run_code(FakeContext(), 40, 0, tmp_path, 0.0, 5.0, period=400e-12, max_step_ps=3.0)
 
 
 def test_rising_crossings_ignore_falling_edges():
@@ -172,9 +321,10 @@ def test_longer_stop_from_the_last_period():
     edges = steady_edges([700e-12], 500e-12, 2)
     time, wave = square(edges, 2e-9)
     stop = dco.longer_stop(time, wave, 0.35, 2.0, 0.3, 5)
-    assert stop == pytest.approx(0.3 + 1.2 * 10 * 0.5, rel=1e-3)
+    assert stop == pytest.approx(0.3 + 1.2 * (dco.STARTUP_EDGES + 6) * 0.5, rel=1e-3)
     # a ring with no edge yet is taken to be as slow as the run was long
-    assert dco.longer_stop(time, np.zeros_like(time), 0.35, 2.0, 0.3, 5) == pytest.approx(24.3)
+    assert dco.longer_stop(time, np.zeros_like(time), 0.35, 2.0, 0.3, 5) == \
+        pytest.approx(0.3 + 1.2 * (dco.STARTUP_EDGES + 6) * 2.0)
 
 
 def test_windows_from_the_measured_ends():
@@ -200,7 +350,7 @@ def test_load_sweep_reads_written_raw(tmp_path):
     path = tmp_path / "sweep.raw"
     write_raw(path, {"time": time, "v(osc)": wave, "i(vdco)": current})
     read_time, read_wave, read_current = dco.load_sweep(path)
-    frequency, power = dco.code_figures(read_time, read_wave, read_current, 0.7, 2.2e-9)
+    frequency, power, _ = dco.code_figures(read_time, read_wave, read_current, 0.7, 2.2e-9)
     assert frequency == pytest.approx(5e9, rel=1e-3)
     assert power == pytest.approx(1.4e-4)
     assert read_current == pytest.approx(current)

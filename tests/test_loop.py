@@ -134,10 +134,10 @@ def test_settling_start_refuses_a_garbled_tdc_record(tdc):
 def test_coarse_spans_follow_the_period_line():
     print("sizing the slow bands' windows from bands 0 and 16")
     known = [(0, 1 / 100e-12), (16, 1 / 148e-12)]
-    spans = loop.coarse_spans(known, [(32, 48), (63, 48)], 0.3, 1.6, 3)
+    spans = loop.coarse_spans(known, [(32, 48), (63, 48)], 0.3, 1.6, 4)
     # 3 ps a band: 196 ps at band 32 and 289 ps at band 63
-    assert spans == [pytest.approx(dco.code_span(196e-12, 0.3, 1.6, 3)),
-                     pytest.approx(dco.code_span(289e-12, 0.3, 1.6, 3))]
+    assert spans == [pytest.approx(dco.code_span(196e-12, 0.3, 1.6, 4)),
+                     pytest.approx(dco.code_span(289e-12, 0.3, 1.6, 4))]
     assert spans[1][1] > 2.0 and spans[1][1] > spans[0][1]
 
 

@@ -12,8 +12,6 @@ from sitad import dco, model_bench, spice
 from sitad.measure import MeasurementError
 from sitad.model_bench import BenchError
 
-from raw_files import write_raw
-
 
 def test_temperature_moves_only_the_temp_line():
     print("the corner at 105 C keeps its process, supply and parameters")
@@ -66,155 +64,22 @@ def test_register_map_is_read_from_the_logic(tmp_path):
 
 # DCO windows
 
-def bent_wave(frequency, stop, steps=(3.0e-12, 1.7e-12), vdd=0.7, bend=0.5):
-    """A wave that rises through mid supply exactly at k / frequency, with curvature there.
+def test_read_code_takes_the_last_four_edges_of_a_short_run(monkeypatch):
+    print("a code is read by the DCO's own method over 5.9 expected periods, last four edges")
+    calls = []
 
-    Its phase is 2 pi f t + bend (cos(2 pi f t) - 1), which is 2 pi k at t = k / f and bends
-    at every crossing, so that a straight line between samples misplaces the crossing.
-    """
-    count = int(stop / sum(steps)) + 1
-    time = np.concatenate([[0.0], np.cumsum(np.tile(steps, count))])
-    time = time[time <= stop]
-    angle = 2 * math.pi * frequency * time
-    return time, 0.5 * vdd * (1 + np.sin(angle + bend * (np.cos(angle) - 1)))
-
-
-def test_cubic_crossings_known_answer():
-    print("a 5 GHz wave sampled at 3 and 1.7 ps rises through mid supply every 200 ps")
-    time, wave = bent_wave(5e9, 2.05e-9)
-    edges = model_bench.cubic_crossings(time, wave, 0.35)
-    assert len(edges) == 10
-    assert np.abs(edges - 200e-12 * np.arange(1, 11)).max() < 2e-15
-    straight = dco.measure.crossings(time, wave, 0.35)
-    assert np.abs(straight - edges).max() > 10e-15
-
-
-def test_cubic_crossings_skip_falling_edges_and_keep_repeated_points():
-    print("falling crossings are left out; a repeated time point does not upset the cubic")
-    time, wave = bent_wave(5e9, 1.05e-9)
-    index = np.searchsorted(time, 600e-12)
-    time = np.insert(time, index, time[index])
-    wave = np.insert(wave, index, wave[index])
-    edges = model_bench.cubic_crossings(time, wave, 0.35)
-    assert len(edges) == 5
-    assert np.abs(edges - 200e-12 * np.arange(1, 6)).max() < 2e-15
-    falling = model_bench.cubic_crossings(time, 0.7 - wave, 0.35)
-    assert len(falling) == 5
-    assert np.abs(falling[:, None] - edges[None, :]).min() > 50e-12
-
-
-def test_cubic_crossings_refuse_garbled_waves():
-    print("a NaN sample or a falling time is refused")
-    time, wave = bent_wave(5e9, 1e-9)
-    wave[40] = math.nan
-    with pytest.raises(MeasurementError):
-        model_bench.cubic_crossings(time, wave, 0.35)
-    time, wave = bent_wave(5e9, 1e-9)
-    time[40] = time[38]
-    with pytest.raises(MeasurementError):
-        model_bench.cubic_crossings(time, wave, 0.35)
-
-
-def ring(periods, step=0.25e-12, vdd=0.7, edge=10e-12):
-    """Straight-edged wave whose rising edges cross mid supply after the given periods."""
-    edges = np.cumsum(np.concatenate([[2e-12], periods]))
-    points, levels = [0.0], [0.0]
-    for rise, following in zip(edges[:-1], edges[1:]):
-        fall = rise + 0.45 * (following - rise)
-        points += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
-        levels += [0.0, vdd, vdd, 0.0]
-    time = np.arange(0, edges[-1] + 50e-12, step)
-    return time, np.interp(time, points, levels)
-
-
-def test_window_reads_the_last_periods_of_a_settled_ring():
-    print("start-up periods of 310, 150 and 195 ps, then 400 and 410 ps in turn: 1/405 ps")
-    time, wave = ring([310e-12, 150e-12, 195e-12] + [400e-12, 410e-12] * 4)
-    frequency, spread = model_bench.window_frequency(time, wave, 0.7)
-    assert frequency == pytest.approx(1 / 405e-12, rel=1e-6)
-    assert spread < 1e-6
-
-
-def test_window_refuses_a_ring_still_settling_either_way():
-    print("periods that grow or shrink by 0.015% a period are refused, by 0.004% are not")
-    for sign in (1, -1):
-        periods = 400e-12 * (1 + sign * 1.5e-4 * np.arange(8))
-        time, wave = ring([310e-12, 150e-12, 195e-12] + list(periods))
-        with pytest.raises(dco.WindowError):
-            model_bench.window_frequency(time, wave, 0.7)
-        periods = 400e-12 * (1 + sign * 4e-5 * np.arange(8))
-        time, wave = ring([310e-12, 150e-12, 195e-12] + list(periods))
-        frequency, spread = model_bench.window_frequency(time, wave, 0.7)
-        assert frequency == pytest.approx(1 / periods[5], rel=1e-6)
-        assert spread == pytest.approx(4e-5, rel=0.01)
-
-
-def test_window_needs_its_start_up_and_its_periods():
-    print("five edges are too few; a ring that stops is refused")
-    time, wave = ring([310e-12, 150e-12, 400e-12, 400e-12, 400e-12])
-    with pytest.raises(dco.WindowError):
-        model_bench.window_frequency(time, wave, 0.7)
-    time, wave = ring([310e-12, 150e-12, 195e-12] + [400e-12] * 8)
-    wave[time > 1.8e-9] = 0.7
-    with pytest.raises(dco.WindowError):
-        model_bench.window_frequency(time, wave, 0.7)
-
-
-def test_time_step_follows_the_period_below_the_loop_limit():
-    print("a 140 ps period takes 2 ps steps, a 300 ps period the loop's 3 ps, and an LSB of "
-          "0.06 ps holds either to 1.32 ps")
-    assert model_bench.code_step_s(140e-12) == pytest.approx(2e-12)
-    assert model_bench.code_step_s(300e-12) == pytest.approx(3e-12)
-    assert model_bench.code_step_s(300e-12, 0.2e-12) == pytest.approx(3e-12)
-    for period in (140e-12, 300e-12):
-        assert model_bench.code_step_s(period, 0.06e-12) == pytest.approx(1.32e-12)
-
-
-def fake_spice(monkeypatch, waves):
-    """Stand in for ngspice: each run writes the next wave and records its deck."""
-    decks = []
-
-    def run(deck, folder, name):
-        decks.append(deck)
-        time, wave = waves[len(decks) - 1]
-        write_raw(folder / "code.raw", {"time": time, "v(osc)": wave,
-                                        "i(vdco)": np.full_like(time, -1e-3)})
-        return "", 1.0
-    monkeypatch.setattr(model_bench.spice, "run", run)
-    return decks
-
-
-def test_run_code_runs_a_short_run_again_from_its_last_period(tmp_path, monkeypatch):
-    print("a run that ends after five edges is run again, sized from its last period")
-    ctx = spice.Context("tt", workdir=tmp_path / "ctx")
-    short = ring([310e-12, 150e-12, 400e-12, 410e-12, 400e-12])
-    settled = ring([310e-12, 150e-12, 195e-12] + [400e-12, 410e-12] * 3)
-    decks = fake_spice(monkeypatch, [short, settled])
-    result = model_bench.run_code(ctx, (40, 0), tmp_path, 300e-12)
-    assert result["frequency"] == pytest.approx(1 / 405e-12, rel=1e-6)
-    assert len(decks) == 2
-    stop = float(decks[1].split(".tran 1p ")[1].split("n")[0])
-    assert stop == pytest.approx(model_bench.RUN_PERIODS * 0.410, rel=1e-3)
-
-
-def test_run_code_runs_a_fast_code_again_at_its_own_step(tmp_path, monkeypatch):
-    print("a 70 ps ring run at 3 ps steps is run again at 1 ps")
-    ctx = spice.Context("tt", workdir=tmp_path / "ctx")
-    fast = ring([90e-12, 65e-12, 68e-12] + [70e-12] * 6)
-    decks = fake_spice(monkeypatch, [fast, fast])
-    result = model_bench.run_code(ctx, (0, 0), tmp_path, 250e-12)
-    assert result["frequency"] == pytest.approx(1 / 70e-12, rel=1e-6)
-    assert " 3p uic" in decks[0] and " 1p uic" in decks[1]
-    assert result["step_s"] == pytest.approx(1e-12)
-
-
-def test_run_code_fails_a_ring_that_never_settles(tmp_path, monkeypatch):
-    print("a ring still drifting after a longer run fails its code")
-    ctx = spice.Context("tt", workdir=tmp_path / "ctx")
-    drifting = ring([310e-12, 150e-12, 195e-12] + list(400e-12 * (1 + 3e-4 * np.arange(12))))
-    fake_spice(monkeypatch, [drifting, drifting])
-    with pytest.raises(dco.WindowError):
-        model_bench.run_code(ctx, (40, 0), tmp_path, 400e-12)
+    def run_code(ctx, band, fine, folder, settle_ns, measure_ns, **options):
+        calls.append((band, fine, settle_ns, measure_ns, options))
+        return dco.CodeRun(1 / 405e-12, 1e-3, 2e-5, 2e-12, measure_ns)
+    monkeypatch.setattr(model_bench.dco, "run_code", run_code)
+    result = model_bench.read_code(None, (40, 7), "folder", 400e-12, 0.1e-12)
+    assert result == {"frequency": pytest.approx(1 / 405e-12), "spread": 2e-5, "step_s": 2e-12}
+    band, fine, settle, measure, options = calls[0]
+    assert (band, fine, settle) == (40, 7, 0.0)
+    assert measure == pytest.approx(model_bench.RUN_PERIODS * 0.4)
+    assert options["last_edges"] == options["min_edges"] == model_bench.WINDOW_EDGES == 4
+    assert options["period"] == 400e-12 and options["lsb"] == 0.1e-12
+    assert options["max_step_ps"] == model_bench.MAX_STEP_PS
 
 
 # DCO figures
@@ -306,11 +171,11 @@ def test_code_runs_size_each_code_from_the_ends(tmp_path, monkeypatch):
     print("ends of 60 and 208 ps give a fine LSB of 0.0626 ps and codes on a line between")
     calls = []
 
-    def run_code(ctx, code, folder, period, lsb, periods):
+    def read_code(ctx, code, folder, period, lsb, periods):
         calls.append((code, period, lsb, periods))
         measured = {model_bench.FASTEST: 60e-12, model_bench.SLOWEST: 208e-12}
         return {"frequency": 1 / measured.get(code, period), "spread": 0.0, "step_s": 1e-12}
-    monkeypatch.setattr(model_bench, "run_code", run_code)
+    monkeypatch.setattr(model_bench, "read_code", read_code)
     runs = model_bench.CodeRuns(None, DonePool(), tmp_path)
     runs.submit(model_bench.FASTEST, model_bench.PROBE_PERIOD, 7.0)
     runs.submit_slowest()
