@@ -59,8 +59,12 @@
 * At 105 C the coarse unit's 52 fins leak about 1 nA each, which pulls the inner net below its
 * divided level and shortens the off unit's settling to a slower ring; this ring read 0.03% slower
 * after 8 ns than in its first 2 ns at ss, against 0.002% at tt. Smaller coarse resistors would
-* cut that, at more current. The bias adds thermal noise far below the ring devices' and moves
-* the band step by under 1% (the DCO bench's bias lines, an estimate).
+* cut that, at more current. The bias adds thermal noise far below the ring devices' (the DCO
+* bench's bias lines, an estimate). The fine unit's top resistor stands only 5 times above its
+* capacitor's reactance at the slowest codes near 2 GHz, so it raises the off capacitance there
+* and the band step in fine LSB rises across the bands, from 34.7 at band 0 to 36.3 at band 63
+* at ss (band record of 2026-12-22, wire_scale 1), where it was flat at 34.1 with the inner
+* nets floating.
 
 * Coarse LSB unit
 .subckt dco_unit node ctl vss
