@@ -263,8 +263,9 @@ def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=None, mi
     holds the vectors in saved.
 
     period, the expected period in seconds, and lsb, the expected period step of one fine LSB,
-    set the time step with max_step_ps. A run too short or not settled for its window, or run
-    at a step too coarse for the period that it shows, is run once more.
+    set the time step with max_step_ps, and a run at a step too coarse for the period that it
+    shows is run once more; without period the step is max_step_ps. A run too short or not
+    settled for its window is run once more, longer and at the step its last period asks for.
     """
     folder = Path(folder)
     raw = folder / "dco_code.raw"
@@ -293,8 +294,10 @@ def run_code(ctx, band, fine, folder, settle_ns, measure_ns, wire_scale=None, mi
             print(f"dco: band {band} fine {fine}, {error}; running {stop_ns:.2f} ns at "
                   f"{step * 1e12:.3g} ps steps", flush=True)
             continue
+        # Without an expected period the bench holds its own step, as the loop bench must
+        # to match its transistor run, where the period moves with the step
         wanted = code_step_s(1 / frequency, max_step_s, lsb)
-        if attempt or step_ps * 1e-12 <= STEP_TOLERANCE * wanted:
+        if attempt or period is None or step_ps * 1e-12 <= STEP_TOLERANCE * wanted:
             return CodeRun(frequency, power, spread, step_ps * 1e-12, simulated)
         step = wanted
         print(f"dco: band {band} fine {fine}, {step_ps:g} ps steps for a "

@@ -139,8 +139,7 @@ def measure_dco(ctx, workdir):
     # Fit the period on the band and its neighbours at three fine codes
     codes = [(band, fine) for band in (centre - 1, centre, centre + 1) for fine in (16, 48, 80)]
     grid = dco.measure_codes(ctx, codes, workdir, settle_ns=0.3, measure_ns=1.0,
-                             name="dco_grid", max_step_ps=MAX_STEP_PS,
-                             periods=[1 / TARGET_HZ] * len(codes))
+                             name="dco_grid", max_step_ps=MAX_STEP_PS)
     params, residual = behavioural.dco_fit(codes, grid)
 
     # Pick the band whose code for 6.5 GHz sits nearest mid code

@@ -288,6 +288,18 @@ def test_run_code_runs_an_unsettled_fast_code_again_at_its_own_step(tmp_path, mo
     assert " 3p uic" in decks[0] and " 1p uic" in decks[1]
 
 
+def test_run_code_holds_the_bench_step_without_a_period(tmp_path, monkeypatch):
+    print("a settled 140 ps ring at the bench's 3 ps step is read once when no period is given")
+    settled = ring_wave([180e-12] + [140e-12] * 12)
+    decks = fake_spice(monkeypatch, [settled, settled])
+    run = dco.run_code(FakeContext(), 19, 42, tmp_path, 0.0, 1.8, max_step_ps=3.0)
+    assert run.frequency == pytest.approx(1 / 140e-12, rel=1e-6)
+    assert len(decks) == 1 and " 3p uic" in decks[0] and run.step_s == pytest.approx(3e-12)
+    run = dco.run_code(FakeContext(), 19, 42, tmp_path, 0.0, 1.8, max_step_ps=3.0,
+                       period=140e-12)
+    assert len(decks) == 2 and " 2p uic" in decks[1]
+
+
 def test_run_code_fails_a_ring_that_never_settles(tmp_path, monkeypatch):
     print("a ring still drifting after a longer run fails its code")
     drifting = ring_wave([310e-12] + list(400e-12 * (1 + 3e-4 * np.arange(12))))
