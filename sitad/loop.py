@@ -116,7 +116,7 @@ def coarse_spans(known, codes, settle_ns, measure_ns, min_edges):
 
 def measure_dco(ctx, workdir):
     """Find the preset band and fine code for 6.5 GHz and fit the period around them."""
-    options = {"settle_ns": 0.3, "measure_ns": 1.6, "min_edges": 3, "max_step_ps": MAX_STEP_PS}
+    options = {"settle_ns": 0.3, "measure_ns": 1.6, "min_edges": 4, "max_step_ps": MAX_STEP_PS}
     fast = [(band, MID_FINE) for band in (0, 16)]
     slow = [(band, MID_FINE) for band in (32, 48, 63)]
     first = dco.measure_codes(ctx, fast, workdir, name="dco_coarse_fast", **options)
