@@ -7,7 +7,9 @@ second reading of the plan added two cases (R12 and R13). The plan was fixed for
 The first closed loop was then read as a whole, netlists, benches, measurements and logic, and
 its faults were shown by runs of the blocks and the logic (R14 to R27). The logic's routed
 timing and the model's start-up runs added R28 to R30. A review of the model, the logic bench
-and the flow added R31 and R32, the CI's budget and the logic's size.
+and the flow added R31 to R38 and R42, among them the DCO's off-state bias, the loop gain and
+the TDC's balance at doubled wire loads. R39 to R41, the ring's supply, the spur against a
+supply network and the reference synchroniser, are not yet in this table.
 This table keeps each finding with its failing case, its severity, the fix, and the test or run
 that covers it. "Run" means the test or run exists and was run for this table; "to come" means
 the part that covers it is not built yet and is listed in signoff/pending.
@@ -374,6 +376,47 @@ the part that covers it is not built yet and is listed in signoff/pending.
        and the model bench for the behaviour. The 4,500-cell target is missed (row
        logic_cells, in signoff/pending, with four attempts in doc/failures.md)
      - run; cell target open
+   * - R33 bank units float when their switch is off
+     - An off unit's inner net had no DC path, so its level drifted with leakage after every
+       code change. In the transistor run at ss the error grew 86.9, 87.4, 88.9 and 91.7 ps
+       before the first correction where the model had it fall to 79.7 ps, the ring at the
+       preset code ran 0.07 to 0.13% slower than the fit to block runs read in their first
+       2 ns, and model_agreement read 23.6%.
+     - high
+     - Two ideal resistors on each of the 477 inner nets, spread by rscale: Rtop across the
+       unit's capacitor and Rbottom to vss, in the ratio of the capacitor to the inner
+       parasitics (300k and 1.8 Mohm in the coarse unit, 1 and 1.8 Mohm in the fine unit), so
+       the DC level is the one the capacitors give and a 0 V start is already settled. Rtop
+       stands 109 and 15 times above the units' reactance at 6.5 GHz, and the fine unit
+       relaxes in about 0.4 ns after a code change. No device is added. The DCO bench prints
+       the bias current (90, 153 and 265 uA at ss, tt and ff at the 6.5 GHz code), its effect
+       on the band step (+0.14 to +0.40%) and its noise (-124 to -128 dBc/Hz at 1 MHz, 7 to
+       11 fs rms), the last two estimates from circuit values.
+     - the loop bench's model_agreement at every corner (7.78% at ss and 7.94% at tt on the
+       bench before the CI, and the CI's figures in the README); the band records
+       (`make dco-bands`) at every corner and wire scale; short runs flat to 0.002% over
+       12 ns at tt and 0.032% at ss
+     - run
+   * - R34 loop gain follows the wire loads
+     - With doubled wire loads the fine LSB fell by about a fifth at every corner (4.55 to
+       3.65 MHz at tt), the model's bandwidth fell to 2.57 MHz at ff and the hop error rose
+       from 0.051 to 0.118 UI.
+     - high
+     - Kp and Ki scale by the stored band step in fine LSB over 34 as well as by 26/N, the
+       ratio held between 1/2 and 2 and formed one bit a cycle on one adder. After a search
+       the step is OFFSET's measurement, refined after each hop; a fast start takes it from
+       the OFFSET register, which the start-up guide fills from an earlier lock's MEASURED
+       read-back. Register 14 (NORMALISE) turns the scale off for bring-up. A fine LSB held in
+       hertz was rejected, since it would undo both the 26/N cancellation and the tracking
+       of the fine gain against the TDC step over the corners.
+     - tests/rtl/tb_step_gain.sv (stored steps of 34, 42 and 68 LSB give the design gain
+       times 1, 42/34 and 2 within one count after a search and after a fast start, at
+       N = 22, 26 and 28; the clamps; the scale off); tests/rtl/tb_regs.sv (register 14); the
+       model bench's loop_bandwidth read after a search and after a fast start at every
+       corner and N at both wire scales (at wire_scale 2, 3.28 to 3.49 MHz at ff, 3.84 to 4.09
+       at tt and 4.29 to 4.41 at ss); the flow bench (6,906 cells, +58.0 ps setup, +21.9 ps
+       hold, 0 violations)
+     - run
    * - R35 TDC centred at wire_scale 1 only
      - Code 8's centre moved by -7.6, -11.8 and -4.9 ps at tt, ss and ff when the wire loads
        doubled, and under mismatch at ss code 8's far edge read 31.5 ps at seed 6 against 20.
@@ -400,6 +443,22 @@ the part that covers it is not built yet and is listed in signoff/pending.
        specification stands.
      - the model's jitter with and without the dither at every corner, to come
      - open
+   * - R37 two methods measure a DCO code
+     - sitad/model_bench.py had its own run_code, window_frequency and cubic_crossings, with a
+       settling threshold of 1e-4 against 3e-4 in sitad/dco.py and another time-step rule, so
+       the loop bench and the model bench read the same ring two ways, and sitad/jitter.py and
+       sitad/model_bench.py imported each other.
+     - low
+     - One method in sitad/dco.py for the loop, model and crossing benches: two start-up edges
+       skipped, overlapping pairs of periods so the div2 alternation cancels, cubic crossings,
+       neighbouring pairs within 1e-4 of their mean, and one time-step rule (a 70th of the
+       expected period, at most 22 fine LSB of period; without an expected period the bench's
+       own step, as the loop's fit must match its 3 ps transistor run). sitad/jitter.py
+       imports from sitad/dco.py.
+     - tests/test_dco.py (a known tone, factor-2 tones caught, drift refused in both
+       directions, a stopped ring, too few edges and garbled times refused, the step rule);
+       the loop and model benches through it in CI
+     - run
    * - R38 model's TDC without its half-period window
      - A stop within about 7 steps of the reference's falling edge finds the first taps low
        and the rest high, so the word reads 16 minus the code of the stop against the falling

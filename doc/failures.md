@@ -124,7 +124,11 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 **Static phase error read while the integrator settled.** The preset fine code is whole, so up to half an LSB of frequency error is left for the integrator, about 128 cycles at the tracking gains. At lock plus ten cycles the proportional path held that error as 23.8 ps at ss, where an LSB is 7.55 MHz. The boosted gains after a fast start take it up in about 32 cycles.
 
 **DCO slows after a start from 0 V.** Off cells' inner nets leak for tens of ns after a start, and the ring at the preset code slowed by 9.5 MHz (0.15%) over 24 ns at ss and by 2.8 MHz at tt, while the block measurements read each code in its first 2 ns. The model at the tracking gains read 48.7% against the transistor run at ss (18.1% at tt, 6.1% at ff). With the boosted gains after a fast start the figure halved at ss. The three attempts at the model_agreement row, each on the loop bench at tt, ss and ff:
-(1) a 12-edge run at the tracking gains, where the unit test read a halved Kp at only 19.5%, so it could not show a wrong gain; (2) 16 edges from code 14 at the tracking gains, 18.1%, 48.7% and 6.1%; (3) 12 edges from code 13 with the boosted gains after a fast start, 12.2%, 23.5% and 2.9% (10 edges in the CI run: 8.2%, 23.5% and 2.9%). The row stays open at ss. The fix lies in the coarse unit, whose inner net floats when its switch is off and needs a defined off-state bias, with the DCO records run again.
+(1) a 12-edge run at the tracking gains, where the unit test read a halved Kp at only 19.5%, so it could not show a wrong gain; (2) 16 edges from code 14 at the tracking gains, 18.1%, 48.7% and 6.1%; (3) 12 edges from code 13 with the boosted gains after a fast start, 12.2%, 23.5% and 2.9% (10 edges in the CI run: 8.2%, 23.5% and 2.9%). The row stayed open at ss until the bank units got their off-state bias (the next note).
+
+**Bank units floated when their switch was off.** An off unit's inner net had no DC path, so after a start or a code change it leaked towards a level where the ring's swing took it below vss and turned the switch on in reverse each cycle. Short runs at ss put the drift at -0.146% over 20 ns. One resistor from the inner net to the ring node still relaxed by 0.06% over about 10 ns at tt, because the coarse inner net starts near half its swing, and 200k over 3.5 or 0.5 Mohm read 0.09 to 0.10% at ss. A bias to vss lets the switch turn on in reverse, and one to vdd swings the inner net to about 1.0 V. Each unit now holds its inner net with two resistors that divide in the ratio of its capacitors (Rtop across Cunit, Rbottom to vss), so the DC level is the one that the capacitors give and a 0 V start is already settled. The ring is then flat to 0.002% over 12 ns at tt and moves 0.032% at ss, where switch leakage still pulls the inner net below its divided level. model_agreement read 7.78% at ss and 7.94% at tt in the loop bench. The fine unit's 1 Mohm Rtop is only about 5 times its capacitor's reactance near 2 GHz, so the band step rises from 34.7 to 36.3 fine LSB from band 0 to band 63 at ss where it was flat at 34.1. A larger fine Rtop would flatten it but would stretch the fine unit's relaxation past a tenth of a reference cycle, so 1 Mohm stays, since the band step near 6.5 GHz is what the logic stores and scales its gains by.
+
+**The step rule moved the loop's fit.** With one reading method for every bench, the loop's grid codes first ran at a 70th of the period (2.2 ps) against the transistor run's 3 ps. The period moves with the step, so counter_direction_slow read -1.5 and model_agreement 11.5% at tt. Without an expected period the reading now keeps the bench's own step, and tt reads -1 and 7.94%.
 
 **Quadratic trend read a settling loop as a spur.** With the boosted gains the transistor run's fine code moved by 6 LSB a cycle, and the spur, fitted against a quadratic trend, read -39.2, -34.7 and -44.1 dBc at tt, ss and ff. The same estimator read -43 dBc on a synthetic pull-in with no spur at all. The trend now steps the frequency at each reference edge, as the loop does, and the same waveforms (the 12-edge runs at tt, ss and ff) read -77.0, -71.4 and -85.9 dBc.
 
@@ -190,11 +194,17 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **First pair of a mismatch run read out of order.** At wire_scale 2 at ss the mismatch bench stopped at seed 3 on a code out of order in a transient's first pair (6 at -57.76 ps, 5 at -56.53 ps). The first pair of a transient reads high, as the TDC bench had found before. Both benches now lead every batch with a lone start through one shared function. At wire_scale 1 boundary 5 moved about 1 ps later and the worst figures by under 0.05 ps.
 
-**Code 8 at doubled wires under mismatch.** At wire_scale 2 at ss code 8 runs from -31.5 to -8.4 ps at seed 6, so tdc_code8_edge reads 31.5 ps against 20, and code 8's centre sits 7 to 20 ps early at every seed. The replica load centres code 8 at wire_scale 1 only. Not mended.
+**Code 8 at doubled wires under mismatch.** At wire_scale 2 at ss code 8 runs from -31.5 to -8.4 ps at seed 6, so tdc_code8_edge reads 31.5 ps against 20, and code 8's centre sits 7 to 20 ps early at every seed. The replica load centres code 8 at wire_scale 1 only. With the balanced TDC (the next note but one) the mismatch bench at ss reads tdc_code8_edge 16.65 ps, tdc_code8_centre 6.54 ps and DNL 0.327 LSB at wire_scale 2, and 13.55 ps, 3.83 ps and 0.278 LSB at wire_scale 1.
 
-**Loop gain at doubled wire loads.** With every wire load doubled the fine LSB falls by about a fifth at every corner (4.55 to 3.65 MHz at tt, 7.55 to 5.98 at ss, 2.80 to 2.26 at ff), because the wire on each fine unit's inner net cuts the unit's step, and the band step grows from 34 to 42 fine LSB. The logic's reset gains and hop offset are set for wire_scale 1, so at ff the model's bandwidth fell to 2.57 MHz, under the 3 MHz row, and the hop error rose from 0.051 to 0.118 UI (doc/wire_load_report.md). Not mended: the logic could measure the fine LSB and the band step during the band search and set its gains and hop offset from them, or the fine unit could be made insensitive to its inner net's wire.
+**Loop gain at doubled wire loads.** With every wire load doubled the fine LSB falls by about a fifth at every corner (4.55 to 3.65 MHz at tt, 7.55 to 5.98 at ss, 2.80 to 2.26 at ff), because the wire on each fine unit's inner net cuts the unit's step, and the band step grows from 34 to 42 fine LSB. The logic's reset gains and hop offset are set for wire_scale 1, so at ff the model's bandwidth fell to 2.57 MHz, under the 3 MHz row, and the hop error rose from 0.051 to 0.118 UI (doc/wire_load_report.md). Holding the fine LSB in hertz to one value was rejected, because the 26/N scale and the corner tracking of the fine gain against the TDC step rely on the LSB as it is. The logic now scales Kp and Ki by the stored band step over 34 LSB, held between 1/2 and 2; after a search the step comes from OFFSET's measurement, and after a fast start from the OFFSET register, filled from an earlier lock's MEASURED read-back. At wire_scale 2 the model's bandwidth then reads 3.28 to 3.49 MHz at ff, 3.84 to 4.09 at tt and 4.29 to 4.41 at ss, and the ff hop error 0.072 UI (model bench runs of the logic with the scale, before the DCO's off-state bias).
 
-**TDC centre at doubled wire loads.** Code 8's centre moved by -7.7 ps at tt and -4.9 ps at ff with doubled wire loads. Runs at tt with parts of the TDC's wire loads held at 1 split it: the sense-amplifier flops' inner nets alone at 1 gave -4.7 ps, the TDC's top-level nets alone at 1 gave -3.3 ps, and the start buffer and splitter nets alone at 1 gave -9.5 ps. Not mended: the flops' inner nodes and the tap and complement nets want enough device load that wire is a small share of it, with the start and stop sides balanced.
+**TDC centre at doubled wire loads.** Code 8's centre moved by -7.7 ps at tt and -4.9 ps at ff with doubled wire loads. Runs at tt with parts of the TDC's wire loads held at 1 split it: the sense-amplifier flops' inner nets alone at 1 gave -4.7 ps, the TDC's top-level nets alone at 1 gave -3.3 ps, and the start buffer and splitter nets alone at 1 gave -9.5 ps. The six replica stages were a quarter of a line stage wide, so wire weighed four times as much on each replica net as on a tap, and the flops' 2-fin cores left wire about a third of the load on their inner nets. Each replica stage is now a full 8-fin line stage loaded as a tap, and the flop's tail, input pair and cross-coupled pair have 4 fins. With the same 453 devices code 8's centre moves by -1.7, -2.3 and -1.4 ps at tt, ss and ff between the wire scales.
+
+**Stop buffer dummy after the splitter change.** Npdn and Npdp still copied a 1-fin splitter input after the splitter went to 2 fins, and Cr6 had trimmed the difference out at tt only. They now have 2 fins, and Cr6 only sets code 8's centre behind the core's drivers.
+
+**Mismatch bench's first guess after the flop change.** The 4-fin flop samples 0.88 line steps after its clock at wire_scale 1 (1.04 at 2), not 1.1, so the bench's first guesses of each boundary missed and its work rose to 23.1e6 against 16.5e6. With a guess of 0.95 steps it reads 15.1e6.
+
+**Boundaries at the core's spacing.** At tt, pairs 4 ns apart, as the core sees its stops, read both code-8 boundaries 0.8 to 1 ps earlier than the bench's closer pairs, at ten times the work of a TDC measurement. The loop and model benches run two such measurements each and could not carry it, so the bench keeps its spacing and signoff/pending lists the gap. A cheaper way through the idle time (a longer step between pairs) is the likely mend and is not tried.
 
 **Kick linearity set by the kick run's time step.** At wire_scale 1 the kick run at ff read 6.8% at band 41 fine 36 and 10.3% at band 40 fine 49, and with doubled wire loads 14.7% at tt and 13.3% at ff, against 10%. Runs of the kick deck alone split the cause. At 64 points a period (2.4 ps) the larger kicks read 4 to 15% off the smaller ones with no order in kick size (1, 2 and 4 fC) or in step (48 to 96 points), and kicks of no charge still moved edges by up to 21 fs, so the reading measured the time grid, not the ring. At 128 points every corner and wire load read 1.5 to 3%, and 160 points moved that by under 1%. The kick run now uses 128 points a period, with 16 kicks of 2 fC and 4 of 4 fC and a quiet period after every six kicks, so that the drift fit has two clean edges in a row along the run (without them the larger kicks at ff read 5% off) and the model bench stays inside its work budget. The model bench reads isf_linearity 2.0, 1.9 and 2.3% at tt, ss and ff, and 2.1, 2.2 and 2.5% with doubled wire loads.
 
