@@ -237,29 +237,52 @@ async def mode(logic, blocks, run):
     return result
 
 
+GAIN_CYCLES = 32  # a gain write reaches the loop within 24 cycles
+
+
+async def scale_kp(logic, blocks, run, scale, found):
+    """Write Kp scaled on a plant held at the preset codes and wait until the loop uses it.
+    Returns the events that restart the loop fast from the preset codes by a write of N on
+    the step's first edge. The loop then corrects one edge earlier than after a release from
+    reset, so compare such runs with one of kp_scale 1."""
+    def write(driver, status):
+        found["kp"] = driver.rdata()
+        driver.write("KP", max(1, min(255, int(round(found["kp"] * scale)))))
+
+    holder = Plant(blocks, run["temperature"])
+    holder.start(0.0, run["band"], run["fine"], START_M)
+    events = {0: lambda d, s: d.address("KP"), 1: write, 2: lambda d, s: d.idle()}
+    await logic.run(holder, GAIN_CYCLES, events)
+
+    # Set up a fast start from the preset codes
+    writes = [("BAND", run["band"]), ("FINE", run["fine"]), ("CONTROL", 1)]
+    events = {k: (lambda driver, status, name=name, data=data: driver.write(name, data))
+              for k, (name, data) in enumerate(writes)}
+    events[len(writes)] = lambda driver, status: driver.idle()
+    await logic.run(holder, len(writes) + 1, events)
+    return {0: lambda driver, status: driver.write("N", run["n"]),
+            1: lambda driver, status: driver.idle()}
+
+
 async def step(logic, blocks, run):
     """Phase-step response from a preset code in TRACK, as the transistor loop run starts.
 
     Reset is released before edge 0 with fast start tied on; the divided edge sits
     run['step_s'] from reference edge 0. With kp_scale the proportional gain register is
-    read and written back scaled before the sequencer leaves reset.
+    read and written back scaled, and the loop restarts fast once the gain is in use.
     """
     temperature = run["temperature"]
-    plant = Plant(blocks, temperature, noise=_noise(run))
-    plant.start(run["step_s"], run["band"], run["fine"], START_M)
-    await logic.reset(RESET_CYCLES, fast_start=1, band=run["band"], fine=run["fine"])
-    logic.release()
-    events = {}
-    found = {}
-    scale = run.get("kp_scale")
-    if scale is not None:
-        def write(driver, status):
-            found["kp"] = driver.rdata()
-            driver.write("KP", max(1, min(255, int(round(found["kp"] * scale)))))
-
-        events = {0: lambda d, s: d.address("KP"), 1: write, 2: lambda d, s: d.idle()}
     if run["n"] != RESET_N:
         raise ValueError("the step run starts at the reset value of N")
+    await logic.reset(RESET_CYCLES, fast_start=1, band=run["band"], fine=run["fine"])
+    logic.release()
+    found = {}
+    events = {}
+    scale = run.get("kp_scale")
+    if scale is not None:
+        events = await scale_kp(logic, blocks, run, scale, found)
+    plant = Plant(blocks, temperature, noise=_noise(run))
+    plant.start(run["step_s"], run["band"], run["fine"], START_M)
     statuses = await logic.run(plant, run["cycles"], events)
     return {"errors_s": plant.errors[:run["cycles"]], "states": states_of(statuses),
             "fine": [(s >> FINE_SHIFT) & 127 for s in statuses], "kp_read": found.get("kp"),

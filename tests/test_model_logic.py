@@ -37,7 +37,7 @@ def step_responses(tmp_path_factory):
     data, start = measured()
     responses, residual = agreement.responses(data, start, STEP, loop.TRANSISTOR_EDGES,
                                               tmp_path_factory.mktemp("steps"),
-                                              kp_scales=(None, 2.0, 0.5))
+                                              kp_scales=(None, 2.0, 0.5, 1.0))
     assert residual < 1e3
     return responses
 
@@ -53,10 +53,12 @@ def test_step_response_settles_toward_zero(step_responses):
 
 @pytest.mark.parametrize("index,scale", [(1, 2.0), (2, 0.5)])
 def test_proportional_gain_moves_the_agreement_figure(step_responses, index, scale):
-    error = figures.model_error_pct(step_responses[index], step_responses[0])
-    print(f"Kp times {scale}: {error:.1f}% against the nominal model")
+    # A gain write restarts the loop, so the scaled runs are read against Kp written back as is
+    nominal = step_responses[3]
+    error = figures.model_error_pct(step_responses[index], nominal)
+    print(f"Kp times {scale}: {error:.1f}% against the model with Kp written back as read")
     assert error > 20
-    assert figures.model_error_pct(step_responses[0], step_responses[0]) == 0.0
+    assert figures.model_error_pct(nominal, nominal) == 0.0
 
 
 def test_agreement_refuses_a_small_step_and_garbled_blocks(tmp_path):

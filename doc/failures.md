@@ -190,6 +190,8 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **False lock in the TDC's half-period window.** With the window in the plant, the word reads 16 minus the code of the stop against the falling edge for a stop within about 7 steps of that edge, and 0 at the window's centre, an unstable point. A logic bench fast start at ss with the divided edge on that centre raised lock at cycle 35 with the divided edge 1,997 ps from the rising edge, because the ss preset code is only 31 ppm off frequency and the phase stayed in the window for the 32 good cycles. Lock fell at 0.384 us and rose at the right phase at 1.576 us. The lock count and the tracking error read the TDC word alone. The sequencer now also reads the integer phase from the counter. Beyond one count from lock it steers at full scale in the phase's direction and holds the integrator during the boost, counts no cycle towards lock and every cycle towards its loss, and keeps the rail acquisition from handing over to the TDC. The nine window cases (4 steps before, on and 4 steps after the centre at each corner's record) lock at the right phase in 109 to 135 cycles at tt, 77 to 78 at ss and 403 to 421 at ff, and the model bench's rows did not move.
 
+**A gain write in the model's step run.** With the gain scale a write of Kp reaches the loop within 24 cycles, so the step run that checks that the agreement figure sees a doubled or halved Kp wrote its register on the first edge and read 0.0% for both. The run now writes Kp on a plant held at the preset codes, waits 32 cycles and restarts fast by a write of N on the step's first edge. That restart corrects one edge earlier than a release from reset, so the scaled runs are read against one with Kp written back as read: 68.0% for Kp times 2 and 38.8% for Kp times 0.5.
+
 **Hop error with a stored offset 3 LSB off.** In logic bench ramps at ss and N = 28 whose first drift hop crosses the carry of band 7 to 8, the stored offset was forced off at the start. The hop reached 0.32 UI at -3 LSB and 0.29 UI at +3 LSB, against 0.25 UI, and 0.19 to 0.20 UI at 2 LSB; lock held in every ramp. Each LSB of offset error adds about 0.09 UI at ss and N = 28 even with the boosted gains, so the hop tolerates about 2.5 LSB. The 2 LSB budget (the carry's 1 LSB and 1 LSB of measurement) holds, and the 3 LSB ramps stay in the bench as listed misses. Not mended: a higher post-hop gain would need the loop's stability checked again.
 
 **First pair of a mismatch run read out of order.** At wire_scale 2 at ss the mismatch bench stopped at seed 3 on a code out of order in a transient's first pair (6 at -57.76 ps, 5 at -56.53 ps). The first pair of a transient reads high, as the TDC bench had found before. Both benches now lead every batch with a lone start through one shared function. At wire_scale 1 boundary 5 moved about 1 ps later and the worst figures by under 0.05 ps.
