@@ -358,9 +358,15 @@ module sitad_seq #(
         steady       = (error_size <= REFINE_ERROR) && (fine_plain != 7'd0) && (fine_plain != FINE_TOP);
 
         // Count cycles on the rail of band 0 or 63
+        // A cycle off the rail takes one back instead of clearing the count, because a target
+        // beyond the rail slips cycles and the proportional kicks lift the code off it.
         rail_count_n = 7'd0;
-        if (on_rail && (state_q == ACQUIRE || state_q == OFFSET || state_q == TRACK))
-            rail_count_n = (rail_count == RAIL_FAIL) ? rail_count : rail_count + 7'd1;
+        if (state_q == ACQUIRE || state_q == OFFSET || state_q == TRACK) begin
+            if (on_rail)
+                rail_count_n = (rail_count == RAIL_FAIL) ? rail_count : rail_count + 7'd1;
+            else
+                rail_count_n = (rail_count == 7'd0) ? rail_count : rail_count - 7'd1;
+        end
 
         // Watch for a stalled DCO or divider
         // A still toggle bit alone also reads a DCO near twice the target,
