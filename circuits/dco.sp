@@ -15,8 +15,8 @@
 * on osc) read:
 *
 *   wire_scale  band 0 fine 0, ss  band 63 fine 96, ff  band step     worst step  overlap
-*   1           8.52 GHz           4.81 GHz             34.1 to 34.4  0.18 LSB    64%
-*   2           7.89 GHz           4.81 GHz             42.0 to 42.1  0.28 LSB    56%
+*   1           8.54 GHz           4.85 GHz             35.6 to 35.9  0.88 LSB    62%
+*   2           7.91 GHz           4.85 GHz             44.1 to 44.2  1.08 LSB    53%
 *
 * The band step is each corner's mean in fine LSB over tt, ss and ff, and the worst step is the
 * largest distance of one step from its corner's mean. A bare ring of these inverters runs at
@@ -28,7 +28,7 @@
 * Each coarse cell is the coarse unit repeated 1, 2, 4 or 8 times, every copy with its own inner
 * net and wire load, so that every carry moves the frequency by one unit step whatever the wire
 * loads. The fixed 0.15 fF on a fine unit's inner net is comparable with the unit, so doubling
-* the wire loads shrinks the fine LSB and the band step grows from 34 to 42 fine LSB. The fine
+* the wire loads shrinks the fine LSB and the band step grows from 36 to 44 fine LSB. The fine
 * unit is sized to hold it under 48, half the bank.
 *
 * Switch width
@@ -65,6 +65,9 @@
 * and the band step in fine LSB rises across the bands, from 34.7 at band 0 to 36.3 at band 63
 * at ss (band record of 2026-12-22, wire_scale 1), where it was flat at 34.1 with the inner
 * nets floating.
+* A larger fine resistor would flatten it but stretch the fine unit's relaxation past a tenth
+* of a reference cycle. The logic measures the band step at its own band and scales its gains
+* by it, so the rise shows only as the worst step in the table above.
 
 * Coarse LSB unit
 .subckt dco_unit node ctl vss
@@ -105,7 +108,7 @@ Xu8 node ctl vss dco_unit
 
 * Fine unit
 .subckt dco_fine node ctl vss
-Cunit node inner {376a*cscale} $ a 34th of a band step, a 42nd with the wire loads doubled
+Cunit node inner {376a*cscale} $ a 36th of a band step, a 44th with the wire loads doubled
 Nsw inner ctl vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,sigma_vt/sqrt(3),1)} asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ three fins keep the step lost on fast edges small
 Cinner inner vss {cwire*cscale*wire_scale} $ wire load
 Rtop node inner {1meg*rscale} $ with Rbottom, holds the inner net while off (see Off-state bias)
