@@ -164,19 +164,24 @@ def decision_time(time, values, vdd, begin, end, margin=0.2):
     return max(found) if found else None
 
 
+def _known_times(times, what):
+    """The finite times of a list with None for words that did not change."""
+    known = []
+    for value in times:
+        if value is None:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value):
+            raise TdcError(f"{what} {value!r} is not a finite number")
+        known.append(float(value))
+    if not known:
+        raise TdcError(f"no word changed, so no {what} was read")
+    return known
+
+
 def latest_settle(settles):
     """Latest word settling time of a list with None for words that did not change."""
-    known = []
-    for settle in settles:
-        if settle is None:
-            continue
-        if isinstance(settle, bool) or not isinstance(settle, (int, float, np.floating)) \
-                or not math.isfinite(settle):
-            raise TdcError(f"settling time {settle!r} is not a finite number")
-        known.append(float(settle))
-    if not known:
-        raise TdcError("no word changed, so no settling time was read")
-    return max(known)
+    return max(_known_times(settles, "settling time"))
 
 
 def first_change(time, values, vdd, begin, end, margin=0.2):
@@ -206,17 +211,7 @@ def first_change(time, values, vdd, begin, end, margin=0.2):
 
 def earliest_change(changes):
     """Earliest word change of a list with None for words that did not change."""
-    known = []
-    for change in changes:
-        if change is None:
-            continue
-        if isinstance(change, bool) or not isinstance(change, (int, float, np.floating)) \
-                or not math.isfinite(change):
-            raise TdcError(f"change time {change!r} is not a finite number")
-        known.append(float(change))
-    if not known:
-        raise TdcError("no word changed, so no earliest change was read")
-    return min(known)
+    return min(_known_times(changes, "change time"))
 
 
 def _checked_bits(bits):

@@ -45,9 +45,11 @@ behind the rows are these:
   curve whose residual it prints), and the TDC and divider at both temperature ends. It then
   runs the edge-by-edge model in model/ with the logic in rtl/ built by Verilator under
   cocotb: lock from reset over N and eight starting phases, a 0 to 105 to 0 °C ramp in 1 ms at
-  every N, the jitter transfer at every N, and the static phase error past the boost at the
-  tracking gains. It prints when the TDC word has settled after the start edge, for the logic's
-  500 ps input budget. It also makes the jitter estimate (sitad/jitter.py):
+  every N, the jitter transfer at every N after a search and again after a fast start from
+  the search's read-back (the loop gains scale with the stored band step), and the static
+  phase error past the boost at the tracking gains. It prints when the TDC word first changes
+  and when it has settled after the start edge, with stops up to eight steps early, for the
+  logic's input timing. It also makes the jitter estimate (sitad/jitter.py):
   the impulse sensitivity of the schematic ring from charge kicks in one transient, the device
   noise from .noise with the ring held at twelve points of its cycle, the loop's shaping, and
   a run of the model with seeded DCO noise of the same spectra.
@@ -57,6 +59,9 @@ behind the rows are these:
   ramps) and the Icarus reset test, and prints the failed checks and the unknown output bits.
   It also sweeps the target across one band at N = 22 on the ff record, and runs heating ramps
   at ss and N = 28 across a carry with the stored hop offset forced off by 1 to 3 LSB.
+  Fast starts with the divided edge 4 steps before, on and 4 steps after the centre of the
+  TDC's half-period window, where the word reads an in-range error half a period from lock,
+  run on each corner's record.
   The records are the model bench's block figures at tt, ss and ff (`make cases`), each with a
   digest of circuits/ that the bench and a unit test hold to the circuits.
 - The **tdc_mismatch bench** (sitad/tdc_mismatch.py) runs the TDC with its real drivers at
