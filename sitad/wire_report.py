@@ -93,6 +93,18 @@ def limit_text(row):
     return ", ".join(parts)
 
 
+def stated_limits(found):
+    """The limits that a report's text states, by key, or None if one is not a number."""
+    limits = {}
+    for key, part in zip(("min", "max"), found.groups()):
+        if part:
+            try:
+                limits[key] = float(part.split()[-1])
+            except ValueError:
+                return None
+    return limits
+
+
 def source_of(row):
     """The closing parenthesis of a row's description, which says model or schematic."""
     found = re.search(r"\(([^()]*)\)\s*$", row.get("about", ""))
@@ -221,7 +233,8 @@ def judged(row, run, corners=()):
 
     # Check the report's limits and worst figure against the row and values.csv
     stated = LIMIT_TEXT.search(item["text"])
-    if stated is None or ", ".join(part for part in stated.groups() if part) != limit_text(row):
+    if stated is None or stated_limits(stated) != {key: float(row[key]) for key in ("min", "max")
+                                                   if key in row}:
         raise ReportError(f"row {name} in {run['path']} states other limits than "
                           f"'{limit_text(row)}': {item['text']}")
     if not values:

@@ -162,6 +162,21 @@ def test_other_limits_in_a_report_fail(tmp_path):
         written(tmp_path, first=folder)
 
 
+@pytest.mark.parametrize("stated,accepted", [("(at least 3.0, at most 5e0)", True),
+                                              ("(at least 3, at most 5.01)", False),
+                                              ("(at least 3, at most five)", False)])
+def test_limits_compare_as_numbers(tmp_path, stated, accepted):
+    print(f"a report stating {stated} against the configuration's 3 to 5")
+    folder = copied(tmp_path, FIRST, "first")
+    path = folder / "report.json"
+    path.write_text(path.read_text().replace("(at least 3, at most 5)", stated))
+    if accepted:
+        assert "loop_bandwidth" in written(tmp_path, first=folder)
+    else:
+        with pytest.raises(wr.ReportError, match="other limits"):
+            written(tmp_path, first=folder)
+
+
 def test_a_judged_row_without_a_figure_fails(tmp_path):
     folder = copied(tmp_path, FIRST, "first")
     path = folder / "report.json"

@@ -82,7 +82,8 @@ Runs:
   same day, with the same code in every bench and the same work counts, took 78.5
   minutes and 7,940 s on the same two cores with the host busier. See the table of counts and
   CPU below the results.
-- **bands**: `make dco-bands`, 2026-12-21, every band at fine 0 and every eighth band at
+- **bands**: `make dco-bands` (each corner and wire scale as its own run), 2026-12-22, on the
+  biased bank units, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
 - **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt) on 7e01993, 2026-12-22, the logic
@@ -90,9 +91,9 @@ Runs:
   fast Liberty corners with a 5% derate, 1,539 s of CPU. CI runs the same bench.
 - **crossings**: `make crossings`, 2026-12-22, every block's shortest bench at the four
   crossings of the corner ranges (doc/runs/crossings.txt), 2,502 s of CPU.
-- **wire**: the wire_scale 2 run of `make wire-report` (its signoff command, on 4df30ac,
-  2026-12-22), every row again with every wire load doubled, set beside the CI run of fdd9d82 by
-  `make wire-doc` (doc/wire_load_report.md).
+- **wire**: the wire_scale 2 run of `make wire-report` (its signoff command, on 7075470,
+  2026-12-22, on four cores beside the CI), every row again with every wire load doubled, set
+  beside the CI run by `make wire-doc` (doc/wire_load_report.md).
 - **direction**: the loop bench's DCO fit and divider run alone (`measure_dco` and
   `measure_divider` in sitad/loop.py) on the code of b569b29 at tt, ss and ff, 2026-12-22,
   and at tt the divider run and the two-run direction check of f0b2d2b beside it for the CPU
@@ -219,12 +220,13 @@ left out after the clock tree) is caught after the tree, before routing, at -127
 slack at the slow corner in 164 s of CPU (a patched copy, 2026-12-22).
 
 With every wire load doubled (doc/wire_load_report.md) the fine LSB falls by about a fifth at
-every corner, which lowers the model's bandwidth at ff to 2.57 MHz, under the 3 MHz row, and
-raises the hop error to 0.15 UI at ss. Code 8's centre of the TDC moves by -5 to -8 ps, the
-static phase error at ss reaches 19.25 ps of 20, and the transistor run at ss, which then starts
-in code 14, reaches e = +7 and reads unlocked. The kick linearity of the jitter estimate reads
-14.7% at tt and 13.3% at ff against 10%, and under mismatch at ss code 8's far edge reaches
-31.5 ps from zero skew against 20. signoff/pending lists each of these.
+every corner, and the band step in fine LSB grows by as much. The logic scales Kp and Ki by the
+band step that it stores at OFFSET (or finds in the OFFSET register after a fast start), so the
+model's bandwidth stays at 3.20 to 4.37 MHz over the corners and N, and every row of the
+specification is met at both wire scales. The TDC's start and stop sides carry their wire alike,
+so code 8's centre moves by under 2.3 ps between the wire scales, and the transistor run at ss
+starts as it does at wire_scale 1. The jitter estimate at ss reads 4.25 ps, over the 4 ps
+stretch goal, and the model bench's work at ss passes CI's budget; signoff/pending lists both.
 
 The planted slips were caught in the same run: fault_circuit_model
 (tests/faults/dco_mt_ninth_unit.patch, a ninth unit in every thermometer cell of the DCO) by

@@ -95,8 +95,8 @@ figures below are the block and model figures behind them. Runs: **CI** is the l
 run of `.ci/run`, on a clean clone of d87a073 on two cores on 2026-12-22 (every bench at each
 of its corners), whose signoff run ended SIGNOFF OPEN; its printed rows were compared with the
 README's results table, and the figures below come from the CI of 7e01993 the same day, whose
-work counts were the same to the last digit; **bands** is `make dco-bands` on 2026-12-21;
-**flow** is `make flow` on 2026-12-22; **wire** is `make wire-report` on 2026-12-21.
+work counts were the same to the last digit; **bands** is `make dco-bands` on 2026-12-22;
+**flow** is `make flow` on 2026-12-22; **wire** is `make wire-report` on 2026-12-22.
 Nothing below includes mismatch, except the TDC under mismatch.
 
 ### DCO (schematic)
@@ -105,17 +105,20 @@ Nothing below includes mismatch, except the TDC under mismatch.
 |---|---|---|---|---|
 | Band 0 at fine 0 (GHz), wire_scale 1 | 12.38 | 8.51 | 16.88 | CI (model bench) |
 | Band 63 at fine 96 (GHz), wire_scale 1 | 3.08 | 1.90 | 4.81 | CI (model bench) |
-| Band 0 at fine 0 (GHz), wire_scale 2 | 11.60 | 7.89 | 15.99 | bands |
+| Band 0 at fine 0 (GHz), wire_scale 2 | 11.63 | 7.91 | 16.03 | bands |
 | Band step, mean (fine LSB), wire_scale 1 | 34.33 | 34.22 | 34.51 | CI (model bench) |
-| Band step, mean (fine LSB), wire_scale 2 | 42.04 | 42.01 | 42.12 | bands |
+| Band step, mean (fine LSB), wire_scale 2 | 44.05 | 44.17 | 44.24 | bands |
 | Band step, worst deviation from the mean (fine LSB), carries measured directly | 0.042 | 0.046 | 0.034 | CI (model bench) |
-| Band step, worst deviation (fine LSB), every band, wire_scale 1 and 2 | 0.27 | 0.25 | 0.28 | bands |
+| Band step, worst deviation (fine LSB), every band, wire_scale 1 and 2 | 0.82 | 1.08 | 0.87 | bands |
 | Worst overlap of adjacent bands (% of the fine range), wire_scale 1 | 64.2 | 64.3 | 64.0 | CI (model bench) |
-| Worst overlap of adjacent bands (% of the fine range), wire_scale 2 | 55.9 | 56.0 | 55.8 | bands |
+| Worst overlap of adjacent bands (% of the fine range), wire_scale 2 | 53.3 | 52.9 | 53.1 | bands |
 | Band and fine code for 6.5 GHz | 19, 34 | 5, 34 | 41, 33 | CI (loop bench) |
 | Fine LSB near 6.5 GHz (MHz) | 4.55 | 7.55 | 2.80 | CI (loop bench) |
 | Fit residual of the period curve (MHz) | 0.16 | 0.30 | 0.20 | CI (model bench) |
 | DCO power at 6.5 GHz (mW) | 2.99 | 1.80 | 4.75 | CI (transistor run) |
+| Bank-unit bias resistors' current at the 6.5 GHz code (uA) | 152.8 | 89.9 | 279.5 | bands |
+| Bias resistors' effect on the band step at 6.5 GHz (%, estimate from circuit values) | +0.23 | +0.14 | +0.40 | bands |
+| Bias resistors' phase noise at 1 MHz (dBc/Hz) and jitter from 4 to 100 MHz (fs rms), estimate from their thermal noise | -126.5, 8.0 | -123.6, 11.2 | -128.1, 6.7 | bands |
 
 ### TDC, divider and loop (schematic, settling run and transistor run)
 
@@ -301,14 +304,16 @@ routed and extracted block of that run with OpenSTA.
 ### Doubled wire loads (wire)
 
 With every local wire load doubled, the fine LSB falls by about a fifth at every corner and the
-band step grows from 34 to 42 fine LSB, still inside half the fine bank. The model's bandwidth at
-ff then falls to 2.57 MHz, under the 3 MHz row (3.06 MHz at tt), the hop error rises to 0.148 UI
-of 0.25 at ss, and the jitter estimate at ss to 4.43 ps. Code 8's centre of the TDC moves by
--7.7 ps at tt and -4.9 ps at ff, and the static phase error at ss reaches 19.25 ps of 20. Under
-mismatch at ss code 8's far edge reaches 31.5 ps from zero skew at seed 6, against 20 ps, and the
-TDC word settles 262 ps after the start edge, inside its 500 ps budget. doc/wire_load_report.md
-gives every row at both wire scales (the wire_scale 2 run of 2026-12-22 on the retimed logic),
-and signoff/pending lists the rows that fail at wire_scale 2.
+band step grows from 36 to 44 fine LSB, still inside half the fine bank. The logic scales its
+loop gains by the band step that it stores, so the model's bandwidth stays at 3.20 to 3.41 MHz
+at ff, 3.78 to 3.92 MHz at tt and 4.22 to 4.37 MHz at ss, and the hop error reaches 0.085 UI at
+ss. Code 8's centre of the TDC moves by under 2.3 ps at every corner, the static phase error at
+ss is 8.9 ps, and under mismatch at ss code 8's far edge reads 16.7 ps from zero skew against
+20 ps. The jitter estimate at ss reads 4.25 ps, inside the 5 ps row and over the 4 ps stretch
+goal. Every row of the specification is met at both wire scales. doc/wire_load_report.md gives
+each row beside the CI run (the wire_scale 2 run of 2026-12-22 on 7075470), and signoff/pending
+lists the stretch goal and the model bench's work count, which at wire_scale 2 passes the CI's
+budget.
 
 ## Plots
 

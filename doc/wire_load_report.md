@@ -9,10 +9,10 @@ Both runs simulate the schematic with no mismatch, apart from the rows under fix
 
 | wire_scale | Command | Commit | Report written | Verdict |
 |---|---|---|---|---|
-| 1 | `.ci/run` | fdd9d82 | 2026-12-22 02:02 UTC | SIGNOFF OPEN |
-| 2 | `SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j 4 --out build/wire/scale2` | 4df30ac | 2026-12-22 00:14 UTC | SIGNOFF FAIL |
+| 1 | `.ci/run` | 7075470 | 2026-12-22 23:19 UTC | SIGNOFF OPEN |
+| 2 | `SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j 4 --out build/wire/scale2` | 7075470 | 2026-12-22 22:59 UTC | SIGNOFF FAIL |
 
-The two runs are on different commits. These files of the benches and the design differ between them: `model/logic_cases.py`, `signoff/sitad.toml`, `sitad/logic_bench.py`. A row whose bench changed can move by that change as well as by the wire load.
+Both runs use the same benches and design files.
 
 The figures are read from each run's report and values table. Signoff judges every row in both runs, and the status columns give its judgement. Margin is the distance of a figure inside its nearer limit, in the row's unit, and is negative outside. Where a row holds several values at one corner (the four values of N), the one with the least margin is shown. Margin lost is the share of the wire_scale 1 margin that the doubled wire load takes. The source of each row, model or schematic, is the one its description gives.
 
@@ -22,53 +22,53 @@ Signoff gives a row no value (error) when its bench fails at any corner. Such a 
 
 | Row | Source | Corner | Limit | Figure, 1 | Margin, 1 | Figure, 2 | Margin, 2 | Margin lost | Signoff, 1 | Signoff, 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | schematic | tt | at most 5.5 GHz | 3.081 | 2.419 | 3.081 | 2.419 | 0% | pass | pass |
-| range_low | schematic | ss | at most 5.5 GHz | 1.9 | 3.6 | 1.9 | 3.6 | 0% | pass | pass |
-| range_low | schematic | ff | at most 5.5 GHz | 4.805 | 0.6947 | 4.804 | 0.6958 | 0% | pass | pass |
-| range_high | schematic | tt | at least 7 GHz | 12.38 | 5.384 | 11.6 | 4.597 | 15% | pass | pass |
-| range_high | schematic | ss | at least 7 GHz | 8.512 | 1.512 | 7.887 | 0.8866 | 41% | pass | pass |
-| range_high | schematic | ff | at least 7 GHz | 16.88 | 9.882 | 15.99 | 8.991 | 9% | pass | pass |
-| band_overlap | schematic | tt | at least 25 % | 64.21 | 39.21 | 55.83 | 30.83 | 21% | pass | pass |
-| band_overlap | schematic | ss | at least 25 % | 64.35 | 39.35 | 55.83 | 30.83 | 22% | pass | pass |
-| band_overlap | schematic | ff | at least 25 % | 64.04 | 39.04 | 55.71 | 30.71 | 21% | pass | pass |
+| range_low | schematic | tt | at most 5.5 GHz | 3.113 | 2.387 | 3.112 | 2.388 | 0% | pass | pass |
+| range_low | schematic | ss | at most 5.5 GHz | 1.922 | 3.578 | 1.922 | 3.578 | 0% | pass | pass |
+| range_low | schematic | ff | at most 5.5 GHz | 4.854 | 0.646 | 4.853 | 0.6472 | 0% | pass | pass |
+| range_high | schematic | tt | at least 7 GHz | 12.41 | 5.411 | 11.62 | 4.624 | 15% | pass | pass |
+| range_high | schematic | ss | at least 7 GHz | 8.533 | 1.533 | 7.907 | 0.9067 | 41% | pass | pass |
+| range_high | schematic | ff | at least 7 GHz | 16.92 | 9.919 | 16.03 | 9.029 | 9% | pass | pass |
+| band_overlap | schematic | tt | at least 25 % | 63.41 | 38.41 | 54.62 | 29.62 | 23% | pass | pass |
+| band_overlap | schematic | ss | at least 25 % | 63.51 | 38.51 | 54.57 | 29.57 | 23% | pass | pass |
+| band_overlap | schematic | ff | at least 25 % | 63.14 | 38.14 | 54.37 | 29.37 | 23% | pass | pass |
 | lock_typical | schematic | tt | at least 1 | 1 | 0 | 1 | 0 |  | pass | pass |
-| lock_corners | schematic | tt | at least 1 | 1 | 0 | 1 | 0 |  | pass | fail |
-| lock_corners | schematic | ss | at least 1 | 1 | 0 | 0 | -1 |  | pass | fail |
-| lock_corners | schematic | ff | at least 1 | 1 | 0 | 1 | 0 |  | pass | fail |
-| static_phase_error | schematic | tt | at most 20 ps | 3.566 | 16.43 | 3.571 | 16.43 | 0% | pass | pass |
-| static_phase_error | schematic | ss | at most 20 ps | 6.684 | 13.32 | 19.25 | 0.7484 | 94% | pass | pass |
-| static_phase_error | schematic | ff | at most 20 ps | 2.675 | 17.33 | 7.801 | 12.2 | 30% | pass | pass |
-| reference_spur | schematic | tt | at most -35 dBc | -78.8 | 43.8 | -77.61 | 42.61 | 3% | pass | pass |
-| reference_spur | schematic | ss | at most -35 dBc | -69.23 | 34.23 | -77.29 | 42.29 | -24% | pass | pass |
-| reference_spur | schematic | ff | at most -35 dBc | -80.67 | 45.67 | -81.93 | 46.93 | -3% | pass | pass |
-| power | schematic | tt | at most 30 mW | 3.132 | 26.87 | 3.144 | 26.86 | 0% | pass | pass |
-| model_agreement | model and schematic | tt | at most 20 % | 4.503 | 15.5 | 10.97 | 9.033 | 42% | fail (pending) | fail (pending) |
-| model_agreement | model and schematic | ss | at most 20 % | 23.65 | -3.649 | 24.58 | -4.579 |  | fail (pending) | fail (pending) |
-| model_agreement | model and schematic | ff | at most 20 % | 2.064 | 17.94 | 3.438 | 16.56 | 8% | fail (pending) | fail (pending) |
-| lock_time | model | tt | at most 3 us | 2.156 | 0.844 | 2.512 | 0.488 | 42% | pass | pass |
-| lock_time | model | ss | at most 3 us | 2.072 | 0.928 | 2.392 | 0.608 | 34% | pass | pass |
-| lock_time | model | ff | at most 3 us | 2.26 | 0.74 | 2.688 | 0.312 | 58% | pass | pass |
+| lock_corners | schematic | tt | at least 1 | 1 | 0 | 1 | 0 |  | pass | pass |
+| lock_corners | schematic | ss | at least 1 | 1 | 0 | 1 | 0 |  | pass | pass |
+| lock_corners | schematic | ff | at least 1 | 1 | 0 | 1 | 0 |  | pass | pass |
+| static_phase_error | schematic | tt | at most 20 ps | 3.527 | 16.47 | 3.32 | 16.68 | -1% | pass | pass |
+| static_phase_error | schematic | ss | at most 20 ps | 7.026 | 12.97 | 8.934 | 11.07 | 15% | pass | pass |
+| static_phase_error | schematic | ff | at most 20 ps | 1.404 | 18.6 | 2.895 | 17.1 | 8% | pass | pass |
+| reference_spur | schematic | tt | at most -35 dBc | -81.91 | 46.91 | -84.4 | 49.4 | -5% | pass | pass |
+| reference_spur | schematic | ss | at most -35 dBc | -82.26 | 47.26 | -79.7 | 44.7 | 5% | pass | pass |
+| reference_spur | schematic | ff | at most -35 dBc | -83.28 | 48.28 | -83.24 | 48.24 | 0% | pass | pass |
+| power | schematic | tt | at most 30 mW | 3.194 | 26.81 | 3.205 | 26.8 | 0% | pass | pass |
+| model_agreement | model and schematic | tt | at most 20 % | 8.283 | 11.72 | 4.803 | 15.2 | -30% | pass | pass |
+| model_agreement | model and schematic | ss | at most 20 % | 8.169 | 11.83 | 5.976 | 14.02 | -19% | pass | pass |
+| model_agreement | model and schematic | ff | at most 20 % | 1.87 | 18.13 | 2.048 | 17.95 | 1% | pass | pass |
+| lock_time | model | tt | at most 3 us | 2.184 | 0.816 | 2.356 | 0.644 | 21% | pass | pass |
+| lock_time | model | ss | at most 3 us | 2.064 | 0.936 | 2.332 | 0.668 | 29% | pass | pass |
+| lock_time | model | ff | at most 3 us | 2.28 | 0.72 | 2.596 | 0.404 | 44% | pass | pass |
 | ramp_lock | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | ramp_lock | model | ss | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | ramp_lock | model | ff | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
-| hop_error | model | tt | at most 0.25 UI | 0.05852 | 0.1915 | 0.1017 | 0.1483 | 23% | pass | pass |
-| hop_error | model | ss | at most 0.25 UI | 0.08121 | 0.1688 | 0.1481 | 0.1019 | 40% | pass | pass |
-| hop_error | model | ff | at most 0.25 UI | 0.05127 | 0.1987 | 0.1177 | 0.1323 | 33% | pass | pass |
-| jitter | model | tt | at most 5 ps | 2.824 | 2.176 | 3.032 | 1.968 | 10% | pass | pass |
-| jitter | model | ss | at most 5 ps | 3.96 | 1.04 | 4.431 | 0.5695 | 45% | pass | pass |
-| jitter | model | ff | at most 5 ps | 2.086 | 2.914 | 2.364 | 2.636 | 10% | pass | pass |
-| jitter_stretch | model | tt | at most 4 ps | 2.824 | 1.176 | 3.032 | 0.9681 | 18% | met (stretch) | missed (stretch) |
-| jitter_stretch | model | ss | at most 4 ps | 3.96 | 0.04035 | 4.431 | -0.4305 | 1167% | met (stretch) | missed (stretch) |
-| jitter_stretch | model | ff | at most 4 ps | 2.086 | 1.914 | 2.364 | 1.636 | 15% | met (stretch) | missed (stretch) |
-| peaking_stretch | model | tt | at most 1 dB | 0.6981 | 0.3019 | 0.6792 | 0.3208 | -6% | met (stretch) | met (stretch) |
-| peaking_stretch | model | ss | at most 1 dB | 0.7039 | 0.2961 | 0.6863 | 0.3137 | -6% | met (stretch) | met (stretch) |
-| peaking_stretch | model | ff | at most 1 dB | 0.6682 | 0.3318 | 0.735 | 0.265 | 20% | met (stretch) | met (stretch) |
-| tdc_dnl | schematic | ss | at most 0.5 LSB | 0.4136 | 0.08642 | 0.3889 | 0.1111 | -29% | pass | pass |
+| hop_error | model | tt | at most 0.25 UI | 0.05645 | 0.1936 | 0.05638 | 0.1936 | 0% | pass | pass |
+| hop_error | model | ss | at most 0.25 UI | 0.07119 | 0.1788 | 0.08531 | 0.1647 | 8% | pass | pass |
+| hop_error | model | ff | at most 0.25 UI | 0.05044 | 0.1996 | 0.07259 | 0.1774 | 11% | pass | pass |
+| jitter | model | tt | at most 5 ps | 2.694 | 2.306 | 2.963 | 2.037 | 12% | pass | pass |
+| jitter | model | ss | at most 5 ps | 3.989 | 1.011 | 4.249 | 0.7509 | 26% | pass | pass |
+| jitter | model | ff | at most 5 ps | 2.014 | 2.986 | 2.152 | 2.848 | 5% | pass | pass |
+| jitter_stretch | model | tt | at most 4 ps | 2.694 | 1.306 | 2.963 | 1.037 | 21% | met (stretch) | missed (stretch) |
+| jitter_stretch | model | ss | at most 4 ps | 3.989 | 0.0111 | 4.249 | -0.2491 | 2344% | met (stretch) | missed (stretch) |
+| jitter_stretch | model | ff | at most 4 ps | 2.014 | 1.986 | 2.152 | 1.848 | 7% | met (stretch) | missed (stretch) |
+| peaking_stretch | model | tt | at most 1 dB | 0.686 | 0.314 | 0.7024 | 0.2976 | 5% | met (stretch) | met (stretch) |
+| peaking_stretch | model | ss | at most 1 dB | 0.6801 | 0.3199 | 0.6747 | 0.3253 | -2% | met (stretch) | met (stretch) |
+| peaking_stretch | model | ff | at most 1 dB | 0.6926 | 0.3074 | 0.7063 | 0.2937 | 4% | met (stretch) | met (stretch) |
+| tdc_dnl | schematic | ss | at most 0.5 LSB | 0.2776 | 0.2224 | 0.327 | 0.173 | 22% | pass | pass |
 | logic_bench |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | logic_reset |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
-| logic_setup_slack |  | | at least 0 | not measured | | not measured | | | fail (pending) | fail (pending) |
-| logic_hold_slack |  | | at least 0 | not measured | | not measured | | | fail (pending) | fail (pending) |
-| logic_route |  | | at most 0 | not measured | | not measured | | | fail (pending) | fail (pending) |
+| logic_setup_slack |  | tt | at least 0 | 47.36 | 47.36 | 47.36 | 47.36 | 0% | pass | pass |
+| logic_hold_slack |  | tt | at least 0 | 23.2 | 23.2 | 23.2 | 23.2 | 0% | pass | pass |
+| logic_route |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 
 ## Rows of the project
 
@@ -80,33 +80,52 @@ Signoff gives a row no value (error) when its bench fails at any corner. Such a 
 | counter_direction_fast | schematic | tt | at least 0.75, at most 1.25 | 1 | 0.25 | 1 | 0.25 | 0% | pass | pass |
 | counter_direction_fast | schematic | ss | at least 0.75, at most 1.25 | 1 | 0.25 | 1 | 0.25 | 0% | pass | pass |
 | counter_direction_fast | schematic | ff | at least 0.75, at most 1.25 | 1 | 0.25 | 1 | 0.25 | 0% | pass | pass |
-| hop_inside_fine_bank | schematic | tt | at most 48 LSB | 34.34 | 13.66 | 42.12 | 5.875 | 57% | pass | pass |
-| hop_inside_fine_bank | schematic | ss | at most 48 LSB | 34.13 | 13.87 | 42.31 | 5.692 | 59% | pass | pass |
-| hop_inside_fine_bank | schematic | ff | at most 48 LSB | 34.14 | 13.86 | 42.05 | 5.95 | 57% | pass | pass |
-| band_step_deviation | schematic | tt | at most 1 LSB | 0.04151 | 0.9585 | 0.03933 | 0.9607 | 0% | pass | pass |
-| band_step_deviation | schematic | ss | at most 1 LSB | 0.04558 | 0.9544 | 0.04945 | 0.9505 | 0% | pass | pass |
-| band_step_deviation | schematic | ff | at most 1 LSB | 0.03434 | 0.9657 | 0.03493 | 0.9651 | 0% | pass | pass |
-| band_step_deviation_ff | schematic | ff | at most 1 LSB | 0.03434 | 0.9657 | 0.03493 | 0.9651 | 0% | pass | pass |
-| loop_bandwidth | model | tt | at least 3, at most 5 MHz | 4.066 | 0.9344 | 3.06 | 0.06018 | 94% | pass | fail |
-| loop_bandwidth | model | ss | at least 3, at most 5 MHz | 4.563 | 0.4367 | 3.25 | 0.2504 | 43% | pass | fail |
-| loop_bandwidth | model | ff | at least 3, at most 5 MHz | 3.367 | 0.3669 | 2.572 | -0.4276 | 217% | pass | fail |
-| isf_linearity | schematic, jitter estimate | tt | at most 10 % | 2.458 | 7.542 | 14.74 | -4.736 | 163% | pass | fail |
-| isf_linearity | schematic, jitter estimate | ss | at most 10 % | 2.33 | 7.67 | 3.959 | 6.041 | 21% | pass | fail |
-| isf_linearity | schematic, jitter estimate | ff | at most 10 % | 7.27 | 2.73 | 13.35 | -3.349 | 223% | pass | fail |
-| isf_fit | schematic, jitter estimate | tt | at most 5 % | 0.5212 | 4.479 | 1.25 | 3.75 | 16% | pass | pass |
-| isf_fit | schematic, jitter estimate | ss | at most 5 % | 1.301 | 3.699 | 0.06875 | 4.931 | -33% | pass | pass |
-| isf_fit | schematic, jitter estimate | ff | at most 5 % | 3.29 | 1.71 | 0.9221 | 4.078 | -138% | pass | pass |
+| hop_inside_fine_bank | schematic | tt | at most 48 LSB | 35.26 | 12.74 | 43.66 | 4.344 | 66% | pass | pass |
+| hop_inside_fine_bank | schematic | ss | at most 48 LSB | 34.98 | 13.02 | 43.36 | 4.638 | 64% | pass | pass |
+| hop_inside_fine_bank | schematic | ff | at most 48 LSB | 36.02 | 11.98 | 44.43 | 3.565 | 70% | pass | pass |
+| band_step_deviation | schematic | tt | at most 1 LSB | 0.06061 | 0.9394 | 0.0503 | 0.9497 | -1% | pass | pass |
+| band_step_deviation | schematic | ss | at most 1 LSB | 0.06866 | 0.9313 | 0.07183 | 0.9282 | 0% | pass | pass |
+| band_step_deviation | schematic | ff | at most 1 LSB | 0.05989 | 0.9401 | 0.05376 | 0.9462 | -1% | pass | pass |
+| band_step_deviation_ff | schematic | ff | at most 1 LSB | 0.05989 | 0.9401 | 0.05376 | 0.9462 | -1% | pass | pass |
+| loop_bandwidth | model | tt | at least 3, at most 5 MHz | 4.207 | 0.7933 | 3.776 | 0.7763 | 2% | pass | pass |
+| loop_bandwidth | model | ss | at least 3, at most 5 MHz | 4.534 | 0.4658 | 4.369 | 0.6307 | -35% | pass | pass |
+| loop_bandwidth | model | ff | at least 3, at most 5 MHz | 3.329 | 0.3289 | 3.198 | 0.1978 | 40% | pass | pass |
+| isf_linearity | schematic, jitter estimate | tt | at most 10 % | 2.163 | 7.837 | 2.69 | 7.31 | 7% | pass | pass |
+| isf_linearity | schematic, jitter estimate | ss | at most 10 % | 2.458 | 7.542 | 4.339 | 5.661 | 25% | pass | pass |
+| isf_linearity | schematic, jitter estimate | ff | at most 10 % | 2.313 | 7.687 | 1.863 | 8.137 | -6% | pass | pass |
+| isf_fit | schematic, jitter estimate | tt | at most 5 % | 0.02047 | 4.98 | 0.1238 | 4.876 | 2% | pass | pass |
+| isf_fit | schematic, jitter estimate | ss | at most 5 % | 0.1251 | 4.875 | 0.1467 | 4.853 | 0% | pass | pass |
+| isf_fit | schematic, jitter estimate | ff | at most 5 % | 0.2816 | 4.718 | 0.1049 | 4.895 | -4% | pass | pass |
 | logic_target_sweep | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | logic_forced_offsets | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
-| static_phase_error_tracking | model | tt | at most 20 ps | 2.334 | 17.67 | 11.18 | 8.82 | 50% | pass | pass |
-| static_phase_error_tracking | model | ss | at most 20 ps | 7.221 | 12.78 | 12.94 | 7.063 | 45% | pass | pass |
-| static_phase_error_tracking | model | ff | at most 20 ps | 2.31 | 17.69 | 8.467 | 11.53 | 35% | pass | pass |
-| tdc_word_settle | schematic | tt | at most 500 ps | 179.2 | 320.8 | 223 | 277 | 14% | pass | pass |
-| tdc_word_settle | schematic | ss | at most 500 ps | 241.5 | 258.5 | 262.2 | 237.8 | 8% | pass | pass |
-| tdc_word_settle | schematic | ff | at most 500 ps | 129.4 | 370.6 | 140.7 | 359.3 | 3% | pass | pass |
-| lsb_weight | schematic | tt | at least 0.9964, at most 1.0036 | 0.9995 | 0.003089 | 0.9995 | 0.003108 | -1% | pass | pass |
-| lsb_weight | schematic | ss | at least 0.9964, at most 1.0036 | 0.9998 | 0.003389 | 0.9998 | 0.003412 | -1% | pass | pass |
-| lsb_weight | schematic | ff | at least 0.9964, at most 1.0036 | 0.9991 | 0.002742 | 0.9991 | 0.002701 | 1% | pass | pass |
-| lsb_weight_tt | schematic | tt | at least 0.9964, at most 1.0036 | 0.9995 | 0.003089 | 0.9995 | 0.003108 | -1% | pass | pass |
-| tdc_code8_centre | schematic | ss | at most 20 ps | 7.519 | 12.48 | 19.96 | 0.041 | 100% | pass | pass |
-| tdc_code8_edge | schematic | ss | at most 20 ps | 18.22 | 1.781 | 31.47 | -11.47 | 744% | pass | fail |
+| static_phase_error_tracking | model | tt | at most 20 ps | 2.071 | 17.93 | 4.464 | 15.54 | 13% | pass | pass |
+| static_phase_error_tracking | model | ss | at most 20 ps | 4.317 | 15.68 | 7.746 | 12.25 | 22% | pass | pass |
+| static_phase_error_tracking | model | ff | at most 20 ps | 1.726 | 18.27 | 2.101 | 17.9 | 2% | pass | pass |
+| tdc_word_settle | schematic | tt | at most 500 ps | 168.4 | 331.6 | 176.9 | 323.1 | 3% | pass | pass |
+| tdc_word_settle | schematic | ss | at most 500 ps | 223.9 | 276.1 | 247 | 253 | 8% | pass | pass |
+| tdc_word_settle | schematic | ff | at most 500 ps | 132.4 | 367.6 | 135.2 | 364.8 | 1% | pass | pass |
+| tdc_word_hold | schematic | tt | at least 0 ps | 39.51 | 39.51 | 44.39 | 44.39 | -12% | pass | pass |
+| tdc_word_hold | schematic | ss | at least 0 ps | 49.52 | 49.52 | 57.32 | 57.32 | -16% | pass | pass |
+| tdc_word_hold | schematic | ff | at least 0 ps | 32.66 | 32.66 | 35.43 | 35.43 | -8% | pass | pass |
+| lsb_weight | schematic | tt | at least 0.9964, at most 1.0036 | 0.9994 | 0.002968 | 0.9993 | 0.002947 | 1% | pass | pass |
+| lsb_weight | schematic | ss | at least 0.9964, at most 1.0036 | 0.9998 | 0.003373 | 0.9997 | 0.003323 | 1% | pass | pass |
+| lsb_weight | schematic | ff | at least 0.9964, at most 1.0036 | 0.9989 | 0.002492 | 0.9989 | 0.002486 | 0% | pass | pass |
+| lsb_weight_tt | schematic | tt | at least 0.9964, at most 1.0036 | 0.9994 | 0.002968 | 0.9993 | 0.002947 | 1% | pass | pass |
+| tdc_code8_centre | schematic | ss | at most 20 ps | 3.83 | 16.17 | 6.54 | 13.46 | 17% | pass | pass |
+| tdc_code8_edge | schematic | ss | at most 20 ps | 13.55 | 6.453 | 16.65 | 3.346 | 48% | pass | pass |
+| loop_work | schematic | tt | at most 66.4 | 46.49 | 19.91 | 44.29 | 22.11 | -11% | pass | pass |
+| loop_work | schematic | ss | at most 66.4 | 43.76 | 22.64 | 45.46 | 20.94 | 7% | pass | pass |
+| loop_work | schematic | ff | at most 66.4 | 60.35 | 6.045 | 59.47 | 6.935 | -15% | pass | pass |
+| model_work | schematic | tt | at most 19.8 | 17.9 | 1.901 | 18.08 | 1.717 | 10% | pass | fail |
+| model_work | schematic | ss | at most 19.8 | 17.94 | 1.864 | 21.31 | -1.515 | 181% | pass | fail |
+| model_work | schematic | ff | at most 19.8 | 16.81 | 2.986 | 16.97 | 2.829 | 5% | pass | fail |
+| model_cycles | model | tt | at most 1.7e+06 | 1.657e+06 | 4.335e+04 | 1.658e+06 | 4.232e+04 | 2% | pass | pass |
+| model_cycles | model | ss | at most 1.7e+06 | 1.656e+06 | 4.409e+04 | 1.657e+06 | 4.259e+04 | 3% | pass | pass |
+| model_cycles | model | ff | at most 1.7e+06 | 1.658e+06 | 4.16e+04 | 1.659e+06 | 4.082e+04 | 2% | pass | pass |
+| switch_work | schematic | tt | at most 1.97 | 1.788 | 0.1822 | 1.788 | 0.1822 | 0% | pass | pass |
+| switch_work | schematic | ss | at most 1.97 | 1.788 | 0.1822 | 1.788 | 0.1822 | 0% | pass | pass |
+| switch_work | schematic | ff | at most 1.97 | 1.788 | 0.1822 | 1.788 | 0.1822 | 0% | pass | pass |
+| tdc_mismatch_work | schematic | ss | at most 16.5 | 15.1 | 1.398 | 15.86 | 0.6389 | 54% | pass | pass |
+| logic_cycles | model | tt | at most 712000 | 6.423e+05 | 6.974e+04 | 6.423e+05 | 6.974e+04 | 0% | pass | pass |
+| flow_cells | routed logic | tt | at most 7240 | 6976 | 264 | 6976 | 264 | 0% | pass | pass |
+| logic_cells | routed logic | tt | at most 4500 | 6976 | -2476 | 6976 | -2476 |  | fail (pending) | fail (pending) |
