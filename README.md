@@ -73,15 +73,14 @@ behind the rows are these:
   effective step, and eight LSB steps over one thermometer cell's step for the cells as built.
 
 Runs:
-- **CI**: `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of d87a073,
+- **CI**: `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of 7075470,
   2026-12-22, on two cores of this 8-core machine, as on a small CI machine. Its `make check`
-  passed 814 tests and its `signoff run -j 2 signoff/sitad.toml` ended SIGNOFF OPEN: spec
-  passed 41 of 43 items, the two that failed (model_agreement at ss and logic_cells) are in
-  signoff/pending, and all four planted faults were caught. It took 54.0 minutes of wall time
-  (3,241 s) and 5,531 s of CPU, with the flow and its fault. A clean-clone CI of 7e01993 the
-  same day, with the same code in every bench and the same work counts, took 78.5
-  minutes and 7,940 s on the same two cores with the host busier. See the table of counts and
-  CPU below the results.
+  passed 867 tests with one listed miss (xfail) and its `signoff run -j 2 signoff/sitad.toml`
+  ended SIGNOFF OPEN: spec passed 43 of 44 items, the one that failed (logic_cells) is in
+  signoff/pending, and all four planted faults were caught. It took 47.7 minutes of wall time
+  (2,865 s) and 5,244 s of CPU, with the flow and its fault. The wire_scale 2 run ran on four
+  other cores of the machine at the same time. See the table of counts and CPU below the
+  results.
 - **bands**: `make dco-bands` (each corner and wire scale as its own run), 2026-12-22, on the
   biased bank units, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
@@ -103,56 +102,56 @@ Runs:
   CPU. It ended SIGNOFF FAIL: spec passed 41 of 43 items, and the two that failed are
   model_agreement at ss (23.6%) and logic_cells (6,575 cells), the two rows open in
   signoff/pending, which a release counts as failures. The lock check and all four faults
-  passed. The commits after d87a073 change only the docs and the reason text of a pending
-  row.
+  passed. It was not run again on the design of 7075470.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 5.5 GHz | 3.08 | 1.90 | 4.81 | schematic DCO with its loads (model bench) | met |
-| range_high | at least 7.0 GHz | 12.38 | 8.51 | 16.88 | schematic DCO with its loads (model bench) | met |
-| band_overlap | at least 25% | 64.2 | 64.3 | 64.0 | schematic DCO with its loads (model bench) | met |
+| range_low | at most 5.5 GHz | 3.11 | 1.92 | 4.85 | schematic DCO with its loads (model bench) | met |
+| range_high | at least 7.0 GHz | 12.41 | 8.53 | 16.92 | schematic DCO with its loads (model bench) | met |
+| band_overlap | at least 25% | 63.4 | 63.5 | 63.1 | schematic DCO with its loads (model bench) | met |
 | lock_typical | at least 1 | 1 | | | settling run and transistor run | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | met |
-| static_phase_error | at most 20 ps | 3.68 | 6.69 | 3.48 | settling run, at the boosted gains | met |
-| reference_spur | at most -35 dBc | -78.8 | -69.2 | -85.3 | schematic, transistor run | met |
-| power | at most 30 mW (tt) | 3.13 | | | schematic, transistor run | met |
-| model_agreement | at most 20% | 4.5 | 23.6 | 2.2 | model against the transistor run | missed at ss, pending |
-| lock_time | at most 3 us | 2.16 | 2.07 | 2.26 | model | met |
+| static_phase_error | at most 20 ps | 3.53 | 7.03 | 1.40 | settling run, at the boosted gains | met |
+| reference_spur | at most -35 dBc | -81.9 | -82.3 | -83.3 | schematic, transistor run | met |
+| power | at most 30 mW (tt) | 3.19 |  |  | schematic, transistor run | met |
+| model_agreement | at most 20% | 8.3 | 8.2 | 1.9 | model against the transistor run | met |
+| lock_time | at most 3 us | 2.18 | 2.06 | 2.28 | model | met |
 | ramp_lock | at most 0 drops | 0 | 0 | 0 | model | met |
-| hop_error | at most 0.25 UI | 0.059 | 0.081 | 0.051 | model | met |
-| jitter | at most 5 ps | 2.82 | 3.96 | 2.09 | estimate from simulated sensitivities and BSIM-CMG default device noise, model | met |
-| jitter_stretch | at most 4 ps (stretch) | 2.82 | 3.96 | 2.09 | estimate, as above | met |
-| peaking_stretch | at most 1 dB (stretch) | 0.70 | 0.70 | 0.67 | model, worst over N | met |
-| tdc_dnl | at most 0.5 LSB (ss) | | 0.414 | | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
+| hop_error | at most 0.25 UI | 0.056 | 0.071 | 0.050 | model | met |
+| jitter | at most 5 ps | 2.69 | 3.99 | 2.01 | estimate from simulated sensitivities and BSIM-CMG default device noise, model | met |
+| jitter_stretch | at most 4 ps (stretch) | 2.69 | 3.99 | 2.01 | estimate, as above | met |
+| peaking_stretch | at most 1 dB (stretch) | 0.69 | 0.68 | 0.69 | model, worst over N | met |
+| tdc_dnl | at most 0.5 LSB (ss) |  | 0.278 |  | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
 | logic_bench | 0 failures | 0 | | | logic bench, model on the recorded blocks of tt, ss and ff | met |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test of the logic bench | met |
-| logic_setup_slack | at least 0 ps | +47.8 | | | routed and extracted logic, worst of the slow and fast Liberty corners (flow bench) | met |
-| logic_hold_slack | at least 0 ps | +22.3 | | | routed and extracted logic, as above (flow bench) | met |
+| logic_setup_slack | at least 0 ps | +47.4 |  |  | routed and extracted logic, worst of the slow and fast Liberty corners (flow bench) | met |
+| logic_hold_slack | at least 0 ps | +23.2 |  |  | routed and extracted logic, as above (flow bench) | met |
 | logic_route | 0 violations | 0 | | | detailed router and its checker (flow bench) | met |
 | counter_direction_slow (project) | -1.25 to -0.75 | -1 | -1 | -1 | schematic divider driven by the DCO, logic's count module | met |
 | counter_direction_fast (project) | 0.75 to 1.25 | +1 | +1 | +1 | schematic divider driven by the DCO, logic's count module | met |
-| hop_inside_fine_bank (project) | at most 48 LSB | 34.34 | 34.13 | 34.14 | schematic DCO around the preset band (loop bench) | met |
-| band_step_deviation (project) | at most 1 LSB | 0.042 | 0.046 | 0.034 | schematic DCO, carries measured directly (model bench) | met |
-| band_step_deviation_ff (project) | at most 1 LSB (ff) | | | 0.034 | as above, the planted slip's row | met |
-| loop_bandwidth (project) | 3 to 5 MHz | 4.02 to 4.07 | 4.37 to 4.56 | 3.37 to 3.42 | model, N = 22 to 28 | met |
-| lsb_weight (project) | 0.9964 to 1.0036 | 0.99949 | 0.99979 | 0.99914 | schematic coarse cells on the DCO's ring inverters (switch bench) | met |
-| lsb_weight_tt (project) | 0.9964 to 1.0036 (tt) | 0.99949 | | | as above, the planted slip's row | met |
-| tdc_code8_centre (project) | at most 20 ps (ss) | | 7.52 | | schematic TDC, eight mismatch seeds (tdc_mismatch bench) | met |
-| tdc_code8_edge (project) | at most 20 ps (ss) | | 18.22 | | as above, code 8's far edge | met |
-| tdc_word_settle (project) | at most 500 ps | 179.2 | 241.5 | 129.4 | schematic TDC at 0 and 105 °C (model bench), the SDC's budget | met |
-| static_phase_error_tracking (project) | at most 20 ps | 2.33 | 7.22 | 2.31 | model past the boost, on the corner's TDC code edges | met |
+| hop_inside_fine_bank (project) | at most 48 LSB | 35.26 | 34.98 | 36.02 | schematic DCO around the preset band (loop bench) | met |
+| band_step_deviation (project) | at most 1 LSB | 0.061 | 0.069 | 0.060 | schematic DCO, carries measured directly (model bench) | met |
+| band_step_deviation_ff (project) | at most 1 LSB (ff) |  |  | 0.060 | as above, the planted slip's row | met |
+| loop_bandwidth (project) | 3 to 5 MHz | 4.03 to 4.21 | 4.39 to 4.53 | 3.33 to 3.50 | model, N = 22 to 28 | met |
+| lsb_weight (project) | 0.9964 to 1.0036 | 0.99937 | 0.99977 | 0.99889 | schematic coarse cells on the DCO's ring inverters (switch bench) | met |
+| lsb_weight_tt (project) | 0.9964 to 1.0036 (tt) | 0.99937 |  |  | as above, the planted slip's row | met |
+| tdc_code8_centre (project) | at most 20 ps (ss) |  | 3.83 |  | schematic TDC, eight mismatch seeds (tdc_mismatch bench) | met |
+| tdc_code8_edge (project) | at most 20 ps (ss) |  | 13.55 |  | as above, code 8's far edge | met |
+| tdc_word_settle (project) | at most 500 ps | 168.4 | 223.9 | 132.4 | schematic TDC at 0 and 105 °C (model bench), the SDC's budget | met |
+| tdc_word_hold (project) | at least 0 ps | 39.5 | 49.5 | 32.7 | schematic TDC at 0 and 105 °C with stops up to eight steps early (model bench), the SDC's minimum input delay | met |
+| static_phase_error_tracking (project) | at most 20 ps | 2.07 | 4.32 | 1.73 | model past the boost, on the corner's TDC code edges | met |
 | logic_target_sweep (project) | 0 failures | 0 | | | logic bench, 32 targets across one band at N = 22, ff record | met |
 | logic_forced_offsets (project) | 0 failures | 0 | | | logic bench, ramps at ss and N = 28 with the offset up to 2 LSB off | met |
-| isf_linearity (project) | at most 10% | 2.5 | 2.3 | 7.3 | schematic DCO, kicks of two sizes (jitter estimate) | met |
-| isf_fit (project) | at most 5% | 0.52 | 1.30 | 3.29 | schematic DCO, kicked edges against the settled period | met |
-| logic_cells (project) | at most 4,500 cells | 6,575 | | | routed logic, the design review's target (flow bench) | missed, pending |
-| loop_work (project) | at most 48.0 | 42.87 | 43.64 | 43.39 | time points times devices, 1e6 (loop bench) | met |
-| model_work (project) | at most 17.5 | 15.79 | 15.86 | 14.66 | time points times devices, 1e6 (model bench) | met |
-| model_cycles (project) | at most 1,700,000 | 1,539,630 | 1,539,050 | 1,540,340 | reference cycles (model bench) | met |
+| isf_linearity (project) | at most 10% | 2.2 | 2.5 | 2.3 | schematic DCO, kicks of two sizes (jitter estimate) | met |
+| isf_fit (project) | at most 5% | 0.02 | 0.13 | 0.28 | schematic DCO, kicked edges against the settled period | met |
+| logic_cells (project) | at most 4,500 cells | 6,976 |  |  | routed logic, the design review's target (flow bench) | missed, pending |
+| loop_work (project) | at most 66.4 | 46.49 | 43.76 | 60.35 | time points times devices, 1e6 (loop bench) | met |
+| model_work (project) | at most 19.8 | 17.90 | 17.94 | 16.81 | time points times devices, 1e6 (model bench) | met |
+| model_cycles (project) | at most 1,700,000 | 1,656,650 | 1,655,910 | 1,658,400 | reference cycles (model bench) | met |
 | switch_work (project) | at most 1.97 | 1.788 | 1.788 | 1.788 | time points times devices, 1e6 (switch bench) | met |
-| tdc_mismatch_work (project) | at most 16.5 (ss) | | 14.97 | | time points times devices, 1e6 (tdc_mismatch bench) | met |
-| logic_cycles (project) | at most 712,000 | 646,897 | | | reference cycles (logic bench) | met |
-| flow_cells (project) | at most 7,240 cells | 6,575 | | | routed cells (flow bench) | met |
+| tdc_mismatch_work (project) | at most 16.5 (ss) |  | 15.10 |  | time points times devices, 1e6 (tdc_mismatch bench) | met |
+| logic_cycles (project) | at most 712,000 | 642,260 |  |  | reference cycles (logic bench) | met |
+| flow_cells (project) | at most 7,240 cells | 6,976 |  |  | routed cells (flow bench) | met |
 
 The settling run ends at cycle 39, inside the 64 cycles of acquisition gains that follow its
 fast start, so its static phase error is read at the boosted gains. The model bench reads it
@@ -161,40 +160,30 @@ past the boost at the tracking gains, on the TDC's code edges measured at the co
 would cost about 600 s of CPU a corner more.
 
 Every unmet or unbuilt row stands in signoff/pending with its reason. The model agreement is
-met at tt and ff and missed at ss, where the DCO at the preset code slows by 0.15% over the
-first 24 ns after a start from 0 V while the block runs read each code in its first 2 ns.
-doc/failures.md records the three attempts.
+met at every corner since the bank units hold their inner nets while off (design review R33);
+doc/failures.md records the earlier attempts.
 
-In the same CI run on two cores each bench printed its work and its CPU:
+In the same CI run on two cores each bench printed its work:
 
-| Bench | Corner | ngspice runs | Time points | Points x devices (1e6) | Cycles or cells | CPU (s) |
-|---|---|---|---|---|---|---|
-| loop | tt | 21 | 64,508 | 42.87 | | 899 |
-| loop | ss | 21 | 66,214 | 43.64 | | 829 |
-| loop | ff | 21 | 64,983 | 43.39 | | 927 |
-| model | tt | 39 | 29,797 | 15.79 | 1,539,630 cycles | 305 |
-| model | ss | 36 | 29,937 | 15.86 | 1,539,050 cycles | 323 |
-| model | ff | 36 | 27,561 | 14.66 | 1,540,340 cycles | 313 |
-| switch | tt, ss, ff | 24 each | 150,206 each | 1.788 each | | 22, 24, 18 |
-| tdc_mismatch | ss | 42 | 30,735 | 14.97 | | 345 |
-| logic | none | | | | 646,897 cycles | 45 |
-| flow | none | | | | 6,575 cells | 903 |
-| fault_circuit_model (model) | ff | | | 15.08 | 1,540,350 cycles | 292 |
-| fault_circuit (switch) | tt | | | 1.862 | | 18 |
-| fault_logic (logic) | none | | | | 65,218 cycles | 17 |
-| fault_layout (flow to the tree) | none | | | | 6,570 cells | 105 |
+| Bench | Corner | Time points | Points x devices (1e6) | Cycles or cells |
+|---|---|---|---|---|
+| loop | tt | 71,693 | 46.49 | |
+| loop | ss | 66,493 | 43.76 | |
+| loop | ff | 100,531 | 60.36 | |
+| model | tt | 33,997 | 17.90 | 1,656,650 cycles |
+| model | ss | 34,098 | 17.94 | 1,655,910 cycles |
+| model | ff | 31,870 | 16.81 | 1,658,400 cycles |
+| switch | tt, ss, ff | 150,206 each | 1.788 each | |
+| tdc_mismatch | ss | 31,011 | 15.10 | |
+| logic | none | | | 642,260 cycles |
+| flow | none | | | 6,976 cells |
 
-The benches' CPU adds to 5,386 s, and `make check` with the Python environment and the logic's
-co-simulation library makes up the rest of the 5,531 s. The loop bench's CPU went to the
-transistor run (345 to 425 s a corner), the settling run at its 6 ps time-step limit (208 to
-280 s), the divider run with the direction check (135 to 164 s), the DCO fit (63 to 102 s) and
-the TDC (22 to 25 s). signoff started the flow bench, which runs on one thread, after the
-analog benches, so it ran alone for about 14 of its 16 minutes while the second core waited
-for the faults. The CI of 7e01993 earlier the same day ran the same counts in 7,940 s of CPU
-(loop 1,202 to 1,240 s a corner, flow 1,431 s), which is why no row judges the seconds. The 100-minute limit on two cores is about 9,000 s of
-CPU as counted on eight; the count budgets are the two runs' counts, which are the same, with
-10% headroom, so a run that fills every budget would take about 59 minutes at this run's rate
-and about 86 minutes at the rate of 7e01993's run.
+The run's CPU per bench was not collected; the whole run took 5,244 s of CPU, against 5,531 s
+for the CI of d87a073 with smaller counts, which shows again how far the host moves the
+seconds. The loop bench at ff grew most: its settling run stops at "timestep too small" with
+the 6 ps limit and runs again at 3 ps, since the TDC's flops have 4 fins. The loop and model
+budgets were set again from the benches' counts with 10% headroom (signoff/sitad.toml); a run
+that fills every budget would take about 53 minutes at this run's rate.
 
 The seconds move with the host: the same benches took 7,819 s and 10,020 s of CPU in two
 clean-clone runs on eight cores a day apart, and one fixed DCO deck took 6.4 s alone at midday

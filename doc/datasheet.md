@@ -91,26 +91,26 @@ access details and a plot of each sequence, are in doc/startup.md.
 ## Performance
 
 The rows of the specification, with their status, are in the README's results table. The
-figures below are the block and model figures behind them. Runs: **CI** is the last sign-off
-run of `.ci/run`, on a clean clone of d87a073 on two cores on 2026-12-22 (every bench at each
-of its corners), whose signoff run ended SIGNOFF OPEN; its printed rows were compared with the
-README's results table, and the figures below come from the CI of 7e01993 the same day, whose
-work counts were the same to the last digit; **bands** is `make dco-bands` on 2026-12-22;
-**flow** is `make flow` on 2026-12-22; **wire** is `make wire-report` on 2026-12-22.
+figures below are the block and model figures behind them. Runs: **CI 7075470** is the
+two-core clean-clone run of `.ci/run` on 7075470 (2026-12-22), on the biased DCO units, the
+balanced TDC and the logic with the gain scale, whose signoff run ended SIGNOFF OPEN; **CI** is
+the CI of 7e01993 the same day, on the earlier DCO, TDC and logic, and a row marked CI alone
+was not read again from the later run; **bands** is `make dco-bands` on 2026-12-22; **flow** is
+`make flow` on 2026-12-22; **wire** is `make wire-report` on 2026-12-22.
 Nothing below includes mismatch, except the TDC under mismatch.
 
 ### DCO (schematic)
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Band 0 at fine 0 (GHz), wire_scale 1 | 12.38 | 8.51 | 16.88 | CI (model bench) |
-| Band 63 at fine 96 (GHz), wire_scale 1 | 3.08 | 1.90 | 4.81 | CI (model bench) |
+| Band 0 at fine 0 (GHz), wire_scale 1 | 12.41 | 8.53 | 16.92 | CI 7075470 (model bench) |
+| Band 63 at fine 96 (GHz), wire_scale 1 | 3.11 | 1.92 | 4.85 | CI 7075470 (model bench) |
 | Band 0 at fine 0 (GHz), wire_scale 2 | 11.63 | 7.91 | 16.03 | bands |
-| Band step, mean (fine LSB), wire_scale 1 | 34.33 | 34.22 | 34.51 | CI (model bench) |
+| Band step, mean (fine LSB), wire_scale 1 | 35.61 | 35.57 | 35.86 | bands |
 | Band step, mean (fine LSB), wire_scale 2 | 44.05 | 44.17 | 44.24 | bands |
-| Band step, worst deviation from the mean (fine LSB), carries measured directly | 0.042 | 0.046 | 0.034 | CI (model bench) |
+| Band step, worst deviation from the mean (fine LSB), carries measured directly | 0.061 | 0.069 | 0.060 | CI 7075470 (model bench) |
 | Band step, worst deviation (fine LSB), every band, wire_scale 1 and 2 | 0.82 | 1.08 | 0.87 | bands |
-| Worst overlap of adjacent bands (% of the fine range), wire_scale 1 | 64.2 | 64.3 | 64.0 | CI (model bench) |
+| Worst overlap of adjacent bands (% of the fine range), wire_scale 1 | 63.4 | 63.5 | 63.1 | CI 7075470 (model bench) |
 | Worst overlap of adjacent bands (% of the fine range), wire_scale 2 | 53.3 | 52.9 | 53.1 | bands |
 | Band and fine code for 6.5 GHz | 19, 34 | 5, 34 | 41, 33 | CI (loop bench) |
 | Fine LSB near 6.5 GHz (MHz) | 4.55 | 7.55 | 2.80 | CI (loop bench) |
@@ -130,16 +130,17 @@ Nothing below includes mismatch, except the TDC under mismatch.
 | Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
 | Count excess read by the logic, DCO at the preset code, mean of two reference periods at M = 12 and at M = 14 | +1, -1 | +1, -1 | +1, -1 | direction |
 | Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
-| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.68 | 6.69 | 3.48 | CI |
-| Static phase error magnitude past the boost, at the tracking gains (model on the corner's TDC code edges, ps) | 2.33 | 7.22 | 2.31 | CI (model bench) |
-| TDC word settled after the start edge, latest over the TDC runs (ps, budget 500) | 179.2 | 241.5 | 129.4 | CI (model bench) |
+| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.53 | 7.03 | 1.40 | CI 7075470 |
+| Static phase error magnitude past the boost, at the tracking gains (model on the corner's TDC code edges, ps) | 2.07 | 4.32 | 1.73 | CI 7075470 (model bench) |
+| TDC word settled after the start edge, latest over the TDC runs (ps, budget 500) | 168.4 | 223.9 | 132.4 | CI 7075470 (model bench) |
+| TDC word's first change after the start edge, earliest over the TDC runs with stops up to eight steps early (ps, at least 0) | 39.5 | 49.5 | 32.7 | CI 7075470 (model bench) |
 | Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 86.9 (5.27) | 41.1 (5.26) | CI |
-| Reference spur at 6.5 GHz (transistor run, dBc) | -78.8 | -69.2 | -85.3 | CI |
+| Reference spur at 6.5 GHz (transistor run, dBc) | -81.9 | -82.3 | -83.3 | CI 7075470 |
 | Power at 6.5 GHz, all blocks (transistor run, mW) | 3.132 | 1.934 | 4.911 | CI |
 | of which divider (mW) | 0.020 | 0.019 | 0.022 | CI |
 | of which TDC (mW) | 0.031 | 0.030 | 0.034 | CI |
 | of which reference and output buffers (mW) | 0.091 | 0.080 | 0.104 | CI |
-| Model against the transistor run, worst cycle (% of the step) | 4.5 | 23.6 | 2.1 | CI |
+| Model against the transistor run, worst cycle (% of the step) | 8.3 | 8.2 | 1.9 | CI 7075470 |
 
 ### Model
 
