@@ -89,7 +89,8 @@ Runs:
   through the kit's stock OpenROAD flow and timed after routing and extraction at the slow and
   fast Liberty corners with a 5% derate, 1,539 s of CPU. CI runs the same bench.
 - **crossings**: `make crossings`, 2026-12-22, every block's shortest bench at the four
-  crossings of the corner ranges (doc/runs/crossings.txt), 2,502 s of CPU.
+  crossings of the corner ranges (doc/runs/crossings.txt) on the biased DCO units and the
+  balanced TDC, 1,108 s of CPU.
 - **wire**: the wire_scale 2 run of `make wire-report` (its signoff command, on 7075470,
   2026-12-22, on four cores beside the CI), every row again with every wire load doubled, set
   beside the CI run by `make wire-doc` (doc/wire_load_report.md).

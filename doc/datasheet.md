@@ -267,12 +267,14 @@ Each block's shortest bench was run once outside CI at the four crossings of the
 (`make crossings`, doc/runs/crossings.txt, schematic, no mismatch): ss at 0 °C, ff at 105 °C
 and 0.665 V, ss devices with capacitors -10% and resistors -15%, and ff devices with
 capacitors +10% and resistors +15%. Every block met its row or design target at every
-crossing. Band 0 at fine 0 reaches 8.98 GHz or more and band 63 at fine 96 stays at 4.02 GHz or
-less, the band step at the code for 6.5 GHz lies between 34.07 and 34.42 fine LSB, the TDC step
-between 8.79 and 15.20 ps with no bubble and code 8's centre within 0.53 ps of zero skew, and
+crossing. Band 0 at fine 0 reaches 9.01 GHz or more and band 63 at fine 96 stays at 4.05 GHz or
+less, the band step at the code for 6.5 GHz lies between 34.84 and 35.88 fine LSB, the TDC step
+between 8.81 and 15.23 ps with no bubble and code 8's centre within 1.34 ps of zero skew, and
 the divider divides and counts at 7.7 GHz. The output buffer's edges reach 24.2 ps at ss with
-fast passives, against a 25 ps target. The IP holds no resistor, so the resistor spread moves
-no figure. The run of 2026-12-22 took 2,502 s of CPU.
+fast passives, against a 25 ps target. The only resistors of the IP are the DCO's bank-unit
+bias resistors, which follow rscale, so the crossings with -15% and +15% resistors cover their
+spread. The run of 2026-12-22 on the biased DCO units and the balanced TDC took 1,108 s of
+CPU.
 
 ### Routed logic (flow, routed and extracted)
 
