@@ -392,10 +392,11 @@ the part that covers it is not built yet and is listed in signoff/pending.
        the bias current (90, 153 and 265 uA at ss, tt and ff at the 6.5 GHz code), its effect
        on the band step (+0.14 to +0.40%) and its noise (-124 to -128 dBc/Hz at 1 MHz, 7 to
        11 fs rms), the last two estimates from circuit values.
-     - the loop bench's model_agreement at every corner (7.78% at ss and 7.94% at tt on the
-       bench before the CI, and the CI's figures in the README); the band records
-       (`make dco-bands`) at every corner and wire scale; short runs flat to 0.002% over
-       12 ns at tt and 0.032% at ss
+     - the loop bench's model_agreement at every corner: 8.3, 8.2 and 1.9% at tt, ss and ff
+       in the two-core clean-clone CI of 7075470, and 4.8, 6.0 and 2.0% in its wire_scale 2
+       run (doc/wire_load_report.md); the band records (`make dco-bands`) at every corner and
+       wire scale; the crossings, which spread the resistors by -15 and +15%; short runs flat
+       to 0.002% over 12 ns at tt and 0.032% at ss
      - run
    * - R34 loop gain follows the wire loads
      - With doubled wire loads the fine LSB fell by about a fifth at every corner (4.55 to
@@ -413,9 +414,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        times 1, 42/34 and 2 within one count after a search and after a fast start, at
        N = 22, 26 and 28; the clamps; the scale off); tests/rtl/tb_regs.sv (register 14); the
        model bench's loop_bandwidth read after a search and after a fast start at every
-       corner and N at both wire scales (at wire_scale 2, 3.28 to 3.49 MHz at ff, 3.84 to 4.09
-       at tt and 4.29 to 4.41 at ss); the flow bench (6,906 cells, +58.0 ps setup, +21.9 ps
-       hold, 0 violations)
+       corner and N at both wire scales (3.33 to 4.53 MHz in the CI of 7075470, 3.20 to
+       4.37 MHz in its wire_scale 2 run, doc/wire_load_report.md); the flow bench in the same
+       CI (6,976 cells with the logic of R38, +47.4 ps setup, +23.2 ps hold, 0 violations)
      - run
    * - R35 TDC centred at wire_scale 1 only
      - Code 8's centre moved by -7.6, -11.8 and -4.9 ps at tt, ss and ff when the wire loads
@@ -431,7 +432,8 @@ the part that covers it is not built yet and is listed in signoff/pending.
      - code 8's centre read with the TDC measurement at both wire scales: moves of -1.66,
        -2.25 and -1.35 ps at tt, ss and ff; the tdc_mismatch bench at ss at both wire scales
        (tdc_code8_edge 13.55 and 16.65 ps, tdc_code8_centre 3.83 and 6.54 ps, DNL 0.278 and
-       0.327 LSB); doc/wire_load_report.md
+       0.327 LSB); doc/wire_load_report.md; the transistor run at ss starts in code 13 at
+       both wire scales and locks
      - run
    * - R36 jitter set by the TDC's middle code
      - The model with no DCO noise gives 2.22, 3.44 and 1.70 ps at tt, ss and ff against a DCO
