@@ -127,20 +127,21 @@ The TDC reads no more than eight steps either way (about 88 ps at tt), so a divi
 starts farther from the reference edge is pulled in at the clipped error. While the boosted loop
 reads full scale the integrator is held, so it does not wind up during the pull-in, and the
 phase settles without an overshoot once it enters the TDC's range. The hold ends with the boost.
-With the preset at the code nearest 6.5 GHz (band 19, fine 34 at tt) the lock time depends on
+With the preset at the code nearest 6.5 GHz (band 19, fine 41 at tt) the lock time depends on
 where the divided edge lies at the release, as a fraction of the 4 ns divided period:
 
 | Start phase | 0 | 0.125 | 0.25 | 0.375 | 0.5 | 0.625 | 0.75 | 0.875 |
 |---|---|---|---|---|---|---|---|---|
-| Lock time at tt, N = 26 (us) | 0.152 | 0.220 | 0.288 | 0.356 | 0.532 | 0.356 | 0.284 | 0.208 |
-| Peak phase error with lock high (ps) | 6.6 | 7.1 | 7.9 | 17.6 | 7.9 | 7.3 | 5.5 | 5.9 |
+| Lock time at tt, N = 26 (us) | 0.152 | 0.220 | 0.292 | 0.360 | 0.564 | 0.364 | 0.288 | 0.212 |
+| Peak phase error with lock high (ps) | 6.4 | 6.6 | 6.9 | 18.0 | 11.2 | 7.2 | 6.8 | 6.8 |
 
-Runs: `make model-run SEQUENCE=fast-start N=26 CORNER=tt PHASE=p HOLD=1us`. At phase 0 the lock
-time was 0.152 us at ss and 0.156 us at ff, and at phase 0.5 it was 0.312 us at ss and 1.560 us
-at ff. Every start phase locks well inside the specification's 3 us in the model. The model
-does not give the TDC word of a divided edge just after the reference's falling edge, where
-the real line reads an in-range error (signoff/pending), so the far phases rest on the model
-alone.
+Runs: `make model-run SEQUENCE=fast-start N=26 CORNER=tt PHASE=p HOLD=1us` on the block
+records of the biased DCO units and the balanced TDC (2026-12-22). At phase 0 the lock time was
+0.152 us at ss and 0.156 us at ff, and at phase 0.5 it was 0.308 us at ss and 1.672 us at ff.
+Every start phase locks well inside the specification's 3 us in the model. Near phase 0.5 the
+divided edge lies in the TDC's half-period window, where the word reads an in-range error of
+the wrong sense; the logic then steers by the integer phase from the counter and counts no
+cycle towards lock until the edge is within one count of the reference.
 
 ## Calibration failure
 
