@@ -33,15 +33,15 @@ earlier is lost. The model presents its write of N just after that third edge.
 ## What the logic does in each state
 
 The state can be read in bits 2 to 0 of the control register. The durations below were
-measured in `make sequence-power-up` (N = 26 at tt), where lock rose 2.06 us after the release.
+measured in `make sequence-power-up` (N = 26 at tt), where lock rose 1.96 us after the release.
 
 | Code | State | What the logic does | Cycles | Time from release (us) |
 |---|---|---|---|---|
 | 0 | START | Holds the reset codes for 16 cycles and waits until the counter is seen to run | 19 | 0 to 0.08 |
 | 1 | SEARCH | Finds the band by six successive-approximation steps on the count (settle 4 cycles, then 16 or 32), compares the last band with the one above over 64 cycles each and keeps the closer, then divides its last count by the band step for a starting fine code | 294 | 0.08 to 1.26 |
-| 2 | ACQUIRE | Runs the PI filter at the acquisition gains (four times Kp, sixteen times Ki), first on the integer phase from the counter and then on the TDC, and averages the applied fine code over 32 unsaturated cycles | 104 | 1.26 to 1.67 |
-| 3 | OFFSET | Hops one band towards mid code with the nominal offset and measures the real offset from the mean code before and after | 65 | 1.67 to 1.93 |
-| 4 | TRACK | Runs the PI filter at the tracking gains, raises lock after 32 consecutive cycles with an error of at most the lock window, hops a band when the fine code passes 84 or 12 | 32 to lock | 1.93 to 2.06, then on |
+| 2 | ACQUIRE | Runs the PI filter at the acquisition gains (four times Kp, sixteen times Ki), first on the integer phase from the counter and then on the TDC, and averages the applied fine code over 32 unsaturated cycles | 78 | 1.26 to 1.57 |
+| 3 | OFFSET | Hops one band towards mid code with the nominal offset and measures the real offset from the mean code before and after | 65 | 1.57 to 1.83 |
+| 4 | TRACK | Runs the PI filter at the tracking gains, raises lock after 32 consecutive cycles with an error of at most the lock window, hops a band when the fine code passes 84 or 12 | 32 to lock | 1.83 to 1.96, then on |
 | 5 | FAIL | Holds the codes and stops the loop, with cal_fail high and lock low | until a write of N or reset | |
 
 SEARCH always takes 294 cycles and OFFSET 65. ACQUIRE first steers the integer phase until it
@@ -49,18 +49,19 @@ has stayed within one ck2 period for four cycles, and then averages on the TDC f
 and at most 127 cycles, so it sets most of the spread in lock time. The table below gives the
 lock time from the release, and the cycles spent in ACQUIRE, for one starting phase (the divided
 edge on the reference edge at the reset codes) at three values of N. The model bench's lock_time
-row takes the worst of eight starting phases at every N instead, and read 2.16, 2.04 and 2.26 us
-at tt, ss and ff in the last CI run.
+row takes the worst of eight starting phases at every N instead, and read 2.18, 2.06 and 2.28 us
+at tt, ss and ff in the CI of 7075470.
 
 | N | tt (us) | ss (us) | ff (us) | ACQUIRE cycles, tt / ss / ff |
 |---|---|---|---|---|
-| 22 | 1.944 | 1.984 | 2.172 | 74 / 84 / 131 |
-| 26 | 2.060 | 1.996 | 2.116 | 104 / 88 / 118 |
-| 28 | 2.064 | 1.956 | 2.208 | 104 / 77 / 140 |
+| 22 | 1.972 | 1.980 | 2.016 | 81 / 83 / 92 |
+| 26 | 1.956 | 1.932 | 2.256 | 78 / 72 / 153 |
+| 28 | 1.980 | 1.920 | 1.940 | 83 / 68 / 73 |
 
 Runs: `make model-run SEQUENCE=lock N=n CORNER=c HOLD=1us`. The lock sequence settles for 1 us
-after lock rises and then holds for HOLD, and over those 2 us the peak phase error was 6.8 ps at
-tt, 9.3 ps at ss and 4.4 ps at ff (N = 26).
+after lock rises and then holds for HOLD, and over those 2 us the peak phase error was 6.9 ps at
+tt, 9.7 ps at ss and 6.1 ps at ff (N = 26), on the block records of the biased DCO units and the
+balanced TDC (2026-12-22).
 
 ![Power-up at tt, N = 26](plots/startup_power_up.png)
 
