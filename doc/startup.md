@@ -68,7 +68,7 @@ balanced TDC (2026-12-22).
 Once locked, the loop follows temperature by itself. A run such as
 `make model-run N=24 CORNER=ss RAMP=0:105:200us` locks at 0 °C and then heats to 105 °C in
 200 us. In that run the loop hopped down two bands, lock never fell, and the worst error after
-a hop was 0.071 UI.
+a hop was 0.070 UI (on the block records of the biased DCO units, 2026-12-22).
 
 ## Changing N
 
@@ -91,7 +91,7 @@ search, so the clock must not be used until lock rises again.
 
 | Write | tt (us) | ss (us) | ff (us) |
 |---|---|---|---|
-| N = 26 to 22, from the edge that took the write to lock | 1.976 | 1.940 | 1.952 |
+| N = 26 to 22, from the edge that took the write to lock | 2.144 | 1.956 | 2.228 |
 
 Runs: `make sequence-change-n` at tt, and `make model-run SEQUENCE=change-n N=26 CORNER=c HOLD=1us`
 at ss and ff.
@@ -162,9 +162,9 @@ moved the DCO.
 `make sequence-cal-fail` shifts the tt band curves so that N = 22 needs band 63 and fine 136,
 40 LSB beyond the slow end of the bank. The search ended in FAIL 1.236 us after the release
 (288 cycles, at the end of the final comparison), and a write of N = 28 brought lock back
-2.152 us after the write. The same run at ss and ff failed at the same cycle and relocked in
-2.100 and 2.256 us. At the other end, with N = 28 needing band 0 and fine -40 and a write of
-N = 22 afterwards, the logic failed at the same cycle and relocked in 2.000, 1.920 and 2.064 us
+2.000 us after the write. The same run at ss and ff failed at the same cycle and relocked in
+2.048 and 2.148 us. At the other end, with N = 28 needing band 0 and fine -40 and a write of
+N = 22 afterwards, the logic failed at the same cycle and relocked in 1.980 us
 at tt, ss and ff (`make model-run SEQUENCE=cal-fail N=28 CORNER=c HOLD=1us`).
 
 ![Calibration failure at tt and the write of N that leaves it](plots/startup_cal_fail.png)
