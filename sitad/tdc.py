@@ -819,7 +819,7 @@ def measure(ctx, workdir, **options):
                                extend_step=EXTEND_STEP_PS, extend_count=EXTEND_COUNT)
 
     # Run stops eight and seven steps early, where the word changes soonest after the start.
-    # After the lead's code 16 the first one turns every output over, the second raises q0.
+    # After the leading pair's code 16 the first one turns every output over, the second raises q0.
     early = [result["offset_ps"] + steps * lead["step_ps"] for steps in EARLY_STEPS]
     _, early_codes = evaluate(early)
     print(f"tdc: early stops {np.round(early, 2).tolist()} read codes {early_codes}", flush=True)
