@@ -206,7 +206,7 @@ def check_draws(by_seed, sigma_vt):
 # Boundary search
 
 def predictions(lead, first=FIRST_CODE, last=LAST_CODE):
-    """Boundary skews expected from a lead's flop input crossings and flop clock delay."""
+    """Boundary skews expected from a leading pair's flop input crossings and flop clock delay."""
     step = lead["step_ps"]
     return {k: lead["input_ps"][k - 1] - lead["clock_ps"] - APERTURE_STEPS * step
             for k in range(first, last + 2)}
