@@ -140,6 +140,16 @@ def resolved_bits(early, late, vdd, margin=0.2, moved=()):
     return bits, output
 
 
+def _window_levels(time, values, vdd, begin, end, margin, what):
+    """An output's checked waveform and the low and high margins of the supply."""
+    if not vdd > 0 or not 0 < margin < 0.5 or not end > begin:
+        raise TdcError(f"bad {what} window {begin} to {end} ps at {vdd} V")
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise TdcError("output levels are not finite")
+    return np.asarray(time, dtype=float), values, margin * vdd, (1 - margin) * vdd
+
+
 def decision_time(time, values, vdd, begin, end, margin=0.2):
     """Last instant inside (begin, end) at which an output lies between the margins of the
     supply, or None if it never does there.
@@ -148,13 +158,7 @@ def decision_time(time, values, vdd, begin, end, margin=0.2):
     is a little after mid supply and for a flop that hovered before falling back is when it
     fell back. An output still inside the band at the end raises.
     """
-    if not vdd > 0 or not 0 < margin < 0.5 or not end > begin:
-        raise TdcError(f"bad decision window {begin} to {end} ps at {vdd} V")
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise TdcError("output levels are not finite")
-    low, high = margin * vdd, (1 - margin) * vdd
+    time, values, low, high = _window_levels(time, values, vdd, begin, end, margin, "decision")
     if low < np.interp(end, time, values) < high:
         raise TdcError(f"output still between {margin:g} and {1 - margin:g} of the supply "
                        f"at {end:.1f} ps")
@@ -191,14 +195,8 @@ def first_change(time, values, vdd, begin, end, margin=0.2):
     A glitch that enters the band and falls back counts, since the logic may see it. An
     output inside the band at begin raises, because its change began earlier.
     """
-    if not vdd > 0 or not 0 < margin < 0.5 or not end > begin:
-        raise TdcError(f"bad change window {begin} to {end} ps at {vdd} V")
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise TdcError("output levels are not finite")
+    time, values, low, high = _window_levels(time, values, vdd, begin, end, margin, "change")
     held = np.interp(begin, time, values)
-    low, high = margin * vdd, (1 - margin) * vdd
     if low < held < high:
         raise TdcError(f"output at {held / vdd:.2f} of the supply at {begin:.1f} ps, "
                        "already changing")
