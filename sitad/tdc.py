@@ -26,7 +26,7 @@ LOGIC_CLOCK_FF = cosim_map.LOGIC_INPUT_FF
 CK2_EDGE_PS = 15.0
 CK2_OHMS = 1000.0
 COUNTER_CLOCK_FINS = 10
-POWER_CK2_CYCLES = 13
+CORE_CK2_CYCLES = 13  # ck2 edges in a reference period at N = 26, as the core runs at 6.5 GHz
 
 # Pair timing
 START_HOLD_PS = 150.0
@@ -53,6 +53,11 @@ FILL_ROUNDS = 3
 FILL_MOST = 3
 PAIRS_PER_RUN = 40
 EARLY_STEPS = (-8.0, -7.0)  # stops at the early end of the line's range, from code 8's centre
+# Pairs a reference period apart read both code-8 boundaries 0.61 and 0.76 ps earlier than the
+# search's closer pairs at tt, so the pairs at the core's spacing start that far down
+CORE_SHIFT_PS = -0.7
+CORE_SPACING_PS = 0.6  # leaves 0.1 ps a pair for the placement's miss inside the resolution
+CORE_ROUNDS = 5
 
 
 class TdcError(RuntimeError):
@@ -350,35 +355,48 @@ def _pulses(rises, falls, edge):
     return points
 
 
-def pair_layout(skews, lead=True, delays=None, step=None, tight=False, tail_ps=LEAD_TAIL_PS):
+def pair_layout(skews, lead=True, delays=None, step=None, tight=False, tail_ps=LEAD_TAIL_PS,
+                core=False):
     """Source edge times in ps for one transient of start and stop pairs.
 
     Stop rises on every second edge of a regular ck2, so each slot holds two ck2 periods.
     Start is placed from the source delays of both paths so that the skew, stop minus start,
     falls at the TDC's own pins. A lead slot carries a lone start that crosses the whole line
     before its stop comes.
+
+    At the core's spacing each slot is one reference period, stop rises on one ck2 edge in
+    CORE_CK2_CYCLES as it does for N = 26, and start stays high for half the period, as
+    clk_ref does.
     """
     for skew in skews:
         if not abs(skew) <= MAX_SKEW_PS:
             raise TdcError(f"skew {skew} ps outside +-{MAX_SKEW_PS} ps")
     delays = dict(DELAY_GUESS if delays is None else delays)
     hold, period = slot_timing(skews, step, tight=tight)
+    ck2_period = period / 2
+    if core:
+        period = 1e12 / REFERENCE_HZ
+        ck2_period = period / CORE_CK2_CYCLES
+        hold = period / 2
     slots = ([None] if lead else []) + list(skews)
     if not slots:
         raise TdcError("no pairs to place")
     # Let the first stop follow a full ck2 period, so that the div flop is clocked once first
     first = (LEAD_PS if lead else max([0.0] + list(skews))) + delays["start_ps"] - delays["stop_ps"]
-    origin = max(first, period / 2) + FIRST_EDGE_PS
+    origin = max(first, ck2_period) + FIRST_EDGE_PS
     stops = [origin + index * period for index in range(len(slots))]
     pins = [stop + delays["stop_ps"] for stop in stops]
     starts = [pin - (LEAD_PS if skew is None else skew) for pin, skew in zip(pins, slots)]
-    layout = {"origin": origin, "period": period, "ck2_period": period / 2, "hold": hold,
+    start_falls = [pin + hold - delays["start_ps"] for pin in pins]
+    if core:
+        start_falls = [start - delays["start_ps"] + hold for start in starts]
+    layout = {"origin": origin, "period": period, "ck2_period": ck2_period, "hold": hold,
               "lead": lead, "skews": slots, "ck2_edges": stops, "stop_pins": pins,
               "start_pins": starts,
               "start_rises": [start - delays["start_ps"] for start in starts],
-              "start_falls": [pin + hold - delays["start_ps"] for pin in pins],
-              "end": origin + len(slots) * period, "delays": delays}
-    layout.update(tc_edges(stops, period / 2))
+              "start_falls": start_falls,
+              "end": origin + len(slots) * period, "delays": delays, "core": core}
+    layout.update(tc_edges(stops, ck2_period))
 
     # End a lone lead once its stop has crossed, since no word is read from it
     if not skews:
@@ -475,12 +493,13 @@ def _device(name, nodes, model, nfin):
 
 
 def pair_deck(ctx, skews, name, lead=True, taps=False, inputs=False, delays=None, step=None,
-              tight=False, tail_ps=LEAD_TAIL_PS, **options):
+              tight=False, tail_ps=LEAD_TAIL_PS, core=False, **options):
     """Deck with one start edge and one stop edge per skew, optionally led by a lone start.
 
     taps saves the line and the flop clock, and inputs the complement line beside them.
     """
-    layout = pair_layout(skews, lead=lead, delays=delays, step=step, tight=tight, tail_ps=tail_ps)
+    layout = pair_layout(skews, lead=lead, delays=delays, step=step, tight=tight, tail_ps=tail_ps,
+                         core=core)
     saved = ["v(start)", "v(stop)", "i(vsupply)"] + [f"v(q{k})" for k in range(BITS)]
     if taps or inputs:
         saved += [f"v(xtdc.tap{k})" for k in range(BITS + 1)] + ["v(xtdc.clk)"]
@@ -782,6 +801,59 @@ def search_boundaries(evaluate, coarse=COARSE_PS, resolution=RESOLUTION_PS,
             "resolution_ps": max(error_7_8, error_8_9), "points": sorted_points(skews, codes)}
 
 
+def read_near(evaluate, guesses, spacing=CORE_SPACING_PS, resolution=RESOLUTION_PS,
+              rounds=CORE_ROUNDS):
+    """The 7-to-8 and 8-to-9 boundaries from pairs placed around a guess of each.
+
+    Each boundary starts from two pairs a spacing apart about its guess. Where its pairs do
+    not yet straddle it, the next pair goes a spacing further out, and a straddle wider than
+    the resolution is halved, until both meet the resolution or the rounds run out.
+    """
+    if len(guesses) != 2 or not all(math.isfinite(guess) for guess in guesses):
+        raise TdcError(f"two finite boundary guesses expected, got {guesses!r}")
+    if not 0 < spacing <= resolution:
+        raise TdcError(f"spacing {spacing} ps outside 0 to the resolution {resolution} ps")
+    targets = (CENTRE, CENTRE + 1)
+    local = {target: [] for target in targets}
+    asked = {target: [guess - spacing / 2, guess + spacing / 2]
+             for target, guess in zip(targets, guesses)}
+    skews, codes = [], []
+    for _ in range(rounds):
+        batch = sorted((skew, target) for target, more in asked.items() for skew in more)
+        placed, answer = _answer(evaluate([skew for skew, _ in batch]), [skew for skew, _ in batch])
+        skews += placed
+        codes += answer
+        sorted_points(skews, codes)
+        for (_, target), skew, code in zip(batch, placed, answer):
+            local[target].append((skew, code))
+
+        # Step out from a side that is not yet reached, or halve a wide straddle
+        asked = {}
+        for target in targets:
+            below = [skew for skew, code in local[target] if code < target]
+            above = [skew for skew, code in local[target] if code >= target]
+            if not below:
+                asked[target] = [min(skew for skew, _ in local[target]) - spacing]
+            elif not above:
+                asked[target] = [max(skew for skew, _ in local[target]) + spacing]
+            elif min(above) - max(below) > resolution + 1e-9:
+                asked[target] = [0.5 * (max(below) + min(above))]
+        if not asked:
+            break
+    if asked:
+        raise TdcError(f"boundaries near {[round(guess, 2) for guess in guesses]} ps not found "
+                       f"to {resolution} ps in {rounds} rounds")
+    found = []
+    for target in targets:
+        low = max(skew for skew, code in local[target] if code < target)
+        high = min(skew for skew, code in local[target] if code >= target)
+        found.append((0.5 * (low + high), 0.5 * (high - low)))
+    (skew_7_8, error_7_8), (skew_8_9, error_8_9) = found
+    return {"skew_7_8_ps": skew_7_8, "skew_8_9_ps": skew_8_9,
+            "offset_ps": 0.5 * (skew_7_8 + skew_8_9), "bin_8_ps": skew_8_9 - skew_7_8,
+            "resolution_ps": max(error_7_8, error_8_9), "points": sorted_points(skews, codes)}
+
+
 def measure(ctx, workdir, **options):
     """Step, the 7-to-8 and 8-to-9 boundary skews, the offset of code 8, and the latest
     settling and earliest change of the word after the start pin over every pair, in ps.
@@ -796,9 +868,9 @@ def measure(ctx, workdir, **options):
              "change_ps": [], "delays": lead["delays"]}
 
     # Run each batch of skews as one transient, placed from the latest source delays
-    def evaluate(skews):
+    def evaluate(skews, core=False):
         result = run_led(ctx, workdir, skews, name=f"tdc_measure{state['runs']}",
-                         delays=state["delays"], step=lead["step_ps"], **options)
+                         delays=state["delays"], step=lead["step_ps"], core=core, **options)
         state["runs"] += 1
         state["cpu_s"] += result["cpu_s"]
         state["valid_ps"] += result["valid_ps"]
@@ -813,8 +885,22 @@ def measure(ctx, workdir, **options):
     # Place the coarse pairs around the boundaries of a centred code 8, half a step each way
     half = lead["step_ps"] / 2
     coarse = [centre + offset for centre in (-half, half) for offset in COARSE_AROUND_PS]
-    result = search_boundaries(evaluate, coarse=coarse, spacing=FILL_PS,
+    search = search_boundaries(evaluate, coarse=coarse, spacing=FILL_PS,
                                extend_step=EXTEND_STEP_PS, extend_count=EXTEND_COUNT)
+
+    # Read both boundaries again from pairs a reference period apart, as the core sees its
+    # stops, with start high for half of it as clk_ref is. The search's closer pairs place
+    # them; each transient is led by a lone start a period before its first pair.
+    def evaluate_core(skews):
+        return evaluate(skews, core=True)
+
+    print("tdc: reading the boundaries at the core's spacing", flush=True)
+    result = read_near(evaluate_core, [search[key] + CORE_SHIFT_PS
+                                       for key in ("skew_7_8_ps", "skew_8_9_ps")])
+    result["search"] = {key: search[key] for key in ("skew_7_8_ps", "skew_8_9_ps", "offset_ps")}
+    print(f"tdc: at the core's spacing 7-8 moved {result['skew_7_8_ps'] - search['skew_7_8_ps']:+.2f}"
+          f" ps and 8-9 {result['skew_8_9_ps'] - search['skew_8_9_ps']:+.2f} ps from the search's "
+          f"pairs", flush=True)
 
     # Run stops eight and seven steps early, where the word changes soonest after the start.
     # After the leading pair's code 16 the first one turns every output over, the second raises q0.
@@ -844,7 +930,7 @@ def power(ctx, workdir, cycles=2, skew_ps=0.0, name="tdc_power", delays=None, **
         raise TdcError("power needs at least two cycles")
     delays = dict(DELAY_GUESS if delays is None else delays)
     period = 1e12 / REFERENCE_HZ
-    ck2_period = period / POWER_CK2_CYCLES
+    ck2_period = period / CORE_CK2_CYCLES
     origin = (ck2_period + FIRST_EDGE_PS
               + max(0.0, skew_ps + delays["start_ps"] - delays["stop_ps"]))
     stops = [origin + index * period for index in range(cycles)]

@@ -227,6 +227,36 @@ def test_deck_places_stop_after_start_by_the_skew(delays):
         [layout["hold"]] * len(stops))
 
 
+@pytest.mark.parametrize("delays", [{"start_ps": 16.0, "stop_ps": 35.0},
+                                    {"start_ps": 40.0, "stop_ps": 12.0}])
+def test_core_spacing_puts_a_reference_period_between_pairs(delays):
+    print(f"pairs at the core's spacing with source delays {delays}: 4 ns slots, ck2 at "
+          f"4000/13 ps, start high for 2 ns")
+    skews = [-6.0, 5.5]
+    deck, layout = tdc.pair_deck(CONTEXT, skews, "check", lead=True, delays=delays, step=11.0,
+                                 core=True)
+    assert layout["period"] == pytest.approx(4000.0)
+    assert layout["ck2_period"] == pytest.approx(4000.0 / 13)
+    starts = [edge + delays["start_ps"] for edge in _source_edges(deck, "vref")]
+    falls = [edge + delays["start_ps"] for edge in _source_edges(deck, "vref", rising=False)]
+    stops = [edge + delays["stop_ps"] for edge in layout["ck2_edges"]]
+    assert np.diff(stops) == pytest.approx([4000.0] * 2)
+    assert [stop - start for start, stop in zip(starts[1:], stops[1:])] == pytest.approx(skews)
+    assert [fall - start for start, fall in zip(starts, falls)] == pytest.approx([2000.0] * 3)
+
+    # Stop comes on one ck2 edge in thirteen, with tc high for the ck2 period around it
+    ck2 = _ck2_rises(deck, layout["end"])
+    assert all(min(abs(edge - rise) for rise in ck2) < 1e-3 for edge in layout["ck2_edges"])
+    assert len([rise for rise in ck2 if stops[0] < rise + delays["stop_ps"] <= stops[1]]) == 13
+    half = layout["ck2_period"] / 2
+    assert [edge - rise for rise, edge in zip(_source_edges(deck, "vtc"), layout["ck2_edges"])] \
+        == pytest.approx([half] * 3)
+
+    # The search's own slots are unchanged
+    _, close = tdc.pair_deck(CONTEXT, skews, "check", lead=True, delays=delays, step=11.0)
+    assert close["period"] < 500.0 and close["ck2_period"] == pytest.approx(close["period"] / 2)
+
+
 def test_deck_drives_the_pins_through_the_core_blocks():
     print("start from ref_buffer on the pad source, stop from a retime_ff on ck2")
     deck, _ = tdc.pair_deck(CONTEXT, [0.0], "check", lead=False)
@@ -770,3 +800,68 @@ def test_measure_takes_the_earliest_change_with_the_early_stops(monkeypatch, tmp
         run_led(*args, **options), change_ps=[None] * len(args[2])))
     with pytest.raises(tdc.TdcError, match="no word changed"):
         tdc.measure(CONTEXT, tmp_path)
+
+
+@pytest.mark.parametrize("shift", [-0.9, 0.5, -2.6])
+def test_measure_reads_the_boundaries_at_the_core_spacing(monkeypatch, tmp_path, shift):
+    print(f"a TDC of 11 ps steps centred at +1.5 ps whose boundaries move by {shift:+.1f} ps "
+          f"when its pairs are a reference period apart")
+    step, offset = 11.0, 1.5
+    close, far = ideal_tdc(step, offset), ideal_tdc(step, offset + shift)
+    asked = []
+    monkeypatch.setattr(tdc, "calibrate", lambda *args, **options: {
+        "step_ps": step, "delays": {"start_ps": 16.0, "stop_ps": 35.0}, "cpu_s": 0.0})
+
+    def run_led(ctx, workdir, skews, name, core=False, **options):
+        asked.append((core, list(skews)))
+        return {"placed": list(skews), "codes": (far if core else close)(skews), "cpu_s": 0.0,
+                "valid_ps": [50.0] * len(skews), "delays": options["delays"],
+                "settle_ps": [100.0] * len(skews), "change_ps": [40.0] * len(skews)}
+
+    monkeypatch.setattr(tdc, "run_led", run_led)
+    result = tdc.measure(CONTEXT, tmp_path)
+    assert result["skew_7_8_ps"] == pytest.approx(offset + shift - step / 2, abs=0.4)
+    assert result["skew_8_9_ps"] == pytest.approx(offset + shift + step / 2, abs=0.4)
+    assert result["search"]["skew_7_8_ps"] == pytest.approx(offset - step / 2, abs=0.4)
+    assert result["search"]["skew_8_9_ps"] == pytest.approx(offset + step / 2, abs=0.4)
+
+    # The first core transient places its pairs from the search, moved by the shift at tt
+    cores = [skews for core, skews in asked if core]
+    assert cores[0] == pytest.approx(sorted(cores[0]))
+    assert len(cores[0]) == 4
+    assert asked[-1][0] is False
+
+
+@pytest.mark.parametrize("shift", [-1.4, -0.2, 0.25, 1.3])
+def test_read_near_steps_out_to_a_boundary_off_its_guess(shift):
+    print(f"boundaries {shift:+.2f} ps off their guesses: each is found to the resolution")
+    step, offset = 11.0, 0.8
+    evaluate = ideal_tdc(step, offset)
+    calls = []
+
+    def counted(skews):
+        calls.append(list(skews))
+        return evaluate(skews)
+
+    guesses = [offset - step / 2 - shift, offset + step / 2 - shift]
+    result = tdc.read_near(counted, guesses)
+    assert result["skew_7_8_ps"] == pytest.approx(offset - step / 2, abs=0.4)
+    assert result["skew_8_9_ps"] == pytest.approx(offset + step / 2, abs=0.4)
+    assert result["offset_ps"] == pytest.approx(offset, abs=0.4)
+    assert result["resolution_ps"] <= 0.4 + 1e-9
+    assert len(calls[0]) == 4
+    assert len(calls) == 1 + math.ceil(max(0.0, abs(shift) - 0.3) / 0.6 - 1e-9)
+
+
+def test_read_near_refuses_a_lost_boundary_and_garbled_input():
+    evaluate = ideal_tdc(11.0, 0.0)
+    with pytest.raises(tdc.TdcError, match="not found"):
+        tdc.read_near(evaluate, [-25.0, 5.5])
+    with pytest.raises(tdc.TdcError):
+        tdc.read_near(evaluate, [-5.5])
+    with pytest.raises(tdc.TdcError):
+        tdc.read_near(evaluate, [float("nan"), 5.5])
+    with pytest.raises(tdc.TdcError):
+        tdc.read_near(lambda skews: [8] * (len(skews) - 1), [-5.5, 5.5])
+    with pytest.raises(tdc.TdcError, match="monotonic"):
+        tdc.read_near(lambda skews: [9, 7, 8, 9], [-5.5, 5.5])
