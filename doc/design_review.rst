@@ -487,9 +487,11 @@ the part that covers it is not built yet and is listed in signoff/pending.
        pairs 382 ps apart at ss, while the core sees stops 4 ns apart.
      - low
      - The dummy copies the 2-fin splitter input, and Cr6 only sets code 8's centre behind
-       the core's drivers. The pairs are still read at the bench's spacing: at tt, pairs
-       4 ns apart read both code-8 boundaries 0.8 to 1 ps earlier, at ten times the work of
-       every TDC measurement, which the loop and model budgets cannot carry.
-     - code 8's centre at every corner and both wire scales (see R35); the core spacing is
-       listed in signoff/pending
-     - run; core spacing open
+       the core's drivers. The search for the boundaries still runs at the bench's spacing,
+       and one transient of pairs a reference period apart, with start high for half of it,
+       then reads both boundaries. They move by -0.66 to -0.73 ps at tt, ss and ff. The
+       tdc_mismatch bench keeps its own spacing, so its edges stand about 0.7 ps late.
+     - code 8's centre at every corner and both wire scales (see R35); the boundaries at the
+       core's spacing in every TDC measurement of the loop and model benches, and
+       tests/test_tdc.py for the spacing and the reading near the search's figures
+     - run

@@ -40,6 +40,9 @@ behind the rows are these:
   reference edges from reset release and a phase step of about five TDC steps. It gives the
   count and correction checks, the power and the spur, and the model is run from its start
   for model_error_pct.
+  Each TDC measurement searches for code 8's boundaries with pairs close together, and then
+  reads both from pairs a reference period apart, with start high for half of it, as the
+  core sees its stops.
 - The **model bench** (sitad/model_bench.py) measures the DCO with its real loads at the
   corner and at 0 and 105 °C (the extremes and the carries directly, the rest from a fitted
   curve whose residual it prints), and the TDC and divider at both temperature ends. It then
@@ -67,7 +70,8 @@ behind the rows are these:
 - The **tdc_mismatch bench** (sitad/tdc_mismatch.py) runs the TDC with its real drivers at
   eight fixed seeds at ss, with each device's threshold drawn from sigma_vt / sqrt(nfin), and
   prints the worst DNL and the worst distance of code 8's centre and of its far edge from zero
-  skew.
+  skew. It reads its pairs at its own spacing, where the boundaries stand about 0.7 ps later
+  than at the core's.
 - The **switch bench** (sitad/switch.py) sweeps the coarse LSB cell's switch from 13 to 104
   fins on the DCO's ring inverters at 6.5 GHz and prints its off-capacitance, on-resistance and
   effective step, and eight LSB steps over one thermometer cell's step for the cells as built.

@@ -194,7 +194,7 @@ phase noise by source at tt.
 
 The tdc_mismatch bench runs the TDC with ref_buffer and the divided-edge flop as its drivers at
 eight fixed seeds, each device's threshold drawn from sigma_vt / sqrt(nfin), untrimmed. It reads
-the boundaries of codes 5 to 11 to 1.6 ps at a 5 ps time step.
+the boundaries of codes 5 to 11 to 1.6 ps at a 5 ps time step, from pairs closer together than the core's. At the core's spacing, one reference period, the TDC measurement reads code 8's boundaries about 0.7 ps earlier at every corner, so these edges stand about that much late.
 
 | Figure | ss | Run |
 |---|---|---|

@@ -210,7 +210,7 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Mismatch bench's first guess after the flop change.** The 4-fin flop samples 0.88 line steps after its clock at wire_scale 1 (1.04 at 2), not 1.1, so the bench's first guesses of each boundary missed and its work rose to 23.1e6 against 16.5e6. With a guess of 0.95 steps it reads 15.1e6.
 
-**Boundaries at the core's spacing.** At tt, pairs 4 ns apart, as the core sees its stops, read both code-8 boundaries 0.8 to 1 ps earlier than the bench's closer pairs, at ten times the work of a TDC measurement. The loop and model benches run two such measurements each and could not carry it, so the bench keeps its spacing and signoff/pending lists the gap. A cheaper way through the idle time (a longer step between pairs) is the likely mend and is not tried.
+**Boundaries at the core's spacing.** At tt, pairs 4 ns apart, as the core sees its stops, read both code-8 boundaries 0.6 to 0.8 ps earlier than the bench's closer pairs, and at ten times the work of a TDC measurement if the whole search ran at that spacing. A longer time-step limit through the idle time did not serve: at 10 and 20 ps the runs stopped at "timestep too small" in ref_buffer, and the 10 ps run read the line step as 11.66 ps against 11.07 ps at 3 ps. The search now runs at the bench's spacing as before and only places the final pairs. One transient with a lone start and four pairs a reference period apart, two around each boundary 0.7 ps below the search's figure, reads both boundaries at the core's spacing. It moved them by -0.73 and -0.68 ps at tt, -0.70 and -0.73 ps at ss and -0.71 and -0.66 ps at ff, and a TDC measurement takes 5.3 to 5.6 million points times devices against 1.5 million. The tdc_mismatch bench still reads its eight seeds at its own spacing, at a 1.6 ps resolution, since at the core's spacing it would take about ten times its budget. Its edges would stand about 0.7 ps earlier there, which moves tdc_code8_edge (16.65 ps at wire_scale 2 against 20) and tdc_code8_centre by at most that much.
 
 **Kick linearity set by the kick run's time step.** At wire_scale 1 the kick run at ff read 6.8% at band 41 fine 36 and 10.3% at band 40 fine 49, and with doubled wire loads 14.7% at tt and 13.3% at ff, against 10%. Runs of the kick deck alone split the cause. At 64 points a period (2.4 ps) the larger kicks read 4 to 15% off the smaller ones with no order in kick size (1, 2 and 4 fC) or in step (48 to 96 points), and kicks of no charge still moved edges by up to 21 fs, so the reading measured the time grid, not the ring. At 128 points every corner and wire load read 1.5 to 3%, and 160 points moved that by under 1%. The kick run now uses 128 points a period, with 16 kicks of 2 fC and 4 of 4 fC and a quiet period after every six kicks, so that the drift fit has two clean edges in a row along the run (without them the larger kicks at ff read 5% off) and the model bench stays inside its work budget. The model bench reads isf_linearity 2.0, 1.9 and 2.3% at tt, ss and ff, and 2.1, 2.2 and 2.5% with doubled wire loads.
 
