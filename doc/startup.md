@@ -8,9 +8,12 @@ ratio than N = 26 you write it. Lock rises about 2 us after the release at every
 Every figure in this guide comes from the model, the edge-by-edge model of the DCO, divider
 and TDC run against the logic from rtl/ under cocotb, on the block records in tests/cases
 (schematic block runs at tt, ss and ff, each at its corner's temperature: 25, 105 and 0 °C).
-No figure here comes from a transistor run of the loop or from an extracted layout. Each
-figure names the make target that made it, and every such run took about 5 s of wall time
-and 6 s of CPU, after a first build of the logic for cocotb of about 33 s of CPU.
+The runs are on the block records with the TDC boundaries read at the core's spacing
+(2026-12-23), whose TDC measurement reads both code-8 boundaries from pairs a reference
+period apart, as the core sees its stops. No figure here comes from a transistor run of the loop or
+from an extracted layout. Each figure names the make target that made it, and every such run
+took about 3 s of wall time and 3 s of CPU, after a first build of the logic for cocotb of
+about 15 s of CPU.
 
 ## Power-up and reset
 
@@ -50,7 +53,8 @@ and at most 127 cycles, so it sets most of the spread in lock time. The table be
 lock time from the release, and the cycles spent in ACQUIRE, for one starting phase (the divided
 edge on the reference edge at the reset codes) at three values of N. The model bench's lock_time
 row takes the worst of eight starting phases at every N instead, and read 2.18, 2.06 and 2.28 us
-at tt, ss and ff in the CI of 7075470.
+at tt, ss and ff in the CI of 7075470, before the boundaries were read at the core's
+spacing.
 
 | N | tt (us) | ss (us) | ff (us) | ACQUIRE cycles, tt / ss / ff |
 |---|---|---|---|---|
@@ -59,16 +63,17 @@ at tt, ss and ff in the CI of 7075470.
 | 28 | 1.980 | 1.920 | 1.940 | 83 / 68 / 73 |
 
 Runs: `make model-run SEQUENCE=lock N=n CORNER=c HOLD=1us`. The lock sequence settles for 1 us
-after lock rises and then holds for HOLD, and over those 2 us the peak phase error was 6.9 ps at
-tt, 9.7 ps at ss and 6.1 ps at ff (N = 26), on the block records of the biased DCO units and the
-balanced TDC (2026-12-22).
+after lock rises and then holds for HOLD, and over those 2 us the peak phase error was 7.4 ps at
+tt, 10.5 ps at ss and 5.5 ps at ff (N = 26), on the block records with the TDC boundaries read
+at the core's spacing (2026-12-23).
 
 ![Power-up at tt, N = 26](plots/startup_power_up.png)
 
 Once locked, the loop follows temperature by itself. A run such as
 `make model-run N=24 CORNER=ss RAMP=0:105:200us` locks at 0 °C and then heats to 105 °C in
 200 us. In that run the loop hopped down two bands, lock never fell, and the worst error after
-a hop was 0.070 UI (on the block records of the biased DCO units, 2026-12-22).
+a hop was 0.065 UI (on the block records with the TDC boundaries read at the core's spacing,
+2026-12-23).
 
 ## Changing N
 
@@ -134,11 +139,12 @@ where the divided edge lies at the release, as a fraction of the 4 ns divided pe
 | Start phase | 0 | 0.125 | 0.25 | 0.375 | 0.5 | 0.625 | 0.75 | 0.875 |
 |---|---|---|---|---|---|---|---|---|
 | Lock time at tt, N = 26 (us) | 0.152 | 0.220 | 0.292 | 0.360 | 0.564 | 0.364 | 0.288 | 0.212 |
-| Peak phase error with lock high (ps) | 6.4 | 6.6 | 6.9 | 18.0 | 11.2 | 7.2 | 6.8 | 6.8 |
+| Peak phase error with lock high (ps) | 7.0 | 7.1 | 7.4 | 19.6 | 10.1 | 6.7 | 6.2 | 6.2 |
 
 Runs: `make model-run SEQUENCE=fast-start N=26 CORNER=tt PHASE=p HOLD=1us` on the block
-records of the biased DCO units and the balanced TDC (2026-12-22). At phase 0 the lock time was
-0.152 us at ss and 0.156 us at ff, and at phase 0.5 it was 0.308 us at ss and 1.672 us at ff.
+records with the TDC boundaries read at the core's spacing (2026-12-23). At phase 0 the lock
+time was 0.152 us at ss and 0.156 us at ff, and at phase 0.5 it was 0.308 us at ss and 1.656 us
+at ff.
 Every start phase locks well inside the specification's 3 us in the model. Near phase 0.5 the
 divided edge lies in the TDC's half-period window, where the word reads an in-range error of
 the wrong sense; the logic then steers by the integer phase from the counter and counts no
