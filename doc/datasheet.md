@@ -209,10 +209,11 @@ brackets 0.440 LSB, so the worst DNL lies near 0.44 to 0.49 LSB and its margin i
 
 The loop settles anywhere inside code 8, so code 8's far edge, not its centre, bounds the
 static phase error under mismatch. The settling run at seed 6 (`make settling-seed`,
-doc/runs/settling_seed6_ss.txt, schematic TDC with mismatch, behavioural DCO and dividers)
-locked at cycle 34 and settled at -13.3 ps, inside code 8 (-17.1 to +2.6 ps at that seed). That
-run and the seed-2 runs above were made before every batch of the mismatch bench was led by a
-lone start, which moved boundary 5 by about 1 ps and the worst figures by under 0.05 ps.
+doc/runs/settling_seed6_ss.txt, 2026-12-23, schematic TDC with mismatch, behavioural DCO and
+dividers) locked at cycle 34 and settled at -12.4 ps, inside code 8 (-14.1 to +4.6 ps at that
+seed, read at the core's spacing). The seed-2 runs above were made before every batch of the
+mismatch bench was led by a lone start, which moved boundary 5 by about 1 ps and the worst
+figures by under 0.05 ps.
 
 ### Coarse bank switch (schematic)
 
