@@ -236,8 +236,10 @@ wire_scale 2 keep a worst band-step deviation of 0.28 fine LSB and an overlap of
 at every corner, with a band step of 42.1 fine LSB against the 48 the hop rule allows.
 
 The loop was closed on behavioural blocks first and the blocks were swapped to transistors one
-at a time (`make loop-swaps CORNER=tt`, doc/runs/loop_swaps_tt.txt). That record was made on
-the earlier DCO, before junction capacitance, and is not rerun since.
+at a time (`make loop-swaps CORNER=tt`, doc/runs/loop_swaps_tt.txt). The record was made
+again on the current design on 2026-12-23. Both swaps locked at cycle 34, with static phase
+errors of -3.15 ps (DCO, dividers, ckr and captures behavioural) and -2.42 ps (DCO alone
+behavioural).
 
 ## Tools
 
