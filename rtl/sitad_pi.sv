@@ -50,6 +50,8 @@ module sitad_pi #(
     logic [6:0]  fine_q;
     logic [6:0]  fine_plain_q;
     logic [17:0] residue_q;
+    logic [17:0] second_q;
+    logic        second_carry_q;
     logic [24:0] integral_q;
     logic [6:0]  mt_q;
     logic [95:0] fine_lines_q;
@@ -285,8 +287,8 @@ module sitad_pi #(
                            : (whole > 9'sd96) ? 7'd96
                            :                    whole[6:0];
 
-    // Dither the fraction with a first-order sigma-delta
-    // The modulator takes the value without the integrator's half-LSB bias, so
+    // Dither the fraction with a second-order sigma-delta
+    // The first stage takes the value without the integrator's half-LSB bias, so
     // the mean code equals the value, and it holds its residue on a rail so
     // that the code there is exactly 0 or 96. Taking the half LSB off moves
     // the integer part down by one when the fraction's top bit is clear.
@@ -297,6 +299,12 @@ module sitad_pi #(
     logic        above;
     logic        step_down;
     logic        step_up;
+    logic        second_carry;
+    logic [17:0] second_sum;
+    logic        inner;
+    logic        second_up;
+    logic        second_down;
+    logic [2:0]  adjust;
     logic [6:0]  fine_stepped;
     logic [6:0]  fine_dithered;
     logic [17:0] residue_next;
@@ -306,7 +314,22 @@ module sitad_pi #(
     assign above                = (whole > 9'sd96) || (whole == 9'sd96 && upper_half);
     assign step_down            = !upper_half && !carry;
     assign step_up              = upper_half && carry;
-    assign fine_stepped         = whole[6:0] + {{6{step_down}}, step_down || step_up};
+
+    // Add the second stage
+    // It accumulates the first stage's registered residue, which keeps its adder off the
+    // code's path and still shapes the quantization of both stages twice. Its carry goes in
+    // with its last carry taken off, so its steps sum to at most one LSB over any span. It
+    // runs with the integer part from 2 to 94, where its extra step keeps the code inside
+    // the bank, and holds elsewhere, so the rails keep their exact codes. It also holds at
+    // the acquisition gains, which include the boost after a hop, because its wider phase
+    // excursion took the hop error with a stored offset 2 LSB off from 0.21 to 0.25 UI.
+    assign {second_carry, second_sum} = {1'b0, second_q} + {1'b0, residue_q};
+    assign inner        = !acquire && (whole >= 9'sd2) && (whole <= 9'sd94);
+    assign second_up    = inner && second_carry && !second_carry_q;
+    assign second_down  = inner && !second_carry && second_carry_q;
+    assign adjust       = {2'd0, step_up} - {2'd0, step_down} + {2'd0, second_up}
+                        - {2'd0, second_down};
+    assign fine_stepped = whole[6:0] + {{4{adjust[2]}}, adjust};
     always_comb begin
         fine_dithered = fine_stepped;
         residue_next  = residue_sum;
@@ -328,24 +351,37 @@ module sitad_pi #(
     logic [6:0]  fine_plain_new;
     logic [24:0] integral_new;
     logic [17:0] residue_new;
+    logic [17:0] second_new;
+    logic        second_carry_new;
     always_comb begin
-        band_new       = band_q;
-        fine_new       = fine_q;
-        fine_plain_new = fine_plain_q;
-        integral_new   = integral_q;
-        residue_new    = residue_q;
+        band_new         = band_q;
+        fine_new         = fine_q;
+        fine_plain_new   = fine_plain_q;
+        integral_new     = integral_q;
+        residue_new      = residue_q;
+        second_new       = second_q;
+        second_carry_new = second_carry_q;
         if (load) begin
-            band_new       = band_load;
-            fine_new       = fine_load;
-            fine_plain_new = fine_load;
-            integral_new   = {fine_load, 18'h20000};
-            residue_new    = 18'd0;
+            band_new         = band_load;
+            fine_new         = fine_load;
+            fine_plain_new   = fine_load;
+            integral_new     = {fine_load, 18'h20000};
+            residue_new      = 18'd0;
+            second_new       = 18'd0;
+            second_carry_new = 1'b0;
         end else if (run) begin
-            band_new       = band_next;
-            fine_new       = fine_next;
-            fine_plain_new = fine_plain_next;
-            integral_new   = integral_next;
-            residue_new    = dither ? residue_next : 18'd0;
+            band_new         = band_next;
+            fine_new         = fine_next;
+            fine_plain_new   = fine_plain_next;
+            integral_new     = integral_next;
+            residue_new      = dither ? residue_next : 18'd0;
+            if (!dither) begin
+                second_new       = 18'd0;
+                second_carry_new = 1'b0;
+            end else if (inner) begin
+                second_new       = second_sum;
+                second_carry_new = second_carry;
+            end
         end
     end
 
@@ -371,23 +407,27 @@ module sitad_pi #(
     // Register the codes
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            band_q       <= 6'd32;
-            fine_q       <= 7'd48;
-            fine_plain_q <= 7'd48;
-            integral_q   <= {7'd48, 18'h20000};
-            residue_q    <= 18'd0;
-            hopped_up    <= 1'b0;
-            hopped_down  <= 1'b0;
-            seeded       <= 1'b0;
+            band_q         <= 6'd32;
+            fine_q         <= 7'd48;
+            fine_plain_q   <= 7'd48;
+            integral_q     <= {7'd48, 18'h20000};
+            residue_q      <= 18'd0;
+            second_q       <= 18'd0;
+            second_carry_q <= 1'b0;
+            hopped_up      <= 1'b0;
+            hopped_down    <= 1'b0;
+            seeded         <= 1'b0;
         end else begin
-            band_q       <= band_new;
-            fine_q       <= fine_new;
-            fine_plain_q <= fine_plain_new;
-            integral_q   <= integral_new;
-            residue_q    <= residue_new;
-            hopped_up    <= run && !load && up;
-            hopped_down  <= run && !load && down;
-            seeded       <= seeded || load;
+            band_q         <= band_new;
+            fine_q         <= fine_new;
+            fine_plain_q   <= fine_plain_new;
+            integral_q     <= integral_new;
+            residue_q      <= residue_new;
+            second_q       <= second_new;
+            second_carry_q <= second_carry_new;
+            hopped_up      <= run && !load && up;
+            hopped_down    <= run && !load && down;
+            seeded         <= seeded || load;
         end
     end
 

@@ -407,12 +407,14 @@ def tdc_timing_psd(frequencies, step, reference=REFERENCE_HZ):
 
 def fine_timing_psd(frequencies, lsb_hz, carrier, dither, reference=REFERENCE_HZ):
     """Quantization of the fine code as a frequency error held for a reference period:
-    white without dither, and first-order shaped by the sigma-delta with it."""
+    white without dither, and shaped twice by the second-order sigma-delta with it. Both of
+    its stages' errors pass the second difference, so the dithered level counts two
+    quantizers."""
     frequencies = finite_array(frequencies, "frequencies")
     period = 1 / reference
     held = 2 * (lsb_hz / carrier) ** 2 / 12 * period * np.sinc(frequencies * period) ** 2
     if dither:
-        held = held * 4 * np.sin(np.pi * frequencies * period) ** 2
+        held = held * 2 * (2 * np.sin(np.pi * frequencies * period)) ** 4
     return held / (2 * math.pi * frequencies) ** 2
 
 

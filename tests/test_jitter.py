@@ -258,10 +258,14 @@ def test_sampled_loop_without_integral_is_first_order():
 
 
 def test_fine_code_dither_shapes_its_quantization():
+    print("the dithered fine code's timing error rises as f^2 well under the reference, "
+          "the plain one falls as 1/f^2")
     grid = np.array([1e5, 1e7])
     plain = jitter.fine_timing_psd(grid, 4.5e6, 6.5e9, False)
     dithered = jitter.fine_timing_psd(grid, 4.5e6, 6.5e9, True)
-    assert dithered / plain == pytest.approx(4 * np.sin(np.pi * grid / 250e6) ** 2, rel=1e-9, abs=0)
+    assert dithered / plain == pytest.approx(32 * np.sin(np.pi * grid / 250e6) ** 4, rel=1e-9, abs=0)
+    assert dithered[0] / dithered[1] == pytest.approx(1e-4, rel=3e-2)
+    assert plain[0] / plain[1] == pytest.approx(1e4, rel=3e-2)
     step = jitter.tdc_timing_psd(grid, 11e-12)
     assert step[0] == pytest.approx(2 * (11e-12) ** 2 / 12 / 250e6, rel=1e-9, abs=0)
 
