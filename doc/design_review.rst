@@ -440,11 +440,17 @@ the part that covers it is not built yet and is listed in signoff/pending.
        share of 0.51, 0.66 and 0.43 ps. The DCO's noise is far below one TDC step, so the
        phase wanders inside the one-step middle code, and more DCO power cannot help.
      - medium
-     - Not built. A subtractive dither on the reference edge, subtracted again from the TDC
-       word, would whiten the quantization. It changes the architecture and comes after the
-       specification stands.
-     - the model's jitter with and without the dither at every corner, to come
-     - open
+     - Partly mended in the logic. The fine-code dither is a second-order sigma-delta at the
+       tracking gains, held at the acquisition gains and near the bank's ends. jitter_ps reads
+       2.17, 3.12 and 1.76 ps at tt, ss and ff, and 3.53 ps at ss with wire_scale 2, where it
+       read 2.69, 4.07, 2.02 and 4.04 ps. A lower Kp and a kick when the phase leaves code 8
+       were tried and dropped, since they took the ff bandwidth under 3 MHz. A subtractive
+       dither on the reference edge, subtracted again from the TDC word, would whiten the
+       quantization. It changes the architecture and comes after the specification stands.
+     - tests/rtl/tb_dither.sv (mean, range, second-order shaping and the hold at the
+       acquisition gains); the model bench at tt, ss and ff at both wire scales; the logic
+       bench's forced offsets
+     - run; subtractive dither open
    * - R37 two methods measure a DCO code
      - sitad/model_bench.py had its own run_code, window_frequency and cubic_crossings, with a
        settling threshold of 1e-4 against 3e-4 in sitad/dco.py and another time-step rule, so

@@ -52,7 +52,7 @@ Kp and Ki hold at N = 26. The PI filter scales both by 26/N, so the loop bandwid
 | 9 | lock state offset | 0 | s_lock = M minus this |
 | 10 | measured offset | | Hop offset measured in OFFSET and refined at each hop, in fine LSB (read only) |
 | 11 | TDC error | | Last TDC error e = code - 8 (read only) |
-| 12 | dither | 1 | Bit 0 turns on the first-order sigma-delta dither of the fine code from the integrator's fraction |
+| 12 | dither | 1 | Bit 0 turns on the sigma-delta dither of the fine code from the integrator's fraction, second order at the tracking gains and first order at the acquisition gains and near the bank's ends |
 | 13 | boost | 64 | Cycles of acquisition gains after each drift hop and after a fast start |
 | 14 | normalise | 1 | Bit 0 scales Kp and Ki by the stored band step over 34 LSB, held between 1/2 and 2. Write 0 for the register gains alone. |
 

@@ -212,6 +212,8 @@ Each entry is a failure met while designing SITAD, with its cause and the fix th
 
 **Boundaries at the core's spacing.** At tt, pairs 4 ns apart, as the core sees its stops, read both code-8 boundaries 0.6 to 0.8 ps earlier than the bench's closer pairs, and at ten times the work of a TDC measurement if the whole search ran at that spacing. A longer time-step limit through the idle time did not serve: at 10 and 20 ps the runs stopped at "timestep too small" in ref_buffer, and the 10 ps run read the line step as 11.66 ps against 11.07 ps at 3 ps. The search now runs at the bench's spacing as before and only places the final pairs. One transient with a lone start and four pairs a reference period apart, two around each boundary 0.7 ps below the search's figure, reads both boundaries at the core's spacing. It moved them by -0.73 and -0.68 ps at tt, -0.70 and -0.73 ps at ss and -0.71 and -0.66 ps at ff, and a TDC measurement takes 5.3 to 5.6 million points times devices against 1.5 million. The tdc_mismatch bench still reads its eight seeds at its own spacing, at a 1.6 ps resolution, since at the core's spacing it would take about ten times its budget. Its edges would stand about 0.7 ps earlier there, which moves tdc_code8_edge (16.65 ps at wire_scale 2 against 20) and tdc_code8_centre by at most that much.
 
+**Jitter stretch at ss.** With the boundaries read at the core's spacing the model bench read 4.07 ps at ss and 4.04 ps at ss with doubled wire loads, against the 4 ps stretch goal, and the model run set the figure. Three attempts were run with the model bench at ss and wire_scale 2. A Kp of 16 in place of 20 read 4.11 ps, and at ff with doubled wires it took the bandwidth down to 2.17 MHz, lock to 5.1 us, with one ramp drop and a 0.35 UI hop. With DCO noise the loop is open inside the TDC's middle code, so the wander fills it at any gain, and model sweeps of Kp from 16 to 28 and Ki from 6 to 15 stayed near 4 ps inside the bandwidth window. A one-cycle kick of four times Kp when an error of one follows code 8 read 3.34 ps, but it damped the loop, removed the peaking and lowered the bandwidth by about 9%, to 2.99 MHz at ff with doubled wires. A second-order sigma-delta dither of the fine code read 3.53 ps with the bandwidth unchanged, and is kept. Its wider phase excursion first took the logic bench's hop with a stored offset 2 LSB off from 0.21 to 0.25 UI, so the second stage holds at the acquisition gains, which include the boost after a hop, and that hop reads 0.22 UI. The estimate's fine-code share rose from 0.82 to 1.26 ps, since more of the dither's noise lies near the 100 MHz band edge, while the model run, which carries both, fell. The routed logic grew from 6,976 to 7,215 cells.
+
 **Kick linearity set by the kick run's time step.** At wire_scale 1 the kick run at ff read 6.8% at band 41 fine 36 and 10.3% at band 40 fine 49, and with doubled wire loads 14.7% at tt and 13.3% at ff, against 10%. Runs of the kick deck alone split the cause. At 64 points a period (2.4 ps) the larger kicks read 4 to 15% off the smaller ones with no order in kick size (1, 2 and 4 fC) or in step (48 to 96 points), and kicks of no charge still moved edges by up to 21 fs, so the reading measured the time grid, not the ring. At 128 points every corner and wire load read 1.5 to 3%, and 160 points moved that by under 1%. The kick run now uses 128 points a period, with 16 kicks of 2 fC and 4 of 4 fC and a quiet period after every six kicks, so that the drift fit has two clean edges in a row along the run (without them the larger kicks at ff read 5% off) and the model bench stays inside its work budget. The model bench reads isf_linearity 2.0, 1.9 and 2.3% at tt, ss and ff, and 2.1, 2.2 and 2.5% with doubled wire loads.
 
 **Bench stimuli at doubled wire loads.** The first wire_scale 2 run stopped most benches. The TDC bench raised tc a fixed 40 ps after its ck2 source edge, which broke the retiming flop's hold at ss with doubled wires, so stop crept up early; tc now moves half a bench ck2 period after each ck2 edge, near the core's own 56 to 93 ps. TDC outputs settled up to 229 ps after stop next to a boundary, past the read at 220 ps; a flop still deciding at the read now marks its pair as lying on that boundary, while two such outputs, one that never settles, or another output moving still fail. The divider benches read tc at ck2's falling edge, where it rose at ss with doubled wires; they read it halfway to the next rising edge now. The model bench's first divider run at ss and 0 °C saw no reload, because the DCO's slow first cycles knocked the counter out of its preset state; it runs once more, a whole count longer. At wire_scale 1 these moved the ss TDC's 7-to-8 boundary by 0.14 ps in runs with 0.1 ps pair spacing (0.54 ps on the bench's 0.8 ps search grid).
