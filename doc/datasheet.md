@@ -91,31 +91,30 @@ access details and a plot of each sequence, are in doc/startup.md.
 ## Performance
 
 The rows of the specification, with their status, are in the README's results table. The
-figures below are the block and model figures behind them. Runs: **CI 7075470** is the
-two-core clean-clone run of `.ci/run` on 7075470 (2026-12-22), on the biased DCO units, the
-balanced TDC and the logic with the gain scale, whose signoff run ended SIGNOFF OPEN; **CI** is
-the CI of 7e01993 the same day, on the earlier DCO, TDC and logic, and a row marked CI alone
-was not read again from the later run; **bands** is `make dco-bands` on 2026-12-22; **flow** is
-`make flow` on 2026-12-22; **wire** is `make wire-report` on 2026-12-22.
+figures below are the block and model figures behind them. Runs: **CI c95c6b8** is the
+two-core clean-clone run of `.ci/run` on c95c6b8 (2026-12-23), whose signoff run ended SIGNOFF
+OPEN, on the biased DCO units, the balanced TDC read at the core's spacing and the logic with the
+gain scale and the second-order dither; **bands** is `make dco-bands` on 2026-12-22; **flow**
+is `make flow` on 2026-12-23; **wire** is `make wire-report` on 2026-12-23.
 Nothing below includes mismatch, except the TDC under mismatch.
 
 ### DCO (schematic)
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Band 0 at fine 0 (GHz), wire_scale 1 | 12.41 | 8.53 | 16.92 | CI 7075470 (model bench) |
-| Band 63 at fine 96 (GHz), wire_scale 1 | 3.11 | 1.92 | 4.85 | CI 7075470 (model bench) |
+| Band 0 at fine 0 (GHz), wire_scale 1 | 12.41 | 8.53 | 16.92 | CI c95c6b8 (model bench) |
+| Band 63 at fine 96 (GHz), wire_scale 1 | 3.11 | 1.92 | 4.85 | CI c95c6b8 (model bench) |
 | Band 0 at fine 0 (GHz), wire_scale 2 | 11.63 | 7.91 | 16.03 | bands |
 | Band step, mean (fine LSB), wire_scale 1 | 35.61 | 35.57 | 35.86 | bands |
 | Band step, mean (fine LSB), wire_scale 2 | 44.05 | 44.17 | 44.24 | bands |
-| Band step, worst deviation from the mean (fine LSB), carries measured directly | 0.061 | 0.069 | 0.060 | CI 7075470 (model bench) |
+| Band step, worst deviation from the mean (fine LSB), carries measured directly | 0.061 | 0.069 | 0.060 | CI c95c6b8 (model bench) |
 | Band step, worst deviation (fine LSB), every band, wire_scale 1 and 2 | 0.82 | 1.08 | 0.87 | bands |
-| Worst overlap of adjacent bands (% of the fine range), wire_scale 1 | 63.4 | 63.5 | 63.1 | CI 7075470 (model bench) |
+| Worst overlap of adjacent bands (% of the fine range), wire_scale 1 | 63.4 | 63.5 | 63.1 | CI c95c6b8 (model bench) |
 | Worst overlap of adjacent bands (% of the fine range), wire_scale 2 | 53.3 | 52.9 | 53.1 | bands |
-| Band and fine code for 6.5 GHz | 19, 34 | 5, 34 | 41, 33 | CI (loop bench) |
-| Fine LSB near 6.5 GHz (MHz) | 4.55 | 7.55 | 2.80 | CI (loop bench) |
-| Fit residual of the period curve (MHz) | 0.16 | 0.30 | 0.20 | CI (model bench) |
-| DCO power at 6.5 GHz (mW) | 2.99 | 1.80 | 4.75 | CI (transistor run) |
+| Band and fine code for 6.5 GHz | 19, 41 | 5, 38 | 41, 50 | CI c95c6b8 (loop bench) |
+| Fine LSB near 6.5 GHz (MHz) | 4.38 | 7.31 | 2.64 | CI c95c6b8 (loop bench) |
+| Fit residual of the period curve (MHz) | 0.20 | 0.44 | 0.49 | CI c95c6b8 (model bench) |
+| DCO power at 6.5 GHz (mW) | 3.05 | 1.84 | 4.86 | CI c95c6b8 (transistor run) |
 | Bank-unit bias resistors' current at the 6.5 GHz code (uA) | 152.8 | 89.9 | 279.5 | bands |
 | Bias resistors' effect on the band step at 6.5 GHz (%, estimate from circuit values) | +0.23 | +0.14 | +0.40 | bands |
 | Bias resistors' phase noise at 1 MHz (dBc/Hz) and jitter from 4 to 100 MHz (fs rms), estimate from their thermal noise | -126.5, 8.0 | -123.6, 11.2 | -128.1, 6.7 | bands |
@@ -124,23 +123,23 @@ Nothing below includes mismatch, except the TDC under mismatch.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| TDC step (ps) | 11.04 | 16.50 | 7.81 | CI (loop bench) |
-| TDC code 8 boundaries (ps, stop after start) | -5.40, +5.68 | -7.64, +8.84 | -3.85, +3.87 | CI (loop bench) |
-| TDC step at 0 and 105 °C (ps) | 10.78, 11.69 | 15.24, 16.50 | 7.81, 8.47 | CI (model bench) |
-| Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI (loop bench) |
+| TDC step (ps) | 11.07 | 16.53 | 7.82 | CI c95c6b8 (loop bench) |
+| TDC code 8 boundaries (ps, stop after start) | -5.06, +5.43 | -8.35, +8.13 | -3.06, +4.39 | CI c95c6b8 (loop bench, pairs a reference period apart) |
+| TDC step at 0 and 105 °C (ps) | 10.81, 11.73 | 15.28, 16.53 | 7.82, 8.50 | CI c95c6b8 (model bench) |
+| Divider delay, osc edge to divided edge, osc from the DCO (ps) | 59.9 | 81.3 | 47.1 | CI c95c6b8 (loop bench) |
 | Count excess read by the logic, DCO at the preset code, mean of two reference periods at M = 12 and at M = 14 | +1, -1 | +1, -1 | +1, -1 | direction |
-| Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI |
-| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 3.53 | 7.03 | 1.40 | CI 7075470 |
-| Static phase error magnitude past the boost, at the tracking gains (model on the corner's TDC code edges, ps) | 2.07 | 4.32 | 1.73 | CI 7075470 (model bench) |
-| TDC word settled after the start edge, latest over the TDC runs (ps, budget 500) | 168.4 | 223.9 | 132.4 | CI 7075470 (model bench) |
-| TDC word's first change after the start edge, earliest over the TDC runs with stops up to eight steps early (ps, at least 0) | 39.5 | 49.5 | 32.7 | CI 7075470 (model bench) |
-| Transistor run phase step (ps, TDC steps) | 58.2 (5.27) | 86.9 (5.27) | 41.1 (5.26) | CI |
-| Reference spur at 6.5 GHz (transistor run, dBc) | -81.9 | -82.3 | -83.3 | CI 7075470 |
-| Power at 6.5 GHz, all blocks (transistor run, mW) | 3.132 | 1.934 | 4.911 | CI |
-| of which divider (mW) | 0.020 | 0.019 | 0.022 | CI |
-| of which TDC (mW) | 0.031 | 0.030 | 0.034 | CI |
-| of which reference and output buffers (mW) | 0.091 | 0.080 | 0.104 | CI |
-| Model against the transistor run, worst cycle (% of the step) | 8.3 | 8.2 | 1.9 | CI 7075470 |
+| Lock rose at reference cycle (settling run, fast start a quarter step into code 10) | 34 | 34 | 34 | CI c95c6b8 |
+| Static phase error magnitude (settling run, at the boosted gains after its fast start, ps) | 2.94 | 7.31 | 1.63 | CI c95c6b8 |
+| Static phase error magnitude past the boost, at the tracking gains (model on the corner's TDC code edges, ps) | 1.37 | 4.27 | 1.65 | CI c95c6b8 (model bench) |
+| TDC word settled after the start edge, latest over the TDC runs (ps, budget 500) | 168.4 | 224.9 | 132.4 | CI c95c6b8 (model bench) |
+| TDC word's first change after the start edge, earliest over the TDC runs with stops up to eight steps early (ps, at least 0) | 38.9 | 48.8 | 32.0 | CI c95c6b8 (model bench) |
+| Transistor run phase step (ps, TDC steps) | 58.1 (5.25) | 86.7 (5.25) | 41.3 (5.28) | CI c95c6b8 |
+| Reference spur at 6.5 GHz (transistor run, dBc) | -82.7 | -82.1 | -82.8 | CI c95c6b8 |
+| Power at 6.5 GHz, all blocks (transistor run, mW) | 3.194 | 1.970 | 5.031 | CI c95c6b8 |
+| of which divider (mW) | 0.020 | 0.020 | 0.022 | CI c95c6b8 |
+| of which TDC (mW) | 0.036 | 0.034 | 0.040 | CI c95c6b8 |
+| of which reference and output buffers (mW) | 0.091 | 0.080 | 0.104 | CI c95c6b8 |
+| Model against the transistor run, worst cycle (% of the step) | 8.1 | 8.3 | 6.1 | CI c95c6b8 |
 
 ### Model
 
@@ -149,15 +148,15 @@ that the model bench measured at its corner and at 0 and 105 °C.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lock time from reset, worst over N and eight starting phases (us) | 2.16 | 2.07 | 2.26 | CI |
-| Relock after a write of N (us) | 1.98 | 1.94 | 1.95 | CI |
-| Relock after a reset in mid-run (us) | 1.92 | 1.97 | 2.01 | CI |
-| Lock drops on a refused write of N | 0 | 0 | 0 | CI |
-| Band hops over the 0 to 105 to 0 °C ramp, all N | 30 | 19 | 51 | CI |
-| Lock drops over the ramp | 0 | 0 | 0 | CI |
-| Peak phase error at a hop (output periods) | 0.059 | 0.081 | 0.051 | CI |
-| Loop bandwidth over N = 22 to 28 (MHz) | 4.02 to 4.07 | 4.37 to 4.56 | 3.37 to 3.42 | CI |
-| Jitter peaking, worst over N (dB) | 0.70 | 0.70 | 0.67 | CI |
+| Lock time from reset, worst over N and eight starting phases (us) | 2.18 | 2.06 | 2.28 | CI c95c6b8 |
+| Relock after a write of N (us) | 2.14 | 1.96 | 2.23 | CI c95c6b8 |
+| Relock after a reset in mid-run (us) | 2.14 | 1.92 | 1.94 | CI c95c6b8 |
+| Lock drops on a refused write of N | 0 | 0 | 0 | CI c95c6b8 |
+| Band hops over the 0 to 105 to 0 °C ramp, all N | 35 | 16 | 59 | CI c95c6b8 |
+| Lock drops over the ramp | 0 | 0 | 0 | CI c95c6b8 |
+| Peak phase error at a hop (output periods) | 0.063 | 0.080 | 0.052 | CI c95c6b8 |
+| Loop bandwidth over N = 22 to 28 (MHz) | 3.98 to 4.14 | 4.36 to 4.55 | 3.33 to 3.46 | CI c95c6b8 |
+| Jitter peaking, worst over N (dB) | 0.62 | 0.65 | 0.66 | CI c95c6b8 |
 
 ### Jitter (estimate)
 
@@ -171,17 +170,17 @@ spectra to the edge-by-edge loop with the logic. Integrated from 10 kHz to 100 M
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| jitter_ps, the larger of the two below | 2.82 | 3.96 | 2.09 | CI (model bench) |
-| Integrated estimate, dither on | 1.09 | 1.68 | 0.75 | CI (model bench) |
-| of which DCO | 0.51 | 0.66 | 0.43 | CI (model bench) |
-| of which TDC quantization (white, step^2/12) | 0.70 | 1.11 | 0.46 | CI (model bench) |
-| of which fine-code quantization, dither on | 0.65 | 1.07 | 0.39 | CI (model bench) |
-| Fine-code quantization, dither off | 2.13 | 3.38 | 1.40 | CI (model bench) |
-| Model run with DCO noise, dither on (ratio to the estimate) | 2.82 (2.60) | 3.96 (2.35) | 2.09 (2.80) | CI (model bench) |
-| Model run with DCO noise, dither off | 4.63 | 7.00 | 3.10 | CI (model bench) |
-| Free-running DCO phase noise at 1 MHz (dBc/Hz) | -93.1 | -90.7 | -95.2 | CI (model bench) |
-| DCO flicker corner (kHz) | 666 | 410 | 769 | CI (model bench) |
-| Kick linearity, stray of the halved larger kicks (% of the peak, row at most 10) | 2.5 | 2.3 | 7.3 | CI (model bench) |
+| jitter_ps, the larger of the two below | 2.17 | 3.12 | 1.76 | CI c95c6b8 (model bench) |
+| Integrated estimate, dither on | 1.30 | 2.05 | 0.86 | CI c95c6b8 (model bench) |
+| of which DCO | 0.51 | 0.66 | 0.44 | CI c95c6b8 (model bench) |
+| of which TDC quantization (white, step^2/12) | 0.71 | 1.11 | 0.47 | CI c95c6b8 (model bench) |
+| of which fine-code quantization, dither on | 0.96 | 1.59 | 0.58 | CI c95c6b8 (model bench) |
+| Fine-code quantization, dither off | 2.07 | 3.28 | 1.34 | CI c95c6b8 (model bench) |
+| Model run with DCO noise, dither on (ratio to the estimate) | 2.17 (1.68) | 3.12 (1.52) | 1.76 (2.04) | CI c95c6b8 (model bench) |
+| Model run with DCO noise, dither off | 4.40 | 6.89 | 3.05 | CI c95c6b8 (model bench) |
+| Free-running DCO phase noise at 1 MHz (dBc/Hz) | -93.1 | -90.7 | -95.1 | CI c95c6b8 (model bench) |
+| DCO flicker corner (kHz) | 651 | 401 | 747 | CI c95c6b8 (model bench) |
+| Kick linearity, stray of the halved larger kicks (% of the peak, row at most 10) | 2.2 | 2.5 | 2.3 | CI c95c6b8 (model bench) |
 
 jitter_ps, which the specification's row holds, is the larger of the integrated estimate and
 the model run. The two differ because the TDC's middle code is one step wide and the DCO's own
@@ -193,19 +192,22 @@ phase noise by source at tt.
 ### TDC under mismatch (schematic, ss)
 
 The tdc_mismatch bench runs the TDC with ref_buffer and the divided-edge flop as its drivers at
-eight fixed seeds, each device's threshold drawn from sigma_vt / sqrt(nfin), untrimmed. It reads
-the boundaries of codes 5 to 11 to 1.6 ps at a 5 ps time step, from pairs closer together than the core's. At the core's spacing, one reference period, the TDC measurement reads code 8's boundaries about 0.7 ps earlier at every corner, so these edges stand about that much late.
+eight fixed seeds, each device's threshold drawn from sigma_vt / sqrt(nfin), untrimmed. It
+reads the boundaries of codes 5 to 11 to 1.6 ps at a 5 ps time step, from pairs closer together
+than the core's. At the core's spacing, one reference period, the TDC measurement reads code
+8's boundaries about 0.7 ps earlier at every corner, so these edges stand about that much late.
 
 | Figure | ss | Run |
 |---|---|---|
-| Worst DNL over seeds and codes (LSB), seed 2, code 6, read to within 0.087 LSB | 0.414 | CI |
-| Worst distance of code 8's centre from zero skew (ps), seed 6 | 7.52 | CI |
-| Worst distance of code 8's far edge from zero skew (ps), seed 6, outer ends of the brackets | 18.22 | CI |
-| Bubbles in the thermometer word, every seed | 0 | CI |
-| Seeds, pairs | 1 to 8, 187 | CI |
+| Worst DNL over seeds and codes (LSB), seed 3, code 8, read to within 0.068 LSB | 0.278 | CI c95c6b8 |
+| Worst distance of code 8's centre from zero skew (ps), seed 6 | 3.83 | CI c95c6b8 |
+| Worst distance of code 8's far edge from zero skew (ps), seed 6, outer ends of the brackets | 13.55 | CI c95c6b8 |
+| Bubbles in the thermometer word, every seed | 0 | CI c95c6b8 |
+| Seeds, pairs | 1 to 8, 193 | CI c95c6b8 |
 
-A run of seed 2 at a 3 ps step with 1.6 ps brackets read 0.488 LSB, and at 5 ps with 0.8 ps
-brackets 0.440 LSB, so the worst DNL lies near 0.44 to 0.49 LSB and its margin is small.
+Before the balanced TDC, a run of seed 2 at a 3 ps step with 1.6 ps brackets read 0.488 LSB,
+and at 5 ps with 0.8 ps brackets 0.440 LSB, so the bench's time step and brackets moved the
+worst DNL by about 0.05 LSB. Those runs were not made again on the balanced TDC.
 
 The loop settles anywhere inside code 8, so code 8's far edge, not its centre, bounds the
 static phase error under mismatch. The settling run at seed 6 (`make settling-seed`,
@@ -223,43 +225,44 @@ The chosen width is 52 fins, which matches the fine unit's time constant.
 
 | Switch fins | Off capacitance (fF) tt / ss / ff | On resistance (Ohm) tt / ss / ff | Effective step (fF) tt / ss / ff |
 |---|---|---|---|
-| 13 | 0.465 / 0.470 / 0.458 | 404 / 553 / 323 | 7.54 / 7.72 / 6.97 |
-| 26 | 0.740 / 0.742 / 0.737 | 202 / 277 / 162 | 7.75 / 8.35 / 7.00 |
-| 39 | 0.998 / 0.996 / 0.995 | 135 / 184 / 108 | 7.64 / 8.35 / 6.84 |
-| 52 | 1.241 / 1.237 / 1.237 | 101 / 138 / 81 | 7.46 / 8.23 / 6.64 |
-| 78 | 1.684 / 1.682 / 1.674 | 67 / 92 / 54 | 7.09 / 7.89 / 6.25 |
-| 104 | 2.080 / 2.084 / 2.059 | 50 / 69 / 40 | 6.72 / 7.55 / 5.88 |
+| 13 | 0.457 / 0.467 / 0.448 | 404 / 553 / 323 | 7.49 / 7.67 / 6.91 |
+| 26 | 0.733 / 0.738 / 0.728 | 202 / 277 / 162 | 7.72 / 8.31 / 6.95 |
+| 39 | 0.993 / 0.993 / 0.990 | 135 / 184 / 108 | 7.60 / 8.32 / 6.79 |
+| 52 | 1.237 / 1.235 / 1.231 | 101 / 138 / 81 | 7.43 / 8.20 / 6.59 |
+| 78 | 1.679 / 1.681 / 1.666 | 67 / 92 / 54 | 7.05 / 7.86 / 6.20 |
+| 104 | 2.075 / 2.084 / 2.049 | 50 / 69 / 40 | 6.69 / 7.52 / 5.84 |
 
 | Cell figure | tt | ss | ff |
 |---|---|---|---|
-| LSB cell (one unit) step (fF) | 7.463 | 8.227 | 6.638 |
-| Thermometer cell (eight units) step (fF) | 59.74 | 65.83 | 53.15 |
-| Eight LSB steps over one thermometer step | 0.99949 | 0.99979 | 0.99914 |
-| LSB step over its 8.9 fF capacitor | 0.839 | 0.840 | 0.829 |
+| LSB cell (one unit) step (fF) | 7.428 | 8.197 | 6.592 |
+| Thermometer cell (eight units) step (fF) | 59.46 | 65.59 | 52.80 |
+| Eight LSB steps over one thermometer step | 0.99937 | 0.99977 | 0.99889 |
+| LSB step over its 8.9 fF capacitor | 0.835 | 0.837 | 0.823 |
 
 A carry misses the other band steps by step(mt) - 8 step(lb0), so the project row lsb_weight
-holds the ratio within 1 +- 1/272, one fine LSB of a 34-LSB band step. Runs: `signoff sim
-signoff/sitad.toml switch` at each corner on 2026-12-21; the same figures were printed in CI.
+holds the ratio within 1 +- 1/272, one fine LSB of a 34-LSB band step. Run: the switch bench
+in CI c95c6b8 at each corner.
 
 ### Logic (logic bench, model on the recorded blocks)
 
-The logic bench runs 36 checks on the model with the logic under cocotb, on the block records
-of tt, ss and ff in tests/cases, and the Icarus reset test. In its sign-off runs on 2026-12-21
-every check passed and no output bit was unknown after reset. The table gives the last CI run's figures.
+The logic bench runs 83 cases on the model with the logic under cocotb, on the block records
+of tt, ss and ff in tests/cases, and the Icarus reset test. In CI c95c6b8 every case passed
+apart from the two listed misses below, and no output bit was unknown after reset. The table
+gives that run's figures.
 
 | Case | Result |
 |---|---|
-| Lock from reset at N = 22 to 28 on each corner's records | lock at cycles 480 to 565 of the 750 allowed, no drop after |
-| Targets 3 LSB inside band 0 and band 63, on the ss and ff records | lock at cycles 424 to 441 |
+| Lock from reset at N = 22 to 28 on each corner's records | lock at cycles 481 to 533 of the 750 allowed, no drop after |
+| Targets 3 LSB inside band 0 and band 63, on the ss and ff records | lock at cycles 428 to 469 |
 | Targets 1 and 40 LSB beyond either end of the bank, on the ss and ff records | failure state with cal_fail, lock never high |
-| Stalled divider, in lock and from reset | failure state with cal_fail; a write of N relocks in 494 and 509 cycles |
+| Stalled divider, in lock and from reset | failure state with cal_fail; a write of N relocks in 511 and 490 cycles |
 | Refused writes of N (27, 30, 20, 255) | N reads 26, M and lock kept, error flag set |
-| Legal writes of 22 and 28 in lock | relock in 495 and 530 cycles |
-| Reset in mid-run | outputs at reset values while held, relock in 499 cycles |
-| Temperature ramp (0 to 105 °C and back in 1 ms at tt, the heating half at ss, the cooling half at ff) | 8, 3 and 7 hops, no lock drop, worst hop 0.057, 0.074 and 0.027 UI |
-| Sweep of the target across one band at N = 22 on the ff record, 16 targets at two count phases | 32 of 32 locked, worst 2.248 us, stored offset within 1.14 LSB of the band step, no cycle on a rail |
-| Heating ramps at ss and N = 28 across the carry of band 7 to 8, stored offset forced off by 0, 1 and 2 LSB either way | worst hop 0.199 UI, no lock drop |
-| The same ramps with the offset 3 LSB off (listed misses, past the 2 LSB budget) | worst hop 0.32 UI at -3 LSB and 0.29 UI at +3 LSB, no lock drop |
+| Legal writes of 22 and 28 in lock | relock in 537 and 481 cycles |
+| Reset in mid-run | outputs at reset values while held, relock in 516 cycles |
+| Temperature ramp (0 to 105 °C and back in 1 ms at tt, the heating half at ss, the cooling half at ff) | 9, 2 and 9 hops, no lock drop, worst hop 0.058, 0.073 and 0.028 UI |
+| Sweep of the target across one band at N = 22 on the ff record, 16 targets at two count phases | 32 of 32 locked, worst 2.296 us, stored offset within 1.33 LSB of the band step, no cycle on a rail |
+| Heating ramps at ss and N = 28 across the carry of band 7 to 8, stored offset forced off by 0, 1 and 2 LSB either way | worst hop 0.235 UI, no lock drop |
+| The same ramps with the offset 3 LSB off (listed misses, past the 2 LSB budget) | worst hop 0.33 UI at -3 LSB and 0.27 UI at +3 LSB, no lock drop |
 | Reset held from time zero, with and without a clock edge (Icarus) | no unknown output bit |
 
 ### Crossings
@@ -297,7 +300,7 @@ README lists the steps that ran and those that did not.
 
 The logic takes the TDC word and the divider captures at the rising edge of clk_ref, through
 its own logic, so the SDC budgets them from the reference edge: the TDC word must settle within
-500 ps (the model bench's tdc_word_settle row holds it, 241.5 ps at ss) and the captures within
+500 ps (the model bench's tdc_word_settle row holds it, 224.9 ps at ss) and the captures within
 1,200 ps. The bank lines must settle within 400 ps of the edge. The integer phase from the
 counter is registered and reaches the PI filter one cycle after the TDC's error. At the slow
 corner the worst setup path is the coarse thermometer line mt[2] with its 136 fF switch load
