@@ -77,12 +77,12 @@ behind the rows are these:
   effective step, and eight LSB steps over one thermometer cell's step for the cells as built.
 
 Runs:
-- **CI**: `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of 7075470,
-  2026-12-22, on two cores of this 8-core machine, as on a small CI machine. Its `make check`
-  passed 867 tests with one listed miss (xfail) and its `signoff run -j 2 signoff/sitad.toml`
+- **CI**: `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of c95c6b8,
+  2026-12-23, on two cores of this 8-core machine, as on a small CI machine. Its `make check`
+  passed 880 tests with one listed miss (xfail) and its `signoff run -j 2 signoff/sitad.toml`
   ended SIGNOFF OPEN: spec passed 43 of 44 items, the one that failed (logic_cells) is in
-  signoff/pending, and all four planted faults were caught. It took 47.7 minutes of wall time
-  (2,865 s) and 5,244 s of CPU, with the flow and its fault. The wire_scale 2 run ran on four
+  signoff/pending, and all four planted faults were caught. It took 45.4 minutes of wall time
+  (2,725 s) and 5,247 s of CPU, with the flow and its fault. The wire_scale 2 run ran on four
   other cores of the machine at the same time. See the table of counts and CPU below the
   results.
 - **bands**: `make dco-bands` (each corner and wire scale as its own run), 2026-12-22, on the
@@ -95,8 +95,8 @@ Runs:
 - **crossings**: `make crossings`, 2026-12-22, every block's shortest bench at the four
   crossings of the corner ranges (doc/runs/crossings.txt) on the biased DCO units and the
   balanced TDC, 1,108 s of CPU.
-- **wire**: the wire_scale 2 run of `make wire-report` (its signoff command, on 7075470,
-  2026-12-22, on four cores beside the CI), every row again with every wire load doubled, set
+- **wire**: the wire_scale 2 run of `make wire-report` (its signoff command, on c95c6b8,
+  2026-12-23, on four cores beside the CI), every row again with every wire load doubled, set
   beside the CI run by `make wire-doc` (doc/wire_load_report.md).
 - **direction**: the loop bench's DCO fit and divider run alone (`measure_dco` and
   `measure_divider` in sitad/loop.py) on the code of b569b29 at tt, ss and ff, 2026-12-22,
@@ -107,7 +107,7 @@ Runs:
   CPU. It ended SIGNOFF FAIL: spec passed 41 of 43 items, and the two that failed are
   model_agreement at ss (23.6%) and logic_cells (6,575 cells), the two rows open in
   signoff/pending, which a release counts as failures. The lock check and all four faults
-  passed. It was not run again on the design of 7075470.
+  passed. It was not run again on later designs.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -116,47 +116,47 @@ Runs:
 | band_overlap | at least 25% | 63.4 | 63.5 | 63.1 | schematic DCO with its loads (model bench) | met |
 | lock_typical | at least 1 | 1 | | | settling run and transistor run | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | settling run and transistor run | met |
-| static_phase_error | at most 20 ps | 3.53 | 7.03 | 1.40 | settling run, at the boosted gains | met |
-| reference_spur | at most -35 dBc | -81.9 | -82.3 | -83.3 | schematic, transistor run | met |
+| static_phase_error | at most 20 ps | 2.94 | 7.31 | 1.63 | settling run, at the boosted gains | met |
+| reference_spur | at most -35 dBc | -82.7 | -82.1 | -82.8 | schematic, transistor run | met |
 | power | at most 30 mW (tt) | 3.19 |  |  | schematic, transistor run | met |
-| model_agreement | at most 20% | 8.3 | 8.2 | 1.9 | model against the transistor run | met |
+| model_agreement | at most 20% | 8.1 | 8.3 | 6.1 | model against the transistor run | met |
 | lock_time | at most 3 us | 2.18 | 2.06 | 2.28 | model | met |
 | ramp_lock | at most 0 drops | 0 | 0 | 0 | model | met |
-| hop_error | at most 0.25 UI | 0.056 | 0.071 | 0.050 | model | met |
-| jitter | at most 5 ps | 2.69 | 3.99 | 2.01 | estimate from simulated sensitivities and BSIM-CMG default device noise, model | met |
-| jitter_stretch | at most 4 ps (stretch) | 2.69 | 3.99 | 2.01 | estimate, as above | met |
-| peaking_stretch | at most 1 dB (stretch) | 0.69 | 0.68 | 0.69 | model, worst over N | met |
+| hop_error | at most 0.25 UI | 0.063 | 0.080 | 0.052 | model | met |
+| jitter | at most 5 ps | 2.17 | 3.12 | 1.76 | estimate from simulated sensitivities and BSIM-CMG default device noise, model | met |
+| jitter_stretch | at most 4 ps (stretch) | 2.17 | 3.12 | 1.76 | estimate, as above | met |
+| peaking_stretch | at most 1 dB (stretch) | 0.62 | 0.65 | 0.66 | model, worst over N | met |
 | tdc_dnl | at most 0.5 LSB (ss) |  | 0.278 |  | schematic TDC, eight mismatch seeds, codes 5 to 11 (tdc_mismatch bench) | met |
 | logic_bench | 0 failures | 0 | | | logic bench, model on the recorded blocks of tt, ss and ff | met |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test of the logic bench | met |
-| logic_setup_slack | at least 0 ps | +47.4 |  |  | routed and extracted logic, worst of the slow and fast Liberty corners (flow bench) | met |
-| logic_hold_slack | at least 0 ps | +23.2 |  |  | routed and extracted logic, as above (flow bench) | met |
+| logic_setup_slack | at least 0 ps | +37.9 |  |  | routed and extracted logic, worst of the slow and fast Liberty corners (flow bench) | met |
+| logic_hold_slack | at least 0 ps | +22.2 |  |  | routed and extracted logic, as above (flow bench) | met |
 | logic_route | 0 violations | 0 | | | detailed router and its checker (flow bench) | met |
 | counter_direction_slow (project) | -1.25 to -0.75 | -1 | -1 | -1 | schematic divider driven by the DCO, logic's count module | met |
 | counter_direction_fast (project) | 0.75 to 1.25 | +1 | +1 | +1 | schematic divider driven by the DCO, logic's count module | met |
 | hop_inside_fine_bank (project) | at most 48 LSB | 35.26 | 34.98 | 36.02 | schematic DCO around the preset band (loop bench) | met |
 | band_step_deviation (project) | at most 1 LSB | 0.061 | 0.069 | 0.060 | schematic DCO, carries measured directly (model bench) | met |
 | band_step_deviation_ff (project) | at most 1 LSB (ff) |  |  | 0.060 | as above, the planted slip's row | met |
-| loop_bandwidth (project) | 3 to 5 MHz | 4.03 to 4.21 | 4.39 to 4.53 | 3.33 to 3.50 | model, N = 22 to 28 | met |
+| loop_bandwidth (project) | 3 to 5 MHz | 3.98 to 4.14 | 4.36 to 4.55 | 3.33 to 3.46 | model, N = 22 to 28 | met |
 | lsb_weight (project) | 0.9964 to 1.0036 | 0.99937 | 0.99977 | 0.99889 | schematic coarse cells on the DCO's ring inverters (switch bench) | met |
 | lsb_weight_tt (project) | 0.9964 to 1.0036 (tt) | 0.99937 |  |  | as above, the planted slip's row | met |
 | tdc_code8_centre (project) | at most 20 ps (ss) |  | 3.83 |  | schematic TDC, eight mismatch seeds (tdc_mismatch bench) | met |
 | tdc_code8_edge (project) | at most 20 ps (ss) |  | 13.55 |  | as above, code 8's far edge | met |
-| tdc_word_settle (project) | at most 500 ps | 168.4 | 223.9 | 132.4 | schematic TDC at 0 and 105 °C (model bench), the SDC's budget | met |
-| tdc_word_hold (project) | at least 0 ps | 39.5 | 49.5 | 32.7 | schematic TDC at 0 and 105 °C with stops up to eight steps early (model bench), the SDC's minimum input delay | met |
-| static_phase_error_tracking (project) | at most 20 ps | 2.07 | 4.32 | 1.73 | model past the boost, on the corner's TDC code edges | met |
+| tdc_word_settle (project) | at most 500 ps | 168.4 | 224.9 | 132.4 | schematic TDC at 0 and 105 °C (model bench), the SDC's budget | met |
+| tdc_word_hold (project) | at least 0 ps | 38.9 | 48.8 | 32.0 | schematic TDC at 0 and 105 °C with stops up to eight steps early (model bench), the SDC's minimum input delay | met |
+| static_phase_error_tracking (project) | at most 20 ps | 1.37 | 4.27 | 1.65 | model past the boost, on the corner's TDC code edges | met |
 | logic_target_sweep (project) | 0 failures | 0 | | | logic bench, 32 targets across one band at N = 22, ff record | met |
 | logic_forced_offsets (project) | 0 failures | 0 | | | logic bench, ramps at ss and N = 28 with the offset up to 2 LSB off | met |
 | isf_linearity (project) | at most 10% | 2.2 | 2.5 | 2.3 | schematic DCO, kicks of two sizes (jitter estimate) | met |
 | isf_fit (project) | at most 5% | 0.02 | 0.13 | 0.28 | schematic DCO, kicked edges against the settled period | met |
-| logic_cells (project) | at most 4,500 cells | 6,976 |  |  | routed logic, the design review's target (flow bench) | missed, pending |
-| loop_work (project) | at most 66.4 | 46.49 | 43.76 | 60.35 | time points times devices, 1e6 (loop bench) | met |
-| model_work (project) | at most 19.8 | 17.90 | 17.94 | 16.81 | time points times devices, 1e6 (model bench) | met |
-| model_cycles (project) | at most 1,700,000 | 1,656,650 | 1,655,910 | 1,658,400 | reference cycles (model bench) | met |
+| logic_cells (project) | at most 4,500 cells | 7,215 |  |  | routed logic, the design review's target (flow bench) | missed, pending |
+| loop_work (project) | at most 66.4 | 50.35 | 47.62 | 64.23 | time points times devices, 1e6 (loop bench) | met |
+| model_work (project) | at most 30.8 | 27.95 | 25.65 | 26.11 | time points times devices, 1e6 (model bench) | met |
+| model_cycles (project) | at most 1,700,000 | 1,656,650 | 1,655,920 | 1,658,490 | reference cycles (model bench) | met |
 | switch_work (project) | at most 1.97 | 1.788 | 1.788 | 1.788 | time points times devices, 1e6 (switch bench) | met |
 | tdc_mismatch_work (project) | at most 16.5 (ss) |  | 15.10 |  | time points times devices, 1e6 (tdc_mismatch bench) | met |
-| logic_cycles (project) | at most 712,000 | 642,260 |  |  | reference cycles (logic bench) | met |
-| flow_cells (project) | at most 7,240 cells | 6,976 |  |  | routed cells (flow bench) | met |
+| logic_cycles (project) | at most 712,000 | 642,254 |  |  | reference cycles (logic bench) | met |
+| flow_cells (project) | at most 7,240 cells | 7,215 |  |  | routed cells (flow bench) | met |
 
 The settling run ends at cycle 39, inside the 64 cycles of acquisition gains that follow its
 fast start, so its static phase error is read at the boosted gains. The model bench reads it
@@ -172,23 +172,24 @@ In the same CI run on two cores each bench printed its work:
 
 | Bench | Corner | Time points | Points x devices (1e6) | Cycles or cells |
 |---|---|---|---|---|
-| loop | tt | 71,693 | 46.49 | |
-| loop | ss | 66,493 | 43.76 | |
-| loop | ff | 100,531 | 60.36 | |
-| model | tt | 33,997 | 17.90 | 1,656,650 cycles |
-| model | ss | 34,098 | 17.94 | 1,655,910 cycles |
-| model | ff | 31,870 | 16.81 | 1,658,400 cycles |
+| loop | tt | 79,613 | 50.35 | |
+| loop | ss | 74,411 | 47.62 | |
+| loop | ff | 108,481 | 64.23 | |
+| model | tt | 54,639 | 27.95 | 1,656,650 cycles |
+| model | ss | 49,946 | 25.65 | 1,655,920 cycles |
+| model | ff | 50,960 | 26.11 | 1,658,490 cycles |
 | switch | tt, ss, ff | 150,206 each | 1.788 each | |
 | tdc_mismatch | ss | 31,011 | 15.10 | |
-| logic | none | | | 642,260 cycles |
-| flow | none | | | 6,976 cells |
+| logic | none | | | 642,254 cycles |
+| flow | none | | | 7,215 cells |
 
-The run's CPU per bench was not collected; the whole run took 5,244 s of CPU, against 5,531 s
-for the CI of d87a073 with smaller counts, which shows again how far the host moves the
-seconds. The loop bench at ff grew most: its settling run stops at "timestep too small" with
-the 6 ps limit and runs again at 3 ps, since the TDC's flops have 4 fins. The loop and model
-budgets were set again from the benches' counts with 10% headroom (signoff/sitad.toml); a run
-that fills every budget would take about 53 minutes at this run's rate.
+The run's CPU per bench was not collected; the whole run took 5,247 s of CPU, against 5,244 s
+for the CI of 7075470 with smaller counts, which shows again how far the host moves the
+seconds. The model bench grew most: every TDC measurement now reads code 8's boundaries from
+one transient of pairs a reference period apart, about 4 more a measurement, and the model
+bench makes two. Its budget was set again from the benches' counts with 10% headroom
+(signoff/sitad.toml); a run that fills every budget would take about 54 minutes at this run's
+rate.
 
 The seconds move with the host: the same benches took 7,819 s and 10,020 s of CPU in two
 clean-clone runs on eight cores a day apart, and one fixed DCO deck took 6.4 s alone at midday

@@ -311,16 +311,15 @@ routed and extracted block of that run with OpenSTA.
 ### Doubled wire loads (wire)
 
 With every local wire load doubled, the fine LSB falls by about a fifth at every corner and the
-band step grows from 36 to 44 fine LSB, still inside half the fine bank. The logic scales its
-loop gains by the band step that it stores, so the model's bandwidth stays at 3.20 to 3.41 MHz
-at ff, 3.78 to 3.92 MHz at tt and 4.22 to 4.37 MHz at ss, and the hop error reaches 0.085 UI at
-ss. Code 8's centre of the TDC moves by under 2.3 ps at every corner, the static phase error at
-ss is 8.9 ps, and under mismatch at ss code 8's far edge reads 16.7 ps from zero skew against
-20 ps. The jitter estimate at ss reads 4.25 ps, inside the 5 ps row and over the 4 ps stretch
-goal. Every row of the specification is met at both wire scales. doc/wire_load_report.md gives
-each row beside the CI run (the wire_scale 2 run of 2026-12-22 on 7075470), and signoff/pending
-lists the stretch goal and the model bench's work count, which at wire_scale 2 passes the CI's
-budget.
+band step grows from 35 to 44 fine LSB, still inside half the fine bank. The logic scales its
+loop gains by the band step that it stores, so the model's bandwidth stays at 3.23 to 3.46 MHz
+at ff, 3.81 to 3.97 MHz at tt and 4.13 to 4.41 MHz at ss, and the hop error reaches 0.082 UI at
+ss. Code 8's centre of the TDC, read at the core's spacing, moves by -1.42, -2.55 and -0.83 ps
+at tt, ss and ff, the static phase error at ss is 8.4 ps, and under mismatch at ss code 8's far
+edge reads 16.7 ps from zero skew against 20 ps. The jitter estimate at ss reads 3.53 ps,
+inside the 4 ps stretch goal. Every row of the specification is met at both wire scales, apart
+from logic_cells, which is digital and the same in both runs. doc/wire_load_report.md gives
+each row beside CI c95c6b8 (the wire_scale 2 run of 2026-12-23 on c95c6b8).
 
 ## Plots
 

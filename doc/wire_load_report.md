@@ -9,8 +9,8 @@ Both runs simulate the schematic with no mismatch, apart from the rows under fix
 
 | wire_scale | Command | Commit | Report written | Verdict |
 |---|---|---|---|---|
-| 1 | `.ci/run` | 7075470 | 2026-12-22 23:19 UTC | SIGNOFF OPEN |
-| 2 | `SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j 4 --out build/wire/scale2` | 7075470 | 2026-12-22 22:59 UTC | SIGNOFF FAIL |
+| 1 | `.ci/run` | c95c6b8 | 2026-12-23 03:04 UTC | SIGNOFF OPEN |
+| 2 | `SITAD_WIRE_SCALE=2 signoff run signoff/sitad.toml --only spec -j 4 --out build/wire/scale2` | c95c6b8 | 2026-12-23 02:44 UTC | SIGNOFF PARTIAL |
 
 Both runs use the same benches and design files.
 
@@ -35,39 +35,39 @@ Signoff gives a row no value (error) when its bench fails at any corner. Such a 
 | lock_corners | schematic | tt | at least 1 | 1 | 0 | 1 | 0 |  | pass | pass |
 | lock_corners | schematic | ss | at least 1 | 1 | 0 | 1 | 0 |  | pass | pass |
 | lock_corners | schematic | ff | at least 1 | 1 | 0 | 1 | 0 |  | pass | pass |
-| static_phase_error | schematic | tt | at most 20 ps | 3.527 | 16.47 | 3.32 | 16.68 | -1% | pass | pass |
-| static_phase_error | schematic | ss | at most 20 ps | 7.026 | 12.97 | 8.934 | 11.07 | 15% | pass | pass |
-| static_phase_error | schematic | ff | at most 20 ps | 1.404 | 18.6 | 2.895 | 17.1 | 8% | pass | pass |
-| reference_spur | schematic | tt | at most -35 dBc | -81.91 | 46.91 | -84.4 | 49.4 | -5% | pass | pass |
-| reference_spur | schematic | ss | at most -35 dBc | -82.26 | 47.26 | -79.7 | 44.7 | 5% | pass | pass |
-| reference_spur | schematic | ff | at most -35 dBc | -83.28 | 48.28 | -83.24 | 48.24 | 0% | pass | pass |
+| static_phase_error | schematic | tt | at most 20 ps | 2.938 | 17.06 | 3.484 | 16.52 | 3% | pass | pass |
+| static_phase_error | schematic | ss | at most 20 ps | 7.312 | 12.69 | 8.37 | 11.63 | 8% | pass | pass |
+| static_phase_error | schematic | ff | at most 20 ps | 1.625 | 18.37 | 2.938 | 17.06 | 7% | pass | pass |
+| reference_spur | schematic | tt | at most -35 dBc | -82.68 | 47.68 | -84.37 | 49.37 | -4% | pass | pass |
+| reference_spur | schematic | ss | at most -35 dBc | -82.14 | 47.14 | -79.52 | 44.52 | 6% | pass | pass |
+| reference_spur | schematic | ff | at most -35 dBc | -82.82 | 47.82 | -82.66 | 47.66 | 0% | pass | pass |
 | power | schematic | tt | at most 30 mW | 3.194 | 26.81 | 3.205 | 26.8 | 0% | pass | pass |
-| model_agreement | model and schematic | tt | at most 20 % | 8.283 | 11.72 | 4.803 | 15.2 | -30% | pass | pass |
-| model_agreement | model and schematic | ss | at most 20 % | 8.169 | 11.83 | 5.976 | 14.02 | -19% | pass | pass |
-| model_agreement | model and schematic | ff | at most 20 % | 1.87 | 18.13 | 2.048 | 17.95 | 1% | pass | pass |
-| lock_time | model | tt | at most 3 us | 2.184 | 0.816 | 2.356 | 0.644 | 21% | pass | pass |
-| lock_time | model | ss | at most 3 us | 2.064 | 0.936 | 2.332 | 0.668 | 29% | pass | pass |
-| lock_time | model | ff | at most 3 us | 2.28 | 0.72 | 2.596 | 0.404 | 44% | pass | pass |
+| model_agreement | model and schematic | tt | at most 20 % | 8.143 | 11.86 | 4.809 | 15.19 | -28% | pass | pass |
+| model_agreement | model and schematic | ss | at most 20 % | 8.282 | 11.72 | 2.68 | 17.32 | -48% | pass | pass |
+| model_agreement | model and schematic | ff | at most 20 % | 6.067 | 13.93 | 2.061 | 17.94 | -29% | pass | pass |
+| lock_time | model | tt | at most 3 us | 2.184 | 0.816 | 2.384 | 0.616 | 25% | pass | pass |
+| lock_time | model | ss | at most 3 us | 2.064 | 0.936 | 2.344 | 0.656 | 30% | pass | pass |
+| lock_time | model | ff | at most 3 us | 2.28 | 0.72 | 2.604 | 0.396 | 45% | pass | pass |
 | ramp_lock | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | ramp_lock | model | ss | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | ramp_lock | model | ff | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
-| hop_error | model | tt | at most 0.25 UI | 0.05645 | 0.1936 | 0.05638 | 0.1936 | 0% | pass | pass |
-| hop_error | model | ss | at most 0.25 UI | 0.07119 | 0.1788 | 0.08531 | 0.1647 | 8% | pass | pass |
-| hop_error | model | ff | at most 0.25 UI | 0.05044 | 0.1996 | 0.07259 | 0.1774 | 11% | pass | pass |
-| jitter | model | tt | at most 5 ps | 2.694 | 2.306 | 2.963 | 2.037 | 12% | pass | pass |
-| jitter | model | ss | at most 5 ps | 3.989 | 1.011 | 4.249 | 0.7509 | 26% | pass | pass |
-| jitter | model | ff | at most 5 ps | 2.014 | 2.986 | 2.152 | 2.848 | 5% | pass | pass |
-| jitter_stretch | model | tt | at most 4 ps | 2.694 | 1.306 | 2.963 | 1.037 | 21% | met (stretch) | missed (stretch) |
-| jitter_stretch | model | ss | at most 4 ps | 3.989 | 0.0111 | 4.249 | -0.2491 | 2344% | met (stretch) | missed (stretch) |
-| jitter_stretch | model | ff | at most 4 ps | 2.014 | 1.986 | 2.152 | 1.848 | 7% | met (stretch) | missed (stretch) |
-| peaking_stretch | model | tt | at most 1 dB | 0.686 | 0.314 | 0.7024 | 0.2976 | 5% | met (stretch) | met (stretch) |
-| peaking_stretch | model | ss | at most 1 dB | 0.6801 | 0.3199 | 0.6747 | 0.3253 | -2% | met (stretch) | met (stretch) |
-| peaking_stretch | model | ff | at most 1 dB | 0.6926 | 0.3074 | 0.7063 | 0.2937 | 4% | met (stretch) | met (stretch) |
+| hop_error | model | tt | at most 0.25 UI | 0.06298 | 0.187 | 0.06568 | 0.1843 | 1% | pass | pass |
+| hop_error | model | ss | at most 0.25 UI | 0.07956 | 0.1704 | 0.08223 | 0.1678 | 2% | pass | pass |
+| hop_error | model | ff | at most 0.25 UI | 0.052 | 0.198 | 0.07348 | 0.1765 | 11% | pass | pass |
+| jitter | model | tt | at most 5 ps | 2.173 | 2.827 | 2.487 | 2.513 | 11% | pass | pass |
+| jitter | model | ss | at most 5 ps | 3.117 | 1.883 | 3.528 | 1.472 | 22% | pass | pass |
+| jitter | model | ff | at most 5 ps | 1.763 | 3.237 | 1.876 | 3.124 | 3% | pass | pass |
+| jitter_stretch | model | tt | at most 4 ps | 2.173 | 1.827 | 2.487 | 1.513 | 17% | met (stretch) | met (stretch) |
+| jitter_stretch | model | ss | at most 4 ps | 3.117 | 0.8829 | 3.528 | 0.4724 | 46% | met (stretch) | met (stretch) |
+| jitter_stretch | model | ff | at most 4 ps | 1.763 | 2.237 | 1.876 | 2.124 | 5% | met (stretch) | met (stretch) |
+| peaking_stretch | model | tt | at most 1 dB | 0.6207 | 0.3793 | 0.6586 | 0.3414 | 10% | met (stretch) | met (stretch) |
+| peaking_stretch | model | ss | at most 1 dB | 0.649 | 0.351 | 0.6448 | 0.3552 | -1% | met (stretch) | met (stretch) |
+| peaking_stretch | model | ff | at most 1 dB | 0.6632 | 0.3368 | 0.6581 | 0.3419 | -2% | met (stretch) | met (stretch) |
 | tdc_dnl | schematic | ss | at most 0.5 LSB | 0.2776 | 0.2224 | 0.327 | 0.173 | 22% | pass | pass |
 | logic_bench |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | logic_reset |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
-| logic_setup_slack |  | tt | at least 0 | 47.36 | 47.36 | 47.36 | 47.36 | 0% | pass | pass |
-| logic_hold_slack |  | tt | at least 0 | 23.2 | 23.2 | 23.2 | 23.2 | 0% | pass | pass |
+| logic_setup_slack |  | tt | at least 0 | 37.92 | 37.92 | 37.92 | 37.92 | 0% | pass | pass |
+| logic_hold_slack |  | tt | at least 0 | 22.17 | 22.17 | 22.17 | 22.17 | 0% | pass | pass |
 | logic_route |  | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 
 ## Rows of the project
@@ -87,9 +87,9 @@ Signoff gives a row no value (error) when its bench fails at any corner. Such a 
 | band_step_deviation | schematic | ss | at most 1 LSB | 0.06866 | 0.9313 | 0.07183 | 0.9282 | 0% | pass | pass |
 | band_step_deviation | schematic | ff | at most 1 LSB | 0.05989 | 0.9401 | 0.05376 | 0.9462 | -1% | pass | pass |
 | band_step_deviation_ff | schematic | ff | at most 1 LSB | 0.05989 | 0.9401 | 0.05376 | 0.9462 | -1% | pass | pass |
-| loop_bandwidth | model | tt | at least 3, at most 5 MHz | 4.207 | 0.7933 | 3.776 | 0.7763 | 2% | pass | pass |
-| loop_bandwidth | model | ss | at least 3, at most 5 MHz | 4.534 | 0.4658 | 4.369 | 0.6307 | -35% | pass | pass |
-| loop_bandwidth | model | ff | at least 3, at most 5 MHz | 3.329 | 0.3289 | 3.198 | 0.1978 | 40% | pass | pass |
+| loop_bandwidth | model | tt | at least 3, at most 5 MHz | 4.141 | 0.8588 | 3.81 | 0.8098 | 6% | pass | pass |
+| loop_bandwidth | model | ss | at least 3, at most 5 MHz | 4.545 | 0.4548 | 4.406 | 0.5936 | -31% | pass | pass |
+| loop_bandwidth | model | ff | at least 3, at most 5 MHz | 3.326 | 0.3258 | 3.231 | 0.2306 | 29% | pass | pass |
 | isf_linearity | schematic, jitter estimate | tt | at most 10 % | 2.163 | 7.837 | 2.69 | 7.31 | 7% | pass | pass |
 | isf_linearity | schematic, jitter estimate | ss | at most 10 % | 2.458 | 7.542 | 4.339 | 5.661 | 25% | pass | pass |
 | isf_linearity | schematic, jitter estimate | ff | at most 10 % | 2.313 | 7.687 | 1.863 | 8.137 | -6% | pass | pass |
@@ -98,34 +98,34 @@ Signoff gives a row no value (error) when its bench fails at any corner. Such a 
 | isf_fit | schematic, jitter estimate | ff | at most 5 % | 0.2816 | 4.718 | 0.1049 | 4.895 | -4% | pass | pass |
 | logic_target_sweep | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
 | logic_forced_offsets | model | tt | at most 0 | 0 | 0 | 0 | 0 |  | pass | pass |
-| static_phase_error_tracking | model | tt | at most 20 ps | 2.071 | 17.93 | 4.464 | 15.54 | 13% | pass | pass |
-| static_phase_error_tracking | model | ss | at most 20 ps | 4.317 | 15.68 | 7.746 | 12.25 | 22% | pass | pass |
-| static_phase_error_tracking | model | ff | at most 20 ps | 1.726 | 18.27 | 2.101 | 17.9 | 2% | pass | pass |
-| tdc_word_settle | schematic | tt | at most 500 ps | 168.4 | 331.6 | 176.9 | 323.1 | 3% | pass | pass |
-| tdc_word_settle | schematic | ss | at most 500 ps | 223.9 | 276.1 | 247 | 253 | 8% | pass | pass |
+| static_phase_error_tracking | model | tt | at most 20 ps | 1.37 | 18.63 | 4.583 | 15.42 | 17% | pass | pass |
+| static_phase_error_tracking | model | ss | at most 20 ps | 4.273 | 15.73 | 7.967 | 12.03 | 23% | pass | pass |
+| static_phase_error_tracking | model | ff | at most 20 ps | 1.653 | 18.35 | 2.84 | 17.16 | 6% | pass | pass |
+| tdc_word_settle | schematic | tt | at most 500 ps | 168.4 | 331.6 | 177.2 | 322.8 | 3% | pass | pass |
+| tdc_word_settle | schematic | ss | at most 500 ps | 224.9 | 275.1 | 261.4 | 238.6 | 13% | pass | pass |
 | tdc_word_settle | schematic | ff | at most 500 ps | 132.4 | 367.6 | 135.2 | 364.8 | 1% | pass | pass |
-| tdc_word_hold | schematic | tt | at least 0 ps | 39.51 | 39.51 | 44.39 | 44.39 | -12% | pass | pass |
-| tdc_word_hold | schematic | ss | at least 0 ps | 49.52 | 49.52 | 57.32 | 57.32 | -16% | pass | pass |
-| tdc_word_hold | schematic | ff | at least 0 ps | 32.66 | 32.66 | 35.43 | 35.43 | -8% | pass | pass |
+| tdc_word_hold | schematic | tt | at least 0 ps | 38.9 | 38.9 | 44.02 | 44.02 | -13% | pass | pass |
+| tdc_word_hold | schematic | ss | at least 0 ps | 48.79 | 48.79 | 56.88 | 56.88 | -17% | pass | pass |
+| tdc_word_hold | schematic | ff | at least 0 ps | 32.03 | 32.03 | 35.27 | 35.27 | -10% | pass | pass |
 | lsb_weight | schematic | tt | at least 0.9964, at most 1.0036 | 0.9994 | 0.002968 | 0.9993 | 0.002947 | 1% | pass | pass |
 | lsb_weight | schematic | ss | at least 0.9964, at most 1.0036 | 0.9998 | 0.003373 | 0.9997 | 0.003323 | 1% | pass | pass |
 | lsb_weight | schematic | ff | at least 0.9964, at most 1.0036 | 0.9989 | 0.002492 | 0.9989 | 0.002486 | 0% | pass | pass |
 | lsb_weight_tt | schematic | tt | at least 0.9964, at most 1.0036 | 0.9994 | 0.002968 | 0.9993 | 0.002947 | 1% | pass | pass |
 | tdc_code8_centre | schematic | ss | at most 20 ps | 3.83 | 16.17 | 6.54 | 13.46 | 17% | pass | pass |
 | tdc_code8_edge | schematic | ss | at most 20 ps | 13.55 | 6.453 | 16.65 | 3.346 | 48% | pass | pass |
-| loop_work | schematic | tt | at most 66.4 | 46.49 | 19.91 | 44.29 | 22.11 | -11% | pass | pass |
-| loop_work | schematic | ss | at most 66.4 | 43.76 | 22.64 | 45.46 | 20.94 | 7% | pass | pass |
-| loop_work | schematic | ff | at most 66.4 | 60.35 | 6.045 | 59.47 | 6.935 | -15% | pass | pass |
-| model_work | schematic | tt | at most 19.8 | 17.9 | 1.901 | 18.08 | 1.717 | 10% | pass | fail |
-| model_work | schematic | ss | at most 19.8 | 17.94 | 1.864 | 21.31 | -1.515 | 181% | pass | fail |
-| model_work | schematic | ff | at most 19.8 | 16.81 | 2.986 | 16.97 | 2.829 | 5% | pass | fail |
+| loop_work | schematic | tt | at most 66.4 | 50.35 | 16.05 | 49.73 | 16.67 | -4% | pass | pass |
+| loop_work | schematic | ss | at most 66.4 | 47.62 | 18.78 | 50.88 | 15.52 | 17% | pass | pass |
+| loop_work | schematic | ff | at most 66.4 | 64.23 | 2.174 | 53.15 | 13.25 | -509% | pass | pass |
+| model_work | schematic | tt | at most 30.8 | 27.95 | 2.849 | 27.44 | 3.363 | -18% | pass | pass |
+| model_work | schematic | ss | at most 30.8 | 25.65 | 5.146 | 30.6 | 0.203 | 96% | pass | pass |
+| model_work | schematic | ff | at most 30.8 | 26.11 | 4.689 | 28.59 | 2.206 | 53% | pass | pass |
 | model_cycles | model | tt | at most 1.7e+06 | 1.657e+06 | 4.335e+04 | 1.658e+06 | 4.232e+04 | 2% | pass | pass |
-| model_cycles | model | ss | at most 1.7e+06 | 1.656e+06 | 4.409e+04 | 1.657e+06 | 4.259e+04 | 3% | pass | pass |
-| model_cycles | model | ff | at most 1.7e+06 | 1.658e+06 | 4.16e+04 | 1.659e+06 | 4.082e+04 | 2% | pass | pass |
+| model_cycles | model | ss | at most 1.7e+06 | 1.656e+06 | 4.408e+04 | 1.658e+06 | 4.241e+04 | 4% | pass | pass |
+| model_cycles | model | ff | at most 1.7e+06 | 1.658e+06 | 4.151e+04 | 1.659e+06 | 4.069e+04 | 2% | pass | pass |
 | switch_work | schematic | tt | at most 1.97 | 1.788 | 0.1822 | 1.788 | 0.1822 | 0% | pass | pass |
 | switch_work | schematic | ss | at most 1.97 | 1.788 | 0.1822 | 1.788 | 0.1822 | 0% | pass | pass |
 | switch_work | schematic | ff | at most 1.97 | 1.788 | 0.1822 | 1.788 | 0.1822 | 0% | pass | pass |
 | tdc_mismatch_work | schematic | ss | at most 16.5 | 15.1 | 1.398 | 15.86 | 0.6389 | 54% | pass | pass |
-| logic_cycles | model | tt | at most 712000 | 6.423e+05 | 6.974e+04 | 6.423e+05 | 6.974e+04 | 0% | pass | pass |
-| flow_cells | routed logic | tt | at most 7240 | 6976 | 264 | 6976 | 264 | 0% | pass | pass |
-| logic_cells | routed logic | tt | at most 4500 | 6976 | -2476 | 6976 | -2476 |  | fail (pending) | fail (pending) |
+| logic_cycles | model | tt | at most 712000 | 6.423e+05 | 6.975e+04 | 6.423e+05 | 6.975e+04 | 0% | pass | pass |
+| flow_cells | routed logic | tt | at most 7240 | 7215 | 25 | 7215 | 25 | 0% | pass | pass |
+| logic_cells | routed logic | tt | at most 4500 | 7215 | -2715 | 7215 | -2715 |  | fail (pending) | fail (pending) |
