@@ -89,9 +89,9 @@ Runs:
   biased bank units, every band at fine 0 and every eighth band at
   fine 96 at tt, ss and ff and at wire_scale 1 and 2, and the range ends at the four crossings
   (doc/runs/dco_*).
-- **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt) on 7e01993, 2026-12-22, the logic
+- **flow**: `make flow` (sitad/flow.py, doc/runs/flow.txt) on 5ee55c9, 2026-12-23, the logic
   through the kit's stock OpenROAD flow and timed after routing and extraction at the slow and
-  fast Liberty corners with a 5% derate, 1,539 s of CPU. CI runs the same bench.
+  fast Liberty corners with a 5% derate, 786 s of CPU. CI runs the same bench.
 - **crossings**: `make crossings`, 2026-12-22, every block's shortest bench at the four
   crossings of the corner ranges (doc/runs/crossings.txt) on the biased DCO units and the
   balanced TDC, 1,108 s of CPU.
@@ -197,9 +197,9 @@ and 10.4 to 12.1 s later the same day with the machine half idle. So `.ci/run` p
 and wall time without judging them, and project rows hold each bench's counted work instead
 (see Commands).
 
-The logic through the stock flow (`make flow` on 7e01993, 2026-12-22, doc/runs/flow.txt) is
-routed with no violation and meets setup and hold at both corners: +47.8 ps of setup slack at
-the slow corner and +197.8 ps at the fast one, and +22.3 ps of hold slack at the fast corner,
+The logic through the stock flow (`make flow` on 5ee55c9, 2026-12-23, doc/runs/flow.txt) is
+routed with no violation and meets setup and hold at both corners: +37.9 ps of setup slack at
+the slow corner and +197.1 ps at the fast one, and +22.2 ps of hold slack at the fast corner,
 with the 5% derates. The flow ran synthesis at the slow Liberty corner with Yosys's prefix
 adders and ABC's area script, the floorplan at 45% utilisation with taps and the power grid,
 pin and global placement, `repair_design`, detailed placement, the clock tree with setup and
@@ -207,9 +207,9 @@ hold repair at the slow and fast corners, global routing with 80% of M2 reserved
 antenna check, detailed routing with its DRC checker, fill, OpenRCX extraction and OpenSTA at
 both corners with the 5% derate. It did not run the stock setup repair at the floorplan, the
 finish stage and GDS merge, KLayout DRC, IR drop, the metrics reports or the flow's `make lvs`,
-which fails as installed. The routed logic holds 6,575 cells in 747 um² of cell area, against
-the design review's target of 4,500 (row logic_cells, in signoff/pending). One run took 1,539 s
-of CPU, 1,163 s of it in detailed routing. The flow is the CI's flow bench, and the planted
+which fails as installed. The routed logic holds 7,215 cells in 813 um² of cell area, against
+the design review's target of 4,500 (row logic_cells, in signoff/pending). One run took 786 s
+of CPU, 544 s of it in detailed routing. The flow is the CI's flow bench, and the planted
 layout slip (fault_layout, tests/faults/layout_setup_repair_dropped.patch, the setup repair
 left out after the clock tree) is caught after the tree, before routing, at -127.8 ps of setup
 slack at the slow corner in 164 s of CPU (a patched copy, 2026-12-22).

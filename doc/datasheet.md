@@ -284,29 +284,31 @@ CPU.
 
 The logic went through the kit's stock OpenROAD flow on the LVT cells, and OpenSTA timed the
 routed block with OpenRCX parasitics at the slow and fast Liberty corners with a 5% derate
-early and late (`make flow` on 7e01993, 2026-12-22, doc/runs/flow.txt; the same flow runs in
+early and late (`make flow` on 5ee55c9, 2026-12-23, doc/runs/flow.txt; the same flow runs in
 CI as the flow bench). Synthesis maps for area, and global routing reserves 80% of M2. The
 README lists the steps that ran and those that did not.
 
 | Figure | Value |
 |---|---|
-| Cells (logic, repair buffers and ties, without taps and fillers) | 6,575 |
-| Cell area | 747 um² |
+| Cells (logic, repair buffers and ties, without taps and fillers) | 7,215 |
+| Cell area | 813 um² |
 | Utilisation of the core | 45% |
-| Worst setup slack, slow and fast corner | +47.8 ps and +197.8 ps |
-| Worst hold slack, fast and slow corner | +22.3 ps and +44.2 ps |
-| Violations after detailed routing | 0 after six passes |
-| CPU of one run | 1,539 s, detailed routing 1,163 s |
+| Worst setup slack, slow and fast corner | +37.9 ps and +197.1 ps |
+| Worst hold slack, fast and slow corner | +22.2 ps and +44.2 ps |
+| Violations after detailed routing | 0 after five passes |
+| CPU of one run | 786 s, detailed routing 544 s |
 
 The logic takes the TDC word and the divider captures at the rising edge of clk_ref, through
 its own logic, so the SDC budgets them from the reference edge: the TDC word must settle within
 500 ps (the model bench's tdc_word_settle row holds it, 224.9 ps at ss) and the captures within
 1,200 ps. The bank lines must settle within 400 ps of the edge. The integer phase from the
-counter is registered and reaches the PI filter one cycle after the TDC's error. At the slow
-corner the worst setup path is the coarse thermometer line mt[2] with its 136 fF switch load
-(+47.8 ps), then mt[4] (+61.7 ps) and the LSB line lb[2] with its 69 fF (+63.3 ps), and the
-worst path into a register runs into the band search's divider (+122.5 ps), read from the
-routed and extracted block of that run with OpenSTA.
+counter is registered and reaches the PI filter one cycle after the TDC's error. In the flow
+run of 7e01993 the worst setup path at the slow corner was the coarse thermometer line mt[2]
+with its 136 fF switch load (+47.8 ps), then mt[4] (+61.7 ps) and the LSB line lb[2] with its
+69 fF (+63.3 ps), and the worst path into a register ran into the band search's divider
+(+122.5 ps), read from that run's routed and extracted block with OpenSTA. The run of 5ee55c9
+printed its worst slacks only (+37.9 ps of setup at the slow corner), and its paths were not
+listed.
 
 ### Doubled wire loads (wire)
 
