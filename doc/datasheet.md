@@ -186,7 +186,10 @@ jitter_ps, which the specification's row holds, is the larger of the integrated 
 the model run. The two differ because the TDC's middle code is one step wide and the DCO's own
 noise is too small to spread the codes, so the loop wanders slowly across that code, which the
 estimate's white quantization misses. The fine-code dither is on at reset; without it the
-fine code's share alone exceeds 1 ps at every corner. doc/plots/phase_noise_tt.png shows the
+fine code's share alone exceeds 1 ps at every corner. The estimate takes the second-order
+dither's error as two quantizers shaped twice. A floating-point model of the two stages alone,
+without the logic's holds, put it at 1.46 such quantizers, so the fine-code share in the table
+may stand about 17% high. The model run carries the logic's own modulator and sets jitter_ps. doc/plots/phase_noise_tt.png shows the
 phase noise by source at tt.
 
 ### TDC under mismatch (schematic, ss)
