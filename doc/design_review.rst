@@ -501,3 +501,9 @@ the part that covers it is not built yet and is listed in signoff/pending.
        core's spacing in every TDC measurement of the loop and model benches, and
        tests/test_tdc.py for the spacing and the reading near the search's figures
      - run
+   * - R43 unstated operating limits
+     - Ripple on vdd_dco, ramps faster than 1 ms, and waiting for lock to return by itself.
+     - medium
+     - The datasheet states the ideal supplies, the slew shown and the restart after lock falls.
+     - documents only
+     - stated

@@ -14,9 +14,14 @@ routed and extracted layout.
 |---|---|
 | Supply | 0.70 V within 5% (0.665 to 0.735 V) |
 | Junction temperature | 0 to 105 °C |
+| Temperature slew | Lock is shown to hold through 0 to 105 to 0 °C in 1 ms (model). A faster ramp can make lock fall. |
 | Reference | 250 MHz through a 50 Ω source with a 10 fF pad |
 | Output load | 20 fF |
 | Corners signed off | tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, capacitors +10%, resistors +15%), ff (0.735 V, 0 °C, capacitors -10%, resistors -15%) |
+
+Every figure comes from runs on ideal, noiseless supplies and ground. The ring runs directly on
+vdd_dco, so ripple or noise on that supply moves its frequency and adds spurs and jitter that no
+figure here includes.
 
 ## Pins
 
@@ -69,11 +74,13 @@ offset in the same cycle, runs the acquisition gains for the boost count, and re
 offset after each hop.
 
 Lock falls after 8 consecutive cycles with an error of 7 steps or more, or after 16 cycles with
-the fine code on a rail. Before the first lock, a target beyond the reach of band 0 or band 63
-(half the fine bank, from the band step that the final comparison measured) or 64 cycles on a
-rail at either end band ends in the failure state, which sets cal_fail. Four cycles in which
-neither the captured counter state nor its toggle bit moves (a stalled divider) also set
-cal_fail. A valid write of N leaves the failure state and restarts the sequence.
+the fine code on a rail. The logic then stays in TRACK and does not search again. If lock has
+not returned, write N or pulse rst_n to restart the sequence. Before the first lock, a target
+beyond the reach of band 0 or band 63 (half the fine bank, from the band step that the final
+comparison measured) or 64 cycles on a rail at either end band ends in the failure state, which
+sets cal_fail. Four cycles in which neither the captured counter state nor its toggle bit
+moves (a stalled divider) also set cal_fail. A valid write of N leaves the failure state and
+restarts the sequence.
 
 With cfg_fast_start tied high, the code outputs show the preset band and fine code while reset is
 held, and the logic enters TRACK two reference cycles after reset is released, at the
@@ -152,8 +159,8 @@ that the model bench measured at its corner and at 0 and 105 °C.
 | Relock after a write of N (us) | 2.14 | 1.96 | 2.23 | CI c95c6b8 |
 | Relock after a reset in mid-run (us) | 2.14 | 1.92 | 1.94 | CI c95c6b8 |
 | Lock drops on a refused write of N | 0 | 0 | 0 | CI c95c6b8 |
-| Band hops over the 0 to 105 to 0 °C ramp, all N | 35 | 16 | 59 | CI c95c6b8 |
-| Lock drops over the ramp | 0 | 0 | 0 | CI c95c6b8 |
+| Band hops over the 0 to 105 to 0 °C ramp in 1 ms, all N | 35 | 16 | 59 | CI c95c6b8 |
+| Lock drops over the 0 to 105 to 0 °C ramp in 1 ms | 0 | 0 | 0 | CI c95c6b8 |
 | Peak phase error at a hop (output periods) | 0.063 | 0.080 | 0.052 | CI c95c6b8 |
 | Loop bandwidth over N = 22 to 28 (MHz) | 3.98 to 4.14 | 4.36 to 4.55 | 3.33 to 3.46 | CI c95c6b8 |
 | Jitter peaking, worst over N (dB) | 0.62 | 0.65 | 0.66 | CI c95c6b8 |

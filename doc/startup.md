@@ -69,11 +69,12 @@ at the core's spacing (2026-12-23).
 
 ![Power-up at tt, N = 26](plots/startup_power_up.png)
 
-Once locked, the loop follows temperature by itself. A run such as
-`make model-run N=24 CORNER=ss RAMP=0:105:200us` locks at 0 °C and then heats to 105 °C in
-200 us. In that run the loop hopped down two bands, lock never fell, and the worst error after
-a hop was 0.065 UI (on the block records with the TDC boundaries read at the core's spacing,
-2026-12-23).
+Once locked, the loop follows temperature by itself through 0 to 105 to 0 °C in 1 ms, the ramp
+that the model bench runs at every corner and N and the slew that the datasheet's operating
+conditions give. A run such as `make model-run N=24 CORNER=ss RAMP=0:105:200us` locks at 0 °C
+and then heats to 105 °C in 200 us. In that one run the loop hopped down two bands, lock never
+fell, and the worst error after a hop was 0.065 UI (on the block records with the TDC boundaries
+read at the core's spacing, 2026-12-23).
 
 ## Changing N
 
