@@ -14,7 +14,7 @@ routed and extracted layout.
 |---|---|
 | Supply | 0.70 V within 5% (0.665 to 0.735 V) |
 | Junction temperature | 0 to 105 °C |
-| Temperature slew | Lock is shown to hold through 0 to 105 to 0 °C in 1 ms (model). A faster ramp can make lock fall. |
+| Temperature slew | Lock is shown to hold through 0 to 105 to 0 °C in 1 ms (model bench at every corner and N, CI c95c6b8). A faster ramp can make lock fall. |
 | Reference | 250 MHz through a 50 Ω source with a 10 fF pad |
 | Output load | 20 fF |
 | Corners signed off | tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, capacitors +10%, resistors +15%), ff (0.735 V, 0 °C, capacitors -10%, resistors -15%) |
